@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan of dumpling-spread was reviewed against the specification before any
+circuit existed, by working concrete cases through it by hand. Each fault that
+could be shown is listed below with its failing case, its severity, the fix
+now in the design, and the bench, test or run that covers it. Where the part
+that carries the fix is not built yet, the table names that part, and the
+case is on the pending list (``signoff/pending``).
+
+A second reading of the plan found one more case (R10). It was checked by the
+shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With D = 2796 the programmed spread is 4999.6 ppm. The loop's gain
+       above 1 at the profile's harmonics makes a fitted triangle read 5015
+       to 5029 ppm, beyond the specification's 5000 ppm.
+     - blocks sign-off
+     - D = 2771 (4955 ppm programmed, bottom ratio 19.9009). The spread
+       figure is the depth of a triangle fitted over whole periods.
+     - RTL constant and the Python MASH (``tests/cases/test_mash.py``).
+       The depth measurement and its tests come with the phase-domain model.
+   * - R2
+     - With no enable on the PFD and pump, a count window at 30 to 81 MHz of
+       fb pumps 25 to 50 uA into vmid and moves vctrl by up to 1.1 V, so
+       every band is pulled toward 750 MHz and the search picks among ties.
+     - blocks sign-off
+     - ``en`` on the PFD (both flip-flops held in reset) and on the pump
+       (sources steered to the dump node), a buffered vmid, preset switches
+       on vctrl and on C1's top plate, a 64-cycle preset state.
+     - ``preset`` bench (row ``preset_drift``, 12 mV) at every corner. The
+       zero-charge start case comes with the logic bench.
+   * - R3
+     - A 5-step binary search never counts its final code, so code 0 is
+       taken unmeasured. A band 2 to 3% short then passes lock detect while
+       the loop slips cycles, and at 5% short the sequencer cycles forever
+       without ``cal_fail``.
+     - blocks sign-off
+     - A sixth count on the chosen code, ``cal_fail`` at either end of the
+       bank, lock detect over 4 windows, a 512-cycle lock timeout with at
+       most 2 restarts, and a final check of the duty code.
+     - Comes with the sequencer and its logic bench (pending).
+   * - R4
+     - A starved edge's delay goes as 1/I, so binary current legs give 1.2
+       to 2.4% duty steps at one end of the trim range. With comparator
+       offset the error after trim reaches 1.9% against 1.5%.
+     - blocks sign-off
+     - Correction delay linear in a 6-bit code by switched binary MIM
+       loads, largest step 0.5% of duty, comparator pair of at least 8 um2.
+     - Built into the DCC. The ``dcc`` bench with trim search and mismatch
+       samples is pending.
+   * - R5
+     - A beta-multiplier pump current goes as 1/(mu R^2) while R2 is the
+       same resistor, so crossover spreads from 0.47 to 2.06 MHz and the
+       closed-loop bandwidth passes the 3.75 MHz ceiling at ss. The PFD's
+       sampling delay was also left out of the margin.
+     - erodes margin
+     - The pump current is a voltage over res_high_po matched to R2, so
+       Icp R2 holds over corners. Margin is designed with the sampling delay.
+     - Bias block. Crossover and margin at every corner come with the
+       phase-domain model (pending).
+   * - R6
+     - A chord from 0.45 to 0.85 V understates the oscillator gain at the
+       lock point by 25 to 35%, and a model built on it misses the phase-step
+       response by more than the 20% agreement rows allow.
+     - erodes margin
+     - The ``vco`` bench prints the local slope at the lock voltage (plus
+       and minus 50 mV) for the band in use.
+     - ``vco`` bench (``kvco_mhz_per_v``). Agreement rows come with the
+       model (pending).
+   * - R7
+     - The ring's fixed current carries the 10 uA bias branch's flicker and
+       thermal noise into the frequency unfiltered, which alone gives 11 to
+       80 ps of integrated jitter against 15 ps.
+     - blocks sign-off
+     - The VCO's bias mirror gate is low-passed below 10 kHz and its output
+       device degenerated.
+     - Built into the VCO. The noise run with the real bias and the model's
+       bias share of ``rj_rms_ps`` are pending.
+   * - R8
+     - About 630 transistors over 7 us of loop transient at 200 steps a
+       VCO cycle may take 16 to 48 minutes a corner, past the 30-minute
+       threshold for one run.
+     - risk
+     - 200 ns of the transistor deck is timed as soon as it runs, and the
+       two-run method is kept ready.
+     - ``loop`` bench prints its own CPU minutes. The decision is recorded
+       in the README.
+   * - R9
+     - A phase step made by the preset itself adds the VCO's offset from the
+       model as a frequency step, and a one-cycle slip of the modulus
+       between the two simulations changes the per-cycle error by up to
+       5.3 ns.
+     - risk
+     - Settle first, then step the reference delay at a known edge. Compare
+       each run's deviation from its own pre-step trajectory, and drive the
+       model with the modulus sequence logged from d_cosim.
+     - The loop bench logs the modulus sequence. The comparison and its
+       two planted cases come with the model (pending).
+   * - R10
+     - The VCO's 10 kHz bias filter (time constant about 16 us) is still
+       charging when the band search starts 2.56 us after enable, so the
+       search measures a starved ring and picks a band that leaves the
+       control range as the current rises.
+     - blocks sign-off
+     - A switch across the filter resistor, on while ``settle`` is high
+       through bias start and preset and released before the band search.
+     - ``vco_start`` bench (row ``vco_start``). The sequencer's use of
+       ``settle`` and the model's lock time with the measured settling are
+       pending.
