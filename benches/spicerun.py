@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
-                   r"no such command|Unable to open input file|Undefined parameter|Too (few|many) parameters", re.M)
+                   r"no such command|Unable to open input file|mismatched XSPICE/co-simulator|Undefined parameter|Too (few|many) parameters", re.M)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
