@@ -1,0 +1,116 @@
+* Duty-cycle corrector
+
+.subckt dcc vdd vss in t0 t1 t2 t3 t4 t5 ibias clk vmid cmp out
+* vmid is left unconnected. The duty reference is a divider of vdd, so the decision holds at any supply.
+
+* bias mirror
+XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA/um near vsg 0.9 V at L=0.15, tables/pfet_01v8_tt.csv
+XCB ibias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.9 pF holds the mirror gate against the sources' drain kicks
+
+* input buffer
+XM1 x0 in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 9 fF on the oscillator's buffer
+XM2 x0 in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM1
+XM3 x1 x0 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=19.58 ps=19.58 $ 80 fF of stage r, its discharge switches and XM5, near wn 4 wp 8 into 50 fF at 45 ps, tables/inverter_tt.csv
+XM4 x1 x0 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as XM3
+XM5 x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 60 fF of stage s's switch and discharge switches
+XM6 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XM5
+
+* stage s, starved rise of a after the input rises, fixed load
+XM10 ps ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=66 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 66 times the bias sets 0.37% of duty a code at tt with 2.6 fF units
+XM11 a x2 ps vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch, wide so the source sets the current
+XM12 a x0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reset from x0, a stage ahead of stage r's ramp, so the latch is clear when r fires
+XC10 a sa sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=33 $ mid-code load in bank units, one more for the latch
+XS10 sa vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, copies the bank's switches
+XC11 a sb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=31 $ the bank's cleared bits at code 32
+XS11 sb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off
+XD10 sa x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD20
+XD11 sb x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD20
+XM13 ab a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ skewed to trip near 0.7 V, small to limit crowbar on the slow ramp
+XM14 ab a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM13
+
+* stage r, starved rise of c after the input falls, loaded by the code
+XM20 pr ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=66 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM10
+XM21 c x1 pr vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XM11
+XM22 c x1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XM12
+XC20 c c0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 $ unit 2.6 fF, bit 0
+XC21 c c1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 $ bit 1
+XC22 c c2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 $ bit 2
+XC23 c c3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 $ bit 3
+XC24 c c4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 $ bit 4
+XC25 c c5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32 $ bit 5
+XS20 c0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum per unit, 4 ps with its unit; switching the bottom plate keeps the on resistance low
+XS21 c1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XS22 c2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XS23 c3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XS24 c4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XS25 c5 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+* empty every bottom plate while c is held low
+* A cleared bit's floating bottom plate is pumped against its junction and keeps a level that depends on the code
+* history, which moved the duty by 0.14% at the same code. Grounding all plates in each reset starts every ramp alike.
+XD20 c0 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum per unit, off while c ramps
+XD21 c1 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XD22 c2 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XD23 c3 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XD24 c4 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XD25 c5 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XM23 cb c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM13
+XM24 cb c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM13
+
+* set-reset latch, set by stage s and reset by stage r
+* Each edge of out comes from its own ramp, and every ramp starts from a full reset, so the code moves the falling edge alone.
+XM30 q ab vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand, 4 fF loads, 30 ps
+XM31 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
+XM32 q ab ql vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
+XM33 ql qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
+XM34 qb cb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
+XM35 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
+XM36 qb cb qm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
+XM37 qm q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
+
+* output driver
+XM40 y q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 to 1 for equal edges
+XM41 y q vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as XM40
+XM42 out y vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 25 fF load, near wn 2 wp 4 into 20 fF at 40 ps, tables/inverter_tt.csv
+XM43 out y vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM42
+
+* sensing integrator, two poles of 24 kOhm and 1 pF
+XR60 out s1 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 24 kOhm, 26 mV ripple on s1
+XC60 s1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF
+XR61 s1 sense vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 24 kOhm, ripple under 0.3 mV on sense
+XC61 sense vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF, slow pole near 60 ns
+
+* half-supply reference with the sense path's impedance
+XR62 vdd h1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 48 kOhm from each rail, 24 kOhm Thevenin
+XR63 h1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 $ as XR62
+XC62 h1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as XC60
+XR64 h1 half vss sky130_fd_pr__res_high_po w=0.35 l=25 $ as XR61
+XC63 half vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as XC61
+
+* clocked comparator
+XM70 tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch, sized so the pair sets the current
+XM71 xp sense tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um2 for offset, gm/ID 10 at vgs 0.75 V and L=2, tables/nfet_01v8_tt.csv
+XM72 xn half tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XM71
+XM73 on op xp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch
+XM74 op on xn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch
+XM75 on op vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch
+XM76 op on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch
+XM77 on clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge
+XM78 op clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge
+XM79 xp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge
+XM80 xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge
+
+* decision latch, set when sense wins
+XM81 d on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
+XM82 d db vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
+XM83 d on d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
+XM84 d1 db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
+XM85 db op vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
+XM86 db d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
+XM87 db op d2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
+XM88 d2 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
+XM89 cmp db vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output to the logic
+XM90 cmp db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output to the logic
+
+Xwires vss x0 x1 x2 a c ab cb q qb y out ps pr ibias s1 sense h1 half xp xn on op d db cmp dcc_wires
+
+.ends dcc

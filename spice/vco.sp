@@ -1,0 +1,88 @@
+* Ring oscillator with switched bands
+
+.subckt vco vdd vss vctrl b0 b1 b2 b3 b4 ibias settle out
+
+* fixed current, 44 times the bias branch
+* The PMOS at L = 0.3 needs VSG near 1.4 V for the ring's current, so the ring is fed from the vss side
+* (vgnd) and the pull-ups stay on vdd.
+XMB1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 uA/um, VSG 1.07 V at L=0.5, tables/pfet_01v8_tt.csv
+XMB2 gn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMB1
+XMB3 gn gn sn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA/um, gm/ID 13 at L=1, tables/nfet_01v8_tt.csv
+XRB1 sn vss vss sky130_fd_pr__res_high_po w=1 l=20.35 $ 7 kOhm, 70 mV, 44 times XRB2 so the pair matches
+XMF1 vgnd gf sf vss sky130_fd_pr__nfet_01v8 w=176 l=1 ad=51.04 as=51.04 pd=352.6 ps=352.6 $ 44 times XMB3, 0.5 mA, large area for flicker noise
+XRB2 sf vss vss sky130_fd_pr__res_high_po w=5 l=1.167 $ 159 Ohm, gm R near 1 halves the sink's own noise current
+
+* bias filter, 7 kHz
+XRF1 gn gf vss sky130_fd_pr__res_high_po w=0.35 l=3865 $ 3.6 MOhm
+XCF1 gf vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF, small enough for 10 uA to charge it during bias start
+
+* filter bypass, on while settle is high
+XMS1 gn settle gf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, charge injection 0.1 mV on 6 pF
+XMS2 gn settleb gf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMS1
+XMS3 settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static control
+XMS4 settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMS3
+
+* controlled current, 90 uA at 0.85 V
+XMV1 pv vctrl sv vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.6 uA/um at 0.85 V, gm/ID 17 at L=1, tables/nfet_01v8_tt.csv
+XRV1 sv vss vss sky130_fd_pr__res_high_po w=1 l=44.94 $ 15 kOhm, 44 uA/V, sets the gain with XMV5
+XMV2 pv pv vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 1 uA/um at 1.25 V control, VSG 1.07 V at L=0.5, tables/pfet_01v8_tt.csv, keeps XMV1 saturated at 1.71 V
+XMV3 nv pv vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XMV2
+XMV4 nv nv vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA/um at 1.25 V control, tables/nfet_01v8_tt.csv
+XMV5 vgnd nv vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 4.5 times XMV4, about 200 MHz/V at lock at tt
+XCD1 vgnd vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, holds vgnd through each edge, pole above 200 MHz
+
+* ring
+XMP1 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 15 uA/um at VSG 1.3 V, L=0.3, tables/pfet_01v8_tt.csv, leaves vgnd 0.3 V at 1.71 V
+XMN1 n2 n1 vgnd vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pull-down, not the weaker side, L=0.3 for flicker noise
+XMP2 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ as XMP1
+XMN2 n3 n2 vgnd vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XMN1
+XMP3 n1 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ as XMP1
+XMN3 n1 n3 vgnd vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XMN1
+
+* band bank, binary
+* Plate sides are chosen so that (w + 0.15)(l + 0.15) doubles from bit to bit, because the kit grows
+* every side by 0.15 um.
+XCB10 n2 n2_0 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 $ unit 4.2 fF, about 5% of the ring's node at code 0
+XMW10 n2_0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 2 kOhm with 4.2 fF is 8 ps
+XCB11 n2 n2_1 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=2.75 $ two units
+XMW11 n2_1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ scaled with its bit
+XCB12 n2 n2_2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 $ four units
+XMW12 n2_2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ scaled with its bit
+XCB13 n2 n2_3 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=5.65 $ eight units
+XMW13 n2_3 b3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ scaled with its bit
+XCB14 n2 n2_4 sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65 $ sixteen units
+XMW14 n2_4 b4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ scaled with its bit
+XCB20 n3 n3_0 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 $ as XCB10
+XMW20 n3_0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMW10
+XCB21 n3 n3_1 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=2.75 $ as XCB11
+XMW21 n3_1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMW11
+XCB22 n3 n3_2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 $ as XCB12
+XMW22 n3_2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XMW12
+XCB23 n3 n3_3 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=5.65 $ as XCB13
+XMW23 n3_3 b3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as XMW13
+XCB24 n3 n3_4 sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65 $ as XCB14
+XMW24 n3_4 b4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ as XMW14
+XCB30 n1 n1_0 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 $ as XCB10
+XMW30 n1_0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMW10
+XCB31 n1 n1_1 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=2.75 $ as XCB11
+XMW31 n1_1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMW11
+XCB32 n1 n1_2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 $ as XCB12
+XMW32 n1_2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XMW12
+XCB33 n1 n1_3 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=5.65 $ as XCB13
+XMW33 n1_3 b3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as XMW13
+XCB34 n1 n1_4 sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65 $ as XCB14
+XMW34 n1_4 b4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ as XMW14
+
+* level restorer
+* n1 swings from vgnd (0.3 to 0.5 V) to vdd, so the first inverter is skewed to trip near 1.1 V.
+XML1 la n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 fF on n1, under 3% of the ring's node
+XML2 la n1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three times XML1 moves the trip point up
+XML3 lb la vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wn 1 wp 2 into 10 fF is 42 ps, tables/inverter_tt.csv
+XML4 lb la vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XML3
+XML5 out lb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wn 2 wp 4 into 20 fF is 40 ps, tables/inverter_tt.csv
+XML6 out lb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XML5
+
+* wire loads
+Xwires vss n1 n2 n3 vgnd gn gf pv nv la lb out vco_wires
+
+.ends vco

@@ -1,0 +1,29 @@
+* Duty-cycle corrector wire loads
+
+.subckt dcc_wires vss x0 x1 x2 a c ab cb q qb y out ps pr ibias s1 sense h1 half xp xn on op d db cmp
+C1 x0 vss 1f
+C2 x1 vss 2f
+C3 x2 vss 2f
+C4 a vss 5f
+C5 c vss 6f
+C6 ab vss 1f
+C7 cb vss 1f
+C8 q vss 1f
+C9 qb vss 1f
+C10 y vss 1f
+C11 out vss 3f
+C12 ps vss 2f
+C13 pr vss 2f
+C14 ibias vss 4f
+C15 s1 vss 2f
+C16 sense vss 3f
+C17 h1 vss 2f
+C18 half vss 3f
+C19 xp vss 1f
+C20 xn vss 1f
+C21 on vss 1f
+C22 op vss 1f
+C23 d vss 0.5f
+C24 db vss 0.5f
+C25 cmp vss 2f
+.ends dcc_wires
