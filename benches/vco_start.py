@@ -41,8 +41,9 @@ REFERENCE_START_S = 0.35e-6
 REFERENCE_S = 0.25e-6
 STEADY_PCT = 0.02
 
-# Nets driven by ideal sources, left out of a handed-over state
+# Nets driven by ideal sources, left out of a handed-over state, and the fewest nodes it may hold
 SOURCE_NETS = {"vdd", "vddvco", "vdrive", "vcsrc"}
+MIN_NODES = 50
 
 
 def pwl(points):
@@ -104,8 +105,10 @@ def handover_analysis(name, step, stop):
 def read_state(path):
     """Node voltages at the last point of an ASCII raw file, as .ic lines."""
     text = Path(path).read_text()
+    if "\nVariables:" not in text or "\nValues:" not in text:
+        raise spicerun.SimulationError(f"{path} is not an ASCII raw file")
     head = re.search(r"No\. Variables:\s*(\d+)\s*\nNo\. Points:\s*(\d+)", text)
-    if not head or "Variables:" not in text or "Values:" not in text:
+    if not head:
         raise spicerun.SimulationError(f"{path} is not an ASCII raw file")
     count, points = int(head[1]), int(head[2])
     names = re.findall(r"(?m)^\s*\d+\s+(\S+)\s+(\S+)\s*$", text.split("\nValues:")[0].split("\nVariables:")[1])
@@ -120,7 +123,7 @@ def read_state(path):
         if kind != "voltage" or "#" in node or node in SOURCE_NETS or node.endswith("_raw"):
             continue
         lines.append(f".ic v({node})={value:.9e}")
-    if len(lines) < 50:
+    if len(lines) < MIN_NODES:
         raise spicerun.SimulationError(f"{path} hands over only {len(lines)} node voltages")
     return "\n".join(lines)
 

@@ -23,11 +23,11 @@ XMS3 settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XMS4 settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMS3
 
 * controlled current, 90 uA at 0.85 V
-XMV1 pv vctrl sv vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.6 uA/um at 0.85 V, gm/ID 17 at L=1, tables/nfet_01v8_tt.csv
+XMV1 pv vctrl sv vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA/um at 0.85 V, gm/ID 17 at L=1, tables/nfet_01v8_tt.csv
 XRV1 sv vss vss sky130_fd_pr__res_high_po w=1 l=44.94 $ 15 kOhm, 44 uA/V, sets the gain with XMV5
 XMV2 pv pv vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 1 uA/um at 1.25 V control, VSG 1.07 V at L=0.5, tables/pfet_01v8_tt.csv, keeps XMV1 saturated at 1.71 V
 XMV3 nv pv vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XMV2
-XMV4 nv nv vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA/um at 1.25 V control, tables/nfet_01v8_tt.csv
+XMV4 nv nv vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 24 uA/um at 1.25 V control, VGS 1.05 V at L=1, tables/nfet_01v8_tt.csv, small so nv is fast
 XMV5 vgnd nv vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 4.5 times XMV4, about 200 MHz/V at lock at tt
 XCD1 vgnd vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, holds vgnd through each edge, pole above 200 MHz
 
@@ -42,7 +42,7 @@ XMN3 n1 n3 vgnd vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps
 * band bank, binary
 * Plate sides are chosen so that (w + 0.15)(l + 0.15) doubles from bit to bit, because the kit grows
 * every side by 0.15 um.
-XCB10 n2 n2_0 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 $ unit 4.2 fF, about 5% of the ring's node at code 0
+XCB10 n2 n2_0 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 $ unit 4.2 fF, about 2.5% of the ring's node at code 0
 XMW10 n2_0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 2 kOhm with 4.2 fF is 8 ps
 XCB11 n2 n2_1 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=2.75 $ two units
 XMW11 n2_1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ scaled with its bit

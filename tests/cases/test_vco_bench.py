@@ -3,6 +3,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -185,3 +186,89 @@ def test_step_and_window():
     assert vco.step_for(1000.0) == pytest.approx(20.0)
     assert vco.step_for(1000.0) * 1e-12 * 1000e6 * vco.STEPS_PER_CYCLE <= 1
     assert vco.window_for(500.0) * 1e-9 >= (vco.PERIODS + 1) / 500e6
+
+
+def load_start_bench():
+    spec = importlib.util.spec_from_file_location("vco_start_bench", ROOT / "benches" / "vco_start.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+vco_start = load_start_bench()
+
+
+def test_window_frequency():
+    print("mean frequency of edges inside a count window")
+    edges = np.arange(0, 2000) / 750e6
+    assert vco_start.mean_frequency(edges, 0.1e-6, 1.8e-6) == pytest.approx(750e6, rel=1e-9)
+    # a slower half after the window's end does not count
+    slow = np.concatenate([edges, edges[-1] + np.arange(1, 500) / 500e6])
+    assert vco_start.mean_frequency(slow, 0.1e-6, 2.0e-6) == pytest.approx(750e6, rel=1e-9)
+
+
+def test_window_without_edges_fails():
+    print("a count window with too few edges")
+    with pytest.raises(vco_start.spicerun.SimulationError):
+        vco_start.mean_frequency(np.array([1e-9, 2e-9, 3e-9]), 1e-6, 2e-6)
+
+
+def test_start_error_both_ways():
+    print("start error above and below the settled frequency")
+    assert vco_start.error_pct(757.5, 750.0) == pytest.approx(1.0)
+    assert vco_start.error_pct(742.5, 750.0) == pytest.approx(1.0)
+
+
+RAW = """Title: * test
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vdd)\tvoltage
+\t2\ti(vdd)\tcurrent
+\t3\tv(xvco.gf)\tvoltage
+\t4\tv(xvco.xmn1.m#body)\tvoltage
+Values:
+ 0\t1.0e-09
+\t1.8
+\t-1e-3
+\t0.80
+\t0.1
+ 1\t2.0e-09
+\t1.8
+\t-1e-3
+\t0.81
+\t0.2
+"""
+
+
+def test_handed_over_state(tmp_path, monkeypatch):
+    print("node voltages at the last point of a raw file")
+    path = tmp_path / "state.raw"
+    path.write_text(RAW)
+    monkeypatch.setattr(vco_start, "MIN_NODES", 1)
+    assert vco_start.read_state(path) == ".ic v(xvco.gf)=8.100000000e-01"
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    RAW.replace("No. Points: 2", "No. Points: 3"),
+    RAW.replace("Values:", "Numbers:"),
+    RAW.replace("\t0.81\n", "\n"),
+])
+def test_garbled_state_fails(tmp_path, monkeypatch, text):
+    print("garbled raw file")
+    path = tmp_path / "state.raw"
+    path.write_text(text)
+    monkeypatch.setattr(vco_start, "MIN_NODES", 1)
+    with pytest.raises(vco_start.spicerun.SimulationError):
+        vco_start.read_state(path)
+
+
+def test_missing_state_fails(tmp_path):
+    print("missing raw file")
+    with pytest.raises(OSError):
+        vco_start.read_state(tmp_path / "state.raw")
