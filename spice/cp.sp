@@ -100,7 +100,8 @@ XCC vg rep sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF puts the replica loop n
 
 * dump follows out, a second amplifier like the replica's with a class-A output stage
 * A one-stage buffer left the dump 12 mV off out at the ends of the range.
-XADUMP dump out gd vdd vss iref nb cp_ota
+* Its pairs and loads are four times the replica amplifier's area to cut the dump's random offset.
+XADUMP dump out gd vdd vss iref nb cp_ota wnp=4 wpp=20 wlp=4 wln=2
 XMDO dump gd vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 60 uA, gm/ID 10 at L=0.5, 8.9 uA/um, tables/nfet_01v8_tt.csv
 XMDL dump iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 $ six PMOS units, 60 uA, covers a 50 uA up pulse
 XCDM gd dump sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ Miller, 0.5 pF, same loop as the replica's
@@ -109,10 +110,10 @@ XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF holds the dump throug
 * switch gates, en low steers both sources to the dump
 * The NAND for up's out switch is sized up so that up and down deliver equal charge for equal pulses.
 XENB en enb vdd vss cp_inv
-XGUO up en sw_up_out vdd vss cp_nand2 x=2.5
+XGUO up en sw_up_out vdd vss cp_nand2 x=2.9
 XGUD upb enb sw_up_dump vdd vss cp_nor2
 XGDO dnb enb sw_dn_out vdd vss cp_nor2
 XGDD dn en sw_dn_dump vdd vss cp_nand2
 
-XWIRES vss pu ns dump rep vg sw_up_out sw_up_dump sw_dn_out sw_dn_dump out cp_wires
+XWIRES vss iref pbc nbc nb yu xs pu ns dump gd rep vg sw_up_out sw_up_dump sw_dn_out sw_dn_dump out cp_wires
 .ends cp

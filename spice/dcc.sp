@@ -16,20 +16,20 @@ XM5 x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps
 XM6 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XM5
 
 * stage s, starved rise of a after the input rises, fixed load
-XM10 ps ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=66 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 66 times the bias sets 0.37% of duty a code at tt with 2.6 fF units
+XM10 ps ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=52 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 52 times the bias sets 0.38% of duty a code at tt with 2.6 fF units
 XM11 a x2 ps vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch, wide so the source sets the current
 XM12 a x0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reset from x0, a stage ahead of stage r's ramp, so the latch is clear when r fires
-XC10 a sa sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=33 $ mid-code load in bank units, one more for the latch
-XS10 sa vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, copies the bank's switches
+XC10 a sa sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=28 $ 28 units rather than 32 make up for stage s's extra input inverter
+XS10 sa vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, copies the bank's switches
 XC11 a sb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=31 $ the bank's cleared bits at code 32
 XS11 sb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off
-XD10 sa x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD20
+XD10 sa x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD20
 XD11 sb x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD20
 XM13 ab a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ skewed to trip near 0.7 V, small to limit crowbar on the slow ramp
 XM14 ab a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM13
 
 * stage r, starved rise of c after the input falls, loaded by the code
-XM20 pr ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=66 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM10
+XM20 pr ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=52 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM10
 XM21 c x1 pr vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XM11
 XM22 c x1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XM12
 XC20 c c0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 $ unit 2.6 fF, bit 0

@@ -43,12 +43,13 @@ XOUT rst qb q vdd vss pfd_nor2 x=2
 .ends pfd_flop
 
 * True and complement outputs with aligned edges
+* The last stages are 2/4 um so that the pump's unequal gate loads (4 to 10 fF) move the edges by under 7 ps, tables/inverter_tt.csv.
 .subckt pfd_driver q out outb vdd vss
-XA q n1 vdd vss pfd_inv wn=0.5 wp=1
-XB n1 out vdd vss pfd_inv wn=0.5 wp=1
-XMN q vdd n2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate in place of one inverter delay
-XMP q vss n2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate in place of one inverter delay
-XC n2 outb vdd vss pfd_inv wn=0.5 wp=1
+XA q n1 vdd vss pfd_inv wn=1 wp=2
+XB n1 out vdd vss pfd_inv wn=2 wp=4
+XMN q vdd n2 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ pass gate in place of one inverter delay
+XMP q vss n2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pass gate in place of one inverter delay
+XC n2 outb vdd vss pfd_inv wn=2 wp=4
 .ends pfd_driver
 
 .subckt pfd vdd vss ref fb en up upb dn dnb
@@ -57,9 +58,9 @@ XDN fb rst qdn vdd vss pfd_flop
 
 * reset when both are high or en is low
 XBOTH qup qdn both vdd vss pfd_nand2
-XD1 both d1 vdd vss pfd_inv wn=1.5 wp=3
-XCD d1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF, with the inverter between the 42 ps and 28 ps points at 10 fF in tables/inverter_tt.csv
-XD2 d1 d2 vdd vss pfd_inv wn=1 wp=2
+XD1 both d1 vdd vss pfd_inv wn=2 wp=4
+XCD d1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF, about 28 ps behind the 2/4 um inverter at 10 fF, tables/inverter_tt.csv
+XD2 d1 d2 vdd vss pfd_inv wn=1.5 wp=3
 XRST d2 en rst vdd vss pfd_nand2 x=3
 
 * outputs
