@@ -13,11 +13,15 @@ XMF1 vgnd gf sf vss sky130_fd_pr__nfet_01v8 w=176 l=1 ad=51.04 as=51.04 pd=352.6
 XRB2 sf vss vss sky130_fd_pr__res_high_po w=5 l=1.167 $ 159 Ohm, gm R near 1 halves the sink's own noise current
 
 * bias filter, 7 kHz
-XRF1 gn gf vss sky130_fd_pr__res_high_po w=0.35 l=3865 $ 3.6 MOhm
-XCF1 gf vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF, small enough for 10 uA to charge it during bias start
+* The ring's ripple on vgnd pumps charge into the sink's gate, about 2 nA averaged over a cycle at ss with
+* 0.52 pF on vgnd. Once settle falls, that current ramps gf at I/C and sets it I R away from gn, so the
+* resistor is kept small, the capacitor large and the ripple low (XCD1).
+XRF1 gn gf vss sky130_fd_pr__res_high_po w=0.35 l=1932 $ 1.9 MOhm, 23 us with XCF1 and XCF2
+XCF1 gf vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF, two halves so 10 uA still charges them during bias start
+XCF2 gf vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ as XCF1
 
 * filter bypass, on while settle is high
-XMS1 gn settle gf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, charge injection 0.1 mV on 6 pF
+XMS1 gn settle gf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, charge injection 0.05 mV on 12 pF
 XMS2 gn settleb gf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMS1
 XMS3 settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static control
 XMS4 settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMS3
@@ -29,7 +33,7 @@ XMV2 pv pv vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 p
 XMV3 nv pv vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XMV2
 XMV4 nv nv vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 24 uA/um at 1.25 V control, VGS 1.05 V at L=1, tables/nfet_01v8_tt.csv, small so nv is fast
 XMV5 vgnd nv vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 4.5 times XMV4, about 200 MHz/V at lock at tt
-XCD1 vgnd vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, holds vgnd through each edge, pole above 200 MHz
+XCD1 vgnd vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2.1 pF, holds vgnd through each edge; 0.52 pF pumped nine times the gate charge into gf
 
 * ring
 XMP1 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 15 uA/um at VSG 1.3 V, L=0.3, tables/pfet_01v8_tt.csv, leaves vgnd 0.3 V at 1.71 V
