@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -50,9 +51,11 @@ STATE = ["v(xip.vcp)", "v(xip.xlf.v1)", "v(vctrl)"]
 # Short oscillator runs for the band search
 BAND_RUN = 40e-9
 BAND_WINDOW = 20e-9
+FIT_RUN = 240e-9
+FIT_WINDOW = 200e-9
 SLOPE_STEP = 0.05
 
-# A whole transistor run takes over two hours, so every corner uses the two-run method
+# A whole transistor run takes near two CPU hours, so every corner uses the two-run method
 METHOD = {"tt": "two-run", "ss": "two-run", "ff": "two-run"}
 CHECK_CYCLES = 10
 OUTSIDE_SETTLING = {"vco", "mmd", "dcc", "outbuf"}
@@ -211,25 +214,26 @@ def oscillator_deck(band, vctrl=None, t_stop=BAND_RUN, behavioural=(), name="osc
              f"Xvco vdd 0 {control} {ports['band']} ivco {ports['settle']} vco_out {names['vco']}\n"
              f"Xmmd vdd 0 vco_out {ports['p']} fb {names['mmd']}\n"
              f"Xdcc vdd 0 vco_out {ports['trim']} idcc 0 vmid cmp dcc_out {names['dcc']}\n")
-    body += control_block(f"save v(vco_out) v({control})\ntran {MAX_STEP:.4e} {ns(t_stop)} 0 {MAX_STEP:.4e}\n"
-                          f"set wr_singlescale\nset wr_vecnames\nset numdgt=15\nwrdata {name}.dat v(vco_out) v({control})\n")
+    vectors = f"v(vco_out) v({control})"
+    body += control_block(f"save {vectors}\ntran {MAX_STEP:.4e} {ns(t_stop)} 0 {MAX_STEP:.4e}\n"
+                          f"set wr_singlescale\nset wr_vecnames\nset numdgt=15\nwrdata {name}.dat {vectors}\n")
     return body
 
 
-def oscillator_frequency(band, vctrl=None, behavioural=()):
+def oscillator_frequency(band, vctrl=None, behavioural=(), t_stop=BAND_RUN, window=BAND_WINDOW):
     """Frequency over the last window of a short run, and the control voltage it ran at."""
     name = f"oscillator_band{band}" + ("" if vctrl is None else f"_v{vctrl * 1000:.0f}")
-    run_deck(oscillator_deck(band, vctrl, behavioural=behavioural, name=name), name, 10)
+    run_deck(oscillator_deck(band, vctrl, t_stop, behavioural, name), name, 10)
     control = "v(vmid)" if vctrl is None else "v(vctrl)"
     data = measure.read_wrdata(spicerun.work_folder() / f"{name}.dat", ["v(vco_out)", control])
     t, v = data["v(vco_out)"]
     rises = measure.crossings(t, v, 0.5 * spicerun.vdd(), "rise")
-    rises = rises[rises > BAND_RUN - BAND_WINDOW]
+    rises = rises[rises > t_stop - window]
     if rises.size < 10:
         raise SimulationError(f"the oscillator gave {rises.size} edges in band {band}")
     frequency = 1 / np.mean(measure.periods(rises))
     t, control = data[control]
-    level = float(np.mean(control[t > BAND_RUN - BAND_WINDOW]))
+    level = float(np.mean(control[t > t_stop - window]))
     log(f"band {band}: {frequency / 1e6:.1f} MHz at vctrl {level:.3f} V")
     return frequency, level
 
@@ -257,19 +261,24 @@ def band_search(behavioural=()):
     return code, measured[code][0], measured[code][1]
 
 
-def control_for_target(band, frequency, vmid, behavioural=()):
-    """Local slope at vmid and the control voltage for 750 MHz in the chosen band."""
-    low, _ = oscillator_frequency(band, vmid - SLOPE_STEP, behavioural)
-    high, _ = oscillator_frequency(band, vmid + SLOPE_STEP, behavioural)
+def control_for_target(band, vmid, behavioural=()):
+    """Fit of the chosen band around vmid, its local slope and the control voltage for 750 MHz.
+
+    The oscillator's frequency creeps up for a few hundred nanoseconds after its operating point,
+    so these runs are longer than the search's and are read over the span of the check run.
+    """
+    points = [vmid - SLOPE_STEP, vmid, vmid + SLOPE_STEP]
+    low, middle, high = (oscillator_frequency(band, level, behavioural, FIT_RUN, FIT_WINDOW)[0]
+                         for level in points)
     slope = (high - low) / (2 * SLOPE_STEP)
     if slope <= 0:
         raise SimulationError(f"oscillator gain is {slope / 1e6:.1f} MHz/V in band {band}")
-    curvature = (high + low - 2 * frequency) / SLOPE_STEP**2
-    target = vmid + (F_TARGET - frequency) / slope
-    found = CONTROL_RANGE[0] <= target <= CONTROL_RANGE[1]
-    fit = {"f0": frequency, "kvco": slope, "kquad": curvature / 2, "v0": vmid,
-           "fstep": 0.0, "code0": band}
-    return (target if found else vmid), slope, fit
+    curvature = (high + low - 2 * middle) / SLOPE_STEP**2
+    fit = {"f0": middle, "kvco": slope, "kquad": curvature / 2, "v0": vmid, "fstep": 0.0, "code0": band}
+    target = vmid + (F_TARGET - middle) / slope
+    if not CONTROL_RANGE[0] <= target <= CONTROL_RANGE[1]:
+        target = vmid
+    return target, slope, fit
 
 
 # Loop runs
@@ -281,11 +290,13 @@ def loop_deck(band, start, ref_edge, t_stop, t_step, saves, behavioural=(), vco_
     body += supplies()
     lines, nodes = controls(band, {f"p{bit}": f"vp{bit}" for bit in range(4)}, loop_en="enable")
     body += lines
+    enable = ref_edge - ENABLE_LEAD
     body += ("* loop enable, raised just before the first reference edge\n"
-             f"Venable enable 0 pwl(0 0 {ns(ref_edge - ENABLE_LEAD)} 0 {ns(ref_edge - ENABLE_LEAD + 100e-12)} {{vdd}})\n")
+             f"Venable enable 0 pwl(0 0 {ns(enable)} 0 {ns(enable + 100e-12)} {{vdd}})\n")
     width = T_REF / 2 - 100e-12
     body += ("* reference through a kit buffer\n"
-             f"Vrefsource refsource 0 pulse(0 {{vdd}} {ns(ref_edge - 50e-12)} 100p 100p {ns(width)} {ns(T_REF)})\n"
+             f"Vrefsource refsource 0 pulse(0 {{vdd}} {ns(ref_edge - 50e-12)} 100p 100p {ns(width)} "
+             f"{ns(T_REF)})\n"
              "Xdrive_ref refsource 0 0 drv drv ref sky130_fd_sc_hd__buf_2\n")
     body += modulator(t_step, ref_edge + T_REF / 2 if release is None else release)
     body += instance(nodes, top_name) + "Cload clk_out 0 100f\n"
@@ -365,12 +376,11 @@ def count_errors(fb_edges, clock_edges, modulus=N_INTEGER):
     """Feedback periods that do not hold exactly modulus output cycles."""
     fb = np.asarray(fb_edges, dtype=float)
     clock = np.asarray(clock_edges, dtype=float)
-    if fb.size < 2:
-        raise ValueError(f"{fb.size} feedback edges, at least 2 needed")
     if clock.size < modulus:
         raise ValueError(f"{clock.size} output edges, at least {modulus} needed")
-    if not (clock[0] < fb[0] and clock[-1] > fb[-1]):
-        raise ValueError("the output record does not cover the feedback edges")
+    fb = fb[(fb > clock[0]) & (fb < clock[-1])]
+    if fb.size < 2:
+        raise ValueError("the output record covers fewer than two feedback edges")
     counts = np.diff(np.searchsorted(clock, fb))
     return int(np.count_nonzero(counts != modulus))
 
@@ -399,6 +409,22 @@ def correction_sign(ref_edges, fb_edges, t, vcp, settle=2e-9, lead=0.5e-9):
     return int(np.sign(weight))
 
 
+def detrended_tie_pp(edges):
+    """Peak-to-peak time interval error about a quadratic in edge number.
+
+    The check run is too short for the loop to pull in its starting error, and the quadratic takes
+    out that slow phase trajectory while keeping anything at the reference rate and above.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 8:
+        raise ValueError(f"{edges.size} edges, at least 8 needed")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("the edges are garbled")
+    index = np.arange(edges.size, dtype=float)
+    residual = edges - np.polyval(np.polyfit(index, edges - edges[0], 2), index) - edges[0]
+    return float(np.ptp(residual))
+
+
 def lock_figures(data, t_step, t_stop, folder):
     """Figures of a settling run: phase errors, integer hold and divide step."""
     ref, fb, clock = edges(data, "v(ref)"), edges(data, "v(fb)"), edges(data, "v(clk_out)")
@@ -411,7 +437,8 @@ def lock_figures(data, t_step, t_stop, folder):
     window = clock[(clock > hold_start) & (clock < t_step)]
     values["dj_pp_ps"] = measure.tie_pp(window) * 1e12
     t, current = data["i(vdd)"]
-    values["power_mw"] = measure.supply_power(t, current, spicerun.vdd(), hold_start, min(t_step, t[-1])) * 1e3
+    hold_end = min(t_step, t[-1])
+    values["power_mw"] = measure.supply_power(t, current, spicerun.vdd(), hold_start, hold_end) * 1e3
     if t_stop > t_step + LOCK_CYCLES * T_REF:
         values["step_settled_ps"] = grouped_lock_error(ref[ref < t_stop - T_REF], fb) * 1e12
         mean, count = fractional_mean(folder / "modulus.log", t_step)
@@ -436,8 +463,10 @@ def check_figures(data, first_ref, t_stop):
     values["check_correction_sign"] = correction_sign(ref, fb, t, vcp)
     window = clock[clock > first_ref + T_REF]
     values["dj_pp_ps"] = measure.tie_pp(window) * 1e12
+    values["dj_detrended_pp_ps"] = detrended_tie_pp(window) * 1e12
     t, current = data["i(vdd)"]
-    values["power_mw"] = measure.supply_power(t, current, spicerun.vdd(), first_ref + T_REF, t_stop) * 1e3
+    end = min(t_stop, t[-1])
+    values["power_mw"] = measure.supply_power(t, current, spicerun.vdd(), first_ref + T_REF, end) * 1e3
     return values
 
 
@@ -454,20 +483,24 @@ def whole_run(band, start, behavioural, settle, after=AFTER_STEP, max_step=MAX_S
     return lock_figures(data, t_step, t_stop, spicerun.work_folder())
 
 
-def two_runs(band, start, behavioural, settle, fit):
+def two_runs(band, start, behavioural, settle, fit, settling_step=SETTLING_STEP):
     """Settling run with the fitted oscillator and dividers, then ten cycles on transistors."""
     settling = tuple(sorted(set(behavioural) | OUTSIDE_SETTLING))
-    first_fb = first_feedback_edge(band, start, settling, fit, max_step=SETTLING_STEP)
+    first_fb = first_feedback_edge(band, start, settling, fit, max_step=settling_step)
     delay = buffer_delay()
     first_ref = first_fb - INITIAL_ERROR - delay
     t_step = first_ref + settle + HOLD
     t_stop = t_step + AFTER_STEP
     saves = SAVES + [node for node in STATE if node not in SAVES]
     deck = loop_deck(band, start, first_ref, t_stop, t_step, saves, settling, fit, name="settling",
-                     max_step=SETTLING_STEP)
+                     max_step=settling_step)
     run_deck(deck, "settling", 60)
-    data = measure.read_wrdata(spicerun.work_folder() / "settling.dat", saves)
-    settled = lock_figures(data, t_step, t_stop, spicerun.work_folder())
+    folder = spicerun.work_folder()
+    data = measure.read_wrdata(folder / "settling.dat", saves)
+    settled = lock_figures(data, t_step, t_stop, folder)
+
+    # Keep the settling run's modulus sequence, which the check run's modulator would overwrite
+    shutil.copyfile(folder / "modulus.log", folder / "settling_modulus.log")
     state = {}
     for node in STATE:
         t, v = data[node]
@@ -496,7 +529,9 @@ RUNS = {
                 "step_settled_ps": "settling run, behavioural oscillator and dividers",
                 "modulus_mean": "settling run, behavioural oscillator and dividers",
                 "initial_phase_error_ps": "settling run, behavioural oscillator and dividers",
-                "dj_pp_ps": "ten-cycle check on transistors", "power_mw": "ten-cycle check on transistors",
+                "dj_pp_ps": "ten-cycle check on transistors",
+                "dj_detrended_pp_ps": "ten-cycle check on transistors",
+                "power_mw": "ten-cycle check on transistors",
                 "check_count_errors": "ten-cycle check on transistors",
                 "check_correction_sign": "ten-cycle check on transistors"},
 }
@@ -512,6 +547,8 @@ def main():
     parser.add_argument("--band-only", action="store_true", help="stop after the band search and fit")
     parser.add_argument("--after", type=float, default=AFTER_STEP, help="run time after the divide step")
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step of a whole run")
+    parser.add_argument("--settling-step", type=float, default=SETTLING_STEP,
+                        help="largest time step of the settling run")
     arguments = parser.parse_args()
     behavioural = tuple(cell for cell in arguments.behavioural.split(",") if cell)
     corner = spicerun.corner()
@@ -526,7 +563,7 @@ def main():
     else:
         band = arguments.band
         frequency, vmid = oscillator_frequency(band, behavioural=behavioural)
-    start, slope, fit = control_for_target(band, frequency, vmid, behavioural)
+    start, slope, fit = control_for_target(band, vmid, behavioural)
     log(f"band {band}, {frequency / 1e6:.1f} MHz at vmid, {slope / 1e6:.0f} MHz/V, start at {start:.3f} V")
     values = {"band": band, "band_mhz": frequency / 1e6, "vmid_v": vmid, "kvco_mhz_per_v": slope / 1e6,
               "vctrl_start_v": start}
@@ -542,9 +579,10 @@ def main():
         spicerun.report({"timing_span_ns": arguments.timing * 1e9, "timing_cpu_minutes": cpu / 60})
         return
     if method == "whole":
-        values |= whole_run(band, start, behavioural, arguments.settle, arguments.after, arguments.max_step, fit)
+        values |= whole_run(band, start, behavioural, arguments.settle, arguments.after, arguments.max_step,
+                            fit)
     else:
-        values |= two_runs(band, start, behavioural, arguments.settle, fit)
+        values |= two_runs(band, start, behavioural, arguments.settle, fit, arguments.settling_step)
     values["two_run"] = int(method == "two-run")
 
     times = os.times()

@@ -157,6 +157,12 @@ def test_count_errors_finds_division_by_21():
     assert loop.count_errors(fb, clock) == len(fb) - 1
 
 
+def test_count_errors_skips_feedback_edges_outside_the_output_record():
+    clock = output_edges(230)
+    fb = np.concatenate([[clock[0] - 5e-9], clock[5:220:20] + 0.3e-9])
+    assert loop.count_errors(fb, clock) == 0
+
+
 def test_count_errors_rejects_record_that_misses_the_feedback():
     clock = output_edges(100)
     fb = np.array([clock[50], clock[99] + 1e-9])
@@ -224,3 +230,78 @@ def test_top_unchanged_without_stand_ins():
 def test_top_rejects_unknown_block():
     with pytest.raises(loop.SimulationError):
         loop.top(("pll",))
+
+
+# Behavioural divider used in the settling run
+
+DIVIDER_DECK = """behavioural divider count
+.include "{path}"
+vdd vdd 0 1.8
+vin in 0 pulse(0 1.8 0 50p 50p 617p 1.334n)
+vp0 p0 0 {p0}
+vp1 p1 0 {p1}
+vp2 p2 0 {p2}
+vp3 p3 0 {p3}
+x1 vdd 0 in p0 p1 p2 p3 fb mmd_beh
+.control
+tran 5p 300n
+set wr_singlescale
+set numdgt=15
+wrdata {out} v(fb)
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("modulus", [16, 21, 31])
+def test_behavioural_divider_counts_16_plus_p(tmp_path, modulus):
+    import shutil
+    import subprocess
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    print(f"checking the behavioural divider at modulus {modulus}")
+    p = modulus - 16
+    bits = {f"p{bit}": 1.8 * (p >> bit & 1) for bit in range(4)}
+    out = tmp_path / "fb.dat"
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DIVIDER_DECK.format(path=loop.BEHAVIOURAL / "mmd.sp", out=out, **bits))
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 0, done.stdout[-500:]
+    data = np.loadtxt(out)
+    edges = loop.measure.crossings(data[:, 0], data[:, 1], 0.9, "rise")
+    periods = np.diff(edges[1:]) / 1.334e-9
+    assert periods.size >= 3
+    assert np.allclose(periods, modulus, atol=0.01)
+
+
+# Time interval error about the check run's slow trajectory
+
+def check_edges(ripple, curvature=2e-15, count=200):
+    """Output edges with a slow quadratic phase and a ripple at the reference rate, 20 edges a cycle."""
+    index = np.arange(count)
+    return (1e-8 + T_VCO * index + curvature * index**2
+            + ripple * np.sin(2 * np.pi * index / 20))
+
+
+def test_detrended_tie_keeps_reference_ripple():
+    print("checking the detrended TIE on a 10 ps peak-to-peak ripple under a slow phase bend")
+    edges = check_edges(5e-12)
+    assert loop.detrended_tie_pp(edges) == pytest.approx(10e-12, rel=0.1)
+    assert loop.measure.tie_pp(edges) > 20e-12
+
+
+def test_detrended_tie_sees_twice_the_ripple():
+    assert loop.detrended_tie_pp(check_edges(10e-12)) == pytest.approx(20e-12, rel=0.1)
+
+
+def test_detrended_tie_rejects_short_and_garbled_records():
+    with pytest.raises(ValueError):
+        loop.detrended_tie_pp(check_edges(5e-12)[:5])
+    edges = check_edges(5e-12)
+    edges[50] = np.nan
+    with pytest.raises(ValueError):
+        loop.detrended_tie_pp(edges)
+    with pytest.raises(ValueError):
+        loop.detrended_tie_pp(edges[::-1])
