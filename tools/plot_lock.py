@@ -23,7 +23,8 @@ def main():
     args = parser.parse_args()
 
     # Read the run
-    names = ["v(ref)", "v(fb)", "v(vctrl)"]
+    with open(args.data) as handle:
+        names = handle.readline().split()[1:]
     data = measure.read_wrdata(args.data, names)
     t_ref, v_ref = data["v(ref)"]
     t_fb, v_fb = data["v(fb)"]

@@ -17,7 +17,31 @@ dumpling-spread is a spread-spectrum clock generator for the half-rate transmitt
 
 ## Results
 
-RESULTS_TABLE
+Figures from one whole `signoff run signoff/sscg.toml` in a clean clone (schematic with junction areas and estimated wire loads). The loop figures come from the two-run method described below, and each names its run.
+
+| Figure | tt | ss | ff | Limit | Bench and run |
+|---|---|---|---|---|---|
+| Lowest band at 0.45 V (MHz) | 464.0 | 457.8 | 501.8 | at most 600 | `vco`, transistors |
+| Highest band at 1.25 V (MHz) | 1085.7 | 1046.0 | 1154.1 | at least 900 | `vco`, transistors |
+| Least band overlap (%) | 17.0 | 9.8 | 21.4 | at least 3 | `vco`, transistors |
+| Local oscillator gain at 750 MHz (MHz/V) | 211.0 | 140.1 | 257.8 | 150 to 250 planned | `vco`, transistors |
+| Lock error, last 32 cycles (ps) | 16.3 | 25.9 | 6.0 | at most 100 | `loop`, settling run |
+| Deterministic jitter, peak-to-peak (ps) | 15.2 | 43.8 | 31.2 | at most 25 | `loop`, ten-cycle check on transistors |
+| Analog power in lock (mW) | 3.58 | 3.43 | 3.86 | at most 18 at tt | `loop`, ten-cycle check on transistors |
+| Count errors and correction sign in the check | 0, right | 0, right | 0, right | | `loop`, ten-cycle check on transistors |
+| Mean modulus after the 0.5% step (110 cycles) | 19.900 | 19.900 | 19.900 | 19.9009 | `loop`, settling run |
+| Preset drift of vctrl (mV) | 2.6e-8 | 2.2e-8 | 4.9e-8 | at most 12 | `preset`, transistors |
+| Divider count errors at 1.15 times the top band | 0 | 0 | 0 | 0 | `divider`, transistors |
+| Oscillator error at band search start (%) | 0.24 | 4.13 | 0.04 | at most 0.3 | `vco_start`, transistors |
+| Loop bench CPU time (minutes) | 40.1 | 39.6 | 42.0 | | `loop` |
+
+The rows met at tt include `lock_typical`. Deterministic jitter at ss and ff and the oscillator's start-up error at ss are not met and stand in `signoff/pending`. The longest bench is `loop` at ff, 42.0 CPU minutes, and a whole run of the configuration took about 190 CPU minutes (47 minutes on 8 cores; about 100 minutes are expected on 2).
+
+![Tuning curves at tt](doc/img/tuning_tt.png)
+
+![Lock transient at tt](doc/img/lock_tt.png)
+
+The plots are made by `tools/plot_tuning.py` and `tools/plot_lock.py` from the `vco` bench's band table and the `loop` bench's settling record at tt.
 
 Only `SIGNOFF PASS` from the `signoff` command is a sign-off. The figures above are from the schematic (every block as transistors, with junction areas and estimated wire loads); no block is drawn yet. Every row that is not met, and every part of the specification not built yet, is listed in `signoff/pending`, which CI prints.
 
@@ -49,4 +73,11 @@ Install the Python packages, build everything and pass the tests (pytest, then `
 
 ## Closed-loop simulation method
 
-LOOP_METHOD
+The closed loop is simulated in ngspice with every analog block as transistors and the modulator's RTL in Icarus through ngspice's d_cosim bridge. 200 ns of the whole transistor deck at tt, at 200 time steps a VCO cycle, took 3.3 CPU minutes, so the 6.6 us that the loop bench needs would take about 109 CPU minutes a corner. That is over the 30 minutes a corner allowed for one run, so the `loop` bench uses the two-run method at tt, ss and ff:
+
+| Run | Blocks on transistors | Span | Figures |
+|---|---|---|---|
+| settling | bias, PFD, pump, filter and the kit buffers; oscillator and divider behavioural, fitted by the bench to the transistor oscillator at that corner | 1 ns phase error, settling, 1.5 us integer hold, 0.5% divide step through the MASH, settling | `lock_error_ps`, `step_settled_ps`, `modulus_mean`, `initial_phase_error_ps` |
+| check | every block | ten reference cycles from the settled filter voltages | `check_count_errors`, `check_correction_sign`, `dj_pp_ps`, `power_mw` |
+
+The bench first finds the band by a binary search of short transistor runs of the bias and oscillator at vmid, then fits the behavioural oscillator from runs at vmid and plus and minus 50 mV. Each figure names its run in the bench's output. The behavioural stand-ins are in `benches/behavioural/`, and the record of putting the transistor blocks into the loop one at a time is in `doc/notes/loop-swaps.md`.

@@ -46,4 +46,19 @@ The divider takes fb from its last cell's modout. A modulus loaded on an fb risi
 
 ## Performance
 
-PERFORMANCE_TABLE
+The figures are the schematic's, from the project's sign-off run at tt, ss and ff; the README names the bench and run of each. The loop's settling is simulated with a behavioural oscillator and divider fitted to the transistors at each corner, and checked over ten reference cycles with every block on transistors.
+
+| Parameter | tt | ss | ff | Specification |
+|---|---|---|---|---|
+| Band coverage (MHz) | 464 to 1086 | 458 to 1046 | 502 to 1154 | 600 to 900 at every corner |
+| Least band overlap (%) | 17.0 | 9.8 | 21.4 | at least 3 |
+| Oscillator gain at lock (MHz/V) | 211 | 140 | 258 | |
+| Lock error (ps) | 16.3 | 25.9 | 6.0 | at most 100 |
+| Deterministic jitter (ps pp) | 15.2 | 43.8 | 31.2 | at most 25 |
+| Analog power (mW) | 3.58 | 3.43 | 3.86 | at most 18 at tt |
+| Pump current (uA) | 50 | 50 | 50 | block runs outside signoff |
+| Pump up/down mismatch, 0.45 to 1.25 V (%) | 0.01 | 0.09 | 0.00 | under 3, block runs outside signoff |
+
+Random jitter, reference spur, spread depth, peak reduction, lock time and the duty after trim are not yet measured; they come with the phase-domain model, the pump bench and the dcc bench.
+
+![Tuning curves at tt](img/tuning_tt.png)
