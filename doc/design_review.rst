@@ -9,7 +9,9 @@ that carries the fix is not built yet, the table names that part, and the
 case is on the pending list (``signoff/pending``).
 
 A second reading of the plan found one more case (R10). It was checked by the
-shortest simulation that shows it.
+shortest simulation that shows it. The first closed loop was then reviewed
+from its netlists, notes and lock waveforms, with hand calculation and three
+short block runs (R11 to R17).
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +119,66 @@ shortest simulation that shows it.
      - ``vco_start`` bench (row ``vco_start``). The sequencer's use of
        ``settle`` and the model's lock time with the measured settling are
        pending.
+   * - R11
+     - At ss the ring still starts 4.13% slow because the bypassed filter
+       (1.9 MOhm, 12 pF) is not charged 2.56 us after enable. It then drifts
+       for about 20 us after ``settle`` falls, a steady 262 ps of phase
+       error that neither the fitted settling run nor the ten-cycle check
+       can see.
+     - blocks sign-off
+     - A wider bypass, so that the filtered gate is within 0.05% of its
+       final level when ``settle`` falls. Every loop deck starts as the chip
+       starts.
+     - ``vco_start`` bench (row ``vco_start`` and the drift after release)
+       at every corner; ``make loop-whole`` at tt, recorded in
+       ``doc/loop-whole.md``.
+   * - R12
+     - The ring's starved ground was decoupled to vss, so 0.38 to 0.52 of a
+       vdd ripple at 37.5 MHz appears across the ring (280 to 410 MHz/V),
+       and 3.3 to 4.8 mV peak already gives -35 dBc.
+     - risk
+     - The starved ground's decoupling returns to vdd.
+     - ``vco`` bench case with 10 mV peak at 37.5 MHz on vdd (own row,
+       -35 dBc). The DC supply sensitivity is in the datasheet.
+   * - R13
+     - A cleared band plate floats, follows its ring node down to about
+       -0.2 V and drifts with history and temperature (231 ppm/us at ss).
+     - erodes margin
+     - Each cleared plate is parked at vmid through a long, narrow NMOS
+       gated by the inverted bit.
+     - ``vco`` bench at every corner; drift after ``settle`` falls printed
+       by ``vco_start`` (own row, 50 ppm/us).
+   * - R14
+     - The ten-cycle check starts 50 ps off, so its time-interval error
+       holds the loop's correction, not its jitter in lock.
+     - blocks sign-off
+     - Deterministic jitter is measured in lock, over whole reference
+       cycles after the start has settled, with at most a straight line
+       removed and the residual trend printed.
+     - ``loop`` bench (row ``det_jitter``) at every corner.
+   * - R15
+     - A band chosen at -40 C may leave the control range at 125 C, and
+       every corner runs at one temperature.
+     - risk
+     - The band found at one end of the temperature range is shown to hold
+       746.25 to 750 MHz within 0.45 to 1.25 V at the other end.
+     - ``vco`` bench case at each corner's process and supply (own row).
+   * - R16
+     - The 2/3 cells read p at different edges of the chain, so a modulus
+       arriving late in the period is read half old and half new.
+     - risk
+     - fb is the last cell's modout, and p may change within a window
+       after fb rises.
+     - ``divider`` bench with p at both ends of the window. The output
+       delay constraint on p waits for the logic's flow (pending).
+   * - R17
+     - The first loop's whole sign-off run took 190 to 247 CPU minutes,
+       40 to 51 of them for the loop bench at each corner, before the
+       model, logic, pump and duty benches and the faults exist. CI may
+       run on two cores within 120 minutes.
+     - blocks sign-off
+     - Block benches at 50 time steps a cycle where they measure
+       frequency, shorter spans, and a behavioural phase accumulator for
+       the oscillator and divider in the loop's settling run.
+     - Every bench prints its CPU minutes; the README's table comes from
+       the whole run.
