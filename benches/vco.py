@@ -188,7 +188,7 @@ Xbias vdd 0 high icp ivco idcc vmid bias
 XMicp icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * oscillator, band code {code}, bypass off
-Xvco vddvco 0 vctrl {bits} ivco low out vco
+Xvco vddvco 0 vctrl {bits} ivco low vmid out vco
 
 * loads: first divider cell and the corrector at mid-scale trim
 Xdiv vdd 0 out low low div_out div_modout div23_tspc

@@ -80,7 +80,7 @@ Xbias vdd 0 en icp ivco idcc vmid bias
 XMicp icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * oscillator at band code {LOCK_CODE} and its loads
-Xvco vddvco 0 vctrl {bits} ivco settle out vco
+Xvco vddvco 0 vctrl {bits} ivco settle vmid out vco
 Xdiv vdd 0 out low low div_out div_modout div23_tspc
 Xdcc vdd 0 out low low low low low high idcc low vmid dcc_cmp dcc_out dcc
 

@@ -13,7 +13,7 @@ Xcp vdd vss up upb dn dnb loop_en icp vcp cp
 Xlf vdd vss preset vmid vcp vctrl lf
 
 * oscillator and divider chain
-Xvco vdd vss vctrl b0 b1 b2 b3 b4 ivco settle vco_out vco
+Xvco vdd vss vctrl b0 b1 b2 b3 b4 ivco settle vmid vco_out vco
 Xmmd vdd vss vco_out p0 p1 p2 p3 fb mmd
 
 * duty-cycle corrector and output buffer

@@ -1,6 +1,6 @@
 * Ring oscillator with switched bands
 
-.subckt vco vdd vss vctrl b0 b1 b2 b3 b4 ibias settle out
+.subckt vco vdd vss vctrl b0 b1 b2 b3 b4 ibias settle vmid out
 
 * fixed current, 44 times the bias branch
 * The PMOS at L = 0.3 needs VSG near 1.4 V for the ring's current, so the ring is fed from the vss side
@@ -48,34 +48,61 @@ XMN3 n1 n3 vgnd vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps
 * every side by 0.15 um.
 XCB10 n2 n2_0 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 $ unit 4.2 fF, about 2.5% of the ring's node at code 0
 XMW10 n2_0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 2 kOhm with 4.2 fF is 8 ps
+XMK10 n2_0 bb0 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park, about 250 kOhm to vmid while the bit is cleared
 XCB11 n2 n2_1 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=2.75 $ two units
 XMW11 n2_1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ scaled with its bit
+XMK11 n2_1 bb1 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMK10
 XCB12 n2 n2_2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 $ four units
 XMW12 n2_2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ scaled with its bit
+XMK12 n2_2 bb2 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMK10
 XCB13 n2 n2_3 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=5.65 $ eight units
 XMW13 n2_3 b3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ scaled with its bit
+XMK13 n2_3 bb3 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMK10
 XCB14 n2 n2_4 sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65 $ sixteen units
 XMW14 n2_4 b4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ scaled with its bit
+XMK14 n2_4 bb4 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMK10
 XCB20 n3 n3_0 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 $ as XCB10
 XMW20 n3_0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMW10
+XMK20 n3_0 bb0 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMK10
 XCB21 n3 n3_1 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=2.75 $ as XCB11
 XMW21 n3_1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMW11
+XMK21 n3_1 bb1 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMK10
 XCB22 n3 n3_2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 $ as XCB12
 XMW22 n3_2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XMW12
+XMK22 n3_2 bb2 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMK10
 XCB23 n3 n3_3 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=5.65 $ as XCB13
 XMW23 n3_3 b3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as XMW13
+XMK23 n3_3 bb3 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMK10
 XCB24 n3 n3_4 sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65 $ as XCB14
 XMW24 n3_4 b4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ as XMW14
+XMK24 n3_4 bb4 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMK10
 XCB30 n1 n1_0 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3 $ as XCB10
 XMW30 n1_0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMW10
+XMK30 n1_0 bb0 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMK10
 XCB31 n1 n1_1 sky130_fd_pr__cap_mim_m3_1 w=1.3 l=2.75 $ as XCB11
 XMW31 n1_1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMW11
+XMK31 n1_1 bb1 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMK10
 XCB32 n1 n1_2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 $ as XCB12
 XMW32 n1_2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XMW12
+XMK32 n1_2 bb2 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMK10
 XCB33 n1 n1_3 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=5.65 $ as XCB13
 XMW33 n1_3 b3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as XMW13
+XMK33 n1_3 bb3 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMK10
 XCB34 n1 n1_4 sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65 $ as XCB14
 XMW34 n1_4 b4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ as XMW14
+XMK34 n1_4 bb4 vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMK10
+
+* invert the band bits for the plate parks
+XMI0N bb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+XMI0P bb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static
+XMI1N bb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMI0N
+XMI1P bb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMI0P
+XMI2N bb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMI0N
+XMI2P bb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMI0P
+XMI3N bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMI0N
+XMI3P bb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMI0P
+XMI4N bb4 b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMI0N
+XMI4P bb4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMI0P
 
 * level restorer
 * n1 swings from vgnd (0.3 to 0.5 V) to vdd, so the first inverter is skewed to trip near 1.1 V.
