@@ -7,19 +7,32 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := rtl/profile.sv rtl/mash111.sv rtl/modulator.sv
 COSIM := benches/cosim/modulator_cosim.sv
+LOGIC_RTL := $(RTL) rtl/reset_release.sv rtl/synchroniser.sv rtl/feedback_gray.sv rtl/feedback_count.sv \
+	rtl/band_search.sv rtl/lock_detect.sv rtl/duty_trim.sv rtl/registers.sv rtl/sequencer.sv rtl/sscg_logic.sv
+LOGIC_COSIM := benches/cosim/sscg_logic_cosim.sv
 
-.PHONY: all setup rtl kit tables loop test pytest signoff clean
+.PHONY: all setup rtl lint kit tables loop test pytest signoff clean
 
 all: setup
 
 setup: rtl kit
 
-rtl: build/rtl/modulator.vvp
+rtl: build/rtl/modulator.vvp build/rtl/sscg_logic.vvp
 
 # Only the d_cosim wrapper carries a timescale, and the RTL inherits it
 build/rtl/modulator.vvp: $(COSIM) $(RTL)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s modulator_cosim -o $@ $(COSIM) $(RTL)
+
+build/rtl/sscg_logic.vvp: $(LOGIC_COSIM) $(LOGIC_RTL)
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s sscg_logic_cosim -o $@ $(LOGIC_COSIM) $(LOGIC_RTL)
+
+# Lint the logic in Verilator and synthesise it in Yosys
+lint:
+	verilator --lint-only -Wall --top-module sscg_logic $(LOGIC_RTL)
+	mkdir -p build/lint
+	TMPDIR=/tmp yosys -q -l build/lint/yosys.log -p "read_slang $(LOGIC_RTL) --top sscg_logic; synth -top sscg_logic; check -assert"
 
 kit: build/kitcells.spice
 
