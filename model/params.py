@@ -128,13 +128,13 @@ def plan():
     offset = np.asarray(frequency)
     noise = [
         {"name": "oscillator", "kind": "vco_phase", "freq_hz": frequency,
-         "psd": list(2 * 10 ** (-95 / 10) * (1e6 / offset) ** 2 * (1 + 2e5 / offset))},
+         "psd": list(2 * 10 ** (-96 / 10) * (1e6 / offset) ** 2 * (1 + 2e5 / offset))},
         {"name": "bias", "kind": "vco_frequency", "freq_hz": frequency,
-         "psd": list(2.0e6 * (1 + 1e5 / offset))},
+         "psd": list(70.0 * (1 + 1e5 / offset))},
         {"name": "pump", "kind": "pump_current", "freq_hz": frequency,
-         "psd": list(4e-24 * (1 + 3e5 / offset))},
+         "psd": list(1.25e-23 * (1 + 3e5 / offset))},
         {"name": "reference path", "kind": "ref_phase", "freq_hz": frequency,
-         "psd": list(np.full(offset.size, 4e-15))},
+         "psd": list(np.full(offset.size, 8.5e-14))},
     ]
     return load({
         "corner": "tt", "source": "plan values, band table and noise made up for tests",

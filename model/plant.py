@@ -63,7 +63,8 @@ class LoopPlant:
         self.bias_en = True
         self.modulus = self.params["n_integer"]
         self._settle_fall = None
-        self.ref_edges, self.fb_edges, self.errors = [], [], []
+        self._completed = 0
+        self.ref_edges, self.fb_edges, self.errors, self.output_cycles = [], [], [], []
 
     # filter in its modes
 
@@ -76,8 +77,10 @@ class LoopPlant:
         # Symmetrise with the square root of C, so the modes are real and orthogonal
         root = np.sqrt(capacitance)
         rates, vectors = np.linalg.eigh(conductance / np.outer(root, root))
-        rates[np.argmin(np.abs(rates))] = 0.0
+        self._integrator = np.argmin(np.abs(rates))
+        rates[self._integrator] = 0.0
         self.eigenvalues = -rates
+        self._divisor = np.where(rates == 0, 1.0, self.eigenvalues)
         self._into = vectors.T * root
         self._out = vectors / root[:, None]
         self._drive = vectors.T @ (np.array([0.0, 1.0, 0.0]) / root)
@@ -90,12 +93,11 @@ class LoopPlant:
 
     def _modes_after(self, z, current, spans):
         """Modal state after each span of constant pump current, one row a span."""
-        spans = np.atleast_1d(np.asarray(spans, dtype=float))
-        rate = self.eigenvalues[None, :]
-        product = rate * spans[:, None]
-        with np.errstate(divide="ignore", invalid="ignore"):
-            integral = np.where(rate == 0, spans[:, None], np.expm1(product) / np.where(rate == 0, 1, rate))
-        return np.exp(product) * z[None, :] + current * self._drive[None, :] * integral
+        spans = np.atleast_1d(np.asarray(spans, dtype=float))[:, None]
+        product = spans * self.eigenvalues
+        integral = np.expm1(product) / self._divisor
+        integral[:, self._integrator] = spans[:, 0]
+        return np.exp(product) * z + current * self._drive * integral
 
     @property
     def voltages(self):
@@ -209,6 +211,7 @@ class LoopPlant:
 
     def _reference_edge(self):
         self.ref_edges.append(self.t)
+        self.output_cycles.append(self._completed + self._phase)
         if self.loop_en and self._reset_at is None and not self._up:
             self._up, self._up_time = True, self.t
             if self._dn:
@@ -216,6 +219,7 @@ class LoopPlant:
 
     def _feedback_edge(self):
         self.fb_edges.append(self.t)
+        self._completed += self._count
         self._count = None
         self._phase = 0.0
         if self.loop_en and self._reset_at is None and not self._dn:
@@ -242,9 +246,9 @@ class LoopPlant:
         frequency = self._frequency(vctrl, self.t + nodes).reshape(-1, GAUSS_NODES.size)
         return half * (frequency @ GAUSS_WEIGHTS)
 
-    def _crossing(self, z, current, start, stop, phase_start, target):
+    def _crossing(self, z, current, start, stop, phase_start, phase_stop, target):
         """Time within [start, stop] of the span at which the phase reaches the target."""
-        guess = start
+        guess = start + (stop - start) * (target - phase_start) / (phase_stop - phase_start)
         for _ in range(40):
             gained = self._gauss(z, current, np.array([start]), np.array([guess]))[0]
             vctrl = self._modes_after(z, current, guess)[0] @ self._out[2]
@@ -252,7 +256,7 @@ class LoopPlant:
             if rate <= 0:
                 break
             following = min(max(guess + (target - phase_start - gained) / rate, start), stop)
-            if abs(following - guess) < 1e-17:
+            if abs(following - guess) < 1e-16:
                 return following
             guess = following
         return guess
@@ -268,7 +272,7 @@ class LoopPlant:
         if reached.size:
             piece = reached[0]
             offset = self._crossing(self._z, current, bounds[piece], bounds[piece + 1],
-                                    totals[piece], self._count)
+                                    totals[piece], totals[piece + 1], self._count)
             self._z = self._modes_after(self._z, current, offset)[0]
             self.t += offset
             return offset
