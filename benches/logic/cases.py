@@ -1,0 +1,367 @@
+"""Logic around the loop plant"""
+
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+import numpy as np
+
+from loop import BAND, CONTROL, STATES, STATUS, TRIM, Comparator, LogicLoop, ScaledPlant, band_at, band_extremes
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from model import params as corner_params  # noqa: E402
+
+CORNERS = Path(os.environ.get("LOGIC_CORNERS", ROOT / "model" / "corners"))
+TARGET_HZ = 750e6
+
+# Control register bits
+ENABLE, SPREAD, RESTART, TRIM_ENABLE, BAND_OVERRIDE, CLOSED_START = (1 << bit for bit in range(6))
+DEFAULT_CONTROL = ENABLE | SPREAD | TRIM_ENABLE
+
+# Sequence lengths in reference cycles; registers take writes only once reset is released
+RELEASE_CYCLES = 2
+BIAS_CYCLES, PRESET_CYCLES = 32, 64
+# The search starts a cycle after it is entered and reports done a cycle after its last count
+SEARCH_CYCLES = 6 * (8 + 64) + 2
+SEARCH_END = 2 + 1 + BIAS_CYCLES + PRESET_CYCLES + SEARCH_CYCLES + 2
+TIMEOUT_CYCLES = 512
+LOCK_LIMIT = TIMEOUT_CYCLES + 40
+TRIM_CYCLES = 7 * 32
+TRIANGLE_CYCLES = 1200
+SPREAD_MEAN = 20 - 300 * 2771 / 2**24
+
+
+def corner(name):
+    return corner_params.load(CORNERS / f"{name}.json")
+
+
+def check(condition, message):
+    if not condition:
+        raise AssertionError(message)
+
+
+def say(dut, message):
+    dut._log.info(message)
+
+
+async def start(dut, params, scale=1.0, start_level="vmid", comparator=None):
+    plant = ScaledPlant(params, scale=scale, start=start_level)
+    loop = LogicLoop(dut, plant, comparator)
+    await loop.reset()
+    return loop
+
+
+def check_sequence(loop):
+    """Bias, preset and band search in order, each as long as it should be, with the controls of each."""
+    trace = loop.trace
+    bias, preset, search = loop.entered("bias"), loop.entered("preset"), loop.entered("search")
+    check(None not in (bias, preset, search), f"states bias {bias}, preset {preset}, search {search}")
+    check(preset - bias == BIAS_CYCLES, f"bias lasted {preset - bias} cycles")
+    check(search - preset == PRESET_CYCLES, f"preset lasted {search - preset} cycles")
+    for row in trace:
+        if row["cycle"] < search:
+            check(row["settle"] == 1, f"settle low at cycle {row['cycle']}, before the band search")
+            check(row["preset"] == 1 and row["loop_en"] == 0, f"loop closed at cycle {row['cycle']}")
+        if bias <= row["cycle"]:
+            check(row["bias_en"] == 1, f"bias off at cycle {row['cycle']}")
+        if row["state"] == STATES["search"]:
+            check(row["settle"] == 0, f"settle high in the band search at cycle {row['cycle']}")
+            check(row["preset"] == 1 and row["loop_en"] == 0, f"loop closed in the band search at cycle {row['cycle']}")
+    acquire = loop.entered("acquire")
+    check(acquire is not None and acquire - search == SEARCH_CYCLES,
+          f"band search lasted {None if acquire is None else acquire - search} cycles")
+
+
+def check_band(params, band, scale=1.0):
+    """The chosen band must sit within two count steps of the target at vmid."""
+    frequency = band_at(params, band, params["vmid_v"]) * scale
+    error = frequency / TARGET_HZ - 1
+    check(abs(error) < 2 / 64, f"band {band} runs {100 * error:+.2f}% from the target at vmid")
+    return error
+
+
+async def cold_start(dut, name):
+    params = corner(name)
+    loop = await start(dut, params)
+    say(dut, f"{name}: cold start, lock band {params['lock_band']} in the table")
+
+    # Run to lock and through the trim
+    await loop.run(SEARCH_END + LOCK_LIMIT + TRIM_CYCLES, stop=lambda out: out["ready"] == 1 or out["cal_fail"] == 1)
+    check_sequence(loop)
+    locked, ready = loop.first("locked"), loop.first("ready")
+    check(loop.first("cal_fail") is None, f"cal_fail at cycle {loop.first('cal_fail')}")
+    check(locked is not None, "never locked")
+    check(ready is not None, "never ready")
+    check(loop.trace[-1]["trim_fail"] == 0, "trim_fail")
+    band = loop.trace[-1]["band"]
+    error = check_band(params, band)
+    check(loop.visits("search") == 1, f"the search ran {loop.visits('search')} times")
+    say(dut, f"{name}: band {band} ({100 * error:+.2f}% at vmid), locked at cycle {locked}, ready at cycle {ready}")
+
+    # Hold lock with spread on for a whole triangle
+    hold = TRIANGLE_CYCLES + 100 if name == "tt" else 300
+    edges = loop.fb_edges
+    await loop.run(hold)
+    check(np.all(loop.column("locked")[-hold:] == 1), "lost lock with spread on")
+    check(loop.trace[-1]["losses"] == 0, f"{loop.trace[-1]['losses']} losses of lock")
+    low, high = params["control_range_v"]
+    check(low <= loop.plant.vctrl <= high, f"vctrl {loop.plant.vctrl:.3f} V out of the control range")
+    if name == "tt":
+        moduli = np.array(loop.moduli[edges + 50:edges + 50 + TRIANGLE_CYCLES])
+        check(abs(moduli.mean() - SPREAD_MEAN) < 0.005, f"mean modulus {moduli.mean():.4f} over a triangle")
+        say(dut, f"{name}: mean modulus {moduli.mean():.4f} over one triangle, {SPREAD_MEAN:.4f} expected")
+    say(dut, f"{name}: held lock for {hold} cycles, vctrl {loop.plant.vctrl:.3f} V")
+
+
+@cocotb.test()
+async def cold_start_tt(dut):
+    await cold_start(dut, "tt")
+
+
+@cocotb.test()
+async def cold_start_ss(dut):
+    await cold_start(dut, "ss")
+
+
+@cocotb.test()
+async def cold_start_ff(dut):
+    await cold_start(dut, "ff")
+
+
+async def bank_end(dut, code):
+    """Slide the tt bank so that the band at one end is the right one, and lock on it."""
+    params = corner("tt")
+    vmid = params["vmid_v"]
+
+    # Put code 0 just slow of the target, so no slower code passes, or code 31 just fast of it
+    offset = -0.005 if code == 0 else 0.01
+    scale = TARGET_HZ * (1 + offset) / band_at(params, code, vmid)
+    loop = await start(dut, params, scale=scale)
+    say(dut, f"band {code} runs {100 * offset:+.1f}% from the target at vmid")
+    await loop.run(SEARCH_END + LOCK_LIMIT, stop=lambda out: out["locked"] == 1 or out["cal_fail"] == 1)
+    check(loop.first("cal_fail") is None, f"cal_fail at cycle {loop.first('cal_fail')}")
+    check(loop.trace[-1]["band"] == code, f"search chose band {loop.trace[-1]['band']}")
+    check(loop.first("locked") is not None, "never locked")
+    say(dut, f"band {code} chosen, locked at cycle {loop.first('locked')}, vctrl {loop.plant.vctrl:.3f} V")
+
+
+@cocotb.test()
+async def bank_end_fast(dut):
+    await bank_end(dut, 0)
+
+
+@cocotb.test()
+async def bank_end_slow(dut):
+    await bank_end(dut, 31)
+
+
+async def cannot_calibrate(dut, miss):
+    """The whole bank misses the target by a fraction at its reachable end: cal_fail, and never locked."""
+    params = corner("tt")
+    fastest, slowest = band_extremes(params)
+    scale = TARGET_HZ * (1 - miss) / fastest if miss > 0 else TARGET_HZ * (1 - miss) / slowest
+    loop = await start(dut, params, scale=scale)
+    say(dut, f"every band scaled by {scale:.4f}: the bank ends {100 * abs(miss):.0f}% "
+             f"{'slow' if miss > 0 else 'fast'} of the target at the end of the control range")
+
+    # Expect cal_fail from the sixth count, then keep the loop parked open
+    await loop.run(SEARCH_END + 2, stop=lambda out: out["cal_fail"] == 1)
+    failed = loop.first("cal_fail")
+    check(failed is not None and failed <= SEARCH_END, f"no cal_fail by cycle {SEARCH_END}")
+    check(loop.trace[-1]["band"] == (0 if miss > 0 else 31), f"search ended on band {loop.trace[-1]['band']}")
+    await loop.run(600)
+    check(loop.first("locked") is None, f"locked at cycle {loop.first('locked')}")
+    last = loop.trace[-1]
+    check(last["state"] == STATES["failed"] and last["cal_fail"] == 1, f"state {last['state']} at the end")
+    check(last["loop_en"] == 0 and last["preset"] == 1, "the loop is not parked open")
+    say(dut, f"cal_fail at cycle {failed}, still parked open at cycle {last['cycle']}")
+
+
+@cocotb.test()
+async def bank_slow_3(dut):
+    await cannot_calibrate(dut, 0.03)
+
+
+@cocotb.test()
+async def bank_slow_8(dut):
+    await cannot_calibrate(dut, 0.08)
+
+
+@cocotb.test()
+async def bank_fast_3(dut):
+    await cannot_calibrate(dut, -0.03)
+
+
+@cocotb.test()
+async def bank_fast_8(dut):
+    await cannot_calibrate(dut, -0.08)
+
+
+async def parked(dut, miss):
+    """Lock detection alone, on an overridden band parked at a rail a fraction off the target."""
+    params = corner("tt")
+    band = params["lock_band"]
+    low, high = params["control_range_v"]
+    end = high if miss > 0 else low
+    scale = TARGET_HZ * (1 - miss) / band_at(params, band, end)
+    loop = await start(dut, params, scale=scale)
+    say(dut, f"band {band} overridden, {100 * abs(miss):.0f}% {'slow' if miss > 0 else 'fast'} at {end} V")
+    await loop.run(RELEASE_CYCLES)
+    loop.write(BAND, band)
+    loop.write(CONTROL, DEFAULT_CONTROL | BAND_OVERRIDE | RESTART)
+
+    # Expect three timeouts, then cal_fail
+    limit = 3 + BIAS_CYCLES + 3 * (PRESET_CYCLES + TIMEOUT_CYCLES) + 10
+    await loop.run(limit, stop=lambda out: out["cal_fail"] == 1)
+    check(loop.first("locked") is None, f"locked at cycle {loop.first('locked')}")
+    check(loop.first("cal_fail") is not None, f"no cal_fail by cycle {limit}")
+    check(loop.visits("acquire") == 3, f"{loop.visits('acquire')} lock attempts")
+    check(loop.visits("search") == 0, "searched although the band is overridden")
+    await loop.run(200)
+    check(loop.first("locked") is None, f"locked at cycle {loop.first('locked')}")
+    say(dut, f"three attempts, cal_fail at cycle {loop.first('cal_fail')}, vctrl {loop.plant.vctrl:.2f} V")
+
+
+@cocotb.test()
+async def parked_slow(dut):
+    await parked(dut, 0.02)
+
+
+@cocotb.test()
+async def parked_fast(dut):
+    await parked(dut, -0.02)
+
+
+@cocotb.test()
+async def loss_and_relock(dut):
+    """Lose lock to a ring that slows past the control range, then search again and relock."""
+    params = corner("tt")
+    loop = await start(dut, params)
+    await loop.run(SEARCH_END + LOCK_LIMIT + TRIM_CYCLES, stop=lambda out: out["ready"] == 1)
+    check(loop.first("ready") is not None, "never ready")
+    band = loop.trace[-1]["band"]
+
+    # Slow the ring until its band falls short at the top of the control range
+    high = params["control_range_v"][1]
+    loop.plant.scale = 0.97 * TARGET_HZ / band_at(params, band, high)
+    slowed = loop.cycle
+    say(dut, f"ready on band {band}; ring scaled by {loop.plant.scale:.4f} at cycle {slowed}")
+    await loop.run(200, stop=lambda out: out["locked"] == 0)
+    lost = loop.trace[-1]
+    check(lost["locked"] == 0, "lock held on a band that cannot reach the target")
+    await loop.run(1, stop=None)
+    check(loop.trace[-1]["state"] == STATES["preset"], f"state {loop.trace[-1]['state']} after the loss")
+    check(loop.trace[-1]["settle"] == 1 and loop.trace[-1]["preset"] == 1, "preset state without settle and preset")
+
+    # Search again and relock
+    await loop.run(PRESET_CYCLES + SEARCH_CYCLES + LOCK_LIMIT + TRIM_CYCLES, stop=lambda out: out["ready"] == 1)
+    last = loop.trace[-1]
+    check(last["ready"] == 1, "never ready again")
+    check(last["band"] < band, f"relocked on band {last['band']}, not faster than {band}")
+    check(last["losses"] == 1, f"status counts {last['losses']} losses")
+    check_band(params, last["band"], loop.plant.scale)
+    say(dut, f"lost lock at cycle {lost['cycle']}, ready again at cycle {last['cycle']} on band {last['band']}")
+
+
+@cocotb.test()
+async def empty_filter(dut):
+    """A start with every filter capacitor at 0 V must find the band of a precharged start."""
+    params = corner("tt")
+    bands = {}
+    for level in ("vmid", "zero"):
+        loop = await start(dut, params, start_level=level)
+        await loop.run(SEARCH_END, stop=lambda out: out["state"] in (STATES["acquire"], STATES["failed"]))
+        check(loop.trace[-1]["state"] == STATES["acquire"], f"{level} start: state {loop.trace[-1]['state']}")
+        bands[level] = loop.trace[-1]["band"]
+        say(dut, f"{level} start: band {bands[level]}")
+    check(bands["zero"] == bands["vmid"], f"band {bands['zero']} from 0 V, {bands['vmid']} from vmid")
+
+
+async def closed_start(dut, comparator):
+    """Write the band and restart straight into lock detection, then run the duty trim."""
+    params = corner("tt")
+    loop = await start(dut, params, comparator=comparator)
+    await loop.run(RELEASE_CYCLES)
+    loop.write(BAND, params["lock_band"])
+    loop.write(CONTROL, DEFAULT_CONTROL | BAND_OVERRIDE | CLOSED_START | RESTART)
+    await loop.run(LOCK_LIMIT + TRIM_CYCLES, stop=lambda out: out["state"] == STATES["ready"])
+    check(loop.entered("preset") is None and loop.entered("search") is None, "closed start went through preset")
+    check(loop.trace[-1]["state"] == STATES["ready"], f"state {loop.trace[-1]['state']} at the end")
+    return loop
+
+
+async def duty(dut, input_duty):
+    comparator = Comparator(input_duty)
+    loop = await closed_start(dut, comparator)
+    last = loop.trace[-1]
+    found = await loop.read(TRIM) >> 8
+    error = comparator.duty(last["trim"]) - 0.5
+    check(last["ready"] == 1 and last["trim_fail"] == 0, "trim failed")
+    check(found == last["trim"], f"trim register shows {found}, port {last['trim']}")
+    check(abs(error) <= comparator.step, f"duty {100 * (0.5 + error):.2f}% after trim")
+    say(dut, f"input duty {100 * input_duty:.0f}%: code {last['trim']}, duty {100 * (0.5 + error):.2f}%")
+
+
+@cocotb.test()
+async def duty_low(dut):
+    await duty(dut, 0.42)
+
+
+@cocotb.test()
+async def duty_high(dut):
+    await duty(dut, 0.58)
+
+
+async def stuck(dut, level):
+    loop = await closed_start(dut, Comparator(0.5, stuck=level))
+    last = loop.trace[-1]
+    check(last["trim_fail"] == 1 and last["ready"] == 0, "no trim_fail with the comparator stuck")
+    check(last["trim"] == (0 if level else 63), f"trim ended at code {last['trim']}")
+    check(last["locked"] == 1, "lock dropped")
+    say(dut, f"comparator stuck at {level}: code {last['trim']}, trim_fail")
+
+
+@cocotb.test()
+async def comparator_stuck_low(dut):
+    await stuck(dut, 0)
+
+
+@cocotb.test()
+async def comparator_stuck_high(dut):
+    await stuck(dut, 1)
+
+
+@cocotb.test()
+async def registers(dut):
+    """Reset values, a read-only status, restart and disable."""
+    params = corner("tt")
+    loop = await start(dut, params)
+    expected = {CONTROL: DEFAULT_CONTROL, BAND: 16 << 8 | 16, TRIM: 32 << 8 | 32}
+    for address, value in expected.items():
+        found = await loop.read(address)
+        check(found == value, f"register {address} reads {found:#06x} after reset, {value:#06x} expected")
+    await loop.run(40)
+
+    # Status ignores writes; restart reads back as 0
+    before = await loop.read(STATUS)
+    loop.write(STATUS, 0xFFFF)
+    loop.write(BAND, 0x1F05)
+    loop.write(TRIM, 0x3F2A)
+    await loop.run(3)
+    check((await loop.read(STATUS)) == before, "status changed on a write")
+    check((await loop.read(BAND)) & 0x1F == 5 and (await loop.read(TRIM)) & 0x3F == 42, "override values not held")
+    check((await loop.read(BAND)) >> 8 == 16, "the search result is writable")
+
+    # Disable parks every control; restart begins the bias state again
+    loop.write(CONTROL, 0)
+    await loop.run(3)
+    last = loop.trace[-1]
+    check(last["state"] == STATES["idle"] and last["bias_en"] == 0 and last["loop_en"] == 0, "disable ignored")
+    check(last["settle"] == 1 and last["preset"] == 1, "idle state without settle and preset")
+    loop.write(CONTROL, DEFAULT_CONTROL | RESTART)
+    await loop.run(3)
+    check(loop.trace[-1]["state"] == STATES["bias"], f"state {loop.trace[-1]['state']} after restart")
+    check((await loop.read(CONTROL)) == DEFAULT_CONTROL, "restart does not read back as 0")
