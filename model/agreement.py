@@ -76,7 +76,7 @@ def paired_errors(ref_edges, fb_edges):
 
 
 def drive(params, moduli, cycles, first_modulus=mash.BASE + mash.INTEGER_P, ref_delay_s=0.0, start="lock",
-          delay_steps=(), pfd_reset_s=0.0):
+          delay_steps=(), pfd_reset_s=None):
     """Run the plant with the divider set by a logged modulus sequence.
 
     moduli[i] is written at fb edge i (the first is edge 0), as the divider's register is, so it sets

@@ -92,6 +92,11 @@ def load(source):
         raise ValueError(f"lock_band {params['lock_band']} is not in the band table")
     params["lock_band"] = int(params["lock_band"])
 
+    if "pfd_reset_s" in params:
+        params["pfd_reset_s"] = _positive(params["pfd_reset_s"], "pfd_reset_s")
+        if params["pfd_reset_s"] < 0:
+            raise ValueError("pfd_reset_s must not be negative")
+
     # Check the settling term and the noise sources
     settling = params.setdefault("settling", {"start_error_pct": 0.0, "drift_ppm_per_us": 0.0, "tau_s": 1e-6})
     for key in ("start_error_pct", "drift_ppm_per_us", "tau_s"):

@@ -16,16 +16,18 @@ class LoopPlant:
 
     Reference edge k (k = 1, 2, ...) arrives at k / f_ref plus the delays; the reference and the
     divider both start counting at t = 0, so a loop started at the lock voltage is in phase.
+    pfd_reset_s (or the parameter of that name) keeps both pump currents on for that long after
+    the second edge of each comparison.
     """
 
-    def __init__(self, params, ref_delay_s=0.0, start="vmid", pfd_reset_s=0.0):
+    def __init__(self, params, ref_delay_s=0.0, start="vmid", pfd_reset_s=None):
         self.params = corner_params.load(params)
         self.f_ref = self.params["f_ref_hz"]
         self.icp_up = self.params["icp_up_a"]
         self.icp_dn = self.params["icp_dn_a"]
         self.vmid = self.params["vmid_v"]
         self.low, self.high = self.params["control_range_v"]
-        self.pfd_reset_s = float(pfd_reset_s)
+        self.pfd_reset_s = float(self.params.get("pfd_reset_s", 0.0) if pfd_reset_s is None else pfd_reset_s)
         if self.pfd_reset_s < 0:
             raise ValueError("pfd_reset_s must not be negative")
         self._build_filter()
@@ -130,6 +132,10 @@ class LoopPlant:
                                                  np.concatenate([row[outside], values])[order])
 
     def _settling(self, times):
+        """Fractional frequency error, fast when positive, from the moment settle fell.
+
+        drift_ppm_per_us times seconds is already a fraction (ppm/us is 1/s).
+        """
         if self._settle_fall is None:
             return np.zeros_like(times)
         settling = self.params["settling"]

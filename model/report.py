@@ -74,7 +74,8 @@ def figures(params, spread=True, log=print):
     _, steady, _ = spreading.modulated_run(params, cycles, fractional=0, spread=0)
     off = spreading.peak_db(spreading.carrier_phase(steady[:-1], n), f_ref)
     result["peak_reduction_db"] = off - on
-    log(f"peak at {spreading.RBW_HZ / 1e3:g} kHz Gaussian RBW: {off:.2f} dB spread off, {on:.2f} dB spread on, "
+    log(f"peak at {spreading.RBW_HZ / 1e3:g} kHz Gaussian RBW, rectangular window over {SPECTRUM_PERIODS} whole "
+        f"profile periods: {off:.2f} dB spread off, {on:.2f} dB spread on, "
         f"reduction {result['peak_reduction_db']:.2f} dB")
 
     # Fit the triangle to the cycle-averaged output frequency
