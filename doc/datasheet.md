@@ -44,6 +44,81 @@ The divider takes fb from its last cell's modout. A modulus loaded on an fb risi
 | dcc | `spice/dcc.sp` | two starved ramps set and reset a latch; the falling edge's ramp carries a 6-bit binary MIM bank; RC sense and StrongARM comparator against a half-supply divider |
 | outbuf | `spice/outbuf.sp` | two tapered inverters |
 
+## Logic
+
+The logic (`sscg_logic` in `rtl/`) is synthesisable SystemVerilog in two clock domains. The reference domain, clocked by `ref_in`, holds the register block, the start-up sequencer, the band search, lock detection and the duty trim search. The divider domain, clocked by `fb`, holds the triangle profile, the MASH 1-1-1 and the modulus register `p`, which is loaded on each rising edge of fb. A free-running Gray count of fb edges is sampled in the reference domain for the band search and lock detection, and the spread enable crosses into the divider domain through two-stage synchronisers. Reset is asynchronous and is released on the second clock edge in each domain, so every output is known after reset with no clock running.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| `ref_in` | input | 1 | 37.5 MHz reference, the reference domain's clock |
+| `fb` | input | 1 | divider output, the divider domain's clock |
+| `reset` | input | 1 | asynchronous reset, active high |
+| `cmp` | input | 1 | duty comparator, high when the output duty is above 50% |
+| `address` | input | 2 | register address |
+| `write_enable` | input | 1 | writes `write_data` to `address` on the next `ref_in` rising edge |
+| `write_data` | input | 16 | register write data |
+| `read_data` | output | 16 | contents of the register at `address`, combinational |
+| `bias_en` | output | 1 | starts the bias generator |
+| `settle` | output | 1 | bypasses the oscillator's bias filter |
+| `preset` | output | 1 | holds vctrl and C1 at vmid |
+| `loop_en` | output | 1 | enables the PFD and the pump |
+| `band` | output | 5 | oscillator band code |
+| `p` | output | 4 | modulus minus 16 |
+| `trim` | output | 6 | duty trim code |
+| `locked`, `ready`, `cal_fail`, `trim_fail` | output | 1 each | status, as in the status register |
+
+Every control output is registered, so it changes only just after a rising edge of its clock.
+
+### Start-up sequence
+
+Out of reset the sequencer starts on its own, because the enable bit resets to 1. Its states and the controls that it drives are listed below, with their lengths in reference cycles.
+
+| State | Length | `bias_en` | `settle` | `preset` | `loop_en` | Next |
+|---|---|---|---|---|---|---|
+| idle | while disabled | 0 | 1 | 1 | 0 | bias |
+| bias | 32 | 1 | 1 | 1 | 0 | preset |
+| preset | 64 | 1 | 1 | 1 | 0 | band search, or lock detection with the band override |
+| band search | 434 | 1 | 0 | 1 | 0 | lock detection, or failed |
+| lock detection | up to 512 | 1 | 0 | 0 | 1 | duty trim or ready; preset again on a timeout |
+| duty trim | 226 | 1 | 0 | 0 | 1 | ready |
+| ready | | 1 | 0 | 0 | 1 | preset on loss of lock |
+| failed | until restart | 1 | 0 | 1 | 0 | |
+
+`settle` is high from reset through bias and preset and falls as the band search begins, so the oscillator's bias filter is bypassed until the search. It is raised again whenever the sequencer returns to preset.
+
+The band search runs five binary steps from code 16, each with 8 cycles for the ring to settle and 64 cycles of counting fb against the reference with the modulus at 20. A count of 64 or more keeps the bit under trial, because a higher code is a slower ring. A sixth count is then made on the chosen code, and `cal_fail` is set if code 0 counts fewer than 62 edges or code 31 more than 66. Two further cycles pass as the search starts and reports its result.
+
+Lock detection counts fb edges in windows of 32 reference cycles and sums the count errors of the last four windows. `locked` is asserted when that sum is within 1 and dropped when it reaches 2, which sends the sequencer back to preset and adds one to the loss-of-lock count. With no lock 512 cycles after the loop closes, the sequencer returns to preset and searches again. After the second such restart it sets `cal_fail` and parks the loop open, with `preset` high and `loop_en` low. The spread profile runs only while `locked` is high and the spread enable bit is set.
+
+The duty trim search runs six binary steps from code 32, each 32 cycles long, then checks the final code for 32 more cycles, with two cycles more to start and report. A high `cmp` at the end of a step clears the bit under trial. `trim_fail` is set if the code ends at 63 with `cmp` still low or at 0 with `cmp` still high, and `ready` then stays low while `locked` stays high.
+
+### Registers
+
+| Address | Register | Bits | Field | Reset | Access |
+|---|---|---|---|---|---|
+| 0 | control | 0 | enable | 1 | read and write |
+| | | 1 | spread enable | 1 | read and write |
+| | | 2 | restart, a one-cycle pulse | 0 | write, reads 0 |
+| | | 3 | duty trim enable | 1 | read and write |
+| | | 4 | band override enable | 0 | read and write |
+| | | 5 | closed start | 0 | read and write |
+| 1 | status | 0 | locked | 0 | read only |
+| | | 1 | ready | 0 | read only |
+| | | 2 | cal_fail | 0 | read only |
+| | | 3 | trim_fail | 0 | read only |
+| | | 7:4 | loss-of-lock count, saturating at 15 | 0 | read only |
+| | | 11:8 | sequencer state (0 idle, 1 bias, 2 preset, 3 band search, 4 lock detection, 5 duty trim, 6 ready, 7 failed) | 0 | read only |
+| 2 | band | 4:0 | override value | 16 | read and write |
+| | | 12:8 | search result | 16 | read only |
+| 3 | trim | 5:0 | override value | 32 | read and write |
+| | | 13:8 | search result | 32 | read only |
+
+Writes are taken from the third reference edge after reset falls. A restart clears `cal_fail`, `trim_fail` and the loss-of-lock count and begins the bias state again. With the band override enabled, the search is skipped and `band` is the override value. If the closed start bit is also set, a restart goes straight to lock detection with the loop closed, which is how a loop deck is started in lock. With the duty trim disabled, `trim` is the override value.
+
+### Simulation views
+
+`make rtl` builds `build/rtl/sscg_logic.vvp` from `benches/cosim/sscg_logic_cosim.sv` for ngspice's d_cosim on Icarus. Its input vector is `ref_in`, `fb`, `reset`, `cmp`, `closed`, `spread` and a start band `b4` to `b0`, most significant bit first. Its output vector is `bias_en`, `settle`, `preset`, `loop_en`, `band`, `p`, `trim`, `locked`, `ready`, `cal_fail` and `trim_fail`. After reset the wrapper writes the start band and then the control register. With `closed` high the sequencer restarts into lock detection on the start band, and the controls change on the sixth reference edge after reset falls. Every change of the outputs is logged to `logic.log`. You must raise reset after time zero, because some flip-flops miss a reset that is already high when the run starts. `benches/cosim/logic_smoke.sp` shows a closed start in ngspice. `make lint` runs Verilator's lint and a Yosys synthesis of `sscg_logic`.
+
 ## Performance
 
 The figures are the schematic's, from the project's sign-off run at tt, ss and ff; the README names the bench and run of each. The loop's settling is simulated with a behavioural oscillator and divider fitted to the transistors at each corner, and checked over ten reference cycles with every block on transistors.
