@@ -26,6 +26,7 @@ RELEASE_CYCLES = 2
 BIAS_CYCLES, PRESET_CYCLES = 32, 64
 # The search starts a cycle after it is entered and reports done a cycle after its last count
 SEARCH_CYCLES = 6 * (8 + 64) + 2
+SIXTH_COUNT = 64
 SEARCH_END = 2 + 1 + BIAS_CYCLES + PRESET_CYCLES + SEARCH_CYCLES + 2
 TIMEOUT_CYCLES = 512
 LOCK_LIMIT = TIMEOUT_CYCLES + 40
@@ -75,12 +76,18 @@ def check_sequence(loop):
           f"band search lasted {None if acquire is None else acquire - search} cycles")
 
 
-def check_band(params, band, scale=1.0):
-    """The chosen band must sit within two count steps of the target at vmid."""
-    frequency = band_at(params, band, params["vmid_v"]) * scale
+def check_band(loop):
+    """The chosen band, as the ring ran through the sixth count, must sit within two count steps of the target."""
+    states = loop.column("state")
+    searched = np.flatnonzero(states == STATES["search"])
+    check(searched.size >= SIXTH_COUNT, "no band search traced")
+    last = searched[-1]
+    check(np.all(states[last - SIXTH_COUNT + 1:last + 1] == STATES["search"]), "the last search was cut short")
+    frequency = loop.column("frequency")[last - SIXTH_COUNT + 1:last + 1].mean()
     error = frequency / TARGET_HZ - 1
-    check(abs(error) < 2 / 64, f"band {band} runs {100 * error:+.2f}% from the target at vmid")
-    return error
+    band = loop.trace[last]["band"]
+    check(abs(error) < 2 / 64, f"band {band} ran {100 * error:+.2f}% from the target on its last count")
+    return band, error
 
 
 async def cold_start(dut, name):
@@ -96,10 +103,11 @@ async def cold_start(dut, name):
     check(locked is not None, "never locked")
     check(ready is not None, "never ready")
     check(loop.trace[-1]["trim_fail"] == 0, "trim_fail")
-    band = loop.trace[-1]["band"]
-    error = check_band(params, band)
+    band, error = check_band(loop)
+    check(loop.trace[-1]["band"] == band, f"band {loop.trace[-1]['band']} in use, {band} found")
     check(loop.visits("search") == 1, f"the search ran {loop.visits('search')} times")
-    say(dut, f"{name}: band {band} ({100 * error:+.2f}% at vmid), locked at cycle {locked}, ready at cycle {ready}")
+    say(dut, f"{name}: band {band} ({100 * error:+.2f}% on the sixth count), locked at cycle {locked}, "
+             f"ready at cycle {ready}")
 
     # Hold lock with spread on for a whole triangle
     hold = TRIANGLE_CYCLES + 100 if name == "tt" else 300
@@ -262,7 +270,7 @@ async def loss_and_relock(dut):
     check(last["ready"] == 1, "never ready again")
     check(last["band"] < band, f"relocked on band {last['band']}, not faster than {band}")
     check(last["losses"] == 1, f"status counts {last['losses']} losses")
-    check_band(params, last["band"], loop.plant.scale)
+    check(check_band(loop)[0] == last["band"], "relocked off the band found")
     say(dut, f"lost lock at cycle {lost['cycle']}, ready again at cycle {last['cycle']} on band {last['band']}")
 
 

@@ -191,8 +191,8 @@ class LogicLoop:
         out = self._apply()
         status = level(dut.read_data, "read_data")
         dut.cmp.value = self.comparator.clock(out["trim"])
-        out.update(cycle=self.cycle, time=self.plant.t, vctrl=self.plant.vctrl, state=(status >> 8) & 0xF,
-                   losses=(status >> 4) & 0xF, status=status)
+        out.update(cycle=self.cycle, time=self.plant.t, vctrl=self.plant.vctrl, frequency=self.plant.frequency_hz,
+                   state=(status >> 8) & 0xF, losses=(status >> 4) & 0xF, status=status)
         self.trace.append(out)
         return out
 
