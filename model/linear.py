@@ -7,6 +7,7 @@ from model import params as corner_params
 
 BOLTZMANN = 1.380649e-23
 JITTER_BAND_HZ = (10e3, 18.75e6)
+REQUIRED_KINDS = ("vco_phase", "vco_frequency", "pump_current", "ref_phase")
 
 
 class LinearLoop:
@@ -143,8 +144,15 @@ class LinearLoop:
         sources["filter resistors"] = self.resistor_psd(frequency)
         return sources
 
+    def missing_kinds(self):
+        given = {entry["kind"] for entry in self.params.get("noise", [])}
+        return [kind for kind in REQUIRED_KINDS if kind not in given]
+
     def jitter(self, band=JITTER_BAND_HZ, points=4000):
         """Integrated rms jitter in seconds over the band, in all and by source."""
+        missing = self.missing_kinds()
+        if missing:
+            raise ValueError(f"no noise source of kind {', '.join(missing)}")
         frequency = np.geomspace(band[0], band[1], points)
         shares = {name: integrated_jitter(frequency, density, self.f_out)
                   for name, density in self.source_psds(frequency).items()}

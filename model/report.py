@@ -47,13 +47,17 @@ def figures(params, spread=True, log=print):
     log(f"loop: crossover {result['crossover_mhz']:.3f} MHz, margin {result['phase_margin_deg']:.1f} deg, "
         f"closed-loop -3 dB {result['bandwidth_mhz']:.3f} MHz")
 
-    # Integrate the random jitter in integer mode
-    total, shares = loop.jitter()
-    result["rj_rms_ps"] = total * 1e12
-    for name, value in shares.items():
-        result[source_key(name)] = value * 1e12
-    log(f"random jitter {result['rj_rms_ps']:.2f} ps rms (estimate from device noise and the impulse sensitivity): "
-        + ", ".join(f"{name} {value * 1e12:.2f}" for name, value in shares.items()))
+    # Integrate the random jitter in integer mode, or leave its figures out where a noise kind is missing
+    missing = loop.missing_kinds()
+    if missing:
+        log(f"random jitter not estimated: the parameters hold no noise source of kind {', '.join(missing)}")
+    else:
+        total, shares = loop.jitter()
+        result["rj_rms_ps"] = total * 1e12
+        for name, value in shares.items():
+            result[source_key(name)] = value * 1e12
+        log(f"random jitter {result['rj_rms_ps']:.2f} ps rms (estimate from device noise and the impulse "
+            "sensitivity): " + ", ".join(f"{name} {value * 1e12:.2f}" for name, value in shares.items()))
 
     # Check the modulator's divide ratio and the linear output phase against theory
     moduli = mash.run(CHECK_CYCLES + 8, fractional=1, spread=0)["modulus"][8:]

@@ -152,6 +152,13 @@ def test_noise_short_of_the_band_fails():
         LinearLoop(params).jitter()
 
 
+def test_missing_noise_kind_fails():
+    params = corner_params.plan()
+    params["noise"] = [entry for entry in params["noise"] if entry["kind"] != "pump_current"]
+    with pytest.raises(ValueError, match="pump_current"):
+        LinearLoop(params).jitter()
+
+
 def test_unknown_noise_kind_fails():
     params = corner_params.plan()
     params["noise"][0]["kind"] = "phase"

@@ -41,6 +41,15 @@ def test_whole_figures_of_the_plan():
     assert abs(result["plant_check_db"]) < 3
 
 
+def test_missing_noise_kind_leaves_jitter_out():
+    params = corner_params.plan()
+    params["noise"] = [entry for entry in params["noise"] if entry["kind"] != "vco_frequency"]
+    lines = []
+    result = report.figures(params, spread=False, log=lines.append)
+    assert not any(key.startswith("rj_") for key in result)
+    assert any("vco_frequency" in line for line in lines)
+
+
 def test_source_keys():
     assert report.source_key("reference path") == "rj_reference_path_ps"
     assert report.source_key("Bias (VCO) ") == "rj_bias_vco_ps"
