@@ -70,6 +70,7 @@ def check_sequence(loop):
             check(row["bias_en"] == 1, f"bias off at cycle {row['cycle']}")
         if row["state"] == STATES["search"]:
             check(row["settle"] == 0, f"settle high in the band search at cycle {row['cycle']}")
+            check(row["p"] == 4, f"modulus {16 + row['p']} in the band search at cycle {row['cycle']}")
             check(row["preset"] == 1 and row["loop_en"] == 0, f"loop closed in the band search at cycle {row['cycle']}")
     acquire = loop.entered("acquire")
     check(acquire is not None and acquire - search == SEARCH_CYCLES,
@@ -120,6 +121,7 @@ async def cold_start(dut, name):
     if name == "tt":
         moduli = np.array(loop.moduli[edges + 50:edges + 50 + TRIANGLE_CYCLES])
         check(abs(moduli.mean() - SPREAD_MEAN) < 0.005, f"mean modulus {moduli.mean():.4f} over a triangle")
+        check(moduli.min() >= 16 and moduli.max() <= 23, f"modulus from {moduli.min()} to {moduli.max()}")
         say(dut, f"{name}: mean modulus {moduli.mean():.4f} over one triangle, {SPREAD_MEAN:.4f} expected")
     say(dut, f"{name}: held lock for {hold} cycles, vctrl {loop.plant.vctrl:.3f} V")
 
