@@ -1,0 +1,891 @@
+"""Block measurements for the phase-domain model"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+from spicerun import ROOT, SimulationError  # noqa: E402
+
+F_REF = 37.5e6
+N_INTEGER = 20
+F_TARGET = F_REF * N_INTEGER
+BITS = 5
+CODES = list(range(2 ** BITS))
+CONTROL_RANGE = (0.45, 1.25)
+TABLE_VCTRL = (0.45, 0.65, 0.85, 1.05, 1.25)
+GAIN_STEP = 0.05
+TRIM_CODE = 32
+EDGE = 100e-12
+
+# Band sweep at 50 time steps a cycle. A cleared plate takes tens of nanoseconds to settle at vmid
+# while a set bit settles in two or three periods, so each transient only sets bits, and the codes
+# are covered by chains that start from an operating point.
+STEPS_PER_CYCLE = 50
+START_PERIODS = 6
+SETTLE_PERIODS = 3
+COUNT_PERIODS = 2
+FASTEST_GUESS = 1.25e9
+SLOWEST_GUESS = 650e6
+STEP_MARGIN = 1.08
+CURVE_SLOW = 1.15
+CURVE_FAST = 1.2
+
+# Settling after settle falls, at the lock band and voltage
+SETTLE_BEFORE_PERIODS = 8
+DRIFT_SPAN = 160e-9
+DRIFT_WINDOW = 20e-9
+
+# Impulse sensitivity at 200 time steps a cycle
+ISF_STEPS = 200
+KICK_NODES = ("n1", "n2", "n3", "vgnd")
+KICKS = {"n1": 8, "n2": 8, "n3": 8, "vgnd": 4}
+KICK_SPACING = 3
+LEAD_PERIODS = 8
+KICK_CHARGE = 1e-15
+KICK_WIDTH = 10e-12
+
+KITCELLS = "kitcells.spice"
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def cpu_seconds(before):
+    after = os.times()
+    return (after.children_user - before.children_user) + (after.children_system - before.children_system)
+
+
+# Deck parts
+
+def kit_cells():
+    """Kit buffers copied into the work folder, for driving digital inputs."""
+    folder = spicerun.work_folder()
+    path = (folder / KITCELLS).resolve()
+    if not path.is_file():
+        import subprocess
+        done = subprocess.run([sys.executable, str(ROOT / "tools" / "kitcells.py"), str(path)],
+                              capture_output=True, text=True)
+        if done.returncode != 0 or not path.is_file():
+            raise SimulationError(f"tools/kitcells.py did not write {path}: {done.stderr.strip()[-300:]}")
+    return path
+
+
+def subckt_ports(name):
+    """Port list of a cell in the netlist that signoff hands over."""
+    _, netlist = spicerun.environment_files()
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    match = re.search(rf"(?im)^\.subckt\s+{name}\s+([^\n]*)$", text)
+    if not match:
+        raise SimulationError(f"the netlist has no cell {name}")
+    return [word for word in match[1].split() if "=" not in word]
+
+
+def connect(cell, nets, instance):
+    """Instance line of a cell with its ports taken by name from nets."""
+    ports = subckt_ports(cell)
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise SimulationError(f"no net given for port {', '.join(missing)} of {cell}")
+    return f"{instance} " + " ".join(nets[port] for port in ports) + f" {cell}\n"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+
+
+def code_levels(codes, times, supply, bit):
+    """Points of one band bit's source stepping through codes at the given times."""
+    points = [(0.0, supply if codes[0] >> bit & 1 else 0.0)]
+    for code, time in zip(codes[1:], times[1:]):
+        level = supply if code >> bit & 1 else 0.0
+        if level != points[-1][1]:
+            points += [(time, points[-1][1]), (time + EDGE, level)]
+    return points
+
+
+def oscillator_deck(title, band_sources, vctrl_lines, settle, extra="", analysis=""):
+    """Bias, oscillator and its loads (first divider cell, corrector at mid trim)."""
+    kit = kit_cells()
+    lines = [spicerun.deck_head(title), f'.include "{kit}"\n', ".options method=trap\n",
+             "* supplies, the IP's and the bench drivers'\nVdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n",
+             "* static controls through kit buffers\n"
+             "Xhigh drv 0 0 drv drv high sky130_fd_sc_hd__buf_2\n"
+             "Xlow 0 0 0 drv drv low sky130_fd_sc_hd__buf_2\n"]
+    bits = {}
+    for bit, source in enumerate(band_sources):
+        if source in ("high", "low"):
+            bits[f"b{bit}"] = source
+        else:
+            lines.append(f"Vb{bit} b{bit}_src 0 {source}\n"
+                         f"Xb{bit} b{bit}_src 0 0 drv drv b{bit} sky130_fd_sc_hd__buf_2\n")
+            bits[f"b{bit}"] = f"b{bit}"
+    if settle in ("high", "low"):
+        settle_net = settle
+    else:
+        lines.append(f"Vsettle settle_src 0 {settle}\n"
+                     "Xsettle settle_src 0 0 drv drv settle sky130_fd_sc_hd__buf_2\n")
+        settle_net = "settle"
+    lines.append(vctrl_lines)
+    lines.append("* bias, its pump output into a reference diode\n")
+    lines.append(connect("bias", {"vdd": "vdd", "vss": "0", "en": "high", "icp": "icp", "ivco": "ivco",
+                                  "idcc": "idcc", "vmid": "vmid"}, "Xbias"))
+    lines.append("XMicp icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58\n")
+    lines.append("* oscillator\n")
+    lines.append(connect("vco", {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", **bits, "ibias": "ivco",
+                                 "settle": settle_net, "vmid": "vmid", "out": "out"}, "Xvco"))
+    lines.append("* loads: first divider cell and the corrector at mid trim\n")
+    lines.append(connect("div23_tspc", {"vdd": "vdd", "vss": "0", "in": "out", "p": "low", "modin": "low",
+                                        "out": "div_out", "modout": "div_modout"}, "Xdiv"))
+    trim = {f"t{bit}": "high" if TRIM_CODE >> bit & 1 else "low" for bit in range(6)}
+    lines.append(connect("dcc", {"vdd": "vdd", "vss": "0", "in": "out", **trim, "ibias": "idcc", "clk": "low",
+                                 "vmid": "vmid", "cmp": "dcc_cmp", "out": "dcc_out"}, "Xdcc"))
+    lines.append(extra)
+    lines.append(".control\nset num_threads=1\n" + analysis + "\nquit\n.endc\n.end\n")
+    return "".join(lines)
+
+
+# Edge arithmetic
+
+def window_frequency(edges, start, stop, periods=None):
+    """Mean frequency over whole periods from the first edge inside a window.
+
+    With no count given, the largest even number of periods is used, because the first divider
+    cell loads alternate periods differently.
+    """
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    count = inside.size - 1 if periods is None else periods
+    if periods is None:
+        count -= count % 2
+    if count < 1 or inside.size < count + 1:
+        raise SimulationError(f"{inside.size} edges from {start * 1e9:.2f} to {stop * 1e9:.2f} ns, "
+                              f"{max(count, 1) + 1} needed")
+    return count / (inside[count] - inside[0])
+
+
+def check_steps(edges, step, steps_per_cycle, name):
+    fastest = 1 / np.min(np.diff(edges))
+    if fastest * steps_per_cycle * step > 1.0001:
+        raise SimulationError(f"{name}: {step * 1e12:.2f} ps steps give under {steps_per_cycle} a cycle "
+                              f"at {fastest / 1e6:.0f} MHz")
+
+
+def lock_band(codes, frequencies, target=F_TARGET):
+    """Band the search settles on: the slowest code still at or above the target at vmid.
+
+    The search keeps a trial bit when the band runs at or above the target, so it ends on the
+    code whose vmid frequency is nearest above it, whichever way the bank runs.
+    """
+    codes, frequencies = list(codes), np.asarray(frequencies, dtype=float)
+    if len(codes) != frequencies.size or not codes:
+        raise ValueError("one frequency a code is needed")
+    above = [(frequency, code) for code, frequency in zip(codes, frequencies) if frequency >= target]
+    if not above:
+        raise ValueError(f"no band reaches {target / 1e6:.1f} MHz at vmid")
+    return min(above)[1]
+
+
+def crossing(voltages, frequencies, target=F_TARGET):
+    """Control voltage where a rising band curve passes the target, by linear interpolation."""
+    voltages, frequencies = np.asarray(voltages, dtype=float), np.asarray(frequencies, dtype=float)
+    if voltages.size < 2 or voltages.size != frequencies.size or np.any(np.diff(voltages) <= 0):
+        raise ValueError("a band curve needs two or more rising voltages, one frequency each")
+    if np.any(np.diff(frequencies) <= 0):
+        raise ValueError("the band's frequency does not rise with the control voltage")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise ValueError(f"the band runs from {frequencies[0] / 1e6:.1f} to {frequencies[-1] / 1e6:.1f} MHz, "
+                         f"not through {target / 1e6:.1f}")
+    return float(np.interp(target, frequencies, voltages))
+
+
+def local_gain(low, high, step=GAIN_STEP):
+    """Slope from the frequencies at step below and above the lock voltage."""
+    if step <= 0:
+        raise ValueError("the gain step must be positive")
+    return (high - low) / (2 * step)
+
+
+def scaled_table(codes, vmid_frequencies, vmid, curve_voltages, curve_frequencies):
+    """Every code over the control grid, from its vmid frequency and the lock band's shape.
+
+    The controlled current adds to the ring's fixed current whatever the band, so each code's
+    curve is the lock band's curve scaled by the ratio of the two at vmid.
+    """
+    curve_frequencies = np.asarray(curve_frequencies, dtype=float)
+    at_vmid = float(np.interp(vmid, curve_voltages, curve_frequencies))
+    return [list(float(frequency) * curve_frequencies / at_vmid) for frequency in vmid_frequencies]
+
+
+
+def symmetric_chains(bits=BITS):
+    """Codes split into chains along which every step only sets bits, fewest chains possible."""
+    chains = [[0, 1]]
+    for bit in range(1, bits):
+        weight = 1 << bit
+        grown = []
+        for chain in chains:
+            grown.append(chain + [chain[-1] | weight])
+            if len(chain) > 1:
+                grown.append([code | weight for code in chain[:-1]])
+        chains = grown
+    return sorted(chains, key=len, reverse=True)
+
+
+def period_model(frequencies):
+    """Period of every code from measured codes, as a base plus one increment a set bit."""
+    codes = sorted(frequencies)
+    rows = [[1.0] + [float(code >> bit & 1) for bit in range(BITS)] for code in codes]
+    periods = [1 / frequencies[code] for code in codes]
+    solution, _, rank, _ = np.linalg.lstsq(np.array(rows), np.array(periods), rcond=None)
+    if rank < BITS + 1:
+        raise ValueError("the measured codes do not set every bit")
+    return lambda code: solution[0] + sum(solution[bit + 1] for bit in range(BITS) if code >> bit & 1)
+
+
+def chain_schedule(periods):
+    """Switch times and count windows of a chain, from the expected period of each code."""
+    switches, windows, time = [], [], 0.0
+    for index, period in enumerate(periods):
+        switches.append(time)
+        settle = (START_PERIODS if index == 0 else SETTLE_PERIODS) * period
+        slot = settle + (COUNT_PERIODS + 1.2) * period
+        windows.append((time + settle, time + slot))
+        time += slot
+    return switches, windows, time
+
+
+def pwl_values(points):
+    return "[ " + " ".join(f"{t:.6e} {v}" for t, v in points) + " ]"
+
+
+def run_chains(chains, periods, name, steps):
+    """Frequencies along chains of codes, one transient a chain in one deck, vctrl at vmid through
+    the filter's preset switches."""
+    supply = spicerun.vdd()
+    schedules = [chain_schedule(chain_periods) for chain_periods in periods]
+    levels = [[code_levels(chain, switches, supply, bit) for bit in range(BITS)]
+              for chain, (switches, _, _) in zip(chains, schedules)]
+    sources = [pwl(points) for points in levels[0]]
+    preset = ("* filter in preset holds vctrl at vmid\n"
+              + connect("lf", {"vdd": "vdd", "vss": "0", "preset": "high", "vmid": "vmid", "vcp": "vcp",
+                               "vctrl": "vctrl"}, "Xlf"))
+    analysis = ["save v(out) v(vmid)", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    for index, ((_, _, stop), step) in enumerate(zip(schedules, steps)):
+        if index:
+            analysis += [f"alter @vb{bit}[pwl] = {pwl_values(levels[index][bit])}" for bit in range(BITS)]
+        analysis += [f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", f"wrdata {name}_{index}.dat v(out) v(vmid)",
+                     "destroy all"]
+    deck = oscillator_deck(f"band chains from code {chains[0][0]}", sources, preset, "high",
+                           ".ic v(xvco.n1)=0 v(xvco.vgnd)=0.4\n", "\n".join(analysis))
+    _, cpu = spicerun.run(deck, name, minutes=15)
+    frequencies, vmid = {}, []
+    for index, (chain, (_, windows, _), step) in enumerate(zip(chains, schedules, steps)):
+        data = measure.read_wrdata(spicerun.work_folder() / f"{name}_{index}.dat", ["v(out)", "v(vmid)"])
+        t, v = data["v(out)"]
+        edges = measure.crossings(t, v, supply / 2, "rise")
+        check_steps(edges, step, STEPS_PER_CYCLE, f"{name}, chain {chain}")
+        for code, (start, end) in zip(chain, windows):
+            frequencies[code] = window_frequency(edges, start, end, COUNT_PERIODS)
+        t, level = data["v(vmid)"]
+        vmid.append(float(np.mean(level[t > windows[0][0]])))
+    return frequencies, vmid, cpu
+
+
+def band_table_at_vmid():
+    """Every code's frequency at vmid: the longest chain first, the others sized from it."""
+    chains = symmetric_chains()
+    guess = [(1 + 0.025 * code) / SLOWEST_GUESS for code in chains[0]]
+    frequencies, levels, cpu = run_chains(chains[:1], [guess], "band_first", [1 / (STEPS_PER_CYCLE * FASTEST_GUESS)])
+    log(f"band chain {chains[0]}: " + ", ".join(f"{frequencies[c] / 1e6:.1f}" for c in chains[0]) + " MHz")
+    period = period_model(frequencies)
+    periods = [[period(code) for code in chain] for chain in chains[1:]]
+    steps = [min(chain_periods) / (STEPS_PER_CYCLE * STEP_MARGIN) for chain_periods in periods]
+    found, more, used = run_chains(chains[1:], periods, "band_rest", steps)
+    frequencies |= found
+    levels += more
+    cpu += used
+    if sorted(frequencies) != CODES:
+        raise SimulationError("the chains did not cover every code")
+    log(f"band table at vmid {np.mean(levels):.4f} V, {cpu / 60:.2f} CPU minutes")
+    for code in CODES:
+        predicted = 1 / period(code)
+        log(f"  code {code:2d}: {frequencies[code] / 1e6:8.2f} MHz "
+            f"({(frequencies[code] / predicted - 1) * 100:+.2f}% from the bit model)")
+    return [frequencies[code] for code in CODES], float(np.mean(levels)), cpu
+
+
+def stepped_control(levels, switches):
+    """A control voltage source stepping through levels, through 1 kOhm."""
+    points = [(0.0, f"{levels[0]:.5f}")]
+    for level, time in zip(levels[1:], switches[1:]):
+        points += [(time, points[-1][1]), (time + EDGE, f"{level:.5f}")]
+    return f"* control voltage through 1 kOhm\nVc vcsrc 0 {pwl(points)}\nRc vcsrc vctrl 1k\n"
+
+
+def lock_curve(code, expected):
+    """Frequency of the lock band over the control grid, settle high."""
+    supply = spicerun.vdd()
+    periods = [CURVE_SLOW / expected] * len(TABLE_VCTRL)
+    switches, windows, stop = chain_schedule(periods)
+    step = 1 / (STEPS_PER_CYCLE * CURVE_FAST * expected)
+    bits = ["high" if code >> bit & 1 else "low" for bit in range(BITS)]
+    analysis = (f"save v(out)\ntran {step:.4e} {stop:.6e} 0 {step:.4e}\n"
+                "set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata lock_curve.dat v(out)")
+    deck = oscillator_deck(f"band {code} over the control range", bits, stepped_control(TABLE_VCTRL, switches),
+                           "high", ".ic v(xvco.n1)=0 v(xvco.vgnd)=0.4\n", analysis)
+    _, cpu = spicerun.run(deck, "lock_curve", minutes=10)
+    t, v = measure.read_wrdata(spicerun.work_folder() / "lock_curve.dat", ["v(out)"])["v(out)"]
+    edges = measure.crossings(t, v, supply / 2, "rise")
+    check_steps(edges, step, STEPS_PER_CYCLE, "lock curve")
+    frequencies = [window_frequency(edges, start, end, COUNT_PERIODS) for start, end in windows]
+    log(f"band {code}: " + ", ".join(f"{f / 1e6:.1f} MHz at {v:.2f} V" for v, f in zip(TABLE_VCTRL, frequencies))
+        + f"; {cpu / 60:.2f} CPU minutes")
+    return frequencies, cpu
+
+
+def settling_fit(times, errors, fastest=2e-9, slowest=400e-9):
+    """Offset, its time constant and the drift of the frequency error after settle falls.
+
+    The error is fitted as offset (1 - exp(-t/tau)) + drift t, tau searched on a log grid and the
+    other two by least squares at each tau.
+    """
+    times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
+    if times.size < 4 or times.size != errors.size:
+        raise ValueError("the settling fit needs four or more windows")
+    if not np.all(np.isfinite(errors)) or np.any(times <= 0):
+        raise ValueError("the settling windows need finite errors at positive times")
+    from scipy.optimize import minimize_scalar
+
+    def solve(log_tau):
+        rows = np.column_stack([1 - np.exp(-times / np.exp(log_tau)), times])
+        solution, *_ = np.linalg.lstsq(rows, errors, rcond=None)
+        return float(np.sum((rows @ solution - errors) ** 2)), solution
+
+    grid = np.linspace(np.log(fastest), np.log(slowest), 100)
+    start = grid[int(np.argmin([solve(value)[0] for value in grid]))]
+    width = grid[1] - grid[0]
+    found = minimize_scalar(lambda value: solve(value)[0], bounds=(start - width, start + width), method="bounded",
+                            options={"xatol": 1e-6})
+    _, (offset, drift) = solve(found.x)
+    return float(offset), float(np.exp(found.x)), float(drift)
+
+
+def lock_point(code, lock_v, expected):
+    """Gain at the lock voltage (plus and minus 50 mV), then the drift once settle falls."""
+    supply = spicerun.vdd()
+    period = 1 / expected
+    levels = [lock_v - GAIN_STEP, lock_v + GAIN_STEP, lock_v]
+    switches, windows, release = chain_schedule([period * 1.15, period * 0.9, period])
+    release += SETTLE_BEFORE_PERIODS * period
+    before = (windows[-1][0], release)
+    stop = release + DRIFT_SPAN
+    step = period / (STEPS_PER_CYCLE * STEP_MARGIN * 1.15)
+    bits = ["high" if code >> bit & 1 else "low" for bit in range(BITS)]
+    settle = pwl([(0, supply), (release, supply), (release + EDGE, 0)])
+    analysis = (f"save v(out)\ntran {step:.4e} {stop:.6e} 0 {step:.4e}\n"
+                "set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata lock_point.dat v(out)")
+    deck = oscillator_deck(f"band {code} at its lock voltage", bits, stepped_control(levels, switches), settle,
+                           ".ic v(xvco.n1)=0 v(xvco.vgnd)=0.4\n", analysis)
+    _, cpu = spicerun.run(deck, "lock_point", minutes=10)
+    t, v = measure.read_wrdata(spicerun.work_folder() / "lock_point.dat", ["v(out)"])["v(out)"]
+    edges = measure.crossings(t, v, supply / 2, "rise")
+    check_steps(edges, step, STEPS_PER_CYCLE, "lock point")
+    low, high = (window_frequency(edges, start, end, COUNT_PERIODS) for start, end in windows[:2])
+    settled = window_frequency(edges, *before)
+
+    # frequency error in windows after the bypass opens
+    starts = release + np.arange(0, DRIFT_SPAN - DRIFT_WINDOW / 2, DRIFT_WINDOW)
+    centres, errors = [], []
+    for start in starts:
+        end = min(start + DRIFT_WINDOW, stop)
+        centres.append((start + end) / 2 - release)
+        errors.append(window_frequency(edges, start, end) / settled - 1)
+    log(f"band {code}: {low / 1e6:.2f} and {high / 1e6:.2f} MHz at {levels[0]:.3f} and {levels[1]:.3f} V, "
+        f"{settled / 1e6:.2f} MHz at {lock_v:.3f} V; after settle falls "
+        + ", ".join(f"{e * 1e6:+.0f}" for e in errors) + f" ppm; {cpu / 60:.2f} CPU minutes")
+    return {"low": low, "high": high, "settled": settled, "errors": errors, "times": centres, "cpu": cpu}
+
+
+def parallel(jobs, workers=None):
+    """Run (function, arguments) jobs on two workers at most, results in order.
+
+    MODEL_BENCH_WORKERS=1 runs them one at a time, for running two corners side by side.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+    workers = workers or max(1, min(2, int(os.environ.get("MODEL_BENCH_WORKERS", "2"))))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+        return [future.result() for future in futures]
+
+
+# Pump
+
+PUMP_UP = (20e-9, 50e-9, (32e-9, 48e-9))
+PUMP_DOWN = (70e-9, 100e-9, (82e-9, 98e-9))
+PUMP_PAIR = 130e-9
+PUMP_IDLE = (12e-9, 19e-9)
+PUMP_STOP = 145e-9
+PUMP_STEP = 25e-12
+
+
+def edge_train(rises, width):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, "{vdd}"), (rise + width - EDGE / 2, "{vdd}"),
+                   (rise + width + EDGE / 2, 0.0)]
+    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+
+
+def pulse_widths(t, v, level, start):
+    """Widths of the high pulses that begin after start."""
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    widths = []
+    for rise in rises[rises > start]:
+        after = falls[falls > rise]
+        if after.size:
+            widths.append(after[0] - rise)
+    return np.asarray(widths)
+
+
+def pump(lock_v):
+    """Source and sink current into the lock voltage, and the pulse width of a locked PFD."""
+    supply = spicerun.vdd()
+    kit = kit_cells()
+    ref = edge_train([PUMP_UP[0], PUMP_DOWN[1], PUMP_PAIR], 10e-9)
+    fb = edge_train([PUMP_UP[1], PUMP_DOWN[0], PUMP_PAIR], 10e-9)
+    enable = f"pwl(0 0 10n 0 10.1n {{vdd}})"
+    body = [spicerun.deck_head("pump currents at the lock voltage"), f'.include "{kit}"\n', ".options method=trap\n",
+            "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n",
+            "* reference, feedback and loop enable through kit buffers\n",
+            f"Vref ref_src 0 {ref}\nXref ref_src 0 0 drv drv ref sky130_fd_sc_hd__buf_2\n",
+            f"Vfb fb_src 0 {fb}\nXfb fb_src 0 0 drv drv fb sky130_fd_sc_hd__buf_2\n",
+            f"Ven en_src 0 {enable}\nXen en_src 0 0 drv drv en sky130_fd_sc_hd__buf_2\n",
+            "Xhigh drv 0 0 drv drv high sky130_fd_sc_hd__buf_2\n",
+            connect("bias", {"vdd": "vdd", "vss": "0", "en": "high", "icp": "icp", "ivco": "ivco", "idcc": "idcc",
+                             "vmid": "vmid"}, "Xbias"),
+            "* the oscillator and corrector mirrors into diodes\n"
+            "XMivco ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58\n"
+            "XMidcc idcc idcc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n",
+            connect("pfd", {"vdd": "vdd", "vss": "0", "ref": "ref", "fb": "fb", "en": "en", "up": "up", "upb": "upb",
+                            "dn": "dn", "dnb": "dnb"}, "Xpfd"),
+            connect("cp", {"vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "en": "en",
+                           "iref": "icp", "out": "vcp"}, "Xcp"),
+            f"* pump output held at the lock voltage\nVout vcp 0 {lock_v:.5f}\n",
+            ".control\nset num_threads=1\nsave v(up) v(dn) i(vout)\n"
+            f"tran {PUMP_STEP:.3e} {PUMP_STOP:.4e} 0 {PUMP_STEP:.3e}\n"
+            "set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata pump.dat v(up) v(dn) i(vout)\nquit\n.endc\n.end\n"]
+    _, cpu = spicerun.run("".join(body), "pump", minutes=10)
+    data = measure.read_wrdata(spicerun.work_folder() / "pump.dat", ["v(up)", "v(dn)", "i(vout)"])
+    t, current = data["i(vout)"]
+    return pump_figures(t, current, data["v(up)"][1], data["v(dn)"][1], supply, cpu)
+
+
+def window_mean(t, values, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if inside.sum() < 10:
+        raise SimulationError(f"{inside.sum()} points from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    return float(np.trapezoid(values[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def pump_figures(t, current, up, down, supply, cpu=0.0):
+    """Currents and locked pulse widths from the pump run; current into the held output is positive
+    when the pump sources."""
+    idle = window_mean(t, current, *PUMP_IDLE)
+    source = window_mean(t, current, *PUMP_UP[2]) - idle
+    sink = idle - window_mean(t, current, *PUMP_DOWN[2])
+    if source <= 0 or sink <= 0:
+        raise SimulationError(f"the pump sources {source * 1e6:.2f} uA and sinks {sink * 1e6:.2f} uA")
+    widths = [pulse_widths(t, wave, supply / 2, PUMP_PAIR - 1e-9) for wave in (up, down)]
+    if any(width.size != 1 for width in widths):
+        raise SimulationError("the locked edge pair did not give one up and one down pulse")
+    log(f"pump: sources {source * 1e6:.2f} uA, sinks {sink * 1e6:.2f} uA, idle {idle * 1e9:.1f} nA, "
+        f"locked pulses {widths[0][0] * 1e12:.0f} and {widths[1][0] * 1e12:.0f} ps; {cpu / 60:.2f} CPU minutes")
+    return {"source": source, "sink": sink, "idle": idle, "up_width": float(widths[0][0]),
+            "down_width": float(widths[1][0]), "cpu": cpu}
+
+
+# Filter elements
+
+FILTER_ELEMENTS = {"r2_ohm": "XR2", "r3_ohm": "XR3", "c1_f": "XC1", "c2_f": "XC2", "c3_f": "XC3"}
+BIAS_FILTER_ELEMENTS = ("XRF1", "XCF1", "XCF2")
+AC_HZ = 1e6
+
+
+def cell_elements(cell, names):
+    """Kit resistor and capacitor lines of a cell, by instance name."""
+    _, netlist = spicerun.environment_files()
+    text = re.sub(r"\n\+", " ", netlist.read_text())
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", text)
+    if not body:
+        raise SimulationError(f"the netlist has no cell {cell}")
+    found = {}
+    for line in body[0].splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].upper() in [name.upper() for name in names]:
+            model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+            sizes = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+            if model not in ("sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1"):
+                raise SimulationError(f"{cell} {words[0]} is {model}, not a kit resistor or MIM capacitor")
+            found[words[0].upper()] = (model, sizes)
+    missing = [name for name in names if name.upper() not in found]
+    if missing:
+        raise SimulationError(f"{cell} has no element {', '.join(missing)}")
+    return found
+
+
+def passives(lock_v):
+    """Filter and bias filter elements at the corner, and the oscillator's control input capacitance."""
+    elements = {("lf", name): value for name, value in cell_elements("lf", FILTER_ELEMENTS.values()).items()}
+    elements |= {("vco", name): value for name, value in cell_elements("vco", BIAS_FILTER_ELEMENTS).items()}
+    lines = [spicerun.deck_head("filter elements at the corner"), f'.include "{kit_cells()}"\n',
+             "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n", "Xhigh drv 0 0 drv drv high sky130_fd_sc_hd__buf_2\n",
+             "Xlow 0 0 0 drv drv low sky130_fd_sc_hd__buf_2\n"]
+    probes = []
+    for (cell, name), (model, sizes) in elements.items():
+        node = f"{cell}_{name.lower()}"
+        size = " ".join(f"{key}={value}" for key, value in sizes.items())
+        if model.endswith("res_high_po"):
+            lines.append(f"V{node} {node} 0 dc 0.1 ac 0\nX{node} {node} 0 0 {model} {size}\n")
+        else:
+            lines.append(f"V{node} {node} 0 dc 0 ac 1\nX{node} {node} 0 {model} {size}\n")
+        probes.append((cell, name, model, node))
+
+    # oscillator control input in its bias, ring at its operating point
+    lines.append(f"Vvctrl vctrl 0 dc {lock_v:.5f} ac 1\n")
+    lines.append(connect("bias", {"vdd": "vdd", "vss": "0", "en": "high", "icp": "icp", "ivco": "ivco",
+                                  "idcc": "idcc", "vmid": "vmid"}, "Xbias"))
+    lines.append("XMicp icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58\n"
+                 "XMidcc idcc idcc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n")
+    lines.append(connect("vco", {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "b0": "low", "b1": "low", "b2": "low",
+                                 "b3": "low", "b4": "low", "ibias": "ivco", "settle": "low", "vmid": "vmid",
+                                 "out": "out"}, "Xvco"))
+    resistors = [node for _, _, model, node in probes if model.endswith("res_high_po")]
+    capacitors = [node for _, _, model, node in probes if not model.endswith("res_high_po")] + ["vctrl"]
+    control = ["set num_threads=1", "op"] + [f"print i(v{node})" for node in resistors]
+    control += [f"ac lin 1 {AC_HZ:g} {AC_HZ:g}"] + [f"print imag(i(v{node}))" for node in capacitors]
+    lines.append(".control\n" + "\n".join(control) + "\nquit\n.endc\n.end\n")
+    text, cpu = spicerun.run("".join(lines), "passives", minutes=5)
+    values = {}
+    for node in resistors:
+        values[node] = 0.1 / -printed(text, f"i(v{node})")
+    for node in capacitors:
+        values[node] = abs(printed(text, f"imag(i(v{node}))")) / (2 * math.pi * AC_HZ)
+    result = {key: values[f"lf_{name.lower()}"] for key, name in FILTER_ELEMENTS.items()}
+    result["vco_input_f"] = values["vctrl"]
+    result["c3_f"] += values["vctrl"]
+    result["bias_filter_tau_s"] = values["vco_xrf1"] * (values["vco_xcf1"] + values["vco_xcf2"])
+    log("filter: " + ", ".join(f"{key} {value:.4g}" for key, value in result.items()) + f"; {cpu / 60:.2f} CPU minutes")
+    return result, cpu
+
+
+def printed(text, name):
+    """A value that ngspice printed as 'name = number'; absent or repeated is an error."""
+    pattern = re.compile(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$")
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise SimulationError(f"ngspice printed {len(found)} values for {name}")
+    return float(found[0])
+
+
+# Impulse sensitivity and device noise of the oscillator
+
+KICK_CHARGES = {"n1": 5e-15, "n2": 5e-15, "n3": 5e-15, "vgnd": 20e-15}
+EXCLUDE_BEFORE = 0.1
+EXCLUDE_AFTER = 1.0
+NOISE_PHASES = 12
+NOISE_FREQUENCIES = (1e3, 1e8, 5)
+BIAS_DEVICES = ("xbias.",)
+BIAS_MIRROR = ("xvco.xmb1.", "xvco.xmb2.", "xvco.xmb3.", "xvco.xrb1.", "xvco.xrf1.", "xvco.xms1.", "xvco.xms2.",
+               "xvco.xms3.", "xvco.xms4.", "xvco.xms5.")
+
+
+def kick_plan(period, kicks=KICKS, spacing=KICK_SPACING, lead=LEAD_PERIODS):
+    """Node, centre time and slot of every kick, phases spread over the cycle for each node."""
+    order = []
+    for node, count in kicks.items():
+        order += [(node, (index + 0.5) / count) for index in range(count)]
+    order.sort(key=lambda item: (item[1], item[0]))
+    return [(node, (lead + slot * spacing + phase) * period) for slot, (node, phase) in enumerate(order)]
+
+
+def kick_source(node, centre, charge, width=KICK_WIDTH):
+    """A triangular current pulse of the given charge into an oscillator node."""
+    peak = 2 * charge / width
+    return (0.0, 0.0), (centre - width / 2, 0.0), (centre, peak), (centre + width / 2, 0.0)
+
+
+def phase_shifts(edges, kick_times, period):
+    """Delay of the oscillator's edges caused by each kick, by least squares over the unperturbed edges.
+
+    Each edge is a + j T + c j^2 plus the shifts of the kicks before it; edges close after a kick
+    are left out while the ring recovers.
+    """
+    edges, kick_times = np.asarray(edges, dtype=float), np.asarray(kick_times, dtype=float)
+    index = np.rint((edges - edges[0]) / period)
+    if np.any(np.diff(index) != 1):
+        index = np.arange(edges.size, dtype=float)
+    since = edges[:, None] - kick_times[None, :]
+    near = np.any((since > -EXCLUDE_BEFORE * period) & (since < EXCLUDE_AFTER * period), axis=1)
+    after = (since >= EXCLUDE_AFTER * period).astype(float)
+    rows = np.column_stack([np.ones(edges.size), index, index ** 2, after])[~near]
+    counts = after[~near].sum(axis=0)
+    if np.any(np.diff(np.concatenate([[0.0], counts[::-1]])) < 1) and rows.shape[0] <= rows.shape[1]:
+        raise ValueError("too few clean edges between the kicks")
+    if np.linalg.matrix_rank(rows) < rows.shape[1]:
+        raise ValueError("some kick has no clean edge after it before the next")
+    solution, *_ = np.linalg.lstsq(rows, edges[~near], rcond=None)
+    return solution[3:], solution[1]
+
+
+def kick_phases(edges, kick_times, period):
+    """Phase of each kick in cycles after the last rising output edge before it."""
+    edges = np.asarray(edges, dtype=float)
+    phases = []
+    for time in kick_times:
+        before = edges[edges <= time]
+        if before.size == 0:
+            raise ValueError("a kick comes before the first output edge")
+        phases.append(((time - before[-1]) / period) % 1.0)
+    return np.asarray(phases)
+
+
+def periodic_interpolate(phases, values, at):
+    """Values at phases 'at' by linear interpolation around the cycle."""
+    phases, values = np.asarray(phases, dtype=float), np.asarray(values, dtype=float)
+    order = np.argsort(phases)
+    phases, values = phases[order], values[order]
+    wrapped = np.concatenate([phases - 1, phases, phases + 1])
+    return np.interp(np.asarray(at, dtype=float) % 1.0, wrapped, np.tile(values, 3))
+
+
+def isf_run(code, lock_v, frequency):
+    """Charge kicks at spread phases on each ring node and the starved ground, settle high."""
+    supply = spicerun.vdd()
+    period = 1 / frequency
+    plan = kick_plan(period)
+    stop = plan[-1][1] + (KICK_SPACING + 4) * period
+    step = period / (ISF_STEPS * STEP_MARGIN)
+    sources = []
+    for number, (node, centre) in enumerate(plan):
+        points = kick_source(node, centre, KICK_CHARGES[node])
+        sources.append(f"Ikick{number} 0 xvco.{node} {pwl(points)}\n")
+    bits = ["high" if code >> bit & 1 else "low" for bit in range(BITS)]
+    control = f"* control voltage through 1 kOhm\nVc vcsrc 0 {lock_v:.5f}\nRc vcsrc vctrl 1k\n"
+    saves = "v(out) v(xvco.n1) v(xvco.n2) v(xvco.n3) v(xvco.vgnd)"
+    analysis = (f"save {saves}\ntran {step:.4e} {stop:.6e} 0 {step:.4e}\n"
+                f"set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata isf.dat {saves}")
+    deck = oscillator_deck(f"impulse sensitivity of band {code}", bits, control, "high",
+                           ".ic v(xvco.n1)=0 v(xvco.vgnd)=0.4\n* charge kicks\n" + "".join(sources), analysis)
+    _, cpu = spicerun.run(deck, "isf", minutes=15)
+    result = isf_analysis(spicerun.work_folder() / "isf.dat", plan, period, step)
+    log(f"impulse sensitivity: {len(plan)} kicks, period {result['period'] * 1e12:.2f} ps; {cpu / 60:.2f} CPU minutes")
+    return result | {"cpu": cpu}
+
+
+def isf_analysis(path, plan, period, step):
+    """Impulse sensitivity of each node and the bias points of one clean cycle, from the kick run."""
+    supply = spicerun.vdd()
+    names = ["v(out)"] + [f"v(xvco.{node})" for node in KICK_NODES]
+    data = measure.read_wrdata(path, names)
+    t, v = data["v(out)"]
+    edges = measure.crossings(t, v, supply / 2, "rise")
+    times = np.array([centre for _, centre in plan])
+    check_steps(edges[edges > times[0] - 2 * period], step, ISF_STEPS, "impulse sensitivity")
+    shifts, measured_period = phase_shifts(edges, times, period)
+    phases = kick_phases(edges, times, measured_period)
+    isf = {}
+    for node in KICK_NODES:
+        chosen = [number for number, (name, _) in enumerate(plan) if name == node]
+        isf[node] = (phases[chosen], shifts[chosen] / KICK_CHARGES[node])
+        log(f"isf {node}: " + ", ".join(f"{p:.2f}:{h * 1e-3:+.2f}" for p, h in zip(*isf[node])) + " ps/fC")
+
+    # node voltages over the clean cycle before the first kick, for the noise bias points
+    reference = edges[edges <= times[0] - 1.05 * measured_period]
+    if reference.size < 2:
+        raise SimulationError("no clean cycle before the first kick")
+    start = reference[-1]
+    bias = []
+    for phase in np.arange(NOISE_PHASES) / NOISE_PHASES:
+        at = start + phase * measured_period
+        bias.append({node: float(np.interp(at, *data[f"v(xvco.{node})"])) for node in KICK_NODES})
+    return {"isf": isf, "bias": bias, "period": float(measured_period)}
+
+
+def read_noise_table(path):
+    """Spectra written by wrdata in a noise plot: {name: array}, frequency first; anything odd is an error."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise SimulationError(f"{path} holds {len(lines)} lines")
+    header, rows = lines[0], lines[1:]
+    try:
+        table = np.array([[float(value) for value in row] for row in rows])
+    except ValueError:
+        raise SimulationError(f"{path} has a line that is not numeric") from None
+    if table.shape[1] != len(header) or header[0] != "frequency":
+        raise SimulationError(f"{path} names {len(header)} columns for {table.shape[1]} values")
+    result = {}
+    for name, column in zip(header, table.T):
+        result.setdefault(name, column)
+    if "onoise_spectrum" not in result:
+        raise SimulationError(f"{path} has no onoise_spectrum")
+    return result
+
+
+NOISE_PARTS = ("1overf", "id", "ig", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs",
+               "thermal", "flicker")
+
+
+def device_spectra(table):
+    """White and flicker power of every device from ngspice's per-device output noise.
+
+    Devices are named onoise_NAME or onoise.NAME, their generators NAME_PART or NAME.PART.
+    """
+    names = [name for name in table if name.startswith(("onoise_", "onoise.")) and name != "onoise_spectrum"]
+    present = set(names)
+
+    def split(name):
+        for separator in "._":
+            base, _, part = name.rpartition(separator)
+            if part in NOISE_PARTS and base in present:
+                return base, part
+        return name, None
+
+    spectra = {}
+    for name in names:
+        base, part = split(name)
+        if part is None:
+            spectra.setdefault(base, [table[name] ** 2, np.zeros_like(table[name])])
+    for name in names:
+        base, part = split(name)
+        if part in ("1overf", "flicker"):
+            spectra[base][1] = spectra[base][1] + table[name] ** 2
+    result = {}
+    for base, (total, flicker) in spectra.items():
+        flicker = np.minimum(flicker, total)
+        result[base[len("onoise_"):]] = (total - flicker, flicker)
+    if not result:
+        raise SimulationError("the noise run listed no device contributions")
+    total = sum(white + flicker for white, flicker in result.values())
+    if not np.allclose(total, table["onoise_spectrum"] ** 2, rtol=0.02):
+        raise SimulationError("the device contributions do not add up to the total output noise")
+    return result
+
+
+def group_of(device):
+    name = device.lower()
+    if name.startswith(BIAS_DEVICES) or any(name.startswith(prefix) or f".{prefix}" in name for prefix in BIAS_MIRROR):
+        return "bias"
+    return "oscillator"
+
+
+def noise_deck(code, lock_v, bias, weights):
+    """Oscillator frozen at each bias point by sources on its ring nodes, settle low, the forced
+    currents weighted by the impulse sensitivity into one output a phase."""
+    bits = ["high" if code >> bit & 1 else "low" for bit in range(BITS)]
+    lines = [f"* control voltage\nVc vctrl 0 dc {lock_v:.5f} ac 1\n", "* ring held at its first bias point\n"]
+    lines += [f"Vforce_{node} xvco.{node} 0 dc {bias[0][node]:.6f}\n" for node in KICK_NODES]
+    for phase, gains in enumerate(weights):
+        previous = "0"
+        for number, node in enumerate(KICK_NODES):
+            out = f"sum{phase}_{number}"
+            lines.append(f"Hw{phase}_{number} {out} {previous} Vforce_{node} {gains[node]:.6e}\n")
+            previous = out
+    start, stop, per_decade = NOISE_FREQUENCIES
+    analysis = ["set wr_singlescale", "set wr_vecnames", "set numdgt=8"]
+    for phase, levels in enumerate(bias):
+        analysis += [f"alter vforce_{node} dc = {levels[node]:.6f}" for node in KICK_NODES]
+        last = f"sum{phase}_{len(KICK_NODES) - 1}"
+        analysis += [f"noise v({last}) vc dec {per_decade} {start:g} {stop:g} 1",
+                     f"setplot noise{2 * phase + 1}", f"wrdata noise_{phase}.dat all"]
+    return oscillator_deck(f"device noise of band {code} at {len(bias)} bias points", bits, "".join(lines), "low",
+                           "", "\n".join(analysis))
+
+
+def oscillator_noise(code, lock_v, run):
+    """Phase noise of the free-running oscillator and the bias's frequency noise, from device noise at
+    the cycle's bias points weighted by the impulse sensitivity."""
+    phases = np.arange(NOISE_PHASES) / NOISE_PHASES
+    weights = [{node: float(periodic_interpolate(*run["isf"][node], phase)) for node in KICK_NODES}
+               for phase in phases]
+    text, cpu = spicerun.run(noise_deck(code, lock_v, run["bias"], weights), "oscillator_noise", minutes=10)
+    frequency, groups = None, {}
+    for phase in range(NOISE_PHASES):
+        table = read_noise_table(spicerun.work_folder() / f"noise_{phase}.dat")
+        if frequency is None:
+            frequency = table["frequency"]
+        elif not np.allclose(frequency, table["frequency"]):
+            raise SimulationError("the noise runs used different frequencies")
+        for device, (white, flicker) in device_spectra(table).items():
+            entry = groups.setdefault(device, [[], []])
+            entry[0].append(white)
+            entry[1].append(np.sqrt(flicker))
+    return cycle_noise(frequency, groups, 1 / run["period"]) + (cpu,)
+
+
+def cycle_noise(frequency, devices, f0):
+    """Frequency noise of the oscillator and of its bias (Hz^2/Hz) from per-phase device spectra.
+
+    White noise adds over the cycle in power; a device's flicker noise moves slowly, so its weighted
+    amplitude is averaged over the cycle first. The magnitude of each phase's weight is used, which
+    bounds the flicker term from above.
+    """
+    totals = {"oscillator": np.zeros(len(frequency)), "bias": np.zeros(len(frequency))}
+    for device, (white, flicker_amplitude) in devices.items():
+        white = np.mean(np.asarray(white), axis=0)
+        flicker = np.mean(np.asarray(flicker_amplitude), axis=0) ** 2
+        totals[group_of(device)] += f0 ** 2 * (white + flicker)
+    if not np.any(totals["bias"]):
+        raise SimulationError("no device of the bias or the oscillator's bias mirror was found in the noise run")
+    return np.asarray(frequency, dtype=float), totals["oscillator"], totals["bias"]
+
+
+def pump_noise(lock_v, conducting):
+    """Output current noise of the pump and its bias with both sources switched to the output, weighted
+    by the share of each reference cycle that they conduct in lock."""
+    kit = kit_cells()
+    start, stop, per_decade = NOISE_FREQUENCIES
+    body = [spicerun.deck_head("pump output noise"), f'.include "{kit}"\n',
+            "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n",
+            "* both switches on through kit buffers\n"
+            "Xhigh drv 0 0 drv drv high sky130_fd_sc_hd__buf_2\nXlow 0 0 0 drv drv low sky130_fd_sc_hd__buf_2\n",
+            connect("bias", {"vdd": "vdd", "vss": "0", "en": "high", "icp": "icp", "ivco": "ivco", "idcc": "idcc",
+                             "vmid": "vmid"}, "Xbias"),
+            "XMivco ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58\n"
+            "XMidcc idcc idcc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n",
+            connect("cp", {"vdd": "vdd", "vss": "0", "up": "high", "upb": "low", "dn": "high", "dnb": "low",
+                           "en": "high", "iref": "icp", "out": "vcp"}, "Xcp"),
+            f"* output held at the lock voltage, its current read as a voltage\nVout vcp 0 dc {lock_v:.5f} ac 1\n"
+            "Hout current 0 Vout 1\n",
+            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt=8\n"
+            f"noise v(current) vout dec {per_decade} {start:g} {stop:g} 1\nsetplot noise1\nwrdata pump_noise.dat all\n"
+            "quit\n.endc\n.end\n"]
+    _, cpu = spicerun.run("".join(body), "pump_noise", minutes=5)
+    table = read_noise_table(spicerun.work_folder() / "pump_noise.dat")
+    white = np.zeros(table["frequency"].size)
+    flicker = np.zeros_like(white)
+    for part_white, part_flicker in device_spectra(table).values():
+        white += part_white
+        flicker += part_flicker
+    psd = gated_noise(white, flicker, conducting)
+    log(f"pump noise: {np.sqrt(white[-1] + flicker[-1]) * 1e12:.2f} pA/rtHz at {table['frequency'][-1]:g} Hz and "
+        f"{np.sqrt(white[0] + flicker[0]) * 1e12:.2f} at {table['frequency'][0]:g} Hz with both sources on, "
+        f"conducting {conducting * 100:.2f}% of each cycle; {cpu / 60:.2f} CPU minutes")
+    return table["frequency"], psd, cpu
+
+
+def gated_noise(white, flicker, share):
+    """Noise of a source switched on for a share of each cycle: white power scales with the share,
+    slow flicker with its square."""
+    if not 0 < share <= 1:
+        raise ValueError(f"the conducting share must be in (0, 1], not {share}")
+    return np.asarray(white) * share + np.asarray(flicker) * share ** 2

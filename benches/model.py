@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+"""Model bench"""
+
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE / "logic"))
+
+import blocks  # noqa: E402
+import spicerun  # noqa: E402
+from blocks import log  # noqa: E402
+from spicerun import SimulationError  # noqa: E402
+
+RUN_KIND = "schematic"
+
+
+def corner_environment(environment):
+    """Take the corner from a mapping of SIGNOFF_ variables, as signoff hands them to a command bench."""
+    for key, value in (environment or {}).items():
+        if key.startswith("SIGNOFF_"):
+            os.environ[key] = str(value)
+    spicerun.environment_files()
+    return spicerun.corner()
+
+
+def table_grid(lock_v, step=blocks.GAIN_STEP, grid=blocks.TABLE_VCTRL, spacing=0.01):
+    """Control grid of the band table: the plain grid plus the lock voltage and the points around it."""
+    extra = [lock_v - step, lock_v, lock_v + step]
+    kept = [level for level in grid if all(abs(level - point) > spacing for point in extra)]
+    return sorted(kept + extra)
+
+
+def band_rows(codes, vmid_frequencies, vmid, voltages, lock_code, lock_row):
+    """Rows of the band table: the lock band as measured, every other code scaled from its vmid frequency."""
+    rows = blocks.scaled_table(codes, vmid_frequencies, vmid, voltages, lock_row)
+    rows[codes.index(lock_code)] = list(lock_row)
+    return rows
+
+
+def measure(environment=None):
+    """Corner parameters from block simulations at the corner that signoff hands over."""
+    corner = corner_environment(environment)
+    start = os.times()
+    log(f"model bench at {corner}: block measurements")
+
+    # bands at vmid, then the lock band over the control range
+    vmid_frequencies, vmid, _ = blocks.band_table_at_vmid()
+    lock_code = blocks.lock_band(blocks.CODES, vmid_frequencies)
+    log(f"lock band {lock_code}: {vmid_frequencies[lock_code] / 1e6:.2f} MHz at vmid, the slowest code at or above "
+        f"{blocks.F_TARGET / 1e6:.0f} MHz")
+    curve, _ = blocks.lock_curve(lock_code, vmid_frequencies[lock_code])
+    guess = blocks.crossing(blocks.TABLE_VCTRL, curve)
+
+    # gain and settling at the lock voltage, impulse sensitivity, pump and filter elements beside them
+    point, isf, pump, (elements, _) = blocks.parallel([
+        (blocks.lock_point, (lock_code, guess, blocks.F_TARGET)),
+        (blocks.isf_run, (lock_code, guess, blocks.F_TARGET)),
+        (blocks.pump, (guess,)),
+        (blocks.passives, (guess,)),
+    ])
+    gain = blocks.local_gain(point["low"], point["high"])
+    lock_v = guess + (blocks.F_TARGET - point["settled"]) / gain
+    offset, fast_tau, drift = blocks.settling_fit(point["times"], point["errors"])
+    log(f"lock at {lock_v:.4f} V, local gain {gain / 1e6:.1f} MHz/V; after settle falls the frequency moves "
+        f"{offset * 100:+.4f}% in {fast_tau * 1e9:.0f} ns and drifts {drift:+.1f} ppm/us")
+
+    # device noise at the cycle's bias points and at the pump output
+    conducting = 0.5 * (pump["up_width"] + pump["down_width"]) * blocks.F_REF
+    (frequency, oscillator, bias, _), (pump_frequency, pump_psd, _) = blocks.parallel([
+        (blocks.oscillator_noise, (lock_code, guess, isf)),
+        (blocks.pump_noise, (guess, conducting)),
+    ])
+    noise = [
+        {"name": "oscillator", "kind": "vco_phase", "freq_hz": list(frequency), "psd": list(oscillator / frequency ** 2)},
+        {"name": "bias", "kind": "vco_frequency", "freq_hz": list(frequency), "psd": list(bias)},
+        {"name": "pump", "kind": "pump_current", "freq_hz": list(pump_frequency), "psd": list(pump_psd)},
+    ]
+    for entry in noise:
+        log(f"noise {entry['name']} ({entry['kind']}): " + ", ".join(
+            f"{value:.3g} at {f:g} Hz" for f, value in list(zip(entry["freq_hz"], entry["psd"]))[::10]))
+
+    # assemble the band table
+    voltages = table_grid(guess)
+    measured = dict(zip(blocks.TABLE_VCTRL, curve))
+    measured |= {guess - blocks.GAIN_STEP: point["low"], guess: point["settled"], guess + blocks.GAIN_STEP: point["high"]}
+    lock_row = [measured[level] for level in voltages]
+    rows = band_rows(blocks.CODES, vmid_frequencies, vmid, voltages, lock_code, lock_row)
+
+    used = os.times()
+    cpu = (used.children_user - start.children_user) + (used.children_system - start.children_system)
+    params = {
+        "corner": corner,
+        "source": f"model bench, signoff sim at {corner}, {RUN_KIND}",
+        "generator": "benches/model.py",
+        "temp_c": float(os.environ.get("SIGNOFF_TEMP", 25)),
+        "vdd_v": spicerun.vdd(),
+        "f_ref_hz": blocks.F_REF,
+        "n_integer": blocks.N_INTEGER,
+        "icp_up_a": pump["source"],
+        "icp_dn_a": pump["sink"],
+        "pump_mismatch_pct": (pump["source"] - pump["sink"]) / (0.5 * (pump["source"] + pump["sink"])) * 100,
+        "pfd_reset_s": 0.5 * (pump["up_width"] + pump["down_width"]),
+        "filter": {key: elements[key] for key in ("c1_f", "r2_ohm", "c2_f", "r3_ohm", "c3_f")},
+        "vco_input_f": elements["vco_input_f"],
+        "vmid_v": vmid,
+        "control_range_v": list(blocks.CONTROL_RANGE),
+        "band_table": {"codes": blocks.CODES, "vctrl_v": voltages, "freq_hz": rows,
+                       "measured": f"every code at vmid; band {lock_code} at every control voltage; the other "
+                                   f"codes scaled from band {lock_code}"},
+        "lock_band": lock_code,
+        "vctrl_lock_v": lock_v,
+        "kvco_hz_per_v": gain,
+        "settling": {"start_error_pct": offset * 100, "drift_ppm_per_us": drift,
+                     "tau_s": elements["bias_filter_tau_s"], "offset_rise_s": fast_tau,
+                     "fitted": f"frequency error over {blocks.DRIFT_SPAN * 1e9:.0f} ns after settle falls; the "
+                               "offset is entered as a step that decays with the bias filter"},
+        "noise": noise,
+        "noise_method": "estimates from device noise (.noise at the cycle's bias points) and simulated sensitivities "
+                        "(impulse sensitivity from charge kicks, pump conducting share)",
+        "isf_ps_per_fc": {node: {"phase": list(map(float, phases)), "value": list(map(float, values * 1e-3))}
+                          for node, (phases, values) in isf["isf"].items()},
+        "measure_cpu_minutes": cpu / 60,
+    }
+    return params
+
+
+def write_params(params, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(params, indent=1) + "\n")
+    return path
+
+
+def model_package():
+    """The phase-domain model package, which this script's own name would otherwise hide."""
+    import importlib
+    hidden = [entry for entry in sys.path if Path(entry or ".").resolve() == HERE]
+    for entry in hidden:
+        sys.path.remove(entry)
+    try:
+        if getattr(sys.modules.get("model"), "__file__", None) == str(Path(__file__).resolve()):
+            del sys.modules["model"]
+        return importlib.import_module("model.report")
+    finally:
+        sys.path[1:1] = hidden
+
+
+def model_figures(params):
+    """The phase-domain model's figures for a parameter set."""
+    return model_package().figures(params, spread=True, log=log)
+
+
+def lock_time_us(params):
+    """Reset to lock with the logic in Icarus around the loop plant."""
+    import lock_time
+    folder = spicerun.work_folder() / "lock_time"
+    cycle = lock_time.lock_cycle(params, start="vmid", folder=folder)
+    return cycle / params["f_ref_hz"] * 1e6
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params-only", action="store_true", help="stop after the block measurements")
+    arguments = parser.parse_args()
+    start = time.process_time()
+
+    params = measure()
+    path = write_params(params, spicerun.work_folder() / f"{params['corner']}.json")
+    log(f"corner parameters in {path}")
+    values = {
+        "lock_band": params["lock_band"],
+        "vmid_v": params["vmid_v"],
+        "vctrl_lock_v": params["vctrl_lock_v"],
+        "kvco_mhz_per_v": params["kvco_hz_per_v"] / 1e6,
+        "icp_up_ua": params["icp_up_a"] * 1e6,
+        "icp_dn_ua": params["icp_dn_a"] * 1e6,
+        "pump_mismatch_pct": params["pump_mismatch_pct"],
+        "start_error_pct": params["settling"]["start_error_pct"],
+        "drift_ppm_per_us": params["settling"]["drift_ppm_per_us"],
+    }
+    if not arguments.params_only:
+        figures = model_figures(params)
+        values |= {name: value for name, value in figures.items()}
+        values["lock_time_us"] = lock_time_us(params)
+
+    used = os.times()
+    values["cpu_minutes"] = (time.process_time() - start + used.children_user + used.children_system) / 60
+    spicerun.report(values)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, KeyError, RuntimeError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
