@@ -103,6 +103,10 @@ def load(source):
         settling[key] = _positive(settling.get(key), f"settling.{key}")
     if settling["tau_s"] <= 0:
         raise ValueError("settling.tau_s must be positive")
+    if "offset_rise_s" in settling:
+        settling["offset_rise_s"] = _positive(settling["offset_rise_s"], "settling.offset_rise_s")
+        if settling["offset_rise_s"] <= 0:
+            raise ValueError("settling.offset_rise_s must be positive")
     names = set()
     for entry in params.get("noise", []):
         name = entry.get("name")

@@ -134,14 +134,17 @@ class LoopPlant:
     def _settling(self, times):
         """Fractional frequency error, fast when positive, from the moment settle fell.
 
-        drift_ppm_per_us times seconds is already a fraction (ppm/us is 1/s).
+        The start error decays with tau_s and, where offset_rise_s is given, builds up with it first.
+        drift_ppm_per_us times seconds is already a fraction (ppm/us is 1/s), and it runs on unbounded.
         """
         if self._settle_fall is None:
             return np.zeros_like(times)
         settling = self.params["settling"]
         elapsed = np.maximum(times - self._settle_fall, 0.0)
-        return (settling["start_error_pct"] / 100 * np.exp(-elapsed / settling["tau_s"])
-                + settling["drift_ppm_per_us"] * elapsed)
+        start = settling["start_error_pct"] / 100 * np.exp(-elapsed / settling["tau_s"])
+        if "offset_rise_s" in settling:
+            start = start * -np.expm1(-elapsed / settling["offset_rise_s"])
+        return start + settling["drift_ppm_per_us"] * elapsed
 
     def _frequency(self, vctrl, times):
         if not self.bias_en:

@@ -26,6 +26,8 @@ def plot(params_path, out_path=None):
     corner = params.get("corner", "unknown")
     out_path = Path(out_path) if out_path else ROOT / "doc" / "img" / f"phase_noise_{corner}.png"
     loop = LinearLoop(params)
+    if loop.missing_kinds():
+        raise ValueError(f"{params_path} holds no noise source of kind {', '.join(loop.missing_kinds())}")
     frequency = np.geomspace(*JITTER_BAND_HZ, 2000)
     sources = loop.source_psds(frequency)
     total = sum(sources.values())
@@ -58,4 +60,8 @@ if __name__ == "__main__":
     parser.add_argument("params", help="corner parameter file (JSON)")
     parser.add_argument("--out", help="PNG to write, default doc/img/phase_noise_CORNER.png")
     arguments = parser.parse_args()
-    plot(arguments.params, arguments.out)
+    try:
+        plot(arguments.params, arguments.out)
+    except (OSError, ValueError, KeyError) as error:
+        print(f"plot_noise: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -196,6 +196,19 @@ def test_settling_term_starts_when_settle_falls():
     assert plant.frequency_hz / 750e6 - 1 == pytest.approx(expected, rel=1e-6)
 
 
+def test_settling_offset_builds_up_where_its_rise_is_given():
+    params = corner_params.plan()
+    params["settling"] = {"start_error_pct": -0.4, "drift_ppm_per_us": 0.0, "tau_s": 20e-6, "offset_rise_s": 20e-9}
+    plant = LoopPlant(params, start="lock")
+    plant.set_controls(loop_en=False, settle=True)
+    plant.set_controls(settle=False)
+    assert plant.frequency_hz == pytest.approx(750e6, rel=1e-12)
+    plant.advance(20e-9)
+    expected = -0.004 * (1 - np.exp(-1)) * np.exp(-1e-3)
+    print(f"error one rise time after settle fell: {(plant.frequency_hz / 750e6 - 1) * 1e6:.1f} ppm")
+    assert plant.frequency_hz / 750e6 - 1 == pytest.approx(expected, rel=1e-6)
+
+
 def test_bias_off_stops_the_oscillator():
     plant = LoopPlant(PLAN, start="lock")
     plant.set_controls(bias_en=False)
