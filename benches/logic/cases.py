@@ -39,6 +39,17 @@ def corner(name):
     return corner_params.load(CORNERS / f"{name}.json")
 
 
+def steady(name):
+    """A corner with the oscillator's settling after settle falls left out.
+
+    Cases that place the bank at a set offset from the target use it, because a settling drift
+    would carry the ring into or out of reach while the case runs.
+    """
+    params = corner(name)
+    params["settling"].update(start_error_pct=0.0, drift_ppm_per_us=0.0)
+    return params
+
+
 def check(condition, message):
     if not condition:
         raise AssertionError(message)
@@ -143,7 +154,7 @@ async def cold_start_ff(dut):
 
 async def bank_end(dut, code):
     """Slide the tt bank so that the band at one end is the right one, and lock on it."""
-    params = corner("tt")
+    params = steady("tt")
     vmid = params["vmid_v"]
 
     # Put code 0 just slow of the target, so no slower code passes, or code 31 just fast of it
@@ -170,7 +181,7 @@ async def bank_end_slow(dut):
 
 async def cannot_calibrate(dut, miss):
     """The whole bank misses the target by a fraction at its reachable end: cal_fail, and never locked."""
-    params = corner("tt")
+    params = steady("tt")
     fastest, slowest = band_extremes(params)
     scale = TARGET_HZ * (1 - miss) / fastest if miss > 0 else TARGET_HZ * (1 - miss) / slowest
     loop = await start(dut, params, scale=scale)
@@ -212,7 +223,7 @@ async def bank_fast_8(dut):
 
 async def parked(dut, miss):
     """Lock detection alone, on an overridden band parked at a rail a fraction off the target."""
-    params = corner("tt")
+    params = steady("tt")
     band = params["lock_band"]
     low, high = params["control_range_v"]
     end = high if miss > 0 else low
@@ -248,7 +259,7 @@ async def parked_fast(dut):
 @cocotb.test()
 async def loss_and_relock(dut):
     """Lose lock to a ring that slows past the control range, then search again and relock."""
-    params = corner("tt")
+    params = steady("tt")
     loop = await start(dut, params)
     await loop.run(SEARCH_END + LOCK_LIMIT + TRIM_CYCLES, stop=lambda out: out["ready"] == 1)
     check(loop.first("ready") is not None, "never ready")
@@ -292,7 +303,7 @@ async def empty_filter(dut):
 
 async def closed_start(dut, comparator):
     """Write the band and restart straight into lock detection, then run the duty trim."""
-    params = corner("tt")
+    params = steady("tt")
     loop = await start(dut, params, comparator=comparator)
     await loop.run(RELEASE_CYCLES)
     loop.write(BAND, params["lock_band"])
@@ -347,7 +358,7 @@ async def comparator_stuck_high(dut):
 @cocotb.test()
 async def registers(dut):
     """Reset values, a read-only status, restart and disable."""
-    params = corner("tt")
+    params = steady("tt")
     loop = await start(dut, params)
     expected = {CONTROL: DEFAULT_CONTROL, BAND: 16 << 8 | 16, TRIM: 32 << 8 | 32}
     for address, value in expected.items():
