@@ -776,16 +776,15 @@ def device_spectra(table):
     if not result:
         raise SimulationError("the noise run listed no device contributions")
     total = sum(white + flicker for white, flicker in result.values())
-    if not np.allclose(total, table["onoise_spectrum"] ** 2, rtol=0.02):
+    if not np.allclose(total, table["onoise_spectrum"] ** 2, rtol=0.02, atol=0):
         raise SimulationError("the device contributions do not add up to the total output noise")
     return result
 
 
 def group_of(device):
-    name = device.lower()
-    if name.startswith(BIAS_DEVICES) or any(name.startswith(prefix) or f".{prefix}" in name for prefix in BIAS_MIRROR):
-        return "bias"
-    return "oscillator"
+    """Noise source a device belongs to, from its instance path without the element letter."""
+    path = device.lower().split(".", 1)[-1]
+    return "bias" if path.startswith(BIAS_DEVICES + BIAS_MIRROR) else "oscillator"
 
 
 def noise_deck(code, lock_v, bias, weights):

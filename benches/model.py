@@ -4,6 +4,8 @@
 import argparse
 import json
 import os
+import re
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -12,8 +14,6 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(HERE.parent))
-sys.path.insert(0, str(HERE / "logic"))
 
 import blocks  # noqa: E402
 import spicerun  # noqa: E402
@@ -21,6 +21,8 @@ from blocks import log  # noqa: E402
 from spicerun import SimulationError  # noqa: E402
 
 RUN_KIND = "schematic"
+MODEL_FIGURES = ("peak_reduction_db", "rj_rms_ps", "spread_ppm", "modulation_khz", "crossover_mhz",
+                 "phase_margin_deg", "bandwidth_mhz")
 
 
 def corner_environment(environment):
@@ -140,31 +142,48 @@ def write_params(params, path):
     return path
 
 
-def model_package():
-    """The phase-domain model package, which this script's own name would otherwise hide."""
-    import importlib
-    hidden = [entry for entry in sys.path if Path(entry or ".").resolve() == HERE]
-    for entry in hidden:
-        sys.path.remove(entry)
+MODEL_FIGURE = re.compile(r"^model\.(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+LOCK_FIGURE = re.compile(r"^lock_cycle\s*=\s*(\d+)\s*$", re.M)
+
+
+def run_python(arguments, name, minutes):
+    """A Python step of the model in its own process, its log passed on; a failure is fatal."""
+    folder = spicerun.work_folder()
     try:
-        if getattr(sys.modules.get("model"), "__file__", None) == str(Path(__file__).resolve()):
-            del sys.modules["model"]
-        return importlib.import_module("model.report")
-    finally:
-        sys.path[1:1] = hidden
+        done = subprocess.run([sys.executable] + arguments, cwd=spicerun.ROOT, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise RuntimeError(f"{name} ran past {minutes} minutes") from error
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    for line in (done.stdout + done.stderr).splitlines():
+        if not MODEL_FIGURE.match(line):
+            log(f"  {line}")
+    if done.returncode != 0:
+        raise RuntimeError(f"{name} exited with {done.returncode}; see {folder / (name + '.log')}")
+    return done.stdout
 
 
 def model_figures(params):
-    """The phase-domain model's figures for a parameter set."""
-    return model_package().figures(params, spread=True, log=log)
+    """The phase-domain model's figures for a parameter set (model/report.py)."""
+    path = write_params(params, spicerun.work_folder() / "model_params.json")
+    text = run_python(["-m", "model.report", str(path)], "model_report", 20)
+    figures = {name: float(value) for name, value in MODEL_FIGURE.findall(text)}
+    missing = [name for name in MODEL_FIGURES if name not in figures]
+    if missing:
+        raise RuntimeError(f"the model printed no {', '.join(missing)}")
+    return figures
 
 
 def lock_time_us(params):
-    """Reset to lock with the logic in Icarus around the loop plant."""
-    import lock_time
+    """Reset to lock with the logic in Icarus around the loop plant (benches/logic/lock_time.py)."""
+    path = write_params(params, spicerun.work_folder() / "lock_params.json")
     folder = spicerun.work_folder() / "lock_time"
-    cycle = lock_time.lock_cycle(params, start="vmid", folder=folder)
-    return cycle / params["f_ref_hz"] * 1e6
+    text = run_python([str(spicerun.ROOT / "benches" / "logic" / "lock_time.py"), str(path), "--folder", str(folder)],
+                      "lock_time", 20)
+    found = LOCK_FIGURE.findall(text)
+    if len(found) != 1:
+        raise RuntimeError("the lock-time run printed no lock_cycle")
+    return int(found[0]) / params["f_ref_hz"] * 1e6
 
 
 def main():

@@ -1,0 +1,403 @@
+"""Model bench calculations"""
+
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import blocks  # noqa: E402
+import measure  # noqa: E402
+from spicerun import SimulationError  # noqa: E402
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load_bench()
+
+
+def sine_edges(frequency, start=0.0, stop=40e-9, steps=50):
+    t = np.arange(start, stop, 1 / (frequency * steps))
+    v = 0.9 + 0.9 * np.sin(2 * math.pi * frequency * t + 0.3)
+    return measure.crossings(t, v, 0.9, "rise")
+
+
+# frequency over whole periods
+
+def test_window_frequency_of_a_sine():
+    print("750 MHz sine, four periods")
+    edges = sine_edges(750e6)
+    assert blocks.window_frequency(edges, 5e-9, 20e-9, 4) == pytest.approx(750e6, rel=1e-4)
+
+
+def test_window_frequency_even_count():
+    print("largest even count of periods in the window")
+    edges = np.arange(0, 10) * 1e-9
+    assert blocks.window_frequency(edges, 0.5e-9, 8.5e-9) == pytest.approx(1e9)
+
+
+def test_window_frequency_sees_a_factor_of_two():
+    print("a sine at twice the frequency reads twice")
+    low = blocks.window_frequency(sine_edges(400e6), 5e-9, 30e-9, 4)
+    high = blocks.window_frequency(sine_edges(800e6), 5e-9, 30e-9, 4)
+    assert high / low == pytest.approx(2, rel=1e-3)
+
+
+def test_window_frequency_too_few_edges_fails():
+    print("a window with too few edges must fail")
+    with pytest.raises(SimulationError):
+        blocks.window_frequency(np.array([1e-9, 2e-9]), 0, 3e-9, 4)
+
+
+def test_check_steps_fails_when_coarse():
+    print("20 ps steps are too coarse for 50 a cycle at 1.25 GHz")
+    with pytest.raises(SimulationError):
+        blocks.check_steps(np.arange(10) * 0.8e-9, 20e-12, 50, "test")
+    blocks.check_steps(np.arange(10) * 0.8e-9, 16e-12, 50, "test")
+
+
+# band choice, crossing and gain
+
+def test_lock_band_falling_bank():
+    print("frequency falls with the code: the largest code still at or above 750 MHz")
+    frequencies = [900e6, 820e6, 760e6, 740e6, 700e6]
+    assert blocks.lock_band(range(5), frequencies) == 2
+
+
+def test_lock_band_rising_bank():
+    print("frequency rises with the code: the smallest code at or above 750 MHz")
+    frequencies = [700e6, 740e6, 760e6, 820e6, 900e6]
+    assert blocks.lock_band(range(5), frequencies) == 2
+
+
+def test_lock_band_exactly_on_target():
+    print("a band exactly on 750 MHz is chosen over a faster one")
+    assert blocks.lock_band(range(3), [800e6, 750e6, 700e6]) == 1
+
+
+def test_lock_band_none_reaches_fails():
+    print("no band reaches 750 MHz")
+    with pytest.raises(ValueError):
+        blocks.lock_band(range(3), [700e6, 690e6, 680e6])
+
+
+def test_crossing_and_gain():
+    print("a band of 200 MHz/V through 750 MHz at 0.8 V")
+    voltages = [0.45, 0.65, 0.85, 1.05, 1.25]
+    frequencies = [750e6 + 200e6 * (level - 0.8) for level in voltages]
+    assert blocks.crossing(voltages, frequencies) == pytest.approx(0.8)
+    assert blocks.local_gain(740e6, 760e6) == pytest.approx(200e6)
+    assert blocks.local_gain(760e6, 740e6) == pytest.approx(-200e6)
+
+
+def test_crossing_falling_band_fails():
+    print("a band whose frequency falls with vctrl must fail")
+    with pytest.raises(ValueError):
+        blocks.crossing([0.5, 0.9, 1.2], [800e6, 750e6, 700e6])
+
+
+def test_crossing_outside_band_fails():
+    print("750 MHz outside the band must fail")
+    with pytest.raises(ValueError):
+        blocks.crossing([0.5, 0.9, 1.2], [600e6, 650e6, 700e6])
+
+
+# band table assembly
+
+def test_chains_cover_every_code_setting_bits_only():
+    print("ten chains over 32 codes, each step sets bits")
+    chains = blocks.symmetric_chains()
+    assert len(chains) == 10
+    assert sorted(code for chain in chains for code in chain) == list(range(32))
+    for chain in chains:
+        assert all(before & after == before and before != after for before, after in zip(chain, chain[1:]))
+
+
+def test_period_model_recovers_bit_increments():
+    print("period of 1 ns plus 10, 20, 40, 80 and 160 ps a bit")
+    steps = [10e-12, 20e-12, 40e-12, 80e-12, 160e-12]
+
+    def period(code):
+        return 1e-9 + sum(step for bit, step in enumerate(steps) if code >> bit & 1)
+
+    measured = {code: 1 / period(code) for code in (0, 1, 3, 7, 15, 31)}
+    model = blocks.period_model(measured)
+    assert model(22) == pytest.approx(period(22), rel=1e-9)
+
+
+def test_period_model_missing_bit_fails():
+    print("codes that never set bit 4 cannot give its increment")
+    with pytest.raises(ValueError):
+        blocks.period_model({0: 1e9, 1: 0.9e9, 3: 0.8e9, 7: 0.7e9, 15: 0.6e9})
+
+
+def test_chain_schedule_windows_follow_periods():
+    print("windows of a chain start after the settling periods")
+    switches, windows, stop = blocks.chain_schedule([1e-9, 2e-9])
+    assert switches[0] == 0
+    assert windows[0][0] == pytest.approx(blocks.START_PERIODS * 1e-9)
+    assert windows[1][0] - switches[1] == pytest.approx(blocks.SETTLE_PERIODS * 2e-9)
+    assert stop == pytest.approx(windows[1][1])
+
+
+def test_code_levels_step_one_bit():
+    print("bit 1 through codes 0, 2, 3, 1")
+    points = blocks.code_levels([0, 2, 3, 1], [0, 1e-9, 2e-9, 3e-9], 1.8, 1)
+    assert points[0] == (0.0, 0.0)
+    assert (1e-9, 0.0) in points and (1e-9 + blocks.EDGE, 1.8) in points
+    assert (3e-9, 1.8) in points and (3e-9 + blocks.EDGE, 0.0) in points
+
+
+def test_table_grid_and_rows():
+    print("grid holds the lock points; the lock band stays as measured, others scale")
+    grid = bench.table_grid(0.80)
+    assert grid == sorted(grid) and {0.75, 0.80, 0.85}.issubset({round(level, 6) for level in grid})
+    assert 0.85 in [round(level, 6) for level in grid] and grid.count(0.85) <= 1
+    curve = [700e6 + 100e6 * level for level in grid]
+    rows = bench.band_rows([0, 1, 2], [800e6, 750e6, 700e6], 0.85, grid, 1, curve)
+    assert rows[1] == curve
+    ratio = 800e6 / np.interp(0.85, grid, curve)
+    assert rows[0] == pytest.approx([value * ratio for value in curve])
+
+
+# settling after settle falls
+
+def test_settling_fit_known_answer():
+    print("offset -0.3% rising in 40 ns and a drift of +50 ppm/us")
+    t = np.arange(10e-9, 160e-9, 20e-9)
+    errors = -3e-3 * (1 - np.exp(-t / 40e-9)) + 50 * t
+    offset, tau, drift = blocks.settling_fit(t, errors)
+    assert offset == pytest.approx(-3e-3, rel=1e-3)
+    assert tau == pytest.approx(40e-9, rel=1e-3)
+    assert drift == pytest.approx(50, abs=1)
+
+
+def test_settling_fit_sign():
+    print("a positive offset reads positive")
+    t = np.arange(10e-9, 160e-9, 20e-9)
+    offset, _, _ = blocks.settling_fit(t, 2e-3 * (1 - np.exp(-t / 30e-9)))
+    assert offset == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_settling_fit_too_few_windows_fails():
+    print("three windows are too few")
+    with pytest.raises(ValueError):
+        blocks.settling_fit([1e-8, 2e-8, 3e-8], [0, 1e-4, 2e-4])
+
+
+# impulse sensitivity
+
+def test_phase_shifts_recover_kicks():
+    print("edges of a 1.333 ns clock delayed by known kicks")
+    period = 1 / 750e6
+    kicks = np.array([10.3, 13.6, 16.1, 19.8]) * period
+    delays = np.array([1.5e-12, -0.8e-12, 0.4e-12, 2.0e-12])
+    edges = np.arange(40) * period + 0.2e-9
+    for kick, delay in zip(kicks, delays):
+        edges[edges > kick] += delay
+    found, measured = blocks.phase_shifts(edges, kicks, period)
+    assert found == pytest.approx(delays, abs=1e-15)
+    assert measured == pytest.approx(period, rel=1e-9)
+
+
+def test_phase_shifts_with_slow_drift():
+    print("the same kicks on a clock whose period creeps by 10 ppm a cycle")
+    period = 1 / 750e6
+    kicks = np.array([10.3, 13.6, 16.1]) * period
+    delays = np.array([1.0e-12, -1.0e-12, 0.5e-12])
+    index = np.arange(30)
+    edges = index * period * (1 + 5e-6 * index)
+    for kick, delay in zip(kicks, delays):
+        edges[edges > kick] += delay
+    found, _ = blocks.phase_shifts(edges, kicks, period)
+    assert found == pytest.approx(delays, abs=2e-15)
+
+
+def test_phase_shifts_kicks_too_close_fail():
+    print("two kicks with no clean edge between them must fail")
+    period = 1e-9
+    edges = np.arange(20) * period
+    with pytest.raises(ValueError):
+        blocks.phase_shifts(edges, np.array([5.3e-9, 5.6e-9]), period)
+
+
+def test_kick_plan_spreads_phases():
+    print("each node's kicks spread evenly over the cycle")
+    period = 1e-9
+    plan = blocks.kick_plan(period)
+    for node, count in blocks.KICKS.items():
+        phases = sorted((time / period) % 1 for name, time in plan if name == node)
+        assert len(phases) == count
+        assert np.diff(phases) == pytest.approx(np.full(count - 1, 1 / count))
+    gaps = np.diff([time for _, time in plan])
+    assert np.min(gaps) >= 2.0 * period
+
+
+def test_kick_source_charge():
+    print("the triangle carries the charge")
+    points = np.array(blocks.kick_source("n1", 5e-9, 5e-15))
+    assert np.trapezoid(points[:, 1], points[:, 0]) == pytest.approx(5e-15)
+
+
+def test_periodic_interpolate_wraps():
+    print("interpolation across the end of the cycle")
+    value = blocks.periodic_interpolate([0.1, 0.5, 0.9], [1.0, 3.0, 2.0], 0.0)
+    assert value == pytest.approx(1.5)
+
+
+# noise
+
+def test_gated_noise():
+    print("white scales with the share, flicker with its square")
+    psd = blocks.gated_noise(np.array([4.0]), np.array([9.0]), 0.1)
+    assert psd == pytest.approx([0.4 + 0.09])
+    with pytest.raises(ValueError):
+        blocks.gated_noise([1.0], [1.0], 0)
+    with pytest.raises(ValueError):
+        blocks.gated_noise([1.0], [1.0], 1.5)
+
+
+def test_cycle_noise_known_density():
+    print("a constant weighted white density W gives f0^2 W of frequency noise")
+    frequency = np.array([1e4, 1e6])
+    white = 1e-20
+    devices = {
+        "m.xvco.xmn1.msky130_fd_pr__nfet_01v8": ([np.full(2, white)] * 4, [np.zeros(2)] * 4),
+        "m.xbias.xm1.msky130_fd_pr__nfet_01v8": ([np.zeros(2)] * 4, [np.full(2, 1e-10)] * 4),
+    }
+    _, oscillator, bias = blocks.cycle_noise(frequency, devices, 750e6)
+    assert oscillator == pytest.approx(750e6 ** 2 * white)
+    assert bias == pytest.approx(750e6 ** 2 * 1e-20)
+
+
+def test_cycle_noise_flicker_averages_amplitude():
+    print("flicker on at half the cycle counts a quarter of its power")
+    frequency = np.array([1e4])
+    amplitude = [np.array([2.0]), np.array([0.0])]
+    devices = {"m.xbias.xm1.m": ([np.zeros(1)] * 2, amplitude)}
+    _, _, bias = blocks.cycle_noise(frequency, devices, 1.0)
+    assert bias == pytest.approx([1.0])
+
+
+def test_cycle_noise_without_bias_fails():
+    print("a run with no bias device must fail")
+    devices = {"m.xvco.xmn1.m": ([np.ones(1)], [np.zeros(1)])}
+    with pytest.raises(SimulationError):
+        blocks.cycle_noise(np.array([1e4]), devices, 1.0)
+
+
+def test_bias_grouping():
+    print("bias block and the oscillator's bias mirror go to the bias source")
+    assert blocks.group_of("m.xbias.xm3.msky130_fd_pr__pfet_01v8") == "bias"
+    assert blocks.group_of("r.xvco.xrf1.rbody") == "bias"
+    assert blocks.group_of("m.xvco.xmf1.msky130_fd_pr__nfet_01v8") == "oscillator"
+    assert blocks.group_of("m.xvco.xmn2.msky130_fd_pr__nfet_01v8") == "oscillator"
+
+
+NOISE_TABLE = """frequency frequency onoise.m.x1.m1 onoise.m.x1.m1.1overf onoise.m.x1.m1.id onoise_r.x2.r1 onoise_r.x2.r1_thermal onoise_r.x2.r1_1overf onoise_spectrum inoise_spectrum
+1e3 1e3 5e-12 4e-12 3e-12 2e-12 2e-12 0 5.385164807e-12 1
+1e6 1e6 3e-12 0 3e-12 2e-12 2e-12 0 3.605551275e-12 1
+"""
+
+
+def test_noise_table_split(tmp_path):
+    print("per-device output noise split into white and flicker power")
+    path = tmp_path / "noise.dat"
+    path.write_text(NOISE_TABLE)
+    spectra = blocks.device_spectra(blocks.read_noise_table(path))
+    assert set(spectra) == {"m.x1.m1", "r.x2.r1"}
+    white, flicker = spectra["m.x1.m1"]
+    assert flicker == pytest.approx([16e-24, 0])
+    assert white == pytest.approx([9e-24, 9e-24])
+
+
+def test_noise_table_not_adding_up_fails(tmp_path):
+    print("a total that the devices do not make must fail")
+    path = tmp_path / "noise.dat"
+    path.write_text(NOISE_TABLE.replace("5.385164807e-12", "9e-12"))
+    with pytest.raises(SimulationError):
+        blocks.device_spectra(blocks.read_noise_table(path))
+
+
+def test_noise_table_garbled_fails(tmp_path):
+    print("a garbled or short noise file must fail")
+    path = tmp_path / "noise.dat"
+    path.write_text(NOISE_TABLE.replace("3e-12 0 3e-12", "3e-12 nan? 3e-12"))
+    with pytest.raises(SimulationError):
+        blocks.read_noise_table(path)
+    path.write_text(NOISE_TABLE.splitlines()[0] + "\n")
+    with pytest.raises(SimulationError):
+        blocks.read_noise_table(path)
+    with pytest.raises(OSError):
+        blocks.read_noise_table(tmp_path / "missing.dat")
+
+
+# pump
+
+def pump_wave(source=50e-6, sink=49e-6, width=330e-12):
+    t = np.arange(0, blocks.PUMP_STOP, 20e-12)
+    current = np.zeros_like(t)
+    current[(t > blocks.PUMP_UP[0] + 1e-9) & (t < blocks.PUMP_UP[1])] = source
+    current[(t > blocks.PUMP_DOWN[0] + 1e-9) & (t < blocks.PUMP_DOWN[1])] = -sink
+    start = blocks.PUMP_PAIR + 1e-9
+    pulse = np.interp(t, [0, start - 20e-12, start + 20e-12, start + width - 20e-12, start + width + 20e-12, 1],
+                      [0, 0, 1.8, 1.8, 0, 0])
+    return t, current, pulse
+
+
+def test_pump_figures_known_answer():
+    print("50 uA source, 49 uA sink, 330 ps pulses")
+    t, current, pulse = pump_wave()
+    result = blocks.pump_figures(t, current, pulse, pulse, 1.8)
+    assert result["source"] == pytest.approx(50e-6)
+    assert result["sink"] == pytest.approx(49e-6)
+    assert result["up_width"] == pytest.approx(330e-12, abs=1e-12)
+
+
+def test_pump_figures_swapped_sign_fails():
+    print("a pump that sinks while up is on must fail")
+    t, current, pulse = pump_wave()
+    with pytest.raises(SimulationError):
+        blocks.pump_figures(t, -current, pulse, pulse, 1.8)
+
+
+def test_pump_figures_missing_pulse_fails():
+    print("no pulse on the locked edge pair must fail")
+    t, current, pulse = pump_wave()
+    with pytest.raises(SimulationError):
+        blocks.pump_figures(t, current, np.zeros_like(pulse), pulse, 1.8)
+
+
+# simulator output
+
+def test_printed_value():
+    print("one printed value is read; none or two must fail")
+    assert blocks.printed("i(vx) = -1.5e-05\n", "i(vx)") == -1.5e-5
+    with pytest.raises(SimulationError):
+        blocks.printed("nothing here\n", "i(vx)")
+    with pytest.raises(SimulationError):
+        blocks.printed("i(vx) = 1\ni(vx) = 2\n", "i(vx)")
+
+
+def test_model_figures_parse():
+    print("the model's printed figures are read by name")
+    text = "loop: crossover 1.1 MHz\nmodel.crossover_mhz = 1.104\nmodel.rj_rms_ps = 7.5e+00\n"
+    assert dict(bench.MODEL_FIGURE.findall(text)) == {"crossover_mhz": "1.104", "rj_rms_ps": "7.5e+00"}
+
+
+def test_missing_environment_fails(monkeypatch):
+    print("without signoff's header and netlist the bench must fail")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(SimulationError):
+        bench.measure({})
