@@ -123,7 +123,7 @@ def main():
     print(f"vctrl - vmid: {values['offset_start_v'] * 1e3:.3f} mV at the start, "
           f"{values['offset_min_v'] * 1e3:.3f} to {values['offset_max_v'] * 1e3:.3f} mV in the window",
           file=sys.stderr, flush=True)
-    spicerun.report({"vctrl_drift_mv": values["vctrl_drift_mv"], "cpu_seconds": cpu})
+    spicerun.report({"vctrl_drift_mv": values["vctrl_drift_mv"], "cpu_minutes": cpu / 60})
 
 
 if __name__ == "__main__":

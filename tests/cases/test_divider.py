@@ -151,12 +151,95 @@ def test_mash_moduli_average_the_fraction():
     assert np.mean(divider.mash_moduli(4000, fraction=0.25)) == pytest.approx(19.25, abs=2e-3)
 
 
-def test_sequence_holds_every_modulus_and_enough_changes():
-    moduli = divider.modulus_sequence()
-    assert set(range(16, 32)) <= set(moduli)
-    pairs = list(zip(moduli, moduli[1:]))
-    assert (31, 16) in pairs and (16, 31) in pairs
-    assert sum(1 for before, after in pairs if before != after) >= divider.LEAST_CHANGES
+def test_the_two_runs_count_every_modulus_once():
+    orders = divider.EARLY_ORDER + divider.LATE_ORDER
+    print("early", divider.EARLY_ORDER, "late", divider.LATE_ORDER)
+    assert sorted(orders) == list(range(16, 32))
+    assert divider.early_sequence()[1:] == divider.EARLY_ORDER
+    assert divider.late_sequence()[1:1 + len(divider.LATE_ORDER)] == divider.LATE_ORDER
+    assert divider.late_sequence()[-divider.MASH_LENGTH:] == divider.mash_moduli(divider.MASH_LENGTH)
+
+
+def test_soonest_read_flips():
+    assert divider.soonest_read_flips([16, 24]) == {(3, 1)}
+    assert divider.soonest_read_flips([16, 31]) == {(0, 1)}
+    assert divider.soonest_read_flips([31, 16]) == {(0, 0), (1, 0), (2, 0), (3, 0)}
+    assert divider.soonest_read_flips([17, 28]) == {(0, 0), (2, 1)}
+    assert divider.soonest_read_flips([20, 20]) == set()
+
+
+def test_late_run_sets_every_bit_both_ways_where_it_is_read_soonest():
+    flips = divider.soonest_read_flips(divider.late_sequence())
+    print("late run flips", sorted(flips))
+    assert flips == {(bit, value) for bit in range(4) for value in (0, 1)}
+
+
+def test_early_run_sets_every_bit_both_ways():
+    moduli = [modulus - 16 for modulus in divider.early_sequence()]
+    for bit in range(4):
+        levels = [p >> bit & 1 for p in moduli]
+        changes = {(before, after) for before, after in zip(levels, levels[1:]) if before != after}
+        assert changes == {(0, 1), (1, 0)}, f"bit {bit}"
+
+
+def test_expected_counts_add_whole_spare_periods():
+    moduli = [20, 16, 19, 27]
+    assert divider.expected_counts(moduli, 16 + 19 + 27 + 2) == [16, 19, 27]
+    assert divider.expected_counts(moduli, 16 + 19 + 27 + 2 + 26.9) == [16, 19, 27]
+    assert divider.expected_counts(moduli, 16 + 19 + 27 + 2 + 27) == [16, 19, 27, 27]
+    assert divider.expected_counts(moduli, 16 + 19 + 27 + 2 + 55) == [16, 19, 27, 27, 27]
+    with pytest.raises(ValueError):
+        divider.expected_counts(moduli, 60)
+
+
+def test_read_edges_are_the_clock_edges_that_end_modout():
+    clock = np.arange(1, 30) * 1e-9
+    rises = np.array([3.05e-9, 20.05e-9])
+    falls = np.array([4.06e-9, 21.06e-9])
+    reads = divider.read_edges(clock, rises, falls)
+    print("reads", reads)
+    assert np.allclose(reads, [4e-9, 21e-9])
+
+
+def test_read_edges_of_a_longer_high_time_and_an_open_end():
+    clock = np.arange(1, 30) * 1e-9
+    reads = divider.read_edges(clock, np.array([3.05e-9, 27.05e-9]), np.array([6.06e-9]))
+    assert np.allclose(reads, [4e-9, 5e-9, 6e-9, 28e-9, 29e-9])
+
+
+@pytest.mark.parametrize("garble", ["double", "empty", "unsorted"])
+def test_read_edges_refuse_garbled_edges(garble):
+    clock = np.arange(1, 30) * 1e-9
+    rises, falls = np.array([3.05e-9, 20.05e-9]), np.array([4.06e-9, 21.06e-9])
+    if garble == "double":
+        falls = falls[1:]
+    elif garble == "empty":
+        clock = np.array([])
+    else:
+        rises = rises[::-1]
+    with pytest.raises(ValueError):
+        divider.read_edges(clock, rises, falls)
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_p_window_takes_the_nearest_reads_on_both_sides(worst_first):
+    fb = np.array([0.0, 20e-9, 40e-9, 60e-9, 80e-9])
+    first = [5.1e-9, 4.6e-9] if worst_first else [4.6e-9, 5.1e-9]
+    last = [-5.5e-9, -7.0e-9] if worst_first else [-7.0e-9, -5.5e-9]
+    reads_bit0 = np.array([fb[1] + first[0], fb[2] + first[1], fb[3] + 4.8e-9])
+    reads_bit3 = np.array([fb[1] + last[0], fb[2] + last[1], fb[3] + 6e-9, fb[4] - 6e-9])
+    opens, closes = divider.p_window(fb, [reads_bit0, reads_bit3])
+    print(f"window {opens * 1e9:.2f} to {closes * 1e9:.2f} ns")
+    assert opens == pytest.approx(-5.5e-9)
+    assert closes == pytest.approx(4.6e-9)
+
+
+def test_p_window_refuses_a_period_without_reads():
+    fb = np.array([0.0, 20e-9, 40e-9, 60e-9])
+    with pytest.raises(ValueError):
+        divider.p_window(fb, [np.array([fb[1] + 5e-9, fb[2] - 6e-9])])
+    with pytest.raises(ValueError):
+        divider.p_window(fb[:2], [np.array([5e-9])])
 
 
 @pytest.mark.parametrize("late_bit", [0, 3])

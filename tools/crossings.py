@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""Block benches at the crossing corners"""
+
+import argparse
+import json
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "tools/crossings.toml"
+PROJECT_CONFIG = ROOT / "signoff" / "sscg.toml"
+CROSSINGS = ["ss_cold", "ff_hot", "ff_rc_high", "ss_rc_low"]
+
+# Each block's shortest bench, with the ngspice runs it keeps going at once
+BENCHES = {"preset": 1, "divider": 1, "vco_start": 1, "vco": 2, "model": 2}
+PROCESSES = 2
+
+FIGURES = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<figures>\w+=\S+(?:, \w+=\S+)*)$")
+ROW = re.compile(r"^row (?P<row>[\w.+-]+), (?P<status>[^:]+): (?P<result>.*)$")
+RESULT = re.compile(r"^(?P<value>.+?) \((?P<limit>[^)]*)\) at (?P<corner>\w+)")
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def parse(text, bench, corner):
+    """Figures and row verdicts that signoff sim printed for one bench at one corner."""
+    figures, rows = None, {}
+    for line in text.splitlines():
+        line = line.strip()
+        match = FIGURES.match(line)
+        if match and match["bench"] == bench and match["corner"] == corner:
+            if figures is not None:
+                raise ValueError(f"{bench} at {corner}: figures printed twice")
+            figures = {}
+            for pair in match["figures"].split(", "):
+                name, value = pair.split("=")
+                figures[name] = float(value)
+            continue
+        match = ROW.match(line)
+        if not match:
+            continue
+        if match["status"] == "not measured":
+            rows[match["row"]] = {"status": match["status"], "value": match["result"], "limit": ""}
+            continue
+        result = RESULT.match(match["result"])
+        if not result:
+            raise ValueError(f"unreadable verdict of row {match['row']}: {match['result']}")
+        if result["corner"] != corner:
+            raise ValueError(f"row {match['row']} judged at {result['corner']}, not {corner}")
+        rows[match["row"]] = {"status": match["status"], "value": result["value"], "limit": result["limit"]}
+    if figures is None:
+        raise ValueError(f"{bench} at {corner}: no figures printed")
+    return figures, rows
+
+
+def project_benches():
+    with PROJECT_CONFIG.open("rb") as handle:
+        return {bench["name"] for bench in tomllib.load(handle).get("bench", [])}
+
+
+def run(bench, corner, out):
+    """One signoff sim run; returns its record, with the failure where there is one."""
+    folder = out / f"{bench}-{corner}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder.relative_to(ROOT))]
+    log(f"start {bench} at {corner}")
+    started = time.time()
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sim.log").write_text(text)
+    record = {"bench": bench, "corner": corner, "run": " ".join(command), "exit": done.returncode,
+              "wall_minutes": (time.time() - started) / 60}
+    try:
+        record["figures"], record["rows"] = parse(text, bench, corner)
+    except ValueError as error:
+        record["failure"] = str(error)
+    if done.returncode != 0:
+        record["failure"] = f"signoff sim exited with {done.returncode}"
+    log(f"done {bench} at {corner}: {record.get('failure', 'figures read')}")
+    return record
+
+
+def schedule(jobs, out):
+    """Run (bench, corner) jobs, keeping at most PROCESSES ngspice runs going."""
+    pending = list(jobs)
+    records = []
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        running = {}
+        while pending or running:
+            used = sum(BENCHES[bench] for bench, _ in running.values())
+            job = next((job for job in pending if used + BENCHES[job[0]] <= PROCESSES), None)
+            if job:
+                pending.remove(job)
+                running[pool.submit(run, job[0], job[1], out)] = job
+                continue
+            finished, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in finished:
+                records.append(future.result())
+                del running[future]
+    return sorted(records, key=lambda record: (list(BENCHES).index(record["bench"]),
+                                                CROSSINGS.index(record["corner"])))
+
+
+def table(records, corners):
+    """Markdown tables: every row verdict, then every figure, by corner."""
+    lines = ["| Bench | Row or figure | " + " | ".join(corners) + " |",
+             "|---|---|" + "---|" * len(corners)]
+    for bench in BENCHES:
+        mine = {record["corner"]: record for record in records if record["bench"] == bench}
+        if not mine:
+            continue
+        failed = [corner for corner in corners if "failure" in mine.get(corner, {"failure": "not run"})]
+        if failed:
+            cells = [mine[corner].get("failure", "ran") if corner in mine else "not run" for corner in corners]
+            lines.append(f"| {bench} | run | " + " | ".join(cells) + " |")
+        rows = sorted({row for record in mine.values() for row in record.get("rows", {})})
+        for row in rows:
+            cells = []
+            for corner in corners:
+                verdict = mine.get(corner, {}).get("rows", {}).get(row)
+                cells.append(f"{verdict['value']} ({verdict['status']})" if verdict else "")
+            limit = next(record["rows"][row]["limit"] for record in mine.values() if row in record.get("rows", {}))
+            lines.append(f"| {bench} | row {row}, {limit} | " + " | ".join(cells) + " |")
+        names = []
+        for record in mine.values():
+            names += [name for name in record.get("figures", {}) if name not in names]
+        for name in names:
+            cells = [f"{mine[corner]['figures'][name]:.4g}" if name in mine.get(corner, {}).get("figures", {})
+                     else "" for corner in corners]
+            lines.append(f"| {bench} | {name} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bench", action="append", choices=list(BENCHES), help="only these benches")
+    parser.add_argument("--corner", action="append", choices=CROSSINGS, help="only these crossings")
+    parser.add_argument("--out", default="build/crossings", help="folder for the runs and the tables")
+    arguments = parser.parse_args()
+
+    out = (ROOT / arguments.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    corners = arguments.corner or CROSSINGS
+    defined = project_benches()
+    benches = []
+    for bench in arguments.bench or list(BENCHES):
+        if bench in defined:
+            benches.append(bench)
+        else:
+            log(f"{bench}: no such bench in {PROJECT_CONFIG.relative_to(ROOT)}, not run")
+
+    # Run the longest benches first so that the short ones fill the gaps
+    jobs = [(bench, corner) for bench in reversed(benches) for corner in corners]
+    records = schedule(jobs, out)
+
+    (out / "results.json").write_text(json.dumps(records, indent=1) + "\n")
+    text = table(records, corners)
+    (out / "table.md").write_text(text)
+    print(text)
+    failures = [record for record in records if "failure" in record]
+    missed = [(record["bench"], record["corner"], row) for record in records
+              for row, verdict in record.get("rows", {}).items()
+              if verdict["status"].startswith(("missed", "not measured"))]
+    log(f"{len(records)} runs, {len(failures)} failed, {len(missed)} rows missed; tables in {out}")
+    if failures or missed or len(benches) < len(arguments.bench or BENCHES):
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
