@@ -47,6 +47,11 @@ tables:
 loop: setup
 	signoff sim signoff/sscg.toml loop --corner tt
 
+# Block benches at the crossing corners, outside CI
+.PHONY: crossings
+crossings: setup
+	$(PYTHON) tools/crossings.py
+
 pytest: setup
 	$(PYTHON) -m pytest -q tests/cases
 
