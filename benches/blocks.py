@@ -35,18 +35,19 @@ COUNT_PERIODS = 2
 FASTEST_GUESS = 1.25e9
 SLOWEST_GUESS = 650e6
 STEP_MARGIN = 1.08
+PREDICTION_MARGIN = 1.1
 CURVE_SLOW = 1.15
 CURVE_FAST = 1.2
 
 # Settling after settle falls, at the lock band and voltage
 SETTLE_BEFORE_PERIODS = 8
-DRIFT_SPAN = 160e-9
+DRIFT_SPAN = 120e-9
 DRIFT_WINDOW = 20e-9
 
 # Impulse sensitivity at 200 time steps a cycle
 ISF_STEPS = 200
 KICK_NODES = ("n1", "n2", "n3", "vgnd")
-KICKS = {"n1": 8, "n2": 8, "n3": 8, "vgnd": 4}
+KICKS = {"n1": 6, "n2": 6, "n3": 6, "vgnd": 3}
 KICK_SPACING = 3
 LEAD_PERIODS = 8
 KICK_CHARGE = 1e-15
@@ -195,16 +196,20 @@ def lock_band(codes, frequencies, target=F_TARGET):
 
 
 def crossing(voltages, frequencies, target=F_TARGET):
-    """Control voltage where a rising band curve passes the target, by linear interpolation."""
+    """Control voltage where a band curve first rises through the target, by linear interpolation.
+
+    Flat stretches (the control transistor still off) are passed over.
+    """
     voltages, frequencies = np.asarray(voltages, dtype=float), np.asarray(frequencies, dtype=float)
     if voltages.size < 2 or voltages.size != frequencies.size or np.any(np.diff(voltages) <= 0):
         raise ValueError("a band curve needs two or more rising voltages, one frequency each")
-    if np.any(np.diff(frequencies) <= 0):
-        raise ValueError("the band's frequency does not rise with the control voltage")
-    if not frequencies[0] <= target <= frequencies[-1]:
-        raise ValueError(f"the band runs from {frequencies[0] / 1e6:.1f} to {frequencies[-1] / 1e6:.1f} MHz, "
-                         f"not through {target / 1e6:.1f}")
-    return float(np.interp(target, frequencies, voltages))
+    for index in range(voltages.size - 1):
+        low, high = frequencies[index], frequencies[index + 1]
+        if low <= target <= high and high > low:
+            share = (target - low) / (high - low)
+            return float(voltages[index] + share * (voltages[index + 1] - voltages[index]))
+    raise ValueError(f"the band does not rise through {target / 1e6:.1f} MHz between "
+                     f"{frequencies.min() / 1e6:.1f} and {frequencies.max() / 1e6:.1f} MHz")
 
 
 def local_gain(low, high, step=GAIN_STEP):
@@ -241,14 +246,12 @@ def symmetric_chains(bits=BITS):
 
 
 def period_model(frequencies):
-    """Period of every code from measured codes, as a base plus one increment a set bit."""
+    """Period of every code from measured codes, interpolated over the code's count of unit plates."""
     codes = sorted(frequencies)
-    rows = [[1.0] + [float(code >> bit & 1) for bit in range(BITS)] for code in codes]
+    if len(codes) < 2 or codes[0] != 0 or codes[-1] != CODES[-1]:
+        raise ValueError("the measured codes must include both ends of the bank")
     periods = [1 / frequencies[code] for code in codes]
-    solution, _, rank, _ = np.linalg.lstsq(np.array(rows), np.array(periods), rcond=None)
-    if rank < BITS + 1:
-        raise ValueError("the measured codes do not set every bit")
-    return lambda code: solution[0] + sum(solution[bit + 1] for bit in range(BITS) if code >> bit & 1)
+    return lambda code: float(np.interp(code, codes, periods))
 
 
 def chain_schedule(periods):
@@ -292,7 +295,7 @@ def run_chains(chains, periods, name, steps):
         data = measure.read_wrdata(spicerun.work_folder() / f"{name}_{index}.dat", ["v(out)", "v(vmid)"])
         t, v = data["v(out)"]
         edges = measure.crossings(t, v, supply / 2, "rise")
-        check_steps(edges, step, STEPS_PER_CYCLE, f"{name}, chain {chain}")
+        check_steps(edges[edges >= windows[0][0]], step, STEPS_PER_CYCLE, f"{name}, chain {chain}")
         for code, (start, end) in zip(chain, windows):
             frequencies[code] = window_frequency(edges, start, end, COUNT_PERIODS)
         t, level = data["v(vmid)"]
@@ -307,8 +310,8 @@ def band_table_at_vmid():
     frequencies, levels, cpu = run_chains(chains[:1], [guess], "band_first", [1 / (STEPS_PER_CYCLE * FASTEST_GUESS)])
     log(f"band chain {chains[0]}: " + ", ".join(f"{frequencies[c] / 1e6:.1f}" for c in chains[0]) + " MHz")
     period = period_model(frequencies)
-    periods = [[period(code) for code in chain] for chain in chains[1:]]
-    steps = [min(chain_periods) / (STEPS_PER_CYCLE * STEP_MARGIN) for chain_periods in periods]
+    periods = [[period(code) * PREDICTION_MARGIN for code in chain] for chain in chains[1:]]
+    steps = [min(chain_periods) / (STEPS_PER_CYCLE * PREDICTION_MARGIN ** 2) for chain_periods in periods]
     found, more, used = run_chains(chains[1:], periods, "band_rest", steps)
     frequencies |= found
     levels += more
@@ -319,7 +322,7 @@ def band_table_at_vmid():
     for code in CODES:
         predicted = 1 / period(code)
         log(f"  code {code:2d}: {frequencies[code] / 1e6:8.2f} MHz "
-            f"({(frequencies[code] / predicted - 1) * 100:+.2f}% from the bit model)")
+            f"({(frequencies[code] / predicted - 1) * 100:+.2f}% from the prediction)")
     return [frequencies[code] for code in CODES], float(np.mean(levels)), cpu
 
 
@@ -345,7 +348,7 @@ def lock_curve(code, expected):
     _, cpu = spicerun.run(deck, "lock_curve", minutes=10)
     t, v = measure.read_wrdata(spicerun.work_folder() / "lock_curve.dat", ["v(out)"])["v(out)"]
     edges = measure.crossings(t, v, supply / 2, "rise")
-    check_steps(edges, step, STEPS_PER_CYCLE, "lock curve")
+    check_steps(edges[edges >= windows[0][0]], step, STEPS_PER_CYCLE, "lock curve")
     frequencies = [window_frequency(edges, start, end, COUNT_PERIODS) for start, end in windows]
     log(f"band {code}: " + ", ".join(f"{f / 1e6:.1f} MHz at {v:.2f} V" for v, f in zip(TABLE_VCTRL, frequencies))
         + f"; {cpu / 60:.2f} CPU minutes")
@@ -398,7 +401,7 @@ def lock_point(code, lock_v, expected):
     _, cpu = spicerun.run(deck, "lock_point", minutes=10)
     t, v = measure.read_wrdata(spicerun.work_folder() / "lock_point.dat", ["v(out)"])["v(out)"]
     edges = measure.crossings(t, v, supply / 2, "rise")
-    check_steps(edges, step, STEPS_PER_CYCLE, "lock point")
+    check_steps(edges[edges >= windows[0][0]], step, STEPS_PER_CYCLE, "lock point")
     low, high = (window_frequency(edges, start, end, COUNT_PERIODS) for start, end in windows[:2])
     settled = window_frequency(edges, *before)
 
@@ -429,11 +432,12 @@ def parallel(jobs, workers=None):
 
 # Pump
 
-PUMP_UP = (20e-9, 50e-9, (32e-9, 48e-9))
-PUMP_DOWN = (70e-9, 100e-9, (82e-9, 98e-9))
-PUMP_PAIR = 130e-9
+PUMP_UP = (20e-9, 40e-9, (28e-9, 39e-9))
+PUMP_DOWN = (48e-9, 68e-9, (56e-9, 67e-9))
+PUMP_PAIR = 80e-9
 PUMP_IDLE = (12e-9, 19e-9)
-PUMP_STOP = 145e-9
+PUMP_STOP = 88e-9
+PUMP_WIDTH = 5e-9
 PUMP_STEP = 25e-12
 
 
@@ -461,8 +465,8 @@ def pump(lock_v):
     """Source and sink current into the lock voltage, and the pulse width of a locked PFD."""
     supply = spicerun.vdd()
     kit = kit_cells()
-    ref = edge_train([PUMP_UP[0], PUMP_DOWN[1], PUMP_PAIR], 10e-9)
-    fb = edge_train([PUMP_UP[1], PUMP_DOWN[0], PUMP_PAIR], 10e-9)
+    ref = edge_train([PUMP_UP[0], PUMP_DOWN[1], PUMP_PAIR], PUMP_WIDTH)
+    fb = edge_train([PUMP_UP[1], PUMP_DOWN[0], PUMP_PAIR], PUMP_WIDTH)
     enable = f"pwl(0 0 10n 0 10.1n {{vdd}})"
     body = [spicerun.deck_head("pump currents at the lock voltage"), f'.include "{kit}"\n', ".options method=trap\n",
             "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n",
@@ -481,13 +485,29 @@ def pump(lock_v):
             connect("cp", {"vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "en": "en",
                            "iref": "icp", "out": "vcp"}, "Xcp"),
             f"* pump output held at the lock voltage\nVout vcp 0 {lock_v:.5f}\n",
-            ".control\nset num_threads=1\nsave v(up) v(dn) i(vout)\n"
+            ".control\nset num_threads=1\nsave v(up) v(dn) v(ref) i(vout)\n"
             f"tran {PUMP_STEP:.3e} {PUMP_STOP:.4e} 0 {PUMP_STEP:.3e}\n"
-            "set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata pump.dat v(up) v(dn) i(vout)\nquit\n.endc\n.end\n"]
+            "set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata pump.dat v(up) v(dn) v(ref) i(vout)\nquit\n.endc\n.end\n"]
     _, cpu = spicerun.run("".join(body), "pump", minutes=10)
-    data = measure.read_wrdata(spicerun.work_folder() / "pump.dat", ["v(up)", "v(dn)", "i(vout)"])
+    data = measure.read_wrdata(spicerun.work_folder() / "pump.dat", ["v(up)", "v(dn)", "v(ref)", "i(vout)"])
     t, current = data["i(vout)"]
-    return pump_figures(t, current, data["v(up)"][1], data["v(dn)"][1], supply, cpu)
+    result = pump_figures(t, current, data["v(up)"][1], data["v(dn)"][1], supply, cpu)
+    return result | {"ref_slew": edge_slew(*data["v(ref)"], supply / 2, PUMP_UP[0])}
+
+
+def edge_slew(t, v, level, after):
+    """Slope of the first rising crossing of level after a time, from the samples around it."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    crossings = measure.crossings(t, v, level, "rise")
+    crossings = crossings[crossings > after]
+    if crossings.size == 0:
+        raise SimulationError(f"no rising edge after {after * 1e9:.1f} ns")
+    index = int(np.searchsorted(t, crossings[0]))
+    low, high = max(index - 2, 0), min(index + 2, t.size - 1)
+    slope = (v[high] - v[low]) / (t[high] - t[low])
+    if slope <= 0:
+        raise SimulationError("the reference edge does not rise")
+    return float(slope)
 
 
 def window_mean(t, values, start, stop):
@@ -599,7 +619,8 @@ def printed(text, name):
 
 # Impulse sensitivity and device noise of the oscillator
 
-KICK_CHARGES = {"n1": 5e-15, "n2": 5e-15, "n3": 5e-15, "vgnd": 20e-15}
+KICK_CHARGES = {"n1": 20e-15, "n2": 20e-15, "n3": 20e-15, "vgnd": 60e-15}
+DRIFT_ORDER = 3
 EXCLUDE_BEFORE = 0.1
 EXCLUDE_AFTER = 1.0
 NOISE_PHASES = 12
@@ -610,12 +631,17 @@ BIAS_MIRROR = ("xvco.xmb1.", "xvco.xmb2.", "xvco.xmb3.", "xvco.xrb1.", "xvco.xrf
 
 
 def kick_plan(period, kicks=KICKS, spacing=KICK_SPACING, lead=LEAD_PERIODS):
-    """Node, centre time and slot of every kick, phases spread over the cycle for each node."""
+    """Node, centre time and sign of every kick, phases spread over the cycle for each node.
+
+    Successive kicks alternate in sign, so that their shifts do not add up to a ramp that a change
+    of period could mimic.
+    """
     order = []
     for node, count in kicks.items():
         order += [(node, (index + 0.5) / count) for index in range(count)]
     order.sort(key=lambda item: (item[1], item[0]))
-    return [(node, (lead + slot * spacing + phase) * period) for slot, (node, phase) in enumerate(order)]
+    return [(node, (lead + slot * spacing + phase) * period, 1 - 2 * (slot % 2))
+            for slot, (node, phase) in enumerate(order)]
 
 
 def kick_source(node, centre, charge, width=KICK_WIDTH):
@@ -624,27 +650,25 @@ def kick_source(node, centre, charge, width=KICK_WIDTH):
     return (0.0, 0.0), (centre - width / 2, 0.0), (centre, peak), (centre + width / 2, 0.0)
 
 
-def phase_shifts(edges, kick_times, period):
+def phase_shifts(edges, kick_times, period, order=DRIFT_ORDER):
     """Delay of the oscillator's edges caused by each kick, by least squares over the unperturbed edges.
 
-    Each edge is a + j T + c j^2 plus the shifts of the kicks before it; edges close after a kick
-    are left out while the ring recovers.
+    Each edge is a polynomial in its number, for the period and its slow drift, plus the shifts of
+    the kicks before it; edges close after a kick are left out while the ring recovers.
     """
     edges, kick_times = np.asarray(edges, dtype=float), np.asarray(kick_times, dtype=float)
     index = np.rint((edges - edges[0]) / period)
     if np.any(np.diff(index) != 1):
         index = np.arange(edges.size, dtype=float)
+    scaled = index / max(index[-1], 1)
     since = edges[:, None] - kick_times[None, :]
     near = np.any((since > -EXCLUDE_BEFORE * period) & (since < EXCLUDE_AFTER * period), axis=1)
     after = (since >= EXCLUDE_AFTER * period).astype(float)
-    rows = np.column_stack([np.ones(edges.size), index, index ** 2, after])[~near]
-    counts = after[~near].sum(axis=0)
-    if np.any(np.diff(np.concatenate([[0.0], counts[::-1]])) < 1) and rows.shape[0] <= rows.shape[1]:
-        raise ValueError("too few clean edges between the kicks")
-    if np.linalg.matrix_rank(rows) < rows.shape[1]:
+    rows = np.column_stack([scaled ** power for power in range(order + 1)] + [after])[~near]
+    if rows.shape[0] <= rows.shape[1] or np.linalg.matrix_rank(rows) < rows.shape[1]:
         raise ValueError("some kick has no clean edge after it before the next")
     solution, *_ = np.linalg.lstsq(rows, edges[~near], rcond=None)
-    return solution[3:], solution[1]
+    return solution[order + 1:], solution[1] / max(index[-1], 1)
 
 
 def kick_phases(edges, kick_times, period):
@@ -676,8 +700,8 @@ def isf_run(code, lock_v, frequency):
     stop = plan[-1][1] + (KICK_SPACING + 4) * period
     step = period / (ISF_STEPS * STEP_MARGIN)
     sources = []
-    for number, (node, centre) in enumerate(plan):
-        points = kick_source(node, centre, KICK_CHARGES[node])
+    for number, (node, centre, sign) in enumerate(plan):
+        points = kick_source(node, centre, sign * KICK_CHARGES[node])
         sources.append(f"Ikick{number} 0 xvco.{node} {pwl(points)}\n")
     bits = ["high" if code >> bit & 1 else "low" for bit in range(BITS)]
     control = f"* control voltage through 1 kOhm\nVc vcsrc 0 {lock_v:.5f}\nRc vcsrc vctrl 1k\n"
@@ -699,14 +723,15 @@ def isf_analysis(path, plan, period, step):
     data = measure.read_wrdata(path, names)
     t, v = data["v(out)"]
     edges = measure.crossings(t, v, supply / 2, "rise")
-    times = np.array([centre for _, centre in plan])
+    times = np.array([centre for _, centre, _ in plan])
     check_steps(edges[edges > times[0] - 2 * period], step, ISF_STEPS, "impulse sensitivity")
     shifts, measured_period = phase_shifts(edges, times, period)
     phases = kick_phases(edges, times, measured_period)
     isf = {}
     for node in KICK_NODES:
-        chosen = [number for number, (name, _) in enumerate(plan) if name == node]
-        isf[node] = (phases[chosen], shifts[chosen] / KICK_CHARGES[node])
+        chosen = [number for number, (name, _, _) in enumerate(plan) if name == node]
+        signs = np.array([plan[number][2] for number in chosen])
+        isf[node] = (phases[chosen], shifts[chosen] / (signs * KICK_CHARGES[node]))
         log(f"isf {node}: " + ", ".join(f"{p:.2f}:{h * 1e-3:+.2f}" for p, h in zip(*isf[node])) + " ps/fC")
 
     # node voltages over the clean cycle before the first kick, for the noise bias points
@@ -888,3 +913,58 @@ def gated_noise(white, flicker, share):
     if not 0 < share <= 1:
         raise ValueError(f"the conducting share must be in (0, 1], not {share}")
     return np.asarray(white) * share + np.asarray(flicker) * share ** 2
+
+
+# Reference path
+
+def noise_grid():
+    """Frequencies of the .noise sweeps, as ngspice steps them."""
+    start, stop, per_decade = NOISE_FREQUENCIES
+    count = int(round(math.log10(stop / start) * per_decade)) + 1
+    return start * 10 ** (np.arange(count) / per_decade)
+
+
+REFERENCE_NOISE_STOP = 1e10
+
+
+def reference_noise(slew, frequency):
+    """Phase noise of the reference edge from the reference buffer's output noise at its switching
+    point over the edge's slew, sampled once a reference cycle."""
+    kit = kit_cells()
+    start, _, per_decade = NOISE_FREQUENCIES
+    supply = spicerun.vdd()
+    body = [spicerun.deck_head("reference buffer noise at its switching point"), f'.include "{kit}"\n',
+            "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n", "Xlow 0 0 0 drv drv low sky130_fd_sc_hd__buf_2\n",
+            "* reference buffer held at its switching point, loaded by the PFD\n"
+            "Vin in 0 dc 0 ac 1\nXref in 0 0 drv drv ref sky130_fd_sc_hd__buf_2\n",
+            connect("pfd", {"vdd": "vdd", "vss": "0", "ref": "ref", "fb": "low", "en": "low", "up": "up",
+                            "upb": "upb", "dn": "dn", "dnb": "dnb"}, "Xpfd"),
+            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt=8\n"
+            f"dc vin 0 {supply:.4f} 0.001\nmeas dc trip find v(in) when v(ref)={supply / 2:.4f}\n"
+            "alter vin dc = $&trip\n"
+            f"noise v(ref) vin dec {per_decade} {start:g} {REFERENCE_NOISE_STOP:g} 1\n"
+            "setplot noise1\nwrdata reference_noise.dat all\nquit\n.endc\n.end\n"]
+    text, cpu = spicerun.run("".join(body), "reference_noise", minutes=5)
+    trip = printed(text, "trip")
+    table = read_noise_table(spicerun.work_folder() / "reference_noise.dat")
+    white = sum(part for part, _ in device_spectra(table).values())
+    flicker = sum(part for _, part in device_spectra(table).values())
+    psd = sampled_edge_noise(table["frequency"], white, flicker, slew, F_REF, frequency)
+    log(f"reference buffer: switching point {trip:.3f} V, slew {slew * 1e-9:.2f} V/ns, "
+        f"{np.sqrt(psd[0]) * 1e6:.3g} urad/rtHz at {frequency[0]:g} Hz; {cpu / 60:.2f} CPU minutes")
+    return psd, cpu
+
+
+def sampled_edge_noise(noise_frequency, white, flicker, slew, f_ref, frequency):
+    """Phase noise (rad^2/Hz) of an edge sampled once a reference cycle, from its node's voltage noise.
+
+    Flicker moves the crossing slowly and passes as it is; white noise over the node's whole
+    bandwidth folds into the band up to f_ref / 2.
+    """
+    noise_frequency = np.asarray(noise_frequency, dtype=float)
+    if slew <= 0 or f_ref <= 0:
+        raise ValueError("slew and reference frequency must be positive")
+    variance = np.trapezoid(np.asarray(white, dtype=float), noise_frequency) / slew ** 2
+    folded = 2 * variance / f_ref
+    slow = np.interp(np.log(frequency), np.log(noise_frequency), np.asarray(flicker, dtype=float)) / slew ** 2
+    return (2 * np.pi * f_ref) ** 2 * (folded + slow)

@@ -77,14 +77,18 @@ def measure(environment=None):
 
     # device noise at the cycle's bias points and at the pump output
     conducting = 0.5 * (pump["up_width"] + pump["down_width"]) * blocks.F_REF
-    (frequency, oscillator, bias, _), (pump_frequency, pump_psd, _) = blocks.parallel([
+    (frequency, oscillator, bias, _), (pump_frequency, pump_psd, _), (reference, _) = blocks.parallel([
         (blocks.oscillator_noise, (lock_code, guess, isf)),
         (blocks.pump_noise, (guess, conducting)),
+        (blocks.reference_noise, (pump["ref_slew"], blocks.noise_grid())),
     ])
+    if not np.allclose(frequency, blocks.noise_grid(), rtol=1e-6):
+        raise SimulationError("the oscillator's noise sweep is not on the expected grid")
     noise = [
         {"name": "oscillator", "kind": "vco_phase", "freq_hz": list(frequency), "psd": list(oscillator / frequency ** 2)},
         {"name": "bias", "kind": "vco_frequency", "freq_hz": list(frequency), "psd": list(bias)},
         {"name": "pump", "kind": "pump_current", "freq_hz": list(pump_frequency), "psd": list(pump_psd)},
+        {"name": "reference buffer", "kind": "ref_phase", "freq_hz": list(frequency), "psd": list(reference)},
     ]
     for entry in noise:
         log(f"noise {entry['name']} ({entry['kind']}): " + ", ".join(
@@ -100,9 +104,9 @@ def measure(environment=None):
     used = os.times()
     cpu = (used.children_user - start.children_user) + (used.children_system - start.children_system)
     params = {
+        "generator": f"benches/model.py, from signoff sim signoff/sscg.toml model --corner {corner}",
         "corner": corner,
         "source": f"model bench, signoff sim at {corner}, {RUN_KIND}",
-        "generator": "benches/model.py",
         "temp_c": float(os.environ.get("SIGNOFF_TEMP", 25)),
         "vdd_v": spicerun.vdd(),
         "f_ref_hz": blocks.F_REF,
@@ -207,12 +211,17 @@ def main():
         "drift_ppm_per_us": params["settling"]["drift_ppm_per_us"],
     }
     if not arguments.params_only:
-        figures = model_figures(params)
-        values |= {name: value for name, value in figures.items()}
+        values |= model_figures(params)
         values["lock_time_us"] = lock_time_us(params)
 
+    # Name the run behind each figure
     used = os.times()
+    values["measure_cpu_minutes"] = params["measure_cpu_minutes"]
     values["cpu_minutes"] = (time.process_time() - start + used.children_user + used.children_system) / 60
+    print(f"# block figures from {RUN_KIND} block runs at {params['corner']}; model figures from the phase-domain "
+          "model with those parameters; lock time from the logic in Icarus around the loop plant")
+    print("# rj_* are estimates from device noise (.noise at the cycle's bias points) and simulated sensitivities "
+          "(impulse sensitivity from charge kicks, the pump's conducting share); the reference path is not included")
     spicerun.report(values)
 
 

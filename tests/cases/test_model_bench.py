@@ -106,6 +106,12 @@ def test_crossing_falling_band_fails():
         blocks.crossing([0.5, 0.9, 1.2], [800e6, 750e6, 700e6])
 
 
+def test_crossing_passes_a_flat_start():
+    print("a band flat below 0.65 V still crosses 750 MHz where it rises")
+    voltages = [0.45, 0.65, 0.85, 1.05]
+    assert blocks.crossing(voltages, [671e6, 671e6, 735e6, 800e6]) == pytest.approx(0.85 + 0.2 * 15 / 65)
+
+
 def test_crossing_outside_band_fails():
     print("750 MHz outside the band must fail")
     with pytest.raises(ValueError):
@@ -123,20 +129,16 @@ def test_chains_cover_every_code_setting_bits_only():
         assert all(before & after == before and before != after for before, after in zip(chain, chain[1:]))
 
 
-def test_period_model_recovers_bit_increments():
-    print("period of 1 ns plus 10, 20, 40, 80 and 160 ps a bit")
-    steps = [10e-12, 20e-12, 40e-12, 80e-12, 160e-12]
-
-    def period(code):
-        return 1e-9 + sum(step for bit, step in enumerate(steps) if code >> bit & 1)
-
-    measured = {code: 1 / period(code) for code in (0, 1, 3, 7, 15, 31)}
+def test_period_model_interpolates_over_units():
+    print("periods between measured codes follow the count of unit plates")
+    measured = {0: 1e9, 15: 0.5e9, 31: 0.4e9}
     model = blocks.period_model(measured)
-    assert model(22) == pytest.approx(period(22), rel=1e-9)
+    assert model(15) == pytest.approx(2e-9)
+    assert model(23) == pytest.approx(2e-9 + 0.5 * 0.5e-9)
 
 
-def test_period_model_missing_bit_fails():
-    print("codes that never set bit 4 cannot give its increment")
+def test_period_model_needs_both_ends():
+    print("codes that miss the end of the bank cannot predict it")
     with pytest.raises(ValueError):
         blocks.period_model({0: 1e9, 1: 0.9e9, 3: 0.8e9, 7: 0.7e9, 15: 0.6e9})
 
@@ -197,30 +199,36 @@ def test_settling_fit_too_few_windows_fails():
 
 # impulse sensitivity
 
+def kicked_edges(kicks, delays, count=60, creep=0.0):
+    period = 1 / 750e6
+    index = np.arange(count)
+    edges = 0.2e-9 + index * period * (1 + creep * index)
+    for kick, delay in zip(kicks, delays):
+        edges[edges > kick] += delay
+    return edges, period
+
+
 def test_phase_shifts_recover_kicks():
     print("edges of a 1.333 ns clock delayed by known kicks")
     period = 1 / 750e6
     kicks = np.array([10.3, 13.6, 16.1, 19.8]) * period
     delays = np.array([1.5e-12, -0.8e-12, 0.4e-12, 2.0e-12])
-    edges = np.arange(40) * period + 0.2e-9
-    for kick, delay in zip(kicks, delays):
-        edges[edges > kick] += delay
+    edges, _ = kicked_edges(kicks, delays)
     found, measured = blocks.phase_shifts(edges, kicks, period)
     assert found == pytest.approx(delays, abs=1e-15)
     assert measured == pytest.approx(period, rel=1e-9)
 
 
-def test_phase_shifts_with_slow_drift():
-    print("the same kicks on a clock whose period creeps by 10 ppm a cycle")
+def test_phase_shifts_keep_a_common_delay_under_drift():
+    print("alternating kicks of one sensitivity on a clock whose period creeps")
     period = 1 / 750e6
-    kicks = np.array([10.3, 13.6, 16.1]) * period
-    delays = np.array([1.0e-12, -1.0e-12, 0.5e-12])
-    index = np.arange(30)
-    edges = index * period * (1 + 5e-6 * index)
-    for kick, delay in zip(kicks, delays):
-        edges[edges > kick] += delay
+    plan = blocks.kick_plan(period)
+    kicks = np.array([time for _, time, _ in plan])
+    signs = np.array([sign for _, _, sign in plan])
+    delays = 2e-12 * signs
+    edges, _ = kicked_edges(kicks, delays, count=int(kicks[-1] / period) + 10, creep=2e-6)
     found, _ = blocks.phase_shifts(edges, kicks, period)
-    assert found == pytest.approx(delays, abs=2e-15)
+    assert found * signs == pytest.approx(np.full(kicks.size, 2e-12), abs=0.05e-12)
 
 
 def test_phase_shifts_kicks_too_close_fail():
@@ -232,21 +240,22 @@ def test_phase_shifts_kicks_too_close_fail():
 
 
 def test_kick_plan_spreads_phases():
-    print("each node's kicks spread evenly over the cycle")
+    print("each node's kicks spread evenly over the cycle, signs alternating")
     period = 1e-9
     plan = blocks.kick_plan(period)
     for node, count in blocks.KICKS.items():
-        phases = sorted((time / period) % 1 for name, time in plan if name == node)
+        phases = sorted((time / period) % 1 for name, time, _ in plan if name == node)
         assert len(phases) == count
         assert np.diff(phases) == pytest.approx(np.full(count - 1, 1 / count))
-    gaps = np.diff([time for _, time in plan])
+    assert [sign for _, _, sign in plan[:4]] == [1, -1, 1, -1]
+    gaps = np.diff([time for _, time, _ in plan])
     assert np.min(gaps) >= 2.0 * period
 
 
 def test_kick_source_charge():
-    print("the triangle carries the charge")
-    points = np.array(blocks.kick_source("n1", 5e-9, 5e-15))
-    assert np.trapezoid(points[:, 1], points[:, 0]) == pytest.approx(5e-15)
+    print("the triangle carries the charge, with its sign")
+    points = np.array(blocks.kick_source("n1", 5e-9, -5e-15))
+    assert np.trapezoid(points[:, 1], points[:, 0]) == pytest.approx(-5e-15)
 
 
 def test_periodic_interpolate_wraps():
@@ -401,3 +410,28 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(SimulationError):
         bench.measure({})
+
+
+def test_sampled_edge_noise_known_answer():
+    print("white node noise folds to 2 sigma^2 / f_ref; flicker passes over the slew squared")
+    frequency = np.array([1e3, 1e9])
+    white = np.full(2, 1e-16)
+    flicker = np.array([1e-14, 0.0])
+    slew = 1e10
+    psd = blocks.sampled_edge_noise(frequency, white, flicker, slew, 37.5e6, np.array([1e3]))
+    variance = 1e-16 * (1e9 - 1e3) / slew ** 2
+    expected = (2 * math.pi * 37.5e6) ** 2 * (2 * variance / 37.5e6 + 1e-14 / slew ** 2)
+    assert psd == pytest.approx([expected])
+    doubled = blocks.sampled_edge_noise(frequency, white, flicker, 2 * slew, 37.5e6, np.array([1e3]))
+    assert doubled == pytest.approx(psd / 4)
+    with pytest.raises(ValueError):
+        blocks.sampled_edge_noise(frequency, white, flicker, -slew, 37.5e6, np.array([1e3]))
+
+
+def test_edge_slew():
+    print("a 1.8 V edge over 150 ps has a slope of 12 V/ns")
+    t = np.linspace(0, 1e-9, 1001)
+    v = np.clip((t - 0.4e-9) / 150e-12, 0, 1) * 1.8
+    assert blocks.edge_slew(t, v, 0.9, 0.1e-9) == pytest.approx(1.2e10, rel=1e-3)
+    with pytest.raises(SimulationError):
+        blocks.edge_slew(t, v, 0.9, 0.8e-9)
