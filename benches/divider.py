@@ -329,7 +329,7 @@ def count_run(name, cells, folder, moduli, mhz, clock_delay_ns, vdd, first_fb_pe
     (folder / "counts.txt").replace(waves_path)
     time, waves = read_waves(waves_path, WAVES)
 
-    # Count every period after the warm-up; period k starts on the fb edge that loads moduli[k + 1]
+    # Count every period; period k starts on the fb edge that loads moduli[k + 1]
     threshold = vdd / 2
     clock = rising_edges(time, waves["in"], threshold)
     fb = rising_edges(time, waves["fb"], threshold)
