@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Oscillator bands and local gain"""
+"""Oscillator bands, local gain, supply ripple and temperature"""
 
 import csv
 import io
@@ -11,31 +11,55 @@ import sys
 import threading
 from pathlib import Path
 
+import numpy as np
+from scipy import special
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 import spicerun  # noqa: E402
 
 BITS = 5
 CODES = list(range(2 ** BITS))
-VCTRL_V = [0.45, 0.65, 0.85, 1.05, 1.25]
+SWEEP_V = [0.45, 1.25]
 TARGET_MHZ = 750.0
+SPREAD_LOW_MHZ = 746.25
 SLOPE_STEP_V = 0.05
 
 # Each point is a transient from the operating point: the ring is kicked, runs START_NS, then
-# PERIODS periods are counted
-START_NS = 2.0
-PERIODS = 10
+# PERIODS periods are counted at STEPS_PER_CYCLE steps a cycle
+START_NS = 1.5
+PERIODS = 4
 STEPS_PER_CYCLE = 50
 
-# Two workers run one deck a code, from code 0 up and from code 31 down. A worker's first code is run
-# one voltage at a time, the first with a step and window that fit FIRST_MHZ and each later one
-# sized from the one before with NEXT_MARGIN. Later codes are predicted from the codes before them,
-# with NEXT_MARGIN after one code and MARGIN after two.
+# Two workers run one deck each, from code 0 up and from code 31 down. Each point's step and window
+# are set inside the deck from the point before it at the same voltage, allowing MARGIN either way.
+# A worker's first code starts from FIRST_MHZ and its higher voltage may run up to FIRST_RISE faster.
 WORKERS = 2
 FIRST_MHZ = (350.0, 1400.0)
-NEXT_MARGIN = 0.12
-MARGIN = 0.03
+FIRST_RISE = 0.6
+MARGIN = 0.06
+
+# Supply: the source resistance, the DC step for the supply sensitivity, and the ripple case
+SOURCE_OHM = 1.0
+SUPPLY_STEP_V = 0.05
+RIPPLE_V = 0.01
+RIPPLE_HZ = 37.5e6
+RIPPLE_PERIODS = 2
+
+# Temperature case: a band found at one end of the range must hold the spread at the other
+TEMPERATURES_C = (-40.0, 125.0)
+CONTROL_RANGE_V = (0.45, 1.25)
+COARSE_V = [0.45, 0.85, 1.25]
+TEMPERATURE_SPREAD = 0.15
+SEARCH_CODES = 1
+SEARCH_ROUNDS = 4
 
 RING_KICK = ".ic v(xvco.n1)=0 v(xvco.vgnd)=0.4"
+
+# The corrector loads out only in the lock point's deck. Its input inverter sits behind the level
+# restorer and moved the ring's frequency by under 0.01%, while its 85 devices would add a third
+# to every point of the sweep and the temperature probes.
+CORRECTOR = "Xdcc vdd 0 out low low low low low high idcc low vmid dcc_cmp dcc_out dcc"
 
 
 class TableError(ValueError):
@@ -141,10 +165,9 @@ def crossing(voltages, frequencies, target):
 def lock_band(voltages, table, target, at):
     """Code whose frequency at the control voltage 'at' is nearest the target, and where it meets the target."""
     check_table(voltages, table)
-    if at not in voltages:
-        raise TableError(f"the table has no column at {at} V")
-    column = voltages.index(at)
-    code = min(sorted(table), key=lambda code: abs(table[code][column] - target))
+    if not voltages[0] <= at <= voltages[-1]:
+        raise TableError(f"{at} V is outside the table's {voltages[0]} to {voltages[-1]} V")
+    code = min(sorted(table), key=lambda code: abs(np.interp(at, voltages, table[code]) - target))
     return code, crossing(voltages, table[code], target)
 
 
@@ -159,25 +182,91 @@ def local_slope(points):
     return (f_high - f_low) / (v_high - v_low)
 
 
+def control_voltage(voltages, frequencies, target):
+    """Control voltage for the target on a band's curve, extended along its end segment beyond the ends."""
+    try:
+        return crossing(voltages, frequencies, target)
+    except TableError:
+        pass
+    ends = [(0, 1), (len(voltages) - 2, len(voltages) - 1)]
+    first, second = min(ends, key=lambda pair: min(abs(frequencies[index] - target) for index in pair))
+    f0, f1 = frequencies[first], frequencies[second]
+    if f0 == f1:
+        raise TableError("the band's end segment is flat")
+    v0, v1 = voltages[first], voltages[second]
+    return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+
+
+def control_margin_mv(points, targets, low_v, high_v):
+    """Least distance, in mV, from the control voltages of every target to the ends of the range.
+
+    Negative when a target falls outside the range. The points are (voltage, frequency) pairs of one band.
+    """
+    if len(points) < 2:
+        raise TableError("the margin needs two points at least")
+    ordered = sorted(points)
+    voltages = [voltage for voltage, _ in ordered]
+    frequencies = [frequency for _, frequency in ordered]
+    if len(set(voltages)) != len(voltages):
+        raise TableError("two points at one control voltage")
+    if not all(math.isfinite(value) and value > 0 for value in frequencies):
+        raise TableError("a frequency that is not positive")
+    levels = [control_voltage(voltages, frequencies, target) for target in targets]
+    return min(min(levels) - low_v, high_v - max(levels)) * 1e3
+
+
+def least_margin(cases):
+    """The case with the least margin, from (margin, label) pairs."""
+    cases = list(cases)
+    if not cases:
+        raise TableError("no temperature case")
+    return min(cases, key=lambda case: case[0])
+
+
+def spur_dbc(edges, tone_hz):
+    """Level of each sideband that a tone puts on a clock, from its rising edges, in dBc.
+
+    The edges' time error after a straight line and a parabola are removed is fitted with the tone,
+    which gives the phase modulation index beta; a sideband stands J1(beta)/J0(beta) below the carrier.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 8 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise TableError("the spur needs eight rising edges at least, in order")
+    if (edges[-1] - edges[0]) * tone_hz < 2:
+        raise TableError(f"the edges span {(edges[-1] - edges[0]) * tone_hz:.2f} periods of the tone, two needed")
+    count = np.arange(edges.size, dtype=float)
+    period = np.polyfit(count, edges, 1)[0]
+    nominal = edges[0] + period * count
+    scaled = count / count[-1]
+    basis = np.column_stack([np.ones_like(count), scaled, scaled ** 2,
+                             np.cos(2 * np.pi * tone_hz * nominal), np.sin(2 * np.pi * tone_hz * nominal)])
+    fit = np.linalg.lstsq(basis, edges, rcond=None)[0]
+    beta = 2 * np.pi * math.hypot(fit[3], fit[4]) / period
+    return 20 * math.log10(special.j1(beta) / special.j0(beta))
+
+
 # decks
 
 
-def circuit(kitcells, code, nodeset):
-    """Bias, oscillator at one code and its real loads."""
-    bits = " ".join("high" if (code >> bit) & 1 else "low" for bit in range(BITS))
+def circuit(kitcells, nodeset, corrector):
+    """Bias, oscillator with its bits on sources and its real loads."""
+    bits = "\n".join(f"Vb{bit} b{bit}_raw 0 0\nXb{bit} b{bit}_raw 0 0 vdrive vdrive b{bit} sky130_fd_sc_hd__buf_2"
+                     for bit in range(BITS))
     return f""".include "{kitcells}"
 .options method=trap
 
-* supplies, the oscillator's own for its power
-Vdd vdd 0 {{vdd}}
-Vvco vddvco 0 {{vdd}}
+* supply behind its source resistance, ripple off; the oscillator's own ammeter for its power
+Vsup vsrc 0 sin({{vdd}} 0 {RIPPLE_HZ:.6e})
+Rsup vsrc vdd {SOURCE_OHM}
+Vvco vdd vddvco 0
 Vdrive vdrive 0 {{vdd}}
 
 * control voltage through a 10 kOhm source
-Vc vcsrc 0 {VCTRL_V[0]}
+Vc vcsrc 0 {SWEEP_V[0]}
 Rc vcsrc vctrl 10k
 
 * digital inputs through kit buffers
+{bits}
 Vhigh high_raw 0 {{vdd}}
 Vlow low_raw 0 0
 Xhigh high_raw 0 0 vdrive vdrive high sky130_fd_sc_hd__buf_2
@@ -187,12 +276,12 @@ Xlow low_raw 0 0 vdrive vdrive low sky130_fd_sc_hd__buf_2
 Xbias vdd 0 high icp ivco idcc vmid bias
 XMicp icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* oscillator, band code {code}, bypass off
-Xvco vddvco 0 vctrl {bits} ivco low vmid out vco
+* oscillator, bypass off
+Xvco vddvco 0 vctrl b0 b1 b2 b3 b4 ivco low vmid out vco
 
-* loads: first divider cell and the corrector at mid-scale trim
+* loads: first divider cell, and the corrector at mid-scale trim where asked
+{CORRECTOR if corrector else ""}
 Xdiv vdd 0 out low low div_out div_modout div23_tspc
-Xdcc vdd 0 out low low low low low high idcc low vmid dcc_cmp dcc_out dcc
 
 * The ring is kicked and vgnd started near its running level, because from the ring's balanced
 * operating point the sink sits in triode and its gate charge would shift the filtered gate by 20 mV.
@@ -201,129 +290,125 @@ Xdcc vdd 0 out low low low low low high idcc low vmid dcc_cmp dcc_out dcc
 """
 
 
-def point_name(code, voltage):
-    return f"c{code}_{round(voltage * 1000)}"
+def point_name(code, voltage, tag=""):
+    return f"c{code}_{round(voltage * 1000)}{tag}"
 
 
-def deck(kitcells, code, points, nodeset=""):
-    """One deck for a code, with a transient for each (voltage, step in ps, window in ns) in turn."""
+def code_lines(code):
+    supply = spicerun.vdd()
+    return [f"alter vb{bit} dc = {supply if (code >> bit) & 1 else 0}" for bit in range(BITS)]
+
+
+def supply_line(level, ripple=0.0):
+    return f"alter @vsup[sin] = [ {level:.4f} {ripple:.4f} {RIPPLE_HZ:.6e} ]"
+
+
+def count_lines(name, step, stop, power=False):
+    """Transient and period count of one point; step and stop are numbers or deck expressions."""
     threshold = spicerun.vdd() / 2
     td = START_NS * 1e-9
-    control = ["set num_threads=1", "save v(out) i(vvco)"]
-    for voltage, step_ps, window_ns in points:
-        name = point_name(code, voltage)
-        stop = (START_NS + window_ns) * 1e-9
-        control += [
-            f"alter vc {voltage:.4f}",
-            f"tran {step_ps:.2f}p {stop:.4e} 0 {step_ps:.2f}p",
-            f"meas tran p_{name} trig v(out) val={threshold:.4f} td={td:.4e} rise=1 "
-            f"targ v(out) val={threshold:.4f} td={td:.4e} rise={PERIODS + 1}",
-            f"meas tran i_{name} avg i(vvco) from={td:.4e} to={stop:.4e}",
-            f"echo p_{name} = $&p_{name}",
-            f"echo i_{name} = $&i_{name}",
-            "destroy all",
-        ]
-    return (spicerun.deck_head(f"oscillator band {code}") + circuit(kitcells, code, nodeset)
-            + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
-
-
-def point_results(text, code, points):
-    """Frequency (MHz) and oscillator supply current (A) at each voltage, checked for its window and step."""
-    names = [f"{kind}_{point_name(code, voltage)}" for voltage, _, _ in points for kind in ("p", "i")]
-    values = spicerun.figures(text, names)
-    results = []
-    for voltage, step_ps, window_ns in points:
-        name = point_name(code, voltage)
-        span = values[f"p_{name}"]
-        if not 0 < span <= window_ns * 1e-9:
-            raise spicerun.SimulationError(f"code {code} at {voltage:.3f} V: {PERIODS} periods took "
-                                           f"{span * 1e9:.2f} ns, outside the {window_ns:.2f} ns window")
-        frequency = PERIODS / span
-        if frequency * STEPS_PER_CYCLE * step_ps * 1e-12 > 1:
-            raise spicerun.SimulationError(f"code {code} at {voltage:.3f} V: {step_ps:.2f} ps steps give under "
-                                           f"{STEPS_PER_CYCLE} a cycle at {frequency / 1e6:.0f} MHz")
-        results.append((frequency / 1e6, -values[f"i_{name}"]))
-    return results
-
-
-def window_for(slowest_mhz):
-    return math.ceil((PERIODS + 1) / slowest_mhz * 1e3 * 4) / 4
+    lines = [f"let step = {step}", f"let stop = {stop}", "tran $&step $&stop 0 $&step",
+             f"meas tran p_{name} trig v(out) val={threshold:.4f} td={td:.4e} rise=1 "
+             f"targ v(out) val={threshold:.4f} td={td:.4e} rise={PERIODS + 1}",
+             f"echo p_{name} = $&p_{name}", f"echo s_{name} = $&step", f"echo w_{name} = $&stop"]
+    if power:
+        lines += [f"meas tran i_{name} avg i(vvco) from={td:.4e} to=$&stop", f"echo i_{name} = $&i_{name}"]
+    return lines
 
 
 def step_for(fastest_mhz):
+    """Time step in ps for STEPS_PER_CYCLE steps a cycle up to the given frequency."""
     return math.floor(1e6 / (STEPS_PER_CYCLE * fastest_mhz) * 100) / 100
 
 
-def extrapolate(history):
-    """Expected frequencies of the next code and the margin to allow, from the codes before it (oldest first).
+def window_for(slowest_mhz):
+    """Run length in ns after the start for the counted periods down to the given frequency."""
+    return math.ceil((PERIODS + 1) / slowest_mhz * 1e3 * 4) / 4
 
-    Two codes give a geometric step; one gives no step and a wider margin.
-    """
-    if not history:
-        raise TableError("no code to predict from")
-    if len(history) == 1:
-        return list(history[-1]), NEXT_MARGIN
-    before, last = history[-2], history[-1]
-    return [value * value / previous for previous, value in zip(before, last)], MARGIN
+
+def fixed_lines(name, fastest_mhz, slowest_mhz, power=False):
+    return count_lines(name, f"{step_for(fastest_mhz) * 1e-12:.4e}",
+                       f"{(START_NS + window_for(slowest_mhz)) * 1e-9:.4e}", power)
+
+
+def sweep_control(codes):
+    """Every code of one worker at the sweep voltages, each point sized from the point before it."""
+    td = START_NS * 1e-9
+    lines = ["set num_threads=1", "save v(out)"]
+    for index, code in enumerate(codes):
+        lines += code_lines(code)
+        for column, voltage in enumerate(SWEEP_V):
+            name = point_name(code, voltage)
+            lines.append(f"alter vc dc = {voltage:.4f}")
+            if index == 0 and column == 0:
+                lines += fixed_lines(name, FIRST_MHZ[1], FIRST_MHZ[0])
+            else:
+                base = f"$f{column}" if index else f"$f{column - 1}"
+                rise = MARGIN if index else FIRST_RISE
+                lines += count_lines(name, f"1/({STEPS_PER_CYCLE}*{base}*{1 + rise})",
+                                     f"{td:.4e}+{PERIODS + 1}/({base}*{1 - MARGIN})")
+            lines += [f"let frequency = {PERIODS}/p_{name}", f"set f{column} = $&frequency"]
+    return lines
+
+
+def deck(kitcells, nodeset, title, control, corrector=False):
+    return (spicerun.deck_head(title) + circuit(kitcells, nodeset, corrector)
+            + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+
+
+def point_frequency(values, name, periods=PERIODS):
+    """Frequency in Hz of a counted point, checked against its step and window."""
+    span, step, stop = values[f"p_{name}"], values[f"s_{name}"], values[f"w_{name}"]
+    if not 0 < span <= stop - START_NS * 1e-9:
+        raise spicerun.SimulationError(f"{name}: {periods} periods took {span * 1e9:.2f} ns, "
+                                       f"outside the {(stop - START_NS * 1e-9) * 1e9:.2f} ns window")
+    frequency = periods / span
+    if frequency * STEPS_PER_CYCLE * step > 1 + 1e-6:
+        raise spicerun.SimulationError(f"{name}: {step * 1e12:.2f} ps steps give under {STEPS_PER_CYCLE} a cycle "
+                                       f"at {frequency / 1e6:.0f} MHz")
+    return frequency
+
+
+def point_values(text, names, power=()):
+    wanted = [f"{kind}_{name}" for name in names for kind in ("p", "s", "w")] + [f"i_{name}" for name in power]
+    return spicerun.figures(text, wanted)
 
 
 # runs
 
 
 def operating_point(kitcells):
-    """Node voltages inside the blocks at one operating point, as a .nodeset that saves gmin stepping later."""
-    text, _ = spicerun.run(spicerun.deck_head("oscillator operating point") + circuit(kitcells, CODES[0], "")
-                           + ".control\nset num_threads=1\nop\nprint all\n.endc\n.end\n", "vco_op", minutes=5)
+    """Node voltages inside the blocks as a .nodeset that saves gmin stepping later, and vmid."""
+    text, _ = spicerun.run(deck(kitcells, "", "oscillator operating point", ["set num_threads=1", "op", "print all"]),
+                           "vco_op", minutes=5)
     nodes = re.findall(r"(?m)^\s*(x[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", text)
     if len(nodes) < 20:
         raise spicerun.SimulationError(f"the operating point printed {len(nodes)} block nodes")
-    return "\n".join(f".nodeset v({name})={value}" for name, value in nodes)
-
-
-def run_code(kitcells, code, points, nodeset, name):
-    text, _ = spicerun.run(deck(kitcells, code, points, nodeset), name, minutes=10)
-    return point_results(text, code, points)
+    vmid = spicerun.figures(text, ["vmid"])["vmid"]
+    return "\n".join(f".nodeset v({name})={value}" for name, value in nodes), vmid
 
 
 def sweep(kitcells, nodeset):
-    """Frequency of every code at every control voltage, two workers meeting in the middle of the bank."""
+    """Frequency in MHz of every code at the sweep voltages, two workers meeting in the middle of the bank."""
     half = len(CODES) // 2
     orders = [CODES[:half], CODES[half:][::-1]]
     table, failures = {}, []
 
-    def first_row(code):
-        # one deck a voltage, each sized from the voltage before it
-        row = []
-        for index, voltage in enumerate(VCTRL_V):
-            if row:
-                point = (voltage, step_for(row[-1] * (1 + NEXT_MARGIN)), window_for(row[-1] * (1 - NEXT_MARGIN)))
-            else:
-                point = (voltage, step_for(FIRST_MHZ[1]), window_for(FIRST_MHZ[0]))
-            row.append(run_code(kitcells, code, [point], nodeset, f"vco_band_{code}_{index}")[0][0])
-        return row
-
-    def work(order):
-        history = []
+    def work(number, order):
+        try:
+            text, _ = spicerun.run(deck(kitcells, nodeset, f"oscillator bands, worker {number}", sweep_control(order)),
+                                   f"vco_bands_{number}", minutes=10)
+            names = [point_name(code, voltage) for code in order for voltage in SWEEP_V]
+            values = point_values(text, names)
+        except spicerun.SimulationError as error:
+            failures.append(error)
+            return
         for code in order:
-            try:
-                if history:
-                    expected, margin = extrapolate(history)
-                    points = [(voltage, step_for(value * (1 + margin)), window_for(value * (1 - margin)))
-                              for voltage, value in zip(VCTRL_V, expected)]
-                    row = [frequency for frequency, _ in run_code(kitcells, code, points, nodeset, f"vco_band_{code}")]
-                else:
-                    row = first_row(code)
-            except spicerun.SimulationError as error:
-                failures.append(error)
-                return
-            table[code] = row
-            history.append(row)
-            print(f"code {code:2d}: " + " ".join(f"{value:7.1f}" for value in row) + " MHz",
+            table[code] = [point_frequency(values, point_name(code, voltage)) / 1e6 for voltage in SWEEP_V]
+            print(f"code {code:2d}: " + " ".join(f"{value:7.1f}" for value in table[code]) + " MHz",
                   file=sys.stderr, flush=True)
-            if failures:
-                return
 
-    threads = [threading.Thread(target=work, args=(order,)) for order in orders[:WORKERS]]
+    threads = [threading.Thread(target=work, args=(number, order)) for number, order in enumerate(orders[:WORKERS])]
     for thread in threads:
         thread.start()
     for thread in threads:
@@ -331,6 +416,120 @@ def sweep(kitcells, nodeset):
     if failures:
         raise failures[0]
     return table
+
+
+def lock_runs(kitcells, nodeset, code, guess, row):
+    """Local slope, power and supply sensitivity at the lock guess, and the edges under supply ripple."""
+    supply = spicerun.vdd()
+    fastest, slowest = max(row) * (1 + MARGIN), min(row) * (1 - MARGIN)
+    levels = [guess - SLOPE_STEP_V, guess, guess + SLOPE_STEP_V]
+    supplies = [supply - SUPPLY_STEP_V, supply + SUPPLY_STEP_V]
+    control = ["set num_threads=1", "save v(out) i(vvco)"] + code_lines(code)
+    for level in levels:
+        control += [f"alter vc dc = {level:.4f}"] + fixed_lines(point_name(code, level), fastest, slowest, power=True)
+    for index, level in enumerate(supplies):
+        control += [supply_line(level), f"alter vc dc = {guess:.4f}"]
+        control += fixed_lines(point_name(code, guess, f"_s{index}"), fastest, slowest)
+    ripple_stop = START_NS * 1e-9 + (RIPPLE_PERIODS + 0.1) / RIPPLE_HZ
+    control += [supply_line(supply, RIPPLE_V), f"alter vc dc = {guess:.4f}",
+                f"tran {step_for(fastest) * 1e-12:.4e} {ripple_stop:.4e} 0 {step_for(fastest) * 1e-12:.4e}",
+                "wrdata ripple.txt v(out)"]
+    text, _ = spicerun.run(deck(kitcells, nodeset, f"oscillator lock point, code {code}", control, corrector=True),
+                           "vco_lock", minutes=10)
+    names = [point_name(code, level) for level in levels] + [point_name(code, guess, f"_s{i}") for i in range(2)]
+    values = point_values(text, names, power=names[:3])
+    frequencies = [point_frequency(values, name) / 1e6 for name in names]
+    current = values[f"i_{names[1]}"]
+
+    # ripple edges after the start, at the same step
+    waves = measure.read_wrdata(spicerun.work_folder() / "ripple.txt", ["v(out)"])
+    t, v = waves["v(out)"]
+    edges = measure.crossings(t, v, supply / 2, "rise")
+    edges = edges[edges >= START_NS * 1e-9]
+    if edges.size > 1 and 1 / np.min(np.diff(edges)) * STEPS_PER_CYCLE * step_for(fastest) * 1e-12 > 1:
+        raise spicerun.SimulationError("the ripple run's steps give under 50 a cycle")
+    return levels, frequencies[:3], current, supplies, frequencies[3:], edges
+
+
+def probe(kitcells, nodeset, points, name):
+    """Frequency in MHz at each (code, voltage, temperature, fastest MHz, slowest MHz) point."""
+    control = ["set num_threads=1", "save v(out)"]
+    names = []
+    for index, (code, voltage, temp, fastest, slowest) in enumerate(points):
+        names.append(point_name(code, voltage, f"_{index}"))
+        control += code_lines(code) + [f"alter vc dc = {voltage:.4f}", f"option temp={temp:g}"]
+        control += fixed_lines(names[-1], fastest, slowest)
+    text, _ = spicerun.run(deck(kitcells, nodeset, f"oscillator probe, {name}", control), f"vco_{name}", minutes=10)
+    values = point_values(text, names)
+    return [point_frequency(values, point) / 1e6 for point in names]
+
+
+def band_at(kitcells, nodeset, table, vmid, temp):
+    """Band that a search at vmid finds at the temperature: the code nearest the target there."""
+    estimate = {code: float(np.interp(vmid, SWEEP_V, row)) for code, row in table.items()}
+    centre = min(CODES, key=lambda code: abs(estimate[code] - TARGET_MHZ))
+    found = {}
+    for round_number in range(SEARCH_ROUNDS):
+        codes = [code for code in range(centre - SEARCH_CODES, centre + SEARCH_CODES + 1)
+                 if code in table and code not in found]
+        scale = float(np.mean([found[code] / estimate[code] for code in found])) if found else 1.0
+        points = [(code, vmid, temp, estimate[code] * scale * (1 + TEMPERATURE_SPREAD),
+                   estimate[code] * scale * (1 - TEMPERATURE_SPREAD)) for code in codes]
+        for code, frequency in zip(codes, probe(kitcells, nodeset, points, f"search_{temp:g}_{round_number}")):
+            found[code] = frequency
+        above = [code for code in found if found[code] >= TARGET_MHZ]
+        below = [code for code in found if found[code] <= TARGET_MHZ]
+        slower = 1 if sum(table[CODES[-1]]) < sum(table[CODES[0]]) else -1
+        toward = slower if above else -slower
+        end = CODES[-1] if toward > 0 else CODES[0]
+        if (above and below) or end in found:
+            # a search that runs out of bank settles on its last code
+            return min(found, key=lambda code: abs(found[code] - TARGET_MHZ)), found
+
+        # scale the table by what the probes found, and try the codes nearest the target that way
+        ratio = float(np.mean([found[code] / estimate[code] for code in found]))
+        untried = [code for code in CODES if code not in found]
+        centre = min(untried, key=lambda code: abs(estimate[code] * ratio - TARGET_MHZ))
+    raise spicerun.SimulationError(f"no band brackets {TARGET_MHZ:.0f} MHz at {temp:g} C: {found}")
+
+
+def temperature_cases(kitcells, nodeset, table, vmid):
+    """Margin of the spread's control voltages to the range when the temperature crosses the range after the search."""
+    targets = (SPREAD_LOW_MHZ, TARGET_MHZ)
+    searches = {temp: band_at(kitcells, nodeset, table, vmid, temp) for temp in TEMPERATURES_C}
+    cases = [(searched, checked, searches[searched][0]) for searched, checked in
+             (TEMPERATURES_C, TEMPERATURES_C[::-1])]
+
+    # coarse curves of each band at the other end, then one point at each target's estimate
+    points = [(code, level, checked, max(table[code]) * (1 + TEMPERATURE_SPREAD), min(table[code]) * (1 - TEMPERATURE_SPREAD))
+              for _, checked, code in cases for level in COARSE_V]
+    coarse = probe(kitcells, nodeset, points, "temperature_coarse")
+    curves = []
+    for index, (_, checked, code) in enumerate(cases):
+        curve = list(zip(COARSE_V, coarse[index * len(COARSE_V):(index + 1) * len(COARSE_V)]))
+        fit = np.polyfit([v for v, _ in curve], [f for _, f in curve], 2)
+        estimates = []
+        for target in targets:
+            roots = [root.real for root in np.roots(fit - np.array([0, 0, target]))
+                     if abs(root.imag) < 1e-9 and 0.2 <= root.real <= 1.5]
+            estimates.append(min(roots, key=lambda root: abs(root - 0.85)) if roots
+                             else control_voltage(COARSE_V, [f for _, f in curve], target))
+        curves.append((curve, estimates))
+    points = [(code, level, checked, TARGET_MHZ * (1 + MARGIN), SPREAD_LOW_MHZ * (1 - MARGIN))
+              for (_, checked, code), (_, estimates) in zip(cases, curves) for level in estimates]
+    fine = probe(kitcells, nodeset, points, "temperature_fine")
+
+    results = []
+    for index, ((searched, checked, code), (curve, estimates)) in enumerate(zip(cases, curves)):
+        near = list(zip(estimates, fine[index * 2:index * 2 + 2]))
+        merged = dict(curve)
+        merged.update(near)
+        margin = control_margin_mv(list(merged.items()), targets, *CONTROL_RANGE_V)
+        print(f"band {code} found at {searched:g} C ({searches[searched][1][code]:.2f} MHz at {vmid:.3f} V): at "
+              f"{checked:g} C " + ", ".join(f"{f:.2f} MHz at {v:.3f} V" for v, f in sorted(merged.items()))
+              + f"; margin {margin:.1f} mV", file=sys.stderr, flush=True)
+        results.append((margin, f"band {code} from {searched:g} C at {checked:g} C"))
+    return least_margin(results), [code for _, _, code in cases]
 
 
 def main():
@@ -342,36 +541,40 @@ def main():
                    check=True, stdout=sys.stderr)
 
     # operating point for the nodesets, then every band
-    nodeset = operating_point(kitcells)
-    print(f"band sweep at {spicerun.corner()}: {len(CODES)} codes at {VCTRL_V} V", file=sys.stderr, flush=True)
+    nodeset, vmid = operating_point(kitcells)
+    print(f"band sweep at {spicerun.corner()}: {len(CODES)} codes at {SWEEP_V} V, vmid {vmid:.4f} V",
+          file=sys.stderr, flush=True)
     table = sweep(kitcells, nodeset)
-    (folder / "vco_bands.csv").write_text(write_table(VCTRL_V, table))
+    (folder / "vco_bands.csv").write_text(write_table(SWEEP_V, table))
 
     # the figures come from the table as written
     voltages, table = read_table((folder / "vco_bands.csv").read_text())
-    if voltages != VCTRL_V or sorted(table) != CODES:
+    if voltages != SWEEP_V or sorted(table) != CODES:
         raise TableError("vco_bands.csv does not read back as written")
-
-    # find the band and voltage for 750 MHz
-    low, high = band_edges(VCTRL_V, table)
-    overlap, first, second = band_overlap(VCTRL_V, table)
-    code, guess = lock_band(VCTRL_V, table, TARGET_MHZ, 0.85)
+    low, high = band_edges(SWEEP_V, table)
+    overlap, first, second = band_overlap(SWEEP_V, table)
+    code, guess = lock_band(SWEEP_V, table, TARGET_MHZ, vmid)
     print(f"least overlap {overlap:.2f}% between codes {first} and {second}; "
           f"code {code} passes {TARGET_MHZ:.0f} MHz near {guess:.3f} V", file=sys.stderr, flush=True)
 
-    # local slope around the lock voltage
-    levels = [guess - SLOPE_STEP_V, guess, guess + SLOPE_STEP_V]
-    fastest, slowest = max(table[code]) * (1 + MARGIN), min(table[code]) * (1 - MARGIN)
-    points = [(level, step_for(fastest), window_for(slowest)) for level in levels]
-    results = run_code(kitcells, code, points, nodeset, "vco_lock")
-    frequencies = [frequency for frequency, _ in results]
+    # local slope, supply sensitivity and ripple around the lock voltage
+    levels, frequencies, current, supplies, supply_frequencies, edges = lock_runs(kitcells, nodeset, code, guess,
+                                                                                  table[code])
     slope = local_slope(list(zip(levels, frequencies)))
     lock_v = crossing(levels, frequencies, TARGET_MHZ) if min(frequencies) <= TARGET_MHZ <= max(frequencies) \
         else guess + (TARGET_MHZ - frequencies[1]) / slope
-    power_mw = results[1][1] * spicerun.vdd() * 1e3
+    supply_slope = local_slope(list(zip(supplies, supply_frequencies)))
+    power_mw = current * spicerun.vdd() * 1e3
+    spur = spur_dbc(edges, RIPPLE_HZ)
     print(f"code {code}: {frequencies[0]:.2f}, {frequencies[1]:.2f}, {frequencies[2]:.2f} MHz at "
-          f"{levels[0]:.3f}, {levels[1]:.3f}, {levels[2]:.3f} V; {power_mw:.3f} mW at {frequencies[1]:.1f} MHz",
+          f"{levels[0]:.3f}, {levels[1]:.3f}, {levels[2]:.3f} V; {power_mw:.3f} mW; "
+          f"{supply_frequencies[0]:.2f} and {supply_frequencies[1]:.2f} MHz at {supplies[0]:.3f} and "
+          f"{supplies[1]:.3f} V supply; {RIPPLE_V * 1e3:.0f} mV at {RIPPLE_HZ / 1e6:.1f} MHz gives {spur:.1f} dBc",
           file=sys.stderr, flush=True)
+
+    # a band chosen at one end of the temperature range, held at the other
+    (margin, case), bands = temperature_cases(kitcells, nodeset, table, vmid)
+    print(f"least control margin over temperature {margin:.1f} mV, {case}", file=sys.stderr, flush=True)
 
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
@@ -383,6 +586,11 @@ def main():
         "lock_band": code,
         "lock_vctrl_v": lock_v,
         "power_mw": power_mw,
+        "supply_mhz_per_v": supply_slope,
+        "ripple_spur_dbc": spur,
+        "cold_band": bands[0],
+        "hot_band": bands[1],
+        "temperature_margin_mv": margin,
         "cpu_minutes": cpu / 60,
     })
 
@@ -390,6 +598,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, TableError, OSError, subprocess.CalledProcessError) as error:
+    except (spicerun.SimulationError, TableError, OSError, ValueError, subprocess.CalledProcessError) as error:
         print(f"vco: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Oscillator start-up with the bias filter bypassed"""
+"""Oscillator start-up and drift after settle falls"""
 
 import os
 import re
@@ -15,35 +15,39 @@ import spicerun  # noqa: E402
 
 REF_HZ = 37.5e6
 SETTLE_S = (32 + 64) / REF_HZ
-WINDOW_S = 64 / REF_HZ
+DRIFT_S = 1e-6
+WINDOW_S = 0.1e-6
 VCTRL_V = 0.85
 EDGE_S = 100e-12
 
-# Lock band of the vco bench at tt; the error is relative, so the code is kept at every corner
+# A band next to the lock band at tt; the error is relative, so the code is kept at every corner
 LOCK_CODE = 10
 BITS = 5
 
-# Time steps. The count window runs at 50 steps a cycle up to 900 MHz, or up to 250 MHz without the
-# bypass, where the ring runs on the controlled current alone; both are checked against the edges.
-# The 2.56 us before the window is counted in no figure and runs at about 15 steps a cycle, then
-# hands every node voltage to the window's run as its initial condition.
+# Time steps. Frequencies are counted over WINDOW_S at 50 steps a cycle, just after settle falls and
+# at the end of the first microsecond. The runs between them are counted in no figure and run at 5
+# steps a cycle with a loose truncation error check. Each hands every node voltage to the next, and a
+# counting run starts LEAD_S early, so that the ring's waveform has recovered from the coarse steps.
 STEPS_PER_CYCLE = 50
-STEP_S = 22e-12
-SLOW_STEP_S = 80e-12
-COARSE_STEP_S = 75e-12
-SLOW_COARSE_STEP_S = 250e-12
+COARSE_STEPS_PER_CYCLE = 5
+COARSE_TRTOL = 40
+HIGHEST_HZ = 1.3e9
+LEAD_S = 10e-9
+STEP_MARGIN = 1.03
 
-# The settled run starts from an operating point with the bias on and holds the bypass for
-# BYPASS_S, so that the gate charge moved by the ring's start is taken up, then counts over
-# REFERENCE_S. Its two halves must agree within STEADY_PCT.
-BYPASS_S = 0.3e-6
-REFERENCE_START_S = 0.35e-6
-REFERENCE_S = 0.25e-6
-STEADY_PCT = 0.02
+# The settled run starts from an operating point with the bias on and the bypass held, so that the
+# filtered gate sits on its diode. Its last PROBE_S gives a rough frequency that sizes the step of a
+# count over SETTLED_S.
+BYPASS_S = 0.25e-6
+PROBE_S = 20e-9
+ROUGH_MARGIN = 1.08
+SETTLED_S = 0.05e-6
 
 # Nets driven by ideal sources, left out of a handed-over state, and the fewest nodes it may hold
 SOURCE_NETS = {"vdd", "vddvco", "vdrive", "vcsrc"}
 MIN_NODES = 50
+
+GATE = "v(xvco.gf)"
 
 
 def pwl(points):
@@ -79,10 +83,11 @@ Xlow low_raw 0 0 vdrive vdrive low sky130_fd_sc_hd__buf_2
 Xbias vdd 0 en icp ivco idcc vmid bias
 XMicp icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* oscillator at band code {LOCK_CODE} and its loads
+* oscillator at band code {LOCK_CODE} and the first divider cell
+* The corrector is left off out: its input inverter sits behind the level restorer and moved the
+* ring's frequency by 0.01% in the vco bench, while its 85 devices would double this bench's time.
 Xvco vddvco 0 vctrl {bits} ivco settle vmid out vco
 Xdiv vdd 0 out low low div_out div_modout div23_tspc
-Xdcc vdd 0 out low low low low low high idcc low vmid dcc_cmp dcc_out dcc
 
 {initial}
 
@@ -94,12 +99,25 @@ set num_threads=1
 """
 
 
-def count_analysis(name, step, stop):
-    return f"save v(out)\ntran {step:.4e} {stop:.5e} 0 {step:.4e}\nwrdata {name}.txt v(out)"
+def count_analysis(name, step, stop, handover=False):
+    """Fine run that writes the output and the filtered gate, and every node for the next run if asked."""
+    lines = ["set filetype=ascii"] if handover else [f"save v(out) {GATE}"]
+    lines += [f"tran {step:.4e} {stop:.5e} 0 {step:.4e}", f"wrdata {name}.txt v(out) {GATE}"]
+    if handover:
+        lines.append(f"write {name}.raw")
+    return "\n".join(lines)
 
 
-def handover_analysis(name, step, stop):
-    return f"set filetype=ascii\ntran {step:.4e} {stop:.5e} {stop - 1e-9:.5e} {step:.4e}\nwrite {name}.raw"
+def handover_analysis(name, step, stop, probe=False):
+    """Coarse run that writes every node at its end, and a rough frequency over its last PROBE_S if asked."""
+    lines = ["set filetype=ascii", f"option trtol={COARSE_TRTOL}",
+             f"tran {step:.4e} {stop:.5e} {stop - (PROBE_S if probe else 1e-9):.5e} {step:.4e}", f"write {name}.raw"]
+    if probe:
+        threshold = spicerun.vdd() / 2
+        lines += [f"meas tran rough trig v(out) val={threshold:.4f} td={stop - PROBE_S:.5e} rise=1 "
+                  f"targ v(out) val={threshold:.4f} td={stop - PROBE_S:.5e} rise=9",
+                  "echo rough = $&rough"]
+    return "\n".join(lines)
 
 
 def read_state(path):
@@ -128,10 +146,11 @@ def read_state(path):
     return "\n".join(lines)
 
 
-def rising_edges(path):
-    waves = measure.read_wrdata(path, ["v(out)"])
+def read_run(path):
+    """Rising output edges and the filtered gate's waveform of a counting run."""
+    waves = measure.read_wrdata(path, ["v(out)", GATE])
     t, v = waves["v(out)"]
-    return measure.crossings(t, v, spicerun.vdd() / 2, "rise")
+    return measure.crossings(t, v, spicerun.vdd() / 2, "rise"), waves[GATE]
 
 
 def mean_frequency(edges, start, stop):
@@ -142,48 +161,87 @@ def mean_frequency(edges, start, stop):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
+def drift_ppm_per_us(early_hz, late_hz, separation_s):
+    """Change of frequency from one count window to a later one, relative to the first, per microsecond."""
+    if not (early_hz > 0 and late_hz > 0 and separation_s > 0):
+        raise spicerun.SimulationError(f"no drift from {early_hz} and {late_hz} Hz over {separation_s} s")
+    return (late_hz / early_hz - 1) / separation_s
+
+
+def value_at(wave, time):
+    t, v = wave
+    if not t[0] <= time <= t[-1]:
+        raise spicerun.SimulationError(f"no gate voltage at {time * 1e9:.1f} ns")
+    return float(np.interp(time, t, v))
+
+
+def step_for(frequency, steps):
+    return 1 / (steps * frequency * STEP_MARGIN)
+
+
 def check_steps(edges, step, name):
     fastest = 1 / np.min(np.diff(edges))
     if fastest * STEPS_PER_CYCLE * step > 1:
-        raise spicerun.SimulationError(f"{name}: {step * 1e12:.0f} ps steps give under {STEPS_PER_CYCLE} a cycle "
+        raise spicerun.SimulationError(f"{name}: {step * 1e12:.1f} ps steps give under {STEPS_PER_CYCLE} a cycle "
                                        f"at {fastest / 1e6:.0f} MHz")
 
 
-def error_pct(frequency, final):
-    return abs(frequency - final) / final * 100
-
-
-def start_up(kitcells, folder, name, settle, released, coarse, step):
-    """Mean frequency in the count window after en rises at t = 0, with settle as given before and in the window."""
-    supply = spicerun.vdd()
-    enable = pwl([(0, 0), (EDGE_S, supply)])
-    spicerun.run(deck(kitcells, f"{name}, bias start", enable, settle, ".ic v(xvco.n1)=0",
-                      handover_analysis(f"{name}_start", coarse, SETTLE_S)), f"vco_start_{name}_start", minutes=15)
-    state = read_state(folder / f"{name}_start.raw")
-
-    # the window's run starts at SETTLE_S
-    spicerun.run(deck(kitcells, f"{name}, count window", f"{supply}", released, state,
-                      count_analysis(f"{name}_window", step, WINDOW_S)), f"vco_start_{name}_window", minutes=15)
-    edges = rising_edges(folder / f"{name}_window.txt")
-    check_steps(edges, step, name)
-    return mean_frequency(edges, 0, WINDOW_S)
+def error_pct(value, final):
+    return abs(value - final) / abs(final) * 100
 
 
 def settled(kitcells, folder):
-    """Frequency with the bias on from an operating point and the filter taken up through the bypass."""
+    """Frequency and filtered gate with the bias on from an operating point and the bypass held."""
     supply = spicerun.vdd()
-    settle = pwl([(0, supply), (BYPASS_S, supply), (BYPASS_S + EDGE_S, 0)])
-    stop = REFERENCE_START_S + REFERENCE_S
-    spicerun.run(deck(kitcells, "settled", f"{supply}", settle, ".ic v(xvco.n1)=0 v(xvco.vgnd)=0.4",
-                      count_analysis("settled", STEP_S, stop)), "vco_start_settled", minutes=15)
-    edges = rising_edges(folder / "settled.txt")
-    check_steps(edges, STEP_S, "settled")
-    half = REFERENCE_START_S + REFERENCE_S / 2
-    first = mean_frequency(edges, REFERENCE_START_S, half)
-    second = mean_frequency(edges, half, stop)
-    if error_pct(second, first) > STEADY_PCT:
-        raise spicerun.SimulationError(f"the settled run moves from {first / 1e6:.3f} to {second / 1e6:.3f} MHz")
-    return mean_frequency(edges, REFERENCE_START_S, stop)
+    text, _ = spicerun.run(deck(kitcells, "settled, bypass", f"{supply}", f"{supply}",
+                                ".ic v(xvco.n1)=0 v(xvco.vgnd)=0.4",
+                                handover_analysis("settled_bypass", step_for(HIGHEST_HZ, COARSE_STEPS_PER_CYCLE),
+                                                  BYPASS_S, probe=True)),
+                           "vco_start_settled_bypass", minutes=10)
+    rough = 8 / spicerun.figures(text, ["rough"])["rough"]
+    state = read_state(folder / "settled_bypass.raw")
+    step = step_for(rough * ROUGH_MARGIN, STEPS_PER_CYCLE)
+    spicerun.run(deck(kitcells, "settled, count", f"{supply}", f"{supply}", state,
+                      count_analysis("settled_count", step, SETTLED_S)), "vco_start_settled_count", minutes=10)
+    edges, gate = read_run(folder / "settled_count.txt")
+    check_steps(edges, step, "settled")
+    return mean_frequency(edges, 0, SETTLED_S), float(np.mean(gate[1]))
+
+
+def start_up(kitcells, folder, final_hz):
+    """Frequency over a window just after settle falls at SETTLE_S and over one ending DRIFT_S later, and the
+    filtered gate at the release, from bias enable at t = 0."""
+    supply = spicerun.vdd()
+    coarse = step_for(final_hz, COARSE_STEPS_PER_CYCLE)
+    fine = step_for(final_hz, STEPS_PER_CYCLE)
+
+    # bias start with settle high
+    enable = pwl([(0, 0), (EDGE_S, supply)])
+    spicerun.run(deck(kitcells, "bias start", enable, f"{supply}", ".ic v(xvco.n1)=0",
+                      handover_analysis("start", coarse, SETTLE_S - LEAD_S)), "vco_start_bias", minutes=10)
+
+    # release: time zero is LEAD_S before settle falls
+    release = pwl([(0, supply), (LEAD_S, supply), (LEAD_S + EDGE_S, 0)])
+    spicerun.run(deck(kitcells, "release", f"{supply}", release, read_state(folder / "start.raw"),
+                      count_analysis("release", fine, LEAD_S + WINDOW_S, handover=True)),
+                 "vco_start_release", minutes=10)
+    edges, gate = read_run(folder / "release.txt")
+    check_steps(edges, fine, "release")
+    early = mean_frequency(edges, LEAD_S, LEAD_S + WINDOW_S)
+    release_gate = value_at(gate, LEAD_S)
+
+    # coarse run through the middle of the microsecond
+    middle_s = DRIFT_S - 2 * WINDOW_S - LEAD_S
+    spicerun.run(deck(kitcells, "middle", f"{supply}", "0", read_state(folder / "release.raw"),
+                      handover_analysis("middle", coarse, middle_s)), "vco_start_middle", minutes=10)
+
+    # last window of the microsecond
+    spicerun.run(deck(kitcells, "late", f"{supply}", "0", read_state(folder / "middle.raw"),
+                      count_analysis("late", fine, LEAD_S + WINDOW_S)), "vco_start_late", minutes=10)
+    edges, _ = read_run(folder / "late.txt")
+    check_steps(edges, fine, "late")
+    late = mean_frequency(edges, LEAD_S, LEAD_S + WINDOW_S)
+    return early, late, release_gate
 
 
 def main():
@@ -193,31 +251,29 @@ def main():
     print(f"copying kit buffers to {kitcells}", file=sys.stderr, flush=True)
     subprocess.run([sys.executable, str(spicerun.ROOT / "tools" / "kitcells.py"), str(kitcells)],
                    check=True, stdout=sys.stderr)
-    supply = spicerun.vdd()
-    print(f"start-up at {spicerun.corner()}: code {LOCK_CODE}, vctrl {VCTRL_V} V, settle released at "
-          f"{SETTLE_S * 1e6:.2f} us, count window to {(SETTLE_S + WINDOW_S) * 1e6:.3f} us", file=sys.stderr, flush=True)
+    print(f"start-up at {spicerun.corner()}: code {LOCK_CODE}, vctrl {VCTRL_V} V, settle falls "
+          f"{SETTLE_S * 1e6:.2f} us after bias enable", file=sys.stderr, flush=True)
 
-    # settled frequency
-    final = settled(kitcells, folder)
-    print(f"settled: {final / 1e6:.3f} MHz", file=sys.stderr, flush=True)
+    # settled frequency and gate
+    final_hz, final_gate = settled(kitcells, folder)
+    print(f"settled: {final_hz / 1e6:.3f} MHz, filtered gate {final_gate:.5f} V", file=sys.stderr, flush=True)
 
-    # bias start with the bypass through bias start and preset
-    start = start_up(kitcells, folder, "bypass", f"{supply}", pwl([(0, supply), (EDGE_S, 0)]),
-                     COARSE_STEP_S, STEP_S)
-    print(f"with the bypass: {start / 1e6:.3f} MHz in the window", file=sys.stderr, flush=True)
-
-    # the same with the bypass never asserted
-    settle_off = start_up(kitcells, folder, "no_bypass", "0", "0", SLOW_COARSE_STEP_S, SLOW_STEP_S)
-    print(f"without the bypass: {settle_off / 1e6:.3f} MHz in the window", file=sys.stderr, flush=True)
+    # start as the chip starts, then the first microsecond after settle falls
+    early, late, release_gate = start_up(kitcells, folder, final_hz)
+    drift = drift_ppm_per_us(early, late, DRIFT_S - WINDOW_S)
+    print(f"after settle falls: {early / 1e6:.3f} MHz over the first {WINDOW_S * 1e6:.2f} us, {late / 1e6:.3f} MHz "
+          f"over the last, drift {drift:+.1f} ppm/us; filtered gate {release_gate:.5f} V at the release",
+          file=sys.stderr, flush=True)
 
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     spicerun.report({
-        "start_error_pct": error_pct(start, final),
-        "settle_off_error_pct": error_pct(settle_off, final),
-        "final_mhz": final / 1e6,
-        "start_mhz": start / 1e6,
-        "settle_off_mhz": settle_off / 1e6,
+        "start_error_pct": error_pct(early, final_hz),
+        "drift_ppm_per_us": drift,
+        "gate_error_pct": error_pct(release_gate, final_gate),
+        "final_mhz": final_hz / 1e6,
+        "start_mhz": early / 1e6,
+        "late_mhz": late / 1e6,
         "cpu_minutes": cpu / 60,
     })
 

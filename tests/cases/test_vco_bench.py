@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import special
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -88,6 +89,17 @@ def test_lock_band_and_crossing():
     assert vco.lock_band(VOLTS, reversed_table, 750.0, 0.85) == (2, pytest.approx(0.70, abs=1e-9))
 
 
+def test_lock_band_between_columns():
+    print("lock band from a table with only the ends of the control range")
+    ends = [0.45, 1.25]
+    # 740 and 760 MHz at 0.85 V, interpolated, are both 10 MHz from 750, and the tie goes to the lower code
+    table = {0: [700.0, 780.0], 1: [720.0, 800.0], 2: [600.0, 700.0]}
+    assert vco.lock_band(ends, table, 750.0, 0.85) == (0, pytest.approx(0.45 + 50 / 80 * 0.8))
+    assert vco.lock_band(ends, table, 770.0, 0.85)[0] == 1
+    with pytest.raises(vco.TableError):
+        vco.lock_band(ends, table, 750.0, 1.30)
+
+
 def test_crossing_on_a_falling_curve():
     print("crossing on a curve that falls with the voltage")
     assert vco.crossing([0.0, 1.0], [800.0, 700.0], 750.0) == pytest.approx(0.5)
@@ -159,26 +171,6 @@ def test_short_rows_fail_in_the_calculations():
         vco.band_edges(VOLTS, table)
     with pytest.raises(vco.TableError):
         vco.band_overlap(VOLTS, {0: band(500, 10)})
-
-
-def test_prediction_of_the_next_code():
-    print("next code's frequencies from the codes before it")
-    expected, margin = vco.extrapolate([[800.0, 1000.0]])
-    assert expected == pytest.approx([800.0, 1000.0])
-    assert margin == vco.NEXT_MARGIN
-    # a geometric step, falling or rising with the code
-    expected, margin = vco.extrapolate([[800.0, 1000.0], [760.0, 950.0]])
-    assert expected == pytest.approx([722.0, 902.5])
-    assert margin == vco.MARGIN
-    assert vco.extrapolate([[760.0, 950.0], [800.0, 1000.0]])[0] == pytest.approx([800.0 * 800 / 760, 1000.0 * 1000 / 950])
-    # only the last two codes count
-    assert vco.extrapolate([[1.0, 1.0], [800.0, 1000.0], [760.0, 950.0]])[0] == pytest.approx([722.0, 902.5])
-
-
-def test_prediction_needs_a_code():
-    print("prediction with no code before it")
-    with pytest.raises(vco.TableError):
-        vco.extrapolate([])
 
 
 def test_step_and_window():
@@ -272,3 +264,171 @@ def test_missing_state_fails(tmp_path):
     print("missing raw file")
     with pytest.raises(OSError):
         vco_start.read_state(tmp_path / "state.raw")
+
+
+# supply ripple spur
+
+CARRIER_HZ = 750e6
+TONE_HZ = 37.5e6
+
+
+def modulated_edges(beta, tone_hz=TONE_HZ, periods=4, samples=50):
+    """Rising zero crossings of sin(2 pi f0 t + beta sin(2 pi fm t)), and the waveform they come from."""
+    step = 1 / (samples * CARRIER_HZ)
+    t = np.arange(round(periods / TONE_HZ / step)) * step
+    v = np.sin(2 * np.pi * CARRIER_HZ * t + beta * np.sin(2 * np.pi * tone_hz * t))
+    edges = vco.measure.crossings(t, v, 0.0, "rise")
+    return edges, t, v
+
+
+def sideband_dbc(beta):
+    return 20 * np.log10(special.j1(beta) / special.j0(beta))
+
+
+def test_spur_of_a_known_tone():
+    print("spur from phase modulation of known index")
+    for beta in (0.005, 0.02, 0.1):
+        edges, _, _ = modulated_edges(beta)
+        assert vco.spur_dbc(edges, TONE_HZ) == pytest.approx(sideband_dbc(beta), abs=0.1)
+    # -46 dBc at beta 0.01: twice the index reads 6 dB higher
+    small, _, _ = modulated_edges(0.01)
+    large, _, _ = modulated_edges(0.02)
+    assert vco.spur_dbc(large, TONE_HZ) - vco.spur_dbc(small, TONE_HZ) == pytest.approx(6.02, abs=0.1)
+
+
+def test_spur_matches_the_spectrum():
+    print("spur from the edges against the sideband in the waveform's spectrum")
+    edges, t, v = modulated_edges(0.04)
+    spectrum = np.abs(np.fft.rfft(v))
+    frequencies = np.fft.rfftfreq(t.size, t[1] - t[0])
+    carrier = spectrum[np.argmin(np.abs(frequencies - CARRIER_HZ))]
+    upper = spectrum[np.argmin(np.abs(frequencies - CARRIER_HZ - TONE_HZ))]
+    lower = spectrum[np.argmin(np.abs(frequencies - CARRIER_HZ + TONE_HZ))]
+    assert 20 * np.log10(upper / carrier) == pytest.approx(vco.spur_dbc(edges, TONE_HZ), abs=0.2)
+    assert 20 * np.log10(lower / carrier) == pytest.approx(vco.spur_dbc(edges, TONE_HZ), abs=0.2)
+
+
+def test_spur_ignores_a_steady_drift():
+    print("a frequency ramp without the tone gives no spur")
+    count = np.arange(300)
+    edges = count / CARRIER_HZ * (1 - 1e-4 * count / count[-1])
+    assert vco.spur_dbc(edges, TONE_HZ) < -100
+
+
+def test_spur_at_another_tone_reads_low():
+    print("modulation at twice the tone is not read as the tone's spur")
+    edges, _, _ = modulated_edges(0.05, tone_hz=2 * TONE_HZ)
+    assert vco.spur_dbc(edges, TONE_HZ) < sideband_dbc(0.05) - 20
+
+
+@pytest.mark.parametrize("edges", [
+    [],
+    [1e-9, 2e-9, 3e-9],
+    list(np.arange(40) / CARRIER_HZ),
+    list(np.arange(200)[::-1] / CARRIER_HZ),
+    list(np.arange(200) / CARRIER_HZ)[:-1] + [float("nan")],
+])
+def test_garbled_edges_fail_the_spur(edges):
+    print("too few, too short, reversed or broken edges")
+    with pytest.raises(vco.TableError):
+        vco.spur_dbc(edges, TONE_HZ)
+
+
+# band held over temperature
+
+def test_control_margin_of_a_line():
+    print("margin of the spread's control voltages to the range's ends")
+    # 200 MHz/V through 750 MHz at 0.85 V: 746.25 MHz at 0.83125 V, 750 at 0.85 V
+    points = [(0.45, 670.0), (0.85, 750.0), (1.25, 830.0)]
+    assert vco.control_margin_mv(points, (746.25, 750.0), 0.45, 1.25) == pytest.approx(381.25)
+    # near the top of the range the upper end sets the margin
+    high = [(0.45, 610.0), (1.25, 770.0)]
+    assert vco.control_margin_mv(high, (746.25, 750.0), 0.45, 1.25) == pytest.approx(100.0)
+    # a falling curve is read the same way
+    falling = [(0.45, 830.0), (0.85, 750.0), (1.25, 670.0)]
+    assert vco.control_margin_mv(falling, (746.25, 750.0), 0.45, 1.25) == pytest.approx(381.25)
+
+
+def test_control_margin_outside_the_range_is_negative():
+    print("a band that does not reach the spread inside the range")
+    # 750 MHz would need 1.30 V on a 200 MHz/V band
+    points = [(0.45, 580.0), (0.85, 660.0), (1.25, 740.0)]
+    assert vco.control_margin_mv(points, (746.25, 750.0), 0.45, 1.25) == pytest.approx(-50.0)
+    points = [(0.45, 760.0), (0.85, 840.0), (1.25, 920.0)]
+    assert vco.control_margin_mv(points, (746.25, 750.0), 0.45, 1.25) == pytest.approx(-68.75)
+
+
+def test_least_margin_in_both_orders():
+    print("the worse temperature case, listed first or last")
+    cold, hot = (120.0, "band 9 from -40 C at 125 C"), (35.0, "band 8 from 125 C at -40 C")
+    assert vco.least_margin([cold, hot]) == hot
+    assert vco.least_margin([hot, cold]) == hot
+    assert vco.least_margin([(-5.0, "a"), (3.0, "b")]) == (-5.0, "a")
+    assert vco.least_margin([(3.0, "b"), (-5.0, "a")]) == (-5.0, "a")
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    [(0.85, 750.0)],
+    [(0.85, 750.0), (0.85, 760.0)],
+    [(0.45, 700.0), (1.25, 0.0)],
+    [(0.45, 700.0), (1.25, float("nan"))],
+    [(0.45, 700.0), (1.25, 700.0)],
+])
+def test_garbled_margin_input_fails(points):
+    print("margin from too few, repeated, flat or broken points")
+    with pytest.raises(vco.TableError):
+        vco.control_margin_mv(points, (746.25, 750.0), 0.45, 1.25)
+
+
+def test_least_margin_needs_a_case():
+    print("no temperature case")
+    with pytest.raises(vco.TableError):
+        vco.least_margin([])
+
+
+# drift after settle falls
+
+def ramp_edges(rate_ppm_per_us, start_hz=750e6, span_s=1e-6):
+    """Rising edges of a clock whose frequency moves linearly from start_hz by the given rate."""
+    rate = rate_ppm_per_us * 1e-6 / 1e-6
+    count = np.arange(int(start_hz * span_s))
+    if rate == 0:
+        return count / start_hz
+    return (-1 + np.sqrt(1 + 2 * rate * count / start_hz)) / rate
+
+
+def drift_from_windows(edges, span_s=1e-6, window_s=0.1e-6):
+    early = vco_start.mean_frequency(edges, 0, window_s)
+    late = vco_start.mean_frequency(edges, span_s - window_s, span_s)
+    return vco_start.drift_ppm_per_us(early, late, span_s - window_s)
+
+
+def test_drift_of_a_known_ramp():
+    print("drift of a linear frequency ramp, rising and falling")
+    assert drift_from_windows(ramp_edges(100.0)) == pytest.approx(100.0, rel=0.01)
+    assert drift_from_windows(ramp_edges(-40.0)) == pytest.approx(-40.0, rel=0.01)
+    assert abs(drift_from_windows(ramp_edges(0.0))) < 0.01
+
+
+def test_drift_sign_and_size():
+    print("drift from two window frequencies")
+    assert vco_start.drift_ppm_per_us(750e6, 750.075e6, 1e-6) == pytest.approx(100.0)
+    assert vco_start.drift_ppm_per_us(750.075e6, 750e6, 1e-6) == pytest.approx(-100.0 / 1.0001)
+    assert vco_start.drift_ppm_per_us(750e6, 750.075e6, 0.5e-6) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("early, late, separation", [(0.0, 750e6, 1e-6), (750e6, -1.0, 1e-6), (750e6, 750e6, 0.0),
+                                                     (float("nan"), 750e6, 1e-6)])
+def test_drift_needs_frequencies(early, late, separation):
+    print("drift from a missing frequency or window")
+    with pytest.raises(vco_start.spicerun.SimulationError):
+        vco_start.drift_ppm_per_us(early, late, separation)
+
+
+def test_gate_value_at_the_release():
+    print("filtered gate read at the release, and outside its run")
+    wave = (np.array([0.0, 1e-9, 2e-9]), np.array([0.80, 0.81, 0.83]))
+    assert vco_start.value_at(wave, 1.5e-9) == pytest.approx(0.82)
+    with pytest.raises(vco_start.spicerun.SimulationError):
+        vco_start.value_at(wave, 3e-9)

@@ -1,5 +1,11 @@
 # Band plates charging after the ring starts
 
-With the bias filter fixed, the oscillator at band 10 still drifted upward after `settle` fell, by 107 ppm/us at tt, 198 ppm/us at ss and 56 ppm/us at ff (0.85 V through 10 kOhm, slope fitted from 0.55 to 2.0 us). Over the first microsecond the ss figure is 231 ppm/us, above the 200 ppm/us that a 0.02% drift over 1 us allows. The bottom plate of a cleared bit floats behind its off switch, is pumped against that switch's junction and channel on every low swing of the ring, and charges up slowly (from 0.40 to 0.45 V over 1.5 us at ss), so the cleared bits' load keeps changing. This is the same mechanism as in the duty corrector's trim bank.
+With the bias filter fixed, the oscillator at band 10 still drifted upward after `settle` fell, by 107 ppm/us at tt, 198 ppm/us at ss and 56 ppm/us at ff (0.85 V through 10 kOhm, slope fitted from 0.55 to 2.0 us). Over the first microsecond the ss figure was 231 ppm/us. The bottom plate of a cleared bit floated behind its off switch, was pumped against that switch's junction and channel on every low swing of the ring (it dipped to about -0.2 V), and charged up slowly (from 0.40 to 0.45 V over 1.5 us at ss), so the cleared bits' load kept changing. The duty corrector's trim bank has the same mechanism.
 
-This is not fixed yet. A PMOS keeper to vdd on each plate (w = 0.42, L = 8, gate on its bit) cut the drift at ss to 42 ppm/us but slowed band 10 by 8%, because the keeper's channel loads the plate. A fix needs a keeper with high resistance and little capacitance (for example a long res_high_po), and the vco bench must then be run again at every corner because the band frequencies move.
+A PMOS keeper to vdd on each plate (w = 0.42, L = 8, gate on its bit) was tried first. It cut the drift at ss to 42 ppm/us but slowed band 10 by 8%, and it lifted the plate to about 2.45 V peak, which forward-biased the keeper's drain junction on every cycle.
+
+Each cleared plate is now parked at vmid through a long NMOS (w = 0.42, L = 5) whose gate is the inverted bit. It measures 251 kOhm at tt, 410 kOhm at ss and 151 kOhm at ff between 0.85 and 0.86 V. The plate then swings about vmid and stays between about 0.2 and 1.5 V, so no junction is forward-biased and the off switch sees at most 1.5 V.
+
+Note that a long channel is a distributed RC line. At 750 MHz its input impedance is about 35 kOhm at 45 degrees, whatever its length, against 50 kOhm for a unit plate, so a cleared unit still loads its node with about half a unit and a cleared 16-unit bit with about 7%. With the parks the top of the bank fell from 1086 to 980 MHz at tt (code 0 at 1.25 V) and the bank's steps are no longer binary. The overlap grew from 17.0 to 17.3% at tt, because the small bits now step less. A shorter or wider park does not help, because the line's impedance depends only on its width and overdrive.
+
+The drift after `settle` falls is now measured by the `vco_start` bench at every corner (see the note on the bias filter's settling).
