@@ -41,8 +41,8 @@ CURVE_FAST = 1.2
 
 # Settling after settle falls, at the lock band and voltage
 SETTLE_BEFORE_PERIODS = 8
-DRIFT_SPAN = 120e-9
-DRIFT_WINDOW = 20e-9
+DRIFT_SPAN = 1e-6
+DRIFT_WINDOW = 30e-9
 
 # Impulse sensitivity at 200 time steps a cycle
 ISF_STEPS = 200
@@ -326,50 +326,57 @@ def band_table_at_vmid():
     return [frequencies[code] for code in CODES], float(np.mean(levels)), cpu
 
 
-def stepped_control(levels, switches):
-    """A control voltage source stepping through levels, through 1 kOhm."""
-    points = [(0.0, f"{levels[0]:.5f}")]
-    for level, time in zip(levels[1:], switches[1:]):
-        points += [(time, points[-1][1]), (time + EDGE, f"{level:.5f}")]
-    return f"* control voltage through 1 kOhm\nVc vcsrc 0 {pwl(points)}\nRc vcsrc vctrl 1k\n"
+def control_runs(code, levels, stops, step, settle, name):
+    """Rising output edges of one band at each control voltage, one transient from the operating
+    point a voltage, because the control path's 12 MHz pole would need tens of nanoseconds a step."""
+    bits = ["high" if code >> bit & 1 else "low" for bit in range(BITS)]
+    control = f"* control voltage through 1 kOhm\nVc vcsrc 0 dc {levels[0]:.5f}\nRc vcsrc vctrl 1k\n"
+    analysis = ["save v(out)", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    for index, (level, stop) in enumerate(zip(levels, stops)):
+        if index:
+            analysis.append(f"alter vc dc = {level:.5f}")
+        analysis += [f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", f"wrdata {name}_{index}.dat v(out)", "destroy all"]
+    deck = oscillator_deck(f"band {code} at {len(levels)} control voltages", bits, control, settle,
+                           ".ic v(xvco.n1)=0 v(xvco.vgnd)=0.4\n", "\n".join(analysis))
+    _, cpu = spicerun.run(deck, name, minutes=15)
+    runs = []
+    for index in range(len(levels)):
+        t, v = measure.read_wrdata(spicerun.work_folder() / f"{name}_{index}.dat", ["v(out)"])["v(out)"]
+        runs.append(measure.crossings(t, v, spicerun.vdd() / 2, "rise"))
+    return runs, cpu
 
 
 def lock_curve(code, expected):
     """Frequency of the lock band over the control grid, settle high."""
-    supply = spicerun.vdd()
-    periods = [CURVE_SLOW / expected] * len(TABLE_VCTRL)
-    switches, windows, stop = chain_schedule(periods)
+    period = CURVE_SLOW / expected
+    start, stop = START_PERIODS * period, (START_PERIODS + COUNT_PERIODS + 1.2) * period
     step = 1 / (STEPS_PER_CYCLE * CURVE_FAST * expected)
-    bits = ["high" if code >> bit & 1 else "low" for bit in range(BITS)]
-    analysis = (f"save v(out)\ntran {step:.4e} {stop:.6e} 0 {step:.4e}\n"
-                "set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata lock_curve.dat v(out)")
-    deck = oscillator_deck(f"band {code} over the control range", bits, stepped_control(TABLE_VCTRL, switches),
-                           "high", ".ic v(xvco.n1)=0 v(xvco.vgnd)=0.4\n", analysis)
-    _, cpu = spicerun.run(deck, "lock_curve", minutes=10)
-    t, v = measure.read_wrdata(spicerun.work_folder() / "lock_curve.dat", ["v(out)"])["v(out)"]
-    edges = measure.crossings(t, v, supply / 2, "rise")
-    check_steps(edges[edges >= windows[0][0]], step, STEPS_PER_CYCLE, "lock curve")
-    frequencies = [window_frequency(edges, start, end, COUNT_PERIODS) for start, end in windows]
+    runs, cpu = control_runs(code, TABLE_VCTRL, [stop] * len(TABLE_VCTRL), step, "high", "lock_curve")
+    frequencies = []
+    for edges in runs:
+        check_steps(edges[edges >= start], step, STEPS_PER_CYCLE, "lock curve")
+        frequencies.append(window_frequency(edges, start, stop, COUNT_PERIODS))
     log(f"band {code}: " + ", ".join(f"{f / 1e6:.1f} MHz at {v:.2f} V" for v, f in zip(TABLE_VCTRL, frequencies))
         + f"; {cpu / 60:.2f} CPU minutes")
     return frequencies, cpu
 
 
-def settling_fit(times, errors, fastest=2e-9, slowest=400e-9):
-    """Offset, its time constant and the drift of the frequency error after settle falls.
+def settling_fit(times, errors, fastest=2e-9, slowest=200e-9):
+    """Step, settling offset, its time constant and the drift of the frequency error after settle falls.
 
-    The error is fitted as offset (1 - exp(-t/tau)) + drift t, tau searched on a log grid and the
-    other two by least squares at each tau.
+    The error is fitted as step + offset (1 - exp(-t/tau)) + drift t, tau searched on a log grid
+    and refined, the other three by least squares at each tau. tau is kept short against the
+    span, so that a slow trend counts as drift rather than as an offset that never arrives.
     """
     times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
-    if times.size < 4 or times.size != errors.size:
-        raise ValueError("the settling fit needs four or more windows")
+    if times.size < 5 or times.size != errors.size:
+        raise ValueError("the settling fit needs five or more windows")
     if not np.all(np.isfinite(errors)) or np.any(times <= 0):
         raise ValueError("the settling windows need finite errors at positive times")
     from scipy.optimize import minimize_scalar
 
     def solve(log_tau):
-        rows = np.column_stack([1 - np.exp(-times / np.exp(log_tau)), times])
+        rows = np.column_stack([np.ones(times.size), 1 - np.exp(-times / np.exp(log_tau)), times])
         solution, *_ = np.linalg.lstsq(rows, errors, rcond=None)
         return float(np.sum((rows @ solution - errors) ** 2)), solution
 
@@ -378,8 +385,8 @@ def settling_fit(times, errors, fastest=2e-9, slowest=400e-9):
     width = grid[1] - grid[0]
     found = minimize_scalar(lambda value: solve(value)[0], bounds=(start - width, start + width), method="bounded",
                             options={"xatol": 1e-6})
-    _, (offset, drift) = solve(found.x)
-    return float(offset), float(np.exp(found.x)), float(drift)
+    _, (step, offset, drift) = solve(found.x)
+    return float(step), float(offset), float(np.exp(found.x)), float(drift)
 
 
 def lock_point(code, lock_v, expected):
@@ -387,34 +394,30 @@ def lock_point(code, lock_v, expected):
     supply = spicerun.vdd()
     period = 1 / expected
     levels = [lock_v - GAIN_STEP, lock_v + GAIN_STEP, lock_v]
-    switches, windows, release = chain_schedule([period * 1.15, period * 0.9, period])
-    release += SETTLE_BEFORE_PERIODS * period
-    before = (windows[-1][0], release)
+    start = START_PERIODS * period * CURVE_SLOW
+    short = (START_PERIODS + COUNT_PERIODS + 1.2) * period * CURVE_SLOW
+    release = (START_PERIODS + SETTLE_BEFORE_PERIODS) * period
     stop = release + DRIFT_SPAN
-    step = period / (STEPS_PER_CYCLE * STEP_MARGIN * 1.15)
-    bits = ["high" if code >> bit & 1 else "low" for bit in range(BITS)]
+    step = period / (STEPS_PER_CYCLE * CURVE_FAST)
     settle = pwl([(0, supply), (release, supply), (release + EDGE, 0)])
-    analysis = (f"save v(out)\ntran {step:.4e} {stop:.6e} 0 {step:.4e}\n"
-                "set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata lock_point.dat v(out)")
-    deck = oscillator_deck(f"band {code} at its lock voltage", bits, stepped_control(levels, switches), settle,
-                           ".ic v(xvco.n1)=0 v(xvco.vgnd)=0.4\n", analysis)
-    _, cpu = spicerun.run(deck, "lock_point", minutes=10)
-    t, v = measure.read_wrdata(spicerun.work_folder() / "lock_point.dat", ["v(out)"])["v(out)"]
-    edges = measure.crossings(t, v, supply / 2, "rise")
-    check_steps(edges[edges >= windows[0][0]], step, STEPS_PER_CYCLE, "lock point")
-    low, high = (window_frequency(edges, start, end, COUNT_PERIODS) for start, end in windows[:2])
-    settled = window_frequency(edges, *before)
+    runs, cpu = control_runs(code, levels, [short, short, stop], step, settle, "lock_point")
+    for edges in runs:
+        check_steps(edges[edges >= start], step, STEPS_PER_CYCLE, "lock point")
+    low, high = (window_frequency(edges, start, short, COUNT_PERIODS) for edges in runs[:2])
+    edges = runs[2]
+    settled = window_frequency(edges, start, release)
 
     # frequency error in windows after the bypass opens
     starts = release + np.arange(0, DRIFT_SPAN - DRIFT_WINDOW / 2, DRIFT_WINDOW)
     centres, errors = [], []
-    for start in starts:
-        end = min(start + DRIFT_WINDOW, stop)
-        centres.append((start + end) / 2 - release)
-        errors.append(window_frequency(edges, start, end) / settled - 1)
+    for begin in starts:
+        end = min(begin + DRIFT_WINDOW, stop)
+        centres.append((begin + end) / 2 - release)
+        errors.append(window_frequency(edges, begin, end) / settled - 1)
     log(f"band {code}: {low / 1e6:.2f} and {high / 1e6:.2f} MHz at {levels[0]:.3f} and {levels[1]:.3f} V, "
         f"{settled / 1e6:.2f} MHz at {lock_v:.3f} V; after settle falls "
-        + ", ".join(f"{e * 1e6:+.0f}" for e in errors) + f" ppm; {cpu / 60:.2f} CPU minutes")
+        + ", ".join(f"{e * 1e6:+.0f}" for e in errors[::3]) + f" ppm every {3 * DRIFT_WINDOW * 1e9:.0f} ns; "
+        f"{cpu / 60:.2f} CPU minutes")
     return {"low": low, "high": high, "settled": settled, "errors": errors, "times": centres, "cpu": cpu}
 
 

@@ -175,26 +175,28 @@ def test_table_grid_and_rows():
 # settling after settle falls
 
 def test_settling_fit_known_answer():
-    print("offset -0.3% rising in 40 ns and a drift of +50 ppm/us")
-    t = np.arange(10e-9, 160e-9, 20e-9)
-    errors = -3e-3 * (1 - np.exp(-t / 40e-9)) + 50 * t
-    offset, tau, drift = blocks.settling_fit(t, errors)
+    print("a +0.04% step, -0.3% more in 40 ns and a drift of +50 ppm/us")
+    t = np.arange(7.5e-9, 120e-9, 15e-9)
+    errors = 4e-4 - 3e-3 * (1 - np.exp(-t / 40e-9)) + 50 * t
+    step, offset, tau, drift = blocks.settling_fit(t, errors)
+    assert step == pytest.approx(4e-4, abs=1e-6)
     assert offset == pytest.approx(-3e-3, rel=1e-3)
     assert tau == pytest.approx(40e-9, rel=1e-3)
     assert drift == pytest.approx(50, abs=1)
 
 
 def test_settling_fit_sign():
-    print("a positive offset reads positive")
-    t = np.arange(10e-9, 160e-9, 20e-9)
-    offset, _, _ = blocks.settling_fit(t, 2e-3 * (1 - np.exp(-t / 30e-9)))
+    print("a positive offset reads positive, a falling drift negative")
+    t = np.arange(7.5e-9, 120e-9, 15e-9)
+    step, offset, _, drift = blocks.settling_fit(t, 2e-3 * (1 - np.exp(-t / 30e-9)) - 400 * t)
     assert offset == pytest.approx(2e-3, rel=1e-3)
+    assert drift == pytest.approx(-400, rel=1e-2)
 
 
 def test_settling_fit_too_few_windows_fails():
-    print("three windows are too few")
+    print("four windows are too few")
     with pytest.raises(ValueError):
-        blocks.settling_fit([1e-8, 2e-8, 3e-8], [0, 1e-4, 2e-4])
+        blocks.settling_fit([1e-8, 2e-8, 3e-8, 4e-8], [0, 1e-4, 2e-4, 3e-4])
 
 
 # impulse sensitivity
