@@ -10,9 +10,11 @@ import spicerun  # noqa: E402
 
 REF_HZ = 37.5e6
 FB_HZ = REF_HZ * 1.07
-SETTLE_CYCLES = 80
+# The run starts from an operating point with the bias up and the filter held at vmid, so a short
+# lead-in before the window is enough
+SETTLE_CYCLES = 16
 WINDOW_CYCLES = 64
-STEPS_PER_CYCLE = 100
+STEPS_PER_CYCLE = 50
 EDGE_S = 100e-12
 
 MEASURES = ["offset_start_v", "offset_max_v", "offset_min_v", "vmid_start_v", "ivco_start_a",
