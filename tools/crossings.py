@@ -87,15 +87,15 @@ def run(bench, corner, out):
     return record
 
 
-def schedule(jobs, out):
-    """Run (bench, corner) jobs, keeping at most PROCESSES ngspice runs going."""
+def schedule(jobs, out, processes):
+    """Run (bench, corner) jobs, keeping at most processes ngspice runs going."""
     pending = list(jobs)
     records = []
-    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+    with ThreadPoolExecutor(max_workers=processes) as pool:
         running = {}
         while pending or running:
             used = sum(BENCHES[bench] for bench, _ in running.values())
-            job = next((job for job in pending if used + BENCHES[job[0]] <= PROCESSES), None)
+            job = next((job for job in pending if used + min(BENCHES[job[0]], processes) <= processes), None)
             if job:
                 pending.remove(job)
                 running[pool.submit(run, job[0], job[1], out)] = job
@@ -104,8 +104,15 @@ def schedule(jobs, out):
             for future in finished:
                 records.append(future.result())
                 del running[future]
-    return sorted(records, key=lambda record: (list(BENCHES).index(record["bench"]),
-                                                CROSSINGS.index(record["corner"])))
+    return records
+
+
+def source():
+    """The commit the runs start from, and the circuit and bench files that differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "spice", "benches", "signoff", "tools"],
+                             cwd=ROOT, capture_output=True, text=True)
+    return {"commit": head.stdout.strip(), "changed": [line[3:] for line in changed.stdout.splitlines()]}
 
 
 def table(records, corners):
@@ -143,6 +150,8 @@ def main():
     parser.add_argument("--bench", action="append", choices=list(BENCHES), help="only these benches")
     parser.add_argument("--corner", action="append", choices=CROSSINGS, help="only these crossings")
     parser.add_argument("--out", default="build/crossings", help="folder for the runs and the tables")
+    parser.add_argument("--processes", type=int, default=PROCESSES, choices=[1, 2],
+                        help="ngspice runs at once")
     arguments = parser.parse_args()
 
     out = (ROOT / arguments.out).resolve()
@@ -158,10 +167,20 @@ def main():
 
     # Run the longest benches first so that the short ones fill the gaps
     jobs = [(bench, corner) for bench in reversed(benches) for corner in corners]
-    records = schedule(jobs, out)
+    tree = source()
+    log(f"runs start from {tree['commit']}" + (f", with {', '.join(tree['changed'])} changed" if tree["changed"] else ""))
+    records = schedule(jobs, out, arguments.processes)
+    for record in records:
+        record["source"] = tree
 
-    (out / "results.json").write_text(json.dumps(records, indent=1) + "\n")
-    text = table(records, corners)
+    # Keep the records of earlier invocations for the benches and corners not run again
+    results = out / "results.json"
+    kept = json.loads(results.read_text()) if results.is_file() else []
+    done = {(record["bench"], record["corner"]) for record in records}
+    everything = [record for record in kept if (record["bench"], record["corner"]) not in done] + records
+    everything.sort(key=lambda record: (list(BENCHES).index(record["bench"]), CROSSINGS.index(record["corner"])))
+    results.write_text(json.dumps(everything, indent=1) + "\n")
+    text = table(everything, CROSSINGS)
     (out / "table.md").write_text(text)
     print(text)
     failures = [record for record in records if "failure" in record]
