@@ -150,6 +150,12 @@ def period_counts(clock, fb):
     return np.diff(np.searchsorted(clock, bounds)).astype(int).tolist()
 
 
+def covered(fb, clock):
+    """fb edges up to the last clock edge; one at the very end of the record closes no period that is counted."""
+    fb = _check_edges(fb, "fb", 1)
+    return fb[fb <= _check_edges(clock, "clock", 1)[-1]]
+
+
 def expected_counts(moduli, span):
     """Moduli of the periods from the first fb edge in a run that goes on for span input periods after
     it. The first modulus only fills the time before that edge, and whole periods after the sequence
@@ -335,7 +341,7 @@ def count_run(name, cells, folder, moduli, mhz, clock_delay_ns, vdd, first_fb_pe
     fb = rising_edges(time, waves["fb"], threshold)
     if fb.size == 0 or fb[0] > first_fb_periods * period:
         raise spicerun.SimulationError(f"{name} run: no fb edge in the first {first_fb_periods} input periods")
-    counts = period_counts(clock, fb)
+    counts = period_counts(clock, covered(fb, clock))
     expected = expected_counts(moduli, (stop - fb[0]) / period)
     counts = counts[: len(expected)]
     errors = count_errors(counts, expected)

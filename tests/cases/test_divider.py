@@ -47,6 +47,18 @@ def test_an_extra_fb_edge_is_caught():
     assert divider.count_errors(counts, MODULI) >= 2
 
 
+def test_an_fb_edge_after_the_last_clock_edge_is_dropped():
+    clock, fb = edge_trains(MODULI, 0.3e-9)
+    clock = clock[clock < fb[-1]]
+    kept = divider.covered(fb, clock)
+    print(f"{fb.size} fb edges, {kept.size} kept")
+    assert np.array_equal(kept, fb[:-1])
+    assert divider.period_counts(clock, kept) == MODULI[:-1]
+    assert np.array_equal(divider.covered(fb, np.append(clock, fb[-1] + PERIOD)), fb)
+    with pytest.raises(ValueError):
+        divider.covered(fb, np.array([]))
+
+
 def test_a_missing_clock_edge_is_caught():
     clock, fb = edge_trains(MODULI, 0.3e-9)
     counts = divider.period_counts(np.delete(clock, 60), fb)
