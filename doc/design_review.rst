@@ -40,7 +40,9 @@ short block runs (R11 to R17).
        (sources steered to the dump node), a buffered vmid, preset switches
        on vctrl and on C1's top plate, a 64-cycle preset state.
      - ``preset`` bench (row ``preset_drift``, 12 mV) at every corner. The
-       zero-charge start case comes with the logic bench.
+       logic bench's start with every filter capacitor at 0 V finds the
+       band of a precharged start. The plant's preset switches are ideal,
+       so that case checks the sequence and not the preset path.
    * - R3
      - A 5-step binary search never counts its final code, so code 0 is
        taken unmeasured. A band 2 to 3% short then passes lock detect while
@@ -50,7 +52,13 @@ short block runs (R11 to R17).
      - A sixth count on the chosen code, ``cal_fail`` at either end of the
        bank, lock detect over 4 windows, a 512-cycle lock timeout with at
        most 2 restarts, and a final check of the duty code.
-     - Comes with the sequencer and its logic bench (pending).
+     - Logic bench (row ``logic_bench``): a bank 3% and 8% slow and fast
+       at the end of the control range gives ``cal_fail`` from the sixth
+       count and never ``locked``; a band parked 2% off at either rail never
+       locks and gives ``cal_fail`` after two restarts; bands at either end
+       of the bank lock; a stuck comparator gives ``trim_fail``. The planted
+       fault ``logic_no_sixth_count`` turns four of these cases into
+       failures.
    * - R4
      - A starved edge's delay goes as 1/I, so binary current legs give 1.2
        to 2.4% duty steps at one end of the trim range. With comparator
