@@ -115,6 +115,28 @@ The duty trim search runs six binary steps from code 32, each 32 cycles long, th
 
 Writes are taken from the third reference edge after reset falls. A restart clears `cal_fail`, `trim_fail` and the loss-of-lock count and begins the bias state again. With the band override enabled, the search is skipped and `band` is the override value. If the closed start bit is also set, a restart goes straight to lock detection with the loop closed, which is how a loop deck is started in lock. With the duty trim disabled, `trim` is the override value.
 
+### Results
+
+The logic bench runs the RTL in Icarus through cocotb and closes its loops around the model's event-driven loop plant, with the corner parameters committed by the model bench. It simulates no transistor, so its figures are the model's. The table gives the run `signoff sim signoff/sscg.toml logic` on the tt, ss and ff parameter files as committed when it ran. Cycles are reference cycles from reset. Every case but the cold starts and the start at 0 V holds the ring's settling after `settle` falls out, because they place the bank at a set offset from the target.
+
+| Case | Set-up | Result |
+|---|---|---|
+| Reset with no clock | every input low, reset raised once | 0 unknown output bits |
+| Cold start, tt | tt parameters | band 6, locked at cycle 663, ready at 889, then lost lock in the hold with spread on (fails) |
+| Cold start, ss | ss parameters | never locked (fails) |
+| Cold start, ff | ff parameters | no parameter file (fails) |
+| Band at the fast end | code 0 0.5% slow at vmid | band 0, locked at cycle 663 |
+| Band at the slow end | code 31 1% fast at vmid | band 31, locked at cycle 663 |
+| Bank out of reach | 3% and 8% slow, 3% and 8% fast at the end of the control range | `cal_fail` at cycle 533, never locked, parked open |
+| Parked at a rail | band 7 overridden, 2% slow at 1.25 V or 2% fast at 0.45 V | three attempts, `cal_fail` at cycle 1768, never locked |
+| Loss of lock | ring slowed by 14% once ready | lost at cycle 951, ready again at 1805 on band 0, one loss counted |
+| Filter at 0 V | tt parameters | band 6, as from vmid |
+| Duty trim | input duty 42% and 58% | code 61 (49.83%) and code 2 (49.90%) |
+| Stuck comparator | `cmp` held low and high | `trim_fail` at code 63 and code 0, still locked |
+| Registers | reset values, writes, disable and restart | as in the register table |
+
+The bench ran 18 cases with 3 failures in 0.76 CPU minutes. The tt and ss cold starts fail because those corner files give the ring a settling drift of -4453 and -12216 ppm/us, which the plant applies without limit after `settle` falls, and the ff file is not there yet. These rows are on the pending list.
+
 ### Simulation views
 
 `make rtl` builds `build/rtl/sscg_logic.vvp` from `benches/cosim/sscg_logic_cosim.sv` for ngspice's d_cosim on Icarus. Its input vector is `ref_in`, `fb`, `reset`, `cmp`, `closed`, `spread` and a start band `b4` to `b0`, most significant bit first. Its output vector is `bias_en`, `settle`, `preset`, `loop_en`, `band`, `p`, `trim`, `locked`, `ready`, `cal_fail` and `trim_fail`. After reset the wrapper writes the start band and then the control register. With `closed` high the sequencer restarts into lock detection on the start band, and the controls change on the sixth reference edge after reset falls. Every change of the outputs is logged to `logic.log`. You must raise reset after time zero, because some flip-flops miss a reset that is already high when the run starts. `benches/cosim/logic_smoke.sp` shows a closed start in ngspice. `make lint` runs Verilator's lint and a Yosys synthesis of `sscg_logic`.
