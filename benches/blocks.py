@@ -29,9 +29,10 @@ EDGE = 100e-12
 # while a set bit settles in two or three periods, so each transient only sets bits, and the codes
 # are covered by chains that start from an operating point.
 STEPS_PER_CYCLE = 50
-START_PERIODS = 6
-SETTLE_PERIODS = 3
+START_PERIODS = 4
+SETTLE_PERIODS = 2
 COUNT_PERIODS = 2
+SLOT_MARGIN = 0.8
 FASTEST_GUESS = 1.25e9
 SLOWEST_GUESS = 650e6
 STEP_MARGIN = 1.08
@@ -41,8 +42,8 @@ CURVE_FAST = 1.2
 
 # Settling after settle falls, at the lock band and voltage
 SETTLE_BEFORE_PERIODS = 8
-DRIFT_SPAN = 1e-6
-DRIFT_WINDOW = 30e-9
+DRIFT_SPAN = 0.5e-6
+DRIFT_WINDOW = 25e-9
 
 # Impulse sensitivity at 200 time steps a cycle
 ISF_STEPS = 200
@@ -260,7 +261,7 @@ def chain_schedule(periods):
     for index, period in enumerate(periods):
         switches.append(time)
         settle = (START_PERIODS if index == 0 else SETTLE_PERIODS) * period
-        slot = settle + (COUNT_PERIODS + 1.2) * period
+        slot = settle + (COUNT_PERIODS + SLOT_MARGIN) * period
         windows.append((time + settle, time + slot))
         time += slot
     return switches, windows, time
@@ -349,7 +350,7 @@ def control_runs(code, levels, stops, step, settle, name):
 def lock_curve(code, expected):
     """Frequency of the lock band over the control grid, settle high."""
     period = CURVE_SLOW / expected
-    start, stop = START_PERIODS * period, (START_PERIODS + COUNT_PERIODS + 1.2) * period
+    start, stop = START_PERIODS * period, (START_PERIODS + COUNT_PERIODS + SLOT_MARGIN) * period
     step = 1 / (STEPS_PER_CYCLE * CURVE_FAST * expected)
     runs, cpu = control_runs(code, TABLE_VCTRL, [stop] * len(TABLE_VCTRL), step, "high", "lock_curve")
     frequencies = []
@@ -395,7 +396,7 @@ def lock_point(code, lock_v, expected):
     period = 1 / expected
     levels = [lock_v - GAIN_STEP, lock_v + GAIN_STEP, lock_v]
     start = START_PERIODS * period * CURVE_SLOW
-    short = (START_PERIODS + COUNT_PERIODS + 1.2) * period * CURVE_SLOW
+    short = (START_PERIODS + COUNT_PERIODS + SLOT_MARGIN) * period * CURVE_SLOW
     release = (START_PERIODS + SETTLE_BEFORE_PERIODS) * period
     stop = release + DRIFT_SPAN
     step = period / (STEPS_PER_CYCLE * CURVE_FAST)
@@ -938,12 +939,11 @@ def reference_noise(slew, frequency):
     supply = spicerun.vdd()
     body = [spicerun.deck_head("reference buffer noise at its switching point"), f'.include "{kit}"\n',
             "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n", "Xlow 0 0 0 drv drv low sky130_fd_sc_hd__buf_2\n",
-            "* reference buffer held at its switching point, loaded by the PFD\n"
+            "* reference buffer held at its switching point; the PFD it drives draws no current at DC and\n"
+            "* is left out, because its flip-flops make the sweep hard to converge\n"
             "Vin in 0 dc 0 ac 1\nXref in 0 0 drv drv ref sky130_fd_sc_hd__buf_2\n",
-            connect("pfd", {"vdd": "vdd", "vss": "0", "ref": "ref", "fb": "low", "en": "low", "up": "up",
-                            "upb": "upb", "dn": "dn", "dnb": "dnb"}, "Xpfd"),
             ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt=8\n"
-            f"dc vin 0 {supply:.4f} 0.001\nmeas dc trip find v(in) when v(ref)={supply / 2:.4f}\n"
+            f"dc vin 0 {supply:.4f} 0.002\nmeas dc trip find v(in) when v(ref)={supply / 2:.4f}\n"
             "alter vin dc = $&trip\n"
             f"noise v(ref) vin dec {per_decade} {start:g} {REFERENCE_NOISE_STOP:g} 1\n"
             "setplot noise1\nwrdata reference_noise.dat all\nquit\n.endc\n.end\n"]

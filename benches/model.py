@@ -224,7 +224,8 @@ def main():
     print(f"# block figures from {RUN_KIND} block runs at {params['corner']}; model figures from the phase-domain "
           "model with those parameters; lock time from the logic in Icarus around the loop plant")
     print("# rj_* are estimates from device noise (.noise at the cycle's bias points) and simulated sensitivities "
-          "(impulse sensitivity from charge kicks, the pump's conducting share); the reference path is not included")
+          "(impulse sensitivity from charge kicks, the pump's conducting share); the reference path holds the reference "
+          "buffer alone, without the PFD's and divider's edges")
     spicerun.report(values)
 
 
