@@ -362,32 +362,23 @@ def lock_curve(code, expected):
     return frequencies, cpu
 
 
-def settling_fit(times, errors, fastest=2e-9, slowest=200e-9):
-    """Step, settling offset, its time constant and the drift of the frequency error after settle falls.
+def settling_fit(times, errors):
+    """Level and drift of the frequency error once the release transient has passed.
 
-    The error is fitted as step + offset (1 - exp(-t/tau)) + drift t, tau searched on a log grid
-    and refined, the other three by least squares at each tau. tau is kept short against the
-    span, so that a slow trend counts as drift rather than as an offset that never arrives.
+    A line is fitted to the windows in the second half of the run after settle falls, and its
+    value at the release is the level; the first half holds the switch's transient, which lasts
+    a few hundred nanoseconds. Returns the level, the drift (per second) and the largest error
+    of the first half.
     """
     times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
-    if times.size < 5 or times.size != errors.size:
-        raise ValueError("the settling fit needs five or more windows")
-    if not np.all(np.isfinite(errors)) or np.any(times <= 0):
-        raise ValueError("the settling windows need finite errors at positive times")
-    from scipy.optimize import minimize_scalar
-
-    def solve(log_tau):
-        rows = np.column_stack([np.ones(times.size), 1 - np.exp(-times / np.exp(log_tau)), times])
-        solution, *_ = np.linalg.lstsq(rows, errors, rcond=None)
-        return float(np.sum((rows @ solution - errors) ** 2)), solution
-
-    grid = np.linspace(np.log(fastest), np.log(slowest), 100)
-    start = grid[int(np.argmin([solve(value)[0] for value in grid]))]
-    width = grid[1] - grid[0]
-    found = minimize_scalar(lambda value: solve(value)[0], bounds=(start - width, start + width), method="bounded",
-                            options={"xatol": 1e-6})
-    _, (step, offset, drift) = solve(found.x)
-    return float(step), float(offset), float(np.exp(found.x)), float(drift)
+    if times.size != errors.size or times.size < 6:
+        raise ValueError("the settling fit needs six or more windows")
+    if not np.all(np.isfinite(errors)) or np.any(times <= 0) or np.any(np.diff(times) <= 0):
+        raise ValueError("the settling windows need finite errors at rising positive times")
+    late = times >= times[-1] / 2
+    drift, level = np.polyfit(times[late], errors[late], 1)
+    early = errors[~late]
+    return float(level), float(drift), float(early[np.argmax(np.abs(early))])
 
 
 def lock_point(code, lock_v, expected):

@@ -71,9 +71,9 @@ def measure(environment=None):
     ])
     gain = blocks.local_gain(point["low"], point["high"])
     lock_v = guess + (blocks.F_TARGET - point["settled"]) / gain
-    step, offset, fast_tau, drift = blocks.settling_fit(point["times"], point["errors"])
-    log(f"lock at {lock_v:.4f} V, local gain {gain / 1e6:.1f} MHz/V; after settle falls the frequency steps "
-        f"{step * 100:+.4f}%, moves {offset * 100:+.4f}% more in {fast_tau * 1e9:.0f} ns and drifts {drift:+.1f} ppm/us")
+    level, drift, transient = blocks.settling_fit(point["times"], point["errors"])
+    log(f"lock at {lock_v:.4f} V, local gain {gain / 1e6:.1f} MHz/V; after settle falls the frequency settles "
+        f"{level * 100:+.4f}% off and drifts {drift:+.1f} ppm/us, after a transient of up to {transient * 100:+.4f}%")
 
     # device noise at the cycle's bias points and at the pump output
     conducting = 0.5 * (pump["up_width"] + pump["down_width"]) * blocks.F_REF
@@ -125,11 +125,12 @@ def measure(environment=None):
         "lock_band": lock_code,
         "vctrl_lock_v": lock_v,
         "kvco_hz_per_v": gain,
-        "settling": {"start_error_pct": (step + offset) * 100, "drift_ppm_per_us": drift,
+        "settling": {"start_error_pct": level * 100, "drift_ppm_per_us": drift,
                      "tau_s": elements["bias_filter_tau_s"],
-                     "fitted": f"step + offset (1 - exp(-t/tau)) + drift t over {blocks.DRIFT_SPAN * 1e9:.0f} ns after "
-                               "settle falls; step and offset enter as one step that decays with the bias filter",
-                     "step_pct": step * 100, "offset_pct": offset * 100, "offset_tau_s": fast_tau,
+                     "fitted": f"line through the frequency error from {blocks.DRIFT_SPAN * 0.5e9:.0f} to "
+                               f"{blocks.DRIFT_SPAN * 1e9:.0f} ns after settle falls; its level at the release "
+                               "decays with the bias filter",
+                     "transient_pct": transient * 100,
                      "window_times_s": list(map(float, point["times"])),
                      "window_errors": list(map(float, point["errors"]))},
         "noise": noise,

@@ -174,29 +174,32 @@ def test_table_grid_and_rows():
 
 # settling after settle falls
 
+SETTLING_TIMES = np.arange(12.5e-9, 500e-9, 25e-9)
+
+
 def test_settling_fit_known_answer():
-    print("a +0.04% step, -0.3% more in 40 ns and a drift of +50 ppm/us")
-    t = np.arange(7.5e-9, 120e-9, 15e-9)
-    errors = 4e-4 - 3e-3 * (1 - np.exp(-t / 40e-9)) + 50 * t
-    step, offset, tau, drift = blocks.settling_fit(t, errors)
-    assert step == pytest.approx(4e-4, abs=1e-6)
-    assert offset == pytest.approx(-3e-3, rel=1e-3)
-    assert tau == pytest.approx(40e-9, rel=1e-3)
-    assert drift == pytest.approx(50, abs=1)
+    print("a +0.6% transient of 30 ns that settles to +0.33% with a drift of -50 ppm/us")
+    t = SETTLING_TIMES
+    errors = 3.3e-3 + 3e-3 * np.exp(-t / 30e-9) - 50 * t
+    level, drift, transient = blocks.settling_fit(t, errors)
+    assert level == pytest.approx(3.3e-3, abs=2e-6)
+    assert drift == pytest.approx(-50, abs=2)
+    assert transient == pytest.approx(errors[0])
 
 
 def test_settling_fit_sign():
-    print("a positive offset reads positive, a falling drift negative")
-    t = np.arange(7.5e-9, 120e-9, 15e-9)
-    step, offset, _, drift = blocks.settling_fit(t, 2e-3 * (1 - np.exp(-t / 30e-9)) - 400 * t)
-    assert offset == pytest.approx(2e-3, rel=1e-3)
-    assert drift == pytest.approx(-400, rel=1e-2)
+    print("a level below the settled frequency reads negative, a rising drift positive")
+    level, drift, _ = blocks.settling_fit(SETTLING_TIMES, -2.5e-3 + 400 * SETTLING_TIMES)
+    assert level == pytest.approx(-2.5e-3, rel=1e-6)
+    assert drift == pytest.approx(400, rel=1e-6)
 
 
-def test_settling_fit_too_few_windows_fails():
-    print("four windows are too few")
+def test_settling_fit_bad_windows_fail():
+    print("too few windows, or times out of order, must fail")
     with pytest.raises(ValueError):
-        blocks.settling_fit([1e-8, 2e-8, 3e-8, 4e-8], [0, 1e-4, 2e-4, 3e-4])
+        blocks.settling_fit(SETTLING_TIMES[:5], np.zeros(5))
+    with pytest.raises(ValueError):
+        blocks.settling_fit(SETTLING_TIMES[::-1], np.zeros(SETTLING_TIMES.size))
 
 
 # impulse sensitivity
