@@ -621,8 +621,7 @@ EXCLUDE_AFTER = 1.0
 NOISE_PHASES = 12
 NOISE_FREQUENCIES = (1e3, 1e8, 5)
 BIAS_DEVICES = ("xbias.",)
-BIAS_MIRROR = ("xvco.xmb1.", "xvco.xmb2.", "xvco.xmb3.", "xvco.xrb1.", "xvco.xrf1.", "xvco.xms1.", "xvco.xms2.",
-               "xvco.xms3.", "xvco.xms4.", "xvco.xms5.")
+BIAS_MIRROR = ("xvco.xmb", "xvco.xrb1.", "xvco.xmt", "xvco.xrt", "xvco.xrf1.", "xvco.xms")
 
 
 def kick_plan(period, kicks=KICKS, spacing=KICK_SPACING, lead=LEAD_PERIODS):

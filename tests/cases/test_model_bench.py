@@ -314,6 +314,8 @@ def test_bias_grouping():
     print("bias block and the oscillator's bias mirror go to the bias source")
     assert blocks.group_of("m.xbias.xm3.msky130_fd_pr__pfet_01v8") == "bias"
     assert blocks.group_of("r.xvco.xrf1.rbody") == "bias"
+    assert blocks.group_of("m.xvco.xmt5.msky130_fd_pr__pfet_01v8") == "bias"
+    assert blocks.group_of("r.xvco.xrb2.rbody") == "oscillator"
     assert blocks.group_of("m.xvco.xmf1.msky130_fd_pr__nfet_01v8") == "oscillator"
     assert blocks.group_of("m.xvco.xmn2.msky130_fd_pr__nfet_01v8") == "oscillator"
 
