@@ -11,7 +11,7 @@ LOGIC_RTL := $(RTL) rtl/reset_release.sv rtl/synchroniser.sv rtl/feedback_gray.s
 	rtl/band_search.sv rtl/lock_detect.sv rtl/duty_trim.sv rtl/registers.sv rtl/sequencer.sv rtl/sscg_logic.sv
 LOGIC_COSIM := benches/cosim/sscg_logic_cosim.sv
 
-.PHONY: all setup rtl lint kit tables loop test pytest signoff clean
+.PHONY: all setup rtl lint kit tables loop loop-whole test pytest signoff clean
 
 all: setup
 
@@ -46,6 +46,15 @@ tables:
 # Main job: the closed loop at the typical corner
 loop: setup
 	signoff sim signoff/sscg.toml loop --corner tt
+
+# Whole transistor loop from the chip's start at tt, outside CI (about two CPU hours)
+# The prepare step prints only the band and the first reference edge, so signoff reports the loop's rows
+# as not measured; the deck it writes is the result.
+loop-whole: setup
+	rm -f build/work/loop/whole/whole.sp
+	LOOP_WHOLE=prepare signoff sim signoff/sscg.toml loop --corner tt --out build/work/loop/whole-prepare \
+		|| test -f build/work/loop/whole/whole.sp
+	$(PYTHON) benches/loop.py --whole run --folder build/work/loop/whole
 
 # Block benches at the crossing corners, outside CI
 .PHONY: crossings

@@ -2,6 +2,8 @@
 """Closed-loop bench"""
 
 import argparse
+import importlib
+import importlib.util
 import os
 import re
 import shutil
@@ -27,39 +29,54 @@ N_INTEGER = 20
 N_FRACTIONAL = 19 + (2**24 - 1 - 600 * 2771) / 2**24
 HOLD_CODE = 600
 TRIM_CODE = 32
-CONTROL_RANGE = (0.45, 1.25)
 
 KITCELLS = ROOT / "build" / "kitcells.spice"
 MODULATOR = ROOT / "build" / "rtl" / "modulator.vvp"
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
-CELLS = ("bias", "pfd", "cp", "lf", "vco", "mmd", "dcc", "outbuf")
+KIT_BUFFER = "sky130_fd_sc_hd__buf_2"
 
-# Timeline of the loop run, from the first reference edge
+# Settling run, in reference cycles from the first compared edge
 INITIAL_ERROR = 1e-9
-SETTLE = 2.0e-6
-HOLD = 1.5e-6
-AFTER_STEP = 3.0e-6
+SETTLE_CYCLES = 64
 LOCK_CYCLES = 32
 GROUP = 8
-MAX_STEP = 1 / F_TARGET / 200
-SETTLING_STEP = 1 / F_TARGET / 50
-PRERUN = 80e-9
+PHASE_STEP = 1e-9
+PHASE_CYCLES = 48
+DIVIDE_CYCLES = 64
+DIVIDE_BEFORE = 32
+SETTLING_STEP = 500e-12
 ENABLE_LEAD = 4e-9
-SAVES = ["v(ref)", "v(fb)", "v(clk_out)", "v(vctrl)", "i(vdd)"]
-STATE = ["v(xip.vcp)", "v(xip.xlf.v1)", "v(vctrl)"]
+ACCUMULATOR_START = 1.99
 
-# Short oscillator runs for the band search
-BAND_RUN = 40e-9
-BAND_WINDOW = 20e-9
-FIT_RUN = 240e-9
-FIT_WINDOW = 200e-9
-SLOPE_STEP = 0.05
+# Transistor check run, started in lock from the settling run's state
+# The check deck runs at its largest step throughout, so its cost goes as the step. 100 steps a cycle
+# keep the edge times within about 1 ps; the lock run uses the same step, so both carry the same
+# integration error in frequency.
+CHECK_STEP = 1 / F_TARGET / 100
+CHECK_OFFSET = 15e-12
+SIGN_CYCLES = 2
+JITTER_START = 2
+JITTER_CYCLES = 3
+PROBE = 45e-9
+PROBE_WINDOW = 20e-9
 
-# A whole transistor run takes near two CPU hours, so every corner uses the two-run method
-METHOD = {"tt": "two-run", "ss": "two-run", "ff": "two-run"}
-CHECK_CYCLES = 10
-OUTSIDE_SETTLING = {"vco", "mmd", "dcc", "outbuf"}
-CHECK_ERROR = 50e-12
+# Chip start: settle high and the bypass on from the operating point, as after bias start
+BYPASS_END = 10e-9
+VGND_GUESS = {"vgnd": 0.4}
+
+# Oscillator runs for the band search and fit, 50 steps a cycle at 900 MHz
+BAND_STEP = 22e-12
+BAND_RUN = 30e-9
+BAND_WINDOW = 15e-9
+LOCK_RUN = 80e-9
+LOCK_WINDOW = 45e-9
+
+# Whole transistor run from the chip's start, outside CI
+WHOLE_STEP = 1 / F_TARGET / 50
+WHOLE_RELEASE = 0.15e-6
+WHOLE_CYCLES = 150
+WHOLE_SAVES = ["v(ref)", "v(fb)", "v(vctrl)", "v(xip.xvco.gf)", "v(xip.xvco.gn)"]
+WHOLE_FOLDER = ROOT / "build" / "work" / "loop" / "whole"
 
 
 def ns(seconds):
@@ -81,29 +98,66 @@ def prerequisites():
                 raise SimulationError(f"make {target} did not build {path}: {done.stderr.strip()[-300:]}")
 
 
-def top(behavioural=(), vco_fit=None):
-    """The sscg subcircuit with some blocks behavioural, renamed sscg_mixed, or the plain name."""
-    if not behavioural:
-        return "", "sscg"
-    unknown = set(behavioural) - set(CELLS)
-    if unknown:
-        raise SimulationError(f"no behavioural stand-in for {', '.join(sorted(unknown))}")
-    text = (ROOT / "spice" / "sscg.sp").read_text()
-    lines = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith("x") and words[-1] in behavioural:
-            words[-1] += "_beh"
-            if words[-1] == "vco_beh" and vco_fit:
-                words += [f"{name}={value:.6g}" for name, value in vco_fit.items()]
-            line = " ".join(words)
-        lines.append(line)
-    text = "\n".join(lines) + "\n"
-    text = re.sub(r"(?im)^(\.subckt\s+)sscg\b", r"\1sscg_mixed", text)
-    text = re.sub(r"(?im)^(\.ends\s+)sscg\b", r"\1sscg_mixed", text)
-    includes = "".join(f'.include "{BEHAVIOURAL / (cell + ".sp")}"\n' for cell in sorted(behavioural))
-    return includes + text, "sscg_mixed"
+# Top levels
 
+def subckt_ports(path, name):
+    """Port names of a subcircuit, continuation lines included."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    match = re.search(rf"(?im)^\.subckt\s+{name}\s+([^\n]*)$", text)
+    if not match:
+        raise SimulationError(f"{path} defines no subcircuit {name}")
+    return [word for word in match[1].split() if "=" not in word]
+
+
+def instance_lines(text):
+    """Instance lines of a subcircuit body joined with their continuations, keyed by lower-case name."""
+    joined = re.sub(r"\n\+", " ", text)
+    return {line.split()[0].lower(): line.split() for line in joined.splitlines()
+            if line.split() and line.split()[0].lower().startswith("x")}
+
+
+def settling_top(vco_fit, phase0=ACCUMULATOR_START):
+    """The sscg subcircuit with oscillator and divider as one phase accumulator, and no output path.
+
+    The corrector and output buffer lie outside the loop, so they are left out; the nets they drove
+    are tied down through 1 MOhm.
+    """
+    text = (ROOT / "spice" / "sscg.sp").read_text()
+    instances = instance_lines(text)
+    if "xvco" not in instances or "xmmd" not in instances:
+        raise SimulationError("spice/sscg.sp has no Xvco or Xmmd instance")
+    vco_nets = dict(zip(subckt_ports(ROOT / "spice" / "vco.sp", "vco"), instances["xvco"][1:-1]))
+    mmd_nets = dict(zip(subckt_ports(ROOT / "spice" / "mmd.sp", "mmd"), instances["xmmd"][1:-1]))
+    wanted = ["vdd", "vss", "vctrl", "b0", "b1", "b2", "b3", "b4", "ibias", "settle"]
+    missing = [port for port in wanted if port not in vco_nets]
+    missing += [port for port in ("p0", "p1", "p2", "p3", "fb") if port not in mmd_nets]
+    if missing:
+        raise SimulationError(f"the oscillator or divider lacks ports {', '.join(missing)}")
+    nets = [vco_nets[port] for port in wanted] + [vco_nets.get("vmid", vco_nets["vss"])]
+    nets += [mmd_nets[port] for port in ("p0", "p1", "p2", "p3", "fb")]
+    parameters = " ".join(f"{name}={value:.9g}" for name, value in (vco_fit | {"phase0": phase0}).items())
+    accumulator = f"Xvcodiv {' '.join(nets)} vcodiv_beh {parameters}"
+
+    dropped = {"xvco", "xmmd", "xdcc", "xoutbuf"}
+    lines = []
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        words = line.split()
+        name = words[0].lower() if words else ""
+        if name in dropped:
+            if name == "xvco":
+                lines.append(accumulator)
+            continue
+        if name == ".ends":
+            lines += ["Rclk_out clk_out vss 1meg", "Rcmp cmp vss 1meg"]
+        lines.append(line)
+    body = "\n".join(lines) + "\n"
+    body = re.sub(r"(?im)^(\.subckt\s+)sscg\b", r"\1sscg_settling", body)
+    body = re.sub(r"(?im)^(\.ends\s+)sscg\b", r"\1sscg_settling", body)
+    return f'.include "{BEHAVIOURAL / "vcodiv.sp"}"\n' + body, "sscg_settling"
+
+
+# Bench drivers
 
 def code_bits(prefix, code, width):
     return {f"{prefix}{bit}": "high" if code >> bit & 1 else "low" for bit in range(width)}
@@ -120,10 +174,10 @@ def drivers(levels):
             nodes[net] = f"ctl_{level}"
         else:
             nodes[net] = net
-            lines.append(f"Xdrive_{net} {level} 0 0 drv drv {net} sky130_fd_sc_hd__buf_2\n")
+            lines.append(f"Xdrive_{net} {level} 0 0 drv drv {net} {KIT_BUFFER}\n")
     for level, rail in (("high", "drv"), ("low", "0")):
         if f"ctl_{level}" in nodes.values():
-            lines.append(f"Xdrive_{level} {rail} 0 0 drv drv ctl_{level} sky130_fd_sc_hd__buf_2\n")
+            lines.append(f"Xdrive_{level} {rail} 0 0 drv drv ctl_{level} {KIT_BUFFER}\n")
     return "".join(lines), nodes
 
 
@@ -141,32 +195,57 @@ def instance(nodes, top_name):
     return "Xip " + " ".join(nodes.get(port, port) for port in PORTS) + f" {top_name}\n"
 
 
-def head(title, behavioural=(), vco_fit=None):
-    text = spicerun.deck_head(title, ["spice/mmd.sp", "spice/sscg.sp"])
-    text += f'.include "{KITCELLS}"\n'
-    extra, name = top(behavioural, vco_fit)
-    return text + extra, name
-
-
 def supplies():
     return ("* supplies, the IP's own and the bench drivers'\n"
             "Vdd vdd 0 {vdd}\n"
             "Vdrv drv 0 {vdd}\n")
 
 
+def pwl(points):
+    """A PWL source's value list, four points a line."""
+    pairs = [f"{ns(t)} {value}" for t, value in points]
+    lines = [" ".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def step_source(name, node, t_change, rising=True):
+    """A control that changes level once, with a 100 ps edge."""
+    low, high = ("0", "{vdd}") if rising else ("{vdd}", "0")
+    return f"V{name} {node} 0 {pwl([(0, low), (t_change, low), (t_change + 100e-12, high)])}\n"
+
+
+def reference_source(edges):
+    """The reference through a kit buffer, one 100 ps rising edge at each time given."""
+    width = T_REF / 2 - 100e-12
+    points = [(0, 0)]
+    for edge in edges:
+        start = edge - 50e-12
+        points += [(start, 0), (start + 100e-12, "{vdd}"), (start + 100e-12 + width, "{vdd}"),
+                   (start + 200e-12 + width, 0)]
+    return ("* reference through a kit buffer\n"
+            f"Vrefsource refsource 0 {pwl(points)}\n"
+            f"Xdrive_ref refsource 0 0 drv drv ref {KIT_BUFFER}\n")
+
+
 def modulator(t_step, release):
     """The d_cosim modulator on fb, with p back through bridges and kit buffers.
 
-    Its reset must see an fb edge to take effect, so it is held past the first one. p is undefined
-    until then, and its bridges give 0.
+    fb reaches the logic through a kit buffer's input. The modulator's reset must see an fb edge to
+    take effect, so it is held past the first one. p is undefined until then, and its bridges give 0.
+    Without a release time the reset is a pulse source for the control block to alter.
     """
     hold = [(HOLD_CODE >> bit) & 1 for bit in range(9, -1, -1)]
     held = " ".join("one" if bit else "zero" for bit in hold)
-    return f"""* modulator in d_cosim
-Vmreset mreset 0 pwl(0 {{vdd}} {ns(release)} {{vdd}} {ns(release + 100e-12)} 0)
+    if release is None:
+        reset = "pulse({vdd} 0 1 100p 100p 1 2)"
+    else:
+        reset = f"pwl(0 {{vdd}} {ns(release)} {{vdd}} {ns(release + 100e-12)} 0)"
+    return f"""* modulator in d_cosim, clocked from fb through a kit buffer
+Xfb_logic fb 0 0 drv drv fb_logic {KIT_BUFFER}
+Vmreset mreset 0 {reset}
 Vmfractional mfractional 0 pwl(0 0 {ns(t_step)} 0 {ns(t_step + 100e-12)} {{vdd}})
 Vmspread mspread 0 0
-afront [fb mreset mfractional mspread] [dfb dreset dfractional dspread] tobits
+afront [fb_logic mreset mfractional mspread] [dfb dreset dfractional dspread] tobits
 .model tobits adc_bridge in_low=0.8 in_high=1.0 rise_delay=100p fall_delay=100p
 ahigh one high
 .model high d_pullup
@@ -183,68 +262,140 @@ def control_block(lines):
     return ".options method=trap\n.control\nset num_threads=1\n" + lines + "quit\n.endc\n.end\n"
 
 
+def transient(step, t_stop, vectors, name):
+    return control_block(f"save {vectors}\ntran {step:.4e} {ns(t_stop)} 0 {step:.4e}\n"
+                         "set wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
+                         f"wrdata {name}.dat {vectors}\n")
+
+
 def run_deck(deck, name, minutes):
     text, cpu = spicerun.run(deck, name, minutes)
     log(f"{name}: {cpu / 60:.1f} CPU minutes")
     return text, cpu
 
 
+def slow_nodes():
+    """The oscillator's starved ground and band plates, which settle far slower than the ring."""
+    text = (ROOT / "spice" / "vco.sp").read_text()
+    plates = sorted(set(re.findall(r"(?m)^X\S+\s+\S+\s+(n\d_\d)\s", text)))
+    return ["vgnd"] + plates
+
+
+def start_conditions(prefix, levels):
+    """Starved ground and band plates at their running levels, as the chip starts.
+
+    The ring starts on its own from the operating point within a few ns. A kick on a ring node
+    would move the plates behind its cleared bits by the ring's swing, which then relax through
+    their parks for over 100 ns.
+    """
+    return ".ic " + " ".join(f"v({prefix}xvco.{node})={value:.4f}" for node, value in levels.items())
+
+
+def search_levels(levels):
+    """Running levels for a run in another band: every plate at the level of the cleared ones."""
+    plates = [value for node, value in levels.items() if node != "vgnd" and value > 0.2]
+    if not plates:
+        return {"vgnd": levels["vgnd"]}
+    level = float(np.mean(plates))
+    return {node: (value if node == "vgnd" else level) for node, value in levels.items()}
+
+
 # Band search and oscillator fit
 
-def oscillator_deck(band, vctrl=None, t_stop=BAND_RUN, behavioural=(), name="oscillator"):
+def oscillator_deck(band, vctrl=None, t_stop=BAND_RUN, levels=VGND_GUESS, name="oscillator", step=BAND_STEP):
     """Bias and oscillator loaded by the divider and corrector: vctrl on vmid, or forced."""
     body = spicerun.deck_head(f"oscillator in band {band}", ["spice/mmd.sp"])
     body += f'.include "{KITCELLS}"\n'
-    names = {cell: cell + ("_beh" if cell in behavioural else "") for cell in ("bias", "vco", "mmd", "dcc")}
-    body += "".join(f'.include "{BEHAVIOURAL / (cell + ".sp")}"\n' for cell in ("bias", "vco", "mmd", "dcc")
-                    if cell in behavioural)
     body += supplies()
-    levels = {"bias_en": "high", "settle": "low"} | code_bits("b", band, 5) | code_bits("t", TRIM_CODE, 6)
-    levels |= code_bits("p", N_INTEGER - 16, 4)
-    lines, nodes = drivers(levels)
+    body += step_source("settle_source", "settle_source", BYPASS_END, rising=False)
+    inputs = {"bias_en": "high", "settle": "settle_source"} | code_bits("b", band, 5)
+    inputs |= code_bits("t", TRIM_CODE, 6) | code_bits("p", N_INTEGER - 16, 4)
+    lines, nodes = drivers(inputs)
     body += lines
     control = "vmid"
     if vctrl is not None:
         control = "vctrl"
-        body += f"Vforce vctrl 0 {vctrl:.4f}\n"
-    ports = {name: " ".join(nodes[net] for net in nets.split()) for name, nets in
-             (("en", "bias_en"), ("settle", "settle"), ("band", "b0 b1 b2 b3 b4"), ("p", "p0 p1 p2 p3"),
-              ("trim", "t0 t1 t2 t3 t4 t5"))}
-    body += (f"Xbias vdd 0 {ports['en']} vdd ivco idcc vmid {names['bias']}\n"
-             f"Xvco vdd 0 {control} {ports['band']} ivco {ports['settle']} vco_out {names['vco']}\n"
-             f"Xmmd vdd 0 vco_out {ports['p']} fb {names['mmd']}\n"
-             f"Xdcc vdd 0 vco_out {ports['trim']} idcc 0 vmid cmp dcc_out {names['dcc']}\n")
-    vectors = f"v(vco_out) v({control})"
-    body += control_block(f"save {vectors}\ntran {MAX_STEP:.4e} {ns(t_stop)} 0 {MAX_STEP:.4e}\n"
-                          f"set wr_singlescale\nset wr_vecnames\nset numdgt=15\nwrdata {name}.dat {vectors}\n")
+        body += f"Vforce vctrl 0 {vctrl:.5f}\n"
+    nets = {"vdd": "vdd", "vss": "0", "vctrl": control, "ibias": "ivco", "settle": nodes["settle"],
+            "vmid": "vmid", "out": "vco_out"}
+    nets |= {f"b{bit}": nodes[f"b{bit}"] for bit in range(5)}
+    ports = subckt_ports(ROOT / "spice" / "vco.sp", "vco")
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise SimulationError(f"the oscillator has ports this bench does not drive: {', '.join(unknown)}")
+    p = " ".join(nodes[f"p{bit}"] for bit in range(4))
+    trim = " ".join(nodes[f"t{bit}"] for bit in range(6))
+    body += (f"Xbias vdd 0 {nodes['bias_en']} vdd ivco idcc vmid bias\n"
+             f"Xvco {' '.join(nets[port] for port in ports)} vco\n"
+             f"Xmmd vdd 0 vco_out {p} fb mmd\n"
+             f"Xdcc vdd 0 vco_out {trim} idcc 0 vmid cmp dcc_out dcc\n")
+    body += start_conditions("", levels) + "\n"
+    vectors = f"v(vco_out) v({control}) " + " ".join(f"v(xvco.{node})" for node in slow_nodes())
+    body += transient(step, t_stop, vectors, name)
     return body
 
 
-def oscillator_frequency(band, vctrl=None, behavioural=(), t_stop=BAND_RUN, window=BAND_WINDOW):
-    """Frequency over the last window of a short run, and the control voltage it ran at."""
+def oscillator_frequency(band, vctrl=None, t_stop=BAND_RUN, window=BAND_WINDOW, levels=VGND_GUESS,
+                         extrapolate=False, step=BAND_STEP):
+    """Frequency over the last window of a short run, the control voltage and the slow nodes' levels there.
+
+    With extrapolate, the frequency and levels are the asymptotes of their means over the window's
+    three thirds, which takes out the tail of a start from levels that were not yet the running ones.
+    """
     name = f"oscillator_band{band}" + ("" if vctrl is None else f"_v{vctrl * 1000:.0f}")
-    run_deck(oscillator_deck(band, vctrl, t_stop, behavioural, name), name, 10)
+    run_deck(oscillator_deck(band, vctrl, t_stop, levels, name, step), name, 10)
     control = "v(vmid)" if vctrl is None else "v(vctrl)"
-    data = measure.read_wrdata(spicerun.work_folder() / f"{name}.dat", ["v(vco_out)", control])
+    slow = [f"v(xvco.{node})" for node in slow_nodes()]
+    data = measure.read_wrdata(spicerun.work_folder() / f"{name}.dat", ["v(vco_out)", control] + slow)
     t, v = data["v(vco_out)"]
     rises = measure.crossings(t, v, 0.5 * spicerun.vdd(), "rise")
-    rises = rises[rises > t_stop - window]
-    if rises.size < 10:
-        raise SimulationError(f"the oscillator gave {rises.size} edges in band {band}")
-    frequency = 1 / np.mean(measure.periods(rises))
-    t, control = data[control]
-    level = float(np.mean(control[t > t_stop - window]))
-    log(f"band {band}: {frequency / 1e6:.1f} MHz at vctrl {level:.3f} V")
-    return frequency, level
+    bounds = t_stop - window + window / 3 * np.arange(4) if extrapolate else np.array([t_stop - window, t_stop])
+    frequencies = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        inside = rises[(rises > start) & (rises <= stop)]
+        if inside.size < 5:
+            raise SimulationError(f"the oscillator gave {inside.size} edges from {start * 1e9:.0f} ns in band {band}")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    means = {}
+    for vector in [control] + slow:
+        t, value = data[vector]
+        means[vector] = [float(np.mean(value[(t > start) & (t <= stop)])) for start, stop in zip(bounds[:-1], bounds[1:])]
+    pick = settled_value if extrapolate else (lambda values: values[0])
+    frequency = pick(frequencies)
+    running = {node: pick(means[f"v(xvco.{node})"]) for node in slow_nodes()}
+    level = float(np.mean(means[control]))
+    log(f"band {band}: {frequency / 1e6:.2f} MHz at vctrl {level:.4f} V, vgnd {running['vgnd']:.3f} V"
+        + (f", settling from {frequencies[0] / 1e6:.2f} MHz" if extrapolate else ""))
+    return frequency, level, running
 
 
-def band_search(behavioural=()):
+def settled_value(means):
+    """Asymptote of three means over equal successive windows of an exponential settling.
+
+    Aitken's delta-squared step; where the three do not settle monotonically, or settle too slowly
+    to extrapolate, the last mean stands.
+    """
+    first, second, third = (float(value) for value in means)
+    if not all(np.isfinite([first, second, third])):
+        raise ValueError("the window means are not finite")
+    if first == second:
+        return third
+    ratio = (third - second) / (second - first)
+    if not 0 < ratio < 0.8:
+        return third
+    return third + (third - second) * ratio / (1 - ratio)
+
+
+def band_search():
     """Largest code still at or above 750 MHz, binary over five bits; a higher code is slower."""
     measured = {}
+    levels = VGND_GUESS
 
     def frequency(code):
+        nonlocal levels
         if code not in measured:
-            measured[code] = oscillator_frequency(code, behavioural=behavioural)
+            measured[code] = oscillator_frequency(code, levels=search_levels(levels))
+            levels = measured[code][2]
         return measured[code][0]
 
     code = 0
@@ -258,55 +409,41 @@ def band_search(behavioural=()):
     if not all(slower):
         raise SimulationError("band frequency does not fall with the code: "
                               + ", ".join(f"{c}: {measured[c][0] / 1e6:.1f} MHz" for c in codes))
-    return code, measured[code][0], measured[code][1]
+    return code, measured[code][0], measured[code][1], measured[code][2]
 
 
-def control_for_target(band, vmid, behavioural=()):
-    """Fit of the chosen band around vmid, its local slope and the control voltage for 750 MHz.
-
-    The oscillator's frequency creeps up for a few hundred nanoseconds after its operating point,
-    so these runs are longer than the search's and are read over the span of the check run.
-    """
-    points = [vmid - SLOPE_STEP, vmid, vmid + SLOPE_STEP]
-    low, middle, high = (oscillator_frequency(band, level, behavioural, FIT_RUN, FIT_WINDOW)[0]
-                         for level in points)
-    slope = (high - low) / (2 * SLOPE_STEP)
-    if slope <= 0:
-        raise SimulationError(f"oscillator gain is {slope / 1e6:.1f} MHz/V in band {band}")
-    curvature = (high + low - 2 * middle) / SLOPE_STEP**2
-    fit = {"f0": middle, "kvco": slope, "kquad": curvature / 2, "v0": vmid, "fstep": 0.0, "code0": band}
-    target = vmid + (F_TARGET - middle) / slope
-    if not CONTROL_RANGE[0] <= target <= CONTROL_RANGE[1]:
-        target = vmid
-    return target, slope, fit
+def fitted_frequency(fit, vctrl):
+    offset = vctrl - fit["v0"]
+    return fit["f0"] + fit["kvco"] * offset + fit["kquad"] * offset**2
 
 
-# Loop runs
+# Loop decks
 
-def loop_deck(band, start, ref_edge, t_stop, t_step, saves, behavioural=(), vco_fit=None, ic=None,
-              max_step=MAX_STEP, name="loop", release=None):
-    """The whole IP in its bench: buffered controls and reference, modulator, load."""
-    body, top_name = head(f"closed loop, {name}", behavioural, vco_fit)
+def loop_deck(band, ref_edges, t_stop, t_step, saves, *, top_text, top_name, ic, step, name,
+              settle_fall=BYPASS_END, preset_fall=None):
+    """The IP in its bench: buffered controls and reference, modulator with fb through a kit buffer."""
+    body = spicerun.deck_head(f"closed loop, {name}", ["spice/mmd.sp", "spice/sscg.sp"])
+    body += f'.include "{KITCELLS}"\n' + top_text
     body += supplies()
-    lines, nodes = controls(band, {f"p{bit}": f"vp{bit}" for bit in range(4)}, loop_en="enable")
+    sources = {"loop_en": "enable", "settle": "settle_source"}
+    enable = (ref_edges[0] if ref_edges else 1.0) - ENABLE_LEAD
+    body += "* loop enable, raised just before the first compared reference edge\n"
+    body += step_source("enable", "enable", enable)
+    body += "* settle high from the start, as through bias start and preset\n"
+    body += step_source("settle_source", "settle_source", settle_fall, rising=False)
+    if preset_fall is not None:
+        body += "* preset held until the loop closes\n"
+        body += step_source("preset_source", "preset_source", preset_fall, rising=False)
+        sources["preset"] = "preset_source"
+    lines, nodes = controls(band, {f"p{bit}": f"vp{bit}" for bit in range(4)}, **sources)
     body += lines
-    enable = ref_edge - ENABLE_LEAD
-    body += ("* loop enable, raised just before the first reference edge\n"
-             f"Venable enable 0 pwl(0 0 {ns(enable)} 0 {ns(enable + 100e-12)} {{vdd}})\n")
-    width = T_REF / 2 - 100e-12
-    body += ("* reference through a kit buffer\n"
-             f"Vrefsource refsource 0 pulse(0 {{vdd}} {ns(ref_edge - 50e-12)} 100p 100p {ns(width)} "
-             f"{ns(T_REF)})\n"
-             "Xdrive_ref refsource 0 0 drv drv ref sky130_fd_sc_hd__buf_2\n")
-    body += modulator(t_step, ref_edge + T_REF / 2 if release is None else release)
+    body += reference_source(ref_edges)
+    first = ref_edges[0] if ref_edges else 1.0
+    body += modulator(t_step, first + T_REF / 2)
     body += instance(nodes, top_name) + "Cload clk_out 0 100f\n"
-    conditions = {"v(xip.vcp)": start, "v(xip.xlf.v1)": start, "v(vctrl)": start}
-    conditions |= ic or {}
-    body += ".ic " + " ".join(f"{node}={value:.5f}" for node, value in conditions.items()) + "\n"
-    vectors = " ".join(saves)
-    body += control_block(f"save {vectors}\ntran {max_step:.4e} {ns(t_stop)} 0 {max_step:.4e}\n"
-                          "set wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
-                          f"wrdata {name}.dat {vectors}\n")
+    if ic:
+        body += ".ic " + " ".join(f"{node}={value:.6f}" for node, value in ic.items()) + "\n"
+    body += transient(step, t_stop, " ".join(saves), name)
     return body
 
 
@@ -315,7 +452,7 @@ def buffer_delay():
     body = spicerun.deck_head("reference buffer delay")
     body += f'.include "{KITCELLS}"\n' + supplies()
     body += ("Vsource source 0 pulse(0 {vdd} 1n 100p 100p 5n 10n)\n"
-             "Xdrive source 0 0 drv drv out sky130_fd_sc_hd__buf_2\nCin out 0 10f\n")
+             f"Xdrive source 0 0 drv drv out {KIT_BUFFER}\nCin out 0 10f\n")
     half = 0.5 * spicerun.vdd()
     body += control_block(f"tran 1p 4n\nmeas tran delay trig v(source) val={half} rise=1 "
                           f"targ v(out) val={half} rise=1\nprint delay\n")
@@ -323,28 +460,12 @@ def buffer_delay():
     return spicerun.figures(text, ["delay"])["delay"]
 
 
-def first_feedback_edge(band, start, behavioural, vco_fit, ic=None, name="prerun", max_step=MAX_STEP):
-    """First clean fb rising edge with the loop disabled, so the loop has seen nothing yet.
-
-    The edge must come late enough for the loop enable and the reference edge to precede it, and
-    well after any earlier edge, which the divider's start from its operating point can produce.
-    """
-    deck = loop_deck(band, start, 1.0, PRERUN, 1.0, ["v(fb)"], behavioural, vco_fit, ic=ic, name=name,
-                     max_step=max_step)
-    run_deck(deck, name, 15)
-    t, v = measure.read_wrdata(spicerun.work_folder() / f"{name}.dat", ["v(fb)"])["v(fb)"]
-    rises = measure.crossings(t, v, 0.5 * spicerun.vdd(), "rise")
-    gaps = np.diff(np.concatenate(([-1.0], rises)))
-    rises = rises[(rises > ENABLE_LEAD + INITIAL_ERROR + 2e-9) & (gaps > ENABLE_LEAD + INITIAL_ERROR + 1e-9)]
-    if rises.size == 0:
-        raise SimulationError(f"no fb edge in the first {PRERUN * 1e9:.0f} ns")
-    return float(rises[0])
-
-
 def edges(data, name):
     t, v = data[name]
     return measure.crossings(t, v, 0.5 * spicerun.vdd(), "rise")
 
+
+# Measurements
 
 def grouped_lock_error(ref_edges, fb_edges, cycles=LOCK_CYCLES, group=GROUP):
     """Largest absolute phase error over the last cycles, each averaged over its group of edges."""
@@ -358,6 +479,16 @@ def grouped_lock_error(ref_edges, fb_edges, cycles=LOCK_CYCLES, group=GROUP):
     if np.any(np.diff(numbers[-cycles:]) != 1):
         raise ValueError("the last cycles miss a feedback edge")
     return float(np.max(np.abs(errors[-cycles:].reshape(-1, group).mean(axis=1))))
+
+
+def cycle_errors(ref_edges, fb_edges):
+    """Phase error of every reference edge, NaN where no feedback edge pairs with it."""
+    ref = np.asarray(ref_edges, dtype=float)
+    ref_times, errors = measure.phase_errors(ref, fb_edges)
+    numbers = np.searchsorted(ref, ref_times)
+    result = np.full(ref.size, np.nan)
+    result[numbers] = errors
+    return result
 
 
 def fractional_mean(path, t_step):
@@ -385,11 +516,12 @@ def count_errors(fb_edges, clock_edges, modulus=N_INTEGER):
     return int(np.count_nonzero(counts != modulus))
 
 
-def correction_sign(ref_edges, fb_edges, t, vcp, settle=2e-9, lead=0.5e-9):
+def correction_sign(ref_edges, fb_edges, t, vcp, balance=0.0, settle=2e-9, lead=0.5e-9):
     """Sign of the pump's correction against the phase error, +1 when a lagging fb raises vcp.
 
     Each cycle's step of vcp is taken from just before the earlier edge to settle after the later
-    one, and weighted by that cycle's phase error.
+    one, and weighted by that cycle's phase error less balance, the error at which the pump's
+    charge nets to zero.
     """
     ref_times, errors = measure.phase_errors(ref_edges, fb_edges)
     t, vcp = np.asarray(t, dtype=float), np.asarray(vcp, dtype=float)
@@ -403,192 +535,397 @@ def correction_sign(ref_edges, fb_edges, t, vcp, settle=2e-9, lead=0.5e-9):
     if inside.sum() < 2:
         raise ValueError(f"{inside.sum()} whole cycles in the record, at least 2 needed")
     steps = np.interp(last[inside], t, vcp) - np.interp(first[inside], t, vcp)
-    weight = float(np.sum(errors[inside] * steps))
+    weight = float(np.sum((errors[inside] - balance) * steps))
     if weight == 0:
         raise ValueError("the pump made no correction")
     return int(np.sign(weight))
 
 
-def detrended_tie_pp(edges):
-    """Peak-to-peak time interval error about a quadratic in edge number.
+def locked_jitter(clock_edges, start, cycles, per_cycle=N_INTEGER):
+    """Peak-to-peak time interval error over whole reference cycles from start, about a straight line.
 
-    The check run is too short for the loop to pull in its starting error, and the quadratic takes
-    out that slow phase trajectory while keeping anything at the reference rate and above.
+    Returns the jitter and the trend left in it: the peak-to-peak of the error averaged over each
+    reference cycle, which a pattern repeating every cycle does not move and a slow curve does.
     """
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or edges.size < 8:
-        raise ValueError(f"{edges.size} edges, at least 8 needed")
-    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
-        raise ValueError("the edges are garbled")
-    index = np.arange(edges.size, dtype=float)
-    residual = edges - np.polyval(np.polyfit(index, edges - edges[0], 2), index) - edges[0]
-    return float(np.ptp(residual))
+    clock = np.asarray(clock_edges, dtype=float)
+    if clock.ndim != 1 or not np.all(np.isfinite(clock)) or np.any(np.diff(clock) <= 0):
+        raise ValueError("the output edges are garbled")
+    cycles, per_cycle = int(cycles), int(per_cycle)
+    if cycles < 2:
+        raise ValueError("at least two reference cycles are needed")
+    window = clock[clock >= start][:cycles * per_cycle]
+    if window.size < cycles * per_cycle:
+        raise ValueError(f"{window.size} output edges after the start, {cycles * per_cycle} needed")
+
+    # Fit the line to the cycle means, so that a pattern repeating every cycle does not tilt it
+    index = np.arange(window.size, dtype=float)
+    slope, offset = np.polyfit(index.reshape(cycles, per_cycle).mean(axis=1),
+                               window.reshape(cycles, per_cycle).mean(axis=1), 1)
+    residual = window - (offset + slope * index)
+    trend = residual.reshape(cycles, per_cycle).mean(axis=1)
+    return float(np.ptp(residual)), float(np.ptp(trend))
 
 
-def lock_figures(data, t_step, t_stop, folder):
-    """Figures of a settling run: phase errors, integer hold and divide step."""
-    ref, fb, clock = edges(data, "v(ref)"), edges(data, "v(fb)"), edges(data, "v(clk_out)")
-    hold_start = t_step - HOLD
-    values = {}
-    _, errors = measure.phase_errors(ref, fb)
-    values["initial_phase_error_ps"] = errors[0] * 1e12
-    before = t_step + 0.5 * T_REF
-    values["lock_error_ps"] = measure.lock_error(ref[ref < before], fb[fb < before], LOCK_CYCLES) * 1e12
-    window = clock[(clock > hold_start) & (clock < t_step)]
-    values["dj_pp_ps"] = measure.tie_pp(window) * 1e12
-    t, current = data["i(vdd)"]
-    hold_end = min(t_step, t[-1])
-    values["power_mw"] = measure.supply_power(t, current, spicerun.vdd(), hold_start, hold_end) * 1e3
-    if t_stop > t_step + LOCK_CYCLES * T_REF:
-        values["step_settled_ps"] = grouped_lock_error(ref[ref < t_stop - T_REF], fb) * 1e12
-        mean, count = fractional_mean(folder / "modulus.log", t_step)
-        values["modulus_mean"] = mean
-        values["modulus_cycles"] = count
-        values["modulus_count_error"] = (mean - N_FRACTIONAL) * count
-    t, vctrl = data["v(vctrl)"]
-    values["vctrl_lock_v"] = float(np.mean(vctrl[(t > hold_start) & (t < t_step)]))
-    return values
+# Settling run
 
+def settling_run(band, start, fit, delay):
+    """Settling, integer lock, a reference phase step and the divide step, on the accumulator."""
+    t_first_fb = ((2 - ACCUMULATOR_START) * 8 + N_INTEGER) / fitted_frequency(fit, start)
+    first_ref = t_first_fb - INITIAL_ERROR - delay
+    phase_edge = SETTLE_CYCLES + LOCK_CYCLES
+    divide_edge = phase_edge + PHASE_CYCLES
+    total = divide_edge + DIVIDE_CYCLES
+    ref_edges = [first_ref + k * T_REF + (PHASE_STEP if k >= phase_edge else 0) for k in range(total + 1)]
+    t_step = ref_edges[divide_edge] - T_REF / 2
+    t_stop = ref_edges[total] + T_REF / 2
+    log(f"settling run: {total} reference cycles, phase step at edge {phase_edge}, divide step at edge "
+        f"{divide_edge}, {t_stop * 1e6:.2f} us")
 
-def check_figures(data, first_ref, t_stop):
-    """Figures of the short transistor run started in lock."""
-    ref, fb, clock = edges(data, "v(ref)"), edges(data, "v(fb)"), edges(data, "v(clk_out)")
-    values = {}
-    _, errors = measure.phase_errors(ref, fb)
-    values["check_cycles"] = errors.size
-    values["check_initial_error_ps"] = errors[0] * 1e12
-    values["check_final_error_ps"] = errors[-1] * 1e12
-    values["check_count_errors"] = count_errors(fb, clock)
-    t, vcp = data["v(xip.vcp)"]
-    values["check_correction_sign"] = correction_sign(ref, fb, t, vcp)
-    window = clock[clock > first_ref + T_REF]
-    values["dj_pp_ps"] = measure.tie_pp(window) * 1e12
-    values["dj_detrended_pp_ps"] = detrended_tie_pp(window) * 1e12
-    t, current = data["i(vdd)"]
-    end = min(t_stop, t[-1])
-    values["power_mw"] = measure.supply_power(t, current, spicerun.vdd(), first_ref + T_REF, end) * 1e3
-    return values
-
-
-def whole_run(band, start, behavioural, settle, after=AFTER_STEP, max_step=MAX_STEP, fit=None):
-    """Settling, integer hold and divide step on one deck."""
-    fit = fit if "vco" in behavioural else None
-    first_fb = first_feedback_edge(band, start, behavioural, fit, max_step=max_step)
-    first_ref = first_fb - INITIAL_ERROR - buffer_delay()
-    t_step = first_ref + settle + HOLD
-    t_stop = t_step + after
-    deck = loop_deck(band, start, first_ref, t_stop, t_step, SAVES, behavioural, fit, max_step=max_step)
-    run_deck(deck, "loop", 80)
-    data = measure.read_wrdata(spicerun.work_folder() / "loop.dat", SAVES)
-    return lock_figures(data, t_step, t_stop, spicerun.work_folder())
-
-
-def two_runs(band, start, behavioural, settle, fit, settling_step=SETTLING_STEP):
-    """Settling run with the fitted oscillator and dividers, then ten cycles on transistors."""
-    settling = tuple(sorted(set(behavioural) | OUTSIDE_SETTLING))
-    first_fb = first_feedback_edge(band, start, settling, fit, max_step=settling_step)
-    delay = buffer_delay()
-    first_ref = first_fb - INITIAL_ERROR - delay
-    t_step = first_ref + settle + HOLD
-    t_stop = t_step + AFTER_STEP
-    saves = SAVES + [node for node in STATE if node not in SAVES]
-    deck = loop_deck(band, start, first_ref, t_stop, t_step, saves, settling, fit, name="settling",
-                     max_step=settling_step)
-    run_deck(deck, "settling", 60)
+    top_text, top_name = settling_top(fit)
+    saves = ["v(ref)", "v(fb)", "v(vctrl)", "v(xip.vcp)", "v(xip.xlf.v1)"]
+    ic = {"v(xip.vcp)": start, "v(xip.xlf.v1)": start, "v(vctrl)": start}
+    deck = loop_deck(band, ref_edges, t_stop, t_step, saves, top_text=top_text, top_name=top_name, ic=ic,
+                     step=SETTLING_STEP, name="settling")
+    run_deck(deck, "settling", 30)
     folder = spicerun.work_folder()
     data = measure.read_wrdata(folder / "settling.dat", saves)
-    settled = lock_figures(data, t_step, t_stop, folder)
-
-    # Keep the settling run's modulus sequence, which the check run's modulator would overwrite
     shutil.copyfile(folder / "modulus.log", folder / "settling_modulus.log")
+
+    ref, fb = edges(data, "v(ref)"), edges(data, "v(fb)")
+    if ref.size != total + 1:
+        raise SimulationError(f"the settling run shows {ref.size} reference edges, {total + 1} expected")
+    errors = cycle_errors(ref, fb)
+    values = {"initial_phase_error_ps": errors[0] * 1e12}
+    values["lock_error_ps"] = measure.lock_error(ref[:phase_edge], fb[fb < ref[phase_edge] - T_REF / 2],
+                                                 LOCK_CYCLES) * 1e12
+    settled = errors[phase_edge - GROUP:phase_edge]
+    if np.any(np.isnan(settled)):
+        raise SimulationError("the settling run misses a feedback edge before the phase step")
+    values["settled_error_ps"] = float(np.mean(settled)) * 1e12
+    values["step_settled_ps"] = grouped_lock_error(ref, fb[fb < ref[-1] + T_REF / 2]) * 1e12
+    mean, count = fractional_mean(folder / "settling_modulus.log", t_step)
+    values |= {"modulus_mean": mean, "modulus_cycles": count,
+               "modulus_count_error": (mean - N_FRACTIONAL) * count}
+
+    # State handed to the check run, 3 ns before the last edge ahead of the phase step
+    t_hand = ref[phase_edge - 1] - 3e-9
     state = {}
-    for node in STATE:
+    for node in ("v(xip.vcp)", "v(xip.xlf.v1)", "v(vctrl)"):
         t, v = data[node]
-        state[node] = float(np.interp(t_step, t, v))
+        state[node] = float(np.interp(t_hand, t, v))
+    t, vctrl = data["v(vctrl)"]
+    values["vctrl_lock_v"] = float(np.mean(vctrl[(t > ref[phase_edge - LOCK_CYCLES]) & (t < ref[phase_edge])]))
+    record = {"vctrl_mean": values["vctrl_lock_v"], "ref": ref, "errors": errors, "phase_edge": phase_edge, "divide_edge": divide_edge,
+              "t_step": t_step, "state": state, "handoff_error": float(errors[phase_edge - 1]),
+              "first_fb": float(fb[0] if fb[0] > ref[0] - T_REF / 2 else fb[1]),
+              "modulus_log": folder / "settling_modulus.log"}
+    return values, record
 
-    # Transistor check from the settled filter state, with a small phase error to correct
-    first_fb = first_feedback_edge(band, state["v(vctrl)"], behavioural, None, ic=state, name="check_prerun")
-    first_ref = first_fb - CHECK_ERROR - delay
-    t_check = first_ref + (CHECK_CYCLES + 0.5) * T_REF
-    saves = SAVES + ["v(xip.vcp)"]
-    deck = loop_deck(band, state["v(vctrl)"], first_ref, t_check, 1.0, saves, behavioural, ic=state,
-                     name="check")
-    run_deck(deck, "check", 30)
+
+# Transistor check run
+
+def check_deck(band, state, levels, start_error, delay, cycles, saves):
+    """Every block on transistors with the loop open until an fb edge is seen, then closed on the next one.
+
+    The run stops at PROBE, takes the last fb rising edge before it and alters the reference,
+    the loop enable and the modulator's reset so that the next fb edge meets the reference with
+    start_error, then resumes. This places the reference without a second run up to that edge.
+    """
+    supply = spicerun.vdd()
+    width = T_REF / 2 - 100e-12
+    body = spicerun.deck_head("closed loop, check", ["spice/mmd.sp", "spice/sscg.sp"])
+    body += f'.include "{KITCELLS}"\n' + supplies()
+    body += ("* loop enable, reference and modulator reset, timed by the control block\n"
+             "Venable enable 0 pulse(0 {vdd} 1 100p 100p 1 2)\n"
+             f"Vrefsource refsource 0 pulse(0 {{vdd}} 1 100p 100p {ns(width)} {ns(T_REF)})\n"
+             f"Xdrive_ref refsource 0 0 drv drv ref {KIT_BUFFER}\n")
+    body += "* settle high from the start, as through bias start and preset\n"
+    body += step_source("settle_source", "settle_source", BYPASS_END, rising=False)
+    lines, nodes = controls(band, {f"p{bit}": f"vp{bit}" for bit in range(4)}, loop_en="enable",
+                            settle="settle_source")
+    body += lines
+    body += modulator(1.0, None)
+    body += instance(nodes, "sscg") + "Cload clk_out 0 100f\n"
+    body += start_conditions("xip.", levels) + "\n"
+    body += ".ic " + " ".join(f"{node}={value:.6f}" for node, value in state.items()) + "\n"
+    vectors = " ".join(saves)
+    lead = 50e-12
+    body += control_block(
+        f"save {vectors}\n"
+        f"stop when time > {PROBE:.4e}\n"
+        f"tran {CHECK_STEP:.4e} {PROBE + (cycles + 3) * T_REF:.4e} 0 {CHECK_STEP:.4e}\n"
+        f"meas tran probe_fb when v(fb)={0.5 * supply} rise=last\n"
+        f"let reference_start = probe_fb + {T_REF:.6e} - {start_error + delay + lead:.6e}\n"
+        f"let enable_start = reference_start - {ENABLE_LEAD:.4e}\n"
+        f"let release_start = reference_start + {T_REF / 2:.6e}\n"
+        f"let check_end = reference_start + {(cycles + 0.5) * T_REF:.6e}\n"
+        f"alter @vrefsource[pulse] = [ 0 {supply} $&reference_start 100p 100p {width:.6e} {T_REF:.6e} ]\n"
+        f"alter @venable[pulse] = [ 0 {supply} $&enable_start 100p 100p 1 2 ]\n"
+        f"alter @vmreset[pulse] = [ {supply} 0 $&release_start 100p 100p 1 2 ]\n"
+        "print probe_fb reference_start\n"
+        "delete all\n"
+        "stop when time > $&check_end\n"
+        "resume\n"
+        "set wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
+        f"wrdata check.dat {vectors}\n")
+    return body
+
+
+def check_run(band, record, fit, target, delay, levels):
+    """Transistors from the settling run's filter state, with its phase error plus a small offset.
+
+    The state is moved to the fitted control voltage for 750 MHz, which takes out the accumulator's
+    own small frequency error.
+    """
+    shift = target - record["vctrl_mean"]
+    state = {node: value + shift for node, value in record["state"].items()}
+    offset = CHECK_OFFSET if record["handoff_error"] >= 0 else -CHECK_OFFSET
+    start_error = record["handoff_error"] + offset
+    cycles = JITTER_START + JITTER_CYCLES
+    saves = ["v(ref)", "v(fb)", "v(clk_out)", "i(vdd)", "v(xip.vcp)", "v(xip.vco_out)"]
+    text, _ = run_deck(check_deck(band, state, levels, start_error, delay, cycles, saves), "check", 30)
+    placed = spicerun.figures(text, ["probe_fb", "reference_start"])
     data = measure.read_wrdata(spicerun.work_folder() / "check.dat", saves)
-    checked = check_figures(data, first_ref, t_check)
 
-    values = {name: settled[name] for name in settled if name not in ("dj_pp_ps", "power_mw")}
-    values |= checked
+    # The probed fb edge must be clean and the next one the first compared
+    fb = edges(data, "v(fb)")
+    probed = fb[fb <= PROBE]
+    if probed.size == 0 or abs(probed[-1] - placed["probe_fb"]) > 1e-12:
+        raise SimulationError("the check run's probed fb edge is not in its record")
+    if probed[-1] < BYPASS_END + ENABLE_LEAD + 2e-9 or (probed.size > 1 and probed[-1] - probed[-2] < T_REF / 2):
+        raise SimulationError(f"the fb edge at {probed[-1] * 1e9:.2f} ns is too early or not clean")
+    output = edges(data, "v(xip.vco_out)")
+    output = output[(output > probed[-1] - PROBE_WINDOW) & (output < probed[-1])]
+    frequency = (output.size - 1) / (output[-1] - output[0])
+    error_ppm = (frequency / F_TARGET - 1) * 1e6
+    log(f"check: transistor oscillator at {frequency / 1e6:.4f} MHz ({error_ppm:+.0f} ppm) at {state['v(vctrl)']:.4f} V "
+        "before the loop closes")
+
+    ref, clock = edges(data, "v(ref)"), edges(data, "v(clk_out)")
+    if ref.size != cycles + 1:
+        raise SimulationError(f"the check run shows {ref.size} reference edges, {cycles + 1} expected")
+    fb = fb[fb > ref[0] - T_REF / 2]
+    errors = cycle_errors(ref, fb)
+    values = {"check_start_error_ps": errors[0] * 1e12, "check_final_error_ps": errors[-1] * 1e12,
+              "check_frequency_error_ppm": error_ppm, "check_count_errors": count_errors(fb, clock)}
+    t, vcp = data["v(xip.vcp)"]
+    sign_end = ref[SIGN_CYCLES] + 2e-9
+    inside = (t > ref[0] - 5e-9) & (t < sign_end)
+    values["check_correction_sign"] = correction_sign(ref[:SIGN_CYCLES], fb[fb < sign_end], t[inside], vcp[inside],
+                                                      balance=record["handoff_error"])
+    jitter, trend = locked_jitter(clock, ref[JITTER_START], JITTER_CYCLES)
+    values["dj_pp_ps"] = jitter * 1e12
+    values["dj_trend_pp_ps"] = trend * 1e12
+    t, current = data["i(vdd)"]
+    values["power_mw"] = measure.supply_power(t, current, spicerun.vdd(), ref[JITTER_START],
+                                              ref[JITTER_START + JITTER_CYCLES]) * 1e3
+    for k, error in enumerate(errors):
+        log(f"check cycle {k}: phase error {error * 1e12:+.1f} ps")
     return values
 
 
+# Whole transistor run from the chip's start
+
+def whole_deck(band, levels, ref_edges, t_stop, name):
+    """Every block on transistors from the operating point with settle and preset high, as after bias start."""
+    release = ref_edges[0] - ENABLE_LEAD - 2e-9 if ref_edges else 1.0
+    deck = loop_deck(band, ref_edges, t_stop, 1.0, WHOLE_SAVES, top_text="", top_name="sscg", ic=None,
+                     step=WHOLE_STEP, name=name,
+                     settle_fall=WHOLE_RELEASE - 30e-9, preset_fall=release)
+    return deck.replace(".options method=trap", start_conditions("xip.", levels) + "\n.options method=trap", 1)
+
+
+def whole_prepare(band, levels, delay):
+    """Find the first fb edge after the release and write the whole deck with its header and cells."""
+    t_pre = WHOLE_RELEASE + 50e-9
+    deck = whole_deck(band, levels, [], t_pre, "whole_prerun")
+    run_deck(deck, "whole_prerun", 30)
+    data = measure.read_wrdata(spicerun.work_folder() / "whole_prerun.dat", WHOLE_SAVES)
+    fb = edges(data, "v(fb)")
+    fb = fb[fb > WHOLE_RELEASE + ENABLE_LEAD + INITIAL_ERROR + 2e-9]
+    if fb.size == 0:
+        raise SimulationError("no fb edge after the release")
+    first_ref = float(fb[0]) - INITIAL_ERROR - delay
+    ref_edges = [first_ref + k * T_REF for k in range(WHOLE_CYCLES + 1)]
+    deck = whole_deck(band, levels, ref_edges, ref_edges[-1] + T_REF / 2, "whole")
+
+    # Copy the header and cells, which signoff empties with its folder
+    WHOLE_FOLDER.mkdir(parents=True, exist_ok=True)
+    header, netlist = spicerun.environment_files()
+    for source in (header, netlist):
+        copy = WHOLE_FOLDER / source.name
+        shutil.copyfile(source, copy)
+        deck = deck.replace(f'"{source}"', f'"{copy}"')
+    (WHOLE_FOLDER / "whole.sp").write_text(deck)
+    log(f"wrote {WHOLE_FOLDER / 'whole.sp'}: band {band}, {WHOLE_CYCLES} cycles from {first_ref * 1e9:.2f} ns")
+    return {"whole_band": band, "whole_first_ref_ns": first_ref * 1e9}
+
+
+def whole_run(folder):
+    """Run the whole deck written by whole_prepare, outside signoff and its time limit."""
+    folder = Path(folder).resolve()
+    deck = folder / "whole.sp"
+    if not deck.is_file():
+        raise SimulationError(f"no whole deck in {folder}; run the prepare step first")
+    before = os.times()
+    log(f"running {deck}, about two CPU hours")
+    with open(folder / "whole.log", "w") as output:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    after = os.times()
+    text = (folder / "whole.log").read_text()
+    bad = [line.strip() for line in text.splitlines() if spicerun.ERROR.search(line)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"the whole run failed: {(bad or ['exit ' + str(done.returncode)])[0][:200]}")
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    return cpu / 60
+
+
+def whole_figures(folder):
+    """Lock error of the whole run over its last cycles, and the drift of the filtered gate."""
+    data = measure.read_wrdata(Path(folder) / "whole.dat", WHOLE_SAVES)
+    ref, fb = edges(data, "v(ref)"), edges(data, "v(fb)")
+    errors = cycle_errors(ref, fb)
+    t, vctrl = data["v(vctrl)"]
+    last = t > ref[-LOCK_CYCLES]
+    values = {"whole_initial_error_ps": errors[0] * 1e12,
+              "whole_lock_error_ps": measure.lock_error(ref, fb, LOCK_CYCLES) * 1e12,
+              "whole_mean_error_ps": float(np.nanmean(errors[-LOCK_CYCLES:])) * 1e12,
+              "whole_vctrl_v": float(np.mean(vctrl[last])),
+              "whole_vctrl_slope_mv_per_us": float(np.polyfit(t[last], vctrl[last], 1)[0]) * 1e-3}
+    for k in range(0, errors.size, 10):
+        log(f"whole run cycle {k}: phase error {errors[k] * 1e12:+.1f} ps")
+    return values
+
+
+# Model against the settling run
+
+def model_measurements():
+    """The model bench's block measurements at this corner, as the corner's loop parameters."""
+    spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench.measure()
+
+
+def model_module(name):
+    """A module of the model package, imported from the root past the model bench's script of the same name."""
+    saved = sys.path[:]
+    sys.path[:] = [str(ROOT)] + [entry for entry in saved if not Path(entry or ".").resolve().is_relative_to(HERE)]
+    try:
+        return importlib.import_module(f"model.{name}")
+    finally:
+        sys.path[:] = saved
+
+
+def logged_moduli(path, first_fb):
+    """Moduli logged from the fb edge that starts the first compared cycle on, one an fb edge."""
+    table = modulus_log.read(path)
+    row = int(np.searchsorted(table["time"], first_fb - 0.2e-9))
+    if row >= table["time"].size or table["time"][row] - first_fb > 2e-9:
+        raise SimulationError("the modulus log has no entry for the first compared fb edge")
+    return table["modulus"][row:]
+
+
+def model_comparison(params, record):
+    """Largest differences of the model from the settling run after the phase and divide steps, in percent."""
+    agreement = model_module("agreement")
+
+    # Drive the model with the run's reference steps and logged moduli
+    moduli = logged_moduli(record["modulus_log"], record["first_fb"])
+    errors = record["errors"]
+
+    # The last moduli set counts past the run's end, which the model still reads
+    padded = np.concatenate([moduli, np.full(4, moduli[-1])])
+    model = agreement.drive(params, padded, errors.size, first_modulus=N_INTEGER, start="lock",
+                            delay_steps=[(record["phase_edge"] + 1, PHASE_STEP)],
+                            pfd_reset_s=params.get("pfd_reset_s"))["errors"]
+    if model.size != errors.size or np.any(np.isnan(model)):
+        raise SimulationError("the model run does not pair every reference edge with an fb edge")
+
+    # Compare each step against its own pre-step line
+    divide_edge = record["divide_edge"]
+    phase = agreement.step_difference_pct(errors[:divide_edge], model[:divide_edge], record["phase_edge"],
+                                          step_s=PHASE_STEP)
+    changed = np.flatnonzero(moduli != N_INTEGER)
+    if changed.size == 0:
+        raise SimulationError("the logged moduli never leave 20")
+    divide = agreement.step_difference_pct(errors, model, int(changed[0]) + 1, before=DIVIDE_BEFORE)
+    return {"phase_step_error_pct": float(phase), "divide_step_error_pct": float(divide)}
+
+
+# Bench
+
 RUNS = {
-    "whole": {"lock_error_ps": "loop run on transistors", "dj_pp_ps": "loop run on transistors",
-              "power_mw": "loop run on transistors"},
-    "two-run": {"lock_error_ps": "settling run, behavioural oscillator and dividers",
-                "step_settled_ps": "settling run, behavioural oscillator and dividers",
-                "modulus_mean": "settling run, behavioural oscillator and dividers",
-                "initial_phase_error_ps": "settling run, behavioural oscillator and dividers",
-                "dj_pp_ps": "ten-cycle check on transistors",
-                "dj_detrended_pp_ps": "ten-cycle check on transistors",
-                "power_mw": "ten-cycle check on transistors",
-                "check_count_errors": "ten-cycle check on transistors",
-                "check_correction_sign": "ten-cycle check on transistors"},
+    "lock_error_ps": "settling run, behavioural oscillator and divider",
+    "step_settled_ps": "settling run, behavioural oscillator and divider",
+    "modulus_mean": "settling run, behavioural oscillator and divider",
+    "initial_phase_error_ps": "settling run, behavioural oscillator and divider",
+    "dj_pp_ps": "check run on transistors, in lock",
+    "dj_trend_pp_ps": "check run on transistors, in lock",
+    "power_mw": "check run on transistors, in lock",
+    "check_count_errors": "check run on transistors",
+    "check_correction_sign": "check run on transistors, first cycles",
+    "phase_step_error_pct": "settling run against the model driven by the same reference step",
+    "divide_step_error_pct": "settling run against the model driven by the logged moduli",
 }
+
+
+def cpu_minutes():
+    times = os.times()
+    return (times.user + times.system + times.children_user + times.children_system) / 60
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--behavioural", default="", help="blocks to run as stand-ins, comma-separated")
-    parser.add_argument("--method", choices=["whole", "two-run"], help="override the corner's method")
-    parser.add_argument("--band", type=int, help="skip the band search")
-    parser.add_argument("--settle", type=float, default=SETTLE, help="settling time in seconds")
-    parser.add_argument("--timing", type=float, help="only time this span of the loop deck, in seconds")
-    parser.add_argument("--band-only", action="store_true", help="stop after the band search and fit")
-    parser.add_argument("--after", type=float, default=AFTER_STEP, help="run time after the divide step")
-    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step of a whole run")
-    parser.add_argument("--settling-step", type=float, default=SETTLING_STEP,
-                        help="largest time step of the settling run")
+    parser.add_argument("--whole", choices=["prepare", "run", "figures"],
+                        help="write the whole transistor deck from the chip's start, run it, or read its result")
+    parser.add_argument("--folder", default=str(WHOLE_FOLDER), help="folder of the whole run's record")
     arguments = parser.parse_args()
-    behavioural = tuple(cell for cell in arguments.behavioural.split(",") if cell)
+    run = arguments.whole or os.environ.get("LOOP_WHOLE")
+    if run in ("run", "figures"):
+        values = {"whole_cpu_minutes": whole_run(arguments.folder)} if run == "run" else {}
+        spicerun.report(whole_figures(arguments.folder) | values)
+        return
+
     corner = spicerun.corner()
-    method = arguments.method or METHOD.get(corner, "two-run")
-    log(f"loop at {corner}, {method}, behavioural: {', '.join(behavioural) or 'none'}")
-
+    log(f"loop at {corner}: {'whole deck from the chip start' if run else 'settling and check runs'}")
     prerequisites()
-
-    # Band and starting voltage from the oscillator alone
-    if arguments.band is None:
-        band, frequency, vmid = band_search(behavioural)
-    else:
-        band = arguments.band
-        frequency, vmid = oscillator_frequency(band, behavioural=behavioural)
-    start, slope, fit = control_for_target(band, vmid, behavioural)
-    log(f"band {band}, {frequency / 1e6:.1f} MHz at vmid, {slope / 1e6:.0f} MHz/V, start at {start:.3f} V")
-    values = {"band": band, "band_mhz": frequency / 1e6, "vmid_v": vmid, "kvco_mhz_per_v": slope / 1e6,
-              "vctrl_start_v": start}
-
-    # Closed loop
-    if arguments.band_only:
+    if run == "prepare":
+        band, frequency, vmid, levels = band_search()
+        values = {"band": band, "band_mhz": frequency / 1e6, "vmid_v": vmid}
+        values |= whole_prepare(band, levels, buffer_delay())
+        values["cpu_minutes"] = cpu_minutes()
         spicerun.report(values)
         return
-    if arguments.timing:
-        first_ref = first_feedback_edge(band, start, behavioural, None) - INITIAL_ERROR
-        deck = loop_deck(band, start, first_ref, arguments.timing, 1.0, SAVES, behavioural, name="timing")
-        _, cpu = run_deck(deck, "timing", 80)
-        spicerun.report({"timing_span_ns": arguments.timing * 1e9, "timing_cpu_minutes": cpu / 60})
-        return
-    if method == "whole":
-        values |= whole_run(band, start, behavioural, arguments.settle, arguments.after, arguments.max_step,
-                            fit)
-    else:
-        values |= two_runs(band, start, behavioural, arguments.settle, fit, arguments.settling_step)
-    values["two_run"] = int(method == "two-run")
 
-    times = os.times()
-    values["cpu_minutes"] = (times.user + times.system + times.children_user + times.children_system) / 60
-    for name, run in RUNS[method].items():
-        print(f"# {name} from the {run}")
+    # Band, lock voltage and gain from the model bench's measurements
+    params = model_measurements()
+    band, lock, kvco = params["lock_band"], params["vctrl_lock_v"], params["kvco_hz_per_v"]
+    log(f"model bench: band {band}, lock at {lock:.4f} V, {kvco / 1e6:.1f} MHz/V; {cpu_minutes():.1f} CPU minutes")
+
+    # Fit the accumulator to the transistor oscillator as the check run starts it
+    frequency, _, levels = oscillator_frequency(band, lock, LOCK_RUN, LOCK_WINDOW, extrapolate=True, step=CHECK_STEP)
+    fit = {"f0": frequency, "kvco": kvco, "kquad": 0.0, "v0": lock, "fstep": 0.0, "code0": band}
+    start = lock + (F_TARGET - frequency) / kvco
+    values = {"band": band, "kvco_mhz_per_v": kvco / 1e6, "lock_run_mhz": frequency / 1e6, "vctrl_start_v": start}
+    log(f"start at {start:.4f} V; {cpu_minutes():.1f} CPU minutes so far")
+
+    # Settling run and its comparison with the model
+    delay = buffer_delay()
+    settled, record = settling_run(band, start, fit, delay)
+    values |= settled
+    log(f"settling run done; {cpu_minutes():.1f} CPU minutes so far")
+    try:
+        values |= model_comparison(params, record)
+    except (SimulationError, ValueError, KeyError, ImportError) as error:
+        log(f"loop: the model comparison failed, so its figures are not printed: {error}")
+
+    # Transistor check in lock
+    values |= check_run(band, record, fit, start, delay, levels)
+    values["two_run"] = 1
+    values["cpu_minutes"] = cpu_minutes()
+    for name, source in RUNS.items():
+        print(f"# {name} from the {source}")
     spicerun.report(values)
 
 

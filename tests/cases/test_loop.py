@@ -198,6 +198,13 @@ def test_correction_sign_right_for_leading_feedback():
     assert loop.correction_sign(ref, fb, t, vcp) == 1
 
 
+def test_correction_sign_about_the_balance_error():
+    print("checking the correction sign about a steady 30 ps offset")
+    ref, fb, t, vcp = pumped([50e-12, 45e-12, 40e-12, 35e-12], +1)
+    assert loop.correction_sign(ref, fb, t, vcp, balance=30e-12) == 1
+    assert loop.correction_sign(ref, fb, t, 1.6 - vcp, balance=30e-12) == -1
+
+
 def test_correction_sign_rejects_a_still_pump():
     ref, fb, t, vcp = pumped([100e-12, 80e-12, 60e-12], 0)
     with pytest.raises(ValueError):
@@ -209,27 +216,6 @@ def test_correction_sign_rejects_garbled_record():
     vcp[100] = np.nan
     with pytest.raises(ValueError):
         loop.correction_sign(ref, fb, t, vcp)
-
-
-# Top level with stand-ins
-
-def test_top_swaps_named_blocks_only():
-    text, name = loop.top(("vco", "mmd"), {"f0": 7.5e8, "kvco": 2e8})
-    assert name == "sscg_mixed"
-    assert ".subckt sscg_mixed" in text and ".ends sscg_mixed" in text
-    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
-    assert lines["Xvco"].split()[-3:] == ["vco_beh", "f0=7.5e+08", "kvco=2e+08"]
-    assert lines["Xmmd"].endswith(" mmd_beh")
-    assert lines["Xcp"].endswith(" cp")
-
-
-def test_top_unchanged_without_stand_ins():
-    assert loop.top(()) == ("", "sscg")
-
-
-def test_top_rejects_unknown_block():
-    with pytest.raises(loop.SimulationError):
-        loop.top(("pll",))
 
 
 # Behavioural divider used in the settling run
@@ -276,32 +262,236 @@ def test_behavioural_divider_counts_16_plus_p(tmp_path, modulus):
     assert np.allclose(periods, modulus, atol=0.01)
 
 
-# Time interval error about the check run's slow trajectory
+# Deterministic jitter in lock
 
-def check_edges(ripple, curvature=2e-15, count=200):
-    """Output edges with a slow quadratic phase and a ripple at the reference rate, 20 edges a cycle."""
-    index = np.arange(count)
-    return (1e-8 + T_VCO * index + curvature * index**2
-            + ripple * np.sin(2 * np.pi * index / 20))
-
-
-def test_detrended_tie_keeps_reference_ripple():
-    print("checking the detrended TIE on a 10 ps peak-to-peak ripple under a slow phase bend")
-    edges = check_edges(5e-12)
-    assert loop.detrended_tie_pp(edges) == pytest.approx(10e-12, rel=0.1)
-    assert loop.measure.tie_pp(edges) > 20e-12
+def locked_edges(ripple=5e-12, cycles=12, period=T_VCO, curvature=0.0, start=200e-9):
+    """Output edges, 20 a reference cycle, with a ripple that repeats every reference cycle."""
+    index = np.arange(cycles * 20 + 5)
+    pattern = ripple * np.sin(2 * np.pi * index / 20)
+    return start + period * index + pattern + curvature * index**2
 
 
-def test_detrended_tie_sees_twice_the_ripple():
-    assert loop.detrended_tie_pp(check_edges(10e-12)) == pytest.approx(20e-12, rel=0.1)
+def test_locked_jitter_measures_reference_ripple():
+    print("checking the jitter of a 10 ps peak-to-peak ripple at the reference rate")
+    jitter, trend = loop.locked_jitter(locked_edges(), 199e-9, 10)
+    assert jitter == pytest.approx(10e-12, rel=0.05)
+    assert trend < 0.1e-12
 
 
-def test_detrended_tie_rejects_short_and_garbled_records():
+def test_locked_jitter_sees_twice_the_ripple():
+    jitter, _ = loop.locked_jitter(locked_edges(ripple=10e-12), 199e-9, 10)
+    assert jitter == pytest.approx(20e-12, rel=0.05)
+
+
+def test_locked_jitter_removes_a_straight_line():
+    print("checking that a 0.1% frequency offset is taken out as a straight line")
+    jitter, trend = loop.locked_jitter(locked_edges(period=T_VCO * 1.001), 199e-9, 10)
+    assert jitter == pytest.approx(10e-12, rel=0.05)
+    assert trend < 0.1e-12
+
+
+def test_locked_jitter_keeps_a_curve_and_shows_its_trend():
+    print("checking that a slow bend of about 20 ps is not hidden")
+    edges = locked_edges(curvature=1e-15)
+    jitter, trend = loop.locked_jitter(edges, 199e-9, 10)
+    bend = 1e-15 * 200**2 / 4
+    assert jitter > 10e-12 + 0.5 * bend
+    assert 0.7 * bend < trend < 1.1 * bend
+
+
+def test_locked_jitter_counts_from_the_start_given():
+    edges = locked_edges()
+    edges[:20] += np.linspace(0, 50e-12, 20)
+    jitter, _ = loop.locked_jitter(edges, edges[20] - 1e-12, 10)
+    assert jitter == pytest.approx(10e-12, rel=0.05)
+    later, _ = loop.locked_jitter(edges, 199e-9, 10)
+    assert later > 30e-12
+
+
+def test_locked_jitter_rejects_short_and_garbled_records():
+    edges = locked_edges(cycles=6)
     with pytest.raises(ValueError):
-        loop.detrended_tie_pp(check_edges(5e-12)[:5])
-    edges = check_edges(5e-12)
+        loop.locked_jitter(edges, 199e-9, 10)
+    edges = locked_edges()
     edges[50] = np.nan
     with pytest.raises(ValueError):
-        loop.detrended_tie_pp(edges)
+        loop.locked_jitter(edges, 199e-9, 10)
     with pytest.raises(ValueError):
-        loop.detrended_tie_pp(edges[::-1])
+        loop.locked_jitter(locked_edges()[::-1], 199e-9, 10)
+    with pytest.raises(ValueError):
+        loop.locked_jitter(locked_edges(), 199e-9, 1)
+
+
+# Phase error of every reference cycle
+
+def test_cycle_errors_marks_a_missing_feedback_edge():
+    print("checking the per-cycle phase errors with one feedback edge missing")
+    ref = reference(10)
+    fb = np.delete(ref + np.linspace(100e-12, -80e-12, 10), 4)
+    errors = loop.cycle_errors(ref, fb)
+    assert np.isnan(errors[4])
+    assert errors[0] == pytest.approx(100e-12, abs=1e-15)
+    assert errors[9] == pytest.approx(-80e-12, abs=1e-15)
+
+
+# Settling run's top level
+
+FIT = {"f0": 7.5e8, "kvco": 2e8, "kquad": 0.0, "v0": 0.85, "fstep": 0.0, "code0": 13}
+
+
+def test_settling_top_joins_oscillator_and_divider():
+    print("checking the settling run's top level")
+    text, name = loop.settling_top(FIT)
+    assert name == "sscg_settling"
+    lines = {line.split()[0]: line.split() for line in text.splitlines()
+             if line.split() and line.split()[0].startswith(("X", "R"))}
+    assert "Xvco" not in lines and "Xmmd" not in lines and "Xdcc" not in lines and "Xoutbuf" not in lines
+    accumulator = lines["Xvcodiv"]
+    assert accumulator[1:4] == ["vdd", "vss", "vctrl"]
+    assert accumulator[12:17] == ["p0", "p1", "p2", "p3", "fb"]
+    assert accumulator[17] == "vcodiv_beh"
+    assert "kvco=200000000" in accumulator
+    assert lines["Xpfd"][-1] == "pfd" and lines["Xcp"][-1] == "cp"
+
+
+def test_subckt_ports_reads_continuations(tmp_path):
+    path = tmp_path / "block.sp"
+    path.write_text(".subckt block a b\n+ c d w=1\nR1 a b 1k\n.ends block\n")
+    assert loop.subckt_ports(path, "block") == ["a", "b", "c", "d"]
+    with pytest.raises(loop.SimulationError):
+        loop.subckt_ports(path, "other")
+
+
+# Phase accumulator used in the settling run
+
+ACCUMULATOR_DECK = """phase accumulator count
+.include "{path}"
+vdd vdd 0 1.8
+vc vctrl 0 0.85
+vp0 p0 0 {p0}
+vp1 p1 0 {p1}
+vp2 p2 0 {p2}
+vp3 p3 0 {p3}
+x1 vdd 0 vctrl 0 0 0 0 0 ib 0 0 p0 p1 p2 p3 fb vcodiv_beh f0=750e6 code0=0
+.options method=trap
+.control
+tran {step} 300n 0 {step}
+set wr_singlescale
+set numdgt=15
+wrdata {out} v(x1.phase)
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("modulus", [16, 20, 23, 31])
+def test_accumulator_counts_16_plus_p_at_the_settling_step(tmp_path, modulus):
+    import shutil
+    import subprocess
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    step = f"{loop.SETTLING_STEP * 1e12:.0f}p"
+    print(f"checking the phase accumulator at modulus {modulus} with {step} steps")
+    p = modulus - 16
+    bits = {f"p{bit}": 1.8 * (p >> bit & 1) for bit in range(4)}
+    out = tmp_path / "phase.dat"
+    deck = tmp_path / "accumulator.sp"
+    deck.write_text(ACCUMULATOR_DECK.format(path=loop.BEHAVIOURAL / "vcodiv.sp", out=out, step=step, **bits))
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 0, done.stdout[-500:]
+    data = np.loadtxt(out)
+    phase = data[:, 1] + loop.ACCUMULATOR_START
+    rises = np.interp(np.arange(2, phase[-1] - 1, 2), phase, data[:, 0])
+    cycles = np.diff(rises) * 750e6
+    assert cycles.size >= 3
+    assert np.allclose(cycles, modulus, atol=0.003)
+
+
+# Moduli handed to the model
+
+def test_logged_moduli_start_at_the_first_compared_edge(tmp_path):
+    print("checking that the logged moduli are taken from the first compared fb edge")
+    moduli = [20, 20, 20, 19, 21, 18]
+    times = write_log(tmp_path / "modulus.log", moduli, start=0.4e-9)
+    found = loop.logged_moduli(tmp_path / "modulus.log", times[1] - 0.3e-9)
+    assert list(found) == moduli[1:]
+
+
+def test_logged_moduli_reject_a_log_without_the_edge(tmp_path):
+    times = write_log(tmp_path / "modulus.log", [20] * 6, start=0.4e-9)
+    with pytest.raises(loop.SimulationError):
+        loop.logged_moduli(tmp_path / "modulus.log", times[-1] + 5e-9)
+    with pytest.raises(loop.SimulationError):
+        loop.logged_moduli(tmp_path / "modulus.log", times[2] - 10e-9)
+    (tmp_path / "garbled.log").write_text("# cycle time_ps p modulus\n1 100 4 21\n")
+    with pytest.raises(ValueError):
+        loop.logged_moduli(tmp_path / "garbled.log", 0.1e-9)
+
+
+# Asymptote of a settling start
+
+def test_settled_value_of_an_exponential():
+    print("checking the extrapolated level of an exponential settling to 1.3 V")
+    means = [1.3 - 0.4 * np.exp(-k * 20e-9 / 40e-9) for k in range(3)]
+    assert loop.settled_value(means) == pytest.approx(1.3, abs=1e-9)
+    falling = [1.3 + 0.4 * np.exp(-k * 0.5) for k in range(3)]
+    assert loop.settled_value(falling) == pytest.approx(1.3, abs=1e-9)
+
+
+def test_settled_value_keeps_the_last_mean_when_not_settling():
+    assert loop.settled_value([1.0, 1.0, 1.0]) == 1.0
+    assert loop.settled_value([1.0, 1.1, 1.2]) == pytest.approx(1.2)
+    assert loop.settled_value([1.0, 1.2, 1.1]) == pytest.approx(1.1)
+
+
+def test_settled_value_rejects_garbled_means():
+    with pytest.raises(ValueError):
+        loop.settled_value([1.0, np.nan, 1.2])
+    with pytest.raises(ValueError):
+        loop.settled_value([1.0, 1.1])
+
+
+# Comparison of the settling run with the model
+
+def model_record(tmp_path, shift=0):
+    """A settling record made by the model itself, its modulus log shifted by shift fb edges."""
+    agreement, mash = loop.model_module("agreement"), loop.model_module("mash")
+    params = loop.model_module("params").plan()
+    phase_edge, divide_edge, total = 96, 144, 208
+    fractional = np.r_[np.zeros(divide_edge, dtype=int), np.ones(total + 20 - divide_edge, dtype=int)]
+    moduli = mash.run(total + 20, fractional=fractional, spread=0)["modulus"]
+    run = agreement.drive(params, moduli, total, delay_steps=[(phase_edge + 1, 1e-9)])
+    fb = run["fb"]
+    logged = np.r_[np.full(shift, 20), moduli][:fb.size]
+    path = tmp_path / "modulus.log"
+    lines = ["# cycle time_ps p modulus"]
+    lines += [f"{n + 1} {(t + 0.4e-9) * 1e12:.0f} {m - 16} {m}" for n, (t, m) in enumerate(zip(fb, logged))]
+    path.write_text("\n".join(lines) + "\n")
+    record = {"errors": run["errors"], "phase_edge": phase_edge, "divide_edge": divide_edge,
+              "first_fb": float(fb[0]), "modulus_log": path}
+    return params, record
+
+
+def test_model_comparison_of_the_model_with_itself(tmp_path):
+    print("checking the model comparison on a record that the model made")
+    params, record = model_record(tmp_path)
+    figures = loop.model_comparison(params, record)
+    assert figures["phase_step_error_pct"] < 1
+    assert figures["divide_step_error_pct"] < 1
+
+
+def test_model_comparison_fails_a_log_one_edge_late(tmp_path):
+    print("checking that a modulus log shifted by one fb edge fails the divide step")
+    params, record = model_record(tmp_path, shift=1)
+    figures = loop.model_comparison(params, record)
+    assert figures["phase_step_error_pct"] < 1
+    assert figures["divide_step_error_pct"] > 20
+
+
+def test_model_comparison_rejects_a_missing_log(tmp_path):
+    params, record = model_record(tmp_path)
+    record["modulus_log"] = tmp_path / "absent.log"
+    with pytest.raises((OSError, ValueError)):
+        loop.model_comparison(params, record)
