@@ -3,7 +3,9 @@
 import math
 import os
 import re
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -51,7 +53,6 @@ KICK_NODES = ("n1", "n2", "n3", "vgnd")
 KICKS = {"n1": 6, "n2": 6, "n3": 6, "vgnd": 3}
 KICK_SPACING = 3
 LEAD_PERIODS = 8
-KICK_CHARGE = 1e-15
 KICK_WIDTH = 10e-12
 
 KITCELLS = "kitcells.spice"
@@ -61,11 +62,6 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def cpu_seconds(before):
-    after = os.times()
-    return (after.children_user - before.children_user) + (after.children_system - before.children_system)
-
-
 # Deck parts
 
 def kit_cells():
@@ -73,7 +69,6 @@ def kit_cells():
     folder = spicerun.work_folder()
     path = (folder / KITCELLS).resolve()
     if not path.is_file():
-        import subprocess
         done = subprocess.run([sys.executable, str(ROOT / "tools" / "kitcells.py"), str(path)],
                               capture_output=True, text=True)
         if done.returncode != 0 or not path.is_file():
@@ -418,7 +413,6 @@ def parallel(jobs, workers=None):
 
     MODEL_BENCH_WORKERS=1 runs them one at a time, for running two corners side by side.
     """
-    from concurrent.futures import ThreadPoolExecutor
     workers = workers or max(1, min(2, int(os.environ.get("MODEL_BENCH_WORKERS", "2"))))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(function, *arguments) for function, arguments in jobs]
@@ -462,7 +456,7 @@ def pump(lock_v):
     kit = kit_cells()
     ref = edge_train([PUMP_UP[0], PUMP_DOWN[1], PUMP_PAIR], PUMP_WIDTH)
     fb = edge_train([PUMP_UP[1], PUMP_DOWN[0], PUMP_PAIR], PUMP_WIDTH)
-    enable = f"pwl(0 0 10n 0 10.1n {{vdd}})"
+    enable = "pwl(0 0 10n 0 10.1n {vdd})"
     body = [spicerun.deck_head("pump currents at the lock voltage"), f'.include "{kit}"\n', ".options method=trap\n",
             "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n",
             "* reference, feedback and loop enable through kit buffers\n",
@@ -688,7 +682,6 @@ def periodic_interpolate(phases, values, at):
 
 def isf_run(code, lock_v, frequency):
     """Charge kicks at spread phases on each ring node and the starved ground, settle high."""
-    supply = spicerun.vdd()
     period = 1 / frequency
     plan = kick_plan(period)
     stop = plan[-1][1] + (KICK_SPACING + 4) * period
