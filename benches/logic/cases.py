@@ -88,17 +88,27 @@ def check_sequence(loop):
           f"band search lasted {None if acquire is None else acquire - search} cycles")
 
 
-def check_band(loop):
-    """The chosen band, as the ring ran through the sixth count, must sit within two count steps of the target."""
+def check_band(loop, params):
+    """The search must stop where the bank crosses the target.
+
+    The chosen band, as the ring ran through the sixth count, may be slow of the target by no more
+    than two count steps, and the next slower band, at the same settling and scale, may be fast of it
+    by no more than two. A bank's steps reach 5%, so the chosen band itself may be a step fast.
+    """
     states = loop.column("state")
     searched = np.flatnonzero(states == STATES["search"])
     check(searched.size >= SIXTH_COUNT, "no band search traced")
     last = searched[-1]
     check(np.all(states[last - SIXTH_COUNT + 1:last + 1] == STATES["search"]), "the last search was cut short")
     frequency = loop.column("frequency")[last - SIXTH_COUNT + 1:last + 1].mean()
-    error = frequency / TARGET_HZ - 1
     band = loop.trace[last]["band"]
-    check(abs(error) < 2 / 64, f"band {band} ran {100 * error:+.2f}% from the target on its last count")
+    error = frequency / TARGET_HZ - 1
+    check(error > -2 / 64, f"band {band} ran {100 * error:+.2f}% from the target on its last count")
+    if band < 31:
+        ratio = frequency / band_at(params, band, params["vmid_v"])
+        slower = band_at(params, band + 1, params["vmid_v"]) * ratio / TARGET_HZ - 1
+        check(slower < 2 / 64, f"band {band + 1} would run {100 * slower:+.2f}% from the target, "
+                               f"band {band} {100 * error:+.2f}%")
     return band, error
 
 
@@ -115,7 +125,7 @@ async def cold_start(dut, name):
     check(locked is not None, "never locked")
     check(ready is not None, "never ready")
     check(loop.trace[-1]["trim_fail"] == 0, "trim_fail")
-    band, error = check_band(loop)
+    band, error = check_band(loop, params)
     check(loop.trace[-1]["band"] == band, f"band {loop.trace[-1]['band']} in use, {band} found")
     check(loop.visits("search") == 1, f"the search ran {loop.visits('search')} times")
     say(dut, f"{name}: band {band} ({100 * error:+.2f}% on the sixth count), locked at cycle {locked}, "
@@ -283,7 +293,7 @@ async def loss_and_relock(dut):
     check(last["ready"] == 1, "never ready again")
     check(last["band"] < band, f"relocked on band {last['band']}, not faster than {band}")
     check(last["losses"] == 1, f"status counts {last['losses']} losses")
-    check(check_band(loop)[0] == last["band"], "relocked off the band found")
+    check(check_band(loop, params)[0] == last["band"], "relocked off the band found")
     say(dut, f"lost lock at cycle {lost['cycle']}, ready again at cycle {last['cycle']} on band {last['band']}")
 
 
