@@ -122,20 +122,22 @@ The logic bench runs the RTL in Icarus through cocotb and closes its loops aroun
 | Case | Set-up | Result |
 |---|---|---|
 | Reset with no clock | every input low, reset raised once | 0 unknown output bits |
-| Cold start, tt | tt parameters | band 9, locked at cycle 663, ready at 889, held lock through a whole spread triangle (1300 cycles), mean modulus 19.9508 |
-| Cold start, ss | ss parameters | never locked, `cal_fail` after three attempts at cycle 3068 (fails) |
+| Cold start, tt | tt parameters | band 11, locked at cycle 663, ready at 889, held lock through a whole spread triangle (1300 cycles), mean modulus 19.9508 |
+| Cold start, ss | ss parameters | band 4, locked at cycle 663, ready at 889, held lock for 300 cycles |
 | Cold start, ff | ff parameters | band 17, locked at cycle 663, ready at 889, held lock for 300 cycles |
 | Band at the fast end | code 0 0.5% slow at vmid | band 0, locked at cycle 663 |
 | Band at the slow end | code 31 1% fast at vmid | band 31, locked at cycle 663 |
 | Bank out of reach | 3% and 8% slow, 3% and 8% fast at the end of the control range | `cal_fail` at cycle 533, never locked, parked open |
-| Parked at a rail | band 8 overridden, 2% slow at 1.25 V or 2% fast at 0.45 V | three attempts, `cal_fail` at cycle 1768, never locked |
-| Loss of lock | ring slowed by 13% once ready | lost at cycle 951, ready again at 1805 on band 3, one loss counted |
-| Filter at 0 V | tt parameters | band 9, as from vmid |
+| Parked at a rail | band 11 overridden, 2% slow at 1.25 V or 2% fast at 0.45 V | three attempts, `cal_fail` at cycle 1768, never locked |
+| Loss of lock | ring slowed by 14% once ready | lost at cycle 951, ready again at 1805 on band 3, one loss counted |
+| Filter at 0 V | tt parameters | band 11, as from vmid |
 | Duty trim | input duty 42% and 58% | code 61 (49.83%) and code 2 (49.90%) |
 | Stuck comparator | `cmp` held low and high | `trim_fail` at code 63 and code 0, still locked |
 | Registers | reset values, writes, disable and restart | as in the register table |
 
-The bench ran 18 cases with 1 failure in 0.89 CPU minutes. The ss cold start fails because the ss parameter file gives the ring a settling drift of -12216 ppm/us, which the plant applies without limit after `settle` falls. The ring then slows by 1.2% a microsecond, more than the 8% that the ss gain and the control range can take up within one 512-cycle attempt. The row is on the pending list.
+The bench ran 18 cases with no failure in 0.71 CPU minutes. With the planted fault that leaves out the sixth count, 7 cases fail: the four banks out of reach give no `cal_fail` by cycle 535, and the cold starts see a search of 362 cycles.
+
+The search stops where the bank crosses the target, and a bank's steps reach 5% at vmid, so the chosen band may run up to a step fast. In the loss-of-lock case band 3 was chosen 4.4% fast because band 4, 0.2% slow, counted 63 edges.
 
 ### Simulation views
 
