@@ -421,8 +421,9 @@ def sweep(kitcells, nodeset):
 def lock_runs(kitcells, nodeset, code, guess, row):
     """Local slope, power and supply sensitivity at the lock guess, and the edges under supply ripple."""
     supply = spicerun.vdd()
-    fastest, slowest = max(row) * (1 + MARGIN), min(row) * (1 - MARGIN)
     levels = [guess - SLOPE_STEP_V, guess, guess + SLOPE_STEP_V]
+    spread = (max(row) - min(row)) / (SWEEP_V[-1] - SWEEP_V[0]) * SLOPE_STEP_V * 2
+    fastest, slowest = (TARGET_MHZ + spread) * (1 + MARGIN), (TARGET_MHZ - spread) * (1 - MARGIN)
     supplies = [supply - SUPPLY_STEP_V, supply + SUPPLY_STEP_V]
     control = ["set num_threads=1", "save v(out) i(vvco)"] + code_lines(code)
     for level in levels:

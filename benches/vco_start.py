@@ -25,14 +25,15 @@ LOCK_CODE = 10
 BITS = 5
 
 # Time steps. Frequencies are counted over WINDOW_S at 50 steps a cycle, just after settle falls and
-# at the end of the first microsecond. The runs between them are counted in no figure and run at 5
-# steps a cycle with a loose truncation error check. Each hands every node voltage to the next, and a
-# counting run starts LEAD_S early, so that the ring's waveform has recovered from the coarse steps.
+# at the end of the first microsecond. The bias start before them is counted in no figure and runs at
+# 5 steps a cycle with a loose truncation error check, then hands every node voltage to a fine run.
+# That run starts LEAD_S before settle falls, because the ring's frequency takes about 0.4 us at ss
+# to recover from the coarse steps, which moved it by up to 0.2%.
 STEPS_PER_CYCLE = 50
 COARSE_STEPS_PER_CYCLE = 5
 COARSE_TRTOL = 40
 HIGHEST_HZ = 1.3e9
-LEAD_S = 10e-9
+LEAD_S = 0.45e-6
 STEP_MARGIN = 1.03
 
 # The settled run starts from an operating point with the bias on and the bypass held, so that the
@@ -99,13 +100,9 @@ set num_threads=1
 """
 
 
-def count_analysis(name, step, stop, handover=False):
-    """Fine run that writes the output and the filtered gate, and every node for the next run if asked."""
-    lines = ["set filetype=ascii"] if handover else [f"save v(out) {GATE}"]
-    lines += [f"tran {step:.4e} {stop:.5e} 0 {step:.4e}", f"wrdata {name}.txt v(out) {GATE}"]
-    if handover:
-        lines.append(f"write {name}.raw")
-    return "\n".join(lines)
+def count_analysis(name, step, stop):
+    """Fine run that writes the output and the filtered gate."""
+    return f"save v(out) {GATE}\ntran {step:.4e} {stop:.5e} 0 {step:.4e}\nwrdata {name}.txt v(out) {GATE}"
 
 
 def handover_analysis(name, step, stop, probe=False):
@@ -202,10 +199,11 @@ def settled(kitcells, folder):
     state = read_state(folder / "settled_bypass.raw")
     step = step_for(rough * ROUGH_MARGIN, STEPS_PER_CYCLE)
     spicerun.run(deck(kitcells, "settled, count", f"{supply}", f"{supply}", state,
-                      count_analysis("settled_count", step, SETTLED_S)), "vco_start_settled_count", minutes=10)
+                      count_analysis("settled_count", step, LEAD_S + SETTLED_S)), "vco_start_settled_count", minutes=10)
     edges, gate = read_run(folder / "settled_count.txt")
-    check_steps(edges, step, "settled")
-    return mean_frequency(edges, 0, SETTLED_S), float(np.mean(gate[1]))
+    check_steps(edges[edges >= LEAD_S], step, "settled")
+    inside = gate[0] >= LEAD_S
+    return mean_frequency(edges, LEAD_S, LEAD_S + SETTLED_S), float(np.mean(gate[1][inside]))
 
 
 def start_up(kitcells, folder, final_hz):
@@ -220,28 +218,15 @@ def start_up(kitcells, folder, final_hz):
     spicerun.run(deck(kitcells, "bias start", enable, f"{supply}", ".ic v(xvco.n1)=0",
                       handover_analysis("start", coarse, SETTLE_S - LEAD_S)), "vco_start_bias", minutes=10)
 
-    # release: time zero is LEAD_S before settle falls
+    # release and the first microsecond: time zero is LEAD_S before settle falls
     release = pwl([(0, supply), (LEAD_S, supply), (LEAD_S + EDGE_S, 0)])
     spicerun.run(deck(kitcells, "release", f"{supply}", release, read_state(folder / "start.raw"),
-                      count_analysis("release", fine, LEAD_S + WINDOW_S, handover=True)),
-                 "vco_start_release", minutes=10)
+                      count_analysis("release", fine, LEAD_S + DRIFT_S)), "vco_start_release", minutes=15)
     edges, gate = read_run(folder / "release.txt")
-    check_steps(edges, fine, "release")
+    check_steps(edges[edges >= LEAD_S], fine, "release")
     early = mean_frequency(edges, LEAD_S, LEAD_S + WINDOW_S)
-    release_gate = value_at(gate, LEAD_S)
-
-    # coarse run through the middle of the microsecond
-    middle_s = DRIFT_S - 2 * WINDOW_S - LEAD_S
-    spicerun.run(deck(kitcells, "middle", f"{supply}", "0", read_state(folder / "release.raw"),
-                      handover_analysis("middle", coarse, middle_s)), "vco_start_middle", minutes=10)
-
-    # last window of the microsecond
-    spicerun.run(deck(kitcells, "late", f"{supply}", "0", read_state(folder / "middle.raw"),
-                      count_analysis("late", fine, LEAD_S + WINDOW_S)), "vco_start_late", minutes=10)
-    edges, _ = read_run(folder / "late.txt")
-    check_steps(edges, fine, "late")
-    late = mean_frequency(edges, LEAD_S, LEAD_S + WINDOW_S)
-    return early, late, release_gate
+    late = mean_frequency(edges, LEAD_S + DRIFT_S - WINDOW_S, LEAD_S + DRIFT_S)
+    return early, late, value_at(gate, LEAD_S)
 
 
 def main():

@@ -134,9 +134,10 @@ short block runs (R11 to R17).
        error that neither the fitted settling run nor the ten-cycle check
        can see.
      - blocks sign-off
-     - A wider bypass, so that the filtered gate is within 0.05% of its
-       final level when ``settle`` falls. Every loop deck starts as the chip
-       starts.
+     - A wider bypass with a half-size dummy and a 40 uA diode branch, so
+       that the filtered gate is within 0.05% of its final level when
+       ``settle`` falls, and an 18 pF filter capacitor against the drift
+       after release. Every loop deck starts as the chip starts.
      - ``vco_start`` bench (row ``vco_start`` and the drift after release)
        at every corner; ``make loop-whole`` at tt, recorded in
        ``doc/loop-whole.md``.
@@ -145,7 +146,9 @@ short block runs (R11 to R17).
        vdd ripple at 37.5 MHz appears across the ring (280 to 410 MHz/V),
        and 3.3 to 4.8 mV peak already gives -35 dBc.
      - risk
-     - The starved ground's decoupling returns to vdd.
+     - The starved ground's decoupling returns to vdd, and 1.8 pF on the
+       sink mirror's gate takes up the ripple that the V-to-I's output
+       junction injects there.
      - ``vco`` bench case with 10 mV peak at 37.5 MHz on vdd (own row,
        -35 dBc). The DC supply sensitivity is in the datasheet.
    * - R13
@@ -169,7 +172,9 @@ short block runs (R11 to R17).
        every corner runs at one temperature.
      - risk
      - The band found at one end of the temperature range is shown to hold
-       746.25 to 750 MHz within 0.45 to 1.25 V at the other end.
+       746.25 to 750 MHz within 0.45 to 1.25 V at the other end. The fixed
+       current takes 28 of its 40 uA reference from a VGS-over-resistor loop
+       whose current falls with temperature.
      - ``vco`` bench case at each corner's process and supply (own row).
    * - R16
      - The 2/3 cells read p at different edges of the chain, so a modulus

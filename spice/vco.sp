@@ -2,7 +2,7 @@
 
 .subckt vco vdd vss vctrl b0 b1 b2 b3 b4 ibias settle vmid out
 
-* fixed current, 11 times the 40 uA diode branch
+* fixed current, 12 times the 40 uA diode branch
 * The PMOS at L = 0.3 needs VSG near 1.4 V for the ring's current, so the ring is fed from the vss side
 * (vgnd) and the pull-ups stay on vdd.
 XMB1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 uA/um, VSG 1.07 V at L=0.5, tables/pfet_01v8_tt.csv
@@ -22,17 +22,18 @@ XCT1 tb vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2.1 pF, the loop's dominant p
 
 * set the sink from the diode branch
 XMB3 gn gn sn vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2.5 uA/um, gm/ID 13 at L=1, tables/nfet_01v8_tt.csv
-XRB1 sn vss vss sky130_fd_pr__res_high_po w=4 l=20.35 $ 1.75 kOhm, 70 mV, 11 times XRB2 so the pair matches
-XMF1 vgnd gf sf vss sky130_fd_pr__nfet_01v8 w=176 l=1 ad=51.04 as=51.04 pd=352.6 ps=352.6 $ 11 times XMB3, 0.44 mA, large area for flicker noise
-XRB2 sf vss vss sky130_fd_pr__res_high_po w=5 l=1.167 $ 159 Ohm, gm R near 1 halves the sink's own noise current
+XRB1 sn vss vss sky130_fd_pr__res_high_po w=4 l=20.35 $ 1.75 kOhm, 70 mV, 12 times XRB2 so the pair matches
+XMF1 vgnd gf sf vss sky130_fd_pr__nfet_01v8 w=192 l=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 12 times XMB3, 0.48 mA, centres the bank between ss at its top and ff at its bottom; large area for flicker noise
+XRB2 sf vss vss sky130_fd_pr__res_high_po w=5 l=1.07 $ 146 Ohm, gm R near 1 halves the sink's own noise current
 
-* bias filter, 7 kHz
+* bias filter, 4.7 kHz
 * The ring's ripple on vgnd pumps charge into the sink's gate, about 2 nA averaged over a cycle at ss with
 * 0.52 pF on vgnd. Once settle falls, that current ramps gf at I/C and sets it I R away from gn, so the
 * resistor is kept small, the capacitor large and the ripple low (XCD1).
-XRF1 gn gf vss sky130_fd_pr__res_high_po w=0.35 l=1932 $ 1.9 MOhm, 23 us with XCF1 and XCF2
-XCF1 gf vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF, half of the filter capacitor
+XRF1 gn gf vss sky130_fd_pr__res_high_po w=0.35 l=1932 $ 1.9 MOhm, 34 us with XCF1 to XCF3
+XCF1 gf vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF, a third of 18 pF, which cuts the ramp that the pumped gate current makes by a third against 12 pF
 XCF2 gf vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ as XCF1
+XCF3 gf vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ as XCF1
 
 * filter bypass, on while settle is high
 XMS1 gn settle gf vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kOhm at ss, under 5% of the diode's 1/gm
@@ -41,13 +42,13 @@ XMS2 gn settleb gf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XMS3 settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static control
 XMS4 settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMS3
 
-* controlled current, 90 uA at 0.85 V
+* controlled current, about 100 uA at 0.85 V
 XMV1 pv vctrl sv vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1 uA/um at 0.85 V, gm/ID 17 at L=1, tables/nfet_01v8_tt.csv
 XRV1 sv vss vss sky130_fd_pr__res_high_po w=1 l=44.94 $ 15 kOhm, 44 uA/V, sets the gain with XMV5
 XMV2 pv pv vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 1 uA/um at 1.25 V control, VSG 1.07 V at L=0.5, tables/pfet_01v8_tt.csv, keeps XMV1 saturated at 1.71 V
 XMV3 nv pv vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XMV2
 XMV4 nv nv vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 24 uA/um at 1.25 V control, VGS 1.05 V at L=1, tables/nfet_01v8_tt.csv
-XMV5 vgnd nv vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 4.5 times XMV4, about 200 MHz/V at lock at tt
+XMV5 vgnd nv vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ 5.25 times XMV4, about 220 MHz/V at lock at tt; 4.5 times left ss 891 MHz at the top of the bank
 XCV1 nv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, 12 MHz pole; XMV3's drain junction to vdd put 0.8 mV of a 10 mV ripple on nv
 XCD1 vgnd vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2.1 pF to vdd, so the ring's own supply holds through each edge and under supply ripple
 

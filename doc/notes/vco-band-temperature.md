@@ -7,3 +7,5 @@ A second share of the fixed current now comes from a VGS-over-resistor loop insi
 The loop starts from the bias's diode through XMT6 (4 uA), so it stays off while the bias is off. A 1 uA start took 2.5 us, too long for the 2.56 us before the band search. Its dominant pole is 2.1 pF on tb, which gives about 5% overshoot in a standalone start, settled within 1 us of bias enable.
 
 The `vco` bench checks the case at each corner's process and supply. It finds the band that a search at vmid would choose at -40 C, measures that band at 125 C, and does the same the other way round. The figure is the least distance of the 746.25 and 750 MHz control voltages to the ends of the 0.45 to 1.25 V range.
+
+With the reference nearly flat over temperature, the ss corner (125 C) lost the boost that the bias's current used to give it, and the top of the bank at ss fell to 872 MHz against the 900 MHz row, while the bottom at ff (-40 C) stood at 558 MHz against 600. The sink's mirror ratio went from 11 to 12 (XMF1 w = 192) and the controlled current's output mirror from 4.5 to 5.25 times (XMV5 w = 10.5). A larger fixed current raises the bottom of the bank about twice as much as its top, so the controlled current, which is largest at 1.25 V, takes part of the shift.

@@ -15,8 +15,6 @@ The runs held the oscillator alone at a control voltage of 0.85 V through 10 kOh
 
 Band 31 has no cleared bit, so its figures show the bias alone.
 
-The larger capacitor takes longer to charge through the bypass. In the vco_start bench at tt, gf was still 0.95 mV below its settled level 2.56 us after bias enable, and the start of band search ran 0.24% slow against the 0.3% limit, so the start-up margin is small and must be checked at ss and ff.
+The larger capacitor took longer to charge through the minimum bypass, which left the band search 4.13% slow at ss. The note on the bias filter's settling describes the fix (a 40 uA diode branch and a wider bypass).
 
-The vco bench gives bands from 464 to 1086 MHz with at least 17.0% overlap at tt (211 MHz/V at lock, 1.14 mW), and from 458 to 1046 MHz with 9.8% at ss. Lock at tt moved from 0.866 V to 0.822 V at band 10.
-
-Most of the drift that remains at band 10 comes from the bottom plates of the cleared band bits (see the note on band plates charging after the ring starts).
+The figures above are those of the first loop's oscillator. Since then the decoupling on vgnd returns to vdd (see the note on the supply ripple spur), cleared band plates are parked at vmid, and the filter capacitor is 18 pF, which cuts the ramp that the pumped current makes on gf by a third. The drift after `settle` falls is now measured by the `vco_start` bench at every corner.

@@ -2,13 +2,12 @@
 
 At ss the oscillator ran 4.13% slow at the start of the band search, 2.56 us after bias enable, and then drifted for about 20 us once `settle` fell. The bypass across the filter resistor was a minimum transmission gate, and the diode that sets the filtered gate (gn) carried only 10 uA. At the gate's level of about 0.8 V the PMOS half of the gate is nearly off, so the minimum NMOS alone charged the 12 pF filter, and the 10 uA diode needed about 1 us just to slew it there. What was left decayed through the 1.9 MOhm resistor with the filter's 23 us time constant after the release.
 
-The diode branch now carries 40 uA (XMB2 four times XMB1, XMB3 w = 16, XRB1 a quarter of its resistance), so the sink's mirror ratio is 11 instead of 44 and its current is unchanged. The bypass NMOS is w = 4 (about 1 kOhm at ss), with a half-size dummy on gf driven by the inverted `settle` to take up its channel charge at the release. The filter itself (1.9 MOhm and 12 pF) is unchanged, so its noise corner and the pumped-charge figures of the note on the filtered sink gate still hold. The extra 30 uA costs 54 uW at tt.
+The diode branch now carries 40 uA (XMB3 w = 16, XRB1 a quarter of its resistance), 12 uA from the bias and 28 uA from the temperature-compensating loop described in the note on the band over temperature, so the sink's mirror ratio is 12 instead of 44. The bypass NMOS is w = 4 (about 1 kOhm at ss), with a half-size dummy on gf driven by the inverted `settle` to take up its channel charge at the release. The filter resistor is unchanged and its capacitor is now 18 pF. The extra 30 uA in the diode branch and the loop's own 24 uA cost about 100 uW at tt.
 
-The `vco_start` bench now starts as the chip starts (bias enable at 0, `settle` high until 2.56 us) and measures the first microsecond after `settle` falls, at code 10 and 0.85 V.
+## Bench
 
-| Corner | Gate error at the release (%) | Start error (%) | Drift (ppm/us) | Run |
-|---|---|---|---|---|
-| tt | 0.0021 | 0.011 | -2.0 | `vco_start`, schematic, with the corrector as a load |
-| ss | 0.0078 | 0.021 | -33.7 | `vco_start`, schematic, with the corrector as a load |
+The `vco_start` bench starts as the chip starts: bias enable at 0, `settle` high until 2.56 us, code 10 at 0.85 V, with the first divider cell on the output. The bias start runs at 5 steps a cycle and hands every node voltage to a run at 50 steps a cycle that begins 0.45 us before `settle` falls and ends 1 us after it. The start error is the mean frequency over the first 0.1 us after the release against a settled run (bias on from an operating point with the bypass held), and the drift is the change from that window to the last 0.1 us of the first microsecond.
 
-The two runs above took 12.0 and 10.8 CPU minutes. The bench was then cut to fit its 3 CPU minutes (see the bench's figures in the README).
+Note that the frequency takes about 0.4 us to recover from the coarse steps. With 10 ns and then 0.25 us of fine steps before the release, the recovery still showed as 0.1% of start error and up to -58 ppm/us of drift at ss, while the frequency after the recovery moved by about -13 ppm/us.
+
+## Results
