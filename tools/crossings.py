@@ -14,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "tools/crossings.toml"
 PROJECT_CONFIG = ROOT / "signoff" / "sscg.toml"
+LIMITS = ROOT / "signoff" / "sscg.limits.toml"
 CROSSINGS = ["ss_cold", "ff_hot", "ff_rc_high", "ss_rc_low"]
 
 # Each block's shortest bench, with the ngspice runs it keeps going at once
@@ -65,7 +66,37 @@ def project_benches():
         return {bench["name"] for bench in tomllib.load(handle).get("bench", [])}
 
 
-def run(bench, corner, out):
+def stretch_rows():
+    """Rows that are printed and gate nothing, from the project's configuration and its limits."""
+    names = set()
+    for path in (PROJECT_CONFIG, LIMITS):
+        with path.open("rb") as handle:
+            names |= {row["name"] for row in tomllib.load(handle).get("spec", []) if row.get("stretch")}
+    return names
+
+
+def judge(record, text, stretch):
+    """Read one run's output into its record. A run fails when it prints no figures, or when signoff
+    sim exits non-zero with no gating row missed to say why."""
+    record.pop("failure", None)
+    try:
+        record["figures"], record["rows"] = parse(text, record["bench"], record["corner"])
+    except ValueError as error:
+        record["failure"] = str(error)
+        return record
+    for row, verdict in record["rows"].items():
+        verdict["stretch"] = row in stretch
+    if record["exit"] != 0 and not missed_rows(record):
+        record["failure"] = f"signoff sim exited with {record['exit']}"
+    return record
+
+
+def missed_rows(record):
+    return [row for row, verdict in record.get("rows", {}).items()
+            if verdict["status"].startswith(("missed", "not measured")) and not verdict.get("stretch")]
+
+
+def run(bench, corner, out, stretch):
     """One signoff sim run; returns its record, with the failure where there is one."""
     folder = out / f"{bench}-{corner}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder.relative_to(ROOT))]
@@ -77,17 +108,13 @@ def run(bench, corner, out):
     (folder / "sim.log").write_text(text)
     record = {"bench": bench, "corner": corner, "run": " ".join(command), "exit": done.returncode,
               "wall_minutes": (time.time() - started) / 60}
-    try:
-        record["figures"], record["rows"] = parse(text, bench, corner)
-    except ValueError as error:
-        record["failure"] = str(error)
-    if done.returncode != 0:
-        record["failure"] = f"signoff sim exited with {done.returncode}"
-    log(f"done {bench} at {corner}: {record.get('failure', 'figures read')}")
+    judge(record, text, stretch)
+    log(f"done {bench} at {corner}: {record.get('failure', 'figures read')}"
+        + (f", missed {', '.join(missed_rows(record))}" if missed_rows(record) else ""))
     return record
 
 
-def schedule(jobs, out, processes):
+def schedule(jobs, out, processes, stretch):
     """Run (bench, corner) jobs, keeping at most processes ngspice runs going."""
     pending = list(jobs)
     records = []
@@ -98,7 +125,7 @@ def schedule(jobs, out, processes):
             job = next((job for job in pending if used + min(BENCHES[job[0]], processes) <= processes), None)
             if job:
                 pending.remove(job)
-                running[pool.submit(run, job[0], job[1], out)] = job
+                running[pool.submit(run, job[0], job[1], out, stretch)] = job
                 continue
             finished, _ = wait(running, return_when=FIRST_COMPLETED)
             for future in finished:
@@ -134,7 +161,8 @@ def table(records, corners):
                 verdict = mine.get(corner, {}).get("rows", {}).get(row)
                 cells.append(f"{verdict['value']} ({verdict['status']})" if verdict else "")
             limit = next(record["rows"][row]["limit"] for record in mine.values() if row in record.get("rows", {}))
-            lines.append(f"| {bench} | row {row}, {limit} | " + " | ".join(cells) + " |")
+            stretch = any(record["rows"][row].get("stretch") for record in mine.values() if row in record.get("rows", {}))
+            lines.append(f"| {bench} | row {row}{' (stretch)' * stretch}, {limit} | " + " | ".join(cells) + " |")
         names = []
         for record in mine.values():
             names += [name for name in record.get("figures", {}) if name not in names]
@@ -152,6 +180,8 @@ def main():
     parser.add_argument("--out", default="build/crossings", help="folder for the runs and the tables")
     parser.add_argument("--processes", type=int, default=PROCESSES, choices=[1, 2],
                         help="ngspice runs at once")
+    parser.add_argument("--report", action="store_true",
+                        help="judge the kept runs' logs again and write the tables, running nothing")
     arguments = parser.parse_args()
 
     out = (ROOT / arguments.out).resolve()
@@ -166,16 +196,23 @@ def main():
             log(f"{bench}: no such bench in {PROJECT_CONFIG.relative_to(ROOT)}, not run")
 
     # Run the longest benches first so that the short ones fill the gaps
-    jobs = [(bench, corner) for bench in reversed(benches) for corner in corners]
-    tree = source()
-    log(f"runs start from {tree['commit']}" + (f", with {', '.join(tree['changed'])} changed" if tree["changed"] else ""))
-    records = schedule(jobs, out, arguments.processes)
-    for record in records:
-        record["source"] = tree
-
-    # Keep the records of earlier invocations for the benches and corners not run again
+    stretch = stretch_rows()
     results = out / "results.json"
     kept = json.loads(results.read_text()) if results.is_file() else []
+    if arguments.report:
+        records = []
+        for record in kept:
+            judge(record, (out / f"{record['bench']}-{record['corner']}" / "sim.log").read_text(), stretch)
+    else:
+        jobs = [(bench, corner) for bench in reversed(benches) for corner in corners]
+        tree = source()
+        log(f"runs start from {tree['commit']}"
+            + (f", with {', '.join(tree['changed'])} changed" if tree["changed"] else ""))
+        records = schedule(jobs, out, arguments.processes, stretch)
+        for record in records:
+            record["source"] = tree
+
+    # Keep the records of earlier invocations for the benches and corners not run again
     done = {(record["bench"], record["corner"]) for record in records}
     everything = [record for record in kept if (record["bench"], record["corner"]) not in done] + records
     everything.sort(key=lambda record: (list(BENCHES).index(record["bench"]), CROSSINGS.index(record["corner"])))
@@ -183,11 +220,12 @@ def main():
     text = table(everything, CROSSINGS)
     (out / "table.md").write_text(text)
     print(text)
-    failures = [record for record in records if "failure" in record]
-    missed = [(record["bench"], record["corner"], row) for record in records
-              for row, verdict in record.get("rows", {}).items()
-              if verdict["status"].startswith(("missed", "not measured"))]
-    log(f"{len(records)} runs, {len(failures)} failed, {len(missed)} rows missed; tables in {out}")
+    judged = everything if arguments.report else records
+    failures = [record for record in judged if "failure" in record]
+    missed = [(record["bench"], record["corner"], row) for record in judged for row in missed_rows(record)]
+    log(f"{len(judged)} runs, {len(failures)} failed, {len(missed)} gating rows missed; tables in {out}")
+    for bench, corner, row in missed:
+        log(f"missed: {row} at {corner} ({bench})")
     if failures or missed or len(benches) < len(arguments.bench or BENCHES):
         sys.exit(1)
 

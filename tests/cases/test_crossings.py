@@ -60,3 +60,32 @@ def test_table_puts_each_corner_in_its_column():
     assert "| divider | row divider_counts, at most 0 | 0 (met on the schematic) | 1 (missed on the schematic) |" in lines
     assert "| divider | count_errors | 0 | 1 |" in lines
     assert "| preset | run | signoff sim exited with 1 | not run |" in lines
+
+
+@pytest.mark.parametrize("case", ["missed row", "stretch only", "no reason", "clean"])
+def test_judge_tells_a_missed_row_from_a_failed_run(case):
+    text = OUTPUT.replace("row preset_drift, not measured: the bench printed no vctrl_drift_mv\n", "")
+    exit_code = 1
+    stretch = set()
+    if case == "stretch only":
+        stretch, exit_code = {"divider_p_window"}, 0
+    elif case == "no reason":
+        text = text.replace("missed on the schematic: 2.9 ns", "met on the schematic: 3.9 ns")
+    elif case == "clean":
+        text, exit_code = text.replace("missed on the schematic: 2.9 ns", "met on the schematic: 3.9 ns"), 0
+    record = crossings.judge({"bench": "divider", "corner": "ss_cold", "exit": exit_code}, text, stretch)
+    print(case, record.get("failure"), crossings.missed_rows(record))
+    assert ("failure" in record) == (case == "no reason")
+    assert crossings.missed_rows(record) == (["divider_p_window"] if case == "missed row" else [])
+
+
+def test_judge_fails_a_run_without_figures():
+    record = crossings.judge({"bench": "vco", "corner": "ss_cold", "exit": 1}, OUTPUT, set())
+    assert record["failure"] == "vco at ss_cold: no figures printed"
+
+
+def test_stretch_rows_come_from_the_configuration():
+    names = crossings.stretch_rows()
+    print(sorted(names))
+    assert {"peak_reduction_stretch", "rms_jitter_stretch"} <= names
+    assert "rms_jitter" not in names
