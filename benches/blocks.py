@@ -526,12 +526,12 @@ def pump_figures(t, current, up, down, supply, cpu=0.0):
 # Filter elements
 
 FILTER_ELEMENTS = {"r2_ohm": "XR2", "r3_ohm": "XR3", "c1_f": "XC1", "c2_f": "XC2", "c3_f": "XC3"}
-BIAS_FILTER_ELEMENTS = ("XRF1", "XCF1", "XCF2")
+BIAS_FILTER_ELEMENTS = ("XRF1", r"XCF\d+")
 AC_HZ = 1e6
 
 
 def cell_elements(cell, names):
-    """Kit resistor and capacitor lines of a cell, by instance name."""
+    """Kit resistor and capacitor lines of a cell whose instance names match the patterns given."""
     _, netlist = spicerun.environment_files()
     text = re.sub(r"\n\+", " ", netlist.read_text())
     body = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", text)
@@ -540,13 +540,13 @@ def cell_elements(cell, names):
     found = {}
     for line in body[0].splitlines():
         words = line.split("$")[0].split()
-        if words and words[0].upper() in [name.upper() for name in names]:
+        if words and any(re.fullmatch(name, words[0], re.I) for name in names):
             model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
             sizes = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
             if model not in ("sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1"):
                 raise SimulationError(f"{cell} {words[0]} is {model}, not a kit resistor or MIM capacitor")
             found[words[0].upper()] = (model, sizes)
-    missing = [name for name in names if name.upper() not in found]
+    missing = [name for name in names if not any(re.fullmatch(name, key, re.I) for key in found)]
     if missing:
         raise SimulationError(f"{cell} has no element {', '.join(missing)}")
     return found
@@ -592,7 +592,8 @@ def passives(lock_v):
     result = {key: values[f"lf_{name.lower()}"] for key, name in FILTER_ELEMENTS.items()}
     result["vco_input_f"] = values["vctrl"]
     result["c3_f"] += values["vctrl"]
-    result["bias_filter_tau_s"] = values["vco_xrf1"] * (values["vco_xcf1"] + values["vco_xcf2"])
+    filter_capacitance = sum(value for node, value in values.items() if re.fullmatch(r"vco_xcf\d+", node))
+    result["bias_filter_tau_s"] = values["vco_xrf1"] * filter_capacitance
     log("filter: " + ", ".join(f"{key} {value:.4g}" for key, value in result.items()) + f"; {cpu / 60:.2f} CPU minutes")
     return result, cpu
 

@@ -442,3 +442,20 @@ def test_edge_slew():
     assert blocks.edge_slew(t, v, 0.9, 0.1e-9) == pytest.approx(1.2e10, rel=1e-3)
     with pytest.raises(SimulationError):
         blocks.edge_slew(t, v, 0.9, 0.8e-9)
+
+
+def test_cell_elements_by_pattern(tmp_path, monkeypatch):
+    print("the bias filter's capacitors are found however many there are; a missing one fails")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco vdd vss gf gn\n"
+                       "XRF1 gn gf vss sky130_fd_pr__res_high_po w=0.35 l=1932 $ filter\n"
+                       "XCF1 gf vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55\n"
+                       "XCF3 gf vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55\n"
+                       ".ends vco\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(netlist))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    found = blocks.cell_elements("vco", blocks.BIAS_FILTER_ELEMENTS)
+    assert sorted(found) == ["XCF1", "XCF3", "XRF1"]
+    assert found["XCF3"] == ("sky130_fd_pr__cap_mim_m3_1", {"w": "55", "l": "55"})
+    with pytest.raises(SimulationError):
+        blocks.cell_elements("vco", ("XRF2",))
