@@ -20,7 +20,7 @@ WINDOW_S = 0.1e-6
 VCTRL_V = 0.85
 EDGE_S = 100e-12
 
-# A band next to the lock band at tt; the error is relative, so the code is kept at every corner
+# A band that runs near 750 MHz at 0.85 V at tt; the error is relative, so the code is kept at every corner
 LOCK_CODE = 10
 BITS = 5
 

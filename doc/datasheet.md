@@ -149,9 +149,10 @@ The figures are the schematic's, from the project's sign-off run at tt, ss and f
 
 | Parameter | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| Band coverage (MHz) | 464 to 1086 | 458 to 1046 | 502 to 1154 | 600 to 900 at every corner |
-| Least band overlap (%) | 17.0 | 9.8 | 21.4 | at least 3 |
-| Oscillator gain at lock (MHz/V) | 211 | 140 | 258 | |
+| Band coverage (MHz), `vco` bench by `signoff sim` | 480 to 1065 | 406 to 917 | 585 to 1237 | 600 to 900 at every corner |
+| Least band overlap (%), `vco` bench by `signoff sim` | 17.2 | 15.6 | 16.8 | at least 3 |
+| Oscillator gain at lock (MHz/V), `vco` bench by `signoff sim` | 225 | 195 | 242 | |
+| Oscillator supply sensitivity at lock (MHz/V), `vco` bench by `signoff sim` | 173 | 225 | 157 | |
 | Lock error (ps) | 16.3 | 25.9 | 6.0 | at most 100 |
 | Deterministic jitter (ps pp) | 15.2 | 43.8 | 31.2 | at most 25 |
 | Analog power (mW) | 3.58 | 3.43 | 3.86 | at most 18 at tt |

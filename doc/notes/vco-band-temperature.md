@@ -9,3 +9,11 @@ The loop starts from the bias's diode through XMT6 (4 uA), so it stays off while
 The `vco` bench checks the case at each corner's process and supply. It finds the band that a search at vmid would choose at -40 C, measures that band at 125 C, and does the same the other way round. The figure is the least distance of the 746.25 and 750 MHz control voltages to the ends of the 0.45 to 1.25 V range.
 
 With the reference nearly flat over temperature, the ss corner (125 C) lost the boost that the bias's current used to give it, and the top of the bank at ss fell to 872 MHz against the 900 MHz row, while the bottom at ff (-40 C) stood at 558 MHz against 600. The sink's mirror ratio went from 11 to 12 (XMF1 w = 192) and the controlled current's output mirror from 4.5 to 5.25 times (XMV5 w = 10.5). A larger fixed current raises the bottom of the bank about twice as much as its top, so the controlled current, which is largest at 1.25 V, takes part of the shift.
+
+| Corner | Band found at -40 C | Band found at 125 C | Least margin (mV) | Bank (MHz) |
+|---|---|---|---|---|
+| tt | 10 | 11 | 283 | 480 to 1065 |
+| ss | 3 | 4 | 210 | 406 to 917 |
+| ff | 21 | 23 | 279 | 585 to 1237 |
+
+These figures are from the `vco` bench by `signoff sim`, schematic. Before the loop was added, no band reached 750 MHz at vmid at -40 C at tt.

@@ -11,3 +11,11 @@ The `vco_start` bench starts as the chip starts: bias enable at 0, `settle` high
 Note that the frequency takes about 0.4 us to recover from the coarse steps. With 10 ns and then 0.25 us of fine steps before the release, the recovery still showed as 0.1% of start error and up to -58 ppm/us of drift at ss, while the frequency after the recovery moved by about -13 ppm/us.
 
 ## Results
+
+| Corner | Gate error at the release (%) | Start error (%) | Drift (ppm/us) | CPU minutes |
+|---|---|---|---|---|
+| tt | 0.0017 | 0.0015 | -11.6 | 7.4 |
+| ss | 0.0008 | 0.0008 | -16.3 | 6.3 |
+| ff | 0.0071 | 0.0055 | -23.0 | 16.4 |
+
+These figures are from the `vco_start` bench by `signoff sim`, schematic, on a machine shared with other runs. The bench is over its 3 CPU minutes at every corner, most of all at ff, where code 10 runs at 899 MHz and every microsecond at 50 steps a cycle costs more.
