@@ -37,12 +37,12 @@ KIT_BUFFER = "sky130_fd_sc_hd__buf_2"
 
 # Settling run, in reference cycles from the first compared edge
 INITIAL_ERROR = 1e-9
-SETTLE_CYCLES = 64
+SETTLE_CYCLES = 48
 LOCK_CYCLES = 32
 GROUP = 8
 PHASE_STEP = 1e-9
-PHASE_CYCLES = 48
-DIVIDE_CYCLES = 64
+PHASE_CYCLES = 40
+DIVIDE_CYCLES = 48
 DIVIDE_BEFORE = 32
 SETTLING_STEP = 500e-12
 ENABLE_LEAD = 4e-9
@@ -54,14 +54,14 @@ ACCUMULATOR_START = 1.99
 # integration error in frequency.
 CHECK_STEP = 1 / F_TARGET / 100
 CHECK_OFFSET = 15e-12
-SIGN_CYCLES = 2
-JITTER_START = 2
+SIGN_CYCLES = 3
+JITTER_START = 1
 JITTER_CYCLES = 3
-PROBE = 45e-9
-PROBE_WINDOW = 20e-9
+PROBE = 35e-9
+PROBE_WINDOW = 15e-9
 
 # Chip start: settle high and the bypass on from the operating point, as after bias start
-BYPASS_END = 10e-9
+BYPASS_END = 2e-9
 VGND_GUESS = {"vgnd": 0.4}
 
 # Oscillator runs for the band search and fit, 50 steps a cycle at 900 MHz
@@ -302,7 +302,7 @@ def search_levels(levels):
 
 # Band search and oscillator fit
 
-def oscillator_deck(band, vctrl=None, t_stop=BAND_RUN, levels=VGND_GUESS, name="oscillator", step=BAND_STEP):
+def oscillator_deck(band, vctrl=None, t_stop=BAND_RUN, levels=VGND_GUESS, name="oscillator"):
     """Bias and oscillator loaded by the divider and corrector: vctrl on vmid, or forced."""
     body = spicerun.deck_head(f"oscillator in band {band}", ["spice/mmd.sp"])
     body += f'.include "{KITCELLS}"\n'
@@ -331,41 +331,58 @@ def oscillator_deck(band, vctrl=None, t_stop=BAND_RUN, levels=VGND_GUESS, name="
              f"Xdcc vdd 0 vco_out {trim} idcc 0 vmid cmp dcc_out dcc\n")
     body += start_conditions("", levels) + "\n"
     vectors = f"v(vco_out) v({control}) " + " ".join(f"v(xvco.{node})" for node in slow_nodes())
-    body += transient(step, t_stop, vectors, name)
+    body += transient(BAND_STEP, t_stop, vectors, name)
     return body
 
 
-def oscillator_frequency(band, vctrl=None, t_stop=BAND_RUN, window=BAND_WINDOW, levels=VGND_GUESS,
-                         extrapolate=False, step=BAND_STEP):
-    """Frequency over the last window of a short run, the control voltage and the slow nodes' levels there.
-
-    With extrapolate, the frequency and levels are the asymptotes of their means over the window's
-    three thirds, which takes out the tail of a start from levels that were not yet the running ones.
-    """
+def oscillator_frequency(band, vctrl=None, t_stop=BAND_RUN, window=BAND_WINDOW, levels=VGND_GUESS):
+    """Frequency over the last window of a short run, the control voltage and the slow nodes' levels there."""
     name = f"oscillator_band{band}" + ("" if vctrl is None else f"_v{vctrl * 1000:.0f}")
-    run_deck(oscillator_deck(band, vctrl, t_stop, levels, name, step), name, 10)
+    run_deck(oscillator_deck(band, vctrl, t_stop, levels, name), name, 10)
     control = "v(vmid)" if vctrl is None else "v(vctrl)"
     slow = [f"v(xvco.{node})" for node in slow_nodes()]
     data = measure.read_wrdata(spicerun.work_folder() / f"{name}.dat", ["v(vco_out)", control] + slow)
-    t, v = data["v(vco_out)"]
+    frequency, level, running = running_state(data, "v(vco_out)", control, "", [t_stop - window, t_stop])
+    log(f"band {band}: {frequency / 1e6:.2f} MHz at vctrl {level:.4f} V, vgnd {running['vgnd']:.3f} V")
+    return frequency, level, running
+
+
+def running_state(data, output, control, prefix, bounds, pick=lambda values: values[-1]):
+    """Oscillator frequency, mean control voltage and slow nodes' levels over the windows between bounds."""
+    t, v = data[output]
     rises = measure.crossings(t, v, 0.5 * spicerun.vdd(), "rise")
-    bounds = t_stop - window + window / 3 * np.arange(4) if extrapolate else np.array([t_stop - window, t_stop])
     frequencies = []
     for start, stop in zip(bounds[:-1], bounds[1:]):
         inside = rises[(rises > start) & (rises <= stop)]
         if inside.size < 5:
-            raise SimulationError(f"the oscillator gave {inside.size} edges from {start * 1e9:.0f} ns in band {band}")
+            raise SimulationError(f"the oscillator gave {inside.size} edges from {start * 1e9:.0f} ns")
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
     means = {}
-    for vector in [control] + slow:
+    for vector in [control] + [f"v({prefix}xvco.{node})" for node in slow_nodes()]:
         t, value = data[vector]
         means[vector] = [float(np.mean(value[(t > start) & (t <= stop)])) for start, stop in zip(bounds[:-1], bounds[1:])]
-    pick = settled_value if extrapolate else (lambda values: values[0])
-    frequency = pick(frequencies)
-    running = {node: pick(means[f"v(xvco.{node})"]) for node in slow_nodes()}
-    level = float(np.mean(means[control]))
-    log(f"band {band}: {frequency / 1e6:.2f} MHz at vctrl {level:.4f} V, vgnd {running['vgnd']:.3f} V"
-        + (f", settling from {frequencies[0] / 1e6:.2f} MHz" if extrapolate else ""))
+    running = {node: pick(means[f"v({prefix}xvco.{node})"]) for node in slow_nodes()}
+    return pick(frequencies), float(np.mean(means[control])), running
+
+
+def lock_run(band, lock):
+    """The whole deck with the loop open and the filter at the lock voltage, started as the check run is.
+
+    The frequency and the slow nodes' levels are the asymptotes of their means over three windows,
+    which takes out the tail of a start from levels that are not yet the running ones.
+    """
+    saves = ["v(xip.vco_out)", "v(vctrl)"] + [f"v(xip.xvco.{node})" for node in slow_nodes()]
+    ic = {"v(xip.vcp)": lock, "v(xip.xlf.v1)": lock, "v(vctrl)": lock}
+    deck = loop_deck(band, [], LOCK_RUN, 1.0, saves, top_text="", top_name="sscg", ic=ic, step=CHECK_STEP,
+                     name="lock")
+    deck = deck.replace(".ic ", start_conditions("xip.", VGND_GUESS) + "\n.ic ", 1)
+    run_deck(deck, "lock", 15)
+    data = measure.read_wrdata(spicerun.work_folder() / "lock.dat", saves)
+    bounds = LOCK_RUN - LOCK_WINDOW + LOCK_WINDOW / 3 * np.arange(4)
+    first, _, _ = running_state(data, "v(xip.vco_out)", "v(vctrl)", "xip.", bounds[:2])
+    frequency, level, running = running_state(data, "v(xip.vco_out)", "v(vctrl)", "xip.", bounds, settled_value)
+    log(f"lock run: {frequency / 1e6:.3f} MHz at vctrl {level:.4f} V, settling from {first / 1e6:.3f} MHz, "
+        f"vgnd {running['vgnd']:.3f} V")
     return frequency, level, running
 
 
@@ -516,12 +533,13 @@ def count_errors(fb_edges, clock_edges, modulus=N_INTEGER):
     return int(np.count_nonzero(counts != modulus))
 
 
-def correction_sign(ref_edges, fb_edges, t, vcp, balance=0.0, settle=2e-9, lead=0.5e-9):
+def correction_sign(ref_edges, fb_edges, t, vcp, settle=2e-9, lead=0.5e-9):
     """Sign of the pump's correction against the phase error, +1 when a lagging fb raises vcp.
 
     Each cycle's step of vcp is taken from just before the earlier edge to settle after the later
-    one, and weighted by that cycle's phase error less balance, the error at which the pump's
-    charge nets to zero.
+    one. The sign is that of the slope of a straight line through the steps against the phase
+    errors, so neither the charge that every cycle adds at zero error (reset pulses, feedthrough)
+    nor the error at which the loop balances can turn it.
     """
     ref_times, errors = measure.phase_errors(ref_edges, fb_edges)
     t, vcp = np.asarray(t, dtype=float), np.asarray(vcp, dtype=float)
@@ -532,13 +550,15 @@ def correction_sign(ref_edges, fb_edges, t, vcp, balance=0.0, settle=2e-9, lead=
     first = np.minimum(ref_times, ref_times + errors) - lead
     last = np.maximum(ref_times, ref_times + errors) + settle
     inside = (first > t[0]) & (last < t[-1])
-    if inside.sum() < 2:
-        raise ValueError(f"{inside.sum()} whole cycles in the record, at least 2 needed")
+    if inside.sum() < 3:
+        raise ValueError(f"{inside.sum()} whole cycles in the record, at least 3 needed")
+    if np.ptp(errors[inside]) < 1e-12:
+        raise ValueError("the phase errors vary by less than 1 ps, too little to show a correction")
     steps = np.interp(last[inside], t, vcp) - np.interp(first[inside], t, vcp)
-    weight = float(np.sum((errors[inside] - balance) * steps))
-    if weight == 0:
+    slope = float(np.polyfit(errors[inside], steps, 1)[0])
+    if slope == 0:
         raise ValueError("the pump made no correction")
-    return int(np.sign(weight))
+    return int(np.sign(slope))
 
 
 def locked_jitter(clock_edges, start, cycles, per_cycle=N_INTEGER):
@@ -695,7 +715,9 @@ def check_run(band, record, fit, target, delay, levels):
     if probed[-1] < BYPASS_END + ENABLE_LEAD + 2e-9 or (probed.size > 1 and probed[-1] - probed[-2] < T_REF / 2):
         raise SimulationError(f"the fb edge at {probed[-1] * 1e9:.2f} ns is too early or not clean")
     output = edges(data, "v(xip.vco_out)")
-    output = output[(output > probed[-1] - PROBE_WINDOW) & (output < probed[-1])]
+    output = output[(output > max(probed[-1] - PROBE_WINDOW, BYPASS_END + ENABLE_LEAD)) & (output < probed[-1])]
+    if output.size < 5:
+        raise SimulationError(f"{output.size} oscillator edges before the probed fb edge")
     frequency = (output.size - 1) / (output[-1] - output[0])
     error_ppm = (frequency / F_TARGET - 1) * 1e6
     log(f"check: transistor oscillator at {frequency / 1e6:.4f} MHz ({error_ppm:+.0f} ppm) at {state['v(vctrl)']:.4f} V "
@@ -711,8 +733,7 @@ def check_run(band, record, fit, target, delay, levels):
     t, vcp = data["v(xip.vcp)"]
     sign_end = ref[SIGN_CYCLES] + 2e-9
     inside = (t > ref[0] - 5e-9) & (t < sign_end)
-    values["check_correction_sign"] = correction_sign(ref[:SIGN_CYCLES], fb[fb < sign_end], t[inside], vcp[inside],
-                                                      balance=record["handoff_error"])
+    values["check_correction_sign"] = correction_sign(ref[:SIGN_CYCLES], fb[fb < sign_end], t[inside], vcp[inside])
     jitter, trend = locked_jitter(clock, ref[JITTER_START], JITTER_CYCLES)
     values["dj_pp_ps"] = jitter * 1e12
     values["dj_trend_pp_ps"] = trend * 1e12
@@ -804,6 +825,10 @@ def model_measurements():
     spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
+
+    # Run its block simulations one at a time, as every other run of this bench is
+    parallel = bench.blocks.parallel
+    bench.blocks.parallel = lambda jobs, workers=1: parallel(jobs, workers=1)
     return bench.measure()
 
 
@@ -903,10 +928,10 @@ def main():
     band, lock, kvco = params["lock_band"], params["vctrl_lock_v"], params["kvco_hz_per_v"]
     log(f"model bench: band {band}, lock at {lock:.4f} V, {kvco / 1e6:.1f} MHz/V; {cpu_minutes():.1f} CPU minutes")
 
-    # Fit the accumulator to the transistor oscillator as the check run starts it
-    frequency, _, levels = oscillator_frequency(band, lock, LOCK_RUN, LOCK_WINDOW, extrapolate=True, step=CHECK_STEP)
-    fit = {"f0": frequency, "kvco": kvco, "kquad": 0.0, "v0": lock, "fstep": 0.0, "code0": band}
-    start = lock + (F_TARGET - frequency) / kvco
+    # Fit the accumulator to the transistor oscillator in the whole deck, started as the check run is
+    frequency, level, levels = lock_run(band, lock)
+    fit = {"f0": frequency, "kvco": kvco, "kquad": 0.0, "v0": level, "fstep": 0.0, "code0": band}
+    start = level + (F_TARGET - frequency) / kvco
     values = {"band": band, "kvco_mhz_per_v": kvco / 1e6, "lock_run_mhz": frequency / 1e6, "vctrl_start_v": start}
     log(f"start at {start:.4f} V; {cpu_minutes():.1f} CPU minutes so far")
 

@@ -198,11 +198,18 @@ def test_correction_sign_right_for_leading_feedback():
     assert loop.correction_sign(ref, fb, t, vcp) == 1
 
 
-def test_correction_sign_about_the_balance_error():
-    print("checking the correction sign about a steady 30 ps offset")
+def test_correction_sign_ignores_the_charge_of_every_cycle():
+    print("checking the correction sign when every cycle adds a large step of its own")
     ref, fb, t, vcp = pumped([50e-12, 45e-12, 40e-12, 35e-12], +1)
-    assert loop.correction_sign(ref, fb, t, vcp, balance=30e-12) == 1
-    assert loop.correction_sign(ref, fb, t, 1.6 - vcp, balance=30e-12) == -1
+    ramp = np.interp(t, ref + 0.5e-9, 3e-3 * np.arange(ref.size))
+    assert loop.correction_sign(ref, fb, t, vcp + ramp) == 1
+    assert loop.correction_sign(ref, fb, t, 1.6 - vcp + ramp) == -1
+
+
+def test_correction_sign_rejects_errors_that_do_not_vary():
+    ref, fb, t, vcp = pumped([30e-12, 30e-12, 30e-12], +1)
+    with pytest.raises(ValueError):
+        loop.correction_sign(ref, fb, t, vcp)
 
 
 def test_correction_sign_rejects_a_still_pump():
