@@ -1,26 +1,24 @@
 # Loop bench run time and the two-run method
 
-The whole transistor deck of the loop (every block, the kit buffers, the modulator in d_cosim) was timed on 200 ns at tt with a largest step of 6.67 ps, the 200 steps a VCO cycle that the jitter figure needs. With the model files that signoff includes it took 3.3 CPU minutes. The bench needs about 6.6 us of loop time (80 ns to find the first fb edge, 2 us of settling, the 1.5 us integer hold and 3 us after the divide step), so a whole run would take about 6.6 / 0.2 x 3.3 = 109 CPU minutes at one corner, plus about 3 minutes for the band search. That is over the 30 minutes a corner allowed for a whole run, and over the bench's own 90-minute limit.
-
-The loop bench therefore uses the two-run method at tt, ss and ff:
+The whole transistor deck of the loop runs at its largest time step almost everywhere (every step of a 45 ns open-loop run at 6.67 ps was at that limit), so its cost goes as the step, at about 22 to 29 ms a time point on a loaded machine. At 100 steps a 750 MHz cycle that is about 4 CPU minutes for 100 ns, so the 6 us that the rows need would take about four CPU hours a corner. The `loop` bench therefore uses the two-run method at tt, ss and ff, and one whole run at tt is kept outside CI (see the page on the whole transistor loop).
 
 | Run | Blocks on transistors | Largest step | Span | Figures |
 |---|---|---|---|---|
-| settling | bias, pfd, cp, lf and the kit buffers; oscillator and divider behavioural, fitted to the transistor oscillator at the corner; corrector and output buffer behavioural | 26.7 ps | settle, hold, divide step | `lock_error_ps`, `step_settled_ps`, `modulus_mean`, `initial_phase_error_ps` |
-| check | every block | 6.67 ps | ten reference cycles from the settled filter voltages | `check_count_errors`, `check_correction_sign`, `dj_pp_ps`, `power_mw` |
+| model bench's measurements | bias, oscillator, divider, corrector, pump, filter | the model bench's own | its own | lock band, lock voltage and gain, pump currents, filter, for the stand-in and the model |
+| lock run | every block, loop open, filter at the lock voltage | 13.3 ps | 80 ns | oscillator frequency and the band plates' running levels, extrapolated |
+| settling | bias, PFD, pump, filter and the kit buffers; oscillator and divider as one phase accumulator | 500 ps | 168 reference cycles: 1 ns start error, settling, a 1 ns reference step, the 0.5% divide step | `lock_error_ps`, `phase_step_error_pct`, `divide_step_error_pct` with the model |
+| check | every block | 13.3 ps | open loop to the first fb edge after 8 ns, then 4 reference cycles | `check_correction_sign` on cycles 0 and 1, `dj_pp_ps` and its trend on cycles 1 to 3, `power_mw`, `check_count_errors` |
 
-The corrector and output buffer lie outside the loop and only load the oscillator, so they are behavioural in the settling run, which keeps their 750 MHz edges out of its time steps.
+The phase accumulator counts two units a divider period, eight output cycles for the unit around the fb edge and modulus - 8 for the other, with a weight that is smooth and odd about each boundary. Each period is then exactly 16 + p output cycles to within 0.003 cycles at 500 ps steps, and fb rises where the accumulator crosses an even number, so the step is no longer held to the 750 MHz waveform. The settling run still spends about 150 time points a reference cycle around the PFD's and the kit buffers' edges, so it costs about 6 CPU minutes. Loosening `reltol` to 3e-3 cut its time points by a quarter but moved the 1 ns start transient by up to 88 ps, so the default is kept.
 
-The band is found by a binary search over short runs (40 ns) of the bias and the transistor oscillator, loaded by the divider chain and the corrector, with vctrl on vmid. The oscillator is then fitted by the bench itself from three 240 ns runs in that band at vmid and at vmid plus and minus 50 mV, read from 40 ns on, which is the span of the check run. The bench prints which run each figure comes from.
+The check run's cost is set by its span. It starts open, stops at 35 ns, takes the last fb rising edge and alters the reference, the loop enable and the modulator's reset so that the next fb edge meets the reference with the settling run's error plus 15 ps, and resumes. That places the reference without a second run up to the same edge.
 
-A settling run at 53 ps steps took 13.3 instead of 16.9 CPU minutes at tt and gave 20.6 instead of 19.2 ps of lock error, so the 26.7 ps step (50 steps a cycle) was kept.
+CPU minutes of the bench through `signoff sim`, with other engineers' runs on the same machine:
 
-The bench's CPU time, measured through signoff sim and the same decks run by hand:
+| Corner (run) | Model bench's measurements | Lock run | Settling run | Check run | Whole bench |
+|---|---|---|---|---|---|
+| tt (`loop-tt5`) | 5.9 | 2.3 | 5.1 | 6.6 | 19.9 |
+| ss (`loop-ss1`) | 7.2 | 2.1 | 3.2 | 4.5 | 17.1 |
+| ff (`loop-ff1`) | 9.6 | 4.3 | 5.3 | 10.1 | 29.4 |
 
-| Corner | Band search and fit | Settling run | Check run with its first-edge run | Whole bench |
-|---|---|---|---|---|
-| tt | 9 min | 17.9 min | 8.8 min | about 36 min |
-| ss | 9 min | 18.1 min | 8.3 min | about 36 min |
-| ff | 10 min | 20.3 min | 11.3 min | about 42 min |
-
-Every corner finishes well inside the bench's 90 minutes.
+The three corners run the same decks, and the spread in their times (3.2 to 5.3 minutes for the settling run, 4.5 to 10.1 for the check run) follows what else ran on the machine. The ff run, beside another loop run, the whole run and other engineers' runs, is over the 25 minutes that a bench may take, and is listed as pending. The model bench's measurements include its impulse-sensitivity and noise runs, which the loop does not need; leaving them out would save about 2 to 3 minutes a corner.
