@@ -1,0 +1,114 @@
+# Crossing corners
+
+The sign-off corners pair slow devices with the hot end of the temperature range, the low supply and high passives, and fast devices with the cold end, the high supply and low passives. The specification's ranges (1.8 V plus or minus 5%, -40 to 125 C, and each model corner of devices and passives) also allow the four crossings below, where a block can stop working although it passes at tt, ss and ff. Each block's shortest testbench is run once at each crossing, outside CI.
+
+| Crossing | Devices | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| `ss_cold` | ss | 1.71 V | -40 C | high |
+| `ff_hot` | ff | 1.71 V | 125 C | low |
+| `ff_rc_high` | ff | 1.89 V | -40 C | high |
+| `ss_rc_low` | ss | 1.71 V | 125 C | low |
+
+## Running the crossings
+
+`make crossings` runs `tools/crossings.py`, which runs each testbench at each crossing with
+
+    signoff sim tools/crossings.toml BENCH --corner CROSSING --out build/crossings/BENCH-CROSSING
+
+and keeps at most two ngspice runs going. `tools/crossings.toml` includes the project's sign-off configuration and adds the four corners, so every row is judged at a crossing as at a sign-off corner. It lies outside `signoff/`, so `signoff run`, and with it CI, never reads it. The tool writes `build/crossings/table.md` and `results.json`, with the commit that each run started from, and exits non-zero when a run fails or a row is missed. You can run part of the set with `--bench` and `--corner`, and the records of earlier invocations are kept for the benches and crossings not run again.
+
+| Block | Testbench | What it shows |
+|---|---|---|
+| bias, PFD, pump, filter | `preset` | drift of vctrl from vmid over a 64-cycle window in preset, with fb 7% fast |
+| divider chain | `divider` | counts at every modulus and a modulator sequence, with p at both ends of its window |
+| oscillator | `vco_start`, `vco` | start-up error and drift after settle falls; bands, overlap, local gain, supply ripple and temperature margin |
+| loop | `model` | block measurements at the crossing and the phase-domain model (spread depth, crossover, margin) |
+
+## Results
+
+Every figure below is from the schematic with estimated wire loads, from one `signoff sim tools/crossings.toml BENCH --corner CROSSING` run at each crossing through `tools/crossings.py`.
+
+### Bias, PFD, pump and filter
+
+The `preset` testbench ran at commit 9dd9e1f with the preset testbench of commit d762466.
+
+| Figure | Limit | `ss_cold` | `ff_hot` | `ff_rc_high` | `ss_rc_low` |
+|---|---|---|---|---|---|
+| vctrl drift from vmid in preset (mV) | at most 12 | 3.4e-9 | 5.5e-8 | 4.3e-8 | 2.7e-8 |
+| CPU minutes | | 0.89 | 0.95 | 0.95 | 0.96 |
+
+With the PFD and pump disabled, vctrl stays on vmid within the simulator's tolerance at every crossing, as at tt, ss and ff.
+
+### Divider chain
+
+The `divider` testbench ran at commit e2c11c1. It counts at 1400 MHz for ss devices and 1750 MHz for ff devices, which is more than 1.15 times the highest band that the `vco` testbench finds at any crossing (see below).
+
+| Figure | Limit | `ss_cold` | `ff_hot` | `ff_rc_high` | `ss_rc_low` |
+|---|---|---|---|---|---|
+| wrong periods (row `divider_counts`) | 0 | 0 | 0 | 0 | 0 |
+| latest p arrival after fb that counted right (row `divider_p_window`, ns) | at least 3 | 4.48 | 3.70 | 3.79 | 4.50 |
+| first read of p after fb (ns) | | 4.74 | 3.94 | 4.03 | 4.75 |
+| last read of p before fb (ns) | | -6.03 | -4.77 | -4.74 | -6.03 |
+| earliest p arrival after fb that counted right (ns) | | 0.17 | 0.14 | 0.13 | 0.17 |
+| supply power at the count frequency (mW) | | 0.17 | 0.24 | 0.26 | 0.18 |
+| CPU minutes | | 2.32 | 2.44 | 2.51 | 2.26 |
+
+The chain holds no kit resistor or capacitor, so the passive crossings give the ss and ff results. The first run at `ss_cold` and `ff_hot` was refused by the testbench, not by the chain: an fb edge fell after the last input clock edge of the run, and the count did not accept it. The testbench now drops such an edge, and the runs above are the repeated ones. The narrowest window is at `ff_hot`, where the first cell reads p0 3.94 ns after fb at 1.75 GHz, so the 3 ns that the logic may take still leaves 0.7 ns.
+
+### Loop model
+
+The `model` testbench measured the blocks at each crossing and ran the phase-domain model on them, at commit 9eb008f with the oscillator's uncommitted changes of that time in `spice/vco.sp` and the oscillator and model testbenches.
+
+| Figure | Limit | `ss_cold` | `ff_hot` | `ff_rc_high` | `ss_rc_low` |
+|---|---|---|---|---|---|
+| integrated random jitter (row `rms_jitter`, ps) | at most 15 | **15.88** | 8.59 | 12.00 | 11.56 |
+| oscillator share (ps) | | 12.81 | 8.03 | 11.30 | 7.76 |
+| reference path share (ps) | | 9.19 | 2.37 | 3.71 | 8.37 |
+| spread depth (row `spread`, ppm) | 4950 to 5000 | 4977 | 4972 | 4974 | 4977 |
+| peak reduction (row `peak_reduction`, dB) | at least 12 | 13.67 | 13.68 | 13.70 | 13.63 |
+| crossover (MHz) | | 1.06 | 1.00 | 1.26 | 0.80 |
+| phase margin (degrees) | at least 45 planned | 51.6 | 53.4 | 48.3 | 52.8 |
+| closed-loop bandwidth (MHz) | below 3.75 | 1.94 | 1.75 | 2.33 | 1.34 |
+| local oscillator gain at lock (MHz/V) | | 242 | 205 | 261 | 159 |
+| pump current, up and down (uA) | | 41.9, 41.7 | 51.8, 51.7 | 46.2, 46.1 | 53.1, 53.0 |
+| oscillator error at release (%) | | 1.38 | -0.16 | -0.24 | 0.09 |
+| oscillator drift after release (ppm/us) | | -259 | -25 | -252 | 68 |
+| lock time (row `lock_time`, us) | at most 30 | 17.68 | 17.68 | 17.68 | 17.68 |
+| CPU minutes | | 8.0 | 5.9 | 7.2 | 5.6 |
+
+The spread depth and the crossover, which the design review asked to see at the crossings, hold at all four. The highest-gain crossing is `ff_rc_high`, with 48.3 degrees. At `ss_cold` the integrated jitter misses the specification's 15 ps: the oscillator's share rises to 12.8 ps, and the reference path's to 9.2 ps, against 8.0 and 2.4 ps at `ff_hot`. The oscillator also leaves settle 1.38% off and drifts by -259 ppm/us at `ss_cold`, and by -252 ppm/us at `ff_rc_high`, so the cold crossings carry the same settling and plate drift as the open oscillator rows. The lock time comes out at the same 663 reference cycles at every crossing although the oscillator's settling differs between them, so check how the lock-time run takes the crossing's figures before you rely on it there.
+
+### Oscillator
+
+The `vco` and `vco_start` testbenches ran at commit 9eb008f with the oscillator's uncommitted changes of that time in `spice/vco.sp`, `benches/vco.py` and `benches/vco_start.py`.
+
+| Figure | Limit | `ss_cold` | `ff_hot` | `ff_rc_high` | `ss_rc_low` |
+|---|---|---|---|---|---|
+| lowest band at 0.45 V (row `band_low`, MHz) | at most 600 | 382 | 588 | 389 | 593 |
+| highest band at 1.25 V (row `band_high`, MHz) | at least 900 | 934 | 1136 | 1014 | 1080 |
+| least band overlap (row `band_overlap`, %) | at least 3 | 18.3 | 13.0 | 19.3 | 8.5 |
+| local gain at lock (MHz/V) | | 241 | 194 | 246 | 161 |
+| spur from 10 mV supply ripple at 37.5 MHz (row `vco_ripple_spur`, dBc) | at most -35 | **-31.7** | -42.9 | **-34.8** | **-32.8** |
+| supply sensitivity (MHz/V) | | 676 | 163 | 435 | 272 |
+| margin to the control range across temperature (row `vco_temperature_margin`, mV) | at least 0 | 210 | 223 | 198 | 258 |
+| CPU minutes | | 5.1 | 4.7 | 4.5 | 3.1 |
+
+| Figure | Limit | `ss_cold` | `ff_hot` | `ff_rc_high` | `ss_rc_low` |
+|---|---|---|---|---|---|
+| error at release against the settled frequency (row `vco_start`, %) | at most 0.3 | **0.59** | 0.006 | 0.11 | 0.003 |
+| drift over the first microsecond after release (row `vco_drift`, ppm/us) | -50 to 50 | **7274** | -1.7 | **1412** | 22.1 |
+| settled frequency at the lock code (MHz) | | 647.7 | 884.1 | 658.2 | 876.3 |
+| CPU minutes | | 6.0 | 7.8 | 15.8 | 8.1 |
+
+The bands cover 600 to 900 MHz with room at every crossing, and 1.15 times the highest band (at most 1242 MHz for ss devices and 1306 MHz for ff devices) stays below the divider testbench's 1400 and 1750 MHz. The supply-ripple spur misses the project's -35 dBc at three crossings, worst at `ss_cold`, where the ring's frequency moves by 676 MHz/V of supply. Runs of the `vco` testbench at tt, ss and ff on the same tree gave -37.4, -37.6 and -41.0 dBc, so these are cases that only the crossings show. At `ss_cold` the oscillator also comes out of settle 0.59% slow and is still rising 7274 ppm/us a microsecond later, far outside the start-up rows, which the model bench confirms from its own runs (1.38% and -259 ppm/us, measured over a different window). At `ff_rc_high` the error at release is within its row, but the frequency still rises 1412 ppm/us after it.
+
+## Open cases
+
+Every block ran at every crossing. The divider chain and the preset path work at all four. The cases below fail only at the crossings, and they stand in the pending list as `crossing_ss_cold_jitter`, `crossing_ripple_spur` and `crossing_oscillator_start`, because the blocks they concern are the oscillator, the reference path and the model, which are mended and judged by their own testbenches.
+
+| Case | Crossing | Figure | Limit |
+|---|---|---|---|
+| integrated random jitter (model) | `ss_cold` | 15.88 ps | at most 15 ps |
+| supply-ripple spur (oscillator) | `ss_cold`, `ff_rc_high`, `ss_rc_low` | -31.7, -34.8, -32.8 dBc | at most -35 dBc |
+| oscillator error at release and drift after it | `ss_cold` | 0.59%, 7274 ppm/us | 0.3%, 50 ppm/us |
+| oscillator drift after release | `ff_rc_high` | 1412 ppm/us | 50 ppm/us |
