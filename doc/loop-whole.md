@@ -21,11 +21,14 @@ The largest time step is 26.7 ps (50 steps a 750 MHz cycle), because the lock er
 
 ## Result
 
-The run took the band from its own search (band 7 at tt with the oscillator netlist of that time, which had the widened filter bypass and the starved-ground decoupling returned to vdd) and started its first compared cycle 174.6 ns after the operating point. It had not finished when this page was last written, so its lock error, its CPU time and the comparison with the two-run figure are still open, and the page is to be completed from `build/work/loop/whole/whole.log` and the figures that `benches/loop.py --whole figures` prints:
+The run took the band from its own search (band 7 at tt, with the oscillator netlist of that time, which had the widened filter bypass and the starved-ground decoupling returned to vdd) and started its first compared cycle 174.6 ns after the operating point. The oscillator netlist has changed since (the two-run figures below are from band 11), so the comparison is between neighbouring designs, not the same one.
 
 | Figure | Whole run at tt | Two-run figure at tt |
 |---|---|---|
-| Lock error, last 32 cycles (ps) | not finished | 7.1 (settling run, oscillator and divider behavioural) |
-| CPU time (minutes) | not finished | 28.6 for the whole `loop` bench |
+| Start error at the PFD (ps) | 975.8 | 995.2 (settling run, `loop-tt6`) |
+| Lock error, last 32 cycles (ps) | 18.0 | 20.2 (settling run, oscillator and divider behavioural, `loop-tt6`) |
+| Mean phase error, last 32 cycles (ps) | -16.2 | 3.0 over the last 8 cycles before the phase step (`loop-tt6`) |
+| Drift of vctrl over the last 32 cycles (mV/us) | 0.07 | |
+| CPU time (minutes) | 103.1 | 23.5 for the whole `loop` bench (`loop-tt6`) |
 
-If the two lock errors differ by more than 20 ps, look first at the oscillator's drift after settle falls, which the whole run sees and the settling run's phase accumulator does not.
+The whole run's phase error fell from -1105 ps ten cycles after the start to -21 ps at cycle 100 and -15.6 ps at cycles 140 to 150, still creeping by about 0.1 ps a cycle. Its lock error is within 20 ps of the two-run figure, though the two runs used different oscillator netlists. The steady error has the opposite sign in the two runs: in the whole run fb leads by 16 ps, while the settling run settles with fb 3 ps late. The drift of vctrl after settle falls is small (0.07 mV/us, about 20 ppm/us at 232 MHz/V), so the oscillator's start-up drift no longer holds a ramp error in lock.
