@@ -18,6 +18,7 @@ CPU minutes of the bench through `signoff sim`, with other engineers' runs on th
 | Corner (run) | Model bench's measurements | Lock run | Settling run | Check run | Whole bench |
 |---|---|---|---|---|---|
 | tt (`loop-tt5`) | 5.9 | 2.3 | 5.1 | 6.6 | 19.9 |
+| tt (`loop-tt6`, the committed bench) | 7.5 | 3.6 | 5.2 | 7.2 | 23.5 |
 | ss (`loop-ss1`) | 7.2 | 2.1 | 3.2 | 4.5 | 17.1 |
 | ff (`loop-ff1`) | 9.6 | 4.3 | 5.3 | 10.1 | 29.4 |
 
