@@ -821,7 +821,7 @@ def whole_figures(folder):
 # Model against the settling run
 
 def model_measurements():
-    """The model bench's block measurements at this corner, as the corner's loop parameters."""
+    """The model bench's block measurements at this corner without its noise runs, as the loop's parameters."""
     spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
@@ -829,7 +829,7 @@ def model_measurements():
     # Run its block simulations one at a time, as every other run of this bench is
     parallel = bench.blocks.parallel
     bench.blocks.parallel = lambda jobs, workers=1: parallel(jobs, workers=1)
-    return bench.measure()
+    return bench.loop_parameters()
 
 
 def model_module(name):

@@ -48,11 +48,15 @@ def band_rows(codes, vmid_frequencies, vmid, voltages, lock_code, lock_row):
     return rows
 
 
-def measure(environment=None):
-    """Corner parameters from block simulations at the corner that signoff hands over."""
+def measure(environment=None, noise=True):
+    """Corner parameters from block simulations at the corner that signoff hands over.
+
+    Without noise the impulse-sensitivity and device-noise runs are left out, and so are the
+    parameters they give.
+    """
     corner = corner_environment(environment)
     start = os.times()
-    log(f"model bench at {corner}: block measurements")
+    log(f"model bench at {corner}: block measurements" + ("" if noise else " without noise"))
 
     # bands at vmid, then the lock band over the control range
     vmid_frequencies, vmid, _ = blocks.band_table_at_vmid()
@@ -63,12 +67,16 @@ def measure(environment=None):
     guess = blocks.crossing(blocks.TABLE_VCTRL, curve)
 
     # gain and settling at the lock voltage, impulse sensitivity, pump and filter elements beside them
-    point, isf, pump, (elements, _) = blocks.parallel([
-        (blocks.lock_point, (lock_code, guess, blocks.F_TARGET)),
-        (blocks.isf_run, (lock_code, guess, blocks.F_TARGET)),
-        (blocks.pump, (guess,)),
-        (blocks.passives, (guess,)),
-    ])
+    jobs = [(blocks.lock_point, (lock_code, guess, blocks.F_TARGET)),
+            (blocks.isf_run, (lock_code, guess, blocks.F_TARGET)),
+            (blocks.pump, (guess,)),
+            (blocks.passives, (guess,))]
+    if not noise:
+        del jobs[1]
+    results = blocks.parallel(jobs)
+    if not noise:
+        results.insert(1, None)
+    point, isf, pump, (elements, _) = results
     gain = blocks.local_gain(point["low"], point["high"])
     lock_v = guess + (blocks.F_TARGET - point["settled"]) / gain
     level, drift, transient = blocks.settling_fit(point["times"], point["errors"])
@@ -76,23 +84,7 @@ def measure(environment=None):
         f"{level * 100:+.4f}% off and drifts {drift:+.1f} ppm/us, after a transient of up to {transient * 100:+.4f}%")
 
     # device noise at the cycle's bias points and at the pump output
-    conducting = 0.5 * (pump["up_width"] + pump["down_width"]) * blocks.F_REF
-    (frequency, oscillator, bias, _), (pump_frequency, pump_psd, _), (reference, _) = blocks.parallel([
-        (blocks.oscillator_noise, (lock_code, guess, isf)),
-        (blocks.pump_noise, (guess, conducting)),
-        (blocks.reference_noise, (pump["ref_slew"], blocks.noise_grid())),
-    ])
-    if not np.allclose(frequency, blocks.noise_grid(), rtol=1e-6):
-        raise SimulationError("the oscillator's noise sweep is not on the expected grid")
-    noise = [
-        {"name": "oscillator", "kind": "vco_phase", "freq_hz": list(frequency), "psd": list(oscillator / frequency ** 2)},
-        {"name": "bias", "kind": "vco_frequency", "freq_hz": list(frequency), "psd": list(bias)},
-        {"name": "pump", "kind": "pump_current", "freq_hz": list(pump_frequency), "psd": list(pump_psd)},
-        {"name": "reference buffer", "kind": "ref_phase", "freq_hz": list(frequency), "psd": list(reference)},
-    ]
-    for entry in noise:
-        log(f"noise {entry['name']} ({entry['kind']}): " + ", ".join(
-            f"{value:.3g} at {f:g} Hz" for f, value in list(zip(entry["freq_hz"], entry["psd"]))[::10]))
+    sources = noise_sources(lock_code, guess, isf, pump) if noise else []
 
     # assemble the band table
     voltages = table_grid(guess)
@@ -133,14 +125,46 @@ def measure(environment=None):
                      "transient_pct": transient * 100,
                      "window_times_s": list(map(float, point["times"])),
                      "window_errors": list(map(float, point["errors"]))},
-        "noise": noise,
-        "noise_method": "estimates from device noise (.noise at the cycle's bias points) and simulated sensitivities "
-                        "(impulse sensitivity from charge kicks, pump conducting share)",
-        "isf_ps_per_fc": {node: {"phase": list(map(float, phases)), "value": list(map(float, values * 1e-3))}
-                          for node, (phases, values) in isf["isf"].items()},
-        "measure_cpu_minutes": cpu / 60,
     }
+    if noise:
+        params |= {
+            "noise": sources,
+            "noise_method": "estimates from device noise (.noise at the cycle's bias points) and simulated "
+                            "sensitivities (impulse sensitivity from charge kicks, pump conducting share)",
+            "isf_ps_per_fc": {node: {"phase": list(map(float, phases)), "value": list(map(float, values * 1e-3))}
+                              for node, (phases, values) in isf["isf"].items()},
+        }
+    else:
+        params["source"] += ", without noise runs"
+    params["measure_cpu_minutes"] = cpu / 60
     return params
+
+
+def loop_parameters(environment=None):
+    """The parameters that the closed loop and its model comparison use: no noise runs."""
+    return measure(environment, noise=False)
+
+
+def noise_sources(lock_code, guess, isf, pump):
+    """Noise densities of the oscillator, its bias, the pump and the reference buffer."""
+    conducting = 0.5 * (pump["up_width"] + pump["down_width"]) * blocks.F_REF
+    (frequency, oscillator, bias, _), (pump_frequency, pump_psd, _), (reference, _) = blocks.parallel([
+        (blocks.oscillator_noise, (lock_code, guess, isf)),
+        (blocks.pump_noise, (guess, conducting)),
+        (blocks.reference_noise, (pump["ref_slew"], blocks.noise_grid())),
+    ])
+    if not np.allclose(frequency, blocks.noise_grid(), rtol=1e-6):
+        raise SimulationError("the oscillator's noise sweep is not on the expected grid")
+    sources = [
+        {"name": "oscillator", "kind": "vco_phase", "freq_hz": list(frequency), "psd": list(oscillator / frequency ** 2)},
+        {"name": "bias", "kind": "vco_frequency", "freq_hz": list(frequency), "psd": list(bias)},
+        {"name": "pump", "kind": "pump_current", "freq_hz": list(pump_frequency), "psd": list(pump_psd)},
+        {"name": "reference buffer", "kind": "ref_phase", "freq_hz": list(frequency), "psd": list(reference)},
+    ]
+    for entry in sources:
+        log(f"noise {entry['name']} ({entry['kind']}): " + ", ".join(
+            f"{value:.3g} at {f:g} Hz" for f, value in list(zip(entry["freq_hz"], entry["psd"]))[::10]))
+    return sources
 
 
 def write_params(params, path):

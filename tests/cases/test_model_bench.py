@@ -459,3 +459,51 @@ def test_cell_elements_by_pattern(tmp_path, monkeypatch):
     assert found["XCF3"] == ("sky130_fd_pr__cap_mim_m3_1", {"w": "55", "l": "55"})
     with pytest.raises(SimulationError):
         blocks.cell_elements("vco", ("XRF2",))
+
+
+# Loop parameters without the noise runs
+
+def fake_blocks(monkeypatch, calls):
+    """Block runs replaced by fixed results, each call recorded by name."""
+    def record(name, result):
+        def run(*arguments):
+            calls.append(name)
+            return result
+        monkeypatch.setattr(blocks, name, run)
+
+    grid = blocks.noise_grid()
+    frequencies = [900e6 - 10e6 * code for code in blocks.CODES]
+    record("band_table_at_vmid", (frequencies, 0.85, 0.0))
+    record("lock_curve", ([700e6, 725e6, 750e6, 775e6, 800e6], 0.0))
+    record("lock_point", {"low": 748e6, "high": 754e6, "settled": 751e6, "cpu": 0.0,
+                          "times": list(np.arange(1, 21) * 25e-9), "errors": list(np.linspace(1e-3, 2e-3, 20))})
+    record("isf_run", {"isf": {"n1": (np.array([0.0, 0.5]), np.array([1.0, 2.0]))}})
+    record("pump", {"source": 101e-6, "sink": 99e-6, "up_width": 200e-12, "down_width": 300e-12, "ref_slew": 1e10})
+    record("passives", ({"c1_f": 40e-12, "r2_ohm": 10e3, "c2_f": 4e-12, "r3_ohm": 2e3, "c3_f": 1e-12,
+                         "vco_input_f": 0.1e-12, "bias_filter_tau_s": 1e-6}, 0.0))
+    record("oscillator_noise", (grid, np.ones(grid.size), np.ones(grid.size), 0.0))
+    record("pump_noise", (grid, np.ones(grid.size), 0.0))
+    record("reference_noise", (np.ones(grid.size), 0.0))
+
+
+def test_loop_parameters_skip_noise_runs(monkeypatch):
+    print("the loop's parameters match the model bench's without the impulse-sensitivity and noise runs")
+    monkeypatch.setattr(bench, "corner_environment", lambda environment: "tt")
+    full_calls, loop_calls = [], []
+    fake_blocks(monkeypatch, full_calls)
+    full = bench.measure()
+    fake_blocks(monkeypatch, loop_calls)
+    loop = bench.loop_parameters()
+
+    noise_runs = {"isf_run", "oscillator_noise", "pump_noise", "reference_noise"}
+    assert noise_runs <= set(full_calls)
+    assert not noise_runs & set(loop_calls)
+    assert set(loop_calls) == set(full_calls) - noise_runs
+    assert loop["vctrl_lock_v"] == pytest.approx(0.85 + (750e6 - 751e6) / 60e6)
+    assert loop["kvco_hz_per_v"] == pytest.approx(60e6)
+    assert "noise" in full and "isf_ps_per_fc" in full
+    assert "noise" not in loop and "isf_ps_per_fc" not in loop
+    shared = set(full) - {"noise", "noise_method", "isf_ps_per_fc", "source", "measure_cpu_minutes"}
+    assert set(loop) == shared | {"source", "measure_cpu_minutes"}
+    for key in shared:
+        assert loop[key] == full[key], key
