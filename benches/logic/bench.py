@@ -10,9 +10,9 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 
-import measure  # noqa: E402
+import logic_trace as measure  # noqa: E402
 import simulate  # noqa: E402
-from loop import PORT_WIDTHS  # noqa: E402
+from logic_loop import PORT_WIDTHS  # noqa: E402
 
 CASES = (
     "cold_start_tt", "cold_start_ss", "cold_start_ff", "bank_end_fast", "bank_end_slow",

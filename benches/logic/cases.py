@@ -7,7 +7,7 @@ from pathlib import Path
 import cocotb
 import numpy as np
 
-from loop import BAND, CONTROL, STATES, STATUS, TRIM, Comparator, LogicLoop, ScaledPlant, band_at, band_extremes
+from logic_loop import BAND, CONTROL, STATES, STATUS, TRIM, Comparator, LogicLoop, ScaledPlant, band_at, band_extremes
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))

@@ -4,8 +4,8 @@ import os
 
 import cocotb
 
-from loop import LogicLoop, ScaledPlant
-from measure import TRACE_HEADER
+from logic_loop import LogicLoop, ScaledPlant
+from logic_trace import TRACE_HEADER
 
 
 @cocotb.test()

@@ -10,7 +10,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-import measure  # noqa: E402
+import logic_trace as measure  # noqa: E402
 import simulate  # noqa: E402
 
 LIMIT_CYCLES = 4000

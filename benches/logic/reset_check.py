@@ -6,7 +6,7 @@ import os
 import cocotb
 from cocotb.triggers import Timer
 
-from loop import INPUTS, PORT_WIDTHS
+from logic_loop import INPUTS, PORT_WIDTHS
 
 
 @cocotb.test()

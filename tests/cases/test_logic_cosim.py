@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
 import lock_time  # noqa: E402
-import measure  # noqa: E402
+import logic_trace as measure  # noqa: E402
 from model import params as corner_params  # noqa: E402
 
 DECK = ROOT / "benches" / "cosim" / "logic_smoke.sp"

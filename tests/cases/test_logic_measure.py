@@ -8,8 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
-import measure  # noqa: E402
-from loop import Comparator, band_extremes  # noqa: E402
+import logic_trace as measure  # noqa: E402
+from logic_loop import Comparator, band_extremes  # noqa: E402
 
 WIDTHS = {"band": 5, "p": 4, "locked": 1}
 
