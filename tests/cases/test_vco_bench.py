@@ -426,6 +426,22 @@ def test_drift_needs_frequencies(early, late, separation):
         vco_start.drift_ppm_per_us(early, late, separation)
 
 
+def test_start_steps():
+    print("fine and coarse steps of the start bench, and the check on the fastest cycle")
+    fine = vco_start.step_for(750e6, vco_start.STEPS_PER_CYCLE)
+    coarse = vco_start.step_for(750e6, vco_start.COARSE_STEPS_PER_CYCLE)
+    assert fine * 750e6 * vco_start.STEPS_PER_CYCLE == pytest.approx(1 / vco_start.STEP_MARGIN)
+    assert coarse / fine == pytest.approx(vco_start.STEPS_PER_CYCLE / vco_start.COARSE_STEPS_PER_CYCLE)
+    edges = np.arange(100) / 750e6
+    vco_start.check_steps(edges, fine, "steady")
+    # one short cycle among steady ones
+    fast = np.sort(np.append(edges, edges[50] + 0.5 / 750e6))
+    with pytest.raises(vco_start.spicerun.SimulationError):
+        vco_start.check_steps(fast, fine, "fast")
+    with pytest.raises(vco_start.spicerun.SimulationError):
+        vco_start.check_steps(edges, coarse, "coarse")
+
+
 def test_gate_value_at_the_release():
     print("filtered gate read at the release, and outside its run")
     wave = (np.array([0.0, 1e-9, 2e-9]), np.array([0.80, 0.81, 0.83]))
