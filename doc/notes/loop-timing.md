@@ -13,7 +13,7 @@ The phase accumulator counts two units a divider period, eight output cycles for
 
 The check run's cost is set by its span. It starts open, stops at 35 ns, takes the last fb rising edge and alters the reference, the loop enable and the modulator's reset so that the next fb edge meets the reference with the settling run's error plus 15 ps, and resumes. That places the reference without a second run up to the same edge.
 
-CPU minutes of the bench through `signoff sim`, with other engineers' runs on the same machine:
+CPU minutes of the bench through `signoff sim`, with other runs on the same machine:
 
 | Corner (run) | Model bench's measurements | Lock run | Settling run | Check run | Whole bench |
 |---|---|---|---|---|---|
@@ -22,7 +22,7 @@ CPU minutes of the bench through `signoff sim`, with other engineers' runs on th
 | ss (`loop-ss1`) | 7.2 | 2.1 | 3.2 | 4.5 | 17.1 |
 | ff (`loop-ff1`) | 9.6 | 4.3 | 5.3 | 10.1 | 29.4 |
 
-The three corners run the same decks, and the spread in their times (3.2 to 5.3 minutes for the settling run, 4.5 to 10.1 for the check run) follows what else ran on the machine. The ff run, beside another loop run, the whole run and other engineers' runs, is over the 25 minutes that a bench may take.
+The three corners run the same decks, and the spread in their times (3.2 to 5.3 minutes for the settling run, 4.5 to 10.1 for the check run) follows what else ran on the machine. The ff run, beside another loop run, the whole run and other runs, is over the 25 minutes that a bench may take.
 
 ## Model measurements without the noise runs
 
