@@ -240,6 +240,8 @@ def modulator(t_step, release):
         reset = "pulse({vdd} 0 1 100p 100p 1 2)"
     else:
         reset = f"pwl(0 {{vdd}} {ns(release)} {{vdd}} {ns(release + 100e-12)} 0)"
+    # Copy the object beside the deck, because ngspice lowercases the path in sim_args
+    shutil.copyfile(MODULATOR, spicerun.work_folder() / MODULATOR.name)
     return f"""* modulator in d_cosim, clocked from fb through a kit buffer
 Xfb_logic fb 0 0 drv drv fb_logic {KIT_BUFFER}
 Vmreset mreset 0 {reset}
@@ -252,7 +254,7 @@ ahigh one high
 alow zero low
 .model low d_pulldown
 amod [dfb dreset dfractional dspread {held}] [dp3 dp2 dp1 dp0] modulator
-.model modulator d_cosim simulation="ivlng" sim_args=["{MODULATOR}"] delay=100p
+.model modulator d_cosim simulation="ivlng" sim_args=["{MODULATOR.name}"] delay=100p
 aback [dp3 dp2 dp1 dp0] [vp3 vp2 vp1 vp0] toanalog
 .model toanalog dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise=100p t_fall=100p
 """
@@ -777,6 +779,7 @@ def whole_prepare(band, levels, delay):
         copy = WHOLE_FOLDER / source.name
         shutil.copyfile(source, copy)
         deck = deck.replace(f'"{source}"', f'"{copy}"')
+    shutil.copyfile(MODULATOR, WHOLE_FOLDER / MODULATOR.name)
     (WHOLE_FOLDER / "whole.sp").write_text(deck)
     log(f"wrote {WHOLE_FOLDER / 'whole.sp'}: band {band}, {WHOLE_CYCLES} cycles from {first_ref * 1e9:.2f} ns")
     return {"whole_band": band, "whole_first_ref_ns": first_ref * 1e9}
