@@ -124,9 +124,10 @@ short block runs (R11 to R17).
      - blocks sign-off
      - A switch across the filter resistor, on while ``settle`` is high
        through bias start and preset and released before the band search.
-     - ``vco_start`` bench (row ``vco_start``). The sequencer's use of
-       ``settle`` and the model's lock time with the measured settling are
-       pending.
+     - ``vco_start`` bench (row ``vco_start``). The sequencer holds
+       ``settle`` high through bias and preset (logic bench), and the
+       ``model`` bench's lock time runs the sequencer around the loop plant
+       with the settling it measures itself.
    * - R11
      - At ss the ring still starts 4.13% slow because the bypassed filter
        (1.9 MOhm, 12 pF) is not charged 2.56 us after enable. It then drifts
@@ -166,7 +167,8 @@ short block runs (R11 to R17).
      - Deterministic jitter is measured in lock, over whole reference
        cycles after the start has settled, with at most a straight line
        removed and the residual trend printed.
-     - ``loop`` bench (row ``det_jitter``) at every corner.
+     - ``loop`` bench (row ``det_jitter``, with ``dj_trend_pp_ps``
+       printed beside it) at every corner.
    * - R15
      - A band chosen at -40 C may leave the control range at 125 C, and
        every corner runs at one temperature.
@@ -182,8 +184,9 @@ short block runs (R11 to R17).
      - risk
      - fb is the last cell's modout, and p may change within a window
        after fb rises.
-     - ``divider`` bench with p at both ends of the window. The output
-       delay constraint on p waits for the logic's flow (pending).
+     - ``divider`` bench with p at both ends of the window (own row
+       ``divider_p_window``). The output delay constraint on p waits for
+       the logic's flow (pending).
    * - R17
      - The first loop's whole sign-off run took 190 to 247 CPU minutes,
        40 to 51 of them for the loop bench at each corner, before the
@@ -194,4 +197,5 @@ short block runs (R11 to R17).
        frequency, shorter spans, and a behavioural phase accumulator for
        the oscillator and divider in the loop's settling run.
      - Every bench prints its CPU minutes; the README's table comes from
-       the whole run.
+       the whole run. The whole run is still over 150 CPU minutes and the
+       loop bench near 25 a corner (pending ``cpu_budget``, ``loop_cpu``).
