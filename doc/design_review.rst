@@ -30,7 +30,8 @@ short block runs (R11 to R17).
      - D = 2771 (4955 ppm programmed, bottom ratio 19.9009). The spread
        figure is the depth of a triangle fitted over whole periods.
      - RTL constant and the Python MASH (``tests/cases/test_mash.py``).
-       The depth measurement and its tests come with the phase-domain model.
+       Row ``spread`` from the ``model`` bench at every corner, and the
+       depth measurement's tests (``tests/cases/test_model_spread.py``).
    * - R2
      - With no enable on the PFD and pump, a count window at 30 to 81 MHz of
        fb pumps 25 to 50 uA into vmid and moves vctrl by up to 1.1 V, so
@@ -76,8 +77,9 @@ short block runs (R11 to R17).
      - erodes margin
      - The pump current is a voltage over res_high_po matched to R2, so
        Icp R2 holds over corners. Margin is designed with the sampling delay.
-     - Bias block. Crossover and margin at every corner come with the
-       phase-domain model (pending).
+     - Bias block. The ``model`` bench prints crossover, margin and
+       closed-loop -3 dB at every corner (the oscillator's 12 MHz pole is
+       not yet in the model, pending ``model_vco_pole``).
    * - R6
      - A chord from 0.45 to 0.85 V understates the oscillator gain at the
        lock point by 25 to 35%, and a model built on it misses the phase-step
@@ -85,8 +87,9 @@ short block runs (R11 to R17).
      - erodes margin
      - The ``vco`` bench prints the local slope at the lock voltage (plus
        and minus 50 mV) for the band in use.
-     - ``vco`` bench (``kvco_mhz_per_v``). Agreement rows come with the
-       model (pending).
+     - ``vco`` bench (``kvco_mhz_per_v``) and the ``model`` bench's local
+       gain at lock. Rows ``model_phase_step`` and ``model_divide_step`` in
+       the ``loop`` bench.
    * - R7
      - The ring's fixed current carries the 10 uA bias branch's flicker and
        thermal noise into the frequency unfiltered, which alone gives 11 to
@@ -94,8 +97,9 @@ short block runs (R11 to R17).
      - blocks sign-off
      - The VCO's bias mirror gate is low-passed below 10 kHz and its output
        device degenerated.
-     - Built into the VCO. The noise run with the real bias and the model's
-       bias share of ``rj_rms_ps`` are pending.
+     - Built into the VCO. The ``model`` bench runs ``.noise`` with the
+       real bias and prints the bias share of ``rj_rms_ps``; the planted
+       fault that leaves the bypass on moves row ``rms_jitter``.
    * - R8
      - About 630 transistors over 7 us of loop transient at 200 steps a
        VCO cycle may take 16 to 48 minutes a corner, past the 30-minute
@@ -114,8 +118,10 @@ short block runs (R11 to R17).
      - Settle first, then step the reference delay at a known edge. Compare
        each run's deviation from its own pre-step trajectory, and drive the
        model with the modulus sequence logged from d_cosim.
-     - The loop bench logs the modulus sequence. The comparison and its
-       two planted cases come with the model (pending).
+     - ``loop`` bench (rows ``model_phase_step`` and
+       ``model_divide_step``), and the comparison's tests on a 0.2% offset
+       and a sequence shifted one cycle
+       (``tests/cases/test_model_agreement.py``).
    * - R10
      - The VCO's 10 kHz bias filter (time constant about 16 us) is still
        charging when the band search starts 2.56 us after enable, so the
