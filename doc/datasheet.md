@@ -145,20 +145,28 @@ The search stops where the bank crosses the target, and a bank's steps reach 5% 
 
 ## Performance
 
-The figures are the schematic's, from the project's sign-off run at tt, ss and ff; the README names the bench and run of each. The loop's settling is simulated with a behavioural oscillator and divider fitted to the transistors at each corner, and checked over ten reference cycles with every block on transistors.
+The figures are the schematic's, from the sign-off run that the README names (`.ci/run` on commit e568440), at tt, ss and ff. Oscillator rows come from the `vco` bench, loop rows from the `loop` bench's settling run (lock error) and its check run on transistors (jitter, power), and model rows from the `model` bench, which measures the blocks on transistors at the corner and runs the phase-domain model on them. Random jitter is an estimate from device noise and the impulse sensitivity.
 
 | Parameter | tt | ss | ff | Specification |
 |---|---|---|---|---|
-| Band coverage (MHz), `vco` bench by `signoff sim` | 480 to 1065 | 406 to 917 | 585 to 1237 | 600 to 900 at every corner |
-| Least band overlap (%), `vco` bench by `signoff sim` | 17.2 | 15.6 | 16.8 | at least 3 |
-| Oscillator gain at lock (MHz/V), `vco` bench by `signoff sim` | 225 | 195 | 242 | |
-| Oscillator supply sensitivity at lock (MHz/V), `vco` bench by `signoff sim` | 173 | 225 | 157 | |
-| Lock error (ps) | 16.3 | 25.9 | 6.0 | at most 100 |
-| Deterministic jitter (ps pp) | 15.2 | 43.8 | 31.2 | at most 25 |
-| Analog power (mW) | 3.58 | 3.43 | 3.86 | at most 18 at tt |
-| Pump current (uA) | 50 | 50 | 50 | block runs outside signoff |
-| Pump up/down mismatch, 0.45 to 1.25 V (%) | 0.01 | 0.09 | 0.00 | under 3, block runs outside signoff |
+| Band coverage (MHz) | 480 to 1065 | 406 to 917 | 585 to 1237 | 600 to 900 at every corner |
+| Least band overlap (%) | 17.2 | 15.6 | 16.8 | at least 3 |
+| Oscillator gain at lock (MHz/V) | 225 | 195 | 242 |  |
+| Oscillator supply sensitivity at lock (MHz/V) | 173 | 225 | 157 |  |
+| Spur from 10 mV supply ripple at 37.5 MHz (dBc) | -37.4 | -37.6 | -41.0 |  |
+| Lock error (ps) | 20.2 | 32.4 | 13.5 | at most 100 |
+| Deterministic jitter in lock (ps pp) | 3.44 | 7.00 | 8.43 | at most 25 |
+| Random jitter, 10 kHz to 18.75 MHz (ps rms, estimate) | 10.07 | 11.85 | 9.95 | at most 15 |
+| Peak reduction at 100 kHz RBW (dB) | 13.69 | 13.66 | 13.81 | at least 12 |
+| Spread depth (ppm) | 4973 | 4983 | 4967 | 4950 to 5000 |
+| Modulation rate (kHz) | 31.25 | 31.25 | 31.25 | 30 to 33 |
+| Lock time from reset (us) | 17.68 | 17.68 | 17.68 | at most 30 |
+| Crossover (MHz) | 1.13 | 0.92 | 1.29 |  |
+| Phase margin (degrees) | 52.4 | 52.8 | 52.2 |  |
+| Analog power in lock (mW) | 3.67 | 3.30 | 4.13 | at most 18 at tt |
+| Pump current at lock (uA) | 49.5 | 40.0 | 61.3 |  |
+| Pump up/down mismatch at lock (%) | 0.13 | 0.38 | -0.17 | under 3 |
 
-Random jitter, reference spur, spread depth, peak reduction, lock time and the duty after trim are not yet measured; they come with the phase-domain model, the pump bench and the dcc bench.
+The reference spur and the duty cycle after trim are not yet measured; they come with the pump bench and the dcc bench.
 
 ![Tuning curves at tt](img/tuning_tt.png)
