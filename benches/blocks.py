@@ -376,15 +376,18 @@ def settling_fit(times, errors):
     return float(level), float(drift), float(early[np.argmax(np.abs(early))])
 
 
-def lock_point(code, lock_v, expected):
-    """Gain at the lock voltage (plus and minus 50 mV), then the drift once settle falls."""
+def lock_point(code, lock_v, expected, drift=True):
+    """Gain at the lock voltage (plus and minus 50 mV), then the drift once settle falls.
+
+    Without drift the third run stops at the release, which leaves out the 0.5 us after it.
+    """
     supply = spicerun.vdd()
     period = 1 / expected
     levels = [lock_v - GAIN_STEP, lock_v + GAIN_STEP, lock_v]
     start = START_PERIODS * period * CURVE_SLOW
     short = (START_PERIODS + COUNT_PERIODS + SLOT_MARGIN) * period * CURVE_SLOW
     release = (START_PERIODS + SETTLE_BEFORE_PERIODS) * period
-    stop = release + DRIFT_SPAN
+    stop = release + (DRIFT_SPAN if drift else 0.0)
     step = period / (STEPS_PER_CYCLE * CURVE_FAST)
     settle = pwl([(0, supply), (release, supply), (release + EDGE, 0)])
     runs, cpu = control_runs(code, levels, [short, short, stop], step, settle, "lock_point")
@@ -395,16 +398,17 @@ def lock_point(code, lock_v, expected):
     settled = window_frequency(edges, start, release)
 
     # frequency error in windows after the bypass opens
-    starts = release + np.arange(0, DRIFT_SPAN - DRIFT_WINDOW / 2, DRIFT_WINDOW)
+    starts = release + np.arange(0, DRIFT_SPAN - DRIFT_WINDOW / 2, DRIFT_WINDOW) if drift else []
     centres, errors = [], []
     for begin in starts:
         end = min(begin + DRIFT_WINDOW, stop)
         centres.append((begin + end) / 2 - release)
         errors.append(window_frequency(edges, begin, end) / settled - 1)
     log(f"band {code}: {low / 1e6:.2f} and {high / 1e6:.2f} MHz at {levels[0]:.3f} and {levels[1]:.3f} V, "
-        f"{settled / 1e6:.2f} MHz at {lock_v:.3f} V; after settle falls "
-        + ", ".join(f"{e * 1e6:+.0f}" for e in errors[::3]) + f" ppm every {3 * DRIFT_WINDOW * 1e9:.0f} ns; "
-        f"{cpu / 60:.2f} CPU minutes")
+        f"{settled / 1e6:.2f} MHz at {lock_v:.3f} V; "
+        + (("after settle falls " + ", ".join(f"{e * 1e6:+.0f}" for e in errors[::3])
+            + f" ppm every {3 * DRIFT_WINDOW * 1e9:.0f} ns; ") if drift else "")
+        + f"{cpu / 60:.2f} CPU minutes")
     return {"low": low, "high": high, "settled": settled, "errors": errors, "times": centres, "cpu": cpu}
 
 
