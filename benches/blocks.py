@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
@@ -532,6 +533,9 @@ def pump_figures(t, current, up, down, supply, cpu=0.0):
 FILTER_ELEMENTS = {"r2_ohm": "XR2", "r3_ohm": "XR3", "c1_f": "XC1", "c2_f": "XC2", "c3_f": "XC3"}
 BIAS_FILTER_ELEMENTS = ("XRF1", r"XCF\d+")
 AC_HZ = 1e6
+POLE_NODE = "nv"
+POLE_SWEEP = (1e5, 1e8, 20)
+POLE_FIT_HZ = (1e5, 1e7)
 
 
 def cell_elements(cell, names):
@@ -586,6 +590,12 @@ def passives(lock_v):
     capacitors = [node for _, _, model, node in probes if not model.endswith("res_high_po")] + ["vctrl"]
     control = ["set num_threads=1", "op"] + [f"print i(v{node})" for node in resistors]
     control += [f"ac lin 1 {AC_HZ:g} {AC_HZ:g}"] + [f"print imag(i(v{node}))" for node in capacitors]
+
+    # V-to-I's gate node over the control voltage, for its pole
+    start, stop, per_decade = POLE_SWEEP
+    control += ["set wr_singlescale", "set wr_vecnames", "set numdgt=8", f"ac dec {per_decade} {start:g} {stop:g}",
+                f"let nv_real = real(v(xvco.{POLE_NODE}))", f"let nv_imag = imag(v(xvco.{POLE_NODE}))",
+                "wrdata vi_pole.dat nv_real nv_imag"]
     lines.append(".control\n" + "\n".join(control) + "\nquit\n.endc\n.end\n")
     text, cpu = spicerun.run("".join(lines), "passives", minutes=5)
     values = {}
@@ -598,8 +608,42 @@ def passives(lock_v):
     result["c3_f"] += values["vctrl"]
     filter_capacitance = sum(value for node, value in values.items() if re.fullmatch(r"vco_xcf\d+", node))
     result["bias_filter_tau_s"] = values["vco_xrf1"] * filter_capacitance
+    data = measure.read_wrdata(spicerun.work_folder() / "vi_pole.dat", ["nv_real", "nv_imag"])
+    frequency, real = data["nv_real"]
+    result["vco_pole_hz"] = fit_pole(frequency, real + 1j * data["nv_imag"][1])
     log("filter: " + ", ".join(f"{key} {value:.4g}" for key, value in result.items()) + f"; {cpu / 60:.2f} CPU minutes")
     return result, cpu
+
+
+def fit_pole(frequency, response, band=POLE_FIT_HZ):
+    """Single real pole that best fits a low-pass response over the band, gain fitted with it.
+
+    The V-to-I has further poles far above the loop, so the fit is kept to the band where the
+    loop's margin and bandwidth are set.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape or not np.all(np.isfinite(response)):
+        raise SimulationError("the pole sweep needs one finite response a frequency")
+    inside = (frequency >= band[0] * 0.999) & (frequency <= band[1] * 1.001)
+    if inside.sum() < 5 or np.any(np.diff(frequency) <= 0):
+        raise SimulationError(f"the pole sweep holds {inside.sum()} rising points from {band[0]:g} to {band[1]:g} Hz")
+    frequency, response = frequency[inside], response[inside]
+    if abs(response[0].real) <= 0 or abs(np.angle(response[0] / abs(response[0]))) > 0.2:
+        raise SimulationError("the V-to-I does not follow the control voltage in phase at low frequency")
+
+    def misfit(log_pole):
+        shape = 1 / (1 + 1j * frequency / 10 ** log_pole)
+        gain = np.real(np.vdot(shape, response)) / np.vdot(shape, shape).real
+        return np.sum(np.abs(response - gain * shape) ** 2) / np.sum(np.abs(response) ** 2)
+
+    found = optimize.minimize_scalar(misfit, bounds=(np.log10(band[0]), np.log10(band[1]) + 2), method="bounded",
+                                     options={"xatol": 1e-5})
+    pole = 10 ** found.x
+    if not band[0] * 1.01 < pole < band[1] * 99 or misfit(found.x) > 1e-2:
+        raise SimulationError(f"no single pole fits the V-to-I from {band[0]:g} to {band[1]:g} Hz "
+                              f"(best {pole / 1e6:.2f} MHz, misfit {misfit(found.x):.2g})")
+    return float(pole)
 
 
 def printed(text, name):

@@ -25,6 +25,7 @@ class LinearLoop:
         self.c1, self.r2, self.c2 = loop_filter["c1_f"], loop_filter["r2_ohm"], loop_filter["c2_f"]
         self.r3, self.c3 = loop_filter["r3_ohm"], loop_filter["c3_f"]
         self.kelvin = self.params["temp_c"] + 273.15
+        self.pole = self.params.get("vco_pole_hz")
 
     # transfers
 
@@ -46,12 +47,19 @@ class LinearLoop:
         pump_node = 1 / (s * self.c2 + 1 / (self.r2 + 1 / (s * self.c1)) + 1 / (self.r3 + 1 / (s * self.c3)))
         return pump_node / (1 + s * self.r3 * self.c3)
 
+    def vco_input(self, frequency):
+        """The oscillator's frequency over its DC gain from vctrl, through the V-to-I's pole."""
+        frequency = np.asarray(frequency, dtype=float)
+        if self.pole is None:
+            return np.ones_like(frequency, dtype=complex)
+        return 1 / (1 + 1j * frequency / self.pole)
+
     def open_loop(self, frequency):
         """Loop gain with the PFD's half-period sampling delay."""
         frequency = np.asarray(frequency, dtype=float)
         s = 2j * np.pi * frequency
         delay = np.exp(-s / (2 * self.f_ref)) if self.sampling_delay else 1.0
-        return self.icp * self.impedance(frequency) * self.kvco * delay / (self.n * s)
+        return self.icp * self.impedance(frequency) * self.kvco * self.vco_input(frequency) * delay / (self.n * s)
 
     def closed_loop(self, frequency):
         """Output phase over the phase the divider demands (1 at DC)."""
@@ -109,7 +117,7 @@ class LinearLoop:
         frequency = np.asarray(frequency, dtype=float)
         psd = np.asarray(psd, dtype=float)
         error = np.abs(self.error(frequency)) ** 2
-        oscillator = (self.kvco / frequency) ** 2 * error
+        oscillator = (self.kvco / frequency) ** 2 * np.abs(self.vco_input(frequency)) ** 2 * error
         if kind == "vco_phase":
             return psd * error
         if kind == "vco_frequency":

@@ -92,6 +92,12 @@ def load(source):
         raise ValueError(f"lock_band {params['lock_band']} is not in the band table")
     params["lock_band"] = int(params["lock_band"])
 
+    # An older file holds no V-to-I pole; the report refuses it
+    if params.get("vco_pole_hz") is not None:
+        params["vco_pole_hz"] = _positive(params["vco_pole_hz"], "vco_pole_hz")
+        if params["vco_pole_hz"] <= 0:
+            raise ValueError("vco_pole_hz must be positive")
+
     if "pfd_reset_s" in params:
         params["pfd_reset_s"] = _positive(params["pfd_reset_s"], "pfd_reset_s")
         if params["pfd_reset_s"] < 0:
@@ -150,7 +156,7 @@ def plan():
         "temp_c": 25, "vdd_v": 1.8, "f_ref_hz": f_ref, "n_integer": 20,
         "icp_up_a": 50e-6, "icp_dn_a": 50e-6,
         "filter": {"c1_f": 45e-12, "r2_ohm": 13.5e3, "c2_f": 2.5e-12, "r3_ohm": 10e3, "c3_f": 1e-12},
-        "vmid_v": 0.85, "control_range_v": [0.45, 1.25],
+        "vmid_v": 0.85, "control_range_v": [0.45, 1.25], "vco_pole_hz": 12e6,
         "band_table": {"codes": list(range(32)), "vctrl_v": list(vctrl), "freq_hz": rows},
         "lock_band": 17, "vctrl_lock_v": 0.85, "kvco_hz_per_v": slope,
         "settling": {"start_error_pct": 0.0, "drift_ppm_per_us": 0.0, "tau_s": 1e-6},

@@ -48,7 +48,7 @@ class LoopPlant:
             level = self.params["vctrl_lock_v"]
         else:
             raise ValueError(f"start must be vmid, zero or lock, not {start!r}")
-        self._z = self._to_modes(np.full(3, level))
+        self._z = self._level(level)
 
         # Clear the PFD, divider and controls
         self.t = 0.0
@@ -76,22 +76,39 @@ class LoopPlant:
         g2, g3 = 1 / loop_filter["r2_ohm"], 1 / loop_filter["r3_ohm"]
         conductance = np.array([[g2, -g2, 0], [-g2, g2 + g3, -g3], [0, -g3, g3]])
 
-        # Symmetrise with the square root of C, so the modes are real and orthogonal
-        root = np.sqrt(capacitance)
-        rates, vectors = np.linalg.eigh(conductance / np.outer(root, root))
+        # Add the V-to-I's pole as a fourth state that follows vctrl
+        pole = self.params.get("vco_pole_hz")
+        size = 3 if pole is None else 4
+        matrix = np.zeros((size, size))
+        matrix[:3, :3] = -conductance / capacitance[:, None]
+        if pole is not None:
+            rate = 2 * np.pi * pole
+            matrix[3, 2], matrix[3, 3] = rate, -rate
+        self.matrix = matrix
+        self.input = np.zeros(size)
+        self.input[1] = 1 / capacitance[1]
+        self._sense = size - 1
+
+        # Diagonalise; every rate is real, one of them the integrator's zero
+        rates, vectors = np.linalg.eig(matrix)
+        if np.max(np.abs(rates.imag)) > 1e-9 * np.max(np.abs(rates)) or np.linalg.cond(vectors) > 1e8:
+            raise ValueError("the filter and the V-to-I pole have no distinct real modes")
+        rates, vectors = rates.real, vectors.real
         self._integrator = np.argmin(np.abs(rates))
         rates[self._integrator] = 0.0
-        self.eigenvalues = -rates
-        self._divisor = np.where(rates == 0, 1.0, self.eigenvalues)
-        self._into = vectors.T * root
-        self._out = vectors / root[:, None]
-        self._drive = vectors.T @ (np.array([0.0, 1.0, 0.0]) / root)
-        self._shortest = 1 / rates.max()
-        self.matrix = -conductance / capacitance[:, None]
-        self.input = np.array([0.0, 1.0, 0.0]) / capacitance
+        self.eigenvalues = rates
+        self._divisor = np.where(rates == 0, 1.0, rates)
+        self._into = np.linalg.inv(vectors)
+        self._out = vectors
+        self._drive = self._into @ self.input
+        self._shortest = 1 / np.max(np.abs(rates))
 
     def _to_modes(self, voltages):
         return self._into @ voltages
+
+    def _level(self, level):
+        """Modal state with every node at one voltage."""
+        return self._to_modes(np.full(self._out.shape[0], level))
 
     def _modes_after(self, z, current, spans):
         """Modal state after each span of constant pump current, one row a span."""
@@ -104,11 +121,16 @@ class LoopPlant:
     @property
     def voltages(self):
         """Voltages of C1's top plate, the pump node and vctrl."""
-        return self._out @ self._z
+        return (self._out @ self._z)[:3]
 
     @property
     def vctrl(self):
         return float(self.voltages[2])
+
+    @property
+    def control(self):
+        """The control voltage that the oscillator follows, vctrl behind the V-to-I's pole."""
+        return float(self._out[self._sense] @ self._z)
 
     # oscillator
 
@@ -155,7 +177,7 @@ class LoopPlant:
 
     @property
     def frequency_hz(self):
-        return float(self._frequency(np.array([self.vctrl]), np.array([self.t]))[0])
+        return float(self._frequency(np.array([self.control]), np.array([self.t]))[0])
 
     # controls and reference
 
@@ -168,7 +190,7 @@ class LoopPlant:
         if preset is not None:
             self.preset = bool(preset)
             if self.preset:
-                self._z = self._to_modes(np.full(3, self.vmid))
+                self._z = self._level(self.vmid)
         if loop_en is not None:
             self.loop_en = bool(loop_en)
             if not self.loop_en:
@@ -251,7 +273,7 @@ class LoopPlant:
         """Cycles gained over each [start, stop] of a span, by four-point Gauss-Legendre."""
         middle, half = (starts + stops) / 2, (stops - starts) / 2
         nodes = (middle[:, None] + half[:, None] * GAUSS_NODES[None, :]).ravel()
-        vctrl = self._modes_after(z, current, nodes) @ self._out[2]
+        vctrl = self._modes_after(z, current, nodes) @ self._out[self._sense]
         frequency = self._frequency(vctrl, self.t + nodes).reshape(-1, GAUSS_NODES.size)
         return half * (frequency @ GAUSS_WEIGHTS)
 
@@ -260,7 +282,7 @@ class LoopPlant:
         guess = start + (stop - start) * (target - phase_start) / (phase_stop - phase_start)
         for _ in range(40):
             gained = self._gauss(z, current, np.array([start]), np.array([guess]))[0]
-            vctrl = self._modes_after(z, current, guess)[0] @ self._out[2]
+            vctrl = self._modes_after(z, current, guess)[0] @ self._out[self._sense]
             rate = self._frequency(np.array([vctrl]), np.array([self.t + guess]))[0]
             if rate <= 0:
                 break
@@ -309,7 +331,7 @@ class LoopPlant:
             # Hold the filter at vmid through preset
             current = self._pump_current()
             if self.preset:
-                self._z = self._to_modes(np.full(3, self.vmid))
+                self._z = self._level(self.vmid)
             if self._evolve(end - self.t, current) is not None:
                 self._feedback_edge()
                 return self.t

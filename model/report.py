@@ -35,6 +35,8 @@ def linear_output_phase(moduli, closed_loop, f_ref):
 def figures(params, spread=True, log=print):
     """Loop, jitter, spread and check figures of one corner, as a flat dict of numbers."""
     params = corner_params.load(params)
+    if params.get("vco_pole_hz") is None:
+        raise ValueError("the parameters hold no V-to-I pole (vco_pole_hz), so the margin would be overstated")
     f_ref = params["f_ref_hz"]
     n = params["n_integer"]
     result = {}
@@ -45,7 +47,8 @@ def figures(params, spread=True, log=print):
     result["phase_margin_deg"] = loop.phase_margin_deg()
     result["bandwidth_mhz"] = loop.bandwidth_hz() / 1e6
     log(f"loop: crossover {result['crossover_mhz']:.3f} MHz, margin {result['phase_margin_deg']:.1f} deg, "
-        f"closed-loop -3 dB {result['bandwidth_mhz']:.3f} MHz")
+        f"closed-loop -3 dB {result['bandwidth_mhz']:.3f} MHz, with the V-to-I's pole at "
+        f"{params['vco_pole_hz'] / 1e6:.2f} MHz")
 
     # Integrate the random jitter in integer mode, or leave its figures out where a noise kind is missing
     missing = loop.missing_kinds()

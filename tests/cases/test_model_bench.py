@@ -480,7 +480,7 @@ def fake_blocks(monkeypatch, calls):
     record("isf_run", {"isf": {"n1": (np.array([0.0, 0.5]), np.array([1.0, 2.0]))}})
     record("pump", {"source": 101e-6, "sink": 99e-6, "up_width": 200e-12, "down_width": 300e-12, "ref_slew": 1e10})
     record("passives", ({"c1_f": 40e-12, "r2_ohm": 10e3, "c2_f": 4e-12, "r3_ohm": 2e3, "c3_f": 1e-12,
-                         "vco_input_f": 0.1e-12, "bias_filter_tau_s": 1e-6}, 0.0))
+                         "vco_input_f": 0.1e-12, "bias_filter_tau_s": 1e-6, "vco_pole_hz": 8e6}, 0.0))
     record("oscillator_noise", (grid, np.ones(grid.size), np.ones(grid.size), 0.0))
     record("pump_noise", (grid, np.ones(grid.size), 0.0))
     record("reference_noise", (np.ones(grid.size), 0.0))
@@ -503,7 +503,44 @@ def test_loop_parameters_skip_noise_runs(monkeypatch):
     assert loop["kvco_hz_per_v"] == pytest.approx(60e6)
     assert "noise" in full and "isf_ps_per_fc" in full
     assert "noise" not in loop and "isf_ps_per_fc" not in loop
-    shared = set(full) - {"noise", "noise_method", "isf_ps_per_fc", "source", "measure_cpu_minutes"}
+    assert "settling" in full and "settling" not in loop
+    shared = set(full) - {"noise", "noise_method", "isf_ps_per_fc", "settling", "source", "measure_cpu_minutes"}
     assert set(loop) == shared | {"source", "measure_cpu_minutes"}
     for key in shared:
         assert loop[key] == full[key], key
+
+
+# V-to-I pole
+
+def test_fit_pole_of_one_pole():
+    frequency = np.geomspace(1e5, 1e8, 61)
+    found = blocks.fit_pole(frequency, 0.42 / (1 + 1j * frequency / 9e6))
+    print(f"fitted {found / 1e6:.4f} MHz against 9 MHz")
+    assert found == pytest.approx(9e6, rel=1e-4)
+    assert blocks.fit_pole(frequency, 0.42 / (1 + 1j * frequency / 18e6)) == pytest.approx(18e6, rel=1e-4)
+
+
+def test_fit_pole_keeps_to_the_loop_band():
+    frequency = np.geomspace(1e5, 1e8, 61)
+    response = 1 / (1 + 1j * frequency / 8e6) / (1 + 1j * frequency / 200e6)
+    found = blocks.fit_pole(frequency, response)
+    print(f"two poles: fitted {found / 1e6:.3f} MHz")
+    assert 7.5e6 < found < 8e6
+
+
+@pytest.mark.parametrize("response", [
+    lambda f: -1 / (1 + 1j * f / 9e6),
+    lambda f: 1j * f / (1 + 1j * f / 9e6),
+    lambda f: np.full(f.size, np.nan + 0j),
+    lambda f: (1 / (1 + 1j * f / 9e6))[:-1],
+])
+def test_fit_pole_garbled_fails(response):
+    frequency = np.geomspace(1e5, 1e8, 61)
+    with pytest.raises(SimulationError):
+        blocks.fit_pole(frequency, response(frequency))
+
+
+def test_fit_pole_short_sweep_fails():
+    frequency = np.geomspace(1e7, 1e8, 11)
+    with pytest.raises(SimulationError):
+        blocks.fit_pole(frequency, 1 / (1 + 1j * frequency / 9e6))

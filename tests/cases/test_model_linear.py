@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import optimize
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -20,6 +21,7 @@ def second_order(icp_a=50e-6, r2_ohm=6.5e3):
     params = corner_params.plan()
     params["filter"].update(c2_f=1e-18, r3_ohm=1e-3, c3_f=1e-18, r2_ohm=r2_ohm)
     params["icp_up_a"] = params["icp_dn_a"] = icp_a
+    params["vco_pole_hz"] = None
     return params
 
 
@@ -77,12 +79,70 @@ def test_second_order_crossover_margin_and_bandwidth():
     assert delayed.phase_margin_deg() == pytest.approx(margin - lost, abs=0.01)
 
 
+def pole_margin(params, pole_hz):
+    """Crossover and margin of the second-order loop behind one V-to-I pole, solved apart from the model."""
+    natural, _ = constants(params)
+    rc = params["filter"]["r2_ohm"] * params["filter"]["c1_f"]
+
+    def gain(omega):
+        return natural ** 2 * np.sqrt(1 + (omega * rc) ** 2) / omega ** 2 / np.sqrt(1 + (omega / (2 * np.pi * pole_hz)) ** 2)
+
+    crossover = optimize.brentq(lambda omega: np.log(gain(omega)), 1e4, 1e9)
+    margin = np.degrees(np.arctan(crossover * rc) - np.arctan(crossover / (2 * np.pi * pole_hz)))
+    return crossover / (2 * np.pi), margin
+
+
+def test_vco_pole_matches_the_closed_form():
+    params = second_order()
+    params["vco_pole_hz"] = 8e6
+    crossover, margin = pole_margin(params, 8e6)
+    loop = LinearLoop(params, sampling_delay=False)
+    print(f"8 MHz pole: crossover {loop.crossover_hz() / 1e6:.4f} MHz against {crossover / 1e6:.4f}, "
+          f"margin {loop.phase_margin_deg():.3f} against {margin:.3f} deg")
+    assert loop.crossover_hz() == pytest.approx(crossover, rel=1e-4)
+    assert loop.phase_margin_deg() == pytest.approx(margin, abs=0.01)
+
+    # Halve the pole and the margin must move
+    params["vco_pole_hz"] = 4e6
+    halved = LinearLoop(params, sampling_delay=False).phase_margin_deg()
+    print(f"4 MHz pole: margin {halved:.3f} deg")
+    assert margin - halved > 2
+    assert halved == pytest.approx(pole_margin(params, 4e6)[1], abs=0.01)
+
+
+def test_vco_pole_in_the_noise_transfer():
+    loop = LinearLoop(PLAN)
+    frequency = np.array([PLAN["vco_pole_hz"]])
+    without = LinearLoop(dict(PLAN, vco_pole_hz=None))
+    ratio = loop.output_psd("vctrl_voltage", frequency, np.ones(1)) / without.output_psd(
+        "vctrl_voltage", frequency, np.ones(1))
+    bias = loop.output_psd("vco_frequency", frequency, np.ones(1)) / without.output_psd(
+        "vco_frequency", frequency, np.ones(1))
+    print(f"at the pole the control noise is {ratio[0]:.3f} of its level without the pole, with the loop's own change")
+    assert abs(np.abs(loop.vco_input(frequency)[0]) ** 2 - 0.5) < 1e-12
+    assert 0.3 < ratio[0] < 0.7
+    assert bias[0] == pytest.approx(np.abs(loop.error(frequency)[0]) ** 2 / np.abs(without.error(frequency)[0]) ** 2)
+
+
+@pytest.mark.parametrize("value", [0, -8e6, "fast", float("nan")])
+def test_garbled_vco_pole_fails(value):
+    params = corner_params.plan()
+    params["vco_pole_hz"] = value
+    with pytest.raises(ValueError):
+        LinearLoop(params)
+
+
 def test_plan_loop_figures():
     loop = LinearLoop(PLAN)
     print(f"crossover {loop.crossover_hz() / 1e6:.3f} MHz, margin {loop.phase_margin_deg():.1f} deg, "
           f"bandwidth {loop.bandwidth_hz() / 1e6:.3f} MHz")
     assert 0.9e6 < loop.crossover_hz() < 1.2e6
-    assert 48 < loop.phase_margin_deg() < 56
+    assert 45 < loop.phase_margin_deg() < 56
+
+    # The V-to-I's 12 MHz pole costs about atan(1/12) at the crossover
+    without = LinearLoop(dict(PLAN, vco_pole_hz=None)).phase_margin_deg()
+    print(f"margin without the pole {without:.1f} deg")
+    assert 3 < without - loop.phase_margin_deg() < 7
     assert loop.bandwidth_hz() < 3.75e6
 
 
@@ -99,7 +159,7 @@ def test_transfers_at_the_band_edges():
     assert loop.output_psd("pump_current", low, ones)[0] == pytest.approx((2 * np.pi * n / icp) ** 2, rel=1e-3)
     assert loop.output_psd("vco_frequency", high, ones)[0] == pytest.approx(1 / 30e6 ** 2, rel=0.05)
     assert loop.output_psd("vctrl_voltage", high, ones)[0] == pytest.approx(
-        (PLAN["kvco_hz_per_v"] / 30e6) ** 2, rel=0.05)
+        (PLAN["kvco_hz_per_v"] / 30e6) ** 2 / (1 + (30e6 / PLAN["vco_pole_hz"]) ** 2), rel=0.05)
     with pytest.raises(ValueError):
         loop.output_psd("flicker", low, ones)
 

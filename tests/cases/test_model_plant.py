@@ -29,6 +29,7 @@ def second_order(r2_ohm=13e3, icp_a=12.5e-6):
     params = corner_params.plan()
     params["filter"].update(c2_f=1e-16, r3_ohm=1.0, c3_f=1e-16, r2_ohm=r2_ohm)
     params["icp_up_a"] = params["icp_dn_a"] = icp_a
+    params["vco_pole_hz"] = None
     grid = np.asarray(params["band_table"]["vctrl_v"])
     rows = np.asarray(params["band_table"]["freq_hz"])
     centre = np.interp(0.85, grid, rows[17])
@@ -62,24 +63,43 @@ def step_errors(params, step_s=1e-9, at_cycle=20, cycles=400):
 
 def test_modes_match_the_matrix_exponential():
     plant = LoopPlant(PLAN, start="zero")
-    voltages = np.array([0.3, 0.9, 0.6])
+    voltages = np.array([0.3, 0.9, 0.6, 0.45])
     z = plant._to_modes(voltages)
     current = 37e-6
     for span in (1e-10, 3e-9, 4e-8):
-        augmented = np.zeros((4, 4))
-        augmented[:3, :3] = plant.matrix
-        augmented[:3, 3] = plant.input * current
-        expected = (linalg.expm(augmented * span) @ np.append(voltages, 1.0))[:3]
+        augmented = np.zeros((5, 5))
+        augmented[:4, :4] = plant.matrix
+        augmented[:4, 4] = plant.input * current
+        expected = (linalg.expm(augmented * span) @ np.append(voltages, 1.0))[:4]
         found = plant._out @ plant._modes_after(z, current, span)[0]
         print(f"span {span:.1e} s: {found} against {expected}")
         assert np.allclose(found, expected, rtol=1e-9, atol=1e-12)
+
+
+def test_vco_pole_follows_vctrl():
+    params = corner_params.plan()
+    plant = LoopPlant(params, start="zero")
+    z = plant._to_modes(np.array([0.9, 0.9, 0.9, 0.5]))
+    rate = 2 * np.pi * params["vco_pole_hz"]
+    for span in (5e-9, 20e-9, 80e-9):
+        plant._z = plant._modes_after(z, 0.0, span)[0]
+        expected = 0.9 - 0.4 * np.exp(-rate * span)
+        print(f"{span * 1e9:.0f} ns: V-to-I control {plant.control:.6f} V against {expected:.6f} V, vctrl {plant.vctrl:.6f} V")
+        assert plant.control == pytest.approx(expected, abs=1e-9)
+        assert plant.vctrl == pytest.approx(0.9, abs=1e-12)
+
+    # A pole twice as fast must not pass
+    params["vco_pole_hz"] *= 2
+    faster = LoopPlant(params, start="zero")
+    faster._z = faster._modes_after(faster._to_modes(np.array([0.9, 0.9, 0.9, 0.5])), 0.0, 20e-9)[0]
+    assert abs(faster.control - (0.9 - 0.4 * np.exp(-rate * 20e-9))) > 0.01
 
 
 def test_charge_is_conserved_through_the_filter():
     plant = LoopPlant(PLAN, start="zero")
     capacitance = np.array([PLAN["filter"][key] for key in ("c1_f", "c2_f", "c3_f")])
     z = plant._modes_after(plant._z, 50e-6, 5e-9)[0]
-    charge = capacitance @ (plant._out @ z)
+    charge = capacitance @ (plant._out @ z)[:3]
     print(f"charge {charge:.4e} C against {50e-6 * 5e-9:.4e} C")
     assert charge == pytest.approx(50e-6 * 5e-9, rel=1e-9)
 

@@ -26,6 +26,11 @@ def test_figures_without_spread():
     assert abs(result["ratio_check_db"]) < 1.5 and abs(result["output_check_db"]) < 1.5
 
 
+def test_figures_without_the_vco_pole_fail():
+    with pytest.raises(ValueError, match="pole"):
+        report.figures(dict(PLAN, vco_pole_hz=None), spread=False)
+
+
 def test_whole_figures_of_the_plan():
     start = time.process_time()
     result = report.figures(PLAN)
