@@ -6,10 +6,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := rtl/profile.sv rtl/mash111.sv rtl/modulator.sv
-COSIM := benches/cosim/modulator_cosim.sv
+COSIM_SHARED := benches/cosim/known_levels.sv benches/cosim/modulus_logger.sv
+COSIM := $(COSIM_SHARED) benches/cosim/modulator_cosim.sv
 LOGIC_RTL := $(RTL) rtl/reset_release.sv rtl/synchroniser.sv rtl/feedback_gray.sv rtl/feedback_count.sv \
 	rtl/band_search.sv rtl/lock_detect.sv rtl/duty_trim.sv rtl/registers.sv rtl/sequencer.sv rtl/sscg_logic.sv
-LOGIC_COSIM := benches/cosim/sscg_logic_cosim.sv
+LOGIC_COSIM := $(COSIM_SHARED) benches/cosim/sscg_logic_cosim.sv
 
 .PHONY: all setup rtl lint kit tables loop loop-whole test pytest signoff clean
 

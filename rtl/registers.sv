@@ -3,7 +3,7 @@
 module registers (
     input  logic        clock,
     input  logic        reset,
-    input  logic [1:0]  address,
+    input  logic [2:0]  address,
     input  logic        write_enable,
     /* verilator lint_off UNUSEDSIGNAL */
     input  logic [15:0] write_data,
@@ -18,6 +18,8 @@ module registers (
     output logic       closed_start,
     output logic [4:0] band_value,
     output logic [5:0] trim_value,
+    output logic       hold_enable,
+    output logic [9:0] hold_count,
 
     input logic       locked,
     input logic       ready,
@@ -29,10 +31,11 @@ module registers (
     input logic [5:0] trim_found
 );
 
-  localparam logic [1:0] CONTROL = 2'd0;
-  localparam logic [1:0] STATUS = 2'd1;
-  localparam logic [1:0] BAND = 2'd2;
-  localparam logic [1:0] TRIM = 2'd3;
+  localparam logic [2:0] CONTROL = 3'd0;
+  localparam logic [2:0] STATUS = 3'd1;
+  localparam logic [2:0] BAND = 3'd2;
+  localparam logic [2:0] TRIM = 3'd3;
+  localparam logic [2:0] PROFILE = 3'd4;
 
   // Write, with restart as a one-cycle pulse
   always_ff @(posedge clock or posedge reset) begin
@@ -45,6 +48,8 @@ module registers (
       closed_start  <= 1'b0;
       band_value    <= 5'd16;
       trim_value    <= 6'd32;
+      hold_enable   <= 1'b0;
+      hold_count    <= 10'd0;
     end else begin
       restart <= 1'b0;
       if (write_enable) begin
@@ -59,6 +64,10 @@ module registers (
           end
           BAND: band_value <= write_data[4:0];
           TRIM: trim_value <= write_data[5:0];
+          PROFILE: begin
+            hold_count  <= write_data[9:0];
+            hold_enable <= write_data[15];
+          end
           default: ;
         endcase
       end
@@ -72,6 +81,7 @@ module registers (
       STATUS:  read_data = {4'd0, state, losses, trim_fail, cal_fail, ready, locked};
       BAND:    read_data = {3'd0, band_found, 3'd0, band_value};
       TRIM:    read_data = {2'd0, trim_found, 2'd0, trim_value};
+      PROFILE: read_data = {hold_enable, 5'd0, hold_count};
       default: read_data = '0;
     endcase
   end

@@ -6,7 +6,7 @@ module sscg_logic (
     input logic reset,
     input logic cmp,
 
-    input  logic [1:0]  address,
+    input  logic [2:0]  address,
     input  logic        write_enable,
     input  logic [15:0] write_data,
     output logic [15:0] read_data,
@@ -32,6 +32,8 @@ module sscg_logic (
   logic       enable, spread, restart, trim_enable, band_override, closed_start;
   logic [4:0] band_value, band_found;
   logic [5:0] trim_value, trim_found;
+  logic       hold_enable, held;
+  logic [9:0] hold_count;
 
   logic       search_run, search_done, search_fail;
   logic       detect_run, locked_now, lock_timeout;
@@ -39,13 +41,16 @@ module sscg_logic (
   logic       spread_on;
   logic [3:0] losses, state;
 
+  // Hold the profile only while the loop is closed, so that the band search counts at 20
+  assign held = hold_enable && loop_en;
+
   // Divider domain
   modulator shaper (
       .fb        (fb),
       .reset     (reset),
-      .fractional(spread_on),
-      .spread    (spread_on),
-      .hold      (10'd0),
+      .fractional(spread_on || held),
+      .spread    (spread_on && !held),
+      .hold      (held ? hold_count : 10'd0),
       .p         (p)
   );
 
@@ -97,6 +102,8 @@ module sscg_logic (
       .closed_start (closed_start),
       .band_value   (band_value),
       .trim_value   (trim_value),
+      .hold_enable  (hold_enable),
+      .hold_count   (hold_count),
       .locked       (locked),
       .ready        (ready),
       .cal_fail     (cal_fail),

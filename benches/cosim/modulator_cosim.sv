@@ -7,19 +7,14 @@ module modulator_cosim (
     output wire [3:0]  p
 );
 
-  logic [13:0] known = 14'd0;
-  integer      log;
-  integer      cycle;
-  real         edge_time;
+  wire [13:0] known;
 
-  // An adc_bridge output passes through the unknown state between its thresholds, and
-  // 0-x-1 is two rising edges in Verilog. Each bit keeps its last known level instead,
-  // which also gives the bridge the hysteresis between in_low and in_high.
-  always @(controls) begin
-    for (int index = 0; index < 14; index++) begin
-      if (controls[index] === 1'b0 || controls[index] === 1'b1) known[index] = controls[index];
-    end
-  end
+  known_levels #(
+      .WIDTH(14)
+  ) levels (
+      .in (controls),
+      .out(known)
+  );
 
   // Unpack the control vector, fb first
   modulator core (
@@ -31,26 +26,9 @@ module modulator_cosim (
       .p         (p)
   );
 
-  initial begin
-    cycle = 0;
-    edge_time = 0.0;
-    log = $fopen("modulus.log", "w");
-    $fwrite(log, "# cycle time_ps p modulus\n");
-    $fflush(log);
-  end
-
-  // Count fb edges
-  always @(posedge known[13]) begin
-    cycle = cycle + 1;
-    edge_time = $realtime;
-  end
-
-  // Write each loaded modulus half a cycle later, when p is settled
-  always @(negedge known[13]) begin
-    if (cycle > 0) begin
-      $fwrite(log, "%0d %0.0f %0d %0d\n", cycle, edge_time, p, 16 + p);
-      $fflush(log);
-    end
-  end
+  modulus_logger moduli (
+      .fb(known[13]),
+      .p (p)
+  );
 
 endmodule

@@ -3,14 +3,21 @@
 `timescale 1ps / 1ps
 
 module sscg_logic_cosim (
-    input  wire [10:0] controls,
-    output wire [22:0] outputs
+    input  wire [21:0] controls,
+    output wire [23:0] outputs
 );
 
-  logic [10:0] known = 11'd0;
+  localparam logic [2:0] CONTROL = 3'd0;
+  localparam logic [2:0] BAND = 3'd2;
+  localparam logic [2:0] PROFILE = 3'd4;
+
+  wire  [21:0] known;
   logic        reset_writer;
   logic [1:0]  written;
-  logic [1:0]  address;
+  logic        stepped, handed = 1'b0, reset_seen = 1'b0;
+  wire         live;
+  wire  [22:0] deck;
+  logic [2:0]  address;
   logic        write_enable;
   logic [15:0] write_data;
   wire  [15:0] read_data;
@@ -18,20 +25,20 @@ module sscg_logic_cosim (
   wire  [4:0]  band;
   wire  [3:0]  p;
   wire  [5:0]  trim;
-  wire         ref_in, fb, reset, cmp, closed, spread;
+  wire         ref_in, fb, reset, cmp, closed, spread, step;
   wire  [4:0]  band_start;
+  wire  [9:0]  hold_count;
   integer      log;
 
-  // Keep each bit's last known level, because an adc_bridge passes through x between
-  // its thresholds and 0-x-1 would count as two rising edges.
-  always @(controls) begin
-    for (int index = 0; index < 11; index++) begin
-      if (controls[index] === 1'b0 || controls[index] === 1'b1) known[index] = controls[index];
-    end
-  end
+  known_levels #(
+      .WIDTH(22)
+  ) levels (
+      .in (controls),
+      .out(known)
+  );
 
   // Unpack the control vector, ref_in first
-  assign {ref_in, fb, reset, cmp, closed, spread, band_start} = known;
+  assign {ref_in, fb, reset, cmp, closed, spread, step, band_start, hold_count} = known;
 
   sscg_logic core (
       .ref_in      (ref_in),
@@ -55,7 +62,25 @@ module sscg_logic_cosim (
       .trim_fail   (trim_fail)
   );
 
-  assign outputs = {bias_en, settle, preset, loop_en, band, p, trim, locked, ready, cal_fail, trim_fail};
+  modulus_logger moduli (
+      .fb(fb),
+      .p (p)
+  );
+
+  // With closed high the deck keeps its own start levels (bias on, preset, settle and the loop
+  // enable low, the start band) until the logic closes the loop, so that the bias and preset
+  // states of the start-up do not move the filter away from the level the deck starts it at.
+  // A cold start passes the logic's outputs from reset on.
+  always @(posedge reset) reset_seen <= 1'b1;
+  always @(posedge loop_en) handed <= 1'b1;
+
+  assign live = handed === 1'b1 || loop_en === 1'b1 || (reset_seen === 1'b1 && closed === 1'b0);
+  assign deck = live ? {bias_en, settle, preset, loop_en, band, p, trim, locked, ready, cal_fail, trim_fail}
+                     : {4'b1000, band_start, p, trim, locked, ready, cal_fail, trim_fail};
+
+  // Send bias_en inverted as well, because every d_cosim output is 0 at the operating point and
+  // a deck that starts with the bias running drives the bias block through a kit inverter.
+  assign outputs = {deck, !deck[22]};
 
   reset_release release_writer (
       .clock       (ref_in),
@@ -64,28 +89,38 @@ module sscg_logic_cosim (
   );
 
   // Write the band, then the control register, once reset is released. With closed high the
-  // write restarts the sequencer straight into lock detection on band_start, with the loop closed.
+  // write restarts the sequencer straight into lock detection on band_start with the loop
+  // closed and the duty trim off. A rise of step then holds the profile at hold_count.
   always @(posedge ref_in or posedge reset_writer) begin
     if (reset_writer) begin
       written      <= 2'd0;
-      address      <= 2'd0;
+      stepped      <= 1'b0;
+      address      <= CONTROL;
       write_enable <= 1'b0;
       write_data   <= 16'd0;
     end else begin
+      write_enable <= 1'b0;
       case (written)
         2'd0: begin
-          address      <= 2'd2;
+          address      <= BAND;
           write_data   <= {11'd0, band_start};
           write_enable <= 1'b1;
           written      <= 2'd1;
         end
         2'd1: begin
-          address      <= 2'd0;
-          write_data   <= {10'd0, closed, closed, 1'b1, closed, spread, 1'b1};
+          address      <= CONTROL;
+          write_data   <= {10'd0, closed, closed, !closed, closed, spread, 1'b1};
           write_enable <= 1'b1;
           written      <= 2'd2;
         end
-        default: write_enable <= 1'b0;
+        default: begin
+          if (step && !stepped) begin
+            address      <= PROFILE;
+            write_data   <= {1'b1, 5'd0, hold_count};
+            write_enable <= 1'b1;
+            stepped      <= 1'b1;
+          end
+        end
       endcase
     end
   end
@@ -96,8 +131,8 @@ module sscg_logic_cosim (
     $fflush(log);
   end
 
-  // Log every change of the outputs
-  always @(outputs) begin
+  // Log every change of the logic's own outputs
+  always @(bias_en, settle, preset, loop_en, band, p, trim, locked, ready, cal_fail, trim_fail) begin
     $fwrite(log, "%0.0f %b %b %b %b %0d %0d %0d %b %b %b %b\n", $realtime, bias_en, settle, preset, loop_en,
             band, p, trim, locked, ready, cal_fail, trim_fail);
     $fflush(log);

@@ -7,7 +7,7 @@ from pathlib import Path
 import cocotb
 import numpy as np
 
-from logic_loop import BAND, CONTROL, STATES, STATUS, TRIM, Comparator, LogicLoop, ScaledPlant, band_at, band_extremes
+from logic_loop import BAND, CONTROL, PROFILE, STATES, STATUS, TRIM, Comparator, LogicLoop, ScaledPlant, band_at, band_extremes
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -33,6 +33,7 @@ LOCK_LIMIT = TIMEOUT_CYCLES + 40
 TRIM_CYCLES = 7 * 32
 TRIANGLE_CYCLES = 1200
 SPREAD_MEAN = 20 - 300 * 2771 / 2**24
+HOLD = 1 << 15
 
 
 def corner(name):
@@ -370,7 +371,7 @@ async def registers(dut):
     """Reset values, a read-only status, restart and disable."""
     params = steady("tt")
     loop = await start(dut, params)
-    expected = {CONTROL: DEFAULT_CONTROL, BAND: 16 << 8 | 16, TRIM: 32 << 8 | 32}
+    expected = {CONTROL: DEFAULT_CONTROL, BAND: 16 << 8 | 16, TRIM: 32 << 8 | 32, PROFILE: 0}
     for address, value in expected.items():
         found = await loop.read(address)
         check(found == value, f"register {address} reads {found:#06x} after reset, {value:#06x} expected")
@@ -381,8 +382,10 @@ async def registers(dut):
     loop.write(STATUS, 0xFFFF)
     loop.write(BAND, 0x1F05)
     loop.write(TRIM, 0x3F2A)
-    await loop.run(3)
+    loop.write(PROFILE, 0xFFFF)
+    await loop.run(4)
     check((await loop.read(STATUS)) == before, "status changed on a write")
+    check((await loop.read(PROFILE)) == HOLD | 0x3FF, f"profile reads {await loop.read(PROFILE):#06x}")
     check((await loop.read(BAND)) & 0x1F == 5 and (await loop.read(TRIM)) & 0x3F == 42, "override values not held")
     check((await loop.read(BAND)) >> 8 == 16, "the search result is writable")
 
@@ -396,3 +399,46 @@ async def registers(dut):
     await loop.run(3)
     check(loop.trace[-1]["state"] == STATES["bias"], f"state {loop.trace[-1]['state']} after restart")
     check((await loop.read(CONTROL)) == DEFAULT_CONTROL, "restart does not read back as 0")
+
+
+def held_mean(count):
+    """Mean modulus with the profile held at count."""
+    return 19 + (2**24 - 1 - count * 2771) / 2**24
+
+
+async def held_moduli(loop, count, edges=512, skip=8):
+    """Hold the profile at count and return the moduli of the following fb edges, past the synchroniser."""
+    loop.write(PROFILE, HOLD | count)
+    first = loop.fb_edges
+    await loop.run(edges + 2 * skip)
+    check(loop.fb_edges >= first + skip + edges, f"{loop.fb_edges - first} fb edges after the write")
+    return np.array(loop.moduli[first + skip:first + skip + edges])
+
+
+@cocotb.test()
+async def held_profile(dut):
+    """A held count sets a fixed fraction over the spread triangle, and clearing the hold gives the triangle back."""
+    params = steady("tt")
+    loop = await closed_start(dut, None)
+    check(loop.trace[-1]["locked"] == 1, "not locked after the closed start")
+
+    # Two held counts, with spread enabled
+    for count in (600, 137):
+        moduli = await held_moduli(loop, count)
+        expected = held_mean(count)
+        check(abs(moduli.mean() - expected) < 0.004, f"mean modulus {moduli.mean():.4f} held at {count}, "
+                                                     f"{expected:.4f} expected")
+        check(moduli.min() >= 16 and moduli.max() <= 23, f"modulus from {moduli.min()} to {moduli.max()}")
+        say(dut, f"held at {count}: mean modulus {moduli.mean():.5f}, {expected:.5f} expected")
+    check(np.all(loop.column("locked")[-600:] == 1), "lost lock with the profile held")
+    check((await loop.read(PROFILE)) == HOLD | 137, "profile register does not read back")
+
+    # Clear the hold, and the triangle runs again
+    loop.write(PROFILE, 137)
+    edges = loop.fb_edges
+    await loop.run(TRIANGLE_CYCLES + 100)
+    moduli = np.array(loop.moduli[edges + 50:edges + 50 + TRIANGLE_CYCLES])
+    check(abs(moduli.mean() - SPREAD_MEAN) < 0.005, f"mean modulus {moduli.mean():.4f} over a triangle after the hold")
+    low, high = params["control_range_v"]
+    check(low <= loop.plant.vctrl <= high, f"vctrl {loop.plant.vctrl:.3f} V out of the control range")
+    say(dut, f"hold cleared: mean modulus {moduli.mean():.4f} over one triangle, {SPREAD_MEAN:.4f} expected")

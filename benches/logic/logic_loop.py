@@ -17,7 +17,7 @@ PORT_WIDTHS = {
     "locked": 1, "ready": 1, "cal_fail": 1, "trim_fail": 1,
 }
 INPUTS = ("ref_in", "fb", "reset", "cmp", "address", "write_enable", "write_data")
-CONTROL, STATUS, BAND, TRIM = range(4)
+CONTROL, STATUS, BAND, TRIM, PROFILE = range(5)
 BASE_MODULUS = 16
 FB_HIGH_PS = 4000
 

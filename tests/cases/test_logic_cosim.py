@@ -12,9 +12,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
+sys.path.insert(0, str(ROOT / "benches" / "cosim"))
 
 import lock_time  # noqa: E402
 import logic_trace as measure  # noqa: E402
+import modulus_log  # noqa: E402
+from model import mash  # noqa: E402
 from model import params as corner_params  # noqa: E402
 
 DECK = ROOT / "benches" / "cosim" / "logic_smoke.sp"
@@ -26,6 +29,11 @@ FAILURES = ("Unable to open input file", "mismatched XSPICE/co-simulator", "erro
 # Reference edges of the smoke deck fall at (k - 1/2) periods; reset falls 0.2 periods in
 CLOSED_EDGE = 6
 SMOKE_BAND = 17
+RESET_FALL = 0.2 * T_REF
+
+# step rises before edge 201, the wrapper writes on it and the profile register takes it on edge 202
+HELD_EDGE = 202
+HELD_COUNT = 600
 
 
 def smoke():
@@ -38,7 +46,8 @@ def smoke():
     found = re.findall(r'(?im)^\.model\s.*\bsim_args\s*=\s*\[\s*"([^"]+)"', DECK.read_text())
     assert len(found) == 1 and (FOLDER / found[0]).resolve() == VVP.resolve(), found
     FOLDER.mkdir(parents=True, exist_ok=True)
-    (FOLDER / "logic.log").unlink(missing_ok=True)
+    for name in ("logic.log", "modulus.log"):
+        (FOLDER / name).unlink(missing_ok=True)
     try:
         done = subprocess.run(["ngspice", "-b", str(DECK)], cwd=FOLDER, capture_output=True, text=True, timeout=120)
     except subprocess.TimeoutExpired:
@@ -48,11 +57,11 @@ def smoke():
     assert done.returncode == 0, f"ngspice exited with {done.returncode}"
     for failure in FAILURES:
         assert failure not in text, f"ngspice reported '{failure}'"
-    return measure.read_logic_log(FOLDER / "logic.log")
+    return measure.read_logic_log(FOLDER / "logic.log"), modulus_log.read(FOLDER / "modulus.log")
 
 
 def test_smoke_deck_starts_closed():
-    rows = smoke()
+    rows, _ = smoke()
     print(f"{len(rows)} output changes logged")
 
     # Known outputs from reset, in the idle state
@@ -74,6 +83,25 @@ def test_smoke_deck_starts_closed():
     print(f"locked {windows:.2f} windows after the loop closed")
     assert 4 <= windows < 4.3
     assert all(row["cal_fail"] == 0 and row["band"] == SMOKE_BAND for row in rows if row["time"] >= closed["time"])
+
+
+def test_smoke_deck_holds_the_profile():
+    rows, log = smoke()
+
+    # Integer until the profile register takes the held count, then the MASH edge for edge
+    released = log["time"] > RESET_FALL
+    held = log["time"][released] > (HELD_EDGE - 0.5) * T_REF
+    print(f"{np.count_nonzero(held)} fb edges after the profile write")
+    assert np.count_nonzero(held) >= 120
+    assert np.all(log["modulus"][released][~held] == 20)
+    twin = mash.run(held.size, fractional=held.astype(int), spread=0, hold=HELD_COUNT)
+    wrong = np.flatnonzero(twin["p"] != log["p"][released])
+    assert wrong.size == 0, f"p differs from the model first at edge {wrong[0]} after reset"
+    mean = log["modulus"][released][held][2:].mean()
+    expected = 19 + int(mash.fraction(HELD_COUNT)) / 2**24
+    print(f"mean modulus {mean:.4f} held at {HELD_COUNT}, {expected:.4f} expected")
+    assert abs(mean - expected) < 0.02
+    assert all(row["locked"] == 1 for row in rows if row["time"] > HELD_EDGE * T_REF)
 
 
 def test_lock_time_runner(tmp_path):
