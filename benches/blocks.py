@@ -433,6 +433,10 @@ PUMP_IDLE = (12e-9, 19e-9)
 PUMP_STOP = 88e-9
 PUMP_WIDTH = 5e-9
 PUMP_STEP = 25e-12
+PFD_FLOP_NODES = ("xpfd.xup.qb", "xpfd.qup")
+BUFFER_INNER = "a_27_47#"
+REFERENCE_INNER = f"xref.{BUFFER_INNER}"
+PUMP_SAVES = ["v(up)", "v(dn)", "v(ref)", "i(vout)", f"v({REFERENCE_INNER})"] + [f"v({node})" for node in PFD_FLOP_NODES]
 
 
 def edge_train(rises, width):
@@ -479,28 +483,39 @@ def pump(lock_v):
             connect("cp", {"vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "en": "en",
                            "iref": "icp", "out": "vcp"}, "Xcp"),
             f"* pump output held at the lock voltage\nVout vcp 0 {lock_v:.5f}\n",
-            ".control\nset num_threads=1\nsave v(up) v(dn) v(ref) i(vout)\n"
+            f".control\nset num_threads=1\nsave {' '.join(PUMP_SAVES)}\n"
             f"tran {PUMP_STEP:.3e} {PUMP_STOP:.4e} 0 {PUMP_STEP:.3e}\n"
-            "set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata pump.dat v(up) v(dn) v(ref) i(vout)\nquit\n.endc\n.end\n"]
+            f"set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata pump.dat {' '.join(PUMP_SAVES)}\n"
+            "quit\n.endc\n.end\n"]
     _, cpu = spicerun.run("".join(body), "pump", minutes=10)
-    data = measure.read_wrdata(spicerun.work_folder() / "pump.dat", ["v(up)", "v(dn)", "v(ref)", "i(vout)"])
+    data = measure.read_wrdata(spicerun.work_folder() / "pump.dat", PUMP_SAVES)
     t, current = data["i(vout)"]
     result = pump_figures(t, current, data["v(up)"][1], data["v(dn)"][1], supply, cpu)
-    return result | {"ref_slew": edge_slew(*data["v(ref)"], supply / 2, PUMP_UP[0])}
+
+    # slews of the reference buffer's and the up flop's stages on a rising reference edge
+    level, after = supply / 2, PUMP_UP[0] - 1e-9
+    slews = {"ref_slews": [edge_slew(*data[f"v({REFERENCE_INNER})"], level, after, "fall"),
+                           edge_slew(*data["v(ref)"], level, after, "rise")],
+             "flop_slews": [edge_slew(*data[f"v({PFD_FLOP_NODES[0]})"], level, after, "fall"),
+                            edge_slew(*data[f"v({PFD_FLOP_NODES[1]})"], level, after, "rise")]}
+    log("edge slews: reference buffer " + ", ".join(f"{slew * 1e-9:.2f}" for slew in slews["ref_slews"])
+        + " V/ns, up flop " + ", ".join(f"{slew * 1e-9:.2f}" for slew in slews["flop_slews"]) + " V/ns")
+    return result | slews
 
 
-def edge_slew(t, v, level, after):
-    """Slope of the first rising crossing of level after a time, from the samples around it."""
+def edge_slew(t, v, level, after, edge="rise"):
+    """Steepness of the first crossing of level in the given direction after a time, from the samples
+    around it, positive either way."""
     t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
-    crossings = measure.crossings(t, v, level, "rise")
+    crossings = measure.crossings(t, v, level, edge)
     crossings = crossings[crossings > after]
     if crossings.size == 0:
-        raise SimulationError(f"no rising edge after {after * 1e9:.1f} ns")
+        raise SimulationError(f"no {edge} edge after {after * 1e9:.1f} ns")
     index = int(np.searchsorted(t, crossings[0]))
     low, high = max(index - 2, 0), min(index + 2, t.size - 1)
-    slope = (v[high] - v[low]) / (t[high] - t[low])
+    slope = (v[high] - v[low]) / (t[high] - t[low]) * (1 if edge == "rise" else -1)
     if slope <= 0:
-        raise SimulationError("the reference edge does not rise")
+        raise SimulationError(f"the edge at {crossings[0] * 1e9:.3f} ns does not {edge}")
     return float(slope)
 
 
@@ -963,31 +978,25 @@ def noise_grid():
 REFERENCE_NOISE_STOP = 1e10
 
 
-def reference_noise(slew, frequency):
-    """Phase noise of the reference edge from the reference buffer's output noise at its switching
-    point over the edge's slew, sampled once a reference cycle."""
-    kit = kit_cells()
-    start, _, per_decade = NOISE_FREQUENCIES
-    supply = spicerun.vdd()
-    body = [spicerun.deck_head("reference buffer noise at its switching point"), f'.include "{kit}"\n',
-            "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n", "Xlow 0 0 0 drv drv low sky130_fd_sc_hd__buf_2\n",
-            "* reference buffer held at its switching point; the PFD it drives draws no current at DC and\n"
-            "* is left out, because its flip-flops make the sweep hard to converge\n"
-            "Vin in 0 dc 0 ac 1\nXref in 0 0 drv drv ref sky130_fd_sc_hd__buf_2\n",
-            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt=8\n"
-            f"dc vin 0 {supply:.4f} 0.002\nmeas dc trip find v(in) when v(ref)={supply / 2:.4f}\n"
-            "alter vin dc = $&trip\n"
-            f"noise v(ref) vin dec {per_decade} {start:g} {REFERENCE_NOISE_STOP:g} 1\n"
-            "setplot noise1\nwrdata reference_noise.dat all\nquit\n.endc\n.end\n"]
-    text, cpu = spicerun.run("".join(body), "reference_noise", minutes=5)
-    trip = printed(text, "trip")
-    table = read_noise_table(spicerun.work_folder() / "reference_noise.dat")
-    white = sum(part for part, _ in device_spectra(table).values())
-    flicker = sum(part for _, part in device_spectra(table).values())
-    psd = sampled_edge_noise(table["frequency"], white, flicker, slew, F_REF, frequency)
-    log(f"reference buffer: switching point {trip:.3f} V, slew {slew * 1e-9:.2f} V/ns, "
-        f"{np.sqrt(psd[0]) * 1e6:.3g} urad/rtHz at {frequency[0]:g} Hz; {cpu / 60:.2f} CPU minutes")
-    return psd, cpu
+def reference_noise(slews, frequency):
+    """Phase noise that the reference buffer adds to the reference edge, from each of its two
+    inverters at its switching point over its edge's slew, the PFD's reference input as the load.
+
+    Held at the switching point as one, the buffer's second inverter would amplify the first one's
+    noise by its small-signal gain, while a time shift passes through it unchanged.
+    """
+    body = (static_head()
+            + "* first inverter: the buffer's input swept\n"
+            f"Vina ina 0 dc 0 ac 1\nXrefa ina 0 0 drv drv refa sky130_fd_sc_hd__buf_2\n"
+            + pfd_instance("Xpfda", "refa", "low")
+            + "* second inverter: the buffer's inner node swept\n"
+            f"Xrefb low 0 0 drv drv refb sky130_fd_sc_hd__buf_2\nVinnerb xrefb.{BUFFER_INNER} 0 dc 0 ac 1\n"
+            + pfd_instance("Xpfdb", "refb", "low"))
+    stages = [("vina", "ina", f"xrefa.{BUFFER_INNER}", slews[0]),
+              ("vinnerb", f"xrefb.{BUFFER_INNER}", "refb", slews[1])]
+    total, _, cpu = stage_noise("reference buffer's inverters at their switching points", "reference_noise", body,
+                                stages, frequency)
+    return total, cpu
 
 
 def sampled_edge_noise(noise_frequency, white, flicker, slew, f_ref, frequency):
@@ -1003,3 +1012,122 @@ def sampled_edge_noise(noise_frequency, white, flicker, slew, f_ref, frequency):
     folded = 2 * variance / f_ref
     slow = np.interp(np.log(frequency), np.log(noise_frequency), np.asarray(flicker, dtype=float)) / slew ** 2
     return (2 * np.pi * f_ref) ** 2 * (folded + slow)
+
+
+# Edges of the PFD's flip-flops and the divider's last cell
+
+def static_head():
+    """Kit buffers, supplies and static high and low levels for a noise deck."""
+    return (f'.include "{kit_cells()}"\n' "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n"
+            "Xhigh drv 0 0 drv drv high sky130_fd_sc_hd__buf_2\nXlow 0 0 0 drv drv low sky130_fd_sc_hd__buf_2\n")
+
+
+def pfd_instance(instance, ref, fb):
+    """A PFD, enabled, with its outputs on nets of its own."""
+    own = instance.lower()
+    return connect("pfd", {"vdd": "vdd", "vss": "0", "ref": ref, "fb": fb, "en": "high", "up": f"{own}_up",
+                           "upb": f"{own}_upb", "dn": f"{own}_dn", "dnb": f"{own}_dnb"}, instance)
+
+
+DIVIDER_CLOCK = 200e6
+DIVIDER_STOP = 60e-9
+DIVIDER_STEP = 5e-12
+DIVIDER_SETTLE = 20e-9
+
+
+def stage_noise(title, name, body, stages, frequency):
+    """Phase noise of the edges of gate stages, each held at its switching point by sweeping its
+    input source, its own output noise there over the slew its edge has.
+
+    stages lists (input source, input node, output node, slew); the sources must be in the body.
+    Returns the sum over the stages and each stage's density.
+    """
+    start, _, per_decade = NOISE_FREQUENCIES
+    supply = spicerun.vdd()
+    analysis = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=8"]
+    for number, (source, node, output, _) in enumerate(stages):
+        analysis += [f"dc {source} 0 {supply:.4f} 0.002",
+                     f"meas dc trip{number} find v({node}) when v({output})={supply / 2:.4f}",
+                     f"alter {source} dc = $&trip{number}"]
+    # Each noise run leaves its integrated plot current, the spectra one before it
+    for number, (source, _, output, _) in enumerate(stages):
+        analysis += [f"noise v({output}) {source} dec {per_decade} {start:g} {REFERENCE_NOISE_STOP:g} 1",
+                     "setplot previous", f"wrdata {name}_{number}.dat all"]
+    deck = spicerun.deck_head(title) + body + ".control\n" + "\n".join(analysis) + "\nquit\n.endc\n.end\n"
+    text, cpu = spicerun.run(deck, name, minutes=5)
+    shares = []
+    for number, (_, _, output, slew) in enumerate(stages):
+        trip = printed(text, f"trip{number}")
+        table = read_noise_table(spicerun.work_folder() / f"{name}_{number}.dat")
+        spectra = device_spectra(table)
+        white = sum(part for part, _ in spectra.values())
+        flicker = sum(part for _, part in spectra.values())
+        shares.append(sampled_edge_noise(table["frequency"], white, flicker, slew, F_REF, frequency))
+        log(f"{name}: {output} at its switching point with its input at {trip:.3f} V, slew {slew * 1e-9:.2f} V/ns, "
+            f"{np.sqrt(shares[-1][0]) * 1e6:.3g} urad/rtHz at {frequency[0]:g} Hz")
+    log(f"{name}: {cpu / 60:.2f} CPU minutes")
+    return sum(shares), shares, cpu
+
+
+def pfd_noise(slews, frequency):
+    """Phase noise that the PFD's two flip-flops add, from the up flop's clocked stage and its output
+    NOR; the down flop is the same cell and adds as much on the fb edge.
+
+    Each stage is a copy of the PFD with its latch opened by sources on its internal nodes, held in
+    the state before a reference edge (master set, output low, reset low).
+    """
+    body = (static_head()
+            + "* clocked stage: reference swept, master set and output held low\n"
+            + pfd_instance("Xpfda", "refa", "low")
+            + "Vrefa refa 0 dc 0 ac 1\nVma xpfda.xup.m 0 dc {vdd}\nVqa xpfda.qup 0 dc 0\n"
+            "* output stage: its input swept, the down flop held low\n"
+            + pfd_instance("Xpfdb", "low", "low")
+            + "Vqbb xpfdb.xup.qb 0 dc 0 ac 1\nVdnb xpfdb.qdn 0 dc 0\n")
+    stages = [("vrefa", "refa", "xpfda.xup.qb", slews[0]), ("vqbb", "xpfdb.xup.qb", "xpfdb.qup", slews[1])]
+    total, shares, cpu = stage_noise("PFD flip-flop stages at their switching points", "pfd_noise", body, stages,
+                                     frequency)
+    return 2 * total, cpu
+
+
+def divider_noise(frequency):
+    """Phase noise that the divider's last cell adds to the fb edge, from the two inverters behind
+    its modulus latch, with the edge's slews from a run of the last two cells into the PFD."""
+    supply = spicerun.vdd()
+    period = 1 / DIVIDER_CLOCK
+    clock = f"pulse(0 {supply} {period / 2:.4e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})"
+    cell = {"vdd": "vdd", "vss": "0", "p": "low"}
+    lines = [spicerun.deck_head("divider's last cell: edges into the PFD"), ".options method=trap\n", static_head(),
+             f"* clock through a kit buffer into the third cell, which clocks the last\nVclk clk_src 0 {clock}\n"
+             "Xclk clk_src 0 0 drv drv clk sky130_fd_sc_hd__buf_2\n",
+             connect("div23_cmos", cell | {"in": "clk", "modin": "fb", "out": "out2", "modout": "mod2"}, "Xcell2"),
+             connect("div23_cmos", cell | {"in": "out2", "modin": "high", "out": "out3", "modout": "fb"}, "Xcell3"),
+             "* the PFD's fb input as the load\n",
+             pfd_instance("Xpfd", "low", "fb"),
+             f".control\nset num_threads=1\nsave v(fb) v(xcell3.mq)\n"
+             f"tran {DIVIDER_STEP:.3e} {DIVIDER_STOP:.4e} 0 {DIVIDER_STEP:.3e}\n"
+             "set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata divider_edges.dat v(fb) v(xcell3.mq)\n"
+             "quit\n.endc\n.end\n"]
+    _, cpu = spicerun.run("".join(lines), "divider_edges", minutes=5)
+    data = measure.read_wrdata(spicerun.work_folder() / "divider_edges.dat", ["v(fb)", "v(xcell3.mq)"])
+    t, fb = data["v(fb)"]
+    rises = measure.crossings(t, fb, supply / 2, "rise")
+    rises = rises[rises > DIVIDER_SETTLE]
+    if rises.size == 0:
+        raise SimulationError("the divider's last cell gave no fb edge")
+    slews = [edge_slew(*data["v(xcell3.mq)"], supply / 2, rises[0] - period / 2, "fall"),
+             edge_slew(t, fb, supply / 2, rises[0] - period / 2, "rise")]
+
+    # The same cells, held at each inverter's switching point
+    body = (static_head()
+            + "* latch output inverter: the latch node swept\n"
+            + connect("div23_cmos", cell | {"in": "high", "modin": "high", "out": "outa", "modout": "fba"}, "Xlasta")
+            + "Vmba xlasta.mb 0 dc 0 ac 1\n"
+            "* fb inverter: its input swept, loaded as in the chain\n"
+            + connect("div23_cmos", cell | {"in": "high", "modin": "high", "out": "outb", "modout": "fbb"}, "Xlastb")
+            + connect("div23_cmos", cell | {"in": "low", "modin": "fbb", "out": "out2b", "modout": "mod2b"}, "Xloadb")
+            + pfd_instance("Xpfdl", "low", "fbb")
+            + "Vmqb xlastb.mq 0 dc 0 ac 1\n")
+    stages = [("vmba", "xlasta.mb", "xlasta.mq", slews[0]), ("vmqb", "xlastb.mq", "fbb", slews[1])]
+    total, _, used = stage_noise("divider's last cell at its switching points", "divider_noise", body, stages,
+                                 frequency)
+    return total, cpu + used

@@ -152,11 +152,15 @@ def loop_parameters(environment=None):
 def noise_sources(lock_code, guess, isf, pump):
     """Noise densities of the oscillator, its bias, the pump and the reference buffer."""
     conducting = 0.5 * (pump["up_width"] + pump["down_width"]) * blocks.F_REF
-    (frequency, oscillator, bias, _), (pump_frequency, pump_psd, _), (reference, _) = blocks.parallel([
-        (blocks.oscillator_noise, (lock_code, guess, isf)),
-        (blocks.pump_noise, (guess, conducting)),
-        (blocks.reference_noise, (pump["ref_slew"], blocks.noise_grid())),
-    ])
+    grid = blocks.noise_grid()
+    (frequency, oscillator, bias, _), (pump_frequency, pump_psd, _), (reference, _), (flops, _), (divider, _) = \
+        blocks.parallel([
+            (blocks.oscillator_noise, (lock_code, guess, isf)),
+            (blocks.pump_noise, (guess, conducting)),
+            (blocks.reference_noise, (pump["ref_slews"], grid)),
+            (blocks.pfd_noise, (pump["flop_slews"], grid)),
+            (blocks.divider_noise, (grid,)),
+        ])
     if not np.allclose(frequency, blocks.noise_grid(), rtol=1e-6):
         raise SimulationError("the oscillator's noise sweep is not on the expected grid")
     sources = [
@@ -164,6 +168,8 @@ def noise_sources(lock_code, guess, isf, pump):
         {"name": "bias", "kind": "vco_frequency", "freq_hz": list(frequency), "psd": list(bias)},
         {"name": "pump", "kind": "pump_current", "freq_hz": list(pump_frequency), "psd": list(pump_psd)},
         {"name": "reference buffer", "kind": "ref_phase", "freq_hz": list(frequency), "psd": list(reference)},
+        {"name": "PFD flip-flops", "kind": "ref_phase", "freq_hz": list(frequency), "psd": list(flops)},
+        {"name": "divider last cell", "kind": "ref_phase", "freq_hz": list(frequency), "psd": list(divider)},
     ]
     for entry in sources:
         log(f"noise {entry['name']} ({entry['kind']}): " + ", ".join(
@@ -254,8 +260,9 @@ def main():
     print(f"# block figures from {RUN_KIND} block runs at {params['corner']}; model figures from the phase-domain "
           "model with those parameters; lock time from the logic in Icarus around the loop plant")
     print("# rj_* are estimates from device noise (.noise at the cycle's bias points) and simulated sensitivities "
-          "(impulse sensitivity from charge kicks, the pump's conducting share); the reference path holds the reference "
-          "buffer alone, without the PFD's and divider's edges")
+          "(impulse sensitivity from charge kicks, the pump's conducting share); the reference buffer, the PFD's "
+          "flip-flops and the divider's last cell are each their output noise at their switching point over their "
+          "edge's slew")
     spicerun.report(values)
 
 

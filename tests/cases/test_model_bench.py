@@ -444,6 +444,99 @@ def test_edge_slew():
         blocks.edge_slew(t, v, 0.9, 0.8e-9)
 
 
+def test_edge_slew_of_a_falling_edge():
+    print("a falling edge gives its steepness as a positive slew, and a rising one is not taken for it")
+    t = np.linspace(0, 1e-9, 1001)
+    v = 1.8 - np.clip((t - 0.4e-9) / 300e-12, 0, 1) * 1.8
+    assert blocks.edge_slew(t, v, 0.9, 0.1e-9, "fall") == pytest.approx(6e9, rel=1e-3)
+    with pytest.raises(SimulationError):
+        blocks.edge_slew(t, v, 0.9, 0.1e-9, "rise")
+
+
+# Edge noise of gate stages
+
+def stage_table(white, flicker_at_1k):
+    """A noise table with one device whose white and 1/f power are given, on the sweep's grid."""
+    start, stop, per_decade = blocks.NOISE_FREQUENCIES
+    count = int(round(math.log10(blocks.REFERENCE_NOISE_STOP / start) * per_decade)) + 1
+    frequency = start * 10 ** (np.arange(count) / per_decade)
+    flicker = flicker_at_1k * 1e3 / frequency
+    total = np.sqrt(white + flicker)
+    rows = ["frequency onoise_spectrum onoise_m.x1.m1 onoise_m.x1.m1_id onoise_m.x1.m1_1overf"]
+    rows += [f"{f:.8e} {value:.8e} {value:.8e} {np.sqrt(white):.8e} {np.sqrt(tail):.8e}"
+             for f, value, tail in zip(frequency, total, flicker)]
+    return "\n".join(rows) + "\n"
+
+
+def fake_stage_runs(monkeypatch, tmp_path, tables, trips=None):
+    """ngspice replaced by a writer of the given noise tables and switching points."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(blocks.spicerun, "deck_head", lambda title: f"{title}\n")
+    monkeypatch.setattr(blocks, "kit_cells", lambda: tmp_path / "kitcells.spice")
+    monkeypatch.setattr(blocks, "connect", lambda cell, nets, instance: f"{instance} {cell}\n")
+    decks = []
+
+    def run(deck, name, minutes=30):
+        decks.append(deck)
+        for number, table in enumerate(tables):
+            (tmp_path / f"{name}_{number}.dat").write_text(table)
+        values = trips if trips is not None else [0.9] * len(tables)
+        return "".join(f"trip{number} = {value}\n" for number, value in enumerate(values)), 0.0
+    monkeypatch.setattr(blocks.spicerun, "run", run)
+    return decks
+
+
+def test_stage_noise_adds_each_stage_over_its_own_slew(monkeypatch, tmp_path):
+    print("two stages of known white noise: each over its own slew, the sum in power")
+    grid = blocks.noise_grid()
+    decks = fake_stage_runs(monkeypatch, tmp_path, [stage_table(1e-16, 0.0), stage_table(9e-16, 0.0)])
+    stages = [("va", "a", "b", 1e10), ("vc", "c", "d", 2e10)]
+    total, shares, _ = blocks.stage_noise("two stages", "stages", "", stages, grid)
+    band = blocks.REFERENCE_NOISE_STOP - blocks.NOISE_FREQUENCIES[0]
+    expected = [(2 * math.pi * blocks.F_REF) ** 2 * 2 * white * band / slew ** 2 / blocks.F_REF
+                for white, slew in ((1e-16, 1e10), (9e-16, 2e10))]
+    print(f"shares {shares[0][0]:.4g} and {shares[1][0]:.4g} rad^2/Hz against {expected[0]:.4g} and {expected[1]:.4g}")
+    assert shares[0] == pytest.approx(np.full(grid.size, expected[0]), rel=1e-3)
+    assert shares[1] == pytest.approx(np.full(grid.size, expected[1]), rel=1e-3)
+    assert total == pytest.approx(shares[0] + shares[1])
+    assert "dc va 0" in decks[0] and "noise v(d) vc" in decks[0]
+
+
+def test_stage_noise_flicker_over_the_slew(monkeypatch, tmp_path):
+    print("flicker passes at each offset over the slew squared")
+    grid = blocks.noise_grid()
+    fake_stage_runs(monkeypatch, tmp_path, [stage_table(0.0, 1e-12)])
+    total, _, _ = blocks.stage_noise("flicker", "flicker", "", [("va", "a", "b", 1e10)], grid)
+    expected = (2 * math.pi * blocks.F_REF) ** 2 * 1e-12 * 1e3 / grid / 1e20
+    print(f"{total[0]:.4g} rad^2/Hz at {grid[0]:g} Hz against {expected[0]:.4g}")
+    assert total[0] == pytest.approx(expected[0], rel=0.01)
+    assert total[0] / total[5] == pytest.approx(grid[5] / grid[0], rel=0.05)
+
+
+def test_pfd_noise_counts_both_flops(monkeypatch, tmp_path):
+    print("the PFD's share is twice its up flop's, one flop on each edge")
+    grid = blocks.noise_grid()
+    fake_stage_runs(monkeypatch, tmp_path, [stage_table(1e-16, 0.0), stage_table(1e-16, 0.0)])
+    flops, _ = blocks.pfd_noise([1e10, 1e10], grid)
+    single, _, _ = blocks.stage_noise("one", "one", "", [("va", "a", "b", 1e10), ("vc", "c", "d", 1e10)], grid)
+    assert flops == pytest.approx(2 * single)
+
+
+def test_stage_noise_missing_trip_fails(monkeypatch, tmp_path):
+    print("a switching point that ngspice did not print must fail")
+    fake_stage_runs(monkeypatch, tmp_path, [stage_table(1e-16, 0.0)], trips=[])
+    with pytest.raises(SimulationError):
+        blocks.stage_noise("one", "one", "", [("va", "a", "b", 1e10)], blocks.noise_grid())
+
+
+def test_stage_noise_garbled_table_fails(monkeypatch, tmp_path):
+    print("a garbled noise table must fail")
+    table = stage_table(1e-16, 0.0).replace("e-08 ", "e-08? ", 1)
+    fake_stage_runs(monkeypatch, tmp_path, [table])
+    with pytest.raises(SimulationError):
+        blocks.stage_noise("one", "one", "", [("va", "a", "b", 1e10)], blocks.noise_grid())
+
+
 def test_cell_elements_by_pattern(tmp_path, monkeypatch):
     print("the bias filter's capacitors are found however many there are; a missing one fails")
     netlist = tmp_path / "cells.spice"
@@ -478,12 +571,15 @@ def fake_blocks(monkeypatch, calls):
     record("lock_point", {"low": 748e6, "high": 754e6, "settled": 751e6, "cpu": 0.0,
                           "times": list(np.arange(1, 21) * 25e-9), "errors": list(np.linspace(1e-3, 2e-3, 20))})
     record("isf_run", {"isf": {"n1": (np.array([0.0, 0.5]), np.array([1.0, 2.0]))}})
-    record("pump", {"source": 101e-6, "sink": 99e-6, "up_width": 200e-12, "down_width": 300e-12, "ref_slew": 1e10})
+    record("pump", {"source": 101e-6, "sink": 99e-6, "up_width": 200e-12, "down_width": 300e-12,
+                    "ref_slews": [2e10, 1e10], "flop_slews": [1e10, 1e10]})
     record("passives", ({"c1_f": 40e-12, "r2_ohm": 10e3, "c2_f": 4e-12, "r3_ohm": 2e3, "c3_f": 1e-12,
                          "vco_input_f": 0.1e-12, "bias_filter_tau_s": 1e-6, "vco_pole_hz": 8e6}, 0.0))
     record("oscillator_noise", (grid, np.ones(grid.size), np.ones(grid.size), 0.0))
     record("pump_noise", (grid, np.ones(grid.size), 0.0))
     record("reference_noise", (np.ones(grid.size), 0.0))
+    record("pfd_noise", (np.ones(grid.size), 0.0))
+    record("divider_noise", (np.ones(grid.size), 0.0))
 
 
 def test_loop_parameters_skip_noise_runs(monkeypatch):
@@ -495,7 +591,7 @@ def test_loop_parameters_skip_noise_runs(monkeypatch):
     fake_blocks(monkeypatch, loop_calls)
     loop = bench.loop_parameters()
 
-    noise_runs = {"isf_run", "oscillator_noise", "pump_noise", "reference_noise"}
+    noise_runs = {"isf_run", "oscillator_noise", "pump_noise", "reference_noise", "pfd_noise", "divider_noise"}
     assert noise_runs <= set(full_calls)
     assert not noise_runs & set(loop_calls)
     assert set(loop_calls) == set(full_calls) - noise_runs
