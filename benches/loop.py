@@ -16,7 +16,9 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE / "cosim"))
+sys.path.insert(0, str(HERE / "logic"))
 
+import logic_trace  # noqa: E402
 import measure  # noqa: E402
 import modulus_log  # noqa: E402
 import spicerun  # noqa: E402
@@ -32,8 +34,10 @@ TRIM_CODE = 32
 
 KITCELLS = ROOT / "build" / "kitcells.spice"
 MODULATOR = ROOT / "build" / "rtl" / "modulator.vvp"
+LOGIC = ROOT / "build" / "rtl" / "sscg_logic.vvp"
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
 KIT_BUFFER = "sky130_fd_sc_hd__buf_2"
+KIT_INVERTER = "sky130_fd_sc_hd__inv_2"
 
 # Settling run, in reference cycles from the first compared edge
 INITIAL_ERROR = 1e-9
@@ -47,6 +51,13 @@ DIVIDE_BEFORE = 32
 SETTLING_STEP = 500e-12
 ENABLE_LEAD = 4e-9
 ACCUMULATOR_START = 1.99
+
+# The logic closes the loop on the sixth reference edge after its reset falls. fb leads at the first
+# compared edge, because a lagging fb edge would reach the PFD just after the edge that enables it.
+CLOSE_EDGES = 6
+CLOSED_START_ERROR = -1e-9
+LOGIC_RESET = 1e-9
+LOCKED_LEAST = 130
 
 # Transistor check run, started in lock from the settling run's state
 # The check deck runs at its largest step throughout, so its cost goes as the step. 100 steps a cycle
@@ -90,7 +101,7 @@ def log(message):
 
 def prerequisites():
     """Kit buffers and the modulator's d_cosim object, built by make."""
-    for path, target in ((KITCELLS, "kit"), (MODULATOR, "rtl")):
+    for path, target in ((KITCELLS, "kit"), (MODULATOR, "rtl"), (LOGIC, "rtl")):
         if not path.is_file():
             log(f"building {path.name} with make {target}")
             done = subprocess.run(["make", target], cwd=ROOT, capture_output=True, text=True, timeout=300)
@@ -227,6 +238,16 @@ def reference_source(edges):
             f"Xdrive_ref refsource 0 0 drv drv ref {KIT_BUFFER}\n")
 
 
+# Bridges between the d_cosim logic and the deck, and its fixed inputs
+BRIDGES = """.model tobits adc_bridge in_low=0.8 in_high=1.0 rise_delay=100p fall_delay=100p
+.model toanalog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
+ahigh one high
+.model high d_pullup
+alow zero low
+.model low d_pulldown
+"""
+
+
 def modulator(t_step, release):
     """The d_cosim modulator on fb, with p back through bridges and kit buffers.
 
@@ -248,16 +269,47 @@ Vmreset mreset 0 {reset}
 Vmfractional mfractional 0 pwl(0 0 {ns(t_step)} 0 {ns(t_step + 100e-12)} {{vdd}})
 Vmspread mspread 0 0
 afront [fb_logic mreset mfractional mspread] [dfb dreset dfractional dspread] tobits
-.model tobits adc_bridge in_low=0.8 in_high=1.0 rise_delay=100p fall_delay=100p
-ahigh one high
-.model high d_pullup
-alow zero low
-.model low d_pulldown
-amod [dfb dreset dfractional dspread {held}] [dp3 dp2 dp1 dp0] modulator
+{BRIDGES}amod [dfb dreset dfractional dspread {held}] [dp3 dp2 dp1 dp0] modulator
 .model modulator d_cosim simulation="ivlng" sim_args=["{MODULATOR.name}"] delay=100p
 aback [dp3 dp2 dp1 dp0] [vp3 vp2 vp1 vp0] toanalog
-.model toanalog dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise=100p t_fall=100p
 """
+
+
+def logic_block(band, release, t_write):
+    """The whole logic in d_cosim, its controls through kit cells, and the node that drives each input.
+
+    The logic sees the buffered reference and fb through a kit buffer. Its reset is raised after time
+    zero and falls before the first of the CLOSE_EDGES reference edges that bring it to a closed start
+    on band. A rise of the step input at t_write holds the profile at HOLD_CODE through the profile
+    register. bias_en is taken from the wrapper's inverted copy through a kit inverter, because every
+    d_cosim output is 0 at the operating point, where the bias must already run.
+    """
+    band_bits = " ".join("one" if band >> bit & 1 else "zero" for bit in range(4, -1, -1))
+    hold_bits = " ".join("one" if HOLD_CODE >> bit & 1 else "zero" for bit in range(9, -1, -1))
+    outputs = ["bias_en", "settle", "preset", "loop_en"] + [f"b{bit}" for bit in range(4, -1, -1)]
+    outputs += [f"p{bit}" for bit in range(3, -1, -1)] + [f"t{bit}" for bit in range(5, -1, -1)]
+    outputs += ["locked", "ready", "cal_fail", "trim_fail", "bias_off"]
+    bridged = ["bias_off", "settle", "preset", "loop_en"] + [f"b{bit}" for bit in range(5)]
+    bridged += [f"p{bit}" for bit in range(4)]
+    reset = pwl([(0, 0), (LOGIC_RESET, 0), (LOGIC_RESET + 100e-12, "{vdd}"), (release, "{vdd}"),
+                 (release + 100e-12, 0)])
+
+    # Copy the object beside the deck, because ngspice lowercases the path in sim_args
+    shutil.copyfile(LOGIC, spicerun.work_folder() / LOGIC.name)
+    text = f"""* logic in d_cosim on the reference and on fb through a kit buffer, closed start on band {band}
+Xfb_logic fb 0 0 drv drv fb_logic {KIT_BUFFER}
+Vlreset lreset 0 {reset}
+Vlstep lstep 0 {pwl([(0, 0), (t_write, 0), (t_write + 100e-12, "{vdd}")])}
+afront [ref fb_logic lreset lstep] [dref dfb dreset dstep] tobits
+{BRIDGES}alogic [dref dfb dreset zero one zero dstep {band_bits} {hold_bits}]
++ [{" ".join(f"d{name}" for name in outputs)}] logic
+.model logic d_cosim simulation="ivlng" sim_args=["{LOGIC.name}"] delay=100p
+aback [{" ".join(f"d{name}" for name in bridged)}] [{" ".join(f"v{name}" for name in bridged)}] toanalog
+Xdrive_bias_en vbias_off 0 0 drv drv bias_en {KIT_INVERTER}
+"""
+    levels = {name: f"v{name}" for name in bridged if name != "bias_off"} | code_bits("t", TRIM_CODE, 6)
+    lines, nodes = drivers(levels)
+    return text + lines, nodes | {"bias_en": "bias_en"}
 
 
 def control_block(lines):
@@ -439,11 +491,18 @@ def fitted_frequency(fit, vctrl):
 # Loop decks
 
 def loop_deck(band, ref_edges, t_stop, t_step, saves, *, top_text, top_name, ic, step, name,
-              settle_fall=BYPASS_END, preset_fall=None):
-    """The IP in its bench: buffered controls and reference, modulator with fb through a kit buffer."""
+              settle_fall=BYPASS_END, preset_fall=None, logic_release=None):
+    """The IP in its bench: buffered controls and reference, modulator with fb through a kit buffer.
+
+    With a logic release time the whole logic drives the controls and p instead, from a closed start.
+    """
     body = spicerun.deck_head(f"closed loop, {name}", ["spice/mmd.sp", "spice/sscg.sp"])
     body += f'.include "{KITCELLS}"\n' + top_text
     body += supplies()
+    if logic_release is not None:
+        lines, nodes = logic_block(band, logic_release, t_step)
+        body += lines + reference_source(ref_edges)
+        return body + closing(nodes, top_name, ic, step, t_stop, saves, name)
     sources = {"loop_en": "enable", "settle": "settle_source"}
     enable = (ref_edges[0] if ref_edges else 1.0) - ENABLE_LEAD
     body += "* loop enable, raised just before the first compared reference edge\n"
@@ -459,11 +518,15 @@ def loop_deck(band, ref_edges, t_stop, t_step, saves, *, top_text, top_name, ic,
     body += reference_source(ref_edges)
     first = ref_edges[0] if ref_edges else 1.0
     body += modulator(t_step, first + T_REF / 2)
-    body += instance(nodes, top_name) + "Cload clk_out 0 100f\n"
+    return body + closing(nodes, top_name, ic, step, t_stop, saves, name)
+
+
+def closing(nodes, top_name, ic, step, t_stop, saves, name):
+    """The IP's instance and load, its initial conditions and the transient."""
+    body = instance(nodes, top_name) + "Cload clk_out 0 100f\n"
     if ic:
         body += ".ic " + " ".join(f"{node}={value:.6f}" for node, value in ic.items()) + "\n"
-    body += transient(step, t_stop, " ".join(saves), name)
-    return body
+    return body + transient(step, t_stop, " ".join(saves), name)
 
 
 def buffer_delay():
@@ -588,34 +651,85 @@ def locked_jitter(clock_edges, start, cycles, per_cycle=N_INTEGER):
     return float(np.ptp(residual)), float(np.ptp(trend))
 
 
+def locked_cycle(rows, ref_edges, band):
+    """Reference edges from the one on which the logic closes the loop to the one on which it raises locked.
+
+    rows is the logic's output log. Each of the two changes must follow a reference edge within 3 ns,
+    the logic must close the loop on band with the bias on, settle and preset low, and it must keep
+    the loop closed after. A log in which locked never rises raises LockMissing.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    if ref.ndim != 1 or ref.size < 2 or not np.all(np.isfinite(ref)) or np.any(np.diff(ref) <= 0):
+        raise ValueError("the reference edges are garbled")
+    closed = next((row for row in rows if row["loop_en"] == 1), None)
+    if closed is None:
+        raise ValueError("the logic never closed the loop")
+    if (closed["bias_en"], closed["settle"], closed["preset"], closed["band"]) != (1, 0, 0, band):
+        raise ValueError(f"the logic closed the loop with bias_en {closed['bias_en']}, settle {closed['settle']}, "
+                         f"preset {closed['preset']} on band {closed['band']}, not band {band}")
+    after = [row for row in rows if row["time"] >= closed["time"]]
+    opened = next((row for row in after if row["loop_en"] == 0 or row["preset"] == 1), None)
+    if opened is not None:
+        raise ValueError(f"the logic opened the loop again at {opened['time'] * 1e9:.1f} ns")
+
+    def edge(row, name):
+        number = int(np.searchsorted(ref, row["time"]))
+        if number == 0 or row["time"] - ref[number - 1] > 3e-9:
+            raise ValueError(f"{name} changed at {row['time'] * 1e9:.2f} ns, not just after a reference edge")
+        return number
+
+    locked = next((row for row in after if row["locked"] == 1), None)
+    if locked is None:
+        raise LockMissing(f"locked never rose in the {ref.size - edge(closed, 'loop_en')} reference cycles "
+                          "after the loop closed")
+    return edge(locked, "locked") - edge(closed, "loop_en")
+
+
+class LockMissing(ValueError):
+    pass
+
+
 # Settling run
 
 def settling_run(band, start, fit, delay):
-    """Settling, integer lock, a reference phase step and the divide step, on the accumulator."""
-    t_first_fb = ((2 - ACCUMULATOR_START) * 8 + N_INTEGER) / fitted_frequency(fit, start)
-    first_ref = t_first_fb - INITIAL_ERROR - delay
+    """Closed start of the logic, settling, integer lock, a reference phase step and the divide step.
+
+    The oscillator and divider are the accumulator. The logic's reset falls half a cycle before the
+    first of CLOSE_EDGES reference edges, and the last of them closes the loop one cycle ahead of the
+    first compared edge, which the accumulator's fb edge leads by CLOSED_START_ERROR. The profile
+    register takes the held count on the divide step's edge.
+    """
+    frequency = fitted_frequency(fit, start)
+    t_first_fb = ((2 - ACCUMULATOR_START) * 8 + N_INTEGER * (CLOSE_EDGES + 1)) / frequency
+    first_ref = t_first_fb - CLOSED_START_ERROR - delay
     phase_edge = SETTLE_CYCLES + LOCK_CYCLES
     divide_edge = phase_edge + PHASE_CYCLES
     total = divide_edge + DIVIDE_CYCLES
     ref_edges = [first_ref + k * T_REF + (PHASE_STEP if k >= phase_edge else 0) for k in range(total + 1)]
+    opening = [first_ref - k * T_REF for k in range(CLOSE_EDGES, 0, -1)]
+    release = opening[0] - T_REF / 2
+    t_write = ref_edges[divide_edge - 2] + T_REF / 2
     t_step = ref_edges[divide_edge] - T_REF / 2
     t_stop = ref_edges[total] + T_REF / 2
-    log(f"settling run: {total} reference cycles, phase step at edge {phase_edge}, divide step at edge "
+    log(f"settling run: logic reset falls at {release * 1e9:.1f} ns, loop closed {CLOSE_EDGES} edges later, "
+        f"{total} compared reference cycles, phase step at edge {phase_edge}, divide step at edge "
         f"{divide_edge}, {t_stop * 1e6:.2f} us")
 
     top_text, top_name = settling_top(fit)
     saves = ["v(ref)", "v(fb)", "v(vctrl)", "v(xip.vcp)", "v(xip.xlf.v1)"]
     ic = {"v(xip.vcp)": start, "v(xip.xlf.v1)": start, "v(vctrl)": start}
-    deck = loop_deck(band, ref_edges, t_stop, t_step, saves, top_text=top_text, top_name=top_name, ic=ic,
-                     step=SETTLING_STEP, name="settling")
+    deck = loop_deck(band, opening + ref_edges, t_stop, t_write, saves, top_text=top_text, top_name=top_name,
+                     ic=ic, step=SETTLING_STEP, name="settling", logic_release=release)
     run_deck(deck, "settling", 30)
     folder = spicerun.work_folder()
     data = measure.read_wrdata(folder / "settling.dat", saves)
     shutil.copyfile(folder / "modulus.log", folder / "settling_modulus.log")
+    shutil.copyfile(folder / "logic.log", folder / "settling_logic.log")
 
-    ref, fb = edges(data, "v(ref)"), edges(data, "v(fb)")
-    if ref.size != total + 1:
-        raise SimulationError(f"the settling run shows {ref.size} reference edges, {total + 1} expected")
+    every, fb = edges(data, "v(ref)"), edges(data, "v(fb)")
+    if every.size != CLOSE_EDGES + total + 1:
+        raise SimulationError(f"the settling run shows {every.size} reference edges, {CLOSE_EDGES + total + 1} expected")
+    ref = every[CLOSE_EDGES:]
     errors = cycle_errors(ref, fb)
     values = {"initial_phase_error_ps": errors[0] * 1e12}
     values["lock_error_ps"] = measure.lock_error(ref[:phase_edge], fb[fb < ref[phase_edge] - T_REF / 2],
@@ -628,6 +742,12 @@ def settling_run(band, start, fit, delay):
     mean, count = fractional_mean(folder / "settling_modulus.log", t_step)
     values |= {"modulus_mean": mean, "modulus_cycles": count,
                "modulus_count_error": (mean - N_FRACTIONAL) * count}
+    rows = logic_trace.read_logic_log(folder / "settling_logic.log")
+    miss = None
+    try:
+        values["locked_cycle"] = locked_cycle(rows, every, band)
+    except LockMissing as error:
+        miss = str(error)
 
     # State handed to the check run, 3 ns before the last edge ahead of the phase step
     t_hand = ref[phase_edge - 1] - 3e-9
@@ -639,8 +759,8 @@ def settling_run(band, start, fit, delay):
     values["vctrl_lock_v"] = float(np.mean(vctrl[(t > ref[phase_edge - LOCK_CYCLES]) & (t < ref[phase_edge])]))
     record = {"vctrl_mean": values["vctrl_lock_v"], "ref": ref, "errors": errors, "phase_edge": phase_edge, "divide_edge": divide_edge,
               "t_step": t_step, "state": state, "handoff_error": float(errors[phase_edge - 1]),
-              "first_fb": float(fb[0] if fb[0] > ref[0] - T_REF / 2 else fb[1]),
-              "modulus_log": folder / "settling_modulus.log"}
+              "first_fb": float(fb[fb > ref[0] - T_REF / 2][0]),
+              "modulus_log": folder / "settling_modulus.log", "lock_miss": miss}
     return values, record
 
 
@@ -884,10 +1004,12 @@ def model_comparison(params, record):
 # Bench
 
 RUNS = {
-    "lock_error_ps": "settling run, behavioural oscillator and divider",
-    "step_settled_ps": "settling run, behavioural oscillator and divider",
-    "modulus_mean": "settling run, behavioural oscillator and divider",
-    "initial_phase_error_ps": "settling run, behavioural oscillator and divider",
+    "lock_error_ps": "settling run, behavioural oscillator and divider, the whole logic from its closed start",
+    "step_settled_ps": "settling run, behavioural oscillator and divider, the whole logic from its closed start",
+    "modulus_mean": "settling run, behavioural oscillator and divider, the profile held by the logic's register",
+    "initial_phase_error_ps": "settling run, behavioural oscillator and divider, the whole logic from its closed start",
+    "locked_cycle": "settling run's logic, reference edges from the one on which it closes the loop to the one "
+                    "on which it raises locked (130 at the least)",
     "dj_pp_ps": "check run on transistors, in lock",
     "dj_trend_pp_ps": "check run on transistors, in lock",
     "power_mw": "check run on transistors, in lock",
@@ -955,6 +1077,8 @@ def main():
     for name, source in RUNS.items():
         print(f"# {name} from the {source}")
     spicerun.report(values)
+    if record["lock_miss"]:
+        raise SimulationError(f"the logic did not lock in the settling run: {record['lock_miss']}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Calculations of the closed-loop bench"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -502,3 +503,120 @@ def test_model_comparison_rejects_a_missing_log(tmp_path):
     record["modulus_log"] = tmp_path / "absent.log"
     with pytest.raises((OSError, ValueError)):
         loop.model_comparison(params, record)
+
+
+# Reference cycle at which the logic locks
+
+LOG_HEADER = "# time_ps bias_en settle preset loop_en band p trim locked ready cal_fail trim_fail"
+
+
+def logic_log(path, changes, band=11, lag=0.15e-9):
+    """A logic log with one row at each (reference edge, field, value) change, lag after that edge."""
+    ref = reference(180)
+    state = {"bias_en": 0, "settle": 1, "preset": 1, "loop_en": 0, "band": 16, "p": 4, "trim": 32, "locked": 0,
+             "ready": 0, "cal_fail": 0, "trim_fail": 0}
+    fields = LOG_HEADER[2:].split()[1:]
+    lines = [LOG_HEADER, "1000 " + " ".join(str(state[name]) for name in fields)]
+    for edge, updates in changes:
+        state |= updates
+        lines.append(f"{(ref[edge] + lag) * 1e12:.0f} " + " ".join(str(state[name]) for name in fields))
+    path.write_text("\n".join(lines) + "\n")
+    return ref
+
+
+CLOSE = {"bias_en": 1, "settle": 0, "preset": 0, "loop_en": 1, "band": 11}
+
+
+def test_locked_cycle_counts_from_the_closing_edge(tmp_path):
+    print("checking the lock cycle of a log that closes on edge 6 and locks on edge 136")
+    ref = logic_log(tmp_path / "logic.log", [(3, {"bias_en": 1}), (6, CLOSE), (136, {"locked": 1, "ready": 1})])
+    rows = loop.logic_trace.read_logic_log(tmp_path / "logic.log")
+    assert loop.locked_cycle(rows, ref, 11) == 130
+
+
+def test_locked_cycle_sees_a_lock_one_edge_later(tmp_path):
+    ref = logic_log(tmp_path / "logic.log", [(6, CLOSE), (137, {"locked": 1})])
+    rows = loop.logic_trace.read_logic_log(tmp_path / "logic.log")
+    assert loop.locked_cycle(rows, ref, 11) == 131
+
+
+def test_locked_cycle_reads_locked_not_ready(tmp_path):
+    print("checking that ready rising apart from locked does not move the lock cycle")
+    ref = logic_log(tmp_path / "logic.log", [(6, CLOSE), (120, {"ready": 1}), (140, {"locked": 1})])
+    rows = loop.logic_trace.read_logic_log(tmp_path / "logic.log")
+    assert loop.locked_cycle(rows, ref, 11) == 134
+
+
+def test_locked_cycle_reads_loop_en_not_preset(tmp_path):
+    ref = logic_log(tmp_path / "logic.log", [(5, {"bias_en": 1, "settle": 0, "preset": 0, "band": 11}),
+                                             (8, {"loop_en": 1}), (138, {"locked": 1})])
+    rows = loop.logic_trace.read_logic_log(tmp_path / "logic.log")
+    assert loop.locked_cycle(rows, ref, 11) == 130
+
+
+def test_locked_cycle_reports_a_lock_that_never_rises(tmp_path):
+    ref = logic_log(tmp_path / "logic.log", [(6, CLOSE)])
+    rows = loop.logic_trace.read_logic_log(tmp_path / "logic.log")
+    with pytest.raises(loop.LockMissing, match="never rose"):
+        loop.locked_cycle(rows, ref, 11)
+
+
+@pytest.mark.parametrize("changes", [
+    [(136, {"locked": 1})],
+    [(6, CLOSE | {"band": 12}), (136, {"locked": 1})],
+    [(6, CLOSE | {"preset": 1}), (136, {"locked": 1})],
+    [(6, CLOSE), (100, {"loop_en": 0, "preset": 1}), (136, {"locked": 1})],
+])
+def test_locked_cycle_rejects_a_start_that_is_not_closed(tmp_path, changes):
+    ref = logic_log(tmp_path / "logic.log", changes)
+    rows = loop.logic_trace.read_logic_log(tmp_path / "logic.log")
+    with pytest.raises(ValueError):
+        loop.locked_cycle(rows, ref, 11)
+
+
+def test_locked_cycle_rejects_a_change_away_from_a_reference_edge(tmp_path):
+    ref = logic_log(tmp_path / "logic.log", [(6, CLOSE), (136, {"locked": 1})], lag=10e-9)
+    rows = loop.logic_trace.read_logic_log(tmp_path / "logic.log")
+    with pytest.raises(ValueError, match="reference edge"):
+        loop.locked_cycle(rows, ref, 11)
+
+
+def test_locked_cycle_rejects_missing_and_garbled_logs(tmp_path):
+    with pytest.raises(OSError):
+        loop.logic_trace.read_logic_log(tmp_path / "absent.log")
+    ref = logic_log(tmp_path / "logic.log", [(6, CLOSE), (136, {"locked": 1})])
+    lines = (tmp_path / "logic.log").read_text().splitlines()
+    lines[-1] = lines[-1].rsplit(" ", 4)[0] + " x 1 0 0"
+    (tmp_path / "logic.log").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        loop.logic_trace.read_logic_log(tmp_path / "logic.log")
+    with pytest.raises(ValueError):
+        loop.locked_cycle([], ref, 11)
+
+
+def test_locked_cycle_rejects_garbled_reference_edges(tmp_path):
+    ref = logic_log(tmp_path / "logic.log", [(6, CLOSE), (136, {"locked": 1})])
+    rows = loop.logic_trace.read_logic_log(tmp_path / "logic.log")
+    for garbled in (ref[::-1], np.r_[ref[:50], np.nan, ref[51:]], ref[:1]):
+        with pytest.raises(ValueError):
+            loop.locked_cycle(rows, garbled, 11)
+
+
+def test_logic_block_matches_the_wrapper(tmp_path, monkeypatch):
+    print("checking the settling deck's d_cosim vectors against the wrapper's ports")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(loop.shutil, "copyfile", lambda source, target: None)
+    text, nodes = loop.logic_block(11, 20e-9, 50e-9)
+    wrapper = (ROOT / "benches" / "cosim" / "sscg_logic_cosim.sv").read_text()
+    widths = {name: int(high) + 1 for high, name in re.findall(r"(?m)^\s*(?:input|output)\s+wire\s+\[(\d+):0\]\s+(\w+)",
+                                                                wrapper)}
+    joined = re.sub(r"\n\+", " ", text)
+    inputs, outputs = re.search(r"(?m)^alogic \[([^\]]*)\]\s+\[([^\]]*)\]", joined).groups()
+    inputs, outputs = inputs.split(), outputs.split()
+    assert (len(inputs), len(outputs)) == (widths["controls"], widths["outputs"])
+
+    # Start band 11 and held count 600, most significant bit first, after the seven single inputs
+    assert inputs[7:12] == ["zero", "one", "zero", "one", "one"]
+    assert inputs[12:] == ["one", "zero", "zero", "one", "zero", "one", "one", "zero", "zero", "zero"]
+    assert outputs[-1] == "dbias_off" and "Xdrive_bias_en vbias_off" in text
+    assert all(nodes[f"p{bit}"] == f"p{bit}" for bit in range(4)) and nodes["bias_en"] == "bias_en"

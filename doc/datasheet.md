@@ -46,7 +46,7 @@ The divider takes fb from its last cell's modout. A modulus loaded on an fb risi
 
 ## Logic
 
-The logic (`sscg_logic` in `rtl/`) is synthesisable SystemVerilog in two clock domains. The reference domain, clocked by `ref_in`, holds the register block, the start-up sequencer, the band search, lock detection and the duty trim search. The divider domain, clocked by `fb`, holds the triangle profile, the MASH 1-1-1 and the modulus register `p`, which is loaded on each rising edge of fb. A free-running Gray count of fb edges is sampled in the reference domain for the band search and lock detection, and the spread enable crosses into the divider domain through two-stage synchronisers. Reset is asynchronous and is released on the second clock edge in each domain, so every output is known after reset with no clock running.
+The logic (`sscg_logic` in `rtl/`) is synthesisable SystemVerilog in two clock domains. The reference domain, clocked by `ref_in`, holds the register block, the start-up sequencer, the band search, lock detection and the duty trim search. The divider domain, clocked by `fb`, holds the triangle profile, the MASH 1-1-1 and the modulus register `p`, which is loaded on each rising edge of fb. A free-running Gray count of fb edges is sampled in the reference domain for the band search and lock detection, and the spread and hold enables cross into the divider domain through two-stage synchronisers. Reset is asynchronous and is released on the second clock edge in each domain, so every output is known after reset with no clock running.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -54,7 +54,7 @@ The logic (`sscg_logic` in `rtl/`) is synthesisable SystemVerilog in two clock d
 | `fb` | input | 1 | divider output, the divider domain's clock |
 | `reset` | input | 1 | asynchronous reset, active high |
 | `cmp` | input | 1 | duty comparator, high when the output duty is above 50% |
-| `address` | input | 2 | register address |
+| `address` | input | 3 | register address |
 | `write_enable` | input | 1 | writes `write_data` to `address` on the next `ref_in` rising edge |
 | `write_data` | input | 16 | register write data |
 | `read_data` | output | 16 | contents of the register at `address`, combinational |
@@ -88,7 +88,7 @@ Out of reset the sequencer starts on its own, because the enable bit resets to 1
 
 The band search runs five binary steps from code 16, each with 8 cycles for the ring to settle and 64 cycles of counting fb against the reference with the modulus at 20. A count of 64 or more keeps the bit under trial, because a higher code is a slower ring. A sixth count is then made on the chosen code, and `cal_fail` is set if code 0 counts fewer than 62 edges or code 31 more than 66. Two further cycles pass as the search starts and reports its result.
 
-Lock detection counts fb edges in windows of 32 reference cycles and sums the count errors of the last four windows. `locked` is asserted when that sum is within 1 and dropped when it reaches 2, which sends the sequencer back to preset and adds one to the loss-of-lock count. With no lock 512 cycles after the loop closes, the sequencer returns to preset and searches again. After the second such restart it sets `cal_fail` and parks the loop open, with `preset` high and `loop_en` low. The spread profile runs only while `locked` is high and the spread enable bit is set.
+Lock detection counts fb edges in windows of 32 reference cycles and sums the count errors of the last four windows. `locked` is asserted when that sum is within 1 and dropped when it reaches 2, which sends the sequencer back to preset and adds one to the loss-of-lock count. With no lock 512 cycles after the loop closes, the sequencer returns to preset and searches again. After the second such restart it sets `cal_fail` and parks the loop open, with `preset` high and `loop_en` low. The spread profile runs only while `locked` is high and the spread enable bit is set, unless the profile is held (see the profile register).
 
 The duty trim search runs six binary steps from code 32, each 32 cycles long, then checks the final code for 32 more cycles, with two cycles more to start and report. A high `cmp` at the end of a step clears the bit under trial. `trim_fail` is set if the code ends at 63 with `cmp` still low or at 0 with `cmp` still high, and `ready` then stays low while `locked` stays high.
 
@@ -112,8 +112,12 @@ The duty trim search runs six binary steps from code 32, each 32 cycles long, th
 | | | 12:8 | search result | 16 | read only |
 | 3 | trim | 5:0 | override value | 32 | read and write |
 | | | 13:8 | search result | 32 | read only |
+| 4 | profile | 9:0 | held count, 0 to 600 (a larger value acts as 600) | 0 | read and write |
+| | | 15 | hold enable | 0 | read and write |
 
 Writes are taken from the third reference edge after reset falls. A restart clears `cal_fail`, `trim_fail` and the loss-of-lock count and begins the bias state again. With the band override enabled, the search is skipped and `band` is the override value. If the closed start bit is also set, a restart goes straight to lock detection with the loop closed, which is how a loop deck is started in lock. With the duty trim disabled, `trim` is the override value.
+
+The profile register sets a fixed fraction for characterisation. While the hold is enabled and the loop is closed (lock detection, duty trim and ready), the modulator runs fractional with the triangle held at the held count, whatever the spread enable. The mean modulus is then 19 + (2^24 - 1 - 2771 × count) / 2^24, which is 19.9009 at a count of 600, the bottom of the spread. The hold reaches `p` on the third fb edge after the register takes the write. The band search always counts at a modulus of 20, and clearing the hold gives the spread setting back.
 
 ### Results
 
@@ -124,7 +128,7 @@ The logic bench runs the RTL in Icarus through cocotb and closes its loops aroun
 | Reset with no clock | every input low, reset raised once | 0 unknown output bits |
 | Cold start, tt | tt parameters | band 11, locked at cycle 663, ready at 889, held lock through a whole spread triangle (1300 cycles), mean modulus 19.9508 |
 | Cold start, ss | ss parameters | band 4, locked at cycle 663, ready at 889, held lock for 300 cycles |
-| Cold start, ff | ff parameters | band 17, locked at cycle 663, ready at 889, held lock for 300 cycles |
+| Cold start, ff | ff parameters | band 20, locked at cycle 663, ready at 889, held lock for 300 cycles |
 | Band at the fast end | code 0 0.5% slow at vmid | band 0, locked at cycle 663 |
 | Band at the slow end | code 31 1% fast at vmid | band 31, locked at cycle 663 |
 | Bank out of reach | 3% and 8% slow, 3% and 8% fast at the end of the control range | `cal_fail` at cycle 533, never locked, parked open |
@@ -134,14 +138,15 @@ The logic bench runs the RTL in Icarus through cocotb and closes its loops aroun
 | Duty trim | input duty 42% and 58% | code 61 (49.83%) and code 2 (49.90%) |
 | Stuck comparator | `cmp` held low and high | `trim_fail` at code 63 and code 0, still locked |
 | Registers | reset values, writes, disable and restart | as in the register table |
+| Held profile | closed start on band 11 with spread on, hold at count 600, then 137, then cleared | mean modulus 19.8984 and 19.9746 over 512 fb edges (19.9009 and 19.9774 expected), lock held, the triangle's mean 19.9500 again once cleared |
 
-The bench ran 18 cases with no failure in 0.71 CPU minutes. With the planted fault that leaves out the sixth count, 7 cases fail: the four banks out of reach give no `cal_fail` by cycle 535, and the cold starts see a search of 362 cycles.
+The bench ran 19 cases with no failure in 0.91 CPU minutes. With the planted fault that leaves out the sixth count, 7 cases fail: the four banks out of reach give no `cal_fail` by cycle 535, and the cold starts see a search of 362 cycles.
 
 The search stops where the bank crosses the target, and a bank's steps reach 5% at vmid, so the chosen band may run up to a step fast. In the loss-of-lock case band 3 was chosen 4.4% fast because band 4, 0.2% slow, counted 63 edges.
 
 ### Simulation views
 
-`make rtl` builds `build/rtl/sscg_logic.vvp` from `benches/cosim/sscg_logic_cosim.sv` for ngspice's d_cosim on Icarus. Its input vector is `ref_in`, `fb`, `reset`, `cmp`, `closed`, `spread` and a start band `b4` to `b0`, most significant bit first. Its output vector is `bias_en`, `settle`, `preset`, `loop_en`, `band`, `p`, `trim`, `locked`, `ready`, `cal_fail` and `trim_fail`. After reset the wrapper writes the start band and then the control register. With `closed` high the sequencer restarts into lock detection on the start band, and the controls change on the sixth reference edge after reset falls. Every change of the outputs is logged to `logic.log`. You must raise reset after time zero, because some flip-flops miss a reset that is already high when the run starts. `benches/cosim/logic_smoke.sp` shows a closed start in ngspice. `make lint` runs Verilator's lint and a Yosys synthesis of `sscg_logic`.
+`make rtl` builds `build/rtl/sscg_logic.vvp` from `benches/cosim/sscg_logic_cosim.sv` for ngspice's d_cosim on Icarus. Its input vector is `ref_in`, `fb`, `reset`, `cmp`, `closed`, `spread`, `step`, a start band `b4` to `b0` and a held count `h9` to `h0`, most significant bit first. Its output vector is `bias_en`, `settle`, `preset`, `loop_en`, `band`, `p`, `trim`, `locked`, `ready`, `cal_fail`, `trim_fail` and `bias_off`, the inverse of `bias_en`. After reset the wrapper writes the start band and then the control register. With `closed` high the sequencer restarts into lock detection on the start band with the duty trim off, and the controls change on the sixth reference edge after reset falls. Until then the output vector holds the deck's start levels (bias on, `settle`, `preset` and `loop_en` low, the start band), so that a loop deck can start with its filter at a chosen level. With `closed` low the logic starts cold and its outputs pass from reset on. A rise of `step` writes the held count with the hold enabled to the profile register on the next reference edge. Every change of the logic's own outputs is logged to `logic.log`, and every loaded modulus to `modulus.log`. Every d_cosim output is 0 at the operating point, so a deck that must start with the bias running drives `bias_en` from `bias_off` through a kit inverter. You must raise reset after time zero, because some flip-flops miss a reset that is already high when the run starts. `benches/cosim/logic_smoke.sp` shows a closed start and a held profile in ngspice. `make lint` runs Verilator's lint and a Yosys synthesis of `sscg_logic`.
 
 ## Performance
 
