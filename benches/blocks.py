@@ -43,10 +43,8 @@ PREDICTION_MARGIN = 1.1
 CURVE_SLOW = 1.15
 CURVE_FAST = 1.2
 
-# Settling after settle falls, at the lock band and voltage
-SETTLE_BEFORE_PERIODS = 8
-DRIFT_SPAN = 0.5e-6
-DRIFT_WINDOW = 25e-9
+# Settled frequency at the lock band and voltage, counted over whole periods after the start
+LOCK_PERIODS = 8
 
 # Impulse sensitivity at 200 time steps a cycle
 ISF_STEPS = 200
@@ -358,59 +356,28 @@ def lock_curve(code, expected):
     return frequencies, cpu
 
 
-def settling_fit(times, errors):
-    """Level and drift of the frequency error once the release transient has passed.
+def lock_point(code, lock_v, expected):
+    """Gain at the lock voltage from runs at plus and minus 50 mV, and the frequency at it, settle high.
 
-    A line is fitted to the windows in the second half of the run after settle falls, and its
-    value at the release is the level; the first half holds the switch's transient, which lasts
-    a few hundred nanoseconds. Returns the level, the drift (per second) and the largest error
-    of the first half.
+    The frequency after settle falls is left to the vco_start bench, which starts the bias as the
+    chip does. Started from an operating point with the ring kicked, as here, the cleared bits'
+    plates take about 300 ns to reach their running levels, and the ring's frequency moves by up to
+    0.3% at ss while they do.
     """
-    times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
-    if times.size != errors.size or times.size < 6:
-        raise ValueError("the settling fit needs six or more windows")
-    if not np.all(np.isfinite(errors)) or np.any(times <= 0) or np.any(np.diff(times) <= 0):
-        raise ValueError("the settling windows need finite errors at rising positive times")
-    late = times >= times[-1] / 2
-    drift, level = np.polyfit(times[late], errors[late], 1)
-    early = errors[~late]
-    return float(level), float(drift), float(early[np.argmax(np.abs(early))])
-
-
-def lock_point(code, lock_v, expected, drift=True):
-    """Gain at the lock voltage (plus and minus 50 mV), then the drift once settle falls.
-
-    Without drift the third run stops at the release, which leaves out the 0.5 us after it.
-    """
-    supply = spicerun.vdd()
     period = 1 / expected
     levels = [lock_v - GAIN_STEP, lock_v + GAIN_STEP, lock_v]
     start = START_PERIODS * period * CURVE_SLOW
     short = (START_PERIODS + COUNT_PERIODS + SLOT_MARGIN) * period * CURVE_SLOW
-    release = (START_PERIODS + SETTLE_BEFORE_PERIODS) * period
-    stop = release + (DRIFT_SPAN if drift else 0.0)
+    stop = (START_PERIODS + LOCK_PERIODS) * period
     step = period / (STEPS_PER_CYCLE * CURVE_FAST)
-    settle = pwl([(0, supply), (release, supply), (release + EDGE, 0)])
-    runs, cpu = control_runs(code, levels, [short, short, stop], step, settle, "lock_point")
+    runs, cpu = control_runs(code, levels, [short, short, stop], step, "high", "lock_point")
     for edges in runs:
         check_steps(edges[edges >= start], step, STEPS_PER_CYCLE, "lock point")
     low, high = (window_frequency(edges, start, short, COUNT_PERIODS) for edges in runs[:2])
-    edges = runs[2]
-    settled = window_frequency(edges, start, release)
-
-    # frequency error in windows after the bypass opens
-    starts = release + np.arange(0, DRIFT_SPAN - DRIFT_WINDOW / 2, DRIFT_WINDOW) if drift else []
-    centres, errors = [], []
-    for begin in starts:
-        end = min(begin + DRIFT_WINDOW, stop)
-        centres.append((begin + end) / 2 - release)
-        errors.append(window_frequency(edges, begin, end) / settled - 1)
+    settled = window_frequency(runs[2], start, stop)
     log(f"band {code}: {low / 1e6:.2f} and {high / 1e6:.2f} MHz at {levels[0]:.3f} and {levels[1]:.3f} V, "
-        f"{settled / 1e6:.2f} MHz at {lock_v:.3f} V; "
-        + (("after settle falls " + ", ".join(f"{e * 1e6:+.0f}" for e in errors[::3])
-            + f" ppm every {3 * DRIFT_WINDOW * 1e9:.0f} ns; ") if drift else "")
-        + f"{cpu / 60:.2f} CPU minutes")
-    return {"low": low, "high": high, "settled": settled, "errors": errors, "times": centres, "cpu": cpu}
+        f"{settled / 1e6:.2f} MHz at {lock_v:.3f} V; {cpu / 60:.2f} CPU minutes")
+    return {"low": low, "high": high, "settled": settled, "cpu": cpu}
 
 
 def parallel(jobs, workers=None):
@@ -546,7 +513,6 @@ def pump_figures(t, current, up, down, supply, cpu=0.0):
 # Filter elements
 
 FILTER_ELEMENTS = {"r2_ohm": "XR2", "r3_ohm": "XR3", "c1_f": "XC1", "c2_f": "XC2", "c3_f": "XC3"}
-BIAS_FILTER_ELEMENTS = ("XRF1", r"XCF\d+")
 AC_HZ = 1e6
 POLE_NODE = "nv"
 POLE_SWEEP = (1e5, 1e8, 20)
@@ -576,9 +542,8 @@ def cell_elements(cell, names):
 
 
 def passives(lock_v):
-    """Filter and bias filter elements at the corner, and the oscillator's control input capacitance."""
+    """Filter elements at the corner, the oscillator's control input capacitance and its V-to-I pole."""
     elements = {("lf", name): value for name, value in cell_elements("lf", FILTER_ELEMENTS.values()).items()}
-    elements |= {("vco", name): value for name, value in cell_elements("vco", BIAS_FILTER_ELEMENTS).items()}
     lines = [spicerun.deck_head("filter elements at the corner"), f'.include "{kit_cells()}"\n',
              "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n", "Xhigh drv 0 0 drv drv high sky130_fd_sc_hd__buf_2\n",
              "Xlow 0 0 0 drv drv low sky130_fd_sc_hd__buf_2\n"]
@@ -621,8 +586,6 @@ def passives(lock_v):
     result = {key: values[f"lf_{name.lower()}"] for key, name in FILTER_ELEMENTS.items()}
     result["vco_input_f"] = values["vctrl"]
     result["c3_f"] += values["vctrl"]
-    filter_capacitance = sum(value for node, value in values.items() if re.fullmatch(r"vco_xcf\d+", node))
-    result["bias_filter_tau_s"] = values["vco_xrf1"] * filter_capacitance
     data = measure.read_wrdata(spicerun.work_folder() / "vi_pole.dat", ["nv_real", "nv_imag"])
     frequency, real = data["nv_real"]
     result["vco_pole_hz"] = fit_pole(frequency, real + 1j * data["nv_imag"][1])
@@ -987,7 +950,7 @@ def reference_noise(slews, frequency):
     """
     body = (static_head()
             + "* first inverter: the buffer's input swept\n"
-            f"Vina ina 0 dc 0 ac 1\nXrefa ina 0 0 drv drv refa sky130_fd_sc_hd__buf_2\n"
+            "Vina ina 0 dc 0 ac 1\nXrefa ina 0 0 drv drv refa sky130_fd_sc_hd__buf_2\n"
             + pfd_instance("Xpfda", "refa", "low")
             + "* second inverter: the buffer's inner node swept\n"
             f"Xrefb low 0 0 drv drv refb sky130_fd_sc_hd__buf_2\nVinnerb xrefb.{BUFFER_INNER} 0 dc 0 ac 1\n"

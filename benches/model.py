@@ -66,8 +66,8 @@ def measure(environment=None, noise=True):
     curve, _ = blocks.lock_curve(lock_code, vmid_frequencies[lock_code])
     guess = blocks.crossing(blocks.TABLE_VCTRL, curve)
 
-    # gain and settling at the lock voltage, impulse sensitivity, pump and filter elements beside them
-    jobs = [(blocks.lock_point, (lock_code, guess, blocks.F_TARGET, noise)),
+    # gain at the lock voltage, impulse sensitivity, pump and filter elements beside them
+    jobs = [(blocks.lock_point, (lock_code, guess, blocks.F_TARGET)),
             (blocks.isf_run, (lock_code, guess, blocks.F_TARGET)),
             (blocks.pump, (guess,)),
             (blocks.passives, (guess,))]
@@ -80,10 +80,6 @@ def measure(environment=None, noise=True):
     gain = blocks.local_gain(point["low"], point["high"])
     lock_v = guess + (blocks.F_TARGET - point["settled"]) / gain
     log(f"lock at {lock_v:.4f} V, local gain {gain / 1e6:.1f} MHz/V")
-    if noise:
-        level, drift, transient = blocks.settling_fit(point["times"], point["errors"])
-        log(f"after settle falls the frequency settles {level * 100:+.4f}% off and drifts {drift:+.1f} ppm/us, "
-            f"after a transient of up to {transient * 100:+.4f}%")
 
     # device noise at the cycle's bias points and at the pump output
     sources = noise_sources(lock_code, guess, isf, pump) if noise else []
@@ -122,15 +118,6 @@ def measure(environment=None, noise=True):
         "kvco_hz_per_v": gain,
     }
     if noise:
-        params["settling"] = {
-            "start_error_pct": level * 100, "drift_ppm_per_us": drift, "tau_s": elements["bias_filter_tau_s"],
-            "fitted": f"line through the frequency error from {blocks.DRIFT_SPAN * 0.5e9:.0f} to "
-                      f"{blocks.DRIFT_SPAN * 1e9:.0f} ns after settle falls; its level at the release "
-                      "decays with the bias filter",
-            "transient_pct": transient * 100,
-            "window_times_s": list(map(float, point["times"])),
-            "window_errors": list(map(float, point["errors"])),
-        }
         params |= {
             "noise": sources,
             "noise_method": "estimates from device noise (.noise at the cycle's bias points) and simulated "
@@ -139,13 +126,13 @@ def measure(environment=None, noise=True):
                               for node, (phases, values) in isf["isf"].items()},
         }
     else:
-        params["source"] += ", without noise runs or the drift after settle falls"
+        params["source"] += ", without noise runs"
     params["measure_cpu_minutes"] = cpu / 60
     return params
 
 
 def loop_parameters(environment=None):
-    """The parameters that the closed loop and its model comparison use: no noise or drift runs."""
+    """The parameters that the closed loop and its model comparison use: no noise runs."""
     return measure(environment, noise=False)
 
 
@@ -246,8 +233,6 @@ def main():
         "icp_up_ua": params["icp_up_a"] * 1e6,
         "icp_dn_ua": params["icp_dn_a"] * 1e6,
         "pump_mismatch_pct": params["pump_mismatch_pct"],
-        "start_error_pct": params["settling"]["start_error_pct"],
-        "drift_ppm_per_us": params["settling"]["drift_ppm_per_us"],
     }
     if not arguments.params_only:
         values |= model_figures(params)

@@ -1,6 +1,5 @@
 """Event-driven loop plant"""
 
-import bisect
 
 import numpy as np
 

@@ -15,6 +15,7 @@ SPECTRUM_PERIODS = 8
 CHECK_CYCLES = 1 << 16
 PLANT_CHECK_CYCLES = 1 << 14
 PLANT_CHECK_BAND_HZ = (1e6, 10e6)
+PLANT_FLOOR_BAND_HZ = (50e3, 150e3)
 
 
 def source_key(name):
@@ -97,6 +98,13 @@ def figures(params, spread=True, log=print):
                                                          band=PLANT_CHECK_BAND_HZ)
     log(f"plant output phase {result['plant_check_db']:+.2f} dB over "
         f"{PLANT_CHECK_BAND_HZ[0] / 1e6:g} to {PLANT_CHECK_BAND_HZ[1] / 1e6:g} MHz")
+
+    # Below the check band the pump's pulse timing folds the modulator's noise into a floor
+    result["plant_floor_dbc_hz"], result["plant_floor_excess_db"] = spreading.band_level_db(
+        fractional, f_ref, loop.closed_loop, PLANT_FLOOR_BAND_HZ)
+    log(f"plant output phase floor {result['plant_floor_dbc_hz']:.1f} dBc/Hz over "
+        f"{PLANT_FLOOR_BAND_HZ[0] / 1e3:g} to {PLANT_FLOOR_BAND_HZ[1] / 1e3:g} kHz, "
+        f"{result['plant_floor_excess_db']:+.1f} dB over the linear loop")
     return result
 
 

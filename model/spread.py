@@ -171,17 +171,34 @@ def output_theory(frequency, f_ref, closed_loop):
     return shaped * np.abs(closed_loop) ** 2
 
 
-def output_check_db(phase_cycles, f_ref, closed_loop, band=OUTPUT_BAND_HZ, segment=4096):
-    """Worst band error in dB of the output phase PSD against the theory through the loop.
-
-    closed_loop is a function of frequency giving the loop's output over demanded phase.
-    """
+def phase_density(phase_cycles, f_ref, segment=4096):
+    """Two-sided density in rad^2/Hz of an output phase sampled once a reference cycle, its line taken out."""
     phase = _sequence(phase_cycles, "phase_cycles", 2 * segment)
     time = np.arange(phase.size)
     phase = 2 * np.pi * (phase - np.polyval(np.polyfit(time, phase, 1), time))
     frequency, density = signal.welch(phase, fs=f_ref, window="hann", nperseg=segment,
                                       noverlap=segment // 2, detrend="constant", scaling="density")
-    frequency, density = frequency[1:], density[1:] / 2
+    return frequency[1:], density[1:] / 2
+
+
+def band_level_db(phase_cycles, f_ref, closed_loop, band, segment=4096):
+    """Mean two-sided phase density over a band in dB rad^2/Hz (dBc/Hz for small phase), and its
+    excess in dB over the modulator's noise through the linear loop there."""
+    frequency, density = phase_density(phase_cycles, f_ref, segment)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 3:
+        raise ValueError(f"the record holds {inside.sum()} lines from {band[0]:g} to {band[1]:g} Hz")
+    expected = output_theory(frequency[inside], f_ref, closed_loop(frequency[inside]))
+    level = density[inside].mean()
+    return 10 * np.log10(level), 10 * np.log10(level / expected.mean())
+
+
+def output_check_db(phase_cycles, f_ref, closed_loop, band=OUTPUT_BAND_HZ, segment=4096):
+    """Worst band error in dB of the output phase PSD against the theory through the loop.
+
+    closed_loop is a function of frequency giving the loop's output over demanded phase.
+    """
+    frequency, density = phase_density(phase_cycles, f_ref, segment)
     expected = output_theory(frequency, f_ref, closed_loop(frequency))
     _, errors = mash.band_errors_db(frequency, density, expected, *band)
     return errors[np.argmax(np.abs(errors))]

@@ -172,36 +172,6 @@ def test_table_grid_and_rows():
     assert rows[0] == pytest.approx([value * ratio for value in curve])
 
 
-# settling after settle falls
-
-SETTLING_TIMES = np.arange(12.5e-9, 500e-9, 25e-9)
-
-
-def test_settling_fit_known_answer():
-    print("a +0.6% transient of 30 ns that settles to +0.33% with a drift of -50 ppm/us")
-    t = SETTLING_TIMES
-    errors = 3.3e-3 + 3e-3 * np.exp(-t / 30e-9) - 50 * t
-    level, drift, transient = blocks.settling_fit(t, errors)
-    assert level == pytest.approx(3.3e-3, abs=2e-6)
-    assert drift == pytest.approx(-50, abs=2)
-    assert transient == pytest.approx(errors[0])
-
-
-def test_settling_fit_sign():
-    print("a level below the settled frequency reads negative, a rising drift positive")
-    level, drift, _ = blocks.settling_fit(SETTLING_TIMES, -2.5e-3 + 400 * SETTLING_TIMES)
-    assert level == pytest.approx(-2.5e-3, rel=1e-6)
-    assert drift == pytest.approx(400, rel=1e-6)
-
-
-def test_settling_fit_bad_windows_fail():
-    print("too few windows, or times out of order, must fail")
-    with pytest.raises(ValueError):
-        blocks.settling_fit(SETTLING_TIMES[:5], np.zeros(5))
-    with pytest.raises(ValueError):
-        blocks.settling_fit(SETTLING_TIMES[::-1], np.zeros(SETTLING_TIMES.size))
-
-
 # impulse sensitivity
 
 def kicked_edges(kicks, delays, count=60, creep=0.0):
@@ -538,7 +508,7 @@ def test_stage_noise_garbled_table_fails(monkeypatch, tmp_path):
 
 
 def test_cell_elements_by_pattern(tmp_path, monkeypatch):
-    print("the bias filter's capacitors are found however many there are; a missing one fails")
+    print("capacitors found by a pattern however many there are; a missing element fails")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt vco vdd vss gf gn\n"
                        "XRF1 gn gf vss sky130_fd_pr__res_high_po w=0.35 l=1932 $ filter\n"
@@ -547,7 +517,7 @@ def test_cell_elements_by_pattern(tmp_path, monkeypatch):
                        ".ends vco\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(netlist))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    found = blocks.cell_elements("vco", blocks.BIAS_FILTER_ELEMENTS)
+    found = blocks.cell_elements("vco", ("XRF1", r"XCF\d+"))
     assert sorted(found) == ["XCF1", "XCF3", "XRF1"]
     assert found["XCF3"] == ("sky130_fd_pr__cap_mim_m3_1", {"w": "55", "l": "55"})
     with pytest.raises(SimulationError):
@@ -568,13 +538,12 @@ def fake_blocks(monkeypatch, calls):
     frequencies = [900e6 - 10e6 * code for code in blocks.CODES]
     record("band_table_at_vmid", (frequencies, 0.85, 0.0))
     record("lock_curve", ([700e6, 725e6, 750e6, 775e6, 800e6], 0.0))
-    record("lock_point", {"low": 748e6, "high": 754e6, "settled": 751e6, "cpu": 0.0,
-                          "times": list(np.arange(1, 21) * 25e-9), "errors": list(np.linspace(1e-3, 2e-3, 20))})
+    record("lock_point", {"low": 748e6, "high": 754e6, "settled": 751e6, "cpu": 0.0})
     record("isf_run", {"isf": {"n1": (np.array([0.0, 0.5]), np.array([1.0, 2.0]))}})
     record("pump", {"source": 101e-6, "sink": 99e-6, "up_width": 200e-12, "down_width": 300e-12,
                     "ref_slews": [2e10, 1e10], "flop_slews": [1e10, 1e10]})
     record("passives", ({"c1_f": 40e-12, "r2_ohm": 10e3, "c2_f": 4e-12, "r3_ohm": 2e3, "c3_f": 1e-12,
-                         "vco_input_f": 0.1e-12, "bias_filter_tau_s": 1e-6, "vco_pole_hz": 8e6}, 0.0))
+                         "vco_input_f": 0.1e-12, "vco_pole_hz": 8e6}, 0.0))
     record("oscillator_noise", (grid, np.ones(grid.size), np.ones(grid.size), 0.0))
     record("pump_noise", (grid, np.ones(grid.size), 0.0))
     record("reference_noise", (np.ones(grid.size), 0.0))
@@ -599,8 +568,8 @@ def test_loop_parameters_skip_noise_runs(monkeypatch):
     assert loop["kvco_hz_per_v"] == pytest.approx(60e6)
     assert "noise" in full and "isf_ps_per_fc" in full
     assert "noise" not in loop and "isf_ps_per_fc" not in loop
-    assert "settling" in full and "settling" not in loop
-    shared = set(full) - {"noise", "noise_method", "isf_ps_per_fc", "settling", "source", "measure_cpu_minutes"}
+    assert "settling" not in full and "settling" not in loop
+    shared = set(full) - {"noise", "noise_method", "isf_ps_per_fc", "source", "measure_cpu_minutes"}
     assert set(loop) == shared | {"source", "measure_cpu_minutes"}
     for key in shared:
         assert loop[key] == full[key], key

@@ -17,7 +17,8 @@ from model import report  # noqa: E402
 PLAN = corner_params.plan()
 LOOP_KEYS = {"crossover_mhz", "phase_margin_deg", "bandwidth_mhz", "rj_rms_ps", "rj_oscillator_ps", "rj_bias_ps",
              "rj_pump_ps", "rj_reference_path_ps", "rj_filter_resistors_ps", "ratio_check_db", "output_check_db"}
-SPREAD_KEYS = {"peak_reduction_db", "spread_ppm", "modulation_khz", "plant_check_db"}
+SPREAD_KEYS = {"peak_reduction_db", "spread_ppm", "modulation_khz", "plant_check_db", "plant_floor_dbc_hz",
+               "plant_floor_excess_db"}
 
 
 def test_figures_without_spread():
@@ -44,6 +45,9 @@ def test_whole_figures_of_the_plan():
     assert 4970 <= result["spread_ppm"] <= 4986
     assert result["modulation_khz"] == pytest.approx(31.25, rel=1e-3)
     assert abs(result["plant_check_db"]) < 3
+
+    # The pump's pulse timing leaves a floor far below the oscillator's noise in the loop band
+    assert result["plant_floor_dbc_hz"] < -110
 
 
 def test_missing_noise_kind_leaves_jitter_out():

@@ -157,3 +157,30 @@ def test_output_phase_check_through_the_loop():
 def test_output_check_rejects_a_short_record():
     with pytest.raises(ValueError):
         spread.output_check_db(np.zeros(1000), F_REF, lambda f: np.ones_like(f))
+
+
+def test_band_level_of_white_phase_noise():
+    print("white phase noise of a known density reads its level; four times the power reads 6 dB more")
+    rng = np.random.default_rng(5)
+    f_ref = 37.5e6
+    sigma = 1e-4
+    cycles = rng.normal(0, sigma, 1 << 15) / (2 * np.pi)
+    flat = lambda frequency: np.ones_like(frequency)  # noqa: E731
+    expected = 10 * np.log10(sigma ** 2 / f_ref)
+    wide, _ = spread.band_level_db(cycles, f_ref, flat, (1e6, 15e6))
+    level, excess = spread.band_level_db(cycles, f_ref, flat, (50e3, 150e3))
+    theory = spread.output_theory(np.linspace(50e3, 150e3, 11), f_ref, np.ones(11)).mean()
+    print(f"{wide:.2f} and {level:.2f} dB rad^2/Hz against {expected:.2f}, {excess:+.1f} dB over the modulator's noise")
+    assert wide == pytest.approx(expected, abs=0.1)
+    assert level == pytest.approx(expected, abs=1.0)
+    assert excess == pytest.approx(level - 10 * np.log10(theory), abs=0.5)
+    louder, _ = spread.band_level_db(2 * cycles, f_ref, flat, (50e3, 150e3))
+    assert louder - level == pytest.approx(6.02, abs=0.05)
+
+
+def test_band_level_needs_lines_in_the_band():
+    cycles = np.random.default_rng(1).normal(0, 1e-5, 1 << 13)
+    with pytest.raises(ValueError):
+        spread.band_level_db(cycles, 37.5e6, lambda frequency: np.ones_like(frequency), (50e3, 55e3))
+    with pytest.raises(ValueError):
+        spread.band_level_db(cycles[:100], 37.5e6, lambda frequency: np.ones_like(frequency), (50e3, 150e3))
