@@ -70,6 +70,9 @@ JITTER_START = 1
 JITTER_CYCLES = 3
 PROBE = 35e-9
 PROBE_WINDOW = 15e-9
+CHECK_SETTLE = 2e-9
+LOCK_STATE = "lock_state.ic"
+IP_OUTPUTS = ("vctrl", "fb", "clk_out", "cmp")
 
 # Chip start: settle high and the bypass on from the operating point, as after bias start
 BYPASS_END = 2e-9
@@ -420,24 +423,59 @@ def running_state(data, output, control, prefix, bounds, pick=lambda values: val
 
 
 def lock_run(band, lock):
-    """The whole deck with the loop open and the filter at the lock voltage, started as the check run is.
+    """The whole deck with the loop open and the filter at the lock voltage, and the IP's state at its end.
 
     The frequency and the slow nodes' levels are the asymptotes of their means over three windows,
-    which takes out the tail of a start from levels that are not yet the running ones.
+    which takes out the tail of a start from levels that are not yet the running ones. The check run
+    starts from the node voltages at the end.
     """
     saves = ["v(xip.vco_out)", "v(vctrl)"] + [f"v(xip.xvco.{node})" for node in slow_nodes()]
     ic = {"v(xip.vcp)": lock, "v(xip.xlf.v1)": lock, "v(vctrl)": lock}
     deck = loop_deck(band, [], LOCK_RUN, 1.0, saves, top_text="", top_name="sscg", ic=ic, step=CHECK_STEP,
                      name="lock")
     deck = deck.replace(".ic ", start_conditions("xip.", VGND_GUESS) + "\n.ic ", 1)
+    if deck.count("\nquit\n") != 1:
+        raise SimulationError("the lock deck's control block has no single quit")
+    deck = deck.replace("\nquit\n", f"\nwrnodev {LOCK_STATE}\nquit\n")
+    (spicerun.work_folder() / LOCK_STATE).unlink(missing_ok=True)
     run_deck(deck, "lock", 15)
+    state = ip_state(spicerun.work_folder() / LOCK_STATE, LOCK_RUN)
     data = measure.read_wrdata(spicerun.work_folder() / "lock.dat", saves)
     bounds = LOCK_RUN - LOCK_WINDOW + LOCK_WINDOW / 3 * np.arange(4)
     first, _, _ = running_state(data, "v(xip.vco_out)", "v(vctrl)", "xip.", bounds[:2])
     frequency, level, running = running_state(data, "v(xip.vco_out)", "v(vctrl)", "xip.", bounds, settled_value)
     log(f"lock run: {frequency / 1e6:.3f} MHz at vctrl {level:.4f} V, settling from {first / 1e6:.3f} MHz, "
-        f"vgnd {running['vgnd']:.3f} V")
-    return frequency, level, running
+        f"vgnd {running['vgnd']:.3f} V, {len(state)} nodes of the IP kept")
+    return frequency, level, running, state
+
+
+def ip_state(path, t_recorded):
+    """The IP's node voltages from an ngspice node file, keyed as v(node).
+
+    Only the IP's own nodes and outputs are kept, because the bench's sources differ between decks.
+    The file must be recorded at t_recorded and hold the oscillator's and the filter's nodes.
+    """
+    lines = Path(path).read_text().splitlines()
+    times = [float(line.split(":")[1]) for line in lines[:4] if line.startswith("* Recorded at simulation time:")]
+    if len(times) != 1 or abs(times[0] - t_recorded) > 1e-12:
+        raise ValueError(f"{path} is not recorded at {t_recorded * 1e9:.1f} ns")
+    state = {}
+    for number, line in enumerate(lines, start=1):
+        if line.startswith("*") or not line.strip():
+            continue
+        match = re.fullmatch(r"\.ic v\((\S+)\) = (\S+)", line.strip())
+        if not match:
+            raise ValueError(f"{path}:{number}: not a node voltage: '{line}'")
+        value = float(match[2])
+        if not np.isfinite(value):
+            raise ValueError(f"{path}:{number}: {value} is not a voltage")
+        if match[1].startswith("xip.") or match[1] in IP_OUTPUTS:
+            state[f"v({match[1]})"] = value
+    wanted = ["v(xip.xvco.vgnd)", "v(xip.vcp)", "v(xip.xlf.v1)", "v(vctrl)", "v(xip.vco_out)"]
+    missing = [node for node in wanted if node not in state]
+    if missing:
+        raise ValueError(f"{path} lacks {', '.join(missing)}")
+    return state
 
 
 def settled_value(means):
@@ -766,12 +804,13 @@ def settling_run(band, start, fit, delay):
 
 # Transistor check run
 
-def check_deck(band, state, levels, start_error, delay, cycles, saves):
+def check_deck(band, state, start_error, delay, cycles, saves):
     """Every block on transistors with the loop open until an fb edge is seen, then closed on the next one.
 
-    The run stops at PROBE, takes the last fb rising edge before it and alters the reference,
-    the loop enable and the modulator's reset so that the next fb edge meets the reference with
-    start_error, then resumes. This places the reference without a second run up to that edge.
+    Every node of the IP starts from state, with settle low. The run stops at PROBE, takes the last fb
+    rising edge before it and alters the reference, the loop enable and the modulator's reset so that
+    the next fb edge meets the reference with start_error, then resumes. This places the reference
+    without a second run up to that edge.
     """
     supply = spicerun.vdd()
     width = T_REF / 2 - 100e-12
@@ -781,15 +820,12 @@ def check_deck(band, state, levels, start_error, delay, cycles, saves):
              "Venable enable 0 pulse(0 {vdd} 1 100p 100p 1 2)\n"
              f"Vrefsource refsource 0 pulse(0 {{vdd}} 1 100p 100p {ns(width)} {ns(T_REF)})\n"
              f"Xdrive_ref refsource 0 0 drv drv ref {KIT_BUFFER}\n")
-    body += "* settle high from the start, as through bias start and preset\n"
-    body += step_source("settle_source", "settle_source", BYPASS_END, rising=False)
-    lines, nodes = controls(band, {f"p{bit}": f"vp{bit}" for bit in range(4)}, loop_en="enable",
-                            settle="settle_source")
+    lines, nodes = controls(band, {f"p{bit}": f"vp{bit}" for bit in range(4)}, loop_en="enable")
     body += lines
     body += modulator(1.0, None)
     body += instance(nodes, "sscg") + "Cload clk_out 0 100f\n"
-    body += start_conditions("xip.", levels) + "\n"
-    body += ".ic " + " ".join(f"{node}={value:.6f}" for node, value in state.items()) + "\n"
+    body += "* the IP as at the end of the lock run, the filter as in the settling run\n"
+    body += "".join(f".ic {node}={value:.6g}\n" for node, value in state.items())
     vectors = " ".join(saves)
     lead = 50e-12
     body += control_block(
@@ -813,19 +849,20 @@ def check_deck(band, state, levels, start_error, delay, cycles, saves):
     return body
 
 
-def check_run(band, record, fit, target, delay, levels):
-    """Transistors from the settling run's filter state, with its phase error plus a small offset.
+def check_run(band, record, fit, target, delay, lock_state):
+    """Transistors from the lock run's end, with the settling run's filter state and phase error plus a small offset.
 
-    The state is moved to the fitted control voltage for 750 MHz, which takes out the accumulator's
-    own small frequency error.
+    The filter state is moved to the fitted control voltage for 750 MHz, which takes out the
+    accumulator's own small frequency error. Every other node of the IP continues from the end of the
+    lock run, so the ring starts at its running levels.
     """
     shift = target - record["vctrl_mean"]
-    state = {node: value + shift for node, value in record["state"].items()}
+    state = lock_state | {node: value + shift for node, value in record["state"].items()}
     offset = CHECK_OFFSET if record["handoff_error"] >= 0 else -CHECK_OFFSET
     start_error = record["handoff_error"] + offset
     cycles = JITTER_START + JITTER_CYCLES
     saves = ["v(ref)", "v(fb)", "v(clk_out)", "i(vdd)", "v(xip.vcp)", "v(xip.vco_out)"]
-    text, _ = run_deck(check_deck(band, state, levels, start_error, delay, cycles, saves), "check", 30)
+    text, _ = run_deck(check_deck(band, state, start_error, delay, cycles, saves), "check", 30)
     placed = spicerun.figures(text, ["probe_fb", "reference_start"])
     data = measure.read_wrdata(spicerun.work_folder() / "check.dat", saves)
 
@@ -837,7 +874,7 @@ def check_run(band, record, fit, target, delay, levels):
     if probed[-1] < BYPASS_END + ENABLE_LEAD + 2e-9 or (probed.size > 1 and probed[-1] - probed[-2] < T_REF / 2):
         raise SimulationError(f"the fb edge at {probed[-1] * 1e9:.2f} ns is too early or not clean")
     output = edges(data, "v(xip.vco_out)")
-    output = output[(output > max(probed[-1] - PROBE_WINDOW, BYPASS_END + ENABLE_LEAD)) & (output < probed[-1])]
+    output = output[(output > max(probed[-1] - PROBE_WINDOW, CHECK_SETTLE)) & (output < probed[-1])]
     if output.size < 5:
         raise SimulationError(f"{output.size} oscillator edges before the probed fb edge")
     frequency = (output.size - 1) / (output[-1] - output[0])
@@ -1054,7 +1091,7 @@ def main():
     log(f"model bench: band {band}, lock at {lock:.4f} V, {kvco / 1e6:.1f} MHz/V; {cpu_minutes():.1f} CPU minutes")
 
     # Fit the accumulator to the transistor oscillator in the whole deck, started as the check run is
-    frequency, level, levels = lock_run(band, lock)
+    frequency, level, _, lock_state = lock_run(band, lock)
     fit = {"f0": frequency, "kvco": kvco, "kquad": 0.0, "v0": level, "fstep": 0.0, "code0": band}
     start = level + (F_TARGET - frequency) / kvco
     values = {"band": band, "kvco_mhz_per_v": kvco / 1e6, "lock_run_mhz": frequency / 1e6, "vctrl_start_v": start}
@@ -1071,7 +1108,7 @@ def main():
         log(f"loop: the model comparison failed, so its figures are not printed: {error}")
 
     # Transistor check in lock
-    values |= check_run(band, record, fit, start, delay, levels)
+    values |= check_run(band, record, fit, start, delay, lock_state)
     values["two_run"] = 1
     values["cpu_minutes"] = cpu_minutes()
     for name, source in RUNS.items():

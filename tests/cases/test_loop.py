@@ -620,3 +620,49 @@ def test_logic_block_matches_the_wrapper(tmp_path, monkeypatch):
     assert inputs[12:] == ["one", "zero", "zero", "one", "zero", "one", "one", "zero", "zero", "zero"]
     assert outputs[-1] == "dbias_off" and "Xdrive_bias_en vbias_off" in text
     assert all(nodes[f"p{bit}"] == f"p{bit}" for bit in range(4)) and nodes["bias_en"] == "bias_en"
+
+
+# IP state handed from the lock run to the check run
+
+STATE_NODES = {"xip.xvco.vgnd": 0.4455, "xip.vcp": 0.8824, "xip.xlf.v1": 0.8825, "vctrl": 0.8823, "xip.vco_out": 1.89,
+               "xip.xvco.n1_3": 1.3128, "fb": 0.0, "ref": 1.8, "vp2": 1.89}
+
+
+def state_file(path, nodes=STATE_NODES, time=8e-08):
+    lines = ["* Intermediate Transient Solution", "* Circuit: closed loop, lock", f"* Recorded at simulation time: {time:g}"]
+    lines += [f".ic v({node}) = {value:g}" for node, value in nodes.items()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_ip_state_keeps_the_ip_nodes_only(tmp_path):
+    print("checking that the handed state holds the IP's nodes and outputs, not the bench's")
+    state = loop.ip_state(state_file(tmp_path / "state.ic"), 80e-9)
+    assert state["v(xip.xvco.n1_3)"] == pytest.approx(1.3128)
+    assert state["v(vctrl)"] == pytest.approx(0.8823) and state["v(fb)"] == 0.0
+    assert "v(ref)" not in state and "v(vp2)" not in state
+    assert len(state) == len(STATE_NODES) - 2
+
+
+def test_ip_state_rejects_another_time(tmp_path):
+    with pytest.raises(ValueError, match="recorded"):
+        loop.ip_state(state_file(tmp_path / "state.ic", time=4e-08), 80e-9)
+
+
+@pytest.mark.parametrize("drop", ["xip.xvco.vgnd", "xip.vcp", "vctrl"])
+def test_ip_state_rejects_a_state_without_the_loop_nodes(tmp_path, drop):
+    nodes = {node: value for node, value in STATE_NODES.items() if node != drop}
+    with pytest.raises(ValueError, match="lacks"):
+        loop.ip_state(state_file(tmp_path / "state.ic", nodes), 80e-9)
+
+
+def test_ip_state_rejects_missing_and_garbled_files(tmp_path):
+    with pytest.raises(OSError):
+        loop.ip_state(tmp_path / "absent.ic", 80e-9)
+    path = state_file(tmp_path / "state.ic")
+    path.write_text(path.read_text().replace(".ic v(xip.vcp) = 0.8824", ".ic v(xip.vcp) 0.8824"))
+    with pytest.raises(ValueError, match="not a node voltage"):
+        loop.ip_state(path, 80e-9)
+    path.write_text(path.read_text().replace("Recorded at", "Written at"))
+    with pytest.raises(ValueError):
+        loop.ip_state(path, 80e-9)
