@@ -992,10 +992,10 @@ def pfd_instance(instance, ref, fb):
                            "upb": f"{own}_upb", "dn": f"{own}_dn", "dnb": f"{own}_dnb"}, instance)
 
 
-DIVIDER_CLOCK = 200e6
-DIVIDER_STOP = 60e-9
-DIVIDER_STEP = 5e-12
-DIVIDER_SETTLE = 20e-9
+DIVIDER_CLOCK = 400e6
+DIVIDER_STOP = 32e-9
+DIVIDER_STEP = 10e-12
+DIVIDER_SETTLE = 12e-9
 
 
 def stage_noise(title, name, body, stages, frequency):
