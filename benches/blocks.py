@@ -951,10 +951,10 @@ def reference_noise(slews, frequency):
     body = (static_head()
             + "* first inverter: the buffer's input swept\n"
             "Vina ina 0 dc 0 ac 1\nXrefa ina 0 0 drv drv refa sky130_fd_sc_hd__buf_2\n"
-            + pfd_instance("Xpfda", "refa", "low")
+            + pfd_load("Xpfda", "refa", "low")
             + "* second inverter: the buffer's inner node swept\n"
             f"Xrefb low 0 0 drv drv refb sky130_fd_sc_hd__buf_2\nVinnerb xrefb.{BUFFER_INNER} 0 dc 0 ac 1\n"
-            + pfd_instance("Xpfdb", "refb", "low"))
+            + pfd_load("Xpfdb", "refb", "low"))
     stages = [("vina", "ina", f"xrefa.{BUFFER_INNER}", slews[0]),
               ("vinnerb", f"xrefb.{BUFFER_INNER}", "refb", slews[1])]
     total, _, cpu = stage_noise("reference buffer's inverters at their switching points", "reference_noise", body,
@@ -990,6 +990,18 @@ def pfd_instance(instance, ref, fb):
     own = instance.lower()
     return connect("pfd", {"vdd": "vdd", "vss": "0", "ref": ref, "fb": fb, "en": "high", "up": f"{own}_up",
                            "upb": f"{own}_upb", "dn": f"{own}_dn", "dnb": f"{own}_dnb"}, instance)
+
+
+def pfd_load(instance, ref, fb):
+    """A PFD as the load of a swept input, its flip-flops held in the state before an edge.
+
+    Left free, a flip-flop clocked through its switching point makes every point of the sweep
+    converge by gmin stepping, which took 4 CPU minutes at ff.
+    """
+    own = instance.lower()
+    holds = "".join(f"V{own}_{flop}m {own}.x{flop}.m 0 dc {{vdd}}\nV{own}_{flop}q {own}.q{flop} 0 dc 0\n"
+                    for flop in ("up", "dn"))
+    return pfd_instance(instance, ref, fb) + holds
 
 
 DIVIDER_CLOCK = 400e6
@@ -1088,7 +1100,7 @@ def divider_noise(frequency):
             "* fb inverter: its input swept, loaded as in the chain\n"
             + connect("div23_cmos", cell | {"in": "high", "modin": "high", "out": "outb", "modout": "fbb"}, "Xlastb")
             + connect("div23_cmos", cell | {"in": "low", "modin": "fbb", "out": "out2b", "modout": "mod2b"}, "Xloadb")
-            + pfd_instance("Xpfdl", "low", "fbb")
+            + pfd_load("Xpfdl", "low", "fbb")
             + "Vmqb xlastb.mq 0 dc 0 ac 1\n")
     stages = [("vmba", "xlasta.mb", "xlasta.mq", slews[0]), ("vmqb", "xlastb.mq", "fbb", slews[1])]
     total, _, used = stage_noise("divider's last cell at its switching points", "divider_noise", body, stages,
