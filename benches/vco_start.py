@@ -24,25 +24,31 @@ EDGE_S = 100e-12
 LOCK_CODE = 10
 BITS = 5
 
-# Time steps. Frequencies are counted over WINDOW_S at 50 steps a cycle, just after settle falls and
-# at the end of the first microsecond. The bias start before them is counted in no figure and runs at
-# 5 steps a cycle with a loose truncation error check, then hands every node voltage to a fine run.
-# That run starts LEAD_S before settle falls, because the ring's frequency takes about 0.4 us at ss
-# to recover from the coarse steps, which moved it by up to 0.2%.
+# Time steps. Frequencies are read over WINDOW_S at 50 steps a cycle, just after settle falls and at
+# the end of the first microsecond. The settled and the start runs take one step, so that the
+# integration's own frequency error cancels in the start error. The bias start before them is counted
+# in no figure and runs at 20 steps a cycle. At 5, the truncation check at -40 C rejected a step on
+# every edge and the handed-over ring ran 0.2% fast. The fine run takes over LEAD_S before settle falls.
 STEPS_PER_CYCLE = 50
-COARSE_STEPS_PER_CYCLE = 5
-COARSE_TRTOL = 40
+COARSE_STEPS_PER_CYCLE = 20
 HIGHEST_HZ = 1.3e9
-LEAD_S = 0.45e-6
+LEAD_S = 0.3e-6
 STEP_MARGIN = 1.03
 
+# The bias start's steps a cycle may be set from the environment. At 50 it is integrated as the fine runs.
+STEPS_VARIABLE = "VCO_START_STEPS"
+
+# Coarse runs take a loose truncation check
+COARSE_TRTOL = 40
+
 # The settled run starts from an operating point with the bias on and the bypass held, so that the
-# filtered gate sits on its diode. Its last PROBE_S gives a rough frequency that sizes the step of a
-# count over SETTLED_S.
-BYPASS_S = 0.25e-6
+# filtered gate sits on its diode. A short coarse run before it gives a rough frequency over its last
+# PROBE_S, which sizes every step, and the settled frequency is read after SETTLED_LEAD_S.
+PROBE_RUN_S = 60e-9
 PROBE_S = 20e-9
-ROUGH_MARGIN = 1.08
-SETTLED_S = 0.05e-6
+ROUGH_MARGIN = 1.01
+SETTLED_LEAD_S = 0.3e-6
+RING_KICK = ".ic v(xvco.n1)=0 v(xvco.vgnd)=0.4"
 
 # Nets driven by ideal sources, left out of a handed-over state, and the fewest nodes it may hold
 SOURCE_NETS = {"vdd", "vddvco", "vdrive", "vcsrc"}
@@ -59,7 +65,7 @@ def deck(kitcells, name, en, settle, initial, analysis):
     """Bias, oscillator at the lock band and its loads, with en and settle as given."""
     bits = " ".join("high" if (LOCK_CODE >> bit) & 1 else "low" for bit in range(BITS))
     return spicerun.deck_head(f"oscillator start-up, {name}") + f""".include "{kitcells}"
-.options method=trap
+.options method=trap klu
 
 * supplies, already up
 Vdd vdd 0 {{vdd}}
@@ -85,8 +91,8 @@ Xbias vdd 0 en icp ivco idcc vmid bias
 XMicp icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * oscillator at band code {LOCK_CODE} and the first divider cell
-* The corrector is left off out: its input inverter sits behind the level restorer and moved the
-* ring's frequency by 0.01% in the vco bench, while its 85 devices would double this bench's time.
+* The corrector is left off. Its input inverter sits behind the level restorer and moved the ring's
+* frequency by 0.01% in the vco bench, while it takes 1.85 times the time of every fine step here.
 Xvco vddvco 0 vctrl {bits} ivco settle vmid out vco
 Xdiv vdd 0 out low low div_out div_modout div23_tspc
 
@@ -105,16 +111,22 @@ def count_analysis(name, step, stop):
     return f"save v(out) {GATE}\ntran {step:.4e} {stop:.5e} 0 {step:.4e}\nwrdata {name}.txt v(out) {GATE}"
 
 
-def handover_analysis(name, step, stop, probe=False):
-    """Coarse run that writes every node at its end, and a rough frequency over its last PROBE_S if asked."""
-    lines = ["set filetype=ascii", f"option trtol={COARSE_TRTOL}",
-             f"tran {step:.4e} {stop:.5e} {stop - (PROBE_S if probe else 1e-9):.5e} {step:.4e}", f"write {name}.raw"]
-    if probe:
-        threshold = spicerun.vdd() / 2
-        lines += [f"meas tran rough trig v(out) val={threshold:.4f} td={stop - PROBE_S:.5e} rise=1 "
-                  f"targ v(out) val={threshold:.4f} td={stop - PROBE_S:.5e} rise=9",
-                  "echo rough = $&rough"]
+def handover_analysis(name, step, stop, loose):
+    """Bias start run that writes every node at its end, with the coarse runs' loose check if asked."""
+    lines = ["set filetype=ascii"] + ([f"option trtol={COARSE_TRTOL}"] if loose else [])
+    lines += [f"tran {step:.4e} {stop:.5e} {stop - 1e-9:.5e} {step:.4e}", f"write {name}.raw"]
     return "\n".join(lines)
+
+
+def probe_analysis(step, stop):
+    """Coarse run that prints the time of eight periods over its last PROBE_S."""
+    threshold = spicerun.vdd() / 2
+    start = stop - PROBE_S
+    return "\n".join([f"option trtol={COARSE_TRTOL}", "save v(out)",
+                      f"tran {step:.4e} {stop:.5e} {start:.5e} {step:.4e}",
+                      f"meas tran rough trig v(out) val={threshold:.4f} td={start:.5e} rise=1 "
+                      f"targ v(out) val={threshold:.4f} td={start:.5e} rise=9",
+                      "echo rough = $&rough"])
 
 
 def read_state(path):
@@ -150,12 +162,20 @@ def read_run(path):
     return measure.crossings(t, v, spicerun.vdd() / 2, "rise"), waves[GATE]
 
 
-def mean_frequency(edges, start, stop):
-    """Whole cycles between the first and last rising edge inside the window, over their span."""
+def window_frequency(edges, start, stop):
+    """Frequency over a window: the slope of a least-squares line through edge number and time.
+
+    A count from the first to the last edge takes the interpolation error of two edges, which beats
+    with the time step by up to 20 ppm over 0.1 us. The fit spreads it over every edge."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise spicerun.SimulationError("edge times must be finite and rising")
     inside = edges[(edges >= start) & (edges <= stop)]
     if inside.size < 3:
         raise spicerun.SimulationError(f"{inside.size} rising edges from {start * 1e6:.3f} to {stop * 1e6:.3f} us")
-    return (inside.size - 1) / (inside[-1] - inside[0])
+    time = inside - inside.mean()
+    count = np.arange(inside.size) - (inside.size - 1) / 2
+    return float(np.sum(time * count) / np.sum(time * time))
 
 
 def drift_ppm_per_us(early_hz, late_hz, separation_s):
@@ -187,36 +207,48 @@ def error_pct(value, final):
     return abs(value - final) / abs(final) * 100
 
 
-def settled(kitcells, folder):
-    """Frequency and filtered gate with the bias on from an operating point and the bypass held."""
+def coarse_steps():
+    text = os.environ.get(STEPS_VARIABLE, str(COARSE_STEPS_PER_CYCLE))
+    try:
+        steps = int(text)
+    except ValueError:
+        raise spicerun.SimulationError(f"{STEPS_VARIABLE}={text!r} is not a whole number of steps") from None
+    if not 5 <= steps <= STEPS_PER_CYCLE:
+        raise spicerun.SimulationError(f"{STEPS_VARIABLE}={steps} is outside 5 to {STEPS_PER_CYCLE}")
+    return steps
+
+
+def rough_frequency(kitcells):
+    """Frequency over the last PROBE_S of a short coarse run from an operating point, bypass held."""
     supply = spicerun.vdd()
-    text, _ = spicerun.run(deck(kitcells, "settled, bypass", f"{supply}", f"{supply}",
-                                ".ic v(xvco.n1)=0 v(xvco.vgnd)=0.4",
-                                handover_analysis("settled_bypass", step_for(HIGHEST_HZ, COARSE_STEPS_PER_CYCLE),
-                                                  BYPASS_S, probe=True)),
-                           "vco_start_settled_bypass", minutes=10)
-    rough = 8 / spicerun.figures(text, ["rough"])["rough"]
-    state = read_state(folder / "settled_bypass.raw")
-    step = step_for(rough * ROUGH_MARGIN, STEPS_PER_CYCLE)
-    spicerun.run(deck(kitcells, "settled, count", f"{supply}", f"{supply}", state,
-                      count_analysis("settled_count", step, LEAD_S + SETTLED_S)), "vco_start_settled_count", minutes=10)
-    edges, gate = read_run(folder / "settled_count.txt")
-    check_steps(edges[edges >= LEAD_S], step, "settled")
-    inside = gate[0] >= LEAD_S
-    return mean_frequency(edges, LEAD_S, LEAD_S + SETTLED_S), float(np.mean(gate[1][inside]))
+    text, _ = spicerun.run(deck(kitcells, "probe", f"{supply}", f"{supply}", RING_KICK,
+                                probe_analysis(step_for(HIGHEST_HZ, COARSE_STEPS_PER_CYCLE), PROBE_RUN_S)),
+                           "vco_start_probe", minutes=5)
+    return 8 / spicerun.figures(text, ["rough"])["rough"]
 
 
-def start_up(kitcells, folder, final_hz):
+def settled(kitcells, folder, step):
+    """Frequency and filtered gate over WINDOW_S after SETTLED_LEAD_S, from an operating point with the
+    bias on and the bypass held."""
+    supply = spicerun.vdd()
+    spicerun.run(deck(kitcells, "settled", f"{supply}", f"{supply}", RING_KICK,
+                      count_analysis("settled", step, SETTLED_LEAD_S + WINDOW_S)), "vco_start_settled", minutes=10)
+    edges, gate = read_run(folder / "settled.txt")
+    check_steps(edges[edges >= SETTLED_LEAD_S], step, "settled")
+    inside = gate[0] >= SETTLED_LEAD_S
+    return (window_frequency(edges, SETTLED_LEAD_S, SETTLED_LEAD_S + WINDOW_S),
+            float(np.mean(gate[1][inside])))
+
+
+def start_up(kitcells, folder, coarse, fine):
     """Frequency over a window just after settle falls at SETTLE_S and over one ending DRIFT_S later, and the
     filtered gate at the release, from bias enable at t = 0."""
     supply = spicerun.vdd()
-    coarse = step_for(final_hz, COARSE_STEPS_PER_CYCLE)
-    fine = step_for(final_hz, STEPS_PER_CYCLE)
 
     # bias start with settle high
     enable = pwl([(0, 0), (EDGE_S, supply)])
     spicerun.run(deck(kitcells, "bias start", enable, f"{supply}", ".ic v(xvco.n1)=0",
-                      handover_analysis("start", coarse, SETTLE_S - LEAD_S)), "vco_start_bias", minutes=10)
+                      handover_analysis("start", coarse, SETTLE_S - LEAD_S, coarse > fine)), "vco_start_bias", minutes=15)
 
     # release and the first microsecond: time zero is LEAD_S before settle falls
     release = pwl([(0, supply), (LEAD_S, supply), (LEAD_S + EDGE_S, 0)])
@@ -224,8 +256,8 @@ def start_up(kitcells, folder, final_hz):
                       count_analysis("release", fine, LEAD_S + DRIFT_S)), "vco_start_release", minutes=15)
     edges, gate = read_run(folder / "release.txt")
     check_steps(edges[edges >= LEAD_S], fine, "release")
-    early = mean_frequency(edges, LEAD_S, LEAD_S + WINDOW_S)
-    late = mean_frequency(edges, LEAD_S + DRIFT_S - WINDOW_S, LEAD_S + DRIFT_S)
+    early = window_frequency(edges, LEAD_S, LEAD_S + WINDOW_S)
+    late = window_frequency(edges, LEAD_S + DRIFT_S - WINDOW_S, LEAD_S + DRIFT_S)
     return early, late, value_at(gate, LEAD_S)
 
 
@@ -239,15 +271,23 @@ def main():
     print(f"start-up at {spicerun.corner()}: code {LOCK_CODE}, vctrl {VCTRL_V} V, settle falls "
           f"{SETTLE_S * 1e6:.2f} us after bias enable", file=sys.stderr, flush=True)
 
+    # one step for every fine run, from a rough frequency
+    steps = coarse_steps()
+    rough = rough_frequency(kitcells)
+    fine = step_for(rough * ROUGH_MARGIN, STEPS_PER_CYCLE)
+    coarse = step_for(rough * ROUGH_MARGIN, steps)
+    print(f"rough frequency {rough / 1e6:.1f} MHz: fine step {fine * 1e12:.2f} ps, bias start at {steps} steps a "
+          f"cycle ({coarse * 1e12:.1f} ps)", file=sys.stderr, flush=True)
+
     # settled frequency and gate
-    final_hz, final_gate = settled(kitcells, folder)
-    print(f"settled: {final_hz / 1e6:.3f} MHz, filtered gate {final_gate:.5f} V", file=sys.stderr, flush=True)
+    final_hz, final_gate = settled(kitcells, folder, fine)
+    print(f"settled: {final_hz / 1e6:.4f} MHz, filtered gate {final_gate:.5f} V", file=sys.stderr, flush=True)
 
     # start as the chip starts, then the first microsecond after settle falls
-    early, late, release_gate = start_up(kitcells, folder, final_hz)
+    early, late, release_gate = start_up(kitcells, folder, coarse, fine)
     drift = drift_ppm_per_us(early, late, DRIFT_S - WINDOW_S)
-    print(f"after settle falls: {early / 1e6:.3f} MHz over the first {WINDOW_S * 1e6:.2f} us, {late / 1e6:.3f} MHz "
-          f"over the last, drift {drift:+.1f} ppm/us; filtered gate {release_gate:.5f} V at the release",
+    print(f"after settle falls: {early / 1e6:.4f} MHz over the first {WINDOW_S * 1e6:.2f} us, {late / 1e6:.4f} MHz "
+          f"over the last, drift {drift:+.2f} ppm/us; filtered gate {release_gate:.5f} V at the release",
           file=sys.stderr, flush=True)
 
     after = os.times()

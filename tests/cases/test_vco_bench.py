@@ -191,18 +191,48 @@ vco_start = load_start_bench()
 
 
 def test_window_frequency():
-    print("mean frequency of edges inside a count window")
+    print("frequency of edges inside a window")
     edges = np.arange(0, 2000) / 750e6
-    assert vco_start.mean_frequency(edges, 0.1e-6, 1.8e-6) == pytest.approx(750e6, rel=1e-9)
+    assert vco_start.window_frequency(edges, 0.1e-6, 1.8e-6) == pytest.approx(750e6, rel=1e-9)
     # a slower half after the window's end does not count
     slow = np.concatenate([edges, edges[-1] + np.arange(1, 500) / 500e6])
-    assert vco_start.mean_frequency(slow, 0.1e-6, 2.0e-6) == pytest.approx(750e6, rel=1e-9)
+    assert vco_start.window_frequency(slow, 0.1e-6, 2.0e-6) == pytest.approx(750e6, rel=1e-9)
+    assert vco_start.window_frequency(np.arange(0, 2000) / 375e6, 0.1e-6, 1.8e-6) == pytest.approx(375e6, rel=1e-9)
+
+
+def test_window_frequency_spreads_edge_errors():
+    print("edge errors that repeat every ten periods, as the step grid leaves them")
+    pattern = np.array([1.42, -0.85, 0.49, -0.43, 0.18, -0.42, 1.1, -1.44, 1.38, -1.49]) * 1e-12
+    edges = np.arange(0, 1000) / 750e6 + np.resize(pattern, 1000)
+    # a count from the first to the last edge of this window is 17 ppm off
+    inside = edges[(edges >= 0) & (edges <= 0.1e-6)]
+    assert abs((inside.size - 1) / (inside[-1] - inside[0]) / 750e6 - 1) > 10e-6
+    assert abs(vco_start.window_frequency(edges, 0, 0.1e-6) / 750e6 - 1) < 3e-6
 
 
 def test_window_without_edges_fails():
-    print("a count window with too few edges")
+    print("a window with too few edges")
     with pytest.raises(vco_start.spicerun.SimulationError):
-        vco_start.mean_frequency(np.array([1e-9, 2e-9, 3e-9]), 1e-6, 2e-6)
+        vco_start.window_frequency(np.array([1e-9, 2e-9, 3e-9]), 1e-6, 2e-6)
+
+
+@pytest.mark.parametrize("edges", [[1e-9, 3e-9, 2e-9, 4e-9], [1e-9, 2e-9, float("nan"), 4e-9], [[1e-9, 2e-9]]])
+def test_garbled_edges_fail_the_window(edges):
+    print("edge times out of order, missing or not a list")
+    with pytest.raises(vco_start.spicerun.SimulationError):
+        vco_start.window_frequency(np.array(edges), 0, 1e-6)
+
+
+def test_bias_start_steps(monkeypatch):
+    print("steps a cycle of the bias start, from the default or the environment")
+    monkeypatch.delenv(vco_start.STEPS_VARIABLE, raising=False)
+    assert vco_start.coarse_steps() == vco_start.COARSE_STEPS_PER_CYCLE
+    monkeypatch.setenv(vco_start.STEPS_VARIABLE, "50")
+    assert vco_start.coarse_steps() == 50
+    for text in ("", "ten", "12.5", "4", "51"):
+        monkeypatch.setenv(vco_start.STEPS_VARIABLE, text)
+        with pytest.raises(vco_start.spicerun.SimulationError):
+            vco_start.coarse_steps()
 
 
 def test_start_error_both_ways():
@@ -399,8 +429,8 @@ def ramp_edges(rate_ppm_per_us, start_hz=750e6, span_s=1e-6):
 
 
 def drift_from_windows(edges, span_s=1e-6, window_s=0.1e-6):
-    early = vco_start.mean_frequency(edges, 0, window_s)
-    late = vco_start.mean_frequency(edges, span_s - window_s, span_s)
+    early = vco_start.window_frequency(edges, 0, window_s)
+    late = vco_start.window_frequency(edges, span_s - window_s, span_s)
     return vco_start.drift_ppm_per_us(early, late, span_s - window_s)
 
 
@@ -440,6 +470,14 @@ def test_start_steps():
         vco_start.check_steps(fast, fine, "fast")
     with pytest.raises(vco_start.spicerun.SimulationError):
         vco_start.check_steps(edges, coarse, "coarse")
+
+
+def test_bias_start_settings():
+    print("the coarse bias start takes a loose truncation check; at the fine step it runs as the fine runs")
+    loose = vco_start.handover_analysis("start", 50e-12, 2e-6, True)
+    exact = vco_start.handover_analysis("start", 20e-12, 2e-6, False)
+    assert f"trtol={vco_start.COARSE_TRTOL}" in loose and "trtol" not in exact
+    assert "tran 5.0000e-11 2.00000e-06" in loose and "write start.raw" in exact
 
 
 def test_gate_value_at_the_release():
