@@ -804,13 +804,15 @@ def settling_run(band, start, fit, delay):
 
 # Transistor check run
 
-def check_deck(band, state, start_error, delay, cycles, saves):
+def check_deck(band, state, start_error, offset, delay, cycles, saves):
     """Every block on transistors with the loop open until an fb edge is seen, then closed on the next one.
 
     Every node of the IP starts from state, with settle low. The run stops at PROBE, takes the last fb
     rising edge before it and alters the reference, the loop enable and the modulator's reset so that
     the next fb edge meets the reference with start_error, then resumes. This places the reference
-    without a second run up to that edge.
+    without a second run up to that edge. Only that first reference edge carries offset, which
+    start_error includes; the later ones follow it by whole periods less offset, from a second
+    source in series.
     """
     supply = spicerun.vdd()
     width = T_REF / 2 - 100e-12
@@ -818,7 +820,8 @@ def check_deck(band, state, start_error, delay, cycles, saves):
     body += f'.include "{KITCELLS}"\n' + supplies()
     body += ("* loop enable, reference and modulator reset, timed by the control block\n"
              "Venable enable 0 pulse(0 {vdd} 1 100p 100p 1 2)\n"
-             f"Vrefsource refsource 0 pulse(0 {{vdd}} 1 100p 100p {ns(width)} {ns(T_REF)})\n"
+             f"Vrefsource refsource refgrid pulse(0 {{vdd}} 1 100p 100p {ns(width)} 2)\n"
+             f"Vrefgrid refgrid 0 pulse(0 {{vdd}} 1 100p 100p {ns(width)} {ns(T_REF)})\n"
              f"Xdrive_ref refsource 0 0 drv drv ref {KIT_BUFFER}\n")
     lines, nodes = controls(band, {f"p{bit}": f"vp{bit}" for bit in range(4)}, loop_en="enable")
     body += lines
@@ -836,8 +839,10 @@ def check_deck(band, state, start_error, delay, cycles, saves):
         f"let reference_start = probe_fb + {T_REF:.6e} - {start_error + delay + lead:.6e}\n"
         f"let enable_start = reference_start - {ENABLE_LEAD:.4e}\n"
         f"let release_start = reference_start + {T_REF / 2:.6e}\n"
+        f"let grid_start = reference_start + {T_REF + offset:.6e}\n"
         f"let check_end = reference_start + {(cycles + 0.5) * T_REF:.6e}\n"
-        f"alter @vrefsource[pulse] = [ 0 {supply} $&reference_start 100p 100p {width:.6e} {T_REF:.6e} ]\n"
+        f"alter @vrefsource[pulse] = [ 0 {supply} $&reference_start 100p 100p {width:.6e} 2 ]\n"
+        f"alter @vrefgrid[pulse] = [ 0 {supply} $&grid_start 100p 100p {width:.6e} {T_REF:.6e} ]\n"
         f"alter @venable[pulse] = [ 0 {supply} $&enable_start 100p 100p 1 2 ]\n"
         f"alter @vmreset[pulse] = [ {supply} 0 $&release_start 100p 100p 1 2 ]\n"
         "print probe_fb reference_start\n"
@@ -862,7 +867,7 @@ def check_run(band, record, fit, target, delay, lock_state):
     start_error = record["handoff_error"] + offset
     cycles = JITTER_START + JITTER_CYCLES
     saves = ["v(ref)", "v(fb)", "v(clk_out)", "i(vdd)", "v(xip.vcp)", "v(xip.vco_out)"]
-    text, _ = run_deck(check_deck(band, state, start_error, delay, cycles, saves), "check", 30)
+    text, _ = run_deck(check_deck(band, state, start_error, offset, delay, cycles, saves), "check", 30)
     placed = spicerun.figures(text, ["probe_fb", "reference_start"])
     data = measure.read_wrdata(spicerun.work_folder() / "check.dat", saves)
 
@@ -1051,6 +1056,8 @@ RUNS = {
     "dj_trend_pp_ps": "check run on transistors, in lock",
     "power_mw": "check run on transistors, in lock",
     "check_count_errors": "check run on transistors",
+    "check_frequency_error_ppm": "check run on transistors, the ring against 750 MHz from the lock run's end state to the "
+                                 "last fb edge before the loop closes",
     "check_correction_sign": "check run on transistors, first cycles",
     "phase_step_error_pct": "settling run against the model driven by the same reference step",
     "divide_step_error_pct": "settling run against the model driven by the logged moduli",

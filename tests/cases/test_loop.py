@@ -666,3 +666,23 @@ def test_ip_state_rejects_missing_and_garbled_files(tmp_path):
     path.write_text(path.read_text().replace("Recorded at", "Written at"))
     with pytest.raises(ValueError):
         loop.ip_state(path, 80e-9)
+
+
+def test_check_deck_offsets_only_the_first_reference_edge(tmp_path, monkeypatch):
+    print("checking that the check deck's later reference edges follow the first by whole periods less the offset")
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(loop.shutil, "copyfile", lambda source, target: None)
+    state = {"v(xip.vcp)": 0.8, "v(vctrl)": 0.8}
+    deck = loop.check_deck(11, state, 40e-12, 15e-12, 120e-12, 4, ["v(ref)"])
+    start = float(re.search(r"let reference_start = probe_fb \+ (\S+) - (\S+)", deck)[2])
+    grid = float(re.search(r"let grid_start = reference_start \+ (\S+)", deck)[1])
+    assert start == pytest.approx(40e-12 + 120e-12 + 50e-12, abs=1e-16)
+    assert grid == pytest.approx(loop.T_REF + 15e-12, abs=1e-14)
+    assert re.search(r"(?m)^Vrefsource refsource refgrid pulse\(", deck)
+    assert re.search(r"alter @vrefgrid\[pulse\] = \[ 0 \S+ \$&grid_start 100p 100p \S+ 2\.666667e-08 \]", deck)
+    assert "settle_source" not in deck
+    assert ".ic v(xip.vcp)=0.8" in deck
