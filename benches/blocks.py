@@ -1004,6 +1004,8 @@ def pfd_load(instance, ref, fb):
     return pfd_instance(instance, ref, fb) + holds
 
 
+TRIP_COARSE_V = 0.05
+TRIP_FINE_V = 0.002
 DIVIDER_CLOCK = 400e6
 DIVIDER_STOP = 32e-9
 DIVIDER_STEP = 10e-12
@@ -1020,8 +1022,14 @@ def stage_noise(title, name, body, stages, frequency):
     start, _, per_decade = NOISE_FREQUENCIES
     supply = spicerun.vdd()
     analysis = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=8"]
+    # Find each switching point coarsely, then finely around it; a PFD in the deck at ff needs gmin
+    # stepping at every point of a sweep
     for number, (source, node, output, _) in enumerate(stages):
-        analysis += [f"dc {source} 0 {supply:.4f} 0.002",
+        analysis += [f"dc {source} 0 {supply:.4f} {TRIP_COARSE_V}",
+                     f"meas dc coarse{number} find v({node}) when v({output})={supply / 2:.4f}",
+                     f"let low{number} = coarse{number} - {TRIP_COARSE_V}",
+                     f"let high{number} = coarse{number} + {TRIP_COARSE_V}",
+                     f"dc {source} $&low{number} $&high{number} {TRIP_FINE_V}",
                      f"meas dc trip{number} find v({node}) when v({output})={supply / 2:.4f}",
                      f"alter {source} dc = $&trip{number}"]
     # Each noise run leaves its integrated plot current, the spectra one before it
