@@ -1004,8 +1004,9 @@ def pfd_load(instance, ref, fb):
     return pfd_instance(instance, ref, fb) + holds
 
 
-TRIP_COARSE_V = 0.05
-TRIP_FINE_V = 0.002
+TRIP_COARSE_V = 0.1
+TRIP_WINDOW_V = 0.05
+TRIP_FINE_V = 0.005
 DIVIDER_CLOCK = 400e6
 DIVIDER_STOP = 32e-9
 DIVIDER_STEP = 10e-12
@@ -1027,8 +1028,8 @@ def stage_noise(title, name, body, stages, frequency):
     for number, (source, node, output, _) in enumerate(stages):
         analysis += [f"dc {source} 0 {supply:.4f} {TRIP_COARSE_V}",
                      f"meas dc coarse{number} find v({node}) when v({output})={supply / 2:.4f}",
-                     f"let low{number} = coarse{number} - {TRIP_COARSE_V}",
-                     f"let high{number} = coarse{number} + {TRIP_COARSE_V}",
+                     f"let low{number} = coarse{number} - {TRIP_WINDOW_V}",
+                     f"let high{number} = coarse{number} + {TRIP_WINDOW_V}",
                      f"dc {source} $&low{number} $&high{number} {TRIP_FINE_V}",
                      f"meas dc trip{number} find v({node}) when v({output})={supply / 2:.4f}",
                      f"alter {source} dc = $&trip{number}"]
