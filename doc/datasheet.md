@@ -146,7 +146,16 @@ The search stops where the bank crosses the target, and a bank's steps reach 5% 
 
 ### Simulation views
 
-`make rtl` builds `build/rtl/sscg_logic.vvp` from `benches/cosim/sscg_logic_cosim.sv` for ngspice's d_cosim on Icarus. Its input vector is `ref_in`, `fb`, `reset`, `cmp`, `closed`, `spread`, `step`, a start band `b4` to `b0` and a held count `h9` to `h0`, most significant bit first. Its output vector is `bias_en`, `settle`, `preset`, `loop_en`, `band`, `p`, `trim`, `locked`, `ready`, `cal_fail`, `trim_fail` and `bias_off`, the inverse of `bias_en`. After reset the wrapper writes the start band and then the control register. With `closed` high the sequencer restarts into lock detection on the start band with the duty trim off, and the controls change on the sixth reference edge after reset falls. Until then the output vector holds the deck's start levels (bias on, `settle`, `preset` and `loop_en` low, the start band), so that a loop deck can start with its filter at a chosen level. With `closed` low the logic starts cold and its outputs pass from reset on. A rise of `step` writes the held count with the hold enabled to the profile register on the next reference edge. Every change of the logic's own outputs is logged to `logic.log`, and every loaded modulus to `modulus.log`. Every d_cosim output is 0 at the operating point, so a deck that must start with the bias running drives `bias_en` from `bias_off` through a kit inverter. You must raise reset after time zero, because some flip-flops miss a reset that is already high when the run starts. `benches/cosim/logic_smoke.sp` shows a closed start and a held profile in ngspice. `make lint` runs Verilator's lint and a Yosys synthesis of `sscg_logic`.
+`make rtl` builds `build/rtl/sscg_logic.vvp` from `benches/cosim/sscg_logic_cosim.sv` for ngspice's d_cosim on Icarus. The wrapper has one input vector and one output vector, each most significant bit first.
+
+| Vector | Bits, in order |
+|---|---|
+| input | `ref_in`, `fb`, `reset`, `cmp`, `closed`, `spread`, `step`, start band `b4` to `b0`, held count `h9` to `h0` |
+| output | `bias_en`, `settle`, `preset`, `loop_en`, `band`, `p`, `trim`, `locked`, `ready`, `cal_fail`, `trim_fail`, `bias_off` (the inverse of `bias_en`) |
+
+After reset the wrapper writes the start band and then the control register. With `closed` high the sequencer restarts into lock detection on the start band with the duty trim off, and the controls change on the sixth reference edge after reset falls. Until then the output vector holds the deck's start levels (bias on, `settle`, `preset` and `loop_en` low, the start band), so that a loop deck can start with its filter at a chosen level. With `closed` low the logic starts cold and its outputs pass from reset on. A rise of `step` writes the held count with the hold enabled to the profile register on the next reference edge. Every change of the logic's own outputs is logged to `logic.log`, and every loaded modulus to `modulus.log`.
+
+Every d_cosim output is 0 at the operating point, so a deck that must start with the bias running drives `bias_en` from `bias_off` through a kit inverter. You must raise reset after time zero, because some flip-flops miss a reset that is already high when the run starts. `benches/cosim/logic_smoke.sp` shows a closed start and a held profile in ngspice. `make lint` runs Verilator's lint and a Yosys synthesis of `sscg_logic`.
 
 ## Performance
 
