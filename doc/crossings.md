@@ -80,7 +80,7 @@ The spread depth and the crossover, which the design review asked to see at the 
 
 ### Oscillator
 
-The `vco` and `vco_start` testbenches ran at commit 9eb008f with the oscillator's uncommitted changes of that time in `spice/vco.sp`, `benches/vco.py` and `benches/vco_start.py`.
+The `vco` testbench ran again at commit 448b97b and the `vco_start` testbench at commit 0f43108, both on the present oscillator (temperature-compensated fixed current, re-centred bank and 18 pF bias filter). Every `vco` figure came out as in the first crossing runs to the last digit printed, so those runs had already been made on this netlist. The `vco_start` figures differ from the first runs because the testbench now reads each window's frequency from a fit through every edge (see the note on the start bench's edge count).
 
 | Figure | Limit | `ss_cold` | `ff_hot` | `ff_rc_high` | `ss_rc_low` |
 |---|---|---|---|---|---|
@@ -91,16 +91,19 @@ The `vco` and `vco_start` testbenches ran at commit 9eb008f with the oscillator'
 | spur from 10 mV supply ripple at 37.5 MHz (row `vco_ripple_spur`, dBc) | at most -35 | **-31.7** | -42.9 | **-34.8** | **-32.8** |
 | supply sensitivity (MHz/V) | | 676 | 163 | 435 | 272 |
 | margin to the control range across temperature (row `vco_temperature_margin`, mV) | at least 0 | 210 | 223 | 198 | 258 |
-| CPU minutes | | 5.1 | 4.7 | 4.5 | 3.1 |
+| CPU minutes | | 2.8 | 2.8 | 3.8 | 2.5 |
 
 | Figure | Limit | `ss_cold` | `ff_hot` | `ff_rc_high` | `ss_rc_low` |
 |---|---|---|---|---|---|
-| error at release against the settled frequency (row `vco_start`, %) | at most 0.3 | **0.59** | 0.006 | 0.11 | 0.003 |
-| drift over the first microsecond after release (row `vco_drift`, ppm/us) | -50 to 50 | **7274** | -1.7 | **1412** | 22.1 |
-| settled frequency at the lock code (MHz) | | 647.7 | 884.1 | 658.2 | 876.3 |
-| CPU minutes | | 6.0 | 7.8 | 15.8 | 8.1 |
+| error at release against the settled frequency (row `vco_start`, %) | at most 0.3 | **0.55** | 0.003 | 0.13 | 0.011 |
+| drift over the first microsecond after release (row `vco_drift`, ppm/us) | -50 to 50 | **7209** | -7.8 | **1410** | **52.5** |
+| filtered gate at release against its settled level (%) | | 0.016 | 0.006 | 0.001 | 0.011 |
+| settled frequency at the lock code (MHz) | | 647.5 | 884.0 | 658.2 | 876.1 |
+| CPU minutes | | 4.4 | 6.2 | 6.9 | 5.3 |
 
-The bands cover 600 to 900 MHz with room at every crossing, and 1.15 times the highest band (at most 1242 MHz for ss devices and 1306 MHz for ff devices) stays below the divider testbench's 1400 and 1750 MHz. The supply-ripple spur misses the project's -35 dBc at three crossings, worst at `ss_cold`, where the ring's frequency moves by 676 MHz/V of supply. Runs of the `vco` testbench at tt, ss and ff on the same tree gave -37.4, -37.6 and -41.0 dBc, so these are cases that only the crossings show. At `ss_cold` the oscillator also comes out of settle 0.59% slow and is still rising 7274 ppm/us a microsecond later, far outside the start-up rows, which the model bench confirms from its own runs (1.38% and -259 ppm/us, measured over a different window). At `ff_rc_high` the error at release is within its row, but the frequency still rises 1412 ppm/us after it.
+The bands cover 600 to 900 MHz with room at every crossing, and 1.15 times the highest band (at most 1242 MHz for ss devices and 1306 MHz for ff devices) stays below the divider testbench's 1400 and 1750 MHz. The supply-ripple spur misses the project's -35 dBc at three crossings, worst at `ss_cold`, where the ring's frequency moves by 676 MHz/V of supply.
+
+At the two cold crossings with high passives the oscillator is still settling when `settle` falls. At `ss_cold` it runs 0.55% slow at the release and settles about 0.4 us later, and at `ff_rc_high` it runs 0.13% slow. The filtered sink gate is at its settled level in both, and a run that recorded the bias nodes at `ss_cold` shows that the ring follows vmid, which the bias generator brings up only 2.8 us after enable (see the note on the oscillator's slow start when cold). At `ss_rc_low` the drift misses its row by 2.5 ppm/us, and the filtered gate rises by about 21 uV/us over the same microsecond, in the direction of the drift.
 
 ## Open cases
 
@@ -110,5 +113,6 @@ Every block ran at every crossing. The divider chain and the preset path work at
 |---|---|---|---|
 | integrated random jitter (model) | `ss_cold` | 15.88 ps | at most 15 ps |
 | supply-ripple spur (oscillator) | `ss_cold`, `ff_rc_high`, `ss_rc_low` | -31.7, -34.8, -32.8 dBc | at most -35 dBc |
-| oscillator error at release and drift after it | `ss_cold` | 0.59%, 7274 ppm/us | 0.3%, 50 ppm/us |
-| oscillator drift after release | `ff_rc_high` | 1412 ppm/us | 50 ppm/us |
+| oscillator error at release and drift after it (vmid settles late) | `ss_cold` | 0.55%, 7209 ppm/us | 0.3%, 50 ppm/us |
+| oscillator drift after release (vmid settles late) | `ff_rc_high` | 1410 ppm/us | 50 ppm/us |
+| oscillator drift after release (filtered gate ramp) | `ss_rc_low` | 52.5 ppm/us | 50 ppm/us |
