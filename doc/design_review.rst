@@ -78,8 +78,10 @@ short block runs (R11 to R17).
      - The pump current is a voltage over res_high_po matched to R2, so
        Icp R2 holds over corners. Margin is designed with the sampling delay.
      - Bias block. The ``model`` bench prints crossover, margin and
-       closed-loop -3 dB at every corner (the oscillator's 12 MHz pole is
-       not yet in the model, pending ``model_vco_pole``).
+       closed-loop -3 dB at every corner, with the V-to-I's pole measured
+       at the lock point. The margin is 46.2 degrees at ff, the
+       highest-gain corner, and 40.7 at ss, where the pole is lowest
+       (pending ``loop_margin``).
    * - R6
      - A chord from 0.45 to 0.85 V understates the oscillator gain at the
        lock point by 25 to 35%, and a model built on it misses the phase-step
@@ -133,7 +135,8 @@ short block runs (R11 to R17).
      - ``vco_start`` bench (row ``vco_start``). The sequencer holds
        ``settle`` high through bias and preset (logic bench), and the
        ``model`` bench's lock time runs the sequencer around the loop plant
-       with the settling it measures itself.
+       with the ring settled when ``settle`` falls, which the
+       ``vco_start`` rows bound.
    * - R11
      - At ss the ring still starts 4.13% slow because the bypassed filter
        (1.9 MOhm, 12 pF) is not charged 2.56 us after enable. It then drifts

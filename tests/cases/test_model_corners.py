@@ -23,6 +23,15 @@ def test_corner_files_are_there():
 
 
 @pytest.mark.parametrize("path", CORNERS, ids=[path.stem for path in CORNERS])
+def test_corner_holds_the_pole_and_the_reference_path(path):
+    params = corner_params.load(path)
+    names = {entry["name"] for entry in params["noise"] if entry["kind"] == "ref_phase"}
+    print(f"{path.stem}: V-to-I pole {params['vco_pole_hz'] / 1e6:.2f} MHz, reference path {', '.join(sorted(names))}")
+    assert 3e6 < params["vco_pole_hz"] < 30e6
+    assert names == {"reference buffer", "PFD flip-flops", "divider last cell"}
+
+
+@pytest.mark.parametrize("path", CORNERS, ids=[path.stem for path in CORNERS])
 def test_loop_figures_of_the_corner(path):
     params = corner_params.load(path)
     assert params["corner"] == path.stem
