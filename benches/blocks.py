@@ -459,7 +459,7 @@ def pump(lock_v):
     t, current = data["i(vout)"]
     result = pump_figures(t, current, data["v(up)"][1], data["v(dn)"][1], supply, cpu)
 
-    # slews of the reference buffer's and the up flop's stages on a rising reference edge
+    # Read the slews of the reference buffer's and the up flop's stages on a rising reference edge
     level, after = supply / 2, PUMP_UP[0] - 1e-9
     slews = {"ref_slews": [edge_slew(*data[f"v({REFERENCE_INNER})"], level, after, "fall"),
                            edge_slew(*data["v(ref)"], level, after, "rise")],
@@ -571,7 +571,7 @@ def passives(lock_v):
     control = ["set num_threads=1", "op"] + [f"print i(v{node})" for node in resistors]
     control += [f"ac lin 1 {AC_HZ:g} {AC_HZ:g}"] + [f"print imag(i(v{node}))" for node in capacitors]
 
-    # V-to-I's gate node over the control voltage, for its pole
+    # Sweep the V-to-I's gate node for its pole
     start, stop, per_decade = POLE_SWEEP
     control += ["set wr_singlescale", "set wr_vecnames", "set numdgt=8", f"ac dec {per_decade} {start:g} {stop:g}",
                 f"let nv_real = real(v(xvco.{POLE_NODE}))", f"let nv_imag = imag(v(xvco.{POLE_NODE}))",
@@ -993,11 +993,8 @@ def pfd_instance(instance, ref, fb):
 
 
 def pfd_load(instance, ref, fb):
-    """A PFD as the load of a swept input, its flip-flops held in the state before an edge.
-
-    Left free, a flip-flop clocked through its switching point makes every point of the sweep
-    converge by gmin stepping, which took 4 CPU minutes at ff.
-    """
+    """A PFD as the load of a swept input, its flip-flops held in the state they keep while an edge
+    passes their inputs."""
     own = instance.lower()
     holds = "".join(f"V{own}_{flop}m {own}.x{flop}.m 0 dc {{vdd}}\nV{own}_{flop}q {own}.q{flop} 0 dc 0\n"
                     for flop in ("up", "dn"))
@@ -1023,8 +1020,8 @@ def stage_noise(title, name, body, stages, frequency):
     start, _, per_decade = NOISE_FREQUENCIES
     supply = spicerun.vdd()
     analysis = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=8"]
-    # Find each switching point coarsely, then finely around it; a PFD in the deck at ff needs gmin
-    # stepping at every point of a sweep
+    # Find each switching point coarsely, then finely around it. With ngspice's HSPICE compatibility
+    # at ff, a PFD in the deck needs gmin stepping at every point of a sweep.
     for number, (source, node, output, _) in enumerate(stages):
         analysis += [f"dc {source} 0 {supply:.4f} {TRIP_COARSE_V}",
                      f"meas dc coarse{number} find v({node}) when v({output})={supply / 2:.4f}",
@@ -1101,7 +1098,7 @@ def divider_noise(frequency):
     slews = [edge_slew(*data["v(xcell3.mq)"], supply / 2, rises[0] - period / 2, "fall"),
              edge_slew(t, fb, supply / 2, rises[0] - period / 2, "rise")]
 
-    # The same cells, held at each inverter's switching point
+    # Hold the same cells at each inverter's switching point
     body = (static_head()
             + "* latch output inverter: the latch node swept\n"
             + connect("div23_cmos", cell | {"in": "high", "modin": "high", "out": "outa", "modout": "fba"}, "Xlasta")

@@ -92,7 +92,7 @@ def load(source):
         raise ValueError(f"lock_band {params['lock_band']} is not in the band table")
     params["lock_band"] = int(params["lock_band"])
 
-    # An older file holds no V-to-I pole; the report refuses it
+    # Check the V-to-I pole, which an older file lacks and the report then refuses
     if params.get("vco_pole_hz") is not None:
         params["vco_pole_hz"] = _positive(params["vco_pole_hz"], "vco_pole_hz")
         if params["vco_pole_hz"] <= 0:

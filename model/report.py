@@ -99,7 +99,7 @@ def figures(params, spread=True, log=print):
     log(f"plant output phase {result['plant_check_db']:+.2f} dB over "
         f"{PLANT_CHECK_BAND_HZ[0] / 1e6:g} to {PLANT_CHECK_BAND_HZ[1] / 1e6:g} MHz")
 
-    # Below the check band the pump's pulse timing folds the modulator's noise into a floor
+    # Measure the floor below the check band, where the pump's pulse timing folds in the modulator's noise
     result["plant_floor_dbc_hz"], result["plant_floor_excess_db"] = spreading.band_level_db(
         fractional, f_ref, loop.closed_loop, PLANT_FLOOR_BAND_HZ)
     log(f"plant output phase floor {result['plant_floor_dbc_hz']:.1f} dBc/Hz over "
