@@ -137,7 +137,7 @@ def loop_parameters(environment=None):
 
 
 def noise_sources(lock_code, guess, isf, pump):
-    """Noise densities of the oscillator, its bias, the pump and the reference buffer."""
+    """Noise densities of the oscillator, its bias, the pump and the gate stages on the reference and fb edges."""
     conducting = 0.5 * (pump["up_width"] + pump["down_width"]) * blocks.F_REF
     grid = blocks.noise_grid()
     (frequency, oscillator, bias, _), (pump_frequency, pump_psd, _), (reference, _), (flops, _), (divider, _) = \
