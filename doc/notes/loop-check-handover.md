@@ -1,0 +1,15 @@
+# Check run started off its running state
+
+At ff the check run's transistor oscillator ran about 1100 ppm slow against the lock run's prediction, so its phase error moved from -2 to +69 ps over the four compared cycles and its jitter window held part of the pull-in (trend 3.2 of 8.4 ps, `int/loop-ff`). The check started its ring from the operating point with the starved ground and band plates set by `.ic` to their mean levels over the lock run's last windows, extrapolated. A mean level is not the state of a node that swings with the ring, and the ring started from those levels ran 0.85 MHz slower than the lock run had at a lower control voltage.
+
+The lock run now writes every node voltage at its end (ngspice's `wrnodev`), and the check starts every node of the IP from that file, with settle low and only the filter's nodes taken from the settling run and moved to the control voltage for 750 MHz. The ring therefore continues from the lock run's state.
+
+Started in lock, the check's first cycles no longer showed the correction sign, because the error varied by under 1 ps over them and the bench stopped at tt. Only the first reference edge of the check now carries the 15 ps start offset, from a single pulse in series with the periodic source, so the first cycle's error stands apart from the next ones, which follow the settled error.
+
+| Corner (run) | Ring before the loop closes | Phase error, cycles 1 to 4 | `dj_pp_ps` | `dj_trend_pp_ps` |
+|---|---|---|---|---|
+| tt (`logicloop/loop-tt`) | +745 ppm | -10.3, -9.3, -8.6, -7.5 ps | 1.99 | 0.08 |
+| ss (`logicloop/loop-ss`) | +1116 ppm | -32.6, -50.3, -67.1, -82.6 ps | 3.28 | 0.58 |
+| ff (`logicloop/loop-ff`) | -28 ppm | -17.8, -16.9, -16.6, -16.7 ps | 1.88 | 0.20 |
+
+At ss the check still pulls in. Its control voltage is moved by -10 mV from the lock run's (by -5 mV at tt and +1.6 mV at ff), and the step reaches the ring only through the starved ground's pole (4.2 MHz at ss), so the ring starts near the lock run's own frequency. The lock run's ring at ss was also still 1.3 MHz below its extrapolated frequency at 80 ns. Two hand runs of the ss decks tried more. The lock run carried on to 120 ns reached 751.8 MHz and gave the same extrapolation (752.0 MHz). Solving the control path's nodes (`sv`, `pv`, `nv`) at the operating point instead of taking them from the file started the ring at 744.7 MHz against 750.0 MHz from the whole file, because their running levels differ from their DC levels. Both hand runs lacked the `.spiceinit` that `signoff sim` writes (`ngbehavior=hsa` among others), which alone moved the ss check's ring by 0.1% from the same node file, so a deck rerun by hand must carry it.
