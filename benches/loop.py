@@ -694,7 +694,8 @@ def locked_cycle(rows, ref_edges, band):
 
     rows is the logic's output log. Each of the two changes must follow a reference edge within 3 ns,
     the logic must close the loop on band with the bias on, settle and preset low, and it must keep
-    the loop closed after. A log in which locked never rises raises LockMissing.
+    the loop closed after, and locked cannot rise before four windows and the sequencer's register
+    (LOCKED_LEAST edges). A log in which locked never rises raises LockMissing.
     """
     ref = np.asarray(ref_edges, dtype=float)
     if ref.ndim != 1 or ref.size < 2 or not np.all(np.isfinite(ref)) or np.any(np.diff(ref) <= 0):
@@ -720,7 +721,10 @@ def locked_cycle(rows, ref_edges, band):
     if locked is None:
         raise LockMissing(f"locked never rose in the {ref.size - edge(closed, 'loop_en')} reference cycles "
                           "after the loop closed")
-    return edge(locked, "locked") - edge(closed, "loop_en")
+    cycles = edge(locked, "locked") - edge(closed, "loop_en")
+    if cycles < LOCKED_LEAST:
+        raise ValueError(f"locked rose {cycles} reference edges after the loop closed, before four whole windows")
+    return cycles
 
 
 class LockMissing(ValueError):

@@ -554,6 +554,13 @@ def test_locked_cycle_reads_loop_en_not_preset(tmp_path):
     assert loop.locked_cycle(rows, ref, 11) == 130
 
 
+def test_locked_cycle_rejects_a_lock_before_four_windows(tmp_path):
+    ref = logic_log(tmp_path / "logic.log", [(6, CLOSE), (135, {"locked": 1})])
+    rows = loop.logic_trace.read_logic_log(tmp_path / "logic.log")
+    with pytest.raises(ValueError, match="four whole windows"):
+        loop.locked_cycle(rows, ref, 11)
+
+
 def test_locked_cycle_reports_a_lock_that_never_rises(tmp_path):
     ref = logic_log(tmp_path / "logic.log", [(6, CLOSE)])
     rows = loop.logic_trace.read_logic_log(tmp_path / "logic.log")
