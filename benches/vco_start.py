@@ -91,8 +91,8 @@ Xbias vdd 0 en icp ivco idcc vmid bias
 XMicp icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * oscillator at band code {LOCK_CODE} and the first divider cell
-* The corrector is left off. Its input inverter sits behind the level restorer and moved the ring's
-* frequency by 0.01% in the vco bench, while it takes 1.85 times the time of every fine step here.
+* The corrector is left off. With it as the load the bench took 8.5 CPU minutes at tt and 19.2 at ff,
+* against 4.5 and 6.0, and its start figures moved by under 0.0005% and 2.1 ppm/us.
 Xvco vddvco 0 vctrl {bits} ivco settle vmid out vco
 Xdiv vdd 0 out low low div_out div_modout div23_tspc
 
