@@ -71,7 +71,7 @@ JITTER_CYCLES = 3
 PROBE = 35e-9
 PROBE_WINDOW = 15e-9
 CHECK_SETTLE = 2e-9
-LOCK_STATE = "lock_state.ic"
+RETUNE_MOVE = 8e-3
 IP_OUTPUTS = ("vctrl", "fb", "clk_out", "cmp")
 
 # Chip start: settle high and the bypass on from the operating point, as after bias start
@@ -422,29 +422,38 @@ def running_state(data, output, control, prefix, bounds, pick=lambda values: val
     return pick(frequencies), float(np.mean(means[control])), running
 
 
-def lock_run(band, lock):
+def lock_run(band, lock, state=None, name="lock"):
     """The whole deck with the loop open and the filter at the lock voltage, and the IP's state at its end.
 
     The frequency and the slow nodes' levels are the asymptotes of their means over three windows,
     which takes out the tail of a start from levels that are not yet the running ones. The check run
-    starts from the node voltages at the end.
+    starts from the node voltages at the end. Given a state, the run continues from it with settle
+    low and only the filter moved to the lock voltage.
     """
     saves = ["v(xip.vco_out)", "v(vctrl)"] + [f"v(xip.xvco.{node})" for node in slow_nodes()]
     ic = {"v(xip.vcp)": lock, "v(xip.xlf.v1)": lock, "v(vctrl)": lock}
-    deck = loop_deck(band, [], LOCK_RUN, 1.0, saves, top_text="", top_name="sscg", ic=ic, step=CHECK_STEP,
-                     name="lock")
-    deck = deck.replace(".ic ", start_conditions("xip.", VGND_GUESS) + "\n.ic ", 1)
-    if deck.count("\nquit\n") != 1:
-        raise SimulationError("the lock deck's control block has no single quit")
-    deck = deck.replace("\nquit\n", f"\nwrnodev {LOCK_STATE}\nquit\n")
-    (spicerun.work_folder() / LOCK_STATE).unlink(missing_ok=True)
-    run_deck(deck, "lock", 15)
-    state = ip_state(spicerun.work_folder() / LOCK_STATE, LOCK_RUN)
-    data = measure.read_wrdata(spicerun.work_folder() / "lock.dat", saves)
+    deck = loop_deck(band, [], LOCK_RUN, 1.0, saves, top_text="", top_name="sscg", ic=None, step=CHECK_STEP,
+                     name=name)
+    settle = step_source("settle_source", "settle_source", BYPASS_END, rising=False)
+    if deck.count("\nquit\n") != 1 or deck.count(settle) != 1 or deck.count(".options method=trap") != 1:
+        raise SimulationError("the lock deck has no single quit, settle source or options line")
+    if state is None:
+        start = start_conditions("xip.", VGND_GUESS) + "\n" + ".ic " + " ".join(f"{node}={value:.6f}"
+                                                                              for node, value in ic.items())
+    else:
+        deck = deck.replace(settle, "Vsettle_source settle_source 0 0\n")
+        start = "".join(f".ic {node}={value:.6g}\n" for node, value in (state | ic).items())
+    deck = deck.replace(".options method=trap", start + "\n.options method=trap")
+    path = spicerun.work_folder() / f"{name}_state.ic"
+    deck = deck.replace("\nquit\n", f"\nwrnodev {path.name}\nquit\n")
+    path.unlink(missing_ok=True)
+    run_deck(deck, name, 15)
+    state = ip_state(path, LOCK_RUN)
+    data = measure.read_wrdata(spicerun.work_folder() / f"{name}.dat", saves)
     bounds = LOCK_RUN - LOCK_WINDOW + LOCK_WINDOW / 3 * np.arange(4)
     first, _, _ = running_state(data, "v(xip.vco_out)", "v(vctrl)", "xip.", bounds[:2])
     frequency, level, running = running_state(data, "v(xip.vco_out)", "v(vctrl)", "xip.", bounds, settled_value)
-    log(f"lock run: {frequency / 1e6:.3f} MHz at vctrl {level:.4f} V, settling from {first / 1e6:.3f} MHz, "
+    log(f"{name} run: {frequency / 1e6:.3f} MHz at vctrl {level:.4f} V, settling from {first / 1e6:.3f} MHz, "
         f"vgnd {running['vgnd']:.3f} V, {len(state)} nodes of the IP kept")
     return frequency, level, running, state
 
@@ -662,6 +671,17 @@ def correction_sign(ref_edges, fb_edges, t, vcp, settle=2e-9, lead=0.5e-9):
     if slope == 0:
         raise ValueError("the pump made no correction")
     return int(np.sign(slope))
+
+
+def window_frequency_error(clock_edges, start, cycles, per_cycle=N_INTEGER):
+    """Relative error of the output's mean frequency against 750 MHz over whole reference cycles from start."""
+    clock = np.asarray(clock_edges, dtype=float)
+    if clock.ndim != 1 or not np.all(np.isfinite(clock)) or np.any(np.diff(clock) <= 0):
+        raise ValueError("the output edges are garbled")
+    window = clock[clock >= start][:int(cycles) * int(per_cycle) + 1]
+    if int(cycles) < 1 or window.size < int(cycles) * int(per_cycle) + 1:
+        raise ValueError(f"{window.size} output edges after the start, {int(cycles) * int(per_cycle) + 1} needed")
+    return (window.size - 1) / (window[-1] - window[0]) / F_TARGET - 1
 
 
 def locked_jitter(clock_edges, start, cycles, per_cycle=N_INTEGER):
@@ -897,7 +917,8 @@ def check_run(band, record, fit, target, delay, lock_state):
     fb = fb[fb > ref[0] - T_REF / 2]
     errors = cycle_errors(ref, fb)
     values = {"check_start_error_ps": errors[0] * 1e12, "check_final_error_ps": errors[-1] * 1e12,
-              "check_frequency_error_ppm": error_ppm, "check_count_errors": count_errors(fb, clock)}
+              "check_count_errors": count_errors(fb, clock)}
+    values["check_frequency_error_ppm"] = window_frequency_error(clock, ref[JITTER_START], JITTER_CYCLES) * 1e6
     t, vcp = data["v(xip.vcp)"]
     sign_end = ref[SIGN_CYCLES] + 2e-9
     inside = (t > ref[0] - 5e-9) & (t < sign_end)
@@ -1060,8 +1081,7 @@ RUNS = {
     "dj_trend_pp_ps": "check run on transistors, in lock",
     "power_mw": "check run on transistors, in lock",
     "check_count_errors": "check run on transistors",
-    "check_frequency_error_ppm": "check run on transistors, the ring against 750 MHz from the lock run's end state to the "
-                                 "last fb edge before the loop closes",
+    "check_frequency_error_ppm": "check run on transistors, the output against 750 MHz over the jitter window",
     "check_correction_sign": "check run on transistors, first cycles",
     "phase_step_error_pct": "settling run against the model driven by the same reference step",
     "divide_step_error_pct": "settling run against the model driven by the logged moduli",
@@ -1108,6 +1128,15 @@ def main():
     values = {"band": band, "kvco_mhz_per_v": kvco / 1e6, "lock_run_mhz": frequency / 1e6, "vctrl_start_v": start}
     log(f"start at {start:.4f} V; {cpu_minutes():.1f} CPU minutes so far")
 
+    # Continue the lock run at the start voltage where the move is large, because the move reaches the
+    # ring only through the starved ground's pole
+    target = start
+    if abs(start - level) > RETUNE_MOVE:
+        retuned, level, _, lock_state = lock_run(band, start, lock_state, name="retune")
+        target = level + (F_TARGET - retuned) / kvco
+        values |= {"retune_run_mhz": retuned / 1e6, "vctrl_check_v": target}
+        log(f"check at {target:.4f} V; {cpu_minutes():.1f} CPU minutes so far")
+
     # Settling run and its comparison with the model
     delay = buffer_delay()
     settled, record = settling_run(band, start, fit, delay)
@@ -1119,7 +1148,7 @@ def main():
         log(f"loop: the model comparison failed, so its figures are not printed: {error}")
 
     # Transistor check in lock
-    values |= check_run(band, record, fit, start, delay, lock_state)
+    values |= check_run(band, record, fit, target, delay, lock_state)
     values["two_run"] = 1
     values["cpu_minutes"] = cpu_minutes()
     for name, source in RUNS.items():

@@ -693,3 +693,27 @@ def test_check_deck_offsets_only_the_first_reference_edge(tmp_path, monkeypatch)
     assert re.search(r"alter @vrefgrid\[pulse\] = \[ 0 \S+ \$&grid_start 100p 100p \S+ 2\.666667e-08 \]", deck)
     assert "settle_source" not in deck
     assert ".ic v(xip.vcp)=0.8" in deck
+
+
+def test_window_frequency_error_of_a_known_clock():
+    print("checking the output frequency error over whole reference cycles")
+    fast = 100e-9 + (T_VCO / (1 + 200e-6)) * np.arange(200)
+    assert loop.window_frequency_error(fast, 100e-9, 3) == pytest.approx(200e-6, abs=1e-9)
+    slow = 100e-9 + (T_VCO / (1 - 400e-6)) * np.arange(200)
+    assert loop.window_frequency_error(slow, 100e-9, 3) == pytest.approx(-400e-6, abs=1e-9)
+
+
+def test_window_frequency_error_counts_from_the_start_given():
+    clock = np.r_[100e-9 + T_VCO / 2 * np.arange(40), 100e-9 + 20 * T_VCO + T_VCO * np.arange(100)]
+    assert loop.window_frequency_error(clock, 100e-9 + 20 * T_VCO, 3) == pytest.approx(0, abs=1e-9)
+    assert loop.window_frequency_error(clock, 100e-9, 1) > 0.5
+
+
+def test_window_frequency_error_rejects_short_and_garbled_records():
+    clock = 100e-9 + T_VCO * np.arange(50)
+    with pytest.raises(ValueError):
+        loop.window_frequency_error(clock, 100e-9, 3)
+    garbled = 100e-9 + T_VCO * np.arange(100)
+    garbled[30] = np.nan
+    with pytest.raises(ValueError):
+        loop.window_frequency_error(garbled, 100e-9, 3)
