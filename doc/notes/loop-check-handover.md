@@ -6,10 +6,16 @@ The lock run now writes every node voltage at its end (ngspice's `wrnodev`), and
 
 Started in lock, the check's first cycles no longer showed the correction sign, because the error varied by under 1 ps over them and the bench stopped at tt. Only the first reference edge of the check now carries the 15 ps start offset, from a single pulse in series with the periodic source, so the first cycle's error stands apart from the next ones, which follow the settled error.
 
-| Corner (run) | Ring before the loop closes | Phase error, cycles 1 to 4 | `dj_pp_ps` | `dj_trend_pp_ps` |
-|---|---|---|---|---|
-| tt (`logicloop/loop-tt`) | +745 ppm | -10.3, -9.3, -8.6, -7.5 ps | 1.99 | 0.08 |
-| ss (`logicloop/loop-ss`) | +1116 ppm | -32.6, -50.3, -67.1, -82.6 ps | 3.28 | 0.58 |
-| ff (`logicloop/loop-ff`) | -28 ppm | -17.8, -16.9, -16.6, -16.7 ps | 1.88 | 0.20 |
+At ss the check still pulled in (`logicloop/loop-ss-single`): its ring ran +1116 ppm before the loop closed and its phase error moved from -32.6 to -82.6 ps over cycles 1 to 4. The filter's move to the start voltage (-10.3 mV at ss, against -5.2 mV at tt and +1.6 mV at ff) reaches the ring only through the starved ground's pole (4.2 MHz at ss), so the ring starts near the lock run's own frequency. The move's prediction was also off: continued for 80 ns at the start voltage, the ring ran at 750.54 MHz, not 750.0 MHz. Two hand runs of the ss decks tried other cures and are not kept. The lock run carried on to 120 ns reached 751.8 MHz and gave the same extrapolation (752.0 MHz). Solving the control path's nodes (`sv`, `pv`, `nv`) at the operating point instead of taking them from the file started the ring at 744.7 MHz against 750.0 MHz from the whole file, because their running levels differ from their DC levels. Both hand runs lacked the `.spiceinit` that `signoff sim` writes (`ngbehavior=hsa` among others), which alone moved the ss check's ring by 0.1% from the same node file, so a deck rerun by hand must carry it.
 
-At ss the check still pulls in. Its control voltage is moved by -10 mV from the lock run's (by -5 mV at tt and +1.6 mV at ff), and the step reaches the ring only through the starved ground's pole (4.2 MHz at ss), so the ring starts near the lock run's own frequency. The lock run's ring at ss was also still 1.3 MHz below its extrapolated frequency at 80 ns. Two hand runs of the ss decks tried more. The lock run carried on to 120 ns reached 751.8 MHz and gave the same extrapolation (752.0 MHz). Solving the control path's nodes (`sv`, `pv`, `nv`) at the operating point instead of taking them from the file started the ring at 744.7 MHz against 750.0 MHz from the whole file, because their running levels differ from their DC levels. Both hand runs lacked the `.spiceinit` that `signoff sim` writes (`ngbehavior=hsa` among others), which alone moved the ss check's ring by 0.1% from the same node file, so a deck rerun by hand must carry it.
+Where the move exceeds 8 mV the bench now continues the lock run for another 80 ns at the start voltage (`retune`, 2.1 CPU minutes at ss) and starts the check from its end, at the voltage that this second run puts at 750 MHz (-2.7 mV further at ss). At tt and ff the move is smaller and the second run is not made.
+
+`check_frequency_error_ppm` is now the output's mean frequency against 750 MHz over the jitter window, which shows whether the check ran in lock. Read from the same `check.dat` files it is -552 ppm for `int/loop-ff` and +625 ppm for `logicloop/loop-ss-single`.
+
+| Corner (run) | `check_frequency_error_ppm` | Phase error, cycles 1 to 4 | `dj_pp_ps` | `dj_trend_pp_ps` |
+|---|---|---|---|---|
+| tt (`logicloop/loop-tt`) | -33.3 | -10.3, -9.3, -8.6, -7.5 ps | 1.99 | 0.08 |
+| ss (`logicloop/loop-ss`, with the second lock run) | +11.8 | -5.1, -6.5, -6.6, -5.8 ps | 3.17 | 0.48 |
+| ff (`logicloop/loop-ff`) | -12.4 | -17.8, -16.9, -16.6, -16.7 ps | 1.88 | 0.20 |
+
+The frequency errors in the table were read from each run's `check.dat` with the bench's present code, because the runs printed the earlier figure (the ring before the loop closed: +745, +723 and -28 ppm).
