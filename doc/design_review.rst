@@ -79,9 +79,10 @@ short block runs (R11 to R17).
        Icp R2 holds over corners. Margin is designed with the sampling delay.
      - Bias block. The ``model`` bench prints crossover, margin and
        closed-loop -3 dB at every corner, with the V-to-I's pole measured
-       at the lock point. The margin is 46.2 degrees at ff, the
-       highest-gain corner, and 40.7 at ss, where the pole is lowest
-       (pending ``loop_margin``).
+       at the lock point. That pole took the margin to 40.7 degrees at ss,
+       so C1 went from 45 to 60 pF and C2 from 2.5 to 1.5 pF, which gives
+       51.4, 47.5 and 53.3 degrees at tt, ss and ff (model bench runs of
+       the filter change).
    * - R6
      - A chord from 0.45 to 0.85 V understates the oscillator gain at the
        lock point by 25 to 35%, and a model built on it misses the phase-step

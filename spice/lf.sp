@@ -3,8 +3,8 @@
 
 * build the third-order filter
 XR2 vcp v1 vss sky130_fd_pr__res_high_po w=0.69 l=27.55 $ 13.5 kOhm, same unit as the bias's Rcp
-XC1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=149.85 l=149.85 $ 45 pF at 2 fF/um2
-XC2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF
+XC1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=173.05 l=173.05 $ 60 pF at 2 fF/um2, zero at 200 kHz, which buys back the phase that the oscillator's V-to-I pole takes at ss
+XC2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF, pole near 8 MHz, above the V-to-I's pole at every corner
 XR3 vcp vctrl vss sky130_fd_pr__res_high_po w=0.69 l=20.1 $ 10 kOhm
 * The oscillator's input adds about 0.3 pF, so C3 is 0.7 pF here.
 XC3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56 $ 0.7 pF

@@ -38,7 +38,7 @@ The divider takes fb from its last cell's modout. A modulus loaded on an fb risi
 | bias | `spice/bias.sp` | beta multiplier on res_high_po with start-up; pump reference as a fraction of vdd forced across three units of R2's resistor; vmid from a divider through a push-pull buffer |
 | pfd | `spice/pfd.sp` | two static flip-flops, NAND reset through an inverter delay with an 8 fF MIM load, enable in the reset path |
 | cp | `spice/cp.sp` | cascoded 50 uA sources in five 10 uA units, full replica with an amplifier on the sink gates, dump node buffered to the output |
-| lf | `spice/lf.sp` | C1 45 pF, R2 13.5 kOhm, C2 2.5 pF, R3 10 kOhm, C3 0.7 pF plus the oscillator's input; transmission-gate preset switches |
+| lf | `spice/lf.sp` | C1 60 pF, R2 13.5 kOhm, C2 1.5 pF, R3 10 kOhm, C3 0.7 pF plus the oscillator's input; transmission-gate preset switches |
 | vco | `spice/vco.sp` | three inverters at L = 0.3 um on a shared starved ground decoupled to vdd, fixed current from a low-passed, degenerated mirror of the bias's current plus a temperature-compensating VGS-over-resistor share, a degenerated V-to-I share, 5-bit binary MIM bank on each stage with cleared plates parked at vmid, level restorer |
 | mmd | `spice/div23_tspc.sp`, `spice/div23_cmos.sp`, `spice/mmd.sp` | one TSPC 2/3 cell and three static CMOS 2/3 cells, modulus 16 to 31 |
 | dcc | `spice/dcc.sp` | two starved ramps set and reset a latch; the falling edge's ramp carries a 6-bit binary MIM bank; RC sense and StrongARM comparator against a half-supply divider |
