@@ -28,3 +28,7 @@ The whole bench was run with 20 coarse steps a cycle. The bias start at ff fell 
 Note that the drift changed sign at tt only because the handed-over state was integrated more finely. The 0.45 us of fine steps before the release therefore does not remove the coarse run's imprint to better than about 30 ppm/us, which is more than the drift itself. The drift row's limit of 50 ppm/us is still met in every run, but the figure must be read as bounded, not resolved, until the fine run before the release is lengthened or the coarse run is made fine enough that its own figure no longer moves.
 
 These figures are from the `vco_start` bench by `signoff sim`, schematic, on a machine shared with four other ngspice runs. The ss corner was not run with 20 coarse steps a cycle.
+
+## Later finding
+
+The handed-over state was not the cause of the moving drift figure. The edge count in each window was (note "Start bench drift set by the edge count"), and with each window read from a fit through every edge the two integrations agree within a few ppm/us. The bench now runs its bias start at 20 steps a cycle.
