@@ -21,7 +21,9 @@ CROSSINGS = ["ss_cold", "ff_hot", "ff_rc_high", "ss_rc_low"]
 BENCHES = {"preset": 1, "divider": 1, "vco_start": 1, "vco": 2, "model": 2}
 PROCESSES = 2
 
-FIGURES = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<figures>\w+=\S+(?:, \w+=\S+)*)$")
+FIGURES = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<figures>\w+=\S+(?:, \w+=\S+)*)"
+                     r"(?: and (?P<more>\d+) more)?$")
+PRINTED = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)$")
 ROW = re.compile(r"^row (?P<row>[\w.+-]+), (?P<status>[^:]+): (?P<result>.*)$")
 RESULT = re.compile(r"^(?P<value>.+?) \((?P<limit>[^)]*)\) at (?P<corner>\w+)")
 
@@ -30,8 +32,26 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def parse(text, bench, corner):
-    """Figures and row verdicts that signoff sim printed for one bench at one corner."""
+def bench_figures(text, shown, more):
+    """Every figure from the bench's own log, where signoff sim's summary line left some out."""
+    if text is None:
+        raise ValueError(f"the summary leaves out {more} figures and the bench's log is missing")
+    figures = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            figures[match["name"]] = float(match["value"])
+    if len(figures) != len(shown) + more or any(figures.get(name) != value for name, value in shown.items()):
+        raise ValueError("the bench's log does not hold the figures of signoff sim's summary")
+    return figures
+
+
+def parse(text, bench, corner, bench_log=None):
+    """Figures and row verdicts that signoff sim printed for one bench at one corner.
+
+    signoff sim shortens a long summary line to "... and N more"; the whole set then comes from
+    the bench's own log, which must agree with the part shown.
+    """
     figures, rows = None, {}
     for line in text.splitlines():
         line = line.strip()
@@ -43,6 +63,8 @@ def parse(text, bench, corner):
             for pair in match["figures"].split(", "):
                 name, value = pair.split("=")
                 figures[name] = float(value)
+            if match["more"]:
+                figures = bench_figures(bench_log, figures, int(match["more"]))
             continue
         match = ROW.match(line)
         if not match:
@@ -75,12 +97,20 @@ def stretch_rows():
     return names
 
 
-def judge(record, text, stretch):
+def bench_log(folder, bench, corner):
+    if folder is None:
+        return None
+    path = folder / "spec" / bench / corner / "command.log"
+    return path.read_text() if path.is_file() else None
+
+
+def judge(record, text, stretch, folder=None):
     """Read one run's output into its record. A run fails when it prints no figures, or when signoff
     sim exits non-zero with no gating row missed to say why."""
     record.pop("failure", None)
     try:
-        record["figures"], record["rows"] = parse(text, record["bench"], record["corner"])
+        record["figures"], record["rows"] = parse(text, record["bench"], record["corner"],
+                                                  bench_log(folder, record["bench"], record["corner"]))
     except ValueError as error:
         record["failure"] = str(error)
         return record
@@ -108,7 +138,7 @@ def run(bench, corner, out, stretch):
     (folder / "sim.log").write_text(text)
     record = {"bench": bench, "corner": corner, "run": " ".join(command), "exit": done.returncode,
               "wall_minutes": (time.time() - started) / 60}
-    judge(record, text, stretch)
+    judge(record, text, stretch, folder)
     log(f"done {bench} at {corner}: {record.get('failure', 'figures read')}"
         + (f", missed {', '.join(missed_rows(record))}" if missed_rows(record) else ""))
     return record
@@ -202,7 +232,8 @@ def main():
     if arguments.report:
         records = []
         for record in kept:
-            judge(record, (out / f"{record['bench']}-{record['corner']}" / "sim.log").read_text(), stretch)
+            folder = out / f"{record['bench']}-{record['corner']}"
+            judge(record, (folder / "sim.log").read_text(), stretch, folder)
     else:
         jobs = [(bench, corner) for bench in reversed(benches) for corner in corners]
         tree = source()

@@ -45,6 +45,37 @@ def test_parse_refuses_garbled_output(garble):
         crossings.parse(text, "divider", "ss_cold")
 
 
+SHORTENED = OUTPUT.replace("window_open_ns=-5.5575, cpu_minutes=2.016", "window_open_ns=-5.5575 and 1 more")
+BENCH_LOG = """running divider_early
+count_errors = 0
+p_late_ns = 4.3875
+window_open_ns = -5.5575
+cpu_minutes = 2.016
+"""
+
+
+def test_parse_reads_a_shortened_summary_from_the_bench_log():
+    print("reading a summary that signoff sim shortened")
+    figures, _ = crossings.parse(SHORTENED, "divider", "ss_cold", BENCH_LOG)
+    assert figures == {"count_errors": 0.0, "p_late_ns": 4.3875, "window_open_ns": -5.5575, "cpu_minutes": 2.016}
+
+
+@pytest.mark.parametrize("bench_log", [None, BENCH_LOG.replace("p_late_ns = 4.3875", "p_late_ns = 8.775"),
+                                       BENCH_LOG.replace("cpu_minutes = 2.016\n", ""),
+                                       BENCH_LOG + "extra = 1\n"])
+def test_parse_refuses_a_shortened_summary_without_a_matching_log(bench_log):
+    with pytest.raises(ValueError):
+        crossings.parse(SHORTENED, "divider", "ss_cold", bench_log)
+
+
+def test_judge_reads_the_kept_bench_log(tmp_path):
+    log_path = tmp_path / "spec" / "divider" / "ss_cold" / "command.log"
+    log_path.parent.mkdir(parents=True)
+    log_path.write_text(BENCH_LOG)
+    record = crossings.judge({"bench": "divider", "corner": "ss_cold", "exit": 1}, SHORTENED, set(), tmp_path)
+    assert "failure" not in record and record["figures"]["cpu_minutes"] == 2.016
+
+
 def test_table_puts_each_corner_in_its_column():
     records = [
         {"bench": "divider", "corner": "ff_hot", "figures": {"count_errors": 1.0},
