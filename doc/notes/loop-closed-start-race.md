@@ -4,4 +4,4 @@ The settling run used to start with fb lagging the first compared reference edge
 
 The settling run now starts with fb leading by 1 ns (`CLOSED_START_ERROR`), so the fb edge before the enable falls while the PFD is still held in reset, and the first edge that the PFD sees is the 1 ns lead. The chip can meet the same race whenever lock detection begins, since the sequencer raises `loop_en` just after a reference edge whatever the ring's phase. There the first cycle starts from an error of up to one reference period, which the acquisition corrects.
 
-Turned round, the start overshoots to the other side and its tail settles toward the same small positive error, so the largest error over the lock window grew: 37.5 ps at tt (20.2 ps with the lagging start in `loopcpu/loop-tt`) and 66.9 ps at ss (32.4 ps in `loop/loop-ss1`), against the 100 ps of the lock rows. The settling run's deviation after the divide step moved by 8 ps at most at tt and 18 ps at ss.
+Turned round, the start overshoots to the other side and its tail settles toward the same small positive error, so the largest error over the lock window grew: 37.5 ps at tt (`logicloop/loop-tt-first`, against 20.2 ps with the lagging start in `loopcpu/loop-tt`) and 66.9 ps at ss (`logicloop/loop-ss-single`, against 32.4 ps in `loop/loop-ss1`), all on the filter of 45 pF and 2.5 pF, against the 100 ps of the lock rows. The settling run's deviation after the divide step moved by 8 ps at most at tt and 18 ps at ss.
