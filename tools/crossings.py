@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import math
 import re
 import subprocess
 import sys
@@ -41,7 +42,10 @@ def bench_figures(text, shown, more):
         match = PRINTED.match(line.strip())
         if match:
             figures[match["name"]] = float(match["value"])
-    if len(figures) != len(shown) + more or any(figures.get(name) != value for name, value in shown.items()):
+    # The summary rounds to five significant digits
+    agree = all(name in figures and math.isclose(figures[name], value, rel_tol=1e-4, abs_tol=1e-12)
+                for name, value in shown.items())
+    if len(figures) != len(shown) + more or not agree:
         raise ValueError("the bench's log does not hold the figures of signoff sim's summary")
     return figures
 

@@ -48,8 +48,8 @@ def test_parse_refuses_garbled_output(garble):
 SHORTENED = OUTPUT.replace("window_open_ns=-5.5575, cpu_minutes=2.016", "window_open_ns=-5.5575 and 1 more")
 BENCH_LOG = """running divider_early
 count_errors = 0
-p_late_ns = 4.3875
-window_open_ns = -5.5575
+p_late_ns = 4.38751
+window_open_ns = -5.55748
 cpu_minutes = 2.016
 """
 
@@ -57,10 +57,10 @@ cpu_minutes = 2.016
 def test_parse_reads_a_shortened_summary_from_the_bench_log():
     print("reading a summary that signoff sim shortened")
     figures, _ = crossings.parse(SHORTENED, "divider", "ss_cold", BENCH_LOG)
-    assert figures == {"count_errors": 0.0, "p_late_ns": 4.3875, "window_open_ns": -5.5575, "cpu_minutes": 2.016}
+    assert figures == {"count_errors": 0.0, "p_late_ns": 4.38751, "window_open_ns": -5.55748, "cpu_minutes": 2.016}
 
 
-@pytest.mark.parametrize("bench_log", [None, BENCH_LOG.replace("p_late_ns = 4.3875", "p_late_ns = 8.775"),
+@pytest.mark.parametrize("bench_log", [None, BENCH_LOG.replace("p_late_ns = 4.38751", "p_late_ns = 8.77502"),
                                        BENCH_LOG.replace("cpu_minutes = 2.016\n", ""),
                                        BENCH_LOG + "extra = 1\n"])
 def test_parse_refuses_a_shortened_summary_without_a_matching_log(bench_log):
