@@ -12,10 +12,12 @@ Where the move exceeds 8 mV the bench now continues the lock run for another 80 
 
 `check_frequency_error_ppm` is now the output's mean frequency against 750 MHz over the jitter window, which shows whether the check ran in lock. Read from the same `check.dat` files it is -552 ppm for `int/loop-ff` and +625 ppm for `logicloop/loop-ss-single`.
 
+The runs below are of the committed bench on the filter of 60 pF and 1.5 pF, through `signoff sim` at each corner.
+
 | Corner (run) | `check_frequency_error_ppm` | Phase error, cycles 1 to 4 | `dj_pp_ps` | `dj_trend_pp_ps` |
 |---|---|---|---|---|
-| tt (`logicloop/loop-tt`) | -33.3 | -10.3, -9.3, -8.6, -7.5 ps | 1.99 | 0.08 |
-| ss (`logicloop/loop-ss`, with the second lock run) | +11.8 | -5.1, -6.5, -6.6, -5.8 ps | 3.17 | 0.48 |
-| ff (`logicloop/loop-ff`) | -12.4 | -17.8, -16.9, -16.6, -16.7 ps | 1.88 | 0.20 |
+| tt (`logicloop/loop-tt`) | -31.0 | -3.3, -2.4, -1.6, -0.7 ps | 1.93 | 0.01 |
+| ss (`logicloop/loop-ss`, with the second lock run) | +25.2 | +9.1, +7.7, +7.3, +7.5 ps | 2.82 | 0.32 |
+| ff (`logicloop/loop-ff`) | +43.9 | -14.7, -16.8, -17.9, -18.3 ps | 2.24 | 0.44 |
 
-The frequency errors in the table were read from each run's `check.dat` with the bench's present code, because the runs printed the earlier figure (the ring before the loop closed: +745, +723 and -28 ppm).
+On the earlier filter of 45 pF and 2.5 pF the same check gave -10.3 to -7.5 ps at tt (`logicloop/loop-tt-1e63465`, trend 0.08 of 1.99 ps), -5.1 to -5.8 ps at ss (`logicloop/loop-ss-retune`, trend 0.48 of 3.17 ps) and -17.8 to -16.7 ps at ff (`logicloop/loop-ff-1e63465`, trend 0.20 of 1.88 ps).
