@@ -1123,7 +1123,8 @@ def main():
 
     # Fit the accumulator to the transistor oscillator in the whole deck, started as the check run is
     frequency, level, _, lock_state = lock_run(band, lock)
-    fit = {"f0": frequency, "kvco": kvco, "kquad": 0.0, "v0": level, "fstep": 0.0, "code0": band}
+    fit = {"f0": frequency, "kvco": kvco, "kquad": 0.0, "v0": level, "fstep": 0.0, "code0": band,
+           "fpole": params["vco_pole_hz"]}
     start = level + (F_TARGET - frequency) / kvco
     values = {"band": band, "kvco_mhz_per_v": kvco / 1e6, "lock_run_mhz": frequency / 1e6, "vctrl_start_v": start}
     log(f"start at {start:.4f} V; {cpu_minutes():.1f} CPU minutes so far")

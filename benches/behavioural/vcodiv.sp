@@ -7,10 +7,15 @@
 * steps far longer than an output cycle. fb rises where the phase crosses an
 * even number, so its edge carries no time-step error.
 .subckt vcodiv_beh vdd vss vctrl b0 b1 b2 b3 b4 ibias settle vmid p0 p1 p2 p3 fb
-+ f0=750e6 kvco=200e6 kquad=0 v0=0.85 fstep=-10e6 code0=16 phase0=1.99 sharpness=200 smoothness=2
++ f0=750e6 kvco=200e6 kquad=0 v0=0.85 fstep=-10e6 code0=16 fpole=12e6 phase0=1.99 sharpness=200 smoothness=2
 * bias diode and control input of the transistor oscillator
 Rbias vdd ibias 60k
 Cvctrl vctrl vss 50f
+
+* V-to-I pole of the transistor oscillator, as a lag on the control voltage
+Bpole lagin vss V = v(vctrl,vss)
+Rpole lagin lag r={1/(2*3.141592653589793*fpole*1e-12)}
+Cpole lag vss 1p
 
 * band code and modulus
 Bcode code vss V = (v(b0,vss) > 0.5*v(vdd,vss)) + 2*(v(b1,vss) > 0.5*v(vdd,vss))
@@ -21,7 +26,7 @@ Bmodulus modulus vss V = 16 + (v(p0,vss) > 0.5*v(vdd,vss)) + 2*(v(p1,vss) > 0.5*
 Rmodulus modulus vss 1meg
 
 * output frequency in GHz
-Bfreq freq vss V = 1e-9*max(f0 + kvco*(v(vctrl,vss) - v0) + kquad*(v(vctrl,vss) - v0)^2 + fstep*(v(code,vss) - code0), 1e6)
+Bfreq freq vss V = 1e-9*max(f0 + kvco*(v(lag,vss) - v0) + kquad*(v(lag,vss) - v0)^2 + fstep*(v(code,vss) - code0), 1e6)
 Rfreq freq vss 1meg
 
 * weight of the unit around the fb edge

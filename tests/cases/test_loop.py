@@ -417,6 +417,44 @@ def test_accumulator_counts_16_plus_p_at_the_settling_step(tmp_path, modulus):
     assert np.allclose(cycles, modulus, atol=0.003)
 
 
+POLE_DECK = """phase accumulator lag
+.include "{path}"
+vdd vdd 0 1.8
+vc vctrl 0 pwl(0 0.85 20n 0.85 20.01n 0.95)
+x1 vdd 0 vctrl 0 0 0 0 0 ib 0 0 0 0 0 0 fb vcodiv_beh f0=750e6 kvco=200e6 code0=0 fpole={pole}
+.options method=trap
+.control
+tran 50p 160n 0 50p
+set wr_singlescale
+set numdgt=15
+wrdata {out} v(x1.freq)
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("pole", [4e6, 12e6])
+def test_accumulator_follows_a_control_step_through_the_pole(tmp_path, pole):
+    import shutil
+    import subprocess
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    print(f"checking the accumulator's frequency after a 0.1 V control step with its pole at {pole / 1e6:g} MHz")
+    out = tmp_path / "freq.dat"
+    deck = tmp_path / "lag.sp"
+    deck.write_text(POLE_DECK.format(path=loop.BEHAVIOURAL / "vcodiv.sp", out=out, pole=pole))
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 0, done.stdout[-500:]
+    data = np.loadtxt(out)
+    tau = 1 / (2 * np.pi * pole)
+    for elapsed in (0.5 * tau, tau, 3 * tau):
+        found = np.interp(20.01e-9 + elapsed, data[:, 0], data[:, 1]) * 1e9
+        expected = 750e6 + 20e6 * (1 - np.exp(-elapsed / tau))
+        assert abs(found - expected) < 0.2e6, (elapsed, found, expected)
+
+
 # Moduli handed to the model
 
 def test_logged_moduli_start_at_the_first_compared_edge(tmp_path):
