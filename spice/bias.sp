@@ -76,8 +76,8 @@ XMBS vga en vgb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMBAOFF vga en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch, minimum size
 XMBBOFF vgb enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch, minimum size
 * Hold vmid at the supply while disabled, with vga. The Miller capacitor then starts with no charge, near its
-* running 0.2 to 0.3 V. Left at ground it started near -1.4 V, slewed at the tail current and held vmid low until
-* 2.3 us after enable at ss, -40 C and 1.71 V.
+* running 0.13 to 0.30 V. Left floating, vmid fell to ground at enable, and the capacitor had to move by 1.4 V at the
+* tail current, which held vmid low until 2.3 us after enable at ss, -40 C and 1.71 V.
 XMBMOFF vmid en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, minimum length, brings the filter's 60 pF within 50 mV of the supply in 2 us at ss, -40 C
 
 Xwires vss enb ngate pgate nrs st su1 dtop vmref vrefcp ctail cd1 gcp xcp pcp ncp btail bd1 vcz vga vgb icp ivco idcc vmid bias_wires
