@@ -69,16 +69,22 @@ XRZ vcz vga vss sky130_fd_pr__res_high_po w=0.69 l=10 $ 5.2 kOhm, above 1/gm of 
 
 * drive vmid, push-pull
 * The output pair alone idles near 20 uA at tt but only 1.4 uA at ss, -40 C and 1.71 V, so a fixed sink keeps its gm.
-XMBP vmid vga vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sources 120 uA at 7.5 uA/um and VSG 1.3 V, tables/pfet_01v8_tt.csv
+XMBP vmid vgp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sources 120 uA at 7.5 uA/um and VSG 1.3 V, tables/pfet_01v8_tt.csv
 XMBN vmid vgb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sinks 100 uA at 12.5 uA/um and VGS 0.85 V, tables/nfet_01v8_tt.csv
 XMBK vmid ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA fixed sink, twice XM1
 XMBS vga en vgb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ joins the gates while enabled
-XMBAOFF vga en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch, minimum size
+XMBSP vga en vgp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMBS, keeps XMBP off while vga is held at ground
+XMBAOFF vgp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch, minimum size
 XMBBOFF vgb enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch, minimum size
-* Hold vmid at the supply while disabled, with vga. The Miller capacitor then starts with no charge, near its
-* running 0.13 to 0.30 V. Left floating, vmid fell to ground at enable, and the capacitor had to move by 1.4 V at the
-* tail current, which held vmid low until 2.3 us after enable at ss, -40 C and 1.71 V.
-XMBMOFF vmid en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, minimum length, brings the filter's 60 pF within 50 mV of the supply in 2 us at ss, -40 C
 
-Xwires vss enb ngate pgate nrs st su1 dtop vmref vrefcp ctail cd1 gcp xcp pcp ncp btail bd1 vcz vga vgb icp ivco idcc vmid bias_wires
+* start the Miller capacitor empty
+* While disabled, vmid and vga are held at ground and the output gates are parked apart behind XMBS and XMBSP.
+* The capacitor then starts near its running 0.13 to 0.30 V, and the filter and the oscillator's control input
+* rest at ground through the preset switches. With vga held at the supply and vmid pulled to ground at enable,
+* the capacitor had to move by 1.4 V at the tail current, which held vmid low until 2.3 us after enable at ss,
+* -40 C and 1.71 V.
+XMBGOFF vga enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch, minimum size
+XMBMOFF vmid enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, minimum length
+
+Xwires vss enb ngate pgate nrs st su1 dtop vmref vrefcp ctail cd1 gcp xcp pcp ncp btail bd1 vcz vga vgb vgp icp ivco idcc vmid bias_wires
 .ends bias

@@ -1,5 +1,5 @@
 * Bias generator wire loads
-.subckt bias_wires vss enb ngate pgate nrs st su1 dtop vmref vrefcp ctail cd1 gcp xcp pcp ncp btail bd1 vcz vga vgb icp ivco idcc vmid
+.subckt bias_wires vss enb ngate pgate nrs st su1 dtop vmref vrefcp ctail cd1 gcp xcp pcp ncp btail bd1 vcz vga vgb vgp icp ivco idcc vmid
 
 * load the local nets
 Cenb enb vss 3f
@@ -22,6 +22,7 @@ Cbd1 bd1 vss 2f
 Cvcz vcz vss 2f
 Cvga vga vss 4f
 Cvgb vgb vss 2f
+Cvgp vgp vss 2f
 
 * load the routes to the other blocks
 Cicp icp vss 20f
