@@ -80,7 +80,7 @@ The spread depth and the crossover, which the design review asked to see at the 
 
 ### Oscillator
 
-The `vco` testbench ran again at commit 448b97b and the `vco_start` testbench at commit ec2bd56, both on the present oscillator (temperature-compensated fixed current, re-centred bank and 18 pF bias filter). Every `vco` figure came out as in the first crossing runs to the last digit printed, so those runs had already been made on this netlist. The `vco_start` figures differ from the first runs because the testbench now reads each window's frequency from a fit through every edge (see the note on the start bench's edge count).
+The `vco` testbench ran again at commit 448b97b and the `vco_start` testbench at commit 57c118e, both on the present oscillator (temperature-compensated fixed current, re-centred bank and 18 pF bias filter). Every `vco` figure came out as in the first crossing runs to the last digit printed, so those runs had already been made on this netlist. The `vco_start` figures differ from the first runs because the testbench now reads each window's frequency from a fit through every edge (see the note on the start bench's edge count).
 
 | Figure | Limit | `ss_cold` | `ff_hot` | `ff_rc_high` | `ss_rc_low` |
 |---|---|---|---|---|---|
@@ -95,15 +95,15 @@ The `vco` testbench ran again at commit 448b97b and the `vco_start` testbench at
 
 | Figure | Limit | `ss_cold` | `ff_hot` | `ff_rc_high` | `ss_rc_low` |
 |---|---|---|---|---|---|
-| error at release against the settled frequency (row `vco_start`, %) | at most 0.3 | 0.063 | 0.003 | 0.004 | 0.011 |
-| drift over the first microsecond after release (row `vco_drift`, ppm/us) | -50 to 50 | 11.6 | -6.2 | 35.1 | **50.1** |
-| filtered gate at release against its settled level (%) | | 0.010 | 0.007 | 0.002 | 0.0007 |
+| error at release against the settled frequency (row `vco_start`, %) | at most 0.3 | 0.064 | 0.003 | 0.004 | 0.011 |
+| drift over the first microsecond after release (row `vco_drift`, ppm/us) | -50 to 50 | 4.1 | -7.3 | 32.7 | **50.3** |
+| filtered gate at release against its settled level (%) | | 0.016 | 0.002 | 0.005 | 0.019 |
 | settled frequency at the lock code (MHz) | | 647.5 | 884.0 | 658.2 | 876.1 |
-| CPU minutes | | 4.6 | 6.1 | 5.8 | 5.1 |
+| CPU minutes | | 5.3 | 7.9 | 6.0 | 8.3 |
 
 The bands cover 600 to 900 MHz with room at every crossing, and 1.15 times the highest band (at most 1242 MHz for ss devices and 1306 MHz for ff devices) stays below the divider testbench's 1400 and 1750 MHz. The supply-ripple spur misses the project's -35 dBc at three crossings, worst at `ss_cold`, where the ring's frequency moves by 676 MHz/V of supply.
 
-The ring follows vmid through its parked plates. The bias generator now holds vmid at the supply while it is off, so vmid comes within 1 mV of its level 1.5 us after enable at `ss_cold` and 1.65 us at `ff_rc_high`, ahead of the release at 2.56 us. Before, it took 2.8 us at `ss_cold`, and the oscillator ran 0.55% slow at the release there and drifted by 7209 ppm/us, and by 1410 ppm/us at `ff_rc_high` (see the note on the oscillator's slow start when cold). At `ss_rc_low` the drift still misses its row by 0.1 ppm/us. vmid is flat there after 2.55 us, and the filtered gate rises by about 21 uV/us over the same microsecond, in the direction of the drift.
+The ring follows vmid through its parked plates. The bias generator now parks vmid and its buffer's gate at ground while it is off, so the buffer's Miller capacitor starts empty, and in a run of the bias generator alone vmid comes within 1 mV of its level 1.49 us after enable at `ss_cold` and 1.62 us at `ff_rc_high`, ahead of the release at 2.56 us. Before, it took 2.8 us at `ss_cold`, and the oscillator ran 0.55% slow at the release there and drifted by 7209 ppm/us, and by 1410 ppm/us at `ff_rc_high` (see the note on the oscillator's slow start when cold). At `ss_rc_low` the drift still misses its row by 0.3 ppm/us. vmid is within 1 mV there 1.0 us after enable, and the filtered gate rises by about 22 uV/us over the same microsecond, in the direction of the drift.
 
 ## Open cases
 
@@ -113,4 +113,4 @@ Every block ran at every crossing. The divider chain and the preset path work at
 |---|---|---|---|
 | integrated random jitter (model) | `ss_cold` | 15.88 ps | at most 15 ps |
 | supply-ripple spur (oscillator) | `ss_cold`, `ff_rc_high`, `ss_rc_low` | -31.7, -34.8, -32.8 dBc | at most -35 dBc |
-| oscillator drift after release (filtered gate ramp) | `ss_rc_low` | 50.1 ppm/us | 50 ppm/us |
+| oscillator drift after release (filtered gate ramp) | `ss_rc_low` | 50.3 ppm/us | 50 ppm/us |

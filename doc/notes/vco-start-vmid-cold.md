@@ -37,38 +37,42 @@ While the bias is off, vga is held at the supply, vgb at ground, and vmid floats
 
 ## Fix
 
-XMBMOFF now holds vmid at the supply while the bias is off. With vga also at the supply, the Miller capacitor starts with no charge, against a running 0.13 to 0.30 V over the corners. At enable XMBN pulls vmid and vga down together until the output stage balances near its running gate level, which leaves vmid about 0.3 V low at `ss_cold`, and the amplifier moves it the rest of the way once vmref is up. vmid then follows the divider, which itself needs about 1.4 us to come within 1 mV. No current flows while the bias is off, because XMBP has its gate and drain at the supply and XMBN's gate is at ground. While the bias runs, the device is off and only adds its junction and leakage to vmid.
+While the bias is off, vmid and vga are now held at ground, so the Miller capacitor starts with no charge, against a running 0.13 to 0.30 V over the corners. XMBP's gate gets its own node behind an n-channel switch (XMBSP, as XMBS on XMBN's side), and that node is held at the supply, so XMBP stays off and no current flows. At enable XMBP lifts vmid and vga together until the output stage balances near its running gate level, which leaves vmid about 0.3 V low at `ss_cold` (0.51 V at 0.1 us), and the amplifier moves it the rest of the way once vmref is up. vmid then follows the divider, which itself needs about 1.4 us to come within 1 mV. The loop filter and the oscillator's control input, which hang on vmid through the preset switches while the bias is off, now rest at ground.
+
+A first fix held vmid at the supply instead, with vga. It started the capacitor empty as well, but it put the filter and the oscillator's control input at the supply while the bias was off, which raised the current that the oscillator draws in that state from 0.43 to 0.78 mA at tt in a scratch deck started from its operating point, and it left the start with the filter attached at 2.41 us at `ss_cold` (see below).
 
 The same bias-alone deck gave these times from enable until vmid stays within 1 mV of its final level.
 
-| Corner | Before | With the hold | vmref, with the hold |
-|---|---|---|---|
-| `tt` | 1.75 us | 1.26 us | 1.17 us |
-| `ss` | 2.04 us | 1.65 us | 1.52 us |
-| `ff` | 1.28 us | 0.96 us | 0.89 us |
-| `ss_cold` | 2.30 us | 1.50 us | 1.38 us |
-| `ff_hot` | 1.18 us | 1.03 us | 0.96 us |
-| `ff_rc_high` | 2.21 us | 1.62 us | 1.50 us |
-| `ss_rc_low` | 1.16 us | 0.98 us | 0.91 us |
+| Corner | Before | With the fix | vmref, with the fix | With the fix and the filter |
+|---|---|---|---|---|
+| `tt` | 1.75 us | 1.25 us | 1.16 us | 1.25 us |
+| `ss` | 2.04 us | 1.64 us | 1.51 us | 1.55 us |
+| `ff` | 1.28 us | 0.96 us | 0.89 us | 0.99 us |
+| `ss_cold` | 2.30 us | 1.49 us | 1.37 us | 1.57 us |
+| `ff_hot` | 1.18 us | 1.02 us | 0.95 us | 0.99 us |
+| `ff_rc_high` | 2.21 us | 1.62 us | 1.49 us | 1.58 us |
+| `ss_rc_low` | 1.16 us | 0.97 us | 0.90 us | 0.91 us |
 
-In copies of the `vco_start` testbench's bias start deck, extended to 3 us with vmid recorded, vmid averaged over 50 ns came within 1 mV of its final level 1.5 us after enable at `ss_cold` and 1.65 us at `ff_rc_high`, and moved by 0.015 and 0.031 mV/us after 2.55 us. The ring's coupling puts 2.9 and 4.8 mV peak to peak on vmid there.
+With the first fix, copies of the `vco_start` testbench's bias start deck, extended to 3 us with vmid recorded, put vmid (averaged over 50 ns) within 1 mV of its final level 1.5 us after enable at `ss_cold` and 1.65 us at `ff_rc_high`, close to the bias-alone figures, and the ring's coupling put 2.9 and 4.8 mV peak to peak on it. These copies were not run again on the present fix.
+
+The extra switch adds 5% to vmid's first dip under a 20 uA load step (69.8 against 65.8 mV at `ss_cold` without the filter) and leaves the settling unchanged (393 against 399 ns to 2% at `ss_cold`, 823 against 827 ns with the filter). vmid's noise from 1 kHz to 10 MHz rises by 0.3% at tt, and by 6% when integrated to 1 GHz.
 
 ## Results
 
-The `vco_start` testbench ran at the crossings and at tt, ss and ff, on the schematic netlist of commit ec2bd56.
+The `vco_start` testbench ran at the crossings and at tt, ss and ff on the schematic netlist of commit 57c118e.
 
 | Corner | Error at release (%) | Drift (ppm/us) | CPU minutes |
 |---|---|---|---|
-| `tt` | 0.0014 | 0.54 | 5.4 |
-| `ss` | 0.0020 | -12.6 | 4.7 |
-| `ff` | 0.0031 | -0.23 | 8.1 |
-| `ss_cold` | 0.063 | 11.6 | 4.6 |
-| `ff_hot` | 0.0031 | -6.2 | 6.1 |
-| `ff_rc_high` | 0.0043 | 35.1 | 5.8 |
-| `ss_rc_low` | 0.011 | **50.1** | 5.1 |
+| `tt` | 0.0016 | -1.2 | 5.0 |
+| `ss` | 0.0020 | -9.2 | 5.8 |
+| `ff` | 0.0027 | 1.5 | 10.5 |
+| `ss_cold` | 0.064 | 4.1 | 5.3 |
+| `ff_hot` | 0.0028 | -7.3 | 7.9 |
+| `ff_rc_high` | 0.0045 | 32.7 | 6.0 |
+| `ss_rc_low` | 0.011 | **50.3** | 8.3 |
 
-The rows allow 0.3% and 50 ppm/us. At `ss_rc_low` the drift still misses by 0.1 ppm/us. In the extended bias start deck there, vmid is within 1 mV 1.0 us after enable and moves by less than 0.001 mV/us after 2.55 us, so this drift is not vmid's. It follows the filtered gate's rise after the release, as before. At `ff_rc_high` the 35.1 ppm/us meets its row. On the 6% per 0.8 V seen above, vmid's 0.031 mV/us there would account for only about 2 ppm/us of it. The `preset` testbench's drift is below 1e-7 mV at tt, ss and ff, as before, and the `model` testbench at tt moved by at most 11 uV in the lock voltage and 0.0005 ps in the jitter.
+The rows allow 0.3% and 50 ppm/us. At `ss_rc_low` the drift still misses by 0.3 ppm/us. vmid is within 1 mV there 1.0 us after enable, and the drift follows the filtered gate's rise of about 22 uV/us after the release, as before. With the first fix the figures at the crossings were 0.063% and 11.6 ppm/us at `ss_cold`, 0.0043% and 35.1 ppm/us at `ff_rc_high`, and 50.1 ppm/us at `ss_rc_low`. The `preset` testbench's drift stays below 1e-7 mV at tt, ss and ff. The `model` testbench at tt moved by 2 uV in vmid, 46 uV in the lock voltage, 0.04% in the oscillator's gain, 0.01 degrees in the phase margin and 0.006 ps (0.07%) in the jitter, against a run made just before the change.
 
 ## Filter attached during the start
 
-The sequencer keeps `preset` high while the bias is off, so the loop filter's 60 pF hangs on vmid through its preset switches during the start. No testbench covers this, because the `vco_start` testbench has no filter and the `preset` and `loop` testbenches start from an operating point with the bias running. In the bias-alone deck with the filter added, the hold brings the filter to within 50 mV of the supply in 2 us at `ss_cold` while the bias is off. After enable vmid then falls to 0.52 V, overshoots by 14 mV at 1.4 us and stays within 1 mV from 2.41 us, against 3.21 us without the hold (from the deck's operating point, with vmid floating at 0.57 V). It is 0.9 mV low and rising by 0.9 mV/us at 2.46 us. The other corners and crossings settle within 1.68 us with the filter. The remaining time at `ss_cold` is the buffer's recovery into the filter's load after it slews the last 0.3 V, which the hold does not change.
+The sequencer keeps `preset` high while the bias is off, so the loop filter's 60 pF hangs on vmid through its preset switches during the start. No testbench covers this, because the `vco_start` testbench has no filter and the `preset` and `loop` testbenches start from an operating point with the bias running. The bias-alone deck with the filter added gave the last column of the table above. At `ss_cold` vmid rises with vga to 0.45 V at 0.3 us, overshoots by 8 mV at 1.1 us and stays within 1 mV from 1.57 us, against 3.21 us before (from the deck's operating point, with vmid floating at 0.57 V). With the first fix, which left the filter at the supply, XMBN's limited gate drive took 0.6 us to pull the filter down, vmid undershot to 0.52 V and overshot by 14 mV, and it settled only at 2.41 us.
