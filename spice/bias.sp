@@ -79,7 +79,7 @@ XMBBOFF vgb enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 
 * start the Miller capacitor empty
 * While disabled, vmid and vga are held at ground and the output gates are parked apart behind XMBS and XMBSP.
-* The capacitor then starts near its running 0.13 to 0.30 V, and the filter and the oscillator's control input
+* The capacitor then starts at 0 V, near its running 0.13 to 0.30 V, and the filter and the oscillator's control input
 * rest at ground through the preset switches. With vga held at the supply and vmid pulled to ground at enable,
 * the capacitor had to move by 1.4 V at the tail current, which held vmid low until 2.3 us after enable at ss,
 * -40 C and 1.71 V.
