@@ -79,7 +79,7 @@ Every row of the model holds at the four crossings. The jitter is highest at `ss
 
 ### Oscillator
 
-The `vco` testbench ran again at commit 448b97b and the `vco_start` testbench at commit 57c118e, both on the present oscillator (temperature-compensated fixed current, re-centred bank and 18 pF bias filter). Every `vco` figure came out as in the first crossing runs to the last digit printed, so those runs had already been made on this netlist. The `vco_start` figures differ from the first runs because the testbench now reads each window's frequency from a fit through every edge (see the note on the start bench's edge count).
+The `vco` testbench ran again at commits 448b97b and 6809238 and the `vco_start` testbench at commit 57c118e, all on the present oscillator (temperature-compensated fixed current, re-centred bank and 18 pF bias filter). Every `vco` figure came out as in the first crossing runs to the last digit printed, at 6809238 with the bias generator's present start too, so those runs had already been made on this netlist. The `vco_start` figures differ from the first runs because the testbench now reads each window's frequency from a fit through every edge (see the note on the start bench's edge count).
 
 | Figure | Limit | `ss_cold` | `ff_hot` | `ff_rc_high` | `ss_rc_low` |
 |---|---|---|---|---|---|
