@@ -207,5 +207,6 @@ short block runs (R11 to R17).
        frequency, shorter spans, and a behavioural phase accumulator for
        the oscillator and divider in the loop's settling run.
      - Every bench prints its CPU minutes; the README's table comes from
-       the whole run. The whole run is still over 150 CPU minutes and the
-       loop bench near 25 a corner (pending ``cpu_budget``, ``loop_cpu``).
+       the whole run. The sign-off run of commit 58c7296 took 141.4 CPU
+       minutes with its two faults, and the loop bench 17.0 to 20.9 a
+       corner.

@@ -159,7 +159,7 @@ Every d_cosim output is 0 at the operating point, so a deck that must start with
 
 ## Performance
 
-The figures are the schematic's, from the sign-off run that the README names (`.ci/run` on commit e568440), at tt, ss and ff. Oscillator rows come from the `vco` bench, loop rows from the `loop` bench's settling run (lock error) and its check run on transistors (jitter, power), and model rows from the `model` bench, which measures the blocks on transistors at the corner and runs the phase-domain model on them. The model rows were run again with `signoff sim signoff/sscg.toml model` at each corner with the model bench of commit 42353a4, once the V-to-I's pole and the edge noise of the PFD's flip-flops and the divider's last cell were in the model. Random jitter is an estimate from device noise and the impulse sensitivity, its reference path the sum of every gate stage on the reference and fb edges, each at its switching point over its own slew.
+The figures are the schematic's, from the sign-off run that the README names (`.ci/run` on commit 58c7296), at tt, ss and ff. Oscillator rows come from the `vco` bench, loop rows from the `loop` bench's settling run (lock error, with the whole logic in d_cosim) and its check run on transistors (jitter, power), and model rows from the `model` bench, which measures the blocks on transistors at the corner and runs the phase-domain model on them. Random jitter is an estimate from device noise and the impulse sensitivity, its reference path the sum of every gate stage on the reference and fb edges, each at its switching point over its own slew.
 
 | Parameter | tt | ss | ff | Specification |
 |---|---|---|---|---|
@@ -167,18 +167,19 @@ The figures are the schematic's, from the sign-off run that the README names (`.
 | Least band overlap (%) | 17.2 | 15.6 | 16.8 | at least 3 |
 | Oscillator gain at lock (MHz/V) | 225 | 195 | 242 |  |
 | Oscillator supply sensitivity at lock (MHz/V) | 173 | 225 | 157 |  |
-| Spur from 10 mV supply ripple at 37.5 MHz (dBc) | -37.4 | -37.6 | -41.0 |  |
-| Lock error (ps) | 20.2 | 32.4 | 13.5 | at most 100 |
-| Deterministic jitter in lock (ps pp) | 3.44 | 7.00 | 8.43 | at most 25 |
-| Random jitter, 10 kHz to 18.75 MHz (ps rms, estimate) | 9.47 | 9.66 | 9.92 | at most 15 |
-| Peak reduction at 100 kHz RBW (dB) | 13.62 | 13.61 | 13.67 | at least 12 |
-| Spread depth (ppm) | 4973 | 4983 | 4967 | 4950 to 5000 |
+| Spur from 10 mV supply ripple at 37.5 MHz (dBc) | -37.4 | -37.7 | -41.2 |  |
+| Oscillator error when the band search starts (%) | 0.0016 | 0.0020 | 0.0027 |  |
+| Lock error (ps) | 45.2 | 69.2 | 25.2 | at most 100 |
+| Deterministic jitter in lock (ps pp) | 1.91 | 2.78 | 2.34 | at most 25 |
+| Random jitter, 10 kHz to 18.75 MHz (ps rms, estimate) | 8.88 | 8.96 | 9.36 | at most 15 |
+| Peak reduction at 100 kHz RBW (dB) | 13.68 | 13.66 | 13.76 | at least 12 |
+| Spread depth (ppm) | 4977 | 4990 | 4970 | 4950 to 5000 |
 | Modulation rate (kHz) | 31.25 | 31.25 | 31.25 | 30 to 33 |
 | Lock time from reset (us) | 17.68 | 17.68 | 17.68 | at most 30 |
-| Crossover (MHz) | 1.12 | 0.90 | 1.28 |  |
-| Closed-loop bandwidth (MHz) | 2.19 | 1.75 | 2.51 | under 3.75 |
+| Crossover (MHz) | 1.16 | 0.94 | 1.32 |  |
+| Closed-loop bandwidth (MHz) | 2.28 | 1.84 | 2.55 | under 3.75 |
 | V-to-I pole at lock (MHz) | 7.9 | 4.2 | 12.0 |  |
-| Phase margin (degrees) | 44.4 | 40.7 | 46.2 |  |
+| Phase margin (degrees) | 51.4 | 47.5 | 53.3 |  |
 | Analog power in lock (mW) | 3.67 | 3.30 | 4.13 | at most 18 at tt |
 | Pump current at lock (uA) | 49.5 | 40.0 | 61.3 |  |
 | Pump up/down mismatch at lock (%) | 0.13 | 0.38 | -0.17 | under 3 |
