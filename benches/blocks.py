@@ -513,6 +513,7 @@ def pump_figures(t, current, up, down, supply, cpu=0.0):
 # Filter elements
 
 FILTER_ELEMENTS = {"r2_ohm": "XR2", "r3_ohm": "XR3", "c1_f": "XC1", "c2_f": "XC2", "c3_f": "XC3"}
+BIAS_FILTER_ELEMENTS = ("XRF1", r"XCF\d+")
 AC_HZ = 1e6
 POLE_NODE = "nv"
 POLE_SWEEP = (1e5, 1e8, 20)
@@ -542,8 +543,10 @@ def cell_elements(cell, names):
 
 
 def passives(lock_v):
-    """Filter elements at the corner, the oscillator's control input capacitance and its V-to-I pole."""
+    """Filter elements at the corner, the oscillator's bias filter, its control input capacitance and its
+    V-to-I pole."""
     elements = {("lf", name): value for name, value in cell_elements("lf", FILTER_ELEMENTS.values()).items()}
+    elements |= {("vco", name): value for name, value in cell_elements("vco", BIAS_FILTER_ELEMENTS).items()}
     lines = [spicerun.deck_head("filter elements at the corner"), f'.include "{kit_cells()}"\n',
              "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n", "Xhigh drv 0 0 drv drv high sky130_fd_sc_hd__buf_2\n",
              "Xlow 0 0 0 drv drv low sky130_fd_sc_hd__buf_2\n"]
@@ -586,6 +589,8 @@ def passives(lock_v):
     result = {key: values[f"lf_{name.lower()}"] for key, name in FILTER_ELEMENTS.items()}
     result["vco_input_f"] = values["vctrl"]
     result["c3_f"] += values["vctrl"]
+    filter_capacitance = sum(value for node, value in values.items() if re.fullmatch(r"vco_xcf\d+", node))
+    result["bias_filter_tau_s"] = values["vco_xrf1"] * filter_capacitance
     data = measure.read_wrdata(spicerun.work_folder() / "vi_pole.dat", ["nv_real", "nv_imag"])
     frequency, real = data["nv_real"]
     result["vco_pole_hz"] = fit_pole(frequency, real + 1j * data["nv_imag"][1])

@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +22,14 @@ from blocks import log  # noqa: E402
 from spicerun import SimulationError  # noqa: E402
 
 RUN_KIND = "schematic"
+# The oscillator's settling after settle falls enters the lock time as the bounds that the vco_start
+# bench's own rows hold it to in the same run: the start error in either sign at the row's largest, and
+# the drift at either end of its row. It decays with the bias filter's time constant, measured here. A
+# reading of the release in this bench needs the band plates at their running levels first, which costs
+# as much fine simulation as the vco_start bench's own start (see the note on the model bench's start).
+CONFIGURATION = "signoff/sscg.toml"
+SETTLING_ROWS = {"vco_start": "vco_start.start_error_pct", "vco_drift": "vco_start.drift_ppm_per_us"}
+
 MODEL_FIGURES = ("peak_reduction_db", "rj_rms_ps", "spread_ppm", "modulation_khz", "crossover_mhz",
                  "phase_margin_deg", "bandwidth_mhz")
 
@@ -116,6 +125,9 @@ def measure(environment=None, noise=True):
         "lock_band": lock_code,
         "vctrl_lock_v": lock_v,
         "kvco_hz_per_v": gain,
+        "settling": {"start_error_pct": 0.0, "drift_ppm_per_us": 0.0, "tau_s": elements["bias_filter_tau_s"],
+                     "taken": "settled at the release; the lock time runs at the bounds of the vco_start rows, "
+                              "decaying with the bias filter's time constant"},
     }
     if noise:
         params |= {
@@ -203,16 +215,63 @@ def model_figures(params):
     return figures
 
 
-def lock_time_us(params):
+def settling_bounds(path=None):
+    """Largest start error (%) and the drift's lower and upper bounds (ppm/us) of the vco_start rows."""
+    path = Path(path or spicerun.ROOT / CONFIGURATION)
+    try:
+        rows = {row.get("name"): row for row in tomllib.loads(path.read_text()).get("spec", [])}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RuntimeError(f"cannot read the settling rows from {path}: {error}") from None
+    for name, figure in SETTLING_ROWS.items():
+        if name not in rows or rows[name].get("figure") != figure:
+            raise RuntimeError(f"{path} has no row {name} on {figure}")
+    start, drift = rows["vco_start"], rows["vco_drift"]
+    bounds = start.get("max"), drift.get("min"), drift.get("max")
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in bounds):
+        raise RuntimeError(f"the settling rows in {path} need a max start error and a min and max drift")
+    if "min" in start or bounds[0] <= 0 or bounds[1] >= bounds[2]:
+        raise RuntimeError(f"the settling rows in {path} give no range: {bounds}")
+    return tuple(float(value) for value in bounds)
+
+
+def settling_cases(tau_s, bounds):
+    """The settling terms at the corners of the bounds: start error in each sign, each drift bound."""
+    start, low, high = bounds
+    return [{"start_error_pct": sign * start, "drift_ppm_per_us": drift, "tau_s": tau_s}
+            for sign in (1, -1) for drift in (high, low)]
+
+
+def lock_cycle_run(params, name):
     """Reset to lock with the logic in Icarus around the loop plant (benches/logic/lock_time.py)."""
-    path = write_params(params, spicerun.work_folder() / "lock_params.json")
-    folder = spicerun.work_folder() / "lock_time"
+    path = write_params(params, spicerun.work_folder() / f"{name}_params.json")
+    folder = spicerun.work_folder() / name
     text = run_python([str(spicerun.ROOT / "benches" / "logic" / "lock_time.py"), str(path), "--folder", str(folder)],
-                      "lock_time", 20)
+                      name, 20)
     found = LOCK_FIGURE.findall(text)
     if len(found) != 1:
-        raise RuntimeError("the lock-time run printed no lock_cycle")
-    return int(found[0]) / params["f_ref_hz"] * 1e6
+        raise RuntimeError(f"the {name} run printed no lock_cycle")
+    return int(found[0])
+
+
+def worst_lock(cycles):
+    """Index and cycle of the latest lock among the cases."""
+    if not cycles:
+        raise RuntimeError("no lock-time case ran")
+    index = int(np.argmax(cycles))
+    return index, int(cycles[index])
+
+
+def lock_time_us(params, bounds=None):
+    """The latest lock over the settling cases, in microseconds from reset."""
+    bounds = bounds or settling_bounds()
+    cases = settling_cases(params["settling"]["tau_s"], bounds)
+    cycles = []
+    for index, settling in enumerate(cases):
+        cycles.append(lock_cycle_run(dict(params, settling=settling), f"lock_time_{index}"))
+        log(f"lock at cycle {cycles[-1]} with the ring {settling['start_error_pct']:+.3g}% off at the release, "
+            f"drifting {settling['drift_ppm_per_us']:+.3g} ppm/us, decaying over {settling['tau_s'] * 1e6:.1f} us")
+    index, cycle = worst_lock(cycles)
+    return cycle / params["f_ref_hz"] * 1e6
 
 
 def main():
@@ -243,7 +302,8 @@ def main():
     values["measure_cpu_minutes"] = params["measure_cpu_minutes"]
     values["cpu_minutes"] = (time.process_time() - start + used.children_user + used.children_system) / 60
     print(f"# block figures from {RUN_KIND} block runs at {params['corner']}; model figures from the phase-domain "
-          "model with those parameters; lock time from the logic in Icarus around the loop plant")
+          "model with those parameters; lock time from the logic in Icarus around the loop plant, the latest over "
+          "the oscillator's settling at the bounds of the vco_start rows")
     print("# rj_* are estimates from device noise (.noise at the cycle's bias points) and simulated sensitivities "
           "(impulse sensitivity from charge kicks, the pump's conducting share); the reference buffer, the PFD's "
           "flip-flops and the divider's last cell are each their output noise at their switching point over their "

@@ -543,7 +543,8 @@ def fake_blocks(monkeypatch, calls):
     record("pump", {"source": 101e-6, "sink": 99e-6, "up_width": 200e-12, "down_width": 300e-12,
                     "ref_slews": [2e10, 1e10], "flop_slews": [1e10, 1e10]})
     record("passives", ({"c1_f": 40e-12, "r2_ohm": 10e3, "c2_f": 4e-12, "r3_ohm": 2e3, "c3_f": 1e-12,
-                         "vco_input_f": 0.1e-12, "vco_pole_hz": 8e6}, 0.0))
+                         "vco_input_f": 0.1e-12, "vco_pole_hz": 8e6,
+                         "bias_filter_tau_s": 34e-6}, 0.0))
     record("oscillator_noise", (grid, np.ones(grid.size), np.ones(grid.size), 0.0))
     record("pump_noise", (grid, np.ones(grid.size), 0.0))
     record("reference_noise", (np.ones(grid.size), 0.0))
@@ -568,7 +569,8 @@ def test_loop_parameters_skip_noise_runs(monkeypatch):
     assert loop["kvco_hz_per_v"] == pytest.approx(60e6)
     assert "noise" in full and "isf_ps_per_fc" in full
     assert "noise" not in loop and "isf_ps_per_fc" not in loop
-    assert "settling" not in full and "settling" not in loop
+    assert full["settling"]["tau_s"] == loop["settling"]["tau_s"] == 34e-6
+    assert full["settling"]["start_error_pct"] == full["settling"]["drift_ppm_per_us"] == 0.0
     shared = set(full) - {"noise", "noise_method", "isf_ps_per_fc", "source", "measure_cpu_minutes"}
     assert set(loop) == shared | {"source", "measure_cpu_minutes"}
     for key in shared:
@@ -609,3 +611,67 @@ def test_fit_pole_short_sweep_fails():
     frequency = np.geomspace(1e7, 1e8, 11)
     with pytest.raises(SimulationError):
         blocks.fit_pole(frequency, 1 / (1 + 1j * frequency / 9e6))
+
+
+# Settling bounds of the lock time
+
+SETTLING_ROWS = '''
+[[spec]]
+name = "vco_start"
+figure = "vco_start.start_error_pct"
+max = 0.3
+
+[[spec]]
+name = "vco_drift"
+figure = "vco_start.drift_ppm_per_us"
+min = -40
+max = 50
+'''
+
+
+def test_settling_bounds_of_the_project():
+    assert bench.settling_bounds() == (0.3, -50.0, 50.0)
+
+
+def test_settling_bounds_read_each_row(tmp_path):
+    path = tmp_path / "rows.toml"
+    path.write_text(SETTLING_ROWS)
+    assert bench.settling_bounds(path) == (0.3, -40.0, 50.0)
+
+
+@pytest.mark.parametrize("text", [
+    SETTLING_ROWS.replace('name = "vco_drift"', 'name = "vco_drift_old"'),
+    SETTLING_ROWS.replace("vco_start.start_error_pct", "vco.start_error_pct"),
+    SETTLING_ROWS.replace("min = -40", "min = 60"),
+    SETTLING_ROWS.replace("max = 0.3", "min = 0.3"),
+    SETTLING_ROWS.replace("max = 0.3", 'max = "0.3"'),
+    SETTLING_ROWS.replace("[[spec]]", "[[spec]", 1),
+])
+def test_settling_bounds_missing_or_garbled_fail(tmp_path, text):
+    path = tmp_path / "rows.toml"
+    path.write_text(text)
+    with pytest.raises(RuntimeError):
+        bench.settling_bounds(path)
+
+
+def test_settling_bounds_missing_file_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        bench.settling_bounds(tmp_path / "none.toml")
+
+
+def test_settling_cases_take_each_sign_and_bound():
+    cases = bench.settling_cases(34e-6, (0.3, -40.0, 50.0))
+    pairs = {(case["start_error_pct"], case["drift_ppm_per_us"]) for case in cases}
+    assert pairs == {(0.3, 50.0), (0.3, -40.0), (-0.3, 50.0), (-0.3, -40.0)}
+    assert all(case["tau_s"] == 34e-6 for case in cases)
+
+
+def test_worst_lock_is_the_latest_in_either_order():
+    assert bench.worst_lock([663, 700, 650]) == (1, 700)
+    assert bench.worst_lock([700, 663]) == (0, 700)
+    assert bench.worst_lock([663, 700]) == (1, 700)
+
+
+def test_worst_lock_of_no_case_fails():
+    with pytest.raises(RuntimeError):
+        bench.worst_lock([])
