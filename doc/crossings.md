@@ -75,7 +75,7 @@ The `model` testbench measured the blocks at each crossing and ran the phase-dom
 | lock time (row `lock_time`, us) | at most 30 | 17.68 | 17.68 | 17.68 | 17.68 |
 | CPU minutes | | 6.6 | 4.3 | 8.9 | 5.2 |
 
-Every row of the model holds at the four crossings. The jitter is highest at `ss_cold` (13.95 ps), where the oscillator's own share is 13.8 ps, so the 12 ps stretch row is missed there. The margin is lowest at `ss_cold` (45.9 degrees), where the V-to-I's pole sits at 4.6 MHz. An earlier run at `ss_cold`, before the reference path was split into its gate stages, gave 15.88 ps, of which 9.2 ps was the reference buffer taken whole at its switching point (see the note on the edge stages). The lock time comes out at the same 663 reference cycles at every crossing, because the model bench no longer measures the oscillator's drift after release and the loop settles within the first lock-detection windows.
+Every row of the model holds at the four crossings. The jitter is highest at `ss_cold` (13.95 ps), where the oscillator's own share is 13.8 ps, so the 12 ps stretch row is missed there. The margin is lowest at `ss_cold` (45.9 degrees), where the V-to-I's pole sits at 4.6 MHz. An earlier run at `ss_cold`, before the reference path was split into its gate stages, gave 15.88 ps, of which 9.2 ps was the reference buffer taken whole at its switching point (see the note on the edge stages). The lock time comes out at the same 663 reference cycles at every crossing, because the loop settles within the first lock-detection windows. These runs took the oscillator as settled at the release; the model bench now takes the latest lock over the settling that the `vco_start` rows allow.
 
 ### Oscillator
 
