@@ -12,11 +12,11 @@ LOGIC_RTL := $(RTL) rtl/reset_release.sv rtl/synchroniser.sv rtl/feedback_gray.s
 	rtl/band_search.sv rtl/lock_detect.sv rtl/duty_trim.sv rtl/registers.sv rtl/sequencer.sv rtl/sscg_logic.sv
 LOGIC_COSIM := $(COSIM_SHARED) benches/cosim/sscg_logic_cosim.sv
 
-.PHONY: all setup rtl lint kit tables loop loop-whole test pytest signoff clean
+.PHONY: all setup rtl lint kit layout tables loop loop-whole test pytest signoff clean
 
 all: setup
 
-setup: rtl kit
+setup: rtl kit layout
 
 rtl: build/rtl/modulator.vvp build/rtl/sscg_logic.vvp
 
@@ -39,6 +39,10 @@ kit: build/kitcells.spice
 
 build/kitcells.spice: tools/kitcells.py
 	$(PYTHON) tools/kitcells.py $@
+
+# Draw the PFD and pump cell; run layout/pfdcp.py alone to redraw doc/img/pfdcp_layout.png too
+layout:
+	$(PYTHON) layout/pfdcp.py --gds build/gds/pfdcp.gds --no-png
 
 # Regenerate the committed kit tables
 tables:
