@@ -7,7 +7,7 @@ from passives import res_high_po
 from primitives import box, cuts, gate_strap, label, mim, mos, new_library, snap, tap, via_stack
 
 # Routing pitches and widths
-TRACK = 0.6
+TRACK = 0.5
 TRACK_WIDTH = 0.32
 SPINE = 0.8
 SPINE_WIDTH = 0.4
@@ -206,25 +206,6 @@ def row_height(row):
     return TAP_HEIGHT + TAP_CLEAR + max(f.w for f in row.items) + STRAP_GAP + 0.4
 
 
-def ordered(nets):
-    return sorted(set(nets), key=lambda net: (net in ("vdd", "vss"), net))
-
-
-def channel_nets(rows, caps):
-    """Nets of each channel: those reached from the row below (gates, resistor ends) and from above."""
-    below = [[] for _ in range(len(rows) + 1)]
-    above = [[] for _ in range(len(rows) + 1)]
-    for index, row in enumerate(rows):
-        if row.kind == "res":
-            below[index + 1] += [net for item in row.items for net in item.ends]
-            continue
-        below[index + 1] += [f.gate for f in row.items]
-        above[index] += [net for f in row.items for net in (f.source, f.drain)]
-        above[index].append("vss" if row.kind == "n" else "vdd")
-    above[len(rows)] += [net for _, _, net in caps]
-    return [ordered(nets) for nets in below], [ordered(nets) for nets in above]
-
-
 def cap_plan():
     """Capacitors from the left along the top: (top plate, bottom plate) and each plate's stub."""
     plates = [("vg", "rep"), ("gd", "dump"), ("dump", "vss")]
@@ -283,18 +264,55 @@ def draw_row(cell, row, channel):
     return stubs, right + TAP_OVERHANG
 
 
-def allocate_spines(nets, wanted, reserved, width):
-    """Give each net a met3 spine on the pitch grid, nearest its wanted x and clear of reserved x."""
+def allocate_spines(nets, wanted, reserved, width, alone=()):
+    """Give each net a met3 spine on the pitch grid, nearest its wanted x and clear of reserved x.
+
+    Nets in alone are placed first and keep the slots beside them empty.
+    """
     slots = [snap(0.6 + index * SPINE) for index in range(int((width - 1.2) / SPINE) + 1)]
     free = [x for x in slots if all(abs(x - r) >= SPINE + 0.2 for r in reserved)]
     placed = {}
-    for net in sorted(nets, key=lambda n: wanted[n]):
+    for net in sorted(nets, key=lambda n: (n not in alone, wanted[n])):
         if not free:
             raise ValueError("no spine slot left for " + net)
         best = min(free, key=lambda x: abs(x - wanted[net]))
         placed[net] = best
-        free.remove(best)
+        free = [x for x in free if abs(x - best) > (1.5 * SPINE if net in alone else 0.0)]
     return placed
+
+
+def switching(net):
+    return net in ("up", "upb", "dn", "dnb", "en", "enb") or net.startswith("sw_")
+
+
+def pack(spans, side):
+    """Share tracks between nets whose spans leave room for a via between them.
+
+    Returns each net's track number counted from the channel's bottom. The output gets
+    a track of its own on the channel's middle side, the switching nets the far side and
+    the quiet nets the tracks between, to keep the output's neighbours quiet.
+    """
+    classes = [[net for net in spans if switching(net)],
+               [net for net in spans if not switching(net) and net != "out"],
+               [net for net in spans if net == "out"]]
+    if side == "above":
+        classes.reverse()
+    number = {}
+    count = 0
+    for nets in classes:
+        ends = []
+        for net in sorted(nets, key=lambda n: spans[n][0]):
+            left, right = spans[net]
+            for index, end in enumerate(ends):
+                if end + 1.0 <= left:
+                    ends[index] = right
+                    number[net] = count + index
+                    break
+            else:
+                number[net] = count + len(ends)
+                ends.append(right)
+        count += len(ends)
+    return number, count
 
 
 def draw(library, labels=True):
@@ -307,37 +325,73 @@ def draw(library, labels=True):
     cell = library.new_cell("cp")
     rows = floorplan()
     plates, cap_stubs = cap_plan()
-    below, above = channel_nets(rows, cap_stubs)
+    top_channel = len(rows)
+
+    # Stub positions along x, from a trial drawing; they do not depend on height
+    trial = new_library().new_cell("trial")
+    stubs = []
+    right = 0.0
+    for index, row in enumerate(rows):
+        row_stubs, row_right = draw_row(trial, row, index)
+        stubs += row_stubs
+        right = max(right, row_right)
+    width = snap(max(right, ROW_LEFT + 1.0 + len(plates) * CAP_PITCH) + 1.0)
+    reach = {}
+    for stub in stubs:
+        reach.setdefault((stub.channel, stub.side, stub.net), []).append(stub.x)
+    for x, _, net in cap_stubs:
+        reach.setdefault((top_channel, "above", net), []).append(x)
+
+    # Spines for nets on more than one track, at ports and at capacitors
+    keys_of = {}
+    for key in reach:
+        keys_of.setdefault(key[2], []).append(key)
+    spun = [net for net, keys in keys_of.items() if len(keys) > 1 or net in PORTS]
+    wanted = {net: sum(x for key in keys_of[net] for x in reach[key])
+              / sum(len(reach[key]) for key in keys_of[net]) for net in spun}
+    wanted["out"] = 0.0
+    spines = allocate_spines(spun, wanted, [x for x, _, _ in cap_stubs], width, alone=["out"])
+    for key in reach:
+        if key[2] in spines:
+            reach[key].append(spines[key[2]])
+
+    # Tracks of each channel, packed
+    number = {}
+    counts = {}
+    for channel in range(top_channel + 1):
+        for side in ("below", "above"):
+            spans = {key[2]: (min(xs) - 0.3, max(xs) + 0.3) for key, xs in reach.items()
+                     if key[:2] == (channel, side)}
+            numbers, counts[(channel, side)] = pack(spans, side)
+            for net, index in numbers.items():
+                number[(channel, side, net)] = index
 
     # Channels and rows from the bottom up
     track_y = {}
     y = 0.0
-    for index, row in enumerate(rows + [None]):
+    for channel in range(top_channel + 1):
         y += 0.6
-        for side, nets in (("below", below[index]), ("above", above[index])):
-            for net in nets:
-                track_y[(index, side, net)] = snap(y)
-                y += TRACK
+        for side in ("below", "above"):
+            for key, index in number.items():
+                if key[:2] == (channel, side):
+                    track_y[key] = snap(y + index * TRACK)
+            y += counts[(channel, side)] * TRACK
         y += 0.2
-        if row is None:
+        if channel == top_channel:
             break
-        row.bottom = snap(y)
-        row.top = snap(y + row_height(row))
-        y = row.top
+        rows[channel].bottom = snap(y)
+        rows[channel].top = snap(y + row_height(rows[channel]))
+        y = rows[channel].top
 
     stubs = []
-    right = 0.0
     for index, row in enumerate(rows):
-        row_stubs, row_right = draw_row(cell, row, index)
-        stubs += row_stubs
-        right = max(right, row_right)
+        stubs += draw_row(cell, row, index)[0]
 
     # Capacitors, each plate with a met3 stub down into the top channel
     cap_bottom = snap(y + 2.0 + CAP_LANDING + 0.5)
     for index, (top, bottom) in enumerate(plates):
         x = ROW_LEFT + 1.0 + index * CAP_PITCH
         mim(cell, x + 1.0, cap_bottom + 1.0, CAP_SIDE, CAP_SIDE)
-    top_channel = len(rows)
     for x, plate, net in cap_stubs:
         track = track_y[(top_channel, "above", net)]
         if plate == "bottom":
@@ -349,33 +403,10 @@ def draw(library, labels=True):
             cuts(cell, "via3", x - 0.5, landing, x + 0.5, landing + CAP_LANDING, 0.09, 0.09)
             box(cell, "met3", x - SPINE_WIDTH / 2, track - 0.2, x + SPINE_WIDTH / 2, landing + 0.5)
         via_stack(cell, x, track, "met2", "met3", horizontal=False)
-    width = snap(max(right, ROW_LEFT + 1.0 + len(plates) * CAP_PITCH) + 1.0)
     height = snap(cap_bottom + CAP_SIDE + 2.0)
 
-    # Spines for nets on more than one track, at ports and at capacitors
-    tracks_of = {}
-    for key in track_y:
-        tracks_of.setdefault(key[2], []).append(key)
-    xs_of = {}
-    for x, net in [(stub.x, stub.net) for stub in stubs] + [(x, net) for x, _, net in cap_stubs]:
-        xs_of.setdefault(net, []).append(x)
-    spun = [net for net, keys in tracks_of.items() if len(keys) > 1 or net in PORTS]
-    wanted = {net: sum(xs_of[net]) / len(xs_of[net]) for net in spun}
-    wanted["out"] = 0.0
-    spines = allocate_spines(spun, wanted, [x for x, _, _ in cap_stubs], width)
-
     # Tracks
-    reach = {key: [] for key in track_y}
-    for stub in stubs:
-        reach[(stub.channel, stub.side, stub.net)].append(stub.x)
-    for x, _, net in cap_stubs:
-        reach[(top_channel, "above", net)].append(x)
-    for key in track_y:
-        if key[2] in spines:
-            reach[key].append(spines[key[2]])
     for key, xs in reach.items():
-        if not xs:
-            continue
         ty = track_y[key]
         box(cell, "met2", min(xs) - 0.3, ty - TRACK_WIDTH / 2, max(xs) + 0.3, ty + TRACK_WIDTH / 2)
 
@@ -390,7 +421,7 @@ def draw(library, labels=True):
     # Spines and their vias
     ports = {}
     for net, x in spines.items():
-        ys = [track_y[key] for key in tracks_of[net]]
+        ys = [track_y[key] for key in keys_of[net]]
         low, high = min(ys) - 0.4, max(ys) + 0.4
         if net in EDGE_PORTS:
             low = 0.0
@@ -408,7 +439,9 @@ def draw(library, labels=True):
 
     # Well over the PMOS rows
     pmos = [row for row in rows if row.kind == "p"]
-    box(cell, "nwell", ROW_LEFT - 0.4, pmos[0].bottom - 0.4, right + 0.4, pmos[-1].top - 0.2)
+    well_right = max(ROW_LEFT + TAP_OVERHANG + sum(finger_width(f) + FINGER_GAP for f in row.items)
+                     for row in pmos) - FINGER_GAP + TAP_OVERHANG
+    box(cell, "nwell", ROW_LEFT - 0.4, pmos[0].bottom - 0.4, well_right + 0.4, pmos[-1].top - 0.2)
     return Drawn(cell, ports, width, height)
 
 
