@@ -24,7 +24,7 @@ TRACK_OF = {"up": 0, "dn": 0, "upb": 1, "dnb": 1, "en": 2}
 def subckt_ports(path, name):
     """Read the ports of one .subckt from a SPICE file."""
     text = Path(path).read_text()
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.MULTILINE | re.IGNORECASE)
+    match = re.search(rf"^\.subckt[ \t]+{re.escape(name)}(?![^ \t\n])([^\n]*)$", text, re.MULTILINE | re.IGNORECASE)
     if not match:
         raise ValueError(f"no .subckt {name} in {path}")
     ports = [word for word in match.group(1).split() if "=" not in word]
