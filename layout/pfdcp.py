@@ -87,7 +87,7 @@ def build(lib):
 
 
 def draw_png(gds, png, title):
-    """Plot the GDS's top cell, flattened, layer by layer."""
+    """Plot the GDS's top cell, flattened, layer by layer: the whole cell and the PFD half enlarged."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -99,23 +99,32 @@ def draw_png(gds, png, title):
     library = gdstk.read_gds(str(gds))
     cell = library.top_level()[0]
     polygons = cell.get_polygons()
-    figure, axes = plt.subplots(figsize=(8, 12), dpi=150)
-    for name, colour in colours:
-        layer, datatype = pr.LAYER[name]
-        points = [p.points for p in polygons if p.layer == layer and p.datatype == datatype]
-        if points:
-            axes.add_collection(PolyCollection(points, facecolors=colour, edgecolors="none", alpha=0.45,
-                                               label=name))
-    for text in cell.get_labels():
-        axes.annotate(text.text, text.origin, fontsize=6, color="black")
+    half = [reference for reference in cell.references if reference.cell.name == "pfd_half"]
+    if len(half) != 1:
+        raise ValueError(f"{gds} has {len(half)} PFD halves in its top cell")
+    (hx0, hy0), (hx1, hy1) = half[0].bounding_box()
     (x0, y0), (x1, y1) = cell.bounding_box()
-    axes.set_xlim(x0 - 1, x1 + 1)
-    axes.set_ylim(y0 - 1, y1 + 1)
-    axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    axes.set_ylabel("um")
-    axes.set_title(title, fontsize=9)
-    axes.legend(loc="upper right", fontsize=6, ncol=2)
+
+    figure, (whole, detail) = plt.subplots(2, 1, figsize=(9, 14), dpi=150, height_ratios=[3, 1])
+    for axes in (whole, detail):
+        for name, colour in colours:
+            layer, datatype = pr.LAYER[name]
+            points = [p.points for p in polygons if p.layer == layer and p.datatype == datatype]
+            if points:
+                axes.add_collection(PolyCollection(points, facecolors=colour, edgecolors="none",
+                                                   alpha=0.45, label=name))
+        for text in cell.get_labels():
+            axes.annotate(text.text, text.origin, fontsize=7, color="black")
+        axes.set_aspect("equal")
+        axes.set_xlabel("um")
+        axes.set_ylabel("um")
+    whole.set_xlim(x0 - 1, x1 + 1)
+    whole.set_ylim(y0 - 1, y1 + 1)
+    whole.set_title(f"{title}: whole cell, {x1 - x0:.1f} x {y1 - y0:.1f} um", fontsize=9)
+    whole.legend(loc="upper right", fontsize=6, ncol=2)
+    detail.set_xlim(hx0 - 0.5, hx1 + 0.5)
+    detail.set_ylim(hy0 - 0.5, hy1 + 4.0)
+    detail.set_title("PFD half and the channel to the pump", fontsize=9)
     figure.tight_layout()
     png.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png)

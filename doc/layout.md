@@ -1,0 +1,61 @@
+# PFD and charge pump layout
+
+The phase detector and the charge pump are drawn as one cell, `pfdcp`, whose netlist is `spice/pfdcp.sp`. It is the project's only layout. The pump half (`layout/cp.py`) sits on top and the PFD half (`layout/pfd.py`) below it, joined through a 3.4 um channel. `layout/pfdcp.py` places both halves, wires them and labels the ports, using the drawing primitives in `layout/primitives.py`.
+
+![pfdcp layout](img/pfdcp_layout.png)
+
+The picture is drawn from `build/gds/pfdcp.gds` by `layout/pfdcp.py`.
+
+## Floorplan
+
+The PFD half is a single row, 53.6 um wide and 9.8 um tall. The nfets lie along the bottom above a vss rail on p+ taps, and the pfets lie along the top in one nwell, under a vdd rail on n+ taps. Every gate's poly runs straight from its nfet to its pfet through a channel of six met1 tracks, and each gate's inputs and output are contacted onto these tracks. The series nodes that a finger split into several pieces are joined by short met1 jumpers just beyond the diffusion. Wide devices are split into fingers, so no nfet finger is wider than 1.5 um and no pfet finger wider than 3 um.
+
+Left to right, the row holds the ref path, the reset logic and the fb path. Each path is a flip-flop followed by its output driver, with the driver on the outside. The reset logic (both-high NAND, the two delay inverters and the reset NAND) is in the middle, and the 2 x 2 um MIM delay capacitor sits over its nfets and vss rail on met3 and met4.
+
+The pump's spines for up, upb, en, dnb and dn reach its bottom edge close together around x = 49 um. The PFD's outputs rise on met2 to the channel, cross it on met4 and join the spines through via3. The pump's vdd and vss spines are carried down on met3 onto the PFD's rails.
+
+## Matching
+
+Both paths are drawn as one cell, `pfd_path`, which is placed once as drawn for fb and once mirrored for ref. Their flip-flops, drivers and inner wiring are therefore identical, and so is the load that each one puts on the shared reset net. The reset net runs on one track from the reset NAND out to both flip-flops, and qup and qdn each enter the both-high NAND from their own side on the same track.
+
+The PFD is centred under the pump's up and dn spines, so the wires from the PFD to the pump are equal in pairs. They are listed below, measured along met4 between the PFD's riser and the pump's spine. Centring the PFD makes it reach 13.8 um past the pump's right edge, which costs about 1800 um2 of bounding box. Shifting it left to save that area would leave the up wire 27.6 um longer than the dn wire.
+
+| Wires | Length on met4 |
+|---|---|
+| up, dn | 18.85 um each |
+| upb, dnb | 23.59 um each |
+| en | 0.87 um |
+
+## Ports
+
+Each port is labelled on metal in the top cell.
+
+| Port | Layer | Place |
+|---|---|---|
+| vdd, vss, iref, en | met3 | the pump's spines at its bottom edge |
+| out | met3 | the pump's spine at its left edge, away from the PFD |
+| ref, fb | met2 | the PFD's outer ends, at its top edge |
+
+## Checks
+
+The cell is judged by `signoff/pfdcp.toml`. Its drawn checks run in about 15 s:
+
+    signoff run signoff/pfdcp.toml --only drc,lvs
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic's full rules | no violation |
+| LVS, Magic and netgen | 148 devices and 7 ports match |
+| Area, `pfdcp.area_um2` | 9938 um2 (75.5 x 131.6 um) |
+
+These results come from that command, on `build/gds/pfdcp.gds` made by `make layout`. The PFD half alone was also matched against `spice/pfd.sp` through a scratch configuration with `pfd` as its cell, and all 65 of its devices matched. Antenna and density rules are not run.
+
+The reference spur from the extracted cell is the `pump` bench's row. The fault `tests/faults/pfdcp_outputs_crossed.patch` crosses each driver's true and complement outputs on their way to the pump, and LVS catches it.
+
+## Rebuilding
+
+`make layout` writes `build/gds/pfdcp.gds`, which is never committed. `make setup` runs it, so the GDS is in place before any sign-off run. To redraw the picture as well, run
+
+    python3 layout/pfdcp.py
+
+which writes the GDS and `doc/img/pfdcp_layout.png`. The PFD half can be written alone with `python3 layout/pfd.py FILE.gds`.
