@@ -145,3 +145,14 @@ def test_cuts_and_boxes_refuse_impossible_shapes():
         pr.box(cell, "met1", 0.0, 0.0, 0.0, 1.0)
     with pytest.raises(ValueError):
         pr.mos(cell, "x", 1.0, 0.15)
+
+
+def test_picture_refuses_a_layout_without_the_pfd_half(tmp_path):
+    lib = pr.new_library()
+    cell = lib.new_cell("pfdcp")
+    pr.box(cell, "met1", 0.0, 0.0, 1.0, 1.0)
+    gds = tmp_path / "bare.gds"
+    lib.write_gds(str(gds))
+    with pytest.raises(ValueError, match="0 PFD halves"):
+        pfdcp.draw_png(gds, tmp_path / "bare.png", "bare")
+    assert not (tmp_path / "bare.png").exists()
