@@ -192,8 +192,8 @@ def floorplan():
     tails_p = [Finger(p, 2.5, 1, "vdd", "iref", "rep_tp"), Finger(p, 2.5, 1, "vdd", "iref", "dmp_tp")]
     loads = guarded([dump_load] * 6 + [feed] + tails_p + [feed] + [dump_load] * 6)
 
-    return [Row("n", sinks), Row("n", sink_cascodes), Row("n", amplifiers_n), Row("res", resistors),
-            Row("p", amplifiers_p), Row("p", source_cascodes), Row("p", sources), Row("p", loads)]
+    return [Row("n", sinks), Row("n", sink_cascodes), Row("n", amplifiers_n), Row("p", amplifiers_p),
+            Row("p", source_cascodes), Row("p", sources), Row("p", loads), Row("res", resistors)]
 
 
 def finger_width(finger):
@@ -372,6 +372,9 @@ def draw(library, labels=True):
     for channel in range(top_channel + 1):
         y += 0.6
         for side in ("below", "above"):
+            # The output, where both sides reach it, keeps one track between them
+            if side == "above" and (channel, "below", "out") in number and (channel, "above", "out") in number:
+                y -= TRACK
             for key, index in number.items():
                 if key[:2] == (channel, side):
                     track_y[key] = snap(y + index * TRACK)
@@ -421,7 +424,7 @@ def draw(library, labels=True):
     # Spines and their vias
     ports = {}
     for net, x in spines.items():
-        ys = [track_y[key] for key in keys_of[net]]
+        ys = sorted({track_y[key] for key in keys_of[net]})
         low, high = min(ys) - 0.4, max(ys) + 0.4
         if net in EDGE_PORTS:
             low = 0.0
