@@ -84,7 +84,7 @@ def aoi21_x2():
 
 
 def pass_gate():
-    # the nfet gate is tied to vdd and the pfet gate to vss, each through the other row's empty slot
+    # Tie the nfet gate to vdd and the pfet gate to vss, each through the other row's empty slot
     return (["q", ("vdd", 0.75), "n2", None, None],
             [None, None, "n2", ("vss", 1.5), "q"])
 
@@ -131,7 +131,7 @@ class Row:
                 raise KeyError(f"gate pin {name} is not connected")
             return pins[name]
 
-        # Columns and gates along x
+        # Lay out columns and gates along x
         columns, gates = [], []
         x = self.x
         for index, (entry_n, entry_p) in enumerate(zip(chain_n, chain_p)):
@@ -164,7 +164,7 @@ class Row:
         for index in range(1, len(chain_n), 2):
             self.poly(gates[index // 2], chain_n[index], chain_p[index], net)
 
-        # Jumpers for nets kept to one side
+        # Join one-sided nets beyond the diffusion
         for side, level in (("n", N_JUMPER), ("p", P_JUMPER)):
             for name, xs in jumpers[side].items():
                 if len(xs) < 2:
@@ -283,7 +283,8 @@ class Row:
         pr.box(cell, "nwell", x0, CHANNEL - pr.WELL, x1, TOP)
         pr.box(cell, "npc", x0, track_y(0) - 0.185, x1, track_y(TRACKS - 1) + 0.185)
 
-        # Rails over their taps, which stop short of the ends to stay inside the well
+        # Draw the rails over their taps
+        # The taps stop 0.18 um short of the ends, so the n+ tap stays inside the well at the row's ends.
         for kind, y in (("p", VSS_RAIL), ("n", VDD_RAIL)):
             pr.box(cell, "tap", x0 + pr.WELL, y - TAP_HEIGHT / 2, x1 - pr.WELL, y + TAP_HEIGHT / 2)
             pr.box(cell, "psdm" if kind == "p" else "nsdm", x0, y - TAP_HEIGHT / 2 - pr.IMPLANT,
@@ -293,7 +294,7 @@ class Row:
             pr.cuts(cell, "mcon", x0, y - 0.085, x1, y + 0.085, 0.1, 0.0)
             pr.box(cell, "met1", x0, y - RAIL_HEIGHT / 2, x1, y + RAIL_HEIGHT / 2)
 
-        # Tracks
+        # Draw the tracks and check that no two nets meet
         spans = defaultdict(list)
         sides = defaultdict(set)
         for name, side in exits:
@@ -354,7 +355,7 @@ def draw_path(lib):
     row.gate(inverter(2.0, 4.0, 2), {"a": "n2", "y": "outb"})
     x0, x1 = row.finish(exits=[("q", "left"), ("rst", "left"), ("clk", "right")], right=pr.snap(row.x + 1.0))
 
-    # Pins: clock in at the outer edge, both outputs beside the last inverter
+    # Bring the clock and both outputs up to the top edge
     pins = {}
     pins["clk"] = row.riser("clk", x1 - 0.4)
     out_x = sorted(row.points["out"])
@@ -383,7 +384,7 @@ def build(lib):
     reset_cell, reset, (reset_x0, reset_x1) = draw_reset(lib)
     cell = lib.new_cell("pfd_half")
 
-    # Paths mirrored about the reset logic
+    # Mirror the paths about the reset logic
     width = path_x1 - path_x0
     cell.add(gdstk.Reference(path, (reset_x0, 0), rotation=math.pi, x_reflection=True))
     cell.add(gdstk.Reference(path, (reset_x1, 0)))
@@ -396,7 +397,8 @@ def build(lib):
         pins[mirrored] = (pr.snap(reset_x0 - (x - path_x0)), y)
         pins[direct] = (pr.snap(reset_x1 + (x - path_x0)), y)
 
-    # Delay capacitor under the reset logic, bottom plate to vss, top plate to d1
+    # Place the delay capacitor under the reset logic
+    # Its top plate joins d1 on met4 and its bottom plate is kept 1.25 um clear of d1's met3 pad.
     capm = 2.0
     d1_x = sorted(reset.points["d1"])
     stack_x = pr.snap((d1_x[0] + d1_x[-1]) / 2)
@@ -413,7 +415,7 @@ def build(lib):
     for x in (plates["bottom"][0] + 0.5, plates["bottom"][2] - 0.5):
         pr.via_stack(reset_cell, x, VSS_RAIL, "met1", "met3", horizontal=False)
 
-    # Enable in from the top edge
+    # Bring the enable down from the top edge
     en_x = sorted(reset.points["en"])
     pins["en"] = reset.riser("en", en_x[0])
     bounds = (reset_x0 - width, reset_x1 + width)

@@ -49,7 +49,8 @@ def build(lib):
     pump = cp.draw(lib, labels=False)
     top = lib.new_cell("pfdcp")
 
-    # PFD centred under the pump's up and dn spines, so both paths see equal wires
+    # Centre the PFD under the pump's up and dn spines
+    # Both paths then see equal wires to the pump, at the cost of a wider cell.
     spine_centre = (pump.ports["up"][1] + pump.ports["dn"][1]) / 2
     pfd_centre = (pfd_pins["up"][0] + pfd_pins["dn"][0]) / 2
     dx = pr.snap(spine_centre - pfd_centre)
@@ -57,7 +58,7 @@ def build(lib):
     top.add(gdstk.Reference(half, (dx, dy)))
     top.add(gdstk.Reference(pump.cell, (0, 0)))
 
-    # Signals through the channel: PFD risers on met2, pump spines on met3, met4 across
+    # Join the PFD's met2 risers to the pump's met3 spines across the channel on met4
     for net, track in TRACK_OF.items():
         layer, spine_x, spine_y = pump.ports[net]
         if layer != "met3":
@@ -70,7 +71,7 @@ def build(lib):
         pr.via_stack(top, spine_x, y, "met3", "met4", horizontal=False)
         pr.box(top, "met4", min(riser_x, spine_x) - 0.2, y - 0.2, max(riser_x, spine_x) + 0.2, y + 0.2)
 
-    # Supplies: the pump's spines run down onto the PFD's rails
+    # Run the pump's supply spines down onto the PFD's rails
     for net, rail in (("vdd", pfd.VDD_RAIL), ("vss", pfd.VSS_RAIL)):
         layer, x, _ = pump.ports[net]
         if not dx + pfd_left + 1.0 < x < dx + pfd_right - 1.0:

@@ -218,7 +218,7 @@ def mos(cell, kind, w, l, fingers=1, x=0.0, y=0.0, sd_length=None, contacts=None
     device = Mos(kind, w, l, fingers, snap(x), snap(y), inner)
     contacts = range(fingers + 1) if contacts is None else contacts
 
-    # Columns and gates along x
+    # Lay out columns and gates along x
     position = device.x
     for index in range(fingers + 1):
         length = outer if index in (0, fingers) else inner
@@ -229,18 +229,18 @@ def mos(cell, kind, w, l, fingers=1, x=0.0, y=0.0, sd_length=None, contacts=None
             position += l
     device.diffusion = box(cell, "diff", device.x, device.y, position, device.y + w)
 
-    # Gates
+    # Draw the gates
     for x0, x1 in device.gates:
         box(cell, "poly", x0, device.y - poly_below, x1, device.top + poly_above)
 
-    # Implant and well
+    # Draw implant and well
     if implant:
         box(cell, "nsdm" if kind == "n" else "psdm", device.x - IMPLANT, device.y - IMPLANT,
             position + IMPLANT, device.top + IMPLANT)
     if well and kind == "p":
         box(cell, "nwell", device.x - WELL, device.y - WELL, position + WELL, device.top + WELL)
 
-    # Source and drain contacts
+    # Contact sources and drains
     half = CUT_SIZE["licon"] / 2
     for index in contacts:
         x0, x1 = device.columns[index]
@@ -293,7 +293,7 @@ def gate_strap(cell, device, side="above", gap=None, contacts=None):
     if len(centres) > 1 and centres[1] - centres[0] < CUT_SIZE["licon"] * 2:
         raise ValueError("gate contacts closer than their spacing")
     if min(centres) - half - 0.05 < x_left or max(centres) + half + 0.05 > x_right:
-        # widen the bar to enclose the outer contacts
+        # Widen the bar to enclose the outer contacts
         bar = box(cell, "poly", min(x_left, min(centres) - half - 0.05), y0,
                   max(x_right, max(centres) + half + 0.05), y0 + height)
     cy = y0 + height / 2
