@@ -140,7 +140,7 @@ def floorplan():
     """Rows from the bottom up, each a list of single fingers or resistors."""
     n, p = "n", "p"
 
-    # Sink units and bias mirrors, each unit split in two fingers
+    # Interleave the sink units about the NMOS bias mirror, two fingers a unit
     sink = Finger(n, 1.5, 1, "vss", "vg", "xs")
     sink_rep = Finger(n, 1.5, 1, "vss", "vg", "xr")
     bias_n1 = Finger(n, 1.5, 1, "vss", "nb", "x1")
@@ -148,13 +148,13 @@ def floorplan():
     tails = [Finger(n, 0.75, 1, "vss", "nb", "rep_tn"), Finger(n, 0.75, 1, "vss", "nb", "dmp_tn")]
     sinks = guarded(centroid([sink, sink_rep] * 5, [bias_n1, bias_n3, bias_n3, bias_n1])) + guarded(tails)
 
-    # Sink cascodes
+    # Mirror the sink cascodes likewise
     casc = Finger(n, 2, 0.5, "xs", "nbc", "ns")
     casc_rep = Finger(n, 2, 0.5, "xr", "nbc", "nr")
     casc_n1 = Finger(n, 2, 0.5, "x1", "nbc", "nb")
     sink_cascodes = guarded(centroid([casc, casc_rep] * 5, [casc_n1, casc_n1]))
 
-    # Down switches, amplifier NMOS, dump sink and gates
+    # Line up the down switches, amplifier NMOS, dump sink and gates
     switches_n = [Finger(n, 1, 0.15, "ns", "sw_dn_out", "out"),
                   Finger(n, 1, 0.15, "ns", "sw_dn_dump", "dump"),
                   Finger(n, 1, 0.15, "nr", "vdd", "rep")]
@@ -162,31 +162,31 @@ def floorplan():
     amplifiers_n = (switches_n + amplifier(n, "rep", "rep", "vg", (0.5, 2), (0.5, 1))
                     + amplifier(n, "dmp", "dump", "gd", (2, 2), (1, 2)) + dump_sink + logic(n))
 
-    # Bias resistors
+    # Add the bias resistors
     resistors = [Resistor(23, ("nbc", "nb")), Resistor(23, ("pb", "pbc"))]
 
-    # Up switches, amplifier PMOS and gates
+    # Line up the up switches, amplifier PMOS and gates
     switches_p = [Finger(p, 2, 0.15, "pu", "sw_up_out", "out"),
                   Finger(p, 2, 0.15, "pu", "sw_up_dump", "dump"),
                   Finger(p, 2, 0.15, "pr", "vss", "rep")]
     amplifiers_p = (switches_p + amplifier(p, "rep", "rep", "vg", (2.5, 2), (1, 1))
                     + amplifier(p, "dmp", "dump", "gd", (5, 4), (2, 2)) + logic(p))
 
-    # Source cascodes around the reference diode's cascode
+    # Interleave the source cascodes about the diode's cascode
     up_casc = Finger(p, 4.5, 0.5, "yu", "pbc", "pu")
     rep_casc = Finger(p, 4.5, 0.5, "yr", "pbc", "pr")
     diode_casc = Finger(p, 4.5, 0.5, "yd", "pbc", "iref")
     bias_casc = Finger(p, 4.5, 0.5, "y3", "pbc", "pb")
     source_cascodes = guarded([bias_casc] + centroid([up_casc, rep_casc] * 5, [diode_casc] * 2) + [bias_casc])
 
-    # Source units around the reference diode
+    # Interleave the source units about the reference diode
     up_unit = Finger(p, 5, 1, "vdd", "iref", "yu")
     rep_unit = Finger(p, 5, 1, "vdd", "iref", "yr")
     diode = Finger(p, 5, 1, "vdd", "iref", "yd")
     bias_p3 = Finger(p, 5, 1, "vdd", "pb", "y3")
     sources = guarded([bias_p3] + centroid([up_unit, rep_unit] * 5, [diode] * 2) + [bias_p3])
 
-    # Dump load, NMOS bias feed and amplifier tails
+    # Group the dump load, NMOS bias feed and amplifier tails
     dump_load = Finger(p, 5, 1, "vdd", "iref", "dump")
     feed = Finger(p, 5, 1, "vdd", "iref", "nbc")
     tails_p = [Finger(p, 2.5, 1, "vdd", "iref", "rep_tp"), Finger(p, 2.5, 1, "vdd", "iref", "dmp_tp")]
@@ -242,7 +242,7 @@ def draw_row(cell, row, channel):
             x += resistor.length + 2 * 2.08 + 4.0
         return stubs, x
 
-    # Fingers
+    # Draw the fingers
     y = row.bottom + TAP_HEIGHT + TAP_CLEAR
     x = ROW_LEFT + TAP_OVERHANG
     for finger in row.items:
@@ -250,7 +250,7 @@ def draw_row(cell, row, channel):
         x += finger_width(finger) + FINGER_GAP
     right = x - FINGER_GAP
 
-    # Implant and tap
+    # Add the implant and the tap
     implant = "nsdm" if row.kind == "n" else "psdm"
     box(cell, implant, ROW_LEFT + TAP_OVERHANG - 0.125, y - 0.125, right + 0.125,
         y + max(f.w for f in row.items) + 0.125)
@@ -327,7 +327,7 @@ def draw(library, labels=True):
     plates, cap_stubs = cap_plan()
     top_channel = len(rows)
 
-    # Stub positions along x, from a trial drawing; they do not depend on height
+    # Find the stubs along x from a trial drawing, as x does not depend on height
     trial = new_library().new_cell("trial")
     stubs = []
     right = 0.0
@@ -342,7 +342,7 @@ def draw(library, labels=True):
     for x, _, net in cap_stubs:
         reach.setdefault((top_channel, "above", net), []).append(x)
 
-    # Spines for nets on more than one track, at ports and at capacitors
+    # Choose spines for nets on several tracks, ports and capacitors
     keys_of = {}
     for key in reach:
         keys_of.setdefault(key[2], []).append(key)
@@ -355,7 +355,7 @@ def draw(library, labels=True):
         if key[2] in spines:
             reach[key].append(spines[key[2]])
 
-    # Tracks of each channel, packed
+    # Pack each channel's tracks
     number = {}
     counts = {}
     for channel in range(top_channel + 1):
@@ -366,13 +366,13 @@ def draw(library, labels=True):
             for net, index in numbers.items():
                 number[(channel, side, net)] = index
 
-    # Channels and rows from the bottom up
+    # Stack the channels and rows from the bottom up
     track_y = {}
     y = 0.0
     for channel in range(top_channel + 1):
         y += 0.6
         for side in ("below", "above"):
-            # The output, where both sides reach it, keeps one track between them
+            # Keep one output track where both sides reach it
             if side == "above" and (channel, "below", "out") in number and (channel, "above", "out") in number:
                 y -= TRACK
             for key, index in number.items():
@@ -390,7 +390,7 @@ def draw(library, labels=True):
     for index, row in enumerate(rows):
         stubs += draw_row(cell, row, index)[0]
 
-    # Capacitors, each plate with a met3 stub down into the top channel
+    # Draw the capacitors, each plate with a met3 stub down to the top channel
     cap_bottom = snap(y + 2.0 + CAP_LANDING + 0.5)
     for index, (top, bottom) in enumerate(plates):
         x = ROW_LEFT + 1.0 + index * CAP_PITCH
@@ -408,12 +408,12 @@ def draw(library, labels=True):
         via_stack(cell, x, track, "met2", "met3", horizontal=False)
     height = snap(cap_bottom + CAP_SIDE + 2.0)
 
-    # Tracks
+    # Draw the tracks
     for key, xs in reach.items():
         ty = track_y[key]
         box(cell, "met2", min(xs) - 0.3, ty - TRACK_WIDTH / 2, max(xs) + 0.3, ty + TRACK_WIDTH / 2)
 
-    # Stubs and their vias
+    # Run each stub to its track
     for stub in stubs:
         ty = track_y[(stub.channel, stub.side, stub.net)]
         low, high = sorted((stub.y, ty))
@@ -421,7 +421,7 @@ def draw(library, labels=True):
             stub.x + STUB_WIDTH / 2, high + 0.16 * (high == ty))
         via_stack(cell, stub.x, ty, "met1", "met2", horizontal=False)
 
-    # Spines and their vias
+    # Draw the spines, with a via at each track
     ports = {}
     for net, x in spines.items():
         ys = sorted({track_y[key] for key in keys_of[net]})
@@ -440,7 +440,7 @@ def draw(library, labels=True):
             layer, x, py = ports[net]
             label(cell, layer, net, x, py)
 
-    # Well over the PMOS rows
+    # Cover the PMOS rows with one well
     pmos = [row for row in rows if row.kind == "p"]
     well_right = max(ROW_LEFT + TAP_OVERHANG + sum(finger_width(f) + FINGER_GAP for f in row.items)
                      for row in pmos) - FINGER_GAP + TAP_OVERHANG

@@ -26,14 +26,14 @@ def res_high_po(cell, x, y, length, width=0.35):
     middle = y + width / 2
     left, right = x, x + length
 
-    # Body, implants and markers
+    # Draw the body, implants and markers
     box(cell, "poly", left - head, y, right + head, y + width)
     marker(cell, "polyres", left, y, right, y + width)
     marker(cell, "rpm", left - head - 0.2, y - 0.46, right + head + 0.2, y + width + 0.46)
     box(cell, "npc", left - head - 0.095, y - 0.095, right + head + 0.095, y + width + 0.095)
     box(cell, "psdm", left - head - 0.775, y - 0.775, right + head + 0.775, y + width + 0.775)
 
-    # Contact slot, li and met1 at each head
+    # Contact each head through one slot
     heads = []
     for inner, outward in ((left, -1), (right, 1)):
         outer = inner + outward * 2.0
