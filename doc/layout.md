@@ -14,6 +14,29 @@ Left to right, the row holds the ref path, the reset logic and the fb path. Each
 
 The pump's spines for up, upb, en, dnb and dn reach its bottom edge close together around x = 49 um. The PFD's outputs rise on met2 to the channel, cross it on met4 and join the spines through via3. The pump's vdd and vss spines are carried down on met3 onto the PFD's rails.
 
+## Pump half
+
+The pump is its own cell, `cp`, drawn by `layout/cp.py` in eight rows of transistors and resistors with its three 16 x 16 um MIM capacitors across the top. From the bottom up the rows hold:
+
+| Row | Devices |
+|---|---|
+| 1 | sink units of down and of the replica, with the NMOS bias mirror (XMN1, XMN3) in the centre, then both amplifiers' NMOS tails |
+| 2 | sink cascodes of down and of the replica, about XMN1C |
+| 3 | down switches, both amplifiers' NMOS pairs and loads, the dump sink XMDO and the NMOS of the switch gates |
+| 4 | up switches, both amplifiers' PMOS pairs and loads and the PMOS of the switch gates |
+| 5 | source cascodes of up and of the replica, about the reference cascode XMDC, with XMP3C at both ends |
+| 6 | source units of up and of the replica, about the reference diode XMD, with XMP3 at both ends |
+| 7 | dump load XMDL, the NMOS bias feed XMP1 and both amplifiers' PMOS tails |
+| 8 | bias resistors XR1 and XR3, each one 23 um res_high_po bar |
+
+Every transistor is drawn as single fingers, each in its own diffusion with its gate contacted above it. Each source and sink unit is split into two fingers of half its width. The up and replica fingers alternate, and the right half of each row mirrors the left about the reference device, so up, replica and reference share one centroid. The amplifiers' input pairs are in ABBA order. A dummy finger, with gate, source and drain on its rail, ends every matched group. LVS drops the dummies.
+
+Gates leave a row upward and sources and drains downward, on met1 to met2 tracks in the channel between rows. Nets whose spans leave room for a via share a track. A met3 spine joins a net's tracks in different channels, and the spines of vdd, vss, iref, up, upb, dn, dnb and en end on the cell's bottom edge. Each capacitor plate reaches the top channel on met3, the top plate through a met4 strip and a via3 landing.
+
+The output `out` runs on the leftmost spine, with no other spine within 1.6 um. Its tracks lie on the middle side of their channels, so quiet nets separate them from the switch lines. The up and down switch rows share one channel, which keeps the spine 38.6 um long.
+
+You can match the pump alone through a scratch configuration of kind analog with `cp` as its cell and a copy of `spice/cp.sp` without its estimated wire loads as the schematic. With `signoff run CONFIG --only drc,lvs` it gave no violation in KLayout or in Magic's full rules, 83 devices and 9 ports matched, and `cp.area_um2` was 7247 um2 (68.3 x 117.4 um). `signoff extract` on the same configuration puts 29.7 fF of wiring on `out` and 1.20 pF on the whole cell.
+
 ## Matching
 
 Both paths are drawn as one cell, `pfd_path`, which is placed once as drawn for fb and once mirrored for ref. Their flip-flops, drivers and inner wiring are therefore identical, and so is the load that each one puts on the shared reset net. The reset net runs on one track from the reset NAND out to both flip-flops, and qup and qdn each enter the both-high NAND from their own side on the same track.
