@@ -146,7 +146,7 @@ class Row:
 
         jumpers = {"n": defaultdict(list), "p": defaultdict(list)}
         for side, chain in (("n", chain_n), ("p", chain_p)):
-            self.islands(side, chain, columns, gates)
+            self.islands(side, chain, columns)
             for index in range(0, len(chain), 2):
                 entry = chain[index]
                 if entry is None or entry == "":
@@ -188,28 +188,28 @@ class Row:
             raise ValueError(f"diffusion widths {widths} differ across one contact")
         return widths[0]
 
-    def islands(self, side, chain, columns, gates):
+    def islands(self, side, chain, columns):
         """Draw the diffusion islands of one chain, broken at None and at 'a|b' contacts."""
-        start = None
-        for index in range(len(chain) + 1):
-            entry = chain[index] if index < len(chain) else None
-            is_column = index % 2 == 0
-            if entry is not None and start is None:
-                start = columns[index // 2][0]
-                width = None
-            if entry is not None and not is_column:
-                width = entry[1] if width is None else width
-                if abs(width - entry[1]) > 1e-9:
+        start = width = None
+        for index, entry in enumerate(list(chain) + [None]):
+            if entry is None:
+                if start is not None:
+                    if index % 2 == 0:
+                        raise ValueError("a diffusion island ends on a gate")
+                    self.diffusion(side, start, columns[(index - 1) // 2][1], width)
+                start = width = None
+            elif index % 2:
+                if width is not None and abs(width - entry[1]) > 1e-9:
                     raise ValueError(f"an island with widths {width} and {entry[1]}")
-            ends = entry is None or (is_column and isinstance(entry, str) and "|" in entry)
-            if ends and start is not None:
-                if entry is None:
-                    end = columns[(index - 1) // 2][1] if (index - 1) % 2 == 0 else gates[(index - 1) // 2][1]
-                else:
-                    end = columns[index // 2][0] + CHANNEL_SLOT
-                self.diffusion(side, start, end, width)
-                start = columns[index // 2][1] - CHANNEL_SLOT if entry is not None else None
-                width = None
+                width = entry[1]
+            else:
+                x0, x1 = columns[index // 2]
+                if "|" in entry:
+                    if start is not None:
+                        self.diffusion(side, start, x0 + CHANNEL_SLOT, width)
+                    start, width = x1 - CHANNEL_SLOT, None
+                elif start is None:
+                    start = x0
 
     def diffusion(self, side, x0, x1, width):
         if side == "n":
@@ -236,10 +236,7 @@ class Row:
         else:
             target = track_y(self.track(name))
             self.points[name].add(centre)
-        if side == "n":
-            low, high = min(low, target - 0.085), max(high, target + 0.085)
-        else:
-            low, high = min(low, target - 0.085), max(high, target + 0.085)
+        low, high = min(low, target - 0.085), max(high, target + 0.085)
         pr.box(self.cell, "li", centre - 0.085, low, centre + 0.085, high)
 
     def poly(self, gate, entry_n, entry_p, net):
