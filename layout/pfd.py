@@ -335,7 +335,7 @@ class Row:
 # Tracks of the flip-flop and driver, and of the reset logic between the two paths
 PATH_TRACKS = {"clk": 0, "q": 1, "rst": 2, "m": 3, "mb": 4, "qb": 5,
                "n1": 2, "n2": 3, "out": 4, "outb": 5}
-RESET_TRACKS = {"en": 0, "qup": 1, "qdn": 1, "rst": 2, "both": 3, "d2": 4, "d1": 5}
+RESET_TRACKS = {"d2": 0, "qup": 1, "qdn": 1, "rst": 2, "en": 3, "both": 4, "d1": 5}
 
 
 def draw_path(lib):
@@ -362,16 +362,31 @@ def draw_path(lib):
     return cell, pins, (x0, x1)
 
 
-def draw_reset(lib):
-    """Both-high detector, the MIM delay and the reset NAND."""
-    cell = lib.new_cell("pfd_reset")
+def reset_row(cell, pad):
     row = Row(cell, RESET_TRACKS)
+    row.x += pad
+    row.gate(nand2_x3(), {"a": "d2", "b": "en", "y": "rst"})
     row.gate(nand2(), {"a": "qup", "b": "qdn", "y": "both"})
     row.gate(inverter(2.0, 4.0, 2), {"a": "both", "y": "d1"})
     row.gate(inverter(1.5, 3.0), {"a": "d1", "y": "d2"})
-    row.gate(nand2_x3(), {"a": "d2", "b": "en", "y": "rst"})
-    x0, x1 = row.finish(exits=[("qup", "left"), ("qdn", "right"), ("rst", "left"), ("rst", "right")],
-                        right=pr.snap(row.x + 2.0))
+    return row
+
+
+def draw_reset(lib):
+    """Both-high detector, the MIM delay and the reset NAND.
+
+    The both-high NAND sits where qup and qdn reach it over equal lengths from the two edges,
+    and the tracks beside theirs (d2 and rst) run the whole width.
+    """
+    trial = reset_row(gdstk.Cell("trial"), 0.0)
+    left = min(trial.points["qup"]) - trial.x0
+    right = trial.x - ISLAND_GAP + EDGE - max(trial.points["qdn"])
+    pad = pr.snap(max(0.0, right - left))
+    cell = lib.new_cell("pfd_reset")
+    row = reset_row(cell, pad)
+    right_edge = pr.snap(max(row.points["qdn"]) + left + pad)
+    x0, x1 = row.finish(exits=[("qup", "left"), ("qdn", "right"), ("rst", "left"), ("rst", "right"),
+                               ("d2", "left"), ("d2", "right")], right=right_edge)
     return cell, row, (x0, x1)
 
 
@@ -402,7 +417,8 @@ def build(lib):
     stack_y = track_y(RESET_TRACKS["d1"])
     pads = pr.via_stack(reset_cell, stack_x, stack_y, "met1", "met4", horizontal=False)
     plate_top = pads["met3"][1] - 1.25
-    cap_x = pr.snap((reset_x0 + reset_x1) / 2 - capm / 2)
+    centre = (min(reset.points["qup"]) + max(reset.points["qdn"])) / 2
+    cap_x = pr.snap(centre - capm / 2)
     cap_y = pr.snap(plate_top - 1.0 - capm)
     plates = pr.mim(reset_cell, cap_x, cap_y, capm, capm)
     strap_x0 = min(plates["top"][0], pads["met4"][0])
