@@ -8,9 +8,9 @@ The picture is drawn from `build/gds/pfdcp.gds` by `layout/pfdcp.py`.
 
 ## Floorplan
 
-The PFD half is a single row, 53.6 um wide and 9.8 um tall. The nfets lie along the bottom above a vss rail on p+ taps, and the pfets lie along the top in one nwell, under a vdd rail on n+ taps. Every gate's poly runs straight from its nfet to its pfet through a channel of six met1 tracks, and each gate's inputs and output are contacted onto these tracks. The series nodes that a finger split into several pieces are joined by short met1 jumpers just beyond the diffusion. Wide devices are split into fingers, so no nfet finger is wider than 1.5 um and no pfet finger wider than 3 um.
+The PFD half is a single row, 51.8 um wide and 9.8 um tall. The nfets lie along the bottom above a vss rail on p+ taps, and the pfets lie along the top in one nwell, under a vdd rail on n+ taps. Every gate's poly runs straight from its nfet to its pfet through a channel of six met1 tracks, and each gate's inputs and output are contacted onto these tracks. The series nodes that a finger split into several pieces are joined by short met1 jumpers just beyond the diffusion. Wide devices are split into fingers, so no nfet finger is wider than 1.5 um and no pfet finger wider than 3 um.
 
-Left to right, the row holds the ref path, the reset logic and the fb path. Each path is a flip-flop followed by its output driver, with the driver on the outside. The reset logic (both-high NAND, the two delay inverters and the reset NAND) is in the middle, and the 2 x 2 um MIM delay capacitor sits over its nfets and vss rail on met3 and met4.
+Left to right, the row holds the ref path, the reset logic and the fb path. Each path is a flip-flop followed by its output driver, with the driver on the outside. The reset logic is in the middle, with the reset NAND on the left, the both-high NAND next to it and the two delay inverters on the right. The 2 x 2 um MIM delay capacitor sits over the both-high NAND's nfets and the vss rail on met3 and met4.
 
 The pump's spines for up, upb, en, dnb and dn reach its bottom edge close together around x = 49 um. The PFD's outputs rise on met2 to the channel, cross it on met4 and join the spines through via3. The pump's vdd and vss spines are carried down on met3 onto the PFD's rails.
 
@@ -39,15 +39,15 @@ You can match the pump alone through a scratch configuration of kind analog with
 
 ## Matching
 
-Both paths are drawn as one cell, `pfd_path`, which is placed once as drawn for fb and once mirrored for ref. Their flip-flops, drivers and inner wiring are therefore identical, and so is the load that each one puts on the shared reset net. The reset net runs on one track from the reset NAND out to both flip-flops, and qup and qdn each enter the both-high NAND from their own side on the same track.
+Both paths are drawn as one cell, `pfd_path`, which is placed once as drawn for fb and once mirrored for ref. Their flip-flops, drivers and inner wiring are therefore identical, and so is the load that each one puts on the shared reset net. The reset net runs on one track from the reset NAND out to both flip-flops. qup and qdn enter the both-high NAND from their own sides on one track, over equal lengths and under the capacitor centred on that NAND, and the tracks on either side of theirs (d2 and rst) run the full width of the reset logic. Magic's extraction of the PFD half (`signoff extract` on a scratch configuration with `pfd` as its cell) gives 9.41 fF of wiring on qup and 9.34 fF on qdn, 1.34 fF on each of up and dn, and 1.33 fF on each of upb and dnb.
 
-The PFD is centred under the pump's up and dn spines, so the wires from the PFD to the pump are equal in pairs. They are listed below, measured along met4 between the PFD's riser and the pump's spine. Centring the PFD makes it reach 13.8 um past the pump's right edge, which costs about 1800 um2 of bounding box. Shifting it left to save that area would leave the up wire 27.6 um longer than the dn wire.
+The PFD is centred under the pump's up and dn spines, so the wires from the PFD to the pump are equal in pairs. They are listed below, measured along met4 between the PFD's riser and the pump's spine. Centring the PFD makes it reach 12.9 um past the pump's right edge, which costs about 1700 um2 of bounding box. Shifting it left to save that area would leave the up wire about 26 um longer than the dn wire.
 
 | Wires | Length on met4 |
 |---|---|
-| up, dn | 18.85 um each |
-| upb, dnb | 23.59 um each |
-| en | 0.87 um |
+| up, dn | 17.94 um each |
+| upb, dnb | 22.68 um each |
+| en | 3.27 um |
 
 ## Ports
 
