@@ -25,6 +25,10 @@ TARGET_MHZ = 750.0
 SPREAD_LOW_MHZ = 746.25
 SLOPE_STEP_V = 0.05
 
+# Look for the largest local gain on the band that rises most over the sweep. Below 0.65 V every band
+# of the model's table rises at about half its slope higher up, so the steps start there.
+GAIN_V = [0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25]
+
 # Each point is a transient from the operating point: the ring is kicked, runs START_NS, then
 # PERIODS periods are counted at STEPS_PER_CYCLE steps a cycle
 START_NS = 1.5
@@ -180,6 +184,27 @@ def local_slope(points):
     if v_high - v_low <= 0:
         raise TableError("the slope's points are at one voltage")
     return (f_high - f_low) / (v_high - v_low)
+
+
+def steepest_band(voltages, table):
+    """Code whose frequency rises most from the first to the last control voltage, with that rise per volt."""
+    check_table(voltages, table)
+    code = max(sorted(table), key=lambda code: (table[code][-1] - table[code][0]) / (voltages[-1] - voltages[0]))
+    return code, (table[code][-1] - table[code][0]) / (voltages[-1] - voltages[0])
+
+
+def largest_slope(points):
+    """Largest slope between neighbouring (voltage, frequency) points, and the two voltages it lies between."""
+    if len(points) < 2:
+        raise TableError("the slope needs two points at least")
+    ordered = sorted(points)
+    voltages = [voltage for voltage, _ in ordered]
+    if len(set(voltages)) != len(voltages):
+        raise TableError("two points at one control voltage")
+    if not all(math.isfinite(frequency) and frequency > 0 for _, frequency in ordered):
+        raise TableError("a frequency that is not positive")
+    slopes = [((f1 - f0) / (v1 - v0), v0, v1) for (v0, f0), (v1, f1) in zip(ordered, ordered[1:])]
+    return max(slopes)
 
 
 def control_voltage(voltages, frequencies, target):
@@ -452,6 +477,19 @@ def lock_runs(kitcells, nodeset, code, guess, row):
     return levels, frequencies[:3], current, supplies, frequencies[3:], edges
 
 
+def gain_curve(kitcells, nodeset, code, row):
+    """Frequency in MHz of one band at each of GAIN_V."""
+    control = ["set num_threads=1", "save v(out)"] + code_lines(code)
+    names = []
+    for level in GAIN_V:
+        names.append(point_name(code, level, "_gain"))
+        control += [f"alter vc dc = {level:.4f}"] + fixed_lines(names[-1], max(row) * (1 + MARGIN),
+                                                                min(row) * (1 - MARGIN))
+    text, _ = spicerun.run(deck(kitcells, nodeset, f"oscillator gain, code {code}", control), "vco_gain", minutes=10)
+    values = point_values(text, names)
+    return [point_frequency(values, name) / 1e6 for name in names]
+
+
 def probe(kitcells, nodeset, points, name):
     """Frequency in MHz at each (code, voltage, temperature, fastest MHz, slowest MHz) point."""
     control = ["set num_threads=1", "save v(out)"]
@@ -573,6 +611,14 @@ def main():
           f"{supplies[1]:.3f} V supply; {RIPPLE_V * 1e3:.0f} mV at {RIPPLE_HZ / 1e6:.1f} MHz gives {spur:.1f} dBc",
           file=sys.stderr, flush=True)
 
+    # largest local gain, on the band that rises most over the sweep
+    steep, chord = steepest_band(SWEEP_V, table)
+    curve = gain_curve(kitcells, nodeset, steep, table[steep])
+    gain_max, gain_low, gain_high = largest_slope(list(zip(GAIN_V, curve)))
+    print(f"code {steep} rises {chord:.1f} MHz/V from {SWEEP_V[0]} to {SWEEP_V[-1]} V, the most of any band; "
+          + ", ".join(f"{value:.2f}" for value in curve) + f" MHz at {GAIN_V} V; largest gain {gain_max:.1f} MHz/V "
+          f"from {gain_low:.2f} to {gain_high:.2f} V", file=sys.stderr, flush=True)
+
     # a band chosen at one end of the temperature range, held at the other
     (margin, case), bands = temperature_cases(kitcells, nodeset, table, vmid)
     print(f"least control margin over temperature {margin:.1f} mV, {case}", file=sys.stderr, flush=True)
@@ -584,6 +630,7 @@ def main():
         "band_high_mhz": high,
         "band_overlap_pct": overlap,
         "kvco_mhz_per_v": slope,
+        "kvco_max_mhz_per_v": gain_max,
         "lock_band": code,
         "lock_vctrl_v": lock_v,
         "power_mw": power_mw,
