@@ -75,19 +75,88 @@ def kit_cells():
     return path
 
 
-def subckt_ports(name):
-    """Port list of a cell in the netlist that signoff hands over."""
+def subckt_ports(name, files=()):
+    """Port list of a cell in the netlist that signoff hands over, or in schematic files a deck includes."""
     _, netlist = spicerun.environment_files()
-    text = re.sub(r"\n\+", " ", netlist.read_text())
+    text = re.sub(r"\n\+", " ", "\n".join(path.read_text() for path in [netlist, *(ROOT / file for file in files)]))
     match = re.search(rf"(?im)^\.subckt\s+{name}\s+([^\n]*)$", text)
     if not match:
         raise SimulationError(f"the netlist has no cell {name}")
     return [word for word in match[1].split() if "=" not in word]
 
 
-def connect(cell, nets, instance):
+def netlist_cells(text):
+    """Port list and element lines of every subcircuit in a netlist, keyed by lower-case name."""
+    found, current = {}, None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            current = found[words[1].lower()] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            current[1].append(words)
+    return found
+
+
+def element_nets(words):
+    """Nets of one element line: every word before an X line's model, or a two-terminal element's pair."""
+    plain = [word.lower() for word in words if "=" not in word]
+    if plain[0].startswith("x"):
+        return plain[1:-1]
+    if plain[0][0] == "m":
+        return plain[1:5]
+    return plain[1:3]
+
+
+def inner_net(cell, instance, path):
+    """An inner net of an instance of cell, named as the netlist holds it.
+
+    A schematic keeps the hierarchy (xpfdcp.xpfd.xup.qb). An extracted cell is flat, and its nets keep
+    the schematic's path with underscores (xpfdcp.xpfd_xup_qb). A net the netlist lacks fails.
+    """
+    _, netlist = spicerun.environment_files()
+    subckts = netlist_cells(netlist.read_text())
+    current, parts = cell.lower(), path.lower().split(".")
+    if current not in subckts:
+        raise SimulationError(f"the netlist has no cell {cell}")
+    walked = []
+    while len(parts) > 1:
+        children = {words[0].lower(): words for words in subckts[current][1] if words[0].lower().startswith("x")}
+        child = children.get(parts[0])
+        model = [word.lower() for word in child if "=" not in word][-1] if child else None
+        if model not in subckts:
+            break
+        walked.append((parts.pop(0), current, element_nets(child)))
+        current = model
+    net = "_".join(parts)
+    ports, elements = subckts[current]
+    if net not in ports and not any(net in element_nets(words) for words in elements):
+        raise SimulationError(f"{cell} has no net {path} (looked for {net} in {current})")
+
+    # Name a port by the net it meets one level up, as ngspice does
+    while walked and net in subckts[current][0]:
+        position = subckts[current][0].index(net)
+        _, current, nets = walked.pop()
+        net = nets[position]
+    return ".".join([instance.lower()] + [name for name, _, _ in walked] + [net])
+
+
+def netlist_kind():
+    """Which cells the netlist holds as extracted, in words for a figure's source."""
+    _, netlist = spicerun.environment_files()
+    drawn = re.findall(r"(?m)^\* (\w+), extracted by Magic$", netlist.read_text())
+    if not drawn:
+        return "schematic"
+    return f"{', '.join(drawn)} extracted, other blocks schematic"
+
+
+def connect(cell, nets, instance, files=()):
     """Instance line of a cell with its ports taken by name from nets."""
-    ports = subckt_ports(cell)
+    ports = subckt_ports(cell, files)
     missing = [port for port in ports if port not in nets]
     if missing:
         raise SimulationError(f"no net given for port {', '.join(missing)} of {cell}")
@@ -401,9 +470,9 @@ PUMP_STOP = 88e-9
 PUMP_WIDTH = 5e-9
 PUMP_STEP = 25e-12
 PFD_FLOP_NODES = ("xpfd.xup.qb", "xpfd.qup")
+PFD_OUTPUTS = ("up", "dn")
 BUFFER_INNER = "a_27_47#"
 REFERENCE_INNER = f"xref.{BUFFER_INNER}"
-PUMP_SAVES = ["v(up)", "v(dn)", "v(ref)", "i(vout)", f"v({REFERENCE_INNER})"] + [f"v({node})" for node in PFD_FLOP_NODES]
 
 
 def edge_train(rises, width):
@@ -433,6 +502,9 @@ def pump(lock_v):
     ref = edge_train([PUMP_UP[0], PUMP_DOWN[1], PUMP_PAIR], PUMP_WIDTH)
     fb = edge_train([PUMP_UP[1], PUMP_DOWN[0], PUMP_PAIR], PUMP_WIDTH)
     enable = "pwl(0 0 10n 0 10.1n {vdd})"
+    up, down = (inner_net("pfdcp", "Xpfdcp", node) for node in PFD_OUTPUTS)
+    flops = [inner_net("pfdcp", "Xpfdcp", node) for node in PFD_FLOP_NODES]
+    saves = [f"v({up})", f"v({down})", "v(ref)", "i(vout)", f"v({REFERENCE_INNER})"] + [f"v({node})" for node in flops]
     body = [spicerun.deck_head("pump currents at the lock voltage"), f'.include "{kit}"\n', ".options method=trap\n",
             "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n",
             "* reference, feedback and loop enable through kit buffers\n",
@@ -445,26 +517,24 @@ def pump(lock_v):
             "* the oscillator and corrector mirrors into diodes\n"
             "XMivco ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58\n"
             "XMidcc idcc idcc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n",
-            connect("pfd", {"vdd": "vdd", "vss": "0", "ref": "ref", "fb": "fb", "en": "en", "up": "up", "upb": "upb",
-                            "dn": "dn", "dnb": "dnb"}, "Xpfd"),
-            connect("cp", {"vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "en": "en",
-                           "iref": "icp", "out": "vcp"}, "Xcp"),
+            connect("pfdcp", {"vdd": "vdd", "vss": "0", "ref": "ref", "fb": "fb", "en": "en", "iref": "icp",
+                              "out": "vcp"}, "Xpfdcp"),
             f"* pump output held at the lock voltage\nVout vcp 0 {lock_v:.5f}\n",
-            f".control\nset num_threads=1\nsave {' '.join(PUMP_SAVES)}\n"
+            f".control\nset num_threads=1\nsave {' '.join(saves)}\n"
             f"tran {PUMP_STEP:.3e} {PUMP_STOP:.4e} 0 {PUMP_STEP:.3e}\n"
-            f"set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata pump.dat {' '.join(PUMP_SAVES)}\n"
+            f"set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata pump.dat {' '.join(saves)}\n"
             "quit\n.endc\n.end\n"]
     _, cpu = spicerun.run("".join(body), "pump", minutes=10)
-    data = measure.read_wrdata(spicerun.work_folder() / "pump.dat", PUMP_SAVES)
+    data = measure.read_wrdata(spicerun.work_folder() / "pump.dat", saves)
     t, current = data["i(vout)"]
-    result = pump_figures(t, current, data["v(up)"][1], data["v(dn)"][1], supply, cpu)
+    result = pump_figures(t, current, data[f"v({up})"][1], data[f"v({down})"][1], supply, cpu)
 
     # Read the slews of the reference buffer's and the up flop's stages on a rising reference edge
     level, after = supply / 2, PUMP_UP[0] - 1e-9
     slews = {"ref_slews": [edge_slew(*data[f"v({REFERENCE_INNER})"], level, after, "fall"),
                            edge_slew(*data["v(ref)"], level, after, "rise")],
-             "flop_slews": [edge_slew(*data[f"v({PFD_FLOP_NODES[0]})"], level, after, "fall"),
-                            edge_slew(*data[f"v({PFD_FLOP_NODES[1]})"], level, after, "rise")]}
+             "flop_slews": [edge_slew(*data[f"v({flops[0]})"], level, after, "fall"),
+                            edge_slew(*data[f"v({flops[1]})"], level, after, "rise")]}
     log("edge slews: reference buffer " + ", ".join(f"{slew * 1e-9:.2f}" for slew in slews["ref_slews"])
         + " V/ns, up flop " + ", ".join(f"{slew * 1e-9:.2f}" for slew in slews["flop_slews"]) + " V/ns")
     return result | slews
@@ -897,7 +967,8 @@ def pump_noise(lock_v, conducting):
     by the share of each reference cycle that they conduct in lock."""
     kit = kit_cells()
     start, stop, per_decade = NOISE_FREQUENCIES
-    body = [spicerun.deck_head("pump output noise"), f'.include "{kit}"\n',
+    schematic = schematic_files("cp")
+    body = [spicerun.deck_head("pump output noise", schematic), f'.include "{kit}"\n',
             "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n",
             "* both switches on through kit buffers\n"
             "Xhigh drv 0 0 drv drv high sky130_fd_sc_hd__buf_2\nXlow 0 0 0 drv drv low sky130_fd_sc_hd__buf_2\n",
@@ -906,7 +977,7 @@ def pump_noise(lock_v, conducting):
             "XMivco ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58\n"
             "XMidcc idcc idcc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n",
             connect("cp", {"vdd": "vdd", "vss": "0", "up": "high", "upb": "low", "dn": "high", "dnb": "low",
-                           "en": "high", "iref": "icp", "out": "vcp"}, "Xcp"),
+                           "en": "high", "iref": "icp", "out": "vcp"}, "Xcp", schematic),
             f"* output held at the lock voltage, its current read as a voltage\nVout vcp 0 dc {lock_v:.5f} ac 1\n"
             "Hout current 0 Vout 1\n",
             ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt=8\n"
@@ -920,10 +991,22 @@ def pump_noise(lock_v, conducting):
         white += part_white
         flicker += part_flicker
     psd = gated_noise(white, flicker, conducting)
-    log(f"pump noise: {np.sqrt(white[-1] + flicker[-1]) * 1e12:.2f} pA/rtHz at {table['frequency'][-1]:g} Hz and "
+    log(f"pump noise, schematic estimate: {np.sqrt(white[-1] + flicker[-1]) * 1e12:.2f} pA/rtHz at "
+        f"{table['frequency'][-1]:g} Hz and "
         f"{np.sqrt(white[0] + flicker[0]) * 1e12:.2f} at {table['frequency'][0]:g} Hz with both sources on, "
         f"conducting {conducting * 100:.2f}% of each cycle; {cpu / 60:.2f} CPU minutes")
     return table["frequency"], psd, cpu
+
+
+def schematic_files(cell):
+    """The cell's own schematic where the netlist holds it only inside an extracted parent."""
+    _, netlist = spicerun.environment_files()
+    if cell.lower() in netlist_cells(netlist.read_text()):
+        return []
+    path = ROOT / "spice" / f"{cell}.sp"
+    if not path.is_file():
+        raise SimulationError(f"the netlist has no cell {cell} and there is no {path}")
+    return [f"spice/{cell}.sp"]
 
 
 def gated_noise(white, flicker, share):
@@ -991,18 +1074,23 @@ def static_head():
 
 
 def pfd_instance(instance, ref, fb):
-    """A PFD, enabled, with its outputs on nets of its own."""
-    own = instance.lower()
-    return connect("pfd", {"vdd": "vdd", "vss": "0", "ref": ref, "fb": fb, "en": "high", "up": f"{own}_up",
-                           "upb": f"{own}_upb", "dn": f"{own}_dn", "dnb": f"{own}_dnb"}, instance)
+    """The PFD and pump cell with the PFD enabled. The pump is left unbiased and its output grounded,
+    because only the PFD's inputs and flip-flops are read."""
+    return connect("pfdcp", {"vdd": "vdd", "vss": "0", "ref": ref, "fb": fb, "en": "high", "iref": "vdd",
+                             "out": "0"}, instance)
+
+
+def pfd_net(instance, path):
+    """A net inside the PFD of a PFD and pump instance."""
+    return inner_net("pfdcp", instance, f"xpfd.{path}")
 
 
 def pfd_load(instance, ref, fb):
     """A PFD as the load of a swept input, its flip-flops held in the state they keep while an edge
     passes their inputs."""
     own = instance.lower()
-    holds = "".join(f"V{own}_{flop}m {own}.x{flop}.m 0 dc {{vdd}}\nV{own}_{flop}q {own}.q{flop} 0 dc 0\n"
-                    for flop in ("up", "dn"))
+    holds = "".join(f"V{own}_{flop}m {pfd_net(instance, f'x{flop}.m')} 0 dc {{vdd}}\n"
+                    f"V{own}_{flop}q {pfd_net(instance, f'q{flop}')} 0 dc 0\n" for flop in ("up", "dn"))
     return pfd_instance(instance, ref, fb) + holds
 
 
@@ -1062,14 +1150,16 @@ def pfd_noise(slews, frequency):
     Each stage is a copy of the PFD with its latch opened by sources on its internal nodes, held in
     the state before a reference edge (master set, output low, reset low).
     """
+    clocked = {name: pfd_net("Xpfda", name) for name in ("xup.m", "qup", "xup.qb")}
+    output = {name: pfd_net("Xpfdb", name) for name in ("xup.qb", "qdn", "qup")}
     body = (static_head()
             + "* clocked stage: reference swept, master set and output held low\n"
             + pfd_instance("Xpfda", "refa", "low")
-            + "Vrefa refa 0 dc 0 ac 1\nVma xpfda.xup.m 0 dc {vdd}\nVqa xpfda.qup 0 dc 0\n"
+            + f"Vrefa refa 0 dc 0 ac 1\nVma {clocked['xup.m']} 0 dc {{vdd}}\nVqa {clocked['qup']} 0 dc 0\n"
             "* output stage: its input swept, the down flop held low\n"
             + pfd_instance("Xpfdb", "low", "low")
-            + "Vqbb xpfdb.xup.qb 0 dc 0 ac 1\nVdnb xpfdb.qdn 0 dc 0\n")
-    stages = [("vrefa", "refa", "xpfda.xup.qb", slews[0]), ("vqbb", "xpfdb.xup.qb", "xpfdb.qup", slews[1])]
+            + f"Vqbb {output['xup.qb']} 0 dc 0 ac 1\nVdnb {output['qdn']} 0 dc 0\n")
+    stages = [("vrefa", "refa", clocked["xup.qb"], slews[0]), ("vqbb", output["xup.qb"], output["qup"], slews[1])]
     total, shares, cpu = stage_noise("PFD flip-flop stages at their switching points", "pfd_noise", body, stages,
                                      frequency)
     return 2 * total, cpu

@@ -18,6 +18,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE / "cosim"))
 sys.path.insert(0, str(HERE / "logic"))
 
+import blocks  # noqa: E402
 import logic_trace  # noqa: E402
 import measure  # noqa: E402
 import modulus_log  # noqa: E402
@@ -1154,6 +1155,7 @@ def main():
     values["cpu_minutes"] = cpu_minutes()
     for name, source in RUNS.items():
         print(f"# {name} from the {source}")
+    print(f"# cells: {blocks.netlist_kind()}")
     spicerun.report(values)
     if record["lock_miss"]:
         raise SimulationError(f"the logic did not lock in the settling run: {record['lock_miss']}")

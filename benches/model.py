@@ -21,7 +21,6 @@ import spicerun  # noqa: E402
 from blocks import log  # noqa: E402
 from spicerun import SimulationError  # noqa: E402
 
-RUN_KIND = "schematic"
 # The oscillator's settling after settle falls enters the lock time as the bounds that the vco_start
 # bench's own rows hold it to in the same run: the start error in either sign at the row's largest, and
 # the drift at either end of its row. It decays with the bias filter's time constant, measured here. A
@@ -105,7 +104,7 @@ def measure(environment=None, noise=True):
     params = {
         "generator": f"benches/model.py, from signoff sim signoff/sscg.toml model --corner {corner}",
         "corner": corner,
-        "source": f"model bench, signoff sim at {corner}, {RUN_KIND}",
+        "source": f"model bench, signoff sim at {corner}, {blocks.netlist_kind()}",
         "temp_c": float(os.environ.get("SIGNOFF_TEMP", 25)),
         "vdd_v": spicerun.vdd(),
         "f_ref_hz": blocks.F_REF,
@@ -301,13 +300,13 @@ def main():
     used = os.times()
     values["measure_cpu_minutes"] = params["measure_cpu_minutes"]
     values["cpu_minutes"] = (time.process_time() - start + used.children_user + used.children_system) / 60
-    print(f"# block figures from {RUN_KIND} block runs at {params['corner']}; model figures from the phase-domain "
-          "model with those parameters; lock time from the logic in Icarus around the loop plant, the latest over "
-          "the oscillator's settling at the bounds of the vco_start rows")
+    print(f"# block figures from block runs at {params['corner']} ({blocks.netlist_kind()}); model figures from the "
+          "phase-domain model with those parameters; lock time from the logic in Icarus around the loop plant, the "
+          "latest over the oscillator's settling at the bounds of the vco_start rows")
     print("# rj_* are estimates from device noise (.noise at the cycle's bias points) and simulated sensitivities "
           "(impulse sensitivity from charge kicks, the pump's conducting share); the reference buffer, the PFD's "
           "flip-flops and the divider's last cell are each their output noise at their switching point over their "
-          "edge's slew")
+          "edge's slew; the pump's noise is a schematic estimate, from the pump's schematic alone with both sources on")
     spicerun.report(values)
 
 

@@ -46,15 +46,13 @@ Von on_raw 0 {{vdd}}
 Voff off_raw 0 0
 Xen on_raw 0 0 vdrive vdrive en sky130_fd_sc_hd__buf_2
 Xpreset on_raw 0 0 vdrive vdrive preset sky130_fd_sc_hd__buf_2
-Xpfden off_raw 0 0 vdrive vdrive pfden sky130_fd_sc_hd__buf_2
-Xcpen off_raw 0 0 vdrive vdrive cpen sky130_fd_sc_hd__buf_2
+Xloopen off_raw 0 0 vdrive vdrive loopen sky130_fd_sc_hd__buf_2
 
 * reference and a feedback clock 7% fast
 {clock("ref", REF_HZ, 1e-9)}{clock("fb", FB_HZ, 4e-9)}
 * blocks under test
 Xbias vdd 0 en icp ivco idcc vmid bias
-Xpfd vdd 0 ref fb pfden up upb dn dnb pfd
-Xcp vdd 0 up upb dn dnb cpen icp vcp cp
+Xpfdcp vdd 0 ref fb loopen icp vcp pfdcp
 Xlf vdd 0 preset vmid vcp vctrl lf
 
 * loads standing in for the oscillator and the corrector

@@ -6,8 +6,7 @@
 Xbias vdd vss bias_en icp ivco idcc vmid bias
 
 * phase detector and pump
-Xpfd vdd vss ref fb loop_en up upb dn dnb pfd
-Xcp vdd vss up upb dn dnb loop_en icp vcp cp
+Xpfdcp vdd vss ref fb loop_en icp vcp pfdcp
 
 * filter
 Xlf vdd vss preset vmid vcp vctrl lf

@@ -359,7 +359,7 @@ def test_settling_top_joins_oscillator_and_divider():
     assert accumulator[12:17] == ["p0", "p1", "p2", "p3", "fb"]
     assert accumulator[17] == "vcodiv_beh"
     assert "kvco=200000000" in accumulator
-    assert lines["Xpfd"][-1] == "pfd" and lines["Xcp"][-1] == "cp"
+    assert lines["Xpfdcp"][-1] == "pfdcp"
 
 
 def test_subckt_ports_reads_continuations(tmp_path):

@@ -443,7 +443,8 @@ def fake_stage_runs(monkeypatch, tmp_path, tables, trips=None):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(blocks.spicerun, "deck_head", lambda title: f"{title}\n")
     monkeypatch.setattr(blocks, "kit_cells", lambda: tmp_path / "kitcells.spice")
-    monkeypatch.setattr(blocks, "connect", lambda cell, nets, instance: f"{instance} {cell}\n")
+    monkeypatch.setattr(blocks, "connect", lambda cell, nets, instance, files=(): f"{instance} {cell}\n")
+    monkeypatch.setattr(blocks, "inner_net", lambda cell, instance, path: f"{instance.lower()}.{path}")
     decks = []
 
     def run(deck, name, minutes=30):
@@ -550,6 +551,7 @@ def fake_blocks(monkeypatch, calls):
     record("reference_noise", (np.ones(grid.size), 0.0))
     record("pfd_noise", (np.ones(grid.size), 0.0))
     record("divider_noise", (np.ones(grid.size), 0.0))
+    monkeypatch.setattr(blocks, "netlist_kind", lambda: "schematic")
 
 
 def test_loop_parameters_skip_noise_runs(monkeypatch):
