@@ -11,10 +11,10 @@ Pump ripple at lock in integer mode
 Vdd vdd 0 {vdd}
 Vdrv drv 0 {vdd}
 
-* reference and feedback at 37.5 MHz through kit buffers, rising a quarter period into each cycle
-Vref ref_src 0 pulse(0 {vdd} 6.6667n 100p 100p 13.2333n 26.6667n)
+* reference and feedback at 37.5 MHz through kit buffers, rising half a period into each cycle
+Vref ref_src 0 pulse(0 {vdd} 13.3333n 100p 100p 13.2333n 26.6667n)
 Xref ref_src 0 0 drv drv ref sky130_fd_sc_hd__buf_2
-Vfb fb_src 0 pulse(0 {vdd} 6.6667n 100p 100p 13.2333n 26.6667n)
+Vfb fb_src 0 pulse(0 {vdd} 13.3333n 100p 100p 13.2333n 26.6667n)
 Xfb fb_src 0 0 drv drv fb sky130_fd_sc_hd__buf_2
 
 * loop enable high, preset low
@@ -26,38 +26,42 @@ Xbias vdd 0 high icp ivco idcc vmid bias
 XMivco ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMidcc idcc idcc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* phase detector and pump into the filter, its current read on the way
+* phase detector and pump into the filter, the pump current read on the way
 Xpfdcp vdd 0 ref fb high icp vcp pfdcp
 Vicp vcp vcpf 0
 Xlf vdd 0 low vmid vcpf vctrl lf
 
-* The oscillator's control input is about 50 fF (51, 57 and 50 fF at tt, ss and ff in the model bench).
+* The model bench measures the oscillator's control input as 51, 57 and 50 fF at tt, ss and ff.
 Xcvco vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* filter at the lock voltage
+* Start the filter at the lock voltage. The model bench puts it at 0.83 V at tt and between 0.67
+* and 0.88 V at ss and ff, well inside the pump's range, so one level serves every corner.
 .ic v(vcpf)=0.83 v(xlf.v1)=0.83 v(vctrl)=0.83
 
 .control
 set num_threads=1
 save i(vicp) v(vctrl) v(drv)
 
-* first pulses with fb aligned, then fb moved by the net charge over a nominal 50 uA
-tran 5p 19.5n 0 200p
-meas tran charge_aligned integ i(vicp) from=0 to=19.5n
+* measure the first pulse pair with fb aligned, then move fb by its charge over a nominal 50 uA
+tran 5p 26.2n 0 200p
+meas tran charge_aligned integ i(vicp) from=0 to=26.2n
 let level = v(drv)[0]
 let skew = -charge_aligned/50e-6
-if abs(skew) > 6e-9
-  let skew = 6e-9*sgn(skew)
+if skew > 11e-9
+  let skew = 11e-9
+end
+if skew < -11e-9
+  let skew = -11e-9
 end
 set level = "$&level"
 set charge_aligned = "$&charge_aligned"
 set first_skew = "$&skew"
-let edge = 6.6667e-9 + skew
+let edge = 13.3333e-9 + skew
 alter @vfb[pulse] = [ 0 $level $&edge 1e-10 1e-10 13.2333e-9 26.6667e-9 ]
 
-* secant step on the pump current that the two runs show
-tran 5p 19.5n 0 200p
-meas tran charge_step integ i(vicp) from=0 to=19.5n
+* take a secant step on the pump current that the two runs show
+tran 5p 26.2n 0 200p
+meas tran charge_step integ i(vicp) from=0 to=26.2n
 let slope = 50e-6
 if abs($first_skew) > 1e-12
   let slope = (charge_step - ($charge_aligned))/($first_skew)
@@ -66,14 +70,17 @@ if slope < 10e-6
   let slope = 50e-6
 end
 let skew = $first_skew - charge_step/slope
-if abs(skew) > 6e-9
-  let skew = 6e-9*sgn(skew)
+if skew > 11e-9
+  let skew = 11e-9
+end
+if skew < -11e-9
+  let skew = -11e-9
 end
 set skew = "$&skew"
-let edge = 6.6667e-9 + skew
+let edge = 13.3333e-9 + skew
 alter @vfb[pulse] = [ 0 $level $&edge 1e-10 1e-10 13.2333e-9 26.6667e-9 ]
 
-* locked, two cycles to settle and two recorded from just before the second ends
+* run locked, two cycles to settle and two recorded from just before the second ends
 tran 5p 106.667n 52.833n 200p
 meas tran charge_locked integ i(vicp) from=53.333n to=106.667n
 let skew_ps = $skew*1e12
