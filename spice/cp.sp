@@ -114,6 +114,4 @@ XGUO up en sw_up_out vdd vss cp_nand2 x=2.9
 XGUD upb enb sw_up_dump vdd vss cp_nor2
 XGDO dnb enb sw_dn_out vdd vss cp_nor2
 XGDD dn en sw_dn_dump vdd vss cp_nand2
-
-XWIRES vss iref pbc nbc nb yu xs pu ns dump gd rep vg sw_up_out sw_up_dump sw_dn_out sw_dn_dump out cp_wires
 .ends cp

@@ -66,6 +66,4 @@ XRST d2 en rst vdd vss pfd_nand2 x=3
 * outputs
 XUPO qup up upb vdd vss pfd_driver
 XDNO qdn dn dnb vdd vss pfd_driver
-
-XWIRES vss qup qdn rst both d1 d2 up upb dn dnb pfd_wires
 .ends pfd
