@@ -61,19 +61,23 @@ Each port is labelled on metal in the top cell.
 
 ## Checks
 
-The cell is judged by `signoff/pfdcp.toml`. Its drawn checks run in about 15 s:
+The cell is judged by `signoff/pfdcp.toml`. Its drawn checks and the fault run in about 17 s:
 
-    signoff run signoff/pfdcp.toml --only drc,lvs
+    signoff run signoff/pfdcp.toml --only lock,drc,lvs,pex,faults
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no violation |
 | LVS, Magic and netgen | 148 devices and 7 ports match |
-| Area, `pfdcp.area_um2` | 9938 um2 (75.5 x 131.6 um) |
+| Extraction, `pfdcp.wiring_fF` | 1315 fF |
+| Area, `pfdcp.area_um2` | 9781 um2 (74.6 x 131.1 um) |
+| Fault, outputs crossed | caught by LVS |
 
-These results come from that command, on `build/gds/pfdcp.gds` made by `make layout`. The PFD half alone was also matched against `spice/pfd.sp` through a scratch configuration with `pfd` as its cell, and all 65 of its devices matched. Antenna and density rules are not run.
+These results come from that command at commit 0265f2f, on `build/gds/pfdcp.gds` made by `make layout`. The PFD half alone was also matched against `spice/pfd.sp` through a scratch configuration with `pfd` as its cell, and all 65 of its devices matched. Antenna and density rules are not run. The reference spur from the extracted cell is the `pump` bench's row, which was not run for this page.
 
-The reference spur from the extracted cell is the `pump` bench's row. The fault `tests/faults/pfdcp_outputs_crossed.patch` crosses each driver's true and complement outputs on their way to the pump, and LVS catches it.
+In the whole cell's extraction (`signoff extract signoff/pfdcp.toml pfdcp`), up carries 21.18 fF of wiring and dn 16.31 fF, upb 23.43 fF and dnb 21.11 fF. The PFD half and the channel give each pair equal shares, so the differences lie in the pump half's wiring from its spines to the switch gates. qup and qdn carry 9.51 and 9.37 fF.
+
+The fault `tests/faults/pfdcp_outputs_crossed.patch` crosses each driver's true and complement outputs on their way to the pump.
 
 ## Rebuilding
 
