@@ -13,12 +13,16 @@ import primitives as pr  # noqa: E402
 GATE_LENGTH = 0.15
 
 # Column lengths along the row
+# A column whose li strip enters the channel is 0.53 um long, so the strip clears the li pads of
+# the poly contacts beside it by 0.17 um.
 RAIL_SLOT = 0.34
 CHANNEL_SLOT = 0.53
 ISLAND_GAP = 0.27
 EDGE = 0.2
 
 # Heights across the row, from the top of the nfet diffusion
+# The first and last tracks keep 0.4 um from the diffusion, so the poly contacts' li pads clear
+# the li over the diffusion contacts.
 N_MAX = 1.5
 P_MAX = 3.0
 TRACKS = 6
