@@ -17,9 +17,14 @@ Xref ref_src 0 0 drv drv ref sky130_fd_sc_hd__buf_2
 Vfb fb_src 0 pulse(0 {vdd} 13.3333n 100p 100p 13.2333n 26.6667n)
 Xfb fb_src 0 0 drv drv fb sky130_fd_sc_hd__buf_2
 
-* loop enable high, preset low
+* bias enable high and preset low
 Xhigh drv 0 0 drv drv high sky130_fd_sc_hd__buf_2
 Xlow 0 0 0 drv drv low sky130_fd_sc_hd__buf_2
+
+* Raise the loop enable 1 ns into each run. Both flip-flops then start cleared, where the operating
+* point alone can leave one of them set.
+Ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
+Xen en_src 0 0 drv drv en sky130_fd_sc_hd__buf_2
 
 * bias, with the oscillator's and corrector's mirrors as diodes
 Xbias vdd 0 high icp ivco idcc vmid bias
@@ -27,7 +32,7 @@ XMivco ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.
 XMidcc idcc idcc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * phase detector and pump into the filter, the pump current read on the way
-Xpfdcp vdd 0 ref fb high icp vcp pfdcp
+Xpfdcp vdd 0 ref fb en icp vcp pfdcp
 Vicp vcp vcpf 0
 Xlf vdd 0 low vmid vcpf vctrl lf
 
