@@ -47,8 +47,12 @@ Xcvco vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 set num_threads=1
 save i(vicp) v(vctrl) v(drv)
 
-* measure the first pulse pair with fb aligned, then move fb by its charge over a nominal 50 uA
-tran 5p 26.2n 0 200p
+* One transient holds every step, paused and resumed, because the operating point of the drawn
+* cell takes as long as a whole cycle.
+
+* measure the first cycle with fb aligned, then move fb by its charge over a nominal 50 uA
+stop when time > 26.2n
+tran 5p 133.333n 0 500p
 meas tran charge_aligned integ i(vicp) from=0 to=26.2n
 let level = v(drv)[0]
 let skew = -charge_aligned/50e-6
@@ -64,9 +68,11 @@ set first_skew = "$&skew"
 let edge = 13.3333e-9 + skew
 alter @vfb[pulse] = [ 0 $level $&edge 1e-10 1e-10 13.2333e-9 26.6667e-9 ]
 
-* take a secant step on the pump current that the two runs show
-tran 5p 26.2n 0 200p
-meas tran charge_step integ i(vicp) from=0 to=26.2n
+* take a secant step on the pump current that the two cycles show
+delete all
+stop when time > 52.9n
+resume
+meas tran charge_step integ i(vicp) from=26.667n to=52.9n
 let slope = 50e-6
 if abs($first_skew) > 1e-12
   let slope = (charge_step - ($charge_aligned))/($first_skew)
@@ -81,15 +87,15 @@ end
 if skew < -11e-9
   let skew = -11e-9
 end
-set skew = "$&skew"
 let edge = 13.3333e-9 + skew
 alter @vfb[pulse] = [ 0 $level $&edge 1e-10 1e-10 13.2333e-9 26.6667e-9 ]
-
-* run locked, two cycles to settle and two recorded from just before the second ends
-tran 5p 106.667n 52.833n 200p
-meas tran charge_locked integ i(vicp) from=53.333n to=106.667n
-let skew_ps = $skew*1e12
+let skew_ps = skew*1e12
 print skew_ps
+
+* run locked, one cycle to settle and two for the record
+delete all
+resume
+meas tran charge_locked integ i(vicp) from=80n to=133.333n
 wrdata vctrl.dat v(vctrl)
 .endc
 .end

@@ -16,6 +16,7 @@ HARMONICS = 10
 KVCO_HZ_PER_V = 400e6
 
 RECORD = "vctrl.dat"
+RECORD_CYCLES = 2
 LOG = "run.log"
 POINTS_PER_CYCLE = 8000
 CYCLE_TOLERANCE = 1e-3
@@ -46,12 +47,13 @@ def read_record(path):
     return t, v
 
 
-def whole_cycles(t, f_ref=F_REF_HZ):
-    """Number of whole reference cycles that end with the record, two at least."""
-    cycles = int(np.floor((t[-1] - t[0]) * f_ref + CYCLE_TOLERANCE))
-    if cycles < 2:
-        raise RecordError(f"the record spans {(t[-1] - t[0]) * f_ref:.4f} reference cycles, not two whole ones")
-    return cycles
+def last_cycles(t, v, f_ref=F_REF_HZ, cycles=RECORD_CYCLES):
+    """The part of the record that spans its last whole reference cycles."""
+    start = t[-1] - cycles / f_ref
+    if t[0] > start + CYCLE_TOLERANCE / f_ref:
+        raise RecordError(f"the record spans {(t[-1] - t[0]) * f_ref:.4f} reference cycles, not {cycles}")
+    inside = t >= start - CYCLE_TOLERANCE / f_ref
+    return t[inside], v[inside]
 
 
 def ripple(t, v, f_ref=F_REF_HZ, harmonics=HARMONICS):
@@ -60,7 +62,8 @@ def ripple(t, v, f_ref=F_REF_HZ, harmonics=HARMONICS):
     The drift is the change of the cycle mean from the first to the last cycle, which a periodic
     ripple does not move, so only a straight line is removed.
     """
-    cycles = whole_cycles(t, f_ref)
+    cycles = RECORD_CYCLES
+    t, v = last_cycles(t, v, f_ref, cycles)
     period = 1 / f_ref
     grid = t[-1] - np.arange(cycles * POINTS_PER_CYCLE, -1, -1) * period / POINTS_PER_CYCLE
     level = np.interp(grid, t, v)
@@ -102,7 +105,7 @@ def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     print(f"reading {folder / RECORD}", file=sys.stderr, flush=True)
     t, v = read_record(folder / RECORD)
-    cycles = whole_cycles(t)
+    cycles = RECORD_CYCLES
     amplitudes, drift = ripple(t, v)
     spur, order = spur_dbc(amplitudes)
 
