@@ -58,13 +58,17 @@ The script also prints all ten ripple amplitudes and the drift it removed on its
 
 ## Results
 
-Every figure below is from `signoff sim signoff/sscg.toml pump --corner tt,ss,ff -j 2`, with `--samples 0` for the corner runs and six samples for the mismatch rows. The schematic runs used `--schematic` at commit 180879a. The extracted runs used the drawing that `make layout` writes at commit f03c57a, with a `layout` key on the pfdcp cell added to a scratch copy of the configuration, so they simulate pfdcp as Magic extracts it and the bias and filter as schematics.
+Every figure below is from `signoff sim CONFIG pump --corner tt,ss,ff -j 2`, with `--samples 0` for the corner runs and six samples for the mismatch rows.
 
-| Corner | Schematic | Schematic, 6 samples | Extracted | Extracted, 6 samples |
-|---|---|---|---|---|
-| tt | -96.3 | -98.4 to -85.4 | -78.0 | -80.3 to -75.3 |
-| ss | -100.1 | -114.3 to -81.6 | -73.9 | -76.4 to -71.8 |
-| ff | -88.8 | -91.9 to -82.4 | -82.6 | -85.4 to -79.9 |
+- Schematic: `signoff/sscg.toml` with `--schematic`, at commit 180879a.
+- Extracted in `signoff/sscg.toml`: the drawing that `make layout` writes at commit f03c57a, with the pfdcp cell's `layout` key added in a scratch copy of the project, as the configuration holds it from 3511010. pfdcp is simulated as Magic extracts it, the bias and filter as schematics.
+- Extracted in `signoff/pfdcp.toml`: at commit 33fa78e, the drawing as in the previous runs.
+
+| Corner | Schematic | Schematic, 6 samples | Extracted in `sscg.toml` | 6 samples | Extracted in `pfdcp.toml` | 6 samples |
+|---|---|---|---|---|---|---|
+| tt | -96.3 | -98.4 to -85.4 | -78.0 | -80.3 to -75.3 | -77.9 | -80.3 to -75.2 |
+| ss | -100.1 | -114.3 to -81.6 | -73.9 | -76.4 to -71.8 | -74.0 | -76.4 to -71.8 |
+| ff | -88.8 | -91.9 to -82.4 | -82.6 | -85.4 to -79.9 | -82.0 | -85.9 to -79.6 |
 
 All figures are in dBc against the limit of -35 dBc. The schematic's ripple at the reference rate is 1.8 to 6.8 uV at the three corners and at most 16 uV in the samples, close to ngspice's 1 uV voltage tolerance, so its figures show only that the ripple is a few microvolts and move by several dB with the time step. The extracted cell's ripple is 14 to 38 uV at the corners and at most 48 uV in the samples. In every run fb sits within 80 ps of ref at the lock phase, and the net charge over the recorded cycles is under 0.5 fC a cycle.
 
