@@ -21,14 +21,20 @@ The largest time step is 26.7 ps (50 steps a 750 MHz cycle), because the lock er
 
 ## Result
 
-The run took the band from its own search (band 7 at tt, with the oscillator netlist of that time, which had the widened filter bypass and the starved-ground decoupling returned to vdd) and started its first compared cycle 174.6 ns after the operating point. The oscillator netlist has changed since (the two-run figures below are from band 11), so the comparison is between neighbouring designs, not the same one.
+The run was repeated at commit 97abcae, on the oscillator netlist, the 60 pF loop filter, the bias generator's start and the settling run with the whole logic of the sign-off run of 58c7296 (schematic with estimated wire loads; the PFD and pump were not yet drawn). It took band 11 from its own search, the band that the settling run uses, and started its first compared cycle 174.8 ns after the operating point.
 
 | Figure | Whole run at tt | Two-run figure at tt |
 |---|---|---|
-| Start error at the PFD (ps) | 975.8 | 995.2 (settling run, `loop-tt6`) |
-| Lock error, last 32 cycles (ps) | 18.0 | 20.2 (settling run, oscillator and divider behavioural, `loop-tt6`) |
-| Mean phase error, last 32 cycles (ps) | -16.2 | 3.0 over the last 8 cycles before the phase step (`loop-tt6`) |
-| Drift of vctrl over the last 32 cycles (mV/us) | 0.07 | |
-| CPU time (minutes) | 103.1 | 23.5 for the whole `loop` bench (`loop-tt6`) |
+| Start error at the PFD (ps) | 979.5 | 1021 (settling run, sign-off run of 58c7296) |
+| Lock error, last 32 cycles (ps) | 28.0 | 45.2 (settling run, oscillator and divider behavioural, the whole logic in d_cosim) |
+| Mean phase error, last 32 cycles (ps) | -22.6 | 20.6 settled error of the settling run |
+| Drift of vctrl over the last 32 cycles (mV/us) | 0.11 | |
+| CPU time (minutes) | 88.4 | 17.0 for the whole `loop` bench |
 
-The whole run's phase error fell from -1105 ps ten cycles after the start to -21 ps at cycle 100 and -15.6 ps at cycles 140 to 150, still creeping by about 0.1 ps a cycle. Its lock error is within 20 ps of the two-run figure, though the two runs used different oscillator netlists. The steady error has the opposite sign in the two runs: in the whole run fb leads by 16 ps, while the settling run settles with fb 3 ps late. The drift of vctrl after settle falls is small (0.07 mV/us, about 20 ppm/us at 232 MHz/V), so the oscillator's start-up drift no longer holds a ramp error in lock.
+The whole run's phase error fell from -1003 ps ten cycles after the start to -41 ps at cycle 100 and -19.3 ps at cycle 150, still creeping by about 0.3 ps a cycle. Its lock error is 17.2 ps below the two-run figure, inside the 20 ps that the two-run method is trusted to. As in the earlier run, the steady error has the opposite sign: in the whole run fb leads by about 20 ps, while the settling run settles with fb about 20 ps late. The settling run's behavioural oscillator and divider take the fb edge from a phase accumulator, which leaves out the divider's own delay from the oscillator's edge; its sign therefore carries less weight than its size. The drift of vctrl is small (0.11 mV/us, about 24 ppm/us at 232 MHz/V), so no ramp error is held in lock.
+
+The run was made with `make loop-whole` in a worktree of commit 97abcae. It has not been repeated on the drawn PFD and pump.
+
+## Earlier run
+
+An earlier run, before the present oscillator netlist (band 7 at tt, with the widened filter bypass and the starved-ground decoupling returned to vdd), gave a lock error of 18.0 ps against 20.2 ps from the settling run of that time, a mean error of -16.2 ps and 103.1 CPU minutes.
