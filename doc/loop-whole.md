@@ -25,9 +25,9 @@ The run was repeated at commit 97abcae, on the oscillator netlist, the 60 pF loo
 
 | Figure | Whole run at tt | Two-run figure at tt |
 |---|---|---|
-| Start error at the PFD (ps) | 979.5 | 1021 (settling run, sign-off run of 58c7296) |
+| Start error at the PFD (ps) | 979.5 | 1021 (settling run, whole sign-off run of b456e41, same netlist as 58c7296) |
 | Lock error, last 32 cycles (ps) | 28.0 | 45.2 (settling run, oscillator and divider behavioural, the whole logic in d_cosim) |
-| Mean phase error, last 32 cycles (ps) | -22.6 | 20.6 settled error of the settling run |
+| Mean phase error, last 32 cycles (ps) | -22.6 | 20.6, settled error of the same settling run |
 | Drift of vctrl over the last 32 cycles (mV/us) | 0.11 | |
 | CPU time (minutes) | 88.4 | 17.0 for the whole `loop` bench |
 
