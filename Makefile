@@ -66,6 +66,11 @@ loop-whole: setup
 crossings: setup
 	$(PYTHON) tools/crossings.py
 
+# Logic through the stock OpenROAD flow, into build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
+
 pytest: setup
 	$(PYTHON) -m pytest -q tests/cases
 

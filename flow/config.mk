@@ -1,0 +1,36 @@
+# sscg_logic on sky130hd
+
+export DESIGN_NAME = sscg_logic
+export DESIGN_NICKNAME = sscg_logic
+export PLATFORM = sky130hd
+
+FLOW_DESIGN_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+PROJECT_DIR := $(abspath $(FLOW_DESIGN_DIR)/..)
+
+# Sources in the same order as the Makefile's LOGIC_RTL
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/, \
+	profile.sv mash111.sv modulator.sv reset_release.sv synchroniser.sv \
+	feedback_gray.sv feedback_count.sv band_search.sv lock_detect.sv \
+	duty_trim.sv registers.sv sequencer.sv sscg_logic.sv)
+export SDC_FILE = $(FLOW_DESIGN_DIR)/constraints.sdc
+
+# fb at the top of the band search is the tightest clock
+export ABC_CLOCK_PERIOD_IN_PS = 12346
+
+# Repair and time at the slow and fast corners
+SKY130HD_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# Repair after the tree with the SDC read again, see post_cts.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DESIGN_DIR)/post_cts.tcl
+export SSCG_SDC = $(SDC_FILE)
+
+# Small die
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
