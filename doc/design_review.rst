@@ -195,8 +195,8 @@ short block runs (R11 to R17).
      - fb is the last cell's modout, and p may change within a window
        after fb rises.
      - ``divider`` bench with p at both ends of the window (own row
-       ``divider_p_window``). The output delay constraint on p waits for
-       the logic's flow (pending).
+       ``divider_p_window``). The logic's flow holds p to 3 ns after fb
+       with an output delay on p (0.43 ns of slack at the slow corner).
    * - R17
      - The first loop's whole sign-off run took 190 to 247 CPU minutes,
        40 to 51 of them for the loop bench at each corner, before the
