@@ -56,7 +56,7 @@ The p window follows from the divider. The chain reads p from 4.03 ns after fb a
 
 No clock groups are declared, because OpenSTA ignores a max delay between clocks in different asynchronous groups, and the Gray count would then cross with no bound on the skew between its bits. The max delays and hold false paths between the two clocks treat them as asynchronous all the same.
 
-The modulator's datapath (the multiplication by the step, three chained 24-bit additions and the correction) takes about 20 ns at the slow corner. It only carries data in fractional mode, which starts once the loop is closed on the band found, with fb within a few percent of 37.5 MHz. During the band search the accumulators are held clear and p is held at 4. Two fb periods at 81 MHz (24.7 ns) are still shorter than the 26.7 ns of lock.
+The modulator's datapath (the multiplication by the step, three chained 24-bit additions and the correction) takes about 23 ns at the slow corner. It only carries data in fractional mode, which starts once the loop is closed on the band found, with fb within a few percent of 37.5 MHz. During the band search the accumulators are held clear and p is held at 4. Two fb periods at 81 MHz (24.7 ns) are still shorter than the 26.7 ns of lock.
 
 ## Results
 
@@ -79,7 +79,7 @@ The figures below come from one run of the `flow` testbench through `signoff sim
 | slow | 0.429 ns | `shaper.p[2]` to `p[2]`, arriving 2.47 ns after fb | 0.358 ns | removal at `trim[3]` from `release_ref.chain[1]` |
 | fast | 2.055 ns | `shaper.p[2]` to `p[2]` | 0.133 ns | removal at `shaper.triangle.rising` from `edges_fb.release_fb.chain[1]` |
 
-At the slow corner the modulator's two-cycle paths keep more than 8 ns of slack (`edges_fb.release_fb.chain[1]` to `shaper.shaper.accumulator2[20]`, a recovery check, has 9.59 ns), and the register bus's path from `address[1]` to `read_data[0]` has 6.11 ns.
+At the slow corner the register bus's path from `address[1]` to `read_data[0]` has 6.11 ns of slack, and the worst recovery check (`edges_fb.release_fb.chain[1]` to `shaper.shaper.accumulator2[20]`) has 9.59 ns. A separate OpenROAD session on the same run's extracted block at the slow corner read the modulator's two-cycle paths: the longest, from `shaper.triangle.count[5]` to `shaper.p[2]`, arrives 23.86 ns after fb with 1.41 ns of slack. Neither timing corner has a slew, capacitance or fanout violator.
 
 The run took 18.8 CPU minutes on two threads, about 12 minutes of wall time, which is more than the 10 CPU minutes aimed at. Pin access, which the stock flow runs once in global routing and again in detailed routing, took 4.5 and 5.2 CPU minutes, and the four passes of the detailed router took 5.3 CPU minutes. A separate session of pin access alone on one thread used 227 CPU seconds without finishing, so one thread is no cheaper.
 
