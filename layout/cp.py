@@ -26,6 +26,9 @@ CAP_SIDE = 16.0
 CAP_PITCH = 19.5
 CAP_LANDING = 1.0
 
+# Farthest that a supply spine may lie from the centre of up and dn
+SUPPLY_REACH = 20.0
+
 PORTS = ["vdd", "vss", "up", "upb", "dn", "dnb", "en", "iref", "out"]
 EDGE_PORTS = ["vdd", "vss", "up", "upb", "dn", "dnb", "en", "iref"]
 
@@ -89,9 +92,11 @@ def centroid(half, centre=()):
 
 
 # Switch gates: kind, inputs, output and size, as in the pump's netlist
-GATES = [("inv", ("en",), "enb", 1), ("nand", ("up", "en"), "sw_up_out", 2.9),
-         ("nor", ("upb", "enb"), "sw_up_dump", 1), ("nor", ("dnb", "enb"), "sw_dn_out", 1),
-         ("nand", ("dn", "en"), "sw_dn_dump", 1)]
+# The up and down gates mirror about the enable inverter, so their input lines match.
+GATES = [("nand", ("up", "en"), "sw_up_out", 3), ("nor", ("upb", "enb"), "sw_up_dump", 3),
+         ("inv", ("en",), "enb", 1),
+         ("nor", ("dnb", "enb"), "sw_dn_out", 3), ("nand", ("dn", "en"), "sw_dn_dump", 3)]
+GATE_FINGER = 3.0
 
 
 def logic(kind):
@@ -104,12 +109,16 @@ def logic(kind):
             continue
         series = (gate == "nand") == (kind == "n")
         w = size * (1.0 if gate == "nand" else (0.5 if kind == "n" else 2.0))
+
+        # Split wide devices into equal fingers
+        count = -int(-round(w / GATE_FINGER, 6) // 1)
+        w = snap(w / count)
         if series:
             middle = output + "_mid"
             fingers += [Finger(kind, w, 0.15, middle, inputs[0], output),
-                        Finger(kind, w, 0.15, rail, inputs[1], middle)]
+                        Finger(kind, w, 0.15, rail, inputs[1], middle)] * count
         else:
-            fingers += [Finger(kind, w, 0.15, rail, net, output) for net in inputs]
+            fingers += [Finger(kind, w, 0.15, rail, net, output) for net in inputs] * count
     return fingers
 
 
@@ -154,23 +163,24 @@ def floorplan():
     casc_n1 = Finger(n, 2, 0.5, "x1", "nbc", "nb")
     sink_cascodes = guarded(centroid([casc, casc_rep] * 5, [casc_n1, casc_n1]))
 
-    # Line up the down switches, amplifier NMOS, dump sink and gates
+    # Line up the down switches, their gates, amplifier NMOS and dump sink
+    # The gates sit beside the switches to keep the switch gate lines short.
     switches_n = [Finger(n, 1, 0.15, "ns", "sw_dn_out", "out"),
-                  Finger(n, 1, 0.15, "ns", "sw_dn_dump", "dump"),
-                  Finger(n, 1, 0.15, "nr", "vdd", "rep")]
+                  Finger(n, 1, 0.15, "ns", "sw_dn_dump", "dump")]
+    replica_n = [Finger(n, 1, 0.15, "nr", "vdd", "rep")]
     dump_sink = [Finger(n, 3.5, 0.5, "vss", "gd", "dump")] * 2
-    amplifiers_n = (switches_n + amplifier(n, "rep", "rep", "vg", (0.5, 2), (0.5, 1))
-                    + amplifier(n, "dmp", "dump", "gd", (2, 2), (1, 2)) + dump_sink + logic(n))
+    amplifiers_n = (switches_n + logic(n) + replica_n + amplifier(n, "rep", "rep", "vg", (0.5, 2), (0.5, 1))
+                    + amplifier(n, "dmp", "dump", "gd", (2, 2), (1, 2)) + dump_sink)
 
     # Add the bias resistors
     resistors = [Resistor(23, ("nbc", "nb")), Resistor(23, ("pb", "pbc"))]
 
-    # Line up the up switches, amplifier PMOS and gates
+    # Line up the up switches, their gates and amplifier PMOS
     switches_p = [Finger(p, 2, 0.15, "pu", "sw_up_out", "out"),
-                  Finger(p, 2, 0.15, "pu", "sw_up_dump", "dump"),
-                  Finger(p, 2, 0.15, "pr", "vss", "rep")]
-    amplifiers_p = (switches_p + amplifier(p, "rep", "rep", "vg", (2.5, 2), (1, 1))
-                    + amplifier(p, "dmp", "dump", "gd", (5, 4), (2, 2)) + logic(p))
+                  Finger(p, 2, 0.15, "pu", "sw_up_dump", "dump")]
+    replica_p = [Finger(p, 2, 0.15, "pr", "vss", "rep")]
+    amplifiers_p = (switches_p + logic(p) + replica_p + amplifier(p, "rep", "rep", "vg", (2.5, 2), (1, 1))
+                    + amplifier(p, "dmp", "dump", "gd", (5, 4), (2, 2)))
 
     # Interleave the source cascodes about the diode's cascode
     up_casc = Finger(p, 4.5, 0.5, "yu", "pbc", "pu")
@@ -264,15 +274,15 @@ def draw_row(cell, row, channel):
     return stubs, right + TAP_OVERHANG
 
 
-def allocate_spines(nets, wanted, reserved, width, alone=()):
+def allocate_spines(nets, wanted, reserved, width, alone=(), first=()):
     """Give each net a met3 spine on the pitch grid, nearest its wanted x and clear of reserved x.
 
-    Nets in alone are placed first and keep the slots beside them empty.
+    Nets in alone are placed first and keep the slots beside them empty, then nets in first.
     """
     slots = [snap(0.6 + index * SPINE) for index in range(int((width - 1.2) / SPINE) + 1)]
     free = [x for x in slots if all(abs(x - r) >= SPINE + 0.2 for r in reserved)]
     placed = {}
-    for net in sorted(nets, key=lambda n: (n not in alone, wanted[n])):
+    for net in sorted(nets, key=lambda n: (n not in alone, n not in first, wanted[n])):
         if not free:
             raise ValueError("no spine slot left for " + net)
         best = min(free, key=lambda x: abs(x - wanted[net]))
@@ -350,7 +360,13 @@ def draw(library, labels=True):
     wanted = {net: sum(x for key in keys_of[net] for x in reach[key])
               / sum(len(reach[key]) for key in keys_of[net]) for net in spun}
     wanted["out"] = 0.0
-    spines = allocate_spines(spun, wanted, [x for x, _, _ in cap_stubs], width, alone=["out"])
+
+    # Keep the supply spines within reach of the PFD's rails, which are centred under up and dn
+    centre = (wanted["up"] + wanted["dn"]) / 2
+    for net in ("vdd", "vss"):
+        wanted[net] = min(max(wanted[net], centre - SUPPLY_REACH), centre + SUPPLY_REACH)
+    spines = allocate_spines(spun, wanted, [x for x, _, _ in cap_stubs], width, alone=["out"],
+                             first=["vdd", "vss"])
     for key in reach:
         if key[2] in spines:
             reach[key].append(spines[key[2]])

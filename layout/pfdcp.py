@@ -16,9 +16,10 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Channel between the PFD's top edge and the pump's bottom edge, on met4
 FIRST_TRACK = 0.7
-TRACK_PITCH = 1.0
+TRACK_PITCH = 1.3
 CHANNEL = FIRST_TRACK + 2 * TRACK_PITCH + 0.7
-TRACK_OF = {"up": 0, "dn": 0, "upb": 1, "dnb": 1, "en": 2}
+# en takes the track nearest the PFD, so the up and dn spines' met3 passes no riser's via.
+TRACK_OF = {"en": 0, "up": 1, "dn": 1, "upb": 2, "dnb": 2}
 
 
 def subckt_ports(path, name):

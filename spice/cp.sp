@@ -108,10 +108,11 @@ XCDM gd dump sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ Miller, 0.5 pF, same loop as
 XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF holds the dump through a pulse
 
 * switch gates, en low steers both sources to the dump
-* The NAND for up's out switch is sized up so that up and down deliver equal charge for equal pulses.
+* All four are three times the unit gate, to drive their lines with edges near 40 ps; the up and
+* down gates are equal, so up and dn carry equal loads.
 XENB en enb vdd vss cp_inv
-XGUO up en sw_up_out vdd vss cp_nand2 x=2.9
-XGUD upb enb sw_up_dump vdd vss cp_nor2
-XGDO dnb enb sw_dn_out vdd vss cp_nor2
-XGDD dn en sw_dn_dump vdd vss cp_nand2
+XGUO up en sw_up_out vdd vss cp_nand2 x=3
+XGUD upb enb sw_up_dump vdd vss cp_nor2 x=3
+XGDO dnb enb sw_dn_out vdd vss cp_nor2 x=3
+XGDD dn en sw_dn_dump vdd vss cp_nand2 x=3
 .ends cp
