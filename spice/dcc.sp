@@ -16,12 +16,12 @@ XM5 x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps
 XM6 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XM5
 
 * stage s, starved rise of a after the input rises, fixed load
-XM10 ps ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=52 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 52 times the bias sets 0.38% of duty a code at tt with 2.6 fF units
+XM10 ps ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=52 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 52 times the bias sets about 0.4% of duty a code at tt with 3.0 fF units
 XM11 a x2 ps vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch, wide so the source sets the current
 XM12 a x0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reset from x0, a stage ahead of stage r's ramp, so the latch is clear when r fires
-XC10 a sa sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=28 $ 28 units rather than 32 make up for stage s's extra input inverter
+XC10 a sa sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=28 $ 28 units rather than 32 make up for stage s's extra input inverter
 XS10 sa vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, copies the bank's switches
-XC11 a sb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=31 $ the bank's cleared bits at code 32
+XC11 a sb sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=31 $ the bank's cleared bits at code 32
 XS11 sb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off
 XD10 sa x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD20
 XD11 sb x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD20
@@ -32,12 +32,12 @@ XM14 ab a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 XM20 pr ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=52 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM10
 XM21 c x1 pr vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XM11
 XM22 c x1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XM12
-XC20 c c0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 $ unit 2.6 fF, bit 0
-XC21 c c1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 $ bit 1
-XC22 c c2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 $ bit 2
-XC23 c c3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 $ bit 3
-XC24 c c4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 $ bit 4
-XC25 c c5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32 $ bit 5
+XC20 c c0 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=1 $ unit 3.0 fF, bit 0; 2.6 fF left the upper range at +7.9% at ff
+XC21 c c1 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=2 $ bit 1
+XC22 c c2 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=4 $ bit 2
+XC23 c c3 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=8 $ bit 3
+XC24 c c4 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=16 $ bit 4
+XC25 c c5 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=32 $ bit 5
 XS20 c0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum per unit, 4 ps with its unit; switching the bottom plate keeps the on resistance low
 XS21 c1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
 XS22 c2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
@@ -47,12 +47,22 @@ XS25 c5 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.121
 * empty every bottom plate while c is held low
 * A cleared bit's floating bottom plate is pumped against its junction and keeps a level that depends on the code
 * history, which moved the duty by 0.14% at the same code. Grounding all plates in each reset starts every ramp alike.
-XD20 c0 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum per unit, off while c ramps
-XD21 c1 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XD22 c2 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XD23 c3 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XD24 c4 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XD25 c5 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+* The plates are grounded only once x3 has risen, after c has fallen, because a plate grounded while c
+* still fell was pushed to -0.45 V at ss. The x1 device next to the plate releases it as the ramp starts.
+XM7 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 fF of XE20 to XE25's gates
+XM8 x3 x2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM7
+XD20 c0 x1 e0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum per unit, off while c ramps
+XD21 c1 x1 e1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XD22 c2 x1 e2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XD23 c3 x1 e3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XD24 c4 x1 e4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XD25 c5 x1 e5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XE20 e0 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD20
+XE21 e1 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD21
+XE22 e2 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD22
+XE23 e3 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD23
+XE24 e4 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD24
+XE25 e5 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD25
 XM23 cb c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM13
 XM24 cb c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM13
 
@@ -73,18 +83,38 @@ XM41 y q vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 
 XM42 out y vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 25 fF load, near wn 2 wp 4 into 20 fF at 40 ps, tables/inverter_tt.csv
 XM43 out y vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM42
 
-* sensing integrator, two poles of 24 kOhm and 1 pF
-XR60 out s1 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 24 kOhm, 26 mV ripple on s1
-XC60 s1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF
-XR61 s1 sense vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 24 kOhm, ripple under 0.3 mV on sense
-XC61 sense vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF, slow pole near 60 ns
+* sensing integrator, three poles near 2 ns
+* The last section ends on the comparator's gate. About 1 mV of 750 MHz ripple is left.
+XR60 out s1 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 24 kOhm, 20 times the driver's on-resistance
+XC60 s1 vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ 160 fF
+XR61 s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 24 kOhm
+XC61 s2 vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF
+XR62 s2 sense vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 48 kOhm into the 50 fF of XM71's gate
 
 * half-supply reference with the sense path's impedance
-XR62 vdd h1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 48 kOhm from each rail, 24 kOhm Thevenin
-XR63 h1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 $ as XR62
-XC62 h1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as XC60
-XR64 h1 half vss sky130_fd_pr__res_high_po w=0.35 l=25 $ as XR61
-XC63 half vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as XC61
+XR63 vdd h1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 48 kOhm from each rail, 24 kOhm Thevenin
+XR64 h1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 $ as XR63
+XC62 h1 vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ as XC60
+XR65 h1 h2 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ as XR61
+XC63 h2 vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ as XC61
+XR66 h2 half vss sky130_fd_pr__res_high_po w=0.35 l=50 $ as XR62
+
+* equalise both sense paths once the comparator has decided
+* The difference between the paths then starts from zero in every reference cycle, so a decision
+* holds no memory of the previous trim code. eq rises only once a latch node has fallen, because the
+* comparator takes up to 3.4 ns to decide at ss, and equal inputs before then would void the decision.
+XM91 eq on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand, equal load on on and op
+XM92 eq op vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
+XM93 eq on eqn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
+XM94 eqn op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
+XM101 eqb eq vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 fF of the PMOS gates
+XM102 eqb eq vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM101
+XM95 s1 eq h1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ both halves are weak near mid-supply at ss, so each is wide
+XM96 s1 eqb h1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM95
+XM97 s2 eq h2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM95
+XM98 s2 eqb h2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM95
+XM99 sense eq half vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM95
+XM100 sense eqb half vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM95
 
 * clocked comparator
 XM70 tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch, sized so the pair sets the current
@@ -111,6 +141,6 @@ XM88 d2 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XM89 cmp db vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output to the logic
 XM90 cmp db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output to the logic
 
-Xwires vss x0 x1 x2 a c ab cb q qb y out ps pr ibias s1 sense h1 half xp xn on op d db cmp dcc_wires
+Xwires vss x0 x1 x2 a c ab cb q qb y out ps pr ibias s1 s2 sense h1 h2 half xp xn on op d db cmp x3 eq eqb dcc_wires
 
 .ends dcc

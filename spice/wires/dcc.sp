@@ -1,6 +1,6 @@
 * Duty-cycle corrector wire loads
 
-.subckt dcc_wires vss x0 x1 x2 a c ab cb q qb y out ps pr ibias s1 sense h1 half xp xn on op d db cmp
+.subckt dcc_wires vss x0 x1 x2 a c ab cb q qb y out ps pr ibias s1 s2 sense h1 h2 half xp xn on op d db cmp x3 eq eqb
 C1 x0 vss 1f
 C2 x1 vss 2f
 C3 x2 vss 2f
@@ -16,8 +16,10 @@ C12 ps vss 2f
 C13 pr vss 2f
 C14 ibias vss 4f
 C15 s1 vss 2f
+C26 s2 vss 2f
 C16 sense vss 3f
 C17 h1 vss 2f
+C27 h2 vss 2f
 C18 half vss 3f
 C19 xp vss 1f
 C20 xn vss 1f
@@ -26,4 +28,7 @@ C22 op vss 1f
 C23 d vss 0.5f
 C24 db vss 0.5f
 C25 cmp vss 2f
+C28 x3 vss 2f
+C29 eq vss 1f
+C30 eqb vss 1f
 .ends dcc_wires
