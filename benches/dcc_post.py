@@ -126,6 +126,7 @@ def figures(record, wave):
     steps = np.diff(curve)
     results["step_max_pct"] = float(np.max(np.abs(steps)))
     results["step_min_pct"] = float(np.min(steps))
+    results["step_mean_pct"] = float((curve[-1] - curve[0]) / (CODES - 1))
     results["range_low_pct"] = float(curve[0] - 50.0)
     results["range_high_pct"] = float(curve[-1] - 50.0)
     results["cpu_minutes"] = seconds / 60

@@ -97,6 +97,7 @@ def test_figures_from_a_known_sweep():
     results = post.figures(post.read_record("\n".join(lines)), (t, v))
     assert results["duty_pct"] == pytest.approx(50.3, abs=0.01)
     assert results["step_max_pct"] == pytest.approx(0.6, abs=0.01)
+    assert results["step_mean_pct"] == pytest.approx(0.3 * 64 / 63, abs=0.01)
     assert results["range_high_pct"] == pytest.approx(100 * curve[63] - 50, abs=0.01)
     assert results["range_low_pct"] == pytest.approx(-10.0, abs=0.01)
     assert results["cpu_minutes"] == pytest.approx(0.7)
