@@ -60,7 +60,7 @@ The modulator's datapath (the multiplication by the step, three chained 24-bit a
 
 ## Results
 
-The figures below come from one run of the `flow` testbench through `signoff sim` on the present RTL and constraints, on the extracted block. The worst setup slack at both corners is the p window, and the worst hold slack at both corners is a removal check of a reset release.
+The figures below come from one run of the `flow` testbench through `signoff sim`, on the RTL and flow files of commit 3451496, and are read on the extracted block. The worst setup slack at both corners is the p window, and the worst hold slack at both corners is a removal check of a reset release.
 
 | Figure | Value | Row |
 |---|---|---|
@@ -81,7 +81,7 @@ The figures below come from one run of the `flow` testbench through `signoff sim
 
 At the slow corner the register bus's path from `address[1]` to `read_data[0]` has 6.11 ns of slack, and the worst recovery check (`edges_fb.release_fb.chain[1]` to `shaper.shaper.accumulator2[20]`) has 9.59 ns. A separate OpenROAD session on the same run's extracted block at the slow corner read the modulator's two-cycle paths: the longest, from `shaper.triangle.count[5]` to `shaper.p[2]`, arrives 23.86 ns after fb with 1.41 ns of slack. Neither timing corner has a slew, capacitance or fanout violator.
 
-The run took 18.8 CPU minutes on two threads, about 12 minutes of wall time, which is more than the 10 CPU minutes aimed at. Pin access, which the stock flow runs once in global routing and again in detailed routing, took 4.5 and 5.2 CPU minutes, and the four passes of the detailed router took 5.3 CPU minutes. A separate session of pin access alone on one thread used 227 CPU seconds without finishing, so one thread is no cheaper.
+The run took 18.8 CPU minutes on two threads, about 12 minutes of wall time, which is more than the 10 CPU minutes aimed at. Pin access, which the stock flow runs once in global routing and again in detailed routing, took 4.5 and 5.2 CPU minutes, and the four passes of the detailed router took 5.3 CPU minutes. A separate session of pin access alone on one thread used 227 CPU seconds without finishing, so one thread is no cheaper. A flow run outside the testbench at 55% core utilisation took 18.5 CPU minutes in the flow alone, against 16.4 at 40% in the same kind of run, so a smaller die does not save time either, and 40% stays.
 
 ## Power
 
