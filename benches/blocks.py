@@ -112,14 +112,14 @@ def element_nets(words):
     return plain[1:3]
 
 
-def inner_net(cell, instance, path):
-    """An inner net of an instance of cell, named as the netlist holds it.
+def inner_net(cell, instance, path, files=()):
+    """An inner net of an instance of cell, named as the netlist (or schematic files a deck includes) holds it.
 
     A schematic keeps the hierarchy (xpfdcp.xpfd.xup.qb). An extracted cell is flat, and its nets keep
     the schematic's path with underscores (xpfdcp.xpfd_xup_qb). A net the netlist lacks fails.
     """
     _, netlist = spicerun.environment_files()
-    subckts = netlist_cells(netlist.read_text())
+    subckts = netlist_cells("\n".join(path.read_text() for path in [netlist, *(ROOT / file for file in files)]))
     current, parts = cell.lower(), path.lower().split(".")
     if current not in subckts:
         raise SimulationError(f"the netlist has no cell {cell}")
@@ -1068,21 +1068,25 @@ def sampled_edge_noise(noise_frequency, white, flicker, slew, f_ref, frequency):
 # Edges of the PFD's flip-flops and the divider's last cell
 
 def static_head():
-    """Kit buffers, supplies and static high and low levels for a noise deck."""
-    return (f'.include "{kit_cells()}"\n' "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n"
+    """Kit buffers, supplies, static high and low levels and the PFD's schematic for a noise deck."""
+    schematic = "".join(f'.include "{ROOT / file}"\n' for file in schematic_files("pfd"))
+    return (f'.include "{kit_cells()}"\n' + schematic + "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n"
             "Xhigh drv 0 0 drv drv high sky130_fd_sc_hd__buf_2\nXlow 0 0 0 drv drv low sky130_fd_sc_hd__buf_2\n")
 
 
+# The noise decks hold the PFD at static points by sweeps, where the extracted cell's unbiased pump
+# half made gmin stepping run past the deck's time limit at ff. They take the PFD's schematic.
 def pfd_instance(instance, ref, fb):
-    """The PFD and pump cell with the PFD enabled. The pump is left unbiased and its output grounded,
-    because only the PFD's inputs and flip-flops are read."""
-    return connect("pfdcp", {"vdd": "vdd", "vss": "0", "ref": ref, "fb": fb, "en": "high", "iref": "vdd",
-                             "out": "0"}, instance)
+    """A schematic PFD, enabled, with its outputs on nets of its own."""
+    own = instance.lower()
+    return connect("pfd", {"vdd": "vdd", "vss": "0", "ref": ref, "fb": fb, "en": "high", "up": f"{own}_up",
+                           "upb": f"{own}_upb", "dn": f"{own}_dn", "dnb": f"{own}_dnb"}, instance,
+                   schematic_files("pfd"))
 
 
 def pfd_net(instance, path):
-    """A net inside the PFD of a PFD and pump instance."""
-    return inner_net("pfdcp", instance, f"xpfd.{path}")
+    """A net inside a schematic PFD."""
+    return inner_net("pfd", instance, path, schematic_files("pfd"))
 
 
 def pfd_load(instance, ref, fb):

@@ -306,7 +306,8 @@ def main():
     print("# rj_* are estimates from device noise (.noise at the cycle's bias points) and simulated sensitivities "
           "(impulse sensitivity from charge kicks, the pump's conducting share); the reference buffer, the PFD's "
           "flip-flops and the divider's last cell are each their output noise at their switching point over their "
-          "edge's slew; the pump's noise is a schematic estimate, from the pump's schematic alone with both sources on")
+          "edge's slew; schematic estimates: the pump's noise, from the pump's schematic alone with both sources on, and "
+          "the PFD's stages and loads in those gate runs, on the PFD's schematic")
     spicerun.report(values)
 
 

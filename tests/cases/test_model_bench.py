@@ -444,7 +444,8 @@ def fake_stage_runs(monkeypatch, tmp_path, tables, trips=None):
     monkeypatch.setattr(blocks.spicerun, "deck_head", lambda title: f"{title}\n")
     monkeypatch.setattr(blocks, "kit_cells", lambda: tmp_path / "kitcells.spice")
     monkeypatch.setattr(blocks, "connect", lambda cell, nets, instance, files=(): f"{instance} {cell}\n")
-    monkeypatch.setattr(blocks, "inner_net", lambda cell, instance, path: f"{instance.lower()}.{path}")
+    monkeypatch.setattr(blocks, "inner_net", lambda cell, instance, path, files=(): f"{instance.lower()}.{path}")
+    monkeypatch.setattr(blocks, "schematic_files", lambda cell: [])
     decks = []
 
     def run(deck, name, minutes=30):

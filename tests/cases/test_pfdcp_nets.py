@@ -129,25 +129,20 @@ def test_pump_ports_from_its_schematic_file(monkeypatch, tmp_path):
     assert blocks.subckt_ports("cp", ["spice/cp.sp"]) == ["vdd", "vss", "up", "upb", "dn", "dnb", "en", "iref", "out"]
 
 
-def test_pfd_load_holds_the_flops(monkeypatch, tmp_path):
-    use_netlist(monkeypatch, tmp_path, SCHEMATIC)
+@pytest.mark.parametrize("text", [SCHEMATIC, EXTRACTED])
+def test_pfd_load_is_the_schematic_pfd(monkeypatch, tmp_path, text):
+    print("the noise decks' PFD loads are schematic PFDs, from spice/pfd.sp where the netlist lacks them")
+    use_netlist(monkeypatch, tmp_path, text)
     lines = blocks.pfd_load("Xpfdl", "low", "fbb").splitlines()
     print("\n".join(lines))
-    assert lines[0] == "Xpfdl vdd 0 low fbb high vdd 0 pfdcp"
-    assert [line.split()[1] for line in lines[1:]] == ["xpfdl.xpfd.xup.m", "xpfdl.xpfd.qup", "xpfdl.xpfd.xdn.m",
-                                                       "xpfdl.xpfd.qdn"]
+    assert lines[0] == "Xpfdl vdd 0 low fbb high xpfdl_up xpfdl_upb xpfdl_dn xpfdl_dnb pfd"
+    assert [line.split()[1] for line in lines[1:]] == ["xpfdl.xup.m", "xpfdl.qup", "xpfdl.xdn.m", "xpfdl.qdn"]
     assert [line.split()[-1] for line in lines[1:]] == ["{vdd}", "0", "{vdd}", "0"]
+    assert blocks.schematic_files("pfd") == ([] if text is SCHEMATIC else ["spice/pfd.sp"])
 
 
-def test_pfd_load_on_the_extracted_cell(monkeypatch, tmp_path):
-    print("the extracted cell's flops are held on their flat nets; without qdn the load fails")
+def test_pfd_net_missing_in_the_schematic_fails(monkeypatch, tmp_path):
     use_netlist(monkeypatch, tmp_path, EXTRACTED)
+    assert blocks.pfd_net("Xpfda", "xup.qb") == "xpfda.xup.qb"
     with pytest.raises(SimulationError):
-        blocks.pfd_load("Xpfdl", "low", "fbb")
-    flat = EXTRACTED.replace("Cw1 xpfd_xdn_m", "X3 xpfd_qdn xpfd_xdn_m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
-                             "Cw1 xpfd_xdn_m")
-    use_netlist(monkeypatch, tmp_path, flat)
-    lines = blocks.pfd_load("Xpfdl", "low", "fbb").splitlines()
-    print("\n".join(lines))
-    assert [line.split()[1] for line in lines[1:]] == ["xpfdl.xpfd_xup_m", "xpfdl.xpfd_qup", "xpfdl.xpfd_xdn_m",
-                                                       "xpfdl.xpfd_qdn"]
+        blocks.pfd_net("Xpfda", "xup.qx")
