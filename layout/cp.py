@@ -93,9 +93,10 @@ def centroid(half, centre=()):
 
 # Switch gates: kind, inputs, output and size, as in the pump's netlist
 # The up and down gates mirror about the enable inverter, so their input lines match.
-GATES = [("nand", ("up", "en"), "sw_up_out", 3), ("nor", ("upb", "enb"), "sw_up_dump", 3),
-         ("inv", ("en",), "enb", 1),
-         ("nor", ("dnb", "enb"), "sw_dn_out", 3), ("nand", ("dn", "en"), "sw_dn_dump", 3)]
+# Each size is the NMOS and PMOS scale.
+GATES = [("nand", ("up", "en"), "sw_up_out", (3, 3)), ("nor", ("upb", "enb"), "sw_up_dump", (3, 3)),
+         ("inv", ("en",), "enb", (1, 1)),
+         ("nor", ("dnb", "enb"), "sw_dn_out", (3, 1.35)), ("nand", ("dn", "en"), "sw_dn_dump", (3, 3))]
 GATE_FINGER = 3.0
 
 
@@ -108,7 +109,8 @@ def logic(kind):
             fingers.append(Finger(kind, 0.5 if kind == "n" else 1.0, 0.15, rail, inputs[0], output))
             continue
         series = (gate == "nand") == (kind == "n")
-        w = size * (1.0 if gate == "nand" else (0.5 if kind == "n" else 2.0))
+        scale = size[0] if kind == "n" else size[1]
+        w = scale * (1.0 if gate == "nand" else (0.5 if kind == "n" else 2.0))
 
         # Split wide devices into equal fingers
         count = -int(-round(w / GATE_FINGER, 6) // 1)

@@ -14,12 +14,12 @@ XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={1.0*x} l=0.15 ad={0.29*x} as={0.29*x
 XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={1.0*x} l=0.15 ad={0.29*x} as={0.29*x} pd={2*(1.0*x+0.29)} ps={2*(1.0*x+0.29)} $ unit inverter pull-up
 .ends cp_nand2
 
-* Two-input NOR
-.subckt cp_nor2 a b y vdd vss x=1
+* Two-input NOR, pull-down scaled by x and pull-up by xp
+.subckt cp_nor2 a b y vdd vss x=1 xp=1
 XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w={0.5*x} l=0.15 ad={0.145*x} as={0.145*x} pd={2*(0.5*x+0.29)} ps={2*(0.5*x+0.29)} $ unit inverter pull-down
 XMN2 y b vss vss sky130_fd_pr__nfet_01v8 w={0.5*x} l=0.15 ad={0.145*x} as={0.145*x} pd={2*(0.5*x+0.29)} ps={2*(0.5*x+0.29)} $ unit inverter pull-down
-XMP1 y a mid vdd sky130_fd_pr__pfet_01v8 w={2.0*x} l=0.15 ad={0.58*x} as={0.58*x} pd={2*(2.0*x+0.29)} ps={2*(2.0*x+0.29)} $ series pair at twice the unit inverter
-XMP2 mid b vdd vdd sky130_fd_pr__pfet_01v8 w={2.0*x} l=0.15 ad={0.58*x} as={0.58*x} pd={2*(2.0*x+0.29)} ps={2*(2.0*x+0.29)} $ series pair at twice the unit inverter
+XMP1 y a mid vdd sky130_fd_pr__pfet_01v8 w={2.0*xp} l=0.15 ad={0.58*xp} as={0.58*xp} pd={2*(2.0*xp+0.29)} ps={2*(2.0*xp+0.29)} $ series pair at twice the unit inverter
+XMP2 mid b vdd vdd sky130_fd_pr__pfet_01v8 w={2.0*xp} l=0.15 ad={0.58*xp} as={0.58*xp} pd={2*(2.0*xp+0.29)} ps={2*(2.0*xp+0.29)} $ series pair at twice the unit inverter
 .ends cp_nor2
 
 * Rail-to-rail transconductor, NMOS and PMOS pairs into one output
@@ -108,11 +108,12 @@ XCDM gd dump sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ Miller, 0.5 pF, same loop as
 XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF holds the dump through a pulse
 
 * switch gates, en low steers both sources to the dump
-* All four are three times the unit gate, to drive their lines with edges near 40 ps; the up and
-* down gates are equal, so up and dn carry equal loads.
+* Each gate is three times the unit gate, for its drawn line of 10 to 14 fF, and up and dn see equal loads.
+* The pull-up that turns on the down out switch is weaker, at 1.35 units, which delays the sink's start:
+* without it the extracted cell sinks 2.1 fC a cycle at zero phase error at tt, with it 0.35 fC.
 XENB en enb vdd vss cp_inv
-XGUO up en sw_up_out vdd vss cp_nand2 x=3
-XGUD upb enb sw_up_dump vdd vss cp_nor2 x=3
-XGDO dnb enb sw_dn_out vdd vss cp_nor2 x=3
-XGDD dn en sw_dn_dump vdd vss cp_nand2 x=3
+XGUO up en sw_up_out vdd vss cp_nand2 x=3 $ 9.8 fF line, extracted
+XGUD upb enb sw_up_dump vdd vss cp_nor2 x=3 xp=3 $ 13.7 fF line, extracted
+XGDO dnb enb sw_dn_out vdd vss cp_nor2 x=3 xp=1.35 $ 10.2 fF line, weak pull-up cancels the sink offset
+XGDD dn en sw_dn_dump vdd vss cp_nand2 x=3 $ 11.9 fF line, extracted
 .ends cp

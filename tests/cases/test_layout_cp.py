@@ -86,3 +86,20 @@ def test_drawn_pump_has_every_port_on_met3_at_its_place():
     bodies = shapes(drawn.cell, 66, 13)
     assert [round((b[1][0] - b[0][0]) * (b[1][1] - b[0][1]), 3) for b in capacitors] == [256.0] * 3
     assert sorted(round(b[1][0] - b[0][0], 3) for b in bodies) == [23.0, 23.0]
+
+
+def test_switch_gate_fingers_add_up_to_the_netlist_sizes():
+    widths = {}
+    for finger in cp.logic("n") + cp.logic("p"):
+        assert finger.w <= cp.GATE_FINGER
+        key = (finger.kind, finger.gate, finger.drain)
+        widths[key] = widths.get(key, 0.0) + finger.w
+    print(widths)
+
+    # Check the NAND's series pull-down and the NOR's weak series pull-up
+    assert widths[("n", "up", "sw_up_out")] == pytest.approx(3.0)
+    assert widths[("n", "en", "sw_up_out_mid")] == pytest.approx(3.0)
+    assert widths[("p", "dnb", "sw_dn_out")] == pytest.approx(2.7)
+    assert widths[("p", "enb", "sw_dn_out_mid")] == pytest.approx(2.7)
+    assert widths[("p", "upb", "sw_up_dump")] == pytest.approx(6.0)
+    assert widths[("n", "dnb", "sw_dn_out")] == pytest.approx(1.5)
