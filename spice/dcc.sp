@@ -16,34 +16,34 @@ XM5 x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps
 XM6 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XM5
 
 * stage s, starved rise of a after the input rises, fixed load
-XM10 ps ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=52 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 52 times the bias sets about 0.4% of duty a code at tt with 3.0 fF units
+XM10 ps ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=52 mult=52 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 52 times the bias, about 0.45% of duty a code at tt with 3.5 fF units
 XM11 a x2 ps vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch, wide so the source sets the current
 XM12 a x0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reset from x0, a stage ahead of stage r's ramp, so the latch is clear when r fires
-XC10 a sa sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=28 $ 28 units rather than 32 make up for stage s's extra input inverter
-XS10 sa vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, copies the bank's switches
-XC11 a sb sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=31 $ the bank's cleared bits at code 32
-XS11 sb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off
-XD10 sa x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD20
-XD11 sb x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD20
-XM13 ab a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ skewed to trip near 0.7 V, small to limit crowbar on the slow ramp
-XM14 ab a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM13
+XC10 a sa sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=28 mult=28 $ 28 units rather than 32 make up for stage s's extra input inverter
+XS10 sa vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=28 mult=28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, copies the bank's switches
+XC11 a sb sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=31 mult=31 $ the bank's cleared bits at code 32
+XS11 sb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=31 mult=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off
+XD10 sa x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=28 mult=28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD20
+XD11 sb x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=31 mult=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD20
+XM13 ab a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ skewed to trip near 0.7 V; three times the first size to cut the ramps' mismatch, which moved the centre code by up to 7 in tt samples
+XM14 ab a vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XM13
 
 * stage r, starved rise of c after the input falls, loaded by the code
-XM20 pr ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=52 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM10
+XM20 pr ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=52 mult=52 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM10
 XM21 c x1 pr vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XM11
 XM22 c x1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XM12
-XC20 c c0 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=1 $ unit 3.0 fF, bit 0; 2.6 fF left the upper range at +7.9% at ff
-XC21 c c1 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=2 $ bit 1
-XC22 c c2 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=4 $ bit 2
-XC23 c c3 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=8 $ bit 3
-XC24 c c4 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=16 $ bit 4
-XC25 c c5 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=32 $ bit 5
-XS20 c0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum per unit, 4 ps with its unit; switching the bottom plate keeps the on resistance low
-XS21 c1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XS22 c2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XS23 c3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XS24 c4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XS25 c5 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XC20 c c0 sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=1 mult=1 $ unit 3.5 fF, bit 0; 2.6 fF left the upper range at +7.9% at ff, and 3.0 fF left too little for mismatch
+XC21 c c1 sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=2 mult=2 $ bit 1
+XC22 c c2 sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=4 mult=4 $ bit 2
+XC23 c c3 sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=8 mult=8 $ bit 3
+XC24 c c4 sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=16 mult=16 $ bit 4
+XC25 c c5 sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=32 mult=32 $ bit 5
+XS20 c0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum per unit, 4 ps with its unit; switching the bottom plate keeps the on resistance low
+XS21 c1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XS22 c2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XS23 c3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XS24 c4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XS25 c5 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
 * empty every bottom plate while c is held low
 * A cleared bit's floating bottom plate is pumped against its junction and keeps a level that depends on the code
 * history, which moved the duty by 0.14% at the same code. Grounding all plates in each reset starts every ramp alike.
@@ -51,20 +51,20 @@ XS25 c5 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.121
 * still fell was pushed to -0.45 V at ss. The x1 device next to the plate releases it as the ramp starts.
 XM7 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 fF of XE20 to XE25's gates
 XM8 x3 x2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM7
-XD20 c0 x1 e0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum per unit, off while c ramps
-XD21 c1 x1 e1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XD22 c2 x1 e2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XD23 c3 x1 e3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XD24 c4 x1 e4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XD25 c5 x1 e5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XE20 e0 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD20
-XE21 e1 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD21
-XE22 e2 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD22
-XE23 e3 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD23
-XE24 e4 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD24
-XE25 e5 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD25
-XM23 cb c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM13
-XM24 cb c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM13
+XD20 c0 x1 e0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum per unit, off while c ramps
+XD21 c1 x1 e1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XD22 c2 x1 e2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XD23 c3 x1 e3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XD24 c4 x1 e4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XD25 c5 x1 e5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
+XE20 e0 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD20
+XE21 e1 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD21
+XE22 e2 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD22
+XE23 e3 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD23
+XE24 e4 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD24
+XE25 e5 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD25
+XM23 cb c vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XM13
+XM24 cb c vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XM13
 
 * set-reset latch, set by stage s and reset by stage r
 * Each edge of out comes from its own ramp, and every ramp starts from a full reset, so the code moves the falling edge alone.
