@@ -25,7 +25,7 @@ XC11 a sb sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=31 mult=31 $ the bank's cle
 XS11 sb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=31 mult=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off
 XD10 sa x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=28 mult=28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD20
 XD11 sb x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=31 mult=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD20
-XM13 ab a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ skewed to trip near 0.7 V; three times the first size to cut the ramps' mismatch, which moved the centre code by up to 7 in tt samples
+XM13 ab a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ skewed to trip near 0.7 V, three times the first size to cut the mismatch between the ramps' trip points
 XM14 ab a vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XM13
 
 * stage r, starved rise of c after the input falls, loaded by the code

@@ -77,6 +77,12 @@ def test_worst_input_in_each_position(position):
     assert post.worst(values) == 51.9
 
 
+@pytest.mark.parametrize("values", [[48.9, 51.5, 50.0], [51.5, 48.9, 50.0]])
+def test_worst_is_furthest_from_half_either_side(values):
+    print(f"worst of {values}")
+    assert post.worst(values) == 51.5
+
+
 def test_figures_from_a_known_sweep():
     print("a sweep whose steps are 0.3% with one of 0.6% between codes 40 and 41")
     curve = 0.40 + 0.003 * np.arange(64)
