@@ -6,8 +6,8 @@ The corrector (`spice/dcc.sp`) sets each edge of its output from its own starved
 
 | Part | Design |
 |---|---|
-| Ramps | 52 times the bias current (about 520 uA at tt) into each ramp node, trip inverters near 0.7 V |
-| Trim bank | units of 3.0 fF (1.08 um square MIM), binary from 1 to 32 units, switched at the bottom plate |
+| Ramps | 52 times the bias current (nominally 520 uA) into each ramp node, trip inverters near 0.7 V |
+| Trim bank | units of 3.5 fF (1.15 um square MIM), binary from 1 to 32 units, switched at the bottom plate |
 | Fixed load of stage s | 28 units always grounded and 31 cleared units, the bank's state at code 32 |
 | Cleared plates | grounded in every reset, through a switch at the plate gated by x1 and one to vss gated by x3 |
 | Sense path | three RC sections (24 kOhm and 160 fF, 24 kOhm and 40 fF, 48 kOhm into the comparator's gate) |
@@ -15,9 +15,11 @@ The corrector (`spice/dcc.sp`) sets each edge of its output from its own starved
 | Equaliser | transmission gates join each sense node to its twin once the comparator has decided |
 | Comparator | StrongARM on ref, input pair 4 um by 2 um, set-reset output latch |
 
-Every cleared bit's bottom plate floats while its ramp runs and is grounded again in the next reset, so each ramp starts with the same charge whatever the code's history. The plate is grounded only after x3 rises, two inverters after c's reset has begun, because a plate grounded while c still fell was pushed below ground.
+Arrayed devices and capacitors carry `mult` equal to their `m`, so the kit's mismatch model sees the whole array's area.
 
-The comparator decides on the rising edge of ref. Once one of its latch nodes has fallen, the equaliser shorts the sense path to the reference path until ref falls, so the difference between the two paths starts from zero in every reference cycle. The comparator then integrates the output over the low half of ref (13.3 ns) and decides again, with no memory of the previous code. The 750 MHz ripple left on the comparator's input is about 1 mV.
+Every cleared bit's bottom plate floats while its ramp runs and is grounded again in the next reset, so each ramp starts with the same charge whatever the code's history. The plate is grounded only after x3 rises, two inverters after c's reset has begun, so that it is not pulled down while c is still falling.
+
+The comparator decides on the rising edge of ref. Once one of its latch nodes has fallen, the equaliser shorts the sense path to the reference path until ref falls, so the difference between the two paths starts from zero in every reference cycle. The comparator then integrates the output over the low half of ref (13.3 ns) and decides again, with no memory of the previous code. By hand calculation on the ideal network, the three sections leave about 1 mV of 750 MHz ripple on the comparator's input.
 
 ## Testbench
 
@@ -27,7 +29,7 @@ The testbench is a plain ngspice deck, `benches/dcc.sp`, with the script `benche
 |---|---|---|
 | Bias generator | schematic | enabled through a kit buffer; idcc into the corrector; icp and ivco into PMOS diodes |
 | Input driver | the oscillator's last two restorer inverters (wn 1 wp 2, then wn 2 wp 4) and their 2 fF and 10 fF wire loads | driven by a 750 MHz pulse with 60 ps edges, standing for the restorer's first inverter |
-| Divider load | 1.2 um square MIM capacitor, about 3 fF | stands for the first divider cell's clock gates |
+| Divider load | 1.2 um square MIM capacitor, about 4 fF | stands for the first divider cell's clock gates |
 | Trim code | six `sky130_fd_sc_hd__inv_1` kit cells | the control block sets their inputs |
 | Comparator clock | `sky130_fd_sc_hd__buf_2` | 37.5 MHz with 100 ps edges |
 | Corrector (`dcc`) | schematic with its wire loads | vmid from the bias, unused |
@@ -85,7 +87,7 @@ The row `duty` is met in all 21 runs, with 49.14% at ss sample 3 as the worst, a
 
 The range covers the 42% and 58% inputs with at least 1% to spare in every run. The mean step is under 0.5% of duty everywhere but one ss sample (0.502%). The sweep's single-cycle steps exceed 0.5% in every run and fall below zero at ff. Those are single cycles just after a code change, so they carry the scatter described under the code sweep, and no run holds each code long enough to measure its settled step.
 
-At ss, with a 58% input and no mismatch, a separate 20 ns run of the same netlist gives 62.1% at code 40, 65.8% at code 48 and 71.9 to 72.7% at code 56, and at code 63 the output stops switching. The stage r ramp at those codes is still running when the input rises again. The search never sets a code above 32 with an input above 50%, so this is reached only through the trim override.
+At ss, with a 58% input and no mismatch, a separate 20 ns run of the same netlist gives 62.1% at code 40, 65.8% at code 48 and 71.9 to 72.7% at code 56, and at code 63 the output stops switching. A 58% input leaves stage r's ramp the shortest low phase of the three inputs. With that input the search clears bit 5 at its first step, so these codes are reached only through the trim override.
 
 ### CPU time
 
