@@ -11,7 +11,7 @@ Duty-cycle corrector trim search
 Vdd vdd 0 {vdd}
 Vdrv drv 0 {vdd}
 
-* static levels through kit buffers
+* bias enable through a kit buffer
 Vhigh high_src 0 {vdd}
 Xhigh high_src 0 0 drv drv high sky130_fd_sc_hd__buf_2
 
