@@ -96,7 +96,7 @@ def centroid(half, centre=()):
 # Each size is the NMOS and PMOS scale.
 GATES = [("nand", ("up", "en"), "sw_up_out", (3, 3)), ("nor", ("upb", "enb"), "sw_up_dump", (3, 3)),
          ("inv", ("en",), "enb", (1, 1)),
-         ("nor", ("dnb", "enb"), "sw_dn_out", (3, 1.35)), ("nand", ("dn", "en"), "sw_dn_dump", (3, 3))]
+         ("nor", ("dnb", "enb"), "sw_dn_out", (3, 1.25)), ("nand", ("dn", "en"), "sw_dn_dump", (3, 3))]
 GATE_FINGER = 3.0
 
 

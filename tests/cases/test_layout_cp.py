@@ -99,7 +99,7 @@ def test_switch_gate_fingers_add_up_to_the_netlist_sizes():
     # Check the NAND's series pull-down and the NOR's weak series pull-up
     assert widths[("n", "up", "sw_up_out")] == pytest.approx(3.0)
     assert widths[("n", "en", "sw_up_out_mid")] == pytest.approx(3.0)
-    assert widths[("p", "dnb", "sw_dn_out")] == pytest.approx(2.7)
-    assert widths[("p", "enb", "sw_dn_out_mid")] == pytest.approx(2.7)
+    assert widths[("p", "dnb", "sw_dn_out")] == pytest.approx(2.5)
+    assert widths[("p", "enb", "sw_dn_out_mid")] == pytest.approx(2.5)
     assert widths[("p", "upb", "sw_up_dump")] == pytest.approx(6.0)
     assert widths[("n", "dnb", "sw_dn_out")] == pytest.approx(1.5)
