@@ -1,6 +1,6 @@
 # Loop on the extracted PFD and pump
 
-The phase detector and the charge pump are one drawn cell, `pfdcp` (see the PFD and charge pump layout page). In `signoff/sscg.toml` the cell has its `layout` key, so the `preset`, `model` and `loop` benches simulate Magic's extracted netlist of `build/gds/pfdcp.gds` in its place, with wiring capacitance only. Every other block is still its schematic with estimated wire loads. This page compares the loop's figures on the extracted cell with those on its schematic at tt, ss and ff, for the cell as drawn at commit 7245d0e. The pump's switch gates and their drawing changed after these runs (commit f467786), so the comparison must be repeated on the present cell.
+The phase detector and the charge pump are one drawn cell, `pfdcp` (see the PFD and charge pump layout page). In `signoff/sscg.toml` the cell has its `layout` key, so the `preset`, `model` and `loop` benches simulate Magic's extracted netlist of `build/gds/pfdcp.gds` in its place, with wiring capacitance only. Every other block is still its schematic with estimated wire loads. This page compares the loop's figures on the extracted cell with those on its schematic at tt, ss and ff, for the cell as drawn at commit 7245d0e. The pump's switch gates and their drawing changed after these runs (commits f467786 and 8ab4980), and the loop alone was run again on that cell, as shown further down.
 
 ## Running the benches
 
@@ -43,7 +43,7 @@ The swap to the one cell changed no figure: the loop at tt with the wire loads k
 | | extracted | 28.4 | 26.3 | 19.2 | |
 | | extracted, KLU | 33.0 | 26.8 | 17.5 | |
 
-The lock error, jitter and phase step come from the `loop` bench's settling run (behavioural oscillator and divider, the rest on transistors) and its check run (every block on transistors), the two step figures from the settling run against the phase-domain model driven by the same steps. On the extracted cell the lock error misses its row at ss, and the divide step misses its row at tt and ss. Both stand in `signoff/pending`.
+The lock error, jitter and phase step come from the `loop` bench's settling run (behavioural oscillator and divider, the rest on transistors) and its check run (every block on transistors), the two step figures from the settling run against the phase-domain model driven by the same steps. On the extracted cell the lock error misses its row at ss, and the divide step misses its row at tt and ss.
 
 KLU and the default solver take the same time points over a 20 ns lock deck and agree there to 2 parts in 10^9, but over the settling run's 4.7 us the two drift apart. The divide step moved from 28.4 to 33.0% at tt and from 19.2 to 17.5% at ff between them, which is the spread to allow on that figure for the extracted cell. The other figures moved by about 5% at most.
 
@@ -63,6 +63,22 @@ CPU minutes of each bench as it printed them. The extracted cell holds 294 trans
 | | extracted | 1.9 | 2.0 | not run |
 
 The model bench ran at commit 3511010, its block simulations one at a time (`MODEL_BENCH_WORKERS=1`). Its noise runs then held the extracted cell, which took most of the growth, and at ff the PFD's flip-flop run passed its 5-minute limit, so the bench failed after its block figures. With those runs on the PFD's schematic (commit 8eb25d0) the bench took 6.9, 6.6 and 8.3 CPU minutes at tt, ss and ff, on an extraction of a later pump drawing that was not committed. It was not run on the cell of 7245d0e. The preset bench at ff, the model and preset benches on the schematic without wire loads, and a schematic run of the cell as drawn now were not run either.
+
+## Cell as drawn at commit 8ab4980
+
+After these runs the pump's four switch gates were made three times the unit and drawn beside the switches (commit f467786), and the pull-up of the down out switch's gate was weakened to cancel the drawn cell's sink at zero error (commit 8ab4980). The `loop` bench with KLU (benches of commit 2124c32) on that cell's extraction gave the figures below.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lock error, last 32 cycles (ps) | 66.8 | 101.3 | 39.7 | at most 100 |
+| Mean error over the 8 cycles before the phase step (ps) | 41.2 | 71.1 | 20.2 | |
+| Deterministic jitter (ps) | 1.96 | 3.06 | 2.78 | at most 25 |
+| Model against transistors, phase step (%) | 6.7 | 7.9 | 8.1 | at most 20 |
+| Model against transistors, divide step (%) | 14.1 | 16.0 | 9.9 | at most 20 |
+| Analog power in lock (mW) | 3.88 | 3.50 | 4.39 | at most 18 at tt |
+| CPU minutes | 20.3 | 21.7 | 24.7 | at most 25 |
+
+The divide step now meets its row at every corner. The lock error misses its row at ss by 1.3 ps, with fb still settling 71 ps late, and stays in `signoff/pending`. The loop at ff comes within 0.3 CPU minutes of its limit. Neither the schematic of this cell nor the model and preset benches on it were run.
 
 ## Block figures on the extracted cell
 
