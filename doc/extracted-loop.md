@@ -78,7 +78,7 @@ After these runs the pump's four switch gates were made three times the unit and
 | Analog power in lock (mW) | 3.88 | 3.50 | 4.39 | at most 18 at tt |
 | CPU minutes | 20.3 | 21.7 | 24.7 | at most 25 |
 
-The divide step now meets its row at every corner. The lock error misses its row at ss by 1.3 ps, with fb still settling 71 ps late, and stays in `signoff/pending`. The loop at ff comes within 0.3 CPU minutes of its limit. Neither the schematic of this cell nor the model and preset benches on it were run.
+The divide step now meets its row at every corner. The lock error misses its row at ss by 1.3 ps, with fb still settling 71 ps late, and stays in `signoff/pending`. The loop at ff comes within 0.3 CPU minutes of its limit. Neither the schematic of this cell nor the model and preset benches on it were run. Commit d690771 changed the same pull-up again after these runs, and the loop has not been run on that cell.
 
 ## Block figures on the extracted cell
 
