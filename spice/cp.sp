@@ -114,6 +114,6 @@ XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF holds the dump throug
 XENB en enb vdd vss cp_inv
 XGUO up en sw_up_out vdd vss cp_nand2 x=3 $ 9.8 fF line, extracted
 XGUD upb enb sw_up_dump vdd vss cp_nor2 x=3 xp=3 $ 13.7 fF line, extracted
-XGDO dnb enb sw_dn_out vdd vss cp_nor2 x=3 xp=1.25 $ 10.2 fF line, weak pull-up cancels the sink offset
+XGDO dnb enb sw_dn_out vdd vss cp_nor2 x=3 xp=1.25 $ 10.1 fF line, weak pull-up cancels the sink offset
 XGDD dn en sw_dn_dump vdd vss cp_nand2 x=3 $ 11.9 fF line, extracted
 .ends cp

@@ -75,16 +75,16 @@ The cell is judged by `signoff/pfdcp.toml`. Its drawn checks and the fault run i
 | Area, `pfdcp.area_um2` | 9913 um2 (77.3 x 128.2 um) |
 | Fault, outputs crossed | caught by LVS |
 
-These results come from that command at commit 8ab4980, on `build/gds/pfdcp.gds` made by `make layout`. The PFD half alone was also matched against `spice/pfd.sp` through a scratch configuration with `pfd` as its cell, and all 65 of its devices matched. Antenna and density rules are not run. The reference spur from the extracted cell is the `pump` bench's row, which was not run for this page.
+These results come from that command at commit d690771, on `build/gds/pfdcp.gds` made by `make layout`. The PFD half alone was also matched against `spice/pfd.sp` through a scratch configuration with `pfd` as its cell, and all 65 of its devices matched. Antenna and density rules are not run. The reference spur from the extracted cell is the `pump` bench's row. At d690771, with six mismatch samples at each corner (`signoff sim signoff/pfdcp.toml pump --corner tt`, and likewise ss and ff), the worst sample gave -80.3 dBc at tt, -77.9 dBc at ss and -78.9 dBc at ff, against a row of at most -35 dBc.
 
-In the whole cell's extraction (`signoff extract signoff/pfdcp.toml pfdcp`, commit 8ab4980), the PFD's outputs and the pump's switch gate lines carry the wiring below. qup and qdn carry 9.42 fF each.
+In the whole cell's extraction (`signoff extract signoff/pfdcp.toml pfdcp`, commit d690771), the PFD's outputs and the pump's switch gate lines carry the wiring below. qup and qdn carry 9.42 fF each.
 
 | Nets | Wiring (fF) |
 |---|---|
 | up, dn | 14.34, 13.69 |
-| upb, dnb | 16.30, 16.27 |
+| upb, dnb | 16.30, 16.28 |
 | switch gates of up (out, dump) | 9.83, 13.72 |
-| switch gates of dn (out, dump) | 10.20, 11.94 |
+| switch gates of dn (out, dump) | 10.09, 11.94 |
 | source and sink drains pu, ns | 38.50, 28.67 |
 | dump, vg, gd | 136.2, 88.3, 60.6 |
 | out | 31.40 |
