@@ -40,6 +40,8 @@ FASTEST_GUESS = 1.25e9
 SLOWEST_GUESS = 650e6
 STEP_MARGIN = 1.08
 PREDICTION_MARGIN = 1.1
+NEAR_TARGET = 0.025
+PREDICTION_TOLERANCE = 0.015
 CURVE_SLOW = 1.15
 CURVE_FAST = 1.2
 
@@ -309,15 +311,6 @@ def symmetric_chains(bits=BITS):
     return sorted(chains, key=len, reverse=True)
 
 
-def period_model(frequencies):
-    """Period of every code from measured codes, interpolated over the code's count of unit plates."""
-    codes = sorted(frequencies)
-    if len(codes) < 2 or codes[0] != 0 or codes[-1] != CODES[-1]:
-        raise ValueError("the measured codes must include both ends of the bank")
-    periods = [1 / frequencies[code] for code in codes]
-    return lambda code: float(np.interp(code, codes, periods))
-
-
 def chain_schedule(periods):
     """Switch times and count windows of a chain, from the expected period of each code."""
     switches, windows, time = [], [], 0.0
@@ -367,27 +360,102 @@ def run_chains(chains, periods, name, steps):
     return frequencies, vmid, cpu
 
 
-def band_table_at_vmid():
-    """Every code's frequency at vmid: the longest chain first, the others sized from it."""
-    chains = symmetric_chains()
-    guess = [(1 + 0.025 * code) / SLOWEST_GUESS for code in chains[0]]
-    frequencies, levels, cpu = run_chains(chains[:1], [guess], "band_first", [1 / (STEPS_PER_CYCLE * FASTEST_GUESS)])
-    log(f"band chain {chains[0]}: " + ", ".join(f"{frequencies[c] / 1e6:.1f}" for c in chains[0]) + " MHz")
-    period = period_model(frequencies)
-    periods = [[period(code) * PREDICTION_MARGIN for code in chain] for chain in chains[1:]]
+def bit_period_model(frequencies, chain):
+    """Period of every code as the first code's period plus one step for each set bit, the steps taken
+    along a chain that sets one bit at a time."""
+    if sorted(frequencies) != sorted(chain) or len(chain) != BITS + 1 or chain[0] != 0:
+        raise ValueError("the chain must run from code 0 through one more bit a step, one frequency a code")
+    steps = {}
+    for before, after in zip(chain, chain[1:]):
+        added = after & ~before
+        if before & ~after or added == 0 or added & (added - 1):
+            raise ValueError(f"the chain steps from {before} to {after}, not by one added bit")
+        steps[added.bit_length() - 1] = 1 / frequencies[after] - 1 / frequencies[before]
+    if sorted(steps) != list(range(BITS)):
+        raise ValueError("the chain must set every bit once")
+    start = 1 / frequencies[chain[0]]
+    return lambda code: start + sum(step for bit, step in steps.items() if code >> bit & 1)
+
+
+def search_path(frequencies, target=F_TARGET):
+    """Codes that the band search tries and the code it keeps: from the top bit down, a trial bit stays
+    where the band runs at or above the target, because a higher code is a slower ring."""
+    code, tried = 0, []
+    for bit in reversed(range(BITS)):
+        trial = code | 1 << bit
+        tried.append(trial)
+        if frequencies[trial] >= target:
+            code = trial
+    return tried, code
+
+
+def setting_chains(codes):
+    """Codes grouped into chains along which every step only sets bits."""
+    chains = []
+    for code in sorted(codes, key=lambda code: (bin(code).count("1"), code)):
+        grown = next((chain for chain in chains if chain[-1] & code == chain[-1] and chain[-1] != code), None)
+        if grown:
+            grown.append(code)
+        else:
+            chains.append([code])
+    return chains
+
+
+def measure_codes(codes, period, name):
+    """Frequencies of codes at vmid, in chains that only set bits, each step sized from its predicted period."""
+    chains = setting_chains(codes)
+    periods = [[period(code) * PREDICTION_MARGIN for code in chain] for chain in chains]
     steps = [min(chain_periods) / (STEPS_PER_CYCLE * PREDICTION_MARGIN ** 2) for chain_periods in periods]
-    found, more, used = run_chains(chains[1:], periods, "band_rest", steps)
-    frequencies |= found
-    levels += more
-    cpu += used
-    if sorted(frequencies) != CODES:
-        raise SimulationError("the chains did not cover every code")
-    log(f"band table at vmid {np.mean(levels):.4f} V, {cpu / 60:.2f} CPU minutes")
+    return run_chains(chains, periods, name, steps)
+
+
+def band_table_at_vmid(target=F_TARGET):
+    """Every code's frequency at vmid, measured where the search or the lock band depends on it.
+
+    A chain through one more bit a step gives each bit's share of the period. The codes that the
+    search tries and every code predicted near the target are then measured, and the others keep
+    their prediction. A measured code off its prediction by more than PREDICTION_TOLERANCE measures
+    the whole bank instead.
+    """
+    chain = symmetric_chains()[0]
+    guess = [(1 + 0.025 * code) / SLOWEST_GUESS for code in chain]
+    frequencies, levels, cpu = run_chains([chain], [guess], "band_first", [1 / (STEPS_PER_CYCLE * FASTEST_GUESS)])
+    log(f"band chain {chain}: " + ", ".join(f"{frequencies[c] / 1e6:.1f}" for c in chain) + " MHz")
+    period = bit_period_model(frequencies, chain)
+    predicted = {code: 1 / period(code) for code in CODES}
+
+    # Measure the search's codes and those near the target until the search stays on measured codes
+    wanted = {code for code in CODES if abs(predicted[code] / target - 1) <= NEAR_TARGET}
+    runs = 0
+    while True:
+        known = predicted | frequencies
+        wanted |= set(search_path(known, target)[0]) | {lock_band(CODES, [known[code] for code in CODES], target)}
+        missing = sorted(wanted - set(frequencies))
+        if not missing:
+            break
+        runs += 1
+        found, more, used = measure_codes(missing, period, f"band_near_{runs}")
+        frequencies |= found
+        levels += more
+        cpu += used
+        worst = max(abs(found[code] / predicted[code] - 1) for code in found)
+        if worst > PREDICTION_TOLERANCE:
+            log(f"a measured code is {worst * 100:.2f}% off its prediction, so every code is measured")
+            rest = sorted(set(CODES) - set(frequencies))
+            found, more, used = measure_codes(rest, period, "band_rest")
+            frequencies |= found
+            levels += more
+            cpu += used
+            break
+
+    log(f"band table at vmid {np.mean(levels):.4f} V, {len(frequencies)} codes measured, {cpu / 60:.2f} CPU minutes")
     for code in CODES:
-        predicted = 1 / period(code)
-        log(f"  code {code:2d}: {frequencies[code] / 1e6:8.2f} MHz "
-            f"({(frequencies[code] / predicted - 1) * 100:+.2f}% from the prediction)")
-    return [frequencies[code] for code in CODES], float(np.mean(levels)), cpu
+        if code in frequencies:
+            log(f"  code {code:2d}: {frequencies[code] / 1e6:8.2f} MHz "
+                f"({(frequencies[code] / predicted[code] - 1) * 100:+.2f}% from the prediction)")
+        else:
+            log(f"  code {code:2d}: {predicted[code] / 1e6:8.2f} MHz predicted")
+    return [frequencies.get(code, predicted[code]) for code in CODES], float(np.mean(levels)), cpu
 
 
 def control_runs(code, levels, stops, step, settle, name):

@@ -119,8 +119,10 @@ def measure(environment=None, noise=True):
         "vmid_v": vmid,
         "control_range_v": list(blocks.CONTROL_RANGE),
         "band_table": {"codes": blocks.CODES, "vctrl_v": voltages, "freq_hz": rows,
-                       "measured": f"every code at vmid; band {lock_code} at every control voltage; the other "
-                                   f"codes scaled from band {lock_code}"},
+                       "measured": f"at vmid the chain 0, 1, 3, 7, 15, 31, the search's codes and the codes within "
+                                   f"{blocks.NEAR_TARGET * 100:g}% of the target, the others predicted bit by bit from "
+                                   f"the chain; band {lock_code} at every control voltage; the other codes scaled "
+                                   f"from band {lock_code}"},
         "lock_band": lock_code,
         "vctrl_lock_v": lock_v,
         "kvco_hz_per_v": gain,

@@ -129,18 +129,102 @@ def test_chains_cover_every_code_setting_bits_only():
         assert all(before & after == before and before != after for before, after in zip(chain, chain[1:]))
 
 
-def test_period_model_interpolates_over_units():
-    print("periods between measured codes follow the count of unit plates")
-    measured = {0: 1e9, 15: 0.5e9, 31: 0.4e9}
-    model = blocks.period_model(measured)
-    assert model(15) == pytest.approx(2e-9)
-    assert model(23) == pytest.approx(2e-9 + 0.5 * 0.5e-9)
+def bank(base=1e-9, steps=(0.02e-9, 0.04e-9, 0.08e-9, 0.16e-9, 0.32e-9)):
+    """A binary bank whose period adds one step a set bit."""
+    return {code: 1 / (base + sum(step for bit, step in enumerate(steps) if code >> bit & 1)) for code in blocks.CODES}
 
 
-def test_period_model_needs_both_ends():
-    print("codes that miss the end of the bank cannot predict it")
+def test_bit_period_model_adds_each_bit():
+    print("codes off the chain follow each bit's step")
+    frequencies = bank()
+    chain = [0, 1, 3, 7, 15, 31]
+    model = blocks.bit_period_model({code: frequencies[code] for code in chain}, chain)
+    for code in (2, 4, 8, 16, 21, 26):
+        assert model(code) == pytest.approx(1 / frequencies[code], rel=1e-12)
+    assert model(16) == pytest.approx(1.32e-9)
+    assert model(16) != pytest.approx(1.16e-9)
+
+
+def test_bit_period_model_takes_the_chain_in_any_bit_order():
+    print("a chain that sets bit 4 first gives the same steps")
+    frequencies = bank()
+    chain = [0, 16, 24, 28, 30, 31]
+    model = blocks.bit_period_model({code: frequencies[code] for code in chain}, chain)
+    assert model(5) == pytest.approx(1 / frequencies[5], rel=1e-12)
+
+
+@pytest.mark.parametrize("chain", [[0, 1, 3, 7, 15], [0, 3, 7, 15, 31, 31], [1, 3, 7, 15, 31, 0], [0, 1, 2, 7, 15, 31]])
+def test_bit_period_model_refuses_a_bad_chain(chain):
+    print(f"chain {chain} cannot give one step a bit")
+    frequencies = bank()
     with pytest.raises(ValueError):
-        blocks.period_model({0: 1e9, 1: 0.9e9, 3: 0.8e9, 7: 0.7e9, 15: 0.6e9})
+        blocks.bit_period_model({code: frequencies[code] for code in chain}, chain)
+
+
+def test_search_path_follows_the_trial_bits():
+    print("a bank falling 10 MHz a code from 900 MHz: the search keeps 15 at 750 MHz")
+    frequencies = {code: 900e6 - 10e6 * code for code in blocks.CODES}
+    tried, code = blocks.search_path(frequencies)
+    assert tried == [16, 8, 12, 14, 15]
+    assert code == 15
+    frequencies[15] = 749e6
+    assert blocks.search_path(frequencies) == ([16, 8, 12, 14, 15], 14)
+
+
+def test_search_path_keeps_the_bits_of_a_slow_band():
+    print("a bank above the target everywhere ends on code 31")
+    frequencies = {code: 2e9 - code for code in blocks.CODES}
+    assert blocks.search_path(frequencies) == ([16, 24, 28, 30, 31], 31)
+
+
+def test_setting_chains_only_set_bits():
+    print("codes 2, 3, 4, 11, 12 in chains that set bits")
+    chains = blocks.setting_chains([12, 2, 11, 3, 4])
+    assert sorted(code for chain in chains for code in chain) == [2, 3, 4, 11, 12]
+    for chain in chains:
+        assert all(before & after == before and before != after for before, after in zip(chain, chain[1:]))
+    assert [2, 3, 11] in chains
+
+
+def fake_chains(monkeypatch, frequencies):
+    """run_chains replaced by the given bank, each chain it is asked for recorded."""
+    asked = []
+
+    def run(chains, periods, name, steps):
+        asked.append([list(chain) for chain in chains])
+        found = {code: frequencies[code] for chain in chains for code in chain}
+        return found, [0.85] * len(chains), 1.0
+
+    monkeypatch.setattr(blocks, "run_chains", run)
+    return asked
+
+
+def test_band_table_measures_the_search_and_the_codes_near_the_target(monkeypatch):
+    print("a predictable bank: the chain, the search's codes and the codes within 2.5% of 750 MHz")
+    frequencies = bank()
+    asked = fake_chains(monkeypatch, frequencies)
+    table, vmid, cpu = blocks.band_table_at_vmid()
+    measured = {code for run in asked for chain in run for code in chain}
+    near = {code for code in blocks.CODES if abs(frequencies[code] / 750e6 - 1) <= blocks.NEAR_TARGET}
+    tried, code = blocks.search_path(frequencies)
+    assert measured == set(asked[0][0]) | near | set(tried)
+    assert len(measured) < 16
+    assert table == pytest.approx([frequencies[code] for code in blocks.CODES], rel=1e-12)
+    assert blocks.lock_band(blocks.CODES, table) == code
+    assert vmid == 0.85 and cpu == 2.0
+
+
+@pytest.mark.parametrize("share", [1.03, 0.97])
+def test_band_table_measures_every_code_when_the_prediction_misses(monkeypatch, share):
+    print(f"a code {(share - 1) * 100:+.0f}% off the bit model: every code is measured")
+    frequencies = bank()
+    tried, _ = blocks.search_path(frequencies)
+    frequencies[tried[1]] *= share
+    asked = fake_chains(monkeypatch, frequencies)
+    table, _, _ = blocks.band_table_at_vmid()
+    measured = sorted(code for run in asked for chain in run for code in chain)
+    assert measured == blocks.CODES
+    assert table == pytest.approx([frequencies[code] for code in blocks.CODES], rel=1e-12)
 
 
 def test_chain_schedule_windows_follow_periods():
