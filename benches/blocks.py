@@ -41,6 +41,7 @@ SLOWEST_GUESS = 650e6
 STEP_MARGIN = 1.08
 PREDICTION_MARGIN = 1.1
 NEAR_TARGET = 0.025
+SEARCH_BAND = 0.03
 PREDICTION_TOLERANCE = 0.015
 CURVE_SLOW = 1.15
 CURVE_FAST = 1.2
@@ -311,6 +312,15 @@ def symmetric_chains(bits=BITS):
     return sorted(chains, key=len, reverse=True)
 
 
+def period_model(frequencies):
+    """Period of every code from measured codes, interpolated over the code's count of unit plates."""
+    codes = sorted(frequencies)
+    if len(codes) < 2 or codes[0] != 0 or codes[-1] != CODES[-1]:
+        raise ValueError("the measured codes must include both ends of the bank")
+    periods = [1 / frequencies[code] for code in codes]
+    return lambda code: float(np.interp(code, codes, periods))
+
+
 def chain_schedule(periods):
     """Switch times and count windows of a chain, from the expected period of each code."""
     switches, windows, time = [], [], 0.0
@@ -377,33 +387,43 @@ def bit_period_model(frequencies, chain):
     return lambda code: start + sum(step for bit, step in steps.items() if code >> bit & 1)
 
 
-def search_path(frequencies, target=F_TARGET):
-    """Codes that the band search tries and the code it keeps: from the top bit down, a trial bit stays
-    where the band runs at or above the target, because a higher code is a slower ring."""
-    code, tried = 0, []
-    for bit in reversed(range(BITS)):
+def search_codes(frequencies, target=F_TARGET, band=SEARCH_BAND):
+    """Every code that the band search may try or keep, from the top bit down.
+
+    A trial bit stays where the band runs at or above the target, because a higher code is a slower
+    ring. The search counts 64 fb edges, so a trial within band of the target may go either way, and
+    both branches are followed.
+    """
+    found = set()
+
+    def walk(code, bit):
+        if bit < 0:
+            found.add(code)
+            return
         trial = code | 1 << bit
-        tried.append(trial)
-        if frequencies[trial] >= target:
-            code = trial
-    return tried, code
+        found.add(trial)
+        share = frequencies[trial] / target - 1
+        if share >= -band:
+            walk(trial, bit - 1)
+        if share < band:
+            walk(code, bit - 1)
+
+    walk(0, BITS - 1)
+    return found
 
 
-def setting_chains(codes):
-    """Codes grouped into chains along which every step only sets bits."""
-    chains = []
-    for code in sorted(codes, key=lambda code: (bin(code).count("1"), code)):
-        grown = next((chain for chain in chains if chain[-1] & code == chain[-1] and chain[-1] != code), None)
-        if grown:
-            grown.append(code)
-        else:
-            chains.append([code])
-    return chains
+def chain_prefixes(chains, wanted):
+    """Each chain up to its last wanted code; a chain without one is left out."""
+    prefixes = []
+    for chain in chains:
+        last = max((index for index, code in enumerate(chain) if code in wanted), default=None)
+        if last is not None:
+            prefixes.append(chain[:last + 1])
+    return prefixes
 
 
-def measure_codes(codes, period, name):
-    """Frequencies of codes at vmid, in chains that only set bits, each step sized from its predicted period."""
-    chains = setting_chains(codes)
+def measure_chains(chains, period, name):
+    """Frequencies along chains at vmid, each chain's step sized from its predicted periods."""
     periods = [[period(code) * PREDICTION_MARGIN for code in chain] for chain in chains]
     steps = [min(chain_periods) / (STEPS_PER_CYCLE * PREDICTION_MARGIN ** 2) for chain_periods in periods]
     return run_chains(chains, periods, name, steps)
@@ -412,37 +432,39 @@ def measure_codes(codes, period, name):
 def band_table_at_vmid(target=F_TARGET):
     """Every code's frequency at vmid, measured where the search or the lock band depends on it.
 
-    A chain through one more bit a step gives each bit's share of the period. The codes that the
-    search tries and every code predicted near the target are then measured, and the others keep
-    their prediction. A measured code off its prediction by more than PREDICTION_TOLERANCE measures
-    the whole bank instead.
+    The longest chain sets one more bit a step, so it gives each bit's share of the period. Every
+    code that the search may try, and every code predicted near the target, is then read on its own
+    chain of the full decomposition, run only as far as it needs, with the step that the whole chain
+    takes, so that it reads as it would in the full table. The other codes keep their prediction.
+    A measured code off its prediction by more than PREDICTION_TOLERANCE measures the whole bank.
     """
-    chain = symmetric_chains()[0]
-    guess = [(1 + 0.025 * code) / SLOWEST_GUESS for code in chain]
-    frequencies, levels, cpu = run_chains([chain], [guess], "band_first", [1 / (STEPS_PER_CYCLE * FASTEST_GUESS)])
-    log(f"band chain {chain}: " + ", ".join(f"{frequencies[c] / 1e6:.1f}" for c in chain) + " MHz")
-    period = bit_period_model(frequencies, chain)
-    predicted = {code: 1 / period(code) for code in CODES}
+    chains = symmetric_chains()
+    guess = [(1 + 0.025 * code) / SLOWEST_GUESS for code in chains[0]]
+    frequencies, levels, cpu = run_chains(chains[:1], [guess], "band_first", [1 / (STEPS_PER_CYCLE * FASTEST_GUESS)])
+    log(f"band chain {chains[0]}: " + ", ".join(f"{frequencies[c] / 1e6:.1f}" for c in chains[0]) + " MHz")
+    period = period_model(frequencies)
+    bits = bit_period_model(frequencies, chains[0])
+    predicted = {code: 1 / bits(code) for code in CODES}
 
     # Measure the search's codes and those near the target until the search stays on measured codes
     wanted = {code for code in CODES if abs(predicted[code] / target - 1) <= NEAR_TARGET}
     runs = 0
     while True:
         known = predicted | frequencies
-        wanted |= set(search_path(known, target)[0]) | {lock_band(CODES, [known[code] for code in CODES], target)}
-        missing = sorted(wanted - set(frequencies))
+        wanted |= search_codes(known, target) | {lock_band(CODES, [known[code] for code in CODES], target)}
+        missing = wanted - set(frequencies)
         if not missing:
             break
         runs += 1
-        found, more, used = measure_codes(missing, period, f"band_near_{runs}")
+        found, more, used = measure_chains(chain_prefixes(chains[1:], missing), period, f"band_near_{runs}")
         frequencies |= found
         levels += more
         cpu += used
         worst = max(abs(found[code] / predicted[code] - 1) for code in found)
         if worst > PREDICTION_TOLERANCE:
             log(f"a measured code is {worst * 100:.2f}% off its prediction, so every code is measured")
-            rest = sorted(set(CODES) - set(frequencies))
-            found, more, used = measure_codes(rest, period, "band_rest")
+            rest = set(CODES) - set(frequencies)
+            found, more, used = measure_chains(chain_prefixes(chains[1:], rest), period, "band_rest")
             frequencies |= found
             levels += more
             cpu += used

@@ -161,29 +161,49 @@ def test_bit_period_model_refuses_a_bad_chain(chain):
         blocks.bit_period_model({code: frequencies[code] for code in chain}, chain)
 
 
-def test_search_path_follows_the_trial_bits():
-    print("a bank falling 10 MHz a code from 900 MHz: the search keeps 15 at 750 MHz")
+def test_period_model_interpolates_over_units():
+    print("periods between measured codes follow the count of unit plates")
+    measured = {0: 1e9, 15: 0.5e9, 31: 0.4e9}
+    model = blocks.period_model(measured)
+    assert model(15) == pytest.approx(2e-9)
+    assert model(23) == pytest.approx(2e-9 + 0.5 * 0.5e-9)
+
+
+def test_period_model_needs_both_ends():
+    print("codes that miss the end of the bank cannot predict it")
+    with pytest.raises(ValueError):
+        blocks.period_model({0: 1e9, 1: 0.9e9, 3: 0.8e9, 7: 0.7e9, 15: 0.6e9})
+
+
+def test_search_codes_follow_clear_decisions():
+    print("a bank falling 40 MHz a code from 1.4 GHz: one path, from 16 down to 17")
+    frequencies = {code: 1.4e9 - 40e6 * code for code in blocks.CODES}
+    assert blocks.search_codes(frequencies, band=0.01) == {16, 24, 20, 18, 17}
+
+
+def test_search_codes_follow_both_branches_near_the_target():
+    print("code 14 just above or just below 750 MHz: with a 1% band the search may try 13 and 15")
     frequencies = {code: 900e6 - 10e6 * code for code in blocks.CODES}
-    tried, code = blocks.search_path(frequencies)
-    assert tried == [16, 8, 12, 14, 15]
-    assert code == 15
-    frequencies[15] = 749e6
-    assert blocks.search_path(frequencies) == ([16, 8, 12, 14, 15], 14)
+    frequencies[14] = 751e6
+    assert blocks.search_codes(frequencies, band=0.001) == {16, 8, 12, 14, 15}
+    assert blocks.search_codes(frequencies, band=0.01) == {16, 8, 12, 14, 15, 13}
+    frequencies[14] = 749e6
+    assert blocks.search_codes(frequencies, band=0.001) == {16, 8, 12, 14, 13}
+    assert blocks.search_codes(frequencies, band=0.01) == {16, 8, 12, 14, 15, 13}
 
 
-def test_search_path_keeps_the_bits_of_a_slow_band():
+def test_search_codes_of_a_slow_bank_reach_code_31():
     print("a bank above the target everywhere ends on code 31")
     frequencies = {code: 2e9 - code for code in blocks.CODES}
-    assert blocks.search_path(frequencies) == ([16, 24, 28, 30, 31], 31)
+    assert blocks.search_codes(frequencies) == {16, 24, 28, 30, 31}
 
 
-def test_setting_chains_only_set_bits():
-    print("codes 2, 3, 4, 11, 12 in chains that set bits")
-    chains = blocks.setting_chains([12, 2, 11, 3, 4])
-    assert sorted(code for chain in chains for code in chain) == [2, 3, 4, 11, 12]
-    for chain in chains:
-        assert all(before & after == before and before != after for before, after in zip(chain, chain[1:]))
-    assert [2, 3, 11] in chains
+def test_chain_prefixes_stop_at_the_last_wanted_code():
+    print("chains cut after their last wanted code, unwanted chains dropped")
+    chains = [[0, 1, 3, 7], [2, 6, 14], [4, 5, 13]]
+    assert blocks.chain_prefixes(chains, {1, 6}) == [[0, 1], [2, 6]]
+    assert blocks.chain_prefixes(chains, {13}) == [[4, 5, 13]]
+    assert blocks.chain_prefixes(chains, set()) == []
 
 
 def fake_chains(monkeypatch, frequencies):
@@ -204,13 +224,15 @@ def test_band_table_measures_the_search_and_the_codes_near_the_target(monkeypatc
     frequencies = bank()
     asked = fake_chains(monkeypatch, frequencies)
     table, vmid, cpu = blocks.band_table_at_vmid()
-    measured = {code for run in asked for chain in run for code in chain}
+    chains = blocks.symmetric_chains()
     near = {code for code in blocks.CODES if abs(frequencies[code] / 750e6 - 1) <= blocks.NEAR_TARGET}
-    tried, code = blocks.search_path(frequencies)
-    assert measured == set(asked[0][0]) | near | set(tried)
-    assert len(measured) < 16
+    wanted = near | blocks.search_codes(frequencies)
+    assert asked[0] == chains[:1]
+    assert asked[1] == blocks.chain_prefixes(chains[1:], wanted - set(chains[0]))
+    measured = {code for run in asked for chain in run for code in chain}
+    assert wanted <= measured and len(measured) < 24
     assert table == pytest.approx([frequencies[code] for code in blocks.CODES], rel=1e-12)
-    assert blocks.lock_band(blocks.CODES, table) == code
+    assert blocks.lock_band(blocks.CODES, table) == 16
     assert vmid == 0.85 and cpu == 2.0
 
 
@@ -218,11 +240,10 @@ def test_band_table_measures_the_search_and_the_codes_near_the_target(monkeypatc
 def test_band_table_measures_every_code_when_the_prediction_misses(monkeypatch, share):
     print(f"a code {(share - 1) * 100:+.0f}% off the bit model: every code is measured")
     frequencies = bank()
-    tried, _ = blocks.search_path(frequencies)
-    frequencies[tried[1]] *= share
+    frequencies[24] *= share
     asked = fake_chains(monkeypatch, frequencies)
     table, _, _ = blocks.band_table_at_vmid()
-    measured = sorted(code for run in asked for chain in run for code in chain)
+    measured = sorted({code for run in asked for chain in run for code in chain})
     assert measured == blocks.CODES
     assert table == pytest.approx([frequencies[code] for code in blocks.CODES], rel=1e-12)
 
