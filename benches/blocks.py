@@ -1191,7 +1191,6 @@ def pfd_load(instance, ref, fb):
 TRIP_COARSE_V = 0.1
 TRIP_WINDOW_V = 0.05
 TRIP_FINE_V = 0.005
-SWEEP_ITERATIONS = 2000
 DIVIDER_CLOCK = 400e6
 DIVIDER_STOP = 32e-9
 DIVIDER_STEP = 10e-12
@@ -1222,10 +1221,7 @@ def stage_noise(title, name, body, stages, frequency):
     for number, (source, _, output, _) in enumerate(stages):
         analysis += [f"noise v({output}) {source} dec {per_decade} {start:g} {REFERENCE_NOISE_STOP:g} 1",
                      "setplot previous", f"wrdata {name}_{number}.dat all"]
-    # Allow the sweep points many Newton iterations. The PFD cell's unbiased pump holds nodes that
-    # converge slowly, and at ngspice's 50 every point of every sweep fell back to gmin stepping.
-    options = f".options itl2={SWEEP_ITERATIONS}\n"
-    deck = spicerun.deck_head(title) + body + options + ".control\n" + "\n".join(analysis) + "\nquit\n.endc\n.end\n"
+    deck = spicerun.deck_head(title) + body + ".control\n" + "\n".join(analysis) + "\nquit\n.endc\n.end\n"
     text, cpu = spicerun.run(deck, name, minutes=5)
     shares = []
     for number, (_, _, output, slew) in enumerate(stages):

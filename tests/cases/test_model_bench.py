@@ -577,7 +577,6 @@ def test_stage_noise_adds_each_stage_over_its_own_slew(monkeypatch, tmp_path):
     assert shares[1] == pytest.approx(np.full(grid.size, expected[1]), rel=1e-3)
     assert total == pytest.approx(shares[0] + shares[1])
     assert "dc va 0" in decks[0] and "noise v(d) vc" in decks[0]
-    assert f".options itl2={blocks.SWEEP_ITERATIONS}\n.control" in decks[0]
 
 
 def test_stage_noise_flicker_over_the_slew(monkeypatch, tmp_path):
