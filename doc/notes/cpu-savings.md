@@ -10,7 +10,7 @@ A prediction alone is not good enough for those rows. The bank is binary weighte
 
 ## Fix
 
-The bench now reads the longest chain as before and predicts every code bit by bit. It then measures every code that the search may try, following both branches wherever a trial lies within 3% of 750 MHz, and every code predicted within 2.5% of it. Each of these is read on its own chain of the full decomposition, run only up to the last code needed, with the step that the whole chain takes, so a measured code reads exactly as it did in the full table. The other rows keep their prediction, and the bench names which codes were measured in its log and in the parameter file. A measured code more than 1.5% off its prediction makes the bench measure the whole bank.
+The bench now reads the longest chain as before and predicts every code bit by bit. It then measures every code that the search may try, following both branches wherever a trial lies within 3% of 750 MHz, and every code predicted within 2.5% of it. Each of these is read on its own chain of the full decomposition, run only up to the last code needed, with the step that the whole chain takes, so a measured code reads exactly as it did in the full table. The other rows keep their prediction, and the bench lists in its log which codes were measured. A measured code more than 1.5% off its prediction makes the bench measure the whole bank.
 
 Lock times computed by the logic around the loop plant, from the tt and ss parameter files of the full table with every unmeasured row replaced by its prediction, were unchanged: cycle 663 in all four settling cases at both corners.
 
@@ -26,7 +26,7 @@ These are `signoff sim signoff/sscg.toml model` runs at d68804b (before) and at 
 
 The two figures before at ff are from two runs of the same deck. The model bench, its fault rerun and the loop bench each run the table, so the whole sign-off run saves about 3 x 2.7 = 8 CPU minutes.
 
-Every measured code read the same frequency as in the full table at all three corners, to the 0.01 MHz that the log prints, and so did the lock band, its curve over the control range, the lock point and the pump (5 codes at tt, 6 at ss and 9 at ff besides the longest chain). The lock band was 11, 3 and 20 before and after. At tt every figure of the model bench was unchanged, the lock time included (17.68 us, cycle 663 in all four settling cases), except `vmid_v`, which moved from 0.848071 to 0.847735 V. It is the mean of vmid over the chains that were run, and over the ten chains of the full table the chains' own means spread from 0.8475 to 0.8487 V, so the new value lies inside that spread. The loop bench's closed-loop runs start from the lock voltage, and the plant's comparison starts in lock, so vmid does not enter them, and their parameters (band, lock voltage, gain, pole, pump and filter) are the same as before.
+Every measured code read the same frequency as in the full table at all three corners, to the 0.01 MHz that the log prints, and so did the lock band, its curve over the control range, the lock point and the pump (12 codes at tt, 6 at ss and 9 at ff besides the longest chain). The lock band was 11, 3 and 20 before and after. At tt every figure of the model bench was unchanged, the lock time included (17.68 us, cycle 663 in all four settling cases), except `vmid_v`, which moved from 0.848071 to 0.847735 V. It is the mean of vmid over the chains that were run, and over the ten chains of the full table the chains' own means spread from 0.8475 to 0.8487 V, so the new value lies inside that spread. The loop bench's closed-loop runs start from the lock voltage, and the plant's comparison starts in lock, so vmid does not enter them, and their parameters (band, lock voltage, gain, pole, pump and filter) are the same as before.
 
 The predicted rows differ from the full table by up to 1.0%. They enter no figure of the model or loop benches. The logic bench reads the committed parameter files, whose band table is now partly predicted when it is regenerated, and its cases set the bank at fixed offsets from the target.
 
