@@ -1191,7 +1191,6 @@ def pfd_load(instance, ref, fb):
 TRIP_COARSE_V = 0.1
 TRIP_WINDOW_V = 0.05
 TRIP_FINE_V = 0.005
-STAGE_MINUTES = 20
 DIVIDER_CLOCK = 400e6
 DIVIDER_STOP = 32e-9
 DIVIDER_STEP = 10e-12
@@ -1223,10 +1222,7 @@ def stage_noise(title, name, body, stages, frequency):
         analysis += [f"noise v({output}) {source} dec {per_decade} {start:g} {REFERENCE_NOISE_STOP:g} 1",
                      "setplot previous", f"wrdata {name}_{number}.dat all"]
     deck = spicerun.deck_head(title) + body + ".control\n" + "\n".join(analysis) + "\nquit\n.endc\n.end\n"
-
-    # Allow far more than the runs take alone. With the extracted PFD and pump every sweep point falls
-    # back to gmin stepping, and at ss and ff on a loaded machine a deck ran past 5 minutes.
-    text, cpu = spicerun.run(deck, name, minutes=STAGE_MINUTES)
+    text, cpu = spicerun.run(deck, name, minutes=5)
     shares = []
     for number, (_, _, output, slew) in enumerate(stages):
         trip = printed(text, f"trip{number}")
