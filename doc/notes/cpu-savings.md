@@ -32,6 +32,6 @@ The predicted rows differ from the full table by up to 1.0%. They enter no figur
 
 ## Not saved
 
-The three noise decks of the PFD's and the divider's edges (reference buffer, PFD flip-flops, divider's last cell) now cost more than the band table did. With the drawn PFD and pump extracted, every point of their DC sweeps falls back to dynamic gmin stepping (164 notes in each deck's log, for 80 sweep points and two operating points). They took 4.4 CPU minutes at tt and 7.9 at ss in the model bench at d68804b, against 0.2 at tt on the schematic at b456e41, and at ff one deck ran past the 5 minutes that the bench allowed it, which failed the bench. Raising ngspice's Newton limit for a sweep point (`itl2=2000`) and a shunt on every node (`rshunt=1e15`) did not remove the gmin stepping in the sign-off run's HSPICE compatibility mode, and the first made the decks slower, so neither is kept. The bench now allows these decks 20 minutes. Because the fault on the bias filter bypass reruns the model bench at every corner, these decks cost about 2 x (4.4 + 7.9 + 8) = 40 CPU minutes of the whole run.
+The three noise decks of the PFD's and the divider's edges (reference buffer, PFD flip-flops, divider's last cell) cost more than the band table at d68804b. With the drawn PFD and pump extracted in them, every point of their DC sweeps fell back to dynamic gmin stepping (164 notes in each deck's log, for 80 sweep points and two operating points). They took 4.4 CPU minutes at tt and 7.9 at ss, against 0.2 at tt on the schematic at b456e41, and at ff one deck ran past the 5 minutes that the bench allows it, which failed the bench. Raising ngspice's Newton limit for a sweep point (`itl2=2000`) and a shunt on every node (`rshunt=1e15`) did not remove the gmin stepping in the sign-off run's HSPICE compatibility mode, and the first made the decks slower, so neither is kept. These decks now take the PFD's schematic (commit 8eb25d0), which removes the cost; its saving is not counted here.
 
 The `vco_start` bench's runs were checked for repeated work and none was found: its probe sizes the steps, and its settled, bias start and release runs each read a different state (note "Oscillator start bench: integration check" gives the integration study). The `vco` bench needs every code of its own band table for the band edges and overlap, and the impulse-sensitivity run's 21 kicks are samples that the jitter estimate needs.
