@@ -6,7 +6,7 @@ The model bench read all 32 band codes at vmid before it chose the lock band, in
 
 Only a few rows of the table reach a figure. The lock band and the lock time depend on the codes that the logic's band search tries, and the lock time depends on them closely, because the ring's phase runs on through each trial's 72 reference cycles into the lock. The other rows are reported but enter no figure of the model bench or the loop bench.
 
-A prediction alone is not good enough for those rows. The bank is binary weighted, and the longest chain (codes 0, 1, 3, 7, 15 and 31) sets one more bit a step, so it gives each bit's share of the period. Predicted that way, the 26 other codes fell within 1.0% of the full table at tt, ss and ff (model bench at b456e41 and at d68804b). That moved the lock band at ss (code 4 for 3) and at ff (code 19 for 20), whose vmid frequencies lie 4.4% and 0.3% above 750 MHz. With only the search's ideal path measured, one of the four settling cases at ss locked at cycle 695 instead of 663, because the search counts 64 fb edges and its path branched at code 4 (0.04% below 750 MHz) onto code 6, which was predicted 0.9% off.
+A prediction alone is not good enough for those rows. The bank is binary weighted, and the longest chain (codes 0, 1, 3, 7, 15 and 31) sets one more bit a step, so it gives each bit's share of the period. Predicted that way, the 26 other codes fell within 1.0% of the full table at tt, ss and ff (model bench at b456e41 and at d68804b). That moved the lock band at ss to code 4 for code 3 and at ff to code 19 for code 20. With only the search's ideal path measured, one of the four settling cases at ss locked at cycle 695 instead of 663, because the search counts 64 fb edges and its path branched at code 4 (0.04% below 750 MHz) onto code 6, which was predicted 0.9% off.
 
 ## Fix
 
@@ -16,7 +16,7 @@ Lock times computed by the logic around the loop plant, from the tt and ss param
 
 ## Results
 
-These are `signoff sim signoff/sscg.toml model` runs at d68804b (before) and at 94c1293 (after), both on the extracted PFD and pump with the other blocks schematic, with `MODEL_BENCH_WORKERS=1`, three runs at a time on a machine shared with about ten other ngspice runs. CPU minutes on this machine moved by up to 20% between runs of the same deck, so compare the table's own minutes rather than the totals.
+These are `signoff sim signoff/sscg.toml model` runs at d68804b (before) and at 954278a (after; at tt, 8e8aec9, whose noise decks still carried the Newton limit described below, which changed none of their figures), all on the extracted PFD and pump with the other blocks schematic, with `MODEL_BENCH_WORKERS=1`, three runs at a time on a machine shared with about ten other ngspice runs. CPU minutes on this machine moved by up to 20% between runs of the same deck, so compare the table's own minutes rather than the totals.
 
 | Corner | Table CPU minutes, before | Table CPU minutes, after | Codes measured | Saved a run |
 |---|---|---|---|---|
