@@ -20,15 +20,17 @@ These are `signoff sim signoff/sscg.toml model` runs at d68804b (before) and at 
 
 | Corner | Table CPU minutes, before | Table CPU minutes, after | Codes measured | Saved a run |
 |---|---|---|---|---|
-| tt | 2.01 | 1.09 | 18 | 0.92 |
-| ss | 1.95 | 0.82 | 12 | 1.13 |
-| ff | 2.06, 2.25 | 1.46 | 15 | 0.60 to 0.79 |
+| tt | 2.01 | 1.09 | 18 | 0.9 |
+| ss | 1.95 | 0.56, 0.82 | 12 | 1.1 to 1.4 |
+| ff | 2.06, 2.25 | 1.46 | 15 | 0.6 to 0.8 |
 
-The two figures before at ff are from two runs of the same deck. The model bench, its fault rerun and the loop bench each run the table, so the whole sign-off run saves about 3 x 2.7 = 8 CPU minutes.
+Where two figures are given, they are from two runs of the same deck. The loop bench at tt, run to the end of its block measurements on main at eb9dcd8 and on the branch rebased onto it, took 3.0 and 2.5 CPU minutes for them, its table 2.00 and 1.34. The model bench, its fault rerun and the loop bench each run the table, so the whole sign-off run saves about 3 x 2.7 = 8 CPU minutes.
 
-Every measured code read the same frequency as in the full table at all three corners, to the 0.01 MHz that the log prints, and so did the lock band, its curve over the control range, the lock point and the pump (12 codes at tt, 6 at ss and 9 at ff besides the longest chain). The lock band was 11, 3 and 20 before and after. At tt every figure of the model bench was unchanged, the lock time included (17.68 us, cycle 663 in all four settling cases), except `vmid_v`, which moved from 0.848071 to 0.847735 V. It is the mean of vmid over the chains that were run, and over the ten chains of the full table the chains' own means spread from 0.8475 to 0.8487 V, so the new value lies inside that spread. The loop bench's closed-loop runs start from the lock voltage, and the plant's comparison starts in lock, so vmid does not enter them, and their parameters (band, lock voltage, gain, pole, pump and filter) are the same as before.
+Every measured code read the same frequency as in the full table at all three corners, to the 0.01 MHz that the log prints, and so did the lock band, its curve over the control range, the lock point and the pump (12 codes at tt, 6 at ss and 9 at ff besides the longest chain). The lock band was 11, 3 and 20 before and after. At tt and ss every figure of the model bench was unchanged, the lock time included (17.68 us, cycle 663 in all four settling cases), except `vmid_v`, which moved from 0.848071 to 0.847735 V at tt and from 0.805633 to 0.805213 V at ss. It is the mean of vmid over the chains that were run, and over the ten chains of the full table the chains' own means spread from 0.8475 to 0.8487 V at tt and from 0.8051 to 0.8061 V at ss, so the new values lie inside that spread. At ff no run before the change finished, because a noise deck ran past its limit (see below). Its lock band, curve, lock point, gain and pump were the same as before, and the logic around the loop plant locked at cycle 663 in all four settling cases with the after run's parameters, both as they stand and with every predicted row set back to its full-table frequency.
 
-The predicted rows differ from the full table by up to 1.0%. They enter no figure of the model or loop benches. The logic bench reads the committed parameter files, whose band table is now partly predicted when it is regenerated, and its cases set the bank at fixed offsets from the target.
+The loop bench's parameters at tt (band, lock voltage, gain, pole, pump and filter) were the same before and after. Its closed-loop runs start from the lock voltage and its model comparison starts in lock, so vmid does not enter them.
+
+The predicted rows differ from the full table by up to 1.0%. They enter no figure of the model or loop benches. The logic bench reads the committed parameter files, whose band table is partly predicted once they are regenerated, and its cases set the bank at fixed offsets from the target.
 
 ## Not saved
 
