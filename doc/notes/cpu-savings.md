@@ -16,7 +16,7 @@ Lock times computed by the logic around the loop plant, from the tt and ss param
 
 ## Results
 
-These are `signoff sim signoff/sscg.toml model` runs at d68804b, before and after the change (the bench files of this branch's 60fe10f, and at tt of c1f8bb6, whose noise decks still carried the Newton limit described below, which changed none of their figures), all on the extracted PFD and pump with the other blocks schematic, with `MODEL_BENCH_WORKERS=1`, three runs at a time on a machine shared with about ten other ngspice runs. CPU minutes on this machine moved by up to 20% between runs of the same deck, so compare the table's own minutes rather than the totals.
+These are `signoff sim signoff/sscg.toml model` runs on the circuits of d68804b, before and after the change (at tt and in one run at ss the noise decks still carried the Newton limit described below, which changed none of their figures), all on the extracted PFD and pump with the other blocks schematic, with `MODEL_BENCH_WORKERS=1`, three runs at a time on a machine shared with about ten other ngspice runs. CPU minutes on this machine moved by up to 20% between runs of the same deck, so compare the table's own minutes rather than the totals.
 
 | Corner | Table CPU minutes, before | Table CPU minutes, after | Codes measured | Saved a run |
 |---|---|---|---|---|
