@@ -108,7 +108,8 @@ def prerequisites():
     for path, target in ((KITCELLS, "kit"), (MODULATOR, "rtl"), (LOGIC, "rtl")):
         if not path.is_file():
             log(f"building {path.name} with make {target}")
-            done = subprocess.run(["make", target], cwd=ROOT, capture_output=True, text=True, timeout=300)
+            done = subprocess.run(["make", target], cwd=ROOT, capture_output=True, text=True,
+                                  preexec_fn=spicerun.cpu_limit(5)[0])
             if done.returncode != 0 or not path.is_file():
                 raise SimulationError(f"make {target} did not build {path}: {done.stderr.strip()[-300:]}")
 

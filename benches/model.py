@@ -191,12 +191,14 @@ LOCK_FIGURE = re.compile(r"^lock_cycle\s*=\s*(\d+)\s*$", re.M)
 def run_python(arguments, name, minutes):
     """A Python step of the model in its own process, its log passed on; a failure is fatal."""
     folder = spicerun.work_folder()
-    try:
-        done = subprocess.run([sys.executable] + arguments, cwd=spicerun.ROOT, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise RuntimeError(f"{name} ran past {minutes} minutes") from error
+    limit, seconds = spicerun.cpu_limit(minutes)
+    before = os.times()
+    done = subprocess.run([sys.executable] + arguments, cwd=spicerun.ROOT, capture_output=True, text=True,
+                          preexec_fn=limit)
+    after = os.times()
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if spicerun.stopped(done.returncode, after.children_user - before.children_user, seconds):
+        raise RuntimeError(f"{name} ran past {minutes} CPU minutes")
     for line in (done.stdout + done.stderr).splitlines():
         if not MODEL_FIGURE.match(line):
             log(f"  {line}")

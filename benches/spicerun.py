@@ -2,6 +2,8 @@
 
 import os
 import re
+import resource
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -50,23 +52,44 @@ def deck_head(title, extra_includes=()):
     return "\n".join(lines) + "\n"
 
 
+def cpu_limit(minutes):
+    """A child's limit on its own processor time, and the limit in seconds.
+
+    Processor time, not wall time, so that a loaded machine does not stop a run.
+    """
+    seconds = max(1, round(minutes * 60))
+
+    def apply():
+        resource.setrlimit(resource.RLIMIT_CPU, (seconds, seconds + 5))
+
+    return apply, seconds
+
+
+def stopped(returncode, cpu, seconds):
+    """Whether a child was stopped by its processor-time limit."""
+    return returncode == -signal.SIGXCPU or (returncode == -signal.SIGKILL and cpu >= seconds)
+
+
 def run(deck, name, minutes=30):
-    """Run a deck in batch mode and return its output; any ngspice error is fatal."""
+    """Run a deck in batch mode and return its output; any ngspice error is fatal.
+
+    A run that takes more than the given CPU minutes is stopped and fails.
+    """
     folder = work_folder()
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
     before = os.times()
     print(f"running {name} in {folder}", file=sys.stderr, flush=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
+    limit, seconds = cpu_limit(minutes)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
+                          preexec_fn=limit)
     after = os.times()
     text = done.stdout + done.stderr
     log.write_text(text)
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    if stopped(done.returncode, cpu, seconds):
+        raise SimulationError(f"{name}: ngspice ran past {minutes} CPU minutes; see {log}")
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {log}")
     bad = [line.strip() for line in text.split("\n") if ERROR.search(line)]
