@@ -67,9 +67,15 @@ crossings: setup
 	$(PYTHON) tools/crossings.py
 
 # Logic through the stock OpenROAD flow, into build/flow
-.PHONY: flow
+.PHONY: flow dcc
 flow:
 	$(PYTHON) flow/run.py
+
+# Duty bench at every corner with its samples, outside the sign-off run
+dcc: setup
+	mkdir -p build/dcc
+	cat signoff/sscg.toml benches/dcc.toml > build/dcc/sscg.toml
+	signoff sim build/dcc/sscg.toml dcc --corner tt,ss,ff --samples 6 -j 2 --out build/dcc/run
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests/cases
