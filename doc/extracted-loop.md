@@ -78,7 +78,23 @@ After these runs the pump's four switch gates were made three times the unit and
 | Analog power in lock (mW) | 3.88 | 3.50 | 4.39 | at most 18 at tt |
 | CPU minutes | 20.3 | 21.7 | 24.7 | at most 25 |
 
-The divide step now meets its row at every corner. The lock error misses its row at ss by 1.3 ps, with fb still settling 71 ps late, and stays in `signoff/pending`. The loop at ff comes within 0.3 CPU minutes of its limit. Neither the schematic of this cell nor the model and preset benches on it were run. Commit d690771 changed the same pull-up again after these runs, and the loop has not been run on that cell.
+The divide step now meets its row at every corner. The lock error misses its row at ss by 1.3 ps, with fb still settling 71 ps late, and stays in `signoff/pending`. The loop at ff comes within 0.3 CPU minutes of its limit. Neither the schematic of this cell nor the model and preset benches on it were run. Commit d690771 changed the same pull-up again after these runs, and its figures follow.
+
+## Cell as drawn at commit d690771
+
+The down out switch's gate pull-up is 1.25 units on this cell, against 1.35 at 8ab4980. The `loop` bench with KLU (benches of commit 2124c32) on its extraction gave the figures below, run with `signoff sim signoff/sscg.toml loop --corner C`.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lock error, last 32 cycles (ps) | 62.9 | 98.5 | 33.9 | at most 100 |
+| Mean error over the 8 cycles before the phase step (ps) | 36.8 | 66.2 | 18.5 | |
+| Deterministic jitter (ps) | 1.87 | 3.10 | 3.38 | at most 25 |
+| Model against transistors, phase step (%) | 6.6 | 8.9 | 8.1 | at most 20 |
+| Model against transistors, divide step (%) | 15.4 | 16.4 | 8.0 | at most 20 |
+| Analog power in lock (mW) | 3.88 | 3.50 | 4.39 | at most 18 at tt |
+| CPU minutes | 20.2 | 21.9 | 24.1 | at most 25 |
+
+Every row is met at every corner, the lock error at ss by 1.5 ps. The loop at ff comes within 0.9 CPU minutes of its limit.
 
 ## Block figures on the extracted cell
 
