@@ -110,7 +110,7 @@ XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF holds the dump throug
 * switch gates, en low steers both sources to the dump
 * Each gate is three times the unit gate, for its drawn line of 10 to 14 fF, and up and dn see equal loads.
 * The pull-up that turns on the down out switch is weaker, at 1.25 units, which delays the sink's start:
-* without it the extracted cell sinks 2.1 fC a cycle at zero phase error at tt, with it 0.35 fC.
+* without it the extracted cell sinks 2.1 fC a cycle at zero phase error at tt, with it 0.15 fC.
 XENB en enb vdd vss cp_inv
 XGUO up en sw_up_out vdd vss cp_nand2 x=3 $ 9.8 fF line, extracted
 XGUD upb enb sw_up_dump vdd vss cp_nor2 x=3 xp=3 $ 13.7 fF line, extracted
