@@ -96,6 +96,8 @@ The down out switch's gate pull-up is 1.25 units on this cell, against 1.35 at 8
 
 Every row is met at every corner, the lock error at ss by 1.5 ps. The loop at ff comes within 0.9 CPU minutes of its limit.
 
+On the same cell at tt, the `model` bench (`MODEL_BENCH_WORKERS=1`) took 4.1 CPU minutes and gave 49.73 and 49.22 uA of source and sink current at lock (1.02% mismatch) and 8.90 ps of random jitter, and the `preset` bench gave 8.1e-05 mV of drift in 1.5 CPU minutes. The `pump` bench's reference spur, worst of six mismatch samples, was -80.3, -77.9 and -78.9 dBc at tt, ss and ff. The model and preset benches were not run at ss or ff.
+
 ## Block figures on the extracted cell
 
 | Figure | tt | ss | ff |
