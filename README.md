@@ -1,6 +1,6 @@
 # dumpling-spread
 
-dumpling-spread is a spread-spectrum clock generator for the half-rate transmitter of a 1.5 Gb/s SATA-class link, in SKY130 at 1.8 V. A fractional-N charge-pump PLL multiplies a 37.5 MHz reference by 20 to 750 MHz. A MASH 1-1-1 modulator, fed by a triangle profile, sweeps the divide ratio down to 19.9009 and back every 1200 reference cycles, so the clock is down-spread by about 5000 ppm at 31.25 kHz. A duty-cycle corrector and a CMOS buffer follow the loop, because the serialiser uses both clock edges. The logic starts the chip, finds the oscillator's band, closes the loop, watches lock and trims the duty cycle on its own.
+dumpling-spread is a spread-spectrum clock generator for the half-rate transmitter of a 1.5 Gb/s SATA-class link, in SKY130 at 1.8 V. A fractional-N charge-pump PLL multiplies a 37.5 MHz reference by 20 to 750 MHz. A MASH 1-1-1 modulator, fed by a triangle profile, sweeps the divide ratio down to 19.9009 and back every 1200 reference cycles, so the clock is down-spread by about 5000 ppm at 31.25 kHz. A duty-cycle corrector and a CMOS buffer follow the loop, because the serialiser uses both clock edges. The logic starts the chip, finds the oscillator's band, closes the loop, watches lock and trims the duty cycle on its own. The PFD and charge pump are drawn as one cell, `pfdcp` (9913 um2), and the loop is simulated on its extracted netlist.
 
 ```
  ref ──► PFD ──up/dn──► CP ──► LF ──vctrl──► VCO ──► DCC ──► OUTBUF ──► clk_out
@@ -67,6 +67,10 @@ The `model` bench splits the random jitter by source. Each gate stage on the ref
 
 The lock time is the sequencer's own length at every corner (lock declared at reference cycle 663), because the loop settles within the first lock-detection windows. In the loop deck the logic raises `locked` 130 reference cycles after it closes the loop, the least its four 32-cycle windows allow. The 14 dB peak-reduction stretch row is missed (13.66 dB at ss) and the 12 ps jitter stretch row is met (9.36 ps at ff). The reference spur, the duty cycle after trim and the logic's flow are not built yet and stand in `signoff/pending` with every other open item.
 
+![pfdcp layout](doc/img/pfdcp_layout.png)
+
+The PFD and charge pump layout, drawn by `layout/pfdcp.py` (picture made by the same script from `build/gds/pfdcp.gds`). DRC (KLayout and Magic), LVS (Magic and netgen) and extraction pass in the same run; see the layout page `doc/layout.md`.
+
 ![Tuning curves at tt](doc/img/tuning_tt.png)
 
 ![Lock transient at tt](doc/img/lock_tt.png)
@@ -98,7 +102,7 @@ The whole run took 141.4 CPU minutes, within the 150 it may take, and no bench t
 
 ## Getting started
 
-You need the machine's design tools on `PATH` (ngspice 45 with its XSPICE code models and the Icarus bridge `ivlng`, Icarus Verilog, Verilator and Yosys), the SKY130 kit under `$PDK_ROOT`, Python 3 with pip, and the `signoff` command, which judges every figure against the specification and is the project's only sign-off.
+You need the machine's design tools on `PATH` (ngspice 45 with its XSPICE code models and the Icarus bridge `ivlng`, Icarus Verilog, Verilator, Yosys, OpenROAD, Magic and netgen), the SKY130 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with pip, and the `signoff` command, which judges every figure against the specification and is the project's only sign-off: only SIGNOFF PASS is signed off.
 
 Run the closed loop at the typical corner and print its figures:
 
@@ -108,20 +112,22 @@ Install the Python packages, build everything and pass the tests (pytest, then `
 
     .ci/run
 
-Other targets run outside CI: `make lint` (Verilator and Yosys on the logic), `make loop-whole` (the whole transistor loop at tt, about two CPU hours) and `make crossings` (each block's shortest bench at the crossing corners, recorded in `doc/crossings.md`).
+Other targets run outside CI: `make layout` (the pfdcp GDS and its picture; `make setup` runs it too), `make flow` (the logic through OpenROAD), `make dcc` (the duty bench at every corner with its samples, about 48 CPU minutes), `make lint` (Verilator and Yosys on the logic), `make loop-whole` (the whole transistor loop at tt, about 90 CPU minutes) and `make crossings` (each block's shortest bench at the crossing corners, recorded in `doc/crossings.md`).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `spice/` | one block a file, with estimated wire loads in `spice/wires/`; `mmd.sp` and `sscg.sp` are the levels above the cells |
+| `spice/` | one block a file, with estimated wire loads in `spice/wires/` for the blocks not drawn; `pfdcp.sp` is the drawn cell, `mmd.sp` and `sscg.sp` are the levels above the cells |
+| `layout/` | the gdstk script that draws `pfdcp` (`pfdcp.py`, with its PFD and pump halves and drawing primitives) |
+| `flow/` | the logic's OpenROAD flow: script, configuration, constraints and report reading |
 | `rtl/` | the logic, `sscg_logic`: sequencer, band search, lock detection, duty trim, registers, triangle profile and MASH 1-1-1 |
 | `model/` | the phase-domain model (loop plant, linear loop and noise, spread spectrum, agreement with the transistors), the Python MASH, and the corner parameters in `model/corners/` |
 | `benches/` | the command benches run by `signoff`, the block measurements, the measurement library, the logic's cocotb bench in `benches/logic/`, the d_cosim wrappers and the behavioural stand-ins |
 | `tools/` | kit tables, the copy of the kit's buffer cells, the plot scripts and the crossing corners |
 | `tables/` | generated kit tables at tt, ss and ff, cited by the device comments |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the datasheet, the design review table, the crossings, the whole transistor run and the notes on design failures |
+| `signoff/` | the sign-off configurations (`sscg.toml` for the IP, `pfdcp.toml` for the drawn cell), the locked limits and the pending list |
+| `doc/` | the datasheet, the design review table, the layout, pump, duty, flow and extracted-loop pages, the crossings, the whole transistor run and the notes on design failures |
 | `tests/` | pytest cases in `tests/cases/` and the planted faults in `tests/faults/` |
 
 ## Closed-loop simulation method
@@ -130,9 +136,9 @@ The closed loop is simulated in ngspice with every analog block as transistors a
 
 | Run | Blocks on transistors | Span | Figures |
 |---|---|---|---|
-| block measurements | bias, oscillator, divider cell, corrector load, PFD, pump, filter | the `model` bench's runs without its noise and drift runs | lock band, lock voltage and local gain, the V-to-I's pole, pump currents, filter elements |
+| block measurements | bias, oscillator, divider cell, corrector load, extracted pfdcp, filter | the `model` bench's runs without its noise and drift runs | lock band, lock voltage and local gain, the V-to-I's pole, pump currents, filter elements |
 | lock | every block, loop open, filter at the lock voltage | 80 ns, and a second 80 ns where the start voltage is over 8 mV away | the oscillator's frequency and the end state of every node |
-| settling | bias, PFD, pump, filter and the kit buffers; oscillator and divider as one behavioural phase accumulator with the V-to-I's pole; the whole `sscg_logic` in d_cosim, started through its registers in the closed-loop state on the found band | 168 reference cycles: 1 ns start error, settling, a 1 ns reference step, the 0.5% divide step through the profile register's held count | `lock_error_ps`, `locked_cycle`, and `phase_step_error_pct` and `divide_step_error_pct` against the model driven by the logged modulus sequence |
+| settling | bias, extracted pfdcp, filter and the kit buffers; oscillator and divider as one behavioural phase accumulator with the V-to-I's pole; the whole `sscg_logic` in d_cosim, started through its registers in the closed-loop state on the found band | 168 reference cycles: 1 ns start error, settling, a 1 ns reference step, the 0.5% divide step through the profile register's held count | `lock_error_ps`, `locked_cycle`, and `phase_step_error_pct` and `divide_step_error_pct` against the model driven by the logged modulus sequence |
 | check | every block, started from the lock run's end state | 4 reference cycles | `check_count_errors`, `check_correction_sign`, `dj_pp_ps` with only a straight line removed, `power_mw` |
 
-One whole transistor run at tt, from the chip's own start with a 1 ns phase error, gave a lock error of 18.0 ps against 20.2 ps from the settling run of that time, in 103 CPU minutes (`doc/loop-whole.md`). It was run outside CI before the present oscillator netlist, loop filter and settling run, and has not been repeated since.
+One whole transistor run at tt, from the chip's own start with a 1 ns phase error, gave a lock error of 28.0 ps against 45.2 ps from the settling run on the same netlist, in 88 CPU minutes (`doc/loop-whole.md`). It ran outside CI on the schematic of commit 97abcae, before the PFD and pump were drawn.

@@ -1,6 +1,6 @@
 # dumpling-spread datasheet
 
-dumpling-spread generates the 750 MHz clock of a 1.5 Gb/s SATA-class half-rate transmitter from a 37.5 MHz reference, with a 5000 ppm triangular down-spread at 31.25 kHz. It is a third-order charge-pump PLL with a fractional-N divider in SKY130 at 1.8 V. This sheet gives the first-cut schematic (every block as transistors, with junction areas and estimated wire loads). No block is drawn yet.
+dumpling-spread generates the 750 MHz clock of a 1.5 Gb/s SATA-class half-rate transmitter from a 37.5 MHz reference, with a 5000 ppm triangular down-spread at 31.25 kHz. It is a third-order charge-pump PLL with a fractional-N divider in SKY130 at 1.8 V. This sheet gives the transistor-level design: the PFD and charge pump are drawn as one cell, `pfdcp`, and simulated from its extracted netlist, and every other block is its schematic with junction areas and estimated wire loads.
 
 ## Operating conditions
 
@@ -36,12 +36,12 @@ The divider takes fb from its last cell's modout. A modulus loaded on an fb risi
 | Block | File | Design |
 |---|---|---|
 | bias | `spice/bias.sp` | beta multiplier on res_high_po with start-up; pump reference as a fraction of vdd forced across three units of R2's resistor; vmid from a divider through a push-pull buffer |
-| pfd | `spice/pfd.sp` | two static flip-flops, NAND reset through an inverter delay with an 8 fF MIM load, enable in the reset path |
-| cp | `spice/cp.sp` | cascoded 50 uA sources in five 10 uA units, full replica with an amplifier on the sink gates, dump node buffered to the output |
+| pfd (in `pfdcp`, drawn) | `spice/pfd.sp` | two static flip-flops, NAND reset through an inverter delay with an 8 fF MIM load, enable in the reset path |
+| cp (in `pfdcp`, drawn) | `spice/cp.sp` | cascoded 50 uA sources in five 10 uA units, full replica with an amplifier on the sink gates, dump node buffered to the output, switch gates at three times the unit gate beside the switches |
 | lf | `spice/lf.sp` | C1 60 pF, R2 13.5 kOhm, C2 1.5 pF, R3 10 kOhm, C3 0.7 pF plus the oscillator's input; transmission-gate preset switches |
 | vco | `spice/vco.sp` | three inverters at L = 0.3 um on a shared starved ground decoupled to vdd, fixed current from a low-passed, degenerated mirror of the bias's current plus a temperature-compensating VGS-over-resistor share, a degenerated V-to-I share, 5-bit binary MIM bank on each stage with cleared plates parked at vmid, level restorer |
 | mmd | `spice/div23_tspc.sp`, `spice/div23_cmos.sp`, `spice/mmd.sp` | one TSPC 2/3 cell and three static CMOS 2/3 cells, modulus 16 to 31 |
-| dcc | `spice/dcc.sp` | two starved ramps set and reset a latch; the falling edge's ramp carries a 6-bit binary MIM bank; RC sense and StrongARM comparator against a half-supply divider |
+| dcc | `spice/dcc.sp` | two starved ramps set and reset a latch; the falling edge's ramp carries a 6-bit binary MIM bank; RC sense in three sections, equalised after each decision, and StrongARM comparator against a half-supply divider |
 | outbuf | `spice/outbuf.sp` | two tapered inverters |
 
 ## Logic
@@ -184,6 +184,23 @@ The figures are the schematic's, from the sign-off run that the README names (`.
 | Pump current at lock (uA) | 49.5 | 40.0 | 61.3 |  |
 | Pump up/down mismatch at lock (%) | 0.13 | 0.38 | -0.17 | under 3 |
 
-The reference spur and the duty cycle after trim are not yet measured; they come with the pump bench and the dcc bench.
+The duty cycle after trim is measured outside the sign-off run (`make dcc`, schematic at commit 6a2565e): 49.80 to 50.54% at tt, 49.14 to 49.61% at ss and 49.52 to 50.64% at ff over the corner run and six mismatch samples, for inputs of 42, 50 and 58%, against 48.5 to 51.5%. The duty bench page `doc/dcc.md` gives the steps and range.
+
+## Layout and logic implementation
+
+| Item | Figure | Run |
+|---|---|---|
+| `pfdcp` area | 9913 um2 (77.3 x 128.2 um) | `signoff run signoff/pfdcp.toml`, @RUN@ |
+| `pfdcp` DRC, KLayout deck and Magic's full rules | no violation | same |
+| `pfdcp` LVS, Magic and netgen | 148 devices and 7 ports match | same |
+| `pfdcp` wiring capacitance | @WIRING@ fF | same |
+| Logic cells on sky130hd | @CELLS@ | `flow` bench, OpenROAD, same run |
+| Logic area (um2) | @LAREA@ | same |
+| Worst setup and hold slack, slow and fast corners, 5% derate (ns) | @SETUP@ and @HOLD@ | same |
+| Logic power at the typical corner (mW) | @LPOWER@, at 0.5 transitions a cycle on every net | same |
+
+The layout page `doc/layout.md`, the flow page `doc/flow.md` and the pump page `doc/pump.md` give the details.
+
+![pfdcp layout](img/pfdcp_layout.png)
 
 ![Tuning curves at tt](img/tuning_tt.png)

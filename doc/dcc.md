@@ -101,7 +101,10 @@ Figures are ngspice's analysis time in minutes, from runs two at a time on a sha
 
 ## Running it
 
-    signoff sim signoff/sscg.toml dcc --corner tt --samples 0 --out build/work/dcc/tt
-    signoff sim signoff/sscg.toml dcc --corner tt,ss,ff --samples 6 -j 2 --out build/work/dcc/samples
+The bench is not part of the sign-off run, because its 48 CPU minutes do not fit the whole run's budget with the other benches. Its entry is in `benches/dcc.toml`, and `make dcc` appends it to a copy of the sign-off configuration in `build/dcc/` and runs every corner with its samples:
+
+    make dcc
+
+The `duty` row stays in the pending list until the bench fits the sign-off run.
 
 The script's tests are in `tests/cases/test_dcc.py`.
