@@ -17,55 +17,63 @@ dumpling-spread is a spread-spectrum clock generator for the half-rate transmitt
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/sscg.toml` made by `.ci/run` in a fresh clone of commit 58c7296 with an empty HOME (about 30 minutes on 8 cores), on the schematic with junction areas and estimated wire loads; no block is drawn yet. The `model` and `logic` figures are the phase-domain model's, with parameters that the `model` bench measured on the transistors at the same corner. Random jitter is an estimate from `.noise` and the impulse sensitivity, not a simulated jitter. The loop figures come from the two-run method described below, and each names its run.
+Every figure below comes from one whole sign-off run (`signoff run` on `signoff/pfdcp.toml` and `signoff/sscg.toml`) made by `.ci/run` in a fresh clone of commit 7858d1c with an empty HOME, on about 8 cores. The PFD and charge pump are drawn as one cell, `pfdcp`, and every bench that holds them (`loop`, `preset`, `model`, `pump`) simulates Magic's extraction of its layout with wiring capacitance ("extracted" below). Every other block is its schematic with junction areas and estimated wire loads ("schematic"). The `model` and `logic` figures are the phase-domain model's, with parameters that the `model` bench measured at the same corner. Random jitter is an estimate from `.noise` and the impulse sensitivity, not a simulated jitter. The loop figures come from the two-run method described below. The duty row is the one exception: its bench runs outside the sign-off run (see the pending list) and its figures name their own run.
 
 | Figure | tt | ss | ff | Limit | Bench and run |
 |---|---|---|---|---|---|
-| Lowest band at 0.45 V (MHz) | 479.6 | 405.8 | 585.4 | at most 600 | `vco`, transistors |
-| Highest band at 1.25 V (MHz) | 1065.4 | 916.6 | 1236.6 | at least 900 | `vco`, transistors |
-| Least band overlap (%) | 17.2 | 15.6 | 16.8 | at least 3 | `vco`, transistors |
-| Local oscillator gain at 750 MHz (MHz/V) | 225 | 195 | 242 | 150 to 250 planned | `vco`, transistors |
-| Spur from 10 mV of supply ripple at 37.5 MHz (dBc) | -37.4 | -37.7 | -41.2 | at most -35 (own row) | `vco`, transistors |
-| Margin of a band found at the other temperature end (mV) | 283 | 210 | 279 | at least 0 (own row) | `vco`, transistors |
-| Oscillator error at band search start (%) | 0.0016 | 0.0020 | 0.0027 | at most 0.3 (own row) | `vco_start`, transistors |
-| Oscillator drift after settle falls (ppm/us) | -1.1 | -9.2 | 1.5 | within 50 (own row) | `vco_start`, transistors |
-| Divider count errors at 1.15 times the top band | 0 | 0 | 0 | 0 (own row) | `divider`, transistors |
-| Latest p after fb that counts right (ns) | 4.39 | 4.50 | 3.79 | at least 3 (own row) | `divider`, transistors |
-| Preset drift of vctrl (mV) | 5.1e-08 | 3.5e-08 | 8.6e-08 | at most 12 (own row) | `preset`, transistors |
-| Lock error, last 32 cycles (ps) | 45.2 | 69.2 | 25.2 | at most 100 | `loop`, settling run |
+| Lowest band at 0.45 V (MHz) | 479.6 | 405.8 | 585.4 | at most 600 | `vco`, schematic |
+| Highest band at 1.25 V (MHz) | 1065.4 | 916.6 | 1236.6 | at least 900 | `vco`, schematic |
+| Least band overlap (%) | 17.2 | 15.6 | 16.8 | at least 3 | `vco`, schematic |
+| Local oscillator gain at 750 MHz (MHz/V) | 225 | 195 | 239 | 150 to 250 planned | `vco`, schematic |
+| Largest local oscillator gain, any band (MHz/V) | 275 | 210 | 350 | at most 400 (own row, the pump bench's gain) | `vco`, schematic |
+| Spur from 10 mV of supply ripple at 37.5 MHz (dBc) | -37.4 | -37.6 | -40.6 | at most -35 (own row) | `vco`, schematic |
+| Margin of a band found at the other temperature end (mV) | 283 | 210 | 279 | at least 0 (own row) | `vco`, schematic |
+| Oscillator error at band search start (%) | 0.0016 | 0.0020 | 0.0027 | at most 0.3 (own row) | `vco_start`, schematic |
+| Oscillator drift after settle falls (ppm/us) | -1.1 | -9.2 | 1.5 | within 50 (own row) | `vco_start`, schematic |
+| Divider count errors at 1.15 times the top band | 0 | 0 | 0 | 0 (own row) | `divider`, schematic |
+| Latest p after fb that counts right (ns) | 4.39 | 4.50 | 3.79 | at least 3 (own row) | `divider`, schematic |
+| Preset drift of vctrl (mV) | 8.1e-05 | 6.7e-05 | 1.1e-04 | at most 12 (own row) | `preset`, extracted pfdcp |
+| Reference spur, worst of the corner run and 6 samples (dBc) | -74.8 | -78.0 | -68.4 | at most -35 | `pump`, extracted pfdcp, in `sscg.toml` |
+| Reference spur, worst of the corner run and 6 samples (dBc) | -80.3 | -77.9 | -78.9 | at most -35 | `pump`, extracted pfdcp, in `pfdcp.toml` |
+| Lock error, last 32 cycles (ps) | 62.9 | 98.5 | 33.9 | at most 100 | `loop`, settling run, extracted pfdcp |
 | Reference cycles from loop closed to `locked` | 130 | 130 | 130 |  | `loop`, settling run with the whole logic |
-| Deterministic jitter in lock, peak-to-peak (ps) | 1.91 | 2.78 | 2.34 | at most 25 | `loop`, check run on transistors |
-| Trend removed from it, peak-to-peak (ps) | 0.02 | 0.31 | 0.48 |  | `loop`, check run on transistors |
-| Analog power in lock (mW) | 3.67 | 3.30 | 4.13 | at most 18 at tt | `loop`, check run on transistors |
-| Model against transistors, phase step (%) | 8.3 | 8.3 | 9.4 | at most 20 | `loop`, settling run and model |
-| Model against transistors, 0.5% divide step (%) | 7.5 | 2.8 | 3.3 | at most 20 | `loop`, settling run and model |
-| Peak reduction at 100 kHz RBW (dB) | 13.68 | 13.66 | 13.76 | at least 12 (stretch 14) | `model`, model |
-| Integrated random jitter, 10 kHz to 18.75 MHz (ps rms, estimate) | 8.88 | 8.96 | 9.36 | at most 15 (stretch 12) | `model`, model |
-| Spread depth, fitted triangle (ppm) | 4977.1 | 4989.9 | 4970.1 | 4950 to 5000 | `model`, model |
+| Deterministic jitter in lock, peak-to-peak (ps) | 1.87 | 3.10 | 3.38 | at most 25 | `loop`, check run, extracted pfdcp |
+| Trend removed from it, peak-to-peak (ps) | 0.03 | 0.47 | 0.48 |  | `loop`, check run, extracted pfdcp |
+| Analog power in lock (mW) | 3.88 | 3.50 | 4.39 | at most 18 at tt | `loop`, check run, extracted pfdcp |
+| Model against transistors, phase step (%) | 6.6 | 8.9 | 8.1 | at most 20 | `loop`, settling run and model |
+| Model against transistors, 0.5% divide step (%) | 15.4 | 16.4 | 8.0 | at most 20 | `loop`, settling run and model |
+| Peak reduction at 100 kHz RBW (dB) | 13.68 | 13.67 | 13.76 | at least 12 (stretch 14) | `model`, model |
+| Integrated random jitter, 10 kHz to 18.75 MHz (ps rms, estimate) | 8.90 | 9.00 | 9.40 | at most 15 (stretch 12) | `model`, model |
+| Spread depth, fitted triangle (ppm) | 4977.1 | 4990.0 | 4970.1 | 4950 to 5000 | `model`, model |
 | Modulation rate (kHz) | 31.251 | 31.251 | 31.252 | 30 to 33 | `model`, model |
 | Lock time from reset, band search included (us) | 17.68 | 17.68 | 17.68 | at most 30 | `model`, logic in Icarus around the model |
-| V-to-I pole at lock (MHz) | 7.9 | 4.2 | 12.0 |  | `model`, transistors |
-| Crossover (MHz) | 1.16 | 0.94 | 1.32 |  | `model`, model |
+| V-to-I pole at lock (MHz) | 7.9 | 4.2 | 12.0 |  | `model`, schematic |
+| Crossover (MHz) | 1.16 | 0.94 | 1.31 |  | `model`, model |
 | Phase margin with the sampling delay and the V-to-I pole (degrees) | 51.4 | 47.5 | 53.3 | at least 45 planned | `model`, model |
-| Closed-loop -3 dB bandwidth (MHz) | 2.28 | 1.84 | 2.55 | below 3.75 | `model`, model |
-| Pump source current at lock (uA) | 49.5 | 40.0 | 61.3 |  | `model`, transistors |
-| Logic bench failures | 0 | | | 0 | `logic`, RTL in Icarus around the model |
-| Logic bench cases | 19 | | | at least 6 | `logic`, RTL in Icarus around the model |
-| Unknown outputs after reset | 0 | | | 0 | `logic`, RTL in Icarus |
+| Closed-loop -3 dB bandwidth (MHz) | 2.28 | 1.84 | 2.54 | below 3.75 | `model`, model |
+| Pump source current at lock (uA) | 49.7 | 40.2 | 61.5 |  | `model`, extracted pfdcp |
+| Logic bench failures | 0 |  |  | 0 | `logic`, RTL in Icarus around the model |
+| Logic bench cases | 19 |  |  | at least 6 | `logic`, RTL in Icarus around the model |
+| Unknown outputs after reset | 0 |  |  | 0 | `logic`, RTL in Icarus |
+| Logic route violations | 0 |  |  | 0 | `flow`, OpenROAD on sky130hd |
+| Logic setup slack, slow and fast corners, 5% derate (ns) | 0.429 |  |  | at least 0 | `flow`, OpenROAD on sky130hd |
+| Logic hold slack, slow and fast corners, 5% derate (ns) | 0.133 |  |  | at least 0 | `flow`, OpenROAD on sky130hd |
+| Logic power at the typical corner (mW) | 1.78 |  |  | at most 2 | `flow`, 0.5 transitions a cycle on every net |
+| Duty after trim, worst of 21 runs (%) | 50.54 | 49.14 | 50.64 | 48.5 to 51.5 | `dcc`, schematic, `make dcc` at commit 6a2565e, outside the sign-off run |
 
 The `model` bench splits the random jitter by source. Each gate stage on the reference and fb edges is taken at its own switching point over its own slew.
 
 | Source of random jitter (ps rms, estimate) | tt | ss | ff |
 |---|---|---|---|
-| oscillator | 8.67 | 8.64 | 9.20 |
+| oscillator | 8.67 | 8.65 | 9.23 |
 | filter resistors | 1.31 | 1.60 | 1.06 |
 | bias into the oscillator | 1.02 | 1.20 | 1.08 |
-| pump | 0.76 | 0.99 | 0.58 |
-| PFD flip-flops | 0.48 | 0.51 | 0.35 |
+| pump | 0.88 | 1.16 | 0.67 |
+| PFD flip-flops | 0.58 | 0.66 | 0.48 |
 | divider's last cell | 0.31 | 0.44 | 0.24 |
-| reference buffer | 0.24 | 0.41 | 0.22 |
+| reference buffer | 0.28 | 0.46 | 0.23 |
 
-The lock time is the sequencer's own length at every corner (lock declared at reference cycle 663), because the loop settles within the first lock-detection windows. In the loop deck the logic raises `locked` 130 reference cycles after it closes the loop, the least its four 32-cycle windows allow. The 14 dB peak-reduction stretch row is missed (13.66 dB at ss) and the 12 ps jitter stretch row is met (9.36 ps at ff). The reference spur, the duty cycle after trim and the logic's flow are not built yet and stand in `signoff/pending` with every other open item.
+The lock time is the sequencer's own length at every corner (lock declared at reference cycle 663), with the oscillator's settling after `settle` falls taken at the bounds of the `vco_start` rows in both signs. In the loop deck the logic raises `locked` 130 reference cycles after it closes the loop, the least its four 32-cycle windows allow. The 14 dB peak-reduction stretch row is missed (13.67 dB at ss) and the 12 ps jitter stretch row is met. Every open item stands in `signoff/pending`.
 
 ![pfdcp layout](doc/img/pfdcp_layout.png)
 
@@ -79,26 +87,31 @@ The PFD and charge pump layout, drawn by `layout/pfdcp.py` (picture made by the 
 
 `tools/plot_tuning.py` draws the tuning curves from the `vco` bench's band table, `tools/plot_lock.py` the lock transient from the `loop` bench's settling record, and `tools/plot_noise.py` the phase noise by source from the committed corner parameters in `model/corners/`, all from the same run.
 
-Only `SIGNOFF PASS` from the `signoff` command is a sign-off. That run ended SIGNOFF OPEN, with every failed item on the pending list.
+Only `SIGNOFF PASS` from the `signoff` command is a sign-off. In that run `signoff/pfdcp.toml` ended SIGNOFF PASS. `signoff/sscg.toml` met every row but `duty`, which is on the pending list, and caught its three faults, but ended SIGNOFF FAIL because it also listed the layout fault with `fails = "lvs"`, a check that a configuration of kind models does not have. That entry was removed in the next commit, 7c939c0. The fault stays in `signoff/pfdcp.toml`, where LVS catches it. A rerun of the faults alone on 7c939c0 (`signoff run signoff/sscg.toml --only faults,lock`) is reported below the CPU table.
 
 ## CPU time of the sign-off run
 
-CPU minutes of each bench in the same run, as each bench printed them. signoff ran up to eight benches at once on an eight-core machine, which was also running other simulations at the time.
+CPU minutes of each bench in the same run, as each command bench printed them. signoff ran up to eight benches at once on an eight-core machine. The `pump` deck prints no CPU time: its figures are the per-run times on the pump bench page (0.22 to 0.27 CPU minutes a run on the extracted cell, 0.36 under its fault), times 21 runs, and are estimates.
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| `loop` | 17.0 | 18.6 | 20.9 | 56.4 |
-| `model` | 6.9 | 6.8 | 7.8 | 21.5 |
-| `vco_start` | 6.6 | 5.1 | 8.1 | 19.8 |
-| `vco` | 5.1 | 4.3 | 6.5 | 15.9 |
-| `divider` | 2.1 | 2.1 | 2.1 | 6.3 |
-| `preset` | 1.0 | 1.0 | 0.9 | 2.9 |
-| `logic` | 0.9 |  |  | 0.9 |
-| all benches | | | | 123.6 |
-| fault `vco_bypass_on` (model bench at three corners) | 5.3 | 5.2 | 6.6 | 17.1 |
-| fault `logic_no_sixth_count` (logic bench once) | 0.7 |  |  | 0.7 |
+| `loop` | 18.0 | 18.5 | 20.3 | 56.8 |
+| `model` | 5.7 | 5.3 | 6.4 | 17.4 |
+| `vco_start` | 6.2 | 4.2 | 8.4 | 18.8 |
+| `vco` | 4.9 | 4.0 | 6.1 | 15.0 |
+| `divider` | 1.7 | 1.7 | 1.7 | 5.1 |
+| `preset` | 1.7 | 1.7 | 1.8 | 5.2 |
+| `logic` | 0.8 |  |  | 0.8 |
+| `flow` | 16.4 |  |  | 16.4 |
+| `pump` in `sscg.toml`, 21 runs (estimate) | | | | 5.5 |
+| `pump` in `pfdcp.toml`, 21 runs (estimate) | | | | 5.5 |
+| all benches | | | | 146.5 |
+| fault `vco_bypass_on` (model bench at three corners) | 4.7 | 4.6 | @FF@ | @FSUM@ |
+| fault `cp_sink_gates_crossed` (pump bench, 21 runs, estimate) | | | | 7.6 |
+| fault `logic_no_sixth_count` (logic bench once) | 0.6 |  |  | 0.6 |
+| fault `pfdcp_outputs_crossed` (LVS in `pfdcp.toml`) | | | | under 0.1 |
 
-The whole run took 141.4 CPU minutes, within the 150 it may take, and no bench took over 25 at any corner (the loop at ff came nearest with 20.9). Two benches at a time, as on a two-core machine, would take about 71 minutes plus the tests; that is an estimate from the CPU minutes, not a run.
+The whole run took about @TOTAL@ CPU minutes, over the 150 it may take, and no bench took over 25 at any corner (the loop at ff came nearest with 20.3). The excess is listed as `cpu_budget` in `signoff/pending`. The duty bench is left out of the run for the same reason (about 48 CPU minutes for its 21 runs) and is run with `make dcc`. Two benches at a time, as on a two-core machine, would take about @TWO@ minutes plus the tests; that is an estimate from the CPU minutes, not a run.
 
 ## Getting started
 

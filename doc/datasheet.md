@@ -159,7 +159,7 @@ Every d_cosim output is 0 at the operating point, so a deck that must start with
 
 ## Performance
 
-The figures are the schematic's, from the sign-off run that the README names (`.ci/run` on commit 58c7296), at tt, ss and ff. Oscillator rows come from the `vco` bench, loop rows from the `loop` bench's settling run (lock error, with the whole logic in d_cosim) and its check run on transistors (jitter, power), and model rows from the `model` bench, which measures the blocks on transistors at the corner and runs the phase-domain model on them. Random jitter is an estimate from device noise and the impulse sensitivity, its reference path the sum of every gate stage on the reference and fb edges, each at its switching point over its own slew.
+The figures below are from the sign-off run of commit 58c7296, on the schematic before the PFD and pump were drawn. The README's table gives the present figures from the run of commit 7858d1c, with the PFD and pump extracted. Oscillator rows come from the `vco` bench, loop rows from the `loop` bench's settling run (lock error, with the whole logic in d_cosim) and its check run on transistors (jitter, power), and model rows from the `model` bench, which measures the blocks on transistors at the corner and runs the phase-domain model on them. Random jitter is an estimate from device noise and the impulse sensitivity, its reference path the sum of every gate stage on the reference and fb edges, each at its switching point over its own slew.
 
 | Parameter | tt | ss | ff | Specification |
 |---|---|---|---|---|
@@ -190,14 +190,14 @@ The duty cycle after trim is measured outside the sign-off run (`make dcc`, sche
 
 | Item | Figure | Run |
 |---|---|---|
-| `pfdcp` area | 9913 um2 (77.3 x 128.2 um) | `signoff run signoff/pfdcp.toml`, @RUN@ |
+| `pfdcp` area | 9913 um2 (77.3 x 128.2 um) | `signoff run signoff/pfdcp.toml`, `.ci/run` on commit 7858d1c |
 | `pfdcp` DRC, KLayout deck and Magic's full rules | no violation | same |
 | `pfdcp` LVS, Magic and netgen | 148 devices and 7 ports match | same |
-| `pfdcp` wiring capacitance | @WIRING@ fF | same |
-| Logic cells on sky130hd | @CELLS@ | `flow` bench, OpenROAD, same run |
-| Logic area (um2) | @LAREA@ | same |
-| Worst setup and hold slack, slow and fast corners, 5% derate (ns) | @SETUP@ and @HOLD@ | same |
-| Logic power at the typical corner (mW) | @LPOWER@, at 0.5 transitions a cycle on every net | same |
+| `pfdcp` wiring capacitance | 1254 fF | same |
+| Logic cells on sky130hd | 1993 | `flow` bench, OpenROAD, same run |
+| Logic area (um2) | 20914 | same |
+| Worst setup and hold slack, slow and fast corners, 5% derate (ns) | 0.429 and 0.133 | same |
+| Logic power at the typical corner (mW) | 1.78, at 0.5 transitions a cycle on every net | same |
 
 The layout page `doc/layout.md`, the flow page `doc/flow.md` and the pump page `doc/pump.md` give the details.
 
