@@ -87,7 +87,7 @@ The PFD and charge pump layout, drawn by `layout/pfdcp.py` (picture made by the 
 
 `tools/plot_tuning.py` draws the tuning curves from the `vco` bench's band table, `tools/plot_lock.py` the lock transient from the `loop` bench's settling record, and `tools/plot_noise.py` the phase noise by source from the committed corner parameters in `model/corners/`, all from the same run.
 
-Only `SIGNOFF PASS` from the `signoff` command is a sign-off. In that run `signoff/pfdcp.toml` ended SIGNOFF PASS. `signoff/sscg.toml` met every row but `duty`, which is on the pending list, and caught its three faults, but ended SIGNOFF FAIL because it also listed the layout fault with `fails = "lvs"`, a check that a configuration of kind models does not have. That entry was removed in the next commit, 7c939c0. The fault stays in `signoff/pfdcp.toml`, where LVS catches it. A rerun of the faults alone on 7c939c0 (`signoff run signoff/sscg.toml --only faults,lock`) is reported below the CPU table.
+Only `SIGNOFF PASS` from the `signoff` command is a sign-off. In that run `signoff/pfdcp.toml` ended SIGNOFF PASS. `signoff/sscg.toml` met every row but `duty`, which is on the pending list, and caught its three faults, but ended SIGNOFF FAIL because it also listed the layout fault with `fails = "lvs"`, a check that a configuration of kind models does not have. That entry was removed in the next commit, 7c939c0. The fault stays in `signoff/pfdcp.toml`, where LVS catches it. A rerun of the faults alone on 7c939c0 (`signoff run signoff/sscg.toml --only faults,lock`), which also reruns every row without a fault, was started and had not finished when this page was written.
 
 ## CPU time of the sign-off run
 
@@ -106,12 +106,12 @@ CPU minutes of each bench in the same run, as each command bench printed them. s
 | `pump` in `sscg.toml`, 21 runs (estimate) | | | | 5.5 |
 | `pump` in `pfdcp.toml`, 21 runs (estimate) | | | | 5.5 |
 | all benches | | | | 146.5 |
-| fault `vco_bypass_on` (model bench at three corners) | 4.7 | 4.6 | @FF@ | @FSUM@ |
+| fault `vco_bypass_on` (model bench at three corners) | 4.7 | 4.6 | about 6.5 (estimate) | about 15.8 |
 | fault `cp_sink_gates_crossed` (pump bench, 21 runs, estimate) | | | | 7.6 |
 | fault `logic_no_sixth_count` (logic bench once) | 0.6 |  |  | 0.6 |
 | fault `pfdcp_outputs_crossed` (LVS in `pfdcp.toml`) | | | | under 0.1 |
 
-The whole run took about @TOTAL@ CPU minutes, over the 150 it may take, and no bench took over 25 at any corner (the loop at ff came nearest with 20.3). The excess is listed as `cpu_budget` in `signoff/pending`. The duty bench is left out of the run for the same reason (about 48 CPU minutes for its 21 runs) and is run with `make dcc`. Two benches at a time, as on a two-core machine, would take about @TWO@ minutes plus the tests; that is an estimate from the CPU minutes, not a run.
+The whole run took about 170 CPU minutes (an estimate: the ff figure of the model fault was lost when the faults were rerun, and the pump deck prints no CPU time), over the 150 it may take, and no bench took over 25 at any corner (the loop at ff came nearest with 20.3). The excess is listed as `cpu_budget` in `signoff/pending`. The duty bench is left out of the run for the same reason (about 48 CPU minutes for its 21 runs) and is run with `make dcc`. Two benches at a time, as on a two-core machine, would take about 85 minutes plus the tests; that is an estimate from the CPU minutes, not a run.
 
 ## Getting started
 
