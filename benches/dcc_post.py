@@ -8,6 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
 INPUTS = ("0.42", "0.50", "0.58")
 CODES = 64
 NUMBER = r"[-+0-9.eE]+"
@@ -66,19 +69,10 @@ def read_wave(path):
     return data[:, 0], data[:, 1]
 
 
-def crossings(time, volts, level):
-    """Interpolated rising and falling crossings of a level."""
-    above = volts > level
-    change = np.nonzero(above[1:] != above[:-1])[0]
-    fraction = (level - volts[change]) / (volts[change + 1] - volts[change])
-    moments = time[change] + fraction * (time[change + 1] - time[change])
-    rising = above[change + 1]
-    return moments[rising], moments[~rising]
-
-
 def cycle_duties(time, volts, level):
     """Falling edge and duty of every whole cycle, rising edge to rising edge."""
-    rises, falls = crossings(time, volts, level)
+    rises = measure.crossings(time, volts, level, "rise")
+    falls = measure.crossings(time, volts, level, "fall")
     ends, duties = [], []
     for first, second in zip(rises[:-1], rises[1:]):
         inside = falls[(falls > first) & (falls < second)]
