@@ -134,7 +134,7 @@ def main():
         record = read_record((folder / "run.log").read_text())
         wave = read_wave(folder / "dcc_out.dat")
         results = figures(record, wave)
-    except (OSError, RecordError) as error:
+    except (OSError, ValueError) as error:
         print(f"dcc_post: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
