@@ -52,7 +52,7 @@ Vref ref_src 0 pulse(0 {vdd} 13.3333n 100p 100p 13.2333n 26.6667n)
 Xref ref_src 0 0 drv drv ref sky130_fd_sc_hd__buf_2
 
 * corrector, output buffer and 100 fF
-Xdcc vdd 0 din t0 t1 t2 t3 t4 t5 idcc ref vmid cmp dout dcc
+Xdcc vdd 0 din t0 t1 t2 t3 t4 t5 idcc ref vmid clk_out cmp dout dcc
 Xout vdd 0 dout clk_out outbuf
 XCload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 

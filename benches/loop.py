@@ -388,7 +388,7 @@ def oscillator_deck(band, vctrl=None, t_stop=BAND_RUN, levels=VGND_GUESS, name="
     body += (f"Xbias vdd 0 {nodes['bias_en']} vdd ivco idcc vmid bias\n"
              f"Xvco {' '.join(nets[port] for port in ports)} vco\n"
              f"Xmmd vdd 0 vco_out {p} fb mmd\n"
-             f"Xdcc vdd 0 vco_out {trim} idcc 0 vmid cmp dcc_out dcc\n")
+             f"Xdcc vdd 0 vco_out {trim} idcc 0 vmid dcc_out cmp dcc_out dcc\n")
     body += start_conditions("", levels) + "\n"
     vectors = f"v(vco_out) v({control}) " + " ".join(f"v(xvco.{node})" for node in slow_nodes())
     body += transient(BAND_STEP, t_stop, vectors, name)

@@ -1,6 +1,6 @@
 * Duty-cycle corrector
 
-.subckt dcc vdd vss in t0 t1 t2 t3 t4 t5 ibias clk vmid cmp out
+.subckt dcc vdd vss in t0 t1 t2 t3 t4 t5 ibias clk vmid sns cmp out
 * vmid is left unconnected. The duty reference is a divider of vdd, so the decision holds at any supply.
 
 * bias mirror
@@ -85,7 +85,7 @@ XM43 out y vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 
 * sensing integrator, three poles near 2 ns
 * The last section ends on the comparator's gate. About 1 mV of 750 MHz ripple is left.
-XR60 out s1 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 24 kOhm, 20 times the driver's on-resistance
+XR60 sns s1 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 24 kOhm from clk_out, the serialiser's pin, far above the output buffer's on-resistance
 XC60 s1 vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ 160 fF
 XR61 s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 24 kOhm
 XC61 s2 vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF

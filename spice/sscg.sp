@@ -16,6 +16,6 @@ Xvco vdd vss vctrl b0 b1 b2 b3 b4 ivco settle vmid vco_out vco
 Xmmd vdd vss vco_out p0 p1 p2 p3 fb mmd
 
 * duty-cycle corrector and output buffer
-Xdcc vdd vss vco_out t0 t1 t2 t3 t4 t5 idcc ref vmid cmp dcc_out dcc
+Xdcc vdd vss vco_out t0 t1 t2 t3 t4 t5 idcc ref vmid clk_out cmp dcc_out dcc
 Xoutbuf vdd vss dcc_out clk_out outbuf
 .ends sscg
