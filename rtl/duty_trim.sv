@@ -1,26 +1,34 @@
-// Duty trim search
+// Duty trim search and tracking
 
 module duty_trim #(
-    parameter int STEP = 32
+    parameter int STEP       = 32,
+    parameter int HYSTERESIS = 4
 ) (
     input  logic       clock,
     input  logic       reset,
     input  logic       run,
+    input  logic       track,
     input  logic       above,
     output logic [5:0] code,
     output logic       done,
-    output logic       fail
+    output logic       fail,
+    output logic       overrun
 );
 
   localparam logic [5:0] MIDDLE = 6'b100000;
   localparam logic [2:0] CHECK = 3'd6;
+  localparam int TALLY_BITS = $clog2(HYSTERESIS) + 1;
+  localparam logic signed [TALLY_BITS-1:0] RISE = TALLY_BITS'(HYSTERESIS - 1);
+  localparam logic signed [TALLY_BITS-1:0] FALL = TALLY_BITS'(1 - HYSTERESIS);
 
-  logic       searching;
-  logic [5:0] timer;
-  logic [2:0] step;
-  logic       decide;
+  logic                         searching;
+  logic [5:0]                   timer;
+  logic [2:0]                   step;
+  logic                         decide, step_end;
+  logic signed [TALLY_BITS-1:0] tally;
 
-  assign decide = searching && timer == 6'(STEP - 1);
+  assign step_end = timer == 6'(STEP - 1);
+  assign decide = searching && step_end;
 
   always_ff @(posedge clock or posedge reset) begin
     if (reset) begin
@@ -30,12 +38,37 @@ module duty_trim #(
       code      <= MIDDLE;
       done      <= 1'b0;
       fail      <= 1'b0;
+      tally     <= '0;
+      overrun   <= 1'b0;
     end else if (!run) begin
       searching <= 1'b0;
-      timer     <= '0;
       done      <= 1'b0;
+      overrun   <= 1'b0;
+
+      // Tally the decisions while tracking, and step the code once the tally reaches either end
+      if (!track) begin
+        timer <= '0;
+        tally <= '0;
+      end else begin
+        timer <= step_end ? '0 : timer + 1'b1;
+        if (step_end) begin
+          if (!above && tally == RISE) begin
+            tally <= '0;
+            if (code == 6'd63) overrun <= 1'b1;
+            else code <= code + 1'b1;
+          end else if (above && tally == FALL) begin
+            tally <= '0;
+            if (code == 6'd0) overrun <= 1'b1;
+            else code <= code - 1'b1;
+          end else begin
+            tally <= above ? tally - 1'b1 : tally + 1'b1;
+          end
+        end
+      end
     end else begin
-      done <= 1'b0;
+      done    <= 1'b0;
+      overrun <= 1'b0;
+      tally   <= '0;
 
       // Begin at the middle code
       if (!searching && !done) begin

@@ -14,6 +14,7 @@ module registers (
     output logic       spread,
     output logic       restart,
     output logic       trim_enable,
+    output logic       trim_track,
     output logic       band_override,
     output logic       closed_start,
     output logic [4:0] band_value,
@@ -44,6 +45,7 @@ module registers (
       spread        <= 1'b1;
       restart       <= 1'b0;
       trim_enable   <= 1'b1;
+      trim_track    <= 1'b1;
       band_override <= 1'b0;
       closed_start  <= 1'b0;
       band_value    <= 5'd16;
@@ -61,6 +63,7 @@ module registers (
             trim_enable   <= write_data[3];
             band_override <= write_data[4];
             closed_start  <= write_data[5];
+            trim_track    <= write_data[6];
           end
           BAND: band_value <= write_data[4:0];
           TRIM: trim_value <= write_data[5:0];
@@ -77,7 +80,7 @@ module registers (
   // Read
   always_comb begin
     case (address)
-      CONTROL: read_data = {10'd0, closed_start, band_override, trim_enable, 1'b0, spread, enable};
+      CONTROL: read_data = {9'd0, trim_track, closed_start, band_override, trim_enable, 1'b0, spread, enable};
       STATUS:  read_data = {4'd0, state, losses, trim_fail, cal_fail, ready, locked};
       BAND:    read_data = {3'd0, band_found, 3'd0, band_value};
       TRIM:    read_data = {2'd0, trim_found, 2'd0, trim_value};

@@ -12,6 +12,7 @@ module sequencer #(
     input logic spread,
     input logic restart,
     input logic trim_enable,
+    input logic trim_track,
     input logic band_override,
     input logic closed_start,
 
@@ -21,10 +22,12 @@ module sequencer #(
     input logic lock_timeout,
     input logic trim_done,
     input logic trim_failed,
+    input logic trim_overrun,
 
     output logic       search_run,
     output logic       detect_run,
     output logic       trim_run,
+    output logic       track_run,
     output logic       spread_on,
     output logic       bias_en,
     output logic       settle,
@@ -58,11 +61,12 @@ module sequencer #(
   assign closed_now = band_override && closed_start;
   assign lost = (state == TRIM || state == READY) && !locked_now;
 
-  // Judge the trim once its search ends, and forget it at each new lock
+  // Judge the trim once its search ends or its tracking overruns a limit, and forget it at each new lock
   always_comb begin
     trim_fail_next = trim_fail;
     if (!enable || restart || (state == ACQUIRE && locked_now)) trim_fail_next = 1'b0;
     else if (state == TRIM && trim_done && !lost) trim_fail_next = trim_failed;
+    else if (state == READY && trim_overrun && !lost) trim_fail_next = 1'b1;
   end
 
   always_comb begin
@@ -140,6 +144,7 @@ module sequencer #(
   assign search_run = state == SEARCH;
   assign detect_run = state == ACQUIRE || state == TRIM || state == READY;
   assign trim_run = state == TRIM;
+  assign track_run = state == READY && !lost && trim_enable && trim_track && !trim_fail;
 
   // Register the analog controls from the next state
   always_ff @(posedge clock or posedge reset) begin

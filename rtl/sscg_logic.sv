@@ -29,7 +29,7 @@ module sscg_logic (
   logic [7:0] gray, count;
   logic       above;
 
-  logic       enable, spread, restart, trim_enable, band_override, closed_start;
+  logic       enable, spread, restart, trim_enable, trim_track, band_override, closed_start;
   logic [4:0] band_value, band_found;
   logic [5:0] trim_value, trim_found;
   logic       hold_enable, held;
@@ -37,7 +37,7 @@ module sscg_logic (
 
   logic       search_run, search_done, search_fail;
   logic       detect_run, locked_now, lock_timeout;
-  logic       trim_run, trim_done, trim_failed;
+  logic       trim_run, track_run, trim_done, trim_failed, trim_overrun;
   logic       spread_on;
   logic [3:0] losses, state;
 
@@ -98,6 +98,7 @@ module sscg_logic (
       .spread       (spread),
       .restart      (restart),
       .trim_enable  (trim_enable),
+      .trim_track   (trim_track),
       .band_override(band_override),
       .closed_start (closed_start),
       .band_value   (band_value),
@@ -121,6 +122,7 @@ module sscg_logic (
       .spread       (spread),
       .restart      (restart),
       .trim_enable  (trim_enable),
+      .trim_track   (trim_track),
       .band_override(band_override),
       .closed_start (closed_start),
       .search_done  (search_done),
@@ -129,9 +131,11 @@ module sscg_logic (
       .lock_timeout (lock_timeout),
       .trim_done    (trim_done),
       .trim_failed  (trim_failed),
+      .trim_overrun (trim_overrun),
       .search_run   (search_run),
       .detect_run   (detect_run),
       .trim_run     (trim_run),
+      .track_run    (track_run),
       .spread_on    (spread_on),
       .bias_en      (bias_en),
       .settle       (settle),
@@ -165,13 +169,15 @@ module sscg_logic (
   );
 
   duty_trim trim_search (
-      .clock(ref_in),
-      .reset(reset_ref),
-      .run  (trim_run),
-      .above(above),
-      .code (trim_found),
-      .done (trim_done),
-      .fail (trim_failed)
+      .clock  (ref_in),
+      .reset  (reset_ref),
+      .run    (trim_run),
+      .track  (track_run),
+      .above  (above),
+      .code   (trim_found),
+      .done   (trim_done),
+      .fail   (trim_failed),
+      .overrun(trim_overrun)
   );
 
   // Register the codes that leave for the analog blocks

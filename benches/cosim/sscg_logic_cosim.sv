@@ -90,7 +90,9 @@ module sscg_logic_cosim (
 
   // Write the band, then the control register, once reset is released. With closed high the
   // write restarts the sequencer straight into lock detection on band_start with the loop
-  // closed and the duty trim off. A rise of step then holds the profile at hold_count.
+  // closed and the duty trim and its tracking off, because a loop deck holds cmp low and
+  // tracking would walk the code to 63. With closed low the control bits are as from reset but
+  // for spread. A rise of step then holds the profile at hold_count.
   always @(posedge ref_in or posedge reset_writer) begin
     if (reset_writer) begin
       written      <= 2'd0;
@@ -109,7 +111,7 @@ module sscg_logic_cosim (
         end
         2'd1: begin
           address      <= CONTROL;
-          write_data   <= {10'd0, closed, closed, !closed, closed, spread, 1'b1};
+          write_data   <= {9'd0, !closed, closed, closed, !closed, closed, spread, 1'b1};
           write_enable <= 1'b1;
           written      <= 2'd2;
         end

@@ -7,6 +7,7 @@ from pathlib import Path
 import cocotb
 import numpy as np
 
+import logic_trace as measure
 from logic_loop import BAND, CONTROL, PROFILE, STATES, STATUS, TRIM, Comparator, LogicLoop, ScaledPlant, band_at, band_extremes
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -18,8 +19,8 @@ CORNERS = Path(os.environ.get("LOGIC_CORNERS", ROOT / "model" / "corners"))
 TARGET_HZ = 750e6
 
 # Control register bits
-ENABLE, SPREAD, RESTART, TRIM_ENABLE, BAND_OVERRIDE, CLOSED_START = (1 << bit for bit in range(6))
-DEFAULT_CONTROL = ENABLE | SPREAD | TRIM_ENABLE
+ENABLE, SPREAD, RESTART, TRIM_ENABLE, BAND_OVERRIDE, CLOSED_START, TRIM_TRACK = (1 << bit for bit in range(7))
+DEFAULT_CONTROL = ENABLE | SPREAD | TRIM_ENABLE | TRIM_TRACK
 
 # Sequence lengths in reference cycles; registers take writes only once reset is released
 RELEASE_CYCLES = 2
@@ -31,6 +32,9 @@ SEARCH_END = 2 + 1 + BIAS_CYCLES + PRESET_CYCLES + SEARCH_CYCLES + 2
 TIMEOUT_CYCLES = 512
 LOCK_LIMIT = TIMEOUT_CYCLES + 40
 TRIM_CYCLES = 7 * 32
+# Tracking moves the code once its tally of comparator decisions, one every 32 cycles, reaches 4
+TALLY_CYCLES = 4 * 32
+DRIFT_CYCLES = 7500
 TRIANGLE_CYCLES = 1200
 SPREAD_MEAN = 20 - 300 * 2771 / 2**24
 HOLD = 1 << 15
@@ -295,6 +299,11 @@ async def loss_and_relock(dut):
     check(last["band"] < band, f"relocked on band {last['band']}, not faster than {band}")
     check(last["losses"] == 1, f"status counts {last['losses']} losses")
     check(check_band(loop, params)[0] == last["band"], "relocked off the band found")
+
+    # Hold the trim code from the loss until the next search begins
+    retrim = next(row["cycle"] for row in loop.trace if row["cycle"] > lost["cycle"] and row["state"] == STATES["trim"])
+    codes = sorted({row["trim"] for row in loop.trace if lost["cycle"] <= row["cycle"] <= retrim})
+    check(len(codes) == 1, f"trim codes {codes} between the loss and the next search")
     say(dut, f"lost lock at cycle {lost['cycle']}, ready again at cycle {last['cycle']} on band {last['band']}")
 
 
@@ -442,3 +451,124 @@ async def held_profile(dut):
     low, high = params["control_range_v"]
     check(low <= loop.plant.vctrl <= high, f"vctrl {loop.plant.vctrl:.3f} V out of the control range")
     say(dut, f"hold cleared: mean modulus {moduli.mean():.4f} over one triangle, {SPREAD_MEAN:.4f} expected")
+
+
+def check_tracking(loop, since):
+    """From cycle since on, the sequencer stays ready and every move of the trim code is one code,
+    at least a whole tally after the one before."""
+    rows = [row for row in loop.trace if row["cycle"] >= since]
+    away = next((row for row in rows if row["state"] != STATES["ready"] or row["locked"] == 0), None)
+    check(away is None, f"state {away and away['state']}, locked {away and away['locked']} at cycle "
+                        f"{away and away['cycle']}")
+    moves = measure.code_moves([row["cycle"] for row in rows], [row["trim"] for row in rows])
+    jump = next((move for move in moves if abs(move[1]) != 1), None)
+    check(jump is None, f"the trim code moved by {jump and jump[1]} at cycle {jump and jump[0]}")
+    spacing = measure.least_spacing(moves)
+    check(spacing is None or spacing >= TALLY_CYCLES, f"two moves of the trim code {spacing} cycles apart")
+    return moves
+
+
+def check_follows(loop, since):
+    """From cycle since on, the trim code is within one code of the one nearest to half duty."""
+    worst = max((row for row in loop.trace if row["cycle"] >= since),
+                key=lambda row: abs(row["trim"] - round(row["best_trim"])))
+    miss = worst["trim"] - round(worst["best_trim"])
+    check(abs(miss) <= 1, f"code {worst['trim']} at cycle {worst['cycle']}, {miss:+d} from the best")
+    return miss
+
+
+async def tracked_start(dut, input_duty):
+    """Closed start and duty trim on an input duty, which must end ready."""
+    comparator = Comparator(input_duty)
+    loop = await closed_start(dut, comparator)
+    last = loop.trace[-1]
+    check(last["ready"] == 1 and last["trim_fail"] == 0, "trim failed")
+    say(dut, f"input duty {100 * input_duty:.1f}%: ready at cycle {last['cycle']} on code {last['trim']}")
+    return loop, comparator
+
+
+@cocotb.test()
+async def track_drift(dut):
+    """A raw duty that falls by 1% over 7500 cycles (200 us) is followed within one code."""
+    loop, comparator = await tracked_start(dut, 0.47)
+    began, searched = loop.cycle, loop.trace[-1]["trim"]
+    comparator.ramp(-0.01, DRIFT_CYCLES)
+    await loop.run(DRIFT_CYCLES + 4 * TALLY_CYCLES)
+    moves = check_tracking(loop, began)
+    miss = check_follows(loop, began)
+    last = loop.trace[-1]
+    check(last["ready"] == 1 and last["trim_fail"] == 0, "ready fell while tracking")
+    found = await loop.read(TRIM) >> 8
+    await loop.run(1)
+    check(found == loop.trace[-1]["trim"], f"trim register shows {found}, port {loop.trace[-1]['trim']}")
+    say(dut, f"code {searched} to {last['trim']} in {len(moves)} moves, worst {miss:+d} from the best code")
+
+
+@cocotb.test()
+async def track_steady(dut):
+    """A steady input over 3000 cycles in ready keeps the code within one of the search's."""
+    loop, _ = await tracked_start(dut, 0.455)
+    began, searched = loop.cycle, loop.trace[-1]["trim"]
+    await loop.run(3000)
+    moves = check_tracking(loop, began)
+    codes = sorted({row["trim"] for row in loop.trace if row["cycle"] >= began})
+    check(len(codes) <= 2 and codes[0] >= searched - 1 and codes[-1] <= searched + 1,
+          f"codes {codes} after the search ended on {searched}")
+    say(dut, f"search ended on {searched}, then codes {codes} in {len(moves)} moves")
+
+
+async def track_end(dut, input_duty, change, end):
+    """A drift past one end of the range stops tracking there with trim_fail, ready low and lock held."""
+    loop, comparator = await tracked_start(dut, input_duty)
+    began = loop.cycle
+    comparator.ramp(change, 1500)
+    await loop.run(1500, stop=lambda out: out["trim_fail"] == 1)
+    failed = loop.first("trim_fail")
+    check(failed is not None, f"no trim_fail by cycle {loop.cycle}, code {loop.trace[-1]['trim']}")
+    check_tracking(loop, began)
+    check(loop.trace[-1]["trim"] == end, f"trim_fail on code {loop.trace[-1]['trim']}")
+
+    # Hold the end code with the drift still going
+    await loop.run(1500 - (loop.cycle - began) + 600)
+    after = [row for row in loop.trace if row["cycle"] >= failed]
+    check(all(row["trim"] == end and row["trim_fail"] == 1 and row["ready"] == 0 for row in after),
+          "the code left its end, trim_fail fell or ready rose")
+    check(all(row["locked"] == 1 for row in after), "lock dropped")
+    say(dut, f"trim_fail at cycle {failed} on code {end}, held to cycle {loop.cycle}, "
+             f"best code {comparator.best():.1f}")
+
+
+@cocotb.test()
+async def track_end_top(dut):
+    await track_end(dut, 0.425, -0.02, 63)
+
+
+@cocotb.test()
+async def track_end_bottom(dut):
+    await track_end(dut, 0.575, 0.02, 0)
+
+
+@cocotb.test()
+async def track_held(dut):
+    """With tracking off the code holds through a 2% drift, and once it is on again the code walks after it."""
+    loop, comparator = await tracked_start(dut, 0.47)
+    searched = loop.trace[-1]["trim"]
+    loop.write(CONTROL, DEFAULT_CONTROL & ~TRIM_TRACK)
+    await loop.run(2)
+    check(await loop.read(CONTROL) == DEFAULT_CONTROL & ~TRIM_TRACK, "tracking bit does not read back")
+    held = loop.cycle
+    comparator.ramp(-0.02, 1000)
+    await loop.run(1200)
+    rows = [row for row in loop.trace if row["cycle"] >= held]
+    check(all(row["trim"] == searched for row in rows), "the code moved with tracking off")
+    check(all(row["ready"] == 1 and row["trim_fail"] == 0 for row in rows), "ready fell with tracking off")
+    say(dut, f"code held at {searched} with the best code at {comparator.best():.1f}")
+
+    # Track again
+    loop.write(CONTROL, DEFAULT_CONTROL)
+    resumed = loop.cycle
+    await loop.run(1500)
+    moves = check_tracking(loop, resumed)
+    check(abs(loop.trace[-1]["trim"] - round(comparator.best())) <= 1,
+          f"code {loop.trace[-1]['trim']} after tracking again, best {comparator.best():.1f}")
+    say(dut, f"tracking again: code {loop.trace[-1]['trim']} in {len(moves)} moves")

@@ -53,7 +53,10 @@ def band_at(params, code, vctrl):
 
 
 class Comparator:
-    """Duty sensed through a lagging integrator; cmp is high while the sensed duty is above half."""
+    """Duty sensed through a lagging integrator; cmp is high while the sensed duty is above half.
+
+    The input duty can drift in a straight line, one share of the change at each clock.
+    """
 
     def __init__(self, input_duty=0.5, step=0.0027, lag_cycles=6.0, stuck=None):
         self.input_duty = input_duty
@@ -61,11 +64,27 @@ class Comparator:
         self.lag_cycles = lag_cycles
         self.stuck = stuck
         self.sensed = input_duty
+        self.drift = 0.0
+        self.drift_cycles = 0
+
+    def ramp(self, change, cycles):
+        """Move the input duty by change over a number of further clocks."""
+        if cycles < 1:
+            raise ValueError(f"a ramp needs at least one clock, not {cycles}")
+        self.drift = change / cycles
+        self.drift_cycles = int(cycles)
 
     def duty(self, code):
         return self.input_duty + self.step * (code - 32)
 
+    def best(self):
+        """The code, not rounded, that would give exactly half at the present input duty."""
+        return 32 + (0.5 - self.input_duty) / self.step
+
     def clock(self, code):
+        if self.drift_cycles > 0:
+            self.input_duty += self.drift
+            self.drift_cycles -= 1
         self.sensed += (self.duty(code) - self.sensed) / self.lag_cycles
         if self.stuck is not None:
             return self.stuck
@@ -191,7 +210,7 @@ class LogicLoop:
         out = self._apply()
         status = level(dut.read_data, "read_data")
         dut.cmp.value = self.comparator.clock(out["trim"])
-        out.update(cycle=self.cycle, time=self.plant.t, vctrl=self.plant.vctrl, frequency=self.plant.frequency_hz,
+        out.update(cycle=self.cycle, time=self.plant.t, best_trim=self.comparator.best(), vctrl=self.plant.vctrl, frequency=self.plant.frequency_hz,
                    state=(status >> 8) & 0xF, losses=(status >> 4) & 0xF, status=status)
         self.trace.append(out)
         return out

@@ -91,6 +91,25 @@ def read_results(path, expected):
     return {"cases": len(expected), "failed": failed, "absent": absent}
 
 
+def code_moves(cycles, codes, top=63):
+    """Cycle and signed size of every change of a code; a trace that is uneven, unordered or out of range raises."""
+    if len(cycles) != len(codes) or not len(cycles):
+        raise ValueError("cycles and codes must be equal, non-empty lists")
+    if any(later <= earlier for earlier, later in zip(cycles, cycles[1:])):
+        raise ValueError("cycles must rise")
+    for cycle, code in zip(cycles, codes):
+        if int(code) != code or not 0 <= code <= top:
+            raise ValueError(f"code {code} at cycle {cycle} is not a code from 0 to {top}")
+    return [(int(cycle), int(code) - int(before))
+            for cycle, before, code in zip(cycles[1:], codes, codes[1:]) if code != before]
+
+
+def least_spacing(moves):
+    """Fewest cycles between two successive moves, or None with fewer than two."""
+    gaps = [later[0] - earlier[0] for earlier, later in zip(moves, moves[1:])]
+    return min(gaps) if gaps else None
+
+
 LOG_HEADER = "# time_ps bias_en settle preset loop_en band p trim locked ready cal_fail trim_fail"
 LOG_FIELDS = LOG_HEADER[2:].split()
 LOG_LIMITS = {"band": 31, "p": 15, "trim": 63}

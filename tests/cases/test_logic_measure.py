@@ -164,6 +164,35 @@ def test_logic_log_reader_rejects_time_going_back(tmp_path):
         measure.read_logic_log(path)
 
 
+# trim code moves
+
+def test_code_moves_give_cycle_and_sign():
+    cycles = list(range(100, 110))
+    codes = [40, 40, 41, 41, 41, 40, 40, 42, 42, 42]
+    assert measure.code_moves(cycles, codes) == [(102, 1), (105, -1), (107, 2)]
+    assert measure.code_moves(cycles, codes[::-1]) == [(103, -2), (105, 1), (108, -1)]
+    assert measure.code_moves([1, 2, 3], [5, 5, 5]) == []
+
+
+def test_least_spacing_of_moves():
+    assert measure.least_spacing([(100, 1), (228, -1), (300, 1)]) == 72
+    assert measure.least_spacing([(100, 1), (172, -1), (300, 1)]) == 72
+    assert measure.least_spacing([(100, 1)]) is None
+
+
+@pytest.mark.parametrize("cycles, codes", [
+    ([], []),
+    ([1, 2], [40]),
+    ([1, 1, 2], [40, 40, 41]),
+    ([1, 2, 3], [40, 64, 63]),
+    ([1, 2, 3], [40, -1, 0]),
+    ([1, 2, 3], [40, 40.5, 41]),
+])
+def test_code_moves_reject_garbled(cycles, codes):
+    with pytest.raises(ValueError):
+        measure.code_moves(cycles, codes)
+
+
 # bench models
 
 def test_bank_extremes_either_way_round():
@@ -184,3 +213,19 @@ def test_comparator_follows_the_code():
     high = Comparator(0.58, lag_cycles=1.0)
     assert high.clock(32) == 1 and high.clock(0) == 0
     assert Comparator(0.58, stuck=0).clock(32) == 0
+
+
+def test_comparator_ramp_moves_the_input():
+    comparator = Comparator(0.47, step=0.0025, lag_cycles=1.0)
+    assert comparator.best() == pytest.approx(44.0)
+    comparator.ramp(-0.01, 100)
+    for _ in range(50):
+        comparator.clock(44)
+    assert comparator.input_duty == pytest.approx(0.465)
+    for _ in range(80):
+        comparator.clock(44)
+    assert comparator.input_duty == pytest.approx(0.46)
+    assert comparator.best() == pytest.approx(48.0)
+    assert comparator.clock(44) == 0 and comparator.clock(52) == 1
+    with pytest.raises(ValueError):
+        comparator.ramp(0.01, 0)

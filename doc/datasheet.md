@@ -46,7 +46,7 @@ The divider takes fb from its last cell's modout. A modulus loaded on an fb risi
 
 ## Logic
 
-The logic (`sscg_logic` in `rtl/`) is synthesisable SystemVerilog in two clock domains. The reference domain, clocked by `ref_in`, holds the register block, the start-up sequencer, the band search, lock detection and the duty trim search. The divider domain, clocked by `fb`, holds the triangle profile, the MASH 1-1-1 and the modulus register `p`, which is loaded on each rising edge of fb. A free-running Gray count of fb edges is sampled in the reference domain for the band search and lock detection, and the spread and hold enables cross into the divider domain through two-stage synchronisers. Reset is asynchronous and is released on the second clock edge in each domain, so every output is known after reset with no clock running.
+The logic (`sscg_logic` in `rtl/`) is synthesisable SystemVerilog in two clock domains. The reference domain, clocked by `ref_in`, holds the register block, the start-up sequencer, the band search, lock detection and the duty trim search and tracking. The divider domain, clocked by `fb`, holds the triangle profile, the MASH 1-1-1 and the modulus register `p`, which is loaded on each rising edge of fb. A free-running Gray count of fb edges is sampled in the reference domain for the band search and lock detection, and the spread and hold enables cross into the divider domain through two-stage synchronisers. Reset is asynchronous and is released on the second clock edge in each domain, so every output is known after reset with no clock running.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -81,7 +81,7 @@ Out of reset the sequencer starts on its own, because the enable bit resets to 1
 | band search | 434 | 1 | 0 | 1 | 0 | lock detection, or failed |
 | lock detection | up to 512 | 1 | 0 | 0 | 1 | duty trim or ready; preset again on a timeout |
 | duty trim | 226 | 1 | 0 | 0 | 1 | ready |
-| ready | | 1 | 0 | 0 | 1 | preset on loss of lock |
+| ready, tracking the duty | | 1 | 0 | 0 | 1 | preset on loss of lock |
 | failed | until restart | 1 | 0 | 1 | 0 | |
 
 `settle` is high from reset through bias and preset and falls as the band search begins, so the oscillator's bias filter is bypassed until the search. It is raised again whenever the sequencer returns to preset.
@@ -91,6 +91,10 @@ The band search runs five binary steps from code 16, each with 8 cycles for the 
 Lock detection counts fb edges in windows of 32 reference cycles and sums the count errors of the last four windows. `locked` is asserted when that sum is within 1 and dropped when it reaches 2, which sends the sequencer back to preset and adds one to the loss-of-lock count. With no lock 512 cycles after the loop closes, the sequencer returns to preset and searches again. After the second such restart it sets `cal_fail` and parks the loop open, with `preset` high and `loop_en` low. The spread profile runs only while `locked` is high and the spread enable bit is set, unless the profile is held (see the profile register).
 
 The duty trim search runs six binary steps from code 32, each 32 cycles long, then checks the final code for 32 more cycles, with two cycles more to start and report. A high `cmp` at the end of a step clears the bit under trial. `trim_fail` is set if the code ends at 63 with `cmp` still low or at 0 with `cmp` still high, and `ready` then stays low while `locked` stays high.
+
+The search only sets the starting code. A code's correction scales with the corrector's ramp current, which rises with temperature, and the load and supply drift as well, so in ready the comparator is still read every 32 cycles and the code follows the drift one step at a time. This tracking runs while the duty trim enable and tracking bits are both set and `trim_fail` is low. Each decision adds one to a tally when `cmp` is low (the duty is below half) and takes one away when it is high. When the tally reaches +4 the code rises by one, when it reaches -4 the code falls by one, and in either case the tally starts again from zero. Two moves are therefore at least 128 cycles (3.4 us) apart, and a steady input makes the code alternate between two adjacent codes at most. The code moves only on a net of four like decisions, so a single wrong decision near balance, or one taken while the sensed duty still settles from the last move, can't move it on its own, and the code can still follow one step (about 0.27% of duty) every 3.4 us, far faster than any thermal drift.
+
+If the tally calls for a code above 63 or below 0, the code stays at that end, `trim_fail` is set and `ready` falls, as after a failed search, while `locked` stays high and tracking stops. Tracking also stops, holding the code, whenever the sequencer leaves ready, and every new lock runs the whole search again from code 32. `trim_fail` is cleared by a restart or by the next lock, so you clear a tracking failure with a restart. If you clear the tracking bit, the code holds, and if you set it again, tracking resumes from the held code with the tally at zero. Note that enabling the duty trim while ready, after a lock reached with it disabled, switches `trim` from the override value to the search result register in one step, and tracking then starts from that code.
 
 ### Registers
 
@@ -102,6 +106,7 @@ The duty trim search runs six binary steps from code 32, each 32 cycles long, th
 | | | 3 | duty trim enable | 1 | read and write |
 | | | 4 | band override enable | 0 | read and write |
 | | | 5 | closed start | 0 | read and write |
+| | | 6 | duty trim tracking enable | 1 | read and write |
 | 1 | status | 0 | locked | 0 | read only |
 | | | 1 | ready | 0 | read only |
 | | | 2 | cal_fail | 0 | read only |
@@ -111,7 +116,7 @@ The duty trim search runs six binary steps from code 32, each 32 cycles long, th
 | 2 | band | 4:0 | override value | 16 | read and write |
 | | | 12:8 | search result | 16 | read only |
 | 3 | trim | 5:0 | override value | 32 | read and write |
-| | | 13:8 | search result | 32 | read only |
+| | | 13:8 | search result, then the tracked code | 32 | read only |
 | 4 | profile | 9:0 | held count, 0 to 600 (a larger value acts as 600) | 0 | read and write |
 | | | 15 | hold enable | 0 | read and write |
 
@@ -121,28 +126,33 @@ The profile register sets a fixed fraction for characterisation. While the hold 
 
 ### Results
 
-The logic bench runs the RTL in Icarus through cocotb and closes its loops around the model's event-driven loop plant, with the corner parameters committed by the model bench. It simulates no transistor, so its figures are the model's. The table gives the run `signoff sim signoff/sscg.toml logic` on the tt, ss and ff parameter files as committed when it ran. Cycles are reference cycles from reset. Every case but the cold starts and the start at 0 V holds the ring's settling after `settle` falls out, because they place the bank at a set offset from the target.
+The logic bench runs the RTL in Icarus through cocotb and closes its loops around the model's event-driven loop plant, with the corner parameters committed by the model bench. It simulates no transistor, so its figures are the model's. The table gives the run `signoff sim signoff/sscg.toml logic` on the working tree on top of commit ede35ab, with that commit's tt, ss and ff parameter files. Cycles are reference cycles from reset. The duty cases drive `cmp` from a model of the corrector and its comparator, in which each code adds 0.27% of duty and the sensed duty lags by 6 cycles. The best code is the one whose duty is nearest to half. Every case but the cold starts and the start at 0 V holds the ring's settling after `settle` falls out, because they place the bank at a set offset from the target.
 
 | Case | Set-up | Result |
 |---|---|---|
 | Reset with no clock | every input low, reset raised once | 0 unknown output bits |
 | Cold start, tt | tt parameters | band 11, locked at cycle 663, ready at 889, held lock through a whole spread triangle (1300 cycles), mean modulus 19.9508 |
 | Cold start, ss | ss parameters | band 4, locked at cycle 663, ready at 889, held lock for 300 cycles |
-| Cold start, ff | ff parameters | band 20, locked at cycle 663, ready at 889, held lock for 300 cycles |
+| Cold start, ff | ff parameters | band 21, locked at cycle 663, ready at 889, held lock for 300 cycles |
 | Band at the fast end | code 0 0.5% slow at vmid | band 0, locked at cycle 663 |
 | Band at the slow end | code 31 1% fast at vmid | band 31, locked at cycle 663 |
 | Bank out of reach | 3% and 8% slow, 3% and 8% fast at the end of the control range | `cal_fail` at cycle 533, never locked, parked open |
 | Parked at a rail | band 11 overridden, 2% slow at 1.25 V or 2% fast at 0.45 V | three attempts, `cal_fail` at cycle 1768, never locked |
-| Loss of lock | ring slowed by 14% once ready | lost at cycle 951, ready again at 1805 on band 3, one loss counted |
+| Loss of lock | ring slowed by 14% once ready | lost at cycle 951, ready again at 1805 on band 4, one loss counted, trim code held from the loss to the next search |
 | Filter at 0 V | tt parameters | band 11, as from vmid |
 | Duty trim | input duty 42% and 58% | code 61 (49.83%) and code 2 (49.90%) |
 | Stuck comparator | `cmp` held low and high | `trim_fail` at code 63 and code 0, still locked |
 | Registers | reset values, writes, disable and restart | as in the register table |
+| Tracking a drift | input duty from 47% to 46% over 7500 cycles (200 us) after the search | code 43 to 46 in 61 moves of one code, at least 128 cycles apart, never more than one code from the best; the trim register shows the port's code |
+| Steady input | input duty 45.5% for 3000 cycles in ready | code 48 from the search, then only codes 48 and 49 |
+| Drift past the top | input duty from 42.5% to 40.5% over 1500 cycles | code 59 to 63 one code at a time, `trim_fail` at cycle 1162 with the best code above 63, code 63 held, `ready` low, still locked |
+| Drift past the bottom | input duty from 57.5% to 59.5% over 1500 cycles | code 4 to 0, `trim_fail` at cycle 1418, code 0 held, `ready` low, still locked |
+| Tracking off | tracking bit cleared, input duty from 47% to 45% over 1000 cycles, then the bit set again | code held at 43 with the best code at 50.5, `ready` held; then code 50 in 11 moves |
 | Held profile | closed start on band 11 with spread on, hold at count 600, then 137, then cleared | mean modulus 19.8984 and 19.9746 over 512 fb edges (19.9009 and 19.9774 expected), lock held, the triangle's mean 19.9500 again once cleared |
 
-The bench ran 19 cases with no failure in 0.91 CPU minutes. With the planted fault that leaves out the sixth count, 7 cases fail: the four banks out of reach give no `cal_fail` by cycle 535, and the cold starts see a search of 362 cycles.
+The bench ran 24 cases with no failure in 1.33 CPU minutes. With the planted fault that leaves out the sixth count, 7 cases fail: the four banks out of reach give no `cal_fail` by cycle 535, and the cold starts see a search of 362 cycles. With the planted fault that tracks with no hysteresis, the five tracking cases fail, each on two moves of the code 32 cycles apart.
 
-The search stops where the bank crosses the target, and a bank's steps reach 5% at vmid, so the chosen band may run up to a step fast. In the loss-of-lock case band 3 was chosen 4.4% fast because band 4, 0.2% slow, counted 63 edges.
+The search stops where the bank crosses the target, and a bank's steps reach 5% at vmid, so the chosen band may run up to a step fast.
 
 ### Simulation views
 
@@ -153,7 +163,7 @@ The search stops where the bank crosses the target, and a bank's steps reach 5% 
 | input | `ref_in`, `fb`, `reset`, `cmp`, `closed`, `spread`, `step`, start band `b4` to `b0`, held count `h9` to `h0` |
 | output | `bias_en`, `settle`, `preset`, `loop_en`, `band`, `p`, `trim`, `locked`, `ready`, `cal_fail`, `trim_fail`, `bias_off` (the inverse of `bias_en`) |
 
-After reset the wrapper writes the start band and then the control register. With `closed` high the sequencer restarts into lock detection on the start band with the duty trim off, and the controls change on the sixth reference edge after reset falls. Until then the output vector holds the deck's start levels (bias on, `settle`, `preset` and `loop_en` low, the start band), so that a loop deck can start with its filter at a chosen level. With `closed` low the logic starts cold and its outputs pass from reset on. A rise of `step` writes the held count with the hold enabled to the profile register on the next reference edge. Every change of the logic's own outputs is logged to `logic.log`, and every loaded modulus to `modulus.log`.
+After reset the wrapper writes the start band and then the control register. With `closed` high the sequencer restarts into lock detection on the start band with the duty trim and its tracking off, and the controls change on the sixth reference edge after reset falls. Until then the output vector holds the deck's start levels (bias on, `settle`, `preset` and `loop_en` low, the start band), so that a loop deck can start with its filter at a chosen level. With `closed` low the logic starts cold, with the control bits as from reset but for spread, and its outputs pass from reset on. A rise of `step` writes the held count with the hold enabled to the profile register on the next reference edge. Every change of the logic's own outputs is logged to `logic.log`, and every loaded modulus to `modulus.log`.
 
 Every d_cosim output is 0 at the operating point, so a deck that must start with the bias running drives `bias_en` from `bias_off` through a kit inverter. You must raise reset after time zero, because some flip-flops miss a reset that is already high when the run starts. `benches/cosim/logic_smoke.sp` shows a closed start and a held profile in ngspice. `make lint` runs Verilator's lint and a Yosys synthesis of `sscg_logic`.
 

@@ -60,32 +60,32 @@ The modulator's datapath (the multiplication by the step, three chained 24-bit a
 
 ## Results
 
-The figures below come from one run of the `flow` testbench through `signoff sim`, on the RTL and flow files of commit 3451496, and are read on the extracted block. The worst setup slack at both corners is the p window, and the worst hold slack at both corners is a removal check of a reset release.
+The figures below come from one run of the `flow` testbench through `signoff sim signoff/sscg.toml flow`, on the working tree on top of commit ede35ab (the RTL with duty trim tracking), and are read on the extracted block. The worst setup slack at both corners is the p window, and the worst hold slack at both corners is a removal check of a reset release.
 
 | Figure | Value | Row |
 |---|---|---|
 | Violations after detailed routing, with antenna nets (`route_violations`) | 0 | `flow_violations`, at most 0 |
-| Worst setup slack of both corners (`setup_slack_ns`) | 0.429 ns | `flow_setup`, at least 0 |
-| Worst hold slack of both corners (`hold_slack_ns`) | 0.133 ns | `flow_hold`, at least 0 |
+| Worst setup slack of both corners (`setup_slack_ns`) | 0.386 ns | `flow_setup`, at least 0 |
+| Worst hold slack of both corners (`hold_slack_ns`) | 0.135 ns | `flow_hold`, at least 0 |
 | Derate in the flow's written SDC (`derate_pct`) | 5% | `flow_derate`, at least 5% |
-| Power at the typical corner (`power_mw`) | 1.78 mW | `logic_power`, at most 2 mW |
-| Logic cells, without taps and fill (`cells`) | 1993 | |
-| Their area (`area_um2`) | 20914 um2 | |
-| Die | 221.4 x 221.4 um, 46% of the core used | |
-| CPU time of the testbench (`cpu_minutes`) | 18.8 minutes | |
+| Power at the typical corner (`power_mw`) | 1.82 mW | `logic_power`, at most 2 mW |
+| Logic cells, without taps and fill (`cells`) | 2067 | |
+| Their area (`area_um2`) | 21398 um2 | |
+| Die | 224.4 x 224.4 um, 46% of the core used | |
+| CPU time of the testbench (`cpu_minutes`) | 16.0 minutes | |
 
 | Corner | Setup slack | Worst setup path | Hold slack | Worst hold path |
 |---|---|---|---|---|
-| slow | 0.429 ns | `shaper.p[2]` to `p[2]`, arriving 2.47 ns after fb | 0.358 ns | removal at `trim[3]` from `release_ref.chain[1]` |
-| fast | 2.055 ns | `shaper.p[2]` to `p[2]` | 0.133 ns | removal at `shaper.triangle.rising` from `edges_fb.release_fb.chain[1]` |
+| slow | 0.386 ns | `shaper.p[2]` to `p[2]`, arriving 2.51 ns after fb | 0.350 ns | removal at `control.hold_count[4]` from `release_ref.chain[1]` |
+| fast | 2.040 ns | `shaper.p[2]` to `p[2]` | 0.135 ns | removal at `shaper.triangle.count[2]` from `edges_fb.release_fb.chain[1]` |
 
-At the slow corner the register bus's path from `address[1]` to `read_data[0]` has 6.11 ns of slack, and the worst recovery check (`edges_fb.release_fb.chain[1]` to `shaper.shaper.accumulator2[20]`) has 9.59 ns. A separate OpenROAD session on the same run's extracted block at the slow corner read the modulator's two-cycle paths: the longest, from `shaper.triangle.count[5]` to `shaper.p[2]`, arrives 23.86 ns after fb with 1.41 ns of slack. Neither timing corner has a slew, capacitance or fanout violator.
+At the slow corner the register bus's path from `address[2]` to `read_data[4]` has 6.19 ns of slack, and the worst recovery check (`edges_fb.release_fb.chain[1]` to `shaper.p[2]`) has 9.95 ns. Neither timing corner has a slew, capacitance or fanout violator. The modulator's two-cycle paths were last read in a separate OpenROAD session on the extracted block of the run at commit 3451496, at the slow corner: the longest, from `shaper.triangle.count[5]` to `shaper.p[2]`, arrived 23.86 ns after fb with 1.41 ns of slack. The duty trim tracking does not touch the modulator, and that session was not repeated.
 
-The run took 18.8 CPU minutes on two threads, about 12 minutes of wall time, which is more than the 10 CPU minutes aimed at. Pin access, which the stock flow runs once in global routing and again in detailed routing, took 4.5 and 5.2 CPU minutes, and the four passes of the detailed router took 5.3 CPU minutes. A separate session of pin access alone on one thread used 227 CPU seconds without finishing, so one thread is no cheaper. A flow run outside the testbench at 55% core utilisation took 18.5 CPU minutes in the flow alone, against 16.4 at 40% in the same kind of run, so a smaller die does not save time either, and 40% stays.
+The run took 16.0 CPU minutes on two threads, about 10.5 minutes of wall time, which is more than the 10 CPU minutes aimed at. In the run at commit 3451496 (18.8 CPU minutes), pin access, which the stock flow runs once in global routing and again in detailed routing, took 4.5 and 5.2 CPU minutes, and the four passes of the detailed router took 5.3 CPU minutes. A separate session of pin access alone on one thread used 227 CPU seconds without finishing, so one thread is no cheaper. A flow run outside the testbench at 55% core utilisation took 18.5 CPU minutes in the flow alone, against 16.4 at 40% in the same kind of run, so a smaller die does not save time either, and 40% stays.
 
 ## Power
 
-Power is read at the typical corner on the extracted block, in lock with the modulator running. Both clocks are set to 37.5 MHz, and every net that is not a clock is given 0.5 transitions per clock cycle with a duty of 0.5 (`set_power_activity -global`). That is the rate of a random bit, which suits the MASH accumulators and overstates the reference domain, whose counters and state change far less often in lock. A separate OpenROAD session on the same run's extracted block, with 0.2 transitions per cycle, gave 1.22 mW.
+Power is read at the typical corner on the extracted block, in lock with the modulator running. Both clocks are set to 37.5 MHz, and every net that is not a clock is given 0.5 transitions per clock cycle with a duty of 0.5 (`set_power_activity -global`). That is the rate of a random bit, which suits the MASH accumulators and overstates the reference domain, whose counters and state change far less often in lock. A separate OpenROAD session on the extracted block of the run at commit 3451496 (1.78 mW at 0.5 transitions per cycle), with 0.2 transitions per cycle, gave 1.22 mW.
 
 ## Limits of this run
 
