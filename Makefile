@@ -71,11 +71,9 @@ crossings: setup
 flow:
 	$(PYTHON) flow/run.py
 
-# Duty bench at every corner with its samples, outside the sign-off run
+# Corrector benches alone: trim search with its samples, code sweep and temperature, at every corner
 dcc: setup
-	mkdir -p build/dcc
-	cat signoff/sscg.toml benches/dcc.toml > build/dcc/sscg.toml
-	signoff sim build/dcc/sscg.toml dcc --corner tt,ss,ff --samples 6 -j 2 --out build/dcc/run
+	signoff sim signoff/sscg.toml dcc dcc_sweep dcc_temperature --corner tt,ss,ff --samples 6 -j 2 --out build/dcc/run
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests/cases

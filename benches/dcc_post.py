@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Duty after the trim search and the corrector's steps, from the dcc deck's record"""
+"""Duty after the trim search"""
 
 import os
 import re
@@ -12,7 +12,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 INPUTS = ("0.42", "0.50", "0.58")
-CODES = 64
+WAVES = ["din", "dout", "clk"]
+SKIP = 5e-9
+
+# The deck sets each input duty at the restorer's output from a calibration run, and a duty further
+# than this from its target means the calibration failed.
+INPUT_TOLERANCE = 0.5
 NUMBER = r"[-+0-9.eE]+"
 
 
@@ -20,53 +25,53 @@ class RecordError(ValueError):
     pass
 
 
+def analysis_seconds(text):
+    """ngspice's analysis time from rusage's report."""
+    match = re.search(rf"^\s*Total analysis time \(seconds\) = ({NUMBER})\s*$", text, re.M)
+    if not match:
+        raise RecordError("no analysis time in the record")
+    try:
+        return float(match[1])
+    except ValueError as error:
+        raise RecordError(f"unparsed analysis time {match[1]!r}") from error
+
+
+def supply_level(text):
+    """The supply that the deck read from its drive node."""
+    lines = [line.split() for line in text.splitlines() if line.startswith("supply")]
+    if len(lines) != 1 or len(lines[0]) != 2:
+        raise RecordError("no single supply record")
+    try:
+        level = float(lines[0][1])
+    except ValueError as error:
+        raise RecordError(f"unparsed supply record {lines[0]!r}") from error
+    if not level > 0:
+        raise RecordError(f"supply of {level} V")
+    return level
+
+
 def read_record(text):
-    """Trim results, sweep windows, supply and analysis time from the deck's printed lines."""
-    finals, sweep, supply, seconds = {}, {}, None, None
+    """Final code, trim failure and window of every search, keyed by input duty."""
+    finals = {}
     for line in text.splitlines():
         words = line.split()
-        if not words:
+        if not words or words[0] != "trim_final":
             continue
+        if len(words) != 6:
+            raise RecordError(f"unparsed trim record: {line!r}")
+        if words[1] not in INPUTS:
+            raise RecordError(f"trim record for an unknown input: {line!r}")
+        if words[1] in finals:
+            raise RecordError(f"second trim record for input {words[1]}")
         try:
-            if words[0] == "trim_final":
-                if len(words) != 6:
-                    raise RecordError(f"unparsed trim record: {line!r}")
-                finals[words[1]] = {"code": int(float(words[2])), "failed": int(float(words[3])),
-                                    "window": (float(words[4]), float(words[5]))}
-            elif words[0] == "sweep_code":
-                if len(words) != 4:
-                    raise RecordError(f"unparsed sweep record: {line!r}")
-                sweep[int(float(words[1]))] = (float(words[2]), float(words[3]))
-            elif words[0] == "supply":
-                if len(words) != 2:
-                    raise RecordError(f"unparsed supply record: {line!r}")
-                supply = float(words[1])
+            finals[words[1]] = {"code": int(float(words[2])), "failed": int(float(words[3])),
+                                "window": (float(words[4]), float(words[5]))}
         except ValueError as error:
-            if isinstance(error, RecordError):
-                raise
-            raise RecordError(f"unparsed record: {line!r}") from error
-        match = re.match(rf"\s*Total analysis time \(seconds\) = ({NUMBER})", line)
-        if match:
-            seconds = float(match[1])
-
+            raise RecordError(f"unparsed trim record: {line!r}") from error
     missing = [duty for duty in INPUTS if duty not in finals]
     if missing:
-        raise RecordError(f"no trim result for input duty {', '.join(missing)}")
-    if sorted(sweep) != list(range(CODES)):
-        raise RecordError(f"the code sweep has {len(sweep)} of {CODES} codes")
-    if supply is None or not supply > 0:
-        raise RecordError("no supply level in the record")
-    if seconds is None:
-        raise RecordError("no analysis time in the record")
-    return finals, sweep, supply, seconds
-
-
-def read_wave(path):
-    """Time and voltage columns of a wrdata file."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] < 10 or data.shape[1] < 2 or not np.all(np.isfinite(data[:, :2])):
-        raise RecordError(f"{path} holds no usable waveform")
-    return data[:, 0], data[:, 1]
+        raise RecordError(f"no trim result for {', '.join(missing)}")
+    return finals, supply_level(text), analysis_seconds(text)
 
 
 def cycle_duties(time, volts, level):
@@ -94,35 +99,80 @@ def window_duty(ends, duties, window):
     return 100.0 * float(np.mean(duties[inside]))
 
 
+def high_time(time, volts, level, window):
+    """Share of a window in percent that a waveform spends above level, for an output that stopped."""
+    if not (time[0] <= window[0] < window[1] <= time[-1]):
+        raise RecordError(f"the waveform does not cover {window[0]:.4e} to {window[1]:.4e} s")
+    samples = np.interp(np.linspace(window[0], window[1], 2000), time, volts)
+    return 100.0 * float(np.mean(samples > level))
+
+
+def case_duty(cycles, wave, level, window):
+    """Mean duty of the whole cycles in a window, or its share of high time where the output stopped.
+
+    Returns the duty and whether the output stopped.
+    """
+    try:
+        return window_duty(*cycles, window), False
+    except RecordError:
+        return high_time(*wave, level, window), True
+
+
+def edge_times(time, volts, supply, edge):
+    """20 to 80% time of every whole edge in the given direction."""
+    low, high = 0.2 * supply, 0.8 * supply
+    first, last = (low, high) if edge == "rise" else (high, low)
+    starts = measure.crossings(time, volts, first, edge)
+    ends = measure.crossings(time, volts, last, edge)
+    spans = []
+    for end in ends:
+        before = starts[starts < end]
+        if before.size:
+            spans.append(end - before[-1])
+    if not spans:
+        raise RecordError(f"no whole {edge} edge in the waveform")
+    return np.array(spans)
+
+
+def input_duty(cycles, window, target):
+    """Duty in percent at the restorer's output in a window, which must be near its target."""
+    value = window_duty(*cycles, window)
+    if abs(value - target) > INPUT_TOLERANCE:
+        raise RecordError(f"the input duty is {value:.2f}% where {target:g}% was set")
+    return value
+
+
 def worst(values):
     """The value furthest from 50%."""
     return max(values, key=lambda value: abs(value - 50.0))
 
 
-def figures(record, wave):
-    finals, sweep, supply, seconds = record
-    ends, duties = cycle_duties(*wave, supply / 2)
+def figures(record, waves):
+    finals, supply, seconds = record
+    half = supply / 2
+    cycles = {name: cycle_duties(*waves[name], half) for name in WAVES}
 
-    # trimmed duty at each input
-    results = {}
-    trimmed = []
+    # trimmed duty at both nodes for each input, and the input it saw
+    results, pins, stopped = {}, [], 0
     for duty in INPUTS:
-        value = window_duty(ends, duties, finals[duty]["window"])
-        trimmed.append(value)
+        final = finals[duty]
         tag = duty[2:]
-        results[f"duty_{tag}_pct"] = value
-        results[f"code_{tag}"] = finals[duty]["code"]
-    results["duty_pct"] = worst(trimmed)
+        results[f"duty_in_{tag}_pct"] = input_duty(cycles["din"], final["window"], 100 * float(duty))
+        for node, name in (("dout", "out"), ("clk", "clk")):
+            value, held = case_duty(cycles[node], waves[node], half, final["window"])
+            results[f"duty_{name}_{tag}_pct"] = value
+            stopped += held
+        results[f"code_{tag}"] = final["code"]
+        pins.append(results[f"duty_clk_{tag}_pct"])
+    results["duty_pct"] = worst(pins)
     results["trim_fails"] = sum(final["failed"] for final in finals.values())
+    results["stopped_windows"] = stopped
 
-    # steps and range over the code
-    curve = np.array([window_duty(ends, duties, sweep[code]) for code in range(CODES)])
-    steps = np.diff(curve)
-    results["step_max_pct"] = float(np.max(np.abs(steps)))
-    results["step_min_pct"] = float(np.min(steps))
-    results["step_mean_pct"] = float((curve[-1] - curve[0]) / (CODES - 1))
-    results["range_low_pct"] = float(curve[0] - 50.0)
-    results["range_high_pct"] = float(curve[-1] - 50.0)
+    # pin edges after the start
+    time, volts = waves["clk"]
+    late = time > SKIP
+    results["clk_out_rise_ps"] = 1e12 * float(np.max(edge_times(time[late], volts[late], supply, "rise")))
+    results["clk_out_fall_ps"] = 1e12 * float(np.max(edge_times(time[late], volts[late], supply, "fall")))
     results["cpu_minutes"] = seconds / 60
     return results
 
@@ -132,8 +182,8 @@ def main():
     print(f"reading the dcc record in {folder}", file=sys.stderr)
     try:
         record = read_record((folder / "run.log").read_text())
-        wave = read_wave(folder / "dcc_out.dat")
-        results = figures(record, wave)
+        waves = measure.read_wrdata(folder / "dcc_wave.dat", WAVES)
+        results = figures(record, waves)
     except (OSError, ValueError) as error:
         print(f"dcc_post: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,9 @@ case is on the pending list (``signoff/pending``).
 A second reading of the plan found one more case (R10). It was checked by the
 shortest simulation that shows it. The first closed loop was then reviewed
 from its netlists, notes and lock waveforms, with hand calculation and three
-short block runs (R11 to R17).
+short block runs (R11 to R17). The review of the drawn pump, the corrector and
+the logic (R18 to R25) is being worked through; the rows below that carry its
+numbers are the ones whose fix is in the design.
 
 .. list-table::
    :header-rows: 1
@@ -210,3 +212,32 @@ short block runs (R11 to R17).
        the whole run. The sign-off run of commit 58c7296 took 141.4 CPU
        minutes with its two faults, and the loop bench 17.0 to 20.9 a
        corner.
+   * - R19
+     - The corrector's sensing integrator reads the corrector's own output,
+       ahead of the output buffer, so the buffer's skew and any load on
+       ``clk_out`` other than the bench's 100 fF are never corrected. At ss
+       20 of 21 searches ended below 50%, by up to 0.9%.
+     - erodes margin
+     - The sensing integrator reads ``clk_out``, the serialiser's pin,
+       through the corrector's own ``sns`` input. The half-supply path keeps
+       the sense path's impedance (24 kOhm Thevenin into the same sections).
+       The load range on ``clk_out`` is 50 to 150 fF.
+     - ``dcc`` bench, which prints the duty at the corrector's output and at
+       ``clk_out``, with six mismatch samples at 150 fF (row ``duty``) and at
+       both ends of the load range at every corner (own row ``duty_load``).
+   * - R20
+     - A code's correction scales with the ramp current, which rises about
+       0.29%/K, so a 42% input trimmed at -40 C keeps about 47.4% at 125 C.
+       The bench drove the corrector from an ideal pulse.
+     - blocks sign-off
+     - The logic keeps the trim tracking in ready: the comparator is read
+       every 32 reference cycles and the code moves by one on a net of four
+       like decisions, only while locked, with a control bit to stop it and
+       ``trim_fail`` at either end of the code range. The corrector's range
+       itself still halves from -40 to 125 C, so a tracked code cannot reach
+       every input at every temperature (see the pending list).
+     - Logic bench cases for a slow drift, a steady input, both ends of the
+       range and tracking stopped, with the planted fault
+       ``logic_trim_no_hysteresis``; ``dcc_temperature`` bench (own row
+       ``duty_swing``) at each corner's process and supply, driven through a
+       copy of the oscillator's output stage.

@@ -1,4 +1,4 @@
-"""Corrector bench: duty from the output waveform, the worst trimmed input, the record"""
+"""Corrector bench: duty from the output waveform, the worst trimmed case, edges, the record"""
 
 import subprocess
 import sys
@@ -17,12 +17,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import dcc_post as post  # noqa: E402
 
 
-def pulses(duties, start=0.1e-9, points=60):
+def pulses(duties, start=0.1e-9, points=60, rise=EDGE, fall=EDGE):
     """Trapezoid clock, one cycle for each duty, rising at the start of each period."""
     t, v = [], []
     for index, duty in enumerate(duties):
         base = start + index * PERIOD
-        corners = [base, base + EDGE, base + duty * PERIOD, base + duty * PERIOD + EDGE]
+        corners = [base, base + rise, base + duty * PERIOD, base + duty * PERIOD + fall]
         for left, right, low, high in [(base, corners[1], 0, SUPPLY), (corners[1], corners[2], SUPPLY, SUPPLY),
                                        (corners[2], corners[3], SUPPLY, 0), (corners[3], base + PERIOD, 0, 0)]:
             span = np.linspace(left, right, points // 4, endpoint=False)
@@ -31,15 +31,13 @@ def pulses(duties, start=0.1e-9, points=60):
     return np.concatenate(t), np.concatenate(v)
 
 
-def record(finals=None, codes=range(64), supply=SUPPLY, seconds=42.0):
-    """Deck output with a trim result per input and one sweep window per code."""
-    finals = finals or {"0.42": (55, 0), "0.58": (9, 0), "0.50": (31, 0)}
+def record(finals=None, supply=SUPPLY, seconds=42.0):
+    """Deck output with a trim result for every input."""
+    if finals is None:
+        finals = {duty: (30, 0) for duty in post.INPUTS}
     lines = ["Circuit: dcc"]
     for duty, (code, failed) in finals.items():
         lines.append(f"trim_final {duty} {code} {failed} 1.0E-08 2.0E-08")
-    for code in codes:
-        start = 30e-9 + code * PERIOD
-        lines.append(f"sweep_code {code} {start:.6E} {start + PERIOD:.6E}")
     if supply is not None:
         lines.append(f"supply {supply}")
     if seconds is not None:
@@ -67,6 +65,32 @@ def test_window_takes_cycles_that_fall_inside():
         post.window_duty(ends, duties, (20 * PERIOD, 21 * PERIOD))
 
 
+def test_edges_tell_rise_from_fall():
+    print("rising edges of 50 ps and falling edges of 100 ps, end to end")
+    t, v = pulses([0.5] * 6, rise=50e-12, fall=100e-12, points=400)
+    rises = post.edge_times(t, v, SUPPLY, "rise")
+    falls = post.edge_times(t, v, SUPPLY, "fall")
+    assert rises == pytest.approx(30e-12, abs=1e-12)
+    assert falls == pytest.approx(60e-12, abs=1e-12)
+    with pytest.raises(post.RecordError):
+        post.edge_times(t, np.full_like(v, SUPPLY), SUPPLY, "rise")
+
+
+@pytest.mark.parametrize("level", [0.0, SUPPLY])
+def test_stopped_output_takes_its_level(level):
+    print(f"an output held at {level} V through a window, then one at 30%")
+    t = np.array([0.0, 30 * PERIOD])
+    held = (t, np.full(2, level))
+    cycles = (np.array([]), np.array([]))
+    value, stopped = post.case_duty(cycles, held, SUPPLY / 2, (5 * PERIOD, 10 * PERIOD))
+    assert stopped and value == (100.0 if level else 0.0)
+    t, v = pulses([0.30] * 10)
+    value, stopped = post.case_duty(post.cycle_duties(t, v, SUPPLY / 2), (t, v), SUPPLY / 2, (2 * PERIOD, 8 * PERIOD))
+    assert not stopped and value == pytest.approx(30.0, abs=0.01)
+    with pytest.raises(post.RecordError):
+        post.case_duty(cycles, held, SUPPLY / 2, (25 * PERIOD, 40 * PERIOD))
+
+
 @pytest.mark.parametrize("position", range(3))
 def test_worst_input_in_each_position(position):
     print(f"the worst trimmed duty at position {position}")
@@ -83,41 +107,63 @@ def test_worst_is_furthest_from_half_either_side(values):
     assert post.worst(values) == 51.5
 
 
-def test_figures_from_a_known_sweep():
-    print("a sweep whose steps are 0.3% with one of 0.6% between codes 40 and 41")
-    curve = 0.40 + 0.003 * np.arange(64)
-    curve[41:] += 0.003
-    first = 10e-9
-    lead_t, lead_v = pulses([0.5] * 8, start=first - PERIOD)
-    t_trim, v_trim = pulses([0.503] * 7 + [0.5] * 8, start=first)
-    trim_end = first + 15 * PERIOD
-    sweep_start = 30e-9
-    t_sweep, v_sweep = pulses(list(curve) + [0.5], start=sweep_start)
-    t = np.concatenate([lead_t[lead_t < first], t_trim, t_sweep[t_sweep > trim_end]])
-    v = np.concatenate([lead_v[lead_t < first], v_trim, v_sweep[t_sweep > trim_end]])
-    text = record().replace("1.0E-08 2.0E-08", f"{first:.6E} {first + 7 * PERIOD:.6E}")
-    lines = [line for line in text.splitlines() if not line.startswith("sweep_code")]
-    for code in range(64):
-        start = sweep_start + code * PERIOD
-        lines.append(f"sweep_code {code} {start - 0.2e-9:.6E} {start + PERIOD - 0.2e-9:.6E}")
-    results = post.figures(post.read_record("\n".join(lines)), (t, v))
-    assert results["duty_pct"] == pytest.approx(50.3, abs=0.01)
-    assert results["step_max_pct"] == pytest.approx(0.6, abs=0.01)
-    assert results["step_mean_pct"] == pytest.approx(0.3 * 64 / 63, abs=0.01)
-    assert results["range_high_pct"] == pytest.approx(100 * curve[63] - 50, abs=0.01)
-    assert results["range_low_pct"] == pytest.approx(-10.0, abs=0.01)
-    assert results["cpu_minutes"] == pytest.approx(0.7)
+@pytest.mark.parametrize("worst_input", post.INPUTS)
+def test_figures_from_known_waves(worst_input):
+    print(f"three searches, the worst pin duty at input {worst_input}, 40 ps rises and 80 ps falls at the pin")
+    pins = {duty: 50.1 + 0.2 * index for index, duty in enumerate(post.INPUTS)}
+    pins[worst_input] = 48.7
+    cycles = 10
+    duties = {node: [] for node in post.WAVES}
+    for duty in post.INPUTS:
+        duties["din"] += [float(duty)] * cycles
+        duties["dout"] += [0.45] * cycles
+        duties["clk"] += [pins[duty] / 100] * cycles
+
+    # slower falls move the half-supply crossing, so the drawn duty makes up for it
+    waves = {}
+    for node, values in duties.items():
+        edges = {"rise": 40e-12, "fall": 80e-12} if node == "clk" else {"rise": EDGE, "fall": EDGE}
+        shift = (edges["fall"] - edges["rise"]) / 2 / PERIOD
+        waves[node] = pulses([value - shift for value in values] + [0.5], points=200, **edges)
+
+    # each window covers the falls of the middle cycles of its input
+    lines = []
+    for index, duty in enumerate(post.INPUTS):
+        start = (index * cycles + 2) * PERIOD
+        failed = int(duty == "0.50")
+        lines.append(f"trim_final {duty} {20 + index} {failed} {start:.6E} {start + 6 * PERIOD:.6E}")
+    lines += [f"supply {SUPPLY}", "Total analysis time (seconds) = 90"]
+    results = post.figures(post.read_record("\n".join(lines)), waves)
+    tag = worst_input[2:]
+    other = next(duty for duty in post.INPUTS if duty != worst_input)
+    assert results["duty_pct"] == pytest.approx(48.7, abs=0.01)
+    assert results[f"duty_clk_{tag}_pct"] == pytest.approx(48.7, abs=0.01)
+    assert results[f"duty_clk_{other[2:]}_pct"] == pytest.approx(pins[other], abs=0.01)
+    assert results["duty_out_50_pct"] == pytest.approx(45.0, abs=0.01)
+    assert results["duty_in_58_pct"] == pytest.approx(58.0, abs=0.01)
+    assert results["duty_in_42_pct"] == pytest.approx(42.0, abs=0.01)
+    assert results["code_50"] == 21
+    assert results["trim_fails"] == 1
+    assert results["stopped_windows"] == 0
+    assert results["clk_out_rise_ps"] == pytest.approx(24.0, abs=1.0)
+    assert results["clk_out_fall_ps"] == pytest.approx(48.0, abs=1.0)
+    assert results["cpu_minutes"] == pytest.approx(1.5)
 
 
-@pytest.mark.parametrize("broken", ["no_input", "short_sweep", "no_supply", "no_time", "garbled"])
+@pytest.mark.parametrize("broken", ["no_case", "no_supply", "no_time", "garbled", "unknown_input", "repeated",
+                                    "old_format"])
 def test_broken_record_fails(broken):
     print(f"a record with {broken.replace('_', ' ')}")
+    partial = {duty: (30, 0) for duty in post.INPUTS}
+    del partial["0.50"]
     text = {
-        "no_input": record(finals={"0.42": (55, 0), "0.50": (31, 0)}),
-        "short_sweep": record(codes=range(63)),
+        "no_case": record(finals=partial),
         "no_supply": record(supply=None),
         "no_time": record(seconds=None),
-        "garbled": record().replace("trim_final 0.58 9 0", "trim_final 0.58 nine 0"),
+        "garbled": record().replace("trim_final 0.58 30 0", "trim_final 0.58 thirty 0"),
+        "unknown_input": record() + "trim_final 0.46 30 0 1.0E-08 2.0E-08\n",
+        "repeated": record() + "trim_final 0.58 31 0 3.0E-08 4.0E-08\n",
+        "old_format": record().replace("trim_final 0.58 30", "trim_final 0.58 150 30"),
     }[broken]
     with pytest.raises(post.RecordError):
         post.read_record(text)
@@ -129,3 +175,31 @@ def test_missing_files_fail(tmp_path):
                           env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
     assert done.returncode != 0
     assert "duty" not in done.stdout
+
+
+@pytest.mark.parametrize("target, fails", [(42.0, False), (42.8, True), (41.2, True), (21.0, True)])
+def test_input_duty_must_meet_its_target(target, fails):
+    print(f"a 42% input against a target of {target}%")
+    t, v = pulses([0.42] * 10)
+    cycles = post.cycle_duties(t, v, SUPPLY / 2)
+    if fails:
+        with pytest.raises(post.RecordError):
+            post.input_duty(cycles, (2 * PERIOD, 8 * PERIOD), target)
+    else:
+        assert post.input_duty(cycles, (2 * PERIOD, 8 * PERIOD), target) == pytest.approx(42.0, abs=0.01)
+
+
+def test_deck_load_default_and_shared_chain():
+    print("the trim search deck's clk_out load default, and the code sweep's copy of its chain")
+    deck = (ROOT / "benches" / "dcc.sp").read_text()
+    sweep = (ROOT / "benches" / "dcc_sweep.sp").read_text()
+    assert ".param cload=150f" in deck.splitlines()
+    assert "chain load={cload}" in deck
+
+    def chain(text):
+        return text[text.index(".subckt chain"):text.index(".ends chain")]
+
+    assert chain(deck) == chain(sweep)
+    side = (150e-15 / 2e-15) ** 0.5 - 0.15
+    assert side == pytest.approx(8.51, abs=0.005)
+    assert "w={sqrt(load/2e-15) - 0.15}" in chain(deck)

@@ -23,48 +23,121 @@ The comparator decides on the rising edge of ref. Once one of its latch nodes ha
 
 ## Testbench
 
-The testbench is a plain ngspice deck, `benches/dcc.sp`, with the script `benches/dcc_post.py` run after it.
+Three testbenches judge the corrector in the sign-off run: `dcc` (the trim search into the `clk_out` load, with six mismatch samples at each corner), `dcc_sweep` (every code held until settled) and `dcc_temperature` (the trim found at -40 C, held and tracked at 125 C, then held and tracked back at -40 C). Each drives one copy of the same chain, from a source shaped like the ring's node n1 through the oscillator's output stage to the serialiser pin. The chain is the subcircuit `chain` in `benches/dcc.sp`. The code sweep deck holds a copy of it, and the temperature script reads it and the n1 source from the trim search deck.
 
 | Block | Netlist | Connections |
 |---|---|---|
-| Bias generator | schematic | enabled through a kit buffer; idcc into the corrector; icp and ivco into PMOS diodes |
-| Input driver | the oscillator's last two restorer inverters (wn 1 wp 2, then wn 2 wp 4) and their 2 fF and 10 fF wire loads | driven by a 750 MHz pulse with 60 ps edges, standing for the restorer's first inverter |
+| Ring node n1 | pulse source, 750 MHz, 0.35 V to the supply, 330 ps rising and 215 ps falling edges | drives the restorer's first gate |
+| Level restorer | copy of the oscillator's XML1 to XML6, with its 1, 2 and 10 fF wire loads on la, lb and the output | its output is the corrector's input |
 | Divider load | 1.2 um square MIM capacitor, about 4 fF | stands for the first divider cell's clock gates |
+| Bias generator | schematic | idcc into the corrector, icp into a PMOS diode, ivco open |
 | Trim code | six `sky130_fd_sc_hd__inv_1` kit cells | the control block sets their inputs |
-| Comparator clock | `sky130_fd_sc_hd__buf_2` | 37.5 MHz with 100 ps edges |
-| Corrector (`dcc`) | schematic with its wire loads | vmid from the bias, unused |
-| Output buffer (`outbuf`) | schematic with its wire loads | into a 6.9 um square MIM capacitor, 100 fF |
+| Comparator clock | `sky130_fd_sc_hd__buf_2` | 37.5 MHz with 100 ps edges; held low in the code sweep |
+| Corrector (`dcc`) | schematic with its wire loads | `sns` tied to `clk_out`, vmid from the bias |
+| Output buffer (`outbuf`) | schematic with its wire loads | into a kit MIM capacitor at `clk_out` |
+| Pin load | square MIM capacitor sized from the chain's parameter `load` (8.51 um for 150 fF, 4.85 um for 50 fF) | the datasheet's load range |
 | Comparator output | `sky130_fd_sc_hd__inv_1` | the logic's synchroniser input |
 
-The sense path starts at half the supply, as after lock. The time step is at most 27 ps with the trapezoidal method.
+The kit's MIM capacitor (the combined models that signoff includes) is 2 fF/um2 over a side grown by 0.15 um, with no perimeter term, so the chain draws the pin load with a side of sqrt(load / 2 fF) - 0.15 um. The values are nominal and move with the corner's capacitance. The sense path starts at half the supply, as after lock. Every deck uses the trapezoidal method with a time step of at most 27 ps and the KLU solver, which saved 7% against the default.
+
+### Input
+
+The n1 source stands for the ring's node in lock. Its levels and edges come from a transient of the bias generator and the oscillator at the band nearest 750 MHz with vctrl at 0.85 V (code 10 at tt, 4 at ss and 22 at ff), run in a scratch deck through `signoff sim`. There n1 swings from the starved ground level (0.35 V at tt, 0.32 V at ss, 0.39 V at ff) to about 0.1 V above the supply, and its 20 to 80% edges take 195 ps rising and 126 ps falling at tt (180 and 153 ps at ss, 217 and 119 ps at ff). The source uses the tt levels, and linear edges with the same 20 to 80% times, at every corner. A smooth source without breakpoints ran the trim search a third faster, but single cycles then scattered by up to 0.5%, so the pulse source stays.
+
+Each deck first runs 8.2 ns with a 0.4 ns pulse width and measures the duty at the restorer's output over one cycle. That duty falls one for one with the width, so the deck then sets the width for a duty of 42, 50 or 58% at the restorer's output. The pulse's delay moves with its width, so n1 falls, and the restorer's output rises, at the same moment of every period. The scripts check that the duty at the restorer's output is within 0.5% of the one set.
 
 ### Trim search
 
-One transient holds the whole run, paused after each decision. The control block runs the logic's search at input duties of 42, 58 and 50% in turn. It starts at code 32, reads `cmp` 8 ns after each rising edge of ref, clears the bit under trial when `cmp` is high, sets the next bit, and after six steps reads `cmp` once more on the final code. As in the logic, the search fails if it ends at code 63 with `cmp` low or at code 0 with `cmp` high. Each step lasts one reference cycle, where the logic allows 32, because the equaliser leaves the comparator no memory of the previous code.
+The `dcc` deck holds one chain into the load given by the deck parameter `cload` (150 fF unless set), and runs the whole search in one transient, paused after each decision. At input duties of 42, 58 and 50% in turn, the control block runs the logic's search. It starts at code 32, reads `cmp` 8 ns after each rising edge of ref, clears the bit under trial when `cmp` is high, sets the next bit, and after six steps reads `cmp` once more on the final code. As in the logic, the search fails if it ends at code 63 with `cmp` low or at code 0 with `cmp` high. Each step lasts one reference cycle, where the logic allows 32, because the equaliser leaves the comparator no memory of the previous code.
 
-The script measures the duty of `clk_out` at half the supply over every whole cycle, rising edge to rising edge, and gives each cycle to the window in which it falls. The trimmed duty at each input is the mean over the cycles that fall between 5 ns after the final code is set and the final read, about 16 cycles.
+The script measures the duty at half the supply over every whole cycle, rising edge to rising edge, and gives each cycle to the window in which it falls. The trimmed duty of each search is the mean over the cycles that fall between 5 ns after the final code is set and the final read, about 16 cycles, at the corrector's output and at `clk_out`. An output that stops switching in a window is given its share of time above half the supply (0 or 100%) and is counted in `stopped_windows`. The lowest bottom plate of the bank (nets c0 to c5) is taken over the whole run, in which the search changes the code 8 ns after ref rises, whatever the phase of the output.
+
+The mismatch samples run at the default load. Both ends of the load range are run by the row `duty_load`, which sets `cload` to 50 fF and 150 fF through signoff's `at` key at each corner, without samples, so `signoff sim` of the `dcc` bench at a corner runs both loads. signoff writes its `.param cload` both before and after the deck's own, and ngspice takes the last, so the row's value replaces the deck's default (`load_ff` prints the load that a run used). To run one load alone, use:
+
+    signoff sim signoff/sscg.toml dcc --corner tt --samples 0 --at cload=50f --out build/dcc/load50
 
 ### Code sweep
 
-After the three searches every code from 0 to 63 is applied at the 50% input for one cycle each, changed 0.6 ns after the input rises, while c is held low. A code's falling edge comes 0.7 to 1.3 periods after the change, so its window is centred there. The largest and smallest differences between adjacent codes, the mean step and the duty at codes 0 and 63 come from this sweep. Single cycles at one code scatter by up to 0.15% at ff around the edges of ref. In runs with 3.0 fF units, where each code was held for two cycles, the first cycle after a change differed from the second by up to 0.3% at tt and ss and 0.9% at ff. The sweep's largest and smallest steps therefore carry that scatter, and the mean step is the firmer figure.
+The `dcc_sweep` deck holds one chain into 150 fF with the comparator's clock held low. At input duties of 42, 50 and 58% in turn, it applies every code from 0 to 63 and holds each for four cycles. Even codes change 0.15 periods after the restorer's output rises, while c is held low, and odd codes 0.05 periods before it, while c is high. An output cycle is given to the restorer's cycle whose rise comes last before it, and that to the code in force 0.3 periods after its rise, when stage r's ramp has not yet started.
+
+The first cycle after a change is not settled (it differs from the next two by up to 0.4% at tt and 0.7% at ff), and the last cycle before a change made while c is high is moved by that change, by up to 1%. The settled duty of a code is therefore the mean of its second and third cycles, which agree within `settling_pct`. A code whose output has neither settled cycle is counted in `stopped_codes`, is given 100% if the output stayed mostly high and 0% if low, and takes part in no step. The lowest bottom plate is taken over the whole sweep.
+
+### Temperature
+
+The `dcc_temperature` command bench runs three decks in turn for a 42% and then a 58% input, at the corner's process and supply, each with one chain into 150 fF. The temperature is set by a `.temp` line placed after the header, which sets the corner's own. The input duty is set at each temperature.
+
+1. At -40 C, the trim search as above.
+2. At 125 C, the codes found at -40 C, held and tracked.
+3. At -40 C, the codes that tracking reached at 125 C, held and tracked back.
+
+There is no second search at 125 C, because the reverse direction starts from the code that the chip holds once it has tracked to 125 C. From the other end's codes, the logic's READY tracking runs: one decision each reference cycle, the code up by one when `cmp` is low and down by one when it is high. The logic steps only after several equal decisions. The deck steps on every decision, because the equaliser leaves the comparator no memory of the previous code. A chain stops when its direction has reversed twice, so that the code toggles between two adjacent codes, or after 12 decisions. A run stopped there has not settled, is counted in `track_limited`, and its duty after the swing is the worse of its last two codes. Tracking that would pass code 0 or 63 stops as the logic's `trim_fail` and is counted in `track_fails`. The held duty is that of the first decision's window, and the duty after the swing is the worse of the two toggle codes' latest windows.
 
 ### Printed figures
 
-| Figure | From | Meaning |
+| Figure | Bench | Meaning |
 |---|---|---|
-| `duty_pct` | script | the trimmed duty furthest from 50% of the three inputs |
-| `duty_42_pct`, `duty_58_pct`, `duty_50_pct` | script | trimmed duty at each input |
-| `code_42`, `code_58`, `code_50` | script | final code at each input |
-| `trim_fails` | script | searches that end as the logic's `trim_fail` |
-| `step_max_pct`, `step_min_pct` | script | largest and smallest change of duty from one code to the next in the sweep |
-| `step_mean_pct` | script | mean step from code 0 to code 63 |
-| `range_low_pct`, `range_high_pct` | script | duty at codes 0 and 63 less 50%, at the 50% input |
-| `cpu_minutes` | script | ngspice's analysis time |
-| `plate_low_v`, `plate_high_v` | deck | lowest and highest bottom plate level of the bank and the fixed load over the sweep |
+| `duty_pct` | `dcc` | the trimmed duty at `clk_out` furthest from 50% of the three searches |
+| `duty_clk_42_pct`, `duty_clk_50_pct`, `duty_clk_58_pct` | `dcc` | trimmed duty at `clk_out` for each input |
+| `duty_out_42_pct` and the like | `dcc` | the same at the corrector's output |
+| `duty_in_42_pct` and the like | `dcc` | duty at the restorer's output in the same window |
+| `code_42` and the like | `dcc` | final code of each search |
+| `load_ff` | `dcc` | the `clk_out` load that the run used |
+| `trim_fails` | `dcc`, `dcc_temperature` | searches that end as the logic's `trim_fail` |
+| `stopped_windows` | `dcc`, `dcc_temperature` | windows in which the output had stopped |
+| `clk_out_rise_ps`, `clk_out_fall_ps` | `dcc` | slowest 20 to 80% edges at `clk_out` after the first 5 ns |
+| `plate_low_v` | `dcc`, `dcc_sweep` | lowest bottom plate of the bank over the run |
+| `step_max_pct`, `step_min_pct` | `dcc_sweep` | largest change of settled duty between adjacent codes, and the smallest with its sign, over the three inputs |
+| `duty_58_code0_pct`, `duty_42_code63_pct` | `dcc_sweep` | settled duty at code 0 with a 58% input and at code 63 with a 42% input |
+| `range_low_pct`, `range_high_pct` | `dcc_sweep` | settled duty at codes 0 and 63 less 50%, at the 50% input |
+| `stopped_codes`, `settling_pct` | `dcc_sweep` | codes whose output has no settled cycle, and the largest spread of a code's settled cycles |
+| `code_cold_42`, `code_cold_58` | `dcc_temperature` | codes found by the search at -40 C |
+| `duty_trim_cold_42_pct`, `duty_trim_cold_58_pct` | `dcc_temperature` | trimmed duty at -40 C |
+| `duty_held_hot_42_pct` and the like | `dcc_temperature` | duty at 125 C (hot) with the code found at -40 C, or at -40 C (cold) with the code reached at 125 C |
+| `duty_track_hot_42_pct`, `code_track_hot_42` and the like | `dcc_temperature` | duty after the swing and its code |
+| `duty_swing_pct` | `dcc_temperature` | the duty after the swing furthest from 50% over both directions and inputs |
+| `track_steps_max`, `track_limited`, `track_fails` | `dcc_temperature` | most decisions taken by one tracking run, tracking runs stopped at 12 decisions, and tracking runs stopped at an end of the bank |
+| `cpu_minutes` | all | ngspice's analysis time (`dcc`, `dcc_sweep`) or the processor time of its six runs (`dcc_temperature`) |
 
-A missing or garbled record line, a missing input, a sweep without all 64 codes, a window with no whole cycle, or a missing waveform file stops the script with an error and no figure. The deck has no measure that the search expects to fail, so the bench lists no `may_fail`.
+A missing or garbled record line, a missing search or sweep code, an input duty off its target, or a missing waveform file stops the script with an error and no figure. The decks have no measure that the search expects to fail, so the benches list no `may_fail`.
+
+### Rows
+
+| Row | Figure | Limit |
+|---|---|---|
+| `duty` | `dcc.duty_pct` | 48.5 to 51.5%, into 150 fF, with six mismatch samples at each corner |
+| `duty_load` | `dcc.duty_pct` | 48.5 to 51.5%, at 50 and 150 fF |
+| `dcc_step` | `dcc_sweep.step_max_pct` | at most 0.5% |
+| `dcc_monotonic` | `dcc_sweep.step_min_pct` | at least 0 |
+| `dcc_range_low` | `dcc_sweep.duty_58_code0_pct` | at most 49% |
+| `dcc_range_high` | `dcc_sweep.duty_42_code63_pct` | at least 51% |
+| `dcc_plates` | `dcc_sweep.plate_low_v` | at least -0.1 V |
+| `duty_swing` | `dcc_temperature.duty_swing_pct` | 48.5 to 51.5% |
+
+The rows other than `duty` run at tt, ss and ff without samples.
+
+### Running the testbenches
+
+The three benches are part of the sign-off run. To run them alone at every corner, with the trim search's samples, use:
+
+    make dcc
+
+Runs of the working tree on top of 5f94da0 (`signoff sim` of each bench at tt, ss and ff with `--samples 0`, and of `dcc` with `--samples 2` at tt), two at a time on a shared machine, took the CPU minutes below.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| `dcc` at 150 fF | 1.40 | 1.53 | 1.63 |
+| `dcc` at 50 fF | 1.44 | 1.14 | 1.78 |
+| `dcc`, 2 samples at 150 fF | 1.22, 1.69 | | |
+| `dcc_sweep` | 2.80 | 2.19 | 2.47 |
+| `dcc_temperature` | 2.76 | 4.09 | 4.00 |
+
+The temperature bench costs most where tracking runs to its 12 decisions (at ss all four runs do). In a run at tt with both inputs' chains side by side in each deck, it took 4.65 CPU minutes against 2.76 with one chain a deck, because a deck of two chains runs until the slower one has settled.
+
+The scripts' tests are in `tests/cases/test_dcc.py`, `test_dcc_sweep.py` and `test_dcc_temperature.py`.
 
 ## Results
+
+The figures below are from the earlier testbench, which drove one corrector into 100 fF through the oscillator's last two restorer inverters from an ideal pulse, and ran the code sweep for one cycle a code.
 
 Every figure below is from `signoff sim signoff/sscg.toml dcc -j 2` on the schematics at commit 6a2565e: `--corner tt,ss,ff --samples 0` for the corner runs, and `--samples 6` at each corner for the mismatch samples. The samples at ff were run on their own with `--corner ff`.
 
@@ -98,13 +171,3 @@ At ss, with a 58% input and no mismatch, a separate 20 ns run of the same netlis
 | ff | 2.27 | 2.25 to 2.53 |
 
 Figures are ngspice's analysis time in minutes, from runs two at a time on a shared machine. The 21 runs of a whole sign-off take about 48 CPU minutes. Each run simulates about 670 ns: 21 decisions of one reference cycle each and the 64-cycle sweep, at about 0.2 CPU seconds a nanosecond.
-
-## Running it
-
-The bench is not part of the sign-off run, because its 48 CPU minutes do not fit the whole run's budget with the other benches. Its entry is in `benches/dcc.toml`, and `make dcc` appends it to a copy of the sign-off configuration in `build/dcc/` and runs every corner with its samples:
-
-    make dcc
-
-The `duty` row stays in the pending list until the bench fits the sign-off run.
-
-The script's tests are in `tests/cases/test_dcc.py`.
