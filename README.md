@@ -17,7 +17,7 @@ dumpling-spread is a spread-spectrum clock generator for the half-rate transmitt
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`signoff run` on `signoff/pfdcp.toml` and `signoff/sscg.toml`) made by `.ci/run` in a fresh clone of commit 7858d1c with an empty HOME, on about 8 cores. The PFD and charge pump are drawn as one cell, `pfdcp`, and every bench that holds them (`loop`, `preset`, `model`, `pump`) simulates Magic's extraction of its layout with wiring capacitance ("extracted" below). Every other block is its schematic with junction areas and estimated wire loads ("schematic"). The `model` and `logic` figures are the phase-domain model's, with parameters that the `model` bench measured at the same corner. Random jitter is an estimate from `.noise` and the impulse sensitivity, not a simulated jitter. The loop figures come from the two-run method described below. The duty row is the one exception: its bench runs outside the sign-off run (see the pending list) and its figures name their own run.
+Every figure below comes from one whole sign-off run (`signoff run` on `signoff/pfdcp.toml` and `signoff/sscg.toml`) made by `.ci/run` in a fresh clone of commit ca3b271 with an empty HOME, confined to two cores (`taskset -c 0,1`). The PFD and charge pump are drawn as one cell, `pfdcp`, and every bench that holds them (`loop`, `preset`, `model`, `pump`) simulates Magic's extraction of its layout with wiring capacitance ("extracted" below). Every other block is its schematic with junction areas and estimated wire loads ("schematic"). The `model` and `logic` figures are the phase-domain model's, with parameters that the `model` bench measured at the same corner. Random jitter is an estimate from `.noise` and the impulse sensitivity, not a simulated jitter. The loop figures come from the two-run method described below. The corrector's benches (`dcc`, `dcc_sweep`, `dcc_temperature`) drive it through a copy of the oscillator's output stage and sense the duty at `clk_out`.
 
 | Figure | tt | ss | ff | Limit | Bench and run |
 |---|---|---|---|---|---|
@@ -33,15 +33,15 @@ Every figure below comes from one whole sign-off run (`signoff run` on `signoff/
 | Divider count errors at 1.15 times the top band | 0 | 0 | 0 | 0 (own row) | `divider`, schematic |
 | Latest p after fb that counts right (ns) | 4.39 | 4.50 | 3.79 | at least 3 (own row) | `divider`, schematic |
 | Preset drift of vctrl (mV) | 8.1e-05 | 6.7e-05 | 1.1e-04 | at most 12 (own row) | `preset`, extracted pfdcp |
-| Reference spur, worst of the corner run and 6 samples (dBc) | -74.8 | -78.0 | -68.4 | at most -35 | `pump`, extracted pfdcp, in `sscg.toml` |
-| Reference spur, worst of the corner run and 6 samples (dBc) | -80.3 | -77.9 | -78.9 | at most -35 | `pump`, extracted pfdcp, in `pfdcp.toml` |
-| Lock error, last 32 cycles (ps) | 62.9 | 98.5 | 33.9 | at most 100 | `loop`, settling run, extracted pfdcp |
+| Reference spur, worst of 6 samples (dBc) | -74.8 | -78.0 | -68.4 | at most -35 | `pump`, extracted pfdcp, in `sscg.toml` |
+| Reference spur, worst of 6 samples (dBc) | -80.3 | -77.9 | -78.9 | at most -35 | `pump`, extracted pfdcp, in `pfdcp.toml` |
+| Lock error, last 32 cycles (ps) | 62.5 | 98.3 | 33.9 | at most 100 | `loop`, settling run, extracted pfdcp |
 | Reference cycles from loop closed to `locked` | 130 | 130 | 130 |  | `loop`, settling run with the whole logic |
-| Deterministic jitter in lock, peak-to-peak (ps) | 1.87 | 3.10 | 3.38 | at most 25 | `loop`, check run, extracted pfdcp |
-| Trend removed from it, peak-to-peak (ps) | 0.03 | 0.47 | 0.48 |  | `loop`, check run, extracted pfdcp |
+| Deterministic jitter in lock, peak-to-peak (ps) | 1.81 | 2.95 | 2.44 | at most 25 | `loop`, check run, extracted pfdcp |
+| Trend removed from it, peak-to-peak (ps) | 0.03 | 0.44 | 0.50 |  | `loop`, check run, extracted pfdcp |
 | Analog power in lock (mW) | 3.88 | 3.50 | 4.39 | at most 18 at tt | `loop`, check run, extracted pfdcp |
-| Model against transistors, phase step (%) | 6.6 | 8.9 | 8.1 | at most 20 | `loop`, settling run and model |
-| Model against transistors, 0.5% divide step (%) | 15.4 | 16.4 | 8.0 | at most 20 | `loop`, settling run and model |
+| Model against transistors, phase step (%) | 6.6 | 7.8 | 8.1 | at most 20 | `loop`, settling run and model |
+| Model against transistors, 0.5% divide step (%) | 14.8 | 15.1 | 7.6 | at most 20 | `loop`, settling run and model |
 | Peak reduction at 100 kHz RBW (dB) | 13.68 | 13.67 | 13.76 | at least 12 (stretch 14) | `model`, model |
 | Integrated random jitter, 10 kHz to 18.75 MHz (ps rms, estimate) | 8.90 | 9.00 | 9.40 | at most 15 (stretch 12) | `model`, model |
 | Spread depth, fitted triangle (ppm) | 4977.1 | 4990.0 | 4970.1 | 4950 to 5000 | `model`, model |
@@ -53,13 +53,34 @@ Every figure below comes from one whole sign-off run (`signoff run` on `signoff/
 | Closed-loop -3 dB bandwidth (MHz) | 2.28 | 1.84 | 2.54 | below 3.75 | `model`, model |
 | Pump source current at lock (uA) | 49.7 | 40.2 | 61.5 |  | `model`, extracted pfdcp |
 | Logic bench failures | 0 |  |  | 0 | `logic`, RTL in Icarus around the model |
-| Logic bench cases | 19 |  |  | at least 6 | `logic`, RTL in Icarus around the model |
+| Logic bench cases | 24 |  |  | at least 6 | `logic`, RTL in Icarus around the model |
 | Unknown outputs after reset | 0 |  |  | 0 | `logic`, RTL in Icarus |
 | Logic route violations | 0 |  |  | 0 | `flow`, OpenROAD on sky130hd |
-| Logic setup slack, slow and fast corners, 5% derate (ns) | 0.429 |  |  | at least 0 | `flow`, OpenROAD on sky130hd |
-| Logic hold slack, slow and fast corners, 5% derate (ns) | 0.133 |  |  | at least 0 | `flow`, OpenROAD on sky130hd |
-| Logic power at the typical corner (mW) | 1.78 |  |  | at most 2 | `flow`, 0.5 transitions a cycle on every net |
-| Duty after trim, worst of 21 runs (%) | 50.54 | 49.14 | 50.64 | 48.5 to 51.5 | `dcc`, schematic, `make dcc` at commit 6a2565e, outside the sign-off run |
+| Logic setup slack, slow and fast corners, 5% derate (ns) | 0.386 |  |  | at least 0 | `flow`, OpenROAD on sky130hd |
+| Logic hold slack, slow and fast corners, 5% derate (ns) | 0.135 |  |  | at least 0 | `flow`, OpenROAD on sky130hd |
+| Logic power at the typical corner (mW) | 1.82 |  |  | at most 2 | `flow`, 0.5 transitions a cycle on every net |
+| Duty after trim at `clk_out`, 150 fF, 6 samples (%) | 49.76 to 50.81 | 49.54 to 50.47 | 49.54 to 50.53 | 48.5 to 51.5 | `dcc`, schematic |
+| Duty after trim at `clk_out`, 50 and 150 fF (%) | 50.39 to 50.40 | 50.09 to 50.29 | 49.66 to 50.15 | 48.5 to 51.5 (own row) | `dcc`, schematic |
+| Largest settled step between adjacent codes (%) | 1.46 | 2.58 | 0.79 | at most 0.5 (own row) | `dcc_sweep`, schematic |
+| Smallest settled step between adjacent codes (%) | 0.14 | 0.25 | -0.28 | at least 0 (own row) | `dcc_sweep`, schematic |
+| Duty at code 0 with a 58% input (%) | 44.14 | 43.21 | 46.94 | at most 49 (own row) | `dcc_sweep`, schematic |
+| Duty at code 63 with a 42% input (%) | 55.06 | 56.14 | 51.68 | at least 51 (own row) | `dcc_sweep`, schematic |
+| Lowest bottom plate of the trim bank over the sweep (V) | -0.30 | -0.59 | -0.17 | at least -0.1 (own row) | `dcc_sweep`, schematic |
+| Duty after a swing between -40 and 125 C with tracking (%) | 0.00 | 0.00 | 45.89 | 48.5 to 51.5 (own row) | `dcc_temperature`, schematic |
+
+### Thin rows
+
+These rows are met by under 5% of their limit in this run, so they are findings rather than margins:
+
+| Row | Figure against limit | Why it is thin |
+|---|---|---|
+| `band_high` at ss | 916.6 against at least 900 MHz (1.8%) | the ring's wire loads are estimates, and drawn wiring would lower the top band (design review R25) |
+| `band_low` at ff | 585.4 against at most 600 MHz (2.4%) | the same estimated loads, at the other end of the bank |
+| `lock_corners` at ss | 98.3 against at most 100 ps (1.7%) | the bench's 48-cycle span and the two-run method's own offset make most of it; a whole transistor run gave 33.2 ps (design review R18) |
+| `spread` at ss and ff | 4990.0 and 4970.1 in 4950 to 5000 ppm (10 and 20 ppm from an end) | the window is 50 ppm wide and the loop's peaking at the profile's harmonics moves the fitted depth between corners (design review R1) |
+| `dcc_range_high` at ff | 51.68 against at least 51% (1.3%) | the bank's range is smallest at ff, where the bias current and the MIM corner shorten a code's delay |
+
+The duty rows (`duty`, `duty_load`) use 0.81% of their 1.5% tolerance at most (50.81% at tt, sample run), and the phase margin at ss (47.5 degrees) is 5.5% over its planned 45.
 
 The `model` bench splits the random jitter by source. Each gate stage on the reference and fb edges is taken at its own switching point over its own slew.
 
@@ -85,33 +106,32 @@ The PFD and charge pump layout, drawn by `layout/pfdcp.py` (picture made by the 
 
 ![Phase noise by source at tt](doc/img/phase_noise_tt.png)
 
-`tools/plot_tuning.py` draws the tuning curves from the `vco` bench's band table, `tools/plot_lock.py` the lock transient from the `loop` bench's settling record, and `tools/plot_noise.py` the phase noise by source from the committed corner parameters in `model/corners/`, all from the same run.
+`tools/plot_tuning.py` draws the tuning curves from the `vco` bench's band table, `tools/plot_lock.py` the lock transient from the `loop` bench's settling record, and `tools/plot_noise.py` the phase noise by source from the committed corner parameters in `model/corners/`. The three plots and the corner parameters were made from an earlier run, of commit 58c7296, before the pump was drawn (design review R23), and not from the run of the table above.
 
-Only `SIGNOFF PASS` from the `signoff` command is a sign-off. In that run `signoff/pfdcp.toml` ended SIGNOFF PASS. `signoff/sscg.toml` met every row but `duty`, which is on the pending list, and caught its three faults, but ended SIGNOFF FAIL because it also listed the layout fault with `fails = "lvs"`, a check that a configuration of kind models does not have. That entry was removed in the next commit, 7c939c0. The fault stays in `signoff/pfdcp.toml`, where LVS catches it. A rerun of the faults alone on 7c939c0 (`signoff run signoff/sscg.toml --only faults,lock`), which also reruns every row without a fault, was started and had not finished when this page was written.
+Only `SIGNOFF PASS` from the `signoff` command is a sign-off. In that run `signoff/pfdcp.toml` ended SIGNOFF PASS, and `signoff/sscg.toml` ended SIGNOFF OPEN: 35 of its 39 spec items passed, every row that failed (`dcc_step`, `dcc_monotonic`, `dcc_plates`, `duty_swing`) is on the pending list, and all four faults were caught. The locked row `duty` is now judged inside the run, at tt, ss and ff with six mismatch samples each.
 
 ## CPU time of the sign-off run
 
-CPU minutes of each bench in the same run, as each command bench printed them. signoff ran up to eight benches at once on an eight-core machine. The `pump` deck prints no CPU time: its figures are the per-run times on the pump bench page (0.22 to 0.27 CPU minutes a run on the extracted cell, 0.36 under its fault), times 21 runs, and are estimates.
+The whole `.ci/run` of commit ca3b271, in a fresh clone with an empty HOME and confined to two cores (`HOME=... /usr/bin/time -v taskset -c 0,1 bash .ci/run`), passed in 112.5 minutes of wall time and 218.8 CPU minutes (user 12956 s, system 170 s). That is over both budgets, 100 minutes of wall time on two cores and 150 CPU minutes, so `cpu_budget` stays in `signoff/pending`. No bench took over 25 CPU minutes at any corner (the loop at ff came nearest with 15.6). The spec check of `sscg.toml` took 92.5 minutes and its four faults 15.5 minutes of wall time.
+
+CPU minutes of each bench in the same run, as each bench printed them. The `pump` deck prints no CPU time.
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| `loop` | 18.0 | 18.5 | 20.3 | 56.8 |
-| `model` | 5.7 | 5.3 | 6.4 | 17.4 |
-| `vco_start` | 6.2 | 4.2 | 8.4 | 18.8 |
-| `vco` | 4.9 | 4.0 | 6.1 | 15.0 |
-| `divider` | 1.7 | 1.7 | 1.7 | 5.1 |
-| `preset` | 1.7 | 1.7 | 1.8 | 5.2 |
-| `logic` | 0.8 |  |  | 0.8 |
-| `flow` | 16.4 |  |  | 16.4 |
-| `pump` in `sscg.toml`, 21 runs (estimate) | | | | 5.5 |
-| `pump` in `pfdcp.toml`, 21 runs (estimate) | | | | 5.5 |
-| all benches | | | | 146.5 |
-| fault `vco_bypass_on` (model bench at three corners) | 4.7 | 4.6 | about 6.5 (estimate) | about 15.8 |
-| fault `cp_sink_gates_crossed` (pump bench, 21 runs, estimate) | | | | 7.6 |
-| fault `logic_no_sixth_count` (logic bench once) | 0.6 |  |  | 0.6 |
-| fault `pfdcp_outputs_crossed` (LVS in `pfdcp.toml`) | | | | under 0.1 |
-
-The whole run took about 170 CPU minutes (an estimate: the ff figure of the model fault was lost when the faults were rerun, and the pump deck prints no CPU time), over the 150 it may take, and no bench took over 25 at any corner (the loop at ff came nearest with 20.3). The excess is listed as `cpu_budget` in `signoff/pending`. The duty bench is left out of the run for the same reason (about 48 CPU minutes for its 21 runs) and is run with `make dcc`. Two benches at a time, as on a two-core machine, would take about 85 minutes plus the tests; that is an estimate from the CPU minutes, not a run.
+| `loop` | 13.0 | 13.7 | 15.6 | 42.2 |
+| `model` | 3.4 | 4.0 | 5.1 | 12.5 |
+| `vco_start` | 7.7 | 6.5 | 9.4 | 23.6 |
+| `vco` | 3.7 | 3.2 | 4.2 | 11.1 |
+| `divider` | 1.8 | 2.1 | 1.9 | 5.8 |
+| `preset` | 1.9 | 1.8 | 1.8 | 5.5 |
+| `dcc`, 6 samples at each corner | 8.0 | 9.1 | 9.1 | 26.2 |
+| `dcc`, 50 and 150 fF at each corner | 4.0 | 3.0 | 3.9 | 11.0 |
+| `dcc_sweep` | 3.1 | 2.7 | 3.2 | 9.0 |
+| `dcc_temperature` | 3.3 | 4.2 | 4.3 | 11.8 |
+| `logic` | 1.4 |  |  | 1.4 |
+| `flow` | 17.0 |  |  | 17.0 |
+| `pump` in `sscg.toml` and in `pfdcp.toml`, 18 runs each | | | | not printed |
+| all benches that print their time | | | | 177.1 |
 
 ## Getting started
 
@@ -125,7 +145,7 @@ Install the Python packages, build everything and pass the tests (pytest, then `
 
     .ci/run
 
-Other targets run outside CI: `make layout` (the pfdcp GDS and its picture; `make setup` runs it too), `make flow` (the logic through OpenROAD), `make dcc` (the duty bench at every corner with its samples, about 48 CPU minutes), `make lint` (Verilator and Yosys on the logic), `make loop-whole` (the whole transistor loop at tt, about 90 CPU minutes) and `make crossings` (each block's shortest bench at the crossing corners, recorded in `doc/crossings.md`).
+Other targets run outside CI: `make layout` (the pfdcp GDS and its picture; `make setup` runs it too), `make flow` (the logic through OpenROAD), `make dcc` (the corrector's three benches alone at every corner, with the trim search's samples, about 45 CPU minutes), `make lint` (Verilator and Yosys on the logic), `make loop-whole` (the whole transistor loop at tt, about 90 CPU minutes) and `make crossings` (each block's shortest bench at the crossing corners, recorded in `doc/crossings.md`).
 
 ## Layout of the repository
 
@@ -140,7 +160,7 @@ Other targets run outside CI: `make layout` (the pfdcp GDS and its picture; `mak
 | `tools/` | kit tables, the copy of the kit's buffer cells, the plot scripts and the crossing corners |
 | `tables/` | generated kit tables at tt, ss and ff, cited by the device comments |
 | `signoff/` | the sign-off configurations (`sscg.toml` for the IP, `pfdcp.toml` for the drawn cell), the locked limits and the pending list |
-| `doc/` | the datasheet, the design review table, the layout, pump, duty, flow and extracted-loop pages, the crossings, the whole transistor run and the notes on design failures |
+| `doc/` | the datasheet, the design review table, the layout, pump, duty, flow and extracted-loop pages, the crossings, the whole transistor run, the notes on design failures, and in `doc/attempts/` the recorded attempts on the corrector with their netlists |
 | `tests/` | pytest cases in `tests/cases/` and the planted faults in `tests/faults/` |
 
 ## Closed-loop simulation method

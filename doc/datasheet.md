@@ -25,7 +25,7 @@ dumpling-spread generates the 750 MHz clock of a 1.5 Gb/s SATA-class half-rate t
 | `p3` to `p0` | input | divider modulus minus 16, loaded by the logic on fb's rising edge |
 | `t5` to `t0` | input | duty trim code, a higher code gives a higher duty |
 | `fb` | output | divided clock to the logic and the PFD |
-| `clk_out` | output | corrected and buffered clock |
+| `clk_out` | output | corrected and buffered clock, for a load of 50 to 150 fF; the corrector senses its duty here |
 | `cmp` | output | duty comparator, high when the output duty is above 50% |
 | `vctrl` | output | oscillator control voltage, for test |
 
@@ -194,7 +194,20 @@ The figures below are from the sign-off run of commit 58c7296, on the schematic 
 | Pump current at lock (uA) | 49.5 | 40.0 | 61.3 |  |
 | Pump up/down mismatch at lock (%) | 0.13 | 0.38 | -0.17 | under 3 |
 
-The duty cycle after trim is measured outside the sign-off run (`make dcc`, schematic at commit 6a2565e): 49.80 to 50.54% at tt, 49.14 to 49.61% at ss and 49.52 to 50.64% at ff over the corner run and six mismatch samples, for inputs of 42, 50 and 58%, against 48.5 to 51.5%. The duty bench page `doc/dcc.md` gives the steps and range.
+### Duty cycle at `clk_out`
+
+The corrector senses the duty at `clk_out`, so the figures hold for any load from 50 to 150 fF. They are from the sign-off run of commit ca3b271 on the schematics (`dcc`, `dcc_sweep` and `dcc_temperature` benches), with the corrector driven through a copy of the oscillator's output stage.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Duty after trim, inputs of 42, 50 and 58%, 150 fF, corner run and 6 samples (%) | 49.76 to 50.81 | 49.54 to 50.47 | 49.54 to 50.53 | 48.5 to 51.5 |
+| Duty after trim at 50 and 150 fF, corner run (%) | 49.98 to 50.40 | 50.04 to 50.29 | 49.66 to 50.15 | 48.5 to 51.5 |
+| `clk_out` rise and fall, 20 to 80%, at 150 fF (ps) | 60.0, 56.2 | 77.1, 75.7 | 47.9, 40.1 | |
+| Duty at code 0 with a 58% input and at code 63 with a 42% input (%) | 44.14, 55.06 | 43.21, 56.14 | 46.94, 51.68 | at most 49, at least 51 |
+| Largest settled step between adjacent codes (%) | 1.46 | 2.58 | 0.79 | at most 0.5, not met |
+| Duty after a swing between -40 and 125 C with tracking (%) | output stopped at -40 C | output stopped at -40 C | 45.89 | 48.5 to 51.5, not met |
+
+Note that the trim does not yet hold over the whole temperature range. At -40 C at tt and ss process the corrector's output stops with a 42% input, and at 125 C at ff process the trim range no longer reaches a 42% or 58% input. At ff, in two of six mismatch samples, a 42% input ends the search at code 63 as `trim_fail` with the duty within the limit. These items are on the pending list, and the duty bench page `doc/dcc.md` gives the steps, the range and the temperature case.
 
 ## Layout and logic implementation
 

@@ -10,7 +10,7 @@ The corrector (`spice/dcc.sp`) sets each edge of its output from its own starved
 | Trim bank | units of 3.5 fF (1.15 um square MIM), binary from 1 to 32 units, switched at the bottom plate |
 | Fixed load of stage s | 28 units always grounded and 31 cleared units, the bank's state at code 32 |
 | Cleared plates | grounded in every reset, through a switch at the plate gated by x1 and one to vss gated by x3 |
-| Sense path | three RC sections (24 kOhm and 160 fF, 24 kOhm and 40 fF, 48 kOhm into the comparator's gate) |
+| Sense path | from `sns`, tied to `clk_out` at the top, through three RC sections (24 kOhm and 160 fF, 24 kOhm and 40 fF, 48 kOhm into the comparator's gate) |
 | Half-supply reference | 48 kOhm from each rail and the sense path's sections, so both paths are alike |
 | Equaliser | transmission gates join each sense node to its twin once the comparator has decided |
 | Comparator | StrongARM on ref, input pair 4 um by 2 um, set-reset output latch |
@@ -18,6 +18,10 @@ The corrector (`spice/dcc.sp`) sets each edge of its output from its own starved
 Arrayed devices and capacitors carry `mult` equal to their `m`, so the kit's mismatch model sees the whole array's area.
 
 Every cleared bit's bottom plate floats while its ramp runs and is grounded again in the next reset, so each ramp starts with the same charge whatever the code's history. The plate is grounded only after x3 rises, two inverters after c's reset has begun, so that it is not pulled down while c is still falling.
+
+The duty is sensed at `clk_out`, the serialiser's pin, after the output buffer, so the buffer's skew and the pin's load are inside the loop that the trim closes (design review, R19). The pin may carry 50 to 150 fF. The buffer's output resistance is small against the first section's 24 kOhm, so the half-supply path, 24 kOhm Thevenin into the same sections, stays matched to it.
+
+The search sets the code once the loop is locked, and the logic then keeps tracking it in ready: the comparator is read every 32 reference cycles and the code moves by one on a net of four like decisions (datasheet, Logic). Tracking follows the load, the supply and the temperature as long as the bank's range reaches the input, which it does not yet do over the whole temperature range (see Results).
 
 The comparator decides on the rising edge of ref. Once one of its latch nodes has fallen, the equaliser shorts the sense path to the reference path until ref falls, so the difference between the two paths starts from zero in every reference cycle. The comparator then integrates the output over the low half of ref (13.3 ns) and decides again, with no memory of the previous code. By hand calculation on the ideal network, the three sections leave about 1 mV of 750 MHz ripple on the comparator's input.
 
@@ -137,37 +141,51 @@ The scripts' tests are in `tests/cases/test_dcc.py`, `test_dcc_sweep.py` and `te
 
 ## Results
 
-The figures below are from the earlier testbench, which drove one corrector into 100 fF through the oscillator's last two restorer inverters from an ideal pulse, and ran the code sweep for one cycle a code.
+Every figure below is from the sign-off run of commit ca3b271 (`.ci/run` in a fresh clone, confined to two cores), on the schematics with their wire loads.
 
-Every figure below is from `signoff sim signoff/sscg.toml dcc -j 2` on the schematics at commit 6a2565e: `--corner tt,ss,ff --samples 0` for the corner runs, and `--samples 6` at each corner for the mismatch samples. The samples at ff were run on their own with `--corner ff`.
+### Trim search
 
-| Corner | Trimmed duty at 42, 58 and 50% (%) | Final codes | `duty_pct`, 6 samples (%) | Codes for 50%, samples |
-|---|---|---|---|---|
-| tt | 50.10, 50.31, 50.23 | 50, 13, 31 | 49.80 to 50.54 | 29 to 32 |
-| ss | 49.61, 49.90, 49.51 | 48, 14, 30 | 49.14 to 49.60 | 28 to 32 |
-| ff | 50.17, 50.47, 50.37 | 57, 9, 33 | 49.52 to 50.64 | 30 to 32 |
-
-The row `duty` is met in all 21 runs, with 49.14% at ss sample 3 as the worst, and no search ends as `trim_fail`. The search stops on the last code that the comparator judges below half or the first it judges above, so the trimmed duty lies within about one step of the comparator's threshold. At ss 20 of the 21 searches end below 50%, by up to 0.9%.
-
-| Corner | Mean step (%) | Largest sweep step (%) | Smallest sweep step (%) | Code 0 and code 63 (%) | Lowest plate (V) |
+| Corner | Duty at `clk_out` after trim, 42, 50 and 58% inputs, 150 fF (%) | The same at 50 fF (%) | At the corrector's output, 150 fF (%) | Codes | `clk_out` rise and fall at 150 fF (ps) |
 |---|---|---|---|---|---|
-| tt | 0.43 | 0.61 | 0.16 | -13.2, +13.8 | -0.21 |
-| tt, 6 samples | 0.41 to 0.47 | 0.67 to 0.79 | 0.09 to 0.26 | -14.3 to -12.3, +12.5 to +16.1 | -0.23 to -0.22 |
-| ss | 0.47 | 0.66 | 0.28 | -14.7, +14.6 | -0.29 |
-| ss, 6 samples | 0.45 to 0.50 | 0.63 to 0.71 | 0.25 to 0.34 | -16.0 to -13.3, +13.8 to +16.6 | -0.32 to -0.29 |
-| ff | 0.33 | 0.81 | -0.12 | -10.7, +10.3 | -0.15 |
-| ff, 6 samples | 0.31 to 0.36 | 0.78 to 1.09 | -0.75 to -0.17 | -11.6 to -9.9, +9.0 to +12.0 | -0.17 to -0.16 |
+| tt | 50.40, 50.37, 50.02 | 50.30, 50.39, 49.98 | 50.04, 50.06, 49.79 | 51, 32, 13 | 60.0, 56.2 |
+| ss | 50.25, 50.24, 50.29 | 50.09, 50.06, 50.04 | 50.41, 50.30, 50.34 | 50, 32, 15 | 77.1, 75.7 |
+| ff | 50.15, 50.12, 49.93 | 49.92, 49.66, 49.83 | 50.11, 50.14, 49.95 | 58, 33, 9 | 47.9, 40.1 |
 
-The range covers the 42% and 58% inputs with at least 1% to spare in every run. The mean step is under 0.5% of duty everywhere but one ss sample (0.502%). The sweep's single-cycle steps exceed 0.5% in every run and fall below zero at ff. Those are single cycles just after a code change, so they carry the scatter described under the code sweep, and no run holds each code long enough to measure its settled step.
+| Corner | `duty_pct`, 6 samples at 150 fF (%) | Codes for 50%, samples | Searches ending as `trim_fail` | Lowest plate during the searches (V) |
+|---|---|---|---|---|
+| tt | 49.76 to 50.81 | 30 to 33 | 0 | -0.72 |
+| ss | 49.54 to 50.47 | 30 to 34 | 0 | -0.63 |
+| ff | 49.54 to 50.53 | 31 to 38 | 2 (samples 3 and 4, 42% input, code 63 at 49.76 and 49.99%) | -0.77 |
 
-At ss, with a 58% input and no mismatch, a separate 20 ns run of the same netlist gives 62.1% at code 40, 65.8% at code 48 and 71.9 to 72.7% at code 56, and at code 63 the output stops switching. A 58% input leaves stage r's ramp the shortest low phase of the three inputs. With that input the search clears bit 5 at its first step, so these codes are reached only through the trim override.
+The rows `duty` and `duty_load` are met in every run. Sensing at `clk_out` holds the trim at both ends of the load range: the trimmed duty at `clk_out` moves by at most 0.5% between 50 and 150 fF, while the corrector's own output differs from `clk_out` by up to 0.4%, which is the buffer's skew that the trim now takes out. At ff, in two of six samples, the 42% input needs every code and the search ends at code 63 with the comparator still low, which the logic reports as `trim_fail`, although the duty there is within the row. The range at ff covers a 42% input with only 0.68% to spare (see the sweep), so mismatch takes it away.
+
+### Code sweep
+
+| Corner | Largest and smallest settled step (%) | Code 0 at 58%, code 63 at 42% (%) | Range at 50% (%) | Stopped codes | Lowest plate (V) |
+|---|---|---|---|---|---|
+| tt | 1.46, 0.14 | 44.14, 55.06 | -13.9, +13.2 | 1 | -0.30 |
+| ss | 2.58, 0.25 | 43.21, 56.14 | -15.3, +14.5 | 7 | -0.59 |
+| ff | 0.79, -0.28 | 46.94, 51.68 | -10.9, +9.8 | 0 | -0.17 |
+
+The range rows are met at every corner. The step rows and the plate row are not: with a 58% input the top codes bend and then stop the output, single settled steps at 42 and 50% reach 0.59 to 0.79%, two steps at ff are negative, and a bit cleared while c is high leaves its plate to be pushed below ground.
+
+### Temperature
+
+| Corner's process and supply | 42% input: trimmed at -40 C, held at 125 C, tracked (%) | 58% input: the same (%) | Back at -40 C, held and tracked, 42% and 58% (%) |
+|---|---|---|---|
+| tt | stopped at -40 C (code 63) | 50.15, 53.49, 50.45 | stopped, 43.78 then 50.69 |
+| ss | stopped at -40 C | stopped at -40 C, 100 at 125 C, 68.17 after 12 decisions | stopped, stopped |
+| ff | 50.15, 45.43, 45.89 at code 62 (`trim_fail` at code 63) | 49.93, 53.84, 52.59 at code 1 (`trim_fail` at code 0) | 51.45 then 50.67, 46.91 then 50.40 |
+
+A code found at one end and held at the other moves the duty by 3.5 to 6.2% where the output runs, and tracking brings it back within 0.7% where the range allows. The row `duty_swing` is not met: at tt and ss stage s never trips at -40 C with a 42% input (and at ss with either input), and at ff at 125 C the bank no longer reaches either input. The causes are in the notes on the output stopped at -40 C, the trim range short at 125 C and the trim step spread by the MIM corner, and the attempts on the ramps and the plates are recorded in `doc/attempts/ramps.md` and `doc/attempts/plates.md`.
 
 ### CPU time
 
-| Corner | Corner run | 6 samples |
-|---|---|---|
-| tt | 2.30 | 2.06 to 2.53 |
-| ss | 2.06 | 2.08 to 2.27 |
-| ff | 2.27 | 2.25 to 2.53 |
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| `dcc`, 6 samples | 1.13 to 1.49 | 1.33 to 1.73 | 1.40 to 1.75 |
+| `dcc`, 150 fF and 50 fF | 1.91, 2.11 | 1.45, 1.58 | 2.04, 1.91 |
+| `dcc_sweep` | 3.09 | 2.65 | 3.23 |
+| `dcc_temperature` | 3.32 | 4.16 | 4.33 |
 
-Figures are ngspice's analysis time in minutes, from runs two at a time on a shared machine. The 21 runs of a whole sign-off take about 48 CPU minutes. Each run simulates about 670 ns: 21 decisions of one reference cycle each and the 64-cycle sweep, at about 0.2 CPU seconds a nanosecond.
+Figures are each run's printed `cpu_minutes`, in the same two-core run: 58.0 CPU minutes for the three benches.
