@@ -187,8 +187,7 @@ def main():
     except (OSError, ValueError) as error:
         print(f"dcc_post: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    measure.print_figures(results)
     return 0
 
 

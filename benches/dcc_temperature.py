@@ -104,13 +104,7 @@ TRACK = """
 * Each chain keeps its code, last direction, reversals, end flag and failure flag.
 {states}foreach duty {inputs}
   let state = state$duty
-  let rest = state[0]
-  foreach k 0 1 2 3 4 5
-    let inverted = level*(1 - rest + 2*floor(rest/2))
-    let rest = floor(rest/2)
-    alter vt$duty$k dc = $&inverted
-  end
-end
+{apply_start}end
 let decision = 0
 let busy = {count}
 while (decision < {limit}) and (busy > 0)
@@ -140,13 +134,7 @@ while (decision < {limit}) and (busy > 0)
           let state[3] = 1
         else
           let state[0] = code + direction
-          let rest = state[0]
-          foreach k 0 1 2 3 4 5
-            let inverted = level*(1 - rest + 2*floor(rest/2))
-            let rest = floor(rest/2)
-            alter vt$duty$k dc = $&inverted
-          end
-        end
+{apply_step}        end
       end
       let state$duty = state
     end
@@ -162,6 +150,14 @@ foreach duty {inputs}
   echo "track_end $duty $&ended $&failed $&code"
 end
 """
+
+def apply_code(indent):
+    """Control lines that set a chain's trim sources, inverted, from the code in state[0]."""
+    lines = ["let rest = state[0]", "foreach k 0 1 2 3 4 5",
+             "  let inverted = level*(1 - rest + 2*floor(rest/2))", "  let rest = floor(rest/2)",
+             "  alter vt$duty$k dc = $&inverted", "end"]
+    return "".join(" " * indent + line + "\n" for line in lines)
+
 
 CONTROL_TAIL = """
 wrdata {wave} {written}
@@ -237,7 +233,8 @@ def deck(name, temperature, search, start=None, inputs=INPUTS):
         control += SEARCH.format(**names)
     if start:
         states = "".join(f"let state{duty} = vector(5)*0\nlet state{duty}[0] = {start[duty]}\n" for duty in inputs)
-        control += TRACK.format(states=states, limit=TRACK_LIMIT, **names)
+        control += TRACK.format(states=states, limit=TRACK_LIMIT, apply_start=apply_code(2),
+                               apply_step=apply_code(10), **names)
     written = " ".join(f"v({node}{duty})" for duty in inputs for node in ("din", "clk"))
     control += CONTROL_TAIL.format(wave=f"{name}.dat", written=written)
     return "\n".join([

@@ -229,3 +229,9 @@ def supply_power(t, i, vdd, start, stop):
     values = np.concatenate(([np.interp(start, t, power)], power[inside], [np.interp(stop, t, power)]))
     energy = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
     return float(energy / (stop - start))
+
+
+def print_figures(results):
+    """Print figures as signoff reads them, name = value."""
+    for name, value in results.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
