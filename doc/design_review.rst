@@ -223,8 +223,9 @@ numbers are the ones whose fix is in the design.
        the sense path's impedance (24 kOhm Thevenin into the same sections).
        The load range on ``clk_out`` is 50 to 150 fF.
      - ``dcc`` bench, which prints the duty at the corrector's output and at
-       ``clk_out``, with six mismatch samples at 150 fF (row ``duty``) and at
-       both ends of the load range at every corner (own row ``duty_load``).
+       ``clk_out``, with six mismatch samples at 150 fF, the heavy end of the
+       load range (row ``duty``), and at 50 fF, the light end, at every
+       corner (own row ``duty_load``).
    * - R20
      - A code's correction scales with the ramp current, which rises about
        0.29%/K, so a 42% input trimmed at -40 C keeps about 47.4% at 125 C.

@@ -56,7 +56,7 @@ The `dcc` deck holds one chain into the load given by the deck parameter `cload`
 
 The script measures the duty at half the supply over every whole cycle, rising edge to rising edge, and gives each cycle to the window in which it falls. The trimmed duty of each search is the mean over the cycles that fall between 5 ns after the final code is set and the final read, about 16 cycles, at the corrector's output and at `clk_out`. An output that stops switching in a window is given its share of time above half the supply (0 or 100%) and is counted in `stopped_windows`. The lowest bottom plate of the bank (nets c0 to c5) is taken over the whole run, in which the search changes the code 8 ns after ref rises, whatever the phase of the output.
 
-The mismatch samples run at the default load. Both ends of the load range are run by the row `duty_load`, which sets `cload` to 50 fF and 150 fF through signoff's `at` key at each corner, without samples, so `signoff sim` of the `dcc` bench at a corner runs both loads. signoff writes its `.param cload` both before and after the deck's own, and ngspice takes the last, so the row's value replaces the deck's default (`load_ff` prints the load that a run used). To run one load alone, use:
+The mismatch samples run at the default load, the heavy end of the load range. The light end is run by the row `duty_load`, which sets `cload` to 50 fF through signoff's `at` key at each corner, without samples, so `signoff sim` of the `dcc` bench at a corner runs both loads. signoff writes its `.param cload` both before and after the deck's own, and ngspice takes the last, so the row's value replaces the deck's default (`load_ff` prints the load that a run used). To run one load alone, use:
 
     signoff sim signoff/sscg.toml dcc --corner tt --samples 0 --at cload=50f --out build/dcc/load50
 
@@ -109,7 +109,7 @@ A missing or garbled record line, a missing search or sweep code, an input duty 
 | Row | Figure | Limit |
 |---|---|---|
 | `duty` | `dcc.duty_pct` | 48.5 to 51.5%, into 150 fF, with six mismatch samples at each corner |
-| `duty_load` | `dcc.duty_pct` | 48.5 to 51.5%, at 50 and 150 fF |
+| `duty_load` | `dcc.duty_pct` | 48.5 to 51.5%, at 50 fF |
 | `dcc_step` | `dcc_sweep.step_max_pct` | at most 0.5% |
 | `dcc_monotonic` | `dcc_sweep.step_min_pct` | at least 0 |
 | `dcc_range_low` | `dcc_sweep.duty_58_code0_pct` | at most 49% |
