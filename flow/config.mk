@@ -31,6 +31,16 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DESIGN_DIR)/post_cts.tcl
 export SSCG_SDC = $(SDC_FILE)
 
-# Small die
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+# Die and placement
+# A site of padding on each side keeps cells from abutting, which shortens pin access and leaves the
+# detailed router fewer violations to clear after its first pass.
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.50
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Detailed routing
+# Global routing runs pin access and writes the access points into the database, so the router
+# reuses them instead of spending three CPU minutes on the same search again. The list is the
+# flow's default with -no_pin_access added.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
