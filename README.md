@@ -17,7 +17,7 @@ dumpling-spread is a spread-spectrum clock generator for the half-rate transmitt
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`signoff run` on `signoff/pfdcp.toml` and `signoff/sscg.toml`) made by `.ci/run` in a fresh clone of commit ca3b271 with an empty HOME, confined to two cores (`taskset -c 0,1`). The PFD and charge pump are drawn as one cell, `pfdcp`, and every bench that holds them (`loop`, `preset`, `model`, `pump`) simulates Magic's extraction of its layout with wiring capacitance ("extracted" below). Every other block is its schematic with junction areas and estimated wire loads ("schematic"). The `model` and `logic` figures are the phase-domain model's, with parameters that the `model` bench measured at the same corner. Random jitter is an estimate from `.noise` and the impulse sensitivity, not a simulated jitter. The loop figures come from the two-run method described below. The corrector's benches (`dcc`, `dcc_sweep`, `dcc_temperature`) drive it through a copy of the oscillator's output stage and sense the duty at `clk_out`.
+Every figure below comes from one whole sign-off run (`signoff run` on `signoff/pfdcp.toml` and `signoff/sscg.toml`) made by `.ci/run` in a fresh clone of commit fed24ad with an empty HOME, confined to two cores (`taskset -c 0,1`). The PFD and charge pump are drawn as one cell, `pfdcp`, and every bench that holds them (`loop`, `preset`, `model`, `pump`) simulates Magic's extraction of its layout with wiring capacitance ("extracted" below). Every other block is its schematic with junction areas and estimated wire loads ("schematic"). The `model` and `logic` figures are the phase-domain model's, with parameters that the `model` bench measured at the same corner. Random jitter is an estimate from `.noise` and the impulse sensitivity, not a simulated jitter. The loop figures come from the two-run method described below. The corrector's benches (`dcc`, `dcc_sweep`, `dcc_temperature`) drive it through a copy of the oscillator's output stage and sense the duty at `clk_out`.
 
 | Figure | tt | ss | ff | Limit | Bench and run |
 |---|---|---|---|---|---|
@@ -56,11 +56,11 @@ Every figure below comes from one whole sign-off run (`signoff run` on `signoff/
 | Logic bench cases | 24 |  |  | at least 6 | `logic`, RTL in Icarus around the model |
 | Unknown outputs after reset | 0 |  |  | 0 | `logic`, RTL in Icarus |
 | Logic route violations | 0 |  |  | 0 | `flow`, OpenROAD on sky130hd |
-| Logic setup slack, slow and fast corners, 5% derate (ns) | 0.386 |  |  | at least 0 | `flow`, OpenROAD on sky130hd |
-| Logic hold slack, slow and fast corners, 5% derate (ns) | 0.135 |  |  | at least 0 | `flow`, OpenROAD on sky130hd |
-| Logic power at the typical corner (mW) | 1.82 |  |  | at most 2 | `flow`, 0.5 transitions a cycle on every net |
+| Logic setup slack, slow and fast corners, 5% derate (ns) | 0.332 |  |  | at least 0 | `flow`, OpenROAD on sky130hd |
+| Logic hold slack, slow and fast corners, 5% derate (ns) | 0.124 |  |  | at least 0 | `flow`, OpenROAD on sky130hd |
+| Logic power at the typical corner (mW) | 1.87 |  |  | at most 2 | `flow`, 0.5 transitions a cycle on every net |
 | Duty after trim at `clk_out`, 150 fF, 6 samples (%) | 49.76 to 50.81 | 49.54 to 50.47 | 49.54 to 50.53 | 48.5 to 51.5 | `dcc`, schematic |
-| Duty after trim at `clk_out`, 50 and 150 fF (%) | 50.39 to 50.40 | 50.09 to 50.29 | 49.66 to 50.15 | 48.5 to 51.5 (own row) | `dcc`, schematic |
+| Duty after trim at `clk_out`, 50 fF (%) | 50.39 | 50.09 | 49.66 | 48.5 to 51.5 (own row) | `dcc`, schematic |
 | Largest settled step between adjacent codes (%) | 1.46 | 2.58 | 0.79 | at most 0.5 (own row) | `dcc_sweep`, schematic |
 | Smallest settled step between adjacent codes (%) | 0.14 | 0.25 | -0.28 | at least 0 (own row) | `dcc_sweep`, schematic |
 | Duty at code 0 with a 58% input (%) | 44.14 | 43.21 | 46.94 | at most 49 (own row) | `dcc_sweep`, schematic |
@@ -112,26 +112,26 @@ Only `SIGNOFF PASS` from the `signoff` command is a sign-off. In that run `signo
 
 ## CPU time of the sign-off run
 
-The whole `.ci/run` of commit ca3b271, in a fresh clone with an empty HOME and confined to two cores (`HOME=... /usr/bin/time -v taskset -c 0,1 bash .ci/run`), passed in 112.5 minutes of wall time and 218.8 CPU minutes (user 12956 s, system 170 s). That is over both budgets, 100 minutes of wall time on two cores and 150 CPU minutes, so `cpu_budget` stays in `signoff/pending`. No bench took over 25 CPU minutes at any corner (the loop at ff came nearest with 15.6). The spec check of `sscg.toml` took 92.5 minutes and its four faults 15.5 minutes of wall time.
+The whole `.ci/run` of commit fed24ad, in a fresh clone with an empty HOME and confined to two cores (`HOME=... /usr/bin/time -v taskset -c 0,1 bash .ci/run`), with nothing else running on the machine, passed in 98.1 minutes of wall time and 190.9 CPU minutes (user 11308 s, system 149 s). The wall time is within the 100 minutes allowed on two cores, by only 1.9%, so it is thin. The CPU time is over the 150 minutes allowed, so `cpu_budget` stays in `signoff/pending`. No bench took over 25 CPU minutes at any corner (the loop at ff came nearest with 19.4). The spec check of `sscg.toml` took 83.3 minutes and its four faults 11.1 minutes of wall time.
 
-CPU minutes of each bench in the same run, as each bench printed them. The `pump` deck prints no CPU time.
+CPU minutes of each bench in the same run, as each bench printed them. The `pump` deck prints no CPU time. The same benches vary from run to run on this machine by up to a quarter (the loop took 42.2 CPU minutes in the run of commit ca3b271 and 49.5 here, with the same figures).
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| `loop` | 13.0 | 13.7 | 15.6 | 42.2 |
-| `model` | 3.4 | 4.0 | 5.1 | 12.5 |
-| `vco_start` | 7.7 | 6.5 | 9.4 | 23.6 |
-| `vco` | 3.7 | 3.2 | 4.2 | 11.1 |
-| `divider` | 1.8 | 2.1 | 1.9 | 5.8 |
-| `preset` | 1.9 | 1.8 | 1.8 | 5.5 |
-| `dcc`, 6 samples at each corner | 8.0 | 9.1 | 9.1 | 26.2 |
-| `dcc`, 50 and 150 fF at each corner | 4.0 | 3.0 | 3.9 | 11.0 |
-| `dcc_sweep` | 3.1 | 2.7 | 3.2 | 9.0 |
-| `dcc_temperature` | 3.3 | 4.2 | 4.3 | 11.8 |
-| `logic` | 1.4 |  |  | 1.4 |
-| `flow` | 17.0 |  |  | 17.0 |
+| `loop` | 14.4 | 15.7 | 19.4 | 49.5 |
+| `model` | 4.5 | 4.8 | 6.2 | 15.5 |
+| `vco_start` | 5.8 | 4.5 | 7.2 | 17.5 |
+| `vco` | 3.5 | 2.9 | 4.1 | 10.4 |
+| `divider` | 1.5 | 1.3 | 1.4 | 4.3 |
+| `preset` | 1.3 | 1.1 | 1.1 | 3.5 |
+| `dcc`, 6 samples at each corner | 8.8 | 7.3 | 9.8 | 25.9 |
+| `dcc`, 50 fF at each corner | 1.3 | 1.1 | 1.6 | 3.9 |
+| `dcc_sweep` | 2.5 | 2.7 | 3.3 | 8.5 |
+| `dcc_temperature` | 2.9 | 3.8 | 3.9 | 10.6 |
+| `logic` | 1.3 |  |  | 1.3 |
+| `flow` | 7.7 |  |  | 7.7 |
 | `pump` in `sscg.toml` and in `pfdcp.toml`, 18 runs each | | | | not printed |
-| all benches that print their time | | | | 177.1 |
+| all benches that print their time | | | | 158.6 |
 
 ## Getting started
 
@@ -145,7 +145,7 @@ Install the Python packages, build everything and pass the tests (pytest, then `
 
     .ci/run
 
-Other targets run outside CI: `make layout` (the pfdcp GDS and its picture; `make setup` runs it too), `make flow` (the logic through OpenROAD), `make dcc` (the corrector's three benches alone at every corner, with the trim search's samples, about 45 CPU minutes), `make lint` (Verilator and Yosys on the logic), `make loop-whole` (the whole transistor loop at tt, about 90 CPU minutes) and `make crossings` (each block's shortest bench at the crossing corners, recorded in `doc/crossings.md`).
+Other targets run outside CI: `make layout` (the pfdcp GDS and its picture; `make setup` runs it too), `make flow` (the logic through OpenROAD), `make dcc` (the corrector's three benches alone at every corner, with the trim search's samples, about 50 CPU minutes), `make lint` (Verilator and Yosys on the logic), `make loop-whole` (the whole transistor loop at tt, about 90 CPU minutes) and `make crossings` (each block's shortest bench at the crossing corners, recorded in `doc/crossings.md`).
 
 ## Layout of the repository
 
@@ -160,7 +160,7 @@ Other targets run outside CI: `make layout` (the pfdcp GDS and its picture; `mak
 | `tools/` | kit tables, the copy of the kit's buffer cells, the plot scripts and the crossing corners |
 | `tables/` | generated kit tables at tt, ss and ff, cited by the device comments |
 | `signoff/` | the sign-off configurations (`sscg.toml` for the IP, `pfdcp.toml` for the drawn cell), the locked limits and the pending list |
-| `doc/` | the datasheet, the design review table, the layout, pump, duty, flow and extracted-loop pages, the crossings, the whole transistor run, the notes on design failures, and in `doc/attempts/` the recorded attempts on the corrector with their netlists |
+| `doc/` | the datasheet, the design review table, the layout, pump, duty, flow and extracted-loop pages, the crossings, the whole transistor run, the notes on design failures, and in `doc/attempts/` the recorded attempts on the corrector with their netlists, on the flow's run time and on the simulator's options |
 | `tests/` | pytest cases in `tests/cases/` and the planted faults in `tests/faults/` |
 
 ## Closed-loop simulation method

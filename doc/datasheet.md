@@ -196,13 +196,14 @@ The figures below are from the sign-off run of commit 58c7296, on the schematic 
 
 ### Duty cycle at `clk_out`
 
-The corrector senses the duty at `clk_out`, so the figures hold for any load from 50 to 150 fF. They are from the sign-off run of commit ca3b271 on the schematics (`dcc`, `dcc_sweep` and `dcc_temperature` benches), with the corrector driven through a copy of the oscillator's output stage.
+The corrector senses the duty at `clk_out`, so the figures hold for any load from 50 to 150 fF. They are from the sign-off run of commit fed24ad on the schematics (`dcc`, `dcc_sweep` and `dcc_temperature` benches), with the corrector driven through a copy of the oscillator's output stage.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Duty after trim, inputs of 42, 50 and 58%, 150 fF, corner run and 6 samples (%) | 49.76 to 50.81 | 49.54 to 50.47 | 49.54 to 50.53 | 48.5 to 51.5 |
-| Duty after trim at 50 and 150 fF, corner run (%) | 49.98 to 50.40 | 50.04 to 50.29 | 49.66 to 50.15 | 48.5 to 51.5 |
-| `clk_out` rise and fall, 20 to 80%, at 150 fF (ps) | 60.0, 56.2 | 77.1, 75.7 | 47.9, 40.1 | |
+| Duty after trim, inputs of 42, 50 and 58%, 150 fF, 6 samples (%) | 49.76 to 50.81 | 49.54 to 50.47 | 49.54 to 50.53 | 48.5 to 51.5 |
+| Duty after trim, inputs of 42, 50 and 58%, 50 fF, corner run (%) | 49.98 to 50.39 | 50.04 to 50.09 | 49.66 to 49.92 | 48.5 to 51.5 |
+| `clk_out` rise and fall, 20 to 80%, at 150 fF, 6 samples (ps) | 59.3 to 60.3, 56.0 to 56.4 | 76.3 to 77.2, 75.3 to 76.1 | 46.2 to 47.8, 40.2 to 40.9 | |
+| `clk_out` rise and fall, 20 to 80%, at 50 fF, corner run (ps) | 38.5, 37.5 | 50.0, 44.8 | 34.4, 32.8 | |
 | Duty at code 0 with a 58% input and at code 63 with a 42% input (%) | 44.14, 55.06 | 43.21, 56.14 | 46.94, 51.68 | at most 49, at least 51 |
 | Largest settled step between adjacent codes (%) | 1.46 | 2.58 | 0.79 | at most 0.5, not met |
 | Duty after a swing between -40 and 125 C with tracking (%) | output stopped at -40 C | output stopped at -40 C | 45.89 | 48.5 to 51.5, not met |
@@ -217,10 +218,10 @@ Note that the trim does not yet hold over the whole temperature range. At -40 C 
 | `pfdcp` DRC, KLayout deck and Magic's full rules | no violation | same |
 | `pfdcp` LVS, Magic and netgen | 148 devices and 7 ports match | same |
 | `pfdcp` wiring capacitance | 1254 fF | same |
-| Logic cells on sky130hd | 1993 | `flow` bench, OpenROAD, same run |
-| Logic area (um2) | 20914 | same |
-| Worst setup and hold slack, slow and fast corners, 5% derate (ns) | 0.429 and 0.133 | same |
-| Logic power at the typical corner (mW) | 1.78, at 0.5 transitions a cycle on every net | same |
+| Logic cells on sky130hd | 2078 | `flow` bench, OpenROAD, in the sign-off run of commit fed24ad |
+| Logic cell area (um2) | 21448, on a die of 258.8 x 258.8 um | same `flow` run |
+| Worst setup and hold slack, slow and fast corners, 5% derate (ns) | 0.332 and 0.124 | same `flow` run |
+| Logic power at the typical corner (mW) | 1.87, at 0.5 transitions a cycle on every net | same `flow` run |
 
 The layout page `doc/layout.md`, the flow page `doc/flow.md` and the pump page `doc/pump.md` give the details.
 

@@ -141,6 +141,105 @@ The scripts' tests are in `tests/cases/test_dcc.py`, `test_dcc_sweep.py` and `te
 
 ## Results
 
+Every figure below is from the sign-off run of commit fed24ad (`.ci/run` in a fresh clone, confined to two cores), on the schematics with their wire loads. The corrector, its benches and their figures are those of the run of commit ca3b271, except that the light end of the load range is now run alone, so the 150 fF figures come from the six mismatch samples only.
+
+### Trim search
+
+| Corner | Duty at `clk_out` after trim, 42, 50 and 58% inputs, 50 fF (%) | At the corrector's output, 50 fF (%) | Codes, 50 fF | `clk_out` rise and fall at 50 fF (ps) | `clk_out` rise and fall at 150 fF, samples (ps) |
+|---|---|---|---|---|---|
+| tt | 50.30, 50.39, 49.98 | 50.02, 50.11, 49.72 | 51, 32, 13 | 38.5, 37.5 | 59.3 to 60.3, 56.0 to 56.4 |
+| ss | 50.09, 50.06, 50.04 | 50.42, 50.32, 50.29 | 50, 32, 15 | 50.0, 44.8 | 76.3 to 77.2, 75.3 to 76.1 |
+| ff | 49.92, 49.66, 49.83 | 49.88, 49.73, 49.80 | 58, 33, 9 | 34.4, 32.8 | 46.2 to 47.8, 40.2 to 40.9 |
+
+| Corner | `duty_pct`, 6 samples at 150 fF (%) | At the corrector's output, samples (%) | Codes for 50%, samples | Searches ending as `trim_fail` | Lowest plate during the searches (V) |
+|---|---|---|---|---|---|
+| tt | 49.76 to 50.81 | 49.59 to 50.41 | 30 to 33 | 0 | -0.72 |
+| ss | 49.54 to 50.47 | 49.63 to 50.45 | 30 to 34 | 0 | -0.63 |
+| ff | 49.54 to 50.53 | 49.71 to 50.73 | 31 to 38 | 2 (samples 3 and 4, 42% input, code 63 at 49.76 and 49.99%) | -0.77 |
+
+The rows `duty` and `duty_load` are met in every run. Sensing at `clk_out` holds the trim at both ends of the load range: the trimmed duty at `clk_out` is 49.66 to 50.39% at 50 fF and 49.54 to 50.81% at 150 fF under mismatch, while the corrector's own output differs from `clk_out` by up to 0.4% in a run, which is the buffer's skew that the trim takes out. At ff, in two of six samples, the 42% input needs every code and the search ends at code 63 with the comparator still low, which the logic reports as `trim_fail`, although the duty there is within the row. The range at ff covers a 42% input with only 0.68% to spare (see the sweep), so mismatch takes it away.
+
+### Code sweep
+
+The `dcc_sweep` deck holds one chain into 150 fF with the comparator's clock held low. At input duties of 42, 50 and 58% in turn, it applies every code from 0 to 63 and holds each for four cycles. Even codes change 0.15 periods after the restorer's output rises, while c is held low, and odd codes 0.05 periods before it, while c is high. An output cycle is given to the restorer's cycle whose rise comes last before it, and that to the code in force 0.3 periods after its rise, when stage r's ramp has not yet started.
+
+The first cycle after a change is not settled (it differs from the next two by up to 0.4% at tt and 0.7% at ff), and the last cycle before a change made while c is high is moved by that change, by up to 1%. The settled duty of a code is therefore the mean of its second and third cycles, which agree within `settling_pct`. A code whose output has neither settled cycle is counted in `stopped_codes`, is given 100% if the output stayed mostly high and 0% if low, and takes part in no step. The lowest bottom plate is taken over the whole sweep.
+
+### Temperature
+
+The `dcc_temperature` command bench runs three decks in turn for a 42% and then a 58% input, at the corner's process and supply, each with one chain into 150 fF. The temperature is set by a `.temp` line placed after the header, which sets the corner's own. The input duty is set at each temperature.
+
+1. At -40 C, the trim search as above.
+2. At 125 C, the codes found at -40 C, held and tracked.
+3. At -40 C, the codes that tracking reached at 125 C, held and tracked back.
+
+There is no second search at 125 C, because the reverse direction starts from the code that the chip holds once it has tracked to 125 C. From the other end's codes, the logic's READY tracking runs: one decision each reference cycle, the code up by one when `cmp` is low and down by one when it is high. The logic steps only after several equal decisions. The deck steps on every decision, because the equaliser leaves the comparator no memory of the previous code. A chain stops when its direction has reversed twice, so that the code toggles between two adjacent codes, or after 12 decisions. A run stopped there has not settled, is counted in `track_limited`, and its duty after the swing is the worse of its last two codes. Tracking that would pass code 0 or 63 stops as the logic's `trim_fail` and is counted in `track_fails`. The held duty is that of the first decision's window, and the duty after the swing is the worse of the two toggle codes' latest windows.
+
+### Printed figures
+
+| Figure | Bench | Meaning |
+|---|---|---|
+| `duty_pct` | `dcc` | the trimmed duty at `clk_out` furthest from 50% of the three searches |
+| `duty_clk_42_pct`, `duty_clk_50_pct`, `duty_clk_58_pct` | `dcc` | trimmed duty at `clk_out` for each input |
+| `duty_out_42_pct` and the like | `dcc` | the same at the corrector's output |
+| `duty_in_42_pct` and the like | `dcc` | duty at the restorer's output in the same window |
+| `code_42` and the like | `dcc` | final code of each search |
+| `load_ff` | `dcc` | the `clk_out` load that the run used |
+| `trim_fails` | `dcc`, `dcc_temperature` | searches that end as the logic's `trim_fail` |
+| `stopped_windows` | `dcc`, `dcc_temperature` | windows in which the output had stopped |
+| `clk_out_rise_ps`, `clk_out_fall_ps` | `dcc` | slowest 20 to 80% edges at `clk_out` after the first 5 ns |
+| `plate_low_v` | `dcc`, `dcc_sweep` | lowest bottom plate of the bank over the run |
+| `step_max_pct`, `step_min_pct` | `dcc_sweep` | largest change of settled duty between adjacent codes, and the smallest with its sign, over the three inputs |
+| `duty_58_code0_pct`, `duty_42_code63_pct` | `dcc_sweep` | settled duty at code 0 with a 58% input and at code 63 with a 42% input |
+| `range_low_pct`, `range_high_pct` | `dcc_sweep` | settled duty at codes 0 and 63 less 50%, at the 50% input |
+| `stopped_codes`, `settling_pct` | `dcc_sweep` | codes whose output has no settled cycle, and the largest spread of a code's settled cycles |
+| `code_cold_42`, `code_cold_58` | `dcc_temperature` | codes found by the search at -40 C |
+| `duty_trim_cold_42_pct`, `duty_trim_cold_58_pct` | `dcc_temperature` | trimmed duty at -40 C |
+| `duty_held_hot_42_pct` and the like | `dcc_temperature` | duty at 125 C (hot) with the code found at -40 C, or at -40 C (cold) with the code reached at 125 C |
+| `duty_track_hot_42_pct`, `code_track_hot_42` and the like | `dcc_temperature` | duty after the swing and its code |
+| `duty_swing_pct` | `dcc_temperature` | the duty after the swing furthest from 50% over both directions and inputs |
+| `track_steps_max`, `track_limited`, `track_fails` | `dcc_temperature` | most decisions taken by one tracking run, tracking runs stopped at 12 decisions, and tracking runs stopped at an end of the bank |
+| `cpu_minutes` | all | ngspice's analysis time (`dcc`, `dcc_sweep`) or the processor time of its six runs (`dcc_temperature`) |
+
+A missing or garbled record line, a missing search or sweep code, an input duty off its target, or a missing waveform file stops the script with an error and no figure. The decks have no measure that the search expects to fail, so the benches list no `may_fail`.
+
+### Rows
+
+| Row | Figure | Limit |
+|---|---|---|
+| `duty` | `dcc.duty_pct` | 48.5 to 51.5%, into 150 fF, with six mismatch samples at each corner |
+| `duty_load` | `dcc.duty_pct` | 48.5 to 51.5%, at 50 fF |
+| `dcc_step` | `dcc_sweep.step_max_pct` | at most 0.5% |
+| `dcc_monotonic` | `dcc_sweep.step_min_pct` | at least 0 |
+| `dcc_range_low` | `dcc_sweep.duty_58_code0_pct` | at most 49% |
+| `dcc_range_high` | `dcc_sweep.duty_42_code63_pct` | at least 51% |
+| `dcc_plates` | `dcc_sweep.plate_low_v` | at least -0.1 V |
+| `duty_swing` | `dcc_temperature.duty_swing_pct` | 48.5 to 51.5% |
+
+The rows other than `duty` run at tt, ss and ff without samples.
+
+### Running the testbenches
+
+The three benches are part of the sign-off run. To run them alone at every corner, with the trim search's samples, use:
+
+    make dcc
+
+Runs of the working tree on top of 5f94da0 (`signoff sim` of each bench at tt, ss and ff with `--samples 0`, and of `dcc` with `--samples 2` at tt), two at a time on a shared machine, took the CPU minutes below.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| `dcc` at 150 fF | 1.40 | 1.53 | 1.63 |
+| `dcc` at 50 fF | 1.44 | 1.14 | 1.78 |
+| `dcc`, 2 samples at 150 fF | 1.22, 1.69 | | |
+| `dcc_sweep` | 2.80 | 2.19 | 2.47 |
+| `dcc_temperature` | 2.76 | 4.09 | 4.00 |
+
+The temperature bench costs most where tracking runs to its 12 decisions (at ss all four runs do). In a run at tt with both inputs' chains side by side in each deck, it took 4.65 CPU minutes against 2.76 with one chain a deck, because a deck of two chains runs until the slower one has settled.
+
+The scripts' tests are in `tests/cases/test_dcc.py`, `test_dcc_sweep.py` and `test_dcc_temperature.py`.
+
+## Results
+
 Every figure below is from the sign-off run of commit ca3b271 (`.ci/run` in a fresh clone, confined to two cores), on the schematics with their wire loads.
 
 ### Trim search
@@ -183,9 +282,9 @@ A code found at one end and held at the other moves the duty by 3.5 to 6.2% wher
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `dcc`, 6 samples | 1.13 to 1.49 | 1.33 to 1.73 | 1.40 to 1.75 |
-| `dcc`, 150 fF and 50 fF | 1.91, 2.11 | 1.45, 1.58 | 2.04, 1.91 |
-| `dcc_sweep` | 3.09 | 2.65 | 3.23 |
-| `dcc_temperature` | 3.32 | 4.16 | 4.33 |
+| `dcc`, 6 samples | 1.22 to 1.67 | 1.09 to 1.29 | 1.40 to 1.85 |
+| `dcc`, 50 fF | 1.30 | 1.06 | 1.57 |
+| `dcc_sweep` | 2.54 | 2.72 | 3.25 |
+| `dcc_temperature` | 2.89 | 3.75 | 3.95 |
 
-Figures are each run's printed `cpu_minutes`, in the same two-core run: 58.0 CPU minutes for the three benches.
+Figures are each run's printed `cpu_minutes`, in the same two-core run: 48.9 CPU minutes for the three benches.

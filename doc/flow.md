@@ -21,6 +21,8 @@ The testbench has no corners of its own, because the flow times its own slow and
 
 The steps are those of the stock flow: synthesis in Yosys through `read_slang`, floorplan, placement, clock tree synthesis, global and detailed routing, fill and extraction with the platform's OpenRCX rules. The flow runs on two threads. The GDS is not merged, and the flow's `make lvs` is not run because it fails as installed.
 
+The core is 30% filled at a placement density of 0.50, and every cell is padded by two sites on each side in global placement and by one in detailed placement. The block is small and its routing is not congested (global routing uses about a sixth of the resources), so most of the flow's time goes to pin access and to the detailed router's first passes. Cells that do not abut need fewer access patterns and leave the router fewer violations after its first pass. The detailed router also takes the access points that global routing has already written into the database (`-no_pin_access` in `DETAILED_ROUTE_ARGS`), instead of running pin access a second time. The settings that were tried are recorded with their times and slacks in "Flow run time: attempts".
+
 ## Corners
 
 The kit's sky130hd library has no view at the specification's supply ends of 1.71 and 1.89 V with -40 and 125 C, so the nearest views outside them are used. The slow view's supply is 0.11 V below the specification's lowest, and its temperature is 25 C short of 125 C.
@@ -60,28 +62,28 @@ The modulator's datapath (the multiplication by the step, three chained 24-bit a
 
 ## Results
 
-The figures below come from one run of the `flow` testbench through `signoff sim signoff/sscg.toml flow`, on the working tree on top of commit ede35ab (the RTL with duty trim tracking), and are read on the extracted block. The worst setup slack at both corners is the p window, and the worst hold slack at both corners is a removal check of a reset release.
+The figures below come from the `flow` testbench in the sign-off run of commit fed24ad (`.ci/run` in a fresh clone, confined to two cores), and are read on the extracted block. The worst setup slack at both corners is the p window, and the worst hold slack at both corners is a removal check of a reset release.
 
 | Figure | Value | Row |
 |---|---|---|
 | Violations after detailed routing, with antenna nets (`route_violations`) | 0 | `flow_violations`, at most 0 |
-| Worst setup slack of both corners (`setup_slack_ns`) | 0.386 ns | `flow_setup`, at least 0 |
-| Worst hold slack of both corners (`hold_slack_ns`) | 0.135 ns | `flow_hold`, at least 0 |
+| Worst setup slack of both corners (`setup_slack_ns`) | 0.332 ns | `flow_setup`, at least 0 |
+| Worst hold slack of both corners (`hold_slack_ns`) | 0.124 ns | `flow_hold`, at least 0 |
 | Derate in the flow's written SDC (`derate_pct`) | 5% | `flow_derate`, at least 5% |
-| Power at the typical corner (`power_mw`) | 1.82 mW | `logic_power`, at most 2 mW |
-| Logic cells, without taps and fill (`cells`) | 2067 | |
-| Their area (`area_um2`) | 21398 um2 | |
-| Die | 224.4 x 224.4 um, 46% of the core used | |
-| CPU time of the testbench (`cpu_minutes`) | 16.0 minutes | |
+| Power at the typical corner (`power_mw`) | 1.87 mW | `logic_power`, at most 2 mW |
+| Logic cells, without taps and fill (`cells`) | 2078 | |
+| Their area (`area_um2`) | 21448 um2 | |
+| Die | 258.8 x 258.8 um, core 256.2 x 253.0 um, 35% of the core used by the cells | |
+| CPU time of the testbench (`cpu_minutes`) | 7.7 minutes | |
 
 | Corner | Setup slack | Worst setup path | Hold slack | Worst hold path |
 |---|---|---|---|---|
-| slow | 0.386 ns | `shaper.p[2]` to `p[2]`, arriving 2.51 ns after fb | 0.350 ns | removal at `control.hold_count[4]` from `release_ref.chain[1]` |
-| fast | 2.040 ns | `shaper.p[2]` to `p[2]` | 0.135 ns | removal at `shaper.triangle.count[2]` from `edges_fb.release_fb.chain[1]` |
+| slow | 0.332 ns | `shaper.p[2]` to `p[2]`, arriving 2.57 ns after fb | 0.325 ns | removal at `shaper.shaper.accumulator3[2]` from `edges_fb.release_fb.chain[1]` |
+| fast | 2.019 ns | `shaper.p[2]` to `p[2]` | 0.124 ns | removal at `shaper.shaper.accumulator3[2]` from `edges_fb.release_fb.chain[1]` |
 
-At the slow corner the register bus's path from `address[2]` to `read_data[4]` has 6.19 ns of slack, and the worst recovery check (`edges_fb.release_fb.chain[1]` to `shaper.p[2]`) has 9.95 ns. Neither timing corner has a slew, capacitance or fanout violator. The modulator's two-cycle paths were last read in a separate OpenROAD session on the extracted block of the run at commit 3451496, at the slow corner: the longest, from `shaper.triangle.count[5]` to `shaper.p[2]`, arrived 23.86 ns after fb with 1.41 ns of slack. The duty trim tracking does not touch the modulator, and that session was not repeated.
+At the slow corner the register bus's path from `address[2]` to `read_data[2]` has 6.31 ns of slack, and the worst recovery check (`edges_fb.release_fb.chain[1]` to `shaper.p[2]`) has 9.24 ns. Neither timing corner has a slew, capacitance or fanout violator. The modulator's two-cycle paths were last read in a separate OpenROAD session on the extracted block of the run at commit 3451496, at the slow corner: the longest, from `shaper.triangle.count[5]` to `shaper.p[2]`, arrived 23.86 ns after fb with 1.41 ns of slack. The duty trim tracking does not touch the modulator, and that session was not repeated.
 
-The run took 16.0 CPU minutes on two threads, about 10.5 minutes of wall time, which is more than the 10 CPU minutes aimed at. In the run at commit 3451496 (18.8 CPU minutes), pin access, which the stock flow runs once in global routing and again in detailed routing, took 4.5 and 5.2 CPU minutes, and the four passes of the detailed router took 5.3 CPU minutes. A separate session of pin access alone on one thread used 227 CPU seconds without finishing, so one thread is no cheaper. A flow run outside the testbench at 55% core utilisation took 18.5 CPU minutes in the flow alone, against 16.4 at 40% in the same kind of run, so a smaller die does not save time either, and 40% stays.
+The testbench took 7.7 CPU minutes on two threads in that run, against 17.0 with the smaller die of the run of commit ca3b271, in which the stock flow ran pin access twice (about 4 CPU minutes each time) and the detailed router needed four full passes. The die and the router's reuse of pin access are described under Running the flow, and every setting tried is in "Flow run time: attempts".
 
 ## Power
 
