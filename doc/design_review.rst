@@ -212,6 +212,10 @@ numbers are the ones whose fix is in the design.
        the whole run. The sign-off run of commit 58c7296 took 141.4 CPU
        minutes with its two faults, and the loop bench 17.0 to 20.9 a
        corner.
+       With the corrector's three benches inside the run, the whole
+       ``.ci/run`` of commit fed24ad on two cores took 98.1 minutes and
+       190.9 CPU minutes, over the 150 allowed (``cpu_budget`` in the
+       pending list), after the flow's time was halved.
    * - R19
      - The corrector's sensing integrator reads the corrector's own output,
        ahead of the output buffer, so the buffer's skew and any load on
