@@ -55,11 +55,16 @@ loop: setup
 # Whole transistor loop from the chip's start at tt, outside CI (about two CPU hours)
 # The prepare step prints only the band and the first reference edge, so signoff reports the loop's rows
 # as not measured; the deck it writes is the result.
+# The whole transistor loop at one corner, tt unless LOOP_CORNER is given
+LOOP_CORNER ?= tt
+WHOLE_DIR = build/work/loop/whole-$(LOOP_CORNER)
+
 loop-whole: setup
-	rm -f build/work/loop/whole/whole.sp
-	LOOP_WHOLE=prepare signoff sim signoff/sscg.toml loop --corner tt --out build/work/loop/whole-prepare \
-		|| test -f build/work/loop/whole/whole.sp
-	$(PYTHON) benches/loop.py --whole run --folder build/work/loop/whole
+	rm -f $(WHOLE_DIR)/whole.sp
+	LOOP_WHOLE=prepare LOOP_WHOLE_FOLDER=$(CURDIR)/$(WHOLE_DIR) \
+		signoff sim signoff/sscg.toml loop --corner $(LOOP_CORNER) --out build/work/loop/whole-prepare-$(LOOP_CORNER) \
+		|| test -f $(WHOLE_DIR)/whole.sp
+	$(PYTHON) benches/loop.py --whole run --folder $(WHOLE_DIR)
 
 # Block benches at the crossing corners, outside CI
 .PHONY: crossings

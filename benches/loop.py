@@ -91,7 +91,7 @@ WHOLE_STEP = 1 / F_TARGET / 50
 WHOLE_RELEASE = 0.15e-6
 WHOLE_CYCLES = 150
 WHOLE_SAVES = ["v(ref)", "v(fb)", "v(vctrl)", "v(xip.xvco.gf)", "v(xip.xvco.gn)"]
-WHOLE_FOLDER = ROOT / "build" / "work" / "loop" / "whole"
+WHOLE_FOLDER = Path(os.environ.get("LOOP_WHOLE_FOLDER", ROOT / "build" / "work" / "loop" / "whole-tt"))
 
 
 def ns(seconds):

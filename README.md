@@ -145,7 +145,7 @@ Install the Python packages, build everything and pass the tests (pytest, then `
 
     .ci/run
 
-Other targets run outside CI: `make layout` (the pfdcp GDS and its picture; `make setup` runs it too), `make flow` (the logic through OpenROAD), `make dcc` (the corrector's three benches alone at every corner, with the trim search's samples, about 50 CPU minutes), `make lint` (Verilator and Yosys on the logic), `make loop-whole` (the whole transistor loop at tt, about 90 CPU minutes) and `make crossings` (each block's shortest bench at the crossing corners, recorded in `doc/crossings.md`).
+Other targets run outside CI: `make layout` (the pfdcp GDS and its picture; `make setup` runs it too), `make flow` (the logic through OpenROAD), `make dcc` (the corrector's three benches alone at every corner, with the trim search's samples, about 50 CPU minutes), `make lint` (Verilator and Yosys on the logic), `make loop-whole` (the whole transistor loop at tt, or at the corner given as `LOOP_CORNER`, about 90 CPU minutes) and `make crossings` (each block's shortest bench at the crossing corners, recorded in `doc/crossings.md`).
 
 ## Layout of the repository
 

@@ -4,7 +4,7 @@ The `loop` bench signs the closed loop off by two runs, because the whole transi
 
 ## Running it
 
-Run `make loop-whole`. The target first runs the `loop` bench through `signoff sim` at tt with `LOOP_WHOLE=prepare`, which searches the band, finds the first fb edge after the release in a short prerun and writes `build/work/loop/whole/whole.sp` with copies of the model header and cells. Because the prepare step prints none of the loop's figures, signoff reports the loop's rows as not measured, and the target goes on if the deck was written. It then runs the deck in ngspice on one thread, outside signoff's time limit, and prints the figures below with the CPU time.
+Run `make loop-whole`, or `make loop-whole LOOP_CORNER=ss` for another corner. The target first runs the `loop` bench through `signoff sim` at that corner with `LOOP_WHOLE=prepare`, which searches the band, finds the first fb edge after the release in a short prerun and writes `build/work/loop/whole-CORNER/whole.sp` with copies of the model header and cells (the folder is given to the bench in `LOOP_WHOLE_FOLDER`). Because the prepare step prints none of the loop's figures, signoff reports the loop's rows as not measured, and the target goes on if the deck was written. It then runs the deck in ngspice on one thread, outside signoff's time limit, and prints the figures below with the CPU time.
 
 ## The deck
 
