@@ -52,10 +52,9 @@ tables:
 loop: setup
 	signoff sim signoff/sscg.toml loop --corner tt
 
-# Whole transistor loop from the chip's start at tt, outside CI (about two CPU hours)
-# The prepare step prints only the band and the first reference edge, so signoff reports the loop's rows
-# as not measured; the deck it writes is the result.
-# The whole transistor loop at one corner, tt unless LOOP_CORNER is given
+# Whole transistor loop from the chip's start at one corner, tt unless LOOP_CORNER is given, outside CI
+# (about two CPU hours). The prepare step prints only the band and the first reference edge, so signoff
+# reports the loop's rows as not measured; the deck it writes is the result.
 LOOP_CORNER ?= tt
 WHOLE_DIR = build/work/loop/whole-$(LOOP_CORNER)
 
