@@ -89,7 +89,7 @@ LOCK_WINDOW = 45e-9
 # Whole transistor run from the chip's start, outside CI
 WHOLE_STEP = 1 / F_TARGET / 50
 WHOLE_RELEASE = 0.15e-6
-WHOLE_CYCLES = 150
+WHOLE_CYCLES = 200
 WHOLE_SAVES = ["v(ref)", "v(fb)", "v(vctrl)", "v(xip.xvco.gf)", "v(xip.xvco.gn)"]
 WHOLE_FOLDER = Path(os.environ.get("LOOP_WHOLE_FOLDER", ROOT / "build" / "work" / "loop" / "whole-tt"))
 
