@@ -67,6 +67,8 @@ set charge_aligned = "$&charge_aligned"
 set first_skew = "$&skew"
 let edge = 13.3333e-9 + skew
 alter @vfb[pulse] = [ 0 $level $&edge 1e-10 1e-10 13.2333e-9 26.6667e-9 ]
+let step_ps = skew*1e12
+print step_ps
 
 * take a secant step on the pump current that the two cycles show
 delete all

@@ -22,6 +22,13 @@ POINTS_PER_CYCLE = 8000
 CYCLE_TOLERANCE = 1e-3
 # A record flatter than this carries no pump ripple at all
 LEAST_RIPPLE_V = 1e-9
+# The deck's secant slope rests on the first cycle, which still carries the start. The lock phase
+# is found again from the second cycle and the locked cycles, whose charges are both settled,
+# where their phases lie far enough apart and the slope is a pump current; else from the locked
+# cycles and the pump's nominal current.
+PUMP_CURRENT = 50e-6
+LEAST_SPAN = 10e-12
+SLOPE_RANGE = (20e-6, 100e-6)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -101,6 +108,22 @@ def logged_value(text, name):
     return float(found[0])
 
 
+def lock_phase(step, step_charge, skew, charge):
+    """fb's lag where the net charge a cycle is zero, and the slope used (A).
+
+    step and step_charge are the second cycle's phase and charge, skew and charge the locked
+    cycles' phase and charge a cycle.
+    """
+    if not all(np.isfinite([step, step_charge, skew, charge])):
+        raise RecordError("a phase or charge of the deck is not a number")
+    slope = PUMP_CURRENT
+    if abs(skew - step) >= LEAST_SPAN:
+        secant = (charge - step_charge) / (skew - step)
+        if SLOPE_RANGE[0] <= secant <= SLOPE_RANGE[1]:
+            slope = secant
+    return skew - charge / slope, slope
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     print(f"reading {folder / RECORD}", file=sys.stderr, flush=True)
@@ -113,9 +136,13 @@ def main():
     text = (folder / LOG).read_text()
     charge = logged_value(text, "charge_locked") / cycles
     skew = logged_value(text, "skew_ps")
+    aligned = logged_value(text, "charge_aligned")
+    lock, slope = lock_phase(logged_value(text, "step_ps") * 1e-12, logged_value(text, "charge_step"),
+                             skew * 1e-12, charge)
 
     print(f"last {cycles} cycles to {t[-1] * 1e9:.2f} ns, mean {np.mean(v):.4f} V, drift {drift * 1e-3:.4f} mV/us; "
-          f"fb {skew:.2f} ps after ref; ripple " + ", ".join(f"{value * 1e6:.3g}" for value in amplitudes)
+          f"fb {skew:.2f} ps after ref, zero charge at {lock * 1e12:.2f} ps on {slope * 1e6:.1f} uA; "
+          "ripple " + ", ".join(f"{value * 1e6:.3g}" for value in amplitudes)
           + f" uV at 1 to {amplitudes.size} times the reference; largest sideband at harmonic {order}",
           file=sys.stderr, flush=True)
     print(f"ref_spur_dbc = {spur:.2f}")
@@ -123,6 +150,8 @@ def main():
     for index, value in enumerate(amplitudes[:3], 1):
         print(f"ripple_{index}_uv = {value * 1e6:.4g}")
     print(f"net_charge_fc = {charge * 1e15:.4g}")
+    print(f"zero_error_charge_fc = {aligned * 1e15:.4g}")
+    print(f"lock_phase_ps = {lock * 1e12:.4g}")
 
 
 if __name__ == "__main__":

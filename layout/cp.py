@@ -92,11 +92,14 @@ def centroid(half, centre=()):
 
 
 # Switch gates: kind, inputs, output and size, as in the pump's netlist
-# The up and down gates mirror about the enable inverter, so their input lines match.
-# Each size is the NMOS and PMOS scale.
-GATES = [("nand", ("up", "en"), "sw_up_out", (3, 3)), ("nor", ("upb", "enb"), "sw_up_dump", (3, 3)),
+# Each pair is cross-coupled, so the gate that turns one switch off waits for the gate that turns
+# the other on. Every gate has the same size, the NMOS and PMOS scale, and its inputs run from
+# the output down the stack.
+GATES = [("nor", ("up", "sw_up_dump"), "sw_up_out", (3, 3)),
+         ("nor", ("upb", "sw_up_out", "enb"), "sw_up_dump", (3, 3)),
          ("inv", ("en",), "enb", (1, 1)),
-         ("nor", ("dnb", "enb"), "sw_dn_out", (3, 1.25)), ("nand", ("dn", "en"), "sw_dn_dump", (3, 3))]
+         ("nand", ("dn", "sw_dn_out", "en"), "sw_dn_dump", (3, 3)),
+         ("nand", ("dnb", "sw_dn_dump"), "sw_dn_out", (3, 3))]
 GATE_FINGER = 3.0
 
 
@@ -116,9 +119,9 @@ def logic(kind):
         count = -int(-round(w / GATE_FINGER, 6) // 1)
         w = snap(w / count)
         if series:
-            middle = output + "_mid"
-            fingers += [Finger(kind, w, 0.15, middle, inputs[0], output),
-                        Finger(kind, w, 0.15, rail, inputs[1], middle)] * count
+            nodes = [output] + [f"{output}_mid{index}" for index in range(1, len(inputs))] + [rail]
+            fingers += [Finger(kind, w, 0.15, nodes[index + 1], net, nodes[index])
+                        for index, net in enumerate(inputs)] * count
         else:
             fingers += [Finger(kind, w, 0.15, rail, net, output) for net in inputs] * count
     return fingers

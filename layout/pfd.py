@@ -70,9 +70,9 @@ def nand2_x3():
             ["vdd", ("b", 1.5), "y", ("a", 1.5), "vdd", ("a", 1.5), "y", ("b", 1.5), "vdd"])
 
 
-def nor2_x2():
+def nor2_x2_p3():
     return (["y", ("a", 0.5), "vss", ("b", 0.5), "y", ("b", 0.5), "vss", ("a", 0.5), "y"],
-            ["y", ("a", 2.0), "mid", ("b", 2.0), "vdd", ("b", 2.0), "mid", ("a", 2.0), "y"])
+            ["y", ("a", 3.0), "mid", ("b", 3.0), "vdd", ("b", 3.0), "mid", ("a", 3.0), "y"])
 
 
 def aoi21():
@@ -346,7 +346,7 @@ def draw_path(lib):
     """One flip-flop and its output driver, from the reset logic's side outwards."""
     cell = lib.new_cell("pfd_path")
     row = Row(cell, PATH_TRACKS)
-    row.gate(nor2_x2(), {"a": "rst", "b": "qb", "y": "q"})
+    row.gate(nor2_x2_p3(), {"a": "rst", "b": "qb", "y": "q"})
     row.gate(aoi21_x2(), {"a1": "clk", "a2": "m", "b": "q", "y": "qb"})
     row.gate(inverter(0.5, 1.0), {"a": "m", "y": "mb"})
     row.gate(aoi21(), {"a1": "clk", "a2": "mb", "b": "rst", "y": "m"})

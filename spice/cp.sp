@@ -14,13 +14,33 @@ XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={1.0*x} l=0.15 ad={0.29*x} as={0.29*x
 XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={1.0*x} l=0.15 ad={0.29*x} as={0.29*x} pd={2*(1.0*x+0.29)} ps={2*(1.0*x+0.29)} $ unit inverter pull-up
 .ends cp_nand2
 
-* Two-input NOR, pull-down scaled by x and pull-up by xp
-.subckt cp_nor2 a b y vdd vss x=1 xp=1
+* Two-input NOR
+.subckt cp_nor2 a b y vdd vss x=1
 XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w={0.5*x} l=0.15 ad={0.145*x} as={0.145*x} pd={2*(0.5*x+0.29)} ps={2*(0.5*x+0.29)} $ unit inverter pull-down
 XMN2 y b vss vss sky130_fd_pr__nfet_01v8 w={0.5*x} l=0.15 ad={0.145*x} as={0.145*x} pd={2*(0.5*x+0.29)} ps={2*(0.5*x+0.29)} $ unit inverter pull-down
-XMP1 y a mid vdd sky130_fd_pr__pfet_01v8 w={2.0*xp} l=0.15 ad={0.58*xp} as={0.58*xp} pd={2*(2.0*xp+0.29)} ps={2*(2.0*xp+0.29)} $ series pair at twice the unit inverter
-XMP2 mid b vdd vdd sky130_fd_pr__pfet_01v8 w={2.0*xp} l=0.15 ad={0.58*xp} as={0.58*xp} pd={2*(2.0*xp+0.29)} ps={2*(2.0*xp+0.29)} $ series pair at twice the unit inverter
+XMP1 y a mid vdd sky130_fd_pr__pfet_01v8 w={2.0*x} l=0.15 ad={0.58*x} as={0.58*x} pd={2*(2.0*x+0.29)} ps={2*(2.0*x+0.29)} $ series pair at twice the unit inverter
+XMP2 mid b vdd vdd sky130_fd_pr__pfet_01v8 w={2.0*x} l=0.15 ad={0.58*x} as={0.58*x} pd={2*(2.0*x+0.29)} ps={2*(2.0*x+0.29)} $ series pair at twice the unit inverter
 .ends cp_nor2
+
+* Three-input NAND, a nearest the output
+.subckt cp_nand3 a b c y vdd vss x=1
+XMN1 y a mid1 vss sky130_fd_pr__nfet_01v8 w={1.0*x} l=0.15 ad={0.29*x} as={0.29*x} pd={2*(1.0*x+0.29)} ps={2*(1.0*x+0.29)} $ same stack width as the NAND2, so the turn-off edge is the slow one
+XMN2 mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w={1.0*x} l=0.15 ad={0.29*x} as={0.29*x} pd={2*(1.0*x+0.29)} ps={2*(1.0*x+0.29)} $ same stack width as the NAND2
+XMN3 mid2 c vss vss sky130_fd_pr__nfet_01v8 w={1.0*x} l=0.15 ad={0.29*x} as={0.29*x} pd={2*(1.0*x+0.29)} ps={2*(1.0*x+0.29)} $ same stack width as the NAND2
+XMP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={1.0*x} l=0.15 ad={0.29*x} as={0.29*x} pd={2*(1.0*x+0.29)} ps={2*(1.0*x+0.29)} $ unit inverter pull-up
+XMP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w={1.0*x} l=0.15 ad={0.29*x} as={0.29*x} pd={2*(1.0*x+0.29)} ps={2*(1.0*x+0.29)} $ unit inverter pull-up
+XMP3 y c vdd vdd sky130_fd_pr__pfet_01v8 w={1.0*x} l=0.15 ad={0.29*x} as={0.29*x} pd={2*(1.0*x+0.29)} ps={2*(1.0*x+0.29)} $ unit inverter pull-up
+.ends cp_nand3
+
+* Three-input NOR, a nearest the output
+.subckt cp_nor3 a b c y vdd vss x=1
+XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w={0.5*x} l=0.15 ad={0.145*x} as={0.145*x} pd={2*(0.5*x+0.29)} ps={2*(0.5*x+0.29)} $ unit inverter pull-down
+XMN2 y b vss vss sky130_fd_pr__nfet_01v8 w={0.5*x} l=0.15 ad={0.145*x} as={0.145*x} pd={2*(0.5*x+0.29)} ps={2*(0.5*x+0.29)} $ unit inverter pull-down
+XMN3 y c vss vss sky130_fd_pr__nfet_01v8 w={0.5*x} l=0.15 ad={0.145*x} as={0.145*x} pd={2*(0.5*x+0.29)} ps={2*(0.5*x+0.29)} $ unit inverter pull-down
+XMP1 y a mid1 vdd sky130_fd_pr__pfet_01v8 w={2.0*x} l=0.15 ad={0.58*x} as={0.58*x} pd={2*(2.0*x+0.29)} ps={2*(2.0*x+0.29)} $ same stack width as the NOR2, so the turn-off edge is the slow one
+XMP2 mid1 b mid2 vdd sky130_fd_pr__pfet_01v8 w={2.0*x} l=0.15 ad={0.58*x} as={0.58*x} pd={2*(2.0*x+0.29)} ps={2*(2.0*x+0.29)} $ same stack width as the NOR2
+XMP3 mid2 c vdd vdd sky130_fd_pr__pfet_01v8 w={2.0*x} l=0.15 ad={0.58*x} as={0.58*x} pd={2*(2.0*x+0.29)} ps={2*(2.0*x+0.29)} $ same stack width as the NOR2
+.ends cp_nor3
 
 * Rail-to-rail transconductor, NMOS and PMOS pairs into one output
 * The defaults are the replica amplifier's, 2.5 uA in each tail.
@@ -107,13 +127,14 @@ XMDL dump iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 p
 XCDM gd dump sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ Miller, 0.5 pF, same loop as the replica's
 XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF holds the dump through a pulse
 
-* switch gates, en low steers both sources to the dump
-* Each gate is three times the unit gate, for its drawn line of 10 to 14 fF, and up and dn see equal loads.
-* The pull-up that turns on the down out switch is weaker, at 1.25 units, which delays the sink's start:
-* without it the extracted cell sinks 2.1 fC a cycle at zero phase error at tt, with it 0.15 fC.
+* switch gates, cross-coupled in pairs
+* Each gate that turns a switch off waits for the gate that turns the other switch of its pair on,
+* so pu and ns float only briefly. With plain gates ns fell by 0.12 V at every down pulse, and the
+* sink took that charge back from out. en low turns both dumps on, and the PFD then holds up and dn low.
+* All four gates are three times the unit gate, for their extracted lines of 15 to 21 fF.
 XENB en enb vdd vss cp_inv
-XGUO up en sw_up_out vdd vss cp_nand2 x=3 $ 9.8 fF line, extracted
-XGUD upb enb sw_up_dump vdd vss cp_nor2 x=3 xp=3 $ 13.7 fF line, extracted
-XGDO dnb enb sw_dn_out vdd vss cp_nor2 x=3 xp=1.25 $ 10.1 fF line, weak pull-up cancels the sink offset
-XGDD dn en sw_dn_dump vdd vss cp_nand2 x=3 $ 11.9 fF line, extracted
+XGUO up sw_up_dump sw_up_out vdd vss cp_nor2 x=3 $ fast fall turns the up out switch on
+XGUD upb sw_up_out enb sw_up_dump vdd vss cp_nor3 x=3 $ rises once sw_up_out is low
+XGDD dn sw_dn_out en sw_dn_dump vdd vss cp_nand3 x=3 $ falls once sw_dn_out is high
+XGDO dnb sw_dn_dump sw_dn_out vdd vss cp_nand2 x=3 $ fast rise turns the down out switch on
 .ends cp

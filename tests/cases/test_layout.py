@@ -73,9 +73,9 @@ def test_pfd_gate_area_equals_the_netlist():
     half, pins, _ = pfd.build(lib)
     gates = gdstk.boolean(polygons(half, "poly"), polygons(half, "diff"), "and")
     total = sum(p.area() for p in gates)
-    # Sum of w over the 64 transistors of the PFD netlist is 135 um, each 0.15 um long
+    # Sum of w over the 64 transistors of the PFD netlist is 143 um, each 0.15 um long
     print(f"gate area {total:.4f} um2")
-    assert total == pytest.approx(135 * 0.15, abs=1e-6)
+    assert total == pytest.approx(143 * 0.15, abs=1e-6)
     assert sorted(pins) == ["dn", "dnb", "en", "fb", "ref", "up", "upb"]
 
 

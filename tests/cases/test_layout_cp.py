@@ -96,10 +96,24 @@ def test_switch_gate_fingers_add_up_to_the_netlist_sizes():
         widths[key] = widths.get(key, 0.0) + finger.w
     print(widths)
 
-    # Check the NAND's series pull-down and the NOR's weak series pull-up
-    assert widths[("n", "up", "sw_up_out")] == pytest.approx(3.0)
-    assert widths[("n", "en", "sw_up_out_mid")] == pytest.approx(3.0)
-    assert widths[("p", "dnb", "sw_dn_out")] == pytest.approx(2.5)
-    assert widths[("p", "enb", "sw_dn_out_mid")] == pytest.approx(2.5)
+    # Check the stacks of the cross-coupled pairs, every gate at three units
+    assert widths[("n", "up", "sw_up_out")] == pytest.approx(1.5)
+    assert widths[("p", "up", "sw_up_out")] == pytest.approx(6.0)
+    assert widths[("p", "sw_up_dump", "sw_up_out_mid1")] == pytest.approx(6.0)
     assert widths[("p", "upb", "sw_up_dump")] == pytest.approx(6.0)
-    assert widths[("n", "dnb", "sw_dn_out")] == pytest.approx(1.5)
+    assert widths[("p", "sw_up_out", "sw_up_dump_mid1")] == pytest.approx(6.0)
+    assert widths[("p", "enb", "sw_up_dump_mid2")] == pytest.approx(6.0)
+    assert widths[("n", "dn", "sw_dn_dump")] == pytest.approx(3.0)
+    assert widths[("n", "sw_dn_out", "sw_dn_dump_mid1")] == pytest.approx(3.0)
+    assert widths[("n", "en", "sw_dn_dump_mid2")] == pytest.approx(3.0)
+    assert widths[("p", "dnb", "sw_dn_out")] == pytest.approx(3.0)
+    assert widths[("n", "sw_dn_dump", "sw_dn_out_mid1")] == pytest.approx(3.0)
+    assert widths[("n", "dnb", "sw_dn_out")] == pytest.approx(3.0)
+
+
+def test_stacked_gate_runs_from_output_to_rail():
+    fingers = [finger for finger in cp.logic("p") if finger.drain.startswith("sw_up_dump")]
+    print(fingers)
+    chain = [(finger.drain, finger.gate, finger.source) for finger in fingers[:3]]
+    assert chain == [("sw_up_dump", "upb", "sw_up_dump_mid1"), ("sw_up_dump_mid1", "sw_up_out", "sw_up_dump_mid2"),
+                     ("sw_up_dump_mid2", "enb", "vdd")]

@@ -127,7 +127,12 @@ def test_last_whole_cycles_are_taken():
     assert spur == pytest.approx(closed_form(50e-6, 1), abs=0.1)
 
 
-def write_run(folder, t, v, log="charge_locked = 1.2e-17 from= 5.3e-08 to= 1.07e-07\nskew_ps = 1.5e+01\n"):
+LOG = ("charge_aligned = -2.1e-15 from= 0 to= 2.62e-08\nstep_ps = 4.2e+01\n"
+       "charge_step = 1.45e-15 from= 2.6667e-08 to= 5.29e-08\nskew_ps = 1.5e+01\n"
+       "charge_locked = 2.0e-16 from= 8e-08 to= 1.33333e-07\n")
+
+
+def write_run(folder, t, v, log=LOG):
     (folder / "vctrl.dat").write_text("".join(f" {a:.10e}  {b:.10e} \n" for a, b in zip(t, v)))
     (folder / "run.log").write_text(log)
 
@@ -147,7 +152,11 @@ def test_post_prints_the_figures(tmp_path):
     assert float(figures["ref_spur_dbc"]) == pytest.approx(closed_form(50e-6, 1), abs=0.1)
     assert float(figures["kvco_used_mhz_per_v"]) == GAIN / 1e6
     assert float(figures["ripple_1_uv"]) == pytest.approx(50, rel=2e-3)
-    assert float(figures["net_charge_fc"]) == pytest.approx(0.006)
+    assert float(figures["net_charge_fc"]) == pytest.approx(0.1)
+    assert float(figures["zero_error_charge_fc"]) == pytest.approx(-2.1)
+
+    # 1.35 fC over 27 ps is 50 uA, so 0.1 fC a cycle puts the zero 2 ps before the locked 15 ps
+    assert float(figures["lock_phase_ps"]) == pytest.approx(13.0)
 
 
 def test_missing_record_fails(tmp_path):
@@ -182,7 +191,12 @@ def test_garbled_record_fails(tmp_path, garble):
 
 
 @pytest.mark.parametrize("log", ["", "skew_ps = 1.5e+01\n", "charge_locked = failed\nskew_ps = 1\n",
-                                 "charge_locked = 1e-17\ncharge_locked = 2e-17\nskew_ps = 1\n"])
+                                 "charge_locked = 1e-17\ncharge_locked = 2e-17\nskew_ps = 1\n",
+                                 LOG.replace("charge_aligned", "charge_lined"),
+                                 LOG.replace("charge_aligned = -2.1e-15", "charge_aligned = failed"),
+                                 LOG.replace("skew_ps = 1.5e+01", "skew_ps = nan"),
+                                 LOG.replace("step_ps = 4.2e+01\n", ""),
+                                 LOG.replace("charge_step", "charge_stop")])
 def test_missing_charge_fails(tmp_path, log):
     print("the deck's log without one net charge")
     t = times()
@@ -190,6 +204,27 @@ def test_missing_charge_fails(tmp_path, log):
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert "ref_spur_dbc" not in done.stdout
+
+
+@pytest.mark.parametrize("step, step_charge, skew, charge, lock, slope", [
+    (-13e-12, 0.52e-15, -63e-12, -1.72e-15, -24.6e-12, 44.8e-6),
+    (-63e-12, -1.72e-15, -13e-12, 0.52e-15, -24.6e-12, 44.8e-6),
+    (30e-12, 0.6e-15, 10e-12, 0.5e-15, 0.0, 50e-6),
+    (15e-12, 1e-16, 10e-12, -1e-16, 12e-12, 50e-6),
+    (40e-12, 1e-15, 10e-12, 2e-15, -30e-12, 50e-6),
+])
+def test_lock_phase_from_the_settled_cycles(step, step_charge, skew, charge, lock, slope):
+    print(f"second cycle {step * 1e12:+.0f} ps, locked {skew * 1e12:+.0f} ps with {charge * 1e15:+.2f} fC")
+    found, used = post.lock_phase(step, step_charge, skew, charge)
+    assert found == pytest.approx(lock, abs=0.1e-12)
+    assert used == pytest.approx(slope, rel=1e-2)
+
+
+def test_lock_phase_refuses_a_missing_number():
+    print("a phase or charge that is not a number")
+    for values in ((float("nan"), 0.0, 15e-12, 1e-16), (0.0, 0.0, 15e-12, float("inf"))):
+        with pytest.raises(post.RecordError):
+            post.lock_phase(*values)
 
 
 # the oscillator's largest gain
