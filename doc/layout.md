@@ -29,7 +29,7 @@ The pump is its own cell, `cp`, drawn by `layout/cp.py` in eight rows of transis
 | 7 | dump load XMDL, the NMOS bias feed XMP1 and both amplifiers' PMOS tails |
 | 8 | bias resistors XR1 and XR3, each one 23 um res_high_po bar |
 
-The switch gates sit next to the switches they drive, so each switch gate line stays within the pump's left 15 um. The up gates (XGUO, XGUD) and the down gates (XGDO, XGDD) mirror each other about the enable inverter, which gives up and dn, and upb and dnb, equal lines. A gate device wider than 3 um is split into equal parallel fingers.
+The switch gates sit next to the switches they drive, so each switch gate line stays within the pump's left 15 um. The up gates (XGUO, XGUD) and the down gates (XGDO, XGDD) sit on either side of the enable inverter. Their lines are not equal: the extraction of the cross-coupled gates gives 15.3 and 18.0 fF on up and dn and 15.5 and 14.9 fF on upb and dnb, and the four switch gate lines 15.4 to 21.4 fF (pump bench runs, working tree on top of f0144ee). A reordering that brought the switch gate lines to 16.6 to 19.7 fF raised the zero-error charge to -1.30 fC at tt and was not kept ("Pump switch-gate attempts"). A gate device wider than 3 um is split into equal parallel fingers.
 
 Every transistor is drawn as single fingers, each in its own diffusion with its gate contacted above it. Each source and sink unit is split into two fingers of half its width. The up and replica fingers alternate, and the right half of each row mirrors the left about the reference device, so up, replica and reference share one centroid. The amplifiers' input pairs are in ABBA order. A dummy finger, with gate, source and drain on its rail, ends every matched group. LVS drops the dummies.
 
