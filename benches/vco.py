@@ -248,26 +248,44 @@ def least_margin(cases):
     return min(cases, key=lambda case: case[0])
 
 
-def spur_dbc(edges, tone_hz):
+def spur_dbc(edges, tone_hz, reference=None):
     """Level of each sideband that a tone puts on a clock, from its rising edges, in dBc.
 
     The edges' time error after a straight line and a parabola are removed is fitted with the tone,
     which gives the phase modulation index beta; a sideband stands J1(beta)/J0(beta) below the carrier.
+    Given the edges of the same run without the tone, the fit takes the time difference of paired
+    edges, so that the ring's own settling from its start cancels.
     """
+    edges = checked_edges(edges, tone_hz)
+    count = np.arange(edges.size, dtype=float)
+    period = np.polyfit(count, edges, 1)[0]
+    error = edges
+    if reference is not None:
+        reference = checked_edges(reference, tone_hz)
+        if abs(reference.size - edges.size) > 1:
+            raise TableError(f"{edges.size} edges with the tone against {reference.size} without")
+        size = min(edges.size, reference.size)
+        error = edges[:size] - reference[:size]
+        if np.max(np.abs(error)) > period / 4:
+            raise TableError(f"paired edges lie up to {np.max(np.abs(error)) * 1e12:.0f} ps apart, "
+                             f"over a quarter of the {period * 1e12:.0f} ps period")
+        count, edges = count[:size], reference[:size]
+    nominal = edges[0] + period * count
+    scaled = count / count[-1]
+    basis = np.column_stack([np.ones_like(count), scaled, scaled ** 2,
+                             np.cos(2 * np.pi * tone_hz * nominal), np.sin(2 * np.pi * tone_hz * nominal)])
+    fit = np.linalg.lstsq(basis, error, rcond=None)[0]
+    beta = 2 * np.pi * math.hypot(fit[3], fit[4]) / period
+    return 20 * math.log10(special.j1(beta) / special.j0(beta))
+
+
+def checked_edges(edges, tone_hz):
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or edges.size < 8 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
         raise TableError("the spur needs eight rising edges at least, in order")
     if (edges[-1] - edges[0]) * tone_hz < 2:
         raise TableError(f"the edges span {(edges[-1] - edges[0]) * tone_hz:.2f} periods of the tone, two needed")
-    count = np.arange(edges.size, dtype=float)
-    period = np.polyfit(count, edges, 1)[0]
-    nominal = edges[0] + period * count
-    scaled = count / count[-1]
-    basis = np.column_stack([np.ones_like(count), scaled, scaled ** 2,
-                             np.cos(2 * np.pi * tone_hz * nominal), np.sin(2 * np.pi * tone_hz * nominal)])
-    fit = np.linalg.lstsq(basis, edges, rcond=None)[0]
-    beta = 2 * np.pi * math.hypot(fit[3], fit[4]) / period
-    return 20 * math.log10(special.j1(beta) / special.j0(beta))
+    return edges
 
 
 # decks
@@ -456,10 +474,13 @@ def lock_runs(kitcells, nodeset, code, guess, row):
     for index, level in enumerate(supplies):
         control += [supply_line(level), f"alter vc dc = {guess:.4f}"]
         control += fixed_lines(point_name(code, guess, f"_s{index}"), fastest, slowest)
+
+    # The ripple run is repeated without the ripple, because the ring is still settling from its kick
+    # over the whole run. With no ripple at all, the edges alone read -35.6 dBc at ss_cold.
     ripple_stop = START_NS * 1e-9 + (RIPPLE_PERIODS + 0.1) / RIPPLE_HZ
-    control += [supply_line(supply, RIPPLE_V), f"alter vc dc = {guess:.4f}",
-                f"tran {step_for(fastest) * 1e-12:.4e} {ripple_stop:.4e} 0 {step_for(fastest) * 1e-12:.4e}",
-                "wrdata ripple.txt v(out)"]
+    ripple_tran = f"tran {step_for(fastest) * 1e-12:.4e} {ripple_stop:.4e} 0 {step_for(fastest) * 1e-12:.4e}"
+    for name, level in (("clean", 0.0), ("ripple", RIPPLE_V)):
+        control += [supply_line(supply, level), f"alter vc dc = {guess:.4f}", ripple_tran, f"wrdata {name}.txt v(out)"]
     text, _ = spicerun.run(deck(kitcells, nodeset, f"oscillator lock point, code {code}", control, corrector=True),
                            "vco_lock", minutes=10)
     names = [point_name(code, level) for level in levels] + [point_name(code, guess, f"_s{i}") for i in range(2)]
@@ -467,14 +488,17 @@ def lock_runs(kitcells, nodeset, code, guess, row):
     frequencies = [point_frequency(values, name) / 1e6 for name in names]
     current = values[f"i_{names[1]}"]
 
-    # ripple edges after the start, at the same step
-    waves = measure.read_wrdata(spicerun.work_folder() / "ripple.txt", ["v(out)"])
-    t, v = waves["v(out)"]
-    edges = measure.crossings(t, v, supply / 2, "rise")
-    edges = edges[edges >= START_NS * 1e-9]
-    if edges.size > 1 and 1 / np.min(np.diff(edges)) * STEPS_PER_CYCLE * step_for(fastest) * 1e-12 > 1:
-        raise spicerun.SimulationError("the ripple run's steps give under 50 a cycle")
-    return levels, frequencies[:3], current, supplies, frequencies[3:], edges
+    # edges after the start, with and without the ripple, at the same step
+    runs = []
+    for name in ("ripple", "clean"):
+        waves = measure.read_wrdata(spicerun.work_folder() / f"{name}.txt", ["v(out)"])
+        t, v = waves["v(out)"]
+        edges = measure.crossings(t, v, supply / 2, "rise")
+        edges = edges[edges >= START_NS * 1e-9]
+        if edges.size > 1 and 1 / np.min(np.diff(edges)) * STEPS_PER_CYCLE * step_for(fastest) * 1e-12 > 1:
+            raise spicerun.SimulationError(f"the {name} run's steps give under 50 a cycle")
+        runs.append(edges)
+    return levels, frequencies[:3], current, supplies, frequencies[3:], runs
 
 
 def gain_curve(kitcells, nodeset, code, row):
@@ -597,14 +621,14 @@ def main():
           f"code {code} passes {TARGET_MHZ:.0f} MHz near {guess:.3f} V", file=sys.stderr, flush=True)
 
     # local slope, supply sensitivity and ripple around the lock voltage
-    levels, frequencies, current, supplies, supply_frequencies, edges = lock_runs(kitcells, nodeset, code, guess,
-                                                                                  table[code])
+    levels, frequencies, current, supplies, supply_frequencies, (edges, clean) = lock_runs(
+        kitcells, nodeset, code, guess, table[code])
     slope = local_slope(list(zip(levels, frequencies)))
     lock_v = crossing(levels, frequencies, TARGET_MHZ) if min(frequencies) <= TARGET_MHZ <= max(frequencies) \
         else guess + (TARGET_MHZ - frequencies[1]) / slope
     supply_slope = local_slope(list(zip(supplies, supply_frequencies)))
     power_mw = current * spicerun.vdd() * 1e3
-    spur = spur_dbc(edges, RIPPLE_HZ)
+    spur = spur_dbc(edges, RIPPLE_HZ, reference=clean)
     print(f"code {code}: {frequencies[0]:.2f}, {frequencies[1]:.2f}, {frequencies[2]:.2f} MHz at "
           f"{levels[0]:.3f}, {levels[1]:.3f}, {levels[2]:.3f} V; {power_mw:.3f} mW; "
           f"{supply_frequencies[0]:.2f} and {supply_frequencies[1]:.2f} MHz at {supplies[0]:.3f} and "

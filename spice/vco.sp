@@ -50,7 +50,10 @@ XMV3 nv pv vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 p
 XMV4 nv nv vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 24 uA/um at 1.25 V control, VGS 1.05 V at L=1, tables/nfet_01v8_tt.csv
 XMV5 vgnd nv vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ 5.25 times XMV4, about 220 MHz/V at lock at tt; 4.5 times left ss 891 MHz at the top of the bank
 XCV1 nv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, 12 MHz pole; XMV3's drain junction to vdd put 0.8 mV of a 10 mV ripple on nv
-XCD1 vgnd vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2.1 pF to vdd, so the ring's own supply holds through each edge and under supply ripple
+* Decoupling vgnd to vdd keeps the ring's own supply steady through each edge and under supply ripple, and
+* the less ripple on vgnd, the less charge it pumps into gf. It is held at 3.1 pF because the vco bench
+* counts each band point 1.5 ns after a kick, while vgnd settles with this capacitor over the ring's conductance.
+XCD1 vgnd vdd sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3.1 pF, 2.1 pF left 50.3 ppm/us of drift after release at ss_rc_low
 
 * ring
 XMP1 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.3 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 15 uA/um at VSG 1.3 V, L=0.3, tables/pfet_01v8_tt.csv, leaves vgnd 0.3 V at 1.71 V

@@ -364,6 +364,52 @@ def test_garbled_edges_fail_the_spur(edges):
         vco.spur_dbc(edges, TONE_HZ)
 
 
+def settling_edges(beta, deficit=0.03, settle_s=10e-9, periods=2.1, samples=50):
+    """Rising zero crossings of a carrier that starts a deficit slow and settles, with a tone of index beta."""
+    step = 1 / (samples * CARRIER_HZ)
+    t = np.arange(round(periods / TONE_HZ / step)) * step
+    phase = 2 * np.pi * CARRIER_HZ * (t - deficit * settle_s * (1 - np.exp(-t / settle_s)))
+    v = np.sin(phase + beta * np.sin(2 * np.pi * TONE_HZ * t))
+    return vco.measure.crossings(t, v, 0.0, "rise")
+
+
+def test_spur_against_a_clean_run():
+    print("a start settling shared by both runs cancels; alone it reads as a spur")
+    clean = settling_edges(0.0)
+    for beta in (0.01, 0.04):
+        edges = settling_edges(beta)
+        assert vco.spur_dbc(edges, TONE_HZ, reference=clean) == pytest.approx(sideband_dbc(beta), abs=0.2)
+        assert vco.spur_dbc(clean, TONE_HZ, reference=edges) == pytest.approx(sideband_dbc(beta), abs=0.2)
+    assert vco.spur_dbc(clean, TONE_HZ) > sideband_dbc(0.01) + 6
+    # twice the index reads 6 dB higher against the same clean run
+    small = vco.spur_dbc(settling_edges(0.01), TONE_HZ, reference=clean)
+    large = vco.spur_dbc(settling_edges(0.02), TONE_HZ, reference=clean)
+    assert large - small == pytest.approx(6.02, abs=0.1)
+
+
+def test_spur_needs_paired_edges():
+    print("a clean run shifted by an edge, or much shorter, is refused")
+    clean = settling_edges(0.0)
+    edges = settling_edges(0.02)
+    with pytest.raises(vco.TableError):
+        vco.spur_dbc(edges, TONE_HZ, reference=clean[1:])
+    with pytest.raises(vco.TableError):
+        vco.spur_dbc(edges, TONE_HZ, reference=clean[:-10])
+
+
+@pytest.mark.parametrize("reference", [
+    [],
+    [1e-9, 2e-9, 3e-9],
+    list(np.arange(200)[::-1] / CARRIER_HZ),
+    list(np.arange(200) / CARRIER_HZ)[:-1] + [float("nan")],
+])
+def test_garbled_clean_run_fails_the_spur(reference):
+    print("too few, reversed or broken edges of the clean run")
+    edges = settling_edges(0.02)
+    with pytest.raises(vco.TableError):
+        vco.spur_dbc(edges, TONE_HZ, reference=reference)
+
+
 # band held over temperature
 
 def test_control_margin_of_a_line():

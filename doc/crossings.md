@@ -79,36 +79,39 @@ Every row of the model holds at the four crossings. The jitter is highest at `ss
 
 ### Oscillator
 
-The `vco` testbench ran again at commits 448b97b and 6809238 and the `vco_start` testbench at commit 57c118e, all on the present oscillator (temperature-compensated fixed current, re-centred bank and 18 pF bias filter). Every `vco` figure came out as in the first crossing runs to the last digit printed, at 6809238 with the bias generator's present start too, so those runs had already been made on this netlist. The `vco_start` figures differ from the first runs because the testbench now reads each window's frequency from a fit through every edge (see the note on the start bench's edge count).
+Both testbenches ran through `tools/crossings.py` on the working tree on top of f0144ee, with the vgnd decoupling at 3.1 pF (XCD1, 39 by 39 um) and the `vco` testbench reading the ripple spur against a run without the ripple (see the notes on the ripple spur read from the ring's own start and on the drift at `ss_rc_low`). The figures in brackets are the earlier ones, from commits 448b97b and 6809238 for `vco` and 57c118e for `vco_start`, with 2.1 pF and the spur read from the ripple run alone.
 
 | Figure | Limit | `ss_cold` | `ff_hot` | `ff_rc_high` | `ss_rc_low` |
 |---|---|---|---|---|---|
-| lowest band at 0.45 V (row `band_low`, MHz) | at most 600 | 382 | 588 | 389 | 593 |
-| highest band at 1.25 V (row `band_high`, MHz) | at least 900 | 934 | 1136 | 1014 | 1080 |
-| least band overlap (row `band_overlap`, %) | at least 3 | 18.3 | 13.0 | 19.3 | 8.5 |
-| local gain at lock (MHz/V) | | 241 | 194 | 246 | 161 |
-| spur from 10 mV supply ripple at 37.5 MHz (row `vco_ripple_spur`, dBc) | at most -35 | **-31.7** | -42.9 | **-34.8** | **-32.8** |
-| supply sensitivity (MHz/V) | | 676 | 163 | 435 | 272 |
-| margin to the control range across temperature (row `vco_temperature_margin`, mV) | at least 0 | 210 | 223 | 198 | 258 |
-| CPU minutes | | 2.8 | 2.8 | 3.8 | 2.5 |
+| lowest band at 0.45 V (row `band_low`, MHz) | at most 600 | 381 (382) | 591 (588) | 395 (389) | 592 (593) |
+| highest band at 1.25 V (row `band_high`, MHz) | at least 900 | 918 (934) | 1128 (1136) | 1035 (1014) | 1069 (1080) |
+| least band overlap (row `band_overlap`, %) | at least 3 | 16.6 (18.3) | 12.2 (13.0) | 17.1 (19.3) | 8.4 (8.5) |
+| local gain at lock (MHz/V) | | 231 (241) | 186 (194) | 232 (246) | 155 (161) |
+| largest local gain (row `vco_gain_max`, MHz/V) | at most 400 | 369 | 235 | 271 | 194 |
+| spur from 10 mV supply ripple at 37.5 MHz (row `vco_ripple_spur`, dBc) | at most -35 | -35.6 (-31.7) | -42.6 (-42.9) | -41.0 (-34.8) | **-31.5** (-32.8) |
+| supply sensitivity (MHz/V) | | 816 (676) | 218 (163) | 535 (435) | 302 (272) |
+| margin to the control range across temperature (row `vco_temperature_margin`, mV) | at least 0 | 199 (210) | 217 (223) | 122 (198) | 280 (258) |
+| oscillator power at lock (mW) | | 1.05 | 1.36 | 1.25 | 1.43 |
+| CPU minutes | | 3.9 (2.8) | 2.7 (2.8) | 3.5 (3.8) | 2.6 (2.5) |
 
 | Figure | Limit | `ss_cold` | `ff_hot` | `ff_rc_high` | `ss_rc_low` |
 |---|---|---|---|---|---|
-| error at release against the settled frequency (row `vco_start`, %) | at most 0.3 | 0.064 | 0.003 | 0.004 | 0.011 |
-| drift over the first microsecond after release (row `vco_drift`, ppm/us) | -50 to 50 | 4.1 | -7.3 | 32.7 | **50.3** |
-| filtered gate at release against its settled level (%) | | 0.016 | 0.002 | 0.005 | 0.019 |
-| settled frequency at the lock code (MHz) | | 647.5 | 884.0 | 658.2 | 876.1 |
-| CPU minutes | | 5.3 | 7.9 | 6.0 | 8.3 |
+| error at release against the settled frequency (row `vco_start`, %) | at most 0.3 | 0.063 (0.064) | 0.003 (0.003) | 0.005 (0.004) | 0.010 (0.011) |
+| drift over the first microsecond after release (row `vco_drift`, ppm/us) | -50 to 50 | -13.2 (4.1) | -12.6 (-7.3) | 29.1 (32.7) | 22.6 (50.3) |
+| filtered gate at release against its settled level (%) | | 0.024 (0.016) | 0.004 (0.002) | 0.001 (0.005) | 0.007 (0.019) |
+| settled frequency at the lock code (MHz) | | 649.1 (647.5) | 884.9 (884.0) | 659.9 (658.2) | 876.9 (876.1) |
+| CPU minutes | | 5.2 (5.3) | 6.0 (7.9) | 6.1 (6.0) | 5.2 (8.3) |
 
-The bands cover 600 to 900 MHz with room at every crossing, and 1.15 times the highest band (at most 1242 MHz for ss devices and 1306 MHz for ff devices) stays below the divider testbench's 1400 and 1750 MHz. The supply-ripple spur misses the project's -35 dBc at three crossings, worst at `ss_cold`, where the ring's frequency moves by 676 MHz/V of supply.
+The bands cover 600 to 900 MHz at every crossing, and 1.15 times the highest band (at most 1230 MHz for ss devices and 1297 MHz for ff devices) stays below the divider testbench's 1400 and 1750 MHz. The drift after release now holds at every crossing with at least 40% to spare. The larger decoupling holds vgnd closer to vdd through each edge, so less charge is pumped into the filtered gate, and at `ss_rc_low` the gate no longer rises by 22 uV/us after the release.
 
-The ring follows vmid through its parked plates. The bias generator now parks vmid and its buffer's gate at ground while it is off, so the buffer's Miller capacitor starts empty, and in a run of the bias generator alone vmid comes within 1 mV of its level 1.49 us after enable at `ss_cold` and 1.62 us at `ff_rc_high`, ahead of the release at 2.56 us. Before, it took 2.8 us at `ss_cold`, and the oscillator ran 0.55% slow at the release there and drifted by 7209 ppm/us, and by 1410 ppm/us at `ff_rc_high` (see the note on the oscillator's slow start when cold). At `ss_rc_low` the drift still misses its row by 0.3 ppm/us. vmid is within 1 mV there 1.0 us after enable, and the filtered gate rises by about 22 uV/us over the same microsecond, in the direction of the drift.
+The spur read from the ripple run alone held the ring's own settling from its start, which at `ss_cold` read -35.6 dBc with no ripple at all. Against a run without the ripple, the spur meets -35 dBc with 0.6 dB to spare at `ss_cold` and misses it by 3.5 dB at `ss_rc_low`, where the earlier reading had understated it. At `ss_rc_low` the paired edges of the two runs differ by a clean tone of about 13 ps peak.
+
+Note that the `vco` testbench counts each band point over four periods from 1.5 ns after it kicks vgnd to 0.4 V, while vgnd settles with the decoupling over the ring's conductance. At `ss_cold`'s lock band those periods read 3% under the settled frequency with 2.1 pF and 4% under it with 3.1 pF. The largest local gain at `ss_cold` rose from 267 to 369 MHz/V and the highest band fell from 934 to 918 MHz mostly for that reason, so larger decoupling, which would mend the spur (-39.8 dBc at `ss_cold` with 6.3 pF), cannot be judged by the testbench as it stands. The attempts are recorded on their own page.
 
 ## Open cases
 
-Every block ran at every crossing. The divider chain, the preset path and the loop model work at all four. The cases below fail only at the crossings, and they stand in the pending list as `crossing_ripple_spur` and `crossing_oscillator_start`, because they concern the oscillator, which is mended and judged by its own testbenches.
+Every block ran at every crossing. The divider chain, the preset path and the loop model work at all four, and the oscillator meets every row but one. The case below fails only at a crossing and stands in the pending list as `crossing_ripple_spur`.
 
 | Case | Crossing | Figure | Limit |
 |---|---|---|---|
-| supply-ripple spur (oscillator) | `ss_cold`, `ff_rc_high`, `ss_rc_low` | -31.7, -34.8, -32.8 dBc | at most -35 dBc |
-| oscillator drift after release (filtered gate ramp) | `ss_rc_low` | 50.3 ppm/us | 50 ppm/us |
+| supply-ripple spur (oscillator) | `ss_rc_low` | -31.5 dBc | at most -35 dBc |

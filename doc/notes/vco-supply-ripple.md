@@ -8,7 +8,7 @@ XCV1 puts a pole near 12 MHz in the V-to-I, which adds about 6 degrees of phase 
 
 A larger decoupling capacitor to vdd (4.1 pF) did not help (-36.1 dBc with XCV1). The remaining spur, about -37.7 dBc with nv held still, was not traced further.
 
-The spur is measured by the `vco` bench from the output's rising edges. The time error left after a straight line and a parabola are removed is fitted with the ripple tone, and the sideband is J1(beta)/J0(beta) below the carrier, where beta is the fitted phase deviation. The same bench measures the DC supply sensitivity at the lock point from runs at the supply plus and minus 50 mV.
+The spur is measured by the `vco` bench from the output's rising edges. The time error left after a straight line and a parabola are removed is fitted with the ripple tone, and the sideband is J1(beta)/J0(beta) below the carrier, where beta is the fitted phase deviation. The error is now taken against a run without the ripple from the same start, because the ring's own settling read as a spur (see the note on the ripple spur read from the ring's own start), so the figures below are of the earlier reading. The same bench measures the DC supply sensitivity at the lock point from runs at the supply plus and minus 50 mV.
 
 | Corner | Spur (dBc) | DC supply sensitivity (MHz/V) |
 |---|---|---|
