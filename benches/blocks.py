@@ -670,6 +670,94 @@ def pump_figures(t, current, up, down, supply, cpu=0.0):
             "down_width": float(widths[1][0]), "cpu": cpu}
 
 
+# Pump charge against phase error
+
+# fb minus ref of each comparison, alternating in sign so that a pulse's after-effects fall on both sides.
+# The excess over ideal pulses is close to a straight line from -100 to 100 ps, so the grid is sparse there.
+CHARGE_ERRORS = (0e-12, 50e-12, -50e-12, 100e-12, -100e-12, 150e-12, -150e-12, 300e-12, -300e-12, 1000e-12,
+                 -1000e-12, 2000e-12, -2000e-12)
+CHARGE_LEAD = 1
+CHARGE_START = 20e-9
+CHARGE_STEP = 200e-12
+
+
+def charge_rises(errors=CHARGE_ERRORS, lead=CHARGE_LEAD, start=CHARGE_START, period=1 / F_REF):
+    """Reference and fb source edges: lead comparisons at zero error, then one a cycle for each error."""
+    reference = start + period * np.arange(lead + len(errors))
+    feedback = reference + np.concatenate((np.zeros(lead), errors))
+    return reference, feedback
+
+
+def charge_curve(t, current, ref_edges, fb_edges, centres, period=1 / F_REF):
+    """Net charge into the output over one reference period around each comparison, against the
+    measured fb minus ref edge at the cell's inputs, sorted by that error."""
+    t, current = np.asarray(t, dtype=float), np.asarray(current, dtype=float)
+    ref_edges, fb_edges = np.asarray(ref_edges, dtype=float), np.asarray(fb_edges, dtype=float)
+    if t.ndim != 1 or t.shape != current.shape or t.size < 10 or not np.all(np.isfinite(current)):
+        raise SimulationError("the pump record is empty, ragged or not finite")
+    if np.any(np.diff(t) <= 0):
+        raise SimulationError("the pump record's time does not rise")
+    errors, charges = [], []
+    for centre in centres:
+        near_ref = ref_edges[np.abs(ref_edges - centre) < period / 4]
+        near_fb = fb_edges[np.abs(fb_edges - centre) < period / 4]
+        if near_ref.size != 1 or near_fb.size != 1:
+            raise SimulationError(f"{near_ref.size} reference and {near_fb.size} fb edges near {centre * 1e9:.2f} ns")
+        start, stop = near_ref[0] - period / 2, near_ref[0] + period / 2
+        if start < t[0] or stop > t[-1]:
+            raise SimulationError(f"the record does not hold the cycle around {centre * 1e9:.2f} ns")
+        grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+        charges.append(float(np.trapezoid(np.interp(grid, t, current), grid)))
+        errors.append(float(near_fb[0] - near_ref[0]))
+    order = np.argsort(errors)
+    errors, charges = np.asarray(errors)[order], np.asarray(charges)[order]
+    if np.any(np.diff(errors) <= 0):
+        raise SimulationError("two comparisons have the same phase error")
+    return errors, charges
+
+
+def pump_charge(lock_v):
+    """Charge that the PFD and pump deliver in one reference cycle against the phase error, into the
+    lock voltage, one comparison a cycle as in the running loop."""
+    supply = spicerun.vdd()
+    kit = kit_cells()
+    period = 1 / F_REF
+    reference, feedback = charge_rises()
+    stop = reference[-1] + period / 2 + 1e-9
+    saves = ["v(ref)", "v(fb)", "i(vout)"]
+    body = [spicerun.deck_head("pump charge against phase error"), f'.include "{kit}"\n',
+            "* The default charge tolerance of 10 fC would hide the fraction of a femtocoulomb that is sought.\n"
+            ".options method=trap chgtol=1e-17\n",
+            "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n",
+            "* reference, feedback and loop enable through kit buffers\n",
+            f"Vref ref_src 0 {edge_train(reference, PUMP_WIDTH)}\nXref ref_src 0 0 drv drv ref sky130_fd_sc_hd__buf_2\n",
+            f"Vfb fb_src 0 {edge_train(feedback, PUMP_WIDTH)}\nXfb fb_src 0 0 drv drv fb sky130_fd_sc_hd__buf_2\n",
+            "Ven en_src 0 pwl(0 0 10n 0 10.1n {vdd})\nXen en_src 0 0 drv drv en sky130_fd_sc_hd__buf_2\n",
+            "Xhigh drv 0 0 drv drv high sky130_fd_sc_hd__buf_2\n",
+            connect("bias", {"vdd": "vdd", "vss": "0", "en": "high", "icp": "icp", "ivco": "ivco", "idcc": "idcc",
+                             "vmid": "vmid"}, "Xbias"),
+            "* the oscillator and corrector mirrors into diodes\n"
+            "XMivco ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58\n"
+            "XMidcc idcc idcc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n",
+            connect("pfdcp", {"vdd": "vdd", "vss": "0", "ref": "ref", "fb": "fb", "en": "en", "iref": "icp",
+                              "out": "vcp"}, "Xpfdcp"),
+            f"* pump output held at the lock voltage\nVout vcp 0 {lock_v:.5f}\n",
+            f".control\nset num_threads=1\nsave {' '.join(saves)}\n"
+            f"tran {CHARGE_STEP:.3e} {stop:.4e} 0 {CHARGE_STEP:.3e}\n"
+            f"set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata pump_charge.dat {' '.join(saves)}\n"
+            "quit\n.endc\n.end\n"]
+    _, cpu = spicerun.run("".join(body), "pump_charge", minutes=10)
+    data = measure.read_wrdata(spicerun.work_folder() / "pump_charge.dat", saves)
+    t, current = data["i(vout)"]
+    edges = [measure.crossings(*data[name], supply / 2, "rise") for name in ("v(ref)", "v(fb)")]
+    centres = reference[CHARGE_LEAD:] + EDGE
+    errors, charges = charge_curve(t, current, *edges, centres, period)
+    log("pump charge, fC at ps of fb minus ref: " + ", ".join(
+        f"{charge * 1e15:.3f} at {error * 1e12:.0f}" for error, charge in zip(errors, charges))
+        + f"; {cpu / 60:.2f} CPU minutes")
+    return {"phase_error_s": list(map(float, errors)), "charge_c": list(map(float, charges)), "cpu": cpu}
+
+
 # Filter elements
 
 FILTER_ELEMENTS = {"r2_ohm": "XR2", "r3_ohm": "XR3", "c1_f": "XC1", "c2_f": "XC2", "c3_f": "XC3"}

@@ -30,7 +30,8 @@ CONFIGURATION = "signoff/sscg.toml"
 SETTLING_ROWS = {"vco_start": "vco_start.start_error_pct", "vco_drift": "vco_start.drift_ppm_per_us"}
 
 MODEL_FIGURES = ("peak_reduction_db", "rj_rms_ps", "spread_ppm", "modulation_khz", "crossover_mhz",
-                 "phase_margin_deg", "bandwidth_mhz")
+                 "phase_margin_deg", "bandwidth_mhz", "rj_spread_ps", "rj_spread_modulator_ps", "rj_spread_random_ps",
+                 "pump_gain_zero_ua", "pump_current_ua")
 
 
 def corner_environment(environment):
@@ -59,8 +60,8 @@ def band_rows(codes, vmid_frequencies, vmid, voltages, lock_code, lock_row):
 def measure(environment=None, noise=True):
     """Corner parameters from block simulations at the corner that signoff hands over.
 
-    Without noise the impulse-sensitivity and device-noise runs are left out, and so are the
-    parameters they give.
+    Without noise the impulse-sensitivity, device-noise and charge-curve runs are left out, and so
+    are the parameters they give.
     """
     corner = corner_environment(environment)
     start = os.times()
@@ -78,13 +79,15 @@ def measure(environment=None, noise=True):
     jobs = [(blocks.lock_point, (lock_code, guess, blocks.F_TARGET)),
             (blocks.isf_run, (lock_code, guess, blocks.F_TARGET)),
             (blocks.pump, (guess,)),
-            (blocks.passives, (guess,))]
+            (blocks.passives, (guess,)),
+            (blocks.pump_charge, (guess,))]
     if not noise:
-        del jobs[1]
+        del jobs[4], jobs[1]
     results = blocks.parallel(jobs)
     if not noise:
-        results.insert(1, None)
-    point, isf, pump, (elements, _) = results
+        results[1:1] = [None]
+        results.append(None)
+    point, isf, pump, (elements, _), pump_charge = results
     gain = blocks.local_gain(point["low"], point["high"])
     lock_v = guess + (blocks.F_TARGET - point["settled"]) / gain
     log(f"lock at {lock_v:.4f} V, local gain {gain / 1e6:.1f} MHz/V")
@@ -138,6 +141,9 @@ def measure(environment=None, noise=True):
             "isf_ps_per_fc": {node: {"phase": list(map(float, phases)), "value": list(map(float, values * 1e-3))}
                               for node, (phases, values) in isf["isf"].items()},
         }
+        params["pump_charge"] = {key: pump_charge[key] for key in ("phase_error_s", "charge_c")}
+        params["pump_charge"]["measured"] = (f"net charge into the lock voltage over one reference period, one "
+                                             f"comparison a cycle, {blocks.netlist_kind()} PFD and pump")
     else:
         params["source"] += ", without noise runs"
     params["measure_cpu_minutes"] = cpu / 60
@@ -312,6 +318,9 @@ def main():
           "flip-flops and the divider's last cell are each their output noise at their switching point over their "
           "edge's slew; schematic estimates: the pump's noise, from the pump's schematic alone with both sources on, and "
           "the PFD's stages and loads in those gate runs, on the PFD's schematic")
+    print("# rj_spread_ps: with spread on, the model's plant driven by the modulator twin with the pump's charge "
+          f"against phase error from a transistor run of the PFD and pump ({blocks.netlist_kind()}), less the linear "
+          "loop's response to the unquantised triangle, and the device sources in power beside it")
     spicerun.report(values)
 
 

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model import charge
+
 NOISE_KINDS = ("vco_phase", "vco_frequency", "pump_current", "vctrl_voltage", "ref_phase")
 FILTER_KEYS = ("c1_f", "r2_ohm", "c2_f", "r3_ohm", "c3_f")
 SCALARS = ("temp_c", "vdd_v", "f_ref_hz", "icp_up_a", "icp_dn_a", "vmid_v", "vctrl_lock_v", "kvco_hz_per_v")
@@ -102,6 +104,11 @@ def load(source):
         params["pfd_reset_s"] = _positive(params["pfd_reset_s"], "pfd_reset_s")
         if params["pfd_reset_s"] < 0:
             raise ValueError("pfd_reset_s must not be negative")
+
+    # Check the pump's measured charge curve, where there is one
+    if params.get("pump_charge") is not None:
+        errors, charges = charge.curve(params["pump_charge"])
+        params["pump_charge"] = dict(params["pump_charge"], phase_error_s=list(errors), charge_c=list(charges))
 
     # Check the settling term and the noise sources
     settling = params.setdefault("settling", {"start_error_pct": 0.0, "drift_ppm_per_us": 0.0, "tau_s": 1e-6})

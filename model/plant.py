@@ -3,6 +3,7 @@
 
 import numpy as np
 
+from model import charge
 from model import params as corner_params
 
 GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(4)
@@ -16,7 +17,9 @@ class LoopPlant:
     Reference edge k (k = 1, 2, ...) arrives at k / f_ref plus the delays; the reference and the
     divider both start counting at t = 0, so a loop started at the lock voltage is in phase.
     pfd_reset_s (or the parameter of that name) keeps both pump currents on for that long after
-    the second edge of each comparison.
+    the second edge of each comparison. Where the parameters hold the pump's measured charge against
+    phase error (pump_charge), each comparison adds the measured charge's excess over these ideal
+    pulses to the pump node at its second edge, so that the cycle's charge follows the measured curve.
     """
 
     def __init__(self, params, ref_delay_s=0.0, start="vmid", pfd_reset_s=None):
@@ -31,6 +34,9 @@ class LoopPlant:
             raise ValueError("pfd_reset_s must not be negative")
         self._build_filter()
         self._build_bands()
+        self._excess = None
+        if self.params.get("pump_charge") is not None:
+            self._excess = charge.Excess(self.params["pump_charge"], self.icp_up, self.icp_dn, self.pfd_reset_s)
 
         # Set the reference edges
         self.ref_delay_s = float(ref_delay_s)
@@ -234,6 +240,8 @@ class LoopPlant:
         """Record fb minus ref for a finished comparison and start the reset."""
         self.phase_error_s = self._dn_time - self._up_time
         self.errors.append((self.t, self.phase_error_s))
+        if self._excess is not None and self.bias_en and not self.preset:
+            self._z = self._z + float(self._excess(self.phase_error_s)) * self._drive
         if self.pfd_reset_s > 0:
             self._reset_at = self.t + self.pfd_reset_s
         else:

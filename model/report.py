@@ -6,10 +6,11 @@ import time
 
 import numpy as np
 
+from model import charge
 from model import mash
 from model import params as corner_params
 from model import spread as spreading
-from model.linear import LinearLoop
+from model.linear import JITTER_BAND_HZ, LinearLoop
 
 SPECTRUM_PERIODS = 8
 CHECK_CYCLES = 1 << 16
@@ -51,6 +52,16 @@ def figures(params, spread=True, log=print):
         f"closed-loop -3 dB {result['bandwidth_mhz']:.3f} MHz, with the V-to-I's pole at "
         f"{params['vco_pole_hz'] / 1e6:.2f} MHz")
 
+    # Compare the pump's measured gain near zero error with its long-pulse current
+    if params.get("pump_charge") is not None:
+        errors, charges = charge.curve(params["pump_charge"])
+        result["pump_gain_zero_ua"] = charge.gain_near_zero(errors, charges) * 1e6
+        result["pump_current_ua"] = (params["icp_up_a"] + params["icp_dn_a"]) / 2 * 1e6
+        log(f"pump: {result['pump_gain_zero_ua']:.1f} uA of gain within {charge.ZERO_SPAN_S * 1e12:g} ps of zero "
+            f"error against {result['pump_current_ua']:.1f} uA for long pulses; the plant follows the measured charge")
+    else:
+        log("pump: no measured charge curve, so the plant's pump is ideal pulses")
+
     # Integrate the random jitter in integer mode, or leave its figures out where a noise kind is missing
     missing = loop.missing_kinds()
     if missing:
@@ -77,7 +88,7 @@ def figures(params, spread=True, log=print):
 
     # Run the plant with spread on and in integer mode
     cycles = SPECTRUM_PERIODS * spreading.PROFILE_CYCLES
-    times, output, _ = spreading.modulated_run(params, cycles)
+    times, output, moduli = spreading.modulated_run(params, cycles)
     on = spreading.peak_db(spreading.carrier_phase(output[:-1], n), f_ref)
     _, steady, _ = spreading.modulated_run(params, cycles, fractional=0, spread=0)
     off = spreading.peak_db(spreading.carrier_phase(steady[:-1], n), f_ref)
@@ -92,6 +103,9 @@ def figures(params, spread=True, log=print):
     result["modulation_khz"] = rate / 1e3
     log(f"spread {depth:.1f} ppm at {rate / 1e3:.3f} kHz")
 
+    # Integrate the jitter with spread on
+    result |= spread_jitter(params, loop, output, moduli, missing, log)
+
     # Check the plant's output phase in fractional mode above its folded floor
     _, fractional, _ = spreading.modulated_run(params, PLANT_CHECK_CYCLES, spread=0)
     result["plant_check_db"] = spreading.output_check_db(fractional, f_ref, loop.closed_loop,
@@ -105,6 +119,37 @@ def figures(params, spread=True, log=print):
     log(f"plant output phase floor {result['plant_floor_dbc_hz']:.1f} dBc/Hz over "
         f"{PLANT_FLOOR_BAND_HZ[0] / 1e3:g} to {PLANT_FLOOR_BAND_HZ[1] / 1e3:g} kHz, "
         f"{result['plant_floor_excess_db']:+.1f} dB over the linear loop")
+    return result
+
+
+def spread_jitter(params, loop, output, moduli, missing, log=print):
+    """Jitter figures with spread on: the plant's output against the ideal triangle through the linear
+    loop, and the device sources in power beside it, the pump's at its longer conducting share."""
+    parts = spreading.spread_parts(params, output, moduli, loop.closed_loop, JITTER_BAND_HZ)
+    result = {"rj_spread_modulator_ps": parts["modulator_s"] * 1e12, "spread_tracking_ps": parts["tracking_s"] * 1e12}
+    log(f"spread on: modulator through the plant {result['rj_spread_modulator_ps']:.2f} ps rms over "
+        f"{JITTER_BAND_HZ[0] / 1e3:g} kHz to {JITTER_BAND_HZ[1] / 1e6:g} MHz, with the linear loop's response to "
+        f"the unquantised triangle taken out; that response lags the ideal triangle by "
+        f"{result['spread_tracking_ps']:.2f} ps rms in the band (deterministic, not counted)")
+    if missing or params.get("pfd_reset_s") is None:
+        log("random jitter with spread on not estimated: the parameters hold no "
+            + (f"noise source of kind {', '.join(missing)}" if missing else "PFD reset width (pfd_reset_s)"))
+        return result
+
+    # Move the pump's density to the share of each cycle that it conducts with spread on
+    f_ref = params["f_ref_hz"]
+    share = params["pfd_reset_s"] * f_ref
+    spread_share = min(1.0, (params["pfd_reset_s"] + parts["mean_error_s"] / 2) * f_ref)
+    spread = corner_params.load(params)
+    for entry in spread["noise"]:
+        if entry["kind"] == "pump_current":
+            entry["psd"] = list(charge.regated(entry["psd"], share, spread_share))
+    total, _ = LinearLoop(spread).jitter()
+    result["rj_spread_random_ps"] = total * 1e12
+    result["rj_spread_ps"] = np.hypot(result["rj_spread_modulator_ps"], result["rj_spread_random_ps"])
+    log(f"spread on: device sources {result['rj_spread_random_ps']:.2f} ps rms with the pump conducting "
+        f"{spread_share * 100:.2f}% of each cycle (mean |error| {parts['mean_error_s'] * 1e12:.0f} ps, one source "
+        f"counted over it) against {share * 100:.2f}% in integer mode; in all {result['rj_spread_ps']:.2f} ps rms")
     return result
 
 

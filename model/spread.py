@@ -155,6 +155,77 @@ def spread_depth(times, output_cycles, period_guess):
     return 1e6 * fitted["depth"] / fitted["top"], 1 / fitted["period"]
 
 
+# jitter with spread on
+
+def ideal_cycles(edges, hold=mash.TOP):
+    """Output cycles that an ideal loop completes by each reference edge from 1 to edges, with the
+    modulator's unquantised ratio: its input F over 2^24 in fractional mode, the integer modulus before."""
+    result = mash.run(edges + 16, hold=hold)
+    before = np.concatenate(([0], result["count"][:-1]))
+    ratio = mash.BASE + 3 + mash.fraction(before) / mash.MODULUS
+
+    # Hold the integer modulus until the mode bit has crossed, as the modulator does
+    ratio[: mash.SETTLE + 2] = mash.BASE + mash.INTEGER_P
+    return mash.BASE + mash.INTEGER_P + np.concatenate(([0.0], np.cumsum(ratio)))[:edges]
+
+
+def band_rms(phase_cycles, f_ref, band):
+    """rms of a phase sampled once a reference cycle over a band, its line taken out first.
+
+    One Hann-windowed periodogram of the whole record, so the record should span many periods of
+    the band's lowest frequency.
+    """
+    phase = _sequence(phase_cycles, "phase_cycles", 64)
+    if not f_ref > 0 or not 0 <= band[0] < band[1]:
+        raise ValueError("band_rms needs a positive f_ref and a rising band")
+    if band[0] < 2 * f_ref / phase.size:
+        raise ValueError(f"{phase.size} samples are too short for a band from {band[0]:g} Hz")
+    time = np.arange(phase.size)
+    phase = phase - np.polyval(np.polyfit(time, phase, 1), time)
+    window = np.hanning(phase.size)
+    power = np.abs(np.fft.rfft(phase * window)) ** 2 / (window ** 2).sum()
+    frequency = np.fft.rfftfreq(phase.size, 1 / f_ref)
+    power[1:-1 if phase.size % 2 == 0 else None] *= 2
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    return float(np.sqrt(power[inside].sum() / phase.size))
+
+
+def spread_parts(params, output, moduli, closed_loop, band, skip=PROFILE_CYCLES):
+    """Output phase of a spread run against the ideal triangle, over the band.
+
+    output holds the output cycles at reference edges skip + 1 onwards, over whole profile periods
+    and one edge more. The ideal loop follows the unquantised ratio through the linear closed loop,
+    so what is left is the modulator's quantisation and the pump's nonlinearity. Returns the rms of
+    that rest in seconds, the rms of the linear loop's own lag behind the ideal triangle (which is
+    deterministic, and left out of the jitter), and the mean absolute phase error at the PFD.
+    """
+    output = _sequence(output, "output", PROFILE_CYCLES + 1)
+    cycles = output.size - 1
+    if cycles % PROFILE_CYCLES:
+        raise ValueError(f"{cycles} cycles are not whole profile periods of {PROFILE_CYCLES}")
+    f_out = params["n_integer"] * params["f_ref_hz"]
+    ideal = ideal_cycles(skip + cycles + 1)[skip:]
+
+    # Run the periodic part of the ideal phase through the linear loop, less itself
+    periodic = ideal[:cycles] - (ideal[cycles] - ideal[0]) / cycles * np.arange(cycles)
+    frequency = np.fft.rfftfreq(cycles, 1 / params["f_ref_hz"])
+    transfer = np.zeros(frequency.size, dtype=complex)
+    transfer[1:] = closed_loop(frequency[1:]) - 1
+    lag = np.fft.irfft(np.fft.rfft(periodic) * transfer, n=cycles)
+
+    # Take the phase error at the PFD from the moduli
+    moduli = np.asarray(moduli, dtype=float)
+    if moduli.size < skip + cycles:
+        raise ValueError(f"{moduli.size} moduli do not cover {skip + cycles} edges")
+    demanded = (mash.BASE + mash.INTEGER_P + np.concatenate(([0.0], np.cumsum(moduli))))[skip: skip + cycles]
+    error = (demanded - output[:cycles]) / f_out
+
+    rest = output[:cycles] - ideal[:cycles] - lag
+    return {"modulator_s": band_rms(rest, params["f_ref_hz"], band) / f_out,
+            "tracking_s": band_rms(lag, params["f_ref_hz"], band) / f_out,
+            "mean_error_s": float(np.mean(np.abs(error)))}
+
+
 # modulator checks
 
 def ratio_check_db(ratio, f_ref, band=CHECK_BAND_HZ):

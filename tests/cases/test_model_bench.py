@@ -657,11 +657,13 @@ def fake_blocks(monkeypatch, calls):
     record("reference_noise", (np.ones(grid.size), 0.0))
     record("pfd_noise", (np.ones(grid.size), 0.0))
     record("divider_noise", (np.ones(grid.size), 0.0))
+    record("pump_charge", {"phase_error_s": [-1e-9, -50e-12, 0.0, 50e-12, 1e-9],
+                           "charge_c": [-50e-15, -3e-15, 0.0, 3e-15, 50e-15], "cpu": 0.0})
     monkeypatch.setattr(blocks, "netlist_kind", lambda: "schematic")
 
 
 def test_loop_parameters_skip_noise_runs(monkeypatch):
-    print("the loop's parameters match the model bench's without the impulse-sensitivity and noise runs")
+    print("the loop's parameters match the model bench's without the impulse-sensitivity, noise and charge runs")
     monkeypatch.setattr(bench, "corner_environment", lambda environment: "tt")
     full_calls, loop_calls = [], []
     fake_blocks(monkeypatch, full_calls)
@@ -669,17 +671,19 @@ def test_loop_parameters_skip_noise_runs(monkeypatch):
     fake_blocks(monkeypatch, loop_calls)
     loop = bench.loop_parameters()
 
-    noise_runs = {"isf_run", "oscillator_noise", "pump_noise", "reference_noise", "pfd_noise", "divider_noise"}
+    noise_runs = {"isf_run", "oscillator_noise", "pump_noise", "reference_noise", "pfd_noise", "divider_noise",
+                  "pump_charge"}
     assert noise_runs <= set(full_calls)
     assert not noise_runs & set(loop_calls)
     assert set(loop_calls) == set(full_calls) - noise_runs
     assert loop["vctrl_lock_v"] == pytest.approx(0.85 + (750e6 - 751e6) / 60e6)
     assert loop["kvco_hz_per_v"] == pytest.approx(60e6)
     assert "noise" in full and "isf_ps_per_fc" in full
-    assert "noise" not in loop and "isf_ps_per_fc" not in loop
+    assert "noise" not in loop and "isf_ps_per_fc" not in loop and "pump_charge" not in loop
+    assert full["pump_charge"]["charge_c"][3] == 3e-15
     assert full["settling"]["tau_s"] == loop["settling"]["tau_s"] == 34e-6
     assert full["settling"]["start_error_pct"] == full["settling"]["drift_ppm_per_us"] == 0.0
-    shared = set(full) - {"noise", "noise_method", "isf_ps_per_fc", "source", "measure_cpu_minutes"}
+    shared = set(full) - {"noise", "noise_method", "isf_ps_per_fc", "pump_charge", "source", "measure_cpu_minutes"}
     assert set(loop) == shared | {"source", "measure_cpu_minutes"}
     for key in shared:
         assert loop[key] == full[key], key

@@ -18,7 +18,8 @@ PLAN = corner_params.plan()
 LOOP_KEYS = {"crossover_mhz", "phase_margin_deg", "bandwidth_mhz", "rj_rms_ps", "rj_oscillator_ps", "rj_bias_ps",
              "rj_pump_ps", "rj_reference_path_ps", "rj_filter_resistors_ps", "ratio_check_db", "output_check_db"}
 SPREAD_KEYS = {"peak_reduction_db", "spread_ppm", "modulation_khz", "plant_check_db", "plant_floor_dbc_hz",
-               "plant_floor_excess_db"}
+               "plant_floor_excess_db", "rj_spread_modulator_ps", "spread_tracking_ps"}
+# The plan gives no PFD reset width, so the pump's share with spread on and the total are left out.
 
 
 def test_figures_without_spread():
