@@ -39,6 +39,13 @@ LOGIC = ROOT / "build" / "rtl" / "sscg_logic.vvp"
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
 KIT_BUFFER = "sky130_fd_sc_hd__buf_2"
 KIT_INVERTER = "sky130_fd_sc_hd__inv_2"
+FB_INVERTER = "sky130_fd_sc_hd__inv_1"
+
+# The accumulator's own fb edge, about 0.37 ns from 10 to 90%, is slow enough for the solver to follow
+# at the settling run's step; the inverters after it give the PFD a real edge.
+FB_SHARPNESS = 20
+FB_SOURCE_RISE = 0.45e-9
+FB_MARKS = np.arange(-0.7e-9, 0.35e-9, 0.1e-9)
 
 # Settling run, in reference cycles from the first compared edge
 INITIAL_ERROR = 1e-9
@@ -67,13 +74,25 @@ LOCKED_LEAST = 130
 CHECK_STEP = 1 / F_TARGET / 100
 CHECK_OFFSET = 15e-12
 SIGN_CYCLES = 3
-JITTER_START = 1
-JITTER_CYCLES = 3
+JITTER_START = 5
+JITTER_CYCLES = 5
 PROBE = 35e-9
 PROBE_WINDOW = 15e-9
 CHECK_SETTLE = 2e-9
 RETUNE_MOVE = 8e-3
 IP_OUTPUTS = ("vctrl", "fb", "clk_out", "cmp")
+
+# Offset and ramp run, in reference cycles from its first compared edge. Each span starts close to
+# its own settled error, so that its last HELD_CYCLES carry only a small share of the start.
+OFFSET_FIRST = 2
+OFFSET_CYCLES = 96
+HELD_CYCLES = 32
+RAMP_CYCLES = 64
+RAMP_WINDOW = (16, 64)
+RAMP_MODEL_CYCLES = 560
+RAMP_MODEL_WINDOW = (100, 500)
+TAIL_MARGIN = 1.5
+MODEL_DOUBT = 0.3
 
 # Chip start: settle high and the bypass on from the operating point, as after bias start
 BYPASS_END = 2e-9
@@ -132,11 +151,13 @@ def instance_lines(text):
             if line.split() and line.split()[0].lower().startswith("x")}
 
 
-def settling_top(vco_fit, phase0=ACCUMULATOR_START):
+def settling_top(vco_fit, phase0=ACCUMULATOR_START, driven_fb=False):
     """The sscg subcircuit with oscillator and divider as one phase accumulator, and no output path.
 
     The corrector and output buffer lie outside the loop, so they are left out; the nets they drove
-    are tied down through 1 MOhm.
+    are tied down through 1 MOhm. With driven_fb the accumulator's fb reaches the PFD through two
+    kit inverters, the last of them close to the divider's own output inverter, so that the PFD sees
+    a real edge; the deck must then set time points across each fb edge (edge_marks).
     """
     text = (ROOT / "spice" / "sscg.sp").read_text()
     instances = instance_lines(text)
@@ -151,8 +172,16 @@ def settling_top(vco_fit, phase0=ACCUMULATOR_START):
         raise SimulationError(f"the oscillator or divider lacks ports {', '.join(missing)}")
     nets = [vco_nets[port] for port in wanted] + [vco_nets.get("vmid", vco_nets["vss"])]
     nets += [mmd_nets[port] for port in ("p0", "p1", "p2", "p3", "fb")]
-    parameters = " ".join(f"{name}={value:.9g}" for name, value in (vco_fit | {"phase0": phase0}).items())
-    accumulator = f"Xvcodiv {' '.join(nets)} vcodiv_beh {parameters}"
+    shape = {"phase0": phase0} | ({"sharpness": FB_SHARPNESS} if driven_fb else {})
+    parameters = " ".join(f"{name}={value:.9g}" for name, value in (vco_fit | shape).items())
+    if driven_fb:
+        supply, ground, fb = vco_nets["vdd"], vco_nets["vss"], nets[-1]
+        nets[-1] = "fb_accumulator"
+        accumulator = (f"Xvcodiv {' '.join(nets)} vcodiv_beh {parameters}\n"
+                       f"Xfb_first fb_accumulator {ground} {ground} {supply} {supply} fb_inverted {FB_INVERTER}\n"
+                       f"Xfb_last fb_inverted {ground} {ground} {supply} {supply} {fb} {FB_INVERTER}")
+    else:
+        accumulator = f"Xvcodiv {' '.join(nets)} vcodiv_beh {parameters}"
 
     dropped = {"xvco", "xmmd", "xdcc", "xoutbuf"}
     lines = []
@@ -253,26 +282,27 @@ alow zero low
 """
 
 
-def modulator(t_step, release):
+def modulator(t_step, release, hold_code=HOLD_CODE, t_spread=None):
     """The d_cosim modulator on fb, with p back through bridges and kit buffers.
 
     fb reaches the logic through a kit buffer's input. The modulator's reset must see an fb edge to
     take effect, so it is held past the first one. p is undefined until then, and its bridges give 0.
     Without a release time the reset is a pulse source for the control block to alter.
     """
-    hold = [(HOLD_CODE >> bit) & 1 for bit in range(9, -1, -1)]
+    hold = [(hold_code >> bit) & 1 for bit in range(9, -1, -1)]
     held = " ".join("one" if bit else "zero" for bit in hold)
     if release is None:
         reset = "pulse({vdd} 0 1 100p 100p 1 2)"
     else:
         reset = f"pwl(0 {{vdd}} {ns(release)} {{vdd}} {ns(release + 100e-12)} 0)"
+    spread = "0" if t_spread is None else f"pwl(0 0 {ns(t_spread)} 0 {ns(t_spread + 100e-12)} {{vdd}})"
     # Copy the object beside the deck, because ngspice lowercases the path in sim_args
     shutil.copyfile(MODULATOR, spicerun.work_folder() / MODULATOR.name)
     return f"""* modulator in d_cosim, clocked from fb through a kit buffer
 Xfb_logic fb 0 0 drv drv fb_logic {KIT_BUFFER}
 Vmreset mreset 0 {reset}
 Vmfractional mfractional 0 pwl(0 0 {ns(t_step)} 0 {ns(t_step + 100e-12)} {{vdd}})
-Vmspread mspread 0 0
+Vmspread mspread 0 {spread}
 afront [fb_logic mreset mfractional mspread] [dfb dreset dfractional dspread] tobits
 {BRIDGES}amod [dfb dreset dfractional dspread {held}] [dp3 dp2 dp1 dp0] modulator
 .model modulator d_cosim simulation="ivlng" sim_args=["{MODULATOR.name}"] delay=100p
@@ -541,7 +571,7 @@ def fitted_frequency(fit, vctrl):
 # Loop decks
 
 def loop_deck(band, ref_edges, t_stop, t_step, saves, *, top_text, top_name, ic, step, name,
-              settle_fall=BYPASS_END, preset_fall=None, logic_release=None):
+              settle_fall=BYPASS_END, preset_fall=None, logic_release=None, hold_code=HOLD_CODE, t_spread=None):
     """The IP in its bench: buffered controls and reference, modulator with fb through a kit buffer.
 
     With a logic release time the whole logic drives the controls and p instead, from a closed start.
@@ -567,7 +597,7 @@ def loop_deck(band, ref_edges, t_stop, t_step, saves, *, top_text, top_name, ic,
     body += lines
     body += reference_source(ref_edges)
     first = ref_edges[0] if ref_edges else 1.0
-    body += modulator(t_step, first + T_REF / 2)
+    body += modulator(t_step, first + T_REF / 2, hold_code, t_spread)
     return body + closing(nodes, top_name, ic, step, t_stop, saves, name)
 
 
@@ -580,16 +610,22 @@ def closing(nodes, top_name, ic, step, t_stop, saves, name):
 
 
 def buffer_delay():
-    """Delay of the kit buffer that drives the reference, into the PFD's and corrector's inputs."""
-    body = spicerun.deck_head("reference buffer delay")
+    """Delays into the PFD: the kit buffer that drives the reference, and the inverters after the accumulator's fb."""
+    body = spicerun.deck_head("reference buffer and fb inverter delays")
     body += f'.include "{KITCELLS}"\n' + supplies()
     body += ("Vsource source 0 pulse(0 {vdd} 1n 100p 100p 5n 10n)\n"
-             f"Xdrive source 0 0 drv drv out {KIT_BUFFER}\nCin out 0 10f\n")
+             f"Xdrive source 0 0 drv drv out {KIT_BUFFER}\nCin out 0 10f\n"
+             f"Vfb_source fb_source 0 pulse(0 {{vdd}} 1n {FB_SOURCE_RISE * 1e12:.0f}p 100p 5n 10n)\n"
+             f"Xfb_first fb_source 0 0 drv drv inverted {FB_INVERTER}\n"
+             f"Xfb_last inverted 0 0 drv drv fb {FB_INVERTER}\nCfb fb 0 10f\n")
     half = 0.5 * spicerun.vdd()
     body += control_block(f"tran 1p 4n\nmeas tran delay trig v(source) val={half} rise=1 "
-                          f"targ v(out) val={half} rise=1\nprint delay\n")
+                          f"targ v(out) val={half} rise=1\n"
+                          f"meas tran fb_delay trig v(fb_source) val={half} rise=1 targ v(fb) val={half} rise=1\n"
+                          "print delay fb_delay\n")
     text, _ = run_deck(body, "buffer_delay", 5)
-    return spicerun.figures(text, ["delay"])["delay"]
+    found = spicerun.figures(text, ["delay", "fb_delay"])
+    return found["delay"], found["fb_delay"]
 
 
 def edges(data, name):
@@ -756,6 +792,11 @@ class LockMissing(ValueError):
 
 # Settling run
 
+def accumulator_edge(frequency, number):
+    """Time of the accumulator's fb rising edge of that number, the first being 0, at a steady frequency."""
+    return ((2 - ACCUMULATOR_START) * 8 + N_INTEGER * number) / frequency
+
+
 def settling_run(band, start, fit, delay):
     """Closed start of the logic, settling, integer lock, a reference phase step and the divide step.
 
@@ -765,7 +806,7 @@ def settling_run(band, start, fit, delay):
     register takes the held count on the divide step's edge.
     """
     frequency = fitted_frequency(fit, start)
-    t_first_fb = ((2 - ACCUMULATOR_START) * 8 + N_INTEGER * (CLOSE_EDGES + 1)) / frequency
+    t_first_fb = accumulator_edge(frequency, CLOSE_EDGES + 1)
     first_ref = t_first_fb - CLOSED_START_ERROR - delay
     phase_edge = SETTLE_CYCLES + LOCK_CYCLES
     divide_edge = phase_edge + PHASE_CYCLES
@@ -827,6 +868,178 @@ def settling_run(band, start, fit, delay):
               "first_fb": float(fb[fb > ref[0] - T_REF / 2][0]),
               "modulus_log": folder / "settling_modulus.log", "lock_miss": miss}
     return values, record
+
+
+# Offset and ramp run
+
+def step_response(params, cycles):
+    """The model's phase error after a reference step, as a share of the error in the step's cycle."""
+    agreement = model_module("agreement")
+    errors = agreement.drive(params, np.full(cycles + 8, N_INTEGER), cycles + 4, first_modulus=N_INTEGER,
+                             start="lock", delay_steps=[(1, PHASE_STEP)],
+                             pfd_reset_s=params.get("pfd_reset_s"))["errors"]
+    first = int(np.flatnonzero(np.abs(errors) > PHASE_STEP / 2)[0])
+    response = errors[first:first + cycles] / errors[first]
+    if response.size < cycles or np.any(np.isnan(response)):
+        raise SimulationError("the model's step response misses a cycle")
+    return response
+
+
+def offset_estimate(record, response):
+    """The settling run's error before its phase step, less the model's tail of the run's start there."""
+    errors = record["errors"]
+    settled = slice(record["phase_edge"] - GROUP, record["phase_edge"])
+    share = float(np.mean(response[settled]) / response[0])
+    return float((np.mean(errors[settled]) - share * errors[0]) / (1 - share))
+
+
+def modulator_plan(fb_times, release, t_spread, hold_code):
+    """Moduli and ideal ratios at the given fb edges, from the modulator's model.
+
+    The modulator counts from the first fb edge after its reset is released, with the profile held
+    at hold_code until fractional mode and spread are both raised at t_spread.
+    """
+    mash = model_module("mash")
+    fb = np.asarray(fb_times, dtype=float)
+    counted = fb > release
+    spread = (fb[counted] > t_spread).astype(int)
+    run = mash.run(int(counted.sum()), fractional=spread, spread=spread, hold=hold_code)
+    before = np.concatenate(([0], run["count"][:-1]))
+
+    # Fractional mode takes effect two edges after the input is sampled, as in the modulator's model
+    active = np.zeros(spread.size, dtype=bool)
+    active[mash.SETTLE + 2:] = spread[mash.SETTLE:spread.size - 2] == 1
+    moduli = np.full(fb.size, N_INTEGER, dtype=np.int64)
+    ratios = np.full(fb.size, float(N_INTEGER))
+    moduli[counted] = run["modulus"]
+    ratios[counted] = np.where(active, mash.BASE + mash.INTEGER_P - 1 + mash.fraction(before) / mash.MODULUS,
+                               N_INTEGER)
+    return moduli, ratios
+
+
+def ramp_plan(params, fb_times, release, hold_code=None):
+    """Spread start, reference shift and the model's run of the same start, for the offset run's ramp.
+
+    The spread input is placed so that the first period off 20 ends on fb edge OFFSET_CYCLES. From
+    that edge the reference moves with fb, by the long-run mean of the cycles that the divider's
+    pattern leaves out, and by the model's ramp error. In a steady ramp the filter's integrating current
+    drops R2 C1 times the control's slope across R2, so the ramp starts that many reference cycles
+    down the profile, where the divider asks for the frequency that the drop gives at once.
+    """
+    agreement = model_module("agreement")
+    if hold_code is None:
+        hold_code = int(round(params["filter"]["r2_ohm"] * params["filter"]["c1_f"] * F_REF))
+    for lead in range(2, 8):
+        t_spread = fb_times[OFFSET_CYCLES - lead] + T_REF / 2
+        moduli, ratios = modulator_plan(fb_times, release, t_spread, hold_code)
+        residual = measure.divider_residual(moduli, ratios)
+        moved = np.flatnonzero(np.abs(residual) > 0.5)
+        if moved.size and moved[0] == OFFSET_CYCLES:
+            break
+    else:
+        raise SimulationError(f"no spread start moves the divider first on fb edge {OFFSET_CYCLES}")
+    cycles = fb_times.size - 1
+
+    def model_errors(shift):
+        padded = np.concatenate([moduli, np.full(4, moduli[-1])])
+        steps = [(OFFSET_CYCLES + 1, shift)] if shift else []
+        errors = agreement.drive(params, padded, cycles, first_modulus=N_INTEGER, start="lock", delay_steps=steps,
+                                 pfd_reset_s=params.get("pfd_reset_s"))["errors"]
+        if errors.size < cycles or np.any(np.isnan(errors[:cycles])):
+            raise SimulationError("the model's ramp run misses an fb edge")
+        return errors[:cycles]
+
+    # The model's settled ramp error, then what its run from the shifted reference holds in the window
+    held = (OFFSET_CYCLES - HELD_CYCLES, OFFSET_CYCLES)
+    free = model_errors(0.0)
+    static = measure.settled_offset(free, *held)
+    model_ramp = measure.settled_offset(free, *(OFFSET_CYCLES + np.array(RAMP_MODEL_WINDOW))) - static
+    shift = float(np.mean(residual[OFFSET_CYCLES:])) * T_REF / N_INTEGER - model_ramp
+    started = model_errors(shift)
+    window = OFFSET_CYCLES + np.array(RAMP_WINDOW)
+    share = measure.settled_offset(started, *window) - static - model_ramp
+    return {"t_spread": t_spread, "hold_code": hold_code, "moduli": moduli, "ratios": ratios, "residual": residual,
+            "shift": shift, "model_ramp": model_ramp, "model_share": share, "model_errors": started - static}
+
+
+def offset_run(band, start, fit, delay, fb_delay, params, estimate, response):
+    """Integer lock started at the estimated offset, then the triangle's ramp started at its model error.
+
+    Behavioural oscillator and divider, with the filter at the control voltage for 750 MHz and the
+    modulator on fb as in the lock run; no logic.
+    """
+    frequency = fitted_frequency(fit, start)
+    total = OFFSET_CYCLES + RAMP_CYCLES
+    fb_planned = np.array([accumulator_edge(frequency, OFFSET_FIRST + k) for k in range(total + RAMP_MODEL_CYCLES)])
+    fb_planned += fb_delay
+    first = fb_planned[0] - estimate - delay
+    release = first + T_REF / 2
+    plan = ramp_plan(params, fb_planned, release)
+    ref_edges = [first + k * T_REF + (plan["shift"] if k >= OFFSET_CYCLES else 0) for k in range(total + 1)]
+    t_stop = ref_edges[-1] + T_REF / 2
+    log(f"offset run: start {estimate * 1e12:+.1f} ps, spread from {plan['t_spread'] * 1e9:.1f} ns at count "
+        f"{plan['hold_code']}, reference moved {plan['shift'] * 1e12:+.1f} ps on edge {OFFSET_CYCLES}, model ramp "
+        f"error {plan['model_ramp'] * 1e12:+.1f} ps, {plan['model_share'] * 1e12:+.1f} ps of it in the window from "
+        f"the pattern and the start, {t_stop * 1e6:.2f} us")
+
+    top_text, top_name = settling_top(fit, driven_fb=True)
+    saves = ["v(ref)", "v(fb)", "v(vctrl)"]
+    ic = {"v(xip.vcp)": start, "v(xip.xlf.v1)": start, "v(vctrl)": start}
+    deck = loop_deck(band, ref_edges, t_stop, plan["t_spread"], saves, top_text=top_text, top_name=top_name, ic=ic,
+                     step=SETTLING_STEP, name="offset", hold_code=plan["hold_code"],
+                     t_spread=plan["t_spread"])
+    expected = np.array(ref_edges) + delay + estimate + plan["model_errors"][:total + 1]
+    deck = deck.replace(".options method=trap", edge_marks(expected) + ".options method=trap", 1)
+    run_deck(deck, "offset", 20)
+    folder = spicerun.work_folder()
+    shutil.copyfile(folder / "modulus.log", folder / "offset_modulus.log")
+    return offset_figures(folder, plan, response)
+
+
+def edge_marks(times):
+    """A source that only sets time points across each expected fb edge, on a node of its own.
+
+    With the step at its largest between edges, the solver may step from before the accumulator's
+    edge into the middle of the inverters' switching, which moves that fb edge by up to 100 ps.
+    """
+    points = sorted({round(float(time) + lead, 13) for time in times for lead in FB_MARKS})
+    return f"* time points across the fb edges\nVmarks marks 0 {pwl([(time, 0) for time in points])}\nRmarks marks 0 1k\n"
+
+
+def offset_figures(folder, plan, response):
+    """Static offset and ramp error of the offset run, with the share of each start left in its window."""
+    total = OFFSET_CYCLES + RAMP_CYCLES
+    data = measure.read_wrdata(folder / "offset.dat", ["v(ref)", "v(fb)", "v(vctrl)"])
+    ref, fb = edges(data, "v(ref)"), edges(data, "v(fb)")
+    if ref.size != total + 1:
+        raise SimulationError(f"the offset run shows {ref.size} reference edges, {total + 1} expected")
+    errors = cycle_errors(ref, fb)
+    first_fb = float(fb[fb > ref[0] - T_REF / 2][0])
+    logged = logged_moduli(folder / "offset_modulus.log", first_fb)[:total]
+    planned = plan["moduli"][:total]
+    if logged.size != total or np.any(logged != planned):
+        wrong = int(np.flatnonzero(logged != planned[:logged.size])[0]) if logged.size else 0
+        raise SimulationError(f"the offset run's moduli leave the plan at fb edge {wrong}: logged "
+                              f"{logged[wrong:wrong + 8].tolist()}, planned {planned[wrong:wrong + 8].tolist()}")
+
+    held = (OFFSET_CYCLES - HELD_CYCLES, OFFSET_CYCLES)
+    static = measure.settled_offset(errors, *held)
+    # Near the top of the triangle the modulator's pattern is slow enough for the loop to follow, and it
+    # moves a mean over the window by 10 to 20 ps. The window leaves out the ramp's first 16 cycles,
+    # where a start off the settled error is largest, and the model's run of the same moduli and start
+    # gives what the pattern and the start hold in it, which is taken out.
+    window = OFFSET_CYCLES + np.array(RAMP_WINDOW)
+    raw = measure.ramp_error(errors, *window, static)
+    ramp = measure.ramp_error(errors, *window, static, plan["model_share"])
+    static_tail = TAIL_MARGIN * measure.tail_bound(errors[0], static, response, *held)
+    ramp_tail = MODEL_DOUBT * abs(plan["model_share"])
+    ramp_tail += TAIL_MARGIN * measure.tail_bound(plan["model_ramp"], ramp, response, *RAMP_WINDOW)
+    for k in range(0, total + 1, 8):
+        log(f"offset run cycle {k}: phase error {errors[k] * 1e12:+.1f} ps")
+    return {"offset_start_error_ps": errors[0] * 1e12, "static_offset_ps": static * 1e12,
+            "static_offset_tail_ps": static_tail * 1e12, "spread_ramp_error_ps": ramp * 1e12,
+            "spread_ramp_raw_ps": raw * 1e12, "spread_ramp_model_share_ps": plan["model_share"] * 1e12,
+            "spread_ramp_tail_ps": ramp_tail * 1e12, "spread_ramp_model_ps": plan["model_ramp"] * 1e12}
 
 
 # Transistor check run
@@ -1080,6 +1293,11 @@ RUNS = {
     "initial_phase_error_ps": "settling run, behavioural oscillator and divider, the whole logic from its closed start",
     "locked_cycle": "settling run's logic, reference edges from the one on which it closes the loop to the one "
                     "on which it raises locked (130 at the least)",
+    "static_offset_ps": "offset run, behavioural oscillator and divider, integer lock started at the offset "
+                        "estimated from the settling run, its cycles 64 to 96",
+    "spread_ramp_error_ps": "offset run, behavioural oscillator and divider, triangle started with the reference "
+                            "moved by the model's ramp error, its cycles 16 to 64 less the model's share of the "
+                            "divider's pattern and the start",
     "dj_pp_ps": "check run on transistors, in lock",
     "dj_trend_pp_ps": "check run on transistors, in lock",
     "power_mw": "check run on transistors, in lock",
@@ -1114,7 +1332,7 @@ def main():
     if run == "prepare":
         band, frequency, vmid, levels = band_search()
         values = {"band": band, "band_mhz": frequency / 1e6, "vmid_v": vmid}
-        values |= whole_prepare(band, levels, buffer_delay())
+        values |= whole_prepare(band, levels, buffer_delay()[0])
         values["cpu_minutes"] = cpu_minutes()
         spicerun.report(values)
         return
@@ -1142,7 +1360,7 @@ def main():
         log(f"check at {target:.4f} V; {cpu_minutes():.1f} CPU minutes so far")
 
     # Settling run and its comparison with the model
-    delay = buffer_delay()
+    delay, fb_delay = buffer_delay()
     settled, record = settling_run(band, start, fit, delay)
     values |= settled
     log(f"settling run done; {cpu_minutes():.1f} CPU minutes so far")
@@ -1150,6 +1368,12 @@ def main():
         values |= model_comparison(params, record)
     except (SimulationError, ValueError, KeyError, ImportError) as error:
         log(f"loop: the model comparison failed, so its figures are not printed: {error}")
+
+    # Static offset and ramp error, each from a start close to its settled value
+    response = step_response(params, max(SETTLE_CYCLES + LOCK_CYCLES, OFFSET_CYCLES, RAMP_CYCLES))
+    estimate = offset_estimate(record, response)
+    values |= offset_run(band, start, fit, delay, fb_delay, params, estimate, response)
+    log(f"offset run done; {cpu_minutes():.1f} CPU minutes so far")
 
     # Transistor check in lock
     values |= check_run(band, record, fit, target, delay, lock_state)

@@ -235,3 +235,57 @@ def print_figures(results):
     """Print figures as signoff reads them, name = value."""
     for name, value in results.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def settled_offset(errors, start, stop):
+    """Mean phase error over the cycles from start up to stop, none of which may miss its fb edge."""
+    errors = np.asarray(errors, dtype=float)
+    start, stop = int(start), int(stop)
+    if errors.ndim != 1 or not 0 <= start < stop <= errors.size:
+        raise ValueError(f"cycles {start} to {stop} are not inside a record of {errors.size}")
+    window = errors[start:stop]
+    if not np.all(np.isfinite(window)):
+        raise ValueError(f"a cycle from {start} to {stop} has no phase error")
+    return float(np.mean(window))
+
+
+def tail_bound(start_error, settled, response, start, stop):
+    """Largest share of a start left in a window, from a unit step response.
+
+    response[k] is the error k cycles after a step, as a share of the step (response[0] is about
+    1). A start that far from the settled error leaves at most this much in cycles start to stop.
+    """
+    response = _array(response, "step response")
+    start, stop = int(start), int(stop)
+    if not 0 <= start < stop <= response.size:
+        raise ValueError(f"cycles {start} to {stop} are not inside a response of {response.size}")
+    if not (np.isfinite(start_error) and np.isfinite(settled)):
+        raise ValueError("the start and settled errors must be finite")
+    if not 0.5 < response[0] < 1.5:
+        raise ValueError(f"the step response starts at {response[0]:.3g}, not at about 1")
+    return float(abs(start_error - settled) * np.max(np.abs(response[start:stop])))
+
+
+def divider_residual(moduli, ratios):
+    """Output cycles by which each fb edge is ahead of a divider with the ideal ratio, counted from the first.
+
+    moduli[k] and ratios[k] set the period that fb edge k starts, so entry k is the sum of
+    moduli - ratios over the periods before edge k (entry 0 is zero).
+    """
+    moduli = _array(moduli, "moduli", 1)
+    ratios = _array(ratios, "ratios", 1)
+    if moduli.size != ratios.size:
+        raise ValueError(f"{moduli.size} moduli and {ratios.size} ratios")
+    if np.any(moduli != np.round(moduli)) or np.any(moduli < 1):
+        raise ValueError("moduli must be positive whole numbers")
+    if np.any(ratios < 1):
+        raise ValueError("ratios must be at least 1")
+    return np.concatenate(([0.0], np.cumsum(moduli - ratios)[:-1]))
+
+
+def ramp_error(errors, start, stop, offset, model_share=0.0):
+    """Mean phase error over cycles start to stop, less a static offset and less the share of the
+    window that a model run of the same stimulus puts down to the divider's pattern and the start."""
+    if not (np.isfinite(offset) and np.isfinite(model_share)):
+        raise ValueError("the offset and the model's share must be finite")
+    return settled_offset(errors, start, stop) - float(offset) - float(model_share)

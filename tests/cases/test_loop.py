@@ -349,17 +349,26 @@ FIT = {"f0": 7.5e8, "kvco": 2e8, "kquad": 0.0, "v0": 0.85, "fstep": 0.0, "code0"
 
 def test_settling_top_joins_oscillator_and_divider():
     print("checking the settling run's top level")
-    text, name = loop.settling_top(FIT)
+    text, name = loop.settling_top(FIT, driven_fb=True)
     assert name == "sscg_settling"
     lines = {line.split()[0]: line.split() for line in text.splitlines()
              if line.split() and line.split()[0].startswith(("X", "R"))}
     assert "Xvco" not in lines and "Xmmd" not in lines and "Xdcc" not in lines and "Xoutbuf" not in lines
     accumulator = lines["Xvcodiv"]
     assert accumulator[1:4] == ["vdd", "vss", "vctrl"]
-    assert accumulator[12:17] == ["p0", "p1", "p2", "p3", "fb"]
+    assert accumulator[12:17] == ["p0", "p1", "p2", "p3", "fb_accumulator"]
     assert accumulator[17] == "vcodiv_beh"
     assert "kvco=200000000" in accumulator
+    assert lines["Xfb_first"][1] == "fb_accumulator" and lines["Xfb_first"][-2] == lines["Xfb_last"][1]
+    assert lines["Xfb_last"][-2:] == ["fb", loop.FB_INVERTER]
     assert lines["Xpfdcp"][-1] == "pfdcp"
+
+
+def test_settling_top_drives_the_pfd_from_the_accumulator_unless_asked():
+    text, _ = loop.settling_top(FIT)
+    accumulator = next(line.split() for line in text.splitlines() if line.startswith("Xvcodiv"))
+    assert accumulator[16] == "fb" and "sharpness" not in " ".join(accumulator)
+    assert "Xfb_last" not in text
 
 
 def test_subckt_ports_reads_continuations(tmp_path):
@@ -755,3 +764,80 @@ def test_window_frequency_error_rejects_short_and_garbled_records():
     garbled[30] = np.nan
     with pytest.raises(ValueError):
         loop.window_frequency_error(garbled, 100e-9, 3)
+
+
+# Offset and ramp run
+
+def test_accumulator_edges_are_20_output_cycles_apart():
+    first, later = loop.accumulator_edge(750e6, 0), loop.accumulator_edge(750e6, 3)
+    assert first == pytest.approx(0.08 / 750e6)
+    assert later - first == pytest.approx(3 * T_REF)
+
+
+def test_step_response_starts_whole_and_dies_away():
+    print("checking the model's response to a reference step")
+    response = loop.step_response(loop.model_module("params").plan(), 160)
+    assert response[0] == pytest.approx(1, abs=0.05)
+    assert np.max(np.abs(response[120:])) < 0.25 * np.max(np.abs(response[32:64]))
+
+
+def test_offset_estimate_takes_out_the_start_tail():
+    print("checking the offset estimate on a start tail of +1 ns and of -1 ns")
+    response = np.r_[1.0, 0.5, np.linspace(0.2, 0.02, 118)]
+    for start, offset in ((-1e-9, 30e-12), (1e-9, -20e-12)):
+        record = {"errors": offset + start * response, "phase_edge": 80}
+        assert loop.offset_estimate(record, response) == pytest.approx(offset, abs=1e-18)
+
+
+def planned_edges(cycles=200):
+    return np.array([loop.accumulator_edge(750e6, loop.OFFSET_FIRST + k) for k in range(cycles)])
+
+
+def test_modulator_plan_holds_20_until_the_spread():
+    print("checking the modulator's plan before and after spread is raised")
+    fb = planned_edges()
+    moduli, ratios = loop.modulator_plan(fb, fb[0] + T_REF / 2, fb[40] + T_REF / 2, 30)
+    changed = np.flatnonzero(moduli != 20)
+    assert changed[0] == 43
+    assert np.all(ratios[:43] == 20)
+    assert ratios[43] == pytest.approx(20 - (1 + 30 * 2771) / 2**24, abs=1e-12)
+    assert np.all(np.diff(ratios[43:]) < 0)
+    assert np.sum(moduli[43:] - ratios[43:]) == pytest.approx(0, abs=2)
+
+
+def test_modulator_plan_holds_20_without_spread():
+    fb = planned_edges(60)
+    moduli, ratios = loop.modulator_plan(fb, fb[0] + T_REF / 2, fb[-1] + T_REF, 30)
+    assert np.all(moduli == 20) and np.all(ratios == 20)
+
+
+def test_ramp_plan_starts_on_its_edge_with_fb_early():
+    print("checking that the planned ramp moves the divider first on its edge and leads with fb")
+    fb = planned_edges(loop.OFFSET_CYCLES + loop.RAMP_CYCLES + loop.RAMP_MODEL_CYCLES)
+    plan = loop.ramp_plan(loop.model_module("params").plan(), fb, fb[0] + T_REF / 2)
+    residual = plan["residual"]
+    assert np.all(residual[:loop.OFFSET_CYCLES] == residual[0])
+    assert residual[loop.OFFSET_CYCLES] != residual[0]
+    assert -150e-12 < plan["model_ramp"] < -10e-12
+    assert abs(plan["model_share"]) < 0.8 * abs(plan["model_ramp"])
+    mean = np.mean(plan["residual"][loop.OFFSET_CYCLES:])
+    assert plan["shift"] == pytest.approx(mean * T_REF / 20 - plan["model_ramp"])
+    assert plan["model_errors"].size == fb.size - 1
+
+
+def test_ramp_plan_rejects_a_run_too_short_for_the_model():
+    fb = planned_edges(loop.OFFSET_CYCLES + loop.RAMP_CYCLES)
+    with pytest.raises(ValueError):
+        loop.ramp_plan(loop.model_module("params").plan(), fb, fb[0] + T_REF / 2)
+
+
+def test_edge_marks_cover_each_expected_fb_edge():
+    print("checking the time points set across two fb edges")
+    text = loop.edge_marks([100e-9, 100e-9 + T_REF])
+    times = [float(word[:-1]) * 1e-9 for word in re.findall(r"(\d+\.\d+n) 0", text)]
+    assert len(times) == 2 * len(loop.FB_MARKS)
+    for edge in (100e-9, 100e-9 + T_REF):
+        near = [time - edge for time in times if abs(time - edge) < 1e-9]
+        assert min(near) <= -0.6e-9 and max(near) >= 0.3e-9
+        assert np.max(np.diff(sorted(near))) <= 0.1e-9 + 1e-15
+    assert "Rmarks marks 0" in text

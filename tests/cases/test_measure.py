@@ -311,3 +311,94 @@ def test_read_wrdata_from_ngspice(tmp_path):
     assert np.allclose(measure.periods(measure.crossings(t, v, 0.9, "rise")), 2.666e-9, rtol=1e-4)
     t, current = pairs["i(vdd)"]
     assert measure.supply_power(t, current, 1.8, 1e-9, 1.1e-9) > 0
+
+
+# Static offset, start tail and ramp error
+
+def test_settled_offset_is_the_window_mean():
+    print("checking the mean of a window that follows a 1 ns start")
+    errors = np.concatenate([np.full(16, 1e-9), np.full(8, 30e-12), np.full(8, 50e-12)])
+    assert measure.settled_offset(errors, 16, 32) == pytest.approx(40e-12, abs=1e-18)
+    assert measure.settled_offset(-errors, 16, 32) == pytest.approx(-40e-12, abs=1e-18)
+
+
+def test_settled_offset_rejects_a_missing_cycle_and_a_bad_window():
+    errors = np.full(32, 20e-12)
+    errors[20] = np.nan
+    with pytest.raises(ValueError):
+        measure.settled_offset(errors, 16, 32)
+    assert measure.settled_offset(errors, 0, 16) == pytest.approx(20e-12)
+    for start, stop in ((16, 16), (-1, 10), (20, 40)):
+        with pytest.raises(ValueError):
+            measure.settled_offset(np.zeros(32), start, stop)
+
+
+def exponential_response(cycles=64, tau=30.0):
+    index = np.arange(cycles)
+    return np.where(index < 4, 1.0 - index / 4, -0.3 * np.exp(-(index - 4) / tau))
+
+
+def test_tail_bound_scales_with_the_start_distance():
+    print("checking the tail left by a start 10 ps and 20 ps off its settled error")
+    response = exponential_response()
+    largest = 0.3 * np.exp(-28 / 30)
+    assert measure.tail_bound(50e-12, 40e-12, response, 32, 64) == pytest.approx(10e-12 * largest, rel=1e-9)
+    assert measure.tail_bound(20e-12, 40e-12, response, 32, 64) == pytest.approx(20e-12 * largest, rel=1e-9)
+    earlier = measure.tail_bound(50e-12, 40e-12, response, 8, 64)
+    assert earlier == pytest.approx(10e-12 * 0.3 * np.exp(-4 / 30), rel=1e-9)
+
+
+def test_tail_bound_rejects_a_garbled_response():
+    response = exponential_response()
+    with pytest.raises(ValueError):
+        measure.tail_bound(50e-12, 40e-12, 2 * response, 32, 64)
+    with pytest.raises(ValueError):
+        measure.tail_bound(50e-12, 40e-12, response, 32, 80)
+    with pytest.raises(ValueError):
+        measure.tail_bound(np.nan, 40e-12, response, 32, 64)
+    bad = response.copy()
+    bad[40] = np.inf
+    with pytest.raises(ValueError):
+        measure.tail_bound(50e-12, 40e-12, bad, 32, 64)
+
+
+def test_divider_residual_counts_cycles_ahead():
+    print("checking the divider's lead over an ideal 19.5 divider")
+    moduli = np.array([19, 20, 19, 20, 19, 20])
+    residual = measure.divider_residual(moduli, np.full(6, 19.5))
+    assert residual == pytest.approx([0, -0.5, 0, -0.5, 0, -0.5])
+    assert measure.divider_residual(np.array([21, 21, 20]), np.full(3, 20.0)) == pytest.approx([0, 1, 2])
+
+
+def test_divider_residual_rejects_garbled_moduli():
+    with pytest.raises(ValueError):
+        measure.divider_residual([20, 20.5, 20], [20, 20, 20])
+    with pytest.raises(ValueError):
+        measure.divider_residual([20, 20], [20, 20, 20])
+    with pytest.raises(ValueError):
+        measure.divider_residual([20, np.nan], [20, 20])
+    with pytest.raises(ValueError):
+        measure.divider_residual([20, 20], [0.5, 20])
+
+
+def test_ramp_error_takes_out_the_offset_and_the_model_share():
+    print("checking a -30 ps ramp error over a 20 ps offset, with and without a model share of +8 ps")
+    errors = 20e-12 + np.where(np.arange(96) >= 32, -30e-12, 0.0)
+    assert measure.ramp_error(errors, 48, 96, 20e-12) == pytest.approx(-30e-12, abs=1e-18)
+    assert measure.ramp_error(errors, 48, 96, 20e-12, 8e-12) == pytest.approx(-38e-12, abs=1e-18)
+    rising = 20e-12 + np.where(np.arange(96) >= 32, 30e-12, 0.0)
+    assert measure.ramp_error(rising, 48, 96, 20e-12, -8e-12) == pytest.approx(38e-12, abs=1e-18)
+    assert measure.ramp_error(errors, 16, 48, 20e-12) == pytest.approx(-15e-12, abs=1e-18)
+
+
+def test_ramp_error_rejects_garbled_records():
+    errors = np.zeros(64)
+    with pytest.raises(ValueError):
+        measure.ramp_error(errors, 32, 64, np.nan)
+    with pytest.raises(ValueError):
+        measure.ramp_error(errors, 32, 64, 0.0, np.inf)
+    with pytest.raises(ValueError):
+        measure.ramp_error(errors, 32, 80, 0.0)
+    errors[40] = np.nan
+    with pytest.raises(ValueError):
+        measure.ramp_error(errors, 32, 64, 0.0)

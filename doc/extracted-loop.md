@@ -142,3 +142,32 @@ Two effects follow, and neither comes from the transistors as drawn:
 The deterministic jitter rose from 2.55 to 3.27 ps at ff only. The fixed offset makes the pump move vcp by 4.7 to 5.5 mV peak-to-peak every reference cycle on the extracted cell, against 0.4 to 1.1 mV on the schematic (check runs), and the ff corner passes the most of this ripple to the ring, because its V-to-I pole is the highest (12.0 MHz against 7.9 at tt and 4.2 at ss).
 
 Moving the figures back needs changes to the drawing and to the pump's gate drivers, for example stronger drivers on the switch gate lines and equal wiring on the up and dn paths, followed by a new extraction. The causes are recorded in the note on the extracted PFD and pump's offset.
+
+## Static offset and spread ramp
+
+The settling run's lock error holds the tail of its 1 ns start and the offset of its own fb edge (Design review, R18). The `loop` bench therefore makes a third closed-loop run, the offset run, and prints the static offset and the spread ramp's error from it. The offset run uses the settling run's stand-in for the oscillator and divider, with two changes. The accumulator's fb reaches the PFD through two kit inverters (`sky130_fd_sc_hd__inv_1`), so the PFD sees an edge like the divider's own (190 ps from 20 to 80% at tt, against 182 ps from the divider in the check run and 25 ps from the accumulator alone), and the modulator runs on fb without the logic, with its spread and fractional inputs driven by the bench.
+
+| Span | Cycles | Start | Figure |
+|---|---|---|---|
+| integer lock | 0 to 96 | filter at the control voltage for 750 MHz, first fb edge at the settling run's error before its phase step, less the model's tail of the settling run's start | `static_offset_ps`, mean error over cycles 64 to 96 |
+| triangle | 96 to 160 | profile R2 C1 f_ref counts down the triangle, reference moved by the model's ramp error on cycle 96 | `spread_ramp_error_ps`, mean error over cycles 112 to 160 less the static offset and less the model's share of the divider's pattern and the start |
+
+Both figures are positive when fb is late. Every logged modulus must equal the modulator's model, or the bench stops. Each figure is printed with a bound on what its start leaves in its window (`static_offset_tail_ps`, `spread_ramp_tail_ps`). The bound is 1.5 times the start's distance from the settled value, times the largest share of a reference step that the model's loop still holds in that window. For the ramp it adds 0.3 of the model's share that was taken out (`spread_ramp_model_share_ps`). `spread_ramp_raw_ps` is the window's mean less the static offset alone, and `spread_ramp_model_ps` the model's settled ramp error over cycles 100 to 500 of a long ramp.
+
+The notes on the settling run's fb edge, on time points across the fb edges and on the spread ramp's start give the reasons for this arrangement.
+
+The bench as changed here (working tree on top of f0144ee, `signoff sim signoff/sscg.toml loop --corner C --samples 0`, folders under `build/work/loop-bench`) gave the figures below. The tt run still read the ramp with the divider's residual taken out of every edge, which the note on the spread ramp's start explains, so the tt ramp figures come from the offset run alone (`ramp-tt`, the same deck built from the committed tt parameters and the tt run's settling record).
+
+| Figure | tt (`tt1`) | ss (`ss1`) | ff (`ff1`) |
+|---|---|---|---|
+| `static_offset_ps` (tail bound) | -29.4 (2.0) | -36.1 (5.0) | -24.8 (1.0) |
+| `offset_start_error_ps` | +47.9 | +62.5 | +39.7 |
+| `spread_ramp_error_ps` (tail bound) | -26.3 (8.4), `ramp-tt` | -44.0 (8.1) | -22.4 (5.1) |
+| `spread_ramp_model_share_ps` | +21.1, `ramp-tt` | -0.7 | +15.9 |
+| `spread_ramp_model_ps` | -34.6, `ramp-tt` | -65.5 | -23.6 |
+| `lock_error_ps` | 62.5 | 98.3 | 33.9 |
+| `dj_pp_ps` (trend) | 2.75 (0.70) | 2.19 (0.16) | 2.30 (0.38) |
+| CPU minutes: model measurements, lock and retune, settling, offset, check | 1.8, 2.5, 6.1, 5.7, 9.9 | 1.5, 4.3, 4.9, 5.6, 8.7 | 1.9, 3.0, 4.7, 4.0, 11.2 |
+| `cpu_minutes` | 26.1 | 25.2 | 25.0 |
+
+The three runs shared the machine with four whole transistor runs and other work, so their minutes moved with the load: the settling run took 6.1, 4.9 and 4.7 CPU minutes at tt, ss and ff, against 4.7, 5.4 and 7.0 in the last CI run. The offset run starts 77 ps (tt), 99 ps (ss) and 65 ps (ff) from its settled error, because its start is estimated from the settling run, whose ideal fb edge settles about 55 to 65 ps later (see the note on the settling run's fb edge).

@@ -38,3 +38,7 @@ The run was made with `make loop-whole` in a worktree of commit 97abcae. It has 
 ## Earlier run
 
 An earlier run, before the present oscillator netlist (band 7 at tt, with the widened filter bypass and the starved-ground decoupling returned to vdd), gave a lock error of 18.0 ps against 20.2 ps from the settling run of that time, a mean error of -16.2 ps and 103.1 CPU minutes.
+
+## Comparing the static offset
+
+Compare the whole run's settled error with the `loop` bench's `static_offset_ps`, not with the settling run's error before its phase step. The settling run starts with fb leading by 1 ns and the whole run with fb lagging by 1 ns, so their tails have opposite signs, and the settling run's fb comes from an ideal source (see the note on the settling run's fb edge). Where the whole run is still creeping over its last 32 cycles, fit its error from cycle 80 on with a constant and one exponential with a free time constant, and quote the constant beside the mean of the last 32 cycles. The project trusts the two-run method where the two lie within 20 ps.

@@ -7,7 +7,8 @@ The whole transistor deck of the loop runs at its largest time step almost every
 | model bench's measurements, without its noise runs | bias, oscillator, divider, corrector, pump, filter | the model bench's own | its own | lock band, lock voltage and gain, pump currents, filter, for the stand-in and the model |
 | lock run | every block, loop open, filter at the lock voltage | 13.3 ps | 80 ns | oscillator frequency and the band plates' running levels, extrapolated |
 | settling | bias, PFD, pump, filter and the kit buffers; oscillator and divider as one phase accumulator | 500 ps | 168 reference cycles: 1 ns start error, settling, a 1 ns reference step, the 0.5% divide step | `lock_error_ps`, `phase_step_error_pct`, `divide_step_error_pct` with the model |
-| check | every block | 13.3 ps | open loop to the first fb edge after 8 ns, then 4 reference cycles | `check_correction_sign` on cycles 0 and 1, `dj_pp_ps` and its trend on cycles 1 to 3, `power_mw`, `check_count_errors` |
+| offset | as the settling run, fb through two kit inverters, modulator on fb without the logic | 500 ps | 160 reference cycles: integer lock from the estimated offset, then the triangle from its model error | `static_offset_ps` on cycles 64 to 96, `spread_ramp_error_ps` on cycles 16 to 64 of the ramp less the model's share, each with its tail bound |
+| check | every block | 13.3 ps | open loop to the first fb edge after 8 ns, then 10 reference cycles | `check_correction_sign` on cycles 0 to 2, `dj_pp_ps` and its trend on cycles 5 to 9, `power_mw`, `check_count_errors` |
 
 The phase accumulator counts two units a divider period, eight output cycles for the unit around the fb edge and modulus - 8 for the other, with a weight that is smooth and odd about each boundary. Each period is then exactly 16 + p output cycles to within 0.003 cycles at 500 ps steps, and fb rises where the accumulator crosses an even number, so the step is no longer held to the 750 MHz waveform. The settling run still spends about 150 time points a reference cycle around the PFD's and the kit buffers' edges, so it costs about 6 CPU minutes. Loosening `reltol` to 3e-3 cut its time points by a quarter but moved the 1 ns start transient by up to 88 ps, so the default is kept.
 
