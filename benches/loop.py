@@ -109,6 +109,7 @@ LOCK_WINDOW = 45e-9
 WHOLE_STEP = 1 / F_TARGET / 50
 WHOLE_RELEASE = 0.15e-6
 WHOLE_CYCLES = 200
+WHOLE_FIT_FIRST = 80
 WHOLE_SAVES = ["v(ref)", "v(fb)", "v(vctrl)", "v(xip.xvco.gf)", "v(xip.xvco.gn)"]
 WHOLE_FOLDER = Path(os.environ.get("LOOP_WHOLE_FOLDER", ROOT / "build" / "work" / "loop" / "whole-tt"))
 
@@ -1219,6 +1220,11 @@ def whole_figures(folder):
               "whole_mean_error_ps": float(np.nanmean(errors[-LOCK_CYCLES:])) * 1e12,
               "whole_vctrl_v": float(np.mean(vctrl[last])),
               "whole_vctrl_slope_mv_per_us": float(np.polyfit(t[last], vctrl[last], 1)[0]) * 1e-3}
+
+    # Settled error of a run still creeping, for the comparison with the static offset
+    settled, tau, left = measure.fitted_settled_error(errors, WHOLE_FIT_FIRST)
+    values |= {"whole_settled_error_ps": settled * 1e12, "whole_tail_tau_cycles": tau,
+               "whole_tail_left_ps": left * 1e12}
     for k in range(0, errors.size, 10):
         log(f"whole run cycle {k}: phase error {errors[k] * 1e12:+.1f} ps")
     return values

@@ -289,3 +289,32 @@ def ramp_error(errors, start, stop, offset, model_share=0.0):
     if not (np.isfinite(offset) and np.isfinite(model_share)):
         raise ValueError("the offset and the model's share must be finite")
     return settled_offset(errors, start, stop) - float(offset) - float(model_share)
+
+
+def fitted_settled_error(errors, first, tau_guess=40.0):
+    """Settled error of a record still creeping, from a constant and one exponential fitted from cycle first on.
+
+    Returns the constant, the time constant in cycles and the share of the exponential left at the
+    last cycle. A record with too few finite cycles after first, or a fit that does not converge, fails.
+    """
+    from scipy.optimize import curve_fit
+
+    errors = _array(errors, "phase errors", 1)
+    first = int(first)
+    cycles = np.arange(errors.size, dtype=float)
+    late = (cycles >= first) & np.isfinite(errors)
+    if late.sum() < 16:
+        raise ValueError(f"{late.sum()} finite cycles from cycle {first}, at least 16 needed")
+
+    def tail(k, settled, size, tau):
+        return settled + size * np.exp(-(k - first) / tau)
+
+    x, y = cycles[late], errors[late]
+    guess = (y[-1], y[0] - y[-1], float(tau_guess))
+    try:
+        (settled, size, tau), _ = curve_fit(tail, x, y, p0=guess, maxfev=2000)
+    except RuntimeError as error:
+        raise ValueError(f"the tail fit did not converge: {error}") from error
+    if not (np.isfinite(settled) and tau > 0):
+        raise ValueError(f"the tail fit gave a settled error of {settled} and a time constant of {tau}")
+    return float(settled), float(tau), float(size * np.exp(-(x[-1] - first) / tau))

@@ -402,3 +402,29 @@ def test_ramp_error_rejects_garbled_records():
     errors[40] = np.nan
     with pytest.raises(ValueError):
         measure.ramp_error(errors, 32, 64, 0.0)
+
+
+def test_fitted_settled_error_finds_the_constant_under_a_tail():
+    cycles = np.arange(200.0)
+    errors = -12e-12 + 30e-12 * np.exp(-(cycles - 80) / 36.0)
+    settled, tau, left = measure.fitted_settled_error(errors, 80)
+    assert settled == pytest.approx(-12e-12, abs=0.05e-12)
+    assert tau == pytest.approx(36.0, rel=0.01)
+    assert left == pytest.approx(30e-12 * np.exp(-119 / 36.0), rel=0.02)
+
+
+def test_fitted_settled_error_keeps_the_sign_of_a_falling_tail():
+    cycles = np.arange(200.0)
+    errors = 20e-12 - 40e-12 * np.exp(-(cycles - 80) / 50.0)
+    settled, _, left = measure.fitted_settled_error(errors, 80)
+    assert settled == pytest.approx(20e-12, abs=0.1e-12)
+    assert left < 0
+
+
+def test_fitted_settled_error_refuses_a_short_or_garbled_record():
+    with pytest.raises(ValueError):
+        measure.fitted_settled_error(np.zeros(90), 80)
+    errors = np.zeros(200)
+    errors[150] = np.nan
+    with pytest.raises(ValueError):
+        measure.fitted_settled_error(errors, 80)
