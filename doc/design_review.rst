@@ -153,7 +153,7 @@ numbers are the ones whose fix is in the design.
        after release. Every loop deck starts as the chip starts.
      - ``vco_start`` bench (row ``vco_start`` and the drift after release)
        at every corner; ``make loop-whole`` at tt, recorded in
-       ``doc/loop-whole.md``.
+       "Whole transistor loop".
    * - R12
      - The ring's starved ground was decoupled to vss, so 0.38 to 0.52 of a
        vdd ripple at 37.5 MHz appears across the ring (280 to 410 MHz/V),
@@ -216,6 +216,26 @@ numbers are the ones whose fix is in the design.
        ``.ci/run`` of commit fed24ad on two cores took 98.1 minutes and
        190.9 CPU minutes, over the 150 allowed (``cpu_budget`` in the
        pending list), after the flow's time was halved.
+   * - R18
+     - The lock-error row measured the settling run's tail and the two-run
+       method's own offset. At ss the settling run gave 98.5 ps with fb
+       66 ps late, while a whole transistor run gave 33.2 ps with fb 26 ps
+       early. The drawn cell's zero-error charge was cancelled by a weak
+       pull-up on one switch gate, tuned at tt alone.
+     - blocks sign-off
+     - The settling and whole runs start 1 ns off in opposite directions,
+       so their slow tails have opposite signs, and the settling run's fb
+       edge is ideal. The ``loop`` bench now takes the static offset from an
+       offset run started near its settled error, with fb shaped like the
+       divider's edge by two kit inverters, and the spread ramp's error from
+       a span with the triangle running. The pump's switch gates are
+       cross-coupled in pairs, all of one size, in place of the weak
+       pull-up. The lock rows keep their definition.
+     - ``loop`` bench (own row ``static_offset``, ``spread_ramp_error_ps``
+       printed) at every corner; ``pump`` bench printing
+       ``zero_error_charge_fc`` and ``lock_phase_ps`` with six samples at
+       tt, ss and ff; ``make loop-whole`` at tt and ss, which prints the
+       whole run's settled error from a fitted tail ("Whole transistor loop").
    * - R19
      - The corrector's sensing integrator reads the corrector's own output,
        ahead of the output buffer, so the buffer's skew and any load on
@@ -246,3 +266,27 @@ numbers are the ones whose fix is in the design.
        ``logic_trim_no_hysteresis``; ``dcc_temperature`` bench (own row
        ``duty_swing``) at each corner's process and supply, driven through a
        copy of the oscillator's output stage.
+   * - R21
+     - With spread on, the modulator's quantisation through the loop gives
+       28, 14 and 44 ps rms at tt, ss and ff, and nothing printed it. The
+       pump's gain near zero error was 15 to 20% above its long-pulse
+       current.
+     - risk
+     - The ``model`` bench measures the pump's charge against phase error on
+       the drawn cell at each corner and runs the loop's plant with it and
+       the modulator's sequence, taking out the triangle's own phase. The
+       PFD's flip-flop output pull-up brings the pump's gain near zero to
+       1.06 to 1.10 times the long-pulse current. A loop near 1 MHz with a
+       quieter oscillator is studied in the model and not built; the row is
+       on the pending list.
+     - ``model`` bench (own row ``rj_spread``, with its modulator and random
+       shares, ``pump_gain_zero_ua`` and ``pump_current_ua`` printed) at
+       every corner; the loop study ("Jitter with spread on: loop study").
+   * - R22
+     - The check run lasted four reference cycles and took the jitter over
+       cycles 1 to 3, just after the start's kick.
+     - erodes margin
+     - The check run lasts ten reference cycles, and the jitter is taken
+       over cycles 5 to 9 with at most a straight line removed.
+     - ``loop`` bench (row ``det_jitter``, with ``dj_trend_pp_ps``) at every
+       corner.

@@ -1,4 +1,4 @@
-# Whole transistor loop at tt
+# Whole transistor loop
 
 The `loop` bench signs the closed loop off by two runs, because the whole transistor deck takes far longer than a corner's budget. This page records one run of the whole deck at tt, started as the chip starts, and compares it with the two-run figures. It is not part of CI.
 
