@@ -1,10 +1,10 @@
 # Whole transistor loop
 
-The `loop` bench signs the closed loop off by two runs, because the whole transistor deck takes far longer than a corner's budget. This page records one run of the whole deck at tt, started as the chip starts, and compares it with the two-run figures. It is not part of CI.
+The `loop` bench signs the closed loop off by two runs, because the whole transistor deck takes far longer than a corner's budget. This page records runs of the whole deck at tt and ss, started as the chip starts, and compares them with the two-run figures. It is not part of CI.
 
 ## Running it
 
-Run `make loop-whole`, or `make loop-whole LOOP_CORNER=ss` for another corner. The target first runs the `loop` bench through `signoff sim` at that corner with `LOOP_WHOLE=prepare`, which searches the band, finds the first fb edge after the release in a short prerun and writes `build/work/loop/whole-CORNER/whole.sp` with copies of the model header and cells (the folder is given to the bench in `LOOP_WHOLE_FOLDER`). Because the prepare step prints none of the loop's figures, signoff reports the loop's rows as not measured, and the target goes on if the deck was written. It then runs the deck in ngspice on one thread, outside signoff's time limit, and prints the figures below with the CPU time.
+Run `make loop-whole`, or `make loop-whole LOOP_CORNER=ss` for another corner. The target first runs the `loop` bench through `signoff sim` at that corner with `LOOP_WHOLE=prepare`, which searches the band, finds the first fb edge after the release in a short prerun and writes `build/work/loop/whole-CORNER/whole.sp` with copies of the model header and cells (the folder is given to the bench in `LOOP_WHOLE_FOLDER`). Because the prepare step prints none of the loop's figures, signoff reports the loop's rows as not measured, and the target goes on if the deck was written. It then runs the deck in ngspice on one thread, outside signoff's time limit, and prints the figures below with the CPU time. Besides the mean error over the last 32 cycles, it fits a constant and one exponential to the error from cycle 80 on and prints the constant as the settled error (`whole_settled_error_ps`), with the time constant and the part of the exponential left at the last cycle.
 
 ## The deck
 
@@ -15,11 +15,30 @@ Every block is on transistors, with the modulator in d_cosim, the reference and 
 | Start | 0 | operating point with the bias on, the band from the search, starved ground and band plates at their running levels |
 | Bias start and preset | 0 to 120 ns | settle high (filter bypass on), preset high (vctrl and C1 on vmid), PFD and pump disabled |
 | Release | 120 ns, then 150 ns to about 175 ns | settle falls; preset falls 6 ns and the loop enable 4 ns before the first compared reference edge |
-| Closed loop | 150 reference cycles (4.0 us) | the first fb edge lags the reference by 1 ns |
+| Closed loop | 200 reference cycles (5.3 us) | the first fb edge lags the reference by 1 ns |
 
 The largest time step is 26.7 ps (50 steps a 750 MHz cycle), because the lock error is read at the PFD and not from the output's edges.
 
-## Result
+## Drawn cell, 200 cycles
+
+These runs were made with `make loop-whole` at tt and ss in a worktree of commit dd70269, on the extracted PFD and pump with the weak pull-up on the down out switch's gate (the cell before its gates were cross-coupled), and with the settled error fitted by the bench of commit 33e0d79 (`python3 benches/loop.py --whole figures`). The two-run figures beside them are the `loop` bench's offset run on the same cell (working tree on top of f0144ee, `signoff sim signoff/sscg.toml loop --corner C`).
+
+| Figure | Whole run at tt | Whole run at ss |
+|---|---|---|
+| Band | 11 | 4 |
+| Start error at the PFD (ps) | -9636 | 945 |
+| Lock error, last 32 cycles (ps) | 23.0 | 15.0 |
+| Mean phase error, last 32 cycles (ps) | -20.2 | -13.1 |
+| Settled error, fitted tail (ps) | -18.5 | -9.1 |
+| Time constant of the fitted tail (cycles) | 23.3 | 35.9 |
+| Drift of vctrl over the last 32 cycles (mV/us) | 0.018 | 0.076 |
+| CPU minutes, on a shared machine | 123.6 | 111.6 |
+| Static offset of the `loop` bench's offset run (ps) | -29.4 | -36.1 |
+| Settling run's mean error before its phase step, sign-off run of fed24ad (ps) | +37.2 | +66.3 |
+
+At tt the offset run lies 9 to 11 ps from the whole run, inside the 20 ps within which the two-run method is trusted. At ss it lies 23 to 27 ps away, outside it, so `loop_two_run_offset` stays in `signoff/pending`. The settling run's error before its phase step has the opposite sign, because its start tail and its ideal fb edge both push fb late (see the notes on the settling run's fb edge and on its timing). The tt run started 9.6 ns off instead of 1 ns, as at review, because the fb edge that the prepare step finds in its prerun is not the one the whole run meets, and it was still creeping by about 0.2 ps a cycle at its end.
+
+## Earlier schematic run
 
 The run was repeated at commit 97abcae, on the oscillator netlist, the 60 pF loop filter, the bias generator's start and the settling run with the whole logic of the sign-off run of 58c7296 (schematic with estimated wire loads; the PFD and pump were not yet drawn). It took band 11 from its own search, the band that the settling run uses, and started its first compared cycle 174.8 ns after the operating point.
 
