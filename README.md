@@ -145,7 +145,7 @@ Install the Python packages, build everything and pass the tests (pytest, then `
 
     .ci/run
 
-Other targets run outside CI: `make layout` (the pfdcp GDS and its picture; `make setup` runs it too), `make flow` (the logic through OpenROAD), `make dcc` (the corrector's three benches alone at every corner, with the trim search's samples, about 50 CPU minutes), `make lint` (Verilator and Yosys on the logic), `make loop-whole` (the whole transistor loop at tt, or at the corner given as `LOOP_CORNER`, about 90 CPU minutes) and `make crossings` (each block's shortest bench at the crossing corners, recorded in `doc/crossings.md`).
+Other targets run outside CI: `make layout` (the pfdcp GDS and its picture; `make setup` runs it too), `make flow` (the logic through OpenROAD), `make dcc` (the corrector's three benches alone at every corner, with the trim search's samples, about 50 CPU minutes), `make lint` (Verilator and Yosys on the logic), `make loop-whole` (the whole transistor loop at tt, or at the corner given as `LOOP_CORNER`, about two CPU hours) and `make crossings` (each block's shortest bench at the crossing corners, recorded in `doc/crossings.md`).
 
 ## Layout of the repository
 
@@ -160,7 +160,7 @@ Other targets run outside CI: `make layout` (the pfdcp GDS and its picture; `mak
 | `tools/` | kit tables, the copy of the kit's buffer cells, the plot scripts and the crossing corners |
 | `tables/` | generated kit tables at tt, ss and ff, cited by the device comments |
 | `signoff/` | the sign-off configurations (`sscg.toml` for the IP, `pfdcp.toml` for the drawn cell), the locked limits and the pending list |
-| `doc/` | the datasheet, the design review table, the layout, pump, duty, flow and extracted-loop pages, the crossings, the whole transistor run, the notes on design failures, and in `doc/attempts/` the recorded attempts on the corrector with their netlists, on the flow's run time and on the simulator's options |
+| `doc/` | the datasheet, the design review table, the layout, pump, duty, flow and extracted-loop pages, the crossings, the whole transistor run, the notes on design failures, and in `doc/attempts/` the recorded attempts on the corrector with their netlists, the pump's switch gates, the oscillator at the crossings, the loop's jitter with spread on, the flow's run time and the simulator's options |
 | `tests/` | pytest cases in `tests/cases/` and the planted faults in `tests/faults/` |
 
 ## Closed-loop simulation method
@@ -172,6 +172,7 @@ The closed loop is simulated in ngspice with every analog block as transistors a
 | block measurements | bias, oscillator, divider cell, corrector load, extracted pfdcp, filter | the `model` bench's runs without its noise and drift runs | lock band, lock voltage and local gain, the V-to-I's pole, pump currents, filter elements |
 | lock | every block, loop open, filter at the lock voltage | 80 ns, and a second 80 ns where the start voltage is over 8 mV away | the oscillator's frequency and the end state of every node |
 | settling | bias, extracted pfdcp, filter and the kit buffers; oscillator and divider as one behavioural phase accumulator with the V-to-I's pole; the whole `sscg_logic` in d_cosim, started through its registers in the closed-loop state on the found band | 168 reference cycles: 1 ns start error, settling, a 1 ns reference step, the 0.5% divide step through the profile register's held count | `lock_error_ps`, `locked_cycle`, and `phase_step_error_pct` and `divide_step_error_pct` against the model driven by the logged modulus sequence |
-| check | every block, started from the lock run's end state | 4 reference cycles | `check_count_errors`, `check_correction_sign`, `dj_pp_ps` with only a straight line removed, `power_mw` |
+| offset | as the settling run, with fb through two kit inverters so that the PFD sees an edge like the divider's, and the modulator without the logic | 160 reference cycles: integer lock from near its settled error, then the triangle from near its settled ramp | `static_offset_ps` over cycles 64 to 96, `spread_ramp_error_ps` over cycles 112 to 160, each with the bound on its start's tail |
+| check | every block, started from the lock run's end state | 10 reference cycles | `check_count_errors`, `check_correction_sign` over cycles 0 to 2, `dj_pp_ps` over cycles 5 to 9 with only a straight line removed, `power_mw` |
 
-One whole transistor run at tt, from the chip's own start with a 1 ns phase error, gave a lock error of 28.0 ps against 45.2 ps from the settling run on the same netlist, in 88 CPU minutes (`doc/loop-whole.md`). It ran outside CI on the schematic of commit 97abcae, before the PFD and pump were drawn.
+Whole transistor runs of 200 cycles from the chip's own start, on the drawn cell before its pump gates were cross-coupled, settled at -18.5 ps at tt and -9.1 ps at ss (fitted tails), against static offsets of -29.4 and -36.1 ps from the offset run on the same cell, so the two-run method holds within 20 ps at tt and not at ss (`loop_two_run_offset` in `signoff/pending`). The settling run's ideal fb edge settles about 57 ps later than a divider-like edge, and its 1 ns start leaves a tail of the opposite sign to the whole run's, so its error before the phase step is no measure of the static offset. The runs, their method and an earlier schematic run are on the page "Whole transistor loop".
