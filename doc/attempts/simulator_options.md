@@ -18,3 +18,14 @@ Two more options were run without the start-up file, against a plain run made th
 | step at most 54 ps | 69.1 | codes 49 and 32 instead of 48 and 31 |
 
 None was adopted. Device bypass saves a third, but it skips a device whose terminal voltages moved less than the tolerance since its last evaluation, and the corrector's sense integrators and cleared plates move by a few millivolts a cycle, so settled duties near the stopping codes moved by more than a code's step. A coarser step or a looser truncation check saves under a tenth, because most time points fall on edges, and Gear's method takes more steps. In the trim search, load evaluation took 73% of the run and each time point 4.4 Newton iterations (29390 time points, 962 equations).
+
+## The loop bench's check run
+
+The check run grew from four to ten reference cycles (Design review, R22), and it is the largest part of the `loop` bench. Its largest time step was raised from 100 to 67 steps a 750 MHz cycle, with the lock run's step moved with it, in one `signoff sim signoff/sscg.toml loop --corner tt` run of commit a588aba with the step changed, beside the same bench unchanged on the same commit.
+
+| Step a cycle | Check run (CPU minutes) | `dj_pp_ps` | `check_frequency_error_ppm` | Bench (CPU minutes) |
+|---|---|---|---|---|
+| 100 | 8.2 | 2.74 | 33.0 | 20.6 |
+| 67 | 8.0 | 2.95 | 36.9 | 20.3 |
+
+It was not adopted. The run spends its steps on the ring's edges, where the truncation check and not the largest step sets them, so the larger step saved 2% and moved the jitter by 0.2 ps.
