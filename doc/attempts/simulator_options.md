@@ -21,7 +21,7 @@ None was adopted. Device bypass saves a third, but it skips a device whose termi
 
 ## The loop bench's check run
 
-The check run grew from four to ten reference cycles (Design review, R22), and it is the largest part of the `loop` bench. Its largest time step was raised from 100 to 67 steps a 750 MHz cycle, with the lock run's step moved with it, in one `signoff sim signoff/sscg.toml loop --corner tt` run of commit a588aba with the step changed, beside the same bench unchanged on the same commit.
+The check run grew from four to ten reference cycles (Design review, R22), and it is the largest part of the `loop` bench. Its largest time step was raised from 100 to 67 steps a 750 MHz cycle, with the lock run's step moved with it, in one `signoff sim signoff/sscg.toml loop --corner tt` run of commit 33e0d79 with the step changed, beside the unchanged bench of commit d821c19 (the same loop runs; the commit between them only adds the whole run's fitted tail). Both ran at the same time on the shared machine.
 
 | Step a cycle | Check run (CPU minutes) | `dj_pp_ps` | `check_frequency_error_ppm` | Bench (CPU minutes) |
 |---|---|---|---|---|
