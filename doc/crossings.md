@@ -30,12 +30,12 @@ Every figure below is from the schematic with estimated wire loads, from one `si
 
 ### Bias, PFD, pump and filter
 
-The `preset` testbench ran at commit 57c118e, with the 60 pF filter and the bias generator's present start.
+The `preset` testbench ran at commit a67dfc8, with the cross-coupled pump gates, the 60 pF filter and the bias generator's present start.
 
 | Figure | Limit | `ss_cold` | `ff_hot` | `ff_rc_high` | `ss_rc_low` |
 |---|---|---|---|---|---|
-| vctrl drift from vmid in preset (mV) | at most 12 | 5.3e-9 | 9.1e-8 | 6.9e-8 | 4.3e-8 |
-| CPU minutes | | 0.83 | 0.78 | 0.79 | 0.84 |
+| vctrl drift from vmid in preset (mV) | at most 12 | 2.5e-5 | 1.4e-4 | 1.2e-4 | 9.9e-5 |
+| CPU minutes | | 1.18 | 1.18 | 0.92 | 0.90 |
 
 With the PFD and pump disabled, vctrl stays on vmid within the simulator's tolerance at every crossing, as at tt, ss and ff.
 
@@ -57,25 +57,29 @@ The chain holds no kit resistor or capacitor, so the passive crossings give the 
 
 ### Loop model
 
-The `model` testbench measured the blocks at each crossing and ran the phase-domain model on them, at commit 57c118e: the V-to-I's pole measured at the lock point, each gate stage of the reference and fb edges on its own, and the 60 pF and 1.5 pF filter.
+The `model` testbench measured the blocks at each crossing and ran the phase-domain model on them, at commit a67dfc8: the extracted pfdcp cell with its cross-coupled gates, the oscillator with 3.1 pF from vgnd to vdd, the pump's measured charge against phase error and the jitter with spread on.
 
 | Figure | Limit | `ss_cold` | `ff_hot` | `ff_rc_high` | `ss_rc_low` |
 |---|---|---|---|---|---|
-| integrated random jitter (row `rms_jitter`, ps) | at most 15 (stretch 12) | 13.95 | 8.48 | 11.57 | 8.20 |
-| oscillator share (ps) | | 13.76 | 8.22 | 11.43 | 7.93 |
-| PFD flip-flops, divider last cell and reference buffer (ps) | | 0.84, 0.45, 0.29 | 0.28, 0.22, 0.17 | 0.36, 0.24, 0.23 | 0.48, 0.42, 0.39 |
-| spread depth (row `spread`, ppm) | 4950 to 5000 | 4983 | 4977 | 4978 | 4983 |
-| peak reduction (row `peak_reduction`, dB) | at least 12 | 13.65 | 13.66 | 13.70 | 13.64 |
-| V-to-I pole at lock (MHz) | | 4.6 | 8.3 | 8.8 | 7.7 |
-| crossover (MHz) | | 1.08 | 1.02 | 1.32 | 0.80 |
-| phase margin (degrees) | at least 45 planned | 45.9 | 54.0 | 47.1 | 54.7 |
-| closed-loop bandwidth (MHz) | below 3.75 | 2.13 | 1.90 | 2.60 | 1.41 |
-| local oscillator gain at lock (MHz/V) | | 242 | 205 | 261 | 159 |
-| pump current, up and down (uA) | | 41.9, 41.7 | 51.8, 51.7 | 46.2, 46.1 | 53.1, 53.0 |
+| integrated random jitter (row `rms_jitter`, ps) | at most 15 (stretch 12) | 21.89 | 7.86 | 24.55 | 8.92 |
+| oscillator share (ps) | | 21.74 | 7.60 | 24.48 | 8.65 |
+| jitter with spread on (row `rj_spread`, ps) | at most 15 | 24.38 | 25.44 | 37.27 | 20.88 |
+| its modulator share (ps) | | 10.69 | 24.18 | 28.03 | 18.86 |
+| spread depth (row `spread`, ppm) | 4950 to 5000 | 4990 | 4978 | 4978 | 4983 |
+| peak reduction (row `peak_reduction`, dB) | at least 12 | 13.62 | 13.65 | 13.69 | 13.63 |
+| lock band and control voltage (V) | | 2, 0.638 | 19, 0.792 | 6, 0.883 | 18, 0.799 |
+| V-to-I pole at lock (MHz) | | 2.7 | 8.2 | 8.6 | 7.7 |
+| crossover (MHz) | | 0.87 | 0.98 | 1.32 | 0.80 |
+| phase margin (degrees) | at least 45 planned | 43.8 | 54.2 | 46.8 | 54.7 |
+| closed-loop bandwidth (MHz) | below 3.75 | 1.68 | 1.83 | 2.60 | 1.41 |
+| local oscillator gain at lock (MHz/V) | | 195 | 198 | 261 | 158 |
+| pump gain near zero and long-pulse current (uA) | | 44.6, 41.8 | 55.2, 51.8 | 48.9, 46.3 | 57.2, 53.1 |
 | lock time (row `lock_time`, us) | at most 30 | 17.68 | 17.68 | 17.68 | 17.68 |
-| CPU minutes | | 6.6 | 4.3 | 8.9 | 5.2 |
+| CPU minutes | | 4.8 | 4.1 | 5.1 | 4.8 |
 
-Every row of the model holds at the four crossings. The jitter is highest at `ss_cold` (13.95 ps), where the oscillator's own share is 13.8 ps, so the 12 ps stretch row is missed there. The margin is lowest at `ss_cold` (45.9 degrees), where the V-to-I's pole sits at 4.6 MHz. An earlier run at `ss_cold`, before the reference path was split into its gate stages, gave 15.88 ps, of which 9.2 ps was the reference buffer taken whole at its switching point (see the note on the edge stages). The lock time comes out at the same 663 reference cycles at every crossing, because the loop settles within the first lock-detection windows. These runs took the oscillator as settled at the release; the model bench now takes the latest lock over the settling that the `vco_start` rows allow.
+The integer-mode jitter misses its row at `ss_cold` and `ff_rc_high`, where the oscillator's share doubled against the runs of commit 57c118e (13.76 and 11.43 ps). The same testbench on commit a67dfc8 with only the vgnd decoupling put back to 2.1 pF gave 13.97 ps at `ss_cold` (band 3 at 0.726 V, pole 4.6 MHz) and 11.55 ps at `ff_rc_high`, so the larger decoupling causes it. At `ss_cold` the lock moved to band 2 at 0.638 V, where the V-to-I's pole is at 2.7 MHz and the margin falls to 43.8 degrees. At `ff_rc_high` the band and lock voltage did not move, but the measured impulse sensitivity of n1 rose from 5.8 to 9.7 ps/fC. The band counts and the impulse-sensitivity runs both start the ring from a kick, and vgnd settles over its decoupling (see the oscillator's open cases below), so part of this may be the testbench rather than the ring. Both cases are in `signoff/pending` (`crossing_jitter_decoupling`). The jitter with spread on misses its row everywhere, as at tt, ss and ff.
+
+An earlier run of this testbench at commit 57c118e, before the pump was redrawn and the decoupling raised, met every row at the four crossings (13.95, 8.48, 11.57 and 8.20 ps of integrated jitter).
 
 ### Oscillator
 
