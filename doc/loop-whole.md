@@ -38,6 +38,23 @@ These runs were made with `make loop-whole` at tt and ss in a worktree of commit
 
 At tt the offset run lies 9 to 11 ps from the whole run, inside the 20 ps within which the two-run method is trusted. At ss it lies 23 to 27 ps away, outside it, so `loop_two_run_offset` stays in `signoff/pending`. The settling run's error before its phase step has the opposite sign, because its start tail and its ideal fb edge both push fb late (see the notes on the settling run's fb edge and on its timing). The tt run started 9.6 ns off instead of 1 ns, as at review, because the fb edge that the prepare step finds in its prerun is not the one the whole run meets, and it was still creeping by about 0.2 ps a cycle at its end.
 
+## Cross-coupled pump gates, 200 cycles
+
+This run was made with `make loop-whole LOOP_CORNER=ss` in a worktree of commit 77181f2, on the extracted PFD and pump with cross-coupled switch gates and the oscillator with 2.1 pF from vgnd to vdd. The offset run beside it is the `loop` bench of commit d821c19 at ss, the same cell with the oscillator's later 3.1 pF decoupling (`signoff sim signoff/sscg.toml loop --corner ss`).
+
+| Figure | Whole run at ss | Offset run at ss |
+|---|---|---|
+| Band | 4 | 4 |
+| Start error at the PFD (ps) | 945 | 49 |
+| Lock error, last 32 cycles (ps) | 40.3 | |
+| Mean phase error, last 32 cycles (ps) | -38.5 | |
+| Settled error, fitted tail (ps) | -35.1 (time constant 31.4 cycles, -2.0 ps left at cycle 200) | |
+| Static offset (ps) | | -55.0 (tail bound 4.7) |
+| Drift of vctrl over the last 32 cycles (mV/us) | 0.051 | |
+| CPU minutes, on a shared machine | 97.6 | 20.8 for the whole `loop` bench |
+
+The offset run lies 16.5 ps from the whole run's mean and 19.9 ps from its fitted settled error, inside the 20 ps within which the two-run method is trusted, but only just, and with the oscillator's decoupling not the same in the two runs. Both put fb well over 30 ps early at ss, so the static offset row is missed on the transistors as well as in the offset run.
+
 ## Earlier schematic run
 
 The run was repeated at commit 97abcae, on the oscillator netlist, the 60 pF loop filter, the bias generator's start and the settling run with the whole logic of the sign-off run of 58c7296 (schematic with estimated wire loads; the PFD and pump were not yet drawn). It took band 11 from its own search, the band that the settling run uses, and started its first compared cycle 174.8 ns after the operating point.
