@@ -40,20 +40,21 @@ At tt the offset run lies 9 to 11 ps from the whole run, inside the 20 ps within
 
 ## Cross-coupled pump gates, 200 cycles
 
-This run was made with `make loop-whole LOOP_CORNER=ss` in a worktree of commit 77181f2, on the extracted PFD and pump with cross-coupled switch gates and the oscillator with 2.1 pF from vgnd to vdd. The offset run beside it is the `loop` bench of commit d821c19 at ss, the same cell with the oscillator's later 3.1 pF decoupling (`signoff sim signoff/sscg.toml loop --corner ss`).
+These runs were made with `make loop-whole` at tt and ss in a worktree of commit 77181f2, on the extracted PFD and pump with cross-coupled switch gates and the oscillator with 2.1 pF from vgnd to vdd. The offset runs beside them are the `loop` bench of commit d821c19, the same cell with the oscillator's later 3.1 pF decoupling (`signoff sim signoff/sscg.toml loop --corner C`).
 
-| Figure | Whole run at ss | Offset run at ss |
+| Figure | Whole run at tt | Whole run at ss |
 |---|---|---|
-| Band | 4 | 4 |
-| Start error at the PFD (ps) | 945 | 49 |
-| Lock error, last 32 cycles (ps) | 40.3 | |
-| Mean phase error, last 32 cycles (ps) | -38.5 | |
-| Settled error, fitted tail (ps) | -35.1 (time constant 31.4 cycles, -2.0 ps left at cycle 200) | |
-| Static offset (ps) | | -55.0 (tail bound 4.7) |
-| Drift of vctrl over the last 32 cycles (mV/us) | 0.051 | |
-| CPU minutes, on a shared machine | 97.6 | 20.8 for the whole `loop` bench |
+| Band | 11 | 4 |
+| Start error at the PFD (ps) | 959 | 945 |
+| Lock error, last 32 cycles (ps) | 28.5 | 40.3 |
+| Mean phase error, last 32 cycles (ps) | -27.1 | -38.5 |
+| Settled error, fitted tail (ps) | -26.3 | -35.1 |
+| Time constant of the fitted tail (cycles), and its part left at cycle 200 (ps) | 24.5, -0.4 | 31.4, -2.0 |
+| Drift of vctrl over the last 32 cycles (mV/us) | 0.031 | 0.051 |
+| CPU minutes, on a shared machine | 120.7 | 97.6 |
+| Static offset of the offset run (ps), and its tail bound | -35.7 (2.3) | -55.0 (4.7) |
 
-The offset run lies 16.5 ps from the whole run's mean and 19.9 ps from its fitted settled error, inside the 20 ps within which the two-run method is trusted, but only just, and with the oscillator's decoupling not the same in the two runs. Both put fb well over 30 ps early at ss, so the static offset row is missed on the transistors as well as in the offset run.
+The offset run lies 8.6 to 9.4 ps from the whole run at tt and 16.5 to 19.9 ps at ss, inside the 20 ps within which the two-run method is trusted, at ss only just, and with the oscillator's decoupling not the same in the two runs. Both runs put fb over 26 ps early at tt and over 35 ps early at ss, so the static offset row is missed on the transistors as well as in the offset run.
 
 ## Earlier schematic run
 
