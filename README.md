@@ -175,4 +175,4 @@ The closed loop is simulated in ngspice with every analog block as transistors a
 | offset | as the settling run, with fb through two kit inverters so that the PFD sees an edge like the divider's, and the modulator without the logic | 160 reference cycles: integer lock from near its settled error, then the triangle from near its settled ramp | `static_offset_ps` over cycles 64 to 96, `spread_ramp_error_ps` over cycles 112 to 160, each with the bound on its start's tail |
 | check | every block, started from the lock run's end state | 10 reference cycles | `check_count_errors`, `check_correction_sign` over cycles 0 to 2, `dj_pp_ps` over cycles 5 to 9 with only a straight line removed, `power_mw` |
 
-Whole transistor runs of 200 cycles from the chip's own start, on the drawn cell before its pump gates were cross-coupled, settled at -18.5 ps at tt and -9.1 ps at ss (fitted tails), against static offsets of -29.4 and -36.1 ps from the offset run on the same cell, so the two-run method holds within 20 ps at tt and not at ss (`loop_two_run_offset` in `signoff/pending`). The settling run's ideal fb edge settles about 57 ps later than a divider-like edge, and its 1 ns start leaves a tail of the opposite sign to the whole run's, so its error before the phase step is no measure of the static offset. The runs, their method and an earlier schematic run are on the page "Whole transistor loop".
+Whole transistor runs of 200 cycles from the chip's own start, on the drawn cell with cross-coupled pump gates (commit 77181f2, outside CI), settled at -26.3 ps at tt and -35.1 ps at ss (fitted tails), against static offsets of -35.7 and -55.0 ps from the offset run, so the offset run holds within 20 ps of them, at ss only just. On the cell before, with the weak pull-up, ss was 23 to 27 ps apart. The lock rows are still judged on the settling run, so `loop_two_run_offset` stays in `signoff/pending`. The settling run's ideal fb edge settles about 57 ps later than a divider-like edge, and its 1 ns start leaves a tail of the opposite sign to the whole run's, so its error before the phase step is no measure of the static offset. The runs, their method and an earlier schematic run are on the page "Whole transistor loop".
