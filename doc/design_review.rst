@@ -215,7 +215,9 @@ numbers are the ones whose fix is in the design.
        With the corrector's three benches inside the run, the whole
        ``.ci/run`` of commit fed24ad on two cores took 98.1 minutes and
        190.9 CPU minutes, over the 150 allowed (``cpu_budget`` in the
-       pending list), after the flow's time was halved.
+       pending list), after the flow's time was halved. With the loop's
+       offset run and ten-cycle check, the run of commit a67dfc8 took 97.9
+       minutes and 190.5 CPU minutes, the loop bench 19.1 to 21.8 a corner.
    * - R18
      - The lock-error row measured the settling run's tail and the two-run
        method's own offset. At ss the settling run gave 98.5 ps with fb

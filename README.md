@@ -17,40 +17,47 @@ dumpling-spread is a spread-spectrum clock generator for the half-rate transmitt
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`signoff run` on `signoff/pfdcp.toml` and `signoff/sscg.toml`) made by `.ci/run` in a fresh clone of commit fed24ad with an empty HOME, confined to two cores (`taskset -c 0,1`). The PFD and charge pump are drawn as one cell, `pfdcp`, and every bench that holds them (`loop`, `preset`, `model`, `pump`) simulates Magic's extraction of its layout with wiring capacitance ("extracted" below). Every other block is its schematic with junction areas and estimated wire loads ("schematic"). The `model` and `logic` figures are the phase-domain model's, with parameters that the `model` bench measured at the same corner. Random jitter is an estimate from `.noise` and the impulse sensitivity, not a simulated jitter. The loop figures come from the two-run method described below. The corrector's benches (`dcc`, `dcc_sweep`, `dcc_temperature`) drive it through a copy of the oscillator's output stage and sense the duty at `clk_out`.
+Every figure below comes from one whole sign-off run (`signoff run` on `signoff/pfdcp.toml` and `signoff/sscg.toml`) made by `.ci/run` in a fresh clone of commit a67dfc8 with an empty HOME, confined to two cores (`taskset -c 0,1`). The PFD and charge pump are drawn as one cell, `pfdcp`, and every bench that holds them (`loop`, `preset`, `model`, `pump`) simulates Magic's extraction of its layout with wiring capacitance ("extracted" below). Every other block is its schematic with junction areas and estimated wire loads ("schematic"). The `model` and `logic` figures are the phase-domain model's, with parameters that the `model` bench measured at the same corner. Random jitter is an estimate from `.noise` and the impulse sensitivity, not a simulated jitter. The loop figures come from the two-run method described below. The corrector's benches (`dcc`, `dcc_sweep`, `dcc_temperature`) drive it through a copy of the oscillator's output stage and sense the duty at `clk_out`.
 
 | Figure | tt | ss | ff | Limit | Bench and run |
 |---|---|---|---|---|---|
-| Lowest band at 0.45 V (MHz) | 479.6 | 405.8 | 585.4 | at most 600 | `vco`, schematic |
-| Highest band at 1.25 V (MHz) | 1065.4 | 916.6 | 1236.6 | at least 900 | `vco`, schematic |
-| Least band overlap (%) | 17.2 | 15.6 | 16.8 | at least 3 | `vco`, schematic |
-| Local oscillator gain at 750 MHz (MHz/V) | 225 | 195 | 239 | 150 to 250 planned | `vco`, schematic |
-| Largest local oscillator gain, any band (MHz/V) | 275 | 210 | 350 | at most 400 (own row, the pump bench's gain) | `vco`, schematic |
-| Spur from 10 mV of supply ripple at 37.5 MHz (dBc) | -37.4 | -37.6 | -40.6 | at most -35 (own row) | `vco`, schematic |
-| Margin of a band found at the other temperature end (mV) | 283 | 210 | 279 | at least 0 (own row) | `vco`, schematic |
-| Oscillator error at band search start (%) | 0.0016 | 0.0020 | 0.0027 | at most 0.3 (own row) | `vco_start`, schematic |
-| Oscillator drift after settle falls (ppm/us) | -1.1 | -9.2 | 1.5 | within 50 (own row) | `vco_start`, schematic |
+| Lowest band at 0.45 V (MHz) | 483.4 | 408.8 | 591.3 | at most 600 | `vco`, schematic |
+| Highest band at 1.25 V (MHz) | 1062.4 | 909.2 | 1240.4 | at least 900 | `vco`, schematic |
+| Least band overlap (%) | 15.9 | 14.1 | 16.0 | at least 3 | `vco`, schematic |
+| Local oscillator gain at 750 MHz (MHz/V) | 214 | 180 | 232 | 150 to 250 planned | `vco`, schematic |
+| Largest local oscillator gain, any band (MHz/V) | 255 | 191 | 340 | at most 400 (own row, the pump bench's gain) | `vco`, schematic |
+| Spur from 10 mV of supply ripple at 37.5 MHz (dBc) | -41.6 | -43.7 | -41.6 | at most -35 (own row) | `vco`, schematic |
+| Margin of a band found at the other temperature end (mV) | 233 | 198 | 267 | at least 0 (own row) | `vco`, schematic |
+| Oscillator error at band search start (%) | 0.0032 | 0.0020 | 0.0018 | at most 0.3 (own row) | `vco_start`, schematic |
+| Oscillator drift after settle falls (ppm/us) | 2.6 | -12.4 | 4.8 | within 50 (own row) | `vco_start`, schematic |
 | Divider count errors at 1.15 times the top band | 0 | 0 | 0 | 0 (own row) | `divider`, schematic |
 | Latest p after fb that counts right (ns) | 4.39 | 4.50 | 3.79 | at least 3 (own row) | `divider`, schematic |
-| Preset drift of vctrl (mV) | 8.1e-05 | 6.7e-05 | 1.1e-04 | at most 12 (own row) | `preset`, extracted pfdcp |
-| Reference spur, worst of 6 samples (dBc) | -74.8 | -78.0 | -68.4 | at most -35 | `pump`, extracted pfdcp, in `sscg.toml` |
-| Reference spur, worst of 6 samples (dBc) | -80.3 | -77.9 | -78.9 | at most -35 | `pump`, extracted pfdcp, in `pfdcp.toml` |
-| Lock error, last 32 cycles (ps) | 62.5 | 98.3 | 33.9 | at most 100 | `loop`, settling run, extracted pfdcp |
+| Preset drift of vctrl (mV) | 1.0e-04 | 8.6e-05 | 1.4e-04 | at most 12 (own row) | `preset`, extracted pfdcp |
+| Reference spur, worst of 6 samples (dBc) | -79.7 | -82.2 | -76.8 | at most -35 | `pump`, extracted pfdcp, in `sscg.toml` |
+| Reference spur, worst of 6 samples (dBc) | -80.2 | -81.3 | -76.0 | at most -35 | `pump`, extracted pfdcp, in `pfdcp.toml` |
+| Lock error, last 32 cycles (ps) | 62.0 | 82.3 | 51.9 | at most 100 | `loop`, settling run, extracted pfdcp |
+| Static offset in integer lock, fb late positive (ps) | -35.7 | -55.0 | -14.1 | within 30 (own row) | `loop`, offset run, extracted pfdcp |
+| Tail of the start left in its window (ps) | 2.3 | 4.7 | 1.1 |  | `loop`, offset run, extracted pfdcp |
+| Spread ramp error beside the static offset (ps) | -29.3 | -55.7 | -19.9 |  | `loop`, offset run with the triangle, extracted pfdcp |
 | Reference cycles from loop closed to `locked` | 130 | 130 | 130 |  | `loop`, settling run with the whole logic |
-| Deterministic jitter in lock, peak-to-peak (ps) | 1.81 | 2.95 | 2.44 | at most 25 | `loop`, check run, extracted pfdcp |
-| Trend removed from it, peak-to-peak (ps) | 0.03 | 0.44 | 0.50 |  | `loop`, check run, extracted pfdcp |
-| Analog power in lock (mW) | 3.88 | 3.50 | 4.39 | at most 18 at tt | `loop`, check run, extracted pfdcp |
-| Model against transistors, phase step (%) | 6.6 | 7.8 | 8.1 | at most 20 | `loop`, settling run and model |
-| Model against transistors, 0.5% divide step (%) | 14.8 | 15.1 | 7.6 | at most 20 | `loop`, settling run and model |
-| Peak reduction at 100 kHz RBW (dB) | 13.68 | 13.67 | 13.76 | at least 12 (stretch 14) | `model`, model |
-| Integrated random jitter, 10 kHz to 18.75 MHz (ps rms, estimate) | 8.90 | 9.00 | 9.40 | at most 15 (stretch 12) | `model`, model |
-| Spread depth, fitted triangle (ppm) | 4977.1 | 4990.0 | 4970.1 | 4950 to 5000 | `model`, model |
+| Deterministic jitter in lock, peak-to-peak (ps) | 2.74 | 4.27 | 1.96 | at most 25 | `loop`, check run, extracted pfdcp |
+| Trend removed from it, peak-to-peak (ps) | 0.52 | 1.59 | 0.02 |  | `loop`, check run, extracted pfdcp |
+| Analog power in lock (mW) | 3.89 | 3.57 | 4.39 | at most 18 at tt | `loop`, check run, extracted pfdcp |
+| Model against transistors, phase step (%) | 9.3 | 9.0 | 10.2 | at most 20 | `loop`, settling run and model |
+| Model against transistors, 0.5% divide step (%) | 3.4 | 1.9 | 4.6 | at most 20 | `loop`, settling run and model |
+| Peak reduction at 100 kHz RBW (dB) | 13.66 | 13.67 | 13.74 | at least 12 (stretch 14) | `model`, model |
+| Integrated random jitter, 10 kHz to 18.75 MHz (ps rms, estimate) | 8.11 | 8.13 | 8.76 | at most 15 (stretch 12) | `model`, model |
+| Jitter with spread on, 10 kHz to 18.75 MHz (ps rms, estimate) | 27.2 | 17.7 | 42.4 | at most 15 (own row) | `model`, model with the measured pump curve |
+| Its modulator share through the loop (ps rms) | 25.9 | 15.7 | 41.5 |  | `model`, model with the measured pump curve |
+| Pump gain within 50 ps of zero error (uA) | 53.2 | 42.0 | 67.1 |  | `model`, extracted pfdcp |
+| Pump long-pulse current (uA) | 49.6 | 39.9 | 61.5 |  | `model`, extracted pfdcp |
+| Spread depth, fitted triangle (ppm) | 4977.5 | 4989.6 | 4970.3 | 4950 to 5000 | `model`, model |
 | Modulation rate (kHz) | 31.251 | 31.251 | 31.252 | 30 to 33 | `model`, model |
 | Lock time from reset, band search included (us) | 17.68 | 17.68 | 17.68 | at most 30 | `model`, logic in Icarus around the model |
-| V-to-I pole at lock (MHz) | 7.9 | 4.2 | 12.0 |  | `model`, schematic |
-| Crossover (MHz) | 1.16 | 0.94 | 1.31 |  | `model`, model |
-| Phase margin with the sampling delay and the V-to-I pole (degrees) | 51.4 | 47.5 | 53.3 | at least 45 planned | `model`, model |
-| Closed-loop -3 dB bandwidth (MHz) | 2.28 | 1.84 | 2.54 | below 3.75 | `model`, model |
+| V-to-I pole at lock (MHz) | 7.7 | 5.6 | 11.8 |  | `model`, schematic |
+| Crossover (MHz) | 1.15 | 0.96 | 1.32 |  | `model`, model |
+| Phase margin with the sampling delay and the V-to-I pole (degrees) | 51.4 | 50.2 | 53.2 | at least 45 planned | `model`, model |
+| Closed-loop -3 dB bandwidth (MHz) | 2.26 | 1.89 | 2.56 | below 3.75 | `model`, model |
 | Pump source current at lock (uA) | 49.7 | 40.2 | 61.5 |  | `model`, extracted pfdcp |
 | Logic bench failures | 0 |  |  | 0 | `logic`, RTL in Icarus around the model |
 | Logic bench cases | 24 |  |  | at least 6 | `logic`, RTL in Icarus around the model |
@@ -74,25 +81,28 @@ These rows are met by under 5% of their limit in this run, so they are findings 
 
 | Row | Figure against limit | Why it is thin |
 |---|---|---|
-| `band_high` at ss | 916.6 against at least 900 MHz (1.8%) | the ring's wire loads are estimates, and drawn wiring would lower the top band (design review R25) |
-| `band_low` at ff | 585.4 against at most 600 MHz (2.4%) | the same estimated loads, at the other end of the bank |
-| `lock_corners` at ss | 98.3 against at most 100 ps (1.7%) | the bench's 48-cycle span and the two-run method's own offset make most of it; a whole transistor run gave 33.2 ps (design review R18) |
-| `spread` at ss and ff | 4990.0 and 4970.1 in 4950 to 5000 ppm (10 and 20 ppm from an end) | the window is 50 ppm wide and the loop's peaking at the profile's harmonics moves the fitted depth between corners (design review R1) |
+| `band_high` at ss | 909.2 against at least 900 MHz (1.0%) | the ring's wire loads are estimates, and drawn wiring would lower the top band (design review R25); the vgnd decoupling raised to 3.1 pF took 7 MHz off it, and the `vco` bench's band count reads the ring before vgnd settles (`vco_band_count`) |
+| `band_low` at ff | 591.3 against at most 600 MHz (1.5%) | the same estimated loads and band count, at the other end of the bank |
+| `spread` at ss and ff | 4989.6 and 4970.3 in 4950 to 5000 ppm (10 and 20 ppm from an end) | the window is 50 ppm wide and the loop's peaking at the profile's harmonics moves the fitted depth between corners (design review R1) |
 | `dcc_range_high` at ff | 51.68 against at least 51% (1.3%) | the bank's range is smallest at ff, where the bias current and the MIM corner shorten a code's delay |
 
-The duty rows (`duty`, `duty_load`) use 0.81% of their 1.5% tolerance at most (50.81% at tt, sample run), and the phase margin at ss (47.5 degrees) is 5.5% over its planned 45.
+The lock error at ss (82.3 ps against 100) is no longer thin. It fell from 98.3 ps after the pump's gates were cross-coupled and the oscillator's decoupling was raised, and which of the two moved it was not separated. Its margin is still set partly by the bench's 48-cycle span and the settling run's ideal fb edge (`loop_two_run_offset`).
+
+The duty rows (`duty`, `duty_load`) use 0.81% of their 1.5% tolerance at most (50.81% at tt, sample run).
 
 The `model` bench splits the random jitter by source. Each gate stage on the reference and fb edges is taken at its own switching point over its own slew.
 
 | Source of random jitter (ps rms, estimate) | tt | ss | ff |
 |---|---|---|---|
-| oscillator | 8.67 | 8.65 | 9.23 |
-| filter resistors | 1.31 | 1.60 | 1.06 |
-| bias into the oscillator | 1.02 | 1.20 | 1.08 |
-| pump | 0.88 | 1.16 | 0.67 |
-| PFD flip-flops | 0.58 | 0.66 | 0.48 |
+| oscillator | 7.88 | 7.79 | 8.61 |
+| filter resistors | 1.30 | 1.58 | 1.06 |
+| pump | 0.90 | 1.18 | 0.69 |
+| bias into the oscillator | 0.88 | 0.84 | 0.95 |
+| PFD flip-flops | 0.46 | 0.52 | 0.30 |
 | divider's last cell | 0.31 | 0.44 | 0.24 |
 | reference buffer | 0.28 | 0.46 | 0.23 |
+
+With spread on, the same device sources give 8.15, 8.18 and 8.79 ps, and the modulator's quantisation through the loop adds 25.9, 15.7 and 41.5 ps, so the jitter with spread on misses its own 15 ps row at every corner (`rj_spread` in `signoff/pending`). The loop's lag behind the ideal triangle (32.5, 49.9 and 21.9 ps rms) is periodic at 31.25 kHz and is printed apart, not counted. A loop near 1 MHz of closed-loop bandwidth with a quieter oscillator was studied in the model and not built ("Jitter with spread on: loop study").
 
 The lock time is the sequencer's own length at every corner (lock declared at reference cycle 663), with the oscillator's settling after `settle` falls taken at the bounds of the `vco_start` rows in both signs. In the loop deck the logic raises `locked` 130 reference cycles after it closes the loop, the least its four 32-cycle windows allow. The 14 dB peak-reduction stretch row is missed (13.67 dB at ss) and the 12 ps jitter stretch row is met. Every open item stands in `signoff/pending`.
 
@@ -108,30 +118,30 @@ The PFD and charge pump layout, drawn by `layout/pfdcp.py` (picture made by the 
 
 `tools/plot_tuning.py` draws the tuning curves from the `vco` bench's band table, `tools/plot_lock.py` the lock transient from the `loop` bench's settling record, and `tools/plot_noise.py` the phase noise by source from the committed corner parameters in `model/corners/`. The three plots and the corner parameters were made from an earlier run, of commit 58c7296, before the pump was drawn (design review R23), and not from the run of the table above.
 
-Only `SIGNOFF PASS` from the `signoff` command is a sign-off. In that run `signoff/pfdcp.toml` ended SIGNOFF PASS, and `signoff/sscg.toml` ended SIGNOFF OPEN: 35 of its 39 spec items passed, every row that failed (`dcc_step`, `dcc_monotonic`, `dcc_plates`, `duty_swing`) is on the pending list, and all four faults were caught. The locked row `duty` is now judged inside the run, at tt, ss and ff with six mismatch samples each.
+Only `SIGNOFF PASS` from the `signoff` command is a sign-off. In that run `signoff/pfdcp.toml` ended SIGNOFF PASS, and `signoff/sscg.toml` ended SIGNOFF OPEN: 35 of its 41 spec items passed, every row that failed (`static_offset`, `rj_spread`, `dcc_step`, `dcc_monotonic`, `dcc_plates`, `duty_swing`) is on the pending list, and all four faults were caught.
 
 ## CPU time of the sign-off run
 
-The whole `.ci/run` of commit fed24ad, in a fresh clone with an empty HOME and confined to two cores (`HOME=... /usr/bin/time -v taskset -c 0,1 bash .ci/run`), with nothing else running on the machine, passed in 98.1 minutes of wall time and 190.9 CPU minutes (user 11308 s, system 149 s). The wall time is within the 100 minutes allowed on two cores, by only 1.9%, so it is thin. The CPU time is over the 150 minutes allowed, so `cpu_budget` stays in `signoff/pending`. No bench took over 25 CPU minutes at any corner (the loop at ff came nearest with 19.4). The spec check of `sscg.toml` took 83.3 minutes and its four faults 11.1 minutes of wall time.
+The whole `.ci/run` of commit a67dfc8, in a fresh clone with an empty HOME and confined to two cores (`HOME=... /usr/bin/time -v taskset -c 0,1 bash .ci/run`), passed in 97.9 minutes of wall time and 190.5 CPU minutes (user 11287 s, system 146 s). Two whole-loop runs were still going on two other cores for its first hour, so the machine was not idle. The wall time is within the 100 minutes allowed on two cores, by only 2.2%, so it is thin. The CPU time is over the 150 minutes allowed, so `cpu_budget` stays in `signoff/pending`. No bench took over 25 CPU minutes at any corner (the loop at ff came nearest with 21.8). The spec check of `sscg.toml` took 82.8 minutes and its four faults 11.1 minutes of wall time.
 
-CPU minutes of each bench in the same run, as each bench printed them. The `pump` deck prints no CPU time. The same benches vary from run to run on this machine by up to a quarter (the loop took 42.2 CPU minutes in the run of commit ca3b271 and 49.5 here, with the same figures).
+CPU minutes of each bench in the same run, as each bench printed them. The `pump` deck prints no CPU time. The same benches vary from run to run on this machine by up to a quarter.
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| `loop` | 14.4 | 15.7 | 19.4 | 49.5 |
-| `model` | 4.5 | 4.8 | 6.2 | 15.5 |
-| `vco_start` | 5.8 | 4.5 | 7.2 | 17.5 |
-| `vco` | 3.5 | 2.9 | 4.1 | 10.4 |
-| `divider` | 1.5 | 1.3 | 1.4 | 4.3 |
-| `preset` | 1.3 | 1.1 | 1.1 | 3.5 |
-| `dcc`, 6 samples at each corner | 8.8 | 7.3 | 9.8 | 25.9 |
-| `dcc`, 50 fF at each corner | 1.3 | 1.1 | 1.6 | 3.9 |
-| `dcc_sweep` | 2.5 | 2.7 | 3.3 | 8.5 |
-| `dcc_temperature` | 2.9 | 3.8 | 3.9 | 10.6 |
+| `loop` | 19.1 | 19.1 | 21.8 | 60.0 |
+| `model` | 4.9 | 4.5 | 5.0 | 14.4 |
+| `vco_start` | 5.7 | 4.6 | 6.6 | 16.9 |
+| `vco` | 2.9 | 2.6 | 3.7 | 9.2 |
+| `divider` | 1.7 | 1.2 | 1.3 | 4.2 |
+| `preset` | 1.4 | 1.6 | 1.5 | 4.4 |
+| `dcc`, 6 samples at each corner | 6.2 | 7.0 | 7.9 | 21.1 |
+| `dcc`, 50 fF at each corner | 1.3 | 1.1 | 1.3 | 3.8 |
+| `dcc_sweep` | 2.0 | 1.7 | 2.4 | 6.1 |
+| `dcc_temperature` | 2.6 | 3.2 | 3.2 | 9.0 |
 | `logic` | 1.3 |  |  | 1.3 |
-| `flow` | 7.7 |  |  | 7.7 |
+| `flow` | 7.9 |  |  | 7.9 |
 | `pump` in `sscg.toml` and in `pfdcp.toml`, 18 runs each | | | | not printed |
-| all benches that print their time | | | | 158.6 |
+| all benches that print their time | | | | 158.2 |
 
 ## Getting started
 
