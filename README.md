@@ -122,7 +122,7 @@ Only `SIGNOFF PASS` from the `signoff` command is a sign-off. In that run `signo
 
 ## CPU time of the sign-off run
 
-The whole `.ci/run` of commit a67dfc8, in a fresh clone with an empty HOME and confined to two cores (`HOME=... /usr/bin/time -v taskset -c 0,1 bash .ci/run`), passed in 97.9 minutes of wall time and 190.5 CPU minutes (user 11287 s, system 146 s). Two whole-loop runs were still going on two other cores for its first hour, so the machine was not idle. The wall time is within the 100 minutes allowed on two cores, by only 2.2%, so it is thin. The CPU time is over the 150 minutes allowed, so `cpu_budget` stays in `signoff/pending`. No bench took over 25 CPU minutes at any corner (the loop at ff came nearest with 21.8). The spec check of `sscg.toml` took 82.8 minutes and its four faults 11.1 minutes of wall time.
+The whole `.ci/run` of commit a67dfc8, in a fresh clone with an empty HOME and confined to two cores (`HOME=... /usr/bin/time -v taskset -c 0,1 bash .ci/run`), passed in 97.9 minutes of wall time and 190.5 CPU minutes (user 11287 s, system 146 s). For its first hour, two whole-loop runs, the crossing runs of the `preset` and `model` benches and two more `model` runs were going on other cores, so the machine was not idle. The wall time is within the 100 minutes allowed on two cores, by only 2.2%, so it is thin. The CPU time is over the 150 minutes allowed, so `cpu_budget` stays in `signoff/pending`. No bench took over 25 CPU minutes at any corner (the loop at ff came nearest with 21.8). The spec check of `sscg.toml` took 82.8 minutes and its four faults 11.1 minutes of wall time.
 
 CPU minutes of each bench in the same run, as each bench printed them. The `pump` deck prints no CPU time. The same benches vary from run to run on this machine by up to a quarter.
 
