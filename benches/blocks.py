@@ -585,18 +585,10 @@ def pulse_widths(t, v, level, start):
     return np.asarray(widths)
 
 
-def pump(lock_v):
-    """Source and sink current into the lock voltage, and the pulse width of a locked PFD."""
-    supply = spicerun.vdd()
-    kit = kit_cells()
-    ref = edge_train([PUMP_UP[0], PUMP_DOWN[1], PUMP_PAIR], PUMP_WIDTH)
-    fb = edge_train([PUMP_UP[1], PUMP_DOWN[0], PUMP_PAIR], PUMP_WIDTH)
-    enable = "pwl(0 0 10n 0 10.1n {vdd})"
-    up, down = (inner_net("pfdcp", "Xpfdcp", node) for node in PFD_OUTPUTS)
-    flops = [inner_net("pfdcp", "Xpfdcp", node) for node in PFD_FLOP_NODES]
-    saves = [f"v({up})", f"v({down})", "v(ref)", "i(vout)", f"v({REFERENCE_INNER})"] + [f"v({node})" for node in flops]
-    body = [spicerun.deck_head("pump currents at the lock voltage"), f'.include "{kit}"\n', ".options method=trap\n",
-            "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n",
+def pump_fixture(ref, fb, lock_v, enable="pwl(0 0 10n 0 10.1n {vdd})"):
+    """Deck lines around the PFD and pump: supplies, kit-buffered inputs, the bias with its other
+    mirrors into diodes, and the pump's output held at the lock voltage."""
+    return ["Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n",
             "* reference, feedback and loop enable through kit buffers\n",
             f"Vref ref_src 0 {ref}\nXref ref_src 0 0 drv drv ref sky130_fd_sc_hd__buf_2\n",
             f"Vfb fb_src 0 {fb}\nXfb fb_src 0 0 drv drv fb sky130_fd_sc_hd__buf_2\n",
@@ -609,7 +601,20 @@ def pump(lock_v):
             "XMidcc idcc idcc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n",
             connect("pfdcp", {"vdd": "vdd", "vss": "0", "ref": "ref", "fb": "fb", "en": "en", "iref": "icp",
                               "out": "vcp"}, "Xpfdcp"),
-            f"* pump output held at the lock voltage\nVout vcp 0 {lock_v:.5f}\n",
+            f"* pump output held at the lock voltage\nVout vcp 0 {lock_v:.5f}\n"]
+
+
+def pump(lock_v):
+    """Source and sink current into the lock voltage, and the pulse width of a locked PFD."""
+    supply = spicerun.vdd()
+    kit = kit_cells()
+    ref = edge_train([PUMP_UP[0], PUMP_DOWN[1], PUMP_PAIR], PUMP_WIDTH)
+    fb = edge_train([PUMP_UP[1], PUMP_DOWN[0], PUMP_PAIR], PUMP_WIDTH)
+    up, down = (inner_net("pfdcp", "Xpfdcp", node) for node in PFD_OUTPUTS)
+    flops = [inner_net("pfdcp", "Xpfdcp", node) for node in PFD_FLOP_NODES]
+    saves = [f"v({up})", f"v({down})", "v(ref)", "i(vout)", f"v({REFERENCE_INNER})"] + [f"v({node})" for node in flops]
+    body = [spicerun.deck_head("pump currents at the lock voltage"), f'.include "{kit}"\n', ".options method=trap\n",
+            *pump_fixture(ref, fb, lock_v),
             f".control\nset num_threads=1\nsave {' '.join(saves)}\n"
             f"tran {PUMP_STEP:.3e} {PUMP_STOP:.4e} 0 {PUMP_STEP:.3e}\n"
             f"set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata pump.dat {' '.join(saves)}\n"
@@ -676,15 +681,15 @@ def pump_figures(t, current, up, down, supply, cpu=0.0):
 # The excess over ideal pulses is close to a straight line from -100 to 100 ps, so the grid is sparse there.
 CHARGE_ERRORS = (0e-12, 50e-12, -50e-12, 100e-12, -100e-12, 150e-12, -150e-12, 300e-12, -300e-12, 1000e-12,
                  -1000e-12, 2000e-12, -2000e-12)
-CHARGE_LEAD = 1
+CHARGE_ALIGNED = 1
 CHARGE_START = 20e-9
 CHARGE_STEP = 200e-12
 
 
-def charge_rises(errors=CHARGE_ERRORS, lead=CHARGE_LEAD, start=CHARGE_START, period=1 / F_REF):
-    """Reference and fb source edges: lead comparisons at zero error, then one a cycle for each error."""
-    reference = start + period * np.arange(lead + len(errors))
-    feedback = reference + np.concatenate((np.zeros(lead), errors))
+def charge_rises(errors=CHARGE_ERRORS, aligned=CHARGE_ALIGNED, start=CHARGE_START, period=1 / F_REF):
+    """Reference and fb source edges: aligned comparisons first, then one a cycle for each error."""
+    reference = start + period * np.arange(aligned + len(errors))
+    feedback = reference + np.concatenate((np.zeros(aligned), errors))
     return reference, feedback
 
 
@@ -728,20 +733,7 @@ def pump_charge(lock_v):
     body = [spicerun.deck_head("pump charge against phase error"), f'.include "{kit}"\n',
             "* The default charge tolerance of 10 fC would hide the fraction of a femtocoulomb that is sought.\n"
             ".options method=trap chgtol=1e-17\n",
-            "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n",
-            "* reference, feedback and loop enable through kit buffers\n",
-            f"Vref ref_src 0 {edge_train(reference, PUMP_WIDTH)}\nXref ref_src 0 0 drv drv ref sky130_fd_sc_hd__buf_2\n",
-            f"Vfb fb_src 0 {edge_train(feedback, PUMP_WIDTH)}\nXfb fb_src 0 0 drv drv fb sky130_fd_sc_hd__buf_2\n",
-            "Ven en_src 0 pwl(0 0 10n 0 10.1n {vdd})\nXen en_src 0 0 drv drv en sky130_fd_sc_hd__buf_2\n",
-            "Xhigh drv 0 0 drv drv high sky130_fd_sc_hd__buf_2\n",
-            connect("bias", {"vdd": "vdd", "vss": "0", "en": "high", "icp": "icp", "ivco": "ivco", "idcc": "idcc",
-                             "vmid": "vmid"}, "Xbias"),
-            "* the oscillator and corrector mirrors into diodes\n"
-            "XMivco ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58\n"
-            "XMidcc idcc idcc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n",
-            connect("pfdcp", {"vdd": "vdd", "vss": "0", "ref": "ref", "fb": "fb", "en": "en", "iref": "icp",
-                              "out": "vcp"}, "Xpfdcp"),
-            f"* pump output held at the lock voltage\nVout vcp 0 {lock_v:.5f}\n",
+            *pump_fixture(edge_train(reference, PUMP_WIDTH), edge_train(feedback, PUMP_WIDTH), lock_v),
             f".control\nset num_threads=1\nsave {' '.join(saves)}\n"
             f"tran {CHARGE_STEP:.3e} {stop:.4e} 0 {CHARGE_STEP:.3e}\n"
             f"set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata pump_charge.dat {' '.join(saves)}\n"
@@ -750,7 +742,7 @@ def pump_charge(lock_v):
     data = measure.read_wrdata(spicerun.work_folder() / "pump_charge.dat", saves)
     t, current = data["i(vout)"]
     edges = [measure.crossings(*data[name], supply / 2, "rise") for name in ("v(ref)", "v(fb)")]
-    centres = reference[CHARGE_LEAD:] + EDGE
+    centres = reference[CHARGE_ALIGNED:] + EDGE
     errors, charges = charge_curve(t, current, *edges, centres, period)
     log("pump charge, fC at ps of fb minus ref: " + ", ".join(
         f"{charge * 1e15:.3f} at {error * 1e12:.0f}" for error, charge in zip(errors, charges))

@@ -36,7 +36,7 @@ def gain_near_zero(errors, charges, span=ZERO_SPAN_S):
 
 
 def pulse_charge(error, icp_up, icp_dn, reset):
-    """Charge of ideal pulses: up for the lead and the reset, down for the lag and the reset."""
+    """Charge of ideal pulses: up while fb is late and for the reset, down while fb is early and for the reset."""
     error = np.asarray(error, dtype=float)
     return icp_up * (np.maximum(error, 0) + reset) - icp_dn * (np.maximum(-error, 0) + reset)
 

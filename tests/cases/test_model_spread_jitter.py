@@ -272,11 +272,11 @@ def test_charge_curve_missing_edge_or_record_fails():
 
 
 def test_charge_rises_follow_the_errors():
-    print("one comparison a reference period, the lead ones at zero error")
+    print("one comparison a reference period, the first ones aligned")
     reference, feedback = blocks.charge_rises()
     assert np.allclose(np.diff(reference), 1 / F_REF)
-    assert np.allclose((feedback - reference)[blocks.CHARGE_LEAD:], blocks.CHARGE_ERRORS)
-    assert np.all((feedback - reference)[: blocks.CHARGE_LEAD] == 0)
+    assert np.allclose((feedback - reference)[blocks.CHARGE_ALIGNED:], blocks.CHARGE_ERRORS)
+    assert np.all((feedback - reference)[: blocks.CHARGE_ALIGNED] == 0)
 
 
 # loop variants
