@@ -38,7 +38,7 @@ Every figure below comes from one whole sign-off run (`signoff run` on `signoff/
 | Lock error, last 32 cycles (ps) | 62.0 | 82.3 | 51.9 | at most 100 | `loop`, settling run, extracted pfdcp |
 | Static offset in integer lock, fb late positive (ps) | -35.7 | -55.0 | -14.1 | within 30 (own row) | `loop`, offset run, extracted pfdcp |
 | Tail of the start left in its window (ps) | 2.3 | 4.7 | 1.1 |  | `loop`, offset run, extracted pfdcp |
-| Spread ramp error beside the static offset (ps) | -29.3 | -55.7 | -19.9 |  | `loop`, offset run with the triangle, extracted pfdcp |
+| Spread ramp error beside the static offset (ps) | -29.3 | -55.7 | -19.9 |  | `loop`, offset run with the triangle, less the model's share of the divider's pattern and the start, extracted pfdcp |
 | Reference cycles from loop closed to `locked` | 130 | 130 | 130 |  | `loop`, settling run with the whole logic |
 | Deterministic jitter in lock, peak-to-peak (ps) | 2.74 | 4.27 | 1.96 | at most 25 | `loop`, check run, extracted pfdcp |
 | Trend removed from it, peak-to-peak (ps) | 0.52 | 1.59 | 0.02 |  | `loop`, check run, extracted pfdcp |
