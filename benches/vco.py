@@ -63,7 +63,7 @@ RING_KICK = ".ic v(xvco.n1)=0 v(xvco.vgnd)=0.4"
 # The corrector loads out only in the lock point's deck. Its input inverter sits behind the level
 # restorer and moved the ring's frequency by under 0.01%, while its 85 devices would add a third
 # to every point of the sweep and the temperature probes.
-CORRECTOR = "Xdcc vdd 0 out low low low low low high idcc low vmid dcc_out dcc_cmp dcc_out dcc"
+CORRECTOR = "Xdcc vdd 0 out low low low low low high idcc low vmid dcc_out dcc_cmp dcc_out high dcc_vloc dcc"
 
 
 class TableError(ValueError):

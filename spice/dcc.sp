@@ -1,87 +1,133 @@
 * Duty-cycle corrector
 
-.subckt dcc vdd vss in t0 t1 t2 t3 t4 t5 ibias clk vmid sns cmp out
-* vmid is left unconnected. The duty reference is a divider of vdd, so the decision holds at any supply.
+.subckt dcc vdd vss in t0 t1 t2 t3 t4 t5 ibias clk vmid sns cmp out side vloc
+* vmid is left unconnected. vloc is the filtered supply of the corrector and the output buffer.
+
+* local supply
+* 10 mV of ripple at 37.5 MHz reaches the stage about 8 dB down. The drop at about 1 mA is near 50 mV.
+XRF vdd vloc vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=2 mult=2 $ about 30 Ohm
+XCF vss vloc vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 m=1600 mult=1600 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 400 pF of gate, four times the density of MIM
 
 * bias mirror
-XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA/um near vsg 0.9 V at L=0.15, tables/pfet_01v8_tt.csv
-XCB ibias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.9 pF holds the mirror gate against the sources' drain kicks
+XMB ibias ibias vloc vloc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA/um near vsg 0.9 V at L=0.15, tables/pfet_01v8_tt.csv
+XCB ibias vloc sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.9 pF holds the mirror gate
+XMBC bn ibias vloc vloc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 4 uA for the amplifier's tail
+XMBD bn bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the tail
 
-* input buffer
-XM1 x0 in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 9 fF on the oscillator's buffer
-XM2 x0 in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM1
-XM3 x1 x0 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=19.58 ps=19.58 $ 80 fF of stage r, its discharge switches and XM5, near wn 4 wp 8 into 50 fF at 45 ps, tables/inverter_tt.csv
-XM4 x1 x0 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ as XM3
-XM5 x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 60 fF of stage s's switch and discharge switches
-XM6 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XM5
+* input stage
+XM1 x1 in vloc vloc sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 9 fF on the oscillator's buffer
+XM2 x1 in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM1
+XM3 xd x1 vloc vloc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in delayed by two gates, for the reference's phases
+XM4 xd x1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM3
+XPA pa in xd vloc vss nand2
+XPB pe pa vloc vss inv
+XPC po in xd vloc vss nor2
 
-* stage s, starved rise of a after the input rises, fixed load
-XM10 ps ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=52 mult=52 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 52 times the bias, about 0.45% of duty a code at tt with 3.5 fF units
-XM11 a x2 ps vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch, wide so the source sets the current
-XM12 a x0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reset from x0, a stage ahead of stage r's ramp, so the latch is clear when r fires
-XC10 a sa sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=28 mult=28 $ 28 units rather than 32 make up for stage s's extra input inverter
-XS10 sa vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=28 mult=28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, copies the bank's switches
-XC11 a sb sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=31 mult=31 $ the bank's cleared bits at code 32
-XS11 sb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=31 mult=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always off
-XD10 sa x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=28 mult=28 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD20
-XD11 sb x2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=31 mult=31 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD20
-XM13 ab a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ skewed to trip near 0.7 V, three times the first size to cut the mismatch between the ramps' trip points
-XM14 ab a vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XM13
+* unit current referenced to C f
+* XCSC is emptied while in is high and filled from r while it is low, so it draws C vref f from r. The
+* amplifier sets the unit gate line gp so that XMR supplies exactly that. A ramp's delay C (vloc - vtrip) / I
+* is then a fixed fraction of the period at every corner and temperature, as far as the ramp capacitors
+* track XCSC (both MIM) and vtrip tracks vref (both fractions of vloc).
+XRV1 vloc vref vss sky130_fd_pr__res_high_po w=0.35 l=80 $ vref at 0.6 of the local supply, the pair's tail above 0.3 V
+XRV2 vref vss vss sky130_fd_pr__res_high_po w=0.35 l=120 $ as XRV1
+XCV vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF against switching noise
+XCSC ts vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF, the same MIM as the ramp capacitors
+XSD ts pe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XCSC
+XSR ts po r vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fills it from r
+XCH r vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 0.2 pF keeps r's pole near 25 MHz
+XMR r gp vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m=20 mult=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 20 units, about 30 uA at tt
 
-* stage r, starved rise of c after the input falls, loaded by the code
-XM20 pr ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=52 mult=52 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM10
-XM21 c x1 pr vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XM11
-XM22 c x1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XM12
-XC20 c c0 sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=1 mult=1 $ unit 3.5 fF, bit 0; 2.6 fF left the upper range at +7.9% at ff, and 3.0 fF left too little for mismatch
-XC21 c c1 sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=2 mult=2 $ bit 1
-XC22 c c2 sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=4 mult=4 $ bit 2
-XC23 c c3 sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=8 mult=8 $ bit 3
-XC24 c c4 sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=16 mult=16 $ bit 4
-XC25 c c5 sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 m=32 mult=32 $ bit 5
-XS20 c0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum per unit, 4 ps with its unit; switching the bottom plate keeps the on resistance low
-XS21 c1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XS22 c2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XS23 c3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XS24 c4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XS25 c5 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-* empty every bottom plate while c is held low
-* A cleared bit's floating bottom plate is pumped against its junction and keeps a level that depends on the code
-* history, which moved the duty by 0.14% at the same code. Grounding all plates in each reset starts every ramp alike.
-* The plates are grounded only once x3 has risen, after c has fallen, because a plate grounded while c
-* still fell was pushed to -0.45 V at ss. The x1 device next to the plate releases it as the ramp starts.
-XM7 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 fF of XE20 to XE25's gates
-XM8 x3 x2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM7
-XD20 c0 x1 e0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum per unit, off while c ramps
-XD21 c1 x1 e1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XD22 c2 x1 e2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XD23 c3 x1 e3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XD24 c4 x1 e4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XD25 c5 x1 e5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ scaled with its bit
-XE20 e0 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD20
-XE21 e1 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD21
-XE22 e2 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD22
-XE23 e3 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD23
-XE24 e4 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD24
-XE25 e5 x3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD25
-XM23 cb c vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XM13
-XM24 cb c vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XM13
+* amplifier, degenerated so that it slews as fast as it settles
+XA1 ad vref s1a vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair
+XA2 q r s2a vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XA1
+XRA1 s1a at vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 48 kOhm, gm near 1/60 kOhm
+XRA2 s2a at vss sky130_fd_pr__res_high_po w=0.35 l=50 $ as XRA1
+XA3 ad ad vloc vloc sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+XA4 q ad vloc vloc sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XA3
+XAT at bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, a copy of XMBD
+XCQ q vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, the loop's dominant pole
 
-* set-reset latch, set by stage s and reset by stage r
-* Each edge of out comes from its own ramp, and every ramp starts from a full reset, so the code moves the falling edge alone.
-XM30 q ab vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand, 4 fF loads, 30 ps
-XM31 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
-XM32 q ab ql vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
-XM33 ql qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
-XM34 qb cb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
-XM35 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
-XM36 qb cb qm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
-XM37 qm q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand
+* gate line of the units
+XMH gd q hs vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ draws the diode's current
+XRH hs vss vss sky130_fd_pr__res_high_po w=0.35 l=4 $ 4 kOhm lowers the loop gain to about 2
+XMD gd gd vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m=40 mult=40 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 40 units as the line's diode
+Rgp gd gp 1
+XCGP vloc gp vloc vloc sky130_fd_pr__pfet_01v8 w=4 l=4 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 pF
 
-* output driver
-XM40 y q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 to 1 for equal edges
-XM41 y q vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as XM40
-XM42 out y vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 25 fF load, near wn 2 wp 4 into 20 fF at 40 ps, tables/inverter_tt.csv
-XM43 out y vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM42
+* code register, loaded as out rises, when neither ramp is running
+* The first ramp starts on the next fall of in, which comes at least 0.42 of the period after its rise.
+XCK1 ckb b2 vloc vss inv
+XCK2 ck ckb vloc vss inv
+XR0 tb0 t0 ck ckb vloc vss flop
+XR1 tb1 t1 ck ckb vloc vss flop
+XR2 tb2 t2 ck ckb vloc vss flop
+XR3 tb3 t3 ck ckb vloc vss flop
+XR4 tb4 t4 ck ckb vloc vss flop
+XR5 tb5 t5 ck ckb vloc vss flop
+
+* decoder, three binary bits and seven unary segments, from the register's complements
+XD0 e0 tb0 vloc vss inv
+XD1 e1 tb1 vloc vss inv
+XD2 e2 tb2 vloc vss inv
+XD3 u1 tb3 tb4 tb5 vloc vss nand3
+XD4 u2 tb4 tb5 vloc vss nand2
+XD5 u3 tb5 tb4 tb3 vloc vss oai21
+XD6 u4 tb5 vloc vss inv
+XD7 u5 tb5 tb4 tb3 vloc vss aoi21
+XD8 u6 tb5 tb4 vloc vss nor2
+XD9 u7 tb5 tb4 tb3 vloc vss nor3
+XE0 e0b e0 vloc vss inv
+XE1 e1b e1 vloc vss inv
+XE2 e2b e2 vloc vss inv
+XE3 u1b u1 vloc vss inv
+XE4 u2b u2 vloc vss inv
+XE5 u3b u3 vloc vss inv
+XE6 u4b u4 vloc vss inv
+XE7 u5b u5 vloc vss inv
+XE8 u6b u6 vloc vss inv
+XE9 u7b u7 vloc vss inv
+
+* current DAC, 63 fixed units into each diode and 63 steered by the code
+* Every unit runs all the time with its gate on gp and its current steered at the drain, so a code change
+* puts no charge on the gate line and leaves no node floating.
+XF1 d1 gp vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m=63 mult=63 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fixed share, so both edges always propagate
+XF2 d2 gp vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m=63 mult=63 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XF1
+XU0 d1 d2 e0b e0 gp vloc vss unit m=1
+XU1 d1 d2 e1b e1 gp vloc vss unit m=2
+XU2 d1 d2 e2b e2 gp vloc vss unit m=4
+XU3 d1 d2 u1b u1 gp vloc vss unit m=8
+XU4 d1 d2 u2b u2 gp vloc vss unit m=8
+XU5 d1 d2 u3b u3 gp vloc vss unit m=8
+XU6 d1 d2 u4b u4 gp vloc vss unit m=8
+XU7 d1 d2 u5b u5 gp vloc vss unit m=8
+XU8 d1 d2 u6b u6 gp vloc vss unit m=8
+XU9 d1 d2 u7b u7 gp vloc vss unit m=8
+XD1N d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ up to 200 uA near 0.2 V of overdrive
+XD2N d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XD1N
+
+* first stage, its falling ramp delays the fall of out
+* The code moves current from this ramp to the second. Both ramps fall from vloc, where the NMOS switch
+* keeps its starving device in saturation down to a few hundred millivolts.
+XMP1 a1 x1 vloc vloc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ plain pull-up
+XMN1 a1 x1 sn1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, wide so XS1 sets the current
+XS1 sn1 d1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XD1N
+XCA1 a1 vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 21 fF, with the devices near 31 fF
+XB1P b1 a1 vloc vloc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trips near half the supply
+XB1N b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XB1P
+XC1P c1 b1 vloc vloc sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 10 fF of the second stage's gates
+XC1N c1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XC1P
+
+* second stage, its falling ramp delays the rise of out
+XMP2 a2 c1 vloc vloc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMP1
+XMN2 a2 c1 sn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMN1
+XS2 sn2 d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XD2N
+XCA2 a2 vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ as XCA1
+XB2P b2 a2 vloc vloc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XB1P
+XB2N b2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XB1P
+XC2P c2 b2 vloc vloc sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 10 fF of the driver
+XC2N c2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XC2P
+XM7 out c2 vloc vloc sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15 fF of the output buffer
+XM8 out c2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XM7
 
 * sensing integrator, three poles near 2 ns
 * The last section ends on the comparator's gate. About 1 mV of 750 MHz ripple is left.
@@ -91,9 +137,16 @@ XR61 s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 24 kOhm
 XC61 s2 vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF
 XR62 s2 sense vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 48 kOhm into the 50 fF of XM71's gate
 
-* half-supply reference with the sense path's impedance
-XR63 vdd h1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 48 kOhm from each rail, 24 kOhm Thevenin
-XR64 h1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 $ as XR63
+* window reference, half the local supply shifted by the side
+* side high puts the threshold at hu, 0.35% of the supply above half, and side low at hl below it.
+XR63 vloc hu vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 48 kOhm from each rail, 24 kOhm Thevenin
+XRW hu hl sky130_fd_pr__res_generic_po w=1 l=14 $ about 670 Ohm, twice 0.35% of the ladder
+XR64 hl vss vss sky130_fd_pr__res_high_po w=0.35 l=50 $ as XR63
+XSWH hu side h1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DC path only, so its resistance does not matter
+XSWHP hu sideb h1 vloc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSWH
+XSWL hl sideb h1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSWH
+XSWLP hl side h1 vloc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSWH
+XSI sideb side vloc vss inv
 XC62 h1 vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ as XC60
 XR65 h1 h2 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ as XR61
 XC63 h2 vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ as XC61
@@ -103,18 +156,18 @@ XR66 h2 half vss sky130_fd_pr__res_high_po w=0.35 l=50 $ as XR62
 * The difference between the paths then starts from zero in every reference cycle, so a decision
 * holds no memory of the previous trim code. eq rises only once a latch node has fallen, because the
 * comparator takes up to 3.4 ns to decide at ss, and equal inputs before then would void the decision.
-XM91 eq on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand, equal load on on and op
-XM92 eq op vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
+XM91 eq on vloc vloc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand, equal load on on and op
+XM92 eq op vloc vloc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
 XM93 eq on eqn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
 XM94 eqn op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
-XM101 eqb eq vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 fF of the PMOS gates
+XM101 eqb eq vloc vloc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 fF of the PMOS gates
 XM102 eqb eq vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM101
 XM95 s1 eq h1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ both halves are weak near mid-supply at ss, so each is wide
-XM96 s1 eqb h1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM95
+XM96 s1 eqb h1 vloc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM95
 XM97 s2 eq h2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM95
-XM98 s2 eqb h2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM95
+XM98 s2 eqb h2 vloc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM95
 XM99 sense eq half vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM95
-XM100 sense eqb half vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM95
+XM100 sense eqb half vloc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM95
 
 * clocked comparator
 XM70 tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch, sized so the pair sets the current
@@ -122,25 +175,104 @@ XM71 xp sense tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 XM72 xn half tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XM71
 XM73 on op xp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch
 XM74 op on xn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch
-XM75 on op vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch
-XM76 op on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch
-XM77 on clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge
-XM78 op clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge
-XM79 xp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge
-XM80 xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge
+XM75 on op vloc vloc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch
+XM76 op on vloc vloc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch
+XM77 on clk vloc vloc sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge
+XM78 op clk vloc vloc sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge
+XM79 xp clk vloc vloc sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge
+XM80 xn clk vloc vloc sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ precharge
 
 * decision latch, set when sense wins
-XM81 d on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
-XM82 d db vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
-XM83 d on d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
-XM84 d1 db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
-XM85 db op vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
-XM86 db d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
-XM87 db op d2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
-XM88 d2 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
-XM89 cmp db vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output to the logic
+XM81 d on vloc vloc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
+XM82 d db vloc vloc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
+XM83 d on dl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
+XM84 dl1 db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
+XM85 db op vloc vloc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
+XM86 db d vloc vloc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
+XM87 db op dl2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
+XM88 dl2 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum nand
+XM89 cmp db vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output to the logic, on the logic's supply
 XM90 cmp db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output to the logic
 
-Xwires vss x0 x1 x2 a c ab cb q qb y out ps pr ibias s1 s2 sense h1 h2 half xp xn on op d db cmp x3 eq eqb dcc_wires
+Xwires vss x1 xd a1 b1 c1 a2 b2 c2 out sn1 sn2 d1 d2 gp q r ts pe po ck ckb ibias s1 s2 sense h1 h2 half xp xn on op d db cmp eq eqb dcc_wires
 
 .ends dcc
+
+* steered unit, into d2 while its bit is set and into d1 while it is clear
+.subckt unit d1 d2 to1 to2 g vloc vss m=1
+XM u g vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m={m} mult={m} ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit current about 1.5 uA at tt
+XS1 u to1 d1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m={m} mult={m} ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the diode's level with its gate at vloc
+XS2 u to2 d2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m={m} mult={m} ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XS1
+.ends unit
+
+* positive-edge register bit with an inverted static output
+.subckt flop qb dd ck ckb vp vn
+XP1 p1 dd vp vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2 m ck p1 vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 m ckb n1 vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN1 n1 dd vn vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP3 p2 m vp vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP4 q ckb p2 vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN4 q ck n2 vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN3 n2 m vn vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP5 qb q vp vp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN5 qb q vn vn sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends flop
+
+* static gates on the local supply
+.subckt inv y a vp vn
+XP y a vp vp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN y a vn vn sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends inv
+
+.subckt nand2 y a b vp vn
+XPA y a vp vp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB y b vp vp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNA y a m vn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB m b vn vn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends nand2
+
+.subckt nor2 y a b vp vn
+XPA m a vp vp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB y b m vp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNA y a vn vn sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNB y b vn vn sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends nor2
+
+.subckt nand3 y a b c vp vn
+XPA y a vp vp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB y b vp vp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPC y c vp vp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNA y a m1 vn sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNB m1 b m2 vn sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNC m2 c vn vn sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends nand3
+
+.subckt nor3 y a b c vp vn
+XPA m1 a vp vp sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPB m2 b m1 vp sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPC y c m2 vp sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNA y a vn vn sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNB y b vn vn sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNC y c vn vn sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends nor3
+
+* y = not (a or (b and c))
+.subckt aoi21 y a b c vp vn
+XPA m a vp vp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB y b m vp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC y c m vp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNA y a vn vn sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNB y b m1 vn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNC m1 c vn vn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends aoi21
+
+* y = not (a and (b or c))
+.subckt oai21 y a b c vp vn
+XPA y a vp vp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB m b vp vp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC y c m vp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNA y a m1 vn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB m1 b vn vn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNC m1 c vn vn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends oai21
