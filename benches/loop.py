@@ -324,9 +324,9 @@ def logic_block(band, release, t_write):
     hold_bits = " ".join("one" if HOLD_CODE >> bit & 1 else "zero" for bit in range(9, -1, -1))
     outputs = ["bias_en", "settle", "preset", "loop_en"] + [f"b{bit}" for bit in range(4, -1, -1)]
     outputs += [f"p{bit}" for bit in range(3, -1, -1)] + [f"t{bit}" for bit in range(5, -1, -1)]
-    outputs += ["locked", "ready", "cal_fail", "trim_fail", "bias_off"]
+    outputs += ["locked", "ready", "cal_fail", "trim_fail", "bias_off", "side"]
     bridged = ["bias_off", "settle", "preset", "loop_en"] + [f"b{bit}" for bit in range(5)]
-    bridged += [f"p{bit}" for bit in range(4)]
+    bridged += [f"p{bit}" for bit in range(4)] + ["side"]
     reset = pwl([(0, 0), (LOGIC_RESET, 0), (LOGIC_RESET + 100e-12, "{vdd}"), (release, "{vdd}"),
                  (release + 100e-12, 0)])
 

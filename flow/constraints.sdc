@@ -69,7 +69,7 @@ set_output_delay -min 0.0 -clock ref [get_ports {read_data[*]}]
 
 # Controls and status
 # The analog blocks and the status flags take the reference domain's outputs, with the same budget.
-set ref_outputs [get_ports {bias_en settle preset loop_en band[*] trim[*] locked ready cal_fail trim_fail}]
+set ref_outputs [get_ports {bias_en settle preset loop_en band[*] trim[*] trim_side locked ready cal_fail trim_fail}]
 set_output_delay -max [expr { 0.3 * $ref_period }] -clock ref $ref_outputs
 set_output_delay -min 0.0 -clock ref $ref_outputs
 

@@ -18,6 +18,7 @@ module sscg_logic (
     output logic [4:0] band,
     output logic [3:0] p,
     output logic [5:0] trim,
+    output logic       trim_side,
 
     output logic locked,
     output logic ready,
@@ -32,6 +33,7 @@ module sscg_logic (
   logic       enable, spread, restart, trim_enable, trim_track, band_override, closed_start;
   logic [4:0] band_value, band_found;
   logic [5:0] trim_value, trim_found;
+  logic       side_found;
   logic       hold_enable, held;
   logic [9:0] hold_count;
 
@@ -175,6 +177,7 @@ module sscg_logic (
       .track  (track_run),
       .above  (above),
       .code   (trim_found),
+      .side   (side_found),
       .done   (trim_done),
       .fail   (trim_failed),
       .overrun(trim_overrun)
@@ -183,11 +186,13 @@ module sscg_logic (
   // Register the codes that leave for the analog blocks
   always_ff @(posedge ref_in or posedge reset_ref) begin
     if (reset_ref) begin
-      band <= 5'd16;
-      trim <= 6'd32;
+      band      <= 5'd16;
+      trim      <= 6'd32;
+      trim_side <= 1'b1;
     end else begin
-      band <= band_override ? band_value : band_found;
-      trim <= trim_enable ? trim_found : trim_value;
+      band      <= band_override ? band_value : band_found;
+      trim      <= trim_enable ? trim_found : trim_value;
+      trim_side <= side_found;
     end
   end
 

@@ -6,9 +6,9 @@ dumpling-spread logic d_cosim smoke test
 * The input vector is ref_in, fb, reset (active high), cmp, closed, spread, step,
 * the start band b4 to b0 and the held count h9 to h0, most significant bit first.
 * The output vector is bias_en, settle, preset, loop_en, band4 to band0, p3 to p0,
-* trim5 to trim0, locked, ready, cal_fail, trim_fail and bias_off, the inverse of
-* bias_en. With closed high the wrapper writes the band register and then restarts
-* the sequencer into lock detection on that band, with the loop closed and the duty
+* trim5 to trim0, locked, ready, cal_fail, trim_fail, bias_off, the inverse of
+* bias_en, and side, the corrector comparator's threshold select. With closed
+* high the wrapper writes the band register and then restarts the sequencer into lock detection on that band, with the loop closed and the duty
 * trim off: the logic's controls change on the sixth reference edge after reset
 * falls. Until then the output vector holds the deck's start levels (bias on, settle,
 * preset and loop_en low, the start band). With closed low the logic starts cold. When step rises, the wrapper holds the
@@ -40,7 +40,8 @@ alow zero low
 
 * Logic in Icarus
 alogic [dref dfb dreset dcmp one zero dstep one zero zero zero one one zero zero one zero one one zero zero zero]
-+ [bias_en settle preset loop_en b4 b3 b2 b1 b0 p3 p2 p1 p0 t5 t4 t3 t2 t1 t0 locked ready cal_fail trim_fail bias_off]
++ [bias_en settle preset loop_en b4 b3 b2 b1 b0 p3 p2 p1 p0 t5 t4 t3 t2 t1 t0 locked ready cal_fail trim_fail bias_off
++ side]
 + logic
 .model logic d_cosim simulation="ivlng" sim_args=["../rtl/sscg_logic.vvp"] delay=100p
 

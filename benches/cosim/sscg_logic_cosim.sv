@@ -4,7 +4,7 @@
 
 module sscg_logic_cosim (
     input  wire [21:0] controls,
-    output wire [23:0] outputs
+    output wire [24:0] outputs
 );
 
   localparam logic [2:0] CONTROL = 3'd0;
@@ -21,7 +21,7 @@ module sscg_logic_cosim (
   logic        write_enable;
   logic [15:0] write_data;
   wire  [15:0] read_data;
-  wire         bias_en, settle, preset, loop_en, locked, ready, cal_fail, trim_fail;
+  wire         bias_en, settle, preset, loop_en, locked, ready, cal_fail, trim_fail, trim_side;
   wire  [4:0]  band;
   wire  [3:0]  p;
   wire  [5:0]  trim;
@@ -56,6 +56,7 @@ module sscg_logic_cosim (
       .band        (band),
       .p           (p),
       .trim        (trim),
+      .trim_side   (trim_side),
       .locked      (locked),
       .ready       (ready),
       .cal_fail    (cal_fail),
@@ -80,7 +81,8 @@ module sscg_logic_cosim (
 
   // Send bias_en inverted as well, because every d_cosim output is 0 at the operating point and
   // a deck that starts with the bias running drives the bias block through a kit inverter.
-  assign outputs = {deck, !deck[22]};
+  // The comparator's side comes last.
+  assign outputs = {deck, !deck[22], trim_side};
 
   reset_release release_writer (
       .clock       (ref_in),

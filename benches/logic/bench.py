@@ -19,7 +19,7 @@ CASES = (
     "bank_slow_3", "bank_slow_8", "bank_fast_3", "bank_fast_8", "parked_slow", "parked_fast",
     "loss_and_relock", "empty_filter", "duty_low", "duty_high", "comparator_stuck_low",
     "comparator_stuck_high", "registers", "held_profile", "track_drift", "track_steady", "track_end_top",
-    "track_end_bottom", "track_held",
+    "track_end_bottom", "track_held", "track_centred",
 )
 
 

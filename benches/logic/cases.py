@@ -32,9 +32,14 @@ SEARCH_END = 2 + 1 + BIAS_CYCLES + PRESET_CYCLES + SEARCH_CYCLES + 2
 TIMEOUT_CYCLES = 512
 LOCK_LIMIT = TIMEOUT_CYCLES + 40
 TRIM_CYCLES = 7 * 32
-# Tracking moves the code once its tally of comparator decisions, one every 32 cycles, reaches 4
-TALLY_CYCLES = 4 * 32
+# Tracking reads the comparator every 32 cycles on alternate sides and moves the code after 4 like votes.
+# A vote down comes only from the upper side and a vote up only from the lower, so two moves are at
+# least 7 decisions apart.
+DECISION_CYCLES = 32
+MOVE_CYCLES = 7 * DECISION_CYCLES
 DRIFT_CYCLES = 7500
+END_DRIFT_CYCLES = 1500
+CENTRED_CYCLES = 4200
 TRIANGLE_CYCLES = 1200
 SPREAD_MEAN = 20 - 300 * 2771 / 2**24
 HOLD = 1 << 15
@@ -339,11 +344,13 @@ async def duty(dut, input_duty):
     loop = await closed_start(dut, comparator)
     last = loop.trace[-1]
     found = await loop.read(TRIM) >> 8
-    error = comparator.duty(last["trim"]) - 0.5
+    duty_found = comparator.duty(last["trim"])
+    upper = comparator.threshold(1)
     check(last["ready"] == 1 and last["trim_fail"] == 0, "trim failed")
     check(found == last["trim"], f"trim register shows {found}, port {last['trim']}")
-    check(abs(error) <= comparator.step, f"duty {100 * (0.5 + error):.2f}% after trim")
-    say(dut, f"input duty {100 * input_duty:.0f}%: code {last['trim']}, duty {100 * (0.5 + error):.2f}%")
+    check(abs(duty_found - upper) <= comparator.step,
+          f"duty {100 * duty_found:.2f}% after a search on the upper threshold at {100 * upper:.2f}%")
+    say(dut, f"input duty {100 * input_duty:.0f}%: code {last['trim']}, duty {100 * duty_found:.2f}%")
 
 
 @cocotb.test()
@@ -455,7 +462,7 @@ async def held_profile(dut):
 
 def check_tracking(loop, since):
     """From cycle since on, the sequencer stays ready and every move of the trim code is one code,
-    at least a whole tally after the one before."""
+    at least a whole tally of votes after the one before."""
     rows = [row for row in loop.trace if row["cycle"] >= since]
     away = next((row for row in rows if row["state"] != STATES["ready"] or row["locked"] == 0), None)
     check(away is None, f"state {away and away['state']}, locked {away and away['locked']} at cycle "
@@ -464,16 +471,36 @@ def check_tracking(loop, since):
     jump = next((move for move in moves if abs(move[1]) != 1), None)
     check(jump is None, f"the trim code moved by {jump and jump[1]} at cycle {jump and jump[0]}")
     spacing = measure.least_spacing(moves)
-    check(spacing is None or spacing >= TALLY_CYCLES, f"two moves of the trim code {spacing} cycles apart")
+    check(spacing is None or spacing >= MOVE_CYCLES, f"two moves of the trim code {spacing} cycles apart")
     return moves
 
 
+def check_side(loop, since):
+    """The side is high through every trim search, and from cycle since on it swaps at every decision."""
+    low = next((row for row in loop.trace if row["state"] == STATES["trim"] and row["trim_side"] != 1), None)
+    check(low is None, f"side low in the trim search at cycle {low and low['cycle']}")
+    rows = [row for row in loop.trace if row["cycle"] >= since]
+    swaps = [cycle for cycle, _ in measure.code_moves([row["cycle"] for row in rows],
+                                                      [row["trim_side"] for row in rows])]
+    gaps = sorted(set(np.diff(swaps).tolist()))
+    check(len(swaps) >= (len(rows) - 1) // DECISION_CYCLES - 1, f"{len(swaps)} side swaps in {len(rows)} cycles")
+    check(gaps == [DECISION_CYCLES], f"side swaps {gaps} cycles apart")
+    return len(swaps)
+
+
+def follow_limit(comparator):
+    """Furthest the code may sit from the best one while tracking: one code plus the dead band."""
+    return 1 + comparator.delta / comparator.step
+
+
 def check_follows(loop, since):
-    """From cycle since on, the trim code is within one code of the one nearest to half duty."""
+    """From cycle since on, the trim code is within one code plus the dead band of the best."""
     worst = max((row for row in loop.trace if row["cycle"] >= since),
-                key=lambda row: abs(row["trim"] - round(row["best_trim"])))
-    miss = worst["trim"] - round(worst["best_trim"])
-    check(abs(miss) <= 1, f"code {worst['trim']} at cycle {worst['cycle']}, {miss:+d} from the best")
+                key=lambda row: abs(row["trim"] - row["best_trim"]))
+    miss = worst["trim"] - worst["best_trim"]
+    limit = follow_limit(loop.comparator)
+    check(abs(miss) <= limit, f"code {worst['trim']} at cycle {worst['cycle']}, {miss:+.2f} from the best, "
+                              f"{limit:.2f} allowed")
     return miss
 
 
@@ -489,19 +516,20 @@ async def tracked_start(dut, input_duty):
 
 @cocotb.test()
 async def track_drift(dut):
-    """A raw duty that falls by 1% over 7500 cycles (200 us) is followed within one code."""
+    """A raw duty that falls by 1% over 7500 cycles (200 us) is followed within one code and the dead band."""
     loop, comparator = await tracked_start(dut, 0.47)
     began, searched = loop.cycle, loop.trace[-1]["trim"]
     comparator.ramp(-0.01, DRIFT_CYCLES)
-    await loop.run(DRIFT_CYCLES + 4 * TALLY_CYCLES)
+    await loop.run(DRIFT_CYCLES + 4 * MOVE_CYCLES)
     moves = check_tracking(loop, began)
     miss = check_follows(loop, began)
+    check_side(loop, began)
     last = loop.trace[-1]
     check(last["ready"] == 1 and last["trim_fail"] == 0, "ready fell while tracking")
     found = await loop.read(TRIM) >> 8
     await loop.run(1)
     check(found == loop.trace[-1]["trim"], f"trim register shows {found}, port {loop.trace[-1]['trim']}")
-    say(dut, f"code {searched} to {last['trim']} in {len(moves)} moves, worst {miss:+d} from the best code")
+    say(dut, f"code {searched} to {last['trim']} in {len(moves)} moves, worst {miss:+.2f} from the best code")
 
 
 @cocotb.test()
@@ -521,15 +549,15 @@ async def track_end(dut, input_duty, change, end):
     """A drift past one end of the range stops tracking there with trim_fail, ready low and lock held."""
     loop, comparator = await tracked_start(dut, input_duty)
     began = loop.cycle
-    comparator.ramp(change, 1500)
-    await loop.run(1500, stop=lambda out: out["trim_fail"] == 1)
+    comparator.ramp(change, END_DRIFT_CYCLES)
+    await loop.run(END_DRIFT_CYCLES + 2 * MOVE_CYCLES, stop=lambda out: out["trim_fail"] == 1)
     failed = loop.first("trim_fail")
     check(failed is not None, f"no trim_fail by cycle {loop.cycle}, code {loop.trace[-1]['trim']}")
     check_tracking(loop, began)
     check(loop.trace[-1]["trim"] == end, f"trim_fail on code {loop.trace[-1]['trim']}")
 
-    # Hold the end code with the drift still going
-    await loop.run(1500 - (loop.cycle - began) + 600)
+    # Hold the end code through the rest of the drift and beyond
+    await loop.run(max(END_DRIFT_CYCLES - (loop.cycle - began), 0) + 600)
     after = [row for row in loop.trace if row["cycle"] >= failed]
     check(all(row["trim"] == end and row["trim_fail"] == 1 and row["ready"] == 0 for row in after),
           "the code left its end, trim_fail fell or ready rose")
@@ -569,6 +597,22 @@ async def track_held(dut):
     resumed = loop.cycle
     await loop.run(1500)
     moves = check_tracking(loop, resumed)
-    check(abs(loop.trace[-1]["trim"] - round(comparator.best())) <= 1,
+    check(abs(loop.trace[-1]["trim"] - comparator.best()) <= follow_limit(comparator),
           f"code {loop.trace[-1]['trim']} after tracking again, best {comparator.best():.1f}")
     say(dut, f"tracking again: code {loop.trace[-1]['trim']} in {len(moves)} moves")
+
+
+@cocotb.test()
+async def track_centred(dut):
+    """An input whose best code lies midway between 31 and 32 keeps one code for 4200 cycles in ready."""
+    loop, comparator = await tracked_start(dut, 0.5 + Comparator().step / 2)
+    began, searched = loop.cycle, loop.trace[-1]["trim"]
+    check(abs(comparator.best() - 31.5) < 1e-9, f"best code {comparator.best():.3f}, not midway between 31 and 32")
+    check(searched in (31, 32), f"the search ended on code {searched}, not beside the carry from 31 to 32")
+    await loop.run(CENTRED_CYCLES)
+    moves = check_tracking(loop, began)
+    check(not moves, f"the code moved {len(moves)} times, first at cycle {moves and moves[0][0]}")
+    swaps = check_side(loop, began)
+    check(loop.trace[-1]["ready"] == 1 and loop.trace[-1]["trim_fail"] == 0, "ready fell while tracking")
+    say(dut, f"code {searched} held for {CENTRED_CYCLES} cycles with the best at {comparator.best():.2f}, "
+             f"{swaps} side swaps")

@@ -14,7 +14,7 @@ from model.plant import LoopPlant  # noqa: E402
 
 PORT_WIDTHS = {
     "read_data": 16, "bias_en": 1, "settle": 1, "preset": 1, "loop_en": 1, "band": 5, "p": 4, "trim": 6,
-    "locked": 1, "ready": 1, "cal_fail": 1, "trim_fail": 1,
+    "trim_side": 1, "locked": 1, "ready": 1, "cal_fail": 1, "trim_fail": 1,
 }
 INPUTS = ("ref_in", "fb", "reset", "cmp", "address", "write_enable", "write_data")
 CONTROL, STATUS, BAND, TRIM, PROFILE = range(5)
@@ -53,15 +53,17 @@ def band_at(params, code, vctrl):
 
 
 class Comparator:
-    """Duty sensed through a lagging integrator; cmp is high while the sensed duty is above half.
+    """Duty sensed through a lagging integrator; cmp is high while the sensed duty is above the threshold
+    that side selects, half plus delta with side high and half less delta with side low.
 
     The input duty can drift in a straight line, one share of the change at each clock.
     """
 
-    def __init__(self, input_duty=0.5, step=0.0027, lag_cycles=6.0, stuck=None):
+    def __init__(self, input_duty=0.5, step=0.0027, lag_cycles=6.0, delta=0.0035, stuck=None):
         self.input_duty = input_duty
         self.step = step
         self.lag_cycles = lag_cycles
+        self.delta = delta
         self.stuck = stuck
         self.sensed = input_duty
         self.drift = 0.0
@@ -81,14 +83,20 @@ class Comparator:
         """The code, not rounded, that would give exactly half at the present input duty."""
         return 32 + (0.5 - self.input_duty) / self.step
 
-    def clock(self, code):
+    def threshold(self, side):
+        if side not in (0, 1):
+            raise ValueError(f"side must be 0 or 1, not {side}")
+        return 0.5 + self.delta if side else 0.5 - self.delta
+
+    def clock(self, code, side):
+        threshold = self.threshold(side)
         if self.drift_cycles > 0:
             self.input_duty += self.drift
             self.drift_cycles -= 1
         self.sensed += (self.duty(code) - self.sensed) / self.lag_cycles
         if self.stuck is not None:
             return self.stuck
-        return int(self.sensed > 0.5)
+        return int(self.sensed > threshold)
 
 
 def level(signal, name):
@@ -161,8 +169,8 @@ class LogicLoop:
     # one cycle at a time
 
     def outputs(self):
-        names = ("bias_en", "settle", "preset", "loop_en", "band", "trim", "p", "locked", "ready", "cal_fail",
-                 "trim_fail")
+        names = ("bias_en", "settle", "preset", "loop_en", "band", "trim", "trim_side", "p", "locked", "ready",
+                 "cal_fail", "trim_fail")
         return {name: level(getattr(self.dut, name), name) for name in names}
 
     def _apply(self):
@@ -209,7 +217,7 @@ class LogicLoop:
         self.cycle += 1
         out = self._apply()
         status = level(dut.read_data, "read_data")
-        dut.cmp.value = self.comparator.clock(out["trim"])
+        dut.cmp.value = self.comparator.clock(out["trim"], out["trim_side"])
         out.update(cycle=self.cycle, time=self.plant.t, best_trim=self.comparator.best(), vctrl=self.plant.vctrl, frequency=self.plant.frequency_hz,
                    state=(status >> 8) & 0xF, losses=(status >> 4) & 0xF, status=status)
         self.trace.append(out)

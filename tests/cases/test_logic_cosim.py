@@ -20,6 +20,9 @@ import modulus_log  # noqa: E402
 from model import mash  # noqa: E402
 from model import params as corner_params  # noqa: E402
 
+sys.path.append(str(ROOT / "benches"))
+import loop  # noqa: E402
+
 DECK = ROOT / "benches" / "cosim" / "logic_smoke.sp"
 VVP = ROOT / "build" / "rtl" / "sscg_logic.vvp"
 FOLDER = ROOT / "build" / "cosim"
@@ -127,3 +130,21 @@ def test_lock_time_runner_fails_without_lock(tmp_path):
 def test_lock_time_runner_missing_params(tmp_path):
     with pytest.raises(FileNotFoundError):
         lock_time.lock_cycle(tmp_path / "absent.json", folder=tmp_path)
+
+
+def test_loop_deck_bridges_the_side(tmp_path, monkeypatch):
+    print("checking that the loop deck takes the wrapper's last output to the node side through a kit buffer")
+    wrapper = (ROOT / "benches" / "cosim" / "sscg_logic_cosim.sv").read_text()
+    assert re.search(r"(?m)^\s*assign outputs = \{deck, !deck\[22\], trim_side\};", wrapper)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(loop.shutil, "copyfile", lambda source, target: None)
+    text, nodes = loop.logic_block(11, 20e-9, 50e-9)
+    joined = re.sub(r"\n\+", " ", text)
+
+    # Last output bit, through a bridge and a kit buffer, to the node side
+    outputs = re.search(r"(?m)^alogic \[[^\]]*\]\s+\[([^\]]*)\]", joined)[1].split()
+    assert outputs[-2:] == ["dbias_off", "dside"]
+    bridged, analog = re.search(r"(?m)^aback \[([^\]]*)\]\s+\[([^\]]*)\]\s+toanalog", joined).groups()
+    assert dict(zip(bridged.split(), analog.split()))["dside"] == "vside"
+    assert f"Xdrive_side vside 0 0 drv drv side {loop.KIT_BUFFER}" in text
+    assert nodes["side"] == "side"

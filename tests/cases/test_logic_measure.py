@@ -209,23 +209,38 @@ def test_comparator_follows_the_code():
     comparator = Comparator(0.42, step=0.0025, lag_cycles=1.0)
     assert comparator.duty(32) == pytest.approx(0.42)
     assert comparator.duty(63) == pytest.approx(0.42 + 31 * 0.0025)
-    assert comparator.clock(32) == 0
+    assert comparator.clock(32, 1) == 0 and comparator.clock(32, 0) == 0
     high = Comparator(0.58, lag_cycles=1.0)
-    assert high.clock(32) == 1 and high.clock(0) == 0
-    assert Comparator(0.58, stuck=0).clock(32) == 0
+    assert high.clock(32, 1) == 1 and high.clock(0, 1) == 0
+    assert Comparator(0.58, stuck=0).clock(32, 1) == 0
+
+
+def test_comparator_threshold_follows_the_side():
+    comparator = Comparator(0.5, step=0.0025, lag_cycles=1.0, delta=0.004)
+    assert comparator.threshold(1) == pytest.approx(0.504)
+    assert comparator.threshold(0) == pytest.approx(0.496)
+
+    # 0.5025 and 0.4975 lie inside the band, 0.505 and 0.495 outside it
+    assert comparator.clock(33, 1) == 0 and comparator.clock(33, 0) == 1
+    assert comparator.clock(31, 1) == 0 and comparator.clock(31, 0) == 1
+    assert comparator.clock(34, 1) == 1 and comparator.clock(34, 0) == 1
+    assert comparator.clock(30, 1) == 0 and comparator.clock(30, 0) == 0
+    for side in (2, -1, None):
+        with pytest.raises(ValueError):
+            comparator.clock(32, side)
 
 
 def test_comparator_ramp_moves_the_input():
-    comparator = Comparator(0.47, step=0.0025, lag_cycles=1.0)
+    comparator = Comparator(0.47, step=0.0025, lag_cycles=1.0, delta=0.001)
     assert comparator.best() == pytest.approx(44.0)
     comparator.ramp(-0.01, 100)
     for _ in range(50):
-        comparator.clock(44)
+        comparator.clock(44, 1)
     assert comparator.input_duty == pytest.approx(0.465)
     for _ in range(80):
-        comparator.clock(44)
+        comparator.clock(44, 0)
     assert comparator.input_duty == pytest.approx(0.46)
     assert comparator.best() == pytest.approx(48.0)
-    assert comparator.clock(44) == 0 and comparator.clock(52) == 1
+    assert comparator.clock(44, 0) == 0 and comparator.clock(52, 1) == 1
     with pytest.raises(ValueError):
         comparator.ramp(0.01, 0)

@@ -92,9 +92,11 @@ Lock detection counts fb edges in windows of 32 reference cycles and sums the co
 
 The duty trim search runs six binary steps from code 32, each 32 cycles long, then checks the final code for 32 more cycles, with two cycles more to start and report. A high `cmp` at the end of a step clears the bit under trial. `trim_fail` is set if the code ends at 63 with `cmp` still low or at 0 with `cmp` still high, and `ready` then stays low while `locked` stays high.
 
-The search only sets the starting code. A code's correction scales with the corrector's ramp current, which rises with temperature, and the load and supply drift as well, so in ready the comparator is still read every 32 cycles and the code follows the drift one step at a time. This tracking runs while the duty trim enable and tracking bits are both set and `trim_fail` is low. Each decision adds one to a tally when `cmp` is low (the duty is below half) and takes one away when it is high. When the tally reaches +4 the code rises by one, when it reaches -4 the code falls by one, and in either case the tally starts again from zero. Two moves are therefore at least 128 cycles (3.4 us) apart, and a steady input makes the code alternate between two adjacent codes at most. The code moves only on a net of four like decisions, so a single wrong decision near balance, or one taken while the sensed duty still settles from the last move, can't move it on its own, and the code can still follow one step (about 0.27% of duty) every 3.4 us, far faster than any thermal drift.
+The search only sets the starting code. A code's correction scales with the corrector's ramp current, which rises with temperature, and the load and supply drift as well, so in ready the comparator is still read every 32 cycles and the code follows the drift one step at a time. This tracking runs while the duty trim enable and tracking bits are both set and `trim_fail` is low.
 
-If the tally calls for a code above 63 or below 0, the code stays at that end, `trim_fail` is set and `ready` falls, as after a failed search, while `locked` stays high and tracking stops. Tracking also stops, holding the code, whenever the sequencer leaves ready, and every new lock runs the whole search again from code 32. `trim_fail` is cleared by a restart or by the next lock, so you clear a tracking failure with a restart. If you clear the tracking bit, the code holds, and if you set it again, tracking resumes from the held code with the tally at zero. Note that enabling the duty trim while ready, after a lock reached with it disabled, switches `trim` from the override value to the search result register in one step, and tracking then starts from that code.
+The comparator has two thresholds, selected by the `trim_side` output: 50% plus delta while it is high and 50% less delta while it is low. The corrector sets delta at about half a code step. `trim_side` is high through the whole search, so the search ends on a code within about half a step of 50%, inside the band between the two thresholds. In ready it changes just after each decision, so every decision sees one threshold over its whole 32-cycle window. A decision on the upper threshold with `cmp` high is a vote down, and one on the lower threshold with `cmp` low is a vote up. A decision on the upper threshold with `cmp` low ends a run of votes down, and one on the lower threshold with `cmp` high ends a run of votes up. The code falls or rises by one after four like votes in a row, and the count then starts again from zero. A duty inside the band gives no vote, so a steady input holds one code, and a centred input no longer alternates between two adjacent codes (design review R27). Votes of one kind come at most every other decision, so two moves are at least 224 cycles (6.0 us) apart. A single wrong decision, or one taken while the sensed duty still settles from the last move, can't move the code on its own, and the code can still follow one step (about 0.27% of duty) every 256 cycles (6.8 us), far faster than any thermal drift.
+
+If the votes call for a code above 63 or below 0, the code stays at that end, `trim_fail` is set and `ready` falls, as after a failed search, while `locked` stays high and tracking stops. Tracking also stops, holding the code, whenever the sequencer leaves ready, and every new lock runs the whole search again from code 32. `trim_fail` is cleared by a restart or by the next lock, so you clear a tracking failure with a restart. If you clear the tracking bit, the code holds, and if you set it again, tracking resumes from the held code on the upper threshold with no votes counted. Note that enabling the duty trim while ready, after a lock reached with it disabled, switches `trim` from the override value to the search result register in one step, and tracking then starts from that code.
 
 ### Registers
 
