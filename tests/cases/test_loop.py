@@ -672,7 +672,7 @@ def test_logic_block_matches_the_wrapper(tmp_path, monkeypatch):
     # Start band 11 and held count 600, most significant bit first, after the seven single inputs
     assert inputs[7:12] == ["zero", "one", "zero", "one", "one"]
     assert inputs[12:] == ["one", "zero", "zero", "one", "zero", "one", "one", "zero", "zero", "zero"]
-    assert outputs[-1] == "dbias_off" and "Xdrive_bias_en vbias_off" in text
+    assert outputs[-2:] == ["dbias_off", "dside"] and "Xdrive_bias_en vbias_off" in text
     assert all(nodes[f"p{bit}"] == f"p{bit}" for bit in range(4)) and nodes["bias_en"] == "bias_en"
 
 
