@@ -33,7 +33,9 @@ XRV2 vref vss vss sky130_fd_pr__res_high_po w=0.35 l=120 $ as XRV1
 XCV vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF against switching noise
 XCSC ts vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF, the same MIM as the ramp capacitors
 XSD ts pe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XCSC
-XSR ts po r vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fills it from r
+XSR ts po r vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fills it from r, with XSRP
+XSRP ts pob r r sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in its own well on r: at ss and -40 C neither device alone passes r's 1.0 V
+XPD pob po vloc vss inv
 XCH r vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 0.2 pF keeps r's pole near 25 MHz
 XMR r gp vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m=20 mult=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 20 units, about 30 uA at tt
 
@@ -87,46 +89,48 @@ XE7 u5b u5 vloc vss inv
 XE8 u6b u6 vloc vss inv
 XE9 u7b u7 vloc vss inv
 
-* current DAC, 63 fixed units into each diode and 63 steered by the code
-* Every unit runs all the time with its gate on gp and its current steered at the drain, so a code change
-* puts no charge on the gate line and leaves no node floating.
-XF1 d1 gp vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m=63 mult=63 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fixed share, so both edges always propagate
-XF2 d2 gp vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m=63 mult=63 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XF1
-XU0 d1 d2 e0b e0 gp vloc vss unit m=1
-XU1 d1 d2 e1b e1 gp vloc vss unit m=2
-XU2 d1 d2 e2b e2 gp vloc vss unit m=4
-XU3 d1 d2 u1b u1 gp vloc vss unit m=8
-XU4 d1 d2 u2b u2 gp vloc vss unit m=8
-XU5 d1 d2 u3b u3 gp vloc vss unit m=8
-XU6 d1 d2 u4b u4 gp vloc vss unit m=8
-XU7 d1 d2 u5b u5 gp vloc vss unit m=8
-XU8 d1 d2 u6b u6 gp vloc vss unit m=8
-XU9 d1 d2 u7b u7 gp vloc vss unit m=8
+* current DAC, 63 fixed units into each diode and 63 switched pairs
+* Each code unit is a pair, one into d1 while its bit is clear and one into d2 while it is set, switched at
+* its source. The gates stay on gp, the two sources of a pair move in opposite directions, so a code
+* change puts almost no charge on the gate line, and no node is left floating. NMOS steering at the drain
+* failed at ss and -40 C, where the diodes sit too close to the local supply for the switch to conduct.
+XF1 d1 vss gp vloc pair1 n=63
+XF2 d2 vss gp vloc pair1 n=63
+XU0 d1 d2 e0 e0b gp vloc unit n=1
+XU1 d1 d2 e1 e1b gp vloc unit n=2
+XU2 d1 d2 e2 e2b gp vloc unit n=4
+XU3 d1 d2 u1 u1b gp vloc unit n=8
+XU4 d1 d2 u2 u2b gp vloc unit n=8
+XU5 d1 d2 u3 u3b gp vloc unit n=8
+XU6 d1 d2 u4 u4b gp vloc unit n=8
+XU7 d1 d2 u5 u5b gp vloc unit n=8
+XU8 d1 d2 u6 u6b gp vloc unit n=8
+XU9 d1 d2 u7 u7b gp vloc unit n=8
 XD1N d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ up to 200 uA near 0.2 V of overdrive
 XD2N d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XD1N
 
 * first stage, its falling ramp delays the fall of out
 * The code moves current from this ramp to the second. Both ramps fall from vloc, where the NMOS switch
 * keeps its starving device in saturation down to a few hundred millivolts.
-XMP1 a1 x1 vloc vloc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ plain pull-up
+XMP1 a1 x1 vloc vloc sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ plain pull-up, wide because ss at -40 C leaves the PMOS 0.4 V of overdrive
 XMN1 a1 x1 sn1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, wide so XS1 sets the current
 XS1 sn1 d1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XD1N
-XCA1 a1 vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 21 fF, with the devices near 31 fF
-XB1P b1 a1 vloc vloc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trips near half the supply
+XCA1 a1 vss sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 18 fF, with the devices near 32 fF
+XB1P b1 a1 vloc vloc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips near half the supply
 XB1N b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XB1P
-XC1P c1 b1 vloc vloc sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 10 fF of the second stage's gates
-XC1N c1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XC1P
+XC1P c1 b1 vloc vloc sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 fF of the second stage's gates
+XC1N c1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XC1P
 
 * second stage, its falling ramp delays the rise of out
-XMP2 a2 c1 vloc vloc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMP1
+XMP2 a2 c1 vloc vloc sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XMP1
 XMN2 a2 c1 sn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMN1
 XS2 sn2 d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XD2N
-XCA2 a2 vss sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ as XCA1
-XB2P b2 a2 vloc vloc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XB1P
+XCA2 a2 vss sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ as XCA1
+XB2P b2 a2 vloc vloc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XB1P
 XB2N b2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XB1P
-XC2P c2 b2 vloc vloc sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 10 fF of the driver
-XC2N c2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XC2P
-XM7 out c2 vloc vloc sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15 fF of the output buffer
+XC2P c2 b2 vloc vloc sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 14 fF of the driver
+XC2N c2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XC2P
+XM7 out c2 vloc vloc sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 15 fF of the output buffer and the register's clock
 XM8 out c2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XM7
 
 * sensing integrator, three poles near 2 ns
@@ -198,11 +202,16 @@ Xwires vss x1 xd a1 b1 c1 a2 b2 c2 out sn1 sn2 d1 d2 gp q r ts pe po ck ckb ibia
 
 .ends dcc
 
-* steered unit, into d2 while its bit is set and into d1 while it is clear
-.subckt unit d1 d2 to1 to2 g vloc vss m=1
-XM u g vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m={m} mult={m} ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit current about 1.5 uA at tt
-XS1 u to1 d1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m={m} mult={m} ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the diode's level with its gate at vloc
-XS2 u to2 d2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m={m} mult={m} ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XS1
+* unit with its source switch, on while on is low
+.subckt pair1 d on g vloc n=1
+XM d g sw vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m={n} mult={n} ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit current about 1.5 uA at tt
+XW sw on vloc vloc sky130_fd_pr__pfet_01v8 w=2 l=0.15 m={n} mult={n} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drops a few millivolts, the same in every unit, the fixed ones too
+.ends pair1
+
+* code unit pair, into d1 while its bit is clear and into d2 while it is set
+.subckt unit d1 d2 bit bitb g vloc n=1
+X1 d1 bit g vloc pair1 n={n}
+X2 d2 bitb g vloc pair1 n={n}
 .ends unit
 
 * positive-edge register bit with an inverted static output
