@@ -12,7 +12,7 @@ Duty-cycle corrector trim search
 
 * one corrector chain, from the ring node n1 to the serialiser pin
 * The restorer is a copy of the oscillator's XML1 to XML6 with its wire loads.
-.subckt chain vdd drv n1 ref_src t0_src t1_src t2_src t3_src t4_src t5_src din dout clk_out cmp ibias vmid load=150f
+.subckt chain vdd drv n1 ref_src t0_src t1_src t2_src t3_src t4_src t5_src side_src din dout clk_out cmp ibias vmid load=150f
 
 * level restorer and the first divider cell's clock gates
 XML1 la n1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -26,18 +26,28 @@ Clb lb 0 2f
 Cdin din 0 10f
 XCdiv din 0 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
 
-* trim code and comparator clock through kit cells
-Xt0 t0_src 0 0 drv drv t0 sky130_fd_sc_hd__inv_1
-Xt1 t1_src 0 0 drv drv t1 sky130_fd_sc_hd__inv_1
-Xt2 t2_src 0 0 drv drv t2 sky130_fd_sc_hd__inv_1
-Xt3 t3_src 0 0 drv drv t3 sky130_fd_sc_hd__inv_1
-Xt4 t4_src 0 0 drv drv t4 sky130_fd_sc_hd__inv_1
-Xt5 t5_src 0 0 drv drv t5 sky130_fd_sc_hd__inv_1
+* trim code, side and comparator clock through kit cells
+* The buffers give the inverters real edges: a step from an ideal source on an inverter's input
+* couples its output 0.5 V below ground.
+Xt0b t0_src 0 0 drv drv t0_edge sky130_fd_sc_hd__buf_2
+Xt1b t1_src 0 0 drv drv t1_edge sky130_fd_sc_hd__buf_2
+Xt2b t2_src 0 0 drv drv t2_edge sky130_fd_sc_hd__buf_2
+Xt3b t3_src 0 0 drv drv t3_edge sky130_fd_sc_hd__buf_2
+Xt4b t4_src 0 0 drv drv t4_edge sky130_fd_sc_hd__buf_2
+Xt5b t5_src 0 0 drv drv t5_edge sky130_fd_sc_hd__buf_2
+Xsideb side_src 0 0 drv drv side_edge sky130_fd_sc_hd__buf_2
+Xt0 t0_edge 0 0 drv drv t0 sky130_fd_sc_hd__inv_1
+Xt1 t1_edge 0 0 drv drv t1 sky130_fd_sc_hd__inv_1
+Xt2 t2_edge 0 0 drv drv t2 sky130_fd_sc_hd__inv_1
+Xt3 t3_edge 0 0 drv drv t3 sky130_fd_sc_hd__inv_1
+Xt4 t4_edge 0 0 drv drv t4 sky130_fd_sc_hd__inv_1
+Xt5 t5_edge 0 0 drv drv t5 sky130_fd_sc_hd__inv_1
+Xside side_edge 0 0 drv drv side sky130_fd_sc_hd__inv_1
 Xref ref_src 0 0 drv drv ref sky130_fd_sc_hd__buf_2
 
-* corrector sensing at the pin, output buffer and its load
-Xdcc vdd 0 din t0 t1 t2 t3 t4 t5 ibias ref vmid clk_out cmp dout dcc
-Xout vdd 0 dout clk_out outbuf
+* corrector sensing at the pin, output buffer on its local supply, and the load
+Xdcc vdd 0 din t0 t1 t2 t3 t4 t5 ibias ref vmid clk_out cmp dout side vloc dcc
+Xout vloc 0 dout clk_out outbuf
 * The kit's MIM gives 2 fF/um2 on a side grown by 0.15 um, with no perimeter term.
 XCload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(load/2e-15) - 0.15} l={sqrt(load/2e-15) - 0.15}
 
@@ -63,33 +73,53 @@ Vring n1 0 pulse(0.35 {vdd} 0.27n 330p 215p 0.4n 1.333333n)
 * comparator clock, ref at 37.5 MHz, rising 13.33 ns into each cycle
 Vref ref_src 0 pulse(0 {vdd} 13.3333n 100p 100p 13.2333n 26.6667n)
 
-* trim code, set inverted by the control block
+* trim code and side, set inverted by the control block, side high as in the search
 Vt0 t0_src 0 {vdd}
 Vt1 t1_src 0 {vdd}
 Vt2 t2_src 0 {vdd}
 Vt3 t3_src 0 {vdd}
 Vt4 t4_src 0 {vdd}
 Vt5 t5_src 0 0
+Vside side_src 0 0
 
 * the chain, and its load in picofarads as a level for the control block to read
-Xchain vdd drv n1 ref_src t0_src t1_src t2_src t3_src t4_src t5_src din dout clk cmp idcc vmid chain load={cload}
+Xchain vdd drv n1 ref_src t0_src t1_src t2_src t3_src t4_src t5_src side_src din dout clk cmp idcc vmid chain load={cload}
 Vload load_pf 0 {cload*1e12}
 
-* Start the sensing integrators at their running level, as after lock.
-.ic v(xchain.xdcc.s1)={vdd/2} v(xchain.xdcc.s2)={vdd/2} v(xchain.xdcc.sense)={vdd/2}
+* Start the corrector's reference near its running level; the deck checks that it has settled.
+.ic v(xchain.xdcc.r)=1.05 v(xchain.xdcc.q)=1.2
 
 .control
 set num_threads=1
-save v(drv) v(load_pf) v(din) v(dout) v(clk) v(cmp)
-save v(xchain.xdcc.c0) v(xchain.xdcc.c1) v(xchain.xdcc.c2) v(xchain.xdcc.c3) v(xchain.xdcc.c4) v(xchain.xdcc.c5)
+save v(drv) v(load_pf)
+save v(din) v(xchain.t0) v(xchain.t1) v(xchain.t2) v(xchain.t3) v(xchain.t4) v(xchain.t5) v(idcc) v(xchain.ref) v(vmid) v(clk) v(cmp) v(dout) v(xchain.side) v(xchain.vloc)
+
+* every node of the corrector, for its lowest level
+set nodes = ( a1 a2 ad at b1 b2 bn c1 c2 ck ckb d )
+set nodes = ( $nodes d1 d2 db dl1 dl2 e0 e0b e1 e1b e2 e2b eq )
+set nodes = ( $nodes eqb eqn gd gp h1 h2 half hl hs hu on op )
+set nodes = ( $nodes pa pe po pob q r s1 s1a s2 s2a sense sideb )
+set nodes = ( $nodes sn1 sn2 tail tb0 tb1 tb2 tb3 tb4 tb5 ts u1 u1b )
+set nodes = ( $nodes u2 u2b u3 u3b u4 u4b u5 u5b u6 u6b u7 u7b )
+set nodes = ( $nodes vref x1 xd xd3.m1 xd3.m2 xd4.m xd5.m xd5.m1 xd7.m xd7.m1 xd8.m xd9.m1 )
+set nodes = ( $nodes xd9.m2 xf1.sw xf2.sw xn xp xpa.m xpc.m xr0.m xr0.n1 xr0.n2 xr0.p1 xr0.p2 )
+set nodes = ( $nodes xr0.q xr1.m xr1.n1 xr1.n2 xr1.p1 xr1.p2 xr1.q xr2.m xr2.n1 xr2.n2 xr2.p1 xr2.p2 )
+set nodes = ( $nodes xr2.q xr3.m xr3.n1 xr3.n2 xr3.p1 xr3.p2 xr3.q xr4.m xr4.n1 xr4.n2 xr4.p1 xr4.p2 )
+set nodes = ( $nodes xr4.q xr5.m xr5.n1 xr5.n2 xr5.p1 xr5.p2 xr5.q xu0.x1.sw xu0.x2.sw xu1.x1.sw xu1.x2.sw xu2.x1.sw )
+set nodes = ( $nodes xu2.x2.sw xu3.x1.sw xu3.x2.sw xu4.x1.sw xu4.x2.sw xu5.x1.sw xu5.x2.sw xu6.x1.sw xu6.x2.sw xu7.x1.sw xu7.x2.sw xu8.x1.sw )
+set nodes = ( $nodes xu8.x2.sw xu9.x1.sw xu9.x2.sw )
+foreach node $nodes
+  save v(xchain.xdcc.$node)
+end
 
 * timing
+* The first decision comes 200 ns in and its window opens 187 ns in, once the reference has settled.
 let period = 1.333333e-9
 let refperiod = 26.66667e-9
 let steps = 7
 let calibrate = 8.2e-9
-let read = 21.3333e-9
-let stop_time = read + 3*steps*refperiod + 1e-9
+let read = 21.3333e-9 + 5*refperiod
+let stop_time = read + (3*steps + 3)*refperiod + 1e-9
 let rise = 330e-12
 let fall = 215e-12
 let low = 0.35
@@ -99,7 +129,7 @@ let fall_at = 1e-9
 * The restorer inverts, so its output is high while n1 is low, and its duty falls one for one
 * with the source's width.
 stop when time > $&calibrate
-tran 5p $&stop_time 0 27p
+tran 5p $&stop_time 0 26p
 let level = v(drv)[0]
 let half = level/2
 let load_ff = 1000*v(load_pf)[0]
@@ -110,9 +140,13 @@ meas tran next when v(din)=$&half rise=1 td=$&down
 let offset = (down - up)/(next - up) + width/period
 echo "calibration $&width $&offset"
 
-* trim search at each input duty, as the logic's: bits from the top, the comparator read
+* trim search at each input duty, as the logic's: side high, bits from the top, the comparator read
 * 8 ns after ref rises, then a check of the final code
 * The comparator takes up to 3.4 ns to decide at ss, so an earlier read took the previous decision.
+* Each input starts one reference period ahead of its first decision, so that the reference can be
+* checked over the 20 ns before that decision's window. The units' gate drive, vloc less gp, is
+* checked, because gp alone carries about 1 mV of the local supply's ripple.
+let settled_from = 0
 foreach duty 0.42 0.58 0.50
   let width = (offset - $duty)*period
   let delay = fall_at - rise - width
@@ -123,12 +157,27 @@ foreach duty 0.42 0.58 0.50
     let inverted = level*(1 - bits[$k])
     alter vt$k dc = $&inverted
   end
+  let read = read + refperiod
+  let check_from = read - 14.6667e-9
+  let check_to = read + 5.3333e-9
+  if settled_from eq 0
+    let settled_from = check_to
+  end
   let step = 0
   while step < steps
     let read = read + refperiod
     delete all
     stop when time > $&read
     resume
+    if step eq 0
+      let drive = v(xchain.vloc) - v(xchain.xdcc.gp)
+      let drive_high = 1e9
+      let drive_low = -1e9
+      meas tran drive_high max drive from=$&check_from to=$&check_to
+      meas tran drive_low min drive from=$&check_from to=$&check_to
+      let drive_move = drive_high - drive_low
+      echo "reference $duty $&check_from $&check_to $&drive_move"
+    end
     let n = length(v(cmp))
     let above = v(cmp)[n-1] gt half
     let code = bits[0] + 2*bits[1] + 4*bits[2] + 8*bits[3] + 16*bits[4] + 32*bits[5]
@@ -158,18 +207,18 @@ resume
 
 wrdata dcc_wave.dat v(din) v(dout) v(clk)
 
-* lowest bottom plate of the bank over the searches
-* ngspice takes a dot as part of a variable's name, so the nodes are written out.
-let plate_low = level
-foreach plate c0 c1 c2 c3 c4 c5
-  meas tran low_$plate min v(xchain.xdcc.$plate) from=5e-9 to=$&stop_time
+* lowest level of every corrector node once the reference has settled
+foreach node $nodes
+  let node_low = 1e9
+  meas tran node_low min v(xchain.xdcc.$node) from=$&settled_from to=$&stop_time
+  echo "node_min $node $&node_low"
 end
-foreach low low_c0 low_c1 low_c2 low_c3 low_c4 low_c5
-  if $low lt plate_low
-    let plate_low = $low
-  end
+* and of its ports
+foreach node din xchain.t0 xchain.t1 xchain.t2 xchain.t3 xchain.t4 xchain.t5 idcc xchain.ref vmid clk cmp dout xchain.side xchain.vloc
+  let node_low = 1e9
+  meas tran node_low min v($node) from=$&settled_from to=$&stop_time
+  echo "port_min $node $&node_low"
 end
-echo "plate_low_v = $&plate_low"
 echo "load_ff = $&load_ff"
 echo "supply $&level"
 rusage time

@@ -14,6 +14,12 @@ import measure  # noqa: E402
 INPUTS = ("0.42", "0.50", "0.58")
 WAVES = ["din", "dout", "clk"]
 SKIP = 5e-9
+ROOT = Path(__file__).resolve().parents[1]
+
+# The corrector's reference must move less than this over the 20 ns before a search or sweep reads it.
+REFERENCE_MOVE = 1e-3
+PORTS = ("din", "xchain.t0", "xchain.t1", "xchain.t2", "xchain.t3", "xchain.t4", "xchain.t5", "idcc", "xchain.ref",
+         "vmid", "clk", "cmp", "dout", "xchain.side", "xchain.vloc")
 
 # The deck sets each input duty at the restorer's output from a calibration run, and a duty further
 # than this from its target means the calibration failed.
@@ -34,6 +40,116 @@ def analysis_seconds(text):
         return float(match[1])
     except ValueError as error:
         raise RecordError(f"unparsed analysis time {match[1]!r}") from error
+
+
+def subcircuits(text):
+    """Ports and body lines of every subcircuit in a netlist, by lower-case name."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, current = {}, None
+    for line in lines:
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt" and len(words) > 1:
+            current = words[1]
+            found[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current:
+            found[current][1].append(words)
+    return found
+
+
+def inner_nodes(cells, name="dcc"):
+    """Every node inside a subcircuit and the subcircuits it holds, as paths below its instance.
+
+    Nodes inside the kit's devices are not the block's and are left out.
+    """
+    if name not in cells:
+        raise RecordError(f"the netlist holds no subcircuit {name}")
+    ports, body = cells[name]
+    nodes = set()
+    for words in body:
+        if words[0].startswith("x"):
+            args = [word for word in words[1:] if "=" not in word]
+            if len(args) < 2:
+                raise RecordError(f"unparsed instance in {name}: {' '.join(words)}")
+            nodes.update(args[:-1])
+            if args[-1] in cells:
+                nodes.update(f"{words[0]}.{node}" for node in inner_nodes(cells, args[-1]))
+        elif words[0][0] in "rcliv" and len(words) >= 3:
+            nodes.update(words[1:3])
+    return nodes - set(ports) - {"0"}
+
+
+def netlist_text(folder):
+    """The cells a run simulated, or the project's corrector where the run folder holds none."""
+    cells = folder / "cells.spice"
+    if cells.is_file():
+        return cells.read_text()
+    return "\n".join((ROOT / "spice" / name).read_text() for name in ("dcc.sp", "wires/dcc.sp"))
+
+
+def reference_moves(text, inputs):
+    """The reference's movement before each input's first reading, which must be under REFERENCE_MOVE."""
+    moves = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "reference":
+            continue
+        if len(words) != 5 or words[1] not in inputs or words[1] in moves:
+            raise RecordError(f"unparsed reference record: {line!r}")
+        try:
+            moves[words[1]] = float(words[4])
+        except ValueError as error:
+            raise RecordError(f"unparsed reference record: {line!r}") from error
+    for duty in inputs:
+        if duty not in moves:
+            raise RecordError(f"no reference record before input {duty}")
+        if not abs(moves[duty]) < REFERENCE_MOVE:
+            raise RecordError(f"the corrector's reference moved {1e3 * moves[duty]:.3g} mV over the 20 ns "
+                              f"before input {duty} was read; it has not settled")
+    return moves
+
+
+def lowest_node(text, nodes, ports=PORTS):
+    """Lowest level of any corrector node and port, each of which the deck must have measured.
+
+    Returns the level and the node's name.
+    """
+    levels = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] not in ("node_min", "port_min"):
+            continue
+        if len(words) != 3:
+            raise RecordError(f"unparsed node record: {line!r}")
+        name = words[1].lower() if words[0] == "node_min" else f"port {words[1].lower()}"
+        if name in levels:
+            raise RecordError(f"second record for node {name}")
+        try:
+            levels[name] = float(words[2])
+        except ValueError as error:
+            raise RecordError(f"unparsed node record: {line!r}") from error
+    wanted = set(nodes) | {f"port {port}" for port in ports}
+    missing = sorted(wanted - set(levels))
+    if missing:
+        raise RecordError(f"no lowest level for {len(missing)} corrector nodes, {', '.join(missing[:5])}")
+    extra = sorted(set(levels) - wanted)
+    if extra:
+        raise RecordError(f"lowest levels for nodes the corrector does not have, {', '.join(extra[:5])}")
+    # A failed measure leaves its preset of 1e9 V.
+    bad = sorted(name for name, level in levels.items() if not -10.0 < level < 10.0)
+    if bad:
+        raise RecordError(f"no measured level for {', '.join(bad[:5])}")
+    name = min(levels, key=levels.get)
+    return levels[name], name
 
 
 def supply_level(text):
@@ -71,6 +187,7 @@ def read_record(text):
     missing = [duty for duty in INPUTS if duty not in finals]
     if missing:
         raise RecordError(f"no trim result for {', '.join(missing)}")
+    reference_moves(text, INPUTS)
     return finals, supply_level(text), analysis_seconds(text)
 
 
@@ -173,6 +290,7 @@ def figures(record, waves):
     late = time > SKIP
     results["clk_out_rise_ps"] = 1e12 * float(np.max(edge_times(time[late], volts[late], supply, "rise")))
     results["clk_out_fall_ps"] = 1e12 * float(np.max(edge_times(time[late], volts[late], supply, "fall")))
+    results["cpu_seconds"] = seconds
     results["cpu_minutes"] = seconds / 60
     return results
 
@@ -181,9 +299,12 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"reading the dcc record in {folder}", file=sys.stderr)
     try:
-        record = read_record((folder / "run.log").read_text())
+        text = (folder / "run.log").read_text()
+        record = read_record(text)
         waves = measure.read_wrdata(folder / "dcc_wave.dat", WAVES)
         results = figures(record, waves)
+        results["node_low_v"], node = lowest_node(text, inner_nodes(subcircuits(netlist_text(folder))))
+        print(f"lowest corrector node: {node}", file=sys.stderr)
     except (OSError, ValueError) as error:
         print(f"dcc_post: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,8 @@ Duty-cycle corrector code sweep
 .options method=trap klu
 
 * one corrector chain, from the ring node n1 to the serialiser pin, as in the trim search deck
-.subckt chain vdd drv n1 ref_src t0_src t1_src t2_src t3_src t4_src t5_src din dout clk_out cmp ibias vmid load=150f
+* The restorer is a copy of the oscillator's XML1 to XML6 with its wire loads.
+.subckt chain vdd drv n1 ref_src t0_src t1_src t2_src t3_src t4_src t5_src side_src din dout clk_out cmp ibias vmid load=150f
 
 * level restorer and the first divider cell's clock gates
 XML1 la n1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -22,18 +23,28 @@ Clb lb 0 2f
 Cdin din 0 10f
 XCdiv din 0 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
 
-* trim code and comparator clock through kit cells
-Xt0 t0_src 0 0 drv drv t0 sky130_fd_sc_hd__inv_1
-Xt1 t1_src 0 0 drv drv t1 sky130_fd_sc_hd__inv_1
-Xt2 t2_src 0 0 drv drv t2 sky130_fd_sc_hd__inv_1
-Xt3 t3_src 0 0 drv drv t3 sky130_fd_sc_hd__inv_1
-Xt4 t4_src 0 0 drv drv t4 sky130_fd_sc_hd__inv_1
-Xt5 t5_src 0 0 drv drv t5 sky130_fd_sc_hd__inv_1
+* trim code, side and comparator clock through kit cells
+* The buffers give the inverters real edges: a step from an ideal source on an inverter's input
+* couples its output 0.5 V below ground.
+Xt0b t0_src 0 0 drv drv t0_edge sky130_fd_sc_hd__buf_2
+Xt1b t1_src 0 0 drv drv t1_edge sky130_fd_sc_hd__buf_2
+Xt2b t2_src 0 0 drv drv t2_edge sky130_fd_sc_hd__buf_2
+Xt3b t3_src 0 0 drv drv t3_edge sky130_fd_sc_hd__buf_2
+Xt4b t4_src 0 0 drv drv t4_edge sky130_fd_sc_hd__buf_2
+Xt5b t5_src 0 0 drv drv t5_edge sky130_fd_sc_hd__buf_2
+Xsideb side_src 0 0 drv drv side_edge sky130_fd_sc_hd__buf_2
+Xt0 t0_edge 0 0 drv drv t0 sky130_fd_sc_hd__inv_1
+Xt1 t1_edge 0 0 drv drv t1 sky130_fd_sc_hd__inv_1
+Xt2 t2_edge 0 0 drv drv t2 sky130_fd_sc_hd__inv_1
+Xt3 t3_edge 0 0 drv drv t3 sky130_fd_sc_hd__inv_1
+Xt4 t4_edge 0 0 drv drv t4 sky130_fd_sc_hd__inv_1
+Xt5 t5_edge 0 0 drv drv t5 sky130_fd_sc_hd__inv_1
+Xside side_edge 0 0 drv drv side sky130_fd_sc_hd__inv_1
 Xref ref_src 0 0 drv drv ref sky130_fd_sc_hd__buf_2
 
-* corrector sensing at the pin, output buffer and its load
-Xdcc vdd 0 din t0 t1 t2 t3 t4 t5 ibias ref vmid clk_out cmp dout dcc
-Xout vdd 0 dout clk_out outbuf
+* corrector sensing at the pin, output buffer on its local supply, and the load
+Xdcc vdd 0 din t0 t1 t2 t3 t4 t5 ibias ref vmid clk_out cmp dout side vloc dcc
+Xout vloc 0 dout clk_out outbuf
 * The kit's MIM gives 2 fF/um2 on a side grown by 0.15 um, with no perimeter term.
 XCload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(load/2e-15) - 0.15} l={sqrt(load/2e-15) - 0.15}
 
@@ -60,38 +71,63 @@ Vring n1 0 pulse(0.35 {vdd} 0.27n 330p 215p 0.4n 1.333333n)
 * comparator clock held low, so the comparator rests
 Vref ref_src 0 0
 
-* trim code, set inverted by the control block
-Vt0 t0 0 {vdd}
-Vt1 t1 0 {vdd}
-Vt2 t2 0 {vdd}
-Vt3 t3 0 {vdd}
-Vt4 t4 0 {vdd}
-Vt5 t5 0 {vdd}
+* trim code and side, set inverted by the control block
+Vt0 t0_src 0 {vdd}
+Vt1 t1_src 0 {vdd}
+Vt2 t2_src 0 {vdd}
+Vt3 t3_src 0 {vdd}
+Vt4 t4_src 0 {vdd}
+Vt5 t5_src 0 {vdd}
+Vside side_src 0 0
 
 * chain into 150 fF at the pin
-X150 vdd drv n1 ref_src t0 t1 t2 t3 t4 t5 din dout clk cmp idcc vmid chain load=150f
+Xchain vdd drv n1 ref_src t0_src t1_src t2_src t3_src t4_src t5_src side_src din dout clk cmp idcc vmid chain load=150f
+
+* Start the corrector's reference near its running level; the deck checks that it has settled.
+.ic v(xchain.xdcc.r)=1.05 v(xchain.xdcc.q)=1.2
 
 .control
 set num_threads=1
-save v(drv) v(din) v(clk)
-save v(x150.xdcc.c0) v(x150.xdcc.c1) v(x150.xdcc.c2) v(x150.xdcc.c3) v(x150.xdcc.c4) v(x150.xdcc.c5)
+save v(drv)
+save v(din) v(xchain.t0) v(xchain.t1) v(xchain.t2) v(xchain.t3) v(xchain.t4) v(xchain.t5) v(idcc) v(xchain.ref) v(vmid) v(clk) v(cmp) v(dout) v(xchain.side) v(xchain.vloc)
+
+* every node of the corrector, for its lowest level
+set nodes = ( a1 a2 ad at b1 b2 bn c1 c2 ck ckb d )
+set nodes = ( $nodes d1 d2 db dl1 dl2 e0 e0b e1 e1b e2 e2b eq )
+set nodes = ( $nodes eqb eqn gd gp h1 h2 half hl hs hu on op )
+set nodes = ( $nodes pa pe po pob q r s1 s1a s2 s2a sense sideb )
+set nodes = ( $nodes sn1 sn2 tail tb0 tb1 tb2 tb3 tb4 tb5 ts u1 u1b )
+set nodes = ( $nodes u2 u2b u3 u3b u4 u4b u5 u5b u6 u6b u7 u7b )
+set nodes = ( $nodes vref x1 xd xd3.m1 xd3.m2 xd4.m xd5.m xd5.m1 xd7.m xd7.m1 xd8.m xd9.m1 )
+set nodes = ( $nodes xd9.m2 xf1.sw xf2.sw xn xp xpa.m xpc.m xr0.m xr0.n1 xr0.n2 xr0.p1 xr0.p2 )
+set nodes = ( $nodes xr0.q xr1.m xr1.n1 xr1.n2 xr1.p1 xr1.p2 xr1.q xr2.m xr2.n1 xr2.n2 xr2.p1 xr2.p2 )
+set nodes = ( $nodes xr2.q xr3.m xr3.n1 xr3.n2 xr3.p1 xr3.p2 xr3.q xr4.m xr4.n1 xr4.n2 xr4.p1 xr4.p2 )
+set nodes = ( $nodes xr4.q xr5.m xr5.n1 xr5.n2 xr5.p1 xr5.p2 xr5.q xu0.x1.sw xu0.x2.sw xu1.x1.sw xu1.x2.sw xu2.x1.sw )
+set nodes = ( $nodes xu2.x2.sw xu3.x1.sw xu3.x2.sw xu4.x1.sw xu4.x2.sw xu5.x1.sw xu5.x2.sw xu6.x1.sw xu6.x2.sw xu7.x1.sw xu7.x2.sw xu8.x1.sw )
+set nodes = ( $nodes xu8.x2.sw xu9.x1.sw xu9.x2.sw )
+foreach node $nodes
+  save v(xchain.xdcc.$node)
+end
 
 * timing
-* Each code is held for hold cycles. The first cycle after a change is not settled, and the last one
-* ends at the next change, so the cycles between them are measured.
+* Each code is held for hold cycles. The register loads it as out rises, so the first cycle at the pin
+* starts from the previous code's rise and the later ones are measured.
 let period = 1.333333e-9
-let hold = 4
+let hold = 3
 let calibrate = 8.2e-9
-let span = (64*hold + 3)*period
+let look = 160e-9
+let settle = 170e-9
+let gap = 30*period
+let span = 64*hold*period
+let stop_time = settle + 3*span + 2*gap + 4*period
 let rise = 330e-12
 let fall = 215e-12
 let low = 0.35
 let fall_at = 1e-9
 
 * run a few cycles and find the restorer's delay
-let stop_time = calibrate + 3*period + 3*span
 stop when time > $&calibrate
-tran 5p $&stop_time 0 27p
+tran 5p $&stop_time 0 26p
 let level = v(drv)[0]
 let half = level/2
 let width = 0.4e-9
@@ -99,27 +135,61 @@ meas tran up when v(din)=$&half rise=2
 meas tran down when v(din)=$&half fall=1 td=$&up
 meas tran next when v(din)=$&half rise=1 td=$&down
 let offset = (down - up)/(next - up) + width/period
-let first = up + period*ceil((calibrate - up)/period + 1)
 echo "calibration $&width $&up $&down $&next"
 echo "hold $&hold"
 
+* first input and code 0 while the reference settles
+let width = (offset - 0.42)*period
+let delay = fall_at - rise - width
+alter @vring[pulse] = [ $&low $&level $&delay $&rise $&fall $&width $&period ]
+foreach k 0 1 2 3 4 5
+  alter vt$k dc = $&level
+end
+
+* Change codes half a period ahead of out's rise, which loads them.
+delete all
+stop when time > $&look
+resume
+let out_rise = 0
+meas tran out_rise when v(dout)=$&half rise=1 td=$&calibrate
+let base = out_rise + period*(ceil((settle - out_rise)/period) + 0.5)
+echo "out_rise $&out_rise"
+
 * every code at each input duty
-* Even codes change 0.15 periods after the restorer's output rises, while c is held low, and odd codes
-* 0.05 periods before it, while c is high.
-let base = first
+* The next input and code 0 start a gap ahead of the input's sweep, and the reference is checked over
+* the gap's last 20 ns. The units' gate drive, vloc less gp, is checked, because gp alone carries
+* about 1 mV of the local supply's ripple.
+let settled_from = 0
 foreach duty 0.42 0.50 0.58
-  let width = (offset - $duty)*period
-  let delay = fall_at - rise - width
-  alter @vring[pulse] = [ $&low $&level $&delay $&rise $&fall $&width $&period ]
+  if settled_from gt 0
+    let width = (offset - $duty)*period
+    let delay = fall_at - rise - width
+    alter @vring[pulse] = [ $&low $&level $&delay $&rise $&fall $&width $&period ]
+    foreach k 0 1 2 3 4 5
+      alter vt$k dc = $&level
+    end
+    let base = base + gap
+  end
+  let check_from = base - 20e-9
+  let check_to = base
   let code = 0
   while code < 64
-    let at = base + (code*hold + 2)*period + 0.15*period
-    if code - 2*floor(code/2) eq 1
-      let at = at - 0.2*period
-    end
+    let at = base + code*hold*period
     delete all
     stop when time > $&at
     resume
+    if code eq 0
+      let drive = v(xchain.vloc) - v(xchain.xdcc.gp)
+      let drive_high = 1e9
+      let drive_low = -1e9
+      meas tran drive_high max drive from=$&check_from to=$&check_to
+      meas tran drive_low min drive from=$&check_from to=$&check_to
+      let drive_move = drive_high - drive_low
+      echo "reference $duty $&check_from $&check_to $&drive_move"
+      if settled_from eq 0
+        let settled_from = check_to
+      end
+    end
     let rest = code
     foreach k 0 1 2 3 4 5
       let inverted = level*(1 - rest + 2*floor(rest/2))
@@ -130,26 +200,29 @@ foreach duty 0.42 0.50 0.58
     let code = code + 1
   end
   let base = base + span
-  let at = base + 0.15*period
   delete all
-  stop when time > $&at
+  stop when time > $&base
   resume
-  echo "sweep_end $duty $&at"
+  echo "sweep_end $duty $&base"
 end
 delete all
 resume
 
-wrdata dcc_sweep.dat v(din) v(clk)
+wrdata dcc_sweep.dat v(din) v(dout) v(clk)
 
-* lowest bottom plate of the bank over the sweep
-let plate_low = level
-foreach plate c0 c1 c2 c3 c4 c5
-  meas tran low_$plate min v(x150.xdcc.$plate) from=$&first to=$&stop_time
-  if low_$plate lt plate_low
-    let plate_low = low_$plate
-  end
+* lowest level of every corrector node once the reference has settled
+foreach node $nodes
+  let node_low = 1e9
+  meas tran node_low min v(xchain.xdcc.$node) from=$&settled_from to=$&stop_time
+  echo "node_min $node $&node_low"
 end
-echo "plate_low_v = $&plate_low"
+
+* and of its ports
+foreach node din xchain.t0 xchain.t1 xchain.t2 xchain.t3 xchain.t4 xchain.t5 idcc xchain.ref vmid clk cmp dout xchain.side xchain.vloc
+  let node_low = 1e9
+  meas tran node_low min v($node) from=$&settled_from to=$&stop_time
+  echo "port_min $node $&node_low"
+end
 echo "supply $&level"
 rusage time
 .endc

@@ -14,14 +14,10 @@ import measure  # noqa: E402
 INPUTS = ("0.42", "0.50", "0.58")
 CODES = 64
 PERIOD = 1 / 750e6
-WAVES = ["din", "clk"]
+WAVES = ["din", "dout", "clk"]
 
-# The falling edge of a cycle is set by the code in force when stage r's ramp starts, at the fall of
-# the restorer's output, which comes at least 0.42 periods after its rise.
-RAMP_PHASE = 0.3
-
-# The first cycle after a change is not settled, and the last one ends at the next change, so the
-# cycles between them are kept.
+# The register loads a code as out rises, so the deck changes it well clear of that rise.
+LOAD_MARGIN = 0.2e-9
 
 RecordError = dcc_post.RecordError
 
@@ -53,46 +49,57 @@ def read_record(text):
         times = [changes[duty][code] for code in range(CODES)] + [ends[duty]]
         if np.any(np.diff(times) <= 0):
             raise RecordError(f"the code changes at input {duty} are out of order")
+    dcc_post.reference_moves(text, INPUTS)
     return changes, ends, dcc_post.supply_level(text), dcc_post.analysis_seconds(text)
 
 
-def code_cycles(din, clk, level, changes, end):
-    """Duty of the output cycles after every code change, in percent, by cycle number after the change.
+def load_rise(out_rises, change, stop):
+    """The rise of out that loads a code changed at a moment, or None where out has no rise before stop."""
+    later = out_rises[(out_rises > change) & (out_rises < stop)]
+    if not later.size:
+        return None
+    earlier = out_rises[out_rises <= change]
+    if later[0] - change < LOAD_MARGIN or (earlier.size and change - earlier[-1] < LOAD_MARGIN):
+        raise RecordError(f"the code change at {change:.4e} s comes within {LOAD_MARGIN * 1e12:.0f} ps "
+                          f"of a rise of out, so the code it loads is unknown")
+    return later[0]
 
-    An output cycle belongs to the restorer's cycle whose rise comes last before the output's rise, and
-    that cycle to the code in force RAMP_PHASE periods after its own rise. Returns one dictionary for
-    each code, from the restorer's cycle number after the change to the duty.
+
+def code_cycles(dout, clk, level, changes, end):
+    """Duty in percent of the pin's cycles under every code, by cycle number after its load.
+
+    Cycle 0 starts at the pin's rise after the out rise that loads the code, a rise that the previous
+    code timed, and the last one ends at the pin's rise that loads the next code. Returns one dictionary
+    for each code, from the cycle number to the duty.
     """
-    inputs = measure.crossings(*din, level, "rise")
+    out_rises = measure.crossings(*dout, level, "rise")
     rises = measure.crossings(*clk, level, "rise")
     falls = measure.crossings(*clk, level, "fall")
     bounds = [changes[code] for code in range(CODES)] + [end]
-
-    # code and cycle number of every restorer cycle
-    codes = np.searchsorted(bounds, inputs + RAMP_PHASE * PERIOD, side="right") - 1
-    numbers = np.zeros(len(inputs), dtype=int)
-    for index in range(1, len(inputs)):
-        numbers[index] = numbers[index - 1] + 1 if codes[index] == codes[index - 1] else 0
+    stops = bounds[1:] + [end + 2 * PERIOD]
+    loads = [load_rise(out_rises, change, stop) for change, stop in zip(bounds, stops)]
 
     cycles = [{} for _ in range(CODES)]
-    for first, second in zip(rises[:-1], rises[1:]):
-        inside = falls[(falls > first) & (falls < second)]
-        source = np.searchsorted(inputs, first) - 1
-        if len(inside) != 1 or source < 0 or second - first > 1.5 * PERIOD:
+    for code in range(CODES):
+        first, last = loads[code], loads[code + 1]
+        if first is None or last is None:
             continue
-        code = codes[source]
-        if 0 <= code < CODES:
-            cycles[code][int(numbers[source])] = 100.0 * (inside[0] - first) / (second - first)
+        pins = rises[(rises > first) & (rises <= last + PERIOD)]
+        pins = pins[: np.searchsorted(pins, last, side="right") + 1]
+        for number, (start, stop) in enumerate(zip(pins[:-1], pins[1:])):
+            inside = falls[(falls > start) & (falls < stop)]
+            if len(inside) == 1 and stop - start < 1.5 * PERIOD:
+                cycles[code][number] = 100.0 * (inside[0] - start) / (stop - start)
     return cycles
 
 
 def settled(cycles, hold):
-    """Mean of the settled cycles of each code, or None where the output missed them all."""
-    if hold < 3:
+    """Mean of the settled cycles of each code, or None where the pin missed them all."""
+    if hold < 2:
         raise RecordError(f"a hold of {hold} cycles leaves no settled cycle")
     values = []
     for duties in cycles:
-        kept = [duties[number] for number in range(1, hold - 1) if number in duties]
+        kept = [duties[number] for number in range(1, hold) if number in duties]
         values.append(float(np.mean(kept)) if kept else None)
     return values
 
@@ -111,22 +118,22 @@ def figures(record, waves, hold):
     half = supply / 2
     curves, steps, stopped, settling = {}, [], 0, 0.0
     for duty in INPUTS:
-        cycles = code_cycles(waves["din"], waves["clk"], half, changes[duty], ends[duty])
+        cycles = code_cycles(waves["dout"], waves["clk"], half, changes[duty], ends[duty])
         values = settled(cycles, hold)
 
         # spread of the settled cycles of each code
         for duties in cycles:
-            kept = [duties[number] for number in range(1, hold - 1) if number in duties]
+            kept = [duties[number] for number in range(1, hold) if number in duties]
             if len(kept) > 1:
                 settling = max(settling, float(np.ptp(kept)))
 
         # a stopped code gets the level it stopped at, and no step
         bounds = [changes[duty][code] for code in range(CODES)] + [ends[duty]]
+        switching = [value is not None for value in values]
         for code, value in enumerate(values):
             if value is None:
                 stopped += 1
                 values[code] = stopped_level(waves["clk"], half, bounds[code] + PERIOD, bounds[code + 1])
-        switching = [value is not None for value in settled(cycles, hold)]
         for code in range(CODES - 1):
             if switching[code] and switching[code + 1]:
                 steps.append(values[code + 1] - values[code])
@@ -143,6 +150,7 @@ def figures(record, waves, hold):
         "range_high_pct": curves["0.50"][CODES - 1] - 50.0,
         "stopped_codes": stopped,
         "settling_pct": settling,
+        "cpu_seconds": seconds,
         "cpu_minutes": seconds / 60,
     }
 
@@ -167,6 +175,9 @@ def main():
         record = read_record(text)
         waves = measure.read_wrdata(folder / "dcc_sweep.dat", WAVES)
         results = figures(record, waves, hold_cycles(text))
+        nodes = dcc_post.inner_nodes(dcc_post.subcircuits(dcc_post.netlist_text(folder)))
+        results["node_low_v"], node = dcc_post.lowest_node(text, nodes)
+        print(f"lowest corrector node: {node}", file=sys.stderr)
     except (OSError, ValueError) as error:
         print(f"dcc_sweep_post: {error}", file=sys.stderr)
         return 1

@@ -14,67 +14,65 @@ ROOT = Path(__file__).resolve().parents[1]
 KITCELLS = ROOT / "build" / "kitcells.spice"
 COLD, HOT = -40.0, 125.0
 INPUTS = ("42", "58")
-TRACK_LIMIT = 12
-RUN_MINUTES = 4
+TRACK_LIMIT = 24
+HYSTERESIS = 4
+RUN_MINUTES = 8
 
 RecordError = dcc_post.RecordError
 
 CONTROL_HEAD = """
 .control
 set num_threads=1
-save v(drv) {saved}
+save v(drv) v(din) v(clk) v(cmp) v(xchain.xdcc.gp) v(xchain.vloc)
 
 * timing
+* Each input starts one reference period ahead of its first decision, and the first input's first
+* decision comes 200 ns in, so that the reference can be checked over the 20 ns before its window.
+* The units' gate drive, vloc less gp, is checked, because gp alone carries about 1 mV of the local
+* supply's ripple.
 let period = 1.333333e-9
 let refperiod = 26.66667e-9
 let calibrate = 8.2e-9
-let read = 21.3333e-9
-let stop_time = read + {decisions}*refperiod + 1e-9
+let read = 21.3333e-9 + 5*refperiod
+let stop_time = read + {periods}*refperiod + 1e-9
 let rise = 330e-12
 let fall = 215e-12
 let low = 0.35
 let fall_at = 1e-9
 echo "temperature {temperature}"
 
-* run a few cycles and find each restorer's delay
+* run a few cycles and find the restorer's delay
 stop when time > $&calibrate
-tran 5p $&stop_time 0 27p
+tran 5p $&stop_time 0 26p
 let level = v(drv)[0]
 let half = level/2
 let width = 0.4e-9
-{calibration}"""
-
-# written out for each input, because ngspice reads $duty[ as an element of a list
-CALIBRATION = """meas tran up when v(din{duty})=$&half rise=2
-meas tran down when v(din{duty})=$&half fall=1 td=$&up
-meas tran next when v(din{duty})=$&half rise=1 td=$&down
+meas tran up when v(din)=$&half rise=2
+meas tran down when v(din)=$&half fall=1 td=$&up
+meas tran next when v(din)=$&half rise=1 td=$&down
 let offset = (down - up)/(next - up) + width/period
-let target = (offset - {duty}/100)*period
-let delay = fall_at - rise - target
-alter @vring{duty}[pulse] = [ $&low $&level $&delay $&rise $&fall $&target $&period ]
+{starts}
+* each input in turn
+foreach duty {inputs}
+  let target = (offset - $duty/100)*period
+  let delay = fall_at - rise - target
+  alter @vring[pulse] = [ $&low $&level $&delay $&rise $&fall $&target $&period ]
+  let code = start$duty
+{apply_start}  let side = 1
+  alter vside dc = 0
+  let read = read + refperiod
+  let check_from = read - 14.6667e-9
+  let check_to = read + 5.3333e-9
+  let reference_checked = 0
 """
 
+# written for the search, as the logic's: side high, bits from the top, then a check of the final code
 SEARCH = """
-* trim search as the logic's, the comparator read 8 ns after ref rises
-foreach duty {inputs}
   let bits = vector(6)*0
   let bits[5] = 1
-  let bits$duty = bits
-  foreach k 0 1 2 3 4 5
-    let inverted = level*(1 - bits[$k])
-    alter vt$duty$k dc = $&inverted
-  end
-end
-let step = 0
-while step < 7
-  let read = read + refperiod
-  delete all
-  stop when time > $&read
-  resume
-  let n = length(v(cmp{first}))
-  foreach duty {inputs}
-    let above = v(cmp$duty)[n-1] gt half
-    let bits = bits$duty
+  let step = 0
+  while step < 7
+{decide}
     let code = bits[0] + 2*bits[1] + 4*bits[2] + 8*bits[3] + 16*bits[4] + 32*bits[5]
     if step < 6
       let trial = 5 - step
@@ -84,83 +82,106 @@ while step < 7
       if step < 5
         let bits[trial - 1] = 1
       end
-      let bits$duty = bits
       foreach k 0 1 2 3 4 5
         let inverted = level*(1 - bits[$k])
-        alter vt$duty$k dc = $&inverted
+        alter vt$k dc = $&inverted
       end
     else
       let failed = ((code eq 63) and (above eq 0)) or ((code eq 0) and (above eq 1))
       let from = read - refperiod + 5e-9
       echo "trim_final $duty $&code $&failed $&from $&read"
     end
+    let step = step + 1
   end
-  let step = step + 1
 end
 """
 
+# tracking as the logic's in ready: side swapped at each decision, a code step after four like votes
+# A decision with side high and cmp high votes down, one with side low and cmp low votes up. Two
+# decisions in a row without a vote put the duty between both thresholds, where the code then stays.
 TRACK = """
-* tracking as the logic's in READY, one code a decision, from the codes reached at the other end
-* Each chain keeps its code, last direction, reversals, end flag and failure flag.
-{states}foreach duty {inputs}
-  let state = state$duty
-{apply_start}end
-let decision = 0
-let busy = {count}
-while (decision < {limit}) and (busy > 0)
-  let read = read + refperiod
-  delete all
-  stop when time > $&read
-  resume
-  let n = length(v(cmp{first}))
-  let busy = 0
-  foreach duty {inputs}
-    let state = state$duty
-    if state[3] eq 0
-      let above = v(cmp$duty)[n-1] gt half
-      let code = state[0]
-      let from = read - refperiod + 5e-9
-      echo "track_step $duty $&decision $&code $&above $&from $&read"
-      let direction = 1 - 2*above
-      if (code + direction lt 0) or (code + direction gt 63)
-        let state[3] = 1
-        let state[4] = 1
+  let tally = 0
+  let quiet = 0
+  let ended = 0
+  let failed = 0
+  let decision = 0
+  while (decision < {limit}) and (ended eq 0)
+{decide}
+    let from = read - refperiod + 5e-9
+    echo "track_step $duty $&decision $&code $&side $&above $&from $&read"
+    let down = side*above
+    let up = (1 - side)*(1 - above)
+    let quiet = (quiet + 1)*(1 - up - down)
+    let move = 0
+    if up
+      if tally ge {rise}
+        let tally = 0
+        let move = 1
       else
-        if (state[1] ne 0) and (direction ne state[1])
-          let state[2] = state[2] + 1
-        end
-        let state[1] = direction
-        if state[2] ge 2
-          let state[3] = 1
-        else
-          let state[0] = code + direction
-{apply_step}        end
+        let tally = (tally ge 0)*tally + 1
       end
-      let state$duty = state
     end
-    let busy = busy + 1 - state[3]
+    if down
+      if tally le {fall}
+        let tally = 0
+        let move = -1
+      else
+        let tally = (tally le 0)*tally - 1
+      end
+    end
+    if (up eq 0) and (down eq 0)
+      if ((side eq 1) and (tally lt 0)) or ((side eq 0) and (tally gt 0))
+        let tally = 0
+      end
+    end
+    if move ne 0
+      if (code + move lt 0) or (code + move gt 63)
+        let failed = 1
+        let ended = 1
+      else
+        let code = code + move
+{apply_step}      end
+    end
+    let side = 1 - side
+    let inverted = level*(1 - side)
+    alter vside dc = $&inverted
+    if quiet ge 2
+      let ended = 1
+    end
+    let decision = decision + 1
   end
-  let decision = decision + 1
-end
-foreach duty {inputs}
-  let state = state$duty
-  let ended = state[3]
-  let failed = state[4]
-  let code = state[0]
   echo "track_end $duty $&ended $&failed $&code"
 end
 """
 
+# one decision a reference period, the reference checked over the 20 ns before each input's first
+DECIDE = """    let read = read + refperiod
+    delete all
+    stop when time > $&read
+    resume
+    if reference_checked eq 0
+      let drive = v(xchain.vloc) - v(xchain.xdcc.gp)
+      let drive_high = 1e9
+      let drive_low = -1e9
+      meas tran drive_high max drive from=$&check_from to=$&check_to
+      meas tran drive_low min drive from=$&check_from to=$&check_to
+      let drive_move = drive_high - drive_low
+      echo "reference $duty $&check_from $&check_to $&drive_move"
+      let reference_checked = 1
+    end
+    let n = length(v(cmp))
+    let above = v(cmp)[n-1] gt half"""
+
+
 def apply_code(indent):
-    """Control lines that set a chain's trim sources, inverted, from the code in state[0]."""
-    lines = ["let rest = state[0]", "foreach k 0 1 2 3 4 5",
-             "  let inverted = level*(1 - rest + 2*floor(rest/2))", "  let rest = floor(rest/2)",
-             "  alter vt$duty$k dc = $&inverted", "end"]
+    """Control lines that set the trim sources, inverted, from the code in the vector code."""
+    lines = ["let rest = code", "foreach k 0 1 2 3 4 5", "  let inverted = level*(1 - rest + 2*floor(rest/2))",
+             "  let rest = floor(rest/2)", "  alter vt$k dc = $&inverted", "end"]
     return "".join(" " * indent + line + "\n" for line in lines)
 
-
+# The run stops at its last decision, so a tracking that ended early costs no more.
 CONTROL_TAIL = """
-wrdata {wave} {written}
+wrdata {wave} v(din) v(clk)
 echo "supply $&level"
 rusage time
 .endc
@@ -186,57 +207,55 @@ def chain_subcircuit():
     return match[0]
 
 
-def circuit(inputs=INPUTS):
-    """Bias, an n1 source and a chain into 150 fF for each input, with their trim sources."""
-    ring = ring_source()
+def circuit(supply):
+    """Bias, the n1 source, the trim and side sources and a chain into 150 fF, from its running level."""
     lines = [
         "* supplies",
         "Vdd vdd 0 {vdd}",
         "Vdrv drv 0 {vdd}",
         "",
-        "* bias, any second corrector on the oscillator's copy of idcc",
+        "* bias enabled through a kit buffer",
         "Vhigh high_src 0 {vdd}",
         "Xhigh high_src 0 0 drv drv high sky130_fd_sc_hd__buf_2",
         "Xbias vdd 0 high icp ivco idcc vmid bias",
         "XMicp icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58",
         "",
-        "* ring nodes n1, as in the trim search deck, and the comparator clock",
-    ]
-    lines += [f"Vring{duty} n1_{duty} 0 {ring}" for duty in inputs]
-    lines += [
+        "* ring node n1, as in the trim search deck, and the comparator clock",
+        f"Vring n1 0 {ring_source()}",
         "Vref ref_src 0 pulse(0 {vdd} 13.3333n 100p 100p 13.2333n 26.6667n)",
         "",
-        "* trim codes, set inverted by the control block, Vt<input><bit>",
+        "* trim code and side, set inverted by the control block",
     ]
-    for duty in inputs:
-        lines += [f"Vt{duty}{bit} t{bit}_{duty} 0 {{vdd}}" for bit in range(6)]
-    lines += ["", "* chains into 150 fF at the pin"]
-    for duty, bias in zip(inputs, ("idcc", "ivco")):
-        trims = " ".join(f"t{bit}_{duty}" for bit in range(6))
-        lines.append(f"X{duty} vdd drv n1_{duty} ref_src {trims} din{duty} dout{duty} clk{duty} cmp{duty} "
-                     f"{bias} vmid chain load=150f")
-    lines += ["", "* sensing integrators at their running level"]
-    for duty in inputs:
-        lines.append(f".ic v(x{duty}.xdcc.s1)={{vdd/2}} v(x{duty}.xdcc.s2)={{vdd/2}} v(x{duty}.xdcc.sense)={{vdd/2}}")
+    lines += [f"Vt{bit} t{bit}_src 0 {{vdd}}" for bit in range(6)]
+    lines += [
+        "Vside side_src 0 0",
+        "",
+        "* chain into 150 fF at the pin",
+        "Xchain vdd drv n1 ref_src t0_src t1_src t2_src t3_src t4_src t5_src side_src din dout clk cmp idcc vmid "
+        "chain load=150f",
+        "",
+        "* corrector reference near its running level",
+        f".ic v(xchain.xdcc.r)={0.6 * supply:.4f} v(xchain.xdcc.q)=1.2",
+    ]
     return "\n".join(lines) + "\n"
 
 
-def deck(name, temperature, search, start=None, inputs=INPUTS):
-    """One run at a temperature: a search, tracking from the given codes, or both in turn."""
+def deck(name, temperature, starts=None, inputs=INPUTS, supply=None):
+    """One run at a temperature: a search for each input, or tracking from the given codes."""
     header, netlist = spicerun.environment_files()
-    decisions = (7 if search else 0) + (TRACK_LIMIT if start else 0)
-    calibration = "".join(CALIBRATION.format(duty=duty) for duty in inputs)
-    saved = " ".join(f"v({node}{duty})" for duty in inputs for node in ("din", "clk", "cmp"))
-    control = CONTROL_HEAD.format(decisions=decisions, temperature=temperature, calibration=calibration, saved=saved)
-    names = {"inputs": " ".join(inputs), "first": inputs[0], "count": len(inputs)}
+    supply = spicerun.vdd() if supply is None else supply
+    search = starts is None
+    per_input = 1 + (7 if search else TRACK_LIMIT)
+    codes = {duty: 32 for duty in inputs} if search else starts
+    control = CONTROL_HEAD.format(periods=per_input * len(inputs), temperature=temperature, inputs=" ".join(inputs),
+                                  starts="".join(f"let start{duty} = {codes[duty]}\n" for duty in inputs),
+                                  apply_start=apply_code(2))
     if search:
-        control += SEARCH.format(**names)
-    if start:
-        states = "".join(f"let state{duty} = vector(5)*0\nlet state{duty}[0] = {start[duty]}\n" for duty in inputs)
-        control += TRACK.format(states=states, limit=TRACK_LIMIT, apply_start=apply_code(2),
-                               apply_step=apply_code(10), **names)
-    written = " ".join(f"v({node}{duty})" for duty in inputs for node in ("din", "clk"))
-    control += CONTROL_TAIL.format(wave=f"{name}.dat", written=written)
+        control += SEARCH.format(decide=DECIDE)
+    else:
+        control += TRACK.format(limit=TRACK_LIMIT, rise=HYSTERESIS - 1, fall=1 - HYSTERESIS, decide=DECIDE,
+                                apply_step=apply_code(8))
+    control += CONTROL_TAIL.format(wave=f"{name}.dat")
     return "\n".join([
         f"Duty-cycle corrector at {temperature:g} C",
         f'.include "{header}"',
@@ -247,7 +266,7 @@ def deck(name, temperature, search, start=None, inputs=INPUTS):
         "",
         chain_subcircuit(),
         "",
-        circuit(inputs),
+        circuit(supply),
         control,
     ])
 
@@ -263,9 +282,10 @@ def read_run(text, search, track, inputs=INPUTS):
             if words[0] == "trim_final" and len(words) == 6 and words[1] in inputs:
                 finals[words[1]] = {"code": int(float(words[2])), "failed": int(float(words[3])),
                                     "window": (float(words[4]), float(words[5]))}
-            elif words[0] == "track_step" and len(words) == 7 and words[1] in inputs:
-                steps[words[1]].append({"code": int(float(words[3])), "above": int(float(words[4])),
-                                        "window": (float(words[5]), float(words[6]))})
+            elif words[0] == "track_step" and len(words) == 8 and words[1] in inputs:
+                steps[words[1]].append({"code": int(float(words[3])), "side": int(float(words[4])),
+                                        "above": int(float(words[5])),
+                                        "window": (float(words[6]), float(words[7]))})
             elif words[0] == "track_end" and len(words) == 5 and words[1] in inputs:
                 ends[words[1]] = {"ended": int(float(words[2])), "failed": int(float(words[3])),
                                   "code": int(float(words[4]))}
@@ -278,58 +298,87 @@ def read_run(text, search, track, inputs=INPUTS):
             raise RecordError(f"no trim result for input {duty}")
         if track and (duty not in ends or not steps[duty]):
             raise RecordError(f"no tracking record for input {duty}")
+    dcc_post.reference_moves(text, inputs)
     return finals, steps, ends
 
 
-def swing(steps):
-    """The two codes that tracking toggles between at its end, each with its latest window.
+def check_tracking(steps, end, start):
+    """Fails unless the deck's tracking from a start code followed the logic to its recorded end."""
+    code, ended, failed = replay(steps, start)
+    if (code, int(ended), int(failed)) != (end["code"], end["ended"], end["failed"]):
+        raise RecordError(f"tracking from code {start} ended at {end['code']}, ended {end['ended']}, failed "
+                          f"{end['failed']}, where the logic reaches {code}, {int(ended)}, {int(failed)}")
 
-    With one decision only, both are that decision's code.
+
+def replay(steps, start):
+    """The logic's tracking over the recorded decisions, which the deck must have followed.
+
+    Returns the code reached, whether two decisions in a row cast no vote, and whether the code ran
+    off an end of the bank.
     """
-    last = steps[-1]
-    other = next((step for step in reversed(steps[:-1]) if step["code"] != last["code"]), last)
-    return last, other
+    code, side, tally, quiet = start, 1, 0, 0
+    for number, step in enumerate(steps):
+        if step["code"] != code or step["side"] != side:
+            raise RecordError(f"tracking decision {number} has code {step['code']} and side {step['side']} "
+                              f"where the logic has {code} and {side}")
+        down = side and step["above"]
+        up = not side and not step["above"]
+        quiet = 0 if up or down else quiet + 1
+        move = 0
+        if up:
+            move, tally = (1, 0) if tally == HYSTERESIS - 1 else (0, max(tally, 0) + 1)
+        elif down:
+            move, tally = (-1, 0) if tally == 1 - HYSTERESIS else (0, min(tally, 0) - 1)
+        elif (side and tally < 0) or (not side and tally > 0):
+            tally = 0
+        if not 0 <= code + move <= 63:
+            return code, True, True
+        code += move
+        side = 1 - side
+        if quiet >= 2:
+            return code, True, False
+    return code, False, False
+
+
+def final_step(steps, end):
+    """The latest decision made at the code tracking ended on, or the latest of all if none was."""
+    return next((step for step in reversed(steps) if step["code"] == end["code"]), steps[-1])
 
 
 def track_figures(steps, end, output, direction, duty):
-    """Held duty, duty after the swing and its codes for one input at one end.
+    """Held duty, duty at the code tracking ended on, and that code, for one input at one end.
 
     output is the cycles, the waveform and the half-supply level of the pin. Returns the figures, whether
     tracking failed at an end of the bank, and the windows in which the pin had stopped.
     """
     held, stopped = dcc_post.case_duty(*output, steps[0]["window"])
-    first, second = swing(steps)
-    duties = {}
-    for step in (first, second):
-        duties[step["code"]], held_pin = dcc_post.case_duty(*output, step["window"])
-        stopped += held_pin
-    worst_code = max(duties, key=lambda code: abs(duties[code] - 50.0))
+    last = final_step(steps, end)
+    tracked, held_pin = dcc_post.case_duty(*output, last["window"])
     return {
         f"duty_held_{direction}_{duty}_pct": held,
-        f"duty_track_{direction}_{duty}_pct": duties[worst_code],
-        f"code_track_{direction}_{duty}": worst_code,
+        f"duty_track_{direction}_{duty}_pct": tracked,
+        f"code_track_{direction}_{duty}": end["code"],
         f"track_steps_{direction}_{duty}": len(steps),
-    }, end["failed"], stopped
+    }, end["failed"], stopped + held_pin
 
 
-def simulate(name, temperature, duty, search, start=None):
-    """Run one chain's deck and read its record and waveforms."""
-    inputs = (duty,)
-    start = None if start is None else {duty: start}
-    text, cpu = spicerun.run(deck(name, temperature, search, start, inputs), name, minutes=RUN_MINUTES)
-    record = read_run(text, search, start is not None, inputs)
+def simulate(name, temperature, starts=None):
+    """Run one deck and read its record and the pin's waveform."""
+    text, cpu = spicerun.run(deck(name, temperature, starts), name, minutes=RUN_MINUTES)
+    record = read_run(text, starts is None, starts is not None)
     supply = dcc_post.supply_level(text)
-    waves = measure.read_wrdata(spicerun.work_folder() / f"{name}.dat", [f"din{duty}", f"clk{duty}"])
-    outputs = {}
-    for duty in inputs:
-        wave = waves[f"clk{duty}"]
-        outputs[duty] = (dcc_post.cycle_duties(*wave, supply / 2), wave, supply / 2)
+    waves = measure.read_wrdata(spicerun.work_folder() / f"{name}.dat", ["din", "clk"])
+    wave = waves["clk"]
+    output = (dcc_post.cycle_duties(*wave, supply / 2), wave, supply / 2)
 
-        # the input over the run's last decision window
+    # each input over its last decision window
+    inputs = dcc_post.cycle_duties(*waves["din"], supply / 2)
+    for duty in INPUTS:
         steps = record[1][duty]
         last = steps[-1]["window"] if steps else record[0][duty]["window"]
-        dcc_post.input_duty(dcc_post.cycle_duties(*waves[f"din{duty}"], supply / 2), last, float(duty))
-    return record, outputs, cpu
+        dcc_post.input_duty(inputs, last, float(duty))
+    print(f"cpu_seconds_{name} = {cpu:.4g}", flush=True)
+    return record, output, cpu
 
 
 def main():
@@ -340,39 +389,32 @@ def main():
         results, swings = {}, []
         counts = {"seconds": 0.0, "steps": 0, "limited": 0, "track_fails": 0, "trim_fails": 0, "stopped": 0}
 
-        def tracked(steps, ends, outputs, end, duty):
-            figures, failed, stopped = track_figures(steps[duty], ends[duty], outputs[duty], end, duty)
-            results.update(figures)
-            swings.append(figures[f"duty_track_{end}_{duty}_pct"])
-            counts["track_fails"] += int(bool(failed))
-            counts["limited"] += int(not ends[duty]["ended"])
-            counts["stopped"] += stopped
-            counts["steps"] = max(counts["steps"], len(steps[duty]))
-
-        # Run each input's chain alone, so that a chain that has settled stops its run.
+        print("trim cold", file=sys.stderr)
+        (cold, _, _), output, used = simulate("dcc_cold_trim", COLD)
+        counts["seconds"] += used
         for duty in INPUTS:
-            print(f"input {duty}%: trim cold", file=sys.stderr)
-            (cold, _, _), outputs, used = simulate(f"dcc_cold_trim_{duty}", COLD, duty, search=True)
-            counts["seconds"] += used
             results[f"code_cold_{duty}"] = cold[duty]["code"]
-            value, stopped = dcc_post.case_duty(*outputs[duty], cold[duty]["window"])
+            value, stopped = dcc_post.case_duty(*output, cold[duty]["window"])
             results[f"duty_trim_cold_{duty}_pct"] = value
             counts["stopped"] += stopped
             counts["trim_fails"] += cold[duty]["failed"]
 
-            # hold the cold code hot and track
-            print(f"input {duty}%: hold code {cold[duty]['code']} hot and track", file=sys.stderr)
-            (_, steps, ends), outputs, used = simulate(f"dcc_hot_track_{duty}", HOT, duty, search=False,
-                                                      start=cold[duty]["code"])
+        # hold the cold codes hot and track, then hold the codes reached there cold and track back
+        starts = {duty: cold[duty]["code"] for duty in INPUTS}
+        for direction, temperature in (("hot", HOT), ("cold", COLD)):
+            print(f"hold codes {starts} at {temperature:g} C and track", file=sys.stderr)
+            (_, steps, ends), output, used = simulate(f"dcc_{direction}_track", temperature, starts)
             counts["seconds"] += used
-            tracked(steps, ends, outputs, "hot", duty)
-
-            # hold the code reached hot at the cold end and track back
-            print(f"input {duty}%: hold code {ends[duty]['code']} cold and track", file=sys.stderr)
-            (_, steps, ends), outputs, used = simulate(f"dcc_cold_track_{duty}", COLD, duty, search=False,
-                                                      start=ends[duty]["code"])
-            counts["seconds"] += used
-            tracked(steps, ends, outputs, "cold", duty)
+            for duty in INPUTS:
+                check_tracking(steps[duty], ends[duty], starts[duty])
+                figures, failed, stopped = track_figures(steps[duty], ends[duty], output, direction, duty)
+                results.update(figures)
+                swings.append(figures[f"duty_track_{direction}_{duty}_pct"])
+                counts["track_fails"] += int(bool(failed))
+                counts["limited"] += int(not ends[duty]["ended"])
+                counts["stopped"] += stopped
+                counts["steps"] = max(counts["steps"], len(steps[duty]))
+            starts = {duty: ends[duty]["code"] for duty in INPUTS}
     except (spicerun.SimulationError, ValueError, OSError) as error:
         print(f"dcc_temperature: {error}", file=sys.stderr)
         return 1
@@ -383,6 +425,7 @@ def main():
     results["track_fails"] = counts["track_fails"]
     results["trim_fails"] = counts["trim_fails"]
     results["stopped_windows"] = counts["stopped"]
+    results["cpu_seconds"] = counts["seconds"]
     results["cpu_minutes"] = counts["seconds"] / 60
     for name, value in results.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}", flush=True)

@@ -31,11 +31,14 @@ def pulses(duties, start=0.1e-9, points=60, rise=EDGE, fall=EDGE):
     return np.concatenate(t), np.concatenate(v)
 
 
-def record(finals=None, supply=SUPPLY, seconds=42.0):
-    """Deck output with a trim result for every input."""
+def record(finals=None, supply=SUPPLY, seconds=42.0, moves=None):
+    """Deck output with a settled reference and a trim result for every input."""
     if finals is None:
         finals = {duty: (30, 0) for duty in post.INPUTS}
+    if moves is None:
+        moves = {duty: 0.0004 for duty in post.INPUTS}
     lines = ["Circuit: dcc"]
+    lines += [f"reference {duty} 1.9E-07 2.1E-07 {move}" for duty, move in moves.items()]
     for duty, (code, failed) in finals.items():
         lines.append(f"trim_final {duty} {code} {failed} 1.0E-08 2.0E-08")
     if supply is not None:
@@ -132,6 +135,7 @@ def test_figures_from_known_waves(worst_input):
         start = (index * cycles + 2) * PERIOD
         failed = int(duty == "0.50")
         lines.append(f"trim_final {duty} {20 + index} {failed} {start:.6E} {start + 6 * PERIOD:.6E}")
+    lines += [f"reference {duty} 1.0E-09 2.0E-09 0.0001" for duty in post.INPUTS]
     lines += [f"supply {SUPPLY}", "Total analysis time (seconds) = 90"]
     results = post.figures(post.read_record("\n".join(lines)), waves)
     tag = worst_input[2:]
@@ -148,10 +152,12 @@ def test_figures_from_known_waves(worst_input):
     assert results["clk_out_rise_ps"] == pytest.approx(24.0, abs=1.0)
     assert results["clk_out_fall_ps"] == pytest.approx(48.0, abs=1.0)
     assert results["cpu_minutes"] == pytest.approx(1.5)
+    assert results["cpu_seconds"] == pytest.approx(90)
 
 
 @pytest.mark.parametrize("broken", ["no_case", "no_supply", "no_time", "garbled", "unknown_input", "repeated",
-                                    "old_format"])
+                                    "old_format", "unsettled", "unsettled_falling", "no_reference",
+                                    "garbled_reference"])
 def test_broken_record_fails(broken):
     print(f"a record with {broken.replace('_', ' ')}")
     partial = {duty: (30, 0) for duty in post.INPUTS}
@@ -164,6 +170,10 @@ def test_broken_record_fails(broken):
         "unknown_input": record() + "trim_final 0.46 30 0 1.0E-08 2.0E-08\n",
         "repeated": record() + "trim_final 0.58 31 0 3.0E-08 4.0E-08\n",
         "old_format": record().replace("trim_final 0.58 30", "trim_final 0.58 150 30"),
+        "unsettled": record(moves={"0.42": 0.0004, "0.58": 0.0012, "0.50": 0.0}),
+        "unsettled_falling": record(moves={"0.42": -0.0012, "0.58": 0.0004, "0.50": 0.0}),
+        "no_reference": record(moves={"0.42": 0.0004, "0.58": 0.0004}),
+        "garbled_reference": record().replace("2.1E-07 0.0004", "2.1E-07 0.4mV", 1),
     }[broken]
     with pytest.raises(post.RecordError):
         post.read_record(text)
@@ -203,3 +213,83 @@ def test_deck_load_default_and_shared_chain():
     side = (150e-15 / 2e-15) ** 0.5 - 0.15
     assert side == pytest.approx(8.51, abs=0.005)
     assert "w={sqrt(load/2e-15) - 0.15}" in chain(deck)
+
+
+def test_reference_moves_read_back():
+    print("reference records of 0.2, 0.9 and 0.0 mV")
+    moves = post.reference_moves(record(moves={"0.42": 0.0002, "0.58": 0.0009, "0.50": 0.0}), post.INPUTS)
+    assert moves == {"0.42": pytest.approx(0.0002), "0.58": pytest.approx(0.0009), "0.50": 0.0}
+
+
+NETLIST = """* corrector and its cells
+.subckt dcc vdd vss in out
+XA mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ comment with x9 y9
+XB mid in vss vss sky130_fd_pr__nfet_01v8 w=1
++ l=0.15
+XG out mid vdd vss gate n=2
+C1 mid vss 1f
+* XC ghost vss vss sky130_fd_pr__nfet_01v8
+.ends dcc
+.SUBCKT GATE Y A VP VN N=1
+XP Y A VP VP sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XN Y A M VN sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XM M A VN VN sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ENDS GATE
+"""
+
+
+def test_inner_nodes_of_a_nested_netlist():
+    print("a corrector with one inner node and a gate holding one more")
+    nodes = post.inner_nodes(post.subcircuits(NETLIST))
+    assert nodes == {"mid", "xg.m"}
+    with pytest.raises(post.RecordError):
+        post.inner_nodes(post.subcircuits(NETLIST.replace("dcc", "dcd")))
+
+
+def node_record(levels):
+    lines = [f"node_min {name} {level}" for name, level in levels.items()]
+    lines += [f"port_min {port} 0.0" for port in post.PORTS]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("order", [("mid", "xg.m"), ("xg.m", "mid")])
+def test_lowest_node_either_order(order):
+    print(f"nodes {order[0]} at -0.25 V and {order[1]} at -0.05 V")
+    value, name = post.lowest_node(node_record({order[0]: -0.25, order[1]: -0.05}), {"mid", "xg.m"})
+    assert value == pytest.approx(-0.25) and name == order[0]
+
+
+def test_lowest_node_takes_a_port():
+    print("every inner node at 0 V and clk_out at -0.12 V")
+    text = node_record({"mid": 0.0, "xg.m": 0.0}).replace("port_min clk 0.0", "port_min clk -0.12")
+    assert post.lowest_node(text, {"mid", "xg.m"}) == (pytest.approx(-0.12), "port clk")
+
+
+@pytest.mark.parametrize("broken", ["missing", "extra", "unmeasured", "garbled", "repeated", "no_port"])
+def test_broken_node_record_fails(broken):
+    print(f"a node record with {broken} entries")
+    good = {"mid": -0.05, "xg.m": 0.1}
+    text = {
+        "missing": node_record({"mid": -0.05}),
+        "extra": node_record({**good, "ghost": 0.0}),
+        "unmeasured": node_record({**good, "mid": 1e9}),
+        "garbled": node_record(good).replace("-0.05", "-0.05V"),
+        "repeated": node_record(good) + "node_min mid 0.2\n",
+        "no_port": node_record(good).replace("port_min dout 0.0\n", ""),
+    }[broken]
+    with pytest.raises(post.RecordError):
+        post.lowest_node(text, {"mid", "xg.m"})
+
+
+@pytest.mark.parametrize("deck", ["dcc.sp", "dcc_sweep.sp"])
+def test_deck_measures_every_corrector_node(deck):
+    print(f"the node list of {deck} against the corrector's netlist")
+    text = (ROOT / "benches" / deck).read_text()
+    listed = []
+    for line in text.splitlines():
+        if line.startswith("set nodes = ("):
+            listed += [word for word in line.split("(", 1)[1].rstrip(")").split() if word != "$nodes"]
+    assert set(listed) == post.inner_nodes(post.subcircuits(post.netlist_text(Path("/nonexistent"))))
+    assert len(listed) == len(set(listed))
+    ports = next(line for line in text.splitlines() if line.startswith("foreach node din"))
+    assert ports.split()[2:] == list(post.PORTS)

@@ -11,12 +11,14 @@ ROOT = Path(__file__).resolve().parents[2]
 PERIOD = 1 / 750e6
 SUPPLY = 1.8
 EDGE = 30e-12
-HOLD = 4
-SPAN = (64 * HOLD + 3) * PERIOD
+HOLD = 3
+GAP = 15
 START = 0.1e-9
-DELAY = 0.25 * PERIOD
+DELAY = 0.2 * PERIOD
+MIXED = 5.0
 
 sys.path.insert(0, str(ROOT / "benches"))
+import dcc_post  # noqa: E402
 import dcc_sweep_post as post  # noqa: E402
 
 
@@ -31,49 +33,46 @@ def wave(edges, stop):
     return np.array(t), np.array(v)
 
 
-def change_time(index, code):
-    """When the deck changes to a code: 0.15 periods after the restorer rises for even codes, 0.05 before for odd."""
-    rise = START + index * SPAN + (code * HOLD + 2) * PERIOD
-    return rise + (0.15 if code % 2 == 0 else -0.05) * PERIOD
+def first_load(index):
+    """Number of the out cycle whose rise loads code 0 of an input."""
+    return 2 + index * (64 * HOLD + GAP)
 
 
-def sweep(curves, stopped=()):
+def sweep(curves, stopped=(), lead=0.5):
     """Record and waveforms of a sweep whose settled duties follow curves, one for each input.
 
-    The first cycle after each change is 1% high and the last one before an odd code's change 0.5%
-    low, as the deck's first and last cycles may be. Stopped (input, code) pairs hold the pin high.
+    Out rises at the start of every period and loads a code changed lead periods earlier. The pin
+    follows DELAY later, and its first cycle under each code is MIXED% high, as it starts from a
+    rise that the previous code timed. Stopped (input, code) pairs hold the pin high.
     """
-    cycles = len(post.INPUTS) * (64 * HOLD + 3) + 4
+    cycles = first_load(len(post.INPUTS)) + 4
     rises = START + PERIOD * np.arange(cycles)
     duty = np.full(cycles, 0.5)
     high = np.zeros(cycles, dtype=bool)
     lines = [f"hold {HOLD}"]
     for index, name in enumerate(post.INPUTS):
-        first = index * (64 * HOLD + 3) + 2
+        first = first_load(index)
+        lines.append(f"reference {name} 1.0E-08 3.0E-08 0.0003")
         for code in range(64):
             cycle = first + code * HOLD
             duty[cycle:cycle + HOLD] = curves[index][code] / 100
-            duty[cycle] += 0.01
-            if code < 63 and code % 2 == 0:
-                duty[cycle + HOLD - 1] -= 0.005
+            duty[cycle] += MIXED / 100
             high[cycle:cycle + HOLD] = (name, code) in stopped
-            lines.append(f"sweep_code {name} {code} {change_time(index, code):.6E}")
-        lines.append(f"sweep_end {name} {START + (index + 1) * SPAN + 0.15 * PERIOD:.6E}")
+            lines.append(f"sweep_code {name} {code} {rises[cycle] - lead * PERIOD:.6E}")
+        lines.append(f"sweep_end {name} {rises[first + 64 * HOLD] - lead * PERIOD:.6E}")
     lines += [f"supply {SUPPLY}", "Total analysis time (seconds) = 120"]
 
     stop = rises[-1] + PERIOD
-    din = wave([edge for rise in rises for edge in ((rise, SUPPLY), (rise + 0.5 * PERIOD, 0.0))], stop)
+    din = wave([edge for rise in rises for edge in ((rise - 0.3 * PERIOD, SUPPLY), (rise + 0.2 * PERIOD, 0.0))], stop)
+    dout = wave([edge for rise in rises for edge in ((rise, SUPPLY), (rise + 0.5 * PERIOD, 0.0))], stop)
     clk_edges = []
     for rise, value, held in zip(rises + DELAY, duty, high):
-        if held:
-            if not clk_edges or clk_edges[-1][1] != SUPPLY:
-                clk_edges.append((rise, SUPPLY))
-            continue
         if not clk_edges or clk_edges[-1][1] != SUPPLY:
             clk_edges.append((rise, SUPPLY))
-        clk_edges.append((rise + value * PERIOD, 0.0))
+        if not held:
+            clk_edges.append((rise + value * PERIOD, 0.0))
     clk = wave(clk_edges, stop)
-    return "\n".join(lines) + "\n", {"din": din, "clk": clk}
+    return "\n".join(lines) + "\n", {"din": din, "dout": dout, "clk": clk}
 
 
 def curves():
@@ -87,7 +86,7 @@ def curves():
 
 
 def test_settled_steps_and_range():
-    print("known curves with a 0.7% step at code 41 and a -0.1% step at code 11, unsettled first cycles")
+    print("known curves with a 0.7% step at code 41 and a -0.1% step at code 11, mixed first cycles")
     low, middle, high = curves()
     text, waves = sweep([low, middle, high])
     results = post.figures(post.read_record(text), waves, post.hold_cycles(text))
@@ -100,6 +99,26 @@ def test_settled_steps_and_range():
     assert results["stopped_codes"] == 0
     assert results["settling_pct"] == pytest.approx(0.0, abs=0.01)
     assert results["cpu_minutes"] == pytest.approx(2.0)
+    assert results["cpu_seconds"] == pytest.approx(120)
+
+
+@pytest.mark.parametrize("lead", [0.3, 0.8])
+def test_any_change_clear_of_the_rise_loads_there(lead):
+    print(f"codes changed {lead} periods ahead of out's rise give the same curves")
+    low, middle, high = curves()
+    text, waves = sweep([low, middle, high], lead=lead)
+    results = post.figures(post.read_record(text), waves, HOLD)
+    assert results["step_max_pct"] == pytest.approx(0.70, abs=0.01)
+    assert results["duty_42_code63_pct"] == pytest.approx(low[63], abs=0.01)
+    assert results["settling_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("lead", [0.05, 0.95])
+def test_change_next_to_a_rise_fails(lead):
+    print(f"codes changed {lead} periods ahead of out's rise")
+    text, waves = sweep(curves(), lead=lead)
+    with pytest.raises(post.RecordError):
+        post.figures(post.read_record(text), waves, HOLD)
 
 
 def test_stopped_code_is_counted_not_stepped():
@@ -111,16 +130,17 @@ def test_stopped_code_is_counted_not_stepped():
     assert results["step_max_pct"] == pytest.approx(0.70, abs=0.01)
 
 
-def test_settled_cycles_drop_first_and_last():
-    print("cycles of 51, 50, 50 and 49.5% give 50%, and a missing first cycle changes nothing")
-    assert post.settled([{0: 51.0, 1: 50.0, 2: 50.0, 3: 49.5}], HOLD) == [pytest.approx(50.0)]
-    assert post.settled([{1: 50.0, 2: 50.0, 3: 49.5}], HOLD) == [pytest.approx(50.0)]
-    assert post.settled([{0: 51.0, 3: 49.5}], HOLD) == [None]
+def test_settled_cycles_drop_the_first():
+    print("cycles of 55, 50 and 50.4% give 50.2%, and a missing first cycle changes nothing")
+    assert post.settled([{0: 55.0, 1: 50.0, 2: 50.4}], HOLD) == [pytest.approx(50.2)]
+    assert post.settled([{1: 50.0, 2: 50.4}], HOLD) == [pytest.approx(50.2)]
+    assert post.settled([{0: 55.0, 3: 49.5}], HOLD) == [None]
     with pytest.raises(post.RecordError):
-        post.settled([{0: 51.0, 1: 50.0}], 2)
+        post.settled([{0: 51.0, 1: 50.0}], 1)
 
 
-@pytest.mark.parametrize("broken", ["no_code", "no_end", "garbled", "out_of_order", "no_hold"])
+@pytest.mark.parametrize("broken", ["no_code", "no_end", "garbled", "out_of_order", "no_hold", "no_reference",
+                                    "unsettled"])
 def test_broken_record_fails(broken):
     print(f"a record with {broken.replace('_', ' ')}")
     text, waves = sweep(curves())
@@ -136,6 +156,10 @@ def test_broken_record_fails(broken):
                  else line.replace("sweep_code 0.42 6 ", "sweep_code 0.42 5 ") for line in lines]
     elif broken == "no_hold":
         lines = [line for line in lines if not line.startswith("hold")]
+    elif broken == "no_reference":
+        lines = [line for line in lines if not line.startswith("reference 0.50")]
+    elif broken == "unsettled":
+        lines = [line.replace("0.0003", "0.0011") if line.startswith("reference 0.58") else line for line in lines]
     text = "\n".join(lines)
     with pytest.raises(post.RecordError):
         post.figures(post.read_record(text), waves, post.hold_cycles(text))

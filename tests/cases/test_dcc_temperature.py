@@ -1,4 +1,4 @@
-"""Corrector over temperature: the deck's order, tracking's end codes, the record"""
+"""Corrector over temperature: the deck's order, tracking as the logic's, held and tracked duty, the record"""
 
 import os
 import subprocess
@@ -15,10 +15,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import dcc_temperature as bench  # noqa: E402
 
 
-def steps(codes, start=50e-9, length=20 * PERIOD):
-    """Tracking decisions at the given codes, one window after another."""
-    return [{"code": code, "above": 0, "window": (start + index * length, start + (index + 1) * length)}
-            for index, code in enumerate(codes)]
+def steps(codes, start=50e-9, length=20 * PERIOD, aboves=None):
+    """Tracking decisions at the given codes, one window after another, sides alternating from high."""
+    aboves = aboves or [0] * len(codes)
+    return [{"code": code, "side": 1 - index % 2, "above": above,
+             "window": (start + index * length, start + (index + 1) * length)}
+            for index, (code, above) in enumerate(zip(codes, aboves))]
 
 
 def output(duties, start=50e-9, length=20 * PERIOD, per_window=15):
@@ -32,88 +34,115 @@ def output(duties, start=50e-9, length=20 * PERIOD, per_window=15):
     return (np.array(ends), np.array(values)), wave, 0.9
 
 
-def test_deck_sets_temperature_after_the_header(tmp_path, monkeypatch):
-    print("the deck's .temp comes after the header's, and the chain is the trim search deck's")
+@pytest.fixture
+def environment(tmp_path, monkeypatch):
     header, netlist = tmp_path / "header.sp", tmp_path / "netlist.sp"
     header.write_text(".temp 125\n")
     netlist.write_text("* cells\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    text = bench.deck("run", -40.0, search=False, start={"42": 40, "58": 20})
+    return header, netlist
+
+
+def test_tracking_deck(environment):
+    print("a tracking deck at -40 C: .temp after the header, the trim search deck's chain, both start codes")
+    header, netlist = environment
+    text = bench.deck("run", -40.0, starts={"42": 40, "58": 20}, supply=1.71)
     lines = text.splitlines()
     assert lines.index(f'.include "{header}"') < lines.index(".temp -40") < lines.index(f'.include "{netlist}"')
     assert bench.chain_subcircuit() in text
-    assert "let state42[0] = 40" in text and "let state58[0] = 20" in text
+    assert "let start42 = 40" in lines and "let start58 = 20" in lines
+    assert "foreach duty 42 58" in lines
     assert "trim_final" not in text
-    assert "while (decision < 12)" in text and "let stop_time = read + 12*refperiod" in text
+    assert "  while (decision < 24) and (ended eq 0)" in lines
+    assert "let stop_time = read + 50*refperiod + 1e-9" in lines
+    assert ".ic v(xchain.xdcc.r)=1.0260 v(xchain.xdcc.q)=1.2" in lines
     assert "chain load=150f" in text
 
 
-def test_deck_for_one_input(tmp_path, monkeypatch):
-    print("a tracking deck for the 58% input alone, on idcc, with a search deck beside it")
-    header, netlist = tmp_path / "header.sp", tmp_path / "netlist.sp"
-    header.write_text(".temp 125\n")
-    netlist.write_text("* cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    text = bench.deck("run", 125.0, search=False, start={"58": 17}, inputs=("58",))
-    assert "let state58[0] = 17" in text and "let busy = 1" in text
-    assert "cmp58 idcc vmid chain" in text
-    assert "din42" not in text and "cmp42" not in text and "state42" not in text
-    search = bench.deck("run", -40.0, search=True, inputs=("42",))
-    assert "let stop_time = read + 7*refperiod" in search and "foreach duty 42\n" in search
-    assert "state42" not in search
+def test_search_deck(environment):
+    print("a search deck for both inputs from code 32 with side high")
+    text = bench.deck("run", -40.0, supply=1.8)
+    lines = text.splitlines()
+    assert "let start42 = 32" in lines and "let start58 = 32" in lines
+    assert "let stop_time = read + 16*refperiod + 1e-9" in lines
+    assert "track_step" not in text and "alter vside dc = 0" in text
+    assert ".ic v(xchain.xdcc.r)=1.0800 v(xchain.xdcc.q)=1.2" in lines
 
 
-@pytest.mark.parametrize("order", ["low_last", "high_last"])
-def test_swing_takes_the_worse_toggle_code(order):
-    print(f"tracking 40 up to 43 and back, toggling 42 and 43, with the worse duty at 43 ({order})")
-    codes = [40, 41, 42, 43, 42, 43] if order == "high_last" else [40, 41, 42, 43, 42]
-    duties = {40: 47.0, 41: 47.5, 42: 49.9, 43: 50.6}
-    track = steps(codes)
-    figures, failed, stopped = bench.track_figures(track, {"ended": 1, "failed": 0},
-                                                   output([duties[code] for code in codes]), "hot", "42")
+@pytest.mark.parametrize("above, move", [(1, -1), (0, 1)])
+def test_replay_steps_after_four_like_votes(above, move):
+    print(f"cmp {'high' if above else 'low'} at every decision moves the code by {move} after four votes")
+    # side high votes down on cmp high at decisions 0, 2, 4, 6; side low votes up on cmp low at 1, 3, 5, 7
+    last_vote = 6 if above else 7
+    codes = [30] * (last_vote + 1) + [30 + move]
+    result = bench.replay(steps(codes, aboves=[above] * len(codes)), 30)
+    assert result == (30 + move, False, False)
+    assert bench.replay(steps(codes[:-1], aboves=[above] * last_vote), 30) == (30, False, False)
+
+
+def test_replay_ends_in_the_band():
+    print("side high with cmp low and side low with cmp high end tracking at once")
+    assert bench.replay(steps([30, 30], aboves=[0, 1]), 30) == (30, True, False)
+
+
+def test_replay_run_of_votes_broken_by_the_other_side():
+    print("three votes down, one up, then three more down: no move yet")
+    aboves = [1, 1, 1, 1, 1, 0, 1, 1, 1, 1, 1]
+    assert bench.replay(steps([30] * len(aboves), aboves=aboves), 30) == (30, False, False)
+
+
+def test_replay_off_the_bank():
+    print("four votes up at code 63 run off the bank")
+    aboves = [0] * 8
+    assert bench.replay(steps([63] * 8, aboves=aboves), 63) == (63, True, True)
+
+
+@pytest.mark.parametrize("broken", ["side", "code"])
+def test_tracking_off_the_logic_fails(broken):
+    print(f"a recorded tracking with a wrong {broken}")
+    recorded = steps([30, 30, 30], aboves=[1, 1, 1])
+    if broken == "side":
+        recorded[1]["side"] = 1
+    else:
+        recorded[2]["code"] = 29
+    with pytest.raises(bench.RecordError):
+        bench.replay(recorded, 30)
+    with pytest.raises(bench.RecordError):
+        bench.check_tracking(steps([30, 30], aboves=[0, 1]), {"code": 31, "ended": 1, "failed": 0}, 30)
+
+
+@pytest.mark.parametrize("order", ["worse_first", "worse_last"])
+def test_held_and_tracked_duty(order):
+    print(f"held at code 40 with 47%, tracked to 41 with 49.6%, the last decision at 41 ({order})")
+    codes = [40] * 7 + [41, 41]
+    duties = [47.0] * 7 + ([49.6, 50.2] if order == "worse_first" else [50.2, 49.6])
+    figures, failed, stopped = bench.track_figures(steps(codes), {"ended": 1, "failed": 0, "code": 41},
+                                                   output(duties), "hot", "42")
     assert figures["duty_held_hot_42_pct"] == pytest.approx(47.0)
-    assert figures["duty_track_hot_42_pct"] == pytest.approx(50.6)
-    assert figures["code_track_hot_42"] == 43
-    assert figures["track_steps_hot_42"] == len(codes)
+    assert figures["duty_track_hot_42_pct"] == pytest.approx(duties[-1])
+    assert figures["code_track_hot_42"] == 41
+    assert figures["track_steps_hot_42"] == 9
     assert not failed and stopped == 0
 
 
 def test_stopped_pin_counts_its_level():
-    print("a pin held low through the held window and both toggle codes")
+    print("a pin held low through the held window and the last one")
     cycles = (np.array([]), np.array([]))
     wave = (np.array([0.0, 1e-6]), np.zeros(2))
-    figures, failed, stopped = bench.track_figures(steps([63, 63]), {"ended": 1, "failed": 1}, (cycles, wave, 0.9),
-                                                   "cold", "42")
+    figures, failed, stopped = bench.track_figures(steps([63, 63]), {"ended": 1, "failed": 1, "code": 63},
+                                                   (cycles, wave, 0.9), "cold", "42")
     assert figures["duty_held_cold_42_pct"] == 0.0
     assert figures["duty_track_cold_42_pct"] == 0.0
-    assert failed and stopped == 3
+    assert failed and stopped == 2
 
 
-@pytest.mark.parametrize("duties", [(49.2, 50.5), (50.5, 49.2)])
-def test_swing_below_half_either_order(duties):
-    print(f"toggle codes at {duties[0]} and {duties[1]}%")
-    codes = [30, 31, 30, 31]
-    values = [duties[0], duties[1], duties[0], duties[1]]
-    figures, _, _ = bench.track_figures(steps(codes), {"ended": 1, "failed": 0}, output(values), "cold", "58")
-    assert figures["duty_track_cold_58_pct"] == pytest.approx(49.2)
-
-
-def test_track_fail_at_the_end_of_the_bank():
-    print("tracking that stops at code 63 with cmp low")
-    figures, failed, _ = bench.track_figures(steps([62, 63]), {"ended": 1, "failed": 1}, output([47.0, 47.4]),
-                                             "hot", "42")
-    assert failed
-    assert figures["duty_track_hot_42_pct"] == pytest.approx(47.0)
-
-
-def record(search=True, track=True):
-    lines = ["temperature 125"]
+def record(search=True, track=True, move=0.0003):
+    lines = ["temperature 125", f"reference 42 1.0E-08 3.0E-08 {move}", "reference 58 1.0E-08 3.0E-08 0.0002"]
     if search:
         lines += ["trim_final 42 50 0 1.0E-08 2.0E-08", "trim_final 58 12 0 1.0E-08 2.0E-08"]
     if track:
-        lines += ["track_step 42 0 40 0 3.0E-08 4.0E-08", "track_step 58 0 20 1 3.0E-08 4.0E-08",
+        lines += ["track_step 42 0 40 1 0 3.0E-08 4.0E-08", "track_step 58 0 20 1 1 3.0E-08 4.0E-08",
                   "track_end 42 1 0 41", "track_end 58 0 0 19"]
     return "\n".join(lines) + "\n"
 
@@ -122,12 +151,13 @@ def test_record_reads_back():
     print("a search and one tracking decision for each input")
     finals, track, ends = bench.read_run(record(), search=True, track=True)
     assert finals["42"]["code"] == 50 and finals["58"]["code"] == 12
-    assert track["58"][0]["above"] == 1 and track["42"][0]["code"] == 40
+    assert track["58"][0]["above"] == 1 and track["42"][0]["code"] == 40 and track["42"][0]["side"] == 1
     assert ends["42"] == {"ended": 1, "failed": 0, "code": 41}
     assert ends["58"] == {"ended": 0, "failed": 0, "code": 19}
 
 
-@pytest.mark.parametrize("broken", ["no_search", "no_track", "garbled", "short", "no_end_code"])
+@pytest.mark.parametrize("broken", ["no_search", "no_track", "garbled", "short", "no_end_code", "unsettled",
+                                    "old_step"])
 def test_broken_record_fails(broken):
     print(f"a record with {broken.replace('_', ' ')}")
     text = {
@@ -136,6 +166,8 @@ def test_broken_record_fails(broken):
         "garbled": record().replace("track_step 42 0 40", "track_step 42 0 forty"),
         "short": record().replace("track_end 58 0 0 19", "track_end 58 0"),
         "no_end_code": record().replace("track_end 42 1 0 41", "track_end 42 1 0"),
+        "unsettled": record(move=0.0015),
+        "old_step": record().replace("track_step 42 0 40 1 0", "track_step 42 0 40 0"),
     }[broken]
     with pytest.raises(bench.RecordError):
         bench.read_run(text, search=True, track=True)
