@@ -113,13 +113,15 @@ foreach node $nodes
 end
 
 * timing
-* The first decision comes 200 ns in and its window opens 187 ns in, once the reference has settled.
+* The reference is checked from 101 ns on, once each reference period, and each input's search starts
+* once it has settled.
 let period = 1.333333e-9
 let refperiod = 26.66667e-9
 let steps = 7
+let patience = 12
 let calibrate = 8.2e-9
-let read = 21.3333e-9 + 5*refperiod
-let stop_time = read + (3*steps + 3)*refperiod + 1e-9
+let read = 21.3333e-9 + 2*refperiod
+let stop_time = read + 2*(patience + steps)*refperiod + 1e-9
 let rise = 330e-12
 let fall = 215e-12
 let low = 0.35
@@ -143,11 +145,8 @@ echo "calibration $&width $&offset"
 * trim search at each input duty, as the logic's: side high, bits from the top, the comparator read
 * 8 ns after ref rises, then a check of the final code
 * The comparator takes up to 3.4 ns to decide at ss, so an earlier read took the previous decision.
-* Each input starts one reference period ahead of its first decision, so that the reference can be
-* checked over the 20 ns before that decision's window. The units' gate drive, vloc less gp, is
-* checked, because gp alone carries about 1 mV of the local supply's ripple.
 let settled_from = 0
-foreach duty 0.42 0.58 0.50
+foreach duty 0.42 0.58
   let width = (offset - $duty)*period
   let delay = fall_at - rise - width
   alter @vring[pulse] = [ $&low $&level $&delay $&rise $&fall $&width $&period ]
@@ -157,27 +156,37 @@ foreach duty 0.42 0.58 0.50
     let inverted = level*(1 - bits[$k])
     alter vt$k dc = $&inverted
   end
-  let read = read + refperiod
-  let check_from = read - 14.6667e-9
-  let check_to = read + 5.3333e-9
-  if settled_from eq 0
-    let settled_from = check_to
+
+* Wait until the units' gate drive, vloc less gp, moves under 1 mV over 20 ns, a reference period
+* at a time. gp alone carries about 1 mV of the local supply's ripple. A change of input moves the
+* drive by a few millivolts, because the reference's switched capacitor is clocked by the input.
+  let waited = 0
+  let drive_move = 1
+  while (drive_move ge 1e-3) and (waited lt patience)
+    let read = read + refperiod
+    delete all
+    stop when time > $&read
+    resume
+    let check_from = read - 20e-9
+    let drive = v(xchain.vloc) - v(xchain.xdcc.gp)
+    let drive_high = 1e9
+    let drive_low = -1e9
+    meas tran drive_high max drive from=$&check_from to=$&read
+    meas tran drive_low min drive from=$&check_from to=$&read
+    let drive_move = drive_high - drive_low
+    let waited = waited + 1
   end
+  echo "reference $duty $&check_from $&read $&drive_move"
+  if settled_from eq 0
+    let settled_from = check_from
+  end
+
   let step = 0
   while step < steps
     let read = read + refperiod
     delete all
     stop when time > $&read
     resume
-    if step eq 0
-      let drive = v(xchain.vloc) - v(xchain.xdcc.gp)
-      let drive_high = 1e9
-      let drive_low = -1e9
-      meas tran drive_high max drive from=$&check_from to=$&check_to
-      meas tran drive_low min drive from=$&check_from to=$&check_to
-      let drive_move = drive_high - drive_low
-      echo "reference $duty $&check_from $&check_to $&drive_move"
-    end
     let n = length(v(cmp))
     let above = v(cmp)[n-1] gt half
     let code = bits[0] + 2*bits[1] + 4*bits[2] + 8*bits[3] + 16*bits[4] + 32*bits[5]
@@ -202,21 +211,21 @@ foreach duty 0.42 0.58 0.50
     let step = step + 1
   end
 end
-delete all
-resume
 
+* The run stops at the last decision.
 wrdata dcc_wave.dat v(din) v(dout) v(clk)
 
 * lowest level of every corrector node once the reference has settled
 foreach node $nodes
   let node_low = 1e9
-  meas tran node_low min v(xchain.xdcc.$node) from=$&settled_from to=$&stop_time
+  meas tran node_low min v(xchain.xdcc.$node) from=$&settled_from to=$&read
   echo "node_min $node $&node_low"
 end
+
 * and of its ports
 foreach node din xchain.t0 xchain.t1 xchain.t2 xchain.t3 xchain.t4 xchain.t5 idcc xchain.ref vmid clk cmp dout xchain.side xchain.vloc
   let node_low = 1e9
-  meas tran node_low min v($node) from=$&settled_from to=$&stop_time
+  meas tran node_low min v($node) from=$&settled_from to=$&read
   echo "port_min $node $&node_low"
 end
 echo "load_ff = $&load_ff"

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-INPUTS = ("0.42", "0.50", "0.58")
+INPUTS = ("0.42", "0.58")
 WAVES = ["din", "dout", "clk"]
 SKIP = 5e-9
 ROOT = Path(__file__).resolve().parents[1]

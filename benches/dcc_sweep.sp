@@ -114,12 +114,11 @@ end
 * starts from the previous code's rise and the later ones are measured.
 let period = 1.333333e-9
 let hold = 3
+let patience = 12
 let calibrate = 8.2e-9
-let look = 160e-9
-let settle = 170e-9
-let gap = 30*period
+let at = 80e-9
 let span = 64*hold*period
-let stop_time = settle + 3*span + 2*gap + 4*period
+let stop_time = at + 3*(patience*20e-9 + span) + 4*period
 let rise = 330e-12
 let fall = 215e-12
 let low = 0.35
@@ -138,58 +137,49 @@ let offset = (down - up)/(next - up) + width/period
 echo "calibration $&width $&up $&down $&next"
 echo "hold $&hold"
 
-* first input and code 0 while the reference settles
-let width = (offset - 0.42)*period
-let delay = fall_at - rise - width
-alter @vring[pulse] = [ $&low $&level $&delay $&rise $&fall $&width $&period ]
-foreach k 0 1 2 3 4 5
-  alter vt$k dc = $&level
-end
-
-* Change codes half a period ahead of out's rise, which loads them.
-delete all
-stop when time > $&look
-resume
-let out_rise = 0
-meas tran out_rise when v(dout)=$&half rise=1 td=$&calibrate
-let base = out_rise + period*(ceil((settle - out_rise)/period) + 0.5)
-echo "out_rise $&out_rise"
-
 * every code at each input duty
-* The next input and code 0 start a gap ahead of the input's sweep, and the reference is checked over
-* the gap's last 20 ns. The units' gate drive, vloc less gp, is checked, because gp alone carries
-* about 1 mV of the local supply's ripple.
+* Each input starts at code 0, and its sweep waits until the units' gate drive, vloc less gp, moves
+* under 1 mV over 20 ns. gp alone carries about 1 mV of the local supply's ripple, and a change of
+* input moves the drive by a few millivolts, because the reference's switched capacitor is clocked
+* by the input. Codes change half a period ahead of out's rise, which loads them.
 let settled_from = 0
 foreach duty 0.42 0.50 0.58
-  if settled_from gt 0
-    let width = (offset - $duty)*period
-    let delay = fall_at - rise - width
-    alter @vring[pulse] = [ $&low $&level $&delay $&rise $&fall $&width $&period ]
-    foreach k 0 1 2 3 4 5
-      alter vt$k dc = $&level
-    end
-    let base = base + gap
+  let width = (offset - $duty)*period
+  let delay = fall_at - rise - width
+  alter @vring[pulse] = [ $&low $&level $&delay $&rise $&fall $&width $&period ]
+  foreach k 0 1 2 3 4 5
+    alter vt$k dc = $&level
   end
-  let check_from = base - 20e-9
-  let check_to = base
+  let waited = 0
+  let drive_move = 1
+  while (drive_move ge 1e-3) and (waited lt patience)
+    let at = at + 20e-9
+    delete all
+    stop when time > $&at
+    resume
+    let check_from = at - 20e-9
+    let drive = v(xchain.vloc) - v(xchain.xdcc.gp)
+    let drive_high = 1e9
+    let drive_low = -1e9
+    meas tran drive_high max drive from=$&check_from to=$&at
+    meas tran drive_low min drive from=$&check_from to=$&at
+    let drive_move = drive_high - drive_low
+    let waited = waited + 1
+  end
+  echo "reference $duty $&check_from $&at $&drive_move"
+  if settled_from eq 0
+    let settled_from = check_from
+  end
+  let out_rise = 0
+  meas tran out_rise when v(dout)=$&half rise=1 td=$&check_from
+  let base = out_rise + period*(ceil((at - out_rise)/period) + 0.5)
+
   let code = 0
   while code < 64
     let at = base + code*hold*period
     delete all
     stop when time > $&at
     resume
-    if code eq 0
-      let drive = v(xchain.vloc) - v(xchain.xdcc.gp)
-      let drive_high = 1e9
-      let drive_low = -1e9
-      meas tran drive_high max drive from=$&check_from to=$&check_to
-      meas tran drive_low min drive from=$&check_from to=$&check_to
-      let drive_move = drive_high - drive_low
-      echo "reference $duty $&check_from $&check_to $&drive_move"
-      if settled_from eq 0
-        let settled_from = check_to
-      end
-    end
     let rest = code
     foreach k 0 1 2 3 4 5
       let inverted = level*(1 - rest + 2*floor(rest/2))
@@ -199,28 +189,27 @@ foreach duty 0.42 0.50 0.58
     echo "sweep_code $duty $&code $&at"
     let code = code + 1
   end
-  let base = base + span
+  let at = base + span
   delete all
-  stop when time > $&base
+  stop when time > $&at
   resume
-  echo "sweep_end $duty $&base"
+  echo "sweep_end $duty $&at"
 end
-delete all
-resume
 
+* The run stops at the end of the last sweep.
 wrdata dcc_sweep.dat v(din) v(dout) v(clk)
 
 * lowest level of every corrector node once the reference has settled
 foreach node $nodes
   let node_low = 1e9
-  meas tran node_low min v(xchain.xdcc.$node) from=$&settled_from to=$&stop_time
+  meas tran node_low min v(xchain.xdcc.$node) from=$&settled_from to=$&at
   echo "node_min $node $&node_low"
 end
 
 * and of its ports
 foreach node din xchain.t0 xchain.t1 xchain.t2 xchain.t3 xchain.t4 xchain.t5 idcc xchain.ref vmid clk cmp dout xchain.side xchain.vloc
   let node_low = 1e9
-  meas tran node_low min v($node) from=$&settled_from to=$&stop_time
+  meas tran node_low min v($node) from=$&settled_from to=$&at
   echo "port_min $node $&node_low"
 end
 echo "supply $&level"

@@ -16,6 +16,7 @@ COLD, HOT = -40.0, 125.0
 INPUTS = ("42", "58")
 TRACK_LIMIT = 24
 HYSTERESIS = 4
+PATIENCE = 12
 RUN_MINUTES = 8
 
 RecordError = dcc_post.RecordError
@@ -26,14 +27,12 @@ set num_threads=1
 save v(drv) v(din) v(clk) v(cmp) v(xchain.xdcc.gp) v(xchain.vloc)
 
 * timing
-* Each input starts one reference period ahead of its first decision, and the first input's first
-* decision comes 200 ns in, so that the reference can be checked over the 20 ns before its window.
-* The units' gate drive, vloc less gp, is checked, because gp alone carries about 1 mV of the local
-* supply's ripple.
+* The reference is checked from 101 ns on, once each reference period, and each input's decisions
+* start once it has settled.
 let period = 1.333333e-9
 let refperiod = 26.66667e-9
 let calibrate = 8.2e-9
-let read = 21.3333e-9 + 5*refperiod
+let read = 21.3333e-9 + 2*refperiod
 let stop_time = read + {periods}*refperiod + 1e-9
 let rise = 330e-12
 let fall = 215e-12
@@ -60,10 +59,27 @@ foreach duty {inputs}
   let code = start$duty
 {apply_start}  let side = 1
   alter vside dc = 0
-  let read = read + refperiod
-  let check_from = read - 14.6667e-9
-  let check_to = read + 5.3333e-9
-  let reference_checked = 0
+
+* Wait until the units' gate drive, vloc less gp, moves under 1 mV over 20 ns, a reference period
+* at a time. gp alone carries about 1 mV of the local supply's ripple. A change of input moves the
+* drive by a few millivolts, because the reference's switched capacitor is clocked by the input.
+  let waited = 0
+  let drive_move = 1
+  while (drive_move ge 1e-3) and (waited lt {patience})
+    let read = read + refperiod
+    delete all
+    stop when time > $&read
+    resume
+    let check_from = read - 20e-9
+    let drive = v(xchain.vloc) - v(xchain.xdcc.gp)
+    let drive_high = 1e9
+    let drive_low = -1e9
+    meas tran drive_high max drive from=$&check_from to=$&read
+    meas tran drive_low min drive from=$&check_from to=$&read
+    let drive_move = drive_high - drive_low
+    let waited = waited + 1
+  end
+  echo "reference $duty $&check_from $&read $&drive_move"
 """
 
 # written for the search, as the logic's: side high, bits from the top, then a check of the final code
@@ -154,21 +170,11 @@ TRACK = """
 end
 """
 
-# one decision a reference period, the reference checked over the 20 ns before each input's first
+# one decision a reference period
 DECIDE = """    let read = read + refperiod
     delete all
     stop when time > $&read
     resume
-    if reference_checked eq 0
-      let drive = v(xchain.vloc) - v(xchain.xdcc.gp)
-      let drive_high = 1e9
-      let drive_low = -1e9
-      meas tran drive_high max drive from=$&check_from to=$&check_to
-      meas tran drive_low min drive from=$&check_from to=$&check_to
-      let drive_move = drive_high - drive_low
-      echo "reference $duty $&check_from $&check_to $&drive_move"
-      let reference_checked = 1
-    end
     let n = length(v(cmp))
     let above = v(cmp)[n-1] gt half"""
 
@@ -245,11 +251,11 @@ def deck(name, temperature, starts=None, inputs=INPUTS, supply=None):
     header, netlist = spicerun.environment_files()
     supply = spicerun.vdd() if supply is None else supply
     search = starts is None
-    per_input = 1 + (7 if search else TRACK_LIMIT)
+    per_input = PATIENCE + (7 if search else TRACK_LIMIT)
     codes = {duty: 32 for duty in inputs} if search else starts
     control = CONTROL_HEAD.format(periods=per_input * len(inputs), temperature=temperature, inputs=" ".join(inputs),
                                   starts="".join(f"let start{duty} = {codes[duty]}\n" for duty in inputs),
-                                  apply_start=apply_code(2))
+                                  apply_start=apply_code(2), patience=PATIENCE)
     if search:
         control += SEARCH.format(decide=DECIDE)
     else:

@@ -133,7 +133,7 @@ def test_figures_from_known_waves(worst_input):
     lines = []
     for index, duty in enumerate(post.INPUTS):
         start = (index * cycles + 2) * PERIOD
-        failed = int(duty == "0.50")
+        failed = int(duty == "0.58")
         lines.append(f"trim_final {duty} {20 + index} {failed} {start:.6E} {start + 6 * PERIOD:.6E}")
     lines += [f"reference {duty} 1.0E-09 2.0E-09 0.0001" for duty in post.INPUTS]
     lines += [f"supply {SUPPLY}", "Total analysis time (seconds) = 90"]
@@ -143,10 +143,10 @@ def test_figures_from_known_waves(worst_input):
     assert results["duty_pct"] == pytest.approx(48.7, abs=0.01)
     assert results[f"duty_clk_{tag}_pct"] == pytest.approx(48.7, abs=0.01)
     assert results[f"duty_clk_{other[2:]}_pct"] == pytest.approx(pins[other], abs=0.01)
-    assert results["duty_out_50_pct"] == pytest.approx(45.0, abs=0.01)
+    assert results["duty_out_42_pct"] == pytest.approx(45.0, abs=0.01)
     assert results["duty_in_58_pct"] == pytest.approx(58.0, abs=0.01)
     assert results["duty_in_42_pct"] == pytest.approx(42.0, abs=0.01)
-    assert results["code_50"] == 21
+    assert results["code_58"] == 21
     assert results["trim_fails"] == 1
     assert results["stopped_windows"] == 0
     assert results["clk_out_rise_ps"] == pytest.approx(24.0, abs=1.0)
@@ -161,7 +161,7 @@ def test_figures_from_known_waves(worst_input):
 def test_broken_record_fails(broken):
     print(f"a record with {broken.replace('_', ' ')}")
     partial = {duty: (30, 0) for duty in post.INPUTS}
-    del partial["0.50"]
+    del partial["0.58"]
     text = {
         "no_case": record(finals=partial),
         "no_supply": record(supply=None),
@@ -170,9 +170,9 @@ def test_broken_record_fails(broken):
         "unknown_input": record() + "trim_final 0.46 30 0 1.0E-08 2.0E-08\n",
         "repeated": record() + "trim_final 0.58 31 0 3.0E-08 4.0E-08\n",
         "old_format": record().replace("trim_final 0.58 30", "trim_final 0.58 150 30"),
-        "unsettled": record(moves={"0.42": 0.0004, "0.58": 0.0012, "0.50": 0.0}),
-        "unsettled_falling": record(moves={"0.42": -0.0012, "0.58": 0.0004, "0.50": 0.0}),
-        "no_reference": record(moves={"0.42": 0.0004, "0.58": 0.0004}),
+        "unsettled": record(moves={"0.42": 0.0004, "0.58": 0.0012}),
+        "unsettled_falling": record(moves={"0.42": -0.0012, "0.58": 0.0004}),
+        "no_reference": record(moves={"0.42": 0.0004}),
         "garbled_reference": record().replace("2.1E-07 0.0004", "2.1E-07 0.4mV", 1),
     }[broken]
     with pytest.raises(post.RecordError):
@@ -216,9 +216,9 @@ def test_deck_load_default_and_shared_chain():
 
 
 def test_reference_moves_read_back():
-    print("reference records of 0.2, 0.9 and 0.0 mV")
-    moves = post.reference_moves(record(moves={"0.42": 0.0002, "0.58": 0.0009, "0.50": 0.0}), post.INPUTS)
-    assert moves == {"0.42": pytest.approx(0.0002), "0.58": pytest.approx(0.0009), "0.50": 0.0}
+    print("reference records of 0.9 and 0.2 mV")
+    moves = post.reference_moves(record(moves={"0.42": 0.0009, "0.58": 0.0002}), post.INPUTS)
+    assert moves == {"0.42": pytest.approx(0.0009), "0.58": pytest.approx(0.0002)}
 
 
 NETLIST = """* corrector and its cells

@@ -55,7 +55,7 @@ def test_tracking_deck(environment):
     assert "foreach duty 42 58" in lines
     assert "trim_final" not in text
     assert "  while (decision < 24) and (ended eq 0)" in lines
-    assert "let stop_time = read + 50*refperiod + 1e-9" in lines
+    assert "let stop_time = read + 72*refperiod + 1e-9" in lines
     assert ".ic v(xchain.xdcc.r)=1.0260 v(xchain.xdcc.q)=1.2" in lines
     assert "chain load=150f" in text
 
@@ -65,7 +65,7 @@ def test_search_deck(environment):
     text = bench.deck("run", -40.0, supply=1.8)
     lines = text.splitlines()
     assert "let start42 = 32" in lines and "let start58 = 32" in lines
-    assert "let stop_time = read + 16*refperiod + 1e-9" in lines
+    assert "let stop_time = read + 38*refperiod + 1e-9" in lines
     assert "track_step" not in text and "alter vside dc = 0" in text
     assert ".ic v(xchain.xdcc.r)=1.0800 v(xchain.xdcc.q)=1.2" in lines
 
