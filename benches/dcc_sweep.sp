@@ -118,7 +118,7 @@ let patience = 12
 let calibrate = 8.2e-9
 let at = 80e-9
 let span = 64*hold*period
-let stop_time = at + 3*(patience*20e-9 + span) + 4*period
+let stop_time = at + 3*(patience*20e-9 + span + 2*period) + period
 let rise = 330e-12
 let fall = 215e-12
 let low = 0.35
@@ -190,13 +190,14 @@ foreach duty 0.42 0.50 0.58
     let code = code + 1
   end
   let at = base + span
+  echo "sweep_end $duty $&at"
+  let at = at + 2*period
   delete all
   stop when time > $&at
   resume
-  echo "sweep_end $duty $&at"
 end
 
-* The run stops at the end of the last sweep.
+* The run stops two periods after the last sweep's end, once the pin has ended its last cycle.
 wrdata dcc_sweep.dat v(din) v(dout) v(clk)
 
 * lowest level of every corrector node once the reference has settled
