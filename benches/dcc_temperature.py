@@ -14,10 +14,11 @@ ROOT = Path(__file__).resolve().parents[1]
 KITCELLS = ROOT / "build" / "kitcells.spice"
 COLD, HOT = -40.0, 125.0
 INPUTS = ("42", "58")
-TRACK_LIMIT = 24
+TRACK_LIMIT = 400
+SIMULATIONS = 40
 HYSTERESIS = 4
 PATIENCE = 12
-RUN_MINUTES = 8
+RUN_MINUTES = 15
 
 RecordError = dcc_post.RecordError
 
@@ -115,16 +116,50 @@ end
 # tracking as the logic's in ready: side swapped at each decision, a code step after four like votes
 # A decision with side high and cmp high votes down, one with side low and cmp low votes up. Two
 # decisions in a row without a vote put the duty between both thresholds, where the code then stays.
+# The sensing is equalised before every decision, so a decision at a code and side already simulated
+# takes that outcome again, and one that the other side's outcome implies (above the upper threshold
+# is above the lower, below the lower is below the upper) takes it too. Only the others are simulated,
+# each in its own reference period, with the side and code of that decision.
 TRACK = """
+  let seen_high = vector(64)*0 - 1
+  let seen_low = vector(64)*0 - 1
   let tally = 0
   let quiet = 0
   let ended = 0
   let failed = 0
   let decision = 0
-  while (decision < {limit}) and (ended eq 0)
+  let simulated = 0
+  let from = 0
+  let read_at = 0
+  while (decision < {limit}) and (ended eq 0) and (simulated < {simulations})
+    if side eq 1
+      let known = seen_high[code]
+      if (known lt 0) and (seen_low[code] eq 0)
+        let known = 0
+      end
+    else
+      let known = seen_low[code]
+      if (known lt 0) and (seen_high[code] eq 1)
+        let known = 1
+      end
+    end
+    let fresh = known lt 0
+    if fresh
+      let inverted = level*(1 - side)
+      alter vside dc = $&inverted
 {decide}
-    let from = read - refperiod + 5e-9
-    echo "track_step $duty $&decision $&code $&side $&above $&from $&read"
+      let from = read - refperiod + 5e-9
+      let read_at = read
+      let simulated = simulated + 1
+      if side eq 1
+        let seen_high[code] = above
+      else
+        let seen_low[code] = above
+      end
+    else
+      let above = known
+    end
+    echo "track_step $duty $&decision $&code $&side $&above $&fresh $&from $&read_at"
     let down = side*above
     let up = (1 - side)*(1 - above)
     let quiet = (quiet + 1)*(1 - up - down)
@@ -159,8 +194,6 @@ TRACK = """
 {apply_step}      end
     end
     let side = 1 - side
-    let inverted = level*(1 - side)
-    alter vside dc = $&inverted
     if quiet ge 2
       let ended = 1
     end
@@ -170,6 +203,7 @@ TRACK = """
 end
 """
 
+
 # one decision a reference period
 DECIDE = """    let read = read + refperiod
     delete all
@@ -177,6 +211,11 @@ DECIDE = """    let read = read + refperiod
     resume
     let n = length(v(cmp))
     let above = v(cmp)[n-1] gt half"""
+
+
+def indented(text, spaces):
+    """Control lines moved right by a number of spaces."""
+    return "".join(" " * spaces + line + "\n" for line in text.splitlines()).rstrip("\n")
 
 
 def apply_code(indent):
@@ -251,7 +290,7 @@ def deck(name, temperature, starts=None, inputs=INPUTS, supply=None):
     header, netlist = spicerun.environment_files()
     supply = spicerun.vdd() if supply is None else supply
     search = starts is None
-    per_input = PATIENCE + (7 if search else TRACK_LIMIT)
+    per_input = PATIENCE + (7 if search else SIMULATIONS)
     codes = {duty: 32 for duty in inputs} if search else starts
     control = CONTROL_HEAD.format(periods=per_input * len(inputs), temperature=temperature, inputs=" ".join(inputs),
                                   starts="".join(f"let start{duty} = {codes[duty]}\n" for duty in inputs),
@@ -259,8 +298,8 @@ def deck(name, temperature, starts=None, inputs=INPUTS, supply=None):
     if search:
         control += SEARCH.format(decide=DECIDE)
     else:
-        control += TRACK.format(limit=TRACK_LIMIT, rise=HYSTERESIS - 1, fall=1 - HYSTERESIS, decide=DECIDE,
-                                apply_step=apply_code(8))
+        control += TRACK.format(limit=TRACK_LIMIT, simulations=SIMULATIONS, rise=HYSTERESIS - 1,
+                                fall=1 - HYSTERESIS, decide=indented(DECIDE, 2), apply_step=apply_code(8))
     control += CONTROL_TAIL.format(wave=f"{name}.dat")
     return "\n".join([
         f"Duty-cycle corrector at {temperature:g} C",
@@ -288,10 +327,10 @@ def read_run(text, search, track, inputs=INPUTS):
             if words[0] == "trim_final" and len(words) == 6 and words[1] in inputs:
                 finals[words[1]] = {"code": int(float(words[2])), "failed": int(float(words[3])),
                                     "window": (float(words[4]), float(words[5]))}
-            elif words[0] == "track_step" and len(words) == 8 and words[1] in inputs:
+            elif words[0] == "track_step" and len(words) == 9 and words[1] in inputs:
                 steps[words[1]].append({"code": int(float(words[3])), "side": int(float(words[4])),
-                                        "above": int(float(words[5])),
-                                        "window": (float(words[6]), float(words[7]))})
+                                        "above": int(float(words[5])), "fresh": int(float(words[6])),
+                                        "window": (float(words[7]), float(words[8]))})
             elif words[0] == "track_end" and len(words) == 5 and words[1] in inputs:
                 ends[words[1]] = {"ended": int(float(words[2])), "failed": int(float(words[3])),
                                   "code": int(float(words[4]))}
@@ -319,14 +358,25 @@ def check_tracking(steps, end, start):
 def replay(steps, start):
     """The logic's tracking over the recorded decisions, which the deck must have followed.
 
-    Returns the code reached, whether two decisions in a row cast no vote, and whether the code ran
-    off an end of the bank.
+    A decision that was not simulated must repeat the outcome simulated at its code and side, or the
+    one that the other side's outcome implies. Returns the code reached, whether two decisions in a
+    row cast no vote, and whether the code ran off an end of the bank.
     """
     code, side, tally, quiet = start, 1, 0, 0
+    seen = {}
     for number, step in enumerate(steps):
         if step["code"] != code or step["side"] != side:
             raise RecordError(f"tracking decision {number} has code {step['code']} and side {step['side']} "
                               f"where the logic has {code} and {side}")
+        if step.get("fresh", 1):
+            seen[code, side] = step["above"]
+        else:
+            known = seen.get((code, side))
+            if known is None and seen.get((code, 1 - side)) == 1 - side:
+                known = 1 - side
+            if known != step["above"]:
+                raise RecordError(f"tracking decision {number} at code {code} was not simulated, and no "
+                                  f"earlier outcome gives its cmp of {step['above']}")
         down = side and step["above"]
         up = not side and not step["above"]
         quiet = 0 if up or down else quiet + 1
@@ -346,9 +396,18 @@ def replay(steps, start):
     return code, False, False
 
 
+def simulated(steps):
+    """The decisions that were simulated, each with its own window."""
+    fresh = [step for step in steps if step.get("fresh", 1)]
+    if not fresh:
+        raise RecordError("no tracking decision was simulated")
+    return fresh
+
+
 def final_step(steps, end):
-    """The latest decision made at the code tracking ended on, or the latest of all if none was."""
-    return next((step for step in reversed(steps) if step["code"] == end["code"]), steps[-1])
+    """The latest simulated decision at the code tracking ended on, or the latest of all if none was."""
+    fresh = simulated(steps)
+    return next((step for step in reversed(fresh) if step["code"] == end["code"]), fresh[-1])
 
 
 def track_figures(steps, end, output, direction, duty):
@@ -357,7 +416,7 @@ def track_figures(steps, end, output, direction, duty):
     output is the cycles, the waveform and the half-supply level of the pin. Returns the figures, whether
     tracking failed at an end of the bank, and the windows in which the pin had stopped.
     """
-    held, stopped = dcc_post.case_duty(*output, steps[0]["window"])
+    held, stopped = dcc_post.case_duty(*output, simulated(steps)[0]["window"])
     last = final_step(steps, end)
     tracked, held_pin = dcc_post.case_duty(*output, last["window"])
     return {
@@ -365,6 +424,7 @@ def track_figures(steps, end, output, direction, duty):
         f"duty_track_{direction}_{duty}_pct": tracked,
         f"code_track_{direction}_{duty}": end["code"],
         f"track_steps_{direction}_{duty}": len(steps),
+        f"track_simulated_{direction}_{duty}": len(simulated(steps)),
     }, end["failed"], stopped + held_pin
 
 
@@ -381,7 +441,7 @@ def simulate(name, temperature, starts=None):
     inputs = dcc_post.cycle_duties(*waves["din"], supply / 2)
     for duty in INPUTS:
         steps = record[1][duty]
-        last = steps[-1]["window"] if steps else record[0][duty]["window"]
+        last = simulated(steps)[-1]["window"] if steps else record[0][duty]["window"]
         dcc_post.input_duty(inputs, last, float(duty))
     print(f"cpu_seconds_{name} = {cpu:.4g}", flush=True)
     return record, output, cpu

@@ -16,9 +16,9 @@ import dcc_temperature as bench  # noqa: E402
 
 
 def steps(codes, start=50e-9, length=20 * PERIOD, aboves=None):
-    """Tracking decisions at the given codes, one window after another, sides alternating from high."""
+    """Simulated tracking decisions at the given codes, one window after another, sides alternating from high."""
     aboves = aboves or [0] * len(codes)
-    return [{"code": code, "side": 1 - index % 2, "above": above,
+    return [{"code": code, "side": 1 - index % 2, "above": above, "fresh": 1,
              "window": (start + index * length, start + (index + 1) * length)}
             for index, (code, above) in enumerate(zip(codes, aboves))]
 
@@ -54,8 +54,8 @@ def test_tracking_deck(environment):
     assert "let start42 = 40" in lines and "let start58 = 20" in lines
     assert "foreach duty 42 58" in lines
     assert "trim_final" not in text
-    assert "  while (decision < 24) and (ended eq 0)" in lines
-    assert "let stop_time = read + 72*refperiod + 1e-9" in lines
+    assert "  while (decision < 400) and (ended eq 0) and (simulated < 40)" in lines
+    assert "let stop_time = read + 104*refperiod + 1e-9" in lines
     assert ".ic v(xchain.xdcc.r)=1.0260 v(xchain.xdcc.q)=1.2" in lines
     assert "chain load=150f" in text
 
@@ -112,6 +112,40 @@ def test_tracking_off_the_logic_fails(broken):
         bench.check_tracking(steps([30, 30], aboves=[0, 1]), {"code": 31, "ended": 1, "failed": 0}, 30)
 
 
+def test_replay_takes_repeated_and_implied_outcomes():
+    print("cmp high at code 30 on side high, simulated once, then repeated and implied on side low")
+    recorded = steps([30] * 7, aboves=[1] * 7)
+    for step in recorded[1:]:
+        step["fresh"] = 0
+    assert bench.replay(recorded, 30) == (29, False, False)
+
+
+@pytest.mark.parametrize("broken", ["repeated", "implied"])
+def test_replay_refuses_an_outcome_no_simulation_gives(broken):
+    print(f"a {broken} outcome that differs from the simulated one")
+    recorded = steps([30] * 4, aboves=[1, 1, 1, 1])
+    for step in recorded[1:]:
+        step["fresh"] = 0
+    recorded[2 if broken == "repeated" else 1]["above"] = 0
+    with pytest.raises(bench.RecordError):
+        bench.replay(recorded, 30)
+
+
+def test_duty_read_in_simulated_windows_only():
+    print("the held and tracked duty come from simulated decisions, not from repeated ones")
+    codes = [40] * 7 + [41, 41, 41]
+    recorded = steps(codes)
+    for index in (1, 3, 5, 9):
+        recorded[index]["fresh"] = 0
+    duties = [47.0] * 7 + [49.6, 49.9, 20.0]
+    figures, _, _ = bench.track_figures(recorded, {"ended": 1, "failed": 0, "code": 41}, output(duties), "hot", "58")
+    assert figures["duty_held_hot_58_pct"] == pytest.approx(47.0)
+    assert figures["duty_track_hot_58_pct"] == pytest.approx(49.9)
+    assert figures["track_simulated_hot_58"] == 6
+    with pytest.raises(bench.RecordError):
+        bench.final_step([dict(step, fresh=0) for step in recorded], {"code": 41})
+
+
 @pytest.mark.parametrize("order", ["worse_first", "worse_last"])
 def test_held_and_tracked_duty(order):
     print(f"held at code 40 with 47%, tracked to 41 with 49.6%, the last decision at 41 ({order})")
@@ -142,7 +176,7 @@ def record(search=True, track=True, move=0.0003):
     if search:
         lines += ["trim_final 42 50 0 1.0E-08 2.0E-08", "trim_final 58 12 0 1.0E-08 2.0E-08"]
     if track:
-        lines += ["track_step 42 0 40 1 0 3.0E-08 4.0E-08", "track_step 58 0 20 1 1 3.0E-08 4.0E-08",
+        lines += ["track_step 42 0 40 1 0 1 3.0E-08 4.0E-08", "track_step 58 0 20 1 1 1 3.0E-08 4.0E-08",
                   "track_end 42 1 0 41", "track_end 58 0 0 19"]
     return "\n".join(lines) + "\n"
 
@@ -152,6 +186,7 @@ def test_record_reads_back():
     finals, track, ends = bench.read_run(record(), search=True, track=True)
     assert finals["42"]["code"] == 50 and finals["58"]["code"] == 12
     assert track["58"][0]["above"] == 1 and track["42"][0]["code"] == 40 and track["42"][0]["side"] == 1
+    assert track["42"][0]["fresh"] == 1
     assert ends["42"] == {"ended": 1, "failed": 0, "code": 41}
     assert ends["58"] == {"ended": 0, "failed": 0, "code": 19}
 
@@ -167,7 +202,7 @@ def test_broken_record_fails(broken):
         "short": record().replace("track_end 58 0 0 19", "track_end 58 0"),
         "no_end_code": record().replace("track_end 42 1 0 41", "track_end 42 1 0"),
         "unsettled": record(move=0.0015),
-        "old_step": record().replace("track_step 42 0 40 1 0", "track_step 42 0 40 0"),
+        "old_step": record().replace("track_step 42 0 40 1 0 1", "track_step 42 0 40 1 0"),
     }[broken]
     with pytest.raises(bench.RecordError):
         bench.read_run(text, search=True, track=True)
