@@ -404,28 +404,43 @@ def simulated(steps):
     return fresh
 
 
-def final_step(steps, end):
-    """The latest simulated decision at the code tracking ended on, or the latest of all if none was."""
-    fresh = simulated(steps)
-    return next((step for step in reversed(fresh) if step["code"] == end["code"]), fresh[-1])
+def end_codes(steps, end):
+    """The code tracking ended on, or every code of its last two steps where it ran to its limit.
+
+    A dead band narrower than a code's step keeps the logic stepping between two codes for good.
+    """
+    if end["ended"]:
+        return [end["code"]]
+    return sorted({step["code"] for step in steps[-4 * HYSTERESIS:]})
+
+
+def latest_at(steps, code):
+    """The latest simulated decision at a code, or None where none was simulated there."""
+    return next((step for step in reversed(simulated(steps)) if step["code"] == code), None)
 
 
 def track_figures(steps, end, output, direction, duty):
-    """Held duty, duty at the code tracking ended on, and that code, for one input at one end.
+    """Held duty, the worst duty at the codes tracking ends on, and that code, for one input at one end.
 
     output is the cycles, the waveform and the half-supply level of the pin. Returns the figures, whether
     tracking failed at an end of the bank, and the windows in which the pin had stopped.
     """
     held, stopped = dcc_post.case_duty(*output, simulated(steps)[0]["window"])
-    last = final_step(steps, end)
-    tracked, held_pin = dcc_post.case_duty(*output, last["window"])
+    duties = {}
+    for code in end_codes(steps, end):
+        step = latest_at(steps, code)
+        if step is None:
+            raise RecordError(f"tracking ended at code {code} with no decision simulated there")
+        duties[code], held_pin = dcc_post.case_duty(*output, step["window"])
+        stopped += held_pin
+    worst_code = max(duties, key=lambda code: abs(duties[code] - 50.0))
     return {
         f"duty_held_{direction}_{duty}_pct": held,
-        f"duty_track_{direction}_{duty}_pct": tracked,
-        f"code_track_{direction}_{duty}": end["code"],
+        f"duty_track_{direction}_{duty}_pct": duties[worst_code],
+        f"code_track_{direction}_{duty}": worst_code,
         f"track_steps_{direction}_{duty}": len(steps),
         f"track_simulated_{direction}_{duty}": len(simulated(steps)),
-    }, end["failed"], stopped + held_pin
+    }, end["failed"], stopped
 
 
 def simulate(name, temperature, starts=None):
@@ -453,7 +468,8 @@ def main():
             raise spicerun.SimulationError(f"missing {KITCELLS} (make kit)")
         print(f"trim at {COLD:g} C, track at {HOT:g} C and back, corner {spicerun.corner()}", file=sys.stderr)
         results, swings = {}, []
-        counts = {"seconds": 0.0, "steps": 0, "limited": 0, "track_fails": 0, "trim_fails": 0, "stopped": 0}
+        counts = {"seconds": 0.0, "steps": 0, "limited": 0, "toggling": 0, "track_fails": 0, "trim_fails": 0,
+                  "stopped": 0}
 
         print("trim cold", file=sys.stderr)
         (cold, _, _), output, used = simulate("dcc_cold_trim", COLD)
@@ -477,7 +493,9 @@ def main():
                 results.update(figures)
                 swings.append(figures[f"duty_track_{direction}_{duty}_pct"])
                 counts["track_fails"] += int(bool(failed))
-                counts["limited"] += int(not ends[duty]["ended"])
+                if not ends[duty]["ended"]:
+                    used_up = len(simulated(steps[duty])) >= SIMULATIONS
+                    counts["limited" if used_up else "toggling"] += 1
                 counts["stopped"] += stopped
                 counts["steps"] = max(counts["steps"], len(steps[duty]))
             starts = {duty: ends[duty]["code"] for duty in INPUTS}
@@ -488,6 +506,7 @@ def main():
     results["duty_swing_pct"] = dcc_post.worst(swings)
     results["track_steps_max"] = counts["steps"]
     results["track_limited"] = counts["limited"]
+    results["track_toggling"] = counts["toggling"]
     results["track_fails"] = counts["track_fails"]
     results["trim_fails"] = counts["trim_fails"]
     results["stopped_windows"] = counts["stopped"]

@@ -142,8 +142,25 @@ def test_duty_read_in_simulated_windows_only():
     assert figures["duty_held_hot_58_pct"] == pytest.approx(47.0)
     assert figures["duty_track_hot_58_pct"] == pytest.approx(49.9)
     assert figures["track_simulated_hot_58"] == 6
+    assert bench.latest_at(recorded, 39) is None
     with pytest.raises(bench.RecordError):
-        bench.final_step([dict(step, fresh=0) for step in recorded], {"code": 41})
+        bench.track_figures([dict(step, fresh=0) for step in recorded], {"ended": 1, "failed": 0, "code": 41},
+                            output(duties), "hot", "58")
+
+
+@pytest.mark.parametrize("order", [(51.0, 51.6), (51.6, 51.0)])
+def test_toggling_takes_the_worse_code(order):
+    print(f"tracking that steps between codes 52 and 53 at {order[0]} and {order[1]}% to its limit")
+    codes = ([52] * 8 + [53] * 8) * 2
+    duties = [order[0]] * 8 + [order[1]] * 8
+    duties = duties * 2
+    recorded = steps(codes)
+    end = {"ended": 0, "failed": 0, "code": 52}
+    assert bench.end_codes(recorded, end) == [52, 53]
+    figures, _, _ = bench.track_figures(recorded, end, output(duties), "cold", "42")
+    assert figures["duty_track_cold_42_pct"] == pytest.approx(51.6)
+    assert figures["code_track_cold_42"] == (53 if order[1] == 51.6 else 52)
+    assert bench.end_codes(recorded, dict(end, ended=1)) == [52]
 
 
 @pytest.mark.parametrize("order", ["worse_first", "worse_last"])
