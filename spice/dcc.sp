@@ -11,7 +11,7 @@ XCF vss vloc vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 m=1600 mult=1600 ad=1.45 as
 * bias mirror
 XMB ibias ibias vloc vloc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA/um near vsg 0.9 V at L=0.15, tables/pfet_01v8_tt.csv
 XCB ibias vloc sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.9 pF holds the mirror gate
-XMBC bn ibias vloc vloc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 4 uA for the amplifier's tail
+XMBC bn ibias vloc vloc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA for the amplifier's tail
 XMBD bn bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the tail
 
 * input stage
@@ -25,11 +25,13 @@ XPC po in xd vloc vss nor2
 
 * unit current referenced to C f
 * XCSC is emptied while in is high and filled from r while it is low, so it draws C vref f from r. The
-* amplifier sets the unit gate line gp so that XMR supplies exactly that. A ramp's delay C (vloc - vtrip) / I
-* is then a fixed fraction of the period at every corner and temperature, as far as the ramp capacitors
-* track XCSC (both MIM) and vtrip tracks vref (both fractions of vloc).
-XRV1 vloc vref vss sky130_fd_pr__res_high_po w=0.35 l=80 $ vref at 0.6 of the local supply, the pair's tail above 0.3 V
-XRV2 vref vss vss sky130_fd_pr__res_high_po w=0.35 l=120 $ as XRV1
+* amplifier sets the unit gate line gp so that XMR supplies exactly that. A ramp falls from vloc until the
+* PMOS of the next inverter turns on, about one PMOS source-gate voltage, and vref is such a voltage, so
+* the delay C (vloc - vtrip) / I is a near-constant fraction of the period at every corner and temperature,
+* as far as the ramp capacitors track XCSC (both MIM). vref moves from about 0.8 to 1.3 V between ff at
+* 125 C and ss at -40 C, where a fixed fraction of the supply had let the range double.
+XMVR vref ibias vloc vloc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA copy of the bias
+XVR vss vss vref vref sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vref is a PMOS source-gate voltage, which sets where the ramps trip below vloc
 XCV vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF against switching noise
 XCSC ts vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF, the same MIM as the ramp capacitors
 XSD ts pe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XCSC
@@ -37,21 +39,21 @@ XSR ts po r vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 XSRP ts pob r r sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in its own well on r: at ss and -40 C neither device alone passes r's 1.0 V
 XPD pob po vloc vss inv
 XCH r vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 0.2 pF keeps r's pole near 25 MHz
-XMR r gp vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m=20 mult=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 20 units, about 30 uA at tt
+XMR r gp vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 16 units set the range near +-11% of duty
 
 * amplifier, degenerated so that it slews as fast as it settles
 XA1 ad vref s1a vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair
 XA2 q r s2a vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XA1
-XRA1 s1a at vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 48 kOhm, gm near 1/60 kOhm
-XRA2 s2a at vss sky130_fd_pr__res_high_po w=0.35 l=50 $ as XRA1
+XRA1 s1a at vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 12 kOhm, 60 mV, so the pair still works with vref near 0.7 V at ss
+XRA2 s2a at vss sky130_fd_pr__res_high_po w=0.35 l=12 $ as XRA1
 XA3 ad ad vloc vloc sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
 XA4 q ad vloc vloc sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XA3
 XAT at bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, a copy of XMBD
-XCQ q vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, the loop's dominant pole
+XCQ q vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, the loop's dominant pole
 
 * gate line of the units
 XMH gd q hs vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ draws the diode's current
-XRH hs vss vss sky130_fd_pr__res_high_po w=0.35 l=4 $ 4 kOhm lowers the loop gain to about 2
+XRH hs vss vss sky130_fd_pr__res_high_po w=0.35 l=1 $ 1 kOhm lowers the loop gain, and still lets gp fall to 0.35 V at ss and -40 C
 XMD gd gd vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m=40 mult=40 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 40 units as the line's diode
 Rgp gd gp 1
 XCGP vloc gp vloc vloc sky130_fd_pr__pfet_01v8 w=4 l=4 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 pF
