@@ -33,13 +33,13 @@ XPC po in xd vloc vss nor2
 XMVR vref ibias vloc vloc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA copy of the bias
 XVR vss vss vref vref sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vref is a PMOS source-gate voltage, which sets where the ramps trip below vloc
 XCV vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF against switching noise
-XCSC ts vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF, the same MIM as the ramp capacitors
+XCSC ts vss sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 m=2 mult=2 $ two of the ramp capacitor's cell, so the kit's edge term moves both alike
 XSD ts pe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XCSC
 XSR ts po r vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fills it from r, with XSRP
 XSRP ts pob r r sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in its own well on r: at ss and -40 C neither device alone passes r's 1.0 V
 XPD pob po vloc vss inv
 XCH r vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 0.2 pF keeps r's pole near 25 MHz
-XMR r gp vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 16 units set the range near +-11% of duty
+XMR r gp vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m=13 mult=13 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 13 units set the range near +-11% of duty
 
 * amplifier, degenerated so that it slews as fast as it settles
 XA1 ad vref s1a vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair

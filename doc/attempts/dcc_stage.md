@@ -1,0 +1,20 @@
+# Attempts on the current-starved corrector stage
+
+The corrector that replaced the ramps and the set-reset latch went through the netlists below before the one in `spice/dcc.sp`, which is netlist 10 with 13 reference units in place of 14, for about 8% more range. Each was run with one scratch deck, kept out of the repository: the oscillator's level restorer driven from a 750 MHz pulse source as in the `dcc` testbench, the corrector and output buffer on the local supply into 150 fF, the reference started from near its running levels, code 32 for 250 ns, then code 0 and code 63 for 100 ns each. Duty is the mean over 25 ns windows at `clk_out`. The source gave a different duty at the restorer at each corner (45.7, 46.9, 45.1, 43.3 and 48.2% at tt, ss, ff, ss at -40 C and ff at 125 C).
+
+The figure is the range, the duty at code 63 less the duty at code 0, in percent of the period. For the rows `dcc_range_low` and `dcc_range_high` it must exceed 18% with room for the chain's own offset, and for `dcc_step` (largest step at most 0.5%) it must stay under about 25%, since the largest step of the two ramps' 1/I law is about 1.25 times the mean step.
+
+| Netlist | tt | ss | ff | ss -40 C | ff 125 C | Outcome |
+|---|---|---|---|---|---|---|
+| 1. One starved inverter, PMOS and NMOS starving, reference phases from the output | no output | | | | | the reference stopped with the clock ("Corrector reference stopped with its own clock") |
+| 2. Two NMOS-starved ramps, units steered at the drain by NMOS switches, vref at 0.6 of the supply | 20.9 | 22.0 | 19.6 | 9.9 | 15.4 | steering switches off at ss and -40 C ("Corrector range halved at ss and -40 C") |
+| 3. Unit pairs switched at their sources, 24 fF ramp capacitors | 27.6 | | | output at 9 to 14% duty | | slow pull-ups ("Corrector output duty of 12% at ss and -40 C") |
+| 4. 6 um pull-ups, 18 fF ramp capacitors | 24.2 | 24.8 | 21.9 | 38.1 | 16.8 | the trip point's PMOS threshold spreads the range ("Corrector range spread by the ramp's trip point") |
+| 5. As 4, the reference's fill switch a transmission gate | 22.3 | | | 36.8 | | ss at -40 C unchanged |
+| 6. As 5, current-source-loaded NMOS trip detectors | 83% duty at code 63 | stops at code 63 | 21.1 | stops at code 63 | 83% duty at code 32 | not kept |
+| 7. As 5, vref a PMOS source-gate voltage, 20 reference units | 26.7 | 28.4 | 25.1 | 37.1 | 25.6 | range follows the corner except at ss and -40 C |
+| 8. As 7, 16 reference units | 22.1 | 24.5 | 20.8 | 31.5 | 20.7 | the reference not yet settled at ss, and out of regulation at ss and -40 C (gate line at its lowest) |
+| 9. As 8, amplifier tail 10 uA, 12 kOhm degeneration, 1 kOhm under the line's driver, 1.6 pF dominant pole | 22.0 | 22.7 | 20.8 | 30.3 | 20.6 | regulated at every corner |
+| 10. As 9, the switched capacitor built from two ramp-capacitor cells, 14 reference units | 20.5 | 21.0 | 19.5 | 27.5 | 19.6 | range within 4% of its mean at the four corners |
+
+From netlist 7 on, the range at tt, ss, ff and ff at 125 C lies within about 5% of its mean (4% in netlist 10), so one code is a near-constant fraction of the period there. At ss and -40 C it is about 35 to 40% larger. The reference is in regulation there (r at vref), so the unit current is C vref f, and the larger range comes from the ramp's swing below the supply, which there exceeds vref by more than at the other corners: the PMOS of the inverter after each ramp turns on only once the ramp is about 1.3 V below the 1.65 V local supply. The steps at ss and -40 C are then about 0.55% at the ends of the code range, above the 0.5% of `dcc_step`, which is judged at the sign-off corners only.
