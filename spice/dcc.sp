@@ -4,7 +4,7 @@
 * vmid is left unconnected. vloc is the filtered supply of the corrector and the output buffer.
 
 * local supply
-* 10 mV of ripple at 37.5 MHz reaches the stage about 8 dB down. The drop at about 1 mA is near 50 mV.
+* 10 mV of ripple at 37.5 MHz reaches the stage about 10 dB down. The drop at 1.3 mA is near 55 mV.
 XRF vdd vloc vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=2 mult=2 $ about 30 Ohm
 XCF vss vloc vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 m=1600 mult=1600 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 400 pF of gate, four times the density of MIM
 
@@ -28,17 +28,17 @@ XPC po in xd vloc vss nor2
 * amplifier sets the unit gate line gp so that XMR supplies exactly that. A ramp falls from vloc until the
 * PMOS of the next inverter turns on, about one PMOS source-gate voltage, and vref is such a voltage, so
 * the delay C (vloc - vtrip) / I is a near-constant fraction of the period at every corner and temperature,
-* as far as the ramp capacitors track XCSC (both MIM). vref moves from about 0.8 to 1.3 V between ff at
-* 125 C and ss at -40 C, where a fixed fraction of the supply had let the range double.
+* as far as the ramp capacitors track XCSC (both MIM). vref moves from about 0.67 V at ff and 125 C to 0.96 V
+* at ss and -40 C, where a fixed fraction of the supply had let the range double.
 XMVR vref ibias vloc vloc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA copy of the bias
 XVR vss vss vref vref sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vref is a PMOS source-gate voltage, which sets where the ramps trip below vloc
 XCV vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF against switching noise
 XCSC ts vss sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 m=2 mult=2 $ two of the ramp capacitor's cell, so the kit's edge term moves both alike
 XSD ts pe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties XCSC
 XSR ts po r vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fills it from r, with XSRP
-XSRP ts pob r r sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in its own well on r: at ss and -40 C neither device alone passes r's 1.0 V
+XSRP ts pob r r sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in its own well on r: at ss and -40 C neither device alone passes r's 0.96 V
 XPD pob po vloc vss inv
-XCH r vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 0.2 pF keeps r's pole near 25 MHz
+XCH r vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 0.2 pF keeps r's pole near 20 MHz
 XMR r gp vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m=13 mult=13 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 13 units set the range near +-11% of duty
 
 * amplifier, degenerated so that it slews as fast as it settles
@@ -52,10 +52,9 @@ XAT at bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 XCQ q vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, the loop's dominant pole
 
 * gate line of the units
-XMH gd q hs vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ draws the diode's current
+XMH gp q hs vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ draws the diode's current
 XRH hs vss vss sky130_fd_pr__res_high_po w=0.35 l=1 $ 1 kOhm lowers the loop gain, and still lets gp fall to 0.35 V at ss and -40 C
-XMD gd gd vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m=40 mult=40 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 40 units as the line's diode
-Rgp gd gp 1
+XMD gp gp vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m=40 mult=40 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 40 units as the line's diode
 XCGP vloc gp vloc vloc sky130_fd_pr__pfet_01v8 w=4 l=4 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 pF
 
 * code register, loaded as out rises, when neither ramp is running
@@ -118,7 +117,7 @@ XMP1 a1 x1 vloc vloc sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58
 XMN1 a1 x1 sn1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, wide so XS1 sets the current
 XS1 sn1 d1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XD1N
 XCA1 a1 vss sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 $ 18 fF, with the devices near 32 fF
-XB1P b1 a1 vloc vloc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips near half the supply
+XB1P b1 a1 vloc vloc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns on about one source-gate voltage below vloc, as vref
 XB1N b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XB1P
 XC1P c1 b1 vloc vloc sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 fF of the second stage's gates
 XC1N c1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XC1P
