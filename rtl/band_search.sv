@@ -17,6 +17,7 @@ module band_search #(
   localparam logic [7:0] TARGET = 8'(WINDOW);
   localparam logic [4:0] MIDDLE = 5'b10000;
   localparam logic [2:0] LAST = 3'd5;
+  localparam int TIMER_BITS = $clog2(SETTLE > WINDOW ? SETTLE : WINDOW);
 
   typedef enum logic [1:0] {
     WAIT,
@@ -25,7 +26,7 @@ module band_search #(
   } phase_t;
 
   phase_t     phase;
-  logic [6:0] timer;
+  logic [TIMER_BITS-1:0] timer;
   logic [2:0] step;
   logic [7:0] start, edges;
   logic       fast, slow_end, fast_end;
@@ -66,7 +67,7 @@ module band_search #(
 
         // Let the ring follow the new code
         SETTLING: begin
-          if (timer == 7'(SETTLE - 1)) begin
+          if (timer == TIMER_BITS'(SETTLE - 1)) begin
             timer <= '0;
             start <= count;
             phase <= COUNTING;
@@ -77,7 +78,7 @@ module band_search #(
 
         // Decide one bit, or judge the chosen code on the sixth count
         COUNTING: begin
-          if (timer == 7'(WINDOW - 1)) begin
+          if (timer == TIMER_BITS'(WINDOW - 1)) begin
             timer <= '0;
             if (step == LAST) begin
               fail  <= slow_end || fast_end;

@@ -19,17 +19,18 @@ module duty_trim #(
   localparam logic [5:0] MIDDLE = 6'b100000;
   localparam logic [2:0] CHECK = 3'd6;
   localparam int TALLY_BITS = $clog2(HYSTERESIS) + 1;
+  localparam int TIMER_BITS = $clog2(STEP);
   localparam logic signed [TALLY_BITS-1:0] RISE = TALLY_BITS'(HYSTERESIS - 1);
   localparam logic signed [TALLY_BITS-1:0] FALL = TALLY_BITS'(1 - HYSTERESIS);
 
   logic                         searching;
-  logic [5:0]                   timer;
+  logic [TIMER_BITS-1:0]        timer;
   logic [2:0]                   step;
   logic                         decide, step_end;
   logic                         vote_up, vote_down, in_band;
   logic signed [TALLY_BITS-1:0] tally;
 
-  assign step_end = timer == 6'(STEP - 1);
+  assign step_end = timer == TIMER_BITS'(STEP - 1);
   assign decide = searching && step_end;
 
   // Read each tracking decision against the threshold its side selected. A duty past the upper

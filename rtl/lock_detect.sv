@@ -13,24 +13,27 @@ module lock_detect #(
 );
 
   localparam int WINDOWS = 4;
+  localparam int TIMER_BITS = $clog2(WINDOW);
+  localparam int WAITED_BITS = $clog2(TIMEOUT);
+  localparam int WINDOWS_BITS = $clog2(WINDOWS);
 
-  logic              started;
-  logic [5:0]        timer;
-  logic [9:0]        waited;
-  logic [2:0]        windows;
-  logic [7:0]        start, edges;
-  logic signed [9:0] error;
-  logic signed [9:0] errors[WINDOWS];
-  logic signed [11:0] total;
-  logic              window_end, full, steady;
+  logic                    started;
+  logic [TIMER_BITS-1:0]   timer;
+  logic [WAITED_BITS-1:0]  waited;
+  logic [WINDOWS_BITS-1:0] windows;
+  logic [7:0]              start, edges;
+  logic signed [9:0]       error;
+  logic signed [9:0]       errors[WINDOWS];
+  logic signed [11:0]      total;
+  logic                    window_end, full, steady;
 
   assign edges = count - start;
   assign error = $signed({2'b00, edges}) - 10'sd32;
-  assign window_end = started && timer == 6'(WINDOW - 1);
+  assign window_end = started && timer == TIMER_BITS'(WINDOW - 1);
 
   // Sum the errors of the last four windows, this one included
   assign total = 12'(error) + 12'(errors[0]) + 12'(errors[1]) + 12'(errors[2]);
-  assign full = windows >= 3'(WINDOWS - 1);
+  assign full = windows >= WINDOWS_BITS'(WINDOWS - 1);
   assign steady = total >= -12'sd1 && total <= 12'sd1;
 
   always_ff @(posedge clock or posedge reset) begin
@@ -64,7 +67,7 @@ module lock_detect #(
 
       // Give up after the timeout without lock
       if (!locked && !timeout) begin
-        if (waited == 10'(TIMEOUT - 1)) timeout <= 1'b1;
+        if (waited == WAITED_BITS'(TIMEOUT - 1)) timeout <= 1'b1;
         else waited <= waited + 1'b1;
       end
 

@@ -52,10 +52,13 @@ module sequencer #(
     FAILED    = 4'd7
   } state_t;
 
-  state_t     state, next;
-  logic [6:0] timer;
-  logic [1:0] restarts;
-  logic       timer_end, closed_now, lost, trim_fail_next;
+  localparam int LONGEST = BIAS_CYCLES > PRESET_CYCLES ? BIAS_CYCLES : PRESET_CYCLES;
+  localparam int TIMER_BITS = $clog2(LONGEST);
+
+  state_t                state, next;
+  logic [TIMER_BITS-1:0] timer;
+  logic [1:0]            restarts;
+  logic                  timer_end, closed_now, lost, trim_fail_next;
 
   assign state_code = state;
   assign closed_now = band_override && closed_start;
@@ -71,8 +74,8 @@ module sequencer #(
 
   always_comb begin
     case (state)
-      BIAS:    timer_end = timer == 7'(BIAS_CYCLES - 1);
-      PRESET:  timer_end = timer == 7'(PRESET_CYCLES - 1);
+      BIAS:    timer_end = timer == TIMER_BITS'(BIAS_CYCLES - 1);
+      PRESET:  timer_end = timer == TIMER_BITS'(PRESET_CYCLES - 1);
       default: timer_end = 1'b0;
     endcase
   end
@@ -151,7 +154,6 @@ module sequencer #(
     if (reset) begin
       bias_en   <= 1'b0;
       settle    <= 1'b1;
-      preset    <= 1'b1;
       loop_en   <= 1'b0;
       spread_on <= 1'b0;
       locked    <= 1'b0;
@@ -159,12 +161,14 @@ module sequencer #(
     end else begin
       bias_en   <= next != IDLE;
       settle    <= next == IDLE || next == BIAS || next == PRESET;
-      preset    <= !(next == ACQUIRE || next == TRIM || next == READY);
       loop_en   <= next == ACQUIRE || next == TRIM || next == READY;
       spread_on <= spread && (next == TRIM || next == READY);
       locked    <= next == TRIM || next == READY;
       ready     <= next == READY && !trim_fail_next;
     end
   end
+
+  // Take preset from the loop_en register, whose complement it always is
+  assign preset = !loop_en;
 
 endmodule
