@@ -31,6 +31,12 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DESIGN_DIR)/post_cts.tcl
 export SSCG_SDC = $(SDC_FILE)
 
+# Clock tree
+# The tree is built from clkbuf_8 alone, because the clkbuf_16 that the tree picks by itself and the
+# dummy loads that it hangs on short branches to even out their load cost about 0.15 mW at the
+# typical corner for 10 to 40 ps less skew. The list is the flow's default with these two added.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_8 -dont_use_dummy_load
+
 # Die and placement
 # A site of padding on each side keeps cells from abutting, which shortens pin access and leaves the
 # detailed router fewer violations to clear after its first pass.
