@@ -32,9 +32,11 @@ export POST_CTS_TCL = $(FLOW_DESIGN_DIR)/post_cts.tcl
 export SSCG_SDC = $(SDC_FILE)
 
 # Clock tree
-# The tree is built from clkbuf_8 alone, because the clkbuf_16 that the tree picks by itself and the
-# dummy loads that it hangs on short branches to even out their load cost about 0.15 mW at the
-# typical corner for 10 to 40 ps less skew. The list is the flow's default with these two added.
+# The tree is built from clkbuf_8 without dummy loads. The clkbuf_16 that it picks by itself and the
+# dummy loads that it hangs on light branches cost 0.18 mW at the typical corner for about 35 ps
+# less skew. The list is the flow's default with these two added.
+# Note that the tree clusters the sinks of a clock first once it has more than 200 flip-flops.
+# With 202 on ref its tree had 38 buffers instead of 17, so keep ref at 200 or fewer.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_8 -dont_use_dummy_load
 
 # Die and placement
