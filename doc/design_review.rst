@@ -12,8 +12,10 @@ A second reading of the plan found one more case (R10). It was checked by the
 shortest simulation that shows it. The first closed loop was then reviewed
 from its netlists, notes and lock waveforms, with hand calculation and three
 short block runs (R11 to R17). The review of the drawn pump, the corrector and
-the logic (R18 to R25) is being worked through; the rows below that carry its
-numbers are the ones whose fix is in the design.
+the logic (R18 to R25) and the review of the corrector in the sign-off run, the
+pump's cross-coupled gates and the loop's margins (R26 to R32) are being worked
+through; the rows below that carry their numbers are the ones whose fix is in
+the design.
 
 .. list-table::
    :header-rows: 1
@@ -292,3 +294,52 @@ numbers are the ones whose fix is in the design.
        over cycles 5 to 9 with at most a straight line removed.
      - ``loop`` bench (row ``det_jitter``, with ``dj_trend_pp_ps``) at every
        corner.
+   * - R26
+     - Each output edge was rebuilt by a starved ramp that had to reach its
+       trip point within a half-period. At ss, -40 C and 1.71 V the output
+       never toggled, at ff and 125 C the range reached only 45.9% with a
+       42% input, and a code's delay, C Vtrip / I, spread 2.25 times over
+       the MIM and resistor corners.
+     - blocks release
+     - Two NMOS-starved ramps in the clock path shift the edges: the first
+       delays the output's fall and the second its rise, and the code moves
+       current from one to the other. A current DAC (63 fixed units on each
+       side that are never switched off, 63 code units as pairs switched at
+       their sources, three binary bits and seven unary segments) is
+       referenced to C f by a switched capacitor clocked by the input, with
+       vref a PMOS source-gate voltage so that the current follows the
+       ramps' swing. No capacitor plate is switched.
+     - ``dcc`` (rows ``duty``, ``duty_load``), ``dcc_sweep`` (rows
+       ``dcc_step``, ``dcc_monotonic``, ``dcc_range_low``,
+       ``dcc_range_high``, ``dcc_node_low``), ``dcc_temperature`` (row
+       ``duty_swing``) and ``dcc_clock`` (own row ``dcc_clock``, missed
+       cycles at codes 0, 32 and 63 at -40 and 125 C at every corner); the
+       ring's raw duty at each corner and temperature end in the corrector's
+       page; the attempts on the corrector stage.
+   * - R27
+     - The trim registered on ``ref_in`` reached the bank directly, and a
+       change of 31 to 32 in mid-ramp moved one falling edge by up to
+       187 ps. Tracking on a centred input alternated between two codes.
+     - blocks release
+     - The code is held in a register inside the corrector, loaded as the
+       output rises, when neither ramp runs. The comparator's threshold is
+       switched by the logic's ``trim_side`` between 0.35% of duty above and
+       below half, the search uses the upper one and tracking alternates
+       them, so a duty inside the band gives no vote and the code holds.
+     - ``dcc_code_change`` bench (own row ``dcc_code_change``, the largest
+       edge displacement beyond the settled edges of codes 15/16, 31/32 and
+       47/48 changed at 16 phases); logic bench cases ``track_centred`` (no
+       code change over 4200 cycles) and ``track_drift``.
+   * - R28
+     - About 800 ps of ramps after the oscillator moved the pin's edges by
+       -0.66 ps/mV of supply, about -36 dBc from 10 mV of ripple at
+       37.5 MHz, and the corrector's noise was in no jitter figure.
+     - erodes margin
+     - The corrector and output buffer run from a local supply filtered by
+       about 30 Ohm and 400 pF, and the sensing reference is half of that
+       supply. The loop's check run reads the deterministic jitter at
+       ``clk_out`` on both edges with tracking on, and the model adds the
+       corrector's and buffer's device noise to the jitter estimate.
+     - ``dcc_ripple`` bench (own row ``dcc_ripple_spur``); ``loop`` bench
+       (own row ``dj_clk_out``); ``model`` bench (line "corrector and output
+       buffer" in the source table, inside ``rj_rms_ps``).

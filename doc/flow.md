@@ -33,7 +33,7 @@ The kit's sky130hd library has no view at the specification's supply ends of 1.7
 | fast | `sky130_fd_sc_hd__ff_n40C_1v95` | repair and setup and hold timing |
 | typical | `sky130_fd_sc_hd__tt_025C_1v80` | synthesis and power |
 
-The flow repairs both timing corners together (`CORNERS = slow fast`) with 0.1 ns of setup and hold margin. It skips its own repair after the clock tree, and `post_cts.tcl` reads the constraints again with the tree built, so that the clocks are propagated, before it repairs and legalises. The extracted wires are one set at the rules' nominal values, and serve both corners.
+The flow repairs both timing corners together (`CORNERS = slow fast`) with 0.1 ns of setup and hold margin. It skips its own repair after the clock tree, and `post_cts.tcl` reads the constraints again with the tree built, so that the clocks are propagated, before it repairs and legalises. The clock tree is built from `sky130_fd_sc_hd__clkbuf_8` alone and without dummy loads (`CTS_ARGS` in `flow/config.mk`), which gave 0.18 mW less power for about 35 ps more skew. The tree tool clusters a clock's sinks first once the clock has more than 200 flip-flops, and at 202 flip-flops on ref the tree grew from 17 to 24 large buffers and the router stalled on two spacing violations, so the logic keeps ref at 195 flip-flops. The extracted wires are one set at the rules' nominal values, and serve both corners.
 
 ## Constraints
 
@@ -50,7 +50,7 @@ The clocks are asynchronous to each other. fb runs at 37.5 MHz in lock and is ti
 | `reset`, `cmp` | referred to ref, max delay 12.346 ns, no hold check | released or sampled through two-stage chains |
 | `address`, `write_enable`, `write_data` | input delay 8.0 ns max, 0 min, on ref | register bus from logic on ref, 30% of the period outside |
 | `read_data` | output delay 8.0 ns max, 0 min, on ref | read by logic on ref, 30% of the period outside |
-| controls and status | output delay 8.0 ns max, 0 min, on ref | `bias_en`, `settle`, `preset`, `loop_en`, `band`, `trim`, `locked`, `ready`, `cal_fail` and `trim_fail` |
+| controls and status | output delay 8.0 ns max, 0 min, on ref | `bias_en`, `settle`, `preset`, `loop_en`, `band`, `trim`, `trim_side`, `locked`, `ready`, `cal_fail` and `trim_fail` |
 | `p[3:0]` | output delay 9.346 ns max, 0 min, on fb | p must settle within 3 ns of fb rising at the port, and must not change before it |
 | ports | driven by `sky130_fd_sc_hd__buf_2`, 10 fF load | |
 
