@@ -252,7 +252,7 @@ def chain_subcircuit():
     return match[0]
 
 
-def circuit(supply):
+def circuit():
     """Bias, the n1 source, the trim and side sources and a chain into 150 fF, from its running level."""
     lines = [
         "* supplies",
@@ -280,15 +280,14 @@ def circuit(supply):
         "chain load=150f",
         "",
         "* corrector reference near its running level",
-        f".ic v(xchain.xdcc.r)={0.6 * supply:.4f} v(xchain.xdcc.q)=1.2",
+        ".ic v(xchain.xdcc.r)=0.8 v(xchain.xdcc.q)=1.2",
     ]
     return "\n".join(lines) + "\n"
 
 
-def deck(name, temperature, starts=None, inputs=INPUTS, supply=None):
+def deck(name, temperature, starts=None, inputs=INPUTS):
     """One run at a temperature: a search for each input, or tracking from the given codes."""
     header, netlist = spicerun.environment_files()
-    supply = spicerun.vdd() if supply is None else supply
     search = starts is None
     per_input = PATIENCE + (7 if search else SIMULATIONS)
     codes = {duty: 32 for duty in inputs} if search else starts
@@ -311,7 +310,7 @@ def deck(name, temperature, starts=None, inputs=INPUTS, supply=None):
         "",
         chain_subcircuit(),
         "",
-        circuit(supply),
+        circuit(),
         control,
     ])
 

@@ -47,7 +47,7 @@ def environment(tmp_path, monkeypatch):
 def test_tracking_deck(environment):
     print("a tracking deck at -40 C: .temp after the header, the trim search deck's chain, both start codes")
     header, netlist = environment
-    text = bench.deck("run", -40.0, starts={"42": 40, "58": 20}, supply=1.71)
+    text = bench.deck("run", -40.0, starts={"42": 40, "58": 20})
     lines = text.splitlines()
     assert lines.index(f'.include "{header}"') < lines.index(".temp -40") < lines.index(f'.include "{netlist}"')
     assert bench.chain_subcircuit() in text
@@ -56,18 +56,18 @@ def test_tracking_deck(environment):
     assert "trim_final" not in text
     assert "  while (decision < 400) and (ended eq 0) and (simulated < 40)" in lines
     assert "let stop_time = read + 104*refperiod + 1e-9" in lines
-    assert ".ic v(xchain.xdcc.r)=1.0260 v(xchain.xdcc.q)=1.2" in lines
+    assert ".ic v(xchain.xdcc.r)=0.8 v(xchain.xdcc.q)=1.2" in lines
     assert "chain load=150f" in text
 
 
 def test_search_deck(environment):
     print("a search deck for both inputs from code 32 with side high")
-    text = bench.deck("run", -40.0, supply=1.8)
+    text = bench.deck("run", -40.0)
     lines = text.splitlines()
     assert "let start42 = 32" in lines and "let start58 = 32" in lines
     assert "let stop_time = read + 38*refperiod + 1e-9" in lines
     assert "track_step" not in text and "alter vside dc = 0" in text
-    assert ".ic v(xchain.xdcc.r)=1.0800 v(xchain.xdcc.q)=1.2" in lines
+    assert ".ic v(xchain.xdcc.r)=0.8 v(xchain.xdcc.q)=1.2" in lines
 
 
 @pytest.mark.parametrize("above, move", [(1, -1), (0, 1)])
