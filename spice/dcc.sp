@@ -59,14 +59,18 @@ XCGP vloc gp vloc vloc sky130_fd_pr__pfet_01v8 w=4 l=4 m=8 mult=8 ad=1.16 as=1.1
 
 * code register, loaded as out rises, when neither ramp is running
 * The first ramp starts on the next fall of in, which comes at least 0.42 of the period after its rise.
+* The logic changes the code just after clk rises, so the register takes it only while clk is low. A code
+* still changing when out rises would otherwise load half old and half new for a cycle.
 XCK1 ckb b2 vloc vss inv
 XCK2 ck ckb vloc vss inv
-XR0 tb0 t0 ck ckb vloc vss flop
-XR1 tb1 t1 ck ckb vloc vss flop
-XR2 tb2 t2 ck ckb vloc vss flop
-XR3 tb3 t3 ck ckb vloc vss flop
-XR4 tb4 t4 ck ckb vloc vss flop
-XR5 tb5 t5 ck ckb vloc vss flop
+XLD1 load clk vloc vss inv
+XLD2 hold load vloc vss inv
+XR0 tb0 t0 load hold ck ckb vloc vss flop
+XR1 tb1 t1 load hold ck ckb vloc vss flop
+XR2 tb2 t2 load hold ck ckb vloc vss flop
+XR3 tb3 t3 load hold ck ckb vloc vss flop
+XR4 tb4 t4 load hold ck ckb vloc vss flop
+XR5 tb5 t5 load hold ck ckb vloc vss flop
 
 * decoder, three binary bits and seven unary segments, from the register's complements
 XD0 e0 tb0 vloc vss inv
@@ -206,7 +210,7 @@ Xwires vss x1 xd a1 b1 c1 a2 b2 c2 out sn1 sn2 d1 d2 gp q r ts pe po ck ckb ibia
 * unit with its source switch, on while on is low
 .subckt pair1 d on g vloc n=1
 XM d g sw vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m={n} mult={n} ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit current about 1.5 uA at tt
-XW sw on vloc vloc sky130_fd_pr__pfet_01v8 w=2 l=0.15 m={n} mult={n} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drops a few millivolts, the same in every unit, the fixed ones too
+XW sw on vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m={n} mult={n} ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drops about 10 mV, the same in every unit, the fixed ones too; narrow, so that a unit switched off leaves little charge on its source to finish in the old ramp
 .ends pair1
 
 * code unit pair, into d1 while its bit is clear and into d2 while it is set
@@ -215,18 +219,24 @@ X1 d1 bit g vloc pair1 n={n}
 X2 d2 bitb g vloc pair1 n={n}
 .ends unit
 
-* positive-edge register bit with an inverted static output
-.subckt flop qb dd ck ckb vp vn
-XP1 p1 dd vp vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* positive-edge register bit with a load enable and an inverted static output
+.subckt flop qb dd load hold ck ckb vp vn
+XGA dm load dd vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGB dm hold dd vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGC dm hold q2 vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGD dm load q2 vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1 p1 dm vp vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP2 m ck p1 vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN2 m ckb n1 vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1 n1 dd vn vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN1 n1 dm vn vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP3 p2 m vp vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP4 q ckb p2 vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN4 q ck n2 vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN3 n2 m vn vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP5 qb q vp vp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN5 qb q vn vn sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP6 q2 qb vp vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN6 q2 qb vn vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends flop
 
 * static gates on the local supply
