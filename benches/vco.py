@@ -498,7 +498,11 @@ def lock_runs(kitcells, nodeset, code, guess, row):
         if edges.size > 1 and 1 / np.min(np.diff(edges)) * STEPS_PER_CYCLE * step_for(fastest) * 1e-12 > 1:
             raise spicerun.SimulationError(f"the {name} run's steps give under 50 a cycle")
         runs.append(edges)
-    return levels, frequencies[:3], current, supplies, frequencies[3:], runs
+
+    # raw duty of the output stage without the ripple
+    late = t >= START_NS * 1e-9
+    duty = measure.duty(t[late], v[late], supply / 2)
+    return levels, frequencies[:3], current, supplies, frequencies[3:], runs, duty
 
 
 def gain_curve(kitcells, nodeset, code, row):
@@ -621,7 +625,7 @@ def main():
           f"code {code} passes {TARGET_MHZ:.0f} MHz near {guess:.3f} V", file=sys.stderr, flush=True)
 
     # local slope, supply sensitivity and ripple around the lock voltage
-    levels, frequencies, current, supplies, supply_frequencies, (edges, clean) = lock_runs(
+    levels, frequencies, current, supplies, supply_frequencies, (edges, clean), duty_raw = lock_runs(
         kitcells, nodeset, code, guess, table[code])
     slope = local_slope(list(zip(levels, frequencies)))
     lock_v = crossing(levels, frequencies, TARGET_MHZ) if min(frequencies) <= TARGET_MHZ <= max(frequencies) \
@@ -632,8 +636,8 @@ def main():
     print(f"code {code}: {frequencies[0]:.2f}, {frequencies[1]:.2f}, {frequencies[2]:.2f} MHz at "
           f"{levels[0]:.3f}, {levels[1]:.3f}, {levels[2]:.3f} V; {power_mw:.3f} mW; "
           f"{supply_frequencies[0]:.2f} and {supply_frequencies[1]:.2f} MHz at {supplies[0]:.3f} and "
-          f"{supplies[1]:.3f} V supply; {RIPPLE_V * 1e3:.0f} mV at {RIPPLE_HZ / 1e6:.1f} MHz gives {spur:.1f} dBc",
-          file=sys.stderr, flush=True)
+          f"{supplies[1]:.3f} V supply; {RIPPLE_V * 1e3:.0f} mV at {RIPPLE_HZ / 1e6:.1f} MHz gives {spur:.1f} dBc; "
+          f"duty at out {duty_raw:.2f}%", file=sys.stderr, flush=True)
 
     # largest local gain, on the band that rises most over the sweep
     steep, chord = steepest_band(SWEEP_V, table)
@@ -660,6 +664,7 @@ def main():
         "power_mw": power_mw,
         "supply_mhz_per_v": supply_slope,
         "ripple_spur_dbc": spur,
+        "duty_raw_pct": duty_raw,
         "cold_band": bands[0],
         "hot_band": bands[1],
         "temperature_margin_mv": margin,
