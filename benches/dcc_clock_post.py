@@ -62,7 +62,8 @@ def swing_edges(time, volts, low, high):
     ups = measure.crossings(time, volts, high, "rise")
     downs = measure.crossings(time, volts, low, "fall")
     events = sorted([(moment, 1) for moment in ups] + [(moment, 0) for moment in downs])
-    rises, falls, state = [], [], None
+    rises, falls = [], []
+    state = 1 if volts[0] > high else 0 if volts[0] < low else None
     for moment, up in events:
         if up and state != 1:
             if state is not None:
