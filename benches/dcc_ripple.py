@@ -15,7 +15,6 @@ import measure  # noqa: E402
 import spicerun  # noqa: E402
 import vco  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
 PERIOD = dcc_code_change.PERIOD
 RIPPLE_V = vco.RIPPLE_V
 RIPPLE_HZ = vco.RIPPLE_HZ
