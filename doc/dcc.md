@@ -288,3 +288,15 @@ A code found at one end and held at the other moves the duty by 3.5 to 6.2% wher
 | `dcc_temperature` | 2.89 | 3.75 | 3.95 |
 
 Figures are each run's printed `cpu_minutes`, in the same two-core run: 48.9 CPU minutes for the three benches.
+
+## Raw duty of the oscillator's output stage
+
+The corrector's input range of 42 to 58% must hold the duty that the oscillator's output stage (`out`, the level restorer's output that feeds the corrector) gives at lock. The `vco` bench prints it as `duty_raw_pct` from its lock-point deck, in which the corrector is the oscillator's load. It is the duty over the whole periods of the run without ripple, after the first 1.5 ns, at half the supply.
+
+| Process | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 49.13 | 48.12 | 46.73 |
+| ss | 50.53 |  | 47.52 |
+| ff | 47.98 |  | 46.14 |
+
+The figures come from commit 965e17b, run one at a time with `signoff sim signoff/sscg.toml vco --corner C` for C in tt, ss and ff, and again with `--at temp=-40` and `--at temp=125` at each. The ss corner is at 125 C and ff at -40 C, so their plain runs repeat the 125 C and -40 C columns (47.52% and 47.98%). Every value lies within 42 to 58%, and the widest distance from 50% is 3.9% (ff at 125 C). The duty falls by 2.4 to 3.0% from -40 C to 125 C at every process.
