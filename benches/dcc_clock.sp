@@ -73,7 +73,7 @@ Vt5 t5_src 0 {vdd}
 * chain into 150 fF at the pin
 Xchain vdd drv n1 ref_src side_src t0_src t1_src t2_src t3_src t4_src t5_src din dout clk cmp idcc vmid vloc chain load=150f
 
-* Start the unit reference near its running level, so that it settles in about 200 ns.
+* Start the unit reference near its running level, so that it settles in about 200 ns (230 ns at ss and 125 C).
 .ic v(xchain.xdcc.r)=1.08 v(xchain.xdcc.q)=1.2
 
 .control
@@ -84,7 +84,7 @@ save v(drv) v(din) v(clk) v(xchain.xdcc.gp)
 * Each case holds its duty and code for a change time and a counted window.
 let period = 1.333333e-9
 let calibrate = 8.2e-9
-let first = 184e-9
+let first = 224e-9
 let change = 8e-9
 let window = 16e-9
 let stop_time = first + 6*(change + window)

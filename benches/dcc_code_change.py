@@ -25,7 +25,7 @@ BITS = 6
 # change, and every cycle from the one before the change to those is checked.
 HOLD = 7
 SETTLED = 2
-START = 200e-9
+START = 240e-9
 BIT_EDGE = 100e-12
 
 # input near 50% at the restorer's output at tt: n1 low for WIDTH in each period

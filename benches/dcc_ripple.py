@@ -18,7 +18,7 @@ import vco  # noqa: E402
 PERIOD = dcc_code_change.PERIOD
 RIPPLE_V = vco.RIPPLE_V
 RIPPLE_HZ = vco.RIPPLE_HZ
-START = 200e-9
+START = 240e-9
 TONE_PERIODS = 2.2
 RUN_MINUTES = 6
 CHAINS = ("clean", "ripple")
