@@ -154,7 +154,8 @@ def figures(waves, changes, supply):
     time, volts = waves["din"]
     rises = measure.crossings(time, volts, supply / 2, "rise")
     spans = np.diff(rises[rises > START / 2])
-    if spans.size == 0 or np.any(np.abs(spans / PERIOD - 1) > dcc_clock_post.PERIOD_TOLERANCE):
+    if spans.size == 0 or np.any(np.abs(spans / PERIOD - 1) > dcc_clock_post.PERIOD_TOLERANCE) \
+            or rises[-1] < time[-1] - 2 * PERIOD:
         raise RecordError("the input does not toggle at its period")
     out_rises, out_falls = dcc_clock_post.swing_edges(*waves["clk"], dcc_clock_post.LOW_SHARE * supply,
                                                       dcc_clock_post.HIGH_SHARE * supply)

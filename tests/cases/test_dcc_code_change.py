@@ -114,3 +114,50 @@ def test_short_record_fails():
         bench.displacement(rises[:-6], edges[:-6], change)
     with pytest.raises(bench.RecordError):
         bench.displacement(rises, edges, rises[1])
+
+
+def clock_wave(rises, falls, stop, step=5e-12, supply=1.8):
+    """Clock with 40 ps ramps centred on the given edges."""
+    t = np.arange(0, stop, step)
+    v = np.zeros_like(t)
+    for rise, fall in zip(rises, falls):
+        v = np.maximum(v, supply * np.clip((t - rise) / 40e-12 + 0.5, 0, 1) * np.clip((fall - t) / 40e-12 + 0.5, 0, 1))
+    return t, v
+
+
+def bench_waves(rise_glitch, fall_glitch):
+    """Input, output and gp around two counted changes, each with a one-cycle glitch on one edge."""
+    stop = bench.START + 24 * PERIOD
+    cycles = int(stop / PERIOD)
+    starts = PERIOD * np.arange(cycles)
+    changes = [(bench.START + 0.3 * PERIOD, 15, 16, True), (bench.START + (bench.HOLD + 0.3) * PERIOD, 16, 31, True)]
+    out_rises = starts + 0.5 * PERIOD
+    out_falls = starts + 0.9 * PERIOD
+    first = int(round(bench.START / PERIOD))
+    out_rises[first + 1] += rise_glitch
+    out_falls[first + bench.HOLD + 1] += fall_glitch
+    t = np.arange(0, stop, 5e-12)
+    return {"din": clock_wave(starts, starts + 0.5 * PERIOD, stop), "clk": clock_wave(out_rises, out_falls, stop),
+            "xchain.xdcc.gp": (t, np.full_like(t, 0.8))}, changes
+
+
+def test_figures_take_the_worst_edge_and_change_in_either_order():
+    print("9 ps on a rise at the first change and 4 ps on a fall at the second, then swapped")
+    waves, changes = bench_waves(9e-12, 4e-12)
+    first = bench.figures(waves, changes, 1.8)
+    assert first["displacement_ps"] == pytest.approx(9, abs=0.2)
+    assert first["displacement_15_16_ps"] == pytest.approx(9, abs=0.2)
+    assert first["displacement_16_31_ps"] == pytest.approx(4, abs=0.2)
+    waves, changes = bench_waves(4e-12, 9e-12)
+    second = bench.figures(waves, changes, 1.8)
+    assert second["displacement_ps"] == pytest.approx(9, abs=0.2)
+    assert second["displacement_16_31_ps"] == pytest.approx(9, abs=0.2)
+
+
+def test_figures_refuse_an_input_that_stops():
+    print("the input held low from the first change")
+    waves, changes = bench_waves(0, 0)
+    t, v = waves["din"]
+    waves["din"] = (t, np.where(t > bench.START, 0.0, v))
+    with pytest.raises(bench.RecordError):
+        bench.figures(waves, changes, 1.8)

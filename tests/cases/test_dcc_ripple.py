@@ -14,9 +14,11 @@ import dcc_ripple as bench  # noqa: E402
 PERIOD = bench.PERIOD
 TONE = bench.RIPPLE_HZ
 SUPPLY = 1.8
+START = bench.START
+STOP = START + 60e-9
 
 
-def edges(count=42, start=200e-9, shift=0.0, phase=0.0, drift=0.0):
+def edges(count=42, start=START, shift=0.0, phase=0.0, drift=0.0):
     """Edges a period apart, moved by a tone of peak shift and a slow drift common to both runs."""
     times = start + PERIOD * np.arange(count)
     return times + shift * np.cos(2 * np.pi * TONE * times + phase) + drift * ((times - start) / 50e-9) ** 2
@@ -43,7 +45,7 @@ def test_edge_shift_refuses_short_or_unpaired_records():
         bench.edge_shift(edges(), edges(count=30), TONE)
 
 
-def square(rise_shift, fall_shift, duty=0.5, start=0.0, stop=260e-9, step=5e-12):
+def square(rise_shift, fall_shift, duty=0.5, start=0.0, stop=STOP, step=5e-12):
     """Clock whose rising and falling edges carry their own peak shift at the tone."""
     t = np.arange(start, stop, step)
     base = PERIOD * np.floor(t / PERIOD)
@@ -55,8 +57,8 @@ def square(rise_shift, fall_shift, duty=0.5, start=0.0, stop=260e-9, step=5e-12)
 
 
 def waves(rise_shift, fall_shift, gp_step=0.0):
-    t = np.arange(0, 260e-9, 5e-12)
-    gp = 0.8 + np.where(t > 190e-9, gp_step, 0.0)
+    t = np.arange(0, STOP, 5e-12)
+    gp = 0.8 + np.where(t > START - 10e-9, gp_step, 0.0)
     return {"clk_clean": square(0, 0), "clk_ripple": square(rise_shift, fall_shift),
             "xclean.xdcc.gp": (t, gp), "xripple.xdcc.gp": (t, gp.copy())}
 
