@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Corrector output edges across a code change"""
 
-import os
 import re
 import subprocess
 import sys
