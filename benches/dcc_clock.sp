@@ -73,8 +73,8 @@ Vt5 t5_src 0 {vdd}
 * chain into 150 fF at the pin
 Xchain vdd drv n1 ref_src side_src t0_src t1_src t2_src t3_src t4_src t5_src din dout clk cmp idcc vmid vloc chain load=150f
 
-* Start the unit reference near its running level, so that it settles in about 200 ns (230 ns at ss and 125 C).
-.ic v(xchain.xdcc.r)=1.08 v(xchain.xdcc.q)=1.2
+* Start the unit reference near its running level at tt, r at vref, a PMOS source-gate voltage.
+.ic v(xchain.xdcc.r)=0.8 v(xchain.xdcc.q)=1.2
 
 .control
 set num_threads=1

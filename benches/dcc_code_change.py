@@ -27,6 +27,9 @@ SETTLED = 2
 START = 240e-9
 BIT_EDGE = 100e-12
 
+# r and q start near their running levels at tt, r at vref, a PMOS source-gate voltage
+REFERENCE_START = ".ic v({chain}.xdcc.r)=0.8 v({chain}.xdcc.q)=1.2"
+
 # input near 50% at the restorer's output at tt: n1 low for WIDTH in each period
 WIDTH = 0.3667e-9
 RUN_MINUTES = 8
@@ -102,7 +105,7 @@ def deck(kitcells, changes, stop):
              "* chain into 150 fF at the pin",
              "Xchain vdd drv n1 ref_src side_src t0_src t1_src t2_src t3_src t4_src t5_src din dout clk cmp "
              "idcc vmid vloc chain load=150f",
-             f".ic v(xchain.xdcc.r)={0.6 * level:.3f} v(xchain.xdcc.q)=1.2", "",
+             REFERENCE_START.format(chain="xchain"), "",
              ".control", "set num_threads=1", "save v(din) v(clk) v(xchain.xdcc.gp)",
              f"tran 5p {stop:.6e} 0 20p",
              "wrdata dcc_code_change.dat v(din) v(clk) v(xchain.xdcc.gp)",

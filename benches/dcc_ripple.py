@@ -30,7 +30,6 @@ class RecordError(ValueError):
 
 
 def deck(kitcells, stop):
-    level = spicerun.vdd()
     delay = 1e-9 - 330e-12 - dcc_code_change.WIDTH
     lines = [spicerun.deck_head("Duty-cycle corrector under supply ripple"), f'.include "{kitcells}"',
              ".options method=trap klu", "", dcc_code_change.chain_subcircuit(), "",
@@ -53,11 +52,9 @@ def deck(kitcells, stop):
                   f"X{chain} vdd_{chain} drv n1 low_src high_src high_src high_src high_src high_src high_src low_src "
                   f"din_{chain} dout_{chain} clk_{chain} cmp_{chain} idcc_{chain} vmid_{chain} vloc_{chain} "
                   "chain load=150f", ""]
-    lines += [".ic " + " ".join(f"v(x{chain}.xdcc.r)={0.6 * level:.3f} v(x{chain}.xdcc.q)=1.2" for chain in CHAINS),
-              "", ".control", "set num_threads=1",
-              "save " + " ".join(f"v({name})" for name in WAVES),
-              f"tran 5p {stop:.6e} 0 20p",
-              "wrdata dcc_ripple.dat " + " ".join(f"v({name})" for name in WAVES),
+    lines += [dcc_code_change.REFERENCE_START.format(chain=f"x{chain}") for chain in CHAINS]
+    lines += ["", ".control", "set num_threads=1", "save " + " ".join(f"v({name})" for name in WAVES),
+              f"tran 5p {stop:.6e} 0 20p", "wrdata dcc_ripple.dat " + " ".join(f"v({name})" for name in WAVES),
               "rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
 
