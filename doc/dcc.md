@@ -299,4 +299,4 @@ The corrector's input range of 42 to 58% must hold the duty that the oscillator'
 | ss | 50.53 |  | 47.52 |
 | ff | 47.98 |  | 46.14 |
 
-The figures come from commit 965e17b, run one at a time with `signoff sim signoff/sscg.toml vco --corner C` for C in tt, ss and ff, and again with `--at temp=-40` and `--at temp=125` at each. The ss corner is at 125 C and ff at -40 C, so their plain runs repeat the 125 C and -40 C columns (47.52% and 47.98%). Every value lies within 42 to 58%, and the widest distance from 50% is 3.9% (ff at 125 C). The duty falls by 1.8 to 3.0% from -40 C to 125 C at every process.
+The figures come from commit 965e17b, run one at a time with `signoff sim signoff/sscg.toml vco --corner C` for C in tt, ss and ff, and again with `--at temp=-40` and `--at temp=125` at each. The ss corner is at 125 C and ff at -40 C, so their plain runs repeat the 125 C and -40 C columns (47.52% and 47.98%). Every value lies within 42 to 58%, and the widest distance from 50% is 3.9% (ff at 125 C). The duty falls by 1.8 to 3.0% from -40 C to 125 C at every process. The corrector's reference was changed after these runs. A tt run on the changed netlist (commit 6e3c451) gave the same 48.12%, because only the corrector's input inverter loads `out`.
