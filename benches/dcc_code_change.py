@@ -27,6 +27,11 @@ SETTLED = 2
 START = 240e-9
 BIT_EDGE = 100e-12
 
+# The logic changes the code just after the reference rises, and the corrector loads it only while the
+# reference is low, so the comparator clock rises CLOCK_LEAD before each change and falls CLOCK_HIGH later.
+CLOCK_LEAD = 0.7e-9
+CLOCK_HIGH = 3.5 * 1.333333e-9
+
 # r and q start near their running levels at tt, r at vref, a PMOS source-gate voltage
 REFERENCE_START = ".ic v({chain}.xdcc.r)=0.8 v({chain}.xdcc.q)=1.2"
 
@@ -77,6 +82,18 @@ def bit_sources(changes, level, edge=BIT_EDGE):
     return lines
 
 
+def clock_source(changes, level, edge=BIT_EDGE):
+    """PWL line for the comparator clock, high from CLOCK_LEAD before each change for CLOCK_HIGH."""
+    points = [(0.0, 0.0)]
+    for at, *_ in changes:
+        rise = at - CLOCK_LEAD
+        if rise <= points[-1][0] + edge:
+            raise RecordError(f"the clock cannot rise before the change at {at:.4e} s")
+        points += [(rise, 0.0), (rise + edge, level), (rise + CLOCK_HIGH, level), (rise + CLOCK_HIGH + edge, 0.0)]
+    text = " ".join(f"{moment:.6e} {volts:.4f}" for moment, volts in points)
+    return f"Vref ref_src 0 pwl({text})"
+
+
 def chain_subcircuit():
     """The corrector chain of the clock deck, so that both benches drive the same circuit."""
     text = (ROOT / "benches" / "dcc_clock.sp").read_text()
@@ -97,9 +114,9 @@ def deck(kitcells, changes, stop):
              "Xbias vdd 0 high icp ivco idcc vmid bias",
              "XMicp icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58",
              "XMivco ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58", "",
-             "* ring node n1, comparator clock held low, side high",
+             "* ring node n1, comparator clock as the reference around each change, side high",
              f"Vring n1 0 pulse(0.35 {{vdd}} {delay:.4e} 330p 215p {WIDTH:.4e} {PERIOD:.6e})",
-             "Vref ref_src 0 0", "Vside side_src 0 {vdd}", "",
+             clock_source(changes, level), "Vside side_src 0 {vdd}", "",
              "* trim code from PWL sources, inverted"] + bit_sources(changes, level) + [
              "",
              "* chain into 150 fF at the pin",

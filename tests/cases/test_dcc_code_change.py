@@ -161,3 +161,17 @@ def test_figures_refuse_an_input_that_stops():
     waves["din"] = (t, np.where(t > bench.START, 0.0, v))
     with pytest.raises(bench.RecordError):
         bench.figures(waves, changes, 1.8)
+
+
+def test_clock_is_high_across_each_change_and_low_between():
+    changes, _ = bench.schedule()
+    line = bench.clock_source(changes, 1.8)
+    for at, *_ in changes[:5]:
+        assert pwl_value(line, at) == pytest.approx(1.8)
+        assert pwl_value(line, at - bench.CLOCK_LEAD - 2 * bench.BIT_EDGE) == pytest.approx(0.0)
+        assert pwl_value(line, at + bench.CLOCK_HIGH) == pytest.approx(0.0)
+
+
+def test_clock_refuses_changes_too_close_together():
+    with pytest.raises(bench.RecordError):
+        bench.clock_source([(1e-9, 15, 16, True), (1.2e-9, 16, 15, True)], 1.8)
