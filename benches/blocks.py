@@ -215,7 +215,8 @@ def oscillator_deck(title, band_sources, vctrl_lines, settle, extra="", analysis
                                         "out": "div_out", "modout": "div_modout"}, "Xdiv"))
     trim = {f"t{bit}": "high" if TRIM_CODE >> bit & 1 else "low" for bit in range(6)}
     lines.append(connect("dcc", {"vdd": "vdd", "vss": "0", "in": "out", **trim, "ibias": "idcc", "clk": "low",
-                                 "vmid": "vmid", "sns": "dcc_out", "cmp": "dcc_cmp", "out": "dcc_out"}, "Xdcc"))
+                                 "vmid": "vmid", "sns": "dcc_out", "cmp": "dcc_cmp", "out": "dcc_out", "side": "high",
+                                 "vloc": "dcc_vloc"}, "Xdcc"))
     lines.append(extra)
     lines.append(".control\nset num_threads=1\n" + analysis + "\nquit\n.endc\n.end\n")
     return "".join(lines)

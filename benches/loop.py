@@ -80,6 +80,12 @@ PROBE = 35e-9
 PROBE_WINDOW = 15e-9
 CHECK_SETTLE = 2e-9
 RETUNE_MOVE = 8e-3
+
+# Trim tracking in the check run: one decision inside the jitter window that moves the code across the
+# worst carry and turns the side, as the logic does in ready, through its register and a kit buffer
+TRACK_EDGE = JITTER_START + 2
+TRACK_CODE = TRIM_CODE - 1
+TRACK_DELAY = 0.5e-9
 IP_OUTPUTS = ("vctrl", "fb", "clk_out", "cmp")
 
 # Offset and ramp run, in reference cycles from its first compared edge. Each span starts close to
@@ -93,6 +99,12 @@ RAMP_MODEL_CYCLES = 560
 RAMP_MODEL_WINDOW = (100, 500)
 TAIL_MARGIN = 1.5
 MODEL_DOUBT = 0.3
+
+# Corrector reference start, as fractions of the supply and in volts, and its settling check
+CORRECTOR_REFERENCE = 0.6
+CORRECTOR_AMPLIFIER = 1.2
+GATE_LINE_SPAN = 20e-9
+GATE_LINE_MOVE = 1e-3
 
 # Chip start: settle high and the bypass on from the operating point, as after bias start
 BYPASS_END = 2e-9
@@ -229,12 +241,12 @@ def drivers(levels):
 
 def controls(band, p, bias_en="high", loop_en="high", preset="low", settle="low"):
     levels = {"bias_en": bias_en, "loop_en": loop_en, "preset": preset, "settle": settle}
-    levels |= code_bits("b", band, 5) | code_bits("t", TRIM_CODE, 6) | p
+    levels |= code_bits("b", band, 5) | code_bits("t", TRIM_CODE, 6) | {"side": "high"} | p
     return drivers(levels)
 
 
 PORTS = ("vdd", "0", "ref", "bias_en", "loop_en", "preset", "settle", "b0", "b1", "b2", "b3", "b4",
-         "p0", "p1", "p2", "p3", "t0", "t1", "t2", "t3", "t4", "t5", "fb", "clk_out", "cmp", "vctrl")
+         "p0", "p1", "p2", "p3", "t0", "t1", "t2", "t3", "t4", "t5", "side", "fb", "clk_out", "cmp", "vctrl")
 
 
 def instance(nodes, top_name):
@@ -382,6 +394,12 @@ def start_conditions(prefix, levels):
     return ".ic " + " ".join(f"v({prefix}xvco.{node})={value:.4f}" for node, value in levels.items())
 
 
+def corrector_start(prefix):
+    """The corrector's reference at its running levels, which it takes about 200 ns to reach from there."""
+    return (f".ic v({prefix}xdcc.r)={CORRECTOR_REFERENCE * spicerun.vdd():.4f} "
+            f"v({prefix}xdcc.q)={CORRECTOR_AMPLIFIER:.4f}")
+
+
 def search_levels(levels):
     """Running levels for a run in another band: every plate at the level of the cleared ones."""
     plates = [value for node, value in levels.items() if node != "vgnd" and value > 0.2]
@@ -400,7 +418,7 @@ def oscillator_deck(band, vctrl=None, t_stop=BAND_RUN, levels=VGND_GUESS, name="
     body += supplies()
     body += step_source("settle_source", "settle_source", BYPASS_END, rising=False)
     inputs = {"bias_en": "high", "settle": "settle_source"} | code_bits("b", band, 5)
-    inputs |= code_bits("t", TRIM_CODE, 6) | code_bits("p", N_INTEGER - 16, 4)
+    inputs |= code_bits("t", TRIM_CODE, 6) | code_bits("p", N_INTEGER - 16, 4) | {"side": "high"}
     lines, nodes = drivers(inputs)
     body += lines
     control = "vmid"
@@ -419,7 +437,7 @@ def oscillator_deck(band, vctrl=None, t_stop=BAND_RUN, levels=VGND_GUESS, name="
     body += (f"Xbias vdd 0 {nodes['bias_en']} vdd ivco idcc vmid bias\n"
              f"Xvco {' '.join(nets[port] for port in ports)} vco\n"
              f"Xmmd vdd 0 vco_out {p} fb mmd\n"
-             f"Xdcc vdd 0 vco_out {trim} idcc 0 vmid dcc_out cmp dcc_out dcc\n")
+             f"Xdcc vdd 0 vco_out {trim} idcc 0 vmid dcc_out cmp dcc_out {nodes['side']} dcc_vloc dcc\n")
     body += start_conditions("", levels) + "\n"
     vectors = f"v(vco_out) v({control}) " + " ".join(f"v(xvco.{node})" for node in slow_nodes())
     body += transient(BAND_STEP, t_stop, vectors, name)
@@ -474,6 +492,7 @@ def lock_run(band, lock, state=None, name="lock"):
     if state is None:
         start = start_conditions("xip.", VGND_GUESS) + "\n" + ".ic " + " ".join(f"{node}={value:.6f}"
                                                                               for node, value in ic.items())
+        start += "\n" + corrector_start("xip.")
     else:
         deck = deck.replace(settle, "Vsettle_source settle_source 0 0\n")
         start = "".join(f".ic {node}={value:.6g}\n" for node, value in (state | ic).items())
@@ -1064,8 +1083,9 @@ def check_deck(band, state, start_error, offset, delay, cycles, saves):
              f"Vrefsource refsource refgrid pulse(0 {{vdd}} 1 100p 100p {ns(width)} 2)\n"
              f"Vrefgrid refgrid 0 pulse(0 {{vdd}} 1 100p 100p {ns(width)} {ns(T_REF)})\n"
              f"Xdrive_ref refsource 0 0 drv drv ref {KIT_BUFFER}\n")
-    lines, nodes = controls(band, {f"p{bit}": f"vp{bit}" for bit in range(4)}, loop_en="enable")
-    body += lines
+    tracking = tracking_sources(supply)
+    lines, nodes = controls(band, {f"p{bit}": f"vp{bit}" for bit in range(4)} | tracking["nodes"], loop_en="enable")
+    body += tracking["sources"] + lines
     body += modulator(1.0, None)
     body += instance(nodes, "sscg") + "Cload clk_out 0 100f\n"
     body += "* the IP as at the end of the lock run, the filter as in the settling run\n"
@@ -1086,6 +1106,8 @@ def check_deck(band, state, start_error, offset, delay, cycles, saves):
         f"alter @vrefgrid[pulse] = [ 0 {supply} $&grid_start 100p 100p {width:.6e} {T_REF:.6e} ]\n"
         f"alter @venable[pulse] = [ 0 {supply} $&enable_start 100p 100p 1 2 ]\n"
         f"alter @vmreset[pulse] = [ {supply} 0 $&release_start 100p 100p 1 2 ]\n"
+        f"let decision = reference_start + {TRACK_EDGE * T_REF + offset + TRACK_DELAY:.6e}\n"
+        + tracking["alters"] +
         "print probe_fb reference_start\n"
         "delete all\n"
         "stop when time > $&check_end\n"
@@ -1093,6 +1115,42 @@ def check_deck(band, state, start_error, offset, delay, cycles, saves):
         "set wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
         f"wrdata check.dat {vectors}\n")
     return body
+
+
+def tracking_sources(supply):
+    """Side and trim sources held at the search's result until the control block places the decision."""
+    levels = {"side": (supply, 0.0)}
+    levels |= {f"t{bit}": (supply * (TRIM_CODE >> bit & 1), supply * (TRACK_CODE >> bit & 1)) for bit in range(6)}
+    sources, alters, nodes = "* trim tracking: side and code from the logic's register\n", "", {}
+    for net, (before, after) in levels.items():
+        sources += f"V{net}_source {net}_source 0 pulse({before:.4f} {after:.4f} 1 100p 100p 1 2)\n"
+        alters += f"alter @v{net}_source[pulse] = [ {before:.4f} {after:.4f} $&decision 100p 100p 1 2 ]\n"
+        nodes[net] = f"{net}_source"
+    return {"sources": sources, "alters": alters, "nodes": nodes}
+
+
+def gate_line_settled(t, gate, end, span=GATE_LINE_SPAN, move=GATE_LINE_MOVE):
+    """Movement of the corrector's unit gate line over the span before end; more than move fails."""
+    t, gate = np.asarray(t, dtype=float), np.asarray(gate, dtype=float)
+    if t.ndim != 1 or t.shape != gate.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(gate))):
+        raise ValueError("the gate line's record is garbled")
+    inside = (t >= end - span) & (t <= end)
+    if t.size == 0 or t[0] > end - span or inside.sum() < 10:
+        raise ValueError(f"the gate line's record does not cover {span * 1e9:.0f} ns before {end * 1e9:.1f} ns")
+    moved = float(np.ptp(gate[inside]))
+    if moved > move:
+        raise ValueError(f"the corrector's gate line moved {moved * 1e3:.2f} mV over the {span * 1e9:.0f} ns before "
+                         f"{end * 1e9:.1f} ns, more than {move * 1e3:.1f} mV, so its reference has not settled")
+    return moved
+
+
+def output_jitter(rises, falls, start, cycles, per_cycle=N_INTEGER):
+    """Peak-to-peak time interval error of each edge of the output about its own straight line, the worst first."""
+    if len(rises) == 0 or len(falls) == 0:
+        raise ValueError("the output record lacks rising or falling edges")
+    rise = locked_jitter(rises, start, cycles, per_cycle)[0]
+    fall = locked_jitter(falls, start, cycles, per_cycle)[0]
+    return max(rise, fall), rise, fall
 
 
 def check_run(band, record, fit, target, delay, lock_state):
@@ -1107,7 +1165,7 @@ def check_run(band, record, fit, target, delay, lock_state):
     offset = CHECK_OFFSET if record["handoff_error"] >= 0 else -CHECK_OFFSET
     start_error = record["handoff_error"] + offset
     cycles = JITTER_START + JITTER_CYCLES
-    saves = ["v(ref)", "v(fb)", "v(clk_out)", "i(vdd)", "v(xip.vcp)", "v(xip.vco_out)"]
+    saves = ["v(ref)", "v(fb)", "v(clk_out)", "i(vdd)", "v(xip.vcp)", "v(xip.vco_out)", "v(xip.xdcc.gp)"]
     text, _ = run_deck(check_deck(band, state, start_error, offset, delay, cycles, saves), "check", 30)
     placed = spicerun.figures(text, ["probe_fb", "reference_start"])
     data = measure.read_wrdata(spicerun.work_folder() / "check.dat", saves)
@@ -1143,6 +1201,17 @@ def check_run(band, record, fit, target, delay, lock_state):
     jitter, trend = locked_jitter(clock, ref[JITTER_START], JITTER_CYCLES)
     values["dj_pp_ps"] = jitter * 1e12
     values["dj_trend_pp_ps"] = trend * 1e12
+
+    # Both edges at the pin, with the code moved by tracking inside the window
+    t, gate = data["v(xip.xdcc.gp)"]
+    moved = gate_line_settled(t, gate, ref[JITTER_START])
+    t, v = data["v(clk_out)"]
+    falls = measure.crossings(t, v, 0.5 * spicerun.vdd(), "fall")
+    worst, rise, fall = output_jitter(clock, falls, ref[JITTER_START], JITTER_CYCLES)
+    values |= {"dj_clk_out_ps": worst * 1e12, "dj_clk_out_rise_ps": rise * 1e12, "dj_clk_out_fall_ps": fall * 1e12}
+    log(f"check: corrector gate line moved {moved * 1e3:.3f} mV over the {GATE_LINE_SPAN * 1e9:.0f} ns before the "
+        f"window; code {TRIM_CODE} to {TRACK_CODE} and side low after reference edge {TRACK_EDGE}; clk_out "
+        f"{rise * 1e12:.2f} ps rising, {fall * 1e12:.2f} ps falling")
     t, current = data["i(vdd)"]
     values["power_mw"] = measure.supply_power(t, current, spicerun.vdd(), ref[JITTER_START],
                                               ref[JITTER_START + JITTER_CYCLES]) * 1e3
@@ -1306,6 +1375,8 @@ RUNS = {
                             "divider's pattern and the start",
     "dj_pp_ps": "check run on transistors, in lock",
     "dj_trend_pp_ps": "check run on transistors, in lock",
+    "dj_clk_out_ps": "check run on transistors, in lock, both edges at clk_out, each about its own straight line, "
+                     "with trim tracking moving the code from 32 to 31 and the side low on reference edge 7",
     "power_mw": "check run on transistors, in lock",
     "check_count_errors": "check run on transistors",
     "check_frequency_error_ppm": "check run on transistors, the output against 750 MHz over the jitter window",

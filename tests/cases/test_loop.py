@@ -330,6 +330,89 @@ def test_locked_jitter_rejects_short_and_garbled_records():
         loop.locked_jitter(locked_edges(), 199e-9, 1)
 
 
+# Both edges at the pin
+
+def falling_edges(rises, step=0.0, at=None, period=T_VCO):
+    """Falling edges half a period after the rises, moved by step from the edge at index at on."""
+    falls = np.asarray(rises) + period / 2
+    if at is not None:
+        falls[at:] += step
+    return falls
+
+
+def test_output_jitter_reads_a_step_on_the_falling_edge():
+    print("checking a 4 ps step of the falling edges with clean rising edges")
+    rises = locked_edges(ripple=0.0)
+    worst, rise, fall = loop.output_jitter(rises, falling_edges(rises, 4e-12, 100), 199e-9, 10)
+    assert rise < 0.01e-12
+    assert fall == pytest.approx(4e-12, rel=0.15)
+    assert worst == fall
+
+
+def test_output_jitter_takes_the_worse_edge_in_either_order():
+    print("checking that the worst of the two edges is printed whichever edge it is")
+    rises, clean = locked_edges(ripple=3e-12), locked_edges(ripple=0.0)
+    worst, rise, fall = loop.output_jitter(rises, falling_edges(clean), 199e-9, 10)
+    assert rise == pytest.approx(6e-12, rel=0.05)
+    assert fall < 0.01e-12
+    assert worst == rise
+    worst, rise, fall = loop.output_jitter(clean, falling_edges(rises), 199e-9, 10)
+    assert fall == pytest.approx(6e-12, rel=0.05)
+    assert rise < 0.01e-12
+    assert worst == fall
+
+
+def test_output_jitter_doubles_with_the_step():
+    rises = locked_edges(ripple=0.0)
+    worst, _, _ = loop.output_jitter(rises, falling_edges(rises, 8e-12, 100), 199e-9, 10)
+    assert worst == pytest.approx(8e-12, rel=0.15)
+
+
+def test_output_jitter_rejects_missing_and_short_edges():
+    rises = locked_edges()
+    with pytest.raises(ValueError):
+        loop.output_jitter(rises, [], 199e-9, 10)
+    with pytest.raises(ValueError):
+        loop.output_jitter([], falling_edges(rises), 199e-9, 10)
+    with pytest.raises(ValueError):
+        loop.output_jitter(rises, falling_edges(rises)[:150], 199e-9, 10)
+
+
+def test_gate_line_settled_passes_a_quiet_line():
+    t = np.linspace(0, 200e-9, 2001)
+    moved = loop.gate_line_settled(t, 0.9 + 0.4e-3 * np.sin(t / 5e-9), 200e-9)
+    assert 0.6e-3 < moved <= 0.8e-3
+
+
+def test_gate_line_settled_fails_a_line_still_moving():
+    print("checking that a gate line still falling 2 mV over the last 20 ns fails")
+    t = np.linspace(0, 200e-9, 2001)
+    with pytest.raises(ValueError, match="not settled"):
+        loop.gate_line_settled(t, 0.9 - 1e5 * t, 200e-9)
+
+
+def test_gate_line_settled_rejects_short_and_garbled_records():
+    t = np.linspace(0, 200e-9, 2001)
+    with pytest.raises(ValueError):
+        loop.gate_line_settled(t[t > 190e-9], np.full((t > 190e-9).sum(), 0.9), 200e-9)
+    gate = np.full(t.size, 0.9)
+    gate[1990] = np.nan
+    with pytest.raises(ValueError):
+        loop.gate_line_settled(t, gate, 200e-9)
+    with pytest.raises(ValueError):
+        loop.gate_line_settled([], [], 200e-9)
+
+
+def test_tracking_sources_cross_the_worst_carry_and_turn_the_side():
+    sources = loop.tracking_sources(1.8)
+    print(sources["sources"])
+    assert sources["nodes"]["side"] == "side_source"
+    assert "Vside_source side_source 0 pulse(1.8000 0.0000 1 " in sources["sources"]
+    assert "Vt5_source t5_source 0 pulse(1.8000 0.0000 1 " in sources["sources"]
+    for bit in range(5):
+        assert f"alter @vt{bit}_source[pulse] = [ 0.0000 1.8000 $&decision " in sources["alters"]
+
+
 # Phase error of every reference cycle
 
 def test_cycle_errors_marks_a_missing_feedback_edge():
