@@ -1278,12 +1278,13 @@ DIVIDER_STEP = 10e-12
 DIVIDER_SETTLE = 12e-9
 
 
-def stage_noise(title, name, body, stages, frequency):
+def stage_noise(title, name, body, stages, frequency, rate=F_REF):
     """Phase noise of the edges of gate stages, each held at its switching point by sweeping its
     input source, its own output noise there over the slew its edge has.
 
-    stages lists (input source, input node, output node, slew); the sources must be in the body.
-    Returns the sum over the stages and each stage's density.
+    stages lists (input source, input node, output node, slew); the sources must be in the body. The
+    edges come at rate, the reference's unless given. Returns the sum over the stages and each stage's
+    density.
     """
     start, _, per_decade = NOISE_FREQUENCIES
     supply = spicerun.vdd()
@@ -1311,7 +1312,7 @@ def stage_noise(title, name, body, stages, frequency):
         spectra = device_spectra(table)
         white = sum(part for part, _ in spectra.values())
         flicker = sum(part for _, part in spectra.values())
-        shares.append(sampled_edge_noise(table["frequency"], white, flicker, slew, F_REF, frequency))
+        shares.append(sampled_edge_noise(table["frequency"], white, flicker, slew, rate, frequency))
         log(f"{name}: {output} at its switching point with its input at {trip:.3f} V, slew {slew * 1e-9:.2f} V/ns, "
             f"{np.sqrt(shares[-1][0]) * 1e6:.3g} urad/rtHz at {frequency[0]:g} Hz")
     log(f"{name}: {cpu / 60:.2f} CPU minutes")
@@ -1382,3 +1383,152 @@ def divider_noise(frequency):
     total, _, used = stage_noise("divider's last cell at its switching points", "divider_noise", body, stages,
                                  frequency)
     return total, cpu + used
+
+
+# Corrector and output buffer
+
+CORRECTOR_RUN = 210e-9
+CORRECTOR_STEP = 20e-12
+CORRECTOR_LOAD = "100f"
+CORRECTOR_REFERENCE = 0.6
+CORRECTOR_AMPLIFIER = 1.2
+CORRECTOR_BIAS = "10u"
+GATE_LINE_SPAN = 20e-9
+GATE_LINE_MOVE = 1e-3
+SLEW_LEVELS = (0.3, 0.7)
+
+# Every stage inverts, so the outputs alternate in direction along the path of one clk_out edge
+CORRECTOR_PATH = ("x1", "a1", "b1", "c1", "a2", "b2", "c2", "out", "mid", "clk_out")
+
+
+def gate_line_settled(t, gate, end, span=GATE_LINE_SPAN, move=GATE_LINE_MOVE):
+    """Movement of the corrector's unit gate line over the span before end; more than move fails."""
+    t, gate = np.asarray(t, dtype=float), np.asarray(gate, dtype=float)
+    if t.ndim != 1 or t.shape != gate.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(gate))):
+        raise ValueError("the gate line's record is garbled")
+    inside = (t >= end - span) & (t <= end)
+    if t.size == 0 or t[0] > end - span or inside.sum() < 10:
+        raise ValueError(f"the gate line's record does not cover {span * 1e9:.0f} ns before {end * 1e9:.1f} ns")
+    moved = float(np.ptp(gate[inside]))
+    if moved > move:
+        raise ValueError(f"the corrector's gate line moved {moved * 1e3:.2f} mV over the {span * 1e9:.0f} ns before "
+                         f"{end * 1e9:.1f} ns, more than {move * 1e3:.1f} mV, so its reference has not settled")
+    return moved
+
+
+def transition_slew(t, v, supply, after, edge, levels=SLEW_LEVELS):
+    """Mean steepness between two fractions of the supply on the first edge of that direction after a time."""
+    low, high = (fraction * supply for fraction in levels)
+    first, second = (low, high) if edge == "rise" else (high, low)
+    starts = measure.crossings(t, v, first, edge)
+    starts = starts[starts > after]
+    if starts.size == 0:
+        raise SimulationError(f"no {edge} edge after {after * 1e9:.1f} ns")
+    ends = measure.crossings(t, v, second, edge)
+    ends = ends[ends > starts[0]]
+    if ends.size == 0:
+        raise SimulationError(f"the {edge} edge at {starts[0] * 1e9:.2f} ns does not finish")
+    return float((high - low) / (ends[0] - starts[0]))
+
+
+def corrector_nets(instance, buffer, ports):
+    """The nets of the clock path in a corrector instance and its output buffer, by stage name."""
+    nets = {}
+    for stage in ("in",) + CORRECTOR_PATH:
+        if stage in ports:
+            nets[stage] = ports[stage]
+        elif stage == "mid":
+            nets[stage] = inner_net("outbuf", buffer, "mid")
+        else:
+            nets[stage] = inner_net("dcc", instance, stage)
+    return nets
+
+
+def corrector_instance(instance, buffer, nets):
+    """A corrector at trim code 32, side high and its comparator idle, with its output buffer on vloc."""
+    trim = {f"t{bit}": "high" if TRIM_CODE >> bit & 1 else "low" for bit in range(6)}
+    ports = {"vdd": "vdd", "vss": "0", **trim, "clk": "low", "vmid": "0", "cmp": nets["cmp"], "side": "high",
+             "in": nets["in"], "out": nets["out"], "sns": nets["clk_out"], "ibias": nets["ibias"],
+             "vloc": nets["vloc"]}
+    return (connect("dcc", ports, instance)
+            + connect("outbuf", {"vdd": nets["vloc"], "vss": "0", "in": nets["out"], "out": nets["clk_out"]}, buffer)
+            + f"C{instance[1:]}_load {nets['clk_out']} 0 {CORRECTOR_LOAD}\n"
+            + f"I{instance[1:]}_bias {nets['ibias']} 0 {CORRECTOR_BIAS}\n")
+
+
+def corrector_cycle():
+    """A run of the corrector chain at 750 MHz: the unit line's settled amplifier level and every stage's
+    slew on the path of each clk_out edge."""
+    supply = spicerun.vdd()
+    period = 1 / F_TARGET
+    ports = {"in": "in", "out": "dout", "clk_out": "clk_out", "cmp": "cmp", "ibias": "ibias", "vloc": "vloc"}
+    nets = corrector_nets("Xdcc", "Xout", ports)
+    q, gate = inner_net("dcc", "Xdcc", "q"), inner_net("dcc", "Xdcc", "gp")
+    r = inner_net("dcc", "Xdcc", "r")
+    source = f"pulse(0 {supply} {period / 4:.4e} {EDGE / 2:.3e} {EDGE / 2:.3e} {period / 2 - EDGE / 2:.4e} {period:.4e})"
+    vectors = [f"v({nets[stage]})" for stage in CORRECTOR_PATH] + [f"v({q})", f"v({gate})"]
+    body = [spicerun.deck_head("corrector chain at 750 MHz"), f'.include "{kit_cells()}"\n', ".options method=trap\n",
+            "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n",
+            "Xhigh drv 0 0 drv drv high sky130_fd_sc_hd__buf_2\nXlow 0 0 0 drv drv low sky130_fd_sc_hd__buf_2\n",
+            f"* input through a kit buffer\nVin in_src 0 {source}\nXin in_src 0 0 drv drv in sky130_fd_sc_hd__buf_2\n",
+            corrector_instance("Xdcc", "Xout", ports),
+            f".ic v({r})={CORRECTOR_REFERENCE * supply:.4f} v({q})={CORRECTOR_AMPLIFIER:.4f}\n",
+            f".control\nset num_threads=1\nsave {' '.join(vectors)}\n"
+            f"tran {CORRECTOR_STEP / 4:.3e} {CORRECTOR_RUN:.4e} 0 {CORRECTOR_STEP:.3e}\n"
+            f"set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata corrector_cycle.dat {' '.join(vectors)}\n"
+            "quit\n.endc\n.end\n"]
+    _, cpu = spicerun.run("".join(body), "corrector_cycle", minutes=5)
+    data = measure.read_wrdata(spicerun.work_folder() / "corrector_cycle.dat", vectors)
+    moved = gate_line_settled(*data[f"v({gate})"], CORRECTOR_RUN)
+    t, level = data[f"v({q})"]
+    amplifier = float(np.mean(level[t >= CORRECTOR_RUN - GATE_LINE_SPAN]))
+
+    # Read each stage on the last whole cycle, in the direction it takes on each clk_out edge
+    after = CORRECTOR_RUN - 2.5 * period
+    rise, fall = [], []
+    for number, stage in enumerate(CORRECTOR_PATH):
+        t, v = data[f"v({nets[stage]})"]
+        on_rise = "fall" if number % 2 == 0 else "rise"
+        on_fall = "rise" if on_rise == "fall" else "fall"
+        rise.append(transition_slew(t, v, supply, after, on_rise))
+        fall.append(transition_slew(t, v, supply, after, on_fall))
+    log(f"corrector chain: gate line moved {moved * 1e3:.3f} mV over its last {GATE_LINE_SPAN * 1e9:.0f} ns, amplifier "
+        f"at {amplifier:.4f} V; slews on the rising clk_out edge " + ", ".join(
+            f"{stage} {slew * 1e-9:.2f}" for stage, slew in zip(CORRECTOR_PATH, rise))
+        + " V/ns, on the falling one " + ", ".join(f"{stage} {slew * 1e-9:.2f}" for stage, slew in zip(CORRECTOR_PATH, fall))
+        + f" V/ns; {cpu / 60:.2f} CPU minutes")
+    return {"amplifier": amplifier, "rise": rise, "fall": fall, "cpu": cpu}
+
+
+def corrector_noise(frequency):
+    """Phase noise at clk_out from the corrector and output buffer, the worse of the two edges at each
+    frequency: each stage of the clock path held at its switching point, its output noise over the
+    slew it has on that edge, with the edges at 750 MHz.
+
+    Each stage is a corrector of its own with the stage's input forced and the amplifier's output held
+    at its running level, because the switched-capacitor reference has no operating point of its own
+    while its clock stands still. The unit gate line and the units stay free, so their noise is counted.
+    """
+    cycle = corrector_cycle()
+    body, stages = static_head(), []
+    for number, stage in enumerate(CORRECTOR_PATH):
+        instance, buffer = f"Xn{number}", f"Xm{number}"
+        ports = {"in": f"in{number}" if number == 0 else "low", "out": f"dout{number}", "clk_out": f"clk{number}", "cmp": f"cmp{number}",
+                 "ibias": f"ibias{number}", "vloc": f"vloc{number}"}
+        nets = corrector_nets(instance, buffer, ports)
+        driven = ("in",) + CORRECTOR_PATH
+        node = nets[driven[number]]
+        source = f"vf{number}"
+        body += f"* {stage} at its switching point\n" + corrector_instance(instance, buffer, ports)
+        body += (f"Vq{number} {inner_net('dcc', instance, 'q')} 0 dc {cycle['amplifier']:.5f}\n"
+                 f"Vf{number} {node} 0 dc 0 ac 1\n")
+        stages.append((source, node, nets[stage], cycle["rise"][number]))
+    _, shares, cpu = stage_noise("corrector and output buffer at their switching points", "corrector_noise", body,
+                                 stages, frequency, rate=F_TARGET)
+    rising = sum(shares)
+    falling = sum(share * (rise / fall) ** 2 for share, rise, fall in zip(shares, cycle["rise"], cycle["fall"]))
+    psd = np.maximum(rising, falling)
+    log(f"corrector noise: {np.sqrt(rising[0]) * 1e6:.3g} and {np.sqrt(falling[0]) * 1e6:.3g} urad/rtHz on the rising "
+        f"and falling edge at {frequency[0]:g} Hz, {np.sqrt(rising[-1]) * 1e6:.3g} and {np.sqrt(falling[-1]) * 1e6:.3g} "
+        f"at {frequency[-1]:g} Hz; {(cpu + cycle['cpu']) / 60:.2f} CPU minutes")
+    return psd, cpu + cycle["cpu"]

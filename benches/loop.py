@@ -100,12 +100,6 @@ RAMP_MODEL_WINDOW = (100, 500)
 TAIL_MARGIN = 1.5
 MODEL_DOUBT = 0.3
 
-# Corrector reference start, as fractions of the supply and in volts, and its settling check
-CORRECTOR_REFERENCE = 0.6
-CORRECTOR_AMPLIFIER = 1.2
-GATE_LINE_SPAN = 20e-9
-GATE_LINE_MOVE = 1e-3
-
 # Chip start: settle high and the bypass on from the operating point, as after bias start
 BYPASS_END = 2e-9
 VGND_GUESS = {"vgnd": 0.4}
@@ -396,8 +390,8 @@ def start_conditions(prefix, levels):
 
 def corrector_start(prefix):
     """The corrector's reference at its running levels, which it takes about 200 ns to reach from there."""
-    return (f".ic v({prefix}xdcc.r)={CORRECTOR_REFERENCE * spicerun.vdd():.4f} "
-            f"v({prefix}xdcc.q)={CORRECTOR_AMPLIFIER:.4f}")
+    return (f".ic v({prefix}xdcc.r)={blocks.CORRECTOR_REFERENCE * spicerun.vdd():.4f} "
+            f"v({prefix}xdcc.q)={blocks.CORRECTOR_AMPLIFIER:.4f}")
 
 
 def search_levels(levels):
@@ -1129,21 +1123,6 @@ def tracking_sources(supply):
     return {"sources": sources, "alters": alters, "nodes": nodes}
 
 
-def gate_line_settled(t, gate, end, span=GATE_LINE_SPAN, move=GATE_LINE_MOVE):
-    """Movement of the corrector's unit gate line over the span before end; more than move fails."""
-    t, gate = np.asarray(t, dtype=float), np.asarray(gate, dtype=float)
-    if t.ndim != 1 or t.shape != gate.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(gate))):
-        raise ValueError("the gate line's record is garbled")
-    inside = (t >= end - span) & (t <= end)
-    if t.size == 0 or t[0] > end - span or inside.sum() < 10:
-        raise ValueError(f"the gate line's record does not cover {span * 1e9:.0f} ns before {end * 1e9:.1f} ns")
-    moved = float(np.ptp(gate[inside]))
-    if moved > move:
-        raise ValueError(f"the corrector's gate line moved {moved * 1e3:.2f} mV over the {span * 1e9:.0f} ns before "
-                         f"{end * 1e9:.1f} ns, more than {move * 1e3:.1f} mV, so its reference has not settled")
-    return moved
-
-
 def output_jitter(rises, falls, start, cycles, per_cycle=N_INTEGER):
     """Peak-to-peak time interval error of each edge of the output about its own straight line, the worst first."""
     if len(rises) == 0 or len(falls) == 0:
@@ -1204,12 +1183,12 @@ def check_run(band, record, fit, target, delay, lock_state):
 
     # Both edges at the pin, with the code moved by tracking inside the window
     t, gate = data["v(xip.xdcc.gp)"]
-    moved = gate_line_settled(t, gate, ref[JITTER_START])
+    moved = blocks.gate_line_settled(t, gate, ref[JITTER_START])
     t, v = data["v(clk_out)"]
     falls = measure.crossings(t, v, 0.5 * spicerun.vdd(), "fall")
     worst, rise, fall = output_jitter(clock, falls, ref[JITTER_START], JITTER_CYCLES)
     values |= {"dj_clk_out_ps": worst * 1e12, "dj_clk_out_rise_ps": rise * 1e12, "dj_clk_out_fall_ps": fall * 1e12}
-    log(f"check: corrector gate line moved {moved * 1e3:.3f} mV over the {GATE_LINE_SPAN * 1e9:.0f} ns before the "
+    log(f"check: corrector gate line moved {moved * 1e3:.3f} mV over the {blocks.GATE_LINE_SPAN * 1e9:.0f} ns before the "
         f"window; code {TRIM_CODE} to {TRACK_CODE} and side low after reference edge {TRACK_EDGE}; clk_out "
         f"{rise * 1e12:.2f} ps rising, {fall * 1e12:.2f} ps falling")
     t, current = data["i(vdd)"]

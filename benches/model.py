@@ -31,7 +31,7 @@ SETTLING_ROWS = {"vco_start": "vco_start.start_error_pct", "vco_drift": "vco_sta
 
 MODEL_FIGURES = ("peak_reduction_db", "rj_rms_ps", "spread_ppm", "modulation_khz", "crossover_mhz",
                  "phase_margin_deg", "bandwidth_mhz", "rj_spread_ps", "rj_spread_modulator_ps", "rj_spread_random_ps",
-                 "pump_gain_zero_ua", "pump_current_ua")
+                 "pump_gain_zero_ua", "pump_current_ua", "rj_dcc_ps")
 
 
 def corner_environment(environment):
@@ -159,13 +159,14 @@ def noise_sources(lock_code, guess, isf, pump):
     """Noise densities of the oscillator, its bias, the pump and the gate stages on the reference and fb edges."""
     conducting = 0.5 * (pump["up_width"] + pump["down_width"]) * blocks.F_REF
     grid = blocks.noise_grid()
-    (frequency, oscillator, bias, _), (pump_frequency, pump_psd, _), (reference, _), (flops, _), (divider, _) = \
-        blocks.parallel([
+    (frequency, oscillator, bias, _), (pump_frequency, pump_psd, _), (reference, _), (flops, _), (divider, _), \
+        (corrector, _) = blocks.parallel([
             (blocks.oscillator_noise, (lock_code, guess, isf)),
             (blocks.pump_noise, (guess, conducting)),
             (blocks.reference_noise, (pump["ref_slews"], grid)),
             (blocks.pfd_noise, (pump["flop_slews"], grid)),
             (blocks.divider_noise, (grid,)),
+            (blocks.corrector_noise, (grid,)),
         ])
     if not np.allclose(frequency, blocks.noise_grid(), rtol=1e-6):
         raise SimulationError("the oscillator's noise sweep is not on the expected grid")
@@ -176,6 +177,8 @@ def noise_sources(lock_code, guess, isf, pump):
         {"name": "reference buffer", "kind": "ref_phase", "freq_hz": list(frequency), "psd": list(reference)},
         {"name": "PFD flip-flops", "kind": "ref_phase", "freq_hz": list(frequency), "psd": list(flops)},
         {"name": "divider last cell", "kind": "ref_phase", "freq_hz": list(frequency), "psd": list(divider)},
+        {"name": "corrector and output buffer", "kind": "output_phase", "freq_hz": list(frequency),
+         "psd": list(corrector)},
     ]
     for entry in sources:
         log(f"noise {entry['name']} ({entry['kind']}): " + ", ".join(
@@ -315,8 +318,9 @@ def main():
           "latest over the oscillator's settling at the bounds of the vco_start rows")
     print("# rj_* are estimates from device noise (.noise at the cycle's bias points) and simulated sensitivities "
           "(impulse sensitivity from charge kicks, the pump's conducting share); the reference buffer, the PFD's "
-          "flip-flops and the divider's last cell are each their output noise at their switching point over their "
-          "edge's slew; schematic estimates: the pump's noise, from the pump's schematic alone with both sources on, and "
+          "flip-flops, the divider's last cell and the stages of the corrector and output buffer are each their output "
+          "noise at their switching point over their edge's slew, the corrector's added at clk_out outside the loop "
+          "(rj_dcc_ps, the worse edge); schematic estimates: the pump's noise, from the pump's schematic alone with both sources on, and "
           "the PFD's stages and loads in those gate runs, on the PFD's schematic")
     print("# rj_spread_ps: with spread on, the model's plant driven by the modulator twin with the pump's charge "
           f"against phase error from a transistor run of the PFD and pump ({blocks.netlist_kind()}), less the linear "

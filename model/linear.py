@@ -128,6 +128,8 @@ class LinearLoop:
             return psd * oscillator
         if kind == "ref_phase":
             return psd * self.n ** 2 * np.abs(self.closed_loop(frequency)) ** 2
+        if kind == "output_phase":
+            return psd
         raise ValueError(f"unknown noise kind {kind!r}")
 
     def resistor_psd(self, frequency):

@@ -8,7 +8,7 @@ import numpy as np
 
 from model import charge
 
-NOISE_KINDS = ("vco_phase", "vco_frequency", "pump_current", "vctrl_voltage", "ref_phase")
+NOISE_KINDS = ("vco_phase", "vco_frequency", "pump_current", "vctrl_voltage", "ref_phase", "output_phase")
 FILTER_KEYS = ("c1_f", "r2_ohm", "c2_f", "r3_ohm", "c3_f")
 SCALARS = ("temp_c", "vdd_v", "f_ref_hz", "icp_up_a", "icp_dn_a", "vmid_v", "vctrl_lock_v", "kvco_hz_per_v")
 

@@ -71,6 +71,11 @@ def figures(params, spread=True, log=print):
         result["rj_rms_ps"] = total * 1e12
         for name, value in shares.items():
             result[source_key(name)] = value * 1e12
+
+        # Name the path after the loop on its own, as it adds to the loop's figure directly
+        outside = [shares[entry["name"]] for entry in params.get("noise", []) if entry["kind"] == "output_phase"]
+        if outside:
+            result["rj_dcc_ps"] = float(np.sqrt(sum(value ** 2 for value in outside))) * 1e12
         log(f"random jitter {result['rj_rms_ps']:.2f} ps rms (estimate from device noise and the impulse "
             "sensitivity): " + ", ".join(f"{name} {value * 1e12:.2f}" for name, value in shares.items()))
 

@@ -380,7 +380,7 @@ def test_output_jitter_rejects_missing_and_short_edges():
 
 def test_gate_line_settled_passes_a_quiet_line():
     t = np.linspace(0, 200e-9, 2001)
-    moved = loop.gate_line_settled(t, 0.9 + 0.4e-3 * np.sin(t / 5e-9), 200e-9)
+    moved = loop.blocks.gate_line_settled(t, 0.9 + 0.4e-3 * np.sin(t / 5e-9), 200e-9)
     assert 0.6e-3 < moved <= 0.8e-3
 
 
@@ -388,19 +388,19 @@ def test_gate_line_settled_fails_a_line_still_moving():
     print("checking that a gate line still falling 2 mV over the last 20 ns fails")
     t = np.linspace(0, 200e-9, 2001)
     with pytest.raises(ValueError, match="not settled"):
-        loop.gate_line_settled(t, 0.9 - 1e5 * t, 200e-9)
+        loop.blocks.gate_line_settled(t, 0.9 - 1e5 * t, 200e-9)
 
 
 def test_gate_line_settled_rejects_short_and_garbled_records():
     t = np.linspace(0, 200e-9, 2001)
     with pytest.raises(ValueError):
-        loop.gate_line_settled(t[t > 190e-9], np.full((t > 190e-9).sum(), 0.9), 200e-9)
+        loop.blocks.gate_line_settled(t[t > 190e-9], np.full((t > 190e-9).sum(), 0.9), 200e-9)
     gate = np.full(t.size, 0.9)
     gate[1990] = np.nan
     with pytest.raises(ValueError):
-        loop.gate_line_settled(t, gate, 200e-9)
+        loop.blocks.gate_line_settled(t, gate, 200e-9)
     with pytest.raises(ValueError):
-        loop.gate_line_settled([], [], 200e-9)
+        loop.blocks.gate_line_settled([], [], 200e-9)
 
 
 def test_tracking_sources_cross_the_worst_carry_and_turn_the_side():

@@ -657,6 +657,7 @@ def fake_blocks(monkeypatch, calls):
     record("reference_noise", (np.ones(grid.size), 0.0))
     record("pfd_noise", (np.ones(grid.size), 0.0))
     record("divider_noise", (np.ones(grid.size), 0.0))
+    record("corrector_noise", (np.ones(grid.size), 0.0))
     record("pump_charge", {"phase_error_s": [-1e-9, -50e-12, 0.0, 50e-12, 1e-9],
                            "charge_c": [-50e-15, -3e-15, 0.0, 3e-15, 50e-15], "cpu": 0.0})
     monkeypatch.setattr(blocks, "netlist_kind", lambda: "schematic")
@@ -672,7 +673,7 @@ def test_loop_parameters_skip_noise_runs(monkeypatch):
     loop = bench.loop_parameters()
 
     noise_runs = {"isf_run", "oscillator_noise", "pump_noise", "reference_noise", "pfd_noise", "divider_noise",
-                  "pump_charge"}
+                  "corrector_noise", "pump_charge"}
     assert noise_runs <= set(full_calls)
     assert not noise_runs & set(loop_calls)
     assert set(loop_calls) == set(full_calls) - noise_runs
