@@ -1387,8 +1387,8 @@ def divider_noise(frequency):
 
 # Corrector and output buffer
 
-CORRECTOR_RUN = 210e-9
-CORRECTOR_STEP = 20e-12
+CORRECTOR_RUN = 180e-9
+CORRECTOR_STEP = 40e-12
 CORRECTOR_LOAD = "100f"
 CORRECTOR_REFERENCE = 0.6
 CORRECTOR_AMPLIFIER = 1.2
@@ -1396,6 +1396,7 @@ CORRECTOR_BIAS = "10u"
 GATE_LINE_SPAN = 20e-9
 GATE_LINE_MOVE = 1e-3
 SLEW_LEVELS = (0.3, 0.7)
+CORRECTOR_TRIP_STEP_V = 0.01
 
 # Every stage inverts, so the outputs alternate in direction along the path of one clk_out edge
 CORRECTOR_PATH = ("x1", "a1", "b1", "c1", "a2", "b2", "c2", "out", "mid", "clk_out")
@@ -1466,7 +1467,7 @@ def corrector_cycle():
     q, gate = inner_net("dcc", "Xdcc", "q"), inner_net("dcc", "Xdcc", "gp")
     r = inner_net("dcc", "Xdcc", "r")
     source = f"pulse(0 {supply} {period / 4:.4e} {EDGE / 2:.3e} {EDGE / 2:.3e} {period / 2 - EDGE / 2:.4e} {period:.4e})"
-    vectors = [f"v({nets[stage]})" for stage in CORRECTOR_PATH] + [f"v({q})", f"v({gate})"]
+    vectors = [f"v({nets[stage]})" for stage in CORRECTOR_PATH] + [f"v({q})", f"v({gate})", "v(vloc)"]
     body = [spicerun.deck_head("corrector chain at 750 MHz"), f'.include "{kit_cells()}"\n', ".options method=trap\n",
             "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n",
             "Xhigh drv 0 0 drv drv high sky130_fd_sc_hd__buf_2\nXlow 0 0 0 drv drv low sky130_fd_sc_hd__buf_2\n",
@@ -1480,8 +1481,10 @@ def corrector_cycle():
     _, cpu = spicerun.run("".join(body), "corrector_cycle", minutes=5)
     data = measure.read_wrdata(spicerun.work_folder() / "corrector_cycle.dat", vectors)
     moved = gate_line_settled(*data[f"v({gate})"], CORRECTOR_RUN)
-    t, level = data[f"v({q})"]
-    amplifier = float(np.mean(level[t >= CORRECTOR_RUN - GATE_LINE_SPAN]))
+    levels = {}
+    for name, vector in (("amplifier", f"v({q})"), ("vloc", "v(vloc)")):
+        t, level = data[vector]
+        levels[name] = float(np.mean(level[t >= CORRECTOR_RUN - GATE_LINE_SPAN]))
 
     # Read each stage on the last whole cycle, in the direction it takes on each clk_out edge
     after = CORRECTOR_RUN - 2.5 * period
@@ -1493,11 +1496,11 @@ def corrector_cycle():
         rise.append(transition_slew(t, v, supply, after, on_rise))
         fall.append(transition_slew(t, v, supply, after, on_fall))
     log(f"corrector chain: gate line moved {moved * 1e3:.3f} mV over its last {GATE_LINE_SPAN * 1e9:.0f} ns, amplifier "
-        f"at {amplifier:.4f} V; slews on the rising clk_out edge " + ", ".join(
+        f"at {levels['amplifier']:.4f} V, local supply at {levels['vloc']:.4f} V; slews on the rising clk_out edge " + ", ".join(
             f"{stage} {slew * 1e-9:.2f}" for stage, slew in zip(CORRECTOR_PATH, rise))
         + " V/ns, on the falling one " + ", ".join(f"{stage} {slew * 1e-9:.2f}" for stage, slew in zip(CORRECTOR_PATH, fall))
         + f" V/ns; {cpu / 60:.2f} CPU minutes")
-    return {"amplifier": amplifier, "rise": rise, "fall": fall, "cpu": cpu}
+    return levels | {"rise": rise, "fall": fall, "cpu": cpu}
 
 
 def corrector_noise(frequency):
@@ -1505,30 +1508,66 @@ def corrector_noise(frequency):
     frequency: each stage of the clock path held at its switching point, its output noise over the
     slew it has on that edge, with the edges at 750 MHz.
 
-    Each stage is a corrector of its own with the stage's input forced and the amplifier's output held
-    at its running level, because the switched-capacitor reference has no operating point of its own
-    while its clock stands still. The unit gate line and the units stay free, so their noise is counted.
+    The amplifier's output is held at its running level, because the switched-capacitor reference has
+    no operating point of its own while its clock stands still. The unit gate line and the units stay
+    free, so their noise is counted. The local supply is held at its running level too, because five
+    stages at their switching points at once would draw five times the crossing current through it.
     """
     cycle = corrector_cycle()
-    body, stages = static_head(), []
+    supply = spicerun.vdd()
+    start, _, per_decade = NOISE_FREQUENCIES
+    driven = ("in",) + CORRECTOR_PATH
+
+    # Hold alternate stages' inputs in each of two correctors from one swept node, each through an offset
+    # for its own trip point, so that every held stage drives a free one
+    body, outputs = static_head(), {}
+    for group, instance in enumerate(("Xeven", "Xodd")):
+        own = instance[1:].lower()
+        ports = {"in": f"in_{own}" if group == 0 else "low", "out": f"dout_{own}", "clk_out": f"clk_{own}",
+                 "cmp": f"cmp_{own}", "ibias": f"ibias_{own}", "vloc": f"vloc_{own}"}
+        nets = corrector_nets(instance, f"{instance}_out", ports)
+        body += corrector_instance(instance, f"{instance}_out", ports)
+        body += (f"Vq_{own} {inner_net('dcc', instance, 'q')} 0 dc {cycle['amplifier']:.5f}\n"
+                 f"Vloc_{own} vloc_{own} 0 dc {cycle['vloc']:.5f}\n")
+        for number in range(group, len(CORRECTOR_PATH), 2):
+            body += f"E{number} e{number} 0 sweep 0 1\nVo{number} {nets[driven[number]]} e{number} dc 0 ac 1\n"
+            outputs[number] = nets[CORRECTOR_PATH[number]]
+    body += "Vsweep sweep 0 dc 0\n"
+    analysis = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=8",
+                f"dc vsweep 0 {supply:.4f} {TRIP_COARSE_V}"]
+    for number in range(len(CORRECTOR_PATH)):
+        analysis.append(f"meas dc coarse{number} find v(sweep) when v({outputs[number]})={cycle['vloc'] / 2:.4f}")
+    analysis += ["let least = coarse0", "let most = coarse0"]
+    for number in range(1, len(CORRECTOR_PATH)):
+        analysis += [f"if coarse{number} < least", f"let least = coarse{number}", "end",
+                     f"if coarse{number} > most", f"let most = coarse{number}", "end"]
+    analysis += [f"let low = least - {TRIP_WINDOW_V}", f"let high = most + {TRIP_WINDOW_V}",
+                 f"dc vsweep $&low $&high {CORRECTOR_TRIP_STEP_V}"]
+    for number in range(len(CORRECTOR_PATH)):
+        analysis.append(f"meas dc trip{number} find v(sweep) when v({outputs[number]})={cycle['vloc'] / 2:.4f}")
+    analysis += [f"alter vo{number} dc = $&trip{number}" for number in range(len(CORRECTOR_PATH))]
+    for number in range(len(CORRECTOR_PATH)):
+        analysis += [f"noise v({outputs[number]}) vo{number} dec {per_decade} {start:g} {REFERENCE_NOISE_STOP:g} 1",
+                     "setplot previous", f"wrdata corrector_noise_{number}.dat all"]
+    deck = (spicerun.deck_head("corrector and output buffer at their switching points") + body + ".control\n"
+            + "\n".join(analysis) + "\nquit\n.endc\n.end\n")
+    text, cpu = spicerun.run(deck, "corrector_noise", minutes=5)
+
+    # Take each stage's output noise over its slew on either edge
+    rising, falling = np.zeros(len(frequency)), np.zeros(len(frequency))
     for number, stage in enumerate(CORRECTOR_PATH):
-        instance, buffer = f"Xn{number}", f"Xm{number}"
-        ports = {"in": f"in{number}" if number == 0 else "low", "out": f"dout{number}", "clk_out": f"clk{number}", "cmp": f"cmp{number}",
-                 "ibias": f"ibias{number}", "vloc": f"vloc{number}"}
-        nets = corrector_nets(instance, buffer, ports)
-        driven = ("in",) + CORRECTOR_PATH
-        node = nets[driven[number]]
-        source = f"vf{number}"
-        body += f"* {stage} at its switching point\n" + corrector_instance(instance, buffer, ports)
-        body += (f"Vq{number} {inner_net('dcc', instance, 'q')} 0 dc {cycle['amplifier']:.5f}\n"
-                 f"Vf{number} {node} 0 dc 0 ac 1\n")
-        stages.append((source, node, nets[stage], cycle["rise"][number]))
-    _, shares, cpu = stage_noise("corrector and output buffer at their switching points", "corrector_noise", body,
-                                 stages, frequency, rate=F_TARGET)
-    rising = sum(shares)
-    falling = sum(share * (rise / fall) ** 2 for share, rise, fall in zip(shares, cycle["rise"], cycle["fall"]))
-    psd = np.maximum(rising, falling)
+        trip = printed(text, f"trip{number}")
+        table = read_noise_table(spicerun.work_folder() / f"corrector_noise_{number}.dat")
+        spectra = device_spectra(table)
+        white = sum(part for part, _ in spectra.values())
+        flicker = sum(part for _, part in spectra.values())
+        unit = sampled_edge_noise(table["frequency"], white, flicker, 1.0, F_TARGET, frequency)
+        rising += unit / cycle["rise"][number] ** 2
+        falling += unit / cycle["fall"][number] ** 2
+        log(f"corrector noise: {stage} at its switching point with its input at {trip:.3f} V, "
+            f"{np.sqrt(unit[0]) / cycle['rise'][number] * 1e6:.3g} and {np.sqrt(unit[0]) / cycle['fall'][number] * 1e6:.3g} "
+            f"urad/rtHz at {frequency[0]:g} Hz on the rising and falling edge")
     log(f"corrector noise: {np.sqrt(rising[0]) * 1e6:.3g} and {np.sqrt(falling[0]) * 1e6:.3g} urad/rtHz on the rising "
         f"and falling edge at {frequency[0]:g} Hz, {np.sqrt(rising[-1]) * 1e6:.3g} and {np.sqrt(falling[-1]) * 1e6:.3g} "
         f"at {frequency[-1]:g} Hz; {(cpu + cycle['cpu']) / 60:.2f} CPU minutes")
-    return psd, cpu + cycle["cpu"]
+    return np.maximum(rising, falling), cpu + cycle["cpu"]

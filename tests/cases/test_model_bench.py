@@ -528,6 +528,38 @@ def test_edge_slew_of_a_falling_edge():
         blocks.edge_slew(t, v, 0.9, 0.1e-9, "rise")
 
 
+def test_transition_slew_of_each_direction():
+    print("a 150 ps rise and a 300 ps fall over the whole supply give 12 and 6 V/ns between 30 and 70%")
+    t = np.linspace(0, 2e-9, 2001)
+    v = np.clip((t - 0.2e-9) / 150e-12, 0, 1) * 1.8 - np.clip((t - 1.0e-9) / 300e-12, 0, 1) * 1.8
+    assert blocks.transition_slew(t, v, 1.8, 0.1e-9, "rise") == pytest.approx(1.2e10, rel=1e-3)
+    assert blocks.transition_slew(t, v, 1.8, 0.1e-9, "fall") == pytest.approx(6e9, rel=1e-3)
+
+
+def test_transition_slew_takes_the_first_edge_after_the_time_given():
+    t = np.linspace(0, 2e-9, 2001)
+    v = np.clip((t - 0.2e-9) / 150e-12, 0, 1) * 1.8 - np.clip((t - 0.6e-9) / 150e-12, 0, 1) * 1.8
+    v += np.clip((t - 1.0e-9) / 300e-12, 0, 1) * 1.8
+    assert blocks.transition_slew(t, v, 1.8, 0.5e-9, "rise") == pytest.approx(6e9, rel=1e-3)
+
+
+def test_transition_slew_fails_without_a_whole_edge():
+    t = np.linspace(0, 1e-9, 1001)
+    rising = np.clip((t - 0.2e-9) / 150e-12, 0, 1) * 1.8
+    with pytest.raises(SimulationError):
+        blocks.transition_slew(t, rising, 1.8, 0.1e-9, "fall")
+    with pytest.raises(SimulationError):
+        blocks.transition_slew(t, np.clip((t - 0.2e-9) / 150e-12, 0, 0.5) * 1.8, 1.8, 0.1e-9, "rise")
+    with pytest.raises(SimulationError):
+        blocks.transition_slew(t, rising, 1.8, 0.5e-9, "rise")
+
+
+def test_corrector_path_alternates_to_the_pin():
+    print("ten inverting stages from the input stage to clk_out")
+    assert blocks.CORRECTOR_PATH[0] == "x1" and blocks.CORRECTOR_PATH[-1] == "clk_out"
+    assert len(blocks.CORRECTOR_PATH) % 2 == 0
+
+
 # Edge noise of gate stages
 
 def stage_table(white, flicker_at_1k):
