@@ -615,13 +615,8 @@ def pump(lock_v):
     flops = [inner_net("pfdcp", "Xpfdcp", node) for node in PFD_FLOP_NODES]
     saves = [f"v({up})", f"v({down})", "v(ref)", "i(vout)", f"v({REFERENCE_INNER})"] + [f"v({node})" for node in flops]
     body = [spicerun.deck_head("pump currents at the lock voltage"), f'.include "{kit}"\n', ".options method=trap\n",
-            *pump_fixture(ref, fb, lock_v),
-            f".control\nset num_threads=1\nsave {' '.join(saves)}\n"
-            f"tran {PUMP_STEP:.3e} {PUMP_STOP:.4e} 0 {PUMP_STEP:.3e}\n"
-            f"set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata pump.dat {' '.join(saves)}\n"
-            "quit\n.endc\n.end\n"]
-    _, cpu = spicerun.run("".join(body), "pump", minutes=10)
-    data = measure.read_wrdata(spicerun.work_folder() / "pump.dat", saves)
+            *pump_fixture(ref, fb, lock_v)]
+    data, cpu = transient_run(body, "pump", PUMP_STEP, PUMP_STEP, PUMP_STOP, saves, 10)
     t, current = data["i(vout)"]
     result = pump_figures(t, current, data[f"v({up})"][1], data[f"v({down})"][1], supply, cpu)
 
@@ -634,6 +629,16 @@ def pump(lock_v):
     log("edge slews: reference buffer " + ", ".join(f"{slew * 1e-9:.2f}" for slew in slews["ref_slews"])
         + " V/ns, up flop " + ", ".join(f"{slew * 1e-9:.2f}" for slew in slews["flop_slews"]) + " V/ns")
     return result | slews
+
+
+def transient_run(body, name, first, largest, stop, saves, minutes):
+    """A transient of the deck lines given, its saved vectors read back from wrdata, and its CPU seconds."""
+    body = body + [f".control\nset num_threads=1\nsave {' '.join(saves)}\n"
+                   f"tran {first:.3e} {stop:.4e} 0 {largest:.3e}\n"
+                   f"set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata {name}.dat {' '.join(saves)}\n"
+                   "quit\n.endc\n.end\n"]
+    _, cpu = spicerun.run("".join(body), name, minutes=minutes)
+    return measure.read_wrdata(spicerun.work_folder() / f"{name}.dat", saves), cpu
 
 
 def edge_slew(t, v, level, after, edge="rise"):
@@ -1473,13 +1478,8 @@ def corrector_cycle():
             "Xhigh drv 0 0 drv drv high sky130_fd_sc_hd__buf_2\nXlow 0 0 0 drv drv low sky130_fd_sc_hd__buf_2\n",
             f"* input through a kit buffer\nVin in_src 0 {source}\nXin in_src 0 0 drv drv in sky130_fd_sc_hd__buf_2\n",
             corrector_instance("Xdcc", "Xout", ports),
-            f".ic v({r})={CORRECTOR_REFERENCE * supply:.4f} v({q})={CORRECTOR_AMPLIFIER:.4f}\n",
-            f".control\nset num_threads=1\nsave {' '.join(vectors)}\n"
-            f"tran {CORRECTOR_STEP / 4:.3e} {CORRECTOR_RUN:.4e} 0 {CORRECTOR_STEP:.3e}\n"
-            f"set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata corrector_cycle.dat {' '.join(vectors)}\n"
-            "quit\n.endc\n.end\n"]
-    _, cpu = spicerun.run("".join(body), "corrector_cycle", minutes=5)
-    data = measure.read_wrdata(spicerun.work_folder() / "corrector_cycle.dat", vectors)
+            f".ic v({r})={CORRECTOR_REFERENCE * supply:.4f} v({q})={CORRECTOR_AMPLIFIER:.4f}\n"]
+    data, cpu = transient_run(body, "corrector_cycle", CORRECTOR_STEP / 4, CORRECTOR_STEP, CORRECTOR_RUN, vectors, 5)
     moved = gate_line_settled(*data[f"v({gate})"], CORRECTOR_RUN)
     levels = {}
     for name, vector in (("amplifier", f"v({q})"), ("vloc", "v(vloc)")):
