@@ -1392,7 +1392,7 @@ def divider_noise(frequency):
 
 # Corrector and output buffer
 
-CORRECTOR_RUN = 180e-9
+CORRECTOR_RUN = 300e-9
 CORRECTOR_STEP = 40e-12
 CORRECTOR_LOAD = "100f"
 CORRECTOR_REFERENCE = 0.6
@@ -1463,8 +1463,8 @@ def corrector_instance(instance, buffer, nets):
 
 
 def corrector_cycle():
-    """A run of the corrector chain at 750 MHz: the unit line's settled amplifier level and every stage's
-    slew on the path of each clk_out edge."""
+    """A run of the corrector chain at 750 MHz: the settled levels of its reference and local supply, and
+    every stage's slew on the path of each clk_out edge."""
     supply = spicerun.vdd()
     period = 1 / F_TARGET
     ports = {"in": "in", "out": "dout", "clk_out": "clk_out", "cmp": "cmp", "ibias": "ibias", "vloc": "vloc"}
@@ -1472,7 +1472,7 @@ def corrector_cycle():
     q, gate = inner_net("dcc", "Xdcc", "q"), inner_net("dcc", "Xdcc", "gp")
     r = inner_net("dcc", "Xdcc", "r")
     source = f"pulse(0 {supply} {period / 4:.4e} {EDGE / 2:.3e} {EDGE / 2:.3e} {period / 2 - EDGE / 2:.4e} {period:.4e})"
-    vectors = [f"v({nets[stage]})" for stage in CORRECTOR_PATH] + [f"v({q})", f"v({gate})", "v(vloc)"]
+    vectors = [f"v({nets[stage]})" for stage in CORRECTOR_PATH] + [f"v({q})", f"v({r})", f"v({gate})", "v(vloc)"]
     body = [spicerun.deck_head("corrector chain at 750 MHz"), f'.include "{kit_cells()}"\n', ".options method=trap\n",
             "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n",
             "Xhigh drv 0 0 drv drv high sky130_fd_sc_hd__buf_2\nXlow 0 0 0 drv drv low sky130_fd_sc_hd__buf_2\n",
@@ -1482,7 +1482,7 @@ def corrector_cycle():
     data, cpu = transient_run(body, "corrector_cycle", CORRECTOR_STEP / 4, CORRECTOR_STEP, CORRECTOR_RUN, vectors, 5)
     moved = gate_line_settled(*data[f"v({gate})"], CORRECTOR_RUN)
     levels = {}
-    for name, vector in (("amplifier", f"v({q})"), ("vloc", "v(vloc)")):
+    for name, vector in (("amplifier", f"v({q})"), ("reference", f"v({r})"), ("vloc", "v(vloc)")):
         t, level = data[vector]
         levels[name] = float(np.mean(level[t >= CORRECTOR_RUN - GATE_LINE_SPAN]))
 

@@ -388,10 +388,9 @@ def start_conditions(prefix, levels):
     return ".ic " + " ".join(f"v({prefix}xvco.{node})={value:.4f}" for node, value in levels.items())
 
 
-def corrector_start(prefix):
-    """The corrector's reference at its running levels, which it takes about 200 ns to reach from there."""
-    return (f".ic v({prefix}xdcc.r)={blocks.CORRECTOR_REFERENCE * spicerun.vdd():.4f} "
-            f"v({prefix}xdcc.q)={blocks.CORRECTOR_AMPLIFIER:.4f}")
+def corrector_start(prefix, levels):
+    """The corrector's reference at the running levels of a run of its chain alone."""
+    return f".ic v({prefix}xdcc.r)={levels['reference']:.5f} v({prefix}xdcc.q)={levels['amplifier']:.5f}"
 
 
 def search_levels(levels):
@@ -468,13 +467,14 @@ def running_state(data, output, control, prefix, bounds, pick=lambda values: val
     return pick(frequencies), float(np.mean(means[control])), running
 
 
-def lock_run(band, lock, state=None, name="lock"):
+def lock_run(band, lock, state=None, name="lock", corrector=None):
     """The whole deck with the loop open and the filter at the lock voltage, and the IP's state at its end.
 
     The frequency and the slow nodes' levels are the asymptotes of their means over three windows,
     which takes out the tail of a start from levels that are not yet the running ones. The check run
     starts from the node voltages at the end. Given a state, the run continues from it with settle
-    low and only the filter moved to the lock voltage.
+    low and only the filter moved to the lock voltage. A run from the start takes the corrector's
+    reference levels from a run of its chain alone, because from a guess its loop takes up to 300 ns.
     """
     saves = ["v(xip.vco_out)", "v(vctrl)"] + [f"v(xip.xvco.{node})" for node in slow_nodes()]
     ic = {"v(xip.vcp)": lock, "v(xip.xlf.v1)": lock, "v(vctrl)": lock}
@@ -486,7 +486,7 @@ def lock_run(band, lock, state=None, name="lock"):
     if state is None:
         start = start_conditions("xip.", VGND_GUESS) + "\n" + ".ic " + " ".join(f"{node}={value:.6f}"
                                                                               for node, value in ic.items())
-        start += "\n" + corrector_start("xip.")
+        start += "\n" + corrector_start("xip.", corrector)
     else:
         deck = deck.replace(settle, "Vsettle_source settle_source 0 0\n")
         start = "".join(f".ic {node}={value:.6g}\n" for node, value in (state | ic).items())
@@ -1399,7 +1399,8 @@ def main():
     log(f"model bench: band {band}, lock at {lock:.4f} V, {kvco / 1e6:.1f} MHz/V; {cpu_minutes():.1f} CPU minutes")
 
     # Fit the accumulator to the transistor oscillator in the whole deck, started as the check run is
-    frequency, level, _, lock_state = lock_run(band, lock)
+    corrector = blocks.corrector_cycle()
+    frequency, level, _, lock_state = lock_run(band, lock, corrector=corrector)
     fit = {"f0": frequency, "kvco": kvco, "kquad": 0.0, "v0": level, "fstep": 0.0, "code0": band,
            "fpole": params["vco_pole_hz"]}
     start = level + (F_TARGET - frequency) / kvco
