@@ -1400,6 +1400,7 @@ CORRECTOR_AMPLIFIER = 1.2
 CORRECTOR_BIAS = "10u"
 GATE_LINE_SPAN = 20e-9
 GATE_LINE_MOVE = 1e-3
+GATE_LINE_POINTS = 40
 SLEW_LEVELS = (0.3, 0.7)
 CORRECTOR_TRIP_STEP_V = 0.01
 
@@ -1408,14 +1409,23 @@ CORRECTOR_PATH = ("x1", "a1", "b1", "c1", "a2", "b2", "c2", "out", "mid", "clk_o
 
 
 def gate_line_settled(t, gate, end, span=GATE_LINE_SPAN, move=GATE_LINE_MOVE):
-    """Movement of the corrector's unit gate line over the span before end; more than move fails."""
+    """Drift of the corrector's unit gate line over the span before end; more than move fails.
+
+    The drift is that of a straight line through the line's mean over each clock period, so that the
+    ripple of every clock edge, about 1 mV at ss, does not count as movement.
+    """
     t, gate = np.asarray(t, dtype=float), np.asarray(gate, dtype=float)
     if t.ndim != 1 or t.shape != gate.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(gate))):
         raise ValueError("the gate line's record is garbled")
+    period = 1 / F_TARGET
     inside = (t >= end - span) & (t <= end)
-    if t.size == 0 or t[0] > end - span or inside.sum() < 10:
+    if t.size == 0 or t[0] > end - span - period or inside.sum() < 10:
         raise ValueError(f"the gate line's record does not cover {span * 1e9:.0f} ns before {end * 1e9:.1f} ns")
-    moved = float(np.ptp(gate[inside]))
+    step = period / GATE_LINE_POINTS
+    grid = end - span - period + step * np.arange(round((span + period) / step) + 1)
+    means = np.convolve(np.interp(grid, t, gate), np.full(GATE_LINE_POINTS, 1 / GATE_LINE_POINTS), "valid")
+    centres = grid[:means.size] + period / 2
+    moved = abs(float(np.polyfit(centres - centres[0], means, 1)[0])) * span
     if moved > move:
         raise ValueError(f"the corrector's gate line moved {moved * 1e3:.2f} mV over the {span * 1e9:.0f} ns before "
                          f"{end * 1e9:.1f} ns, more than {move * 1e3:.1f} mV, so its reference has not settled")

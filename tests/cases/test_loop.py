@@ -378,17 +378,22 @@ def test_output_jitter_rejects_missing_and_short_edges():
         loop.output_jitter(rises, falling_edges(rises)[:150], 199e-9, 10)
 
 
-def test_gate_line_settled_passes_a_quiet_line():
-    t = np.linspace(0, 200e-9, 2001)
-    moved = loop.blocks.gate_line_settled(t, 0.9 + 0.4e-3 * np.sin(t / 5e-9), 200e-9)
-    assert 0.6e-3 < moved <= 0.8e-3
+def test_gate_line_settled_reads_the_drift_under_the_ripple():
+    print("checking that 0.5 mV of drift over 20 ns reads as such under 2 mV of 750 MHz ripple")
+    t = np.linspace(0, 200e-9, 40001)
+    ripple = 1e-3 * np.sin(2 * np.pi * 750e6 * t)
+    moved = loop.blocks.gate_line_settled(t, 0.9 + ripple - 25e3 * t, 200e-9)
+    assert moved == pytest.approx(0.5e-3, rel=0.05)
+    assert loop.blocks.gate_line_settled(t, 0.9 + ripple + 25e3 * t, 200e-9) == pytest.approx(0.5e-3, rel=0.05)
 
 
 def test_gate_line_settled_fails_a_line_still_moving():
     print("checking that a gate line still falling 2 mV over the last 20 ns fails")
-    t = np.linspace(0, 200e-9, 2001)
+    t = np.linspace(0, 200e-9, 40001)
     with pytest.raises(ValueError, match="not settled"):
         loop.blocks.gate_line_settled(t, 0.9 - 1e5 * t, 200e-9)
+    with pytest.raises(ValueError, match="not settled"):
+        loop.blocks.gate_line_settled(t, 0.9 + 1e5 * t, 200e-9)
 
 
 def test_gate_line_settled_rejects_short_and_garbled_records():
