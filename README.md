@@ -101,6 +101,9 @@ The `model` bench splits the random jitter by source. Each gate stage on the ref
 | PFD flip-flops | 0.46 | 0.52 | 0.30 |
 | divider's last cell | 0.31 | 0.44 | 0.24 |
 | reference buffer | 0.28 | 0.46 | 0.23 |
+| corrector and output buffer, at `clk_out` | 0.36 | 0.56 | 0.26 |
+
+The corrector and output buffer lie outside the loop, so their line adds to the loop's figure at `clk_out` directly. Each stage of the clock path is taken at its switching point over its slew on each edge of `clk_out`, and the worse edge is counted. This line comes from later runs of the `model` bench alone on commit f36d3ce (`signoff sim signoff/sscg.toml model --corner tt`, then `ss` and `ff`), in which the whole estimate was 8.12, 8.19 and 8.59 ps and the jitter with spread on 27.3, 17.4 and 42.2 ps.
 
 With spread on, the same device sources give 8.15, 8.18 and 8.79 ps, and the modulator's quantisation through the loop adds 25.9, 15.7 and 41.5 ps, so the jitter with spread on misses its own 15 ps row at every corner (`rj_spread` in `signoff/pending`). The loop's lag behind the ideal triangle (32.5, 49.9 and 21.9 ps rms) is periodic at 31.25 kHz and is printed apart, not counted. A loop near 1 MHz of closed-loop bandwidth with a quieter oscillator was studied in the model and not built ("Jitter with spread on: loop study").
 
