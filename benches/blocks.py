@@ -215,7 +215,8 @@ def oscillator_deck(title, band_sources, vctrl_lines, settle, extra="", analysis
                                         "out": "div_out", "modout": "div_modout"}, "Xdiv"))
     trim = {f"t{bit}": "high" if TRIM_CODE >> bit & 1 else "low" for bit in range(6)}
     lines.append(connect("dcc", {"vdd": "vdd", "vss": "0", "in": "out", **trim, "ibias": "idcc", "clk": "low",
-                                 "vmid": "vmid", "sns": "dcc_out", "cmp": "dcc_cmp", "out": "dcc_out"}, "Xdcc"))
+                                 "vmid": "vmid", "sns": "dcc_out", "cmp": "dcc_cmp", "out": "dcc_out", "side": "high",
+                                 "vloc": "dcc_vloc"}, "Xdcc"))
     lines.append(extra)
     lines.append(".control\nset num_threads=1\n" + analysis + "\nquit\n.endc\n.end\n")
     return "".join(lines)
@@ -614,13 +615,8 @@ def pump(lock_v):
     flops = [inner_net("pfdcp", "Xpfdcp", node) for node in PFD_FLOP_NODES]
     saves = [f"v({up})", f"v({down})", "v(ref)", "i(vout)", f"v({REFERENCE_INNER})"] + [f"v({node})" for node in flops]
     body = [spicerun.deck_head("pump currents at the lock voltage"), f'.include "{kit}"\n', ".options method=trap\n",
-            *pump_fixture(ref, fb, lock_v),
-            f".control\nset num_threads=1\nsave {' '.join(saves)}\n"
-            f"tran {PUMP_STEP:.3e} {PUMP_STOP:.4e} 0 {PUMP_STEP:.3e}\n"
-            f"set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata pump.dat {' '.join(saves)}\n"
-            "quit\n.endc\n.end\n"]
-    _, cpu = spicerun.run("".join(body), "pump", minutes=10)
-    data = measure.read_wrdata(spicerun.work_folder() / "pump.dat", saves)
+            *pump_fixture(ref, fb, lock_v)]
+    data, cpu = transient_run(body, "pump", PUMP_STEP, PUMP_STEP, PUMP_STOP, saves, 10)
     t, current = data["i(vout)"]
     result = pump_figures(t, current, data[f"v({up})"][1], data[f"v({down})"][1], supply, cpu)
 
@@ -633,6 +629,16 @@ def pump(lock_v):
     log("edge slews: reference buffer " + ", ".join(f"{slew * 1e-9:.2f}" for slew in slews["ref_slews"])
         + " V/ns, up flop " + ", ".join(f"{slew * 1e-9:.2f}" for slew in slews["flop_slews"]) + " V/ns")
     return result | slews
+
+
+def transient_run(body, name, first, largest, stop, saves, minutes):
+    """A transient of the deck lines given, its saved vectors read back from wrdata, and its CPU seconds."""
+    body = body + [f".control\nset num_threads=1\nsave {' '.join(saves)}\n"
+                   f"tran {first:.3e} {stop:.4e} 0 {largest:.3e}\n"
+                   f"set wr_singlescale\nset wr_vecnames\nset numdgt=12\nwrdata {name}.dat {' '.join(saves)}\n"
+                   "quit\n.endc\n.end\n"]
+    _, cpu = spicerun.run("".join(body), name, minutes=minutes)
+    return measure.read_wrdata(spicerun.work_folder() / f"{name}.dat", saves), cpu
 
 
 def edge_slew(t, v, level, after, edge="rise"):
@@ -1277,12 +1283,13 @@ DIVIDER_STEP = 10e-12
 DIVIDER_SETTLE = 12e-9
 
 
-def stage_noise(title, name, body, stages, frequency):
+def stage_noise(title, name, body, stages, frequency, rate=F_REF):
     """Phase noise of the edges of gate stages, each held at its switching point by sweeping its
     input source, its own output noise there over the slew its edge has.
 
-    stages lists (input source, input node, output node, slew); the sources must be in the body.
-    Returns the sum over the stages and each stage's density.
+    stages lists (input source, input node, output node, slew); the sources must be in the body. The
+    edges come at rate, the reference's unless given. Returns the sum over the stages and each stage's
+    density.
     """
     start, _, per_decade = NOISE_FREQUENCIES
     supply = spicerun.vdd()
@@ -1310,7 +1317,7 @@ def stage_noise(title, name, body, stages, frequency):
         spectra = device_spectra(table)
         white = sum(part for part, _ in spectra.values())
         flicker = sum(part for _, part in spectra.values())
-        shares.append(sampled_edge_noise(table["frequency"], white, flicker, slew, F_REF, frequency))
+        shares.append(sampled_edge_noise(table["frequency"], white, flicker, slew, rate, frequency))
         log(f"{name}: {output} at its switching point with its input at {trip:.3f} V, slew {slew * 1e-9:.2f} V/ns, "
             f"{np.sqrt(shares[-1][0]) * 1e6:.3g} urad/rtHz at {frequency[0]:g} Hz")
     log(f"{name}: {cpu / 60:.2f} CPU minutes")
@@ -1381,3 +1388,196 @@ def divider_noise(frequency):
     total, _, used = stage_noise("divider's last cell at its switching points", "divider_noise", body, stages,
                                  frequency)
     return total, cpu + used
+
+
+# Corrector and output buffer
+
+CORRECTOR_RUN = 300e-9
+CORRECTOR_STEP = 40e-12
+CORRECTOR_LOAD = "100f"
+CORRECTOR_REFERENCE = 0.6
+CORRECTOR_AMPLIFIER = 1.2
+CORRECTOR_BIAS = "10u"
+GATE_LINE_SPAN = 20e-9
+GATE_LINE_MOVE = 1e-3
+GATE_LINE_POINTS = 40
+SLEW_LEVELS = (0.3, 0.7)
+CORRECTOR_TRIP_STEP_V = 0.01
+
+# Every stage inverts, so the outputs alternate in direction along the path of one clk_out edge
+CORRECTOR_PATH = ("x1", "a1", "b1", "c1", "a2", "b2", "c2", "out", "mid", "clk_out")
+
+
+def gate_line_settled(t, gate, end, span=GATE_LINE_SPAN, move=GATE_LINE_MOVE):
+    """Drift of the corrector's unit gate line over the span before end; more than move fails.
+
+    The drift is that of a straight line through the line's mean over each clock period, so that the
+    ripple of every clock edge, about 1 mV at ss, does not count as movement.
+    """
+    t, gate = np.asarray(t, dtype=float), np.asarray(gate, dtype=float)
+    if t.ndim != 1 or t.shape != gate.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(gate))):
+        raise ValueError("the gate line's record is garbled")
+    period = 1 / F_TARGET
+    inside = (t >= end - span) & (t <= end)
+    if t.size == 0 or t[0] > end - span - period or inside.sum() < 10:
+        raise ValueError(f"the gate line's record does not cover {span * 1e9:.0f} ns before {end * 1e9:.1f} ns")
+    step = period / GATE_LINE_POINTS
+    grid = end - span - period + step * np.arange(round((span + period) / step) + 1)
+    means = np.convolve(np.interp(grid, t, gate), np.full(GATE_LINE_POINTS, 1 / GATE_LINE_POINTS), "valid")
+    centres = grid[:means.size] + period / 2
+    moved = abs(float(np.polyfit(centres - centres[0], means, 1)[0])) * span
+    if moved > move:
+        raise ValueError(f"the corrector's gate line moved {moved * 1e3:.2f} mV over the {span * 1e9:.0f} ns before "
+                         f"{end * 1e9:.1f} ns, more than {move * 1e3:.1f} mV, so its reference has not settled")
+    return moved
+
+
+def transition_slew(t, v, supply, after, edge, levels=SLEW_LEVELS):
+    """Mean steepness between two fractions of the supply on the first edge of that direction after a time."""
+    low, high = (fraction * supply for fraction in levels)
+    first, second = (low, high) if edge == "rise" else (high, low)
+    starts = measure.crossings(t, v, first, edge)
+    starts = starts[starts > after]
+    if starts.size == 0:
+        raise SimulationError(f"no {edge} edge after {after * 1e9:.1f} ns")
+    ends = measure.crossings(t, v, second, edge)
+    ends = ends[ends > starts[0]]
+    if ends.size == 0:
+        raise SimulationError(f"the {edge} edge at {starts[0] * 1e9:.2f} ns does not finish")
+    return float((high - low) / (ends[0] - starts[0]))
+
+
+def corrector_nets(instance, buffer, ports):
+    """The nets of the clock path in a corrector instance and its output buffer, by stage name."""
+    nets = {}
+    for stage in ("in",) + CORRECTOR_PATH:
+        if stage in ports:
+            nets[stage] = ports[stage]
+        elif stage == "mid":
+            nets[stage] = inner_net("outbuf", buffer, "mid")
+        else:
+            nets[stage] = inner_net("dcc", instance, stage)
+    return nets
+
+
+def corrector_instance(instance, buffer, nets):
+    """A corrector at trim code 32, side high and its comparator idle, with its output buffer on vloc."""
+    trim = {f"t{bit}": "high" if TRIM_CODE >> bit & 1 else "low" for bit in range(6)}
+    ports = {"vdd": "vdd", "vss": "0", **trim, "clk": "low", "vmid": "0", "cmp": nets["cmp"], "side": "high",
+             "in": nets["in"], "out": nets["out"], "sns": nets["clk_out"], "ibias": nets["ibias"],
+             "vloc": nets["vloc"]}
+    return (connect("dcc", ports, instance)
+            + connect("outbuf", {"vdd": nets["vloc"], "vss": "0", "in": nets["out"], "out": nets["clk_out"]}, buffer)
+            + f"C{instance[1:]}_load {nets['clk_out']} 0 {CORRECTOR_LOAD}\n"
+            + f"I{instance[1:]}_bias {nets['ibias']} 0 {CORRECTOR_BIAS}\n")
+
+
+def corrector_cycle():
+    """A run of the corrector chain at 750 MHz: the settled levels of its reference and local supply, and
+    every stage's slew on the path of each clk_out edge."""
+    supply = spicerun.vdd()
+    period = 1 / F_TARGET
+    ports = {"in": "in", "out": "dout", "clk_out": "clk_out", "cmp": "cmp", "ibias": "ibias", "vloc": "vloc"}
+    nets = corrector_nets("Xdcc", "Xout", ports)
+    q, gate = inner_net("dcc", "Xdcc", "q"), inner_net("dcc", "Xdcc", "gp")
+    r = inner_net("dcc", "Xdcc", "r")
+    source = f"pulse(0 {supply} {period / 4:.4e} {EDGE / 2:.3e} {EDGE / 2:.3e} {period / 2 - EDGE / 2:.4e} {period:.4e})"
+    vectors = [f"v({nets[stage]})" for stage in CORRECTOR_PATH] + [f"v({q})", f"v({r})", f"v({gate})", "v(vloc)"]
+    body = [spicerun.deck_head("corrector chain at 750 MHz"), f'.include "{kit_cells()}"\n', ".options method=trap\n",
+            "Vdd vdd 0 {vdd}\nVdrv drv 0 {vdd}\n",
+            "Xhigh drv 0 0 drv drv high sky130_fd_sc_hd__buf_2\nXlow 0 0 0 drv drv low sky130_fd_sc_hd__buf_2\n",
+            f"* input through a kit buffer\nVin in_src 0 {source}\nXin in_src 0 0 drv drv in sky130_fd_sc_hd__buf_2\n",
+            corrector_instance("Xdcc", "Xout", ports),
+            f".ic v({r})={CORRECTOR_REFERENCE * supply:.4f} v({q})={CORRECTOR_AMPLIFIER:.4f}\n"]
+    data, cpu = transient_run(body, "corrector_cycle", CORRECTOR_STEP / 4, CORRECTOR_STEP, CORRECTOR_RUN, vectors, 5)
+    moved = gate_line_settled(*data[f"v({gate})"], CORRECTOR_RUN)
+    levels = {}
+    for name, vector in (("amplifier", f"v({q})"), ("reference", f"v({r})"), ("vloc", "v(vloc)")):
+        t, level = data[vector]
+        levels[name] = float(np.mean(level[t >= CORRECTOR_RUN - GATE_LINE_SPAN]))
+
+    # Read each stage on the last whole cycle, in the direction it takes on each clk_out edge
+    after = CORRECTOR_RUN - 2.5 * period
+    rise, fall = [], []
+    for number, stage in enumerate(CORRECTOR_PATH):
+        t, v = data[f"v({nets[stage]})"]
+        on_rise = "fall" if number % 2 == 0 else "rise"
+        on_fall = "rise" if on_rise == "fall" else "fall"
+        rise.append(transition_slew(t, v, supply, after, on_rise))
+        fall.append(transition_slew(t, v, supply, after, on_fall))
+    log(f"corrector chain: gate line moved {moved * 1e3:.3f} mV over its last {GATE_LINE_SPAN * 1e9:.0f} ns, amplifier "
+        f"at {levels['amplifier']:.4f} V, local supply at {levels['vloc']:.4f} V; slews on the rising clk_out edge " + ", ".join(
+            f"{stage} {slew * 1e-9:.2f}" for stage, slew in zip(CORRECTOR_PATH, rise))
+        + " V/ns, on the falling one " + ", ".join(f"{stage} {slew * 1e-9:.2f}" for stage, slew in zip(CORRECTOR_PATH, fall))
+        + f" V/ns; {cpu / 60:.2f} CPU minutes")
+    return levels | {"rise": rise, "fall": fall, "cpu": cpu}
+
+
+def corrector_noise(frequency):
+    """Phase noise at clk_out from the corrector and output buffer, the worse of the two edges at each
+    frequency: each stage of the clock path held at its switching point, its output noise over the
+    slew it has on that edge, with the edges at 750 MHz.
+
+    The amplifier's output is held at its running level, because the switched-capacitor reference has
+    no operating point of its own while its clock stands still. The unit gate line and the units stay
+    free, so their noise is counted. The local supply is held at its running level too, because five
+    stages at their switching points at once would draw five times the crossing current through it.
+    """
+    cycle = corrector_cycle()
+    supply = spicerun.vdd()
+    start, _, per_decade = NOISE_FREQUENCIES
+    driven = ("in",) + CORRECTOR_PATH
+
+    # Hold alternate stages' inputs in each of two correctors from one swept node, each through an offset
+    # for its own trip point, so that every held stage drives a free one
+    body, outputs = static_head(), {}
+    for group, instance in enumerate(("Xeven", "Xodd")):
+        own = instance[1:].lower()
+        ports = {"in": f"in_{own}" if group == 0 else "low", "out": f"dout_{own}", "clk_out": f"clk_{own}",
+                 "cmp": f"cmp_{own}", "ibias": f"ibias_{own}", "vloc": f"vloc_{own}"}
+        nets = corrector_nets(instance, f"{instance}_out", ports)
+        body += corrector_instance(instance, f"{instance}_out", ports)
+        body += (f"Vq_{own} {inner_net('dcc', instance, 'q')} 0 dc {cycle['amplifier']:.5f}\n"
+                 f"Vloc_{own} vloc_{own} 0 dc {cycle['vloc']:.5f}\n")
+        for number in range(group, len(CORRECTOR_PATH), 2):
+            body += f"E{number} e{number} 0 sweep 0 1\nVo{number} {nets[driven[number]]} e{number} dc 0 ac 1\n"
+            outputs[number] = nets[CORRECTOR_PATH[number]]
+    body += "Vsweep sweep 0 dc 0\n"
+    analysis = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=8",
+                f"dc vsweep 0 {supply:.4f} {TRIP_COARSE_V}"]
+    for number in range(len(CORRECTOR_PATH)):
+        analysis.append(f"meas dc coarse{number} find v(sweep) when v({outputs[number]})={cycle['vloc'] / 2:.4f}")
+    analysis += ["let least = coarse0", "let most = coarse0"]
+    for number in range(1, len(CORRECTOR_PATH)):
+        analysis += [f"if coarse{number} < least", f"let least = coarse{number}", "end",
+                     f"if coarse{number} > most", f"let most = coarse{number}", "end"]
+    analysis += [f"let low = least - {TRIP_WINDOW_V}", f"let high = most + {TRIP_WINDOW_V}",
+                 f"dc vsweep $&low $&high {CORRECTOR_TRIP_STEP_V}"]
+    for number in range(len(CORRECTOR_PATH)):
+        analysis.append(f"meas dc trip{number} find v(sweep) when v({outputs[number]})={cycle['vloc'] / 2:.4f}")
+    analysis += [f"alter vo{number} dc = $&trip{number}" for number in range(len(CORRECTOR_PATH))]
+    for number in range(len(CORRECTOR_PATH)):
+        analysis += [f"noise v({outputs[number]}) vo{number} dec {per_decade} {start:g} {REFERENCE_NOISE_STOP:g} 1",
+                     "setplot previous", f"wrdata corrector_noise_{number}.dat all"]
+    deck = (spicerun.deck_head("corrector and output buffer at their switching points") + body + ".control\n"
+            + "\n".join(analysis) + "\nquit\n.endc\n.end\n")
+    text, cpu = spicerun.run(deck, "corrector_noise", minutes=5)
+
+    # Take each stage's output noise over its slew on either edge
+    rising, falling = np.zeros(len(frequency)), np.zeros(len(frequency))
+    for number, stage in enumerate(CORRECTOR_PATH):
+        trip = printed(text, f"trip{number}")
+        table = read_noise_table(spicerun.work_folder() / f"corrector_noise_{number}.dat")
+        spectra = device_spectra(table)
+        white = sum(part for part, _ in spectra.values())
+        flicker = sum(part for _, part in spectra.values())
+        unit = sampled_edge_noise(table["frequency"], white, flicker, 1.0, F_TARGET, frequency)
+        rising += unit / cycle["rise"][number] ** 2
+        falling += unit / cycle["fall"][number] ** 2
+        log(f"corrector noise: {stage} at its switching point with its input at {trip:.3f} V, "
+            f"{np.sqrt(unit[0]) / cycle['rise'][number] * 1e6:.3g} and {np.sqrt(unit[0]) / cycle['fall'][number] * 1e6:.3g} "
+            f"urad/rtHz at {frequency[0]:g} Hz on the rising and falling edge")
+    log(f"corrector noise: {np.sqrt(rising[0]) * 1e6:.3g} and {np.sqrt(falling[0]) * 1e6:.3g} urad/rtHz on the rising "
+        f"and falling edge at {frequency[0]:g} Hz, {np.sqrt(rising[-1]) * 1e6:.3g} and {np.sqrt(falling[-1]) * 1e6:.3g} "
+        f"at {frequency[-1]:g} Hz; {(cpu + cycle['cpu']) / 60:.2f} CPU minutes")
+    return np.maximum(rising, falling), cpu + cycle["cpu"]
