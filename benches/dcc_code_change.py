@@ -22,7 +22,7 @@ BITS = 6
 # The code is held HOLD cycles after each change. The old code's edges are read from the two
 # cycles that end a cycle before the change, the new code's from the last two before the next
 # change, and every cycle from the one before the change to those is checked.
-HOLD = 7
+HOLD = 5
 SETTLED = 2
 START = 240e-9
 BIT_EDGE = 100e-12
@@ -30,7 +30,7 @@ BIT_EDGE = 100e-12
 # The logic changes the code just after the reference rises, and the corrector loads it only while the
 # reference is low, so the comparator clock rises CLOCK_LEAD before each change and falls CLOCK_HIGH later.
 CLOCK_LEAD = 0.7e-9
-CLOCK_HIGH = 3.5 * 1.333333e-9
+CLOCK_HIGH = 1.5 * 1.333333e-9
 
 # r and q start near their running levels at tt, r at vref, a PMOS source-gate voltage
 REFERENCE_START = ".ic v({chain}.xdcc.r)=0.8 v({chain}.xdcc.q)=1.2"

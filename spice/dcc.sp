@@ -39,7 +39,7 @@ XSR ts po r vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 XSRP ts pob r r sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in its own well on r: at ss and -40 C neither device alone passes r's 0.96 V
 XPD pob po vloc vss inv
 XCH r vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 0.2 pF keeps r's pole near 20 MHz
-XMR r gp vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m=13 mult=13 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 13 units set the range near +-11% of duty
+XMR r gp vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m=14 mult=14 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 14 units set the range near +-11% of duty; more units, less current a unit, more range
 
 * amplifier, degenerated so that it slews as fast as it settles
 XA1 ad vref s1a vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair
@@ -65,52 +65,46 @@ XCK1 ckb b2 vloc vss inv
 XCK2 ck ckb vloc vss inv
 XLD1 load clk vloc vss inv
 XLD2 hold load vloc vss inv
-XR0 tb0 t0 load hold ck ckb vloc vss flop
-XR1 tb1 t1 load hold ck ckb vloc vss flop
-XR2 tb2 t2 load hold ck ckb vloc vss flop
-XR3 tb3 t3 load hold ck ckb vloc vss flop
-XR4 tb4 t4 load hold ck ckb vloc vss flop
-XR5 tb5 t5 load hold ck ckb vloc vss flop
 
-* decoder, three binary bits and seven unary segments, from the register's complements
-XD0 e0 tb0 vloc vss inv
-XD1 e1 tb1 vloc vss inv
-XD2 e2 tb2 vloc vss inv
-XD3 u1 tb3 tb4 tb5 vloc vss nand3
-XD4 u2 tb4 tb5 vloc vss nand2
-XD5 u3 tb5 tb4 tb3 vloc vss oai21
-XD6 u4 tb5 vloc vss inv
-XD7 u5 tb5 tb4 tb3 vloc vss aoi21
-XD8 u6 tb5 tb4 vloc vss nor2
-XD9 u7 tb5 tb4 tb3 vloc vss nor3
-XE0 e0b e0 vloc vss inv
-XE1 e1b e1 vloc vss inv
-XE2 e2b e2 vloc vss inv
-XE3 u1b u1 vloc vss inv
-XE4 u2b u2 vloc vss inv
-XE5 u3b u3 vloc vss inv
-XE6 u4b u4 vloc vss inv
-XE7 u5b u5 vloc vss inv
-XE8 u6b u6 vloc vss inv
-XE9 u7b u7 vloc vss inv
+* decoder, three binary bits and seven unary segments, in front of the register
+* The register holds the decoded code, so every switch of the DAC moves on the same clock edge, and
+* the gates' hazards die out while the register is not loading. The unary bits are decoded inverted.
+XD3 w1 t3 t4 t5 vloc vss nor3
+XD4 w2 t4 t5 vloc vss nor2
+XD5 w3 t5 t4 t3 vloc vss aoi21
+XD6 w4 t5 vloc vss inv
+XD7 w5 t5 t4 t3 vloc vss oai21
+XD8 w6 t5 t4 vloc vss nand2
+XD9 w7 t5 t4 t3 vloc vss nand3
+XR0 e0 e0b t0 load hold ck ckb vloc vss flop
+XR1 e1 e1b t1 load hold ck ckb vloc vss flop
+XR2 e2 e2b t2 load hold ck ckb vloc vss flop
+XR3 u1b u1 w1 load hold ck ckb vloc vss flop
+XR4 u2b u2 w2 load hold ck ckb vloc vss flop
+XR5 u3b u3 w3 load hold ck ckb vloc vss flop
+XR6 u4b u4 w4 load hold ck ckb vloc vss flop
+XR7 u5b u5 w5 load hold ck ckb vloc vss flop
+XR8 u6b u6 w6 load hold ck ckb vloc vss flop
+XR9 u7b u7 w7 load hold ck ckb vloc vss flop
 
-* current DAC, 63 fixed units into each diode and 63 switched pairs
+* current DAC, fixed units into each diode and 63 switched pairs
 * Each code unit is a pair, one into d1 while its bit is clear and one into d2 while it is set, switched at
 * its source. The gates stay on gp, the two sources of a pair move in opposite directions, so a code
 * change puts almost no charge on the gate line, and no node is left floating. NMOS steering at the drain
 * failed at ss and -40 C, where the diodes sit too close to the local supply for the switch to conduct.
-XF1 d1 vss gp vloc pair1 n=63
-XF2 d2 vss gp vloc pair1 n=63
-XU0 d1 d2 e0 e0b gp vloc unit n=1
-XU1 d1 d2 e1 e1b gp vloc unit n=2
-XU2 d1 d2 e2 e2b gp vloc unit n=4
-XU3 d1 d2 u1 u1b gp vloc unit n=8
-XU4 d1 d2 u2 u2b gp vloc unit n=8
-XU5 d1 d2 u3 u3b gp vloc unit n=8
-XU6 d1 d2 u4 u4b gp vloc unit n=8
-XU7 d1 d2 u5 u5b gp vloc unit n=8
-XU8 d1 d2 u6 u6b gp vloc unit n=8
-XU9 d1 d2 u7 u7b gp vloc unit n=8
+* The fixed shares differ by four units, because the chain around the stages adds up to 1% of duty at code 32.
+XF1 d1 vss gp vloc vss pair1 n=65
+XF2 d2 vss gp vloc vss pair1 n=61
+XU0 d1 d2 e0 e0b gp vloc vss unit n=1
+XU1 d1 d2 e1 e1b gp vloc vss unit n=2
+XU2 d1 d2 e2 e2b gp vloc vss unit n=4
+XU3 d1 d2 u1 u1b gp vloc vss unit n=8
+XU4 d1 d2 u2 u2b gp vloc vss unit n=8
+XU5 d1 d2 u3 u3b gp vloc vss unit n=8
+XU6 d1 d2 u4 u4b gp vloc vss unit n=8
+XU7 d1 d2 u5 u5b gp vloc vss unit n=8
+XU8 d1 d2 u6 u6b gp vloc vss unit n=8
+XU9 d1 d2 u7 u7b gp vloc vss unit n=8
 XD1N d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ up to 200 uA near 0.2 V of overdrive
 XD2N d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XD1N
 
@@ -208,35 +202,43 @@ Xwires vss x1 xd a1 b1 c1 a2 b2 c2 out sn1 sn2 d1 d2 gp q r ts pe po ck ckb ibia
 .ends dcc
 
 * unit with its source switch, on while on is low
-.subckt pair1 d on g vloc n=1
+.subckt pair1 d on g vloc vss n=1
 XM d g sw vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 m={n} mult={n} ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unit current about 1.5 uA at tt
-XW sw on vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m={n} mult={n} ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drops about 10 mV, the same in every unit, the fixed ones too; narrow, so that a unit switched off leaves little charge on its source to finish in the old ramp
+XW sw on vloc vloc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m={n} mult={n} ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drops about 10 mV, the same in every unit, the fixed ones too
+XK sw on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={n} mult={n} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the source as the unit stops, so it leaves no tail of current in the old ramp
 .ends pair1
 
 * code unit pair, into d1 while its bit is clear and into d2 while it is set
-.subckt unit d1 d2 bit bitb g vloc n=1
-X1 d1 bit g vloc pair1 n={n}
-X2 d2 bitb g vloc pair1 n={n}
+.subckt unit d1 d2 bit bitb g vloc vss n=1
+X1 d1 bit g vloc vss pair1 n={n}
+X2 d2 bitb g vloc vss pair1 n={n}
 .ends unit
 
-* positive-edge register bit with a load enable and an inverted static output
-.subckt flop qb dd load hold ck ckb vp vn
+* positive-edge register bit with a load enable, static in both latches, both outputs driven
+* A dynamic master disturbed by its input while held passed a one-cycle code to the DAC.
+.subckt flop q qb dd load hold ck ckb vp vn
 XGA dm load dd vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGB dm hold dd vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGC dm hold q2 vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGD dm load q2 vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1 p1 dm vp vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2 m ck p1 vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2 m ckb n1 vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1 n1 dm vn vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP3 p2 m vp vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP4 q ckb p2 vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN4 q ck n2 vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN3 n2 m vn vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGC dm hold q vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGD dm load q vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1N m1 ckb dm vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT1P m1 ck dm vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI1P m2 m1 vp vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI1N m2 m1 vn vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF1P m1f m2 vp vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF1N m1f m2 vn vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK1N m1 ck m1f vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK1P m1 ckb m1f vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2N s1 ck m2 vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XT2P s1 ckb m2 vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI2P q s1 vp vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI2N q s1 vn vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF2P s1f q vp vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XF2N s1f q vn vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK2N s1 ckb s1f vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK2P s1 ck s1f vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP5 qb q vp vp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN5 qb q vn vn sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XP6 q2 qb vp vp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN6 q2 qb vn vn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends flop
 
 * static gates on the local supply

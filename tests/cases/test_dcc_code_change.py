@@ -61,7 +61,15 @@ def edges_at(offsets, start=0.0):
     return rises, rises[:-1] + np.array(offsets)
 
 
-def case(around, old=700e-12, new=690e-12, hold=bench.HOLD, before=6):
+# The measurement cases hold each code seven cycles, whatever the bench's own hold.
+CASE_HOLD = 7
+
+
+def displacement(rises, edges, change):
+    return bench.displacement(rises, edges, change, hold=CASE_HOLD)
+
+
+def case(around, old=700e-12, new=690e-12, hold=CASE_HOLD, before=6):
     """Offsets of the cycles before, around and after a change that comes just after rise number before."""
     offsets = [old] * (before - 1) + list(around) + [new] * 4
     assert len(around) == hold + 1
@@ -74,36 +82,36 @@ def test_settled_move_is_no_displacement():
     for old, new in ((700e-12, 690e-12), (690e-12, 700e-12)):
         around = [old, old, new, new, new, new, new, new]
         rises, edges, change = case(around, old, new)
-        assert bench.displacement(rises, edges, change) == pytest.approx(0, abs=1e-15)
+        assert displacement(rises, edges, change) == pytest.approx(0, abs=1e-15)
 
 
 def test_overshoot_counts_on_either_side():
     print("an edge 12 ps past the new code, and 7 ps before the old, in both directions")
     around = [700e-12, 700e-12, 678e-12, 690e-12, 690e-12, 690e-12, 690e-12, 690e-12]
     rises, edges, change = case(around)
-    assert bench.displacement(rises, edges, change) == pytest.approx(12e-12, abs=1e-14)
+    assert displacement(rises, edges, change) == pytest.approx(12e-12, abs=1e-14)
     around = [700e-12, 707e-12, 690e-12, 690e-12, 690e-12, 690e-12, 690e-12, 690e-12]
     rises, edges, change = case(around)
-    assert bench.displacement(rises, edges, change) == pytest.approx(7e-12, abs=1e-14)
+    assert displacement(rises, edges, change) == pytest.approx(7e-12, abs=1e-14)
     around = [690e-12, 690e-12, 712e-12, 700e-12, 700e-12, 700e-12, 700e-12, 700e-12]
     rises, edges, change = case(around, 690e-12, 700e-12)
-    assert bench.displacement(rises, edges, change) == pytest.approx(12e-12, abs=1e-14)
+    assert displacement(rises, edges, change) == pytest.approx(12e-12, abs=1e-14)
 
 
 def test_edges_near_the_period_wrap():
     print("edges a few picoseconds either side of the next input rise")
     around = [PERIOD - 2e-12] * 2 + [PERIOD + 9e-12] + [PERIOD + 3e-12] * 5
     rises, edges, change = case(around, PERIOD - 2e-12, PERIOD + 3e-12)
-    assert bench.displacement(rises, edges, change) == pytest.approx(6e-12, abs=1e-14)
+    assert displacement(rises, edges, change) == pytest.approx(6e-12, abs=1e-14)
 
 
 def test_missing_or_doubled_edge_is_a_whole_period():
     print("an edge dropped, then one doubled")
     around = [700e-12, 700e-12, 690e-12, 690e-12, 690e-12, 690e-12, 690e-12, 690e-12]
     rises, edges, change = case(around)
-    assert bench.displacement(rises, np.delete(edges, 7), change) == PERIOD
-    assert bench.displacement(rises, np.sort(np.append(edges, edges[7] + 0.1 * PERIOD)), change) == PERIOD
-    assert bench.displacement(rises, np.array([]), change) == PERIOD
+    assert displacement(rises, np.delete(edges, 7), change) == PERIOD
+    assert displacement(rises, np.sort(np.append(edges, edges[7] + 0.1 * PERIOD)), change) == PERIOD
+    assert displacement(rises, np.array([]), change) == PERIOD
 
 
 def test_short_record_fails():
@@ -111,9 +119,9 @@ def test_short_record_fails():
     around = [700e-12] * 8
     rises, edges, change = case(around)
     with pytest.raises(bench.RecordError):
-        bench.displacement(rises[:-6], edges[:-6], change)
+        displacement(rises[:-6], edges[:-6], change)
     with pytest.raises(bench.RecordError):
-        bench.displacement(rises, edges, rises[1])
+        displacement(rises, edges, rises[1])
 
 
 def clock_wave(rises, falls, stop, step=5e-12, supply=1.8):

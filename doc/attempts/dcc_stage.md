@@ -18,3 +18,15 @@ The figure is the range, the duty at code 63 less the duty at code 0, in percent
 | 10. As 9, the switched capacitor built from two ramp-capacitor cells, 14 reference units | 20.5 | 21.0 | 19.5 | 27.5 | 19.6 | range within 4% of its mean at the four corners |
 
 From netlist 7 on, the range at tt, ss, ff and ff at 125 C lies within about 5% of its mean (4% in netlist 10), so one code is a near-constant fraction of the period there. At ss and -40 C it is about 35 to 40% larger. The reference is in regulation there (r at vref), so the unit current is C vref f, and the larger range comes from the ramp's swing below the supply, which there exceeds vref by more than at the other corners: the PMOS of the inverter after each ramp turns on only once the ramp is about 1.3 V below the 1.65 V local supply. The steps at ss and -40 C are then about 0.55% at the ends of the code range, above the 0.5% of `dcc_step`, which is judged at the sign-off corners only.
+
+## Code changes between edges
+
+The `dcc_code_change` testbench changes the code between 15 and 16, 31 and 32, and 47 and 48, both ways, at 16 phases of the clock, and prints the largest displacement of either edge at `clk_out` beyond the settled edges of the two codes (own row `dcc_code_change`, at most 5 ps). With the comparator clock toggling as around a change and the code held, the same testbench reads 2.6 ps at tt, its own floor. Each line below is one run at each corner of the netlist named, on top of netlist 10.
+
+| Netlist | tt (ps) | ss (ps) | ff (ps) | What the waveforms showed |
+|---|---|---|---|---|
+| 11. Binary register of dynamic flip-flops clocked as out rises | 40.2 | 37.9 | 43.2 | a code still changing when out rose was loaded half old and half new for one cycle |
+| 12. As 11, loading only while `clk` is low | 62.2 | 32.9 | 73.4 | the dynamic master, disturbed by its input while held, passed a wrong code for one cycle when `clk` fell near out's rise |
+| 13. As 12, static flip-flops | 5.5 | 19.3 | 5.6 | the load cycle's rising edge 17 ps late at ss: the decoder after the register glitched while the register's bits settled |
+| 14. As 13, the decoded code registered | 4.8 | 10.3 | 5.1 | the load cycle's rising edge 5 to 10 ps early at ss: a unit switched off kept conducting from the charge on its source |
+| 15. As 14, an NMOS empties each unit's source while it is off | | 5.7 | 3.9 | at ss the 15/16 change alone exceeds 5 ps |
