@@ -23,10 +23,11 @@ dumpling-spread generates the 750 MHz clock of a 1.5 Gb/s SATA-class half-rate t
 | `settle` | input | high bypasses the oscillator's bias filter resistor; it must be high through bias start and preset and low before the band search |
 | `b4` to `b0` | input | oscillator band code, binary |
 | `p3` to `p0` | input | divider modulus minus 16, loaded by the logic on fb's rising edge |
-| `t5` to `t0` | input | duty trim code, a higher code gives a higher duty |
+| `t5` to `t0` | input | duty trim code, a higher code gives a higher duty; the corrector loads it on a rising edge of its output while `ref` is low |
+| `side` | input | comparator threshold: high puts it 0.35% of duty above 50%, low 0.35% below |
 | `fb` | output | divided clock to the logic and the PFD |
 | `clk_out` | output | corrected and buffered clock, for a load of 50 to 150 fF; the corrector senses its duty here |
-| `cmp` | output | duty comparator, high when the output duty is above 50% |
+| `cmp` | output | duty comparator, high when the output duty is above the threshold that `side` selects |
 | `vctrl` | output | oscillator control voltage, for test |
 
 The divider takes fb from its last cell's modout. A modulus loaded on an fb rising edge sets the length of the period that starts at that edge, and p may arrive up to about 3 ns after the edge.
@@ -53,7 +54,7 @@ The logic (`sscg_logic` in `rtl/`) is synthesisable SystemVerilog in two clock d
 | `ref_in` | input | 1 | 37.5 MHz reference, the reference domain's clock |
 | `fb` | input | 1 | divider output, the divider domain's clock |
 | `reset` | input | 1 | asynchronous reset, active high |
-| `cmp` | input | 1 | duty comparator, high when the output duty is above 50% |
+| `cmp` | input | 1 | duty comparator, high when the output duty is above the threshold that `trim_side` selects |
 | `address` | input | 3 | register address |
 | `write_enable` | input | 1 | writes `write_data` to `address` on the next `ref_in` rising edge |
 | `write_data` | input | 16 | register write data |
@@ -65,6 +66,7 @@ The logic (`sscg_logic` in `rtl/`) is synthesisable SystemVerilog in two clock d
 | `band` | output | 5 | oscillator band code |
 | `p` | output | 4 | modulus minus 16 |
 | `trim` | output | 6 | duty trim code |
+| `trim_side` | output | 1 | the corrector's comparator threshold, high for the upper one |
 | `locked`, `ready`, `cal_fail`, `trim_fail` | output | 1 each | status, as in the status register |
 
 Every control output is registered, so it changes only just after a rising edge of its clock.
@@ -92,7 +94,7 @@ Lock detection counts fb edges in windows of 32 reference cycles and sums the co
 
 The duty trim search runs six binary steps from code 32, each 32 cycles long, then checks the final code for 32 more cycles, with two cycles more to start and report. A high `cmp` at the end of a step clears the bit under trial. `trim_fail` is set if the code ends at 63 with `cmp` still low or at 0 with `cmp` still high, and `ready` then stays low while `locked` stays high.
 
-The search only sets the starting code. A code's correction scales with the corrector's ramp current, which rises with temperature, and the load and supply drift as well, so in ready the comparator is still read every 32 cycles and the code follows the drift one step at a time. This tracking runs while the duty trim enable and tracking bits are both set and `trim_fail` is low.
+The search only sets the starting code. The oscillator's raw duty falls by about 2% from -40 to 125 C, and the load and supply drift as well, so in ready the comparator is still read every 32 cycles and the code follows the drift one step at a time. This tracking runs while the duty trim enable and tracking bits are both set and `trim_fail` is low.
 
 The comparator has two thresholds, selected by the `trim_side` output: 50% plus delta while it is high and 50% less delta while it is low. The corrector sets delta at about half a code step. `trim_side` is high through the whole search, so the search ends on a code within about half a step of 50%, inside the band between the two thresholds. In ready it changes just after each decision, so every decision sees one threshold over its whole 32-cycle window. A decision on the upper threshold with `cmp` high is a vote down, and one on the lower threshold with `cmp` low is a vote up. A decision on the upper threshold with `cmp` low ends a run of votes down, and one on the lower threshold with `cmp` high ends a run of votes up. The code falls or rises by one after four like votes in a row, and the count then starts again from zero. A duty inside the band gives no vote, so a steady input holds one code, and a centred input no longer alternates between two adjacent codes (design review R27). Votes of one kind come at most every other decision, so two moves are at least 224 cycles (6.0 us) apart. A single wrong decision, or one taken while the sensed duty still settles from the last move, can't move the code on its own, and the code can still follow one step (about 0.27% of duty) every 256 cycles (6.8 us), far faster than any thermal drift.
 
@@ -163,7 +165,7 @@ The search stops where the bank crosses the target, and a bank's steps reach 5% 
 | Vector | Bits, in order |
 |---|---|
 | input | `ref_in`, `fb`, `reset`, `cmp`, `closed`, `spread`, `step`, start band `b4` to `b0`, held count `h9` to `h0` |
-| output | `bias_en`, `settle`, `preset`, `loop_en`, `band`, `p`, `trim`, `locked`, `ready`, `cal_fail`, `trim_fail`, `bias_off` (the inverse of `bias_en`) |
+| output | `bias_en`, `settle`, `preset`, `loop_en`, `band`, `p`, `trim`, `locked`, `ready`, `cal_fail`, `trim_fail`, `bias_off` (the inverse of `bias_en`), `trim_side` |
 
 After reset the wrapper writes the start band and then the control register. With `closed` high the sequencer restarts into lock detection on the start band with the duty trim and its tracking off, and the controls change on the sixth reference edge after reset falls. Until then the output vector holds the deck's start levels (bias on, `settle`, `preset` and `loop_en` low, the start band), so that a loop deck can start with its filter at a chosen level. With `closed` low the logic starts cold, with the control bits as from reset but for spread, and its outputs pass from reset on. A rise of `step` writes the held count with the hold enabled to the profile register on the next reference edge. Every change of the logic's own outputs is logged to `logic.log`, and every loaded modulus to `modulus.log`.
 
