@@ -99,16 +99,17 @@ set nodes = ( a1 a2 ad at b1 b2 bn c1 c2 ck ckb d )
 set nodes = ( $nodes d1 d2 db dl1 dl2 e0 e0b e1 e1b e2 e2b eq )
 set nodes = ( $nodes eqb eqn gp h1 h2 half hl hold hs hu load on )
 set nodes = ( $nodes op pa pe po pob q r s1 s1a s2 s2a sense )
-set nodes = ( $nodes sideb sn1 sn2 tail tb0 tb1 tb2 tb3 tb4 tb5 ts u1 )
-set nodes = ( $nodes u1b u2 u2b u3 u3b u4 u4b u5 u5b u6 u6b u7 )
-set nodes = ( $nodes u7b vref x1 xd xd3.m1 xd3.m2 xd4.m xd5.m xd5.m1 xd7.m xd7.m1 xd8.m )
-set nodes = ( $nodes xd9.m1 xd9.m2 xf1.sw xf2.sw xn xp xpa.m xpc.m xr0.dm xr0.m xr0.n1 xr0.n2 )
-set nodes = ( $nodes xr0.p1 xr0.p2 xr0.q xr0.q2 xr1.dm xr1.m xr1.n1 xr1.n2 xr1.p1 xr1.p2 xr1.q xr1.q2 )
-set nodes = ( $nodes xr2.dm xr2.m xr2.n1 xr2.n2 xr2.p1 xr2.p2 xr2.q xr2.q2 xr3.dm xr3.m xr3.n1 xr3.n2 )
-set nodes = ( $nodes xr3.p1 xr3.p2 xr3.q xr3.q2 xr4.dm xr4.m xr4.n1 xr4.n2 xr4.p1 xr4.p2 xr4.q xr4.q2 )
-set nodes = ( $nodes xr5.dm xr5.m xr5.n1 xr5.n2 xr5.p1 xr5.p2 xr5.q xr5.q2 xu0.x1.sw xu0.x2.sw xu1.x1.sw xu1.x2.sw )
-set nodes = ( $nodes xu2.x1.sw xu2.x2.sw xu3.x1.sw xu3.x2.sw xu4.x1.sw xu4.x2.sw xu5.x1.sw xu5.x2.sw xu6.x1.sw xu6.x2.sw xu7.x1.sw xu7.x2.sw )
-set nodes = ( $nodes xu8.x1.sw xu8.x2.sw xu9.x1.sw xu9.x2.sw )
+set nodes = ( $nodes sideb sn1 sn2 tail ts u1 u1b u2 u2b u3 u3b u4 )
+set nodes = ( $nodes u4b u5 u5b u6 u6b u7 u7b vref w1 w2 w3 w4 )
+set nodes = ( $nodes w5 w6 w7 x1 xd xd3.m1 xd3.m2 xd4.m xd5.m xd5.m1 xd7.m xd7.m1 )
+set nodes = ( $nodes xd8.m xd9.m1 xd9.m2 xf1.sw xf2.sw xn xp xpa.m xpc.m xr0.dm xr0.m1 xr0.m1f )
+set nodes = ( $nodes xr0.m2 xr0.s1 xr0.s1f xr1.dm xr1.m1 xr1.m1f xr1.m2 xr1.s1 xr1.s1f xr2.dm xr2.m1 xr2.m1f )
+set nodes = ( $nodes xr2.m2 xr2.s1 xr2.s1f xr3.dm xr3.m1 xr3.m1f xr3.m2 xr3.s1 xr3.s1f xr4.dm xr4.m1 xr4.m1f )
+set nodes = ( $nodes xr4.m2 xr4.s1 xr4.s1f xr5.dm xr5.m1 xr5.m1f xr5.m2 xr5.s1 xr5.s1f xr6.dm xr6.m1 xr6.m1f )
+set nodes = ( $nodes xr6.m2 xr6.s1 xr6.s1f xr7.dm xr7.m1 xr7.m1f xr7.m2 xr7.s1 xr7.s1f xr8.dm xr8.m1 xr8.m1f )
+set nodes = ( $nodes xr8.m2 xr8.s1 xr8.s1f xr9.dm xr9.m1 xr9.m1f xr9.m2 xr9.s1 xr9.s1f xu0.x1.sw xu0.x2.sw xu1.x1.sw )
+set nodes = ( $nodes xu1.x2.sw xu2.x1.sw xu2.x2.sw xu3.x1.sw xu3.x2.sw xu4.x1.sw xu4.x2.sw xu5.x1.sw xu5.x2.sw xu6.x1.sw xu6.x2.sw xu7.x1.sw )
+set nodes = ( $nodes xu7.x2.sw xu8.x1.sw xu8.x2.sw xu9.x1.sw xu9.x2.sw )
 foreach node $nodes
   save v(xchain.xdcc.$node)
 end
