@@ -75,9 +75,10 @@ crossings: setup
 flow:
 	$(PYTHON) flow/run.py
 
-# Corrector benches alone: trim search with its samples, code sweep and temperature, at every corner
+# Corrector benches alone at every corner: trim search with its samples, code sweep, temperature, clock at
+# both temperature ends, code changes and supply ripple
 dcc: setup
-	signoff sim signoff/sscg.toml dcc dcc_sweep dcc_temperature --corner tt,ss,ff --samples 6 -j 2 --out build/dcc/run
+	signoff sim signoff/sscg.toml dcc dcc_sweep dcc_temperature dcc_clock dcc_code_change dcc_ripple --corner tt,ss,ff --samples 6 -j 2 --out build/dcc/run
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests/cases

@@ -260,11 +260,12 @@ the design.
        The bench drove the corrector from an ideal pulse.
      - blocks sign-off
      - The logic keeps the trim tracking in ready: the comparator is read
-       every 32 reference cycles and the code moves by one on a net of four
-       like decisions, only while locked, with a control bit to stop it and
-       ``trim_fail`` at either end of the code range. The corrector's range
-       itself still halves from -40 to 125 C, so a tracked code cannot reach
-       every input at every temperature (see the pending list).
+       every 32 reference cycles, its threshold alternating either side of
+       half, and the code moves by one after four like votes, only while
+       locked, with a control bit to stop it and ``trim_fail`` at either end
+       of the code range. The rebuilt corrector's range is referenced to
+       C f (R26), so it no longer halves from -40 to 125 C; it is about 21%
+       of the period at tt, ss, ff and ff at 125 C, and 30% at ss and -40 C.
      - Logic bench cases for a slow drift, a steady input, both ends of the
        range and tracking stopped, with the planted fault
        ``logic_trim_no_hysteresis``; ``dcc_temperature`` bench (own row
