@@ -97,7 +97,7 @@ save v(din) v(xchain.t0) v(xchain.t1) v(xchain.t2) v(xchain.t3) v(xchain.t4) v(x
 * every node of the corrector, for its lowest level
 set nodes = ( a1 a2 ad at b1 b2 bn c1 c2 ck ckb d )
 set nodes = ( $nodes d1 d2 db dl1 dl2 e0 e0b e1 e1b e2 e2b eq )
-set nodes = ( $nodes eqb eqn gp h1 h2 half hl hold hs hu load on )
+set nodes = ( $nodes eqb eqn gp h1 h2 half hl hold hs hu hx load on )
 set nodes = ( $nodes op pa pe po pob q r s1 s1a s2 s2a sense )
 set nodes = ( $nodes sideb sn1 sn2 tail ts u1 u1b u2 u2b u3 u3b u4 )
 set nodes = ( $nodes u4b u5 u5b u6 u6b u7 u7b vref w1 w2 w3 w4 )

@@ -323,10 +323,11 @@ the design.
        187 ps. Tracking on a centred input alternated between two codes.
      - blocks release
      - The code is held in a register inside the corrector, loaded as the
-       output rises, when neither ramp runs. The comparator's threshold is
-       switched by the logic's ``trim_side`` between 0.35% of duty above and
-       below half, the search uses the upper one and tracking alternates
-       them, so a duty inside the band gives no vote and the code holds.
+       output rises, when neither ramp runs, and only while the reference is
+       low, after the logic has changed the code. The comparator's threshold
+       is switched by the logic's ``trim_side`` between half and 0.7% of duty
+       below it, the search uses the upper one and tracking alternates them,
+       so a duty inside the band gives no vote and the code holds.
      - ``dcc_code_change`` bench (own row ``dcc_code_change``, the largest
        edge displacement beyond the settled edges of codes 15/16, 31/32 and
        47/48 changed at 16 phases); logic bench cases ``track_centred`` (no

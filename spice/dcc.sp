@@ -140,10 +140,13 @@ XR61 s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=25 $ 24 kOhm
 XC61 s2 vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF
 XR62 s2 sense vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 48 kOhm into the 50 fF of XM71's gate
 
-* window reference, half the local supply shifted by the side
-* side high puts the threshold at hu, 0.35% of the supply above half, and side low at hl below it.
-XR63 vloc hu vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 48 kOhm from each rail, 24 kOhm Thevenin
-XRW hu hl sky130_fd_pr__res_generic_po w=1 l=14 $ about 670 Ohm, twice 0.35% of the ladder
+* window reference, half the local supply and a band below it
+* side high puts the threshold at hu, half the supply, where the search ends, and side low at hl, 0.7% of the
+* supply below. The trimmed duty then sits about half a step under half, and tracking holds it in the band.
+* A band centred on half had left the search ending half a step above, 51.7% in one mismatch sample at tt.
+XR63 vloc hx vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 48 kOhm from each rail, 24 kOhm Thevenin
+XRX hx hu sky130_fd_pr__res_generic_po w=1 l=14 $ as XRW, so hu sits at half
+XRW hu hl sky130_fd_pr__res_generic_po w=1 l=14 $ about 670 Ohm, 0.7% of the ladder
 XR64 hl vss vss sky130_fd_pr__res_high_po w=0.35 l=50 $ as XR63
 XSWH hu side h1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DC path only, so its resistance does not matter
 XSWHP hu sideb h1 vloc sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSWH

@@ -24,7 +24,7 @@ dumpling-spread generates the 750 MHz clock of a 1.5 Gb/s SATA-class half-rate t
 | `b4` to `b0` | input | oscillator band code, binary |
 | `p3` to `p0` | input | divider modulus minus 16, loaded by the logic on fb's rising edge |
 | `t5` to `t0` | input | duty trim code, a higher code gives a higher duty; the corrector loads it on a rising edge of its output while `ref` is low |
-| `side` | input | comparator threshold: high puts it 0.35% of duty above 50%, low 0.35% below |
+| `side` | input | comparator threshold: high puts it at 50% of duty, low 0.7% below |
 | `fb` | output | divided clock to the logic and the PFD |
 | `clk_out` | output | corrected and buffered clock, for a load of 50 to 150 fF; the corrector senses its duty here |
 | `cmp` | output | duty comparator, high when the output duty is above the threshold that `side` selects |
@@ -96,7 +96,7 @@ The duty trim search runs six binary steps from code 32, each 32 cycles long, th
 
 The search only sets the starting code. The oscillator's raw duty falls by about 2% from -40 to 125 C, and the load and supply drift as well, so in ready the comparator is still read every 32 cycles and the code follows the drift one step at a time. This tracking runs while the duty trim enable and tracking bits are both set and `trim_fail` is low.
 
-The comparator has two thresholds, selected by the `trim_side` output: 50% plus delta while it is high and 50% less delta while it is low. The corrector sets delta at about half a code step. `trim_side` is high through the whole search, so the search ends on a code within about half a step of 50%, inside the band between the two thresholds. In ready it changes just after each decision, so every decision sees one threshold over its whole 32-cycle window. A decision on the upper threshold with `cmp` high is a vote down, and one on the lower threshold with `cmp` low is a vote up. A decision on the upper threshold with `cmp` low ends a run of votes down, and one on the lower threshold with `cmp` high ends a run of votes up. The code falls or rises by one after four like votes in a row, and the count then starts again from zero. A duty inside the band gives no vote, so a steady input holds one code, and a centred input no longer alternates between two adjacent codes (design review R27). Votes of one kind come at most every other decision, so two moves are at least 224 cycles (6.0 us) apart. A single wrong decision, or one taken while the sensed duty still settles from the last move, can't move the code on its own, and the code can still follow one step (about 0.27% of duty) every 256 cycles (6.8 us), far faster than any thermal drift.
+The comparator has two thresholds, selected by the `trim_side` output: 50% of duty while it is high and 0.7% below it while it is low, a band about twice the corrector's mean code step. `trim_side` is high through the whole search, so the search ends on the highest code whose duty is below 50%, inside the band. The logic testbench models the band as 0.35% either side of 50%, which moves the band but not the rule. In ready it changes just after each decision, so every decision sees one threshold over its whole 32-cycle window. A decision on the upper threshold with `cmp` high is a vote down, and one on the lower threshold with `cmp` low is a vote up. A decision on the upper threshold with `cmp` low ends a run of votes down, and one on the lower threshold with `cmp` high ends a run of votes up. The code falls or rises by one after four like votes in a row, and the count then starts again from zero. A duty inside the band gives no vote, so a steady input holds one code, and a centred input no longer alternates between two adjacent codes (design review R27). Votes of one kind come at most every other decision, so two moves are at least 224 cycles (6.0 us) apart. A single wrong decision, or one taken while the sensed duty still settles from the last move, can't move the code on its own, and the code can still follow one step (about 0.27% of duty) every 256 cycles (6.8 us), far faster than any thermal drift.
 
 If the votes call for a code above 63 or below 0, the code stays at that end, `trim_fail` is set and `ready` falls, as after a failed search, while `locked` stays high and tracking stops. Tracking also stops, holding the code, whenever the sequencer leaves ready, and every new lock runs the whole search again from code 32. `trim_fail` is cleared by a restart or by the next lock, so you clear a tracking failure with a restart. If you clear the tracking bit, the code holds, and if you set it again, tracking resumes from the held code on the upper threshold with no votes counted. Note that enabling the duty trim while ready, after a lock reached with it disabled, switches `trim` from the override value to the search result register in one step, and tracking then starts from that code.
 

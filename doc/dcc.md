@@ -14,7 +14,7 @@ The corrector (`spice/dcc.sp`) shifts the edges of the oscillator's clock on the
 | Code register | ten static flip-flops holding the decoded code, clocked as the output rises and loading only while `clk` is low |
 | Local supply | about 30 Ohm from vdd and 400 pF of NMOS gate capacitance (`vloc`), for the corrector and the output buffer |
 | Sense path | from `sns`, tied to `clk_out` at the top, through three RC sections (24 kOhm and 160 fF, 24 kOhm and 40 fF, 48 kOhm into the comparator's gate) |
-| Window reference | 48 kOhm from each rail of vloc with 670 Ohm between the taps, so the threshold sits 0.35% of the supply above or below half, chosen by `side` |
+| Window reference | 48 kOhm from each rail of vloc with two 670 Ohm resistors between them, so the threshold sits at half the supply or 0.7% below it, chosen by `side` |
 | Equaliser | transmission gates join each sense node to its twin once the comparator has decided |
 | Comparator | StrongARM on `clk`, input pair 4 um by 2 um, set-reset output latch on vdd |
 
@@ -24,7 +24,7 @@ The register loads the decoded code on the rising edge of `out`, when the second
 
 The duty is sensed at `clk_out`, the serialiser's pin, after the output buffer, so the buffer's skew and the pin's load are inside the loop that the trim closes (design review, R19). The pin may carry 50 to 150 fF. The output buffer runs from the corrector's local supply, and the sensing reference is half of that supply, so the supply's drop through the filter does not move the trim point. The comparator decides on the rising edge of `clk`; once one of its latch nodes has fallen, the equaliser shorts the sense path to the reference path until `clk` falls, so each decision starts from zero with no memory of the previous code.
 
-The logic's search uses the upper threshold (`side` high), so it ends on the highest code whose duty is below 50.35%, within about half a step of 50%. In ready, the logic alternates `side` at each decision: a duty above the upper threshold votes down, one below the lower threshold votes up, and one between them gives no vote, so a centred input holds its code, and four like votes move it by one (datasheet, Logic).
+The logic's search uses the upper threshold (`side` high), so it ends on the highest code whose duty is below 50%, about half a step under it. In ready, the logic alternates `side` at each decision: a duty above the upper threshold votes down, one below the lower threshold votes up, and one between them gives no vote, so an input inside the band holds its code, and four like votes move it by one (datasheet, Logic). With the band centred on half, the search ended half a step above half and, with the sense path's own offset of about +0.5% and mismatch, at 51.7% in one sample at tt, so the upper threshold was moved to half.
 
 ## Testbenches
 
