@@ -158,7 +158,7 @@ Install the Python packages, build everything and pass the tests (pytest, then `
 
     .ci/run
 
-Other targets run outside CI: `make layout` (the pfdcp GDS and its picture; `make setup` runs it too), `make flow` (the logic through OpenROAD), `make dcc` (the corrector's three benches alone at every corner, with the trim search's samples, about 50 CPU minutes), `make lint` (Verilator and Yosys on the logic), `make loop-whole` (the whole transistor loop at tt, or at the corner given as `LOOP_CORNER`, about two CPU hours) and `make crossings` (each block's shortest bench at the crossing corners, recorded in `doc/crossings.md`).
+Other targets run outside CI: `make layout` (the pfdcp GDS and its picture; `make setup` runs it too), `make flow` (the logic through OpenROAD), `make dcc` (the corrector's six benches alone at every corner, with the trim search's samples), `make lint` (Verilator and Yosys on the logic), `make loop-whole` (the whole transistor loop at tt, or at the corner given as `LOOP_CORNER`, about two CPU hours) and `make crossings` (each block's shortest bench at the crossing corners, recorded in `doc/crossings.md`).
 
 ## Layout of the repository
 
@@ -173,7 +173,7 @@ Other targets run outside CI: `make layout` (the pfdcp GDS and its picture; `mak
 | `tools/` | kit tables, the copy of the kit's buffer cells, the plot scripts and the crossing corners |
 | `tables/` | generated kit tables at tt, ss and ff, cited by the device comments |
 | `signoff/` | the sign-off configurations (`sscg.toml` for the IP, `pfdcp.toml` for the drawn cell), the locked limits and the pending list |
-| `doc/` | the datasheet, the design review table, the layout, pump, duty, flow and extracted-loop pages, the crossings, the whole transistor run, the notes on design failures, and in `doc/attempts/` the recorded attempts on the corrector with their netlists, the pump's switch gates, the oscillator at the crossings, the loop's jitter with spread on, the flow's run time and the simulator's options |
+| `doc/` | the datasheet, the design review table, the layout, pump, duty, flow and extracted-loop pages, the crossings, the whole transistor run, the notes on design failures, and in `doc/attempts/` the recorded attempts on the corrector's ramps with their netlists and on its current-starved stage, the pump's switch gates, the oscillator at the crossings, the loop's jitter with spread on, the flow's run time and the simulator's options |
 | `tests/` | pytest cases in `tests/cases/` and the planted faults in `tests/faults/` |
 
 ## Closed-loop simulation method

@@ -33,3 +33,7 @@ The `dcc_code_change` testbench changes the code between 15 and 16, 31 and 32, a
 | 14. As 13, the decoded code registered | 4.8 | 10.3 | 5.1 | the load cycle's rising edge 5 to 10 ps early at ss: a unit switched off kept conducting from the charge on its source |
 | 15. As 14, an NMOS empties each unit's source while it is off | | 5.7 | 3.9 | at ss the 15/16 change alone exceeds 5 ps |
 | 16. As 15, 14 reference units, fixed shares of 66 and 60, each code held five cycles in the testbench | 3.9 | 3.7 | 17.3 | at ff one phase of the 48 to 47 change moved a rising edge by 12 ps and the next falling edge by 17 ps; at the other phases the load cycle's falling edge came 4 to 5 ps early |
+
+## Settled steps
+
+The `dcc_sweep` testbench holds each code three cycles and reads the second and third. On the netlist of the whole run at ss it read a largest step of 1.49% and a smallest of -1.04%. The same deck with each code held eight cycles and cycles two to eight read (a scratch copy, `let hold = 8`, run at ss alone after the whole run) gave 0.53% and +0.002%, while the cycles of one code still spread by up to 1.57%. Most of the failing step at ss therefore comes from the reading of the first cycles after the register loads a code, not from the DAC's weights. The scratch chain deck, run at ss after the whole run with full-scale changes (32 to 0, then 0 to 63), showed the gate line dipping by 0.5 and 1.4 mV and recovering within about 20 ns, and the duty within 0.1% of its final value from the first 5 ns window after each change, so a slow gate line does not explain a 1.57% spread; how the sweep assigns cycles to codes right after a load was not examined.
