@@ -17,17 +17,18 @@ dumpling-spread is a spread-spectrum clock generator for the half-rate transmitt
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`signoff run` on `signoff/pfdcp.toml` and `signoff/sscg.toml`) made by `.ci/run` in a fresh clone of commit a67dfc8 with an empty HOME, confined to two cores (`taskset -c 0,1`). The PFD and charge pump are drawn as one cell, `pfdcp`, and every bench that holds them (`loop`, `preset`, `model`, `pump`) simulates Magic's extraction of its layout with wiring capacitance ("extracted" below). Every other block is its schematic with junction areas and estimated wire loads ("schematic"). The `model` and `logic` figures are the phase-domain model's, with parameters that the `model` bench measured at the same corner. Random jitter is an estimate from `.noise` and the impulse sensitivity, not a simulated jitter. The loop figures come from the two-run method described below. The corrector's benches (`dcc`, `dcc_sweep`, `dcc_temperature`) drive it through a copy of the oscillator's output stage and sense the duty at `clk_out`.
+Every figure below comes from one whole sign-off run (`signoff run` on `signoff/pfdcp.toml` and `signoff/sscg.toml`) made by `.ci/run` in a fresh clone of commit cdcac10 with an empty HOME, on all eight cores of the machine (`taskset -c 0-7`), unless its row names another run; a two-core run of the same commit was stopped before its corrector benches (see CPU time). The PFD and charge pump are drawn as one cell, `pfdcp`, and every bench that holds them (`loop`, `preset`, `model`, `pump`) simulates Magic's extraction of its layout with wiring capacitance ("extracted" below). Every other block is its schematic with junction areas and estimated wire loads ("schematic"). The `model` and `logic` figures are the phase-domain model's, with parameters that the `model` bench measured at the same corner. Random jitter is an estimate from `.noise` and the impulse sensitivity, not a simulated jitter. The loop figures come from the two-run method described below. The corrector's six benches (`dcc`, `dcc_sweep`, `dcc_temperature`, `dcc_clock`, `dcc_code_change`, `dcc_ripple`) drive it through a copy of the oscillator's output stage and sense the duty at `clk_out`.
 
 | Figure | tt | ss | ff | Limit | Bench and run |
 |---|---|---|---|---|---|
 | Lowest band at 0.45 V (MHz) | 483.4 | 408.8 | 591.3 | at most 600 | `vco`, schematic |
 | Highest band at 1.25 V (MHz) | 1062.4 | 909.2 | 1240.4 | at least 900 | `vco`, schematic |
 | Least band overlap (%) | 15.9 | 14.1 | 16.0 | at least 3 | `vco`, schematic |
-| Local oscillator gain at 750 MHz (MHz/V) | 214 | 180 | 232 | 150 to 250 planned | `vco`, schematic |
+| Local oscillator gain at 750 MHz (MHz/V) | 213 | 181 | 229 | 150 to 250 planned | `vco`, schematic |
 | Largest local oscillator gain, any band (MHz/V) | 255 | 191 | 340 | at most 400 (own row, the pump bench's gain) | `vco`, schematic |
-| Spur from 10 mV of supply ripple at 37.5 MHz (dBc) | -41.6 | -43.7 | -41.6 | at most -35 (own row) | `vco`, schematic |
+| Spur from 10 mV of supply ripple at 37.5 MHz, at the oscillator (dBc) | -41.5 | -43.9 | -40.6 | at most -35 (own row) | `vco`, schematic |
 | Margin of a band found at the other temperature end (mV) | 233 | 198 | 267 | at least 0 (own row) | `vco`, schematic |
+| Raw duty of the oscillator's output stage at lock (%) | 48.12 | 47.52 | 47.98 |  | `vco`, schematic |
 | Oscillator error at band search start (%) | 0.0032 | 0.0020 | 0.0018 | at most 0.3 (own row) | `vco_start`, schematic |
 | Oscillator drift after settle falls (ppm/us) | 2.6 | -12.4 | 4.8 | within 50 (own row) | `vco_start`, schematic |
 | Divider count errors at 1.15 times the top band | 0 | 0 | 0 | 0 (own row) | `divider`, schematic |
@@ -35,45 +36,48 @@ Every figure below comes from one whole sign-off run (`signoff run` on `signoff/
 | Preset drift of vctrl (mV) | 1.0e-04 | 8.6e-05 | 1.4e-04 | at most 12 (own row) | `preset`, extracted pfdcp |
 | Reference spur, worst of 6 samples (dBc) | -79.7 | -82.2 | -76.8 | at most -35 | `pump`, extracted pfdcp, in `sscg.toml` |
 | Reference spur, worst of 6 samples (dBc) | -80.2 | -81.3 | -76.0 | at most -35 | `pump`, extracted pfdcp, in `pfdcp.toml` |
-| Lock error, last 32 cycles (ps) | 62.0 | 82.3 | 51.9 | at most 100 | `loop`, settling run, extracted pfdcp |
-| Static offset in integer lock, fb late positive (ps) | -35.7 | -55.0 | -14.1 | within 30 (own row) | `loop`, offset run, extracted pfdcp |
-| Tail of the start left in its window (ps) | 2.3 | 4.7 | 1.1 |  | `loop`, offset run, extracted pfdcp |
-| Spread ramp error beside the static offset (ps) | -29.3 | -55.7 | -19.9 |  | `loop`, offset run with the triangle, less the model's share of the divider's pattern and the start, extracted pfdcp |
+| Lock error, last 32 cycles (ps) | 62.1 | 84.2 | 53.5 | at most 100 | `loop`, settling run, extracted pfdcp |
+| Static offset in integer lock, fb late positive (ps) | -36.0 | -55.1 | -14.1 | within 30 (own row) | `loop`, offset run, extracted pfdcp |
+| Spread ramp error beside the static offset (ps) | -29.0 | -56.8 | -20.2 |  | `loop`, offset run with the triangle, extracted pfdcp |
 | Reference cycles from loop closed to `locked` | 130 | 130 | 130 |  | `loop`, settling run with the whole logic |
-| Deterministic jitter in lock, peak-to-peak (ps) | 2.74 | 4.27 | 1.96 | at most 25 | `loop`, check run, extracted pfdcp |
-| Trend removed from it, peak-to-peak (ps) | 0.52 | 1.59 | 0.02 |  | `loop`, check run, extracted pfdcp |
-| Analog power in lock (mW) | 3.89 | 3.57 | 4.39 | at most 18 at tt | `loop`, check run, extracted pfdcp |
-| Model against transistors, phase step (%) | 9.3 | 9.0 | 10.2 | at most 20 | `loop`, settling run and model |
-| Model against transistors, 0.5% divide step (%) | 3.4 | 1.9 | 4.6 | at most 20 | `loop`, settling run and model |
-| Peak reduction at 100 kHz RBW (dB) | 13.66 | 13.67 | 13.74 | at least 12 (stretch 14) | `model`, model |
-| Integrated random jitter, 10 kHz to 18.75 MHz (ps rms, estimate) | 8.11 | 8.13 | 8.76 | at most 15 (stretch 12) | `model`, model |
-| Jitter with spread on, 10 kHz to 18.75 MHz (ps rms, estimate) | 27.2 | 17.7 | 42.4 | at most 15 (own row) | `model`, model with the measured pump curve |
-| Its modulator share through the loop (ps rms) | 25.9 | 15.7 | 41.5 |  | `model`, model with the measured pump curve |
-| Pump gain within 50 ps of zero error (uA) | 53.2 | 42.0 | 67.1 |  | `model`, extracted pfdcp |
+| Deterministic jitter in lock, peak-to-peak (ps) | 4.60 | 6.16 | 4.56 | at most 25 | `loop`, check run, extracted pfdcp |
+| Deterministic jitter at `clk_out`, both edges, tracking on (ps) | 4.60 | 6.16 | 4.56 | at most 25 (own row) | `loop`, check run, extracted pfdcp |
+| Trend removed from it, peak-to-peak (ps) | 0.96 | 1.86 | 1.09 |  | `loop`, check run, extracted pfdcp |
+| Analog power in lock (mW) | 3.93 | 3.53 | 4.42 | at most 18 at tt | `loop`, check run, extracted pfdcp |
+| Model against transistors, phase step (%) | 9.0 | 9.2 | 10.2 | at most 20 | `loop`, settling run and model |
+| Model against transistors, 0.5% divide step (%) | 3.1 | 1.8 | 4.7 | at most 20 | `loop`, settling run and model |
+| Peak reduction at 100 kHz RBW (dB) | 13.66 | 13.67 | 13.73 | at least 12 (stretch 14) | `model`, model |
+| Integrated random jitter, 10 kHz to 18.75 MHz (ps rms, estimate) | 8.12 | 8.20 | 8.59 | at most 15 (stretch 12) | `model`, model |
+| Its corrector and output buffer share at `clk_out` (ps rms, estimate) | 0.37 | 0.58 | 0.28 |  | `model`, schematic |
+| Jitter with spread on, 10 kHz to 18.75 MHz (ps rms, estimate) | 27.3 | 17.4 | 42.2 | at most 15 (own row) | `model`, model with the measured pump curve |
+| Its modulator share through the loop (ps rms) | 26.1 | 15.4 | 41.3 |  | `model`, model with the measured pump curve |
+| Pump gain within 50 ps of zero error (uA) | 53.3 | 41.7 | 67.1 |  | `model`, extracted pfdcp |
 | Pump long-pulse current (uA) | 49.6 | 39.9 | 61.5 |  | `model`, extracted pfdcp |
-| Spread depth, fitted triangle (ppm) | 4977.5 | 4989.6 | 4970.3 | 4950 to 5000 | `model`, model |
+| Spread depth, fitted triangle (ppm) | 4977.4 | 4990.2 | 4970.4 | 4950 to 5000 | `model`, model |
 | Modulation rate (kHz) | 31.251 | 31.251 | 31.252 | 30 to 33 | `model`, model |
 | Lock time from reset, band search included (us) | 17.68 | 17.68 | 17.68 | at most 30 | `model`, logic in Icarus around the model |
 | V-to-I pole at lock (MHz) | 7.7 | 5.6 | 11.8 |  | `model`, schematic |
-| Crossover (MHz) | 1.15 | 0.96 | 1.32 |  | `model`, model |
-| Phase margin with the sampling delay and the V-to-I pole (degrees) | 51.4 | 50.2 | 53.2 | at least 45 planned | `model`, model |
-| Closed-loop -3 dB bandwidth (MHz) | 2.26 | 1.89 | 2.56 | below 3.75 | `model`, model |
-| Pump source current at lock (uA) | 49.7 | 40.2 | 61.5 |  | `model`, extracted pfdcp |
+| Crossover (MHz) | 1.16 | 0.95 | 1.31 |  | `model`, model |
+| Phase margin with the sampling delay and the V-to-I pole (degrees) | 51.3 | 50.6 | 53.3 | at least 45 planned | `model`, model |
+| Closed-loop -3 dB bandwidth (MHz) | 2.27 | 1.85 | 2.54 | below 3.75 | `model`, model |
 | Logic bench failures | 0 |  |  | 0 | `logic`, RTL in Icarus around the model |
-| Logic bench cases | 24 |  |  | at least 6 | `logic`, RTL in Icarus around the model |
+| Logic bench cases | 25 |  |  | at least 6 | `logic`, RTL in Icarus around the model |
 | Unknown outputs after reset | 0 |  |  | 0 | `logic`, RTL in Icarus |
 | Logic route violations | 0 |  |  | 0 | `flow`, OpenROAD on sky130hd |
-| Logic setup slack, slow and fast corners, 5% derate (ns) | 0.332 |  |  | at least 0 | `flow`, OpenROAD on sky130hd |
-| Logic hold slack, slow and fast corners, 5% derate (ns) | 0.124 |  |  | at least 0 | `flow`, OpenROAD on sky130hd |
-| Logic power at the typical corner (mW) | 1.87 |  |  | at most 2 | `flow`, 0.5 transitions a cycle on every net |
-| Duty after trim at `clk_out`, 150 fF, 6 samples (%) | 49.76 to 50.81 | 49.54 to 50.47 | 49.54 to 50.53 | 48.5 to 51.5 | `dcc`, schematic |
-| Duty after trim at `clk_out`, 50 fF (%) | 50.39 | 50.09 | 49.66 | 48.5 to 51.5 (own row) | `dcc`, schematic |
-| Largest settled step between adjacent codes (%) | 1.46 | 2.58 | 0.79 | at most 0.5 (own row) | `dcc_sweep`, schematic |
-| Smallest settled step between adjacent codes (%) | 0.14 | 0.25 | -0.28 | at least 0 (own row) | `dcc_sweep`, schematic |
-| Duty at code 0 with a 58% input (%) | 44.14 | 43.21 | 46.94 | at most 49 (own row) | `dcc_sweep`, schematic |
-| Duty at code 63 with a 42% input (%) | 55.06 | 56.14 | 51.68 | at least 51 (own row) | `dcc_sweep`, schematic |
-| Lowest bottom plate of the trim bank over the sweep (V) | -0.30 | -0.59 | -0.17 | at least -0.1 (own row) | `dcc_sweep`, schematic |
-| Duty after a swing between -40 and 125 C with tracking (%) | 0.00 | 0.00 | 45.89 | 48.5 to 51.5 (own row) | `dcc_temperature`, schematic |
+| Logic setup slack, slow and fast corners, 5% derate (ns) | 0.379 |  |  | at least 0 | `flow`, OpenROAD on sky130hd |
+| Logic hold slack, slow and fast corners, 5% derate (ns) | 0.132 |  |  | at least 0 | `flow`, OpenROAD on sky130hd |
+| Logic power at the typical corner (mW) | 1.71 |  |  | at most 2 | `flow`, 0.5 transitions a cycle on every net |
+| Duty after trim at `clk_out`, 150 fF, 6 samples (%) | 50.37 to 51.05 | 50.10 to 50.91 | 48.38 to 50.67 | 48.5 to 51.5 | `dcc`, schematic |
+| Duty after trim at `clk_out`, 50 fF (%) | 50.34 | 50.23 | 50.06 | 48.5 to 51.5 (own row) | `dcc`, schematic |
+| Largest settled step between adjacent codes (%) | 0.69 | 1.49 | 0.85 | at most 0.5 (own row) | `dcc_sweep`, schematic |
+| Smallest settled step between adjacent codes (%) | 0.14 | -1.04 | -0.05 | at least 0 (own row) | `dcc_sweep`, schematic |
+| Duty at code 0 with a 58% input (%) | 47.06 | 47.10 | 46.76 | at most 49 (own row) | `dcc_sweep`, schematic |
+| Duty at code 63 with a 42% input (%) | 52.36 | 52.83 | 51.04 | at least 51 (own row) | `dcc_sweep`, schematic |
+| Lowest node of the corrector over the code sweep (V) | -0.34 | -0.27 | -0.40 | at least -0.1 (own row) | `dcc_sweep`, schematic |
+| Duty after a swing between -40 and 125 C with tracking (%) | 50.74 | 66.41 | 50.32 | 48.5 to 51.5 (own row) | `dcc_temperature`, schematic |
+| Missed output cycles at codes 0, 32 and 63, -40 / 125 C | 0 / 0 | 0 / 0 | 0 / 0 | 0 (own row) | `dcc_clock`, schematic |
+| Largest edge displacement across a code change (ps) | 3.40 | 3.59 | 15.06 | at most 5 (own row) | `dcc_code_change`, schematic |
+| Spur at `clk_out` from 10 mV of supply ripple at 37.5 MHz (dBc) | -41.5 | -39.8 | -44.7 | at most -35 (own row) | `dcc_ripple`, schematic |
 
 ### Thin rows
 
@@ -83,29 +87,30 @@ These rows are met by under 5% of their limit in this run, so they are findings 
 |---|---|---|
 | `band_high` at ss | 909.2 against at least 900 MHz (1.0%) | the ring's wire loads are estimates, and drawn wiring would lower the top band (design review R25); the vgnd decoupling raised to 3.1 pF took 7 MHz off it, and the `vco` bench's band count reads the ring before vgnd settles (`vco_band_count`) |
 | `band_low` at ff | 591.3 against at most 600 MHz (1.5%) | the same estimated loads and band count, at the other end of the bank |
-| `spread` at ss and ff | 4989.6 and 4970.3 in 4950 to 5000 ppm (10 and 20 ppm from an end) | the window is 50 ppm wide and the loop's peaking at the profile's harmonics moves the fitted depth between corners (design review R1) |
-| `dcc_range_high` at ff | 51.68 against at least 51% (1.3%) | the bank's range is smallest at ff, where the bias current and the MIM corner shorten a code's delay |
+| `spread` at ss and ff | 4990.2 and 4970.4 in 4950 to 5000 ppm (10 and 20 ppm from an end) | the window is 50 ppm wide and the loop's peaking at the profile's harmonics moves the fitted depth between corners (design review R1) |
+| `dcc_range_high` at ff | 51.04 against at least 51% (0.1%) | the rebuilt corrector's range at ff is about 10% of duty either side of code 32 and the chain around it lowers the duty by about 0.9% there; under mismatch the same shortfall fails the row `duty` in two samples at ff |
+| `dcc_range_low` at tt, ss and ff | 47.06, 47.10 and 46.76 against at most 49% (3.9 to 4.6%) | the same range, at the low end |
 
-The lock error at ss (82.3 ps against 100) is no longer thin. It fell from 98.3 ps after the pump's gates were cross-coupled and the oscillator's decoupling was raised, and which of the two moved it was not separated. Its margin is still set partly by the bench's 48-cycle span and the settling run's ideal fb edge (`loop_two_run_offset`).
+The lock error at ss (84.2 ps against 100) is not thin. It fell from 98.3 ps after the pump's gates were cross-coupled and the oscillator's decoupling was raised, and which of the two moved it was not separated. Its margin is still set partly by the bench's 48-cycle span and the settling run's ideal fb edge (`loop_two_run_offset`).
 
-The duty rows (`duty`, `duty_load`) use 0.81% of their 1.5% tolerance at most (50.81% at tt, sample run).
+The row `duty` misses at ff (48.38% in sample 5, with a 42% input ending its search at code 63), and at tt and ss it uses up to 1.05% of its 1.5% tolerance (51.05% at tt, sample 2). `duty_load` gives 50.34, 50.23 and 50.06%, and `duty_swing` 50.74% at tt and 50.32% at ff.
 
 The `model` bench splits the random jitter by source. Each gate stage on the reference and fb edges is taken at its own switching point over its own slew.
 
 | Source of random jitter (ps rms, estimate) | tt | ss | ff |
 |---|---|---|---|
-| oscillator | 7.88 | 7.79 | 8.61 |
-| filter resistors | 1.30 | 1.58 | 1.06 |
-| pump | 0.90 | 1.18 | 0.69 |
-| bias into the oscillator | 0.88 | 0.84 | 0.95 |
+| oscillator | 7.88 | 7.85 | 8.43 |
+| filter resistors | 1.31 | 1.57 | 1.06 |
+| pump | 0.90 | 1.16 | 0.69 |
+| bias into the oscillator | 0.87 | 0.87 | 0.93 |
 | PFD flip-flops | 0.46 | 0.52 | 0.30 |
 | divider's last cell | 0.31 | 0.44 | 0.24 |
-| reference buffer | 0.28 | 0.46 | 0.23 |
-| corrector and output buffer, at `clk_out` | 0.36 | 0.56 | 0.26 |
+| reference buffer | 0.28 | 0.45 | 0.23 |
+| corrector and output buffer, at `clk_out` | 0.37 | 0.58 | 0.28 |
 
-The corrector and output buffer lie outside the loop, so their line adds to the loop's figure at `clk_out` directly. Each stage of the clock path is taken at its switching point over its slew on each edge of `clk_out`, and the worse edge is counted. This line comes from later runs of the `model` bench alone on commit f36d3ce (`signoff sim signoff/sscg.toml model --corner tt`, then `ss` and `ff`), in which the whole estimate was 8.12, 8.19 and 8.59 ps and the jitter with spread on 27.3, 17.4 and 42.2 ps.
+The corrector and output buffer lie outside the loop, so their line adds to the loop's figure at `clk_out` directly. Each stage of the clock path is taken at its switching point over its slew on each edge of `clk_out`, and the worse edge is counted.
 
-With spread on, the same device sources give 8.15, 8.18 and 8.79 ps, and the modulator's quantisation through the loop adds 25.9, 15.7 and 41.5 ps, so the jitter with spread on misses its own 15 ps row at every corner (`rj_spread` in `signoff/pending`). The loop's lag behind the ideal triangle (32.5, 49.9 and 21.9 ps rms) is periodic at 31.25 kHz and is printed apart, not counted. A loop near 1 MHz of closed-loop bandwidth with a quieter oscillator was studied in the model and not built ("Jitter with spread on: loop study").
+With spread on, the same device sources give 8.16, 8.25 and 8.62 ps, and the modulator's quantisation through the loop adds 26.1, 15.4 and 41.3 ps, so the jitter with spread on misses its own 15 ps row at every corner (`rj_spread` in `signoff/pending`). The loop's lag behind the ideal triangle (32.3, 50.8 and 22.0 ps rms) is periodic at 31.25 kHz and is printed apart, not counted. A loop near 1 MHz of closed-loop bandwidth with a quieter oscillator was studied in the model and not built ("Jitter with spread on: loop study").
 
 The lock time is the sequencer's own length at every corner (lock declared at reference cycle 663), with the oscillator's settling after `settle` falls taken at the bounds of the `vco_start` rows in both signs. In the loop deck the logic raises `locked` 130 reference cycles after it closes the loop, the least its four 32-cycle windows allow. The 14 dB peak-reduction stretch row is missed (13.67 dB at ss) and the 12 ps jitter stretch row is met. Every open item stands in `signoff/pending`.
 

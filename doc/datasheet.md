@@ -202,19 +202,24 @@ With spread on, the `model` bench also prints `rj_spread_ps`, the integrated jit
 
 ### Duty cycle at `clk_out`
 
-The corrector senses the duty at `clk_out`, so the figures hold for any load from 50 to 150 fF. They are from the sign-off run of commit fed24ad on the schematics (`dcc`, `dcc_sweep` and `dcc_temperature` benches), with the corrector driven through a copy of the oscillator's output stage.
+The corrector senses the duty at `clk_out`, so the figures hold for any load from 50 to 150 fF. They are from the sign-off run of commit cdcac10 on the schematics (`dcc`, `dcc_sweep`, `dcc_temperature`, `dcc_clock`, `dcc_code_change` and `dcc_ripple` benches), with the corrector driven through a copy of the oscillator's output stage.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Duty after trim, inputs of 42, 50 and 58%, 150 fF, 6 samples (%) | 49.76 to 50.81 | 49.54 to 50.47 | 49.54 to 50.53 | 48.5 to 51.5 |
-| Duty after trim, inputs of 42, 50 and 58%, 50 fF, corner run (%) | 49.98 to 50.39 | 50.04 to 50.09 | 49.66 to 49.92 | 48.5 to 51.5 |
-| `clk_out` rise and fall, 20 to 80%, at 150 fF, 6 samples (ps) | 59.3 to 60.3, 56.0 to 56.4 | 76.3 to 77.2, 75.3 to 76.1 | 46.2 to 47.8, 40.2 to 40.9 | |
-| `clk_out` rise and fall, 20 to 80%, at 50 fF, corner run (ps) | 38.5, 37.5 | 50.0, 44.8 | 34.4, 32.8 | |
-| Duty at code 0 with a 58% input and at code 63 with a 42% input (%) | 44.14, 55.06 | 43.21, 56.14 | 46.94, 51.68 | at most 49, at least 51 |
-| Largest settled step between adjacent codes (%) | 1.46 | 2.58 | 0.79 | at most 0.5, not met |
-| Duty after a swing between -40 and 125 C with tracking (%) | output stopped at -40 C | output stopped at -40 C | 45.89 | 48.5 to 51.5, not met |
+| Duty after trim, inputs of 42 and 58%, 150 fF, 6 samples (%) | 50.37 to 51.05 | 50.10 to 50.91 | 48.38 to 50.67 | 48.5 to 51.5 |
+| Duty after trim, inputs of 42 and 58%, 50 fF, corner run (%) | 50.34 | 50.23 | 50.06 | 48.5 to 51.5 |
+| `clk_out` rise and fall, 20 to 80%, at 150 fF, 6 samples (ps) | 64.8 to 65.2, 58.5 to 59.8 | 85.7 to 86.4, 81.3 to 82.8 | 50.4 to 51.1, 41.9 to 42.5 |  |
+| `clk_out` rise and fall, 20 to 80%, at 50 fF, corner run (ps) | 40.9, 38.0 | 53.8, 48.9 | 34.3, 32.4 |  |
+| Duty at code 0 with a 58% input and at code 63 with a 42% input (%) | 47.06, 52.36 | 47.10, 52.83 | 46.76, 51.04 | at most 49, at least 51 |
+| Largest settled step between adjacent codes (%) | 0.69 | 1.49 | 0.85 | at most 0.5 |
+| Smallest settled step between adjacent codes (%) | 0.14 | -1.04 | -0.05 | at least 0 |
+| Duty after a swing between -40 and 125 C with tracking (%) | 50.74 | 66.41 | 50.32 | 48.5 to 51.5 |
+| Missed output cycles at codes 0, 32 and 63, -40 / 125 C | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
+| Largest edge displacement across a code change (ps) | 3.40 | 3.59 | 15.06 | at most 5 |
+| Spur at `clk_out` from 10 mV of supply ripple at 37.5 MHz (dBc) | -41.5 | -39.8 | -44.7 | at most -35 |
+| Lowest node of the corrector over the code sweep (V) | -0.34 | -0.27 | -0.40 | at least -0.1 |
 
-Note that the trim does not yet hold over the whole temperature range. At -40 C at tt and ss process the corrector's output stops with a 42% input, and at 125 C at ff process the trim range no longer reaches a 42% or 58% input. At ff, in two of six mismatch samples, a 42% input ends the search at code 63 as `trim_fail` with the duty within the limit. These items are on the pending list, and the duty bench page `doc/dcc.md` gives the steps, the range and the temperature case.
+Note that the rebuilt corrector does not yet meet every duty row. At ff, in two of six mismatch samples, a 42% input needs more than the whole code range, so the search ends at code 63 as `trim_fail`, and in one of them the duty (48.38%) misses its limit. At ss, a 58% input trimmed at -40 C ends at code 0 with the output at 66%, because at ss and -40 C the correction reverses at the lowest codes. The code sweep's largest step, its monotonicity, the corrector's lowest node and one phase of a code change at ff miss as well. The oscillator's own output stage gives 46.1 to 50.5% over the corners and the temperature range (`doc/dcc.md`), well inside the 42 to 58% that the rows use. These items are on the pending list, and the corrector's page `doc/dcc.md` describes the corrector and its benches.
 
 ## Layout and logic implementation
 

@@ -45,6 +45,27 @@ The rows other than `duty` run at tt, ss and ff without samples, and `dcc_clock`
 
     make dcc
 
+## Results
+
+The figures below come from the whole sign-off run of commit cdcac10 (`.ci/run` in a fresh clone on all eight cores). Each is the bench's figure at the corner; `dcc_clock` gives -40 C and 125 C at each corner's process and supply.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Duty after trim, inputs of 42 and 58%, 150 fF, 6 samples (%) | 50.37 to 51.05 | 50.10 to 50.91 | 48.38 to 50.67 | 48.5 to 51.5 |
+| Duty after trim, inputs of 42 and 58%, 50 fF, corner run (%) | 50.34 | 50.23 | 50.06 | 48.5 to 51.5 |
+| `clk_out` rise and fall, 20 to 80%, at 150 fF, 6 samples (ps) | 64.8 to 65.2, 58.5 to 59.8 | 85.7 to 86.4, 81.3 to 82.8 | 50.4 to 51.1, 41.9 to 42.5 |  |
+| `clk_out` rise and fall, 20 to 80%, at 50 fF, corner run (ps) | 40.9, 38.0 | 53.8, 48.9 | 34.3, 32.4 |  |
+| Duty at code 0 with a 58% input and at code 63 with a 42% input (%) | 47.06, 52.36 | 47.10, 52.83 | 46.76, 51.04 | at most 49, at least 51 |
+| Largest settled step between adjacent codes (%) | 0.69 | 1.49 | 0.85 | at most 0.5 |
+| Smallest settled step between adjacent codes (%) | 0.14 | -1.04 | -0.05 | at least 0 |
+| Duty after a swing between -40 and 125 C with tracking (%) | 50.74 | 66.41 | 50.32 | 48.5 to 51.5 |
+| Missed output cycles at codes 0, 32 and 63, -40 / 125 C | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
+| Largest edge displacement across a code change (ps) | 3.40 | 3.59 | 15.06 | at most 5 |
+| Spur at `clk_out` from 10 mV of supply ripple at 37.5 MHz (dBc) | -41.5 | -39.8 | -44.7 | at most -35 |
+| Lowest node of the corrector over the code sweep (V) | -0.34 | -0.27 | -0.40 | at least -0.1 |
+
+The rows `duty` (at ff), `dcc_step`, `dcc_monotonic` (at ss and ff), `dcc_node_low`, `duty_swing` (at ss) and `dcc_code_change` (at ff) miss and stand in `signoff/pending`, with the range at ss and -40 C (`dcc_fraction_ss_cold`). The attempts on the stage are in "Attempts on the corrector stage".
+
 ## Raw duty of the oscillator's output stage
 
 The corrector's input range of 42 to 58% must hold the duty that the oscillator's output stage (`out`, the level restorer's output that feeds the corrector) gives at lock. The `vco` bench prints it as `duty_raw_pct` from its lock-point deck, in which the corrector is the oscillator's load. It is the duty over the whole periods of the run without ripple, after the first 1.5 ns, at half the supply.
