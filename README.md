@@ -126,30 +126,32 @@ The PFD and charge pump layout, drawn by `layout/pfdcp.py` (picture made by the 
 
 `tools/plot_tuning.py` draws the tuning curves from the `vco` bench's band table, `tools/plot_lock.py` the lock transient from the `loop` bench's settling record, and `tools/plot_noise.py` the phase noise by source from the committed corner parameters in `model/corners/`. The three plots and the corner parameters were made from an earlier run, of commit 58c7296, before the pump was drawn (design review R23), and not from the run of the table above.
 
-Only `SIGNOFF PASS` from the `signoff` command is a sign-off. In that run `signoff/pfdcp.toml` ended SIGNOFF PASS, and `signoff/sscg.toml` ended SIGNOFF OPEN: 35 of its 41 spec items passed, every row that failed (`static_offset`, `rj_spread`, `dcc_step`, `dcc_monotonic`, `dcc_plates`, `duty_swing`) is on the pending list, and all four faults were caught.
+Only `SIGNOFF PASS` from the `signoff` command is a sign-off. In that run `signoff/pfdcp.toml` ended SIGNOFF PASS, and `signoff/sscg.toml` ended SIGNOFF FAIL: 37 of its 45 spec items passed, and of the eight that failed, seven (`static_offset`, `rj_spread`, `dcc_step`, `dcc_monotonic`, `dcc_node_low`, `duty_swing`, `dcc_code_change`) were on the pending list, while `duty` failed at ff in one mismatch sample (48.38%) and was not. It has been added to the pending list since; the whole run was not repeated. All four faults were caught.
 
 ## CPU time of the sign-off run
 
-The whole `.ci/run` of commit a67dfc8, in a fresh clone with an empty HOME and confined to two cores (`HOME=... /usr/bin/time -v taskset -c 0,1 bash .ci/run`), passed in 97.9 minutes of wall time and 190.5 CPU minutes (user 11287 s, system 146 s). For its first hour, two whole-loop runs, the crossing runs of the `preset` and `model` benches and two more `model` runs were going on other cores, so the machine was not idle. The wall time is within the 100 minutes allowed on two cores, by only 2.2%, so it is thin. The CPU time is over the 150 minutes allowed, so `cpu_budget` stays in `signoff/pending`. No bench took over 25 CPU minutes at any corner (the loop at ff came nearest with 21.8). The spec check of `sscg.toml` took 82.8 minutes and its four faults 11.1 minutes of wall time.
+The whole `.ci/run` of commit cdcac10, in a fresh clone with an empty HOME (`HOME=... /usr/bin/time -v taskset -c 0-7 bash .ci/run`), ended in 46.1 minutes of wall time on all eight cores and took 268.8 CPU minutes (user 15922 s, system 208 s). That is far over the 150 CPU minutes allowed, so `cpu_budget` stays in `signoff/pending`. A two-core run of the same commit (`taskset -c 0,1`) was stopped after 46 minutes, before its corrector benches had started, so the two-core wall time is not measured; spread evenly over two cores, 268.8 CPU minutes would take about 134 minutes, over the 100 allowed. No bench took over 25 CPU minutes at any corner (the loop at ff came nearest with 22.3). The four faults took 748 s of wall time. The dcc row counts the 150 fF samples and the 50 fF run of each corner together, and `dcc_clock` both temperature ends.
 
 CPU minutes of each bench in the same run, as each bench printed them. The `pump` deck prints no CPU time. The same benches vary from run to run on this machine by up to a quarter.
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| `loop` | 19.1 | 19.1 | 21.8 | 60.0 |
-| `model` | 4.9 | 4.5 | 5.0 | 14.4 |
-| `vco_start` | 5.7 | 4.6 | 6.6 | 16.9 |
-| `vco` | 2.9 | 2.6 | 3.7 | 9.2 |
-| `divider` | 1.7 | 1.2 | 1.3 | 4.2 |
-| `preset` | 1.4 | 1.6 | 1.5 | 4.4 |
-| `dcc`, 6 samples at each corner | 6.2 | 7.0 | 7.9 | 21.1 |
-| `dcc`, 50 fF at each corner | 1.3 | 1.1 | 1.3 | 3.8 |
-| `dcc_sweep` | 2.0 | 1.7 | 2.4 | 6.1 |
-| `dcc_temperature` | 2.6 | 3.2 | 3.2 | 9.0 |
-| `logic` | 1.3 |  |  | 1.3 |
-| `flow` | 7.9 |  |  | 7.9 |
+| `loop` | 18.1 | 17.5 | 22.3 | 57.9 |
+| `dcc` | 19.3 | 17.8 | 17.0 | 54.1 |
+| `dcc_temperature` | 7.8 | 10.5 | 7.1 | 25.5 |
+| `model` | 6.9 | 6.4 | 8.3 | 21.6 |
+| `dcc_sweep` | 4.3 | 3.9 | 4.8 | 13.0 |
+| `dcc_code_change` | 4.1 | 4.1 | 4.7 | 12.9 |
+| `dcc_ripple` | 4.4 | 3.8 | 4.1 | 12.3 |
+| `dcc_clock` | 3.4 | 3.0 | 3.2 | 9.6 |
+| `vco_start` | 2.7 | 2.4 | 3.9 | 9.0 |
+| `vco` | 2.9 | 2.6 | 3.4 | 8.9 |
+| `divider` | 0.6 | 0.6 | 0.6 | 1.9 |
+| `preset` | 0.5 | 0.5 | 0.5 | 1.4 |
+| `flow` | 3.9 |  |  | 3.9 |
+| `logic` | 0.6 |  |  | 0.6 |
 | `pump` in `sscg.toml` and in `pfdcp.toml`, 18 runs each | | | | not printed |
-| all benches that print their time | | | | 158.2 |
+| all benches that print their time | | | | 232.6 |
 
 ## Getting started
 
