@@ -91,6 +91,8 @@ These rows are met by under 5% of their limit in this run, so they are findings 
 | `dcc_range_high` at ff | 51.04 against at least 51% (0.1%) | the rebuilt corrector's range at ff is about 10% of duty either side of code 32 and the chain around it lowers the duty by about 0.9% there; under mismatch the same shortfall fails the row `duty` in two samples at ff |
 | `dcc_range_low` at tt, ss and ff | 47.06, 47.10 and 46.76 against at most 49% (3.9 to 4.6%) | the same range, at the low end |
 
+The integrated jitter misses its 15 ps row at ss, 1.71 V and -40 C (21.89 ps in the crossing run of commit a67dfc8), and at ff, 1.89 V and -40 C with high resistors and capacitors (24.55 ps); it stands as unmet (`crossing_jitter_decoupling`).
+
 The lock error at ss (84.2 ps against 100) is not thin. It fell from 98.3 ps after the pump's gates were cross-coupled and the oscillator's decoupling was raised, and which of the two moved it was not separated. Its margin is still set partly by the bench's 48-cycle span and the settling run's ideal fb edge (`loop_two_run_offset`).
 
 The row `duty` misses at ff (48.38% in sample 5, with a 42% input ending its search at code 63), and at tt and ss it uses up to 1.05% of its 1.5% tolerance (51.05% at tt, sample 2). `duty_load` gives 50.34, 50.23 and 50.06%, and `duty_swing` 50.74% at tt and 50.32% at ff.

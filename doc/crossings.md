@@ -114,8 +114,10 @@ Note that the `vco` testbench counts each band point over four periods from 1.5 
 
 ## Open cases
 
-Every block ran at every crossing. The divider chain, the preset path and the loop model work at all four, and the oscillator meets every row but one. The case below fails only at a crossing and stands in the pending list as `crossing_ripple_spur`.
+Every block ran at every crossing. The divider chain and the preset path work at all four, the oscillator meets every row but one, and the loop model misses the integer-mode jitter row at `ss_cold` and `ff_rc_high`. The cases below fail only at a crossing and stand in the pending list as `crossing_ripple_spur` and `crossing_jitter_decoupling`.
 
 | Case | Crossing | Figure | Limit |
 |---|---|---|---|
 | supply-ripple spur (oscillator) | `ss_rc_low` | -31.5 dBc | at most -35 dBc |
+| integer-mode jitter (loop model) | `ss_cold` | 21.89 ps | at most 15 ps |
+| integer-mode jitter (loop model) | `ff_rc_high` | 24.55 ps | at most 15 ps |
