@@ -17,7 +17,7 @@ dumpling-spread is a spread-spectrum clock generator for the half-rate transmitt
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`signoff run` on `signoff/pfdcp.toml` and `signoff/sscg.toml`) made by `.ci/run` in a fresh clone of commit cdcac10 with an empty HOME, on all eight cores of the machine (`taskset -c 0-7`), unless its row names another run; a two-core run of the same commit was stopped before its corrector benches (see CPU time). The PFD and charge pump are drawn as one cell, `pfdcp`, and every bench that holds them (`loop`, `preset`, `model`, `pump`) simulates Magic's extraction of its layout with wiring capacitance ("extracted" below). Every other block is its schematic with junction areas and estimated wire loads ("schematic"). The `model` and `logic` figures are the phase-domain model's, with parameters that the `model` bench measured at the same corner. Random jitter is an estimate from `.noise` and the impulse sensitivity, not a simulated jitter. The loop figures come from the two-run method described below. The corrector's six benches (`dcc`, `dcc_sweep`, `dcc_temperature`, `dcc_clock`, `dcc_code_change`, `dcc_ripple`) drive it through a copy of the oscillator's output stage and sense the duty at `clk_out`.
+Every figure below comes from one whole sign-off run (`signoff run` on `signoff/pfdcp.toml` and `signoff/sscg.toml`) made by `.ci/run` in a fresh clone of commit cdcac10 with an empty HOME, on all eight cores of the machine (`taskset -c 0-7`), unless its row names another run. Commit d8f4908 changes only documents and the pending list against it; its two whole runs (see CPU time) printed the same figure for every row, and the rows compared with this table (bands, jitter, spread, offset, duty and the corrector's rows) match it. The PFD and charge pump are drawn as one cell, `pfdcp`, and every bench that holds them (`loop`, `preset`, `model`, `pump`) simulates Magic's extraction of its layout with wiring capacitance ("extracted" below). Every other block is its schematic with junction areas and estimated wire loads ("schematic"). The `model` and `logic` figures are the phase-domain model's, with parameters that the `model` bench measured at the same corner. Random jitter is an estimate from `.noise` and the impulse sensitivity, not a simulated jitter. The loop figures come from the two-run method described below. The corrector's six benches (`dcc`, `dcc_sweep`, `dcc_temperature`, `dcc_clock`, `dcc_code_change`, `dcc_ripple`) drive it through a copy of the oscillator's output stage and sense the duty at `clk_out`.
 
 | Figure | tt | ss | ff | Limit | Bench and run |
 |---|---|---|---|---|---|
@@ -132,28 +132,35 @@ Only `SIGNOFF PASS` from the `signoff` command is a sign-off. In that run `signo
 
 ## CPU time of the sign-off run
 
-The whole `.ci/run` of commit cdcac10, in a fresh clone with an empty HOME (`HOME=... /usr/bin/time -v taskset -c 0-7 bash .ci/run`), ended in 46.1 minutes of wall time on all eight cores and took 268.8 CPU minutes (user 15922 s, system 208 s). That is far over the 150 CPU minutes allowed, so `cpu_budget` stays in `signoff/pending`. A two-core run of the same commit (`taskset -c 0,1`) was stopped after 46 minutes, before its corrector benches had started, so the two-core wall time is not measured; spread evenly over two cores, 268.8 CPU minutes would take about 134 minutes, over the 100 allowed. No bench took over 25 CPU minutes at any corner (the loop at ff came nearest with 22.3). The four faults took 748 s of wall time. The dcc row counts the 150 fF samples and the 50 fF run of each corner together, and `dcc_clock` both temperature ends.
+Two whole `.ci/run` of commit d8f4908 ran at the same time, each in its own fresh clone with an empty HOME (`HOME=... /usr/bin/time -v taskset -c CORES .ci/run`), so each shared the machine with the other:
 
-CPU minutes of each bench in the same run, as each bench printed them. The `pump` deck prints no CPU time. The same benches vary from run to run on this machine by up to a quarter.
+| Cores | Wall time (minutes) | CPU minutes (user and system) | Verdict |
+|---|---|---|---|
+| two (`taskset -c 0,1`) | 149.6 | 286.8 | pfdcp SIGNOFF PASS, sscg SIGNOFF OPEN, exit 0 |
+| six (`taskset -c 2-7`) | 66.0 | 302.4 | the same |
+
+Both are far over the 150 CPU minutes and the 100 minutes of two-core wall time allowed, and the two-core run also outlasts the 120 minutes that CI may take, so `cpu_budget` stays in `signoff/pending`. The loop at ff took 25.3 CPU minutes in the six-core run, over the 25 allowed a corner, and 24.5 in the two-core run, 2% under it; the `dcc` bench's seven runs at ff came next (23.0 and 17.8). The four faults took 1061 s of wall time on two cores and 913 s on six. The earlier run of commit cdcac10 on eight cores alone took 46.1 minutes and 268.8 CPU minutes, with the loop at ff at 22.3.
+
+CPU minutes of each bench in the two-core run, as each bench printed them. The `pump` deck prints no CPU time. The same benches vary from run to run on this machine by up to a quarter. The dcc row counts the 150 fF samples and the 50 fF run of each corner together, and `dcc_clock` both temperature ends.
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| `loop` | 18.1 | 17.5 | 22.3 | 57.9 |
-| `dcc` | 19.3 | 17.8 | 17.0 | 54.1 |
-| `dcc_temperature` | 7.8 | 10.5 | 7.1 | 25.5 |
-| `model` | 6.9 | 6.4 | 8.3 | 21.6 |
-| `dcc_sweep` | 4.3 | 3.9 | 4.8 | 13.0 |
-| `dcc_code_change` | 4.1 | 4.1 | 4.7 | 12.9 |
-| `dcc_ripple` | 4.4 | 3.8 | 4.1 | 12.3 |
-| `dcc_clock` | 3.4 | 3.0 | 3.2 | 9.6 |
-| `vco_start` | 2.7 | 2.4 | 3.9 | 9.0 |
-| `vco` | 2.9 | 2.6 | 3.4 | 8.9 |
-| `divider` | 0.6 | 0.6 | 0.6 | 1.9 |
-| `preset` | 0.5 | 0.5 | 0.5 | 1.4 |
-| `flow` | 3.9 |  |  | 3.9 |
+| `loop` | 20.5 | 20.3 | 24.5 | 65.4 |
+| `dcc` | 16.5 | 16.1 | 17.8 | 50.3 |
+| `dcc_temperature` | 8.7 | 11.0 | 7.2 | 26.9 |
+| `model` | 7.7 | 6.8 | 10.1 | 24.5 |
+| `dcc_sweep` | 5.6 | 6.4 | 6.9 | 18.8 |
+| `dcc_code_change` | 5.2 | 4.4 | 6.0 | 15.6 |
+| `dcc_ripple` | 4.7 | 4.6 | 5.7 | 14.9 |
+| `dcc_clock` | 3.4 | 3.5 | 3.9 | 10.7 |
+| `vco_start` | 2.9 | 2.3 | 4.0 | 9.2 |
+| `vco` | 2.7 | 2.3 | 3.6 | 8.5 |
+| `flow` | 4.5 |  |  | 4.5 |
+| `divider` | 0.6 | 0.6 | 0.7 | 1.9 |
+| `preset` | 0.5 | 0.5 | 0.5 | 1.5 |
 | `logic` | 0.6 |  |  | 0.6 |
 | `pump` in `sscg.toml` and in `pfdcp.toml`, 18 runs each | | | | not printed |
-| all benches that print their time | | | | 232.6 |
+| all benches that print their time | | | | 253.3 |
 
 ## Getting started
 
