@@ -91,7 +91,7 @@ These rows are met by under 5% of their limit in this run, so they are findings 
 | `dcc_range_high` at ff | 51.04 against at least 51% (0.1%) | the rebuilt corrector's range at ff is about 10% of duty either side of code 32 and the chain around it lowers the duty by about 0.9% there; under mismatch the same shortfall fails the row `duty` in two samples at ff |
 | `dcc_range_low` at tt, ss and ff | 47.06, 47.10 and 46.76 against at most 49% (3.9 to 4.6%) | the same range, at the low end |
 
-The integrated jitter misses its 15 ps row at ss, 1.71 V and -40 C (21.89 ps in the crossing run of commit a67dfc8), and at ff, 1.89 V and -40 C with high resistors and capacitors (24.55 ps); it stands as unmet (`crossing_jitter_decoupling`).
+The integrated jitter misses its 15 ps row at ss, 1.71 V and -40 C (21.89 ps from the `model` bench in the crossing run of commit a67dfc8, extracted pfdcp), and at ff, 1.89 V and -40 C with high resistors and capacitors (24.55 ps); it stands as unmet (`crossing_jitter_decoupling`).
 
 The lock error at ss (84.2 ps against 100) is not thin. It fell from 98.3 ps after the pump's gates were cross-coupled and the oscillator's decoupling was raised, and which of the two moved it was not separated. Its margin is still set partly by the bench's 48-cycle span and the settling run's ideal fb edge (`loop_two_run_offset`).
 
@@ -114,7 +114,7 @@ The corrector and output buffer lie outside the loop, so their line adds to the 
 
 With spread on, the same device sources give 8.16, 8.25 and 8.62 ps, and the modulator's quantisation through the loop adds 26.1, 15.4 and 41.3 ps, so the jitter with spread on misses its own 15 ps row at every corner (`rj_spread` in `signoff/pending`). The loop's lag behind the ideal triangle (32.3, 50.8 and 22.0 ps rms) is periodic at 31.25 kHz and is printed apart, not counted. A loop near 1 MHz of closed-loop bandwidth with a quieter oscillator was studied in the model and not built ("Jitter with spread on: loop study").
 
-The lock time is the sequencer's own length at every corner (lock declared at reference cycle 663), with the oscillator's settling after `settle` falls taken at the bounds of the `vco_start` rows in both signs. In the loop deck the logic raises `locked` 130 reference cycles after it closes the loop, the least its four 32-cycle windows allow. The 14 dB peak-reduction stretch row is missed (13.67 dB at ss) and the 12 ps jitter stretch row is met. Every open item stands in `signoff/pending`.
+The lock time is the sequencer's own length at every corner (lock declared at reference cycle 663), with the oscillator's settling after `settle` falls taken at the bounds of the `vco_start` rows in both signs. In the loop deck the logic raises `locked` 130 reference cycles after it closes the loop, the least its four 32-cycle windows allow. The 14 dB peak-reduction stretch row is missed (13.67 dB at ss) and the 12 ps jitter stretch row is met at tt, ss and ff. Every open item stands in `signoff/pending`.
 
 ![pfdcp layout](doc/img/pfdcp_layout.png)
 

@@ -198,7 +198,7 @@ The figures below are from the sign-off run of commit 58c7296, on the schematic 
 | Pump current at lock (uA) | 49.5 | 40.0 | 61.3 |  |
 | Pump up/down mismatch at lock (%) | 0.13 | 0.38 | -0.17 | under 3 |
 
-The random jitter misses its 15 ps row at ss, 1.71 V and -40 C (21.89 ps in the crossing run of commit a67dfc8), and at ff, 1.89 V and -40 C with high resistors and capacitors (24.55 ps); it stands as unmet (`crossing_jitter_decoupling` in `signoff/pending`).
+The random jitter misses its 15 ps row at ss, 1.71 V and -40 C (21.89 ps from the `model` bench in the crossing run of commit a67dfc8, extracted pfdcp), and at ff, 1.89 V and -40 C with high resistors and capacitors (24.55 ps); it stands as unmet (`crossing_jitter_decoupling` in `signoff/pending`).
 
 With spread on, the `model` bench also prints `rj_spread_ps`, the integrated jitter from 10 kHz to 18.75 MHz with the modulator's quantisation through the loop and the pump's measured charge against phase error, less the ideal triangle, and the device sources in power beside it. In the sign-off run of commit a67dfc8, with the PFD and pump extracted and the pump's gates cross-coupled, it is 27.2, 17.7 and 42.4 ps at tt, ss and ff, against the project's own 15 ps row (`rj_spread`, in `signoff/pending`). The present loop's closed-loop bandwidth of 1.8 to 2.5 MHz passes too much of the modulator's shaped noise. The method and the loop variants run in the model are in "Jitter with spread on: loop study".
 
